@@ -1,0 +1,40 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "config/error.hpp"
+
+namespace ixems::netlist {
+
+// SUBSTITUTIONS
+struct Substitution {
+    std::string device, condition, replacement, reason;  // condition is w < X, w > X, l < X or l > X (um)
+    long line;
+};
+
+std::vector<Substitution> read_substitutions(const std::string& path);
+
+// MODEL BINS
+struct Bin {
+    double lmin, lmax, wmin, wmax;  // metres as in the model file
+    double scale = 1.0;             // metres per instance length unit (.option scale)
+};
+
+using ModelBins = std::map<std::string, std::vector<Bin>>;  // device subckt name -> its .model bins
+
+ModelBins read_model_bins(const std::string& lib_file, const std::string& section);
+
+// PREPARED NETLIST
+struct Prepared {
+    std::string cell, text;
+    std::vector<std::string> ports, applied, subckts;
+};
+
+Prepared prepare(const std::string& kit_spice, const std::string& cell, const std::vector<Substitution>& substitutions,
+                 const ModelBins& bins);
+
+void write_prepared(const Prepared& prepared, const std::string& path);  // creates parent folders
+
+}  // namespace ixems::netlist
