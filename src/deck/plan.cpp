@@ -1,0 +1,68 @@
+#include "deck/plan.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <sstream>
+
+#include "config/error.hpp"
+
+namespace ixems::deck {
+
+namespace {
+
+std::string format_ns(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(10) << value;
+    return text.str();
+}
+
+}  // namespace
+
+double Plan::total_ns() const
+{
+    double total = 0.0;
+    for (const Deck& deck : decks)
+        total += deck.cost_ns;
+    return total;
+}
+
+double transient_cost_ns(const std::vector<double>& stop_times_ns)
+{
+    double total = 0.0;
+    for (double stop : stop_times_ns) {
+        if (!std::isfinite(stop) || stop <= 0.0)
+            throw InputError("transient stop time " + format_ns(stop) + " ns is not a positive number");
+        total += stop;
+    }
+    return total;
+}
+
+void check_bound(const Plan& plan, double bound_ns)
+{
+    for (const Deck& deck : plan.decks) {
+        if (std::isnan(deck.cost_ns))
+            throw InputError("deck " + deck.name + " has no cost");
+        if (!(deck.cost_ns <= bound_ns))
+            throw InputError("deck " + deck.name + " costs " + format_ns(deck.cost_ns) +
+                             " simulated ns, over the bound of " + format_ns(bound_ns) + " ns");
+    }
+}
+
+void print_plan(const Plan& plan, std::ostream& out)
+{
+    std::ios_base::fmtflags flags = out.flags();
+    std::size_t width = 5;
+    for (const Deck& deck : plan.decks)
+        width = std::max(width, deck.name.size());
+
+    for (const Deck& deck : plan.decks)
+        out << std::left << std::setw(static_cast<int>(width)) << deck.name << "  " << std::right
+            << std::setw(14) << format_ns(deck.cost_ns) << " ns\n";
+    out << std::left << std::setw(static_cast<int>(width)) << "total" << "  " << std::right << std::setw(14)
+        << format_ns(plan.total_ns()) << " ns\n";
+    out.flags(flags);
+}
+
+}  // namespace ixems::deck

@@ -1,0 +1,14 @@
+#pragma once
+
+#include <map>
+#include <string>
+
+namespace ixems::deck {
+
+std::string read_template(const std::string& path);
+
+// A placeholder without a value, a value without a placeholder and any other brace are errors
+std::string fill(const std::string& text, const std::map<std::string, std::string>& values,
+                 const std::string& source);
+
+}  // namespace ixems::deck

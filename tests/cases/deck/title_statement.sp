@@ -1,0 +1,3 @@
+.include "models.spice"
+r1 in out {r}
+.end

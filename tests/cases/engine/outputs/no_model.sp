@@ -1,0 +1,10 @@
+rc loaded by a transistor without a model
+v1 in 0 pulse(0 1 1n 1p 1p 40n 80n)
+r1 in out 1k
+c1 out 0 1p
+m1 out in 0 0 nomodel w=1u l=1u
+.control
+tran 1p 10n
+meas tran tpr trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+.endc
+.end
