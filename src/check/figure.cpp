@@ -1,0 +1,55 @@
+#include "check/figure.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <stdexcept>
+
+#include <nlohmann/json.hpp>
+
+namespace ixems::check {
+
+void print_figure(const Figure& figure, std::ostream& out)
+{
+    out << figure.name << ": " << figure.value << ' ' << figure.unit << " (limit " << figure.limit << ' '
+        << figure.unit << ") " << (figure.pass ? "PASS" : "FAIL");
+    if (!figure.detail.empty())
+        out << ' ' << figure.detail;
+    out << '\n';
+}
+
+void write_figures_json(const std::vector<Figure>& figures, const std::string& path)
+{
+    nlohmann::json list = nlohmann::json::array();
+    for (const Figure& figure : figures) {
+        nlohmann::json entry;
+        entry["name"] = figure.name;
+        // JSON has no infinity or NaN, so such a value is written as null.
+        if (std::isfinite(figure.value))
+            entry["value"] = figure.value;
+        else
+            entry["value"] = nullptr;
+        entry["limit"] = figure.limit;
+        entry["unit"] = figure.unit;
+        entry["pass"] = figure.pass;
+        entry["detail"] = figure.detail;
+        list.push_back(entry);
+    }
+
+    std::filesystem::path target(path);
+    if (target.has_parent_path()) {
+        std::error_code error;
+        std::filesystem::create_directories(target.parent_path(), error);
+        if (error)
+            throw std::runtime_error(path + ": cannot create folder: " + error.message());
+    }
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error(path + ": cannot open for writing");
+    out << list.dump(2) << '\n';
+    out.close();
+    if (!out)
+        throw std::runtime_error(path + ": write failed");
+}
+
+}  // namespace ixems::check

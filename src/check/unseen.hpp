@@ -1,0 +1,30 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "check/figure.hpp"
+#include "liberty/kit.hpp"
+
+namespace ixems::check {
+
+struct Point {
+    double slew, load;
+};
+
+// One third into the first and the last interval of each axis, both axes at once
+std::vector<Point> unseen_points(const std::vector<double>& index_1, const std::vector<double>& index_2);
+
+// Throws naming the point when an unseen point equals a refinement point (relative 1e-9)
+void assert_not_refinement(const std::vector<Point>& unseen, const std::vector<Point>& refinement);
+
+struct Direct {
+    Point at;
+    std::map<std::string, double> values;  // class to directly simulated value (ns)
+};
+
+std::vector<Figure> unseen_worst(const liberty::Arc& table_arc, const std::vector<Direct>& runs, double limit_pct,
+                                 double limit_ps, const std::string& label);
+
+}  // namespace ixems::check

@@ -1,0 +1,9 @@
+library (extra) {
+  delay_model : table_lookup;
+  cell (broken) {
+    pin (A) {
+      direction : input;
+    }
+  }
+}
+}

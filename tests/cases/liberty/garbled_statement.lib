@@ -1,0 +1,8 @@
+library (garbled) {
+  delay_model : table_lookup;
+  cell (broken) {
+    pin (A) {
+      direction input;
+    }
+  }
+}
