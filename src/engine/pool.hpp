@@ -15,6 +15,7 @@ namespace ixems::engine {
 inline constexpr std::string_view kSpiceinit =
     "set num_threads=1\n"
     "set ng_nomodcheck\n"
+    "set norefvalue\n"
     "set numdgt=10\n"
     "set ngbehavior=hsa\n";
 

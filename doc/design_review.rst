@@ -1,0 +1,118 @@
+Design review table
+===================
+
+Each finding of the design review of the first plan, and each case of the second review that held for the plan, is a row here. The last column names the test or run that covers it, or says which part it waits for. Test names are GoogleTest names in tests/unit, and runs are targets of ``make check``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The playback wrote the pad current with minus C_comp dV/dt, which puts a right half plane pole in the falling edge into 33 ohm and the line.
+     - high
+     - C_comp is a real capacitor in the playback and in the Ku/Kd solve, and a linear buffer is played back against its known direct run.
+     - not built yet: waits for the IBIS playback (ixems:ibis:playback).
+   * - R2
+     - With only the fast OUT to PAD arc in CI, the enable-arc sense fault changes nothing built, and the timed path has no PAD to IN arc.
+     - high
+     - The CI sample holds all four arc types at tt.
+     - not built yet: this landing builds the OUT to PAD arc only, and the enable, disable and PAD to IN arcs stand on signoff/pending.
+   * - R3
+     - One PAD to IN arc with IB_MODE_SEL and VTRIP_SEL free makes signoff take the slowest state, 18% to 55% off the others.
+     - high
+     - One PAD to IN arc for each IB_MODE_SEL and VTRIP_SEL state.
+     - not built yet: waits for the PAD to IN arcs (ixems:liberty:pad_in).
+   * - R4
+     - One resize of Rm from the bank run overshoots 100 mV (about 110 mV at tt).
+     - medium
+     - Rm is sized from one pad's VDDIO peak times N and resized from the measured peak at most three times.
+     - not built yet: waits for the de-embedding (ixems:icem:deembedding).
+   * - R5
+     - The first line of ``ngspice -v`` holds no version, so an upgrade would reuse old results.
+     - high
+     - The whole ``ngspice -v`` output is hashed into the key.
+     - Cache.NgspiceVersionIsTheWholeOutput and Cache.KeyChangesWithEachInput (a changed version text, deck text, spiceinit and section each miss), Cache.KeyFollowsTheCalledSectionOnly (a changed nested model file misses).
+   * - R6
+     - A resistor pull on the disable arc measures the load's RC (1.76 ns at 15.6 pF against the kit's flat 2.32 ns).
+     - high
+     - The delay ends when the driver's current into a stiff source at PAD falls to 10% of its driven value.
+     - not built yet: waits for the disable arc (ixems:liberty:disable).
+   * - R7
+     - Z1 has no capacitive band and Z2 no inductive one, so one three-band fit cannot give Kz.
+     - high
+     - Z1 and Z2 are fitted apart, each in the form its phase allows.
+     - not built yet: waits for the ICEM fit (ixems:icem:fit_gpio).
+   * - R8
+     - Three arcs at three corners with refinement and unseen points came to 9,200 core-seconds.
+     - high
+     - One deck per arc, corner and input transition loops over the loads; the planner counts simulated nanoseconds and holds the CI total under an allowance.
+     - ``ixems plan --allowance`` in ``make check`` (the plan item), Planner.BoundJustPastFails, Planner.TotalAndTransientCost.
+   * - R9
+     - The kit ships no -55 C header, so the cold library would state 5.5 V and -40 C.
+     - medium
+     - Only corner-independent conventions come from the kit; voltage_map, operating_conditions and the voltage groups come from the corner file.
+     - LibertyWriter.RoundTripOfTwoArcCell and LibertyWriter.ExtrapolatedCornerCarriesComment, LibertyKit.Conventions; the tt library of ``make check`` is written this way. The cold library itself is not built yet.
+   * - R10
+     - The unseen check reused a refinement point, which the cache answered, so it could not fail.
+     - high
+     - Unseen points lie one third into the first and last intervals, and the check asserts that none is a refinement point.
+     - CheckUnseen.FourPointsOneThirdIntoEndIntervals, CheckUnseen.RefinementCollisionThrows; ``ixems check`` asserts it against build/lib/arcs.json on every run.
+   * - R11
+     - The 551 pF load makes the CI sample three times too long.
+     - high
+     - CI loads are 1.18, 3.46 and 15.6 pF; 551 pF is left to the full run.
+     - cells/sample_ci.toml, and the plan item of ``make check``.
+   * - R12
+     - The doubled-length fault would rebuild the whole Liberty in signoff's fault copy.
+     - high
+     - The fault is caught by one direct OUT to PAD run at 90.3 pF against the kit's 10.34 ns.
+     - not built yet: waits for the fault (ixems:faults:length_doubled).
+   * - R13
+     - The shipped PAD to IN axis reaches 1,500 ns ramps.
+     - high
+     - PAD to IN transitions are capped at the PAD pin's max_transition of 25 ns.
+     - not built yet: waits for the PAD to IN arcs (ixems:liberty:pad_in).
+   * - R14
+     - A full-run deck simulated 20,390 ns, longer than a working session, and the cache was lost at each checkout.
+     - medium
+     - The planner refuses a deck over its bound and splits slow ramps; the cache lives outside the work tree; the full run can be made by corner.
+     - Planner.FirstDeckOverTheBoundIsNamed, Cache.DefaultPathOrder and Cache.EmptyHomeGivesBuildCache; ``make characterise CORNER=...``. The split by load is exercised only by the full sample, which has not been run.
+   * - R15
+     - The Rm sizing run doubled the costliest deck.
+     - medium
+     - Rm is sized from the VDDIO peak that the V-t deck records.
+     - not built yet: waits for the V-t deck (ixems:ibis:waveforms).
+
+Second review
+-------------
+
+The second review's cases were found by reading the plan. Each that held for the plan is a row here, with what this landing does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - A table that misses its accuracy limit is left out, and the checks, which read only the written library, then pass without it.
+     - The samples (cells/sample_ci.toml, cells/sample_full.toml) are the fixed list of required arcs and corners. ``ixems check`` fails an item ARC/present for each required arc that the written library lacks, even when the report lists the omission.
+     - the present items of ``ixems check`` in ``make check``.
+   * - S2
+     - Signing off every corner that CI builds does not fit in 60 minutes, so the plan chose to sign off only some corners in CI.
+     - No corner that CI builds is left out of CI's signoff run. The CI sample is cut until everything fits, and ss, ff and cold are built only once signoff's cost at each has been measured.
+     - not built yet: ss, ff and cold stand on signoff/pending (pads:liberty:CORNER/present, ixems:liberty:corner_signoff). The tt cost is measured by ``make check``.
+   * - S3
+     - DC and AC decks skip the power-up that settles gpiov2's latches, and the I-V check would share the same wrong state.
+     - Every DC and AC analysis starts from the node voltages saved after the power-up transient, and the latch nodes are checked at their rails.
+     - not built yet: waits for the I-V and AC decks (ixems:ibis:dc_power_up).

@@ -1,0 +1,159 @@
+#include "flow/checks.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include <nlohmann/json.hpp>
+
+#include "check/figure.hpp"
+#include "check/kit_median.hpp"
+#include "check/unseen.hpp"
+#include "config/error.hpp"
+#include "engine/cache.hpp"
+#include "flow/standin.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
+
+namespace fs = std::filesystem;
+
+namespace ixems::flow {
+
+namespace {
+
+constexpr double kUnseenLimitPct = 5.0;
+constexpr double kUnseenLimitPs = 2.0;
+
+std::vector<check::Point> refinement_points(const fs::path& record_path, const SampleArc& entry,
+                                            const std::string& corner)
+{
+    std::ifstream file(record_path);
+    if (!file)
+        throw InputError(record_path.string() + ": missing; run ixems characterise first");
+    nlohmann::json record;
+    try {
+        file >> record;
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError(record_path.string() + ": " + error.what());
+    }
+    for (const auto& item : record) {
+        if (item.at("cell") == entry.arc.cell && item.at("arc") == entry.arc.name && item.at("corner") == corner) {
+            std::vector<check::Point> points;
+            for (const auto& p : item.at("refinement"))
+                points.push_back({p.at(0).get<double>(), p.at(1).get<double>()});
+            return points;
+        }
+    }
+    throw InputError(record_path.string() + ": no record of " + entry.arc.name + " at " + corner);
+}
+
+}  // namespace
+
+int run_checks(const Options& options, double kit_limit_pct, std::ostream& out)
+{
+    Setup setup = prepare(options, out);
+    engine::Cache cache(engine::default_cache_path());
+    std::vector<check::Figure> required, medians, unseen;
+    const fs::path record_path = fs::path(options.build) / "lib" / "arcs.json";
+
+    for (const auto& entry : setup.sample.arcs) {
+        for (const auto& corner_name : entry.corners) {
+            if (!options.only_corner.empty() && corner_name != options.only_corner)
+                continue;
+            const std::string label = entry.arc.cell + "/" + corner_name + "/" + entry.arc.name;
+            const fs::path lib_path = fs::path(options.build) / "lib" / corner_name / (entry.arc.cell + ".lib");
+
+            // REQUIRED ARC
+            std::optional<liberty::Arc> ours;
+            if (fs::exists(lib_path)) {
+                const liberty::Group library = liberty::parse_file(lib_path.string());
+                ours = liberty::find_arc(library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
+                                         entry.arc.timing_type, entry.arc.when);
+            }
+            check::Figure present;
+            present.name = label + "/present";
+            present.unit = "tables missing";
+            present.limit = 0;
+            present.value = ours ? static_cast<double>(kTableClasses.size() - ours->tables.size()) : 4.0;
+            present.pass = present.value <= present.limit;
+            present.detail = ours ? lib_path.string() : "arc not in " + lib_path.string();
+            required.push_back(present);
+            if (!ours || !present.pass)
+                continue;
+
+            // KIT MEDIAN
+            const config::Corner& corner = setup.corners.corner(corner_name);
+            if (!corner.twin.empty()) {
+                const std::string kit_path = setup.cells.kit_liberty(entry.arc.cell, corner.twin);
+                const liberty::Group kit_library = liberty::parse_file(kit_path);
+                auto kit = liberty::find_arc(kit_library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
+                                             entry.arc.timing_type, entry.arc.when);
+                if (!kit)
+                    throw InputError(kit_path + ": no " + entry.arc.timing_type + " arc from " + entry.arc.input_pin +
+                                     " to " + entry.arc.output_pin + " when " + entry.arc.when);
+                const auto median = check::kit_median(*ours, *kit, kit_limit_pct, label);
+                medians.insert(medians.end(), median.by_class.begin(), median.by_class.end());
+            }
+
+            // UNSEEN POINTS
+            const auto& index_1 = ours->tables.begin()->second.index_1;
+            const auto& index_2 = ours->tables.begin()->second.index_2;
+            const auto points = check::unseen_points(index_1, index_2);
+            check::assert_not_refinement(points, refinement_points(record_path, entry, corner_name));
+            const CellContext context = context_for(setup, options, entry.arc.cell, corner_name);
+            std::vector<Point> runs_at;
+            for (const auto& p : points)
+                runs_at.push_back({p.slew, p.load});
+            std::vector<std::string> failures;
+            const auto values = run_points(context, entry.arc, runs_at, "unseen", options, cache, out, failures);
+            std::vector<check::Direct> direct;
+            for (const auto& p : points) {
+                auto found = values.find({p.slew, p.load});
+                if (found == values.end()) {
+                    check::Figure failed;
+                    failed.name = label + "/unseen";
+                    failed.unit = "%";
+                    failed.value = NAN;
+                    failed.limit = kUnseenLimitPct;
+                    failed.pass = false;
+                    failed.detail = "direct run failed at " + std::to_string(p.slew) + " ns, " +
+                                    std::to_string(p.load) + " pF";
+                    for (const auto& f : failures)
+                        failed.detail += "; " + f;
+                    unseen.push_back(failed);
+                    direct.clear();
+                    break;
+                }
+                direct.push_back({p, found->second});
+            }
+            if (!direct.empty()) {
+                const auto worst = check::unseen_worst(*ours, direct, kUnseenLimitPct, kUnseenLimitPs, label);
+                unseen.insert(unseen.end(), worst.begin(), worst.end());
+            }
+        }
+    }
+
+    // LOGIC STAND-IN
+    std::vector<check::Figure> logic = standin_checks(setup, options, cache, out);
+
+    // REPORT
+    int failed = 0;
+    for (const auto* group : {&required, &medians, &unseen, &logic}) {
+        for (const auto& figure : *group) {
+            check::print_figure(figure, out);
+            failed += figure.pass ? 0 : 1;
+        }
+    }
+    const fs::path folder = fs::path(options.build) / "check";
+    check::write_figures_json(required, (folder / "required.json").string());
+    check::write_figures_json(medians, (folder / "kit_median.json").string());
+    check::write_figures_json(unseen, (folder / "unseen.json").string());
+    check::write_figures_json(logic, (folder / "logic.json").string());
+    const std::size_t total = required.size() + medians.size() + unseen.size() + logic.size();
+    out << "checks: " << total - failed << " passed, " << failed << " failed\n";
+    return failed == 0 && total > 0 ? 0 : 1;
+}
+
+}  // namespace ixems::flow

@@ -1,0 +1,136 @@
+#include "flow/sample.hpp"
+
+#include <algorithm>
+#include <set>
+
+#include <toml++/toml.hpp>
+
+#include "config/error.hpp"
+
+namespace ixems::flow {
+
+namespace {
+
+long line_of(const toml::node& node) { return static_cast<long>(node.source().begin.line); }
+
+std::string text(const toml::table& table, const std::string& key, const std::string& path)
+{
+    auto value = table[key].value<std::string>();
+    if (!value)
+        throw InputError(at_line(path, line_of(table)) + "entry needs a string '" + key + "'");
+    return *value;
+}
+
+std::vector<std::string> names(const toml::table& table, const std::string& key, const std::string& path)
+{
+    const toml::array* array = table[key].as_array();
+    if (!array || array->empty())
+        throw InputError(at_line(path, line_of(table)) + "needs a non-empty list '" + key + "'");
+    std::vector<std::string> result;
+    for (const auto& item : *array) {
+        auto value = item.value<std::string>();
+        if (!value)
+            throw InputError(at_line(path, line_of(item)) + "'" + key + "' must hold strings");
+        result.push_back(*value);
+    }
+    return result;
+}
+
+void known_keys(const toml::table& table, const std::set<std::string>& known, const std::string& path)
+{
+    for (const auto& [key, value] : table) {
+        if (!known.count(std::string(key.str())))
+            throw InputError(at_line(path, line_of(value)) + "unknown key '" + std::string(key.str()) + "'");
+    }
+}
+
+std::vector<double> numbers(const toml::table& table, const std::string& key, const std::string& path)
+{
+    const toml::array* array = table[key].as_array();
+    if (!array || array->empty())
+        throw InputError(at_line(path, line_of(table)) + "entry needs a non-empty list '" + key + "'");
+    std::vector<double> result;
+    for (const auto& item : *array) {
+        auto value = item.value<double>();
+        if (!value || *value <= 0)
+            throw InputError(at_line(path, line_of(item)) + "'" + key + "' holds a value that is not a positive number");
+        result.push_back(*value);
+    }
+    if (!std::is_sorted(result.begin(), result.end()) ||
+        std::adjacent_find(result.begin(), result.end()) != result.end())
+        throw InputError(at_line(path, line_of(*table.get(key))) + "'" + key + "' must rise strictly");
+    return result;
+}
+
+}  // namespace
+
+Sample read_sample(const std::string& path)
+{
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        throw InputError(at_line(path, static_cast<long>(error.source().begin.line)) +
+                         std::string(error.description()));
+    }
+
+    Sample sample;
+    sample.path = path;
+    for (const auto& [key, node] : root) {
+        if (key.str() != "arc" && key.str() != "logic")
+            throw InputError(at_line(path, line_of(node)) + "unknown key '" + std::string(key.str()) + "'");
+    }
+    const toml::array* arcs = root["arc"].as_array();
+    if (!arcs || arcs->empty())
+        throw InputError(at_line(path, 0) + "no [[arc]] entry");
+
+    static const std::set<std::string> known = {"cell", "name", "mode", "input", "output", "timing_type",
+                                                "timing_sense", "when", "corners", "slews", "loads"};
+    for (const auto& node : *arcs) {
+        const toml::table* table = node.as_table();
+        if (!table)
+            throw InputError(at_line(path, line_of(node)) + "[[arc]] must be a table");
+        known_keys(*table, known, path);
+        SampleArc entry;
+        entry.line = line_of(*table);
+        entry.arc.cell = text(*table, "cell", path);
+        entry.arc.name = text(*table, "name", path);
+        entry.arc.mode = text(*table, "mode", path);
+        entry.arc.input_pin = text(*table, "input", path);
+        entry.arc.output_pin = text(*table, "output", path);
+        entry.arc.timing_type = text(*table, "timing_type", path);
+        entry.arc.timing_sense = text(*table, "timing_sense", path);
+        entry.arc.when = text(*table, "when", path);
+        if (entry.arc.timing_sense != "positive_unate" && entry.arc.timing_sense != "negative_unate")
+            throw InputError(at_line(path, line_of(*table->get("timing_sense"))) + "timing_sense " +
+                             entry.arc.timing_sense + " has no deck (positive_unate or negative_unate)");
+        entry.corners = names(*table, "corners", path);
+        entry.slews = numbers(*table, "slews", path);
+        entry.loads = numbers(*table, "loads", path);
+        sample.arcs.push_back(entry);
+    }
+
+    if (const toml::array* logic = root["logic"].as_array()) {
+        static const std::set<std::string> logic_keys = {"cell", "mode", "data", "pad", "tie_high", "tie_low",
+                                                         "corners"};
+        for (const auto& node : *logic) {
+            const toml::table* table = node.as_table();
+            if (!table)
+                throw InputError(at_line(path, line_of(node)) + "[[logic]] must be a table");
+            known_keys(*table, logic_keys, path);
+            SampleLogic entry;
+            entry.line = line_of(*table);
+            entry.cell = text(*table, "cell", path);
+            entry.mode = text(*table, "mode", path);
+            entry.data = text(*table, "data", path);
+            entry.pad = text(*table, "pad", path);
+            entry.tie_high = text(*table, "tie_high", path);
+            entry.tie_low = text(*table, "tie_low", path);
+            entry.corners = names(*table, "corners", path);
+            sample.logic.push_back(entry);
+        }
+    }
+    return sample;
+}
+
+}  // namespace ixems::flow

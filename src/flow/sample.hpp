@@ -1,0 +1,32 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "flow/arc.hpp"
+
+namespace ixems::flow {
+
+struct SampleArc {
+    ArcSpec arc;
+    std::vector<std::string> corners;
+    std::vector<double> slews, loads;   // first-pass grid
+    long line;
+};
+
+// A pad's logic that signoff cannot judge, checked by our own deck
+struct SampleLogic {
+    std::string cell, mode, data, pad, tie_high, tie_low;
+    std::vector<std::string> corners;
+    long line;
+};
+
+struct Sample {
+    std::string path;
+    std::vector<SampleArc> arcs;
+    std::vector<SampleLogic> logic;
+};
+
+Sample read_sample(const std::string& path);
+
+}  // namespace ixems::flow

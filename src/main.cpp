@@ -1,0 +1,78 @@
+#include <iostream>
+#include <string>
+
+#include <boost/program_options.hpp>
+
+#include "config/error.hpp"
+#include "flow/characterise.hpp"
+#include "flow/checks.hpp"
+
+namespace po = boost::program_options;
+
+namespace {
+
+constexpr double kKitMedianPlainPct = 25.0;   // plain netlists
+
+int usage(const po::options_description& options)
+{
+    std::cerr << "usage: ixems plan|characterise|check [options]\n" << options;
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::cout << std::unitbuf;   // progress lines reach a log as they happen
+    ixems::flow::Options options;
+    std::string command;
+    po::options_description described("options");
+    described.add_options()
+        ("help,h", "this text")
+        ("cells", po::value(&options.cells)->default_value(options.cells), "cell list")
+        ("corners", po::value(&options.corners)->default_value(options.corners), "corner file")
+        ("substitutions", po::value(&options.substitutions)->default_value(options.substitutions), "netlist substitutions")
+        ("sample", po::value(&options.sample)->default_value(options.sample), "arcs, corners and grids to build")
+        ("decks", po::value(&options.decks)->default_value(options.decks), "deck template folder")
+        ("build", po::value(&options.build)->default_value(options.build), "output folder")
+        ("corner", po::value(&options.only_corner), "build only this corner")
+        ("workers", po::value(&options.pool.workers)->default_value(2), "ngspice workers")
+        ("launcher", po::value(&options.pool.launcher), "prefix that starts each ngspice run, e.g. a cluster's job launcher")
+        ("max-decks", po::value(&options.pool.max_decks)->default_value(options.pool.max_decks), "most decks one command may run")
+        ("bound", po::value(&options.bound_ns)->default_value(options.bound_ns), "most simulated ns in one deck")
+        ("allowance", po::value(&options.allowance_ns)->default_value(0.0), "most simulated ns in the whole plan (0: none)");
+    po::options_description hidden;
+    hidden.add_options()("command", po::value(&command));
+    po::positional_options_description positional;
+    positional.add("command", 1);
+    po::options_description all;
+    all.add(described).add(hidden);
+
+    try {
+        po::variables_map vm;
+        po::store(po::command_line_parser(argc, argv).options(all).positional(positional).run(), vm);
+        po::notify(vm);
+        if (vm.count("help") || command.empty())
+            return usage(described);
+        options.pool.run_root = options.build + "/run";
+        if (options.pool.workers < 1)
+            throw ixems::InputError("--workers must be at least 1");
+
+        if (command == "plan")
+            return ixems::flow::plan(options, std::cout);
+        if (command == "characterise")
+            return ixems::flow::characterise(options, std::cout);
+        if (command == "check")
+            return ixems::flow::run_checks(options, kKitMedianPlainPct, std::cout);
+        return usage(described);
+    } catch (const po::error& error) {
+        std::cerr << "ixems: " << error.what() << "\n";
+        return 2;
+    } catch (const ixems::InputError& error) {
+        std::cerr << "ixems: " << error.what() << "\n";
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "ixems: internal error: " << error.what() << "\n";
+        return 3;
+    }
+}

@@ -1,0 +1,517 @@
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <memory>
+#include <optional>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "config/config.hpp"
+#include "config/error.hpp"
+#include "deck/template.hpp"
+#include "engine/pool.hpp"
+#include "engine/results.hpp"
+#include "flow/arc.hpp"
+#include "flow/sample.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
+#include "netlist/netlist.hpp"
+
+namespace fs = std::filesystem;
+using ixems::InputError;
+using namespace ixems::flow;
+
+namespace {
+
+const std::string kSource = IXEMS_SOURCE_DIR;
+const std::string kCases = kSource + "/tests/cases/flow/";
+const std::string kCell = "sky130_fd_io__top_gpiov2";
+
+std::string error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no InputError thrown";
+    return "";
+}
+
+bool has(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// Seconds as the deck prints them
+std::string seconds(double ns)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", ns * 1e-9);
+    return text;
+}
+
+std::size_t count_of(const std::string& text, const std::string& part)
+{
+    std::size_t count = 0;
+    for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + part.size()))
+        ++count;
+    return count;
+}
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Scratch folders
+struct ScratchFolders {
+    std::vector<fs::path> made;
+    ~ScratchFolders()
+    {
+        std::error_code ignored;
+        for (const fs::path& folder : made)
+            fs::remove_all(folder, ignored);
+    }
+};
+
+fs::path fresh_folder(const std::string& label)
+{
+    static ScratchFolders scratch;
+    const std::string name =
+        "ixems_flow_" + std::to_string(getpid()) + "_" + label + "_" + std::to_string(scratch.made.size());
+    fs::path folder = fs::temp_directory_path() / name;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    scratch.made.push_back(folder);
+    return folder;
+}
+
+// KIT CONTEXT
+// CellContext points into the cell list and corner file, so the set-up is kept in place on the heap
+struct KitSetup {
+    ixems::config::CellList cells;
+    ixems::config::CornerFile corners;
+    CellContext context;
+};
+
+std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std::vector<std::string>& ports,
+                                    const std::string& netlist_path)
+{
+    auto setup = std::make_unique<KitSetup>();
+    setup->cells = ixems::config::read_cells(kSource + "/cells/pads.toml");
+    setup->corners = ixems::config::read_corners(kSource + "/corners/sky130.toml");
+
+    CellContext& context = setup->context;
+    context.cell = &setup->cells.cell(kCell);
+    context.corners = &setup->corners;
+    context.corner = &setup->corners.corner(corner);
+    context.cells_path = setup->cells.path;
+    context.netlist_path = netlist_path;
+    context.ports = ports;
+
+    const std::string kit_path = setup->cells.kit_liberty(kCell, setup->corners.corner("tt").twin);
+    const ixems::liberty::Group library = ixems::liberty::parse_file(kit_path);
+    context.conventions = ixems::liberty::read_conventions(library);
+    const ixems::liberty::Group* kit_cell = nullptr;
+    for (const ixems::liberty::Group* group : library.children("cell"))
+        if (group->name() == kCell)
+            kit_cell = group;
+    if (!kit_cell)
+        throw InputError(kit_path + ": no cell " + kCell);
+    for (const auto& pin : ixems::liberty::read_pins(*kit_cell))
+        context.pins[pin.name] = pin;
+    context.arc_template = ixems::deck::read_template(kSource + "/decks/arc.sp");
+    return setup;
+}
+
+ArcSpec sample_arc()
+{
+    return read_sample(kSource + "/cells/sample_ci.toml").arcs.at(0).arc;
+}
+
+// Lines of the deck that start with the given text
+std::vector<std::string> lines_starting(const std::string& text, const std::string& start)
+{
+    std::vector<std::string> found;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(start, 0) == 0)
+            found.push_back(line);
+    return found;
+}
+
+std::vector<double> pwl_numbers(const std::string& line)
+{
+    std::size_t open = line.find("= ["), close = line.rfind(']');
+    EXPECT_NE(open, std::string::npos) << line;
+    EXPECT_NE(close, std::string::npos) << line;
+    std::istringstream words(line.substr(open + 3, close - open - 3));
+    std::vector<double> numbers;
+    double value;
+    while (words >> value)
+        numbers.push_back(value);
+    return numbers;
+}
+
+// Time at which a piecewise-linear signal passes level in the given direction, first after start
+std::optional<double> crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
+                               bool rising, double start)
+{
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (time[i] < start)
+            continue;
+        const double before = value[i - 1], after = value[i];
+        const bool passes = rising ? (before < level && after >= level) : (before > level && after <= level);
+        if (!passes)
+            continue;
+        const double at = time[i - 1] + (level - before) * (time[i] - time[i - 1]) / (after - before);
+        if (at >= start)
+            return at;
+    }
+    return std::nullopt;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    auto upper = std::lower_bound(time.begin(), time.end(), at);
+    if (upper == time.begin())
+        return value.front();
+    if (upper == time.end())
+        return value.back();
+    const std::size_t i = static_cast<std::size_t>(upper - time.begin());
+    return value[i - 1] + (at - time[i - 1]) * (value[i] - value[i - 1]) / (time[i] - time[i - 1]);
+}
+
+}  // namespace
+
+// SAMPLE FILE
+
+TEST(FlowSample, RealSampleLoads)
+{
+    const Sample sample = read_sample(kSource + "/cells/sample_ci.toml");
+    ASSERT_EQ(sample.arcs.size(), 1u);
+    const SampleArc& entry = sample.arcs.front();
+    EXPECT_EQ(entry.arc.cell, kCell);
+    EXPECT_EQ(entry.arc.name, "out_pad_fast");
+    EXPECT_EQ(entry.arc.mode, "push_pull_fast");
+    EXPECT_EQ(entry.arc.input_pin, "OUT");
+    EXPECT_EQ(entry.arc.output_pin, "PAD");
+    EXPECT_EQ(entry.arc.timing_type, "combinational");
+    EXPECT_EQ(entry.arc.timing_sense, "positive_unate");
+    EXPECT_EQ(entry.arc.when, "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW");
+    EXPECT_EQ(entry.corners, std::vector<std::string>{"tt"});
+    EXPECT_EQ(entry.slews, (std::vector<double>{0.01, 0.76, 1.5}));
+    EXPECT_EQ(entry.loads, (std::vector<double>{1.18, 3.46, 15.6}));
+    EXPECT_EQ(entry.line, 3);
+}
+
+TEST(FlowSample, SmallestValuesJustInsideLoad)
+{
+    const Sample sample = read_sample(kCases + "just_inside.toml");
+    ASSERT_EQ(sample.arcs.size(), 1u);
+    EXPECT_EQ(sample.arcs.front().slews, (std::vector<double>{0.01, 0.010001}));
+    EXPECT_EQ(sample.arcs.front().loads, std::vector<double>{1e-06});
+}
+
+TEST(FlowSample, BadFilesNameFileLineAndCause)
+{
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"garbled.toml:5: ", ""},
+        {"unknown_top_key.toml:1: ", "unknown key 'grid'"},
+        {"unknown_arc_key.toml:9: ", "unknown key 'sense'"},
+        {"missing_timing_sense.toml:3: ", "'timing_sense'"},
+        {"slews_repeat.toml:11: ", "must rise strictly"},
+        {"slews_falling.toml:11: ", "must rise strictly"},
+        {"slews_text.toml:11: ", "not a positive number"},
+        {"load_zero.toml:12: ", "not a positive number"},
+        {"load_negative.toml:12: ", "not a positive number"},
+    };
+    for (const auto& [where, cause] : cases) {
+        const std::string file = where.substr(0, where.find(':'));
+        const std::string message = error_of([&] { read_sample(kCases + file); });
+        EXPECT_TRUE(has(message, kCases + where)) << file << ": " << message;
+        EXPECT_TRUE(has(message, cause)) << file << ": " << message;
+    }
+}
+
+TEST(FlowSample, MissingFileThrows)
+{
+    const std::string path = kCases + "no_such_sample.toml";
+    const std::string message = error_of([&] { read_sample(path); });
+    EXPECT_TRUE(has(message, path)) << message;
+    EXPECT_TRUE(has(message, "could not be opened")) << message;
+}
+
+// POINT TIMING
+
+TEST(FlowTiming, EdgesComeInOrder)
+{
+    for (const Point& point : {Point{0.01, 1.18}, Point{0.76, 3.46}, Point{1.5, 15.6}}) {
+        const PointTiming timing = point_timing(point);
+        EXPECT_GT(timing.rise_edge, 0.0);
+        EXPECT_GT(timing.fall_edge, timing.rise_edge);
+        EXPECT_GT(timing.stop, timing.fall_edge);
+    }
+}
+
+TEST(FlowTiming, LargerLoadOrSlowerSlewStopsLater)
+{
+    const std::vector<std::pair<Point, Point>> pairs = {
+        {{0.76, 1.18}, {0.76, 15.6}},
+        {{0.76, 15.6}, {0.76, 1.18}},
+        {{0.01, 3.46}, {1.5, 3.46}},
+        {{1.5, 3.46}, {0.01, 3.46}},
+    };
+    for (const auto& [first, second] : pairs) {
+        const bool second_larger = second.load > first.load || second.slew > first.slew;
+        const double first_stop = point_timing(first).stop, second_stop = point_timing(second).stop;
+        if (second_larger)
+            EXPECT_GT(second_stop, first_stop) << first.slew << "/" << first.load;
+        else
+            EXPECT_GT(first_stop, second_stop) << first.slew << "/" << first.load;
+    }
+}
+
+// ARC DECK
+
+class FlowDeck : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        if (!std::getenv("PDK_ROOT"))
+            GTEST_SKIP() << "PDK_ROOT is not set";
+        setup = kit_setup("tt", {"PAD", "OUT", "VDDIO", "VSSIO"}, "/scratch/gpiov2.spice");
+        arc = sample_arc();
+    }
+
+    std::unique_ptr<KitSetup> setup;
+    ArcSpec arc;
+};
+
+TEST_F(FlowDeck, PositiveUnateOnePoint)
+{
+    const Point point{0.76, 3.46};
+    const ixems::deck::Deck deck = arc_deck(setup->context, arc, {point}, "one_point");
+    const std::string& text = deck.text;
+
+    EXPECT_EQ(deck.name, "one_point");
+    EXPECT_EQ(text.find('{'), std::string::npos);
+    EXPECT_TRUE(has(text, ".include /scratch/gpiov2.spice\n"));
+    EXPECT_TRUE(has(text, "\nxdut pad out vddio vssio sky130_fd_io__top_gpiov2\n"));
+    EXPECT_TRUE(has(text, "\nvstim out 0 pwl("));
+    EXPECT_TRUE(has(text, "\ncload pad 0 "));
+    EXPECT_TRUE(has(text, "\nvvddio vddio 0 3.3\n"));
+    EXPECT_TRUE(has(text, "\nvvcchib vcchib 0 1.8\n"));
+
+    // Thresholds and edges
+    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(out) val=0.9 td=9.5e-09 rise=1 "
+                          "targ v(pad) val=1.65 td=9.5e-09 rise=1\n"))
+        << text;
+    const double fall_edge = point_timing(point).fall_edge;
+    const std::string second_td = "td=" + seconds(fall_edge);
+    EXPECT_TRUE(has(text, "meas tran p0_cell_fall trig v(out) val=0.9 " + second_td + " fall=1 targ v(pad) val=1.65 " +
+                              second_td + " fall=1\n"))
+        << text;
+    EXPECT_TRUE(has(text, "meas tran p0_rise_transition trig v(pad) val=0.66 td=9.5e-09 rise=1 "
+                          "targ v(pad) val=2.64 td=9.5e-09 rise=1\n"))
+        << text;
+    EXPECT_TRUE(has(text, "meas tran p0_fall_transition trig v(pad) val=2.64 " + second_td + " fall=1 "
+                          "targ v(pad) val=0.66 " + second_td + " fall=1\n"))
+        << text;
+
+    // Load and ramp
+    EXPECT_EQ(lines_starting(text, "alter cload"), std::vector<std::string>{"alter cload = 3.46e-12"});
+    const auto stimulus = lines_starting(text, "alter @vstim[pwl]");
+    ASSERT_EQ(stimulus.size(), 1u);
+    const std::vector<double> pwl = pwl_numbers(stimulus.front());
+    ASSERT_EQ(pwl.size(), 10u);
+    EXPECT_NEAR(pwl[2], point_timing(point).rise_edge * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(pwl[5], 1.8);
+    EXPECT_NEAR(pwl[6], fall_edge * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(pwl[9], 0.0);
+    EXPECT_NEAR(0.6 * (pwl[4] - pwl[2]), point.slew * 1e-9, 1e-16);
+    EXPECT_NEAR(0.6 * (pwl[8] - pwl[6]), point.slew * 1e-9, 1e-16);
+
+    EXPECT_EQ(deck.expects, (std::vector<std::string>{"p0_cell_rise", "p0_cell_fall", "p0_rise_transition",
+                                                      "p0_fall_transition"}));
+    const std::string transient = "tran 5e-11 " + seconds(point_timing(point).stop);
+    EXPECT_EQ(lines_starting(text, "tran "), std::vector<std::string>{transient});
+    EXPECT_DOUBLE_EQ(deck.cost_ns, point_timing(point).stop);
+    EXPECT_EQ(count_of(text, "destroy all\n"), 1u);
+}
+
+TEST_F(FlowDeck, PositiveUnateTwoPoints)
+{
+    const std::vector<Point> points = {{1.5, 1.18}, {1.5, 15.6}};
+    const ixems::deck::Deck deck = arc_deck(setup->context, arc, points, "two_points");
+    const std::string& text = deck.text;
+
+    EXPECT_EQ(lines_starting(text, "alter cload"),
+              (std::vector<std::string>{"alter cload = 1.18e-12", "alter cload = 1.56e-11"}));
+    const auto stimulus = lines_starting(text, "alter @vstim[pwl]");
+    ASSERT_EQ(stimulus.size(), 2u);
+    for (std::size_t i = 0; i < 2; ++i) {
+        const std::vector<double> pwl = pwl_numbers(stimulus[i]);
+        ASSERT_EQ(pwl.size(), 10u);
+        EXPECT_NEAR(0.6 * (pwl[4] - pwl[2]), 1.5e-9, 1e-16);
+        EXPECT_NEAR(pwl[6], point_timing(points[i]).fall_edge * 1e-9, 1e-16);
+    }
+    const auto transients = lines_starting(text, "tran ");
+    ASSERT_EQ(transients.size(), 2u);
+    EXPECT_NE(transients[0], transients[1]);
+
+    ASSERT_EQ(deck.expects.size(), 8u);
+    for (std::size_t i = 0; i < 2; ++i) {
+        for (const std::string& table_class : kTableClasses) {
+            const std::string name = measure_name(i, table_class);
+            EXPECT_EQ(std::count(deck.expects.begin(), deck.expects.end(), name), 1) << name;
+            EXPECT_EQ(count_of(text, "meas tran " + name + " "), 1u) << name;
+        }
+    }
+    EXPECT_EQ(count_of(text, "destroy all\n"), 2u);
+    EXPECT_DOUBLE_EQ(deck.cost_ns, point_timing(points[0]).stop + point_timing(points[1]).stop);
+}
+
+TEST_F(FlowDeck, NegativeUnateStartsWithAFall)
+{
+    arc.timing_sense = "negative_unate";
+    const ixems::deck::Deck deck = arc_deck(setup->context, arc, {{0.76, 3.46}}, "negative");
+    const auto measures = lines_starting(deck.text, "meas tran ");
+    ASSERT_EQ(measures.size(), 4u);
+    EXPECT_EQ(measures[0], "meas tran p0_cell_fall trig v(out) val=0.9 td=9.5e-09 rise=1 "
+                           "targ v(pad) val=1.65 td=9.5e-09 fall=1");
+    const std::string second_td = "td=" + seconds(point_timing({0.76, 3.46}).fall_edge);
+    EXPECT_EQ(measures[1], "meas tran p0_cell_rise trig v(out) val=0.9 " + second_td + " fall=1 targ v(pad) val=1.65 " +
+                               second_td + " rise=1");
+    EXPECT_EQ(measures[2], "meas tran p0_fall_transition trig v(pad) val=2.64 td=9.5e-09 fall=1 "
+                           "targ v(pad) val=0.66 td=9.5e-09 fall=1");
+    EXPECT_EQ(measures[3], "meas tran p0_rise_transition trig v(pad) val=0.66 " + second_td +
+                               " rise=1 targ v(pad) val=2.64 " + second_td + " rise=1");
+}
+
+TEST_F(FlowDeck, MissingSupplyNamesTheCellFile)
+{
+    for (auto& cell : setup->cells.cells) {
+        if (cell.name != kCell)
+            continue;
+        auto& supplies = cell.supplies;
+        supplies.erase(std::remove_if(supplies.begin(), supplies.end(),
+                                      [](const ixems::config::Supply& supply) { return supply.pin == "VDDIO"; }),
+                       supplies.end());
+    }
+    const std::string message = error_of([&] { arc_deck(setup->context, arc, {{0.76, 3.46}}, "no_vddio"); });
+    EXPECT_TRUE(has(message, "VDDIO")) << message;
+    EXPECT_TRUE(has(message, kSource + "/cells/pads.toml:")) << message;
+}
+
+TEST_F(FlowDeck, NonUnateThrows)
+{
+    arc.timing_sense = "non_unate";
+    const std::string message = error_of([&] { arc_deck(setup->context, arc, {{0.76, 3.46}}, "non_unate"); });
+    EXPECT_TRUE(has(message, "non_unate")) << message;
+}
+
+TEST(FlowSample, NonUnateSampleNamesFileAndLine)
+{
+    const std::string path = kCases + "non_unate.toml";
+    const std::string message = error_of([&] { read_sample(path); });
+    EXPECT_TRUE(has(message, "non_unate")) << message;
+    EXPECT_TRUE(has(message, path + ":8: ")) << message;
+}
+
+// HAND CALCULATION
+
+TEST(FlowHand, MeasuresMatchTheWaveform)
+{
+    if (!std::getenv("PDK_ROOT"))
+        GTEST_SKIP() << "PDK_ROOT is not set";
+    const fs::path folder = fresh_folder("hand");
+
+    // Prepared netlist of the real kit
+    auto setup = kit_setup("tt", {}, (folder / "gpiov2.spice").string());
+    const auto substitutions = ixems::netlist::read_substitutions(kSource + "/netlist/substitutions.toml");
+    const auto bins = ixems::netlist::read_model_bins(setup->corners.model_file, "tt");
+    const auto prepared = ixems::netlist::prepare(setup->cells.kit_spice, kCell, substitutions, bins);
+    ixems::netlist::write_prepared(prepared, setup->context.netlist_path);
+    setup->context.ports = prepared.ports;
+
+    // Deck with a waveform dump
+    const Point point{0.76, 3.46};
+    ixems::deck::Deck deck = arc_deck(setup->context, sample_arc(), {point}, "hand");
+    const fs::path wave = folder / "wave.txt";
+    ASSERT_EQ(count_of(deck.text, "destroy all\n"), 1u);
+    deck.text.replace(deck.text.find("destroy all\n"), 0, "wrdata " + wave.string() + " v(out) v(pad)\n");
+    std::ofstream(folder / "hand.sp") << deck.text;
+    std::ofstream(folder / ".spiceinit") << ixems::engine::kSpiceinit;
+
+    const std::string command = "cd '" + folder.string() + "' && ngspice -b hand.sp > hand.log 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0) << read_text(folder / "hand.log");
+    const std::string log = read_text(folder / "hand.log");
+    const ixems::engine::Parsed parsed = ixems::engine::parse_results(log, deck.expects);
+    ASSERT_TRUE(parsed.problems.empty()) << parsed.problems.front() << "\n" << log;
+
+    // Waveform columns: time v(out) time v(pad)
+    std::vector<double> time, input, output;
+    std::ifstream rows(wave);
+    ASSERT_TRUE(rows) << wave;
+    std::string row;
+    while (std::getline(rows, row)) {
+        std::istringstream fields(row);
+        double t_in, v_in, t_out, v_out;
+        ASSERT_TRUE(static_cast<bool>(fields >> t_in >> v_in >> t_out >> v_out)) << "garbled row: " << row;
+        ASSERT_EQ(t_in, t_out) << row;
+        time.push_back(t_in);
+        input.push_back(v_in);
+        output.push_back(v_out);
+    }
+    ASSERT_GT(time.size(), 100u);
+
+    // Crossings at 50% of 1.8 V on OUT and 50%, 20%, 80% of 3.3 V on PAD
+    const PointTiming timing = point_timing(point);
+    const double first_td = (timing.rise_edge - 0.5) * 1e-9, second_td = timing.fall_edge * 1e-9;
+    auto at = [&](const std::vector<double>& value, double level, bool rising, double start) {
+        const auto found = crossing(time, value, level, rising, start);
+        EXPECT_TRUE(found.has_value()) << level << (rising ? " rising" : " falling") << " after " << start;
+        return found.value_or(std::nan(""));
+    };
+    const double in_rise = at(input, 0.9, true, first_td), in_fall = at(input, 0.9, false, second_td);
+    std::map<std::string, double> hand;
+    hand["p0_cell_rise"] = at(output, 1.65, true, first_td) - in_rise;
+    hand["p0_cell_fall"] = at(output, 1.65, false, second_td) - in_fall;
+    hand["p0_rise_transition"] = at(output, 2.64, true, first_td) - at(output, 0.66, true, first_td);
+    hand["p0_fall_transition"] = at(output, 0.66, false, second_td) - at(output, 2.64, false, second_td);
+
+    for (const auto& [name, value] : hand) {
+        ASSERT_EQ(parsed.values.count(name), 1u) << name;
+        const double measured = parsed.values.at(name);
+        EXPECT_NEAR(measured, value, std::max(0.01 * std::fabs(value), 2e-12)) << name;
+    }
+
+    // The input ramp itself, 20% to 80% of 1.8 V
+    EXPECT_NEAR(at(input, 1.44, true, first_td) - at(input, 0.36, true, first_td), 0.76e-9, 0.0076e-9);
+    EXPECT_NEAR(at(input, 0.36, false, second_td) - at(input, 1.44, false, second_td), 0.76e-9, 0.0076e-9);
+
+    EXPECT_GT(hand["p0_cell_rise"], 1e-9);
+    EXPECT_LT(hand["p0_cell_rise"], 6e-9);
+    EXPECT_GT(std::fabs(hand["p0_cell_rise"] - hand["p0_cell_fall"]), 2e-12);
+
+    // The pad settles before each next edge
+    EXPECT_NEAR(value_at(time, output, timing.fall_edge * 1e-9), 3.3, 0.033);
+    EXPECT_NEAR(value_at(time, output, timing.stop * 1e-9), 0.0, 0.033);
+}
