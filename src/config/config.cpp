@@ -272,11 +272,17 @@ Mode read_mode(const Reader& reader, const toml::table& table, const std::string
 Cell read_cell(const Reader& reader, const toml::table& table)
 {
     const std::string where = "cell at line " + std::to_string(line_of(table));
-    reader.check_keys(table, {"name", "supply", "power_up", "static_levels", "open_pins", "mode"}, where);
+    reader.check_keys(table, {"name", "supply", "power_up", "static_levels", "open_pins", "mode", "extracted"}, where);
 
     Cell cell;
     cell.line = line_of(table);
     cell.name = reader.text(table, "name", where);
+    if (table.contains("extracted")) {
+        cell.extracted = reader.text(table, "extracted", where);
+        const auto at = cell.extracted.find("{cell}");
+        if (at != std::string::npos)
+            cell.extracted.replace(at, 6, cell.name);
+    }
     const std::string named = "cell " + cell.name;
 
     std::map<std::string, std::string> role;  // pin -> where it is already used

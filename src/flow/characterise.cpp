@@ -1,6 +1,7 @@
 #include "flow/characterise.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -175,7 +176,14 @@ Setup prepare(const Options& options, std::ostream& out)
     for (const auto& cell : setup.cells.cells) {
         if (!needed.count(cell.name))
             continue;
-        const auto prepared = netlist::prepare(setup.cells.kit_spice, cell.name, substitutions, bins);
+        std::string source = setup.cells.kit_spice;
+        if (!cell.extracted.empty()) {
+            source = cell.extracted;
+            if (!fs::exists(source))
+                throw InputError(at_line(setup.cells.path, cell.line) + "the extracted netlist " + source +
+                                 " of " + cell.name + " is missing; make extract writes it");
+        }
+        const auto prepared = netlist::prepare(source, cell.name, substitutions, bins);
         const std::string path = fs::absolute(fs::path(options.build) / "netlist" / (cell.name + ".spice")).string();
         netlist::write_prepared(prepared, path);
         setup.netlists[cell.name] = path;
@@ -308,6 +316,7 @@ ArcResult build_arc(const CellContext& context, const SampleArc& entry, const Op
 
     std::map<std::pair<double, double>, std::map<std::string, double>> runs;
     std::vector<std::string> failures;
+    std::map<std::array<double, 4>, double> passed_cells;   // cell bounds -> worst centre error, %
     for (int pass = 1;; ++pass) {
         result.passes = pass;
         std::vector<Point> missing;
@@ -342,11 +351,27 @@ ArcResult build_arc(const CellContext& context, const SampleArc& entry, const Op
         }
 
         // REFINEMENT
-        const auto centres = centre_points(result.slews, result.loads);
+        // A cell whose four corners are unchanged since it passed gives the same centre error, so it is not run again
+        std::vector<Point> centres;
+        std::vector<std::array<double, 4>> cells;
+        result.worst_centre_pct = 0.0;
+        for (std::size_t i = 0; i + 1 < result.slews.size(); ++i) {
+            for (std::size_t j = 0; j + 1 < result.loads.size(); ++j) {
+                const std::array<double, 4> cell = {result.slews[i], result.slews[i + 1], result.loads[j],
+                                                    result.loads[j + 1]};
+                auto passed = passed_cells.find(cell);
+                if (passed != passed_cells.end()) {
+                    result.worst_centre_pct = std::max(result.worst_centre_pct, passed->second);
+                    continue;
+                }
+                centres.push_back({(cell[0] + cell[1]) / 2, (cell[2] + cell[3]) / 2});
+                cells.push_back(cell);
+            }
+        }
         const auto direct = run_points(context, entry.arc, centres, "centre", options, cache, out, failures);
         std::set<double> new_slews, new_loads;
-        result.worst_centre_pct = 0.0;
-        for (const Point& c : centres) {
+        for (std::size_t k = 0; k < centres.size(); ++k) {
+            const Point& c = centres[k];
             result.refinement.push_back(c);
             auto found = direct.find({c.slew, c.load});
             if (found == direct.end()) {
@@ -357,12 +382,16 @@ ArcResult build_arc(const CellContext& context, const SampleArc& entry, const Op
                 return result;
             }
             std::map<std::string, liberty::Table> missed;
+            double cell_worst = 0.0;
             for (const auto& [table_class, value] : found->second) {
                 const double error = std::fabs(result.tables.at(table_class).lookup(c.slew, c.load) - value);
-                result.worst_centre_pct = std::max(result.worst_centre_pct, 100.0 * error / std::fabs(value));
+                cell_worst = std::max(cell_worst, 100.0 * error / std::fabs(value));
                 if (error > std::max(kHalfLimitPct / 100.0 * std::fabs(value), kHalfLimitNs))
                     missed[table_class] = result.tables.at(table_class);
             }
+            result.worst_centre_pct = std::max(result.worst_centre_pct, cell_worst);
+            if (missed.empty())
+                passed_cells[cells[k]] = cell_worst;
             for (const auto& [table_class, table] : missed) {
                 const auto axes = axes_to_refine({{table_class, table}}, c);
                 if (axes.first)

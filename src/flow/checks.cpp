@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 
 #include <nlohmann/json.hpp>
 
@@ -51,6 +52,51 @@ std::vector<check::Point> refinement_points(const fs::path& record_path, const S
 
 }  // namespace
 
+double pin_capacitance(const liberty::Group& library, const std::string& cell, const std::string& pin,
+                       const std::string& path)
+{
+    for (const liberty::Group* group : library.children("cell")) {
+        if (group->names.empty() || group->names.front() != cell)
+            continue;
+        for (const auto& info : liberty::read_pins(*group)) {
+            if (info.name != pin)
+                continue;
+            if (info.direction != "inout")
+                return 0.0;
+            if (!info.capacitance)
+                throw InputError(path + ": bidirectional pin " + pin + " of " + cell + " has no capacitance");
+            return *info.capacitance;
+        }
+    }
+    throw InputError(path + ": no pin " + pin + " of " + cell);
+}
+
+liberty::Arc at_external_load(const liberty::Arc& ours, double kit_pin, double our_pin)
+{
+    liberty::Arc shifted = ours;
+    for (auto& [table_class, table] : shifted.tables)
+        for (double& load : table.index_2)
+            load += kit_pin - our_pin;
+    return shifted;
+}
+
+namespace {
+
+double ours_pin_capacitance(const std::string& path, const std::string& cell, const std::string& pin)
+{
+    const liberty::Group library = liberty::parse_file(path);
+    for (const liberty::Group* group : library.children("cell")) {
+        if (group->names.empty() || group->names.front() != cell)
+            continue;
+        for (const auto& info : liberty::read_pins(*group))
+            if (info.name == pin)
+                return info.capacitance.value_or(0.0);
+    }
+    throw InputError(path + ": no pin " + pin + " of " + cell);
+}
+
+}  // namespace
+
 int run_checks(const Options& options, double kit_limit_pct, std::ostream& out)
 {
     Setup setup = prepare(options, out);
@@ -93,7 +139,19 @@ int run_checks(const Options& options, double kit_limit_pct, std::ostream& out)
                 if (!kit)
                     throw InputError(kit_path + ": no " + entry.arc.timing_type + " arc from " + entry.arc.input_pin +
                                      " to " + entry.arc.output_pin + " when " + entry.arc.when);
-                const auto median = check::kit_median(*ours, *kit, kit_limit_pct, label);
+                // The kit indexes its PAD tables by the whole net capacitance, its own pin capacitance included
+                // (its power tables of the same arc start at 0.01 pF where the delay tables start at 1.12721 pF),
+                // as OpenSTA sums a bidirectional pin's own capacitance into its load. Both tables are
+                // compared at one external load.
+                const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
+                const double our_pin = ours_pin_capacitance(lib_path.string(), entry.arc.cell, entry.arc.output_pin);
+                const liberty::Arc shifted = at_external_load(*ours, kit_pin, our_pin);
+                auto median = check::kit_median(shifted, *kit, kit_limit_pct, label);
+                for (auto& figure : median.by_class) {
+                    std::ostringstream note;
+                    note << "; kit looked up at our load plus " << kit_pin - our_pin << " pF of pin capacitance";
+                    figure.detail += note.str();
+                }
                 medians.insert(medians.end(), median.by_class.begin(), median.by_class.end());
             }
 
