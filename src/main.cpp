@@ -11,11 +11,9 @@ namespace po = boost::program_options;
 
 namespace {
 
-constexpr double kKitMedianPlainPct = 25.0;   // plain netlists
-
 int usage(const po::options_description& options)
 {
-    std::cerr << "usage: ixems plan|characterise|check [options]\n" << options;
+    std::cerr << "usage: ixems lvs-schematic|plan|characterise|check [options]\n" << options;
     return 2;
 }
 
@@ -33,6 +31,7 @@ int main(int argc, char** argv)
         ("corners", po::value(&options.corners)->default_value(options.corners), "corner file")
         ("substitutions", po::value(&options.substitutions)->default_value(options.substitutions), "netlist substitutions")
         ("sample", po::value(&options.sample)->default_value(options.sample), "arcs, corners and grids to build")
+        ("layout-match", po::value(&options.layout_match)->default_value(options.layout_match), "edits that let the extractor match the kit's layout")
         ("decks", po::value(&options.decks)->default_value(options.decks), "deck template folder")
         ("build", po::value(&options.build)->default_value(options.build), "output folder")
         ("corner", po::value(&options.only_corner), "build only this corner")
@@ -58,12 +57,14 @@ int main(int argc, char** argv)
         if (options.pool.workers < 1)
             throw ixems::InputError("--workers must be at least 1");
 
+        if (command == "lvs-schematic")
+            return ixems::flow::lvs_schematics(options, std::cout, std::cerr);
         if (command == "plan")
             return ixems::flow::plan(options, std::cout);
         if (command == "characterise")
             return ixems::flow::characterise(options, std::cout);
         if (command == "check")
-            return ixems::flow::run_checks(options, kKitMedianPlainPct, std::cout);
+            return ixems::flow::run_checks(options, std::cout);
         return usage(described);
     } catch (const po::error& error) {
         std::cerr << "ixems: " << error.what() << "\n";

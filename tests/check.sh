@@ -40,6 +40,13 @@ else
 fi
 elapsed "unit tests" "$start"
 
+# EXTRACTION
+stage "extraction of the kit's layout"
+start=$(date +%s)
+make --no-print-directory extract BUILD="$BUILD"
+item "extract" $?
+elapsed "extraction" "$start"
+
 # PLAN
 stage "plan of the CI sample (allowance $ALLOWANCE_NS simulated ns)"
 "$IXEMS" plan --sample "$SAMPLE" --allowance "$ALLOWANCE_NS"

@@ -18,6 +18,7 @@
 #include "engine/cache.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
+#include "netlist/layout_match.hpp"
 #include "netlist/netlist.hpp"
 
 namespace fs = std::filesystem;
@@ -266,6 +267,29 @@ std::map<std::pair<double, double>, std::map<std::string, double>> run_points(
         }
     }
     return values;
+}
+
+// LVS SCHEMATICS
+
+int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log)
+{
+    const auto cells = config::read_cells(options.cells);
+    const auto edits = netlist::read_layout_match(options.layout_match);
+    for (const auto& cell : cells.cells) {
+        if (cell.extracted.empty())
+            continue;
+        const auto closure = netlist::closure(cells.kit_spice, cell.name);
+        const fs::path path = fs::path(options.build) / "netlist" / (cell.name + ".lvs.spice");
+        fs::create_directories(path.parent_path());
+        std::ofstream file(path);
+        file << netlist::lvs_schematic(closure, edits);
+        if (!file)
+            throw InputError(path.string() + ": cannot be written");
+        log << "wrote " << path.string() << " with " << edits.sizes.size() << " size and " << edits.nodes.size()
+            << " node edits\n";
+        out << cell.name << "\n";
+    }
+    return 0;
 }
 
 // PLAN

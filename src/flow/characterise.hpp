@@ -17,6 +17,7 @@ struct Options {
     std::string corners = "corners/sky130.toml";
     std::string substitutions = "netlist/substitutions.toml";
     std::string sample = "cells/sample_ci.toml";
+    std::string layout_match = "netlist/layout_match.toml";
     std::string decks = "decks";
     std::string build = "build";
     std::string only_corner;            // empty: every corner of the sample
@@ -56,6 +57,9 @@ std::map<std::pair<double, double>, std::map<std::string, double>> run_points(
     const Options& options, engine::Cache& cache, std::ostream& out, std::vector<std::string>& failures);
 
 std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre);
+
+// Writes BUILD/netlist/CELL.lvs.spice for every cell characterised on an extraction, and prints the cell names
+int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log);
 
 int plan(const Options& options, std::ostream& out);
 int characterise(const Options& options, std::ostream& out);

@@ -25,6 +25,8 @@ namespace ixems::flow {
 namespace {
 
 constexpr double kUnseenLimitPct = 5.0;
+constexpr double kKitMedianPlainPct = 25.0;       // tables from the kit's plain netlists
+constexpr double kKitMedianExtractedPct = 10.0;   // tables from extracted netlists
 constexpr double kUnseenLimitPs = 2.0;
 
 std::vector<check::Point> refinement_points(const fs::path& record_path, const SampleArc& entry,
@@ -97,7 +99,7 @@ double ours_pin_capacitance(const std::string& path, const std::string& cell, co
 
 }  // namespace
 
-int run_checks(const Options& options, double kit_limit_pct, std::ostream& out)
+int run_checks(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
     engine::Cache cache(engine::default_cache_path());
@@ -146,10 +148,13 @@ int run_checks(const Options& options, double kit_limit_pct, std::ostream& out)
                 const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
                 const double our_pin = ours_pin_capacitance(lib_path.string(), entry.arc.cell, entry.arc.output_pin);
                 const liberty::Arc shifted = at_external_load(*ours, kit_pin, our_pin);
-                auto median = check::kit_median(shifted, *kit, kit_limit_pct, label);
+                const bool extracted = !setup.cells.cell(entry.arc.cell).extracted.empty();
+                auto median = check::kit_median(shifted, *kit,
+                                                extracted ? kKitMedianExtractedPct : kKitMedianPlainPct, label);
                 for (auto& figure : median.by_class) {
                     std::ostringstream note;
-                    note << "; kit looked up at our load plus " << kit_pin - our_pin << " pF of pin capacitance";
+                    note << "; " << (extracted ? "extracted" : "plain") << " netlist; kit looked up at our load plus "
+                         << kit_pin - our_pin << " pF of pin capacitance";
                     figure.detail += note.str();
                 }
                 medians.insert(medians.end(), median.by_class.begin(), median.by_class.end());

@@ -16,6 +16,6 @@ double pin_capacitance(const liberty::Group& library, const std::string& cell, c
 liberty::Arc at_external_load(const liberty::Arc& ours, double kit_pin, double our_pin);
 
 // Reads the written libraries and holds them against the kit and against fresh direct runs
-int run_checks(const Options& options, double kit_limit_pct, std::ostream& out);
+int run_checks(const Options& options, std::ostream& out);
 
 }  // namespace ixems::flow

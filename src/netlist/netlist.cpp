@@ -737,6 +737,11 @@ Prepared prepare(const std::string& kit_spice, const std::string& cell, const st
     return prepared;
 }
 
+Prepared closure(const std::string& kit_spice, const std::string& cell)
+{
+    return prepare(kit_spice, cell, {}, {});
+}
+
 void write_prepared(const Prepared& prepared, const std::string& path)
 {
     fs::path target(path);

@@ -35,6 +35,9 @@ struct Prepared {
 Prepared prepare(const std::string& kit_spice, const std::string& cell, const std::vector<Substitution>& substitutions,
                  const ModelBins& bins);
 
+// The cell and every subckt below it as the kit writes them, with no substitution and no bin check
+Prepared closure(const std::string& kit_spice, const std::string& cell);
+
 void write_prepared(const Prepared& prepared, const std::string& path);  // creates parent folders
 
 }  // namespace ixems::netlist

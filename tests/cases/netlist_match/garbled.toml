@@ -1,0 +1,4 @@
+reason = "Garbled"
+
+[[size]
+path = "Xa/Xs/RI1"

@@ -1,0 +1,6 @@
+reason = "One device of a shared subckt"
+
+[[size]]
+path = "Xa/Xs/RI1"
+w = 0.26
+l = 0.01

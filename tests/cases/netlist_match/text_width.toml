@@ -1,0 +1,6 @@
+reason = "Width given as text"
+
+[[size]]
+path = "Xa/Xs/RI1"
+w = "0.26"
+l = 0.01
