@@ -14,10 +14,12 @@
 {power_up}
 
 * DRIVEN INPUT OPPOSES EACH PULL
-vdata {data_node} 0 pwl(0 0 {first_window} 0 {first_window_ramp} {data_high})
+vdata {data_node} 0 pwl(0 0 {second_window} 0 {second_window_ramp} {data_high})
 
 * PULLS
-vpull pull 0 pwl(0 {pad_high} {first_window} {pad_high} {first_window_ramp} 0)
+* The pad pull starts only after the power-up: pulled high from time zero, the undecided latches
+* of the extracted netlist stall the transient at its first steps
+vpull pull 0 pwl(0 0 {first_window} 0 {first_window_ramp} {pad_high} {second_window} {pad_high} {second_window_ramp} 0)
 rpull pull {pad_node} {pad_pull_ohm}
 rtie_hi {tie_high_node} 0 {tie_pull_ohm}
 rtie_lo {tie_low_node} vtiepull {tie_pull_ohm}

@@ -18,9 +18,10 @@ namespace {
 
 constexpr double kPowerUpStart = 1.0;     // ns
 constexpr double kPowerUpRamp = 0.1;      // ns
-constexpr double kWindow = 40.0;          // ns each pull is held
+constexpr double kPullStart = 3.0;        // ns, after the power-up
+constexpr double kWindow = 20.0;          // ns each pull is held
 constexpr double kEdge = 0.1;             // ns
-constexpr double kPadPullOhm = 5e3;       // 5.5 ns against about 1.1 pF at the pad, so a window is 7 time constants
+constexpr double kPadPullOhm = 2e3;       // 4 ns against about 2 pF at the extracted pad, so a window is 5 time constants
 constexpr double kTiePullOhm = 100e3;
 
 std::string number(double value)
@@ -89,8 +90,10 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
         {"power_up", power_up.str()},
         {"data_node", node_name(logic.data)},
         {"data_high", number(pin_voltage(context, logic.data))},
-        {"first_window", seconds(kWindow)},
-        {"first_window_ramp", seconds(kWindow + kEdge)},
+        {"first_window", seconds(kPullStart)},
+        {"first_window_ramp", seconds(kPullStart + kEdge)},
+        {"second_window", seconds(kPullStart + kWindow)},
+        {"second_window_ramp", seconds(kPullStart + kWindow + kEdge)},
         {"pad_high", number(pad_high)},
         {"pad_node", node_name(logic.pad)},
         {"pad_pull_ohm", number(kPadPullOhm)},
@@ -99,14 +102,14 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
         {"tie_pull_ohm", number(kTiePullOhm)},
         {"ports", ports.str()},
         {"cell", cell.name},
-        {"stop", seconds(2 * kWindow)},
-        {"first_sample", seconds(kWindow - 1.0)},
-        {"second_sample", seconds(2 * kWindow - 1.0)},
+        {"stop", seconds(kPullStart + 2 * kWindow)},
+        {"first_sample", seconds(kPullStart + kWindow - 1.0)},
+        {"second_sample", seconds(kPullStart + 2 * kWindow - 1.0)},
     };
     deck::Deck result;
     result.name = deck_name;
     result.text = deck::fill(template_text, values, "decks/standin_logic.sp");
-    result.cost_ns = deck::transient_cost_ns({2 * kWindow});
+    result.cost_ns = deck::transient_cost_ns({kPullStart + 2 * kWindow});
     result.expects = {"pad_pulled_high", "pad_pulled_low", "tie_high", "tie_low"};
     return result;
 }
