@@ -263,21 +263,4 @@ TEST(NetlistMatchKit, Gpiov2TableEditsOneDevicePerRow)
     EXPECT_FALSE(has(text, "w=5.4 l=0.6"));
 }
 
-// Writes the schematic for `signoff extract` to $IXEMS_LVS_SCHEMATIC; run with --gtest_also_run_disabled_tests
-TEST(NetlistMatchKit, DISABLED_WritesGpiov2SchematicForTheExtractor)
-{
-    const char* target = std::getenv("IXEMS_LVS_SCHEMATIC");
-    ASSERT_NE(target, nullptr) << "IXEMS_LVS_SCHEMATIC names no file to write";
-    ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
-    std::string text = lvs_schematic(closure(kit_spice(), gpiov2), read_layout_match(source_dir + "/netlist/layout_match.toml"));
-
-    std::filesystem::path path(target);
-    if (path.has_parent_path())
-        std::filesystem::create_directories(path.parent_path());
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    ASSERT_TRUE(out) << "cannot write " << target;
-}
-
 }  // namespace
