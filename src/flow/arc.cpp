@@ -21,16 +21,47 @@ constexpr double kSettleBase = 5.0;       // ns after an input edge before the n
 constexpr double kSettlePerPf = 0.3;      // ns of settling per pF of load
 constexpr double kMaxStep = 0.05;         // ns, largest transient step
 
-std::string number(double value)
+std::string number(double value) { return spice_number(value); }
+std::string seconds(double ns) { return spice_seconds(ns); }
+
+}  // namespace
+
+std::string spice_number(double value)
 {
     char text[40];
     std::snprintf(text, sizeof text, "%.9g", value);
     return text;
 }
 
-std::string seconds(double ns) { return number(ns * 1e-9); }
+std::string spice_seconds(double ns) { return spice_number(ns * 1e-9); }
 
-}  // namespace
+PinSources pin_sources(const CellContext& context, const std::map<std::string, int>& levels,
+                       const std::vector<std::string>& skip)
+{
+    const config::Cell& cell = *context.cell;
+    std::ostringstream supplies, power_up, statics, ports;
+    for (const auto& supply : cell.supplies) {
+        supplies << "v" << node_name(supply.pin) << " " << node_name(supply.pin) << " 0 "
+                 << number(config::rail_voltage(supply.rail, *context.corner)) << "\n";
+    }
+    double start = kPowerUpStart;
+    for (const auto& pin : cell.power_up) {
+        const double level = levels.count(pin) ? levels.at(pin) * pin_voltage(context, pin) : 0.0;
+        power_up << "v" << node_name(pin) << " " << node_name(pin) << " 0 pwl(0 0 " << seconds(start) << " 0 "
+                 << seconds(start + kPowerUpRamp) << " " << number(level) << ")\n";
+        start += 1.0;
+    }
+    for (const auto& [pin, level] : levels) {
+        if (std::find(cell.power_up.begin(), cell.power_up.end(), pin) != cell.power_up.end() ||
+            std::find(skip.begin(), skip.end(), pin) != skip.end())
+            continue;
+        statics << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << number(level * pin_voltage(context, pin))
+                << "\n";
+    }
+    for (std::size_t i = 0; i < context.ports.size(); ++i)
+        ports << (i ? " " : "") << node_name(context.ports[i]);
+    return {supplies.str(), power_up.str(), statics.str(), ports.str()};
+}
 
 std::string node_name(const std::string& pin)
 {
@@ -85,32 +116,10 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
     if (!positive && arc.timing_sense != "negative_unate")
         throw InputError("arc " + arc.name + ": timing_sense " + arc.timing_sense + " has no deck");
 
-    // SUPPLIES
-    std::ostringstream supplies;
-    for (const auto& supply : cell.supplies) {
-        supplies << "v" << node_name(supply.pin) << " " << node_name(supply.pin) << " 0 "
-                 << number(config::rail_voltage(supply.rail, corner)) << "\n";
-    }
-
-    // STATIC PINS
-    std::ostringstream statics;
-    std::ostringstream power_up;
-    std::vector<std::string> moving = cell.mode(arc.mode).moving;
-    double start = kPowerUpStart;
-    for (const auto& pin : cell.power_up) {
-        const double level = levels.count(pin) ? levels.at(pin) * pin_voltage(context, pin) : 0.0;
-        power_up << "v" << node_name(pin) << " " << node_name(pin) << " 0 pwl(0 0 " << seconds(start) << " 0 "
-                 << seconds(start + kPowerUpRamp) << " " << number(level) << ")\n";
-        start += 1.0;
-    }
-    for (const auto& [pin, level] : levels) {
-        if (std::find(cell.power_up.begin(), cell.power_up.end(), pin) != cell.power_up.end())
-            continue;
-        if (pin == arc.input_pin || std::find(moving.begin(), moving.end(), pin) != moving.end())
-            continue;
-        statics << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << number(level * pin_voltage(context, pin))
-                << "\n";
-    }
+    // SOURCES
+    std::vector<std::string> skip = cell.mode(arc.mode).moving;
+    skip.push_back(arc.input_pin);
+    const PinSources sources = pin_sources(context, levels, skip);
 
     // POINTS
     const std::string in = node_name(arc.input_pin);
@@ -172,24 +181,19 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
         stops.push_back(t.stop);
     }
 
-    // PORTS
-    std::ostringstream ports;
-    for (std::size_t i = 0; i < context.ports.size(); ++i)
-        ports << (i ? " " : "") << node_name(context.ports[i]);
-
     const std::map<std::string, std::string> values = {
         {"title", "arc " + arc.name + " of " + cell.name + " at " + corner.name},
         {"model_file", context.corners->model_file},
         {"section", corner.section},
         {"netlist", context.netlist_path},
         {"temp", number(corner.temp_c)},
-        {"supplies", supplies.str()},
-        {"static_pins", statics.str()},
-        {"power_up", power_up.str()},
+        {"supplies", sources.supplies},
+        {"static_pins", sources.statics},
+        {"power_up", sources.power_up},
         {"input_node", in},
         {"input_start", "0"},
         {"output_node", out},
-        {"ports", ports.str()},
+        {"ports", sources.ports},
         {"cell", cell.name},
         {"points", block.str()},
     };

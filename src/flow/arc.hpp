@@ -37,6 +37,15 @@ struct CellContext {
 };
 
 std::string node_name(const std::string& pin);
+std::string spice_number(double value);
+std::string spice_seconds(double ns);
+
+// Voltage sources of a deck: every supply, the power-up pins rising in turn, and each held pin but those skipped
+struct PinSources {
+    std::string supplies, power_up, statics, ports;
+};
+PinSources pin_sources(const CellContext& context, const std::map<std::string, int>& levels,
+                       const std::vector<std::string>& skip);
 double pin_voltage(const CellContext& context, const std::string& pin);   // the pin's related power rail at the corner
 
 // Timing of one point inside its transient

@@ -316,6 +316,11 @@ int plan(const Options& options, std::ostream& out)
         }
     }
     deck::print_plan(plan, out);
+    if (!options.write_decks.empty()) {
+        fs::create_directories(options.write_decks);
+        for (const auto& d : plan.decks)
+            std::ofstream(fs::path(options.write_decks) / (d.name + ".sp")) << d.text;
+    }
     deck::check_bound(plan, options.bound_ns);
     if (options.allowance_ns > 0 && plan.total_ns() > options.allowance_ns) {
         out << "plan: " << plan.total_ns() << " ns is over the allowance of " << options.allowance_ns << " ns\n";

@@ -21,6 +21,7 @@ struct Options {
     std::string decks = "decks";
     std::string build = "build";
     std::string only_corner;            // empty: every corner of the sample
+    std::string write_decks;            // plan: a folder to write every planned deck into, for reading
     double bound_ns = 400.0;            // the most one deck may simulate
     double allowance_ns = 0.0;          // the most the whole first pass may simulate; 0 for none
     engine::PoolOptions pool;

@@ -16,22 +16,14 @@ namespace ixems::flow {
 
 namespace {
 
-constexpr double kPowerUpStart = 1.0;     // ns
-constexpr double kPowerUpRamp = 0.1;      // ns
 constexpr double kPullStart = 3.0;        // ns, after the power-up
 constexpr double kWindow = 20.0;          // ns each pull is held
 constexpr double kEdge = 0.1;             // ns
 constexpr double kPadPullOhm = 2e3;       // 4 ns against about 2 pF at the extracted pad, so a window is 5 time constants
 constexpr double kTiePullOhm = 100e3;
 
-std::string number(double value)
-{
-    char text[40];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-std::string seconds(double ns) { return number(ns * 1e-9); }
+std::string number(double value) { return spice_number(value); }
+std::string seconds(double ns) { return spice_seconds(ns); }
 
 }  // namespace
 
@@ -57,26 +49,7 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
     const config::Corner& corner = *context.corner;
     const auto levels = cell.levels(logic.mode);
 
-    std::ostringstream supplies, statics, power_up, ports;
-    for (const auto& supply : cell.supplies)
-        supplies << "v" << node_name(supply.pin) << " " << node_name(supply.pin) << " 0 "
-                 << number(config::rail_voltage(supply.rail, corner)) << "\n";
-    double start = kPowerUpStart;
-    for (const auto& pin : cell.power_up) {
-        const double level = levels.count(pin) ? levels.at(pin) * pin_voltage(context, pin) : 0.0;
-        power_up << "v" << node_name(pin) << " " << node_name(pin) << " 0 pwl(0 0 " << seconds(start) << " 0 "
-                 << seconds(start + kPowerUpRamp) << " " << number(level) << ")\n";
-        start += 1.0;
-    }
-    for (const auto& [pin, level] : levels) {
-        if (pin == logic.data ||
-            std::find(cell.power_up.begin(), cell.power_up.end(), pin) != cell.power_up.end())
-            continue;
-        statics << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << number(level * pin_voltage(context, pin))
-                << "\n";
-    }
-    for (std::size_t i = 0; i < context.ports.size(); ++i)
-        ports << (i ? " " : "") << node_name(context.ports[i]);
+    const PinSources sources = pin_sources(context, levels, {logic.data});
 
     const double pad_high = pin_voltage(context, logic.pad);
     const std::map<std::string, std::string> values = {
@@ -85,9 +58,9 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
         {"section", corner.section},
         {"netlist", context.netlist_path},
         {"temp", number(corner.temp_c)},
-        {"supplies", supplies.str()},
-        {"static_pins", statics.str()},
-        {"power_up", power_up.str()},
+        {"supplies", sources.supplies},
+        {"static_pins", sources.statics},
+        {"power_up", sources.power_up},
         {"data_node", node_name(logic.data)},
         {"data_high", number(pin_voltage(context, logic.data))},
         {"first_window", seconds(kPullStart)},
@@ -100,7 +73,7 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
         {"tie_high_node", node_name(logic.tie_high)},
         {"tie_low_node", node_name(logic.tie_low)},
         {"tie_pull_ohm", number(kTiePullOhm)},
-        {"ports", ports.str()},
+        {"ports", sources.ports},
         {"cell", cell.name},
         {"stop", seconds(kPullStart + 2 * kWindow)},
         {"first_sample", seconds(kPullStart + kWindow - 1.0)},
