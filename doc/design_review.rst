@@ -81,7 +81,7 @@ First review
      - PAD to IN transitions are capped at the PAD pin's max_transition of 25 ns.
      - not built yet: waits for the PAD to IN arcs (ixems:liberty:pad_in).
    * - R14
-     - A full-run deck simulated 20,390 ns, longer than a working session, and the cache was lost at each checkout.
+     - A full-run deck simulated 20,390 ns (5.7 hours in one piece), and the cache was lost at each checkout.
      - medium
      - The planner refuses a deck over its bound and splits slow ramps; the cache lives outside the work tree; the full run can be made by corner.
      - Planner.FirstDeckOverTheBoundIsNamed, Cache.DefaultPathOrder and Cache.EmptyHomeGivesBuildCache; ``make characterise CORNER=...``. The split by load is exercised only by the full sample, which has not been run.
