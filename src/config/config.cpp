@@ -1,4 +1,5 @@
 #include "config/config.hpp"
+#include "config/toml_file.hpp"
 
 #include <cctype>
 #include <cmath>
@@ -37,23 +38,7 @@ public:
         throw InputError(at_line(path_, line) + cause);
     }
 
-    toml::table parse() const
-    {
-        std::ifstream in(path_, std::ios::binary);
-        if (!in)
-            fail(0, "cannot open file");
-        std::ostringstream content;
-        content << in.rdbuf();
-        if (in.bad())
-            fail(0, "cannot read file");
-
-        try {
-            return toml::parse(content.str(), path_);
-        } catch (const toml::parse_error& error) {
-            fail(static_cast<long>(error.source().begin.line),
-                 "not valid TOML (" + std::string(error.description()) + ")");
-        }
-    }
+    toml::table parse() const { return read_toml(path_); }
 
     void check_keys(const toml::table& table, std::initializer_list<std::string_view> allowed,
                     const std::string& where) const

@@ -6,6 +6,7 @@
 #include <toml++/toml.hpp>
 
 #include "config/error.hpp"
+#include "config/toml_file.hpp"
 
 namespace ixems::flow {
 
@@ -66,13 +67,7 @@ std::vector<double> numbers(const toml::table& table, const std::string& key, co
 
 Sample read_sample(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw InputError(at_line(path, static_cast<long>(error.source().begin.line)) +
-                         std::string(error.description()));
-    }
+    const toml::table root = read_toml(path);
 
     Sample sample;
     sample.path = path;

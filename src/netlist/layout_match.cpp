@@ -1,5 +1,6 @@
 #include "netlist/layout_match.hpp"
 #include "netlist/spice_text.hpp"
+#include "config/toml_file.hpp"
 
 #include <cctype>
 #include <climits>
@@ -307,19 +308,7 @@ const toml::array* rows_of(const toml::table& root, const char* name, const std:
 // LAYOUT MATCH TABLE
 LayoutMatch read_layout_match(const std::string& path)
 {
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw InputError(at_line(path, 0) + "cannot open file");
-    std::ostringstream content;
-    content << in.rdbuf();
-
-    toml::table root;
-    try {
-        root = toml::parse(content.str(), path);
-    } catch (const toml::parse_error& error) {
-        throw InputError(at_line(path, static_cast<long>(error.source().begin.line)) + "not valid TOML (" +
-                         std::string(error.description()) + ")");
-    }
+    const toml::table root = read_toml(path);
     check_keys(root, {"reason", "size", "node"}, path, "at the top level");
 
     LayoutMatch table;

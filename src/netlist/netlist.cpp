@@ -1,5 +1,6 @@
 #include "netlist/netlist.hpp"
 #include "netlist/spice_text.hpp"
+#include "config/toml_file.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -436,19 +437,7 @@ std::string one_line(std::string text)
 // SUBSTITUTION FILE
 std::vector<Substitution> read_substitutions(const std::string& path)
 {
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw InputError(at_line(path, 0) + "cannot open file");
-    std::ostringstream content;
-    content << in.rdbuf();
-
-    toml::table root;
-    try {
-        root = toml::parse(content.str(), path);
-    } catch (const toml::parse_error& error) {
-        throw InputError(at_line(path, static_cast<long>(error.source().begin.line)) + "not valid TOML (" +
-                         std::string(error.description()) + ")");
-    }
+    const toml::table root = read_toml(path);
 
     for (auto&& [key, node] : root)
         if (key.str() != "substitution")

@@ -255,7 +255,7 @@ TEST(FlowSample, MissingFileThrows)
     const std::string path = kCases + "no_such_sample.toml";
     const std::string message = error_of([&] { read_sample(path); });
     EXPECT_TRUE(has(message, path)) << message;
-    EXPECT_TRUE(has(message, "could not be opened")) << message;
+    EXPECT_TRUE(has(message, "cannot open file")) << message;
 }
 
 // POINT TIMING
