@@ -6,16 +6,37 @@ This note covers how the OUT to PAD tables of sky130_fd_io__top_gpiov2 are made 
 Flow
 ----
 
-``make extract`` writes the layout-match schematic (``ixems lvs-schematic``) and runs ``signoff extract signoff/extract.toml CELL``, which extracts the kit's GDS with Magic (C only) and writes build/extracted/CELL.spice. ``ixems characterise`` applies netlist/substitutions.toml to that file and writes build/netlist/CELL.spice, which is also the ``netlist`` that signoff simulates. It then fills decks/arc.sp for every point of the sample's grid, one deck per input transition, and runs the decks through the pool and the cache.
+``make extract`` writes the layout-match schematic (``ixems lvs-schematic``) and runs ``signoff extract signoff/extract.toml CELL``, which extracts the kit's GDS with Magic (C only) and writes build/extracted/CELL.spice. ``ixems characterise`` applies netlist/substitutions.toml to that file and writes build/netlist/CELL.spice, which is also the ``netlist`` that signoff simulates. It then fills decks/arc.sp for every point of the sample's grid and runs the decks through the pool and the cache.
 
-Each point is one transient. The power-up pins rise at 1 ns and 2 ns, the input rises at 10 ns and falls once the output has settled, and the four measures (cell_rise, cell_fall, rise_transition, fall_transition) are taken at the thresholds of the kit's Liberty header, on each pin's own rail (OUT on VCCHIB, PAD on VDDIO). The input is a straight ramp whose 20% to 80% time is the table's input transition.
+Each load is one transient. The power-up pins rise at 1 ns and 2 ns, and the input then walks every input transition of that load in turn: it rises, falls once the output has settled, and rises again for the next transition. The four measures of each point (cell_rise, cell_fall, rise_transition, fall_transition) are taken at the thresholds of the kit's Liberty header, on each pin's own rail (OUT on VCCHIB, PAD on VDDIO). The input is a straight ramp whose 20% to 80% time is the table's input transition. Loading the models and the netlist is paid once a deck, and the power-up once a load, where the first release paid both for every point.
+
+The stages of every arc and corner in one process share each pool run: the first-pass grids of all corners run together, then all their centres, and so on. ``make check`` goes one step further and runs each corner as its own ``ixems characterise --corner`` process with its own two workers, side by side, because the corners share nothing but the cache.
+
+Edge timing and the settle check
+--------------------------------
+
+Each input edge waits for the output to settle from the one before. The wait is the input ramp plus ``pace`` times (6 ns + 0.3 ns a pF of load), and the first edge of a load comes at 10 ns plus ``pace`` times 0.1 ns a pF, so that a large load has discharged from the level that the power-up leaves on PAD (about 0.76 V) before it starts. ``pace`` is a column of corners/sky130.toml (1 at tt, 1.5 at ss, 0.8 at ff and at the cold corner). It is set so that the slowest edge of a corner uses about three quarters of its wait, which every run measures again, as below.
+
+Every point checks its output just before each of its input edges and at its end (the next point's first edge, or the stop). A point whose output is not within 2% of the swing of the rail it should sit on fails, with the voltages in its reason, and is left out like any other failed point. Each point also measures how long each edge took to settle, and ``ixems characterise`` prints the settle share, the largest part of a wait that an edge used; results/report.md gives it for each corner. A pace that is too small therefore shows as a failed point and never as a value taken from a moving output.
+
+The first release placed every edge a fixed 5 ns plus the ramp plus 0.3 ns a pF after the one before and the first edge at 10 ns, which was set at tt. At ss the fall edge at 0.01 ns and 1.18 pF came while PAD was still rising, and at 90.3 pF and 551 pF the first edge came while PAD was still at about 0.7 V, so those entries were measured from the wrong level or not at all.
+
+Side pins
+---------
+
+The ``when`` of each arc keeps the kit's form, which does not name INP_DIS, because OpenSTA drops an arc whose ``when`` is false and an output-only pad runs with INP_DIS high. signoff then simulates both levels of INP_DIS and takes the slower. Our decks hold such a side pin at the level that gives the slower arc at each corner. The first pass runs the grid at the mode's own level (INP_DIS low) and, beside it, one probe point (the smallest input transition and load) at the other level. Where the other level gives the larger sum of cell_rise and cell_fall, the grid is run again at that level. The record (build/lib/CORNER/arcs.json) and results/report.md give the difference of each table class between the two levels.
+
+Corners
+-------
+
+The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The cold library says in its header and in the comment of its cell that it is extrapolated below the models' -40 C limit, every check figure of that corner says so in its detail, and results/report.md marks the corner. The kit ships no Liberty at -55 C, so the kit median is reported there as not applicable, with that reason, and never as a pass. The unseen points hold at every corner.
 
 Refinement
 ----------
 
 After each pass the builder runs a direct point at the centre of every cell of the grid. Where bilinear interpolation misses the direct value by more than half the limit (2.5% or 1 ps), the cell gains a row, a column or both. The axis is chosen per missed table class from the curvature of the three nearest grid values along each axis: each axis whose estimated midpoint error is at least half the larger one is split. A cell whose four corners are unchanged since it passed is not run again, because its centre error cannot change. There are at most three passes.
 
-The checks then run four unseen points, one third of the way into the first and the last interval of each axis, and assert that none of them is a refinement point.
+The checks then run the unseen points, one third of the way into the first and the last interval of each axis (four points, or two where an axis has two entries), at the side levels and pace that the tables were run at, and assert that none of them is a refinement point.
 
 Why the extracted layout
 ------------------------

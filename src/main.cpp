@@ -13,7 +13,7 @@ namespace {
 
 int usage(const po::options_description& options)
 {
-    std::cerr << "usage: ixems lvs-schematic|plan|characterise|check [options]\n" << options;
+    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check [options]\n" << options;
     return 2;
 }
 
@@ -40,7 +40,8 @@ int main(int argc, char** argv)
         ("launcher", po::value(&options.pool.launcher), "prefix that starts each ngspice run, e.g. a cluster's job launcher")
         ("max-decks", po::value(&options.pool.max_decks)->default_value(options.pool.max_decks), "most decks one command may run")
         ("bound", po::value(&options.bound_ns)->default_value(options.bound_ns), "most simulated ns in one deck")
-        ("allowance", po::value(&options.allowance_ns)->default_value(0.0), "most simulated ns in the whole plan (0: none)");
+        ("allowance", po::value(&options.allowance_ns)->default_value(0.0), "most simulated ns in the whole plan (0: none)")
+        ("allowance-minutes", po::value(&options.allowance_minutes)->default_value(0.0), "most estimated minutes of the plan on the workers (0: none)");
     po::options_description hidden;
     hidden.add_options()("command", po::value(&command));
     po::positional_options_description positional;
@@ -54,12 +55,15 @@ int main(int argc, char** argv)
         po::notify(vm);
         if (vm.count("help") || command.empty())
             return usage(described);
-        options.pool.run_root = options.build + "/run";
+        // A process of one corner has its own worker folders, so that corners can run side by side
+        options.pool.run_root = options.build + "/run" + (options.only_corner.empty() ? "" : "/" + options.only_corner);
         if (options.pool.workers < 1)
             throw ixems::InputError("--workers must be at least 1");
 
         if (command == "lvs-schematic")
             return ixems::flow::lvs_schematics(options, std::cout, std::cerr);
+        if (command == "corners")
+            return ixems::flow::list_corners(options, std::cout);
         if (command == "plan")
             return ixems::flow::plan(options, std::cout);
         if (command == "characterise")

@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
 IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
-ALLOWANCE_NS=${ALLOWANCE_NS:-2500}
+ALLOWANCE_MIN=${ALLOWANCE_MIN:-15}
 passed=0
 failed=0
 declare -a failures=()
@@ -48,15 +48,28 @@ item "extract" $?
 elapsed "extraction" "$start"
 
 # PLAN
-stage "plan of the CI sample (allowance $ALLOWANCE_NS simulated ns)"
-"$IXEMS" plan --sample "$SAMPLE" --allowance "$ALLOWANCE_NS"
+stage "plan of the CI sample (allowance $ALLOWANCE_MIN min on two workers)"
+"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN"
 item "plan within the CI allowance" $?
 
 # CHARACTERISE
-stage "characterise the CI sample"
+# Each corner is an independent stage with its own pool of two workers, run side by side
+stage "characterise the CI sample, one process a corner"
 start=$(date +%s)
-"$IXEMS" characterise --sample "$SAMPLE" | tee "$BUILD/characterise.out"
-item "characterise" "${PIPESTATUS[0]}"
+corners=$("$IXEMS" corners --sample "$SAMPLE")
+item "corners of the CI sample: $(echo $corners)" $?
+declare -A corner_pid=()
+for corner in $corners; do
+    "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" > "$BUILD/characterise.$corner.out" 2>&1 &
+    corner_pid[$corner]=$!
+done
+for corner in $corners; do
+    wait "${corner_pid[$corner]}"
+    status=$?
+    echo "-- characterise at $corner (exit $status)"
+    cat "$BUILD/characterise.$corner.out"
+    item "characterise at $corner" "$status"
+done
 elapsed "characterise" "$start"
 
 stage "characterise again from the cache"
@@ -67,7 +80,14 @@ echo "second run simulated ${simulated:-?} decks"
 [ "$status" -eq 0 ] && [ "${simulated:-x}" = "0" ]
 item "second run simulates nothing" $?
 
-# OWN CHECKS
+# SIGNOFF, BESIDE OUR OWN CHECKS
+# Every library is written by now, and neither our checks nor anything after them rewrites one
+stage "signoff run signoff/pads.toml, started in the background"
+signoff_start=$(date +%s)
+# bash's time keyword gives the CPU time of signoff and every ngspice run it waited for
+( TIMEFORMAT='signoff: %R s wall, %U s user and %S s system CPU'; time signoff run signoff/pads.toml > "$BUILD/signoff.out" 2>&1 ) 2> "$BUILD/signoff.time" &
+signoff_pid=$!
+
 stage "own checks"
 start=$(date +%s)
 "$IXEMS" check --sample "$SAMPLE" | tee "$BUILD/check.out"
@@ -76,17 +96,15 @@ counts=$(grep -E '^checks: [0-9]+ passed, [0-9]+ failed' "$BUILD/check.out" | ta
 if [ -z "$counts" ]; then
     item "own checks (no summary line)" 1
 else
-    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts")
+    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts" | tr -d ',')
     passed=$((passed + p)); failed=$((failed + f))
     [ "$f" -gt 0 ] && failures+=("own checks: $f")
     [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "own checks exit status" 1
 fi
 elapsed "own checks" "$start"
 
-# SIGNOFF
-stage "signoff run signoff/pads.toml"
-start=$(date +%s)
-signoff run signoff/pads.toml > "$BUILD/signoff.out" 2>&1
+stage "waiting for signoff"
+wait "$signoff_pid"
 status=$?
 cat "$BUILD/signoff.out"
 verdict=$(tail -n 1 "$BUILD/signoff.out")
@@ -94,7 +112,10 @@ case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) item "signoff: $verdict" 0 ;;
     *) item "signoff: ${verdict:-no verdict} (exit $status)" 1 ;;
 esac
-elapsed "signoff" "$start"
+elapsed "signoff" "$signoff_start"
+cat "$BUILD/signoff.time"
+python3 tools/signoff_times.py "$BUILD/signoff/pads"
+item "signoff's ngspice times read from its logs" $?
 
 # PENDING
 stage "signoff/pending"

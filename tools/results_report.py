@@ -35,19 +35,38 @@ lines = [
     " the libraries beside this file were written there by `ixems characterise --sample cells/sample_ci.toml`.",
     "",
 ]
-arcs = json.loads((build / "lib" / "arcs.json").read_text())
-lines += ["## Grids", "", "| cell | corner | arc | input transitions (ns) | loads (pF) | passes | worst centre error |",
-          "| --- | --- | --- | --- | --- | --- | --- |"]
+arcs = []
+for record in sorted(build.glob("lib/*/arcs.json")):
+    arcs += json.loads(record.read_text())
+if not arcs:
+    sys.exit(f"no build/lib/CORNER/arcs.json under {build}: run make check first")
+extrapolated = {lib.parent.name for lib in libraries if "extrapolated" in lib.read_text()}
+corner_names = lambda name: f"{name} (extrapolated)" if name in extrapolated else name
+lines += ["## Grids", "",
+          "| cell | corner | arc | input transitions (ns) | loads (pF) | passes | worst centre error | pace | settle share |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
 for arc in arcs:
     slews = ", ".join(f"{s:g}" for s in arc["slews"])
     loads = ", ".join(f"{x:.4g}" for x in arc["loads"])
-    lines.append(f"| {arc['cell']} | {arc['corner']} | {arc['arc']} | {slews} | {loads} | {arc['passes']} |"
-                 f" {arc['worst_centre_pct']:.2f}% |")
+    lines.append(f"| {arc['cell']} | {corner_names(arc['corner'])} | {arc['arc']} | {slews} | {loads} | {arc['passes']} |"
+                 f" {arc['worst_centre_pct']:.2f}% | {arc['pace']:g} | {arc['settle_share']:.2f} |")
+lines += ["", "The settle share is the largest part of an edge's wait that the output took to come within 2% of its"
+          " rail; each point also checks its output at each edge and at its end.", ""]
+lines += ["## Side pins", "", "| cell | corner | arc | pin | held at | other level at (ns, pF) | other against held |",
+          "| --- | --- | --- | --- | --- | --- | --- |"]
+for arc in arcs:
+    for side in arc.get("sides", []):
+        change = ", ".join(f"{name} {pct:+.2f}%" for name, pct in sorted(side["other_against_held_pct"].items()))
+        lines.append(f"| {arc['cell']} | {corner_names(arc['corner'])} | {arc['arc']} | {side['pin']} | {side['level']} |"
+                     f" {side['other']} at ({side['at'][0]:g}, {side['at'][1]:g}) | {change} |")
 lines.append("")
 for name, title in (("required", "Required arcs"), ("kit_median", "Median error against the kit's tables"),
                     ("unseen", "Worst error at the unseen points"), ("logic", "Logic stand-in")):
     lines += [f"## {title}", "", "| figure | value | limit | result | detail |", "| --- | --- | --- | --- | --- |"]
     for f in figures(name):
+        if not f.get("applicable", True):
+            lines.append(f"| {f['name']} | - | - | N/A | {f['detail']} |")
+            continue
         value = "failed" if f["value"] is None else f"{f['value']:.4g} {f['unit']}"
         lines.append(f"| {f['name']} | {value} | {f['limit']:g} | {'PASS' if f['pass'] else 'FAIL'} | {f['detail']} |")
     lines.append("")

@@ -9,8 +9,22 @@
 
 namespace ixems::check {
 
+Figure not_applicable(const std::string& name, const std::string& reason)
+{
+    Figure figure;
+    figure.name = name;
+    figure.value = NAN;
+    figure.applicable = false;
+    figure.detail = reason;
+    return figure;
+}
+
 void print_figure(const Figure& figure, std::ostream& out)
 {
+    if (!figure.applicable) {
+        out << figure.name << ": N/A " << figure.detail << '\n';
+        return;
+    }
     out << figure.name << ": " << figure.value << ' ' << figure.unit << " (limit " << figure.limit << ' '
         << figure.unit << ") " << (figure.pass ? "PASS" : "FAIL");
     if (!figure.detail.empty())
@@ -32,6 +46,7 @@ void write_figures_json(const std::vector<Figure>& figures, const std::string& p
         entry["limit"] = figure.limit;
         entry["unit"] = figure.unit;
         entry["pass"] = figure.pass;
+        entry["applicable"] = figure.applicable;
         entry["detail"] = figure.detail;
         list.push_back(entry);
     }

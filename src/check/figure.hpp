@@ -12,9 +12,13 @@ struct Figure {
     std::string unit;
     bool pass = false;
     std::string detail;
+    bool applicable = true;   // false: nothing to judge, printed N/A with the reason in detail, never a pass
 };
 
-// "name: value unit (limit limit unit) PASS|FAIL detail"
+// A figure with nothing to judge, such as the kit median at a corner that the kit ships no Liberty for
+Figure not_applicable(const std::string& name, const std::string& reason);
+
+// "name: value unit (limit limit unit) PASS|FAIL detail", or "name: N/A reason"
 void print_figure(const Figure& figure, std::ostream& out);
 
 // Creates the folders on the way

@@ -181,7 +181,7 @@ private:
 Corner read_corner(const Reader& reader, const toml::table& table, double temp_min, double temp_max)
 {
     const std::string where = "corner at line " + std::to_string(line_of(table));
-    reader.check_keys(table, {"name", "section", "temp_c", "vccd", "vddio", "twin", "used_by"}, where);
+    reader.check_keys(table, {"name", "section", "temp_c", "vccd", "vddio", "twin", "used_by", "pace"}, where);
 
     Corner corner;
     corner.line = line_of(table);
@@ -201,6 +201,11 @@ Corner read_corner(const Reader& reader, const toml::table& table, double temp_m
 
     if (const toml::node* twin = table.get("twin"))
         corner.twin = reader.text(*twin, "twin");
+    if (table.get("pace")) {
+        corner.pace = reader.number(table, "pace", named);
+        if (!(corner.pace > 0.0) || !std::isfinite(corner.pace))
+            reader.fail(line_of(*table.get("pace")), named + " pace must be a positive number");
+    }
 
     corner.used_by = reader.names(reader.require(table, "used_by", named), "used_by");
     if (corner.used_by.empty())
@@ -257,7 +262,8 @@ Mode read_mode(const Reader& reader, const toml::table& table, const std::string
 Cell read_cell(const Reader& reader, const toml::table& table)
 {
     const std::string where = "cell at line " + std::to_string(line_of(table));
-    reader.check_keys(table, {"name", "supply", "power_up", "static_levels", "open_pins", "mode", "extracted"}, where);
+    reader.check_keys(table, {"name", "supply", "power_up", "static_levels", "open_pins", "mode", "extracted", "rate"},
+                      where);
 
     Cell cell;
     cell.line = line_of(table);
@@ -269,6 +275,17 @@ Cell read_cell(const Reader& reader, const toml::table& table)
             cell.extracted.replace(at, 6, cell.name);
     }
     const std::string named = "cell " + cell.name;
+    if (const toml::node* rate = table.get("rate")) {
+        const toml::table* fields = rate->as_table();
+        if (!fields)
+            reader.fail(line_of(*rate), named + " rate must be a table");
+        reader.check_keys(*fields, {"core_seconds_per_ns", "load_seconds"}, named + " rate");
+        cell.rate.core_seconds_per_ns = reader.number(*fields, "core_seconds_per_ns", named + " rate");
+        cell.rate.load_seconds = reader.number(*fields, "load_seconds", named + " rate");
+        if (!(cell.rate.core_seconds_per_ns > 0.0) || !(cell.rate.load_seconds >= 0.0))
+            reader.fail(line_of(*rate), named + " rate needs a positive core_seconds_per_ns and a load_seconds of 0 or more");
+        cell.rate.known = true;
+    }
 
     std::map<std::string, std::string> role;  // pin -> where it is already used
     auto claim = [&](const std::string& pin, const std::string& use, long line) {

@@ -15,6 +15,7 @@ struct Corner {
     bool extrapolated;                // temperature outside the models' validated range
     std::vector<std::string> used_by;
     long line;
+    double pace = 1.0;                // scales the settling wait between edges, 1 at tt
 };
 
 struct CornerFile {
@@ -39,8 +40,15 @@ struct Mode {
     std::vector<std::string> moving;
 };
 
+// Measured cost of simulating a cell's netlist, which ties the planner's count to time
+struct Rate {
+    bool known = false;
+    double core_seconds_per_ns = 0, load_seconds = 0;
+};
+
 struct Cell {
     std::string name;
+    Rate rate;
     long line;
     std::vector<Supply> supplies;
     std::vector<std::string> power_up, open_pins;

@@ -14,11 +14,13 @@ const std::vector<std::string> kTableClasses = {"cell_rise", "rise_transition", 
 
 namespace {
 
-constexpr double kFirstEdge = 10.0;       // ns, after the power-up sequence
+constexpr double kFirstEdge = 10.0;       // ns, after the power-up sequence, before any load wait
 constexpr double kPowerUpStart = 1.0;     // ns, first power-up pin rises here, the next 1 ns later
 constexpr double kPowerUpRamp = 0.1;      // ns
-constexpr double kSettleBase = 5.0;       // ns after an input edge before the next one
-constexpr double kSettlePerPf = 0.3;      // ns of settling per pF of load
+constexpr double kSettleBase = 6.0;       // ns after an input ramp before the next edge, at pace 1
+constexpr double kSettlePerPf = 0.3;      // ns of settling per pF of load, at pace 1
+constexpr double kFirstPerPf = 0.1;       // ns a pF that the first edge waits for the power-up level to go
+constexpr double kStopAfterEnd = 0.1;     // ns between the last level check and the stop
 constexpr double kMaxStep = 0.05;         // ns, largest transient step
 
 std::string number(double value) { return spice_number(value); }
@@ -89,39 +91,112 @@ double pin_voltage(const CellContext& context, const std::string& pin)
                      ", which " + context.cell->name + " does not list");
 }
 
-PointTiming point_timing(const Point& point)
+
+// EDGE TIMING
+
+double edge_spacing(double slew, double load, double pace)
 {
-    const double ramp = point.slew / 0.6;
-    const double settle = kSettleBase + ramp + kSettlePerPf * point.load;
-    PointTiming timing;
-    timing.rise_edge = kFirstEdge;
-    timing.fall_edge = kFirstEdge + settle;
-    timing.stop = timing.fall_edge + settle;
+    if (!(pace > 0) || !std::isfinite(pace))
+        throw InputError("pace " + std::to_string(pace) + " is not a positive number");
+    return slew / 0.6 + pace * (kSettleBase + kSettlePerPf * load);
+}
+
+WalkTiming walk_timing(const std::vector<double>& slews, double load, double pace)
+{
+    if (slews.empty())
+        throw InputError("a walk needs at least one input transition");
+    WalkTiming timing;
+    // The power-up leaves PAD near 0.76 V, a fraction of the swing, so the first wait grows more slowly with load
+    double at = kFirstEdge + pace * kFirstPerPf * load;
+    for (double slew : slews) {
+        const double spacing = edge_spacing(slew, load, pace);
+        timing.first_edge.push_back(at);
+        timing.second_edge.push_back(at + spacing);
+        at += 2 * spacing;
+        timing.end.push_back(at);
+    }
+    timing.stop = at + kStopAfterEnd;
     return timing;
 }
 
-std::string measure_name(std::size_t index, const std::string& table_class)
+// SETTLE CHECK
+
+std::string settle_problem(const SettleLevels& levels, bool starts_low, double swing, double share)
 {
-    return "p" + std::to_string(index) + "_" + table_class;
+    if (!(swing > 0))
+        throw InputError("settle check needs a positive swing, not " + std::to_string(swing) + " V");
+    const double band = share * swing;
+    const double first_rail = starts_low ? 0.0 : swing, second_rail = starts_low ? swing : 0.0;
+    std::ostringstream problem;
+    auto judge = [&](const char* where, double volts, double rail) {
+        if (std::isfinite(volts) && std::fabs(volts - rail) <= band)
+            return;
+        problem << (problem.tellp() > 0 ? "; " : "") << "output " << number(volts) << " V " << where << ", not within "
+                << number(band) << " V of " << number(rail) << " V";
+    };
+    judge("before the first edge", levels.start, first_rail);
+    judge("before the second edge", levels.middle, second_rail);
+    judge("at the end", levels.end, first_rail);
+    return problem.str();
+}
+
+std::string measure_name(std::size_t index, const std::string& quantity)
+{
+    return "p" + std::to_string(index) + "_" + quantity;
+}
+
+std::string point_settle_problem(const std::map<std::string, double>& values, std::size_t index, bool starts_low,
+                                 double swing)
+{
+    SettleLevels levels{};
+    std::string missing;
+    for (auto [quantity, level] : {std::pair<const char*, double*>{"level_start", &levels.start},
+                                   {"level_middle", &levels.middle},
+                                   {"level_end", &levels.end}}) {
+        auto found = values.find(measure_name(index, quantity));
+        if (found == values.end())
+            missing += (missing.empty() ? "" : ", ") + measure_name(index, quantity);
+        else
+            *level = found->second;
+    }
+    if (!missing.empty())
+        return "settle measure " + missing + " is missing";
+    return settle_problem(levels, starts_low, swing);
+}
+
+// ARC DECK
+
+bool output_starts_low(const ArcSpec& arc)
+{
+    if (arc.timing_sense == "positive_unate")
+        return true;
+    if (arc.timing_sense == "negative_unate")
+        return false;
+    throw InputError("arc " + arc.name + ": timing_sense " + arc.timing_sense + " has no deck");
 }
 
 deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
-                    const std::string& deck_name)
+                    const std::string& deck_name, const ArcDeckInput& input)
 {
     const config::Cell& cell = *context.cell;
     const config::Corner& corner = *context.corner;
-    const auto levels = cell.levels(arc.mode);
-    const liberty::Conventions& conv = context.conventions;
-    const bool positive = arc.timing_sense == "positive_unate";
-    if (!positive && arc.timing_sense != "negative_unate")
-        throw InputError("arc " + arc.name + ": timing_sense " + arc.timing_sense + " has no deck");
+    const bool positive = output_starts_low(arc);
+    if (points.empty())
+        throw InputError("deck " + deck_name + " has no points");
+    auto levels = cell.levels(arc.mode);
+    for (const auto& [pin, level] : input.overrides) {
+        if (!levels.count(pin))
+            throw InputError("arc " + arc.name + ": pin " + pin + " has no level in mode " + arc.mode + " to change");
+        levels[pin] = level;
+    }
 
     // SOURCES
     std::vector<std::string> skip = cell.mode(arc.mode).moving;
     skip.push_back(arc.input_pin);
     const PinSources sources = pin_sources(context, levels, skip);
 
-    // POINTS
+    // THRESHOLDS
+    const liberty::Conventions& conv = context.conventions;
     const std::string in = node_name(arc.input_pin);
     const std::string out = node_name(arc.output_pin);
     const double vin = pin_voltage(context, arc.input_pin);
@@ -132,50 +207,91 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
     const double out_mid_fall = vout * conv.output_threshold_fall / 100.0;
     const double low_rise = vout * conv.slew_lower_rise / 100.0, high_rise = vout * conv.slew_upper_rise / 100.0;
     const double low_fall = vout * conv.slew_lower_fall / 100.0, high_fall = vout * conv.slew_upper_fall / 100.0;
+    const double settled_high = vout * (1.0 - kSettleShare), settled_low = vout * kSettleShare;
+
+    // The first edge of the input is a rise; it drives the output's rise when the arc is positive
+    const std::string first_out = positive ? "rise" : "fall";
+    const std::string second_out = positive ? "fall" : "rise";
+
+    // LOADS IN ORDER
+    std::vector<double> loads;
+    std::map<double, std::vector<std::size_t>> by_load;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (!by_load.count(points[i].load))
+            loads.push_back(points[i].load);
+        by_load[points[i].load].push_back(i);
+    }
 
     std::ostringstream block;
     std::vector<std::string> expects;
     std::vector<double> stops;
-    for (std::size_t i = 0; i < points.size(); ++i) {
-        const Point& p = points[i];
-        const PointTiming t = point_timing(p);
-        const double ramp = p.slew / 0.6;
-        // The first edge of the input is a rise; it drives the output's rise when the arc is positive
-        const std::string first_out = positive ? "rise" : "fall";
-        const std::string second_out = positive ? "fall" : "rise";
+    for (double load : loads) {
+        const auto& members = by_load.at(load);
+        std::vector<double> slews;
+        for (std::size_t i : members)
+            slews.push_back(points[i].slew);
+        const WalkTiming t = walk_timing(slews, load, input.pace);
 
-        block << "* point " << i << ": input transition " << number(p.slew) << " ns, load " << number(p.load) << " pF\n";
-        block << "alter cload = " << number(p.load * 1e-12) << "\n";
-        block << "alter @vstim[pwl] = [ 0 0 " << seconds(t.rise_edge) << " 0 " << seconds(t.rise_edge + ramp) << " "
-              << number(vin) << " " << seconds(t.fall_edge) << " " << number(vin) << " " << seconds(t.fall_edge + ramp)
-              << " 0 ]\n";
+        block << "* load " << number(load) << " pF, input transitions";
+        for (double s : slews)
+            block << " " << number(s);
+        block << " ns\n";
+        block << "alter cload = " << number(load * 1e-12) << "\n";
+        block << "alter @vstim[pwl] = [ 0 0";
+        for (std::size_t k = 0; k < slews.size(); ++k) {
+            const double ramp = slews[k] / 0.6;
+            block << " " << seconds(t.first_edge[k]) << " 0 " << seconds(t.first_edge[k] + ramp) << " " << number(vin)
+                  << " " << seconds(t.second_edge[k]) << " " << number(vin) << " "
+                  << seconds(t.second_edge[k] + ramp) << " 0";
+        }
+        block << " ]\n";
         block << "tran " << seconds(kMaxStep) << " " << seconds(t.stop) << "\n";
 
-        auto delay = [&](const std::string& table, double td, const std::string& in_edge, double in_level,
-                         const std::string& out_edge, double out_level) {
-            block << "meas tran " << measure_name(i, table) << " trig v(" << in << ") val=" << number(in_level)
-                  << " td=" << seconds(td) << " " << in_edge << "=1 targ v(" << out << ") val=" << number(out_level)
-                  << " td=" << seconds(td) << " " << out_edge << "=1\n";
-            expects.push_back(measure_name(i, table));
-        };
-        auto transition = [&](const std::string& table, double td, const std::string& edge, double from, double to) {
-            block << "meas tran " << measure_name(i, table) << " trig v(" << out << ") val=" << number(from)
-                  << " td=" << seconds(td) << " " << edge << "=1 targ v(" << out << ") val=" << number(to)
-                  << " td=" << seconds(td) << " " << edge << "=1\n";
-            expects.push_back(measure_name(i, table));
-        };
+        for (std::size_t k = 0; k < members.size(); ++k) {
+            const std::size_t i = members[k];
+            const double first = t.first_edge[k], second = t.second_edge[k];
+            auto name = [&](const std::string& quantity) {
+                expects.push_back(measure_name(i, quantity));
+                return measure_name(i, quantity);
+            };
+            auto delay = [&](const std::string& table, double td, const std::string& in_edge, double in_level,
+                             const std::string& out_edge, double out_level) {
+                block << "meas tran " << name(table) << " trig v(" << in << ") val=" << number(in_level)
+                      << " td=" << seconds(td) << " " << in_edge << "=1 targ v(" << out << ") val=" << number(out_level)
+                      << " td=" << seconds(td) << " " << out_edge << "=1\n";
+            };
+            auto transition = [&](const std::string& table, double td, const std::string& edge, double from,
+                                  double to) {
+                block << "meas tran " << name(table) << " trig v(" << out << ") val=" << number(from)
+                      << " td=" << seconds(td) << " " << edge << "=1 targ v(" << out << ") val=" << number(to)
+                      << " td=" << seconds(td) << " " << edge << "=1\n";
+            };
+            auto level = [&](const std::string& quantity, double at) {
+                block << "meas tran " << name(quantity) << " find v(" << out << ") at=" << seconds(at) << "\n";
+            };
+            auto settle = [&](const std::string& quantity, double td, const std::string& edge) {
+                block << "meas tran " << name(quantity) << " trig at=" << seconds(td) << " targ v(" << out
+                      << ") val=" << number(edge == "rise" ? settled_high : settled_low) << " td=" << seconds(td)
+                      << " " << edge << "=1\n";
+            };
 
-        const double first_td = t.rise_edge - 0.5, second_td = t.fall_edge;
-        delay("cell_" + first_out, first_td, "rise", in_mid, first_out,
-              first_out == "rise" ? out_mid_rise : out_mid_fall);
-        delay("cell_" + second_out, second_td, "fall", in_mid_fall, second_out,
-              second_out == "rise" ? out_mid_rise : out_mid_fall);
-        if (positive) {
-            transition("rise_transition", first_td, "rise", low_rise, high_rise);
-            transition("fall_transition", second_td, "fall", high_fall, low_fall);
-        } else {
-            transition("fall_transition", first_td, "fall", high_fall, low_fall);
-            transition("rise_transition", second_td, "rise", low_rise, high_rise);
+            block << "* point " << i << ": input transition " << number(points[i].slew) << " ns\n";
+            delay("cell_" + first_out, first, "rise", in_mid, first_out,
+                  first_out == "rise" ? out_mid_rise : out_mid_fall);
+            delay("cell_" + second_out, second, "fall", in_mid_fall, second_out,
+                  second_out == "rise" ? out_mid_rise : out_mid_fall);
+            if (positive) {
+                transition("rise_transition", first, "rise", low_rise, high_rise);
+                transition("fall_transition", second, "fall", high_fall, low_fall);
+            } else {
+                transition("fall_transition", first, "fall", high_fall, low_fall);
+                transition("rise_transition", second, "rise", low_rise, high_rise);
+            }
+            level("level_start", first);
+            level("level_middle", second);
+            level("level_end", t.end[k]);
+            settle("settle_first", first, first_out);
+            settle("settle_second", second, second_out);
         }
         block << "destroy all\n";
         stops.push_back(t.stop);

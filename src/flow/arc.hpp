@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -48,17 +49,49 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
                        const std::vector<std::string>& skip);
 double pin_voltage(const CellContext& context, const std::string& pin);   // the pin's related power rail at the corner
 
-// Timing of one point inside its transient
-struct PointTiming {
-    double rise_edge, fall_edge, stop;   // ns
-};
-PointTiming point_timing(const Point& point);
-
-// Measure names of one point and class, such as p3_cell_rise
-std::string measure_name(std::size_t index, const std::string& table_class);
+// TABLE CLASSES
 extern const std::vector<std::string> kTableClasses;
 
+// EDGE TIMING
+// One transient a load walks its input transitions in turn after one power-up. Each edge waits
+// for the output to settle from the one before; the wait grows with the load and with the
+// corner's pace from the corner file.
+struct WalkTiming {
+    std::vector<double> first_edge, second_edge, end;   // ns, one entry per input transition
+    double stop = 0;                                    // ns
+};
+double edge_spacing(double slew, double load, double pace);   // ns from one input edge to the next
+WalkTiming walk_timing(const std::vector<double>& slews, double load, double pace);
+
+// SETTLE CHECK
+constexpr double kSettleShare = 0.02;   // of the swing, around the rail an edge must start from
+
+struct SettleLevels {
+    double start, middle, end;          // V, just before each input edge of a point and at its end
+};
+// Empty when every level lies within share of the swing of its rail, else the reason with the voltages
+std::string settle_problem(const SettleLevels& levels, bool starts_low, double swing, double share = kSettleShare);
+
+// Measure names of one point, such as p3_cell_rise or p3_level_start
+std::string measure_name(std::size_t index, const std::string& quantity);
+
+// The settle levels of one point from a deck's values; a missing level is a problem
+std::string point_settle_problem(const std::map<std::string, double>& values, std::size_t index, bool starts_low,
+                                 double swing);
+
+// ARC DECK
+// Levels that differ from the mode's own, such as the side pin that a probe tries at its other level
+using LevelOverrides = std::map<std::string, int>;
+
+struct ArcDeckInput {
+    double pace = 1.0;
+    LevelOverrides overrides;
+};
+
+// One transient a load, in the order the loads first appear in points; measure index i is points[i]
 deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
-                    const std::string& deck_name);
+                    const std::string& deck_name, const ArcDeckInput& input = {});
+
+bool output_starts_low(const ArcSpec& arc);   // a positive-unate arc starts low and rises first
 
 }  // namespace ixems::flow

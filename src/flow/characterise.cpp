@@ -1,12 +1,12 @@
 #include "flow/characterise.hpp"
 
 #include <algorithm>
-#include <array>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <numeric>
 #include <set>
 #include <sstream>
 
@@ -16,6 +16,7 @@
 #include "config/error.hpp"
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
+#include "flow/refine.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 #include "netlist/layout_match.hpp"
@@ -27,21 +28,6 @@ namespace ixems::flow {
 
 namespace {
 
-constexpr int kMaxPasses = 3;
-int simulated_decks = 0;
-int cached_decks = 0;
-constexpr double kHalfLimitPct = 2.5;     // refinement threshold, half the 5% limit
-constexpr double kHalfLimitNs = 0.001;    // and half of 2 ps
-
-std::string tag_number(double value)
-{
-    std::ostringstream text;
-    text << std::setprecision(6) << value;
-    std::string s = text.str();
-    std::replace(s.begin(), s.end(), '.', 'p');
-    return s;
-}
-
 const liberty::Group& find_cell(const liberty::Group& library, const std::string& name, const std::string& path)
 {
     for (const liberty::Group* cell : library.children("cell")) {
@@ -51,105 +37,21 @@ const liberty::Group& find_cell(const liberty::Group& library, const std::string
     throw InputError(path + ": the kit's Liberty holds no cell " + name);
 }
 
-std::vector<Point> grid_points(const std::vector<double>& slews, const std::vector<double>& loads)
+// Written beside and renamed, so that a reader such as signoff never sees half a file
+void write_checked(const fs::path& path, const std::string& text)
 {
-    std::vector<Point> points;
-    for (double s : slews)
-        for (double l : loads)
-            points.push_back({s, l});
-    return points;
-}
-
-std::vector<Point> centre_points(const std::vector<double>& slews, const std::vector<double>& loads)
-{
-    std::vector<Point> points;
-    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
-        for (std::size_t j = 0; j + 1 < loads.size(); ++j)
-            points.push_back({(slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2});
-    return points;
-}
-
-// Midpoint error of linear interpolation estimated from the curvature of three neighbouring grid values
-double curvature_error(const std::vector<double>& x, const std::vector<double>& f, std::size_t interval)
-{
-    if (x.size() < 3)
-        return INFINITY;
-    const std::size_t a = interval + 2 < x.size() ? interval : interval - 1;
-    const double h1 = x[a + 1] - x[a], h2 = x[a + 2] - x[a + 1];
-    const double second = 2.0 * ((f[a + 2] - f[a + 1]) / h2 - (f[a + 1] - f[a]) / h1) / (h1 + h2);
-    const double h = x[interval + 1] - x[interval];
-    return std::fabs(second) * h * h / 8.0;
-}
-
-}  // namespace
-
-// Which axes a missed centre should gain a row or column on: each axis whose estimated
-// interpolation error is at least half the larger of the two
-std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre)
-{
-    double slew_error = 0.0, load_error = 0.0;
-    for (const auto& [table_class, table] : tables) {
-        const auto& s = table.index_1;
-        const auto& l = table.index_2;
-        const std::size_t i = std::upper_bound(s.begin(), s.end(), centre.slew) - s.begin() - 1;
-        const std::size_t j = std::upper_bound(l.begin(), l.end(), centre.load) - l.begin() - 1;
-        if (i + 1 >= s.size() || j + 1 >= l.size())
-            throw InputError("refinement centre lies outside the table of " + table_class);
-        const double scale = std::fabs(table.lookup(centre.slew, centre.load));
-        for (std::size_t jj : {j, j + 1}) {
-            std::vector<double> column;
-            for (const auto& row : table.values)
-                column.push_back(row[jj]);
-            slew_error = std::max(slew_error, curvature_error(s, column, i) / scale);
-        }
-        for (std::size_t ii : {i, i + 1})
-            load_error = std::max(load_error, curvature_error(l, table.values[ii], j) / scale);
-    }
-    const double larger = std::max(slew_error, load_error);
-    return {slew_error >= 0.5 * larger, load_error >= 0.5 * larger};
-}
-
-namespace {
-
-std::string deck_prefix(const std::string& cell, const std::string& arc, const std::string& corner)
-{
-    std::string shortname = cell;
-    const std::string kit = "sky130_fd_io__";
-    if (shortname.rfind(kit, 0) == 0)
-        shortname = shortname.substr(kit.size());
-    return shortname + "_" + arc + "_" + corner;
-}
-
-// Decks of a set of points, one per input transition, split further where one would pass the bound
-std::vector<std::pair<deck::Deck, std::vector<Point>>> decks_for(const CellContext& context, const ArcSpec& arc,
-                                                                const std::vector<Point>& points,
-                                                                const std::string& tag, double bound_ns)
-{
-    std::map<double, std::vector<Point>> by_slew;
-    for (const Point& p : points)
-        by_slew[p.slew].push_back(p);
-    std::vector<std::pair<deck::Deck, std::vector<Point>>> decks;
-    for (const auto& [slew, group] : by_slew) {
-        std::vector<std::vector<Point>> parts(1);
-        double cost = 0.0;
-        for (const Point& p : group) {
-            const double stop = point_timing(p).stop;
-            if (!parts.back().empty() && cost + stop > bound_ns) {
-                parts.emplace_back();
-                cost = 0.0;
-            }
-            parts.back().push_back(p);
-            cost += stop;
-        }
-        for (std::size_t k = 0; k < parts.size(); ++k) {
-            std::string name =
-                deck_prefix(context.cell->name, arc.name, context.corner->name) + "_" + tag + "_s" + tag_number(slew);
-            if (parts.size() > 1)
-                name += "_part" + std::to_string(k + 1);
-            decks.push_back({arc_deck(context, arc, parts[k], name), parts[k]});
-        }
-    }
-    return decks;
+    std::error_code error;
+    if (path.has_parent_path())
+        fs::create_directories(path.parent_path(), error);
+    const fs::path partial = path.string() + ".partial";
+    std::ofstream file(partial);
+    file << text;
+    file.close();
+    if (error || !file)
+        throw InputError(path.string() + ": cannot be written");
+    fs::rename(partial, path, error);
+    if (error)
+        throw InputError(path.string() + ": cannot be moved into place (" + error.message() + ")");
 }
 
 }  // namespace
@@ -171,6 +73,23 @@ Setup prepare(const Options& options, std::ostream& out)
             setup.corners.corner(corner);
         needed.insert(entry.arc.cell);
     }
+    for (const auto& logic : setup.sample.logic) {
+        setup.cells.cell(logic.cell);
+        for (const auto& corner : logic.corners)
+            setup.corners.corner(corner);
+        needed.insert(logic.cell);
+    }
+
+    // Conventions and pin domains come from the first corner with a twin, which every corner shares
+    std::string twin;
+    for (const auto& corner : setup.corners.corners) {
+        if (!corner.twin.empty()) {
+            twin = corner.twin;
+            break;
+        }
+    }
+    if (twin.empty())
+        throw InputError(setup.corners.path + ": no corner names a shipped Liberty twin");
 
     // Bins are the same in every process section, so the first corner's serves
     const auto bins = netlist::read_model_bins(setup.corners.model_file, setup.corners.corners.front().section);
@@ -193,11 +112,19 @@ Setup prepare(const Options& options, std::ostream& out)
             setup.substitutions_applied.push_back(cell.name + ": " + line);
         out << "netlist " << path << " (" << prepared.subckts.size() << " subcircuits, " << prepared.applied.size()
             << " substitutions)\n";
+
+        const std::string kit_path = setup.cells.kit_liberty(cell.name, twin);
+        const liberty::Group library = liberty::parse_file(kit_path);
+        setup.kit_paths[cell.name] = kit_path;
+        setup.conventions[cell.name] = liberty::read_conventions(library);
+        for (const auto& pin : liberty::read_pins(find_cell(library, cell.name, kit_path)))
+            setup.kit_pins[cell.name][pin.name] = pin;
     }
+    setup.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
     return setup;
 }
 
-CellContext context_for(const Setup& setup, const Options& options, const std::string& cell_name,
+CellContext context_for(const Setup& setup, const Options&, const std::string& cell_name,
                         const std::string& corner_name)
 {
     CellContext context;
@@ -206,67 +133,138 @@ CellContext context_for(const Setup& setup, const Options& options, const std::s
     context.corner = &setup.corners.corner(corner_name);
     context.netlist_path = setup.netlists.at(cell_name);
     context.ports = setup.ports.at(cell_name);
-
-    // Conventions and pin domains come from the tt twin, which every corner shares
-    std::string twin;
-    for (const auto& corner : setup.corners.corners) {
-        if (!corner.twin.empty()) {
-            twin = corner.twin;
-            break;
-        }
-    }
-    if (twin.empty())
-        throw InputError(setup.corners.path + ": no corner names a shipped Liberty twin");
-    const std::string kit_path = setup.cells.kit_liberty(cell_name, twin);
     context.cells_path = setup.cells.path;
-    context.kit_liberty_path = kit_path;
-    const liberty::Group library = liberty::parse_file(kit_path);
-    context.conventions = liberty::read_conventions(library);
-    for (const auto& pin : liberty::read_pins(find_cell(library, cell_name, kit_path)))
-        context.pins[pin.name] = pin;
-    context.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
+    context.kit_liberty_path = setup.kit_paths.at(cell_name);
+    context.conventions = setup.conventions.at(cell_name);
+    context.pins = setup.kit_pins.at(cell_name);
+    context.arc_template = setup.arc_template;
     return context;
 }
 
-// RUNS
+// RECORD
 
-std::map<std::pair<double, double>, std::map<std::string, double>> run_points(
-    const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points, const std::string& tag,
-    const Options& options, engine::Cache& cache, std::ostream& out, std::vector<std::string>& failures)
+namespace {
+
+const nlohmann::json& record_item(const std::string& record_path, const SampleArc& entry, const std::string& corner,
+                                  nlohmann::json& record)
 {
-    const auto decks = decks_for(context, arc, points, tag, options.bound_ns);
-    std::vector<deck::Deck> list;
-    deck::Plan plan;
-    for (const auto& [d, group] : decks) {
-        list.push_back(d);
-        plan.decks.push_back(d);
+    std::ifstream file(record_path);
+    if (!file)
+        throw InputError(record_path + ": missing; run ixems characterise first");
+    try {
+        file >> record;
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError(record_path + ": " + error.what());
     }
-    deck::check_bound(plan, options.bound_ns);
-    const auto outcomes = engine::run(list, cache, options.pool, out);
+    if (!record.is_array())
+        throw InputError(record_path + ": not a list of arcs");
+    for (const auto& item : record) {
+        if (item.value("cell", "") == entry.arc.cell && item.value("arc", "") == entry.arc.name &&
+            item.value("corner", "") == corner)
+            return item;
+    }
+    throw InputError(record_path + ": no record of " + entry.arc.name + " at " + corner);
+}
 
-    std::map<std::pair<double, double>, std::map<std::string, double>> values;
-    for (std::size_t k = 0; k < decks.size(); ++k) {
-        const auto& group = decks[k].second;
-        const auto& outcome = outcomes[k];
-        (outcome.cached ? cached_decks : simulated_decks) += 1;
-        if (!outcome.ok)
-            failures.push_back(outcome.deck + ": " + outcome.message);
-        for (std::size_t i = 0; i < group.size(); ++i) {
-            std::map<std::string, double> point;
-            bool complete = true;
-            for (const auto& table_class : kTableClasses) {
-                auto found = outcome.values.find(measure_name(i, table_class));
-                if (found == outcome.values.end()) {
-                    complete = false;
-                    continue;
-                }
-                point[table_class] = found->second * 1e9;
+nlohmann::json record_of(const ArcResult& result)
+{
+    nlohmann::json item;
+    item["cell"] = result.cell;
+    item["corner"] = result.corner;
+    item["arc"] = result.arc;
+    item["built"] = result.built;
+    item["reason"] = result.reason;
+    item["slews"] = result.slews;
+    item["loads"] = result.loads;
+    item["passes"] = result.passes;
+    item["worst_centre_pct"] = result.worst_centre_pct;
+    item["pace"] = result.pace;
+    item["settle_share"] = result.settle_share;
+    nlohmann::json centres = nlohmann::json::array();
+    for (const auto& p : result.refinement)
+        centres.push_back({p.slew, p.load});
+    item["refinement"] = centres;
+    nlohmann::json levels = nlohmann::json::object();
+    for (const auto& [pin, level] : result.overrides)
+        levels[pin] = level;
+    item["levels"] = levels;
+    nlohmann::json sides = nlohmann::json::array();
+    for (const auto& side : result.sides) {
+        nlohmann::json s;
+        s["pin"] = side.pin;
+        s["level"] = side.level;
+        s["other"] = side.other;
+        s["at"] = {side.at.slew, side.at.load};
+        s["other_against_held_pct"] = side.difference_pct;
+        sides.push_back(s);
+    }
+    item["sides"] = sides;
+    return item;
+}
+
+}  // namespace
+
+std::string record_path(const std::string& build, const std::string& corner)
+{
+    return (fs::path(build) / "lib" / corner / "arcs.json").string();
+}
+
+int list_corners(const Options& options, std::ostream& out)
+{
+    const auto corners = config::read_corners(options.corners);
+    const auto sample = read_sample(options.sample);
+    for (const auto& corner : corners.corners) {
+        for (const auto& entry : sample.arcs) {
+            if (std::find(entry.corners.begin(), entry.corners.end(), corner.name) != entry.corners.end()) {
+                out << corner.name << "\n";
+                break;
             }
-            if (complete)
-                values[{group[i].slew, group[i].load}] = point;
         }
     }
-    return values;
+    return 0;
+}
+
+ArcDeckInput recorded_input(const std::string& record_path, const SampleArc& entry, const std::string& corner)
+{
+    nlohmann::json record;
+    const auto& item = record_item(record_path, entry, corner, record);
+    ArcDeckInput input;
+    try {
+        input.pace = item.at("pace").get<double>();
+        for (const auto& [pin, level] : item.at("levels").items())
+            input.overrides[pin] = level.get<int>();
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + ": " + error.what());
+    }
+    if (!(input.pace > 0))
+        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + " has no positive pace");
+    return input;
+}
+
+std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
+                                       const std::string& corner)
+{
+    nlohmann::json record;
+    const auto& item = record_item(record_path, entry, corner, record);
+    std::vector<Point> points;
+    try {
+        for (const auto& p : item.at("refinement"))
+            points.push_back({p.at(0).get<double>(), p.at(1).get<double>()});
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + ": " + error.what());
+    }
+    return points;
+}
+
+double estimated_minutes(const deck::Plan& plan, const config::Rate& rate, int workers)
+{
+    if (!rate.known)
+        throw InputError("the cell has no measured rate, so the plan cannot be tied to time");
+    if (workers < 1)
+        throw InputError("worker count " + std::to_string(workers) + " is below 1");
+    const double core_seconds =
+        plan.total_ns() * rate.core_seconds_per_ns + static_cast<double>(plan.decks.size()) * rate.load_seconds;
+    return core_seconds / workers / 60.0;
 }
 
 // LVS SCHEMATICS
@@ -280,11 +278,7 @@ int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log)
             continue;
         const auto closure = netlist::closure(cells.kit_spice, cell.name);
         const fs::path path = fs::path(options.build) / "netlist" / (cell.name + ".lvs.spice");
-        fs::create_directories(path.parent_path());
-        std::ofstream file(path);
-        file << netlist::lvs_schematic(closure, edits);
-        if (!file)
-            throw InputError(path.string() + ": cannot be written");
+        write_checked(path, netlist::lvs_schematic(closure, edits));
         log << "wrote " << path.string() << " with " << edits.sizes.size() << " size and " << edits.nodes.size()
             << " node edits\n";
         out << cell.name << "\n";
@@ -298,32 +292,60 @@ int plan(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
     deck::Plan plan;
+    std::map<std::string, std::map<std::string, deck::Plan>> parts;   // corner, then cell
     for (const auto& entry : setup.sample.arcs) {
         for (const auto& corner : entry.corners) {
             if (!options.only_corner.empty() && corner != options.only_corner)
                 continue;
             const CellContext context = context_for(setup, options, entry.arc.cell, corner);
-            auto add = [&](const std::vector<Point>& points, const std::string& tag) {
-                for (auto& [d, group] : decks_for(context, entry.arc, points, tag, options.bound_ns))
-                    plan.decks.push_back(d);
+            const ArcBuild build(context, entry);
+            auto add = [&](const std::vector<Point>& points, const std::string& tag, const ArcDeckInput& input) {
+                for (auto& d : point_decks(context, entry.arc, points, tag, options.bound_ns, input)) {
+                    plan.decks.push_back(d.deck);
+                    parts[corner][entry.arc.cell].decks.push_back(d.deck);
+                }
             };
-            add(grid_points(entry.slews, entry.loads), "grid");
-            add(centre_points(entry.slews, entry.loads), "centre");
+            for (const auto& request : build.requests())
+                add(request.points, request.tag, request.input);
+            const ArcDeckInput input{context.corner->pace, {}};
+            add(centre_points(entry.slews, entry.loads), "centre", input);
             std::vector<Point> unseen;
             for (const auto& p : check::unseen_points(entry.slews, entry.loads))
                 unseen.push_back({p.slew, p.load});
-            add(unseen, "unseen");
+            add(unseen, "unseen", input);
         }
     }
     deck::print_plan(plan, out);
+
+    // Each corner runs as its own process with its own workers, so the longest corner sets the time
+    double longest = 0.0, all = 0.0;
+    for (const auto& [corner, cells] : parts) {
+        double minutes = 0.0, ns = 0.0;
+        std::size_t count = 0;
+        for (const auto& [cell, part] : cells) {
+            minutes += estimated_minutes(part, setup.cells.cell(cell).rate, options.pool.workers);
+            ns += part.total_ns();
+            count += part.decks.size();
+        }
+        out << "plan at " << corner << ": " << count << " decks, " << ns << " simulated ns, about "
+            << std::setprecision(3) << minutes << " min on " << options.pool.workers << " workers\n";
+        longest = std::max(longest, minutes);
+        all += minutes * options.pool.workers;
+    }
+    out << "plan: " << plan.decks.size() << " decks, " << plan.total_ns() << " simulated ns, about "
+        << std::setprecision(3) << longest << " min with the corners side by side and " << all
+        << " core minutes in all (first pass, its centres and the unseen points; refinement comes on top)\n";
     if (!options.write_decks.empty()) {
-        fs::create_directories(options.write_decks);
         for (const auto& d : plan.decks)
-            std::ofstream(fs::path(options.write_decks) / (d.name + ".sp")) << d.text;
+            write_checked(fs::path(options.write_decks) / (d.name + ".sp"), d.text);
     }
     deck::check_bound(plan, options.bound_ns);
     if (options.allowance_ns > 0 && plan.total_ns() > options.allowance_ns) {
         out << "plan: " << plan.total_ns() << " ns is over the allowance of " << options.allowance_ns << " ns\n";
+        return 1;
+    }
+    if (options.allowance_minutes > 0 && longest > options.allowance_minutes) {
+        out << "plan: about " << longest << " min is over the allowance of " << options.allowance_minutes << " min\n";
         return 1;
     }
     return 0;
@@ -333,117 +355,7 @@ int plan(const Options& options, std::ostream& out)
 
 namespace {
 
-ArcResult build_arc(const CellContext& context, const SampleArc& entry, const Options& options,
-                    engine::Cache& cache, std::ostream& out)
-{
-    ArcResult result;
-    result.cell = entry.arc.cell;
-    result.corner = context.corner->name;
-    result.arc = entry.arc.name;
-    result.slews = entry.slews;
-    result.loads = entry.loads;
-
-    std::map<std::pair<double, double>, std::map<std::string, double>> runs;
-    std::vector<std::string> failures;
-    std::map<std::array<double, 4>, double> passed_cells;   // cell bounds -> worst centre error, %
-    for (int pass = 1;; ++pass) {
-        result.passes = pass;
-        std::vector<Point> missing;
-        for (const Point& p : grid_points(result.slews, result.loads))
-            if (!runs.count({p.slew, p.load}))
-                missing.push_back(p);
-        const auto fresh = run_points(context, entry.arc, missing, "grid", options, cache, out, failures);
-        runs.insert(fresh.begin(), fresh.end());
-        for (const Point& p : missing) {
-            if (!runs.count({p.slew, p.load})) {
-                std::ostringstream why;
-                why << "no value at input transition " << p.slew << " ns, load " << p.load << " pF";
-                for (const auto& f : failures)
-                    why << "; " << f;
-                result.reason = why.str();
-                return result;
-            }
-        }
-
-        // TABLES
-        for (const auto& table_class : kTableClasses) {
-            liberty::Table table;
-            table.index_1 = result.slews;
-            table.index_2 = result.loads;
-            for (double s : result.slews) {
-                std::vector<double> row;
-                for (double l : result.loads)
-                    row.push_back(runs.at({s, l}).at(table_class));
-                table.values.push_back(row);
-            }
-            result.tables[table_class] = table;
-        }
-
-        // REFINEMENT
-        // A cell whose four corners are unchanged since it passed gives the same centre error, so it is not run again
-        std::vector<Point> centres;
-        std::vector<std::array<double, 4>> cells;
-        result.worst_centre_pct = 0.0;
-        for (std::size_t i = 0; i + 1 < result.slews.size(); ++i) {
-            for (std::size_t j = 0; j + 1 < result.loads.size(); ++j) {
-                const std::array<double, 4> cell = {result.slews[i], result.slews[i + 1], result.loads[j],
-                                                    result.loads[j + 1]};
-                auto passed = passed_cells.find(cell);
-                if (passed != passed_cells.end()) {
-                    result.worst_centre_pct = std::max(result.worst_centre_pct, passed->second);
-                    continue;
-                }
-                centres.push_back({(cell[0] + cell[1]) / 2, (cell[2] + cell[3]) / 2});
-                cells.push_back(cell);
-            }
-        }
-        const auto direct = run_points(context, entry.arc, centres, "centre", options, cache, out, failures);
-        std::set<double> new_slews, new_loads;
-        for (std::size_t k = 0; k < centres.size(); ++k) {
-            const Point& c = centres[k];
-            result.refinement.push_back(c);
-            auto found = direct.find({c.slew, c.load});
-            if (found == direct.end()) {
-                result.reason = "refinement run failed at input transition " + std::to_string(c.slew) +
-                                " ns, load " + std::to_string(c.load) + " pF";
-                for (const auto& f : failures)
-                    result.reason += "; " + f;
-                return result;
-            }
-            std::map<std::string, liberty::Table> missed;
-            double cell_worst = 0.0;
-            for (const auto& [table_class, value] : found->second) {
-                const double error = std::fabs(result.tables.at(table_class).lookup(c.slew, c.load) - value);
-                cell_worst = std::max(cell_worst, 100.0 * error / std::fabs(value));
-                if (error > std::max(kHalfLimitPct / 100.0 * std::fabs(value), kHalfLimitNs))
-                    missed[table_class] = result.tables.at(table_class);
-            }
-            result.worst_centre_pct = std::max(result.worst_centre_pct, cell_worst);
-            if (missed.empty())
-                passed_cells[cells[k]] = cell_worst;
-            for (const auto& [table_class, table] : missed) {
-                const auto axes = axes_to_refine({{table_class, table}}, c);
-                if (axes.first)
-                    new_slews.insert(c.slew);
-                if (axes.second)
-                    new_loads.insert(c.load);
-            }
-        }
-        out << result.arc << " at " << result.corner << ": pass " << pass << ", worst centre error "
-            << std::setprecision(3) << result.worst_centre_pct << "%\n";
-        if ((new_slews.empty() && new_loads.empty()) || pass == kMaxPasses)
-            break;
-        result.slews.insert(result.slews.end(), new_slews.begin(), new_slews.end());
-        result.loads.insert(result.loads.end(), new_loads.begin(), new_loads.end());
-        std::sort(result.slews.begin(), result.slews.end());
-        std::sort(result.loads.begin(), result.loads.end());
-    }
-    result.built = true;
-    return result;
-}
-
-liberty::CellModel cell_model(const CellContext& context, const std::vector<ArcResult>& arcs,
-                              const std::vector<SampleArc>& specs)
+liberty::CellModel cell_model(const CellContext& context, const std::vector<const ArcBuild*>& arcs)
 {
     liberty::CellModel model;
     model.name = context.cell->name;
@@ -465,9 +377,9 @@ liberty::CellModel cell_model(const CellContext& context, const std::vector<ArcR
         pin.info.max_capacitance.reset();
         pin.info.max_transition.reset();
         pin.is_pad = port == "PAD";
-        for (std::size_t k = 0; k < arcs.size(); ++k) {
-            const ArcResult& result = arcs[k];
-            const ArcSpec& spec = specs[k].arc;
+        for (const ArcBuild* build : arcs) {
+            const ArcResult& result = build->result();
+            const ArcSpec& spec = build->entry().arc;
             if (!result.built || spec.output_pin != port)
                 continue;
             liberty::Arc arc;
@@ -480,13 +392,96 @@ liberty::CellModel cell_model(const CellContext& context, const std::vector<ArcR
             pin.timing.push_back(arc);
             pin.info.max_capacitance = result.loads.back();
         }
-        for (std::size_t k = 0; k < arcs.size(); ++k) {
-            if (arcs[k].built && specs[k].arc.input_pin == port)
-                pin.info.max_transition = arcs[k].slews.back();
+        for (const ArcBuild* build : arcs) {
+            if (build->result().built && build->entry().arc.input_pin == port)
+                pin.info.max_transition = build->result().slews.back();
         }
         model.pins.push_back(pin);
     }
     return model;
+}
+
+liberty::CornerInfo corner_info(const config::Corner& corner, const config::CornerFile& corners,
+                                const config::Cell& cell)
+{
+    liberty::CornerInfo info;
+    info.name = corner.name;
+    info.temp_c = corner.temp_c;
+    info.voltage = corner.vccd;
+    info.extrapolated = corner.extrapolated;
+    if (corner.extrapolated) {
+        std::ostringstream note;
+        note << corner.temp_c << " C lies " << (corner.temp_c < corners.temp_min_c ? "below" : "above")
+             << " the models' limit of " << (corner.temp_c < corners.temp_min_c ? corners.temp_min_c : corners.temp_max_c)
+             << " C, so every table here is extrapolated";
+        info.note = note.str();
+    }
+    for (const auto& supply : cell.supplies)
+        info.voltage_map.push_back({supply.pin, config::rail_voltage(supply.rail, corner)});
+    return info;
+}
+
+// Runs one stage of every unfinished arc in one pool run, so that both workers stay busy
+void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Cache& cache, std::ostream& out,
+               Tally& tally, int stage)
+{
+    struct Owner {
+        std::size_t build, request, first, count;
+    };
+    std::vector<PointDeck> decks;
+    std::vector<Owner> owners;
+    std::vector<std::vector<Request>> requests(builds.size());
+    for (std::size_t b = 0; b < builds.size(); ++b) {
+        if (builds[b].done())
+            continue;
+        requests[b] = builds[b].requests();
+        for (std::size_t r = 0; r < requests[b].size(); ++r) {
+            const Request& request = requests[b][r];
+            auto made = point_decks(builds[b].context(), builds[b].entry().arc, request.points, request.tag,
+                                    options.bound_ns, request.input);
+            owners.push_back({b, r, decks.size(), made.size()});
+            decks.insert(decks.end(), made.begin(), made.end());
+        }
+    }
+
+    // Longest first, so that the last decks to start are short
+    std::vector<std::size_t> order(decks.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(),
+                     [&](std::size_t a, std::size_t b) { return decks[a].deck.cost_ns > decks[b].deck.cost_ns; });
+    deck::Plan plan;
+    std::vector<deck::Deck> list;
+    for (std::size_t k : order) {
+        plan.decks.push_back(decks[k].deck);
+        list.push_back(decks[k].deck);
+    }
+    deck::check_bound(plan, options.bound_ns);
+    out << "stage " << stage << ": " << list.size() << " decks, " << plan.total_ns() << " simulated ns\n";
+    const auto ran = engine::run(list, cache, options.pool, out);
+    std::vector<engine::Outcome> outcomes(decks.size());
+    for (std::size_t k = 0; k < order.size(); ++k) {
+        outcomes[order[k]] = ran[k];
+        (ran[k].cached ? tally.cached : tally.simulated) += 1;
+    }
+
+    std::vector<std::vector<PointReading>> readings(builds.size());
+    for (const Owner& owner : owners) {
+        const std::vector<PointDeck> part(decks.begin() + owner.first, decks.begin() + owner.first + owner.count);
+        const std::vector<engine::Outcome> results(outcomes.begin() + owner.first,
+                                                   outcomes.begin() + owner.first + owner.count);
+        const Request& request = requests[owner.build][owner.request];
+        readings[owner.build].push_back(
+            read_points(builds[owner.build].context(), builds[owner.build].entry().arc, part, results, request.input));
+    }
+    for (std::size_t b = 0; b < builds.size(); ++b) {
+        if (requests[b].empty())
+            continue;
+        builds[b].take(readings[b]);
+        const ArcResult& result = builds[b].result();
+        out << result.arc << " at " << result.corner << ": pass " << result.passes << ", worst centre error "
+            << std::setprecision(3) << result.worst_centre_pct << "%, settle share " << result.settle_share
+            << (builds[b].done() ? (result.built ? ", done" : ", left out") : "") << "\n";
+    }
 }
 
 }  // namespace
@@ -497,67 +492,56 @@ int characterise(const Options& options, std::ostream& out)
     engine::Cache cache(engine::default_cache_path());
     out << "cache " << engine::default_cache_path() << "\n";
 
-    std::set<std::string> corners;
-    for (const auto& entry : setup.sample.arcs)
-        for (const auto& corner : entry.corners)
-            if (options.only_corner.empty() || corner == options.only_corner)
-                corners.insert(corner);
-
-    nlohmann::json record;
-    bool all_built = true;
-    for (const auto& corner_name : corners) {
-        for (const auto& cell : setup.cells.cells) {
-            std::vector<ArcResult> results;
-            std::vector<SampleArc> specs;
-            for (const auto& entry : setup.sample.arcs) {
-                if (entry.arc.cell != cell.name ||
-                    std::find(entry.corners.begin(), entry.corners.end(), corner_name) == entry.corners.end())
-                    continue;
-                const CellContext context = context_for(setup, options, cell.name, corner_name);
-                results.push_back(build_arc(context, entry, options, cache, out));
-                specs.push_back(entry);
-            }
-            if (results.empty())
+    // ARCS
+    std::vector<ArcBuild> builds;
+    for (const auto& corner : setup.corners.corners) {
+        if (!options.only_corner.empty() && corner.name != options.only_corner)
+            continue;
+        for (const auto& entry : setup.sample.arcs) {
+            if (std::find(entry.corners.begin(), entry.corners.end(), corner.name) == entry.corners.end())
                 continue;
+            builds.emplace_back(context_for(setup, options, entry.arc.cell, corner.name), entry);
+        }
+    }
+    if (builds.empty())
+        throw InputError(options.sample + ": no arc at " +
+                         (options.only_corner.empty() ? std::string("any corner") : "corner " + options.only_corner));
+    Tally tally;
+    for (int stage = 1; std::any_of(builds.begin(), builds.end(), [](const ArcBuild& b) { return !b.done(); });
+         ++stage)
+        run_stage(builds, options, cache, out, tally, stage);
 
-            const CellContext context = context_for(setup, options, cell.name, corner_name);
-            const config::Corner& corner = *context.corner;
-            liberty::CornerInfo info;
-            info.name = corner.name;
-            info.temp_c = corner.temp_c;
-            info.voltage = corner.vccd;
-            info.extrapolated = corner.extrapolated;
-            if (corner.extrapolated)
-                info.note = "corner " + corner.name + " at " + std::to_string(corner.temp_c) +
-                            " C lies outside the models' validated range, so every table here is extrapolated";
-            for (const auto& supply : cell.supplies)
-                info.voltage_map.push_back({supply.pin, config::rail_voltage(supply.rail, corner)});
-            liberty::CellModel model = cell_model(context, results, specs);
+    // LIBRARIES
+    bool all_built = true;
+    for (const auto& corner : setup.corners.corners) {
+        nlohmann::json record = nlohmann::json::array();
+        for (const auto& cell : setup.cells.cells) {
+            std::vector<const ArcBuild*> arcs;
+            for (const auto& build : builds)
+                if (build.result().corner == corner.name && build.result().cell == cell.name)
+                    arcs.push_back(&build);
+            if (arcs.empty())
+                continue;
+            const CellContext& context = arcs.front()->context();
+            liberty::CellModel model = cell_model(context, arcs);
             for (const auto& line : setup.substitutions_applied)
                 model.comments.push_back("netlist substitution: " + line);
+            const fs::path lib_path = fs::path(options.build) / "lib" / corner.name / (cell.name + ".lib");
+            write_checked(lib_path, liberty::write_library(cell.name + "_ixems_" + corner.name, context.conventions,
+                                                           corner_info(corner, setup.corners, cell), {model}));
+            out << "wrote " << lib_path.string() << (corner.extrapolated ? " (extrapolated corner)" : "") << "\n";
 
-            const fs::path lib_path = fs::path(options.build) / "lib" / corner_name / (cell.name + ".lib");
-            fs::create_directories(lib_path.parent_path());
-            std::ofstream(lib_path) << liberty::write_library(cell.name + "_ixems_" + corner_name,
-                                                              context.conventions, info, {model});
-            out << "wrote " << lib_path.string() << "\n";
-
-            for (const auto& result : results) {
-                nlohmann::json item;
-                item["cell"] = result.cell;
-                item["corner"] = result.corner;
-                item["arc"] = result.arc;
-                item["built"] = result.built;
-                item["reason"] = result.reason;
-                item["slews"] = result.slews;
-                item["loads"] = result.loads;
-                item["passes"] = result.passes;
-                item["worst_centre_pct"] = result.worst_centre_pct;
-                nlohmann::json centres = nlohmann::json::array();
-                for (const auto& p : result.refinement)
-                    centres.push_back({p.slew, p.load});
-                item["refinement"] = centres;
-                record.push_back(item);
+            for (const ArcBuild* build : arcs) {
+                const ArcResult& result = build->result();
+                record.push_back(record_of(result));
+                for (const auto& side : result.sides) {
+                    out << result.arc << " at " << result.corner << ": " << side.pin << " held at " << side.level
+                        << ", level " << side.other << " at (" << side.at.slew << " ns, " << side.at.load << " pF) gives";
+                    for (const auto& [table_class, pct] : side.difference_pct)
+                        out << " " << table_class << " " << std::showpos << std::setprecision(3) << pct
+                            << std::noshowpos << "%";
+                    out << "\n";
+                }
                 if (!result.built) {
                     all_built = false;
                     out << "left out: " << result.arc << " of " << result.cell << " at " << result.corner << ": "
@@ -565,11 +549,10 @@ int characterise(const Options& options, std::ostream& out)
                 }
             }
         }
+        if (!record.empty())
+            write_checked(record_path(options.build, corner.name), record.dump(2) + "\n");
     }
-    const fs::path record_path = fs::path(options.build) / "lib" / "arcs.json";
-    fs::create_directories(record_path.parent_path());
-    std::ofstream(record_path) << record.dump(2) << "\n";
-    out << "simulated " << simulated_decks << " decks, cached " << cached_decks << "\n";
+    out << "simulated " << tally.simulated << " decks, cached " << tally.cached << "\n";
     return all_built ? 0 : 1;
 }
 

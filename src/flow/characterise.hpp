@@ -7,6 +7,8 @@
 
 #include "engine/pool.hpp"
 #include "flow/arc.hpp"
+#include "flow/build.hpp"
+#include "flow/points.hpp"
 #include "flow/sample.hpp"
 #include "liberty/table.hpp"
 
@@ -22,21 +24,10 @@ struct Options {
     std::string build = "build";
     std::string only_corner;            // empty: every corner of the sample
     std::string write_decks;            // plan: a folder to write every planned deck into, for reading
-    double bound_ns = 400.0;            // the most one deck may simulate
+    double bound_ns = 700.0;            // the most one deck may simulate (one 551 pF point at ss is about 610)
     double allowance_ns = 0.0;          // the most the whole first pass may simulate; 0 for none
+    double allowance_minutes = 0.0;     // the most the first pass may take on two workers, estimated; 0 for none
     engine::PoolOptions pool;
-};
-
-// State of one arc at one corner after characterisation
-struct ArcResult {
-    std::string cell, corner, arc;
-    bool built = false;
-    std::string reason;                         // why it was left out
-    std::vector<double> slews, loads;
-    std::map<std::string, liberty::Table> tables;
-    std::vector<Point> refinement;              // centres that were run
-    int passes = 0;
-    double worst_centre_pct = 0.0;
 };
 
 // Shared set-up of one cell at one corner: configuration, prepared netlist, kit Liberty
@@ -47,17 +38,29 @@ struct Setup {
     std::map<std::string, std::string> netlists;   // cell -> prepared netlist path
     std::map<std::string, std::vector<std::string>> ports;
     std::vector<std::string> substitutions_applied;
+    std::map<std::string, std::string> kit_paths;                            // cell -> kit Liberty of the conventions
+    std::map<std::string, liberty::Conventions> conventions;                 // by cell
+    std::map<std::string, std::map<std::string, liberty::PinInfo>> kit_pins;   // by cell, then pin
+    std::string arc_template;
 };
 
 Setup prepare(const Options& options, std::ostream& out);
 CellContext context_for(const Setup& setup, const Options& options, const std::string& cell, const std::string& corner);
 
-// Runs a set of points of one arc, split into decks by input transition
-std::map<std::pair<double, double>, std::map<std::string, double>> run_points(
-    const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points, const std::string& tag,
-    const Options& options, engine::Cache& cache, std::ostream& out, std::vector<std::string>& failures);
+// build/lib/CORNER/arcs.json, the record of every arc at one corner
+std::string record_path(const std::string& build, const std::string& corner);
 
-std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre);
+// The corners of a sample that hold an arc, one a line, in the corner file's order
+int list_corners(const Options& options, std::ostream& out);
+
+// The side levels and pace that an arc's tables were run at, from build/lib/arcs.json, so that
+// direct runs of the checks hold the same conditions
+ArcDeckInput recorded_input(const std::string& record_path, const SampleArc& entry, const std::string& corner);
+std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
+                                       const std::string& corner);
+
+// Estimated minutes on two workers from the cell's measured rate
+double estimated_minutes(const deck::Plan& plan, const config::Rate& rate, int workers = 2);
 
 // Writes BUILD/netlist/CELL.lvs.spice for every cell characterised on an extraction, and prints the cell names
 int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log);

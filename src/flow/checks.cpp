@@ -29,27 +29,9 @@ constexpr double kKitMedianPlainPct = 25.0;       // tables from the kit's plain
 constexpr double kKitMedianExtractedPct = 10.0;   // tables from extracted netlists
 constexpr double kUnseenLimitPs = 2.0;
 
-std::vector<check::Point> refinement_points(const fs::path& record_path, const SampleArc& entry,
-                                            const std::string& corner)
+double extracted_limit(const Setup& setup, const SampleArc& entry)
 {
-    std::ifstream file(record_path);
-    if (!file)
-        throw InputError(record_path.string() + ": missing; run ixems characterise first");
-    nlohmann::json record;
-    try {
-        file >> record;
-    } catch (const nlohmann::json::exception& error) {
-        throw InputError(record_path.string() + ": " + error.what());
-    }
-    for (const auto& item : record) {
-        if (item.at("cell") == entry.arc.cell && item.at("arc") == entry.arc.name && item.at("corner") == corner) {
-            std::vector<check::Point> points;
-            for (const auto& p : item.at("refinement"))
-                points.push_back({p.at(0).get<double>(), p.at(1).get<double>()});
-            return points;
-        }
-    }
-    throw InputError(record_path.string() + ": no record of " + entry.arc.name + " at " + corner);
+    return setup.cells.cell(entry.arc.cell).extracted.empty() ? kKitMedianPlainPct : kKitMedianExtractedPct;
 }
 
 }  // namespace
@@ -82,99 +64,134 @@ liberty::Arc at_external_load(const liberty::Arc& ours, double kit_pin, double o
     return shifted;
 }
 
-namespace {
 
-double ours_pin_capacitance(const std::string& path, const std::string& cell, const std::string& pin)
+std::string corner_flag(const config::Corner& corner, const config::CornerFile& corners)
 {
-    const liberty::Group library = liberty::parse_file(path);
-    for (const liberty::Group* group : library.children("cell")) {
-        if (group->names.empty() || group->names.front() != cell)
-            continue;
-        for (const auto& info : liberty::read_pins(*group))
-            if (info.name == pin)
-                return info.capacitance.value_or(0.0);
-    }
-    throw InputError(path + ": no pin " + pin + " of " + cell);
+    if (!corner.extrapolated)
+        return "";
+    std::ostringstream text;
+    text << "corner " << corner.name << " is extrapolated (" << corner.temp_c << " C, outside the models' "
+         << corners.temp_min_c << " C to " << corners.temp_max_c << " C)";
+    return text.str();
 }
 
-}  // namespace
+std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleArc& entry,
+                                              const config::Corner& corner, const liberty::Group& ours_library,
+                                              const liberty::Arc& ours, const std::string& label)
+{
+    if (corner.twin.empty())
+        return {check::not_applicable(label + " kit median", "the kit ships no Liberty at corner " + corner.name +
+                                                                  ", so there is no table to compare with")};
+    try {
+        const std::string kit_path = setup.cells.kit_liberty(entry.arc.cell, corner.twin);
+        const liberty::Group kit_library = liberty::parse_file(kit_path);
+        auto kit = liberty::find_arc(kit_library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
+                                     entry.arc.timing_type, entry.arc.when);
+        if (!kit)
+            throw InputError(kit_path + ": no " + entry.arc.timing_type + " arc from " + entry.arc.input_pin + " to " +
+                             entry.arc.output_pin + " when " + entry.arc.when);
+        // The kit indexes its PAD tables by the whole net capacitance, its own pin capacitance included
+        // (its power tables of the same arc start at 0.01 pF where the delay tables start at 1.12721 pF),
+        // as OpenSTA sums a bidirectional pin's own capacitance into its load. Both tables are
+        // compared at one external load.
+        const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
+        double our_pin = 0.0;
+        for (const liberty::Group* group : ours_library.children("cell"))
+            if (!group->names.empty() && group->names.front() == entry.arc.cell)
+                for (const auto& info : liberty::read_pins(*group))
+                    if (info.name == entry.arc.output_pin)
+                        our_pin = info.capacitance.value_or(0.0);
+        const liberty::Arc shifted = at_external_load(ours, kit_pin, our_pin);
+        const bool extracted = !setup.cells.cell(entry.arc.cell).extracted.empty();
+        auto median =
+            check::kit_median(shifted, *kit, extracted ? kKitMedianExtractedPct : kKitMedianPlainPct, label);
+        for (auto& figure : median.by_class) {
+            std::ostringstream note;
+            note << "; " << (extracted ? "extracted" : "plain") << " netlist; kit " << corner.twin
+                 << " looked up at our load plus " << kit_pin - our_pin << " pF of pin capacitance";
+            figure.detail += note.str();
+        }
+        return median.by_class;
+    } catch (const InputError& error) {
+        check::Figure failed;
+        failed.name = label + " kit median";
+        failed.unit = "%";
+        failed.value = NAN;
+        failed.limit = extracted_limit(setup, entry);
+        failed.pass = false;
+        failed.detail = std::string("cannot be compared: ") + error.what();
+        return {failed};
+    }
+}
 
 int run_checks(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
     engine::Cache cache(engine::default_cache_path());
     std::vector<check::Figure> required, medians, unseen;
-    const fs::path record_path = fs::path(options.build) / "lib" / "arcs.json";
+    Tally tally;
 
     for (const auto& entry : setup.sample.arcs) {
         for (const auto& corner_name : entry.corners) {
             if (!options.only_corner.empty() && corner_name != options.only_corner)
                 continue;
+            const config::Corner& corner = setup.corners.corner(corner_name);
             const std::string label = entry.arc.cell + "/" + corner_name + "/" + entry.arc.name;
+            const std::string flag = corner_flag(corner, setup.corners);
+            auto flagged = [&](std::vector<check::Figure> figures) {
+                if (!flag.empty())
+                    for (auto& figure : figures)
+                        figure.detail += (figure.detail.empty() ? "" : "; ") + flag;
+                return figures;
+            };
             const fs::path lib_path = fs::path(options.build) / "lib" / corner_name / (entry.arc.cell + ".lib");
 
             // REQUIRED ARC
+            std::optional<liberty::Group> library;
             std::optional<liberty::Arc> ours;
             if (fs::exists(lib_path)) {
-                const liberty::Group library = liberty::parse_file(lib_path.string());
-                ours = liberty::find_arc(library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
+                library = liberty::parse_file(lib_path.string());
+                ours = liberty::find_arc(*library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
                                          entry.arc.timing_type, entry.arc.when);
             }
             check::Figure present;
             present.name = label + "/present";
             present.unit = "tables missing";
             present.limit = 0;
-            present.value = ours ? static_cast<double>(kTableClasses.size() - ours->tables.size()) : 4.0;
+            present.value = static_cast<double>(kTableClasses.size() - (ours ? ours->tables.size() : 0));
             present.pass = present.value <= present.limit;
             present.detail = ours ? lib_path.string() : "arc not in " + lib_path.string();
-            required.push_back(present);
+            required.push_back(flagged({present}).front());
             if (!ours || !present.pass)
                 continue;
 
             // KIT MEDIAN
-            const config::Corner& corner = setup.corners.corner(corner_name);
-            if (!corner.twin.empty()) {
-                const std::string kit_path = setup.cells.kit_liberty(entry.arc.cell, corner.twin);
-                const liberty::Group kit_library = liberty::parse_file(kit_path);
-                auto kit = liberty::find_arc(kit_library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
-                                             entry.arc.timing_type, entry.arc.when);
-                if (!kit)
-                    throw InputError(kit_path + ": no " + entry.arc.timing_type + " arc from " + entry.arc.input_pin +
-                                     " to " + entry.arc.output_pin + " when " + entry.arc.when);
-                // The kit indexes its PAD tables by the whole net capacitance, its own pin capacitance included
-                // (its power tables of the same arc start at 0.01 pF where the delay tables start at 1.12721 pF),
-                // as OpenSTA sums a bidirectional pin's own capacitance into its load. Both tables are
-                // compared at one external load.
-                const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
-                const double our_pin = ours_pin_capacitance(lib_path.string(), entry.arc.cell, entry.arc.output_pin);
-                const liberty::Arc shifted = at_external_load(*ours, kit_pin, our_pin);
-                const bool extracted = !setup.cells.cell(entry.arc.cell).extracted.empty();
-                auto median = check::kit_median(shifted, *kit,
-                                                extracted ? kKitMedianExtractedPct : kKitMedianPlainPct, label);
-                for (auto& figure : median.by_class) {
-                    std::ostringstream note;
-                    note << "; " << (extracted ? "extracted" : "plain") << " netlist; kit looked up at our load plus "
-                         << kit_pin - our_pin << " pF of pin capacitance";
-                    figure.detail += note.str();
-                }
-                medians.insert(medians.end(), median.by_class.begin(), median.by_class.end());
-            }
+            const auto median = kit_median_figures(setup, entry, corner, *library, *ours, label);
+            for (const auto& figure : flagged(median))
+                medians.push_back(figure);
 
             // UNSEEN POINTS
             const auto& index_1 = ours->tables.begin()->second.index_1;
             const auto& index_2 = ours->tables.begin()->second.index_2;
             const auto points = check::unseen_points(index_1, index_2);
-            check::assert_not_refinement(points, refinement_points(record_path, entry, corner_name));
+            std::vector<Point> refinement;
+            for (const auto& p : recorded_refinement(record_path(options.build, corner_name), entry, corner_name))
+                refinement.push_back(p);
+            std::vector<check::Point> seen;
+            for (const auto& p : refinement)
+                seen.push_back({p.slew, p.load});
+            check::assert_not_refinement(points, seen);
+            const ArcDeckInput input = recorded_input(record_path(options.build, corner_name), entry, corner_name);
             const CellContext context = context_for(setup, options, entry.arc.cell, corner_name);
             std::vector<Point> runs_at;
             for (const auto& p : points)
                 runs_at.push_back({p.slew, p.load});
-            std::vector<std::string> failures;
-            const auto values = run_points(context, entry.arc, runs_at, "unseen", options, cache, out, failures);
+            const PointReading reading = run_points(context, entry.arc, runs_at, "unseen", options.bound_ns, input,
+                                                    cache, options.pool, out, tally);
             std::vector<check::Direct> direct;
             for (const auto& p : points) {
-                auto found = values.find({p.slew, p.load});
-                if (found == values.end()) {
+                auto found = reading.values.find({p.slew, p.load});
+                if (found == reading.values.end()) {
                     check::Figure failed;
                     failed.name = label + "/unseen";
                     failed.unit = "%";
@@ -183,9 +200,9 @@ int run_checks(const Options& options, std::ostream& out)
                     failed.pass = false;
                     failed.detail = "direct run failed at " + std::to_string(p.slew) + " ns, " +
                                     std::to_string(p.load) + " pF";
-                    for (const auto& f : failures)
+                    for (const auto& f : reading.failures)
                         failed.detail += "; " + f;
-                    unseen.push_back(failed);
+                    unseen.push_back(flagged({failed}).front());
                     direct.clear();
                     break;
                 }
@@ -193,7 +210,8 @@ int run_checks(const Options& options, std::ostream& out)
             }
             if (!direct.empty()) {
                 const auto worst = check::unseen_worst(*ours, direct, kUnseenLimitPct, kUnseenLimitPs, label);
-                unseen.insert(unseen.end(), worst.begin(), worst.end());
+                for (const auto& figure : flagged(worst))
+                    unseen.push_back(figure);
             }
         }
     }
@@ -202,10 +220,16 @@ int run_checks(const Options& options, std::ostream& out)
     std::vector<check::Figure> logic = standin_checks(setup, options, cache, out);
 
     // REPORT
-    int failed = 0;
+    int failed = 0, not_applicable = 0;
+    std::size_t total = 0;
     for (const auto* group : {&required, &medians, &unseen, &logic}) {
         for (const auto& figure : *group) {
             check::print_figure(figure, out);
+            if (!figure.applicable) {
+                ++not_applicable;
+                continue;
+            }
+            ++total;
             failed += figure.pass ? 0 : 1;
         }
     }
@@ -214,8 +238,8 @@ int run_checks(const Options& options, std::ostream& out)
     check::write_figures_json(medians, (folder / "kit_median.json").string());
     check::write_figures_json(unseen, (folder / "unseen.json").string());
     check::write_figures_json(logic, (folder / "logic.json").string());
-    const std::size_t total = required.size() + medians.size() + unseen.size() + logic.size();
-    out << "checks: " << total - failed << " passed, " << failed << " failed\n";
+    out << "checks: " << total - failed << " passed, " << failed << " failed, " << not_applicable
+        << " not applicable\n";
     return failed == 0 && total > 0 ? 0 : 1;
 }
 

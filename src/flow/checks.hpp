@@ -2,6 +2,7 @@
 
 #include <iosfwd>
 
+#include "check/figure.hpp"
 #include "flow/characterise.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
@@ -14,6 +15,15 @@ double pin_capacitance(const liberty::Group& library, const std::string& cell, c
 
 // Our arc with each load index moved to the kit's convention, for a lookup at the same external load
 liberty::Arc at_external_load(const liberty::Arc& ours, double kit_pin, double our_pin);
+
+// Empty for a corner inside the models' validated range, else a note that says it is extrapolated
+std::string corner_flag(const config::Corner& corner, const config::CornerFile& corners);
+
+// The kit median of each table class; N/A at a corner with no twin, and a failed figure when the
+// twin named in the corner file cannot be read
+std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleArc& entry,
+                                              const config::Corner& corner, const liberty::Group& ours_library,
+                                              const liberty::Arc& ours, const std::string& label);
 
 // Reads the written libraries and holds them against the kit and against fresh direct runs
 int run_checks(const Options& options, std::ostream& out);

@@ -80,7 +80,8 @@ Sample read_sample(const std::string& path)
         throw InputError(at_line(path, 0) + "no [[arc]] entry");
 
     static const std::set<std::string> known = {"cell", "name", "mode", "input", "output", "timing_type",
-                                                "timing_sense", "when", "corners", "slews", "loads"};
+                                                "timing_sense", "when", "corners", "slews", "loads",
+                                                "side_pins"};
     for (const auto& node : *arcs) {
         const toml::table* table = node.as_table();
         if (!table)
@@ -102,12 +103,14 @@ Sample read_sample(const std::string& path)
         entry.corners = names(*table, "corners", path);
         entry.slews = numbers(*table, "slews", path);
         entry.loads = numbers(*table, "loads", path);
+        if (table->get("side_pins"))
+            entry.side_pins = names(*table, "side_pins", path);
         sample.arcs.push_back(entry);
     }
 
     if (const toml::array* logic = root["logic"].as_array()) {
         static const std::set<std::string> logic_keys = {"cell", "mode", "data", "pad", "tie_high", "tie_low",
-                                                         "corners"};
+                                                         "corners", "walked"};
         for (const auto& node : *logic) {
             const toml::table* table = node.as_table();
             if (!table)
@@ -122,6 +125,8 @@ Sample read_sample(const std::string& path)
             entry.tie_high = text(*table, "tie_high", path);
             entry.tie_low = text(*table, "tie_low", path);
             entry.corners = names(*table, "corners", path);
+            if (table->get("walked"))
+                entry.walked = names(*table, "walked", path);
             sample.logic.push_back(entry);
         }
     }

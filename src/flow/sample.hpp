@@ -11,6 +11,7 @@ struct SampleArc {
     ArcSpec arc;
     std::vector<std::string> corners;
     std::vector<double> slews, loads;   // first-pass grid
+    std::vector<std::string> side_pins; // pins that the when leaves free, each held at its slower level
     long line;
 };
 
@@ -18,6 +19,7 @@ struct SampleArc {
 struct SampleLogic {
     std::string cell, mode, data, pad, tie_high, tie_low;
     std::vector<std::string> corners;
+    std::vector<std::string> walked;    // pins stepped through every state while PAD is tri-stated
     long line;
 };
 

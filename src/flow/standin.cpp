@@ -4,6 +4,8 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
+#include <map>
 #include <sstream>
 
 #include "config/error.hpp"
@@ -21,6 +23,7 @@ constexpr double kWindow = 20.0;          // ns each pull is held
 constexpr double kEdge = 0.1;             // ns
 constexpr double kPadPullOhm = 2e3;       // 4 ns against about 2 pF at the extracted pad, so a window is 5 time constants
 constexpr double kTiePullOhm = 100e3;
+constexpr double kSampleBeforeEnd = 1.0;  // ns, each level is read this long before its window ends
 
 std::string number(double value) { return spice_number(value); }
 std::string seconds(double ns) { return spice_seconds(ns); }
@@ -42,16 +45,97 @@ check::Figure level_figure(const std::string& name, double volts, double swing, 
     return figure;
 }
 
+std::vector<StandinWindow> standin_windows(const std::vector<std::string>& walked)
+{
+    if (walked.size() > 8)
+        throw InputError("the stand-in walks at most 8 pins, not " + std::to_string(walked.size()));
+    std::vector<StandinWindow> windows;
+    for (unsigned state = 0; state < (1u << walked.size()); ++state) {
+        std::map<std::string, int> levels;
+        for (std::size_t k = 0; k < walked.size(); ++k)
+            levels[walked[k]] = static_cast<int>((state >> k) & 1u);
+        for (int data : {0, 1}) {
+            StandinWindow window;
+            window.levels = levels;
+            window.data = data;
+            window.start = kPullStart + static_cast<double>(windows.size()) * kWindow;
+            windows.push_back(window);
+        }
+    }
+    return windows;
+}
+
+std::string standin_measure(const StandinWindow& window, const std::string& pad)
+{
+    std::string name = pad + (window.data ? "_pulled_low" : "_pulled_high");
+    for (const auto& [pin, level] : window.levels)
+        name += "_" + node_name(pin) + std::to_string(level);
+    return name;
+}
+
 deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, const std::string& template_text,
                         const std::string& deck_name)
 {
     const config::Cell& cell = *context.cell;
     const config::Corner& corner = *context.corner;
     const auto levels = cell.levels(logic.mode);
+    for (const auto& pin : logic.walked)
+        if (!levels.count(pin))
+            throw InputError("stand-in of " + cell.name + ": walked pin " + pin + " has no level in mode " + logic.mode);
 
-    const PinSources sources = pin_sources(context, levels, {logic.data});
-
+    std::vector<std::string> skip = logic.walked;
+    skip.push_back(logic.data);
+    const PinSources sources = pin_sources(context, levels, skip);
+    const auto windows = standin_windows(logic.walked);
     const double pad_high = pin_voltage(context, logic.pad);
+    const double stop = windows.back().start + kWindow;
+
+    // A pin wave that holds each window's level and moves in kEdge at the window's start
+    auto wave = [&](const std::function<double(const StandinWindow&)>& volts) {
+        std::ostringstream text;
+        text << "pwl(0 " << number(volts(windows.front()));
+        for (std::size_t k = 1; k < windows.size(); ++k) {
+            text << " " << seconds(windows[k].start) << " " << number(volts(windows[k - 1])) << " "
+                 << seconds(windows[k].start + kEdge) << " " << number(volts(windows[k]));
+        }
+        text << ")";
+        return text.str();
+    };
+    std::ostringstream walked;
+    const double data_high = pin_voltage(context, logic.data);
+    walked << "v" << node_name(logic.data) << " " << node_name(logic.data) << " 0 "
+           << wave([&](const StandinWindow& w) { return w.data * data_high; }) << "\n";
+    for (const auto& pin : logic.walked) {
+        const double high = pin_voltage(context, pin);
+        walked << "v" << node_name(pin) << " " << node_name(pin) << " 0 "
+               << wave([&](const StandinWindow& w) { return w.levels.at(pin) * high; }) << "\n";
+    }
+
+    // The pull rests at the pad's low rail until the first window, then opposes the data input
+    std::ostringstream pull;
+    pull << "pwl(0 0 " << seconds(windows.front().start) << " 0 " << seconds(windows.front().start + kEdge) << " "
+         << number(windows.front().data ? 0.0 : pad_high);
+    for (std::size_t k = 1; k < windows.size(); ++k) {
+        pull << " " << seconds(windows[k].start) << " " << number(windows[k - 1].data ? 0.0 : pad_high) << " "
+             << seconds(windows[k].start + kEdge) << " " << number(windows[k].data ? 0.0 : pad_high);
+    }
+    pull << ")";
+
+    std::ostringstream measures;
+    std::vector<std::string> expects;
+    for (const auto& window : windows) {
+        const std::string name = standin_measure(window, node_name(logic.pad));
+        measures << "meas tran " << name << " find v(" << node_name(logic.pad)
+                 << ") at=" << seconds(window.start + kWindow - kSampleBeforeEnd) << "\n";
+        expects.push_back(name);
+    }
+    measures << "meas tran tie_high find v(" << node_name(logic.tie_high) << ") at=" << seconds(stop - kSampleBeforeEnd)
+             << "\n";
+    measures << "meas tran tie_low find v(" << node_name(logic.tie_low) << ") at=" << seconds(stop - kSampleBeforeEnd)
+             << "\n";
+    expects.push_back("tie_high");
+    expects.push_back("tie_low");
+
     const std::map<std::string, std::string> values = {
         {"title", "logic stand-in of " + cell.name + " at " + corner.name},
         {"model_file", context.corners->model_file},
@@ -61,12 +145,8 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
         {"supplies", sources.supplies},
         {"static_pins", sources.statics},
         {"power_up", sources.power_up},
-        {"data_node", node_name(logic.data)},
-        {"data_high", number(pin_voltage(context, logic.data))},
-        {"first_window", seconds(kPullStart)},
-        {"first_window_ramp", seconds(kPullStart + kEdge)},
-        {"second_window", seconds(kPullStart + kWindow)},
-        {"second_window_ramp", seconds(kPullStart + kWindow + kEdge)},
+        {"walked_pins", walked.str()},
+        {"pull_wave", pull.str()},
         {"pad_high", number(pad_high)},
         {"pad_node", node_name(logic.pad)},
         {"pad_pull_ohm", number(kPadPullOhm)},
@@ -75,15 +155,14 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
         {"tie_pull_ohm", number(kTiePullOhm)},
         {"ports", sources.ports},
         {"cell", cell.name},
-        {"stop", seconds(kPullStart + 2 * kWindow)},
-        {"first_sample", seconds(kPullStart + kWindow - 1.0)},
-        {"second_sample", seconds(kPullStart + 2 * kWindow - 1.0)},
+        {"stop", seconds(stop)},
+        {"measures", measures.str()},
     };
     deck::Deck result;
     result.name = deck_name;
     result.text = deck::fill(template_text, values, "decks/standin_logic.sp");
-    result.cost_ns = deck::transient_cost_ns({kPullStart + 2 * kWindow});
-    result.expects = {"pad_pulled_high", "pad_pulled_low", "tie_high", "tie_low"};
+    result.cost_ns = deck::transient_cost_ns({stop});
+    result.expects = expects;
     return result;
 }
 
@@ -92,37 +171,54 @@ std::vector<check::Figure> standin_checks(const Setup& setup, const Options& opt
 {
     std::vector<check::Figure> figures;
     const std::string text = deck::read_template((fs::path(options.decks) / "standin_logic.sp").string());
+    std::vector<deck::Deck> decks;
+    std::vector<std::pair<const SampleLogic*, std::string>> owners;
     for (const auto& logic : setup.sample.logic) {
         for (const auto& corner : logic.corners) {
             if (!options.only_corner.empty() && corner != options.only_corner)
                 continue;
             const CellContext context = context_for(setup, options, logic.cell, corner);
             std::string shortname = logic.cell.substr(logic.cell.rfind("__") + 2);
-            const auto d = standin_deck(context, logic, text, shortname + "_logic_" + corner);
-            const auto outcomes = engine::run({d}, cache, options.pool, out);
-            const auto& outcome = outcomes.front();
-            const std::string label = logic.cell + "/" + corner + "/logic/";
-            const double swing = pin_voltage(context, logic.pad);
-            auto level = [&](const std::string& name, const std::string& measure, double rail_swing, bool high) {
-                auto found = outcome.values.find(measure);
-                if (!outcome.ok || found == outcome.values.end()) {
-                    check::Figure failed;
-                    failed.name = label + name;
-                    failed.unit = "% of swing";
-                    failed.value = NAN;
-                    failed.limit = high ? 90.0 : 10.0;
-                    failed.pass = false;
-                    failed.detail = "the stand-in run failed: " + outcome.message;
-                    figures.push_back(failed);
-                    return;
-                }
-                figures.push_back(level_figure(label + name, found->second, rail_swing, high));
-            };
-            level(logic.pad + "_follows_pull_high", "pad_pulled_high", swing, true);
-            level(logic.pad + "_follows_pull_low", "pad_pulled_low", swing, false);
-            level(logic.tie_high + "_holds_high", "tie_high", pin_voltage(context, logic.tie_high), true);
-            level(logic.tie_low + "_holds_low", "tie_low", pin_voltage(context, logic.tie_low), false);
+            decks.push_back(standin_deck(context, logic, text, shortname + "_logic_" + corner));
+            owners.push_back({&logic, corner});
         }
+    }
+    const auto outcomes = engine::run(decks, cache, options.pool, out);
+    for (std::size_t k = 0; k < decks.size(); ++k) {
+        const SampleLogic& logic = *owners[k].first;
+        const std::string& corner = owners[k].second;
+        const auto& outcome = outcomes[k];
+        const CellContext context = context_for(setup, options, logic.cell, corner);
+        const std::string label = logic.cell + "/" + corner + "/logic/";
+        const config::Corner& conditions = setup.corners.corner(corner);
+        const std::string flag =
+            conditions.extrapolated ? "; corner " + corner + " is extrapolated" : std::string();
+        auto level = [&](const std::string& name, const std::string& measure, double rail_swing, bool high) {
+            auto found = outcome.values.find(measure);
+            if (found == outcome.values.end()) {
+                check::Figure failed;
+                failed.name = label + name;
+                failed.unit = "% of swing";
+                failed.value = NAN;
+                failed.limit = high ? 90.0 : 10.0;
+                failed.pass = false;
+                failed.detail = "the stand-in run failed: " + outcome.message + flag;
+                figures.push_back(failed);
+                return;
+            }
+            figures.push_back(level_figure(label + name, found->second, rail_swing, high));
+            figures.back().detail += flag;
+        };
+        const double swing = pin_voltage(context, logic.pad);
+        for (const auto& window : standin_windows(logic.walked)) {
+            const std::string measure = standin_measure(window, node_name(logic.pad));
+            std::string name = logic.pad + (window.data ? "_follows_pull_low" : "_follows_pull_high");
+            for (const auto& [pin, value] : window.levels)
+                name += "_" + pin + "=" + std::to_string(value);
+            level(name, measure, swing, !window.data);
+        }
+        level(logic.tie_high + "_holds_high", "tie_high", pin_voltage(context, logic.tie_high), true);
+        level(logic.tie_low + "_holds_low", "tie_low", pin_voltage(context, logic.tie_low), false);
     }
     return figures;
 }

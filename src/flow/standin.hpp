@@ -1,6 +1,7 @@
 #pragma once
 
 #include <iosfwd>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -11,6 +12,17 @@ namespace ixems::flow {
 
 // A node that must sit within limit_pct of the swing from its rail
 check::Figure level_figure(const std::string& name, double volts, double swing, bool high, double limit_pct = 10.0);
+
+// One pull window of the stand-in: the walked pins' levels, the data input's level and the start (ns)
+struct StandinWindow {
+    std::map<std::string, int> levels;
+    int data = 0;
+    double start = 0;
+};
+
+// Every state of the walked pins, each at both data levels, the pull opposing the data input
+std::vector<StandinWindow> standin_windows(const std::vector<std::string>& walked);
+std::string standin_measure(const StandinWindow& window, const std::string& pad);
 
 deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, const std::string& template_text,
                         const std::string& deck_name);

@@ -171,7 +171,7 @@ private:
 
     std::string extrapolation_comment() const
     {
-        std::string text = "Corner " + corner_.name + " is extrapolated beyond the simulated corners";
+        std::string text = "Corner " + corner_.name + " is extrapolated outside the models' validated range";
         if (!corner_.note.empty())
             text += ": " + corner_.note;
         return comment(text);

@@ -686,11 +686,27 @@ void write_prepared(const Prepared& prepared, const std::string& path)
         throw InputError(at_line(path, 0) + "cannot create folder " + target.parent_path().string() + " (" +
                          error.message() + ")");
 
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
+    // An equal file is left alone, because signoff may be reading it while our checks run
+    {
+        std::ifstream existing(path, std::ios::binary);
+        if (existing) {
+            std::ostringstream text;
+            text << existing.rdbuf();
+            if (text.str() == prepared.text)
+                return;
+        }
+    }
+
+    // Written beside and renamed, so that a reader never sees half a netlist
+    const std::string partial = path + ".partial";
+    std::ofstream out(partial, std::ios::binary | std::ios::trunc);
     out << prepared.text;
     out.close();
     if (!out)
         throw InputError(at_line(path, 0) + "cannot write the prepared netlist");
+    fs::rename(partial, path, error);
+    if (error)
+        throw InputError(at_line(path, 0) + "cannot move the prepared netlist into place (" + error.message() + ")");
 }
 
 }  // namespace ixems::netlist

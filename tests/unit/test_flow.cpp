@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -205,7 +206,7 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 TEST(FlowSample, RealSampleLoads)
 {
     const Sample sample = read_sample(kSource + "/cells/sample_ci.toml");
-    ASSERT_EQ(sample.arcs.size(), 1u);
+    ASSERT_EQ(sample.arcs.size(), 2u);
     const SampleArc& entry = sample.arcs.front();
     EXPECT_EQ(entry.arc.cell, kCell);
     EXPECT_EQ(entry.arc.name, "out_pad_fast");
@@ -216,9 +217,16 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(entry.arc.timing_sense, "positive_unate");
     EXPECT_EQ(entry.arc.when, "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW");
     EXPECT_EQ(entry.corners, std::vector<std::string>{"tt"});
+    EXPECT_EQ(entry.side_pins, std::vector<std::string>{"INP_DIS"});
     EXPECT_EQ(entry.slews, (std::vector<double>{0.01, 0.76, 1.5}));
-    EXPECT_EQ(entry.loads, (std::vector<double>{1.18, 3.46, 15.6}));
-    EXPECT_EQ(entry.line, 3);
+    EXPECT_EQ(entry.loads, (std::vector<double>{1.18, 3.46, 6.495, 9.53, 15.6}));
+    EXPECT_EQ(entry.line, 5);
+    const SampleArc& others = sample.arcs.back();
+    EXPECT_EQ(others.corners, (std::vector<std::string>{"ss", "ff", "cold"}));
+    EXPECT_EQ(others.slews, (std::vector<double>{0.01, 1.5}));
+    ASSERT_EQ(sample.logic.size(), 1u);
+    EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
+    EXPECT_EQ(sample.logic.front().corners.size(), 4u);
 }
 
 TEST(FlowSample, SmallestValuesJustInsideLoad)
@@ -258,34 +266,89 @@ TEST(FlowSample, MissingFileThrows)
     EXPECT_TRUE(has(message, "cannot open file")) << message;
 }
 
-// POINT TIMING
+// EDGE TIMING
 
 TEST(FlowTiming, EdgesComeInOrder)
 {
-    for (const Point& point : {Point{0.01, 1.18}, Point{0.76, 3.46}, Point{1.5, 15.6}}) {
-        const PointTiming timing = point_timing(point);
-        EXPECT_GT(timing.rise_edge, 0.0);
-        EXPECT_GT(timing.fall_edge, timing.rise_edge);
-        EXPECT_GT(timing.stop, timing.fall_edge);
+    for (double pace : {0.7, 1.0, 1.5}) {
+        for (double load : {1.18, 15.6, 551.117}) {
+            const WalkTiming timing = walk_timing({0.01, 0.76, 1.5}, load, pace);
+            ASSERT_EQ(timing.first_edge.size(), 3u);
+            EXPECT_GT(timing.first_edge[0], 0.0);
+            for (std::size_t k = 0; k < 3; ++k) {
+                EXPECT_GT(timing.second_edge[k], timing.first_edge[k]);
+                EXPECT_GT(timing.end[k], timing.second_edge[k]);
+                if (k + 1 < 3) {
+                    EXPECT_DOUBLE_EQ(timing.end[k], timing.first_edge[k + 1]);
+                }
+            }
+            EXPECT_GT(timing.stop, timing.end.back());
+        }
     }
 }
 
-TEST(FlowTiming, LargerLoadOrSlowerSlewStopsLater)
+TEST(FlowTiming, WaitGrowsWithLoadSlewAndPaceInBothOrders)
 {
-    const std::vector<std::pair<Point, Point>> pairs = {
-        {{0.76, 1.18}, {0.76, 15.6}},
-        {{0.76, 15.6}, {0.76, 1.18}},
-        {{0.01, 3.46}, {1.5, 3.46}},
-        {{1.5, 3.46}, {0.01, 3.46}},
+    const std::vector<std::pair<std::array<double, 3>, std::array<double, 3>>> pairs = {
+        {{0.76, 1.18, 1.0}, {0.76, 15.6, 1.0}}, {{0.76, 15.6, 1.0}, {0.76, 1.18, 1.0}},
+        {{0.01, 3.46, 1.0}, {1.5, 3.46, 1.0}},  {{1.5, 3.46, 1.0}, {0.01, 3.46, 1.0}},
+        {{0.76, 3.46, 1.0}, {0.76, 3.46, 1.5}}, {{0.76, 3.46, 1.5}, {0.76, 3.46, 1.0}},
     };
-    for (const auto& [first, second] : pairs) {
-        const bool second_larger = second.load > first.load || second.slew > first.slew;
-        const double first_stop = point_timing(first).stop, second_stop = point_timing(second).stop;
-        if (second_larger)
-            EXPECT_GT(second_stop, first_stop) << first.slew << "/" << first.load;
+    for (const auto& [a, b] : pairs) {
+        const double wait_a = edge_spacing(a[0], a[1], a[2]), wait_b = edge_spacing(b[0], b[1], b[2]);
+        const bool b_larger = b[0] > a[0] || b[1] > a[1] || b[2] > a[2];
+        if (b_larger)
+            EXPECT_GT(wait_b, wait_a);
         else
-            EXPECT_GT(first_stop, second_stop) << first.slew << "/" << first.load;
+            EXPECT_GT(wait_a, wait_b);
     }
+    // The first edge also waits for the load to settle from the power-up
+    EXPECT_GT(walk_timing({0.01}, 551.117, 1.0).first_edge[0], walk_timing({0.01}, 1.18, 1.0).first_edge[0] + 50.0);
+    EXPECT_GT(walk_timing({0.01}, 15.6, 1.5).first_edge[0], walk_timing({0.01}, 15.6, 1.0).first_edge[0]);
+}
+
+TEST(FlowTiming, BadPaceOrEmptyWalkFails)
+{
+    EXPECT_TRUE(has(error_of([] { edge_spacing(0.76, 3.46, 0.0); }), "pace"));
+    EXPECT_TRUE(has(error_of([] { edge_spacing(0.76, 3.46, -1.0); }), "pace"));
+    EXPECT_TRUE(has(error_of([] { walk_timing({}, 3.46, 1.0); }), "at least one"));
+}
+
+// SETTLE CHECK
+
+TEST(FlowSettle, JustInsideAndJustPastTheBand)
+{
+    const double swing = 3.3;
+    // 99% of the rail passes, 97% fails, on the middle level of a rising arc
+    EXPECT_EQ(settle_problem({0.0, 0.99 * swing, 0.0}, true, swing), "");
+    const std::string short_of_rail = settle_problem({0.0, 0.97 * swing, 0.0}, true, swing);
+    EXPECT_TRUE(has(short_of_rail, "before the second edge")) << short_of_rail;
+    EXPECT_TRUE(has(short_of_rail, "3.201 V")) << short_of_rail;
+    // The same on the end level, and on a falling arc whose rails are swapped
+    EXPECT_EQ(settle_problem({0.0, swing, 0.01 * swing}, true, swing), "");
+    EXPECT_TRUE(has(settle_problem({0.0, swing, 0.03 * swing}, true, swing), "at the end"));
+    EXPECT_EQ(settle_problem({swing, 0.01 * swing, 0.99 * swing}, false, swing), "");
+    EXPECT_TRUE(has(settle_problem({swing, 0.03 * swing, swing}, false, swing), "before the second edge"));
+}
+
+TEST(FlowSettle, OffTheRailBeforeTheFirstEdgeFails)
+{
+    // PAD left at 0.736 V by the power-up when the first edge came
+    const std::string problem = settle_problem({0.736, 3.3, 0.0}, true, 3.3);
+    EXPECT_TRUE(has(problem, "0.736 V before the first edge")) << problem;
+    EXPECT_TRUE(has(problem, "within 0.066 V of 0 V")) << problem;
+}
+
+TEST(FlowSettle, MissingOrNotANumberLevelFails)
+{
+    std::map<std::string, double> values = {{"p2_level_start", 0.0}, {"p2_level_middle", 3.3}};
+    const std::string missing = point_settle_problem(values, 2, true, 3.3);
+    EXPECT_TRUE(has(missing, "p2_level_end is missing")) << missing;
+    values["p2_level_end"] = 0.0;
+    EXPECT_EQ(point_settle_problem(values, 2, true, 3.3), "");
+    EXPECT_TRUE(has(point_settle_problem(values, 1, true, 3.3), "missing"));
+    EXPECT_FALSE(settle_problem({std::nan(""), 3.3, 0.0}, true, 3.3).empty());
+    EXPECT_TRUE(has(error_of([] { settle_problem({0.0, 0.0, 0.0}, true, 0.0); }), "swing"));
 }
 
 // ARC DECK
@@ -309,6 +372,9 @@ TEST_F(FlowDeck, PositiveUnateOnePoint)
     const Point point{0.76, 3.46};
     const ixems::deck::Deck deck = arc_deck(setup->context, arc, {point}, "one_point");
     const std::string& text = deck.text;
+    const WalkTiming timing = walk_timing({point.slew}, point.load, 1.0);
+    const std::string first_td = "td=" + seconds(timing.first_edge[0]);
+    const std::string second_td = "td=" + seconds(timing.second_edge[0]);
 
     EXPECT_EQ(deck.name, "one_point");
     EXPECT_EQ(text.find('{'), std::string::npos);
@@ -320,19 +386,28 @@ TEST_F(FlowDeck, PositiveUnateOnePoint)
     EXPECT_TRUE(has(text, "\nvvcchib vcchib 0 1.8\n"));
 
     // Thresholds and edges
-    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(out) val=0.9 td=9.5e-09 rise=1 "
-                          "targ v(pad) val=1.65 td=9.5e-09 rise=1\n"))
+    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(out) val=0.9 " + first_td + " rise=1 targ v(pad) val=1.65 " +
+                              first_td + " rise=1\n"))
         << text;
-    const double fall_edge = point_timing(point).fall_edge;
-    const std::string second_td = "td=" + seconds(fall_edge);
     EXPECT_TRUE(has(text, "meas tran p0_cell_fall trig v(out) val=0.9 " + second_td + " fall=1 targ v(pad) val=1.65 " +
                               second_td + " fall=1\n"))
         << text;
-    EXPECT_TRUE(has(text, "meas tran p0_rise_transition trig v(pad) val=0.66 td=9.5e-09 rise=1 "
-                          "targ v(pad) val=2.64 td=9.5e-09 rise=1\n"))
+    EXPECT_TRUE(has(text, "meas tran p0_rise_transition trig v(pad) val=0.66 " + first_td +
+                              " rise=1 targ v(pad) val=2.64 " + first_td + " rise=1\n"))
         << text;
-    EXPECT_TRUE(has(text, "meas tran p0_fall_transition trig v(pad) val=2.64 " + second_td + " fall=1 "
-                          "targ v(pad) val=0.66 " + second_td + " fall=1\n"))
+    EXPECT_TRUE(has(text, "meas tran p0_fall_transition trig v(pad) val=2.64 " + second_td +
+                              " fall=1 targ v(pad) val=0.66 " + second_td + " fall=1\n"))
+        << text;
+
+    // Settle levels just before each edge and at the end, and the settle times
+    EXPECT_TRUE(has(text, "meas tran p0_level_start find v(pad) at=" + seconds(timing.first_edge[0]) + "\n"));
+    EXPECT_TRUE(has(text, "meas tran p0_level_middle find v(pad) at=" + seconds(timing.second_edge[0]) + "\n"));
+    EXPECT_TRUE(has(text, "meas tran p0_level_end find v(pad) at=" + seconds(timing.end[0]) + "\n"));
+    EXPECT_TRUE(has(text, "meas tran p0_settle_first trig at=" + seconds(timing.first_edge[0]) +
+                              " targ v(pad) val=3.234 " + first_td + " rise=1\n"))
+        << text;
+    EXPECT_TRUE(has(text, "meas tran p0_settle_second trig at=" + seconds(timing.second_edge[0]) +
+                              " targ v(pad) val=0.066 " + second_td + " fall=1\n"))
         << text;
 
     // Load and ramp
@@ -341,43 +416,58 @@ TEST_F(FlowDeck, PositiveUnateOnePoint)
     ASSERT_EQ(stimulus.size(), 1u);
     const std::vector<double> pwl = pwl_numbers(stimulus.front());
     ASSERT_EQ(pwl.size(), 10u);
-    EXPECT_NEAR(pwl[2], point_timing(point).rise_edge * 1e-9, 1e-16);
+    EXPECT_NEAR(pwl[2], timing.first_edge[0] * 1e-9, 1e-16);
     EXPECT_DOUBLE_EQ(pwl[5], 1.8);
-    EXPECT_NEAR(pwl[6], fall_edge * 1e-9, 1e-16);
+    EXPECT_NEAR(pwl[6], timing.second_edge[0] * 1e-9, 1e-16);
     EXPECT_DOUBLE_EQ(pwl[9], 0.0);
     EXPECT_NEAR(0.6 * (pwl[4] - pwl[2]), point.slew * 1e-9, 1e-16);
     EXPECT_NEAR(0.6 * (pwl[8] - pwl[6]), point.slew * 1e-9, 1e-16);
 
-    EXPECT_EQ(deck.expects, (std::vector<std::string>{"p0_cell_rise", "p0_cell_fall", "p0_rise_transition",
-                                                      "p0_fall_transition"}));
-    const std::string transient = "tran 5e-11 " + seconds(point_timing(point).stop);
-    EXPECT_EQ(lines_starting(text, "tran "), std::vector<std::string>{transient});
-    EXPECT_DOUBLE_EQ(deck.cost_ns, point_timing(point).stop);
+    EXPECT_EQ(deck.expects,
+              (std::vector<std::string>{"p0_cell_rise", "p0_cell_fall", "p0_rise_transition", "p0_fall_transition",
+                                        "p0_level_start", "p0_level_middle", "p0_level_end", "p0_settle_first",
+                                        "p0_settle_second"}));
+    EXPECT_EQ(lines_starting(text, "tran "), std::vector<std::string>{"tran 5e-11 " + seconds(timing.stop)});
+    EXPECT_DOUBLE_EQ(deck.cost_ns, timing.stop);
     EXPECT_EQ(count_of(text, "destroy all\n"), 1u);
 }
 
-TEST_F(FlowDeck, PositiveUnateTwoPoints)
+TEST_F(FlowDeck, OneTransientALoadWalksItsSlews)
 {
-    const std::vector<Point> points = {{1.5, 1.18}, {1.5, 15.6}};
-    const ixems::deck::Deck deck = arc_deck(setup->context, arc, points, "two_points");
+    const std::vector<Point> points = {{0.01, 1.18}, {1.5, 1.18}, {0.76, 15.6}};
+    const double pace = 1.5;
+    const ixems::deck::Deck deck = arc_deck(setup->context, arc, points, "walk", {pace, {}});
     const std::string& text = deck.text;
 
     EXPECT_EQ(lines_starting(text, "alter cload"),
               (std::vector<std::string>{"alter cload = 1.18e-12", "alter cload = 1.56e-11"}));
     const auto stimulus = lines_starting(text, "alter @vstim[pwl]");
     ASSERT_EQ(stimulus.size(), 2u);
-    for (std::size_t i = 0; i < 2; ++i) {
-        const std::vector<double> pwl = pwl_numbers(stimulus[i]);
-        ASSERT_EQ(pwl.size(), 10u);
-        EXPECT_NEAR(0.6 * (pwl[4] - pwl[2]), 1.5e-9, 1e-16);
-        EXPECT_NEAR(pwl[6], point_timing(points[i]).fall_edge * 1e-9, 1e-16);
-    }
+
+    // The first load walks two slews: two rises and two falls after one power-up
+    const WalkTiming walk = walk_timing({0.01, 1.5}, 1.18, pace);
+    const std::vector<double> pwl = pwl_numbers(stimulus[0]);
+    ASSERT_EQ(pwl.size(), 18u);
+    EXPECT_NEAR(pwl[2], walk.first_edge[0] * 1e-9, 1e-16);
+    EXPECT_NEAR(pwl[6], walk.second_edge[0] * 1e-9, 1e-16);
+    EXPECT_NEAR(pwl[10], walk.first_edge[1] * 1e-9, 1e-16);
+    EXPECT_NEAR(pwl[14], walk.second_edge[1] * 1e-9, 1e-16);
+    EXPECT_NEAR(0.6 * (pwl[12] - pwl[10]), 1.5e-9, 1e-16);
+    EXPECT_NEAR(0.6 * (pwl[4] - pwl[2]), 0.01e-9, 1e-16);
+    for (std::size_t k = 2; k < pwl.size(); k += 2)
+        EXPECT_GT(pwl[k], pwl[k - 2]) << k;
+
+    // Point 1 is measured from its own edges, point 2 on the second load
+    EXPECT_TRUE(has(text, "meas tran p1_cell_rise trig v(out) val=0.9 td=" + seconds(walk.first_edge[1])));
+    EXPECT_TRUE(has(text, "meas tran p1_level_end find v(pad) at=" + seconds(walk.end[1]) + "\n"));
+    const WalkTiming second = walk_timing({0.76}, 15.6, pace);
+    EXPECT_TRUE(has(text, "meas tran p2_cell_fall trig v(out) val=0.9 td=" + seconds(second.second_edge[0])));
+
     const auto transients = lines_starting(text, "tran ");
     ASSERT_EQ(transients.size(), 2u);
-    EXPECT_NE(transients[0], transients[1]);
-
-    ASSERT_EQ(deck.expects.size(), 8u);
-    for (std::size_t i = 0; i < 2; ++i) {
+    EXPECT_EQ(transients[0], "tran 5e-11 " + seconds(walk.stop));
+    ASSERT_EQ(deck.expects.size(), 27u);
+    for (std::size_t i = 0; i < 3; ++i) {
         for (const std::string& table_class : kTableClasses) {
             const std::string name = measure_name(i, table_class);
             EXPECT_EQ(std::count(deck.expects.begin(), deck.expects.end(), name), 1) << name;
@@ -385,24 +475,42 @@ TEST_F(FlowDeck, PositiveUnateTwoPoints)
         }
     }
     EXPECT_EQ(count_of(text, "destroy all\n"), 2u);
-    EXPECT_DOUBLE_EQ(deck.cost_ns, point_timing(points[0]).stop + point_timing(points[1]).stop);
+    EXPECT_DOUBLE_EQ(deck.cost_ns, walk.stop + second.stop);
 }
 
 TEST_F(FlowDeck, NegativeUnateStartsWithAFall)
 {
     arc.timing_sense = "negative_unate";
     const ixems::deck::Deck deck = arc_deck(setup->context, arc, {{0.76, 3.46}}, "negative");
+    const WalkTiming timing = walk_timing({0.76}, 3.46, 1.0);
+    const std::string first_td = "td=" + seconds(timing.first_edge[0]);
+    const std::string second_td = "td=" + seconds(timing.second_edge[0]);
     const auto measures = lines_starting(deck.text, "meas tran ");
-    ASSERT_EQ(measures.size(), 4u);
-    EXPECT_EQ(measures[0], "meas tran p0_cell_fall trig v(out) val=0.9 td=9.5e-09 rise=1 "
-                           "targ v(pad) val=1.65 td=9.5e-09 fall=1");
-    const std::string second_td = "td=" + seconds(point_timing({0.76, 3.46}).fall_edge);
+    ASSERT_EQ(measures.size(), 9u);
+    EXPECT_EQ(measures[0], "meas tran p0_cell_fall trig v(out) val=0.9 " + first_td + " rise=1 targ v(pad) val=1.65 " +
+                               first_td + " fall=1");
     EXPECT_EQ(measures[1], "meas tran p0_cell_rise trig v(out) val=0.9 " + second_td + " fall=1 targ v(pad) val=1.65 " +
                                second_td + " rise=1");
-    EXPECT_EQ(measures[2], "meas tran p0_fall_transition trig v(pad) val=2.64 td=9.5e-09 fall=1 "
-                           "targ v(pad) val=0.66 td=9.5e-09 fall=1");
+    EXPECT_EQ(measures[2], "meas tran p0_fall_transition trig v(pad) val=2.64 " + first_td +
+                               " fall=1 targ v(pad) val=0.66 " + first_td + " fall=1");
     EXPECT_EQ(measures[3], "meas tran p0_rise_transition trig v(pad) val=0.66 " + second_td +
                                " rise=1 targ v(pad) val=2.64 " + second_td + " rise=1");
+    EXPECT_TRUE(has(measures[7], "val=0.066 " + first_td + " fall=1")) << measures[7];
+    EXPECT_TRUE(has(measures[8], "val=3.234 " + second_td + " rise=1")) << measures[8];
+}
+
+TEST_F(FlowDeck, SideLevelOverrideChangesOnlyThatPin)
+{
+    const ixems::deck::Deck held = arc_deck(setup->context, arc, {{0.01, 1.18}}, "held");
+    const ixems::deck::Deck other = arc_deck(setup->context, arc, {{0.01, 1.18}}, "other", {1.0, {{"INP_DIS", 1}}});
+    EXPECT_TRUE(has(held.text, "\nvinp_dis inp_dis 0 0\n"));
+    EXPECT_TRUE(has(other.text, "\nvinp_dis inp_dis 0 1.8\n"));
+    std::string changed = other.text;
+    changed.replace(changed.find("vinp_dis inp_dis 0 1.8"), 22, "vinp_dis inp_dis 0 0");
+    EXPECT_EQ(changed, held.text);
+    const std::string message =
+        error_of([&] { arc_deck(setup->context, arc, {{0.01, 1.18}}, "bad", {1.0, {{"NO_SUCH_PIN", 1}}}); });
+    EXPECT_TRUE(has(message, "NO_SUCH_PIN")) << message;
 }
 
 TEST_F(FlowDeck, MissingSupplyNamesTheCellFile)
@@ -483,8 +591,8 @@ TEST(FlowHand, MeasuresMatchTheWaveform)
     ASSERT_GT(time.size(), 100u);
 
     // Crossings at 50% of 1.8 V on OUT and 50%, 20%, 80% of 3.3 V on PAD
-    const PointTiming timing = point_timing(point);
-    const double first_td = (timing.rise_edge - 0.5) * 1e-9, second_td = timing.fall_edge * 1e-9;
+    const WalkTiming timing = walk_timing({point.slew}, point.load, 1.0);
+    const double first_td = timing.first_edge[0] * 1e-9, second_td = timing.second_edge[0] * 1e-9;
     auto at = [&](const std::vector<double>& value, double level, bool rising, double start) {
         const auto found = crossing(time, value, level, rising, start);
         EXPECT_TRUE(found.has_value()) << level << (rising ? " rising" : " falling") << " after " << start;
@@ -512,6 +620,15 @@ TEST(FlowHand, MeasuresMatchTheWaveform)
     EXPECT_GT(std::fabs(hand["p0_cell_rise"] - hand["p0_cell_fall"]), 2e-12);
 
     // The pad settles before each next edge
-    EXPECT_NEAR(value_at(time, output, timing.fall_edge * 1e-9), 3.3, 0.033);
-    EXPECT_NEAR(value_at(time, output, timing.stop * 1e-9), 0.0, 0.033);
+    EXPECT_NEAR(value_at(time, output, timing.first_edge[0] * 1e-9), 0.0, 0.033);
+    EXPECT_NEAR(value_at(time, output, timing.second_edge[0] * 1e-9), 3.3, 0.033);
+    EXPECT_NEAR(value_at(time, output, timing.end[0] * 1e-9), 0.0, 0.033);
+    for (const char* level : {"p0_level_start", "p0_level_middle", "p0_level_end"})
+        ASSERT_EQ(parsed.values.count(level), 1u) << level;
+    EXPECT_NEAR(parsed.values.at("p0_level_middle"), value_at(time, output, timing.second_edge[0] * 1e-9), 0.01);
+
+    // Settle time: the first time PAD is within 2% of its rail after each edge
+    const double settled_rise = at(output, 3.234, true, first_td) - first_td;
+    ASSERT_EQ(parsed.values.count("p0_settle_first"), 1u);
+    EXPECT_NEAR(parsed.values.at("p0_settle_first"), settled_rise, std::max(0.01 * settled_rise, 2e-12));
 }

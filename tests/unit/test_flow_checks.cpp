@@ -7,6 +7,7 @@
 #include "config/error.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
+#include "flow/refine.hpp"
 #include "liberty/parser.hpp"
 
 using namespace ixems;

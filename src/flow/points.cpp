@@ -1,0 +1,156 @@
+#include "flow/points.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <set>
+#include <sstream>
+
+#include "config/error.hpp"
+
+namespace ixems::flow {
+
+std::string tag_number(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(6) << value;
+    std::string s = text.str();
+    std::replace(s.begin(), s.end(), '.', 'p');
+    return s;
+}
+
+std::string deck_prefix(const std::string& cell, const std::string& arc, const std::string& corner)
+{
+    std::string shortname = cell;
+    const std::string kit = "sky130_fd_io__";
+    if (shortname.rfind(kit, 0) == 0)
+        shortname = shortname.substr(kit.size());
+    return shortname + "_" + arc + "_" + corner;
+}
+
+std::vector<PointDeck> point_decks(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                                   const std::string& tag, double bound_ns, const ArcDeckInput& input, double pack_ns)
+{
+    std::map<double, std::set<double>> by_load;
+    for (const Point& p : points)
+        by_load[p.load].insert(p.slew);
+
+    // WALKS
+    // One walk a load, split where it would pass the bound; a single point over it is refused later
+    struct Walk {
+        double load;
+        std::vector<double> slews;
+        double cost;
+        int part, parts;
+    };
+    std::vector<Walk> walks;
+    for (const auto& [load, slew_set] : by_load) {
+        std::vector<std::vector<double>> parts(1);
+        for (double slew : slew_set) {
+            std::vector<double> longer = parts.back();
+            longer.push_back(slew);
+            if (!parts.back().empty() && walk_timing(longer, load, input.pace).stop > bound_ns)
+                parts.push_back({slew});
+            else
+                parts.back() = longer;
+        }
+        for (std::size_t k = 0; k < parts.size(); ++k)
+            walks.push_back({load, parts[k], walk_timing(parts[k], load, input.pace).stop, static_cast<int>(k + 1),
+                             static_cast<int>(parts.size())});
+    }
+
+    // DECKS
+    // Walks share a deck, and so one load of the models and the netlist, up to pack_ns
+    std::vector<std::vector<const Walk*>> groups;
+    double cost = 0.0;
+    for (const Walk& walk : walks) {
+        if (groups.empty() || cost + walk.cost > pack_ns) {
+            groups.emplace_back();
+            cost = 0.0;
+        }
+        groups.back().push_back(&walk);
+        cost += walk.cost;
+    }
+    std::vector<PointDeck> decks;
+    for (const auto& group : groups) {
+        std::string name =
+            deck_prefix(context.cell->name, arc.name, context.corner->name) + "_" + tag + "_c" + tag_number(group.front()->load);
+        if (group.size() > 1)
+            name += "_to" + tag_number(group.back()->load);
+        if (group.front()->parts > 1)
+            name += "_part" + std::to_string(group.front()->part);
+        std::vector<Point> members;
+        for (const Walk* walk : group)
+            for (double slew : walk->slews)
+                members.push_back({slew, walk->load});
+        decks.push_back({arc_deck(context, arc, members, name, input), members});
+    }
+    return decks;
+}
+
+PointReading read_points(const CellContext& context, const ArcSpec& arc, const std::vector<PointDeck>& decks,
+                         const std::vector<engine::Outcome>& outcomes, const ArcDeckInput& input)
+{
+    if (outcomes.size() != decks.size())
+        throw InputError("read_points: " + std::to_string(outcomes.size()) + " outcomes for " +
+                         std::to_string(decks.size()) + " decks");
+    const bool starts_low = output_starts_low(arc);
+    const double swing = pin_voltage(context, arc.output_pin);
+    PointReading reading;
+    for (std::size_t k = 0; k < decks.size(); ++k) {
+        const auto& group = decks[k].points;
+        const auto& outcome = outcomes[k];
+        if (!outcome.ok)
+            reading.failures.push_back(outcome.deck + ": " + outcome.message);
+        for (std::size_t i = 0; i < group.size(); ++i) {
+            std::ostringstream where;
+            where << outcome.deck << " at input transition " << group[i].slew << " ns, load " << group[i].load
+                  << " pF: ";
+            std::map<std::string, double> point;
+            bool complete = true;
+            for (const auto& table_class : kTableClasses) {
+                auto found = outcome.values.find(measure_name(i, table_class));
+                if (found == outcome.values.end()) {
+                    complete = false;
+                    continue;
+                }
+                point[table_class] = found->second * 1e9;
+            }
+            const std::string unsettled = point_settle_problem(outcome.values, i, starts_low, swing);
+            if (!unsettled.empty()) {
+                reading.failures.push_back(where.str() + unsettled);
+                continue;
+            }
+            if (!complete)
+                continue;
+            const double spacing = edge_spacing(group[i].slew, group[i].load, input.pace);
+            for (const char* quantity : {"settle_first", "settle_second"}) {
+                auto found = outcome.values.find(measure_name(i, quantity));
+                if (found != outcome.values.end())
+                    reading.settle_share = std::max(reading.settle_share, found->second * 1e9 / spacing);
+            }
+            reading.values[{group[i].slew, group[i].load}] = point;
+        }
+    }
+    return reading;
+}
+
+PointReading run_points(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                        const std::string& tag, double bound_ns, const ArcDeckInput& input, engine::Cache& cache,
+                        const engine::PoolOptions& pool, std::ostream& out, Tally& tally)
+{
+    const auto decks = point_decks(context, arc, points, tag, bound_ns, input, kPackNs);
+    deck::Plan plan;
+    std::vector<deck::Deck> list;
+    for (const auto& d : decks) {
+        plan.decks.push_back(d.deck);
+        list.push_back(d.deck);
+    }
+    deck::check_bound(plan, bound_ns);
+    const auto outcomes = engine::run(list, cache, pool, out);
+    for (const auto& outcome : outcomes)
+        (outcome.cached ? tally.cached : tally.simulated) += 1;
+    return read_points(context, arc, decks, outcomes, input);
+}
+
+}  // namespace ixems::flow

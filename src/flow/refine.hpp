@@ -1,0 +1,27 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "flow/arc.hpp"
+#include "liberty/table.hpp"
+
+namespace ixems::flow {
+
+constexpr int kMaxPasses = 3;
+constexpr double kHalfLimitPct = 2.5;     // refinement threshold, half the 5% limit
+constexpr double kHalfLimitNs = 0.001;    // and half of 2 ps
+
+std::vector<Point> grid_points(const std::vector<double>& slews, const std::vector<double>& loads);
+std::vector<Point> centre_points(const std::vector<double>& slews, const std::vector<double>& loads);
+
+// Midpoint error of linear interpolation estimated from the curvature of three neighbouring grid values
+double curvature_error(const std::vector<double>& x, const std::vector<double>& f, std::size_t interval);
+
+// Which axes a missed centre should gain a row or column on: each axis whose estimated
+// interpolation error is at least half the larger of the two
+std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre);
+
+}  // namespace ixems::flow

@@ -1,0 +1,218 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <map>
+#include <string>
+
+#include "config/config.hpp"
+#include "config/error.hpp"
+#include "flow/build.hpp"
+#include "flow/characterise.hpp"
+#include "flow/checks.hpp"
+#include "flow/standin.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
+
+using namespace ixems;
+
+namespace {
+
+const std::string kSource = IXEMS_SOURCE_DIR;
+const std::string kCases = kSource + "/tests/cases/";
+
+std::string error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no InputError thrown";
+    return "";
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+std::map<std::string, double> delays(double rise, double fall)
+{
+    return {{"cell_rise", rise}, {"cell_fall", fall}, {"rise_transition", 1.0}, {"fall_transition", 1.0}};
+}
+
+}  // namespace
+
+// SIDE PINS
+
+TEST(FlowSides, SlowerLevelInBothOrders)
+{
+    EXPECT_EQ(flow::slower_level(0, delays(3.60, 3.90), 1, delays(3.62, 3.90)), 1);
+    EXPECT_EQ(flow::slower_level(1, delays(3.62, 3.90), 0, delays(3.60, 3.90)), 1);
+    EXPECT_EQ(flow::slower_level(0, delays(3.70, 3.90), 1, delays(3.62, 3.90)), 0);
+    EXPECT_EQ(flow::slower_level(1, delays(3.62, 3.90), 0, delays(3.70, 3.90)), 0);
+    // The sum decides where the two delays disagree, and an equal sum keeps the level held
+    EXPECT_EQ(flow::slower_level(0, delays(3.60, 4.00), 1, delays(3.70, 3.89)), 0);
+    EXPECT_EQ(flow::slower_level(0, delays(3.60, 4.00), 1, delays(3.70, 3.91)), 1);
+    EXPECT_EQ(flow::slower_level(1, delays(3.60, 4.00), 0, delays(3.60, 4.00)), 1);
+}
+
+TEST(FlowSides, MissingDelayFails)
+{
+    std::map<std::string, double> no_fall = {{"cell_rise", 3.6}};
+    EXPECT_TRUE(has(error_of([&] { flow::slower_level(0, delays(3.6, 3.9), 1, no_fall); }), "cell_fall"));
+    std::map<std::string, double> not_a_number = delays(std::nan(""), 3.9);
+    EXPECT_TRUE(has(error_of([&] { flow::slower_level(0, not_a_number, 1, delays(3.6, 3.9)); }), "cell_rise"));
+}
+
+// CORNER FILE
+
+TEST(FlowCorners, PaceIsReadAndMustBePositive)
+{
+    const auto corners = config::read_corners(kSource + "/corners/sky130.toml");
+    EXPECT_DOUBLE_EQ(corners.corner("tt").pace, 1.0);
+    EXPECT_GT(corners.corner("ss").pace, corners.corner("tt").pace);
+    EXPECT_LT(corners.corner("ff").pace, corners.corner("tt").pace);
+    const std::string message = error_of([] { config::read_corners(kCases + "corners/bad_pace.toml"); });
+    EXPECT_TRUE(has(message, "pace must be a positive number")) << message;
+    EXPECT_TRUE(has(message, "bad_pace.toml:11")) << message;
+}
+
+TEST(FlowCorners, RateTiesThePlanToMinutes)
+{
+    config::Rate rate;
+    deck::Plan plan;
+    plan.decks.push_back({"a", "", 100.0, {}});
+    plan.decks.push_back({"b", "", 50.0, {}});
+    EXPECT_TRUE(has(error_of([&] { flow::estimated_minutes(plan, rate); }), "no measured rate"));
+    rate = {true, 1.2, 12.5};
+    // 150 ns at 1.2 s and two loads of 12.5 s, on two workers
+    EXPECT_NEAR(flow::estimated_minutes(plan, rate, 2), (150 * 1.2 + 2 * 12.5) / 2 / 60, 1e-12);
+    EXPECT_NEAR(flow::estimated_minutes(plan, rate, 1), (150 * 1.2 + 2 * 12.5) / 60, 1e-12);
+    const auto cells = config::read_cells(kSource + "/cells/pads.toml");
+    EXPECT_TRUE(cells.cell("sky130_fd_io__top_gpiov2").rate.known);
+}
+
+// EXTRAPOLATED CORNERS
+
+TEST(FlowCorners, FlaggedJustOutsideTheRangeOnly)
+{
+    if (!std::getenv("PDK_ROOT"))
+        GTEST_SKIP() << "PDK_ROOT is not set";
+    const auto cells = config::read_cells(kSource + "/cells/pads.toml");
+    const std::string kit_path = cells.kit_liberty("sky130_fd_io__top_gpiov2", "tt_tt_025C_1v80_3v30");
+    const auto corners = config::read_corners(kCases + "config/temperature_range.toml");
+    for (const auto& [name, outside] : std::map<std::string, bool>{
+             {"below_min", true}, {"at_min", false}, {"at_max", false}, {"above_max", true}}) {
+        const auto& corner = corners.corner(name);
+        const std::string flag = flow::corner_flag(corner, corners);
+        EXPECT_EQ(!flag.empty(), outside) << name << ": " << flag;
+        if (outside) {
+            EXPECT_TRUE(has(flag, "extrapolated")) << flag;
+        }
+
+        // The library header says so too
+        liberty::CornerInfo info;
+        info.name = name;
+        info.temp_c = corner.temp_c;
+        info.voltage = corner.vccd;
+        info.extrapolated = corner.extrapolated;
+        if (corner.extrapolated)
+            info.note = "corner " + name + " is extrapolated";
+        for (const auto& supply : cells.cell("sky130_fd_io__top_gpiov2").supplies)
+            info.voltage_map.push_back({supply.pin, config::rail_voltage(supply.rail, corner)});
+        const liberty::Conventions conventions = liberty::read_conventions(liberty::parse_file(kit_path));
+        const std::string text = liberty::write_library("lib_" + name, conventions, info, {});
+        EXPECT_EQ(has(text, "extrapolated"), outside) << name;
+    }
+}
+
+// KIT MEDIAN WITHOUT A TWIN
+
+namespace {
+
+struct MedianCase {
+    flow::Setup setup;
+    flow::SampleArc entry;
+    liberty::Group library;
+    liberty::Arc ours;
+};
+
+MedianCase median_case(const std::string& corners_path)
+{
+    MedianCase c;
+    c.setup.cells = config::read_cells(kSource + "/cells/pads.toml");
+    c.setup.corners = config::read_corners(corners_path);
+    c.entry = flow::read_sample(kSource + "/cells/sample_ci.toml").arcs.at(0);
+    c.library = liberty::parse_text("library (x) { cell (sky130_fd_io__top_gpiov2) { } }", "ours.lib");
+    liberty::Table table;
+    table.index_1 = {0.01, 1.5};
+    table.index_2 = {1.18, 15.6};
+    table.values = {{3.6, 5.0}, {3.9, 5.3}};
+    c.ours.tables["cell_rise"] = table;
+    return c;
+}
+
+}  // namespace
+
+TEST(FlowKitMedian, CornerWithoutTwinIsNotApplicable)
+{
+    if (!std::getenv("PDK_ROOT"))
+        GTEST_SKIP() << "PDK_ROOT is not set";
+    auto c = median_case(kCases + "corners/no_twin_file.toml");
+    const auto figures =
+        flow::kit_median_figures(c.setup, c.entry, c.setup.corners.corner("cold"), c.library, c.ours, "cold arc");
+    ASSERT_EQ(figures.size(), 1u);
+    EXPECT_FALSE(figures.front().applicable);
+    EXPECT_FALSE(figures.front().pass);
+    EXPECT_TRUE(has(figures.front().detail, "ships no Liberty at corner cold")) << figures.front().detail;
+}
+
+TEST(FlowKitMedian, MissingTwinFails)
+{
+    if (!std::getenv("PDK_ROOT"))
+        GTEST_SKIP() << "PDK_ROOT is not set";
+    auto c = median_case(kCases + "corners/no_twin_file.toml");
+    const auto figures =
+        flow::kit_median_figures(c.setup, c.entry, c.setup.corners.corner("tt"), c.library, c.ours, "tt arc");
+    ASSERT_EQ(figures.size(), 1u);
+    EXPECT_TRUE(figures.front().applicable);
+    EXPECT_FALSE(figures.front().pass);
+    EXPECT_TRUE(has(figures.front().detail, "nokit_tt_025C_1v80_3v30")) << figures.front().detail;
+}
+
+TEST(FlowKitMedian, GarbledTwinFails)
+{
+    if (!std::getenv("PDK_ROOT"))
+        GTEST_SKIP() << "PDK_ROOT is not set";
+    auto c = median_case(kCases + "corners/no_twin_file.toml");
+    c.setup.cells.kit_liberty_pattern = kCases + "corners/garbled_twin.lib";
+    const auto figures =
+        flow::kit_median_figures(c.setup, c.entry, c.setup.corners.corner("tt"), c.library, c.ours, "tt arc");
+    ASSERT_EQ(figures.size(), 1u);
+    EXPECT_FALSE(figures.front().pass);
+    EXPECT_TRUE(has(figures.front().detail, "garbled_twin.lib")) << figures.front().detail;
+}
+
+// LOGIC STAND-IN
+
+TEST(FlowStandin, EveryWalkedStateAtBothDataLevels)
+{
+    const auto windows = flow::standin_windows({"INP_DIS", "SLOW"});
+    ASSERT_EQ(windows.size(), 8u);
+    std::map<std::string, int> seen;
+    for (std::size_t k = 0; k < windows.size(); ++k) {
+        const auto& w = windows[k];
+        seen[flow::standin_measure(w, "pad")] += 1;
+        EXPECT_EQ(w.data, static_cast<int>(k % 2));
+        if (k > 0) {
+            EXPECT_GT(w.start, windows[k - 1].start);
+        }
+        if (k % 2 == 1) {
+            EXPECT_EQ(w.levels, windows[k - 1].levels);
+        }
+    }
+    EXPECT_EQ(seen.size(), 8u);
+    EXPECT_TRUE(seen.count("pad_pulled_high_inp_dis1_slow0"));
+    EXPECT_TRUE(seen.count("pad_pulled_low_inp_dis0_slow1"));
+    EXPECT_EQ(flow::standin_windows({}).size(), 2u);
+}

@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library (an IBIS buffer model and an ICEM supply-network and current-activity model follow). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds the first slice: sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at the tt corner, characterised on a C-only extraction of the kit's own layout (doc/liberty.rst says why). What is not built yet is listed, row by row, in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at every Liberty corner (tt, ss, ff and the extrapolated cold corner at -55 C), characterised on a C-only extraction of the kit's own layout (doc/liberty.rst says why). Every corner is signed off by the same `signoff run` in CI. What is not built yet is listed, row by row, in signoff/pending.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 | command | what it does |
 | --- | --- |
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised and checked, `signoff run signoff/pads.toml`, the pending list, and a last line `N passed, M failed` |
+| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
 
 `.ci/run` installs the Debian packages (CMake, g++, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`.
 
@@ -26,8 +26,9 @@ Results are kept in an SQLite database keyed by the SHA-256 of the deck text, of
 | command | output |
 | --- | --- |
 | `ixems lvs-schematic` | build/netlist/CELL.lvs.spice, the kit's closure with netlist/layout_match.toml applied, for the extractor's match; prints the cell names |
-| `ixems plan --sample S` | every deck with its cost in simulated nanoseconds, and the total; refuses a deck over `--bound` and a total over `--allowance` |
-| `ixems characterise --sample S [--corner C]` | build/netlist/CELL.spice (the extraction with netlist/substitutions.toml applied), build/lib/CORNER/CELL.lib, build/lib/arcs.json |
+| `ixems corners --sample S` | the corners of the sample that hold an arc, one a line |
+| `ixems plan --sample S` | every deck with its cost in simulated nanoseconds, the total, and the estimated minutes of each corner on its workers from the cell's measured `rate` in cells/pads.toml; refuses a deck over `--bound`, a total over `--allowance` (ns) and a longest corner over `--allowance-minutes` |
+| `ixems characterise --sample S [--corner C]` | build/netlist/CELL.spice (the extraction with netlist/substitutions.toml applied), build/lib/CORNER/CELL.lib, build/lib/CORNER/arcs.json (grids, side levels, pace and settle share of each arc); with `--corner` its workers use build/run/CORNER, so corners can run side by side |
 | `ixems check --sample S [--corner C]` | build/check/*.json; each figure with its limit and PASS or FAIL |
 
 Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--build`, `--workers` (default 2), `--launcher` (a prefix that starts each ngspice run, such as a cluster's job launcher; tested here only empty) and `--max-decks`.
@@ -40,7 +41,7 @@ Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--
 | decks/ | SPICE deck templates |
 | cells/, corners/ | the cell list, the samples and the corner file |
 | netlist/ | the device substitution table and the layout-match table |
-| tools/ | the generators of committed files (the layout-match table, the results report) |
+| tools/ | the generators of committed files (the layout-match table, the results report) and the report of signoff's ngspice times |
 | signoff/ | pads.toml, the locked pads.limits.toml, pending |
 | tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), fault patches (faults/) |
 | results/ | small committed Liberty samples with the report that names their command |
