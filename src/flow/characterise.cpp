@@ -16,6 +16,7 @@
 #include "config/error.hpp"
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
+#include "flow/library.hpp"
 #include "flow/refine.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
@@ -164,42 +165,6 @@ const nlohmann::json& record_item(const std::string& record_path, const SampleAr
             return item;
     }
     throw InputError(record_path + ": no record of " + entry.arc.name + " at " + corner);
-}
-
-nlohmann::json record_of(const ArcResult& result)
-{
-    nlohmann::json item;
-    item["cell"] = result.cell;
-    item["corner"] = result.corner;
-    item["arc"] = result.arc;
-    item["built"] = result.built;
-    item["reason"] = result.reason;
-    item["slews"] = result.slews;
-    item["loads"] = result.loads;
-    item["passes"] = result.passes;
-    item["worst_centre_pct"] = result.worst_centre_pct;
-    item["pace"] = result.pace;
-    item["settle_share"] = result.settle_share;
-    nlohmann::json centres = nlohmann::json::array();
-    for (const auto& p : result.refinement)
-        centres.push_back({p.slew, p.load});
-    item["refinement"] = centres;
-    nlohmann::json levels = nlohmann::json::object();
-    for (const auto& [pin, level] : result.overrides)
-        levels[pin] = level;
-    item["levels"] = levels;
-    nlohmann::json sides = nlohmann::json::array();
-    for (const auto& side : result.sides) {
-        nlohmann::json s;
-        s["pin"] = side.pin;
-        s["level"] = side.level;
-        s["other"] = side.other;
-        s["at"] = {side.at.slew, side.at.load};
-        s["other_against_held_pct"] = side.difference_pct;
-        sides.push_back(s);
-    }
-    item["sides"] = sides;
-    return item;
 }
 
 }  // namespace
@@ -355,72 +320,6 @@ int plan(const Options& options, std::ostream& out)
 
 namespace {
 
-liberty::CellModel cell_model(const CellContext& context, const std::vector<const ArcBuild*>& arcs)
-{
-    liberty::CellModel model;
-    model.name = context.cell->name;
-    model.area = 16000.0;   // um2, the kit LEF's SIZE 80 BY 200
-    for (const auto& supply : context.cell->supplies) {
-        model.pg_pins.push_back(
-            {supply.pin, supply.rail == "ground" ? "primary_ground" : "primary_power", supply.pin});
-    }
-    for (const auto& port : context.ports) {
-        if (std::any_of(context.cell->supplies.begin(), context.cell->supplies.end(),
-                        [&](const config::Supply& s) { return s.pin == port; }))
-            continue;
-        auto found = context.pins.find(port);
-        if (found == context.pins.end())
-            throw InputError("port " + port + " of " + context.cell->name + " is not in the kit's Liberty");
-        liberty::PinModel pin;
-        pin.info = found->second;
-        pin.info.capacitance.reset();         // no figure is taken from the kit's tables
-        pin.info.max_capacitance.reset();
-        pin.info.max_transition.reset();
-        pin.is_pad = port == "PAD";
-        for (const ArcBuild* build : arcs) {
-            const ArcResult& result = build->result();
-            const ArcSpec& spec = build->entry().arc;
-            if (!result.built || spec.output_pin != port)
-                continue;
-            liberty::Arc arc;
-            arc.pin = port;
-            arc.related_pin = spec.input_pin;
-            arc.timing_type = spec.timing_type;
-            arc.timing_sense = spec.timing_sense;
-            arc.when = spec.when;
-            arc.tables = result.tables;
-            pin.timing.push_back(arc);
-            pin.info.max_capacitance = result.loads.back();
-        }
-        for (const ArcBuild* build : arcs) {
-            if (build->result().built && build->entry().arc.input_pin == port)
-                pin.info.max_transition = build->result().slews.back();
-        }
-        model.pins.push_back(pin);
-    }
-    return model;
-}
-
-liberty::CornerInfo corner_info(const config::Corner& corner, const config::CornerFile& corners,
-                                const config::Cell& cell)
-{
-    liberty::CornerInfo info;
-    info.name = corner.name;
-    info.temp_c = corner.temp_c;
-    info.voltage = corner.vccd;
-    info.extrapolated = corner.extrapolated;
-    if (corner.extrapolated) {
-        std::ostringstream note;
-        note << corner.temp_c << " C lies " << (corner.temp_c < corners.temp_min_c ? "below" : "above")
-             << " the models' limit of " << (corner.temp_c < corners.temp_min_c ? corners.temp_min_c : corners.temp_max_c)
-             << " C, so every table here is extrapolated";
-        info.note = note.str();
-    }
-    for (const auto& supply : cell.supplies)
-        info.voltage_map.push_back({supply.pin, config::rail_voltage(supply.rail, corner)});
-    return info;
-}
-
 // Runs one stage of every unfinished arc in one pool run, so that both workers stay busy
 void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Cache& cache, std::ostream& out,
                Tally& tally, int stage)
@@ -523,7 +422,10 @@ int characterise(const Options& options, std::ostream& out)
             if (arcs.empty())
                 continue;
             const CellContext& context = arcs.front()->context();
-            liberty::CellModel model = cell_model(context, arcs);
+            std::vector<BuiltArc> built;
+            for (const ArcBuild* build : arcs)
+                built.push_back({&build->entry().arc, &build->result()});
+            liberty::CellModel model = cell_model(context, built);
             for (const auto& line : setup.substitutions_applied)
                 model.comments.push_back("netlist substitution: " + line);
             const fs::path lib_path = fs::path(options.build) / "lib" / corner.name / (cell.name + ".lib");

@@ -1,0 +1,114 @@
+#include "flow/library.hpp"
+
+#include <algorithm>
+#include <sstream>
+
+#include "config/error.hpp"
+
+namespace ixems::flow {
+
+liberty::CellModel cell_model(const CellContext& context, const std::vector<BuiltArc>& arcs)
+{
+    liberty::CellModel model;
+    model.name = context.cell->name;
+    model.area = 16000.0;   // um2, the kit LEF's SIZE 80 BY 200
+    for (const auto& supply : context.cell->supplies) {
+        model.pg_pins.push_back(
+            {supply.pin, supply.rail == "ground" ? "primary_ground" : "primary_power", supply.pin});
+    }
+    for (const auto& port : context.ports) {
+        if (std::any_of(context.cell->supplies.begin(), context.cell->supplies.end(),
+                        [&](const config::Supply& s) { return s.pin == port; }))
+            continue;
+        auto found = context.pins.find(port);
+        if (found == context.pins.end())
+            throw InputError("port " + port + " of " + context.cell->name + " is not in the kit's Liberty");
+        liberty::PinModel pin;
+        pin.info = found->second;
+        pin.info.capacitance.reset();         // no figure is taken from the kit's tables
+        pin.info.max_capacitance.reset();
+        pin.info.max_transition.reset();
+        pin.is_pad = port == "PAD";
+        for (const auto& [spec_pointer, result_pointer] : arcs) {
+            const ArcResult& result = *result_pointer;
+            const ArcSpec& spec = *spec_pointer;
+            if (!result.built || spec.output_pin != port)
+                continue;
+            liberty::Arc arc;
+            arc.pin = port;
+            arc.related_pin = spec.input_pin;
+            arc.timing_type = spec.timing_type;
+            arc.timing_sense = spec.timing_sense;
+            arc.when = spec.when;
+            arc.tables = result.tables;
+            pin.timing.push_back(arc);
+            pin.info.max_capacitance = result.loads.back();
+        }
+        for (const auto& [spec, result] : arcs) {
+            if (result->built && spec->input_pin == port)
+                pin.info.max_transition = result->slews.back();
+        }
+        model.pins.push_back(pin);
+    }
+    return model;
+}
+
+liberty::CornerInfo corner_info(const config::Corner& corner, const config::CornerFile& corners,
+                                const config::Cell& cell)
+{
+    liberty::CornerInfo info;
+    info.name = corner.name;
+    info.temp_c = corner.temp_c;
+    info.voltage = corner.vccd;
+    info.extrapolated = corner.extrapolated;
+    if (corner.extrapolated) {
+        std::ostringstream note;
+        note << corner.temp_c << " C lies " << (corner.temp_c < corners.temp_min_c ? "below" : "above")
+             << " the models' limit of " << (corner.temp_c < corners.temp_min_c ? corners.temp_min_c : corners.temp_max_c)
+             << " C, so every table here is extrapolated";
+        info.note = note.str();
+    }
+    for (const auto& supply : cell.supplies)
+        info.voltage_map.push_back({supply.pin, config::rail_voltage(supply.rail, corner)});
+    return info;
+}
+
+
+nlohmann::json record_of(const ArcResult& result)
+{
+    nlohmann::json item;
+    item["cell"] = result.cell;
+    item["corner"] = result.corner;
+    item["arc"] = result.arc;
+    item["built"] = result.built;
+    item["reason"] = result.reason;
+    item["slews"] = result.slews;
+    item["loads"] = result.loads;
+    item["passes"] = result.passes;
+    item["worst_centre_pct"] = result.worst_centre_pct;
+    item["pace"] = result.pace;
+    item["settle_share"] = result.settle_share;
+    nlohmann::json centres = nlohmann::json::array();
+    for (const auto& p : result.refinement)
+        centres.push_back({p.slew, p.load});
+    item["refinement"] = centres;
+    nlohmann::json levels = nlohmann::json::object();
+    for (const auto& [pin, level] : result.overrides)
+        levels[pin] = level;
+    item["levels"] = levels;
+    nlohmann::json sides = nlohmann::json::array();
+    for (const auto& side : result.sides) {
+        nlohmann::json s;
+        s["pin"] = side.pin;
+        s["level"] = side.level;
+        s["other"] = side.other;
+        s["at"] = {side.at.slew, side.at.load};
+        s["other_against_held_pct"] = side.difference_pct;
+        sides.push_back(s);
+    }
+    item["sides"] = sides;
+    return item;
+}
+
+
+}  // namespace ixems::flow
