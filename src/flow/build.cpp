@@ -48,6 +48,9 @@ ArcBuild::ArcBuild(const CellContext& context, const SampleArc& entry) : context
         side.at = {entry.slews.front(), entry.loads.front()};
         result_.sides.push_back(side);
     }
+    stage_ = result_.sides.empty() ? Stage::pass : Stage::probe;
+    if (stage_ == Stage::pass)
+        plan_centres();
 }
 
 ArcDeckInput ArcBuild::input() const
@@ -61,20 +64,21 @@ ArcDeckInput ArcBuild::input() const
 std::vector<Request> ArcBuild::requests() const
 {
     std::vector<Request> wanted;
-    if (stage_ == Stage::grid) {
+    if (stage_ == Stage::probe) {
+        // Each side pin at both its levels, the other side pins at the mode's own
+        for (const auto& side : result_.sides) {
+            for (int level : {side.level, side.other}) {
+                Request probe{"probe_" + node_name(side.pin) + std::to_string(level), {side.at}, input()};
+                probe.input.overrides[side.pin] = level;
+                wanted.push_back(probe);
+            }
+        }
+    } else if (stage_ == Stage::pass) {
         Request grid{"grid", {}, input()};
         for (const Point& p : grid_points(result_.slews, result_.loads))
             if (!runs_.count({p.slew, p.load}))
                 grid.points.push_back(p);
         wanted.push_back(grid);
-        if (!sides_chosen_) {
-            for (const auto& side : result_.sides) {
-                Request probe{"probe_" + node_name(side.pin) + std::to_string(side.other), {side.at}, input()};
-                probe.input.overrides[side.pin] = side.other;
-                wanted.push_back(probe);
-            }
-        }
-    } else if (stage_ == Stage::centre) {
         wanted.push_back({"centre", centres_, input()});
     }
     return wanted;
@@ -98,54 +102,64 @@ void ArcBuild::take(const std::vector<PointReading>& readings)
                          " readings for " + std::to_string(requests().size()) + " requests");
     for (const auto& reading : readings)
         result_.settle_share = std::max(result_.settle_share, reading.settle_share);
-    if (stage_ == Stage::grid)
-        after_grid(readings);
+    if (stage_ == Stage::probe)
+        after_probe(readings);
     else
-        after_centres(readings.front());
+        after_pass(readings.at(0), readings.at(1));
 }
 
-void ArcBuild::after_grid(const std::vector<PointReading>& readings)
+void ArcBuild::after_probe(const std::vector<PointReading>& readings)
 {
-    const PointReading& grid = readings.front();
+    for (std::size_t k = 0; k < result_.sides.size(); ++k) {
+        SideChoice& side = result_.sides[k];
+        const PointReading& held = readings.at(2 * k);
+        const PointReading& tried = readings.at(2 * k + 1);
+        auto at_held = held.values.find({side.at.slew, side.at.load});
+        auto at_tried = tried.values.find({side.at.slew, side.at.load});
+        if (at_held == held.values.end() || at_tried == tried.values.end()) {
+            std::vector<std::string> failures = held.failures;
+            failures.insert(failures.end(), tried.failures.begin(), tried.failures.end());
+            fail("the probe of side pin " + side.pin + " failed", failures);
+            return;
+        }
+        if (slower_level(side.level, at_held->second, side.other, at_tried->second) == side.other) {
+            std::swap(side.level, side.other);
+            std::swap(at_held, at_tried);
+        }
+        for (const auto& [table_class, value] : at_held->second)
+            side.difference_pct[table_class] =
+                100.0 * (at_tried->second.at(table_class) - value) / std::fabs(value);
+        result_.overrides[side.pin] = side.level;
+    }
+    stage_ = Stage::pass;
+    plan_centres();
+}
+
+// The centres of every cell of the grid but those that passed with the same four corners
+void ArcBuild::plan_centres()
+{
+    centres_.clear();
+    centre_cells_.clear();
+    for (std::size_t i = 0; i + 1 < result_.slews.size(); ++i) {
+        for (std::size_t j = 0; j + 1 < result_.loads.size(); ++j) {
+            const std::array<double, 4> cell = {result_.slews[i], result_.slews[i + 1], result_.loads[j],
+                                                result_.loads[j + 1]};
+            if (passed_cells_.count(cell))
+                continue;
+            centres_.push_back({(cell[0] + cell[1]) / 2, (cell[2] + cell[3]) / 2});
+            centre_cells_.push_back(cell);
+        }
+    }
+}
+
+void ArcBuild::after_pass(const PointReading& grid, const PointReading& direct)
+{
     runs_.insert(grid.values.begin(), grid.values.end());
     for (const Point& p : grid_points(result_.slews, result_.loads)) {
         if (!runs_.count({p.slew, p.load})) {
             std::ostringstream why;
             why << "no value at input transition " << p.slew << " ns, load " << p.load << " pF";
             fail(why.str(), grid.failures);
-            return;
-        }
-    }
-
-    // SIDE PINS
-    if (!sides_chosen_) {
-        sides_chosen_ = true;
-        bool rerun = false;
-        for (std::size_t k = 0; k < result_.sides.size(); ++k) {
-            SideChoice& side = result_.sides[k];
-            const PointReading& probe = readings.at(k + 1);
-            auto tried = probe.values.find({side.at.slew, side.at.load});
-            if (tried == probe.values.end()) {
-                fail("the probe of " + side.pin + " at level " + std::to_string(side.other) + " failed",
-                     probe.failures);
-                return;
-            }
-            const auto& held = runs_.at({side.at.slew, side.at.load});
-            for (const auto& [table_class, value] : held)
-                side.difference_pct[table_class] = 100.0 * (tried->second.at(table_class) - value) / std::fabs(value);
-            if (slower_level(side.level, held, side.other, tried->second) == side.other) {
-                // The other level is slower: the grid is run again there, and the level first held becomes the one tried
-                std::swap(side.level, side.other);
-                for (auto& [table_class, pct] : side.difference_pct) {
-                    const double ratio = 1.0 + pct / 100.0;
-                    pct = 100.0 * (1.0 / ratio - 1.0);
-                }
-                result_.overrides[side.pin] = side.level;
-                rerun = true;
-            }
-        }
-        if (rerun) {
-            runs_.clear();
             return;
         }
     }
@@ -166,32 +180,9 @@ void ArcBuild::after_grid(const std::vector<PointReading>& readings)
 
     // CENTRES
     // A cell whose four corners are unchanged since it passed gives the same centre error, so it is not run again
-    centres_.clear();
-    centre_cells_.clear();
     result_.worst_centre_pct = 0.0;
-    for (std::size_t i = 0; i + 1 < result_.slews.size(); ++i) {
-        for (std::size_t j = 0; j + 1 < result_.loads.size(); ++j) {
-            const std::array<double, 4> cell = {result_.slews[i], result_.slews[i + 1], result_.loads[j],
-                                                result_.loads[j + 1]};
-            auto passed = passed_cells_.find(cell);
-            if (passed != passed_cells_.end()) {
-                result_.worst_centre_pct = std::max(result_.worst_centre_pct, passed->second);
-                continue;
-            }
-            centres_.push_back({(cell[0] + cell[1]) / 2, (cell[2] + cell[3]) / 2});
-            centre_cells_.push_back(cell);
-        }
-    }
-    if (centres_.empty()) {
-        result_.built = true;
-        stage_ = Stage::done;
-        return;
-    }
-    stage_ = Stage::centre;
-}
-
-void ArcBuild::after_centres(const PointReading& direct)
-{
+    for (const auto& [cell, worst] : passed_cells_)
+        result_.worst_centre_pct = std::max(result_.worst_centre_pct, worst);
     std::set<double> new_slews, new_loads;
     for (std::size_t k = 0; k < centres_.size(); ++k) {
         const Point& c = centres_[k];
@@ -203,19 +194,19 @@ void ArcBuild::after_centres(const PointReading& direct)
                  direct.failures);
             return;
         }
-        std::map<std::string, liberty::Table> missed;
+        std::map<std::string, double> missed;   // class to its relative error at the centre
         double cell_worst = 0.0;
         for (const auto& [table_class, value] : found->second) {
             const double error = std::fabs(result_.tables.at(table_class).lookup(c.slew, c.load) - value);
             cell_worst = std::max(cell_worst, 100.0 * error / std::fabs(value));
             if (error > std::max(kHalfLimitPct / 100.0 * std::fabs(value), kHalfLimitNs))
-                missed[table_class] = result_.tables.at(table_class);
+                missed[table_class] = error / std::fabs(value);
         }
         result_.worst_centre_pct = std::max(result_.worst_centre_pct, cell_worst);
         if (missed.empty())
             passed_cells_[centre_cells_[k]] = cell_worst;
-        for (const auto& [table_class, table] : missed) {
-            const auto axes = axes_to_refine({{table_class, table}}, c);
+        for (const auto& [table_class, observed] : missed) {
+            const auto axes = axes_to_refine({{table_class, result_.tables.at(table_class)}}, c, observed);
             if (axes.first)
                 new_slews.insert(c.slew);
             if (axes.second)
@@ -232,7 +223,7 @@ void ArcBuild::after_centres(const PointReading& direct)
     result_.loads.insert(result_.loads.end(), new_loads.begin(), new_loads.end());
     std::sort(result_.slews.begin(), result_.slews.end());
     std::sort(result_.loads.begin(), result_.loads.end());
-    stage_ = Stage::grid;
+    plan_centres();
 }
 
 }  // namespace ixems::flow

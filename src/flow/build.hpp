@@ -47,8 +47,9 @@ struct Request {
     ArcDeckInput input;
 };
 
-// One arc at one corner, taken through its passes one stage at a time, so that the
-// stages of every arc and corner can share a pool run
+// One arc at one corner, taken through its stages, so that the stages of every arc and corner
+// can share a pool run: the side pins' probe at both levels, then each pass's grid points and
+// the centres of its cells together, since where a centre lies does not depend on any value
 class ArcBuild {
 public:
     ArcBuild(const CellContext& context, const SampleArc& entry);
@@ -62,18 +63,18 @@ public:
     const SampleArc& entry() const { return entry_; }
 
 private:
-    enum class Stage { grid, centre, done };
+    enum class Stage { probe, pass, done };
 
     void fail(const std::string& reason, const std::vector<std::string>& failures);
-    void after_grid(const std::vector<PointReading>& readings);
-    void after_centres(const PointReading& reading);
+    void after_probe(const std::vector<PointReading>& readings);
+    void after_pass(const PointReading& grid, const PointReading& centres);
+    void plan_centres();
     ArcDeckInput input() const;
 
     CellContext context_;
     SampleArc entry_;
     ArcResult result_;
-    Stage stage_ = Stage::grid;
-    bool sides_chosen_ = false;
+    Stage stage_ = Stage::pass;
     PointValues runs_;
     std::vector<Point> centres_;
     std::vector<std::array<double, 4>> centre_cells_;

@@ -270,9 +270,11 @@ int plan(const Options& options, std::ostream& out)
                     parts[corner][entry.arc.cell].decks.push_back(d.deck);
                 }
             };
-            for (const auto& request : build.requests())
-                add(request.points, request.tag, request.input);
             const ArcDeckInput input{context.corner->pace, {}};
+            if (!entry.side_pins.empty())
+                for (const auto& request : build.requests())
+                    add(request.points, request.tag, request.input);
+            add(grid_points(entry.slews, entry.loads), "grid", input);
             add(centre_points(entry.slews, entry.loads), "centre", input);
             std::vector<Point> unseen;
             for (const auto& p : check::unseen_points(entry.slews, entry.loads))

@@ -36,7 +36,8 @@ double curvature_error(const std::vector<double>& x, const std::vector<double>& 
     return std::fabs(second) * h * h / 8.0;
 }
 
-std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre)
+std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre,
+                                     double observed)
 {
     double slew_error = 0.0, load_error = 0.0;
     for (const auto& [table_class, table] : tables) {
@@ -56,6 +57,17 @@ std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>
         for (std::size_t ii : {i, i + 1})
             load_error = std::max(load_error, curvature_error(l, table.values[ii], j) / scale);
     }
+    // An axis of two points has no curvature to estimate. The miss measured at the centre then
+    // tells how much the other axis leaves unexplained, and the short axis is split only for that.
+    const bool slew_known = std::isfinite(slew_error), load_known = std::isfinite(load_error);
+    if (slew_known != load_known && std::isfinite(observed)) {
+        const double explained = slew_known ? slew_error : load_error;
+        const bool known_axis = explained >= 0.5 * observed;
+        const bool short_axis = observed - explained >= 0.5 * observed;
+        return slew_known ? std::pair{known_axis, short_axis} : std::pair{short_axis, known_axis};
+    }
+    if (!slew_known || !load_known)
+        return {!slew_known, !load_known};
     const double larger = std::max(slew_error, load_error);
     return {slew_error >= 0.5 * larger, load_error >= 0.5 * larger};
 }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <map>
 #include <string>
 #include <utility>
@@ -21,7 +22,10 @@ std::vector<Point> centre_points(const std::vector<double>& slews, const std::ve
 double curvature_error(const std::vector<double>& x, const std::vector<double>& f, std::size_t interval);
 
 // Which axes a missed centre should gain a row or column on: each axis whose estimated
-// interpolation error is at least half the larger of the two
-std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre);
+// interpolation error is at least half the larger of the two. Where one axis has only two points,
+// observed (the centre's measured relative error) decides how much the other axis explains;
+// when it is unknown, an axis of two points is split.
+std::pair<bool, bool> axes_to_refine(const std::map<std::string, liberty::Table>& tables, const Point& centre,
+                                     double observed = INFINITY);
 
 }  // namespace ixems::flow

@@ -143,14 +143,43 @@ TEST(FlowRefinement, LargerCurvatureWinsInBothOrders)
     EXPECT_TRUE(second.second);
 }
 
-TEST(FlowRefinement, AxisOfTwoPointsIsAlwaysSplit)
+TEST(FlowRefinement, AxisOfTwoPointsSplitOnlyForWhatTheOtherLeaves)
 {
     liberty::Table t;
     t.index_1 = {0.0, 1.0};
     t.index_2 = {1.0, 2.0, 4.0};
     t.values = {{1.0, 4.0, 16.0}, {1.1, 4.1, 16.1}};
-    const auto axes = flow::axes_to_refine({{"cell_rise", t}}, {0.5, 1.5});
+    // With no measured miss, the axis of two points is split
+    EXPECT_TRUE(flow::axes_to_refine({{"cell_rise", t}}, {0.5, 1.5}).first);
+
+    // The load curvature estimates 0.25 at the centre over a lookup of 2.55, about 9.8%
+    const double load_estimate = 0.25 / 2.55;
+    // A miss that the load axis explains splits the load axis alone
+    const auto explained = flow::axes_to_refine({{"cell_rise", t}}, {0.5, 1.5}, load_estimate);
+    EXPECT_FALSE(explained.first);
+    EXPECT_TRUE(explained.second);
+    // A miss four times larger leaves three quarters unexplained, so the slew axis is split too
+    const auto larger = flow::axes_to_refine({{"cell_rise", t}}, {0.5, 1.5}, 4 * load_estimate);
+    EXPECT_TRUE(larger.first);
+    EXPECT_FALSE(larger.second);
+    // Just either side of half the miss explained
+    const auto under_half = flow::axes_to_refine({{"cell_rise", t}}, {0.5, 1.5}, 2.01 * load_estimate);
+    EXPECT_TRUE(under_half.first);
+    EXPECT_FALSE(under_half.second);
+    const auto over_half = flow::axes_to_refine({{"cell_rise", t}}, {0.5, 1.5}, 1.99 * load_estimate);
+    EXPECT_FALSE(over_half.first);
+    EXPECT_TRUE(over_half.second);
+}
+
+TEST(FlowRefinement, TwoByTwoSplitsBoth)
+{
+    liberty::Table t;
+    t.index_1 = {0.0, 1.0};
+    t.index_2 = {1.0, 4.0};
+    t.values = {{1.0, 16.0}, {1.1, 16.1}};
+    const auto axes = flow::axes_to_refine({{"cell_rise", t}}, {0.5, 2.5}, 0.3);
     EXPECT_TRUE(axes.first);
+    EXPECT_TRUE(axes.second);
 }
 
 TEST(FlowRefinement, CentreOutsideTheTableFails)
