@@ -1,5 +1,5 @@
 BUILD ?= build
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 CMAKE_BUILD := $(BUILD)/cmake
 IXEMS := $(CMAKE_BUILD)/ixems
 

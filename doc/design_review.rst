@@ -111,8 +111,48 @@ The second review's cases were found by reading the plan. Each that held for the
    * - S2
      - Signing off every corner that CI builds does not fit in 60 minutes, so the plan chose to sign off only some corners in CI.
      - No corner that CI builds is left out of CI's signoff run. The CI sample is cut until everything fits, and ss, ff and cold are built only once signoff's cost at each has been measured.
-     - not built yet: ss, ff and cold stand on signoff/pending (pads:liberty:CORNER/present, ixems:liberty:corner_signoff). The tt cost is measured by ``make check``.
+     - cells/sample_ci.toml builds tt, ss, ff and cold, and signoff/pads.toml lists all four, so the one ``signoff run`` of ``make check`` judges every corner that CI builds. doc/ci_budget.rst gives the measured time of each stage.
    * - S3
      - DC and AC decks skip the power-up that settles gpiov2's latches, and the I-V check would share the same wrong state.
      - Every DC and AC analysis starts from the node voltages saved after the power-up transient, and the latch nodes are checked at their rails.
      - not built yet: waits for the I-V and AC decks (ixems:ibis:dc_power_up).
+
+Second round
+------------
+
+The second review read the revised plan: every model on the extracted layout, DC and AC decks from the power-up state, and the CI budget rewritten from measured stage times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - One power-up record a mode cannot serve both driver tables, because pd_dis_h and drvhi_h follow OUT through the level shifter.
+     - high
+     - The power-up run uses exactly the DC or AC deck's static pin levels, OUT and OE_N included, and the deck prints the latch nodes at every sweep point.
+     - not built yet: waits for the IBIS decks and stays in the ixems:ibis:dc_power_up row.
+   * - R17
+     - The CI allowance counted simulated nanoseconds at the schematic's rate, about half the extraction's cost.
+     - high
+     - The planner ties its count to time with the measured rate of each netlist kind and prints the estimate; CI's stages are measured and run side by side where independent.
+     - FlowCorners.RateTiesThePlanToMinutes; the plan item of ``make check`` (``ixems plan --allowance-minutes``, each corner's estimate on its own two workers); doc/ci_budget.rst from the clean-clone run.
+   * - R18
+     - Naming INP_DIS in the OUT to PAD ``when`` would make OpenSTA drop the arc of an output-only pad.
+     - high
+     - The ``when`` keeps the kit's form, and our decks hold INP_DIS at the level that gives the slower arc, found by one probe point a corner.
+     - FlowSides.SlowerLevelInBothOrders, FlowBuild.ProbeFirstThenGridAndCentresTogether, FlowBuild.HeldLevelStaysWhenItIsTheSlower, FlowDeck.SideLevelOverrideChangesOnlyThatPin; the side-pin table of results/report.md gives the difference at each corner.
+   * - R19
+     - signoff's weak pull moves a correct tri-stated PAD and one held by a stuck pull-up alike, so the 'tool:' row would hide a driver left on.
+     - medium
+     - The stand-in runs in every tri-state state that the row covers, at both OUT levels, each time pulling toward the rail opposite to OUT, at every corner that CI builds.
+     - FlowStandin.EveryWalkedStateAtBothDataLevels; the logic figures of ``ixems check`` (eight pulls and two ties at each of the four corners).
+   * - R20
+     - The plain-netlist row stands on the pending list with a missed median.
+     - medium
+     - The row names the run that measured it, and doc/liberty.rst keeps the probe that separated junctions from wiring. No library is written from the plain netlists, and no wider bound is taken.
+     - the ixems:liberty:plain_netlists row of signoff/pending and the section "Why the extracted layout" of doc/liberty.rst.

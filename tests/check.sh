@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
 IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
-ALLOWANCE_MIN=${ALLOWANCE_MIN:-15}
+ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
 passed=0
 failed=0
 declare -a failures=()
@@ -22,23 +22,11 @@ stage() { echo; echo "== $1 ($(date -u +%H:%M:%S))"; }
 elapsed() { echo "   $1 took $(( $(date +%s) - $2 )) s"; }
 
 # UNIT TESTS
-stage "unit tests"
-start=$(date +%s)
-ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2 > "$BUILD/ctest.out" 2>&1
-status=$?
-tail -n 40 "$BUILD/ctest.out"
-summary=$(grep -E '[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' "$BUILD/ctest.out" | tail -n 1)
-if [ -z "$summary" ]; then
-    item "ctest (no summary line)" 1
-else
-    total=$(sed -E 's/.* out of ([0-9]+).*/\1/' <<<"$summary")
-    bad=$(sed -E 's/.*, ([0-9]+) tests failed.*/\1/' <<<"$summary")
-    passed=$((passed + total - bad))
-    failed=$((failed + bad))
-    [ "$bad" -gt 0 ] && failures+=("ctest: $bad of $total")
-    [ "$status" -ne 0 ] && [ "$bad" -eq 0 ] && item "ctest exit status" 1
-fi
-elapsed "unit tests" "$start"
+# They share nothing with the flow, so they run beside the extraction and the characterisation
+stage "unit tests, started in the background"
+unit_start=$(date +%s)
+nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2 > "$BUILD/ctest.out" 2>&1 &
+unit_pid=$!
 
 # EXTRACTION
 stage "extraction of the kit's layout"
@@ -72,6 +60,23 @@ for corner in $corners; do
 done
 elapsed "characterise" "$start"
 
+stage "unit tests"
+wait "$unit_pid"
+status=$?
+tail -n 40 "$BUILD/ctest.out"
+summary=$(grep -E '[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' "$BUILD/ctest.out" | tail -n 1)
+if [ -z "$summary" ]; then
+    item "ctest (no summary line)" 1
+else
+    total=$(sed -E 's/.* out of ([0-9]+).*/\1/' <<<"$summary")
+    bad=$(sed -E 's/.*, ([0-9]+) tests failed.*/\1/' <<<"$summary")
+    passed=$((passed + total - bad))
+    failed=$((failed + bad))
+    [ "$bad" -gt 0 ] && failures+=("ctest: $bad of $total")
+    [ "$status" -ne 0 ] && [ "$bad" -eq 0 ] && item "ctest exit status" 1
+fi
+elapsed "unit tests" "$unit_start"
+
 stage "characterise again from the cache"
 "$IXEMS" characterise --sample "$SAMPLE" > "$BUILD/characterise-again.out" 2>&1
 status=$?
@@ -88,9 +93,10 @@ signoff_start=$(date +%s)
 ( TIMEFORMAT='signoff: %R s wall, %U s user and %S s system CPU'; time signoff run signoff/pads.toml > "$BUILD/signoff.out" 2>&1 ) 2> "$BUILD/signoff.time" &
 signoff_pid=$!
 
+# Our checks yield the processor to signoff, whose longest run sets the end of CI
 stage "own checks"
 start=$(date +%s)
-"$IXEMS" check --sample "$SAMPLE" | tee "$BUILD/check.out"
+nice -n 10 "$IXEMS" check --sample "$SAMPLE" | tee "$BUILD/check.out"
 status=${PIPESTATUS[0]}
 counts=$(grep -E '^checks: [0-9]+ passed, [0-9]+ failed' "$BUILD/check.out" | tail -n 1)
 if [ -z "$counts" ]; then
