@@ -206,7 +206,7 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 TEST(FlowSample, RealSampleLoads)
 {
     const Sample sample = read_sample(kSource + "/cells/sample_ci.toml");
-    ASSERT_EQ(sample.arcs.size(), 2u);
+    ASSERT_EQ(sample.arcs.size(), 3u);
     const SampleArc& entry = sample.arcs.front();
     EXPECT_EQ(entry.arc.cell, kCell);
     EXPECT_EQ(entry.arc.name, "out_pad_fast");
@@ -221,9 +221,10 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(entry.slews, (std::vector<double>{0.01, 0.76, 1.5}));
     EXPECT_EQ(entry.loads, (std::vector<double>{1.18, 3.46, 6.495, 9.53, 15.6}));
     EXPECT_EQ(entry.line, 5);
-    const SampleArc& others = sample.arcs.back();
-    EXPECT_EQ(others.corners, (std::vector<std::string>{"ss", "ff", "cold"}));
-    EXPECT_EQ(others.slews, (std::vector<double>{0.01, 1.5}));
+    EXPECT_EQ(sample.arcs[1].corners, (std::vector<std::string>{"ss"}));
+    EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 1.5}));
+    EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"ff", "cold"}));
+    EXPECT_EQ(sample.arcs[2].slews, entry.slews);
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 4u);
