@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <numeric>
 #include <sstream>
 
 #include <nlohmann/json.hpp>
@@ -28,6 +29,14 @@ constexpr double kUnseenLimitPct = 5.0;
 constexpr double kKitMedianPlainPct = 25.0;       // tables from the kit's plain netlists
 constexpr double kKitMedianExtractedPct = 10.0;   // tables from extracted netlists
 constexpr double kUnseenLimitPs = 2.0;
+
+std::vector<check::Figure> with_flag(std::vector<check::Figure> figures, const std::string& flag)
+{
+    if (!flag.empty())
+        for (auto& figure : figures)
+            figure.detail += (figure.detail.empty() ? "" : "; ") + flag;
+    return figures;
+}
 
 double extracted_limit(const Setup& setup, const SampleArc& entry)
 {
@@ -129,7 +138,18 @@ int run_checks(const Options& options, std::ostream& out)
     Setup setup = prepare(options, out);
     engine::Cache cache(engine::default_cache_path());
     std::vector<check::Figure> required, medians, unseen;
-    Tally tally;
+
+    // Every direct run of the checks goes into one pool run, longest first
+    struct UnseenRun {
+        std::string label, flag;
+        liberty::Arc ours;
+        std::vector<check::Point> points;
+        CellContext context;
+        const SampleArc* entry;
+        ArcDeckInput input;
+        std::vector<PointDeck> decks;
+    };
+    std::vector<UnseenRun> unseen_runs;
 
     for (const auto& entry : setup.sample.arcs) {
         for (const auto& corner_name : entry.corners) {
@@ -138,12 +158,6 @@ int run_checks(const Options& options, std::ostream& out)
             const config::Corner& corner = setup.corners.corner(corner_name);
             const std::string label = entry.arc.cell + "/" + corner_name + "/" + entry.arc.name;
             const std::string flag = corner_flag(corner, setup.corners);
-            auto flagged = [&](std::vector<check::Figure> figures) {
-                if (!flag.empty())
-                    for (auto& figure : figures)
-                        figure.detail += (figure.detail.empty() ? "" : "; ") + flag;
-                return figures;
-            };
             const fs::path lib_path = fs::path(options.build) / "lib" / corner_name / (entry.arc.cell + ".lib");
 
             // REQUIRED ARC
@@ -161,63 +175,94 @@ int run_checks(const Options& options, std::ostream& out)
             present.value = static_cast<double>(kTableClasses.size() - (ours ? ours->tables.size() : 0));
             present.pass = present.value <= present.limit;
             present.detail = ours ? lib_path.string() : "arc not in " + lib_path.string();
-            required.push_back(flagged({present}).front());
+            required.push_back(with_flag({present}, flag).front());
             if (!ours || !present.pass)
                 continue;
 
             // KIT MEDIAN
-            const auto median = kit_median_figures(setup, entry, corner, *library, *ours, label);
-            for (const auto& figure : flagged(median))
+            for (const auto& figure : with_flag(kit_median_figures(setup, entry, corner, *library, *ours, label), flag))
                 medians.push_back(figure);
 
             // UNSEEN POINTS
             const auto& index_1 = ours->tables.begin()->second.index_1;
             const auto& index_2 = ours->tables.begin()->second.index_2;
-            const auto points = check::unseen_points(index_1, index_2);
-            std::vector<Point> refinement;
-            for (const auto& p : recorded_refinement(record_path(options.build, corner_name), entry, corner_name))
-                refinement.push_back(p);
+            UnseenRun run{label, flag, *ours, check::unseen_points(index_1, index_2),
+                          context_for(setup, options, entry.arc.cell, corner_name), &entry,
+                          recorded_input(record_path(options.build, corner_name), entry, corner_name), {}};
             std::vector<check::Point> seen;
-            for (const auto& p : refinement)
+            for (const auto& p : recorded_refinement(record_path(options.build, corner_name), entry, corner_name))
                 seen.push_back({p.slew, p.load});
-            check::assert_not_refinement(points, seen);
-            const ArcDeckInput input = recorded_input(record_path(options.build, corner_name), entry, corner_name);
-            const CellContext context = context_for(setup, options, entry.arc.cell, corner_name);
+            check::assert_not_refinement(run.points, seen);
             std::vector<Point> runs_at;
-            for (const auto& p : points)
+            for (const auto& p : run.points)
                 runs_at.push_back({p.slew, p.load});
-            const PointReading reading = run_points(context, entry.arc, runs_at, "unseen", options.bound_ns, input,
-                                                    cache, options.pool, out, tally);
-            std::vector<check::Direct> direct;
-            for (const auto& p : points) {
-                auto found = reading.values.find({p.slew, p.load});
-                if (found == reading.values.end()) {
-                    check::Figure failed;
-                    failed.name = label + "/unseen";
-                    failed.unit = "%";
-                    failed.value = NAN;
-                    failed.limit = kUnseenLimitPct;
-                    failed.pass = false;
-                    failed.detail = "direct run failed at " + std::to_string(p.slew) + " ns, " +
-                                    std::to_string(p.load) + " pF";
-                    for (const auto& f : reading.failures)
-                        failed.detail += "; " + f;
-                    unseen.push_back(flagged({failed}).front());
-                    direct.clear();
-                    break;
-                }
-                direct.push_back({p, found->second});
-            }
-            if (!direct.empty()) {
-                const auto worst = check::unseen_worst(*ours, direct, kUnseenLimitPct, kUnseenLimitPs, label);
-                for (const auto& figure : flagged(worst))
-                    unseen.push_back(figure);
-            }
+            run.decks = point_decks(run.context, entry.arc, runs_at, "unseen", options.bound_ns, run.input);
+            unseen_runs.push_back(std::move(run));
         }
+    }
+    const auto standins = standin_runs(setup, options);
+
+    // RUNS
+    std::vector<deck::Deck> list;
+    for (const auto& run : unseen_runs)
+        for (const auto& d : run.decks)
+            list.push_back(d.deck);
+    for (const auto& run : standins)
+        list.push_back(run.deck);
+    std::vector<std::size_t> order(list.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(),
+                     [&](std::size_t a, std::size_t b) { return list[a].cost_ns > list[b].cost_ns; });
+    std::vector<deck::Deck> sorted;
+    deck::Plan plan;
+    for (std::size_t k : order) {
+        sorted.push_back(list[k]);
+        plan.decks.push_back(list[k]);
+    }
+    deck::check_bound(plan, options.bound_ns);
+    out << "direct runs: " << sorted.size() << " decks, " << plan.total_ns() << " simulated ns\n";
+    const auto ran = engine::run(sorted, cache, options.pool, out);
+    std::vector<engine::Outcome> outcomes(list.size());
+    for (std::size_t k = 0; k < order.size(); ++k)
+        outcomes[order[k]] = ran[k];
+
+    // UNSEEN FIGURES
+    std::size_t next = 0;
+    for (const auto& run : unseen_runs) {
+        const std::vector<engine::Outcome> own(outcomes.begin() + next, outcomes.begin() + next + run.decks.size());
+        next += run.decks.size();
+        const PointReading reading = read_points(run.context, run.entry->arc, run.decks, own, run.input);
+        std::vector<check::Direct> direct;
+        for (const auto& p : run.points) {
+            auto found = reading.values.find({p.slew, p.load});
+            if (found == reading.values.end()) {
+                check::Figure failed;
+                failed.name = run.label + "/unseen";
+                failed.unit = "%";
+                failed.value = NAN;
+                failed.limit = kUnseenLimitPct;
+                failed.pass = false;
+                failed.detail =
+                    "direct run failed at " + std::to_string(p.slew) + " ns, " + std::to_string(p.load) + " pF";
+                for (const auto& f : reading.failures)
+                    failed.detail += "; " + f;
+                unseen.push_back(with_flag({failed}, run.flag).front());
+                direct.clear();
+                break;
+            }
+            direct.push_back({p, found->second});
+        }
+        if (!direct.empty())
+            for (const auto& figure :
+                 with_flag(check::unseen_worst(run.ours, direct, kUnseenLimitPct, kUnseenLimitPs, run.label), run.flag))
+                unseen.push_back(figure);
     }
 
     // LOGIC STAND-IN
-    std::vector<check::Figure> logic = standin_checks(setup, options, cache, out);
+    std::vector<check::Figure> logic;
+    for (const auto& run : standins)
+        for (const auto& figure : standin_figures(setup, options, run, outcomes[next++]))
+            logic.push_back(figure);
 
     // REPORT
     int failed = 0, not_applicable = 0;

@@ -166,60 +166,58 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
     return result;
 }
 
-std::vector<check::Figure> standin_checks(const Setup& setup, const Options& options, engine::Cache& cache,
-                                          std::ostream& out)
+std::vector<StandinRun> standin_runs(const Setup& setup, const Options& options)
 {
-    std::vector<check::Figure> figures;
     const std::string text = deck::read_template((fs::path(options.decks) / "standin_logic.sp").string());
-    std::vector<deck::Deck> decks;
-    std::vector<std::pair<const SampleLogic*, std::string>> owners;
+    std::vector<StandinRun> runs;
     for (const auto& logic : setup.sample.logic) {
         for (const auto& corner : logic.corners) {
             if (!options.only_corner.empty() && corner != options.only_corner)
                 continue;
             const CellContext context = context_for(setup, options, logic.cell, corner);
             std::string shortname = logic.cell.substr(logic.cell.rfind("__") + 2);
-            decks.push_back(standin_deck(context, logic, text, shortname + "_logic_" + corner));
-            owners.push_back({&logic, corner});
+            runs.push_back({&logic, corner, standin_deck(context, logic, text, shortname + "_logic_" + corner)});
         }
     }
-    const auto outcomes = engine::run(decks, cache, options.pool, out);
-    for (std::size_t k = 0; k < decks.size(); ++k) {
-        const SampleLogic& logic = *owners[k].first;
-        const std::string& corner = owners[k].second;
-        const auto& outcome = outcomes[k];
-        const CellContext context = context_for(setup, options, logic.cell, corner);
-        const std::string label = logic.cell + "/" + corner + "/logic/";
-        const config::Corner& conditions = setup.corners.corner(corner);
-        const std::string flag =
-            conditions.extrapolated ? "; corner " + corner + " is extrapolated" : std::string();
-        auto level = [&](const std::string& name, const std::string& measure, double rail_swing, bool high) {
-            auto found = outcome.values.find(measure);
-            if (found == outcome.values.end()) {
-                check::Figure failed;
-                failed.name = label + name;
-                failed.unit = "% of swing";
-                failed.value = NAN;
-                failed.limit = high ? 90.0 : 10.0;
-                failed.pass = false;
-                failed.detail = "the stand-in run failed: " + outcome.message + flag;
-                figures.push_back(failed);
-                return;
-            }
-            figures.push_back(level_figure(label + name, found->second, rail_swing, high));
-            figures.back().detail += flag;
-        };
-        const double swing = pin_voltage(context, logic.pad);
-        for (const auto& window : standin_windows(logic.walked)) {
-            const std::string measure = standin_measure(window, node_name(logic.pad));
-            std::string name = logic.pad + (window.data ? "_follows_pull_low" : "_follows_pull_high");
-            for (const auto& [pin, value] : window.levels)
-                name += "_" + pin + "=" + std::to_string(value);
-            level(name, measure, swing, !window.data);
+    return runs;
+}
+
+std::vector<check::Figure> standin_figures(const Setup& setup, const Options& options, const StandinRun& run,
+                                           const engine::Outcome& outcome)
+{
+    std::vector<check::Figure> figures;
+    const SampleLogic& logic = *run.logic;
+    const std::string& corner = run.corner;
+    const CellContext context = context_for(setup, options, logic.cell, corner);
+    const std::string label = logic.cell + "/" + corner + "/logic/";
+    const config::Corner& conditions = setup.corners.corner(corner);
+    const std::string flag = conditions.extrapolated ? "; corner " + corner + " is extrapolated" : std::string();
+    auto level = [&](const std::string& name, const std::string& measure, double rail_swing, bool high) {
+        auto found = outcome.values.find(measure);
+        if (found == outcome.values.end()) {
+            check::Figure failed;
+            failed.name = label + name;
+            failed.unit = "% of swing";
+            failed.value = NAN;
+            failed.limit = high ? 90.0 : 10.0;
+            failed.pass = false;
+            failed.detail = "the stand-in run failed: " + outcome.message + flag;
+            figures.push_back(failed);
+            return;
         }
-        level(logic.tie_high + "_holds_high", "tie_high", pin_voltage(context, logic.tie_high), true);
-        level(logic.tie_low + "_holds_low", "tie_low", pin_voltage(context, logic.tie_low), false);
+        figures.push_back(level_figure(label + name, found->second, rail_swing, high));
+        figures.back().detail += flag;
+    };
+    const double swing = pin_voltage(context, logic.pad);
+    for (const auto& window : standin_windows(logic.walked)) {
+        const std::string measure = standin_measure(window, node_name(logic.pad));
+        std::string name = logic.pad + (window.data ? "_follows_pull_low" : "_follows_pull_high");
+        for (const auto& [pin, value] : window.levels)
+            name += "_" + pin + "=" + std::to_string(value);
+        level(name, measure, swing, !window.data);
     }
+    level(logic.tie_high + "_holds_high", "tie_high", pin_voltage(context, logic.tie_high), true);
+    level(logic.tie_low + "_holds_low", "tie_low", pin_voltage(context, logic.tie_low), false);
     return figures;
 }
 

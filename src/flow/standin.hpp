@@ -27,7 +27,14 @@ std::string standin_measure(const StandinWindow& window, const std::string& pad)
 deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, const std::string& template_text,
                         const std::string& deck_name);
 
-std::vector<check::Figure> standin_checks(const Setup& setup, const Options& options, engine::Cache& cache,
-                                          std::ostream& out);
+// One stand-in deck a logic entry and corner, to run in the same pool run as the other checks
+struct StandinRun {
+    const SampleLogic* logic;
+    std::string corner;
+    deck::Deck deck;
+};
+std::vector<StandinRun> standin_runs(const Setup& setup, const Options& options);
+std::vector<check::Figure> standin_figures(const Setup& setup, const Options& options, const StandinRun& run,
+                                           const engine::Outcome& outcome);
 
 }  // namespace ixems::flow
