@@ -77,6 +77,15 @@ else
 fi
 elapsed "unit tests" "$unit_start"
 
+# SIGNOFF, BESIDE OUR OWN CHECKS
+# Every library is written by now, and nothing after this rewrites one
+stage "signoff run signoff/pads.toml, started in the background"
+signoff_start=$(date +%s)
+# bash's time keyword gives the CPU time of signoff and every ngspice run it waited for
+( TIMEFORMAT='signoff: %R s wall, %U s user and %S s system CPU'; time signoff run signoff/pads.toml > "$BUILD/signoff.out" 2>&1 ) 2> "$BUILD/signoff.time" &
+signoff_pid=$!
+
+# The second run finds every deck in the cache and leaves every file as it was
 stage "characterise again from the cache"
 "$IXEMS" characterise --sample "$SAMPLE" > "$BUILD/characterise-again.out" 2>&1
 status=$?
@@ -84,14 +93,6 @@ simulated=$(grep -E '^simulated [0-9]+ decks' "$BUILD/characterise-again.out" | 
 echo "second run simulated ${simulated:-?} decks"
 [ "$status" -eq 0 ] && [ "${simulated:-x}" = "0" ]
 item "second run simulates nothing" $?
-
-# SIGNOFF, BESIDE OUR OWN CHECKS
-# Every library is written by now, and neither our checks nor anything after them rewrites one
-stage "signoff run signoff/pads.toml, started in the background"
-signoff_start=$(date +%s)
-# bash's time keyword gives the CPU time of signoff and every ngspice run it waited for
-( TIMEFORMAT='signoff: %R s wall, %U s user and %S s system CPU'; time signoff run signoff/pads.toml > "$BUILD/signoff.out" 2>&1 ) 2> "$BUILD/signoff.time" &
-signoff_pid=$!
 
 # Our checks yield the processor to signoff, whose longest run sets the end of CI
 stage "own checks"

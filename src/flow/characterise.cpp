@@ -38,9 +38,17 @@ const liberty::Group& find_cell(const liberty::Group& library, const std::string
     throw InputError(path + ": the kit's Liberty holds no cell " + name);
 }
 
-// Written beside and renamed, so that a reader such as signoff never sees half a file
+// Written beside and renamed, so that a reader such as signoff never sees half a file; an equal
+// file is left as it is
 void write_checked(const fs::path& path, const std::string& text)
 {
+    {
+        std::ifstream existing(path, std::ios::binary);
+        std::ostringstream before;
+        before << existing.rdbuf();
+        if (existing && before.str() == text)
+            return;
+    }
     std::error_code error;
     if (path.has_parent_path())
         fs::create_directories(path.parent_path(), error);
