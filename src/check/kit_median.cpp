@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <sstream>
+#include <tuple>
 
 #include "config/error.hpp"
 
@@ -53,33 +54,34 @@ KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double l
         const liberty::Table& mine = our_table->second;
         const liberty::Table& theirs = kit_table->second;
 
+        // Only where the kit holds data: each kit grid point inside our table, ours looked up there
         std::vector<double> errors;
-        size_t skipped = 0;
-        for (size_t i = 0; i < mine.values.size(); ++i) {
-            for (size_t j = 0; j < mine.values[i].size(); ++j) {
-                double slew = i < mine.index_1.size() ? mine.index_1[i] : 0.0;
-                double load = j < mine.index_2.size() ? mine.index_2[j] : 0.0;
-                if (!inside(theirs.index_1, slew) || !inside(theirs.index_2, load)) {
+        size_t outside = 0;
+        for (size_t i = 0; i < theirs.values.size(); ++i) {
+            for (size_t j = 0; j < theirs.values[i].size(); ++j) {
+                double slew = i < theirs.index_1.size() ? theirs.index_1[i] : 0.0;
+                double load = j < theirs.index_2.size() ? theirs.index_2[j] : 0.0;
+                if (!inside(mine.index_1, slew) || !inside(mine.index_2, load)) {
                     std::ostringstream text;
-                    text << label << ' ' << table_class << ": entry at slew " << slew << ", load " << load
-                         << " is outside the kit range " << range(theirs.index_1) << " x " << range(theirs.index_2);
+                    text << label << ' ' << table_class << ": kit point at slew " << slew << ", load " << load
+                         << " is outside our table " << range(mine.index_1) << " x " << range(mine.index_2);
                     result.skipped.push_back(text.str());
-                    ++skipped;
+                    ++outside;
                     continue;
                 }
-                double reference = theirs.lookup(slew, load);
+                const double reference = theirs.values[i][j];
                 if (reference == 0.0) {
                     std::ostringstream text;
                     text << label << ' ' << table_class << ": kit value is zero at slew " << slew << ", load " << load
                          << ", so the relative error is undefined";
                     throw InputError(text.str());
                 }
-                errors.push_back(std::fabs(mine.values[i][j] - reference) / std::fabs(reference) * 100.0);
+                errors.push_back(std::fabs(mine.lookup(slew, load) - reference) / std::fabs(reference) * 100.0);
             }
         }
         if (errors.empty())
-            throw InputError(label + " " + table_class + ": no entry of ours lies inside the kit table range "
-                             + range(theirs.index_1) + " x " + range(theirs.index_2));
+            throw InputError(label + " " + table_class + ": no kit point lies inside our table " +
+                             range(mine.index_1) + " x " + range(mine.index_2));
 
         Figure figure;
         figure.name = label + " " + table_class;
@@ -88,10 +90,26 @@ KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double l
         figure.unit = "%";
         figure.pass = figure.value <= limit_pct;
         std::ostringstream detail;
-        detail << "median over " << errors.size() << " entries, largest " << *std::max_element(errors.begin(), errors.end())
-               << " %";
-        if (skipped)
-            detail << ", " << skipped << " outside the kit range";
+        detail << "median over " << errors.size() << " kit points inside our table, largest "
+               << *std::max_element(errors.begin(), errors.end()) << " %";
+        if (outside) {
+            detail << ", " << outside << " kit points outside it (";
+            const char* separator = "";
+            for (auto [axis, values, name] : {std::tuple{&mine.index_1, &theirs.index_1, "slews"},
+                                              std::tuple{&mine.index_2, &theirs.index_2, "loads"}}) {
+                std::vector<double> beyond;
+                for (double value : *values)
+                    if (!inside(*axis, value))
+                        beyond.push_back(value);
+                if (beyond.empty())
+                    continue;
+                detail << separator << "kit " << name;
+                for (size_t k = 0; k < beyond.size(); ++k)
+                    detail << (k ? ", " : " ") << beyond[k];
+                separator = "; ";
+            }
+            detail << ")";
+        }
         figure.detail = detail.str();
         result.by_class.push_back(figure);
     }

@@ -123,15 +123,17 @@ TEST(CheckKitMedian, MedianOfUnequalErrorsInBothOrders)
 
 TEST(CheckKitMedian, EvenCountTakesMeanOfMiddleTwo)
 {
-    // Our last row sits at slew 2.0, past the kit's 1.5, so 6 entries remain.
+    // Our last row sits at slew 1.2, short of the kit's 1.5, so 6 kit points remain.
     Table ours = ours_with_errors({0.01, 0.10, 0.03, 0.07, 0.02, 0.20, 0.5, 0.5, 0.5});
-    ours.index_1 = {0.01, 0.76, 2.0};
+    ours.index_1 = {0.01, 0.76, 1.2};
     KitMedian result = kit_median(arc_with("cell_fall", ours), arc_with("cell_fall", kit_table()), 25, "PAD");
     ASSERT_EQ(result.by_class.size(), 1u);
     EXPECT_NEAR(result.by_class[0].value, (3.0 + 7.0) / 2, 1e-9);
     ASSERT_EQ(result.skipped.size(), 3u);
     EXPECT_TRUE(contains(result.skipped[0], "cell_fall")) << result.skipped[0];
-    EXPECT_TRUE(contains(result.skipped[0], "slew 2")) << result.skipped[0];
+    EXPECT_TRUE(contains(result.skipped[0], "slew 1.5")) << result.skipped[0];
+    EXPECT_TRUE(contains(result.by_class[0].detail, "6 kit points inside")) << result.by_class[0].detail;
+    EXPECT_TRUE(contains(result.by_class[0].detail, "3 kit points outside it (kit slews 1.5)")) << result.by_class[0].detail;
 }
 
 TEST(CheckKitMedian, AtLimitPassesJustPastFails)
@@ -151,15 +153,62 @@ TEST(CheckKitMedian, AtLimitPassesJustPastFails)
     EXPECT_FALSE(below.by_class[0].pass);
 }
 
-TEST(CheckKitMedian, OffGridEntriesUseKitLookup)
+TEST(CheckKitMedian, KitPointsBetweenOurGridUseOurLookup)
 {
+    // Ours is a plane on a finer grid, so bilinear lookup is exact between its points
+    auto plane = [](double s, double l) { return 1.0 + 2.0 * s + 0.5 * l; };
     Table ours;
-    ours.index_1 = {0.385};
-    ours.index_2 = {2.5};
-    double kit_value = kit_table().lookup(0.385, 2.5);
-    ours.values = {{kit_value * 1.1}};
-    KitMedian result = kit_median(arc_with("rise_transition", ours), arc_with("rise_transition", kit_table()), 25, "PAD");
+    ours.index_1 = {0.0, 0.5, 2.0};
+    ours.index_2 = {0.5, 3.0, 20.0};
+    for (double s : ours.index_1) {
+        ours.values.emplace_back();
+        for (double l : ours.index_2)
+            ours.values.back().push_back(plane(s, l));
+    }
+    Table kit = kit_table();
+    for (size_t i = 0; i < 3; ++i)
+        for (size_t j = 0; j < 3; ++j)
+            kit.values[i][j] = plane(kit.index_1[i], kit.index_2[j]) / 1.1;
+    KitMedian result = kit_median(arc_with("rise_transition", ours), arc_with("rise_transition", kit), 25, "PAD");
+    ASSERT_EQ(result.by_class.size(), 1u);
     EXPECT_NEAR(result.by_class[0].value, 10.0, 1e-9);
+    EXPECT_TRUE(result.skipped.empty());
+}
+
+TEST(CheckKitMedian, ComparedAtTheKitsPointsNotAcrossItsInterval)
+{
+    // The kit has a coarse interval from 1 to 16 pF; ours follows a curve on a finer grid and
+    // agrees with the kit wherever the kit holds data. At our middle columns the kit's straight
+    // line lies 30% under the curve, so a comparison at our points would miss.
+    auto curve = [](double l) { return 1.0 + 4.0 * std::sqrt(l - 1.0); };
+    Table kit;
+    kit.index_1 = {0.01, 1.5};
+    kit.index_2 = {1.0, 16.0};
+    kit.values = {{curve(1.0), curve(16.0)}, {curve(1.0), curve(16.0)}};
+    Table ours;
+    ours.index_1 = {0.01, 1.5};
+    ours.index_2 = {1.0, 2.0, 4.0, 8.0, 16.0};
+    for (int row = 0; row < 2; ++row) {
+        ours.values.emplace_back();
+        for (double l : ours.index_2)
+            ours.values.back().push_back(curve(l));
+    }
+    for (double l : {2.0, 4.0, 8.0})
+        EXPECT_GT(std::fabs(kit.lookup(0.01, l) - curve(l)) / kit.lookup(0.01, l), 0.25) << l;
+    KitMedian passes = kit_median(arc_with("cell_rise", ours), arc_with("cell_rise", kit), 10, "PAD");
+    ASSERT_EQ(passes.by_class.size(), 1u);
+    EXPECT_NEAR(passes.by_class[0].value, 0.0, 1e-12);
+    EXPECT_TRUE(passes.by_class[0].pass);
+
+    // The reverse: a wrong value of ours at a kit point fails
+    Table wrong = ours;
+    wrong.values[0][0] *= 1.3;
+    wrong.values[0][4] *= 1.3;
+    wrong.values[1][0] *= 1.3;
+    KitMedian fails = kit_median(arc_with("cell_rise", wrong), arc_with("cell_rise", kit), 10, "PAD");
+    ASSERT_EQ(fails.by_class.size(), 1u);
+    EXPECT_NEAR(fails.by_class[0].value, 30.0, 1e-9);
+    EXPECT_FALSE(fails.by_class[0].pass);
 }
 
 TEST(CheckKitMedian, OnlyClassesInBothArcs)
@@ -184,7 +233,7 @@ TEST(CheckKitMedian, NoEntryInsideRangeThrows)
     std::string message = input_error_of(
         [&] { kit_median(arc_with("cell_rise", ours), arc_with("cell_rise", kit_table()), 25, "PAD"); });
     EXPECT_TRUE(contains(message, "PAD cell_rise")) << message;
-    EXPECT_TRUE(contains(message, "no entry")) << message;
+    EXPECT_TRUE(contains(message, "no kit point")) << message;
 }
 
 TEST(CheckKitMedian, ZeroKitValueThrows)
