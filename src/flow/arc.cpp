@@ -23,9 +23,6 @@ constexpr double kFirstPerPf = 0.1;       // ns a pF that the first edge waits f
 constexpr double kStopAfterEnd = 0.1;     // ns between the last level check and the stop
 constexpr double kMaxStep = 0.05;         // ns, largest transient step
 
-std::string number(double value) { return spice_number(value); }
-std::string seconds(double ns) { return spice_seconds(ns); }
-
 }  // namespace
 
 std::string spice_number(double value)
@@ -44,25 +41,40 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
     std::ostringstream supplies, power_up, statics, ports;
     for (const auto& supply : cell.supplies) {
         supplies << "v" << node_name(supply.pin) << " " << node_name(supply.pin) << " 0 "
-                 << number(config::rail_voltage(supply.rail, *context.corner)) << "\n";
+                 << spice_number(config::rail_voltage(supply.rail, *context.corner)) << "\n";
     }
     double start = kPowerUpStart;
     for (const auto& pin : cell.power_up) {
         const double level = levels.count(pin) ? levels.at(pin) * pin_voltage(context, pin) : 0.0;
-        power_up << "v" << node_name(pin) << " " << node_name(pin) << " 0 pwl(0 0 " << seconds(start) << " 0 "
-                 << seconds(start + kPowerUpRamp) << " " << number(level) << ")\n";
+        power_up << "v" << node_name(pin) << " " << node_name(pin) << " 0 pwl(0 0 " << spice_seconds(start) << " 0 "
+                 << spice_seconds(start + kPowerUpRamp) << " " << spice_number(level) << ")\n";
         start += 1.0;
     }
     for (const auto& [pin, level] : levels) {
         if (std::find(cell.power_up.begin(), cell.power_up.end(), pin) != cell.power_up.end() ||
             std::find(skip.begin(), skip.end(), pin) != skip.end())
             continue;
-        statics << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << number(level * pin_voltage(context, pin))
+        statics << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << spice_number(level * pin_voltage(context, pin))
                 << "\n";
     }
     for (std::size_t i = 0; i < context.ports.size(); ++i)
         ports << (i ? " " : "") << node_name(context.ports[i]);
     return {supplies.str(), power_up.str(), statics.str(), ports.str()};
+}
+
+std::map<std::string, std::string> deck_values(const CellContext& context, const PinSources& sources)
+{
+    return {
+        {"model_file", context.corners->model_file},
+        {"section", context.corner->section},
+        {"netlist", context.netlist_path},
+        {"temp", spice_number(context.corner->temp_c)},
+        {"supplies", sources.supplies},
+        {"static_pins", sources.statics},
+        {"power_up", sources.power_up},
+        {"ports", sources.ports},
+        {"cell", context.cell->name},
+    };
 }
 
 std::string node_name(const std::string& pin)
@@ -131,8 +143,8 @@ std::string settle_problem(const SettleLevels& levels, bool starts_low, double s
     auto judge = [&](const char* where, double volts, double rail) {
         if (std::isfinite(volts) && std::fabs(volts - rail) <= band)
             return;
-        problem << (problem.tellp() > 0 ? "; " : "") << "output " << number(volts) << " V " << where << ", not within "
-                << number(band) << " V of " << number(rail) << " V";
+        problem << (problem.tellp() > 0 ? "; " : "") << "output " << spice_number(volts) << " V " << where << ", not within "
+                << spice_number(band) << " V of " << spice_number(rail) << " V";
     };
     judge("before the first edge", levels.start, first_rail);
     judge("before the second edge", levels.middle, second_rail);
@@ -232,20 +244,20 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
             slews.push_back(points[i].slew);
         const WalkTiming t = walk_timing(slews, load, input.pace);
 
-        block << "* load " << number(load) << " pF, input transitions";
+        block << "* load " << spice_number(load) << " pF, input transitions";
         for (double s : slews)
-            block << " " << number(s);
+            block << " " << spice_number(s);
         block << " ns\n";
-        block << "alter cload = " << number(load * 1e-12) << "\n";
+        block << "alter cload = " << spice_number(load * 1e-12) << "\n";
         block << "alter @vstim[pwl] = [ 0 0";
         for (std::size_t k = 0; k < slews.size(); ++k) {
             const double ramp = slews[k] / 0.6;
-            block << " " << seconds(t.first_edge[k]) << " 0 " << seconds(t.first_edge[k] + ramp) << " " << number(vin)
-                  << " " << seconds(t.second_edge[k]) << " " << number(vin) << " "
-                  << seconds(t.second_edge[k] + ramp) << " 0";
+            block << " " << spice_seconds(t.first_edge[k]) << " 0 " << spice_seconds(t.first_edge[k] + ramp) << " " << spice_number(vin)
+                  << " " << spice_seconds(t.second_edge[k]) << " " << spice_number(vin) << " "
+                  << spice_seconds(t.second_edge[k] + ramp) << " 0";
         }
         block << " ]\n";
-        block << "tran " << seconds(kMaxStep) << " " << seconds(t.stop) << "\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(t.stop) << "\n";
 
         for (std::size_t k = 0; k < members.size(); ++k) {
             const std::size_t i = members[k];
@@ -256,26 +268,26 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
             };
             auto delay = [&](const std::string& table, double td, const std::string& in_edge, double in_level,
                              const std::string& out_edge, double out_level) {
-                block << "meas tran " << name(table) << " trig v(" << in << ") val=" << number(in_level)
-                      << " td=" << seconds(td) << " " << in_edge << "=1 targ v(" << out << ") val=" << number(out_level)
-                      << " td=" << seconds(td) << " " << out_edge << "=1\n";
+                block << "meas tran " << name(table) << " trig v(" << in << ") val=" << spice_number(in_level)
+                      << " td=" << spice_seconds(td) << " " << in_edge << "=1 targ v(" << out << ") val=" << spice_number(out_level)
+                      << " td=" << spice_seconds(td) << " " << out_edge << "=1\n";
             };
             auto transition = [&](const std::string& table, double td, const std::string& edge, double from,
                                   double to) {
-                block << "meas tran " << name(table) << " trig v(" << out << ") val=" << number(from)
-                      << " td=" << seconds(td) << " " << edge << "=1 targ v(" << out << ") val=" << number(to)
-                      << " td=" << seconds(td) << " " << edge << "=1\n";
+                block << "meas tran " << name(table) << " trig v(" << out << ") val=" << spice_number(from)
+                      << " td=" << spice_seconds(td) << " " << edge << "=1 targ v(" << out << ") val=" << spice_number(to)
+                      << " td=" << spice_seconds(td) << " " << edge << "=1\n";
             };
             auto level = [&](const std::string& quantity, double at) {
-                block << "meas tran " << name(quantity) << " find v(" << out << ") at=" << seconds(at) << "\n";
+                block << "meas tran " << name(quantity) << " find v(" << out << ") at=" << spice_seconds(at) << "\n";
             };
             auto settle = [&](const std::string& quantity, double td, const std::string& edge) {
-                block << "meas tran " << name(quantity) << " trig at=" << seconds(td) << " targ v(" << out
-                      << ") val=" << number(edge == "rise" ? settled_high : settled_low) << " td=" << seconds(td)
+                block << "meas tran " << name(quantity) << " trig at=" << spice_seconds(td) << " targ v(" << out
+                      << ") val=" << spice_number(edge == "rise" ? settled_high : settled_low) << " td=" << spice_seconds(td)
                       << " " << edge << "=1\n";
             };
 
-            block << "* point " << i << ": input transition " << number(points[i].slew) << " ns\n";
+            block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
             delay("cell_" + first_out, first, "rise", in_mid, first_out,
                   first_out == "rise" ? out_mid_rise : out_mid_fall);
             delay("cell_" + second_out, second, "fall", in_mid_fall, second_out,
@@ -297,22 +309,12 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
         stops.push_back(t.stop);
     }
 
-    const std::map<std::string, std::string> values = {
-        {"title", "arc " + arc.name + " of " + cell.name + " at " + corner.name},
-        {"model_file", context.corners->model_file},
-        {"section", corner.section},
-        {"netlist", context.netlist_path},
-        {"temp", number(corner.temp_c)},
-        {"supplies", sources.supplies},
-        {"static_pins", sources.statics},
-        {"power_up", sources.power_up},
-        {"input_node", in},
-        {"input_start", "0"},
-        {"output_node", out},
-        {"ports", sources.ports},
-        {"cell", cell.name},
-        {"points", block.str()},
-    };
+    auto values = deck_values(context, sources);
+    values["title"] = "arc " + arc.name + " of " + cell.name + " at " + corner.name;
+    values["input_node"] = in;
+    values["input_start"] = "0";
+    values["output_node"] = out;
+    values["points"] = block.str();
 
     deck::Deck result;
     result.name = deck_name;

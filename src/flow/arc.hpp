@@ -49,6 +49,10 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
                        const std::vector<std::string>& skip);
 double pin_voltage(const CellContext& context, const std::string& pin);   // the pin's related power rail at the corner
 
+// The placeholders that every transient deck of a cell fills alike: models, netlist, temperature,
+// sources, ports and cell
+std::map<std::string, std::string> deck_values(const CellContext& context, const PinSources& sources);
+
 // TABLE CLASSES
 extern const std::vector<std::string> kTableClasses;
 

@@ -25,9 +25,6 @@ constexpr double kPadPullOhm = 2e3;       // 4 ns against about 2 pF at the extr
 constexpr double kTiePullOhm = 100e3;
 constexpr double kSampleBeforeEnd = 1.0;  // ns, each level is read this long before its window ends
 
-std::string number(double value) { return spice_number(value); }
-std::string seconds(double ns) { return spice_seconds(ns); }
-
 }  // namespace
 
 check::Figure level_figure(const std::string& name, double volts, double swing, bool high, double limit_pct)
@@ -41,7 +38,7 @@ check::Figure level_figure(const std::string& name, double volts, double swing, 
     figure.value = 100.0 * volts / swing;
     figure.limit = high ? 100.0 - limit_pct : limit_pct;
     figure.pass = high ? figure.value >= figure.limit : figure.value <= figure.limit;
-    figure.detail = std::string(high ? "at least" : "at most") + " the limit, " + number(volts) + " V";
+    figure.detail = std::string(high ? "at least" : "at most") + " the limit, " + spice_number(volts) + " V";
     return figure;
 }
 
@@ -93,10 +90,10 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
     // A pin wave that holds each window's level and moves in kEdge at the window's start
     auto wave = [&](const std::function<double(const StandinWindow&)>& volts) {
         std::ostringstream text;
-        text << "pwl(0 " << number(volts(windows.front()));
+        text << "pwl(0 " << spice_number(volts(windows.front()));
         for (std::size_t k = 1; k < windows.size(); ++k) {
-            text << " " << seconds(windows[k].start) << " " << number(volts(windows[k - 1])) << " "
-                 << seconds(windows[k].start + kEdge) << " " << number(volts(windows[k]));
+            text << " " << spice_seconds(windows[k].start) << " " << spice_number(volts(windows[k - 1])) << " "
+                 << spice_seconds(windows[k].start + kEdge) << " " << spice_number(volts(windows[k]));
         }
         text << ")";
         return text.str();
@@ -113,11 +110,11 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
 
     // The pull rests at the pad's low rail until the first window, then opposes the data input
     std::ostringstream pull;
-    pull << "pwl(0 0 " << seconds(windows.front().start) << " 0 " << seconds(windows.front().start + kEdge) << " "
-         << number(windows.front().data ? 0.0 : pad_high);
+    pull << "pwl(0 0 " << spice_seconds(windows.front().start) << " 0 " << spice_seconds(windows.front().start + kEdge) << " "
+         << spice_number(windows.front().data ? 0.0 : pad_high);
     for (std::size_t k = 1; k < windows.size(); ++k) {
-        pull << " " << seconds(windows[k].start) << " " << number(windows[k - 1].data ? 0.0 : pad_high) << " "
-             << seconds(windows[k].start + kEdge) << " " << number(windows[k].data ? 0.0 : pad_high);
+        pull << " " << spice_seconds(windows[k].start) << " " << spice_number(windows[k - 1].data ? 0.0 : pad_high) << " "
+             << spice_seconds(windows[k].start + kEdge) << " " << spice_number(windows[k].data ? 0.0 : pad_high);
     }
     pull << ")";
 
@@ -126,38 +123,30 @@ deck::Deck standin_deck(const CellContext& context, const SampleLogic& logic, co
     for (const auto& window : windows) {
         const std::string name = standin_measure(window, node_name(logic.pad));
         measures << "meas tran " << name << " find v(" << node_name(logic.pad)
-                 << ") at=" << seconds(window.start + kWindow - kSampleBeforeEnd) << "\n";
+                 << ") at=" << spice_seconds(window.start + kWindow - kSampleBeforeEnd) << "\n";
         expects.push_back(name);
     }
-    measures << "meas tran tie_high find v(" << node_name(logic.tie_high) << ") at=" << seconds(stop - kSampleBeforeEnd)
+    measures << "meas tran tie_high find v(" << node_name(logic.tie_high) << ") at=" << spice_seconds(stop - kSampleBeforeEnd)
              << "\n";
-    measures << "meas tran tie_low find v(" << node_name(logic.tie_low) << ") at=" << seconds(stop - kSampleBeforeEnd)
+    measures << "meas tran tie_low find v(" << node_name(logic.tie_low) << ") at=" << spice_seconds(stop - kSampleBeforeEnd)
              << "\n";
     expects.push_back("tie_high");
     expects.push_back("tie_low");
 
-    const std::map<std::string, std::string> values = {
-        {"title", "logic stand-in of " + cell.name + " at " + corner.name},
-        {"model_file", context.corners->model_file},
-        {"section", corner.section},
-        {"netlist", context.netlist_path},
-        {"temp", number(corner.temp_c)},
-        {"supplies", sources.supplies},
-        {"static_pins", sources.statics},
-        {"power_up", sources.power_up},
+    auto values = deck_values(context, sources);
+    values["title"] = "logic stand-in of " + cell.name + " at " + corner.name;
+    values.insert({
         {"walked_pins", walked.str()},
         {"pull_wave", pull.str()},
-        {"pad_high", number(pad_high)},
+        {"pad_high", spice_number(pad_high)},
         {"pad_node", node_name(logic.pad)},
-        {"pad_pull_ohm", number(kPadPullOhm)},
+        {"pad_pull_ohm", spice_number(kPadPullOhm)},
         {"tie_high_node", node_name(logic.tie_high)},
         {"tie_low_node", node_name(logic.tie_low)},
-        {"tie_pull_ohm", number(kTiePullOhm)},
-        {"ports", sources.ports},
-        {"cell", cell.name},
-        {"stop", seconds(stop)},
+        {"tie_pull_ohm", spice_number(kTiePullOhm)},
+        {"stop", spice_seconds(stop)},
         {"measures", measures.str()},
-    };
+    });
     deck::Deck result;
     result.name = deck_name;
     result.text = deck::fill(template_text, values, "decks/standin_logic.sp");

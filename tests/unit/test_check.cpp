@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
@@ -19,6 +21,8 @@ using namespace ixems;
 using namespace ixems::check;
 using ixems::liberty::Arc;
 using ixems::liberty::Table;
+
+using namespace ixems::test;
 
 namespace {
 
@@ -53,20 +57,7 @@ Arc arc_with(const std::string& table_class, const Table& table)
     return arc;
 }
 
-std::string input_error_of(const std::function<void()>& call)
-{
-    try {
-        call();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
 
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 }  // namespace
 
@@ -130,10 +121,10 @@ TEST(CheckKitMedian, EvenCountTakesMeanOfMiddleTwo)
     ASSERT_EQ(result.by_class.size(), 1u);
     EXPECT_NEAR(result.by_class[0].value, (3.0 + 7.0) / 2, 1e-9);
     ASSERT_EQ(result.skipped.size(), 3u);
-    EXPECT_TRUE(contains(result.skipped[0], "cell_fall")) << result.skipped[0];
-    EXPECT_TRUE(contains(result.skipped[0], "slew 1.5")) << result.skipped[0];
-    EXPECT_TRUE(contains(result.by_class[0].detail, "6 kit points inside")) << result.by_class[0].detail;
-    EXPECT_TRUE(contains(result.by_class[0].detail, "3 kit points outside it (kit slews 1.5)")) << result.by_class[0].detail;
+    EXPECT_TRUE(has(result.skipped[0], "cell_fall")) << result.skipped[0];
+    EXPECT_TRUE(has(result.skipped[0], "slew 1.5")) << result.skipped[0];
+    EXPECT_TRUE(has(result.by_class[0].detail, "6 kit points inside")) << result.by_class[0].detail;
+    EXPECT_TRUE(has(result.by_class[0].detail, "3 kit points outside it (kit slews 1.5)")) << result.by_class[0].detail;
 }
 
 TEST(CheckKitMedian, AtLimitPassesJustPastFails)
@@ -230,21 +221,21 @@ TEST(CheckKitMedian, NoEntryInsideRangeThrows)
 {
     Table ours = ours_with_errors(std::vector<double>(9, 0.1));
     ours.index_2 = {20.0, 40.0, 80.0};
-    std::string message = input_error_of(
+    std::string message = error_of(
         [&] { kit_median(arc_with("cell_rise", ours), arc_with("cell_rise", kit_table()), 25, "PAD"); });
-    EXPECT_TRUE(contains(message, "PAD cell_rise")) << message;
-    EXPECT_TRUE(contains(message, "no kit point")) << message;
+    EXPECT_TRUE(has(message, "PAD cell_rise")) << message;
+    EXPECT_TRUE(has(message, "no kit point")) << message;
 }
 
 TEST(CheckKitMedian, ZeroKitValueThrows)
 {
     Table kit = kit_table();
     kit.values[1][1] = 0.0;
-    std::string message = input_error_of([&] {
+    std::string message = error_of([&] {
         kit_median(arc_with("cell_rise", ours_with_errors(std::vector<double>(9, 0.1))), arc_with("cell_rise", kit), 25,
                    "PAD");
     });
-    EXPECT_TRUE(contains(message, "zero")) << message;
+    EXPECT_TRUE(has(message, "zero")) << message;
 }
 
 // UNSEEN POINTS
@@ -291,8 +282,8 @@ TEST(CheckUnseen, RefinementCollisionThrows)
 
     // A centre that lands on an unseen point within the relative tolerance
     centres.push_back({unseen[2].slew * (1 + 1e-12), unseen[2].load});
-    std::string message = input_error_of([&] { assert_not_refinement(unseen, centres); });
-    EXPECT_TRUE(contains(message, "unseen point")) << message;
+    std::string message = error_of([&] { assert_not_refinement(unseen, centres); });
+    EXPECT_TRUE(has(message, "unseen point")) << message;
 
     // Just outside the tolerance on one axis only
     centres.back() = {unseen[2].slew * (1 + 1e-8), unseen[2].load};
@@ -339,7 +330,7 @@ TEST(CheckUnseenWorst, WorstPickedInBothOrders)
     EXPECT_NEAR(forward[0].value, 0.120 / direct * 100, 1e-9);
     EXPECT_NEAR(backward[0].value, forward[0].value, 1e-12);
     EXPECT_EQ(forward[0].detail, backward[0].detail);
-    EXPECT_TRUE(contains(forward[0].detail, "error 120 ps")) << forward[0].detail;
+    EXPECT_TRUE(has(forward[0].detail, "error 120 ps")) << forward[0].detail;
     EXPECT_TRUE(forward[0].pass);
 }
 
@@ -376,7 +367,7 @@ TEST(CheckUnseenWorst, PicosecondFloorWherePercentIsSmaller)
     std::vector<Figure> inside = unseen_worst(arc, runs, 5, 2, "PAD");
     EXPECT_TRUE(inside[0].pass) << inside[0].detail;
     EXPECT_GT(inside[0].value, 5.0);
-    EXPECT_TRUE(contains(inside[0].detail, "allowed 2 ps")) << inside[0].detail;
+    EXPECT_TRUE(has(inside[0].detail, "allowed 2 ps")) << inside[0].detail;
 
     runs[0].values["fall_transition"] -= 0.0002;
     EXPECT_FALSE(unseen_worst(arc, runs, 5, 2, "PAD")[0].pass);
@@ -386,13 +377,13 @@ TEST(CheckUnseenWorst, MissingTableOrRunValueThrows)
 {
     std::vector<Direct> runs = runs_with_offsets({0, 0, 0, 0});
     runs[2].values["cell_fall"] = 3.3;
-    std::string message = input_error_of([&] { unseen_worst(delay_arc(), runs, 5, 2, "PAD"); });
-    EXPECT_TRUE(contains(message, "no cell_fall table")) << message;
+    std::string message = error_of([&] { unseen_worst(delay_arc(), runs, 5, 2, "PAD"); });
+    EXPECT_TRUE(has(message, "no cell_fall table")) << message;
 
     Arc both = delay_arc();
     both.tables["cell_fall"] = both.tables.at("cell_rise");
-    message = input_error_of([&] { unseen_worst(both, runs, 5, 2, "PAD"); });
-    EXPECT_TRUE(contains(message, "has no cell_fall value")) << message;
+    message = error_of([&] { unseen_worst(both, runs, 5, 2, "PAD"); });
+    EXPECT_TRUE(has(message, "has no cell_fall value")) << message;
 
     runs = runs_with_offsets({0, 0, 0, 0});
     runs[1].values["cell_rise"] = std::nan("");

@@ -8,13 +8,17 @@
 
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include "config/config.hpp"
+
+using namespace ixems::test;
 
 namespace {
 
 using namespace ixems::config;
 
-const std::string source_dir = IXEMS_SOURCE_DIR;
+const std::string source_dir = kSource;
 const std::string cases = source_dir + "/tests/cases/config/";
 
 // Sets or clears one environment variable for the life of the object
@@ -42,21 +46,7 @@ private:
     std::optional<std::string> old_;
 };
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const ixems::InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError thrown";
-    return "";
-}
 
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // REAL FILES
 TEST(ConfigReal, CornerFileLoads)

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <functional>
 #include <limits>
 #include <map>
@@ -13,6 +15,8 @@
 using ixems::InputError;
 using namespace ixems::deck;
 
+using namespace ixems::test;
+
 namespace {
 
 const std::string kCases = std::string(IXEMS_SOURCE_DIR) + "/tests/cases/deck/";
@@ -23,15 +27,6 @@ std::map<std::string, std::string> rc_step_values()
             {"r", "1k"},          {"c", "1p"},    {"stop", "10n"},  {"half", "0.9"}};
 }
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
 
 }  // namespace
 

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <unistd.h>
 
 #include <cmath>
@@ -22,6 +24,8 @@ namespace fs = std::filesystem;
 using ixems::InputError;
 using namespace ixems::engine;
 using ixems::deck::Deck;
+
+using namespace ixems::test;
 
 namespace {
 
@@ -50,13 +54,6 @@ fs::path fresh_folder(const std::string& label)
     return folder;
 }
 
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 void append_text(const fs::path& path, const std::string& text)
 {
@@ -64,15 +61,6 @@ void append_text(const fs::path& path, const std::string& text)
     out << text;
 }
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "";
-}
 
 bool mentions(const std::vector<std::string>& problems, const std::string& text)
 {

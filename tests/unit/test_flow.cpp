@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <unistd.h>
 
 #include <algorithm>
@@ -33,27 +35,14 @@ namespace fs = std::filesystem;
 using ixems::InputError;
 using namespace ixems::flow;
 
+using namespace ixems::test;
+
 namespace {
 
-const std::string kSource = IXEMS_SOURCE_DIR;
 const std::string kCases = kSource + "/tests/cases/flow/";
 const std::string kCell = "sky130_fd_io__top_gpiov2";
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError thrown";
-    return "";
-}
 
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // Seconds as the deck prints them
 std::string seconds(double ns)
@@ -71,13 +60,6 @@ std::size_t count_of(const std::string& text, const std::string& part)
     return count;
 }
 
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 // Scratch folders
 struct ScratchFolders {

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cmath>
 #include <cstdlib>
 #include <functional>
@@ -16,7 +18,8 @@ using namespace ixems::flow;
 
 namespace {
 
-const std::string kSource = IXEMS_SOURCE_DIR;
+
+using ixems::test::kSource;
 
 struct Fixture {
     config::CellList cells;

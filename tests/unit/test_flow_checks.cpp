@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cstdlib>
 #include <string>
 
@@ -52,11 +54,9 @@ TEST(FlowKitLoad, MissingPinOrCapacitanceFails)
 
 TEST(FlowKitLoad, ShippedPadCapacitanceIsTheDelayIndexOffset)
 {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
+    const std::string path = test::kit_gpiov2_liberty();
+    if (path.empty())
         GTEST_SKIP() << "PDK_ROOT is not set";
-    const std::string path = std::string(root) +
-                             "/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib";
     const auto library = liberty::parse_file(path);
     const double pad = flow::pin_capacitance(library, "sky130_fd_io__top_gpiov2", "PAD", path);
     EXPECT_NEAR(pad, 1.117215, 1e-9);

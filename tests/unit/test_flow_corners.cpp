@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cmath>
 #include <cstdlib>
 #include <functional>
@@ -17,23 +19,13 @@
 
 using namespace ixems;
 
+using namespace ixems::test;
+
 namespace {
 
-const std::string kSource = IXEMS_SOURCE_DIR;
 const std::string kCases = kSource + "/tests/cases/";
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError thrown";
-    return "";
-}
 
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 std::map<std::string, double> delays(double rise, double fall)
 {
@@ -167,30 +159,23 @@ TEST(FlowKitMedian, CornerWithoutTwinIsNotApplicable)
     EXPECT_TRUE(has(figures.front().detail, "ships no Liberty at corner cold")) << figures.front().detail;
 }
 
-TEST(FlowKitMedian, MissingTwinFails)
+TEST(FlowKitMedian, MissingOrGarbledTwinFails)
 {
     if (!std::getenv("PDK_ROOT"))
         GTEST_SKIP() << "PDK_ROOT is not set";
-    auto c = median_case(kCases + "corners/no_twin_file.toml");
-    const auto figures =
-        flow::kit_median_figures(c.setup, c.entry, c.setup.corners.corner("tt"), c.library, c.ours, "tt arc");
-    ASSERT_EQ(figures.size(), 1u);
-    EXPECT_TRUE(figures.front().applicable);
-    EXPECT_FALSE(figures.front().pass);
-    EXPECT_TRUE(has(figures.front().detail, "nokit_tt_025C_1v80_3v30")) << figures.front().detail;
-}
-
-TEST(FlowKitMedian, GarbledTwinFails)
-{
-    if (!std::getenv("PDK_ROOT"))
-        GTEST_SKIP() << "PDK_ROOT is not set";
-    auto c = median_case(kCases + "corners/no_twin_file.toml");
-    c.setup.cells.kit_liberty_pattern = kCases + "corners/garbled_twin.lib";
-    const auto figures =
-        flow::kit_median_figures(c.setup, c.entry, c.setup.corners.corner("tt"), c.library, c.ours, "tt arc");
-    ASSERT_EQ(figures.size(), 1u);
-    EXPECT_FALSE(figures.front().pass);
-    EXPECT_TRUE(has(figures.front().detail, "garbled_twin.lib")) << figures.front().detail;
+    // The corner file names a twin that the kit does not ship, and then a garbled file as the kit
+    for (const std::string& pattern : {std::string(), kCases + "corners/garbled_twin.lib"}) {
+        auto c = median_case(kCases + "corners/no_twin_file.toml");
+        if (!pattern.empty())
+            c.setup.cells.kit_liberty_pattern = pattern;
+        const auto figures =
+            flow::kit_median_figures(c.setup, c.entry, c.setup.corners.corner("tt"), c.library, c.ours, "tt arc");
+        ASSERT_EQ(figures.size(), 1u);
+        EXPECT_TRUE(figures.front().applicable);
+        EXPECT_FALSE(figures.front().pass);
+        const std::string named = pattern.empty() ? "nokit_tt_025C_1v80_3v30" : "garbled_twin.lib";
+        EXPECT_TRUE(has(figures.front().detail, named)) << figures.front().detail;
+    }
 }
 
 // LOGIC STAND-IN

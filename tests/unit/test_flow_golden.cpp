@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -15,18 +17,12 @@
 
 using namespace ixems;
 
+using namespace ixems::test;
+
 namespace {
 
-const std::string kSource = IXEMS_SOURCE_DIR;
 const std::string kGolden = kSource + "/tests/cases/golden/";
 
-std::string read_text(const std::string& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 }  // namespace
 

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -17,17 +19,13 @@
 using namespace ixems;
 using namespace ixems::liberty;
 
+using namespace ixems::test;
+
 namespace {
 
 const std::string cases = std::string(IXEMS_SOURCE_DIR) + "/tests/cases/liberty/";
 
-std::string kit_file()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        return "";
-    return std::string(root) + "/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib";
-}
+std::string kit_file() { return kit_gpiov2_liberty(); }
 
 const Group& kit_library()
 {
@@ -47,10 +45,6 @@ std::string input_error(Call call)
     return "";
 }
 
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // Interpolates along the load axis first and then along the slew axis, so the arithmetic
 // differs from the product form in Table::lookup.
@@ -146,11 +140,11 @@ TEST(LibertyKit, ArcAbsentOrPinUnknown)
     EXPECT_FALSE(find_arc(kit_library(), "sky130_fd_io__top_gpiov2", "PAD", "OUT", "combinational",
                           "!OE_N & !DM[2] & !DM[1] & !DM[0] & !SLOW")
                      .has_value());
-    EXPECT_TRUE(contains(input_error([] {
+    EXPECT_TRUE(has(input_error([] {
                              find_arc(kit_library(), "sky130_fd_io__top_gpiov2", "NOPIN", "OUT", "combinational", "");
                          }),
                          "has no pin NOPIN"));
-    EXPECT_TRUE(contains(input_error([] { find_arc(kit_library(), "nocell", "PAD", "OUT", "combinational", ""); }),
+    EXPECT_TRUE(has(input_error([] { find_arc(kit_library(), "nocell", "PAD", "OUT", "combinational", ""); }),
                          "has no cell nocell"));
 }
 
@@ -194,12 +188,12 @@ TEST(LibertyKit, Conventions)
 TEST(LibertyKit, ConventionMissingOrUnknownThrows)
 {
     std::string missing = input_error([] { read_conventions(parse_file(cases + "missing_derate.lib")); });
-    EXPECT_TRUE(contains(missing, "missing_derate.lib:1: ")) << missing;
-    EXPECT_TRUE(contains(missing, "slew_derate_from_library")) << missing;
+    EXPECT_TRUE(has(missing, "missing_derate.lib:1: ")) << missing;
+    EXPECT_TRUE(has(missing, "slew_derate_from_library")) << missing;
 
     std::string unknown = input_error([] { read_conventions(parse_file(cases + "unknown_voltage_group.lib")); });
-    EXPECT_TRUE(contains(unknown, "unknown_voltage_group.lib:21: ")) << unknown;
-    EXPECT_TRUE(contains(unknown, "GENERAL_VSWITCH_VOLTAGE")) << unknown;
+    EXPECT_TRUE(has(unknown, "unknown_voltage_group.lib:21: ")) << unknown;
+    EXPECT_TRUE(has(unknown, "GENERAL_VSWITCH_VOLTAGE")) << unknown;
 }
 
 TEST(LibertyKit, BusAttributesInherited)
@@ -230,34 +224,34 @@ TEST(LibertyKit, NormaliseWhen)
 TEST(LibertyParser, UnbalancedBracesThrowWithLine)
 {
     std::string unclosed = input_error([] { parse_file(cases + "unclosed_brace.lib"); });
-    EXPECT_TRUE(contains(unclosed, "unclosed_brace.lib:1: ")) << unclosed;
-    EXPECT_TRUE(contains(unclosed, "not closed")) << unclosed;
+    EXPECT_TRUE(has(unclosed, "unclosed_brace.lib:1: ")) << unclosed;
+    EXPECT_TRUE(has(unclosed, "not closed")) << unclosed;
 
     std::string extra = input_error([] { parse_file(cases + "extra_brace.lib"); });
-    EXPECT_TRUE(contains(extra, "extra_brace.lib:9: ")) << extra;
-    EXPECT_TRUE(contains(extra, "unbalanced")) << extra;
+    EXPECT_TRUE(has(extra, "extra_brace.lib:9: ")) << extra;
+    EXPECT_TRUE(has(extra, "unbalanced")) << extra;
 }
 
 TEST(LibertyParser, GarbledStatementThrowsWithLine)
 {
     std::string message = input_error([] { parse_file(cases + "garbled_statement.lib"); });
-    EXPECT_TRUE(contains(message, "garbled_statement.lib:5: ")) << message;
-    EXPECT_TRUE(contains(message, "direction")) << message;
+    EXPECT_TRUE(has(message, "garbled_statement.lib:5: ")) << message;
+    EXPECT_TRUE(has(message, "direction")) << message;
 }
 
 TEST(LibertyParser, GarbledNumberThrowsWithLine)
 {
     Group library = parse_file(cases + "garbled_number.lib");
     std::string message = input_error([&] { find_arc(library, "broken", "Y", "A", "combinational", ""); });
-    EXPECT_TRUE(contains(message, "garbled_number.lib:19: ")) << message;
-    EXPECT_TRUE(contains(message, "3.1x9")) << message;
+    EXPECT_TRUE(has(message, "garbled_number.lib:19: ")) << message;
+    EXPECT_TRUE(has(message, "3.1x9")) << message;
 }
 
 TEST(LibertyParser, MissingFileThrows)
 {
     std::string message = input_error([] { parse_file(cases + "absent.lib"); });
-    EXPECT_TRUE(contains(message, "absent.lib")) << message;
-    EXPECT_TRUE(contains(message, "cannot open")) << message;
+    EXPECT_TRUE(has(message, "absent.lib")) << message;
+    EXPECT_TRUE(has(message, "cannot open")) << message;
 }
 
 TEST(LibertyParser, ContinuationsCommentsAndQuotedRows)
@@ -341,11 +335,11 @@ TEST(LibertyTable, ShapeMismatchAndSwappedTemplateThrow)
 {
     Group mismatch = parse_file(cases + "shape_mismatch.lib");
     std::string message = input_error([&] { find_arc(mismatch, "broken", "Y", "A", "combinational", ""); });
-    EXPECT_TRUE(contains(message, "shape_mismatch.lib:19: ")) << message;
+    EXPECT_TRUE(has(message, "shape_mismatch.lib:19: ")) << message;
 
     Group swapped = parse_file(cases + "swapped_template.lib");
     message = input_error([&] { find_arc(swapped, "swapped", "Y", "A", "combinational", ""); });
-    EXPECT_TRUE(contains(message, "swapped_template.lib:3: ")) << message;
+    EXPECT_TRUE(has(message, "swapped_template.lib:3: ")) << message;
 }
 
 // WRITER
@@ -512,7 +506,7 @@ TEST(LibertyWriter, RoundTripOfTwoArcCell)
                     EXPECT_NEAR(back.values[i][j], table.values[i][j], 1e-6 * std::fabs(table.values[i][j]));
         }
     }
-    EXPECT_FALSE(contains(text, "extrapolated"));
+    EXPECT_FALSE(has(text, "extrapolated"));
 }
 
 TEST(LibertyWriter, OpenStaAndYosysReadWithoutWarning)
@@ -537,19 +531,19 @@ TEST(LibertyWriter, OpenStaAndYosysReadWithoutWarning)
     int sta = std::system(("sta -no_init -exit " + script.string() + " > " + sta_log.string() + " 2>&1").c_str());
     std::string sta_output = read_whole(sta_log.string());
     ASSERT_EQ(sta, 0) << sta_output;
-    EXPECT_FALSE(contains(sta_output, "Warning")) << sta_output;
-    EXPECT_FALSE(contains(sta_output, "Error")) << sta_output;
-    EXPECT_TRUE(contains(sta_output, "pins 7")) << sta_output;
-    EXPECT_TRUE(contains(sta_output, "bit DM[2]")) << sta_output;
+    EXPECT_FALSE(has(sta_output, "Warning")) << sta_output;
+    EXPECT_FALSE(has(sta_output, "Error")) << sta_output;
+    EXPECT_TRUE(has(sta_output, "pins 7")) << sta_output;
+    EXPECT_TRUE(has(sta_output, "bit DM[2]")) << sta_output;
 
     std::filesystem::path yosys_log = folder / "yosys.log";
     int yosys = std::system(
         ("yosys -p \"read_liberty -lib " + lib.string() + "\" > " + yosys_log.string() + " 2>&1").c_str());
     std::string yosys_output = read_whole(yosys_log.string());
     ASSERT_EQ(yosys, 0) << yosys_output;
-    EXPECT_FALSE(contains(yosys_output, "Warning")) << yosys_output;
-    EXPECT_FALSE(contains(yosys_output, "ERROR")) << yosys_output;
-    EXPECT_TRUE(contains(yosys_output, "ixems_gpiov2")) << yosys_output;
+    EXPECT_FALSE(has(yosys_output, "Warning")) << yosys_output;
+    EXPECT_FALSE(has(yosys_output, "ERROR")) << yosys_output;
+    EXPECT_TRUE(has(yosys_output, "ixems_gpiov2")) << yosys_output;
 
     std::filesystem::remove_all(folder);
 }
@@ -568,7 +562,7 @@ TEST(LibertyWriter, ExtrapolatedCornerCarriesComment)
     for (size_t at = first; at != std::string::npos; at = text.find(marker, at + 1))
         ++count;
     EXPECT_EQ(count, 3u);
-    EXPECT_TRUE(contains(text, "temperature beyond the simulated 100 C"));
+    EXPECT_TRUE(has(text, "temperature beyond the simulated 100 C"));
     EXPECT_NO_THROW(parse_text(text, "extrapolated"));
 }
 
@@ -579,7 +573,7 @@ TEST(LibertyWriter, MissingSupplyVoltageThrows)
     corner.voltage_map = {{"VCCD", 1.8}, {"VSSD", 0.0}};
     std::string message =
         input_error([&] { write_library("x", conventions, corner, {two_arc_cell("ixems_gpiov2")}); });
-    EXPECT_TRUE(contains(message, "VDDIO")) << message;
+    EXPECT_TRUE(has(message, "VDDIO")) << message;
 }
 
 TEST(LibertyWriter, TablesScaledToLibraryUnits)

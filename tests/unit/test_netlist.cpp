@@ -11,32 +11,22 @@
 
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include "config/config.hpp"
 #include "netlist/netlist.hpp"
+
+using namespace ixems::test;
 
 namespace {
 
 using namespace ixems::netlist;
 
-const std::string source_dir = IXEMS_SOURCE_DIR;
+const std::string source_dir = kSource;
 const std::string cases = source_dir + "/tests/cases/netlist/";
 const std::string kit = cases + "kit.spice";
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const ixems::InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError thrown";
-    return "";
-}
 
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 ModelBins test_bins()
 {

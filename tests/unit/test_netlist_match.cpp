@@ -8,32 +8,22 @@
 
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include "netlist/layout_match.hpp"
 #include "netlist/netlist.hpp"
+
+using namespace ixems::test;
 
 namespace {
 
 using namespace ixems::netlist;
 
-const std::string source_dir = IXEMS_SOURCE_DIR;
+const std::string source_dir = kSource;
 const std::string cases = source_dir + "/tests/cases/netlist_match/";
 const std::string gpiov2 = "sky130_fd_io__top_gpiov2";
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const ixems::InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no InputError thrown";
-    return "";
-}
 
-bool has(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // Rows of one subckt from its .SUBCKT row to its .ENDS row, empty when absent
 std::string block(const std::string& text, const std::string& name)
