@@ -1,4 +1,5 @@
 #include "check/kit_median.hpp"
+#include "liberty/classes.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,7 +12,6 @@ namespace ixems::check {
 
 namespace {
 
-const char* const table_classes[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
 // A relative margin of 1e-9 keeps an entry on the kit's end value inside despite rounding.
 bool inside(const std::vector<double>& axis, double x)
@@ -46,7 +46,8 @@ double median(std::vector<double> values)
 KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double limit_pct, const std::string& label)
 {
     KitMedian result;
-    for (const char* table_class : table_classes) {
+    for (const liberty::Named& each : liberty::kTimingClasses) {
+        const std::string table_class(each.name);
         auto our_table = ours.tables.find(table_class);
         auto kit_table = kit.tables.find(table_class);
         if (our_table == ours.tables.end() || kit_table == kit.tables.end())

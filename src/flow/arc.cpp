@@ -7,10 +7,16 @@
 
 #include "config/error.hpp"
 #include "deck/template.hpp"
+#include "liberty/classes.hpp"
 
 namespace ixems::flow {
 
-const std::vector<std::string> kTableClasses = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+const std::vector<std::string> kTableClasses = [] {
+    std::vector<std::string> names;
+    for (const liberty::Named& each : liberty::kTimingClasses)
+        names.emplace_back(each.name);
+    return names;
+}();
 
 namespace {
 

@@ -54,6 +54,7 @@ double pin_voltage(const CellContext& context, const std::string& pin);   // the
 std::map<std::string, std::string> deck_values(const CellContext& context, const PinSources& sources);
 
 // TABLE CLASSES
+// The names of liberty::kTimingClasses, which also name each point's measures
 extern const std::vector<std::string> kTableClasses;
 
 // EDGE TIMING

@@ -1,4 +1,5 @@
 #include "liberty/kit.hpp"
+#include "liberty/classes.hpp"
 
 #include <cctype>
 #include <cerrno>
@@ -17,7 +18,6 @@ const std::map<std::string, std::string> voltage_group_supplies = {
     {"GENERAL_CORE_VOLTAGE", "VCCD"},
 };
 
-const char* const table_classes[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
 double to_number(const std::string& text, const std::string& source, long line, const std::string& name)
 {
@@ -295,7 +295,8 @@ std::optional<Arc> find_arc(const Group& library, const std::string& cell, const
     arc.when = match->value("when");
 
     // TABLES
-    for (const char* table_class : table_classes) {
+    for (const Named& each : kTimingClasses) {
+        const std::string table_class(each.name);
         std::vector<const Group*> found = match->children(table_class);
         if (found.empty())
             continue;
@@ -315,8 +316,8 @@ std::optional<Arc> find_arc(const Group& library, const std::string& cell, const
             // Lookups take slew first and load second, so a template in the other order is refused.
             std::string variable_1 = template_group->value("variable_1");
             std::string variable_2 = template_group->value("variable_2");
-            if (variable_1 != "input_net_transition"
-                || (!variable_2.empty() && variable_2 != "total_output_net_capacitance"))
+            if (variable_1 != kInputNetTransition.name
+                || (!variable_2.empty() && variable_2 != kTotalOutputNetCapacitance.name))
                 throw InputError(at_line(template_group->source, template_group->line) + "template " + template_name
                                  + " has variables '" + variable_1 + "', '" + variable_2
                                  + "', expected input_net_transition and total_output_net_capacitance");

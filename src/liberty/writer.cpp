@@ -8,12 +8,11 @@
 #include <sstream>
 
 #include "config/error.hpp"
+#include "liberty/classes.hpp"
 
 namespace ixems::liberty {
 
 namespace {
-
-const char* const table_classes[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
 std::string number(double value)
 {
@@ -64,7 +63,23 @@ double unit_size(const std::string& text, const std::map<std::string, double>& s
 }
 
 struct Units {
-    double time_ns, cap_pf, volt_v;
+    double time_ns, cap_pf, volt_v, current_ma;
+
+    // One library unit of the quantity in the internal unit (ns, pF, mA, pJ)
+    double of(Quantity quantity) const
+    {
+        switch (quantity) {
+        case Quantity::time:
+            return time_ns;
+        case Quantity::capacitance:
+            return cap_pf;
+        case Quantity::current:
+            return current_ma;
+        case Quantity::energy:
+            return cap_pf * volt_v * volt_v;
+        }
+        throw InputError("a quantity the writer has no unit for");
+    }
 };
 
 Units library_units(const Conventions& conventions)
@@ -72,6 +87,7 @@ Units library_units(const Conventions& conventions)
     Units units;
     units.time_ns = unit_size(conventions.time_unit, {{"ps", 1e-3}, {"ns", 1.0}, {"us", 1e3}}, "time_unit");
     units.volt_v = unit_size(conventions.voltage_unit, {{"mv", 1e-3}, {"v", 1.0}}, "voltage_unit");
+    units.current_ma = unit_size(conventions.current_unit, {{"ua", 1e-3}, {"ma", 1.0}, {"a", 1e3}}, "current_unit");
     std::string cap_name = lower(conventions.cap_unit_name);
     if (cap_name == "ff")
         units.cap_pf = conventions.cap_unit_value * 1e-3;
@@ -276,12 +292,10 @@ private:
                         if (name == "scalar" || !written.insert(name).second)
                             continue;
                         line(1, "lu_table_template (" + name + ") {");
-                        line(2, "variable_1 : input_net_transition;");
+                        line(2, "variable_1 : " + std::string(kInputNetTransition.name) + ";");
                         if (!table.index_2.empty())
-                            line(2, "variable_2 : total_output_net_capacitance;");
-                        line(2, "index_1 (" + quoted(joined(table.index_1, units_.time_ns)) + ");");
-                        if (!table.index_2.empty())
-                            line(2, "index_2 (" + quoted(joined(table.index_2, units_.cap_pf)) + ");");
+                            line(2, "variable_2 : " + std::string(kTotalOutputNetCapacitance.name) + ";");
+                        write_indexes(table, 2);
                         line(1, "}");
                     }
     }
@@ -415,39 +429,43 @@ private:
             line(inner, "timing_sense : " + arc.timing_sense + ";");
         if (!arc.when.empty())
             line(inner, "when : " + quoted(arc.when) + ";");
-        for (const char* table_class : table_classes) {
-            auto found = arc.tables.find(table_class);
+        for (const auto& [table_class, table] : arc.tables)
+            if (!timing_class(table_class))
+                throw InputError("arc " + arc.related_pin + " to " + arc.pin + ": unknown table class " + table_class);
+        for (const Named& table_class : kTimingClasses) {
+            auto found = arc.tables.find(std::string(table_class.name));
             if (found != arc.tables.end())
                 write_table(table_class, found->second, inner);
-        }
-        for (const auto& [table_class, table] : arc.tables) {
-            bool known = false;
-            for (const char* each : table_classes)
-                known = known || table_class == each;
-            if (!known)
-                throw InputError("arc " + arc.related_pin + " to " + arc.pin + ": unknown table class " + table_class);
         }
         line(depth, "}");
     }
 
-    void write_table(const std::string& table_class, const Table& table, int depth)
+public:
+    void write_indexes(const Table& table, int depth)
     {
-        line(depth, table_class + " (" + template_name(table) + ") {");
-        int inner = depth + 1;
         if (!table.index_1.empty())
-            line(inner, "index_1 (" + quoted(joined(table.index_1, units_.time_ns)) + ");");
+            line(depth, "index_1 (" + quoted(joined(table.index_1, units_.of(kInputNetTransition.quantity))) + ");");
         if (!table.index_2.empty())
-            line(inner, "index_2 (" + quoted(joined(table.index_2, units_.cap_pf)) + ");");
+            line(depth,
+                 "index_2 (" + quoted(joined(table.index_2, units_.of(kTotalOutputNetCapacitance.quantity))) + ");");
+    }
 
+    // Values in the unit of the table's own quantity
+    void write_table(const Named& table_class, const Table& table, int depth)
+    {
+        line(depth, std::string(table_class.name) + " (" + template_name(table) + ") {");
+        int inner = depth + 1;
+        write_indexes(table, inner);
+        const double unit = units_.of(table_class.quantity);
         std::vector<std::string> rows;
         if (!table.index_1.empty() && table.index_2.empty()) {
             std::vector<double> column;
             for (const auto& row : table.values)
                 column.push_back(row.front());
-            rows.push_back(joined(column, units_.time_ns));
+            rows.push_back(joined(column, unit));
         } else {
             for (const auto& row : table.values)
-                rows.push_back(joined(row, units_.time_ns));
+                rows.push_back(joined(row, unit));
         }
         if (rows.size() == 1) {
             line(inner, "values (" + quoted(rows.front()) + ");");
@@ -458,6 +476,8 @@ private:
         }
         line(depth, "}");
     }
+
+    std::string text() const { return out_.str(); }
 };
 
 }  // namespace
@@ -467,6 +487,14 @@ std::string write_library(const std::string& library_name, const Conventions& co
 {
     Writer writer(conventions, corner);
     return writer.write(library_name, cells);
+}
+
+std::string write_table_text(const Named& table_class, const Table& table, const Conventions& conventions)
+{
+    const CornerInfo corner;
+    Writer writer(conventions, corner);
+    writer.write_table(table_class, table, 0);
+    return writer.text();
 }
 
 }  // namespace ixems::liberty

@@ -4,6 +4,7 @@
 #include <utility>
 #include <vector>
 
+#include "liberty/classes.hpp"
 #include "liberty/kit.hpp"
 
 namespace ixems::liberty {
@@ -38,5 +39,8 @@ struct CellModel {
 // Tables, capacitances and transitions come in ns and pF and are written in the library's units.
 std::string write_library(const std::string& library_name, const Conventions& conventions, const CornerInfo& corner,
                           const std::vector<CellModel>& cells);
+
+// One table group as the library would write it, its values in the unit of the class's quantity
+std::string write_table_text(const Named& table_class, const Table& table, const Conventions& conventions);
 
 }  // namespace ixems::liberty

@@ -597,3 +597,54 @@ TEST(LibertyWriter, TablesScaledToLibraryUnits)
     conventions.time_unit = "1fortnight";
     EXPECT_THROW(write_library("scaled", conventions, typical_corner(false), {cell}), InputError);
 }
+
+// UNIT OF EACH QUANTITY
+
+TEST(LibertyUnits, EachQuantityInTheHeadersOwnUnit)
+{
+    if (kit_file().empty())
+        GTEST_SKIP() << "PDK_ROOT is not set";
+    Conventions conventions = read_conventions(kit_library());
+    conventions.time_unit = "1ps";
+    conventions.cap_unit_value = 1.0;
+    conventions.cap_unit_name = "ff";
+    conventions.current_unit = "1uA";
+    conventions.voltage_unit = "1mV";
+
+    Table table;
+    table.index_1 = {0.01, 1.5};        // ns
+    table.index_2 = {1.18, 15.6};       // pF
+    table.values = {{2.0, 3.0}, {4.0, 5.0}};
+
+    // Indexes are always input transition (time) and output capacitance
+    const std::string indexes = "index_1 (\"10, 1500\");\n  index_2 (\"1180, 15600\");";
+    const std::map<Quantity, std::string> expected = {
+        {Quantity::time, "values (\"2000, 3000\", \\\n    \"4000, 5000\");"},           // ps
+        {Quantity::capacitance, "values (\"2000, 3000\", \\\n    \"4000, 5000\");"},    // fF
+        {Quantity::current, "values (\"2000, 3000\", \\\n    \"4000, 5000\");"},        // uA
+        {Quantity::energy, "values (\"2e+09, 3e+09\", \\\n    \"4e+09, 5e+09\");"},      // fF mV2
+    };
+    for (const auto& [quantity, values] : expected) {
+        const std::string text = write_table_text({"some_table", quantity}, table, conventions);
+        EXPECT_TRUE(has(text, indexes)) << text;
+        EXPECT_TRUE(has(text, values)) << text;
+    }
+
+    // The default units leave every number as it is
+    const Conventions kit = read_conventions(kit_library());
+    const std::string plain = write_table_text(kTimingClasses[0], table, kit);
+    EXPECT_TRUE(has(plain, "cell_rise (delay_template_2x2) {")) << plain;
+    EXPECT_TRUE(has(plain, "values (\"2, 3\", \\\n    \"4, 5\");")) << plain;
+}
+
+TEST(LibertyUnits, UnknownCurrentUnitFails)
+{
+    if (kit_file().empty())
+        GTEST_SKIP() << "PDK_ROOT is not set";
+    Conventions conventions = read_conventions(kit_library());
+    conventions.current_unit = "1kA";
+    Table table;
+    table.index_1 = {0.01};
+    table.values = {{1.0}};
+    EXPECT_TRUE(has(error_of([&] { write_table_text({"x", Quantity::current}, table, conventions); }), "current_unit"));
+}
