@@ -6,17 +6,17 @@
 #include <vector>
 
 #include "config/config.hpp"
+#include "config/sample.hpp"
 #include "deck/plan.hpp"
 #include "liberty/kit.hpp"
 
 namespace ixems::flow {
 
-struct ArcSpec {
-    std::string name;           // short name used in deck and measure names
-    std::string cell, mode;
-    std::string input_pin, output_pin;
-    std::string timing_type, timing_sense, when;
-};
+using config::ArcSpec;
+using config::read_sample;
+using config::Sample;
+using config::SampleArc;
+using config::SampleLogic;
 
 struct Point {
     double slew;                // ns, 20% to 80% of the input ramp

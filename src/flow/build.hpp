@@ -7,7 +7,7 @@
 
 #include "flow/arc.hpp"
 #include "flow/points.hpp"
-#include "flow/sample.hpp"
+#include "config/sample.hpp"
 #include "liberty/table.hpp"
 
 namespace ixems::flow {

@@ -26,7 +26,7 @@
 #include "engine/pool.hpp"
 #include "engine/results.hpp"
 #include "flow/arc.hpp"
-#include "flow/sample.hpp"
+#include "config/sample.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
 #include "netlist/netlist.hpp"

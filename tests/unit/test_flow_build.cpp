@@ -11,7 +11,7 @@
 
 #include "config/config.hpp"
 #include "flow/build.hpp"
-#include "flow/sample.hpp"
+#include "config/sample.hpp"
 
 using namespace ixems;
 using namespace ixems::flow;

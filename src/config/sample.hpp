@@ -3,9 +3,15 @@
 #include <string>
 #include <vector>
 
-#include "flow/arc.hpp"
 
-namespace ixems::flow {
+namespace ixems::config {
+
+struct ArcSpec {
+    std::string name;           // short name used in deck and measure names
+    std::string cell, mode;
+    std::string input_pin, output_pin;
+    std::string timing_type, timing_sense, when;
+};
 
 struct SampleArc {
     ArcSpec arc;
@@ -31,4 +37,4 @@ struct Sample {
 
 Sample read_sample(const std::string& path);
 
-}  // namespace ixems::flow
+}  // namespace ixems::config

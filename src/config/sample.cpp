@@ -1,4 +1,4 @@
-#include "flow/sample.hpp"
+#include "config/sample.hpp"
 
 #include <algorithm>
 #include <set>
@@ -8,7 +8,7 @@
 #include "config/error.hpp"
 #include "config/toml_file.hpp"
 
-namespace ixems::flow {
+namespace ixems::config {
 
 namespace {
 
@@ -133,4 +133,4 @@ Sample read_sample(const std::string& path)
     return sample;
 }
 
-}  // namespace ixems::flow
+}  // namespace ixems::config
