@@ -6,17 +6,17 @@
 #include <vector>
 
 #include "config/config.hpp"
+#include "config/sample.hpp"
 #include "deck/plan.hpp"
 #include "liberty/kit.hpp"
 
 namespace ixems::flow {
 
-struct ArcSpec {
-    std::string name;           // short name used in deck and measure names
-    std::string cell, mode;
-    std::string input_pin, output_pin;
-    std::string timing_type, timing_sense, when;
-};
+using config::ArcSpec;
+using config::read_sample;
+using config::Sample;
+using config::SampleArc;
+using config::SampleLogic;
 
 struct Point {
     double slew;                // ns, 20% to 80% of the input ramp
@@ -49,7 +49,12 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
                        const std::vector<std::string>& skip);
 double pin_voltage(const CellContext& context, const std::string& pin);   // the pin's related power rail at the corner
 
+// The placeholders that every transient deck of a cell fills alike: models, netlist, temperature,
+// sources, ports and cell
+std::map<std::string, std::string> deck_values(const CellContext& context, const PinSources& sources);
+
 // TABLE CLASSES
+// The names of liberty::kTimingClasses, which also name each point's measures
 extern const std::vector<std::string> kTableClasses;
 
 // EDGE TIMING

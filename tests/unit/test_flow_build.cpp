@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cmath>
 #include <cstdlib>
 #include <functional>
@@ -9,14 +11,15 @@
 
 #include "config/config.hpp"
 #include "flow/build.hpp"
-#include "flow/sample.hpp"
+#include "config/sample.hpp"
 
 using namespace ixems;
 using namespace ixems::flow;
 
 namespace {
 
-const std::string kSource = IXEMS_SOURCE_DIR;
+
+using ixems::test::kSource;
 
 struct Fixture {
     config::CellList cells;
