@@ -205,11 +205,11 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(entry.line, 5);
     EXPECT_EQ(sample.arcs[1].corners, (std::vector<std::string>{"ss"}));
     EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 1.5}));
-    EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"ff", "cold"}));
+    EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"cold"}));
     EXPECT_EQ(sample.arcs[2].slews, entry.slews);
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
-    EXPECT_EQ(sample.logic.front().corners.size(), 4u);
+    EXPECT_EQ(sample.logic.front().corners.size(), 3u);
 }
 
 TEST(FlowSample, SmallestValuesJustInsideLoad)

@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library (an IBIS buffer model and an ICEM supply-network and current-activity model follow). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at every Liberty corner (tt, ss, ff and the extrapolated cold corner at -55 C), characterised on a C-only extraction of the kit's own layout (doc/liberty.rst says why). Every corner is signed off by the same `signoff run` in CI. What is not built yet is listed, row by row, in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at the tt and ss corners and the extrapolated cold corner (-55 C), characterised on a C-only extraction of the kit's own layout (doc/liberty.rst says why). Every corner that CI builds is signed off by the same `signoff run` in CI. The ff tables miss the kit's medians, so no ff library is written. What is not built yet is listed, row by row, in signoff/pending.
 
 ## Set-up and use
 
