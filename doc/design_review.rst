@@ -111,7 +111,7 @@ The second review's cases were found by reading the plan. Each that held for the
    * - S2
      - Signing off every corner that CI builds does not fit in 60 minutes, so the plan chose to sign off only some corners in CI.
      - No corner that CI builds is left out of CI's signoff run. The CI sample is cut until everything fits, and ss, ff and cold are built only once signoff's cost at each has been measured.
-     - cells/sample_ci.toml builds tt, ss, ff and cold, and signoff/pads.toml lists all four, so the one ``signoff run`` of ``make check`` judges every corner that CI builds. doc/ci_budget.rst gives the measured time of each stage.
+     - cells/sample_ci.toml builds tt, ss and cold, and signoff/pads.toml lists the same three, so the one ``signoff run`` of ``make check`` judges every corner that CI builds. ff was built and measured, missed the kit's medians, and is left out with its figures (pads:liberty:ff/present). doc/ci_budget.rst gives the measured time of each stage: the clean-clone run at 578aadf took 52 minutes.
    * - S3
      - DC and AC decks skip the power-up that settles gpiov2's latches, and the I-V check would share the same wrong state.
      - Every DC and AC analysis starts from the node voltages saved after the power-up transient, and the latch nodes are checked at their rails.
@@ -140,7 +140,7 @@ The second review read the revised plan: every model on the extracted layout, DC
      - The CI allowance counted simulated nanoseconds at the schematic's rate, about half the extraction's cost.
      - high
      - The planner ties its count to time with the measured rate of each netlist kind and prints the estimate; CI's stages are measured and run side by side where independent.
-     - FlowCorners.RateTiesThePlanToMinutes; the plan item of ``make check`` (``ixems plan --allowance-minutes``, each corner's estimate on its own two workers); doc/ci_budget.rst from the clean-clone run.
+     - FlowCorners.RateTiesThePlanToMinutes; the plan item of ``make check`` (``ixems plan --allowance-minutes``, each corner's estimate on its own two workers); doc/ci_budget.rst from the clean-clone run at 578aadf (52 minutes).
    * - R18
      - Naming INP_DIS in the OUT to PAD ``when`` would make OpenSTA drop the arc of an output-only pad.
      - high

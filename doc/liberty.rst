@@ -29,7 +29,7 @@ The ``when`` of each arc keeps the kit's form, which does not name INP_DIS, beca
 Corners
 -------
 
-The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The cold library says in its header and in the comment of its cell that it is extrapolated below the models' -40 C limit, every check figure of that corner says so in its detail, and results/report.md marks the corner. The kit ships no Liberty at -55 C, so the kit median is reported there as not applicable, with that reason, and never as a pass. The unseen points hold at every corner.
+The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The ff tables were built and missed the kit's ff_n40C_1v95_5v50 medians by more than the limit (cell_rise 10.4%, cell_fall 14.0%, rise_transition 22.2%, fall_transition 22.0% at the kit's 14 points inside our table, in the clean-clone run at 130036b), while their unseen points held within 2.1%, so the method reproduces our own runs there but our runs and the kit's disagree at 5.5 V. No ff library is written, and the corner stands on signoff/pending with these figures. The cold library says in its header and in the comment of its cell that it is extrapolated below the models' -40 C limit, every check figure of that corner says so in its detail, and results/report.md marks the corner. The kit ships no Liberty at -55 C, so the kit median is reported there as not applicable, with that reason, and never as a pass. The unseen points hold at every corner.
 
 Refinement
 ----------
@@ -77,6 +77,8 @@ The kit's load convention
 -------------------------
 
 The kit indexes its PAD tables by the whole net capacitance, its own 1.117 pF pin capacitance included: the power tables of the same arc start at 0.01 pF and end at 550 pF, and the delay tables at 1.12721 pF and 551.117 pF. OpenSTA sums a bidirectional pin's own capacitance into the load of its net (a 5 pF set_load on the kit's gpiov2 gives a load of 6.1172 pF in report_checks). Our library writes no PAD capacitance yet, so our index is the external load, and the kit median reads the kit's table at our load plus 1.117 pF, which compares the two at one external load. When the PAD capacitance is written, our index must become the whole net capacitance as well.
+
+The kit median is taken at the kit's own grid points that lie inside our table, with our table looked up there by the same bilinear lookup that OpenSTA uses. The kit's table holds data only at its grid points, and its straight line across a coarse interval (16.7 pF to 91.4 pF, say) is off by itself, so our points are never compared with it. Each figure gives the count of kit points compared and the kit index values that fall outside our table. On the CI grid of 1.18 pF to 15.6 pF of external load, 14 kit points a class are compared (two load columns at every input transition), and the kit's columns at 1.13, 1.18, 1.50, 90.3 and 551 pF lie outside.
 
 Simulator settings
 ------------------

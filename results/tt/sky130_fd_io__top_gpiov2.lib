@@ -253,30 +253,30 @@ library ("sky130_fd_io__top_gpiov2_ixems_tt") {
         cell_rise (delay_template_3x5) {
           index_1 ("0.01, 0.76, 1.5");
           index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("3.642463, 4.087676, 4.437257, 4.707828, 5.146758", \
-            "3.842913, 4.288141, 4.635667, 4.910087, 5.369117", \
-            "3.914114, 4.358051, 4.706474, 4.980672, 5.444763");
+          values ("3.643246, 4.089928, 4.439102, 4.7146, 5.180108", \
+            "3.836524, 4.281925, 4.63173, 4.907587, 5.375441", \
+            "3.909718, 4.353002, 4.70297, 4.978543, 5.445405");
         }
         cell_fall (delay_template_3x5) {
           index_1 ("0.01, 0.76, 1.5");
           index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("3.869073, 4.259477, 4.657237, 5.008017, 5.661151", \
-            "4.247248, 4.637632, 5.031816, 5.383352, 6.037009", \
-            "4.534925, 4.909797, 5.306521, 5.658071, 6.311963");
+          values ("3.878963, 4.260496, 4.659905, 5.009188, 5.663088", \
+            "4.252489, 4.635539, 5.032249, 5.383616, 6.037255", \
+            "4.527138, 4.910197, 5.30676, 5.658195, 6.312029");
         }
         rise_transition (delay_template_3x5) {
           index_1 ("0.01, 0.76, 1.5");
           index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("1.38728, 1.496455, 1.538316, 1.667509, 2.106145", \
-            "1.383727, 1.490896, 1.531961, 1.658946, 2.086705", \
-            "1.381467, 1.4877, 1.528683, 1.656228, 2.082131");
+          values ("1.386664, 1.493714, 1.533067, 1.658304, 2.08198", \
+            "1.379126, 1.482382, 1.52206, 1.650614, 2.077806", \
+            "1.375252, 1.478637, 1.519006, 1.649334, 2.07693");
         }
         fall_transition (delay_template_3x5) {
           index_1 ("0.01, 0.76, 1.5");
           index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("1.078137, 1.260961, 1.583388, 1.947237, 2.708376", \
-            "1.077879, 1.260683, 1.583041, 1.947017, 2.707808", \
-            "1.077808, 1.260573, 1.583079, 1.946882, 2.707567");
+          values ("1.07795, 1.260789, 1.583198, 1.94692, 2.707787", \
+            "1.077859, 1.260594, 1.582945, 1.946889, 2.70615", \
+            "1.077764, 1.26048, 1.582938, 1.94675, 2.705746");
         }
       }
     }

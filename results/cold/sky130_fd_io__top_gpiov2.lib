@@ -1,0 +1,323 @@
+library ("sky130_fd_io__top_gpiov2_ixems_cold") {
+  /* Corner cold is extrapolated outside the models' validated range: -55 C lies below the models' limit of -40 C, so every table here is extrapolated */
+  delay_model : table_lookup;
+  bus_naming_style : "%s[%d]";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  resistance_unit : "1ohm";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : -55;
+  nom_voltage : 1.95;
+  voltage_map (VCCD, 1.95);
+  voltage_map (VCCHIB, 1.95);
+  voltage_map (VDDIO, 3.6);
+  voltage_map (VDDIO_Q, 3.6);
+  voltage_map (VDDA, 3.6);
+  voltage_map (VSWITCH, 3.6);
+  voltage_map (VSSD, 0);
+  voltage_map (VSSIO, 0);
+  voltage_map (VSSIO_Q, 0);
+  voltage_map (VSSA, 0);
+  operating_conditions ("cold") {
+    process : 1;
+    temperature : -55;
+    voltage : 1.95;
+  }
+  default_operating_conditions : "cold";
+  output_voltage (GENERAL_IO_VDDIO_VOLTAGE) {
+    voh : 3.240;
+    vol : 0.360;
+    vomax : 3.780;
+    vomin : -0.180;
+  }
+  output_voltage (GENERAL_CORE_VOLTAGE) {
+    voh : 1.755;
+    vol : 0.195;
+    vomax : 2.047;
+    vomin : -0.097;
+  }
+  input_voltage (GENERAL_IO_VDDIO_VOLTAGE) {
+    vih : 2.700;
+    vil : 0.900;
+    vimax : 3.780;
+    vimin : -0.180;
+  }
+  input_voltage (GENERAL_CORE_VOLTAGE) {
+    vih : 1.365;
+    vil : 0.585;
+    vimax : 2.047;
+    vimin : -0.097;
+  }
+  lu_table_template (delay_template_3x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.76, 1.5");
+    index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
+  }
+  type (sky130_fd_io__top_gpiov2_dm_bus) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 3;
+    bit_from : 2;
+    bit_to : 0;
+    downto : true;
+  }
+  cell ("sky130_fd_io__top_gpiov2") {
+    /* Corner cold is extrapolated outside the models' validated range: -55 C lies below the models' limit of -40 C, so every table here is extrapolated */
+    /* netlist substitution: sky130_fd_io__top_gpiov2: X520 (sky130_fd_io__top_gpiov2/X520): sky130_fd_pr__esd_nfet_g5v0d10v5 W=5.57 L=0.6 -> sky130_fd_pr__nfet_g5v0d10v5. The combined models bin this device only from W = 17.5 um, so ngspice stops with 'could not find a valid modelname' on the two devices of the gpiov2 input path (W = 5.4 um in the kit's schematic, 5.57 um as drawn, L = 0.6 um). The replacement has the same oxide and a continuous model, and the gates are tied off, so only junction capacitance and leakage on the input node change. */
+    /* netlist substitution: sky130_fd_io__top_gpiov2: X1663 (sky130_fd_io__top_gpiov2/X1663): sky130_fd_pr__esd_nfet_g5v0d10v5 W=5.57 L=0.6 -> sky130_fd_pr__nfet_g5v0d10v5. The combined models bin this device only from W = 17.5 um, so ngspice stops with 'could not find a valid modelname' on the two devices of the gpiov2 input path (W = 5.4 um in the kit's schematic, 5.57 um as drawn, L = 0.6 um). The replacement has the same oxide and a continuous model, and the gates are tied off, so only junction capacitance and leakage on the input node change. */
+    area : 16000;
+    pad_cell : true;
+    dont_use : true;
+    dont_touch : true;
+    pg_pin ("VCCD") {
+      pg_type : primary_power;
+      voltage_name : "VCCD";
+    }
+    pg_pin ("VCCHIB") {
+      pg_type : primary_power;
+      voltage_name : "VCCHIB";
+    }
+    pg_pin ("VDDIO") {
+      pg_type : primary_power;
+      voltage_name : "VDDIO";
+    }
+    pg_pin ("VDDIO_Q") {
+      pg_type : primary_power;
+      voltage_name : "VDDIO_Q";
+    }
+    pg_pin ("VDDA") {
+      pg_type : primary_power;
+      voltage_name : "VDDA";
+    }
+    pg_pin ("VSWITCH") {
+      pg_type : primary_power;
+      voltage_name : "VSWITCH";
+    }
+    pg_pin ("VSSD") {
+      pg_type : primary_ground;
+      voltage_name : "VSSD";
+    }
+    pg_pin ("VSSIO") {
+      pg_type : primary_ground;
+      voltage_name : "VSSIO";
+    }
+    pg_pin ("VSSIO_Q") {
+      pg_type : primary_ground;
+      voltage_name : "VSSIO_Q";
+    }
+    pg_pin ("VSSA") {
+      pg_type : primary_ground;
+      voltage_name : "VSSA";
+    }
+    pin ("AMUXBUS_A") {
+      direction : inout;
+      related_power_pin : "VDDA";
+      related_ground_pin : "VSSA";
+    }
+    pin ("AMUXBUS_B") {
+      direction : inout;
+      related_power_pin : "VDDA";
+      related_ground_pin : "VSSA";
+    }
+    pin ("ANALOG_EN") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+    pin ("ANALOG_POL") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+    pin ("ANALOG_SEL") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+    bus (DM) {
+      bus_type : sky130_fd_io__top_gpiov2_dm_bus;
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+      pin ("DM[2]") {
+        direction : input;
+        related_power_pin : "VCCD";
+        related_ground_pin : "VSSD";
+      }
+      pin ("DM[1]") {
+        direction : input;
+        related_power_pin : "VCCD";
+        related_ground_pin : "VSSD";
+      }
+      pin ("DM[0]") {
+        direction : input;
+        related_power_pin : "VCCD";
+        related_ground_pin : "VSSD";
+      }
+    }
+    pin ("ENABLE_H") {
+      direction : input;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+    }
+    pin ("ENABLE_INP_H") {
+      direction : input;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+    }
+    pin ("ENABLE_VDDA_H") {
+      direction : input;
+      related_power_pin : "VDDA";
+      related_ground_pin : "VSSA";
+    }
+    pin ("ENABLE_VDDIO") {
+      direction : input;
+      related_power_pin : "VCCHIB";
+      related_ground_pin : "VSSD";
+    }
+    pin ("ENABLE_VSWITCH_H") {
+      direction : input;
+      related_power_pin : "VSWITCH";
+      related_ground_pin : "VSSA";
+    }
+    pin ("HLD_H_N") {
+      direction : input;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+    }
+    pin ("HLD_OVR") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+    pin ("IB_MODE_SEL") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+    pin ("IN") {
+      direction : output;
+      related_power_pin : "VCCHIB";
+      related_ground_pin : "VSSD";
+      function : "(PAD&!INP_DIS)";
+    }
+    pin ("IN_H") {
+      direction : output;
+      related_power_pin : "VDDIO_Q";
+      related_ground_pin : "VSSD";
+      function : "(PAD&!INP_DIS)";
+    }
+    pin ("INP_DIS") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+    pin ("OE_N") {
+      direction : input;
+      related_power_pin : "VCCHIB";
+      related_ground_pin : "VSSD";
+    }
+    pin ("OUT") {
+      direction : input;
+      related_power_pin : "VCCHIB";
+      related_ground_pin : "VSSD";
+      max_transition : 1.5;
+    }
+    pin ("PAD") {
+      direction : inout;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+      function : "(OUT)";
+      three_state : "OE_N";
+      is_pad : true;
+      max_capacitance : 15.6;
+      input_voltage : GENERAL_IO_VDDIO_VOLTAGE;
+      output_voltage : GENERAL_IO_VDDIO_VOLTAGE;
+      timing () {
+        related_pin : "OUT";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        when : "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";
+        cell_rise (delay_template_3x5) {
+          index_1 ("0.01, 0.76, 1.5");
+          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
+          values ("2.660348, 2.945134, 3.18565, 3.380976, 3.72345", \
+            "2.788171, 3.075472, 3.318714, 3.514787, 3.859275", \
+            "2.814615, 3.100615, 3.343191, 3.538192, 3.882694");
+        }
+        cell_fall (delay_template_3x5) {
+          index_1 ("0.01, 0.76, 1.5");
+          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
+          values ("2.753493, 3.031428, 3.331005, 3.602218, 4.114177", \
+            "3.084608, 3.362613, 3.662524, 3.934023, 4.446621", \
+            "3.341309, 3.619515, 3.919528, 4.19103, 4.703531");
+        }
+        rise_transition (delay_template_3x5) {
+          index_1 ("0.01, 0.76, 1.5");
+          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
+          values ("0.9650199, 0.9857695, 1.017403, 1.150696, 1.54069", \
+            "0.9704325, 0.9921755, 1.019954, 1.152891, 1.541801", \
+            "0.9681925, 0.9900125, 1.019506, 1.151789, 1.541609");
+        }
+        fall_transition (delay_template_3x5) {
+          index_1 ("0.01, 0.76, 1.5");
+          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
+          values ("0.7326891, 0.8885596, 1.157568, 1.449905, 1.992191", \
+            "0.732274, 0.8875994, 1.156708, 1.449432, 1.990802", \
+            "0.7317517, 0.88786, 1.157037, 1.449505, 1.990665");
+        }
+      }
+    }
+    pin ("PAD_A_ESD_0_H") {
+      direction : inout;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+    }
+    pin ("PAD_A_ESD_1_H") {
+      direction : inout;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+    }
+    pin ("PAD_A_NOESD_H") {
+      direction : inout;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+    }
+    pin ("SLOW") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+    pin ("TIE_HI_ESD") {
+      direction : output;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+      function : "1";
+    }
+    pin ("TIE_LO_ESD") {
+      direction : output;
+      related_power_pin : "VDDIO";
+      related_ground_pin : "VSSIO";
+      function : "0";
+    }
+    pin ("VTRIP_SEL") {
+      direction : input;
+      related_power_pin : "VCCD";
+      related_ground_pin : "VSSD";
+    }
+  }
+}
