@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit 578aadf beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine. It ended with ``242 passed, 0 failed`` and exit 0 after 3119 s (52.0 minutes).
+CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit 578aadf beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine. It ended with ``242 passed, 0 failed`` and exit 0 after 3119 s (52.0 minutes). A second clean-clone run, of commit f747cb6, which changes only documents, results and a pending row, wrote byte-identical libraries and ended the same way after 3955 s; it shared the machine with six ngspice workers of the full tt run for most of its time, so its times are not the budget's.
 
 How make check is arranged
 --------------------------
