@@ -10,6 +10,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <chrono>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -18,6 +19,7 @@
 #include <fstream>
 #include <memory>
 #include <sstream>
+#include <thread>
 #include <vector>
 
 #include "config/error.hpp"
@@ -204,6 +206,30 @@ void read_references(const std::string& text, const std::string& name, FileEntry
     }
     if (!section.empty())
         throw InputError(at_line(name, section_line) + "section " + section + " has no .endl");
+}
+
+// The deck text with the file name of each .include and .lib line replaced by <file>
+std::string without_file_names(const std::string& text)
+{
+    std::istringstream lines(text);
+    std::ostringstream out;
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::size_t first = line.find_first_not_of(" \t");
+        if (first != std::string::npos && line[first] == '.') {
+            std::vector<std::string> words = statement_words(line.substr(first));
+            std::string keyword = words.empty() ? "" : lower(words[0]);
+            bool include = (keyword == ".include" || keyword == ".inc") && words.size() >= 2;
+            bool library = keyword == ".lib" && words.size() >= 3;
+            if (include || library) {
+                line = keyword + " <file>";
+                for (std::size_t i = 2; i < words.size(); ++i)
+                    line += " " + words[i];
+            }
+        }
+        out << line << '\n';
+    }
+    return out.str();
 }
 
 std::mutex memo_mutex;
@@ -440,8 +466,35 @@ std::string sha256_hex(const std::string& data)
 
 // CACHE
 
-Cache::Cache(const std::string& db_path) : path_(db_path)
+namespace {
+
+// Called by SQLite while another process holds the lock: waits 10 ms a try, up to the given count
+int wait_for_lock(void* retries, int tries)
 {
+    if (tries >= *static_cast<int*>(retries))
+        return 0;
+    std::this_thread::sleep_for(std::chrono::milliseconds(10));
+    return 1;
+}
+
+// SQLITE_OK, SQLITE_BUSY or SQLITE_LOCKED, or throws for any other failure
+int try_execute(sqlite3* db, const std::string& sql, const std::string& path)
+{
+    char* message = nullptr;
+    int result = sqlite3_exec(db, sql.c_str(), nullptr, nullptr, &message);
+    std::string text = message ? message : sqlite3_errmsg(db);
+    sqlite3_free(message);
+    if (result == SQLITE_OK || result == SQLITE_BUSY || result == SQLITE_LOCKED)
+        return result;
+    throw InputError(at_line(path, 0) + "SQLite: " + text);
+}
+
+}  // namespace
+
+Cache::Cache(const std::string& db_path, int busy_retries) : path_(db_path), busy_retries_(busy_retries)
+{
+    if (busy_retries_ < 1)
+        throw InputError(at_line(path_, 0) + "the result cache needs at least one try at its lock");
     make_parent(path_);
     if (sqlite3_open_v2(path_.c_str(), &db_, SQLITE_OPEN_READWRITE | SQLITE_OPEN_CREATE | SQLITE_OPEN_FULLMUTEX,
                         nullptr) != SQLITE_OK) {
@@ -450,14 +503,32 @@ Cache::Cache(const std::string& db_path) : path_(db_path)
         throw InputError(at_line(path_, 0) + "cannot open result cache: " + message);
     }
 
+    // Several processes may open a new cache at once (the corners of make check). SQLite
+    // answers "database is locked" without calling the busy handler where waiting could
+    // deadlock, such as the switch to WAL or a read that turns into a write, so the set-up
+    // is tried again as a whole, up to the same count of tries.
     try {
-        sqlite3_busy_timeout(db_, 60000);
-        execute(db_, "PRAGMA journal_mode=WAL", path_);
-        execute(db_,
+        sqlite3_busy_handler(db_, wait_for_lock, &busy_retries_);
+        for (int tries = 0;; ++tries) {
+            if (tries == busy_retries_)
+                throw InputError(at_line(path_, 0) + "the result cache stayed locked by another process through " +
+                                 std::to_string(busy_retries_) + " tries of 10 ms");
+            if (tries > 0)
+                std::this_thread::sleep_for(std::chrono::milliseconds(10));
+            if (try_execute(db_, "PRAGMA journal_mode=WAL", path_) != SQLITE_OK)
+                continue;
+            if (try_execute(db_, "BEGIN IMMEDIATE", path_) != SQLITE_OK)
+                continue;
+            int created = try_execute(
+                db_,
                 "CREATE TABLE IF NOT EXISTS runs (key TEXT PRIMARY KEY, deck TEXT NOT NULL);"
                 "CREATE TABLE IF NOT EXISTS measures (key TEXT NOT NULL, name TEXT NOT NULL, value REAL NOT NULL,"
                 " PRIMARY KEY (key, name))",
                 path_);
+            if (created == SQLITE_OK && try_execute(db_, "COMMIT", path_) == SQLITE_OK)
+                break;
+            sqlite3_exec(db_, "ROLLBACK", nullptr, nullptr, nullptr);
+        }
     } catch (...) {
         sqlite3_close(db_);
         throw;
@@ -475,8 +546,10 @@ std::string Cache::key(const std::string& deck_text, const std::string& deck_dir
     FileEntry deck{};
     read_references(deck_text, "deck", deck);
 
+    // The names of included files are left out, and their contents hashed in their place
+    // below, so that a checkout at another path finds the same results
     Hasher hasher;
-    hasher.add("deck", deck_text);
+    hasher.add("deck", without_file_names(deck_text));
     std::vector<std::string> open;
     follow(hasher, deck.references.at(""), fs::path(deck_dir), "deck", open);
     hasher.add("spiceinit", spiceinit);

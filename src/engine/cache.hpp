@@ -19,7 +19,9 @@ std::string sha256_hex(const std::string& data);
 // Safe to share between threads and between processes
 class Cache {
 public:
-    explicit Cache(const std::string& db_path);
+    // A lock held by another process is waited for through busy_retries tries of 10 ms
+    static constexpr int kBusyRetries = 6000;
+    explicit Cache(const std::string& db_path, int busy_retries = kBusyRetries);
     ~Cache();
     Cache(const Cache&) = delete;
     Cache& operator=(const Cache&) = delete;
@@ -34,6 +36,7 @@ public:
 
 private:
     std::string path_;
+    int busy_retries_;
     sqlite3* db_ = nullptr;
     std::mutex mutex_;
 };

@@ -2,8 +2,11 @@
 
 #include "support.hpp"
 
+#include <sqlite3.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
+#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -11,6 +14,7 @@
 #include <functional>
 #include <sstream>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include "config/error.hpp"
@@ -246,6 +250,23 @@ TEST(Cache, KeyResolvesDeckPathsAgainstDeckFolder)
     EXPECT_NE(cache.key(deck, folder.string(), std::string(kSpiceinit), kVersion), base);
 }
 
+TEST(Cache, KeyIsTheSameForACopyAtAnotherPath)
+{
+    fs::path first = fresh_folder("path_a");
+    fs::path second = fresh_folder("path_b");
+    fs::copy(kCases + "models", first / "models", fs::copy_options::recursive);
+    fs::copy(kCases + "models", second / "models", fs::copy_options::recursive);
+    Cache cache((first / "results.sqlite").string());
+
+    std::string at_first = cache.key(library_deck(first / "models", "tt"), first.string(), "", kVersion);
+    EXPECT_EQ(cache.key(library_deck(second / "models", "tt"), second.string(), "", kVersion), at_first);
+
+    // The file's contents still count, and so does which section is called
+    append_text(second / "models/tt/rcnet.spice", "* note\n");
+    EXPECT_NE(cache.key(library_deck(second / "models", "tt"), second.string(), "", kVersion), at_first);
+    EXPECT_NE(cache.key(library_deck(first / "models", "ff"), first.string(), "", kVersion), at_first);
+}
+
 TEST(Cache, MissingIncludedFileThrows)
 {
     fs::path folder = fresh_folder("missing");
@@ -320,6 +341,76 @@ TEST(Cache, UnusableDatabasePathThrows)
     fs::path folder = fresh_folder("unusable");
     std::string message = error_of([&] { Cache cache(folder.string()); });
     EXPECT_NE(message.find(folder.string()), std::string::npos) << message;
+}
+
+TEST(Cache, LockHeldByAnotherConnectionFailsAfterItsTries)
+{
+    fs::path folder = fresh_folder("locked");
+    std::string path = (folder / "results.sqlite").string();
+    sqlite3* holder = nullptr;
+    ASSERT_EQ(sqlite3_open(path.c_str(), &holder), SQLITE_OK);
+    ASSERT_EQ(sqlite3_exec(holder, "BEGIN EXCLUSIVE", nullptr, nullptr, nullptr), SQLITE_OK);
+
+    std::string message = error_of([&] { Cache cache(path, 5); });
+    EXPECT_NE(message.find("stayed locked by another process through 5 tries"), std::string::npos) << message;
+    EXPECT_NE(message.find(path), std::string::npos) << message;
+
+    // Released while a second cache waits: that one opens
+    std::thread release([&] {
+        std::this_thread::sleep_for(std::chrono::milliseconds(200));
+        sqlite3_exec(holder, "COMMIT", nullptr, nullptr, nullptr);
+    });
+    EXPECT_NO_THROW({
+        Cache cache(path, 1000);
+        cache.put("k", "arc", {{"tpr", 1e-9}});
+    });
+    release.join();
+    sqlite3_close(holder);
+    EXPECT_THROW(Cache(path, 0), InputError);
+}
+
+// Eight processes wait on one pipe and open a new cache the moment it closes, twenty
+// times over, as the corners of make check do on a fresh build
+TEST(Cache, ProcessesOpeningANewCacheAtOnceAllStore)
+{
+    const int kProcesses = 8;
+    const int kRounds = 20;
+    int failed = 0;
+    int stored = 0;
+    for (int round = 0; round < kRounds; ++round) {
+        fs::path folder = fresh_folder("together");
+        std::string path = (folder / "results.sqlite").string();
+        int start[2];
+        ASSERT_EQ(pipe(start), 0);
+        std::vector<pid_t> children;
+        for (int i = 0; i < kProcesses; ++i) {
+            pid_t child = fork();
+            ASSERT_GE(child, 0);
+            if (child == 0) {
+                close(start[1]);
+                char byte;
+                (void)!read(start[0], &byte, 1);
+                try {
+                    Cache cache(path);
+                    cache.put("k" + std::to_string(i), "arc", {{"tpr", i * 1e-9}});
+                    _exit(cache.get("k" + std::to_string(i)) ? 0 : 1);
+                } catch (...) {
+                    _exit(1);
+                }
+            }
+            children.push_back(child);
+        }
+        close(start[0]);
+        close(start[1]);
+        for (pid_t child : children) {
+            int status = 0;
+            waitpid(child, &status, 0);
+            failed += !(WIFEXITED(status) && WEXITSTATUS(status) == 0);
+        }
+        stored += static_cast<int>(Cache(path).count());
+    }
+    EXPECT_EQ(failed, 0);
+    EXPECT_EQ(stored, kProcesses * kRounds);
 }
 
 // RESULTS
