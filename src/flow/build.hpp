@@ -57,6 +57,7 @@ public:
     std::vector<Request> requests() const;           // empty once done
     void take(const std::vector<PointReading>& readings);   // one reading a request, in order
     bool done() const { return stage_ == Stage::done; }
+    bool probing() const { return stage_ == Stage::probe; }
 
     const ArcResult& result() const { return result_; }
     const CellContext& context() const { return context_; }

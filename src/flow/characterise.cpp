@@ -326,6 +326,27 @@ int plan(const Options& options, std::ostream& out)
     return 0;
 }
 
+// RUNS
+
+std::vector<engine::Outcome> run_longest_first(const std::vector<deck::Deck>& decks, const Options& options,
+                                               engine::Cache& cache, const std::string& heading, std::ostream& out)
+{
+    std::vector<std::size_t> order(decks.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(),
+                     [&](std::size_t a, std::size_t b) { return decks[a].cost_ns > decks[b].cost_ns; });
+    deck::Plan plan;
+    for (std::size_t k : order)
+        plan.decks.push_back(decks[k]);
+    deck::check_bound(plan, options.bound_ns);
+    out << heading << ": " << plan.decks.size() << " decks, " << plan.total_ns() << " simulated ns\n";
+    const auto ran = engine::run(plan.decks, cache, options.pool, out);
+    std::vector<engine::Outcome> outcomes(decks.size());
+    for (std::size_t k = 0; k < order.size(); ++k)
+        outcomes[order[k]] = ran[k];
+    return outcomes;
+}
+
 // CHARACTERISE
 
 namespace {
@@ -353,25 +374,12 @@ void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Ca
         }
     }
 
-    // Longest first, so that the last decks to start are short
-    std::vector<std::size_t> order(decks.size());
-    std::iota(order.begin(), order.end(), 0);
-    std::stable_sort(order.begin(), order.end(),
-                     [&](std::size_t a, std::size_t b) { return decks[a].deck.cost_ns > decks[b].deck.cost_ns; });
-    deck::Plan plan;
     std::vector<deck::Deck> list;
-    for (std::size_t k : order) {
-        plan.decks.push_back(decks[k].deck);
-        list.push_back(decks[k].deck);
-    }
-    deck::check_bound(plan, options.bound_ns);
-    out << "stage " << stage << ": " << list.size() << " decks, " << plan.total_ns() << " simulated ns\n";
-    const auto ran = engine::run(list, cache, options.pool, out);
-    std::vector<engine::Outcome> outcomes(decks.size());
-    for (std::size_t k = 0; k < order.size(); ++k) {
-        outcomes[order[k]] = ran[k];
-        (ran[k].cached ? tally.cached : tally.simulated) += 1;
-    }
+    for (const auto& d : decks)
+        list.push_back(d.deck);
+    const auto outcomes = run_longest_first(list, options, cache, "stage " + std::to_string(stage), out);
+    for (const auto& outcome : outcomes)
+        (outcome.cached ? tally.cached : tally.simulated) += 1;
 
     std::vector<std::vector<PointReading>> readings(builds.size());
     for (const Owner& owner : owners) {
@@ -385,10 +393,19 @@ void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Ca
     for (std::size_t b = 0; b < builds.size(); ++b) {
         if (requests[b].empty())
             continue;
+        const bool probed = builds[b].probing();
         builds[b].take(readings[b]);
         const ArcResult& result = builds[b].result();
-        out << result.arc << " at " << result.corner << ": pass " << result.passes << ", worst centre error "
-            << std::setprecision(3) << result.worst_centre_pct << "%, settle share " << result.settle_share
+        out << result.arc << " at " << result.corner << ": ";
+        if (probed) {
+            out << "side pins probed, held at";
+            for (const auto& side : result.sides)
+                out << " " << side.pin << "=" << side.level;
+        } else {
+            out << "pass " << result.passes << ", worst centre error " << std::setprecision(3)
+                << result.worst_centre_pct << "%";
+        }
+        out << ", settle share " << std::setprecision(3) << result.settle_share
             << (builds[b].done() ? (result.built ? ", done" : ", left out") : "") << "\n";
     }
 }

@@ -59,6 +59,12 @@ ArcDeckInput recorded_input(const std::string& record_path, const SampleArc& ent
 std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
                                        const std::string& corner);
 
+// Runs the decks in one pool run, longest first so that the last to start are short, after
+// checking each against the bound; prints "HEADING: N decks, T simulated ns" and returns the
+// outcomes in the order of the decks given
+std::vector<engine::Outcome> run_longest_first(const std::vector<deck::Deck>& decks, const Options& options,
+                                               engine::Cache& cache, const std::string& heading, std::ostream& out);
+
 // Estimated minutes on two workers from the cell's measured rate
 double estimated_minutes(const deck::Plan& plan, const config::Rate& rate, int workers = 2);
 

@@ -46,7 +46,7 @@ double extracted_limit(const Setup& setup, const SampleArc& entry)
 }  // namespace
 
 double pin_capacitance(const liberty::Group& library, const std::string& cell, const std::string& pin,
-                       const std::string& path)
+                       const std::string& path, bool required)
 {
     for (const liberty::Group* group : library.children("cell")) {
         if (group->names.empty() || group->names.front() != cell)
@@ -55,6 +55,8 @@ double pin_capacitance(const liberty::Group& library, const std::string& cell, c
             if (info.name != pin)
                 continue;
             if (info.direction != "inout")
+                return 0.0;
+            if (!info.capacitance && !required)
                 return 0.0;
             if (!info.capacitance)
                 throw InputError(path + ": bidirectional pin " + pin + " of " + cell + " has no capacitance");
@@ -104,12 +106,9 @@ std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleAr
         // as OpenSTA sums a bidirectional pin's own capacitance into its load. Both tables are
         // compared at one external load.
         const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
-        double our_pin = 0.0;
-        for (const liberty::Group* group : ours_library.children("cell"))
-            if (!group->names.empty() && group->names.front() == entry.arc.cell)
-                for (const auto& info : liberty::read_pins(*group))
-                    if (info.name == entry.arc.output_pin)
-                        our_pin = info.capacitance.value_or(0.0);
+        // Our library does not write the PAD capacitance yet (signoff/pending), so a missing one counts as 0
+        const double our_pin =
+            pin_capacitance(ours_library, entry.arc.cell, entry.arc.output_pin, "our library", false);
         const liberty::Arc shifted = at_external_load(ours, kit_pin, our_pin);
         const bool extracted = !setup.cells.cell(entry.arc.cell).extracted.empty();
         auto median =
@@ -209,22 +208,7 @@ int run_checks(const Options& options, std::ostream& out)
             list.push_back(d.deck);
     for (const auto& run : standins)
         list.push_back(run.deck);
-    std::vector<std::size_t> order(list.size());
-    std::iota(order.begin(), order.end(), 0);
-    std::stable_sort(order.begin(), order.end(),
-                     [&](std::size_t a, std::size_t b) { return list[a].cost_ns > list[b].cost_ns; });
-    std::vector<deck::Deck> sorted;
-    deck::Plan plan;
-    for (std::size_t k : order) {
-        sorted.push_back(list[k]);
-        plan.decks.push_back(list[k]);
-    }
-    deck::check_bound(plan, options.bound_ns);
-    out << "direct runs: " << sorted.size() << " decks, " << plan.total_ns() << " simulated ns\n";
-    const auto ran = engine::run(sorted, cache, options.pool, out);
-    std::vector<engine::Outcome> outcomes(list.size());
-    for (std::size_t k = 0; k < order.size(); ++k)
-        outcomes[order[k]] = ran[k];
+    const auto outcomes = run_longest_first(list, options, cache, "direct runs", out);
 
     // UNSEEN FIGURES
     std::size_t next = 0;

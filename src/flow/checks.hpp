@@ -9,9 +9,10 @@
 
 namespace ixems::flow {
 
-// The capacitance that a pin adds to its own net: its Liberty capacitance when it is bidirectional, else 0
+// The capacitance that a pin adds to its own net: its Liberty capacitance when it is bidirectional, else 0.
+// A bidirectional pin without one fails when required, and counts as 0 otherwise; a missing pin always fails.
 double pin_capacitance(const liberty::Group& library, const std::string& cell, const std::string& pin,
-                       const std::string& path);
+                       const std::string& path, bool required = true);
 
 // Our arc with each load index moved to the kit's convention, for a lookup at the same external load
 liberty::Arc at_external_load(const liberty::Arc& ours, double kit_pin, double our_pin);

@@ -2,12 +2,15 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "config/error.hpp"
 
@@ -47,6 +50,29 @@ inline std::string kit_gpiov2_liberty(const std::string& twin = "tt_tt_025C_1v80
     if (!root)
         return "";
     return std::string(root) + "/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_" + twin + ".lib";
+}
+
+// A new empty folder under the system's temporary folder, named by the process and the label;
+// every folder made is removed when the test program ends
+inline std::filesystem::path fresh_folder(const std::string& label)
+{
+    struct Made {
+        std::vector<std::filesystem::path> folders;
+        ~Made()
+        {
+            std::error_code ignored;
+            for (const auto& folder : folders)
+                std::filesystem::remove_all(folder, ignored);
+        }
+    };
+    static Made made;
+    const std::filesystem::path folder =
+        std::filesystem::temp_directory_path() /
+        ("ixems_" + std::to_string(getpid()) + "_" + label + "_" + std::to_string(made.folders.size()));
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    made.folders.push_back(folder);
+    return folder;
 }
 
 }  // namespace ixems::test

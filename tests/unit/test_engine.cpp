@@ -36,27 +36,6 @@ namespace {
 const std::string kCases = std::string(IXEMS_SOURCE_DIR) + "/tests/cases/engine/";
 const std::string kVersion = "******\n** ngspice-45 : Circuit level simulation program\n******\n";
 
-// Scratch folders
-struct ScratchFolders {
-    std::vector<fs::path> made;
-    ~ScratchFolders()
-    {
-        std::error_code ignored;
-        for (const fs::path& folder : made)
-            fs::remove_all(folder, ignored);
-    }
-};
-
-fs::path fresh_folder(const std::string& label)
-{
-    static ScratchFolders scratch;
-    fs::path folder = fs::temp_directory_path() / ("ixems_engine_" + std::to_string(getpid()) + "_" + label + "_" +
-                                                   std::to_string(scratch.made.size()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    scratch.made.push_back(folder);
-    return folder;
-}
 
 
 void append_text(const fs::path& path, const std::string& text)

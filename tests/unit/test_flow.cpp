@@ -61,28 +61,6 @@ std::size_t count_of(const std::string& text, const std::string& part)
 }
 
 
-// Scratch folders
-struct ScratchFolders {
-    std::vector<fs::path> made;
-    ~ScratchFolders()
-    {
-        std::error_code ignored;
-        for (const fs::path& folder : made)
-            fs::remove_all(folder, ignored);
-    }
-};
-
-fs::path fresh_folder(const std::string& label)
-{
-    static ScratchFolders scratch;
-    const std::string name =
-        "ixems_flow_" + std::to_string(getpid()) + "_" + label + "_" + std::to_string(scratch.made.size());
-    fs::path folder = fs::temp_directory_path() / name;
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    scratch.made.push_back(folder);
-    return folder;
-}
 
 // KIT CONTEXT
 // CellContext points into the cell list and corner file, so the set-up is kept in place on the heap

@@ -52,6 +52,14 @@ TEST(FlowKitLoad, MissingPinOrCapacitanceFails)
     EXPECT_THROW(flow::pin_capacitance(library, "nocell", "PAD", "pads.lib"), InputError);
 }
 
+TEST(FlowKitLoad, CapacitanceNotRequiredCountsAsZeroButThePinMustExist)
+{
+    const auto library = liberty::parse_text(kLibrary, "pads.lib");
+    EXPECT_DOUBLE_EQ(flow::pin_capacitance(library, "pad", "Z", "pads.lib", false), 0.0);
+    EXPECT_DOUBLE_EQ(flow::pin_capacitance(library, "pad", "PAD", "pads.lib", false), 1.5);
+    EXPECT_THROW(flow::pin_capacitance(library, "pad", "Q", "pads.lib", false), InputError);
+}
+
 TEST(FlowKitLoad, ShippedPadCapacitanceIsTheDelayIndexOffset)
 {
     const std::string path = test::kit_gpiov2_liberty();
