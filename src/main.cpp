@@ -6,6 +6,7 @@
 #include "config/error.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
+#include "flow/ibis.hpp"
 
 namespace po = boost::program_options;
 
@@ -13,7 +14,7 @@ namespace {
 
 int usage(const po::options_description& options)
 {
-    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check [options]\n" << options;
+    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check|ibis [options]\n" << options;
     return 2;
 }
 
@@ -70,6 +71,10 @@ int main(int argc, char** argv)
             return ixems::flow::characterise(options, std::cout);
         if (command == "check")
             return ixems::flow::run_checks(options, std::cout);
+        if (command == "ibis") {
+            options.pool.run_root = options.build + "/run/ibis";
+            return ixems::flow::build_ibis(options, std::cout);
+        }
         return usage(described);
     } catch (const po::error& error) {
         std::cerr << "ixems: " << error.what() << "\n";

@@ -262,7 +262,8 @@ Mode read_mode(const Reader& reader, const toml::table& table, const std::string
 Cell read_cell(const Reader& reader, const toml::table& table)
 {
     const std::string where = "cell at line " + std::to_string(line_of(table));
-    reader.check_keys(table, {"name", "supply", "power_up", "static_levels", "open_pins", "mode", "extracted", "rate"},
+    reader.check_keys(table, {"name", "supply", "power_up", "static_levels", "open_pins", "mode", "extracted", "rate",
+                                "latch_nodes"},
                       where);
 
     Cell cell;
@@ -316,6 +317,12 @@ Cell read_cell(const Reader& reader, const toml::table& table)
     for (const std::string& pin : cell.power_up)
         if (!cell.static_levels.count(pin))
             reader.fail(line_of(power_node), named + " power-up pin " + pin + " has no static level");
+
+    if (const toml::node* latches = table.get("latch_nodes")) {
+        cell.latch_nodes = reader.names(*latches, "latch_nodes");
+        if (cell.latch_nodes.empty())
+            reader.fail(line_of(*latches), named + " latch_nodes is empty");
+    }
 
     for (const toml::node& node : reader.tables(reader.require(table, "mode", named), "mode")) {
         Mode mode = read_mode(reader, *node.as_table(), cell.name);

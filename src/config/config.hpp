@@ -52,6 +52,7 @@ struct Cell {
     long line;
     std::vector<Supply> supplies;
     std::vector<std::string> power_up, open_pins;
+    std::vector<std::string> latch_nodes;   // inside the netlist; a DC or AC deck sets them from its power-up run
     std::string extracted;   // the extracted netlist that replaces the kit's closure, empty for the kit's own
     std::map<std::string, int> static_levels;
     std::vector<Mode> modes;

@@ -72,7 +72,7 @@ Sample read_sample(const std::string& path)
     Sample sample;
     sample.path = path;
     for (const auto& [key, node] : root) {
-        if (key.str() != "arc" && key.str() != "logic")
+        if (key.str() != "arc" && key.str() != "logic" && key.str() != "ibis")
             throw InputError(at_line(path, line_of(node)) + "unknown key '" + std::string(key.str()) + "'");
     }
     const toml::array* arcs = root["arc"].as_array();
@@ -128,6 +128,43 @@ Sample read_sample(const std::string& path)
             if (table->get("walked"))
                 entry.walked = names(*table, "walked", path);
             sample.logic.push_back(entry);
+        }
+    }
+    if (const toml::array* ibis = root["ibis"].as_array()) {
+        static const std::set<std::string> ibis_keys = {"cell", "model", "mode", "tri_state_mode", "input_mode",
+                                                        "data", "enable", "pad", "input", "typ", "min", "max",
+                                                        "r_pkg_ohm", "l_pkg_nh", "c_pkg_pf"};
+        for (const auto& node : *ibis) {
+            const toml::table* table = node.as_table();
+            if (!table)
+                throw InputError(at_line(path, line_of(node)) + "[[ibis]] must be a table");
+            known_keys(*table, ibis_keys, path);
+            SampleIbis entry;
+            entry.line = line_of(*table);
+            entry.cell = text(*table, "cell", path);
+            entry.model = text(*table, "model", path);
+            entry.mode = text(*table, "mode", path);
+            entry.tri_state_mode = text(*table, "tri_state_mode", path);
+            entry.input_mode = text(*table, "input_mode", path);
+            entry.input = text(*table, "input", path);
+            entry.data = text(*table, "data", path);
+            entry.enable = text(*table, "enable", path);
+            entry.pad = text(*table, "pad", path);
+            entry.typ = text(*table, "typ", path);
+            entry.min = text(*table, "min", path);
+            entry.max = text(*table, "max", path);
+            for (auto [key, field] : {std::pair<const char*, double*>{"r_pkg_ohm", &entry.r_pkg_ohm},
+                                      {"l_pkg_nh", &entry.l_pkg_nh},
+                                      {"c_pkg_pf", &entry.c_pkg_pf}}) {
+                auto value = (*table)[key].value<double>();
+                if (!value || !(*value >= 0))
+                    throw InputError(at_line(path, entry.line) + "[[ibis]] needs a number '" + key + "' of 0 or more");
+                *field = *value;
+            }
+            if (entry.model.size() > 40)
+                throw InputError(at_line(path, entry.line) + "IBIS model name " + entry.model +
+                                 " is longer than IBIS allows (40 characters)");
+            sample.ibis.push_back(entry);
         }
     }
     return sample;

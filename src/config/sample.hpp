@@ -29,10 +29,19 @@ struct SampleLogic {
     long line;
 };
 
+// One IBIS [Model] of a cell: its driven and tri-stated modes, and the corners of its columns
+struct SampleIbis {
+    std::string cell, model, mode, tri_state_mode, input_mode, data, enable, pad, input;
+    std::string typ, min, max;              // corner names
+    double r_pkg_ohm = 0, l_pkg_nh = 0, c_pkg_pf = 0;   // package lead, user inputs
+    long line;
+};
+
 struct Sample {
     std::string path;
     std::vector<SampleArc> arcs;
     std::vector<SampleLogic> logic;
+    std::vector<SampleIbis> ibis;
 };
 
 Sample read_sample(const std::string& path);

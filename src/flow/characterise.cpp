@@ -38,6 +38,10 @@ const liberty::Group& find_cell(const liberty::Group& library, const std::string
     throw InputError(path + ": the kit's Liberty holds no cell " + name);
 }
 
+}  // namespace
+
+// FILES
+
 // Written beside and renamed, so that a reader such as signoff never sees half a file; an equal
 // file is left as it is
 void write_checked(const fs::path& path, const std::string& text)
@@ -63,8 +67,6 @@ void write_checked(const fs::path& path, const std::string& text)
         throw InputError(path.string() + ": cannot be moved into place (" + error.message() + ")");
 }
 
-}  // namespace
-
 // SET-UP
 
 Setup prepare(const Options& options, std::ostream& out)
@@ -87,6 +89,12 @@ Setup prepare(const Options& options, std::ostream& out)
         for (const auto& corner : logic.corners)
             setup.corners.corner(corner);
         needed.insert(logic.cell);
+    }
+    for (const auto& model : setup.sample.ibis) {
+        setup.cells.cell(model.cell);
+        for (const auto& corner : {model.typ, model.min, model.max})
+            setup.corners.corner(corner);
+        needed.insert(model.cell);
     }
 
     // Conventions and pin domains come from the first corner with a twin, which every corner shares

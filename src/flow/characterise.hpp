@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <iosfwd>
 #include <map>
 #include <string>
@@ -64,6 +65,10 @@ std::vector<Point> recorded_refinement(const std::string& record_path, const Sam
 // outcomes in the order of the decks given
 std::vector<engine::Outcome> run_longest_first(const std::vector<deck::Deck>& decks, const Options& options,
                                                engine::Cache& cache, const std::string& heading, std::ostream& out);
+
+// Written beside and renamed, so that a reader such as signoff never sees half a file; an equal
+// file is left as it is
+void write_checked(const std::filesystem::path& path, const std::string& text);
 
 // Estimated minutes on two workers from the cell's measured rate
 double estimated_minutes(const deck::Plan& plan, const config::Rate& rate, int workers = 2);

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "support.hpp"
+#include "kit_setup.hpp"
 
 #include <unistd.h>
 
@@ -40,7 +41,6 @@ using namespace ixems::test;
 namespace {
 
 const std::string kCases = kSource + "/tests/cases/flow/";
-const std::string kCell = "sky130_fd_io__top_gpiov2";
 
 
 
@@ -61,44 +61,6 @@ std::size_t count_of(const std::string& text, const std::string& part)
 }
 
 
-
-// KIT CONTEXT
-// CellContext points into the cell list and corner file, so the set-up is kept in place on the heap
-struct KitSetup {
-    ixems::config::CellList cells;
-    ixems::config::CornerFile corners;
-    CellContext context;
-};
-
-std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std::vector<std::string>& ports,
-                                    const std::string& netlist_path)
-{
-    auto setup = std::make_unique<KitSetup>();
-    setup->cells = ixems::config::read_cells(kSource + "/cells/pads.toml");
-    setup->corners = ixems::config::read_corners(kSource + "/corners/sky130.toml");
-
-    CellContext& context = setup->context;
-    context.cell = &setup->cells.cell(kCell);
-    context.corners = &setup->corners;
-    context.corner = &setup->corners.corner(corner);
-    context.cells_path = setup->cells.path;
-    context.netlist_path = netlist_path;
-    context.ports = ports;
-
-    const std::string kit_path = setup->cells.kit_liberty(kCell, setup->corners.corner("tt").twin);
-    const ixems::liberty::Group library = ixems::liberty::parse_file(kit_path);
-    context.conventions = ixems::liberty::read_conventions(library);
-    const ixems::liberty::Group* kit_cell = nullptr;
-    for (const ixems::liberty::Group* group : library.children("cell"))
-        if (group->name() == kCell)
-            kit_cell = group;
-    if (!kit_cell)
-        throw InputError(kit_path + ": no cell " + kCell);
-    for (const auto& pin : ixems::liberty::read_pins(*kit_cell))
-        context.pins[pin.name] = pin;
-    context.arc_template = ixems::deck::read_template(kSource + "/decks/arc.sp");
-    return setup;
-}
 
 ArcSpec sample_arc()
 {

@@ -1,0 +1,30 @@
+* {title}
+.lib {model_file} {section}
+.include {netlist}
+.temp {temp}
+.option noinit klu method=gear reltol=1e-3
+
+* SUPPLIES
+{supplies}
+
+* STATIC PINS
+{static_pins}
+
+* LATCHES AS THE POWER-UP LEFT THEM
+{nodeset}
+
+* PAD BIASED, WITH THE AC SOURCE
+vpad {pad_node} 0 dc {pad_bias} ac 1
+
+xdut {ports} {cell}
+
+.control
+op
+{op_measures}
+ac dec {per_decade} {f_start} {f_stop}
+let yre = real(-i(vpad))
+let yim = imag(-i(vpad))
+{measures}
+quit
+.endc
+.end

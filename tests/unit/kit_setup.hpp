@@ -1,0 +1,57 @@
+#pragma once
+
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "config/config.hpp"
+#include "config/error.hpp"
+#include "deck/template.hpp"
+#include "flow/arc.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
+#include "support.hpp"
+
+namespace ixems::test {
+
+inline const std::string kCell = "sky130_fd_io__top_gpiov2";
+
+// KIT CONTEXT
+// CellContext points into the cell list and corner file, so the set-up is kept in place on the heap
+struct KitSetup {
+    config::CellList cells;
+    config::CornerFile corners;
+    flow::CellContext context;
+};
+
+inline std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std::vector<std::string>& ports,
+                                    const std::string& netlist_path)
+{
+    auto setup = std::make_unique<KitSetup>();
+    setup->cells = config::read_cells(kSource + "/cells/pads.toml");
+    setup->corners = config::read_corners(kSource + "/corners/sky130.toml");
+
+    flow::CellContext& context = setup->context;
+    context.cell = &setup->cells.cell(kCell);
+    context.corners = &setup->corners;
+    context.corner = &setup->corners.corner(corner);
+    context.cells_path = setup->cells.path;
+    context.netlist_path = netlist_path;
+    context.ports = ports;
+
+    const std::string kit_path = setup->cells.kit_liberty(kCell, setup->corners.corner("tt").twin);
+    const liberty::Group library = liberty::parse_file(kit_path);
+    context.conventions = liberty::read_conventions(library);
+    const liberty::Group* kit_cell = nullptr;
+    for (const liberty::Group* group : library.children("cell"))
+        if (group->name() == kCell)
+            kit_cell = group;
+    if (!kit_cell)
+        throw InputError(kit_path + ": no cell " + kCell);
+    for (const auto& pin : liberty::read_pins(*kit_cell))
+        context.pins[pin.name] = pin;
+    context.arc_template = deck::read_template(kSource + "/decks/arc.sp");
+    return setup;
+}
+
+}  // namespace ixems::test

@@ -1,0 +1,309 @@
+#include <gtest/gtest.h>
+
+#include "kit_setup.hpp"
+#include "support.hpp"
+
+#include <cmath>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "config/error.hpp"
+#include "flow/ibis.hpp"
+
+using ixems::InputError;
+using namespace ixems::flow;
+using namespace ixems::test;
+namespace ibis = ixems::ibis;
+
+namespace {
+
+const std::vector<std::string> kPorts = {"PAD", "OUT", "OE_N", "IN", "VDDIO", "VSSIO"};
+
+IbisDecks kit_decks()
+{
+    IbisDecks decks;
+    decks.power_up = ixems::deck::read_template(kSource + "/decks/power_up.sp");
+    decks.iv_sweep = ixems::deck::read_template(kSource + "/decks/iv_sweep.sp");
+    decks.pad_ac = ixems::deck::read_template(kSource + "/decks/pad_ac.sp");
+    decks.vt_fixture = ixems::deck::read_template(kSource + "/decks/vt_fixture.sp");
+    decks.pad_charge = ixems::deck::read_template(kSource + "/decks/pad_charge.sp");
+    return decks;
+}
+
+std::map<std::string, int> driven_high(const CellContext& context)
+{
+    auto levels = context.cell->levels("push_pull_fast");
+    levels["OUT"] = 1;
+    return levels;
+}
+
+ibis::Sweep line(const std::vector<double>& x, double slope, double offset)
+{
+    ibis::Sweep sweep;
+    sweep.x = x;
+    for (double v : x)
+        sweep.y.push_back(slope * v + offset);
+    return sweep;
+}
+
+// A linear buffer: pull-up and pull-down resistors that the driver switches, no clamp current
+CornerSweeps linear_buffer(double vddio, double r_up, double r_down, double step = 0.05)
+{
+    CornerSweeps corner;
+    corner.vddio = vddio;
+    const auto x = sweep_points(iv_range(vddio, step));
+    corner.tri = line(x, 0.0, 0.0);
+    corner.high = line(x, 1.0 / r_up, -vddio / r_up);   // (V - VDDIO) / R into the pad
+    corner.low = line(x, 1.0 / r_down, 0.0);
+    return corner;
+}
+
+}  // namespace
+
+// LATCH CHECK
+
+TEST(FlowIbisLatch, JustInsideTheBandPassesJustOutsideFails)
+{
+    const LatchLevels record{{"a", 3.3}, {"b", 0.0}};
+    EXPECT_EQ(latch_problem(record, {{"a", 3.3 - 0.329}, {"b", 0.0}}, {{"a", 3.3}, {"b", 0.329}}, 3.3), "");
+    const std::string low = latch_problem(record, {{"a", 3.3 - 0.331}, {"b", 0.0}}, {{"a", 3.3}, {"b", 0.0}}, 3.3);
+    EXPECT_TRUE(has(low, "latch node a")) << low;
+    const std::string high = latch_problem(record, {{"a", 3.3}, {"b", 0.0}}, {{"a", 3.3}, {"b", 0.331}}, 3.3);
+    EXPECT_TRUE(has(high, "latch node b")) << high;
+}
+
+TEST(FlowIbisLatch, MissingRangeFails)
+{
+    EXPECT_TRUE(has(latch_problem({{"a", 3.3}}, {}, {}, 3.3), "has no range"));
+    EXPECT_THROW(latch_problem({{"a", 3.3}}, {{"a", 3.3}}, {{"a", 3.3}}, 0.0), InputError);
+}
+
+// SWEEP POINTS
+
+TEST(FlowIbisSweep, RangeIsMinusRailToTwiceTheRail)
+{
+    const auto points = sweep_points(iv_range(3.3, 0.025));
+    ASSERT_EQ(points.size(), 397u);
+    EXPECT_DOUBLE_EQ(points.front(), -3.3);
+    EXPECT_NEAR(points.back(), 6.6, 1e-12);
+    EXPECT_THROW(sweep_points({0.0, 1.0, 0.3}), InputError);
+    EXPECT_THROW(iv_range(0.0, 0.025), InputError);
+}
+
+TEST(FlowIbisSweep, ReadingNeedsEveryPointAndLatchRange)
+{
+    auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
+    const SweepRange range{0.0, 1.0, 0.5};
+    const LatchLevels latches{{"a", 3.3}};
+    std::map<std::string, double> values{{"i_0", 1e-3}, {"i_1", 2e-3}, {"i_2", 3e-3}, {"latch_0_min", 3.2},
+                                         {"latch_0_max", 3.3}};
+    const SweepReading good = read_iv(setup->context, range, latches, values);
+    EXPECT_EQ(good.problem, "");
+    EXPECT_DOUBLE_EQ(good.sweep.y.at(2), 3e-3);
+
+    auto without = values;
+    without.erase("i_1");
+    EXPECT_TRUE(has(read_iv(setup->context, range, latches, without).problem, "i_1"));
+
+    auto moved = values;
+    moved["latch_0_min"] = 2.9;
+    EXPECT_TRUE(has(read_iv(setup->context, range, latches, moved).problem, "latch node a"));
+}
+
+// DECKS
+
+TEST(FlowIbisDecks, SweepDeckSetsTheLatchesAndMeasuresEveryPoint)
+{
+    auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
+    const LatchLevels latches{{"xopath_q0_drvhi_h", 3.3}};
+    const auto deck = iv_deck(kit_decks(), setup->context, driven_high(setup->context), "PAD", latches,
+                              iv_range(3.3, 0.025), "sweep");
+    EXPECT_TRUE(has(deck.text, ".nodeset v(xdut.xopath_q0_drvhi_h)=3.3")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "dc vpad -3.3 6.6 0.025"));
+    EXPECT_TRUE(has(deck.text, "venable_h enable_h 0 3.3"));   // power-up pins held, no power-up
+    EXPECT_FALSE(has(deck.text, "pwl"));
+    EXPECT_TRUE(has(deck.text, "vout out 0 1.8"));
+    EXPECT_EQ(deck.expects.size(), 397u + 2u);
+    EXPECT_TRUE(has(deck.text, "meas dc i_396 find ipad at=6.6"));
+}
+
+TEST(FlowIbisDecks, PowerUpNeedsLatchNodes)
+{
+    auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
+    const auto deck = power_up_deck(kit_decks(), setup->context, driven_high(setup->context), "PAD", 0.0, "record");
+    EXPECT_TRUE(has(deck.text, "venable_h enable_h 0 pwl("));
+    EXPECT_EQ(deck.expects.size(), setup->context.cell->latch_nodes.size());
+
+    ixems::config::Cell bare = *setup->context.cell;
+    bare.latch_nodes.clear();
+    CellContext context = setup->context;
+    context.cell = &bare;
+    EXPECT_TRUE(has(error_of([&] { power_up_deck(kit_decks(), context, driven_high(context), "PAD", 0.0, "r"); }),
+                    "latch_nodes"));
+}
+
+TEST(FlowIbisDecks, FixtureDeckSamplesBothEdgesFromTheInputMidpoint)
+{
+    auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
+    auto levels = setup->context.cell->levels("push_pull_fast");
+    const VtTiming timing = vt_timing(1.0, 6.0);
+    const auto deck = vt_deck(kit_decks(), setup->context, levels, "OUT", "PAD", 50.0, 3.3, timing, "vt");
+    EXPECT_TRUE(has(deck.text, "rfixture pad fixture 50"));
+    EXPECT_TRUE(has(deck.text, "vfixture fixture 0 3.3"));
+    // The first sample sits at the input's 50% crossing, half the ramp after the edge starts
+    EXPECT_TRUE(has(deck.text, "meas tran r0 find v(pad) at=1.405e-08")) << deck.text.substr(0, 2000);
+    EXPECT_EQ(deck.expects.size(), 2 * vt_samples(timing) + 9);
+    EXPECT_THROW(vt_timing(0.0, 6.0), InputError);
+}
+
+// V-T SETTLE CHECK
+
+TEST(FlowIbisVt, SettledWithinTwoPercentPassesJustPastFails)
+{
+    const VtTiming timing = vt_timing(1.0, 6.0);
+    std::map<std::string, double> values;
+    for (std::size_t k = 0; k < vt_samples(timing); ++k) {
+        values["r" + std::to_string(k)] = 2.0;
+        values["f" + std::to_string(k)] = 0.1;
+    }
+    values.insert({{"level_first_before", 0.1}, {"level_first", 0.1}, {"level_second_before", 2.0},
+                   {"level_second", 2.0}, {"level_end_before", 0.1}, {"level_end", 0.1}, {"vddio_peak", 0.05},
+                   {"rise_20_80", 3e-10}, {"fall_80_20", 2e-10}});
+    EXPECT_EQ(read_vt(timing, 3.3, values).problem, "");
+
+    auto moving = values;
+    moving["level_end_before"] = 0.1 + 0.067;   // 2% of 3.3 V is 0.066 V
+    EXPECT_TRUE(has(read_vt(timing, 3.3, moving).problem, "at the end"));
+    auto inside = values;
+    inside["level_first_before"] = 0.1 + 0.065;
+    EXPECT_EQ(read_vt(timing, 3.3, inside).problem, "");
+
+    auto missing = values;
+    missing.erase("f7");
+    EXPECT_TRUE(has(read_vt(timing, 3.3, missing).problem, "f7"));
+}
+
+// C_COMP
+
+TEST(FlowIbisComp, CapacitiveBandGivesItsCapacitance)
+{
+    const AcBand band;
+    std::map<std::string, double> values;
+    const double c = 2.5e-12;
+    for (int j = 0; j < 21; ++j) {
+        const double f = 1e7 * std::pow(10.0, j / 10.0);
+        values["yre_" + std::to_string(j)] = 1e-6;
+        values["yim_" + std::to_string(j)] = 2 * M_PI * f * c;
+    }
+    const CompReading reading = read_c_comp(band, values);
+    EXPECT_EQ(reading.problem, "");
+    EXPECT_NEAR(reading.c_comp, c, 1e-18);
+
+    auto resistive = values;
+    resistive["yre_20"] = 10 * resistive["yim_20"];   // about -6 degrees from 0, far off -90
+    EXPECT_TRUE(has(read_c_comp(band, resistive).problem, "not capacitive"));
+    auto missing = values;
+    missing.erase("yim_3");
+    EXPECT_TRUE(has(read_c_comp(band, missing).problem, "yim_3"));
+}
+
+TEST(FlowIbisComp, PhaseJustPastTheToleranceFails)
+{
+    AcBand band;
+    band.band_start = band.band_stop = 1e8;
+    band.band_start = 1e8 / 1.1;
+    const double im = 1.0;
+    std::map<std::string, double> values{{"yim_0", im}};
+    values["yre_0"] = im * std::tan(4.9 * M_PI / 180.0);
+    EXPECT_EQ(read_c_comp(band, values).problem, "");
+    values["yre_0"] = im * std::tan(5.1 * M_PI / 180.0);
+    EXPECT_TRUE(has(read_c_comp(band, values).problem, "not capacitive"));
+}
+
+// CHARGE OVER SWING
+
+TEST(FlowIbisCharge, HandCalculation)
+{
+    const ChargePlan plan;
+    // 2 pF over half of 3.3 V, with 1 nA of leakage over the 20 ns ramp
+    const double swing = 0.5 * 3.3;
+    const double leak = 1e-9;
+    std::map<std::string, double> values{{"i_before", leak},
+                                         {"i_after", leak},
+                                         {"charge", 2e-12 * swing + leak * plan.ramp_ns * 1e-9},
+                                         {"power_clamp", 0.05},
+                                         {"gnd_clamp", -0.2}};
+    const ChargeReading reading = read_charge(plan, 3.3, values);
+    EXPECT_EQ(reading.problem, "");
+    EXPECT_NEAR(reading.capacitance, 2e-12, 1e-18);
+    values["charge"] = -1e-12;
+    EXPECT_TRUE(has(read_charge(plan, 3.3, values).problem, "not a positive"));
+    values.erase("gnd_clamp");
+    EXPECT_TRUE(has(read_charge(plan, 3.3, values).problem, "gnd_clamp"));
+}
+
+// INTERPOLATION
+
+TEST(FlowIbisInterpolate, OffGridLastIntervalAndOutside)
+{
+    const ibis::Sweep sweep{{0.0, 1.0, 3.0}, {1.0, 3.0, 4.0}};
+    EXPECT_DOUBLE_EQ(interpolate(sweep, 0.25), 1.5);
+    EXPECT_DOUBLE_EQ(interpolate(sweep, 2.5), 3.75);   // last interval
+    EXPECT_DOUBLE_EQ(interpolate(sweep, 3.0), 4.0);
+    EXPECT_TRUE(std::isnan(interpolate(sweep, 3.1)));
+    EXPECT_TRUE(std::isnan(interpolate(sweep, -0.1)));
+    EXPECT_THROW(interpolate({{0.0}, {1.0}}, 0.0), InputError);
+}
+
+// TABLES
+
+TEST(FlowIbisTables, PullupIsReferencedToEachColumnsOwnRail)
+{
+    const CornerSweeps typ = linear_buffer(3.3, 25.0, 20.0);
+    const CornerSweeps min = linear_buffer(3.0, 40.0, 30.0);
+    const CornerSweeps max = linear_buffer(3.6, 15.0, 12.0);
+    const IvResult result = iv_tables({&typ, &min, &max});
+    ASSERT_EQ(result.tables.size(), 4u);
+    const ibis::IvTable& pulldown = result.tables[0];
+    const ibis::IvTable& pullup = result.tables[1];
+    EXPECT_EQ(pullup.keyword, "Pullup");
+
+    // One volt below each rail, the pull-up sources 1 V over its own resistance
+    EXPECT_NEAR(table_current(pullup, ibis::typ, 1.0), -1.0 / 25.0, 1e-9);
+    EXPECT_NEAR(table_current(pullup, ibis::min, 1.0), -1.0 / 40.0, 1e-9);
+    EXPECT_NEAR(table_current(pullup, ibis::max, 1.0), -1.0 / 15.0, 1e-9);
+    EXPECT_NEAR(table_current(pulldown, ibis::max, 1.0), 1.0 / 12.0, 1e-9);
+    // A straight line needs only its two ends and the ends of the narrower min column
+    EXPECT_EQ(pulldown.voltage.size(), 4u);
+    // The min column was swept only from -3.0 V
+    EXPECT_TRUE(std::isnan(pulldown.current.front()[ibis::min]));
+}
+
+TEST(FlowIbisTables, SettledLevelsOfALinearBufferByHand)
+{
+    const CornerSweeps typ = linear_buffer(3.3, 25.0, 20.0);
+    const CornerSweeps min = linear_buffer(3.0, 40.0, 30.0);
+    const CornerSweeps max = linear_buffer(3.6, 15.0, 12.0);
+    ibis::Model model;
+    model.name = "linear";
+    model.iv = iv_tables({&typ, &min, &max}).tables;
+
+    // Pull-up of 25 ohm into 50 ohm to ground: 3.3 V * 50 / 75
+    EXPECT_NEAR(settled_level(model, ibis::typ, true, 50.0, 0.0, 3.3), 2.2, 1e-6);
+    // Pull-down of 30 ohm into 50 ohm to 3.0 V: 3.0 V * 30 / 80
+    EXPECT_NEAR(settled_level(model, ibis::min, false, 50.0, 3.0, 3.0), 1.125, 1e-6);
+
+    // With the pull-up written against ground instead of the rail, the tables give no settled level at all
+    ibis::Model wrong = model;
+    for (auto& table : wrong.iv)
+        if (table.keyword == "Pullup")
+            for (double& v : table.voltage)
+                v = 3.3 - v;
+    for (auto& table : wrong.iv)
+        if (table.keyword == "Pullup") {
+            std::reverse(table.voltage.begin(), table.voltage.end());
+            std::reverse(table.current.begin(), table.current.end());
+        }
+    EXPECT_THROW(settled_level(wrong, ibis::typ, true, 50.0, 0.0, 3.3), InputError);
+}
