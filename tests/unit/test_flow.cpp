@@ -150,6 +150,14 @@ TEST(FlowSample, RealSampleLoads)
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 3u);
+    ASSERT_EQ(sample.ibis.size(), 1u);
+    const auto& model = sample.ibis.front();
+    EXPECT_EQ(model.model, "gpiov2_pp_fast");
+    EXPECT_EQ(model.tri_state_mode, "tri_state");
+    EXPECT_EQ(model.input_mode, "input");
+    EXPECT_EQ((std::vector<std::string>{model.typ, model.min, model.max}),
+              (std::vector<std::string>{"tt", "ss", "ff_3v6"}));
+    EXPECT_DOUBLE_EQ(model.l_pkg_nh, 1.0);
 }
 
 TEST(FlowSample, SmallestValuesJustInsideLoad)
@@ -172,6 +180,10 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"slews_text.toml:11: ", "not a positive number"},
         {"load_zero.toml:12: ", "not a positive number"},
         {"load_negative.toml:12: ", "not a positive number"},
+        {"ibis_missing_input.toml:14: ", "'input'"},
+        {"ibis_negative_package.toml:14: ", "'c_pkg_pf' of 0 or more"},
+        {"ibis_long_name.toml:14: ", "longer than IBIS allows"},
+        {"ibis_unknown_key.toml:30: ", "unknown key 'extra'"},
     };
     for (const auto& [where, cause] : cases) {
         const std::string file = where.substr(0, where.find(':'));
