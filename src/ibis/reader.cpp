@@ -122,8 +122,11 @@ public:
                 keyword(raw);
                 continue;
             }
-            if (line.empty())
+            if (line.empty()) {
+                if (section_ == Section::text && trim(raw).empty())
+                    text_lines_.push_back("");
                 continue;
+            }
             content(line);
         }
         if (section_ != Section::end)
@@ -210,22 +213,25 @@ private:
     void keyword(const std::string& raw)
     {
         const size_t bar = raw.find('|');
-        const std::string line = bar == std::string::npos ? raw : raw.substr(0, bar);
-        const size_t close = line.find(']');
-        if (close == std::string::npos)
-            fail("keyword '" + trim(line) + "' has no closing ']'");
-        keyword_name_ = line.substr(1, close - 1);
+        const size_t close = raw.find(']');
+        if (close == std::string::npos || close > bar)
+            fail("keyword '" + trim(raw.substr(0, bar)) + "' has no closing ']'");
+        keyword_name_ = raw.substr(1, close - 1);
         keyword_line_ = line_;
         std::string name = lower(trim(keyword_name_));
         for (char& c : name)
             if (c == '_')
                 c = ' ';
-        const std::string argument = trim(line.substr(close + 1));
+        // The argument of [Comment Char] holds the comment character itself
+        std::string argument = raw.substr(close + 1);
+        if (name != "comment char")
+            argument = argument.substr(0, argument.find('|'));
+        argument = trim(argument);
 
         if (section_ == Section::end)
             fail("[" + keyword_name_ + "] after [End]");
         if (!seen_version_ && name != "ibis ver")
-            fail("[" + keyword_name_ + "] before [IBIS Ver], which must come first");
+            fail("the file must start with [IBIS Ver], found [" + keyword_name_ + "]");
         dispatch(name, argument);
     }
 
@@ -523,13 +529,12 @@ private:
     void waveform_line(const std::string& line)
     {
         Waveform& waveform = model().waveforms.back();
-        if (!std::isalpha(static_cast<unsigned char>(line[0]))) {
+        // Subparameters come before the rows, so after the first row every line is a row
+        if (!waveform.time.empty() || !std::isalpha(static_cast<unsigned char>(line[0]))) {
             table_row(line, waveform.time, waveform.voltage, "time");
             return;
         }
         const auto [name, value] = parameter(line);
-        if (!waveform.time.empty())
-            fail(name + " after the rows of [" + keyword_name_ + "]");
         if (!waveform_seen_.insert(name).second)
             fail("a second " + name);
         if (name == "R_fixture")
@@ -555,6 +560,8 @@ private:
         case Section::text: {
             while (!text_lines_.empty() && text_lines_.back().empty())
                 text_lines_.pop_back();
+            while (!text_lines_.empty() && text_lines_.front().empty())
+                text_lines_.erase(text_lines_.begin());
             const std::string name = lower(trim(keyword_name_));
             if (name == "notes") {
                 file_.notes = text_lines_;
