@@ -6,6 +6,7 @@
 #include "config/error.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
+#include "ibis/reader.hpp"
 
 namespace po = boost::program_options;
 
@@ -13,8 +14,26 @@ namespace {
 
 int usage(const po::options_description& options)
 {
-    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check [options]\n" << options;
+    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check [options]\n"
+                 "       ixems ibis-read FILE.ibs\n"
+              << options;
     return 2;
+}
+
+// Every table of an IBIS file as JSON on stdout, for the second parser's comparison
+int ibis_read(const std::string& path)
+{
+    if (path.empty()) {
+        std::cerr << "usage: ixems ibis-read FILE.ibs\n";
+        return 2;
+    }
+    try {
+        std::cout << ixems::ibis::to_json(ixems::ibis::read_ibs(path)).dump(1) << "\n";
+        return 0;
+    } catch (const ixems::InputError& error) {
+        std::cerr << "ixems: " << error.what() << "\n";
+        return 1;
+    }
 }
 
 }  // namespace
@@ -24,6 +43,7 @@ int main(int argc, char** argv)
     std::cout << std::unitbuf;   // progress lines reach a log as they happen
     ixems::flow::Options options;
     std::string command;
+    std::string argument;
     po::options_description described("options");
     described.add_options()
         ("help,h", "this text")
@@ -43,9 +63,9 @@ int main(int argc, char** argv)
         ("allowance", po::value(&options.allowance_ns)->default_value(0.0), "most simulated ns in the whole plan (0: none)")
         ("allowance-minutes", po::value(&options.allowance_minutes)->default_value(0.0), "most estimated minutes of the plan on the workers (0: none)");
     po::options_description hidden;
-    hidden.add_options()("command", po::value(&command));
+    hidden.add_options()("command", po::value(&command))("argument", po::value(&argument));
     po::positional_options_description positional;
-    positional.add("command", 1);
+    positional.add("command", 1).add("argument", 1);
     po::options_description all;
     all.add(described).add(hidden);
 
@@ -54,6 +74,10 @@ int main(int argc, char** argv)
         po::store(po::command_line_parser(argc, argv).options(all).positional(positional).run(), vm);
         po::notify(vm);
         if (vm.count("help") || command.empty())
+            return usage(described);
+        if (command == "ibis-read")
+            return ibis_read(argument);
+        if (!argument.empty())
             return usage(described);
         // A process of one corner has its own worker folders, so that corners can run side by side
         options.pool.run_root = options.build + "/run" + (options.only_corner.empty() ? "" : "/" + options.only_corner);

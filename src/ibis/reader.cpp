@@ -664,6 +664,86 @@ File read_ibs_text(const std::string& text, const std::string& source)
     return Reader(text, source).read();
 }
 
+// JSON
+
+namespace {
+
+nlohmann::json value(double number)
+{
+    return std::isnan(number) ? nlohmann::json(nullptr) : nlohmann::json(number);
+}
+
+nlohmann::json values(const Triple& triple)
+{
+    return nlohmann::json::array({value(triple[typ]), value(triple[min]), value(triple[max])});
+}
+
+nlohmann::json rows(const std::vector<double>& x, const std::vector<Triple>& y)
+{
+    nlohmann::json out = nlohmann::json::array();
+    for (size_t i = 0; i < x.size() && i < y.size(); ++i)
+        out.push_back({value(x[i]), value(y[i][typ]), value(y[i][min]), value(y[i][max])});
+    return out;
+}
+
+}  // namespace
+
+nlohmann::json to_json(const File& file)
+{
+    nlohmann::json out = {{"ibis_version", file.ibis_version}, {"file_name", file.file_name},
+                          {"file_rev", file.file_rev},         {"date", file.date},
+                          {"source", file.source},             {"notes", file.notes},
+                          {"typ_only", file.typ_only}};
+    out["components"] = nlohmann::json::array();
+    for (const Component& component : file.components) {
+        nlohmann::json pins = nlohmann::json::array();
+        for (const Pin& pin : component.pins)
+            pins.push_back({{"name", pin.name}, {"signal", pin.signal}, {"model", pin.model}});
+        out["components"].push_back({{"name", component.name},
+                                     {"manufacturer", component.manufacturer},
+                                     {"r_pkg", values(component.r_pkg)},
+                                     {"l_pkg", values(component.l_pkg)},
+                                     {"c_pkg", values(component.c_pkg)},
+                                     {"pins", pins}});
+    }
+
+    out["models"] = nlohmann::json::array();
+    for (const Model& model : file.models) {
+        nlohmann::json iv = nlohmann::json::array();
+        for (const IvTable& table : model.iv)
+            iv.push_back({{"keyword", table.keyword}, {"rows", rows(table.voltage, table.current)}});
+        nlohmann::json waveforms = nlohmann::json::array();
+        for (const Waveform& waveform : model.waveforms)
+            waveforms.push_back({{"keyword", waveform.keyword},
+                                 {"r_fixture", value(waveform.r_fixture)},
+                                 {"v_fixture", values(waveform.v_fixture)},
+                                 {"rows", rows(waveform.time, waveform.voltage)}});
+        const Ramp& ramp = model.ramp;
+        out["models"].push_back({{"name", model.name},
+                                 {"model_type", model.model_type},
+                                 {"polarity", model.polarity},
+                                 {"enable", model.enable},
+                                 {"vinl", value(model.vinl)},
+                                 {"vinh", value(model.vinh)},
+                                 {"vmeas", value(model.vmeas)},
+                                 {"cref", value(model.cref)},
+                                 {"rref", value(model.rref)},
+                                 {"vref", value(model.vref)},
+                                 {"c_comp", values(model.c_comp)},
+                                 {"voltage_range", values(model.voltage_range)},
+                                 {"temperature_range", values(model.temperature_range)},
+                                 {"iv", iv},
+                                 {"ramp",
+                                  {{"dv_rise", values(ramp.dv_rise)},
+                                   {"dt_rise", values(ramp.dt_rise)},
+                                   {"dv_fall", values(ramp.dv_fall)},
+                                   {"dt_fall", values(ramp.dt_fall)},
+                                   {"r_load", value(ramp.r_load)}}},
+                                 {"waveforms", waveforms}});
+    }
+    return out;
+}
+
 File read_ibs(const std::string& path)
 {
     std::ifstream in(path, std::ios::binary);

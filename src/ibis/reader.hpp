@@ -2,6 +2,8 @@
 
 #include <string>
 
+#include <nlohmann/json.hpp>
+
 #include "ibis/model.hpp"
 
 namespace ixems::ibis {
@@ -11,5 +13,8 @@ namespace ixems::ibis {
 // every min and max value in the file is NA.
 File read_ibs(const std::string& path);
 File read_ibs_text(const std::string& text, const std::string& source);
+
+// Every value of the file as JSON, NA as null; tables as rows of [x, typ, min, max]
+nlohmann::json to_json(const File& file);
 
 }  // namespace ixems::ibis

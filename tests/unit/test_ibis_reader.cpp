@@ -292,3 +292,24 @@ TEST(IbisReader, StructureErrors)
                                            "")),
                     "[POWER Clamp] has fewer than 2 rows"));
 }
+
+// JSON
+
+TEST(IbisJson, TablesAreRowsAndNaIsNull)
+{
+    const nlohmann::json json = to_json(read_ibs(kCases + "sample.ibs"));
+    const nlohmann::json& model = json["models"][0];
+    EXPECT_EQ(model["name"], "gpiov2_out");
+    ASSERT_EQ(model["iv"].size(), 4u);
+    EXPECT_EQ(model["iv"][2]["keyword"], "GND Clamp");
+    EXPECT_EQ(model["iv"][2]["rows"][0], nlohmann::json::parse("[-3.3, -1.21, null, -1.402]"));
+    EXPECT_EQ(model["iv"][0]["rows"].size(), 8u);
+    EXPECT_EQ(model["c_comp"], nlohmann::json::parse("[1.8e-12, 1.6e-12, 2.05e-12]"));
+    EXPECT_EQ(model["ramp"]["dt_rise"], nlohmann::json::parse("[3.12e-10, 4.21e-10, 2.38e-10]"));
+    EXPECT_EQ(model["ramp"]["r_load"], 50.0);
+    EXPECT_EQ(model["waveforms"][1]["keyword"], "Falling Waveform");
+    EXPECT_EQ(model["waveforms"][1]["v_fixture"], nlohmann::json::parse("[3.3, 3.0, 3.6]"));
+    EXPECT_EQ(model["waveforms"][1]["rows"][1], nlohmann::json::parse("[0.0, 3.2972, 3.0, 3.5851]"));
+    EXPECT_EQ(json["components"][0]["pins"][1]["model"], "POWER");
+    EXPECT_EQ(json["typ_only"], false);
+}
