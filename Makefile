@@ -2,8 +2,9 @@ BUILD ?= build
 JOBS ?= $(shell nproc)
 CMAKE_BUILD := $(BUILD)/cmake
 IXEMS := $(CMAKE_BUILD)/ixems
+VENV_IBIS := $(BUILD)/venv-ibis
 
-.PHONY: all ixems extract characterise check plan clean
+.PHONY: all ixems extract characterise check plan venv-ibis clean
 
 all: ixems
 
@@ -27,7 +28,17 @@ characterise: extract
 plan: ixems
 	$(IXEMS) plan --sample cells/sample_ci.toml
 
-check: ixems
+# pyibis-ami, the second IBIS parser that ctest's ibis.second_parser runs
+venv-ibis: $(VENV_IBIS)/installed
+
+$(VENV_IBIS)/installed:
+	rm -rf $(VENV_IBIS)
+	python3 -m venv $(VENV_IBIS)
+	$(VENV_IBIS)/bin/python -m pip install --no-cache-dir --disable-pip-version-check --quiet pyibis-ami
+	$(VENV_IBIS)/bin/python -c "import pyibisami.ibis.parser"
+	touch $@
+
+check: ixems venv-ibis
 	BUILD=$(BUILD) bash tests/check.sh
 
 clean:
