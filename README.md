@@ -46,3 +46,7 @@ Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--
 | tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), fault patches (faults/) |
 | results/ | small committed Liberty samples with the report that names their command |
 | doc/ | design notes and the design review table |
+
+## The second IBIS parser
+
+Every IBIS file that we write is also read by a parser we did not write. pyibis-ami (imported as pyibisami) stands in for pybis, because the PyPI package named pybis is an unrelated client and no pybis parser can be installed from there. `make venv-ibis` installs pyibis-ami into build/venv-ibis, and the ctest entry ibis.second_parser runs tests/ibis_parse.py, which holds every I-V table, C_comp, [Ramp] and package value that pyibis-ami reads from tests/cases/ibis/sample.ibs against the JSON of `ixems ibis-read FILE`. pyibis-ami skips [Rising Waveform] and [Falling Waveform], so the waveform values are checked only by the round-trip tests of our own reader.
