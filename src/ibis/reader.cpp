@@ -69,6 +69,7 @@ bool parse_number(const std::string& field, double& value)
         return false;
     std::string mantissa = field.substr(0, at);
     long exponent = 0;
+    bool exponent_given = false;
 
     if (at < n && (field[at] == 'e' || field[at] == 'E')) {
         size_t next = at + 1;
@@ -79,9 +80,10 @@ bool parse_number(const std::string& field, double& value)
             at = next;
             digits();
             exponent = std::strtol(field.substr(start, at - start).c_str(), nullptr, 10);
+            exponent_given = true;
         }
     }
-    if (exponent == 0 && at < n) {
+    if (!exponent_given && at < n) {
         static const std::string scales = "TGMkmunpf";
         static const int powers[] = {12, 9, 6, 3, -3, -6, -9, -12, -15};
         const size_t scale = scales.find(field[at]);

@@ -138,6 +138,13 @@ const char* column_name(Column column)
     return "?";
 }
 
+std::string describe(const Worst& worst)
+{
+    const std::string share = std::isfinite(worst.relative) ? number(100 * worst.relative) + "% of the value, " : "";
+    return number(worst.absolute) + " (" + share + number(worst.ratio) + " times its allowance) at x = " +
+           number(worst.x) + " in column " + column_name(worst.column);
+}
+
 Placement place_rows(const Dense& dense, const Tolerance& tolerance, size_t max_rows)
 {
     const std::array<Range, 3> ranges = check(dense, tolerance, max_rows);
@@ -157,13 +164,8 @@ Placement place_rows(const Dense& dense, const Tolerance& tolerance, size_t max_
         if (found.excess <= 0 && rows.size() <= max_rows)
             return {rows, found.worst};
         if (rows.size() >= max_rows) {
-            const Worst& worst = found.worst;
-            const std::string share =
-                std::isfinite(worst.relative) ? number(100 * worst.relative) + "% of the value, " : "";
             throw InputError("a table needs more than " + std::to_string(max_rows) + " rows: with " +
-                             std::to_string(rows.size()) + " rows the worst error is " + number(worst.absolute) +
-                             " (" + share + number(worst.ratio) + " times its allowance) at x = " + number(worst.x) +
-                             " in column " + column_name(worst.column));
+                             std::to_string(rows.size()) + " rows the worst error is " + describe(found.worst));
         }
         rows.insert(std::upper_bound(rows.begin(), rows.end(), found.excess_index), found.excess_index);
     }

@@ -2,6 +2,7 @@
 
 #include <array>
 #include <cstddef>
+#include <string>
 #include <vector>
 
 #include "ibis/model.hpp"
@@ -48,5 +49,8 @@ std::vector<double> row_x(const Dense& dense, const Placement& placement);
 std::vector<Triple> row_y(const Dense& dense, const Placement& placement);
 
 const char* column_name(Column column);
+
+// "0.0012 (4.1% of the value, 0.82 times its allowance) at x = 1.5 in column typ"
+std::string describe(const Worst& worst);
 
 }  // namespace ixems::ibis

@@ -131,7 +131,7 @@ TEST(IbisReader, ScaleLettersAndUnits)
     const std::pair<const char*, double> cases[] = {
         {"1.5p", 1.5e-12}, {"1.5pF", 1.5e-12}, {"2T", 2e12}, {"3G", 3e9}, {"4M", 4e6}, {"4Meg", 4e6},
         {"5k", 5e3}, {"6m", 6e-3}, {"7u", 7e-6}, {"8n", 8e-9}, {"9f", 9e-15}, {"3.3V", 3.3}, {"50Ohm", 50},
-        {"-.5", -0.5}, {"+2.", 2.0}, {"1e-3", 1e-3}, {"1E+3", 1e3}, {"1e-3A", 1e-3}, {"2e", 2.0}};
+        {"-.5", -0.5}, {"+2.", 2.0}, {"1e-3", 1e-3}, {"1E+3", 1e3}, {"1e-3A", 1e-3}, {"2e", 2.0}, {"1e0m", 1.0}};
     for (const auto& [written, value] : cases) {
         const File file = read_ibs_text(sample_with("Vmeas = 1.65", std::string("Vmeas = ") + written), "units.ibs");
         EXPECT_NEAR(file.models[0].vmeas, value, 1e-12 * std::fabs(value)) << written;

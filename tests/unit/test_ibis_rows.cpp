@@ -186,6 +186,8 @@ TEST(IbisRows, WorstWithinToleranceIsReportedInBothOrders)
         EXPECT_DOUBLE_EQ(placement.worst.x, larger_first ? 1.0 : 3.0);
         EXPECT_EQ(placement.worst.column, typ);
         EXPECT_DOUBLE_EQ(placement.worst.ratio, 0.4);
+        EXPECT_EQ(describe(placement.worst), std::string("0.2 (100% of the value, 0.4 times its allowance) at x = ") +
+                                                 (larger_first ? "1" : "3") + " in column typ");
     }
 }
 
