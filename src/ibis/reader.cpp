@@ -102,11 +102,6 @@ bool parse_number(const std::string& field, double& value)
 
 enum class Section { none, text, skip, single, component, package, pin, model, iv, ramp, waveform, end };
 
-struct Keyword {
-    std::string name;       // lower case, spaces for underscores
-    std::string argument;
-};
-
 class Reader {
 public:
     Reader(const std::string& text, const std::string& source) : text_(text), source_(source) {}
@@ -155,6 +150,8 @@ private:
     std::set<std::string> package_seen_;
     std::set<std::string> waveform_seen_;
     size_t pin_columns_ = 3;
+    std::vector<long> pin_lines_;            // where each pin was read, for messages
+    std::vector<std::string> text_lines_;    // of the open [Notes] or [Source]
 
     [[noreturn]] void fail(long line, const std::string& cause) const
     {
@@ -366,8 +363,6 @@ private:
     }
 
     // CONTENT
-    std::vector<std::string> text_lines_;
-
     void content(const std::string& line)
     {
         switch (section_) {
@@ -435,8 +430,6 @@ private:
         component().pins.push_back({fields[0], fields[1], fields[2]});
         pin_lines_.push_back(line_);
     }
-
-    std::vector<long> pin_lines_;
 
     void model_line(const std::string& line)
     {

@@ -8,7 +8,7 @@ namespace ixems::ibis {
 
 // The file as IBIS 5.0 text. Throws InputError for what IBIS cannot hold: a [File Name] that is
 // not lower case ending in .ibs, a table over 100 rows, no value in a typ column, a line over 80
-// characters.
+// characters. A typ_only file has NA in every min and max column, whatever the File holds there.
 std::string write_ibs(const File& file);
 
 // Writes the text to path
