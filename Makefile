@@ -34,7 +34,7 @@ venv-ibis: $(VENV_IBIS)/installed
 $(VENV_IBIS)/installed:
 	rm -rf $(VENV_IBIS)
 	python3 -m venv $(VENV_IBIS)
-	$(VENV_IBIS)/bin/python -m pip install --no-cache-dir --disable-pip-version-check --quiet pyibis-ami
+	$(VENV_IBIS)/bin/python -m pip install --no-cache-dir --disable-pip-version-check --quiet pyibis-ami==10.1.0
 	$(VENV_IBIS)/bin/python -c "import pyibisami.ibis.parser"
 	touch $@
 
