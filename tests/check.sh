@@ -6,6 +6,7 @@ BUILD=${BUILD:-build}
 IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
+IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-20}
 passed=0
 failed=0
 declare -a failures=()
@@ -36,8 +37,8 @@ item "extract" $?
 elapsed "extraction" "$start"
 
 # PLAN
-stage "plan of the CI sample (allowance $ALLOWANCE_MIN min on two workers)"
-"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN"
+stage "plan of the CI sample (allowance $ALLOWANCE_MIN min a corner and $IBIS_ALLOWANCE_MIN min for IBIS, on two workers)"
+"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN" --ibis-allowance-minutes "$IBIS_ALLOWANCE_MIN"
 item "plan within the CI allowance" $?
 
 # CHARACTERISE

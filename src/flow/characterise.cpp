@@ -16,6 +16,7 @@
 #include "config/error.hpp"
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
+#include "flow/ibis.hpp"
 #include "flow/library.hpp"
 #include "flow/refine.hpp"
 #include "liberty/parser.hpp"
@@ -269,6 +270,16 @@ int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log)
 
 // PLAN
 
+std::string over_allowance(const std::string& what, double minutes, double allowance)
+{
+    if (!(allowance > 0) || minutes <= allowance)
+        return "";
+    std::ostringstream text;
+    text << "plan: " << what << " takes about " << std::setprecision(3) << minutes << " min, over its allowance of "
+         << allowance << " min\n";
+    return text.str();
+}
+
 int plan(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
@@ -298,11 +309,19 @@ int plan(const Options& options, std::ostream& out)
             add(unseen, "unseen", input);
         }
     }
+    // The IBIS model runs as one process of its own, beside the corners
+    for (const auto& [cell, decks] : planned_ibis_decks(setup, options)) {
+        for (const auto& d : decks) {
+            plan.decks.push_back(d);
+            parts["ibis"][cell].decks.push_back(d);
+        }
+    }
     deck::print_plan(plan, out);
 
-    // Each corner runs as its own process with its own workers, so the longest corner sets the time
-    double longest = 0.0, all = 0.0;
-    for (const auto& [corner, cells] : parts) {
+    // Each corner runs as its own process with its own workers, so the longest corner sets the time.
+    // The IBIS model runs beside signoff, after the corners, so it has its own allowance.
+    double longest = 0.0, all = 0.0, ibis_minutes = 0.0;
+    for (const auto& [part_name, cells] : parts) {
         double minutes = 0.0, ns = 0.0;
         std::size_t count = 0;
         for (const auto& [cell, part] : cells) {
@@ -310,9 +329,12 @@ int plan(const Options& options, std::ostream& out)
             ns += part.total_ns();
             count += part.decks.size();
         }
-        out << "plan at " << corner << ": " << count << " decks, " << ns << " simulated ns, about "
+        out << "plan at " << part_name << ": " << count << " decks, " << ns << " simulated ns, about "
             << std::setprecision(3) << minutes << " min on " << options.pool.workers << " workers\n";
-        longest = std::max(longest, minutes);
+        if (part_name == "ibis")
+            ibis_minutes = minutes;
+        else
+            longest = std::max(longest, minutes);
         all += minutes * options.pool.workers;
     }
     out << "plan: " << plan.decks.size() << " decks, " << plan.total_ns() << " simulated ns, about "
@@ -327,8 +349,10 @@ int plan(const Options& options, std::ostream& out)
         out << "plan: " << plan.total_ns() << " ns is over the allowance of " << options.allowance_ns << " ns\n";
         return 1;
     }
-    if (options.allowance_minutes > 0 && longest > options.allowance_minutes) {
-        out << "plan: about " << longest << " min is over the allowance of " << options.allowance_minutes << " min\n";
+    const std::string over = over_allowance("the longest corner", longest, options.allowance_minutes) +
+                             over_allowance("the IBIS model", ibis_minutes, options.ibis_allowance_minutes);
+    if (!over.empty()) {
+        out << over;
         return 1;
     }
     return 0;

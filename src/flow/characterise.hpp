@@ -28,6 +28,7 @@ struct Options {
     double bound_ns = 700.0;            // the most one deck may simulate (one 551 pF point at ss is about 610)
     double allowance_ns = 0.0;          // the most the whole first pass may simulate; 0 for none
     double allowance_minutes = 0.0;     // the most the first pass may take on two workers, estimated; 0 for none
+    double ibis_allowance_minutes = 0.0;   // the same for the IBIS model's decks; 0 for none
     engine::PoolOptions pool;
 };
 
@@ -76,6 +77,8 @@ double estimated_minutes(const deck::Plan& plan, const config::Rate& rate, int w
 // Writes BUILD/netlist/CELL.lvs.spice for every cell characterised on an extraction, and prints the cell names
 int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log);
 
+// Empty within the allowance or with none (0), else the line that plan prints
+std::string over_allowance(const std::string& what, double minutes, double allowance);
 int plan(const Options& options, std::ostream& out);
 int characterise(const Options& options, std::ostream& out);
 

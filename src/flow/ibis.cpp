@@ -26,7 +26,7 @@ constexpr double kDcPointNs = 0.16;       // simulated-ns equivalent of one DC s
 constexpr double kAcNs = 10.0;            // simulated-ns equivalent of one op and AC sweep
 constexpr double kPowerUpStop = 12.0;     // ns; the latches reach their rails by about 9 ns
 constexpr double kPowerUpStep = 0.05;     // ns
-constexpr double kThresholdStep = 0.005;  // V, input sweep
+constexpr double kThresholdStep = 0.02;   // V, input sweep; the crossing is read between points
 constexpr double kSettleGap = 1.0;        // ns over which a settled PAD may move by kSettleShare of the swing
 
 ibis::Dense dense_of(const std::vector<double>& x, const std::vector<ibis::Triple>& rows)
@@ -365,6 +365,7 @@ VtTiming vt_timing(double pace, double window)
     VtTiming timing;
     timing.ramp = 0.1;
     timing.sample_step = 0.01;
+    timing.max_step = 0.05;
     timing.window = window;
     timing.first_edge = 10.0 + 4.0 * pace;
     timing.second_edge = timing.first_edge + window;
@@ -395,7 +396,7 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
     values["v_fixture"] = number(v_fixture);
     values["vddio_source"] = "v" + node_name("VDDIO");
     values["step"] = spice_seconds(timing.sample_step);
-    values["max_step"] = spice_seconds(timing.sample_step);
+    values["max_step"] = spice_seconds(timing.max_step);
     values["stop"] = spice_seconds(timing.stop);
     std::ostringstream stimulus;
     stimulus << "0 0 " << spice_seconds(timing.first_edge) << " 0 " << spice_seconds(timing.first_edge + timing.ramp) << " "
@@ -727,7 +728,7 @@ namespace {
 
 constexpr double kIvStep = 0.025;            // V between I-V sweep points
 constexpr double kFixtureOhm = 50.0;
-constexpr double kWindowAtPaceOne = 6.0;     // ns that each V-t edge is sampled for, at pace 1
+constexpr double kWindowAtPaceOne = 4.0;     // ns that each V-t edge is sampled for, at pace 1
 constexpr double kLevelShare = 0.02;         // of VDDIO, settled level from the tables against the V-t run
 constexpr double kCompAgreement = 0.20;      // C_comp by AC against charge over swing
 constexpr double kRampAgreement = 0.05;      // our ramp time against ngspice's own measure
@@ -800,7 +801,104 @@ std::map<std::string, int> with_pin(std::map<std::string, int> levels, const std
     return levels;
 }
 
+
+// The decks of one [[ibis]] entry, in two stages: the second needs the first's latch records
+struct IbisJob {
+    const config::SampleIbis* entry = nullptr;
+    std::array<std::string, 3> corners;
+    std::array<CellContext, 3> contexts;
+    std::map<std::string, int> driven, high, tri, input;
+    VtTiming timing{};
+    std::array<SweepRange, 3> ranges{};
+    std::string label;
+
+    std::string name(int c, const std::string& what) const { return entry->model + "_" + corners[c] + "_" + what; }
+
+    std::vector<deck::Deck> first(const IbisDecks& decks) const
+    {
+        std::vector<deck::Deck> list;
+        for (int c = 0; c < 3; ++c) {
+            const double vddio = vddio_of(contexts[c]);
+            list.push_back(power_up_deck(decks, contexts[c], high, entry->pad, 0.0, name(c, "power_up_high")));
+            list.push_back(power_up_deck(decks, contexts[c], driven, entry->pad, 0.0, name(c, "power_up_low")));
+            list.push_back(power_up_deck(decks, contexts[c], tri, entry->pad, 0.0, name(c, "power_up_tri")));
+            list.push_back(vt_deck(decks, contexts[c], driven, entry->data, entry->pad, kFixtureOhm, 0.0, timing,
+                                   name(c, "vt_to_ground")));
+            list.push_back(vt_deck(decks, contexts[c], driven, entry->data, entry->pad, kFixtureOhm, vddio, timing,
+                                   name(c, "vt_to_vddio")));
+        }
+        list.push_back(power_up_deck(decks, contexts[0], input, entry->pad, 0.0, name(0, "power_up_input")));
+        list.push_back(charge_deck(decks, contexts[0], tri, entry->pad, ChargePlan{}, name(0, "charge")));
+        return list;
+    }
+
+    std::vector<deck::Deck> second(const IbisDecks& decks, const std::array<LatchLevels, 3>& at_high,
+                                   const std::array<LatchLevels, 3>& at_low, const std::array<LatchLevels, 3>& at_tri,
+                                   const LatchLevels& at_input) const
+    {
+        std::vector<deck::Deck> list;
+        for (int c = 0; c < 3; ++c) {
+            list.push_back(iv_deck(decks, contexts[c], high, entry->pad, at_high[c], ranges[c], name(c, "iv_high")));
+            list.push_back(iv_deck(decks, contexts[c], driven, entry->pad, at_low[c], ranges[c], name(c, "iv_low")));
+            list.push_back(iv_deck(decks, contexts[c], tri, entry->pad, at_tri[c], ranges[c], name(c, "iv_tri")));
+            list.push_back(ac_deck(decks, contexts[c], tri, entry->pad, at_tri[c], AcBand{}, name(c, "ac")));
+        }
+        list.push_back(
+            threshold_deck(decks, contexts[0], input, entry->pad, entry->input, at_input, name(0, "thresholds")));
+        return list;
+    }
+};
+
+IbisJob make_job(const Setup& setup, const Options& options, const config::SampleIbis& entry)
+{
+    IbisJob job;
+    job.entry = &entry;
+    job.corners = {entry.typ, entry.min, entry.max};
+    double widest_pace = 0;
+    for (int c = 0; c < 3; ++c) {
+        job.contexts[c] = context_for(setup, options, entry.cell, job.corners[c]);
+        widest_pace = std::max(widest_pace, job.contexts[c].corner->pace);
+        job.ranges[c] = iv_range(vddio_of(job.contexts[c]), kIvStep);
+    }
+    const config::Cell& cell = *job.contexts[0].cell;
+    job.driven = with_pin(cell.levels(entry.mode), entry.data, 0);
+    job.high = with_pin(job.driven, entry.data, 1);
+    job.tri = with_pin(cell.levels(entry.tri_state_mode), entry.data, 0);
+    job.input = with_pin(cell.levels(entry.input_mode), entry.data, 0);
+    job.timing = vt_timing(widest_pace, kWindowAtPaceOne * widest_pace);
+    job.label = entry.cell + "/" + entry.model;
+    return job;
+}
+
+IbisDecks read_ibis_decks(const Options& options)
+{
+    IbisDecks decks;
+    decks.power_up = deck::read_template((fs::path(options.decks) / "power_up.sp").string());
+    decks.iv_sweep = deck::read_template((fs::path(options.decks) / "iv_sweep.sp").string());
+    decks.pad_ac = deck::read_template((fs::path(options.decks) / "pad_ac.sp").string());
+    decks.vt_fixture = deck::read_template((fs::path(options.decks) / "vt_fixture.sp").string());
+    decks.pad_charge = deck::read_template((fs::path(options.decks) / "pad_charge.sp").string());
+    return decks;
+}
+
 }  // namespace
+
+std::map<std::string, std::vector<deck::Deck>> planned_ibis_decks(const Setup& setup, const Options& options)
+{
+    std::map<std::string, std::vector<deck::Deck>> by_cell;
+    if (setup.sample.ibis.empty())
+        return by_cell;
+    const IbisDecks decks = read_ibis_decks(options);
+    for (const auto& entry : setup.sample.ibis) {
+        const IbisJob job = make_job(setup, options, entry);
+        // The second stage costs the same whatever its latch records hold
+        std::array<LatchLevels, 3> none;
+        auto& list = by_cell[entry.cell];
+        for (const auto& stage : {job.first(decks), job.second(decks, none, none, none, {})})
+            list.insert(list.end(), stage.begin(), stage.end());
+    }
+    return by_cell;
+}
 
 int build_ibis(const Options& options, std::ostream& out)
 {
@@ -809,12 +907,7 @@ int build_ibis(const Options& options, std::ostream& out)
         throw InputError(options.sample + ": no [[ibis]] entry");
     engine::Cache cache(engine::default_cache_path());
     out << "cache " << engine::default_cache_path() << "\n";
-    IbisDecks decks;
-    decks.power_up = deck::read_template((fs::path(options.decks) / "power_up.sp").string());
-    decks.iv_sweep = deck::read_template((fs::path(options.decks) / "iv_sweep.sp").string());
-    decks.pad_ac = deck::read_template((fs::path(options.decks) / "pad_ac.sp").string());
-    decks.vt_fixture = deck::read_template((fs::path(options.decks) / "vt_fixture.sp").string());
-    decks.pad_charge = deck::read_template((fs::path(options.decks) / "pad_charge.sp").string());
+    const IbisDecks decks = read_ibis_decks(options);
     const AcBand band;
     const ChargePlan charge_plan;
 
@@ -823,36 +916,15 @@ int build_ibis(const Options& options, std::ostream& out)
     std::map<std::string, std::vector<std::string>> notes_of;
 
     for (const auto& entry : setup.sample.ibis) {
-        const std::array<std::string, 3> corners{entry.typ, entry.min, entry.max};
-        std::array<CellContext, 3> contexts;
-        double widest_pace = 0;
-        for (int c = 0; c < 3; ++c) {
-            contexts[c] = context_for(setup, options, entry.cell, corners[c]);
-            widest_pace = std::max(widest_pace, contexts[c].corner->pace);
-        }
-        const config::Cell& cell = *contexts[0].cell;
-        const auto driven = with_pin(cell.levels(entry.mode), entry.data, 0);
-        const auto high = with_pin(driven, entry.data, 1);
-        const auto tri = with_pin(cell.levels(entry.tri_state_mode), entry.data, 0);
-        const auto input = with_pin(cell.levels(entry.input_mode), entry.data, 0);
-        const VtTiming timing = vt_timing(widest_pace, kWindowAtPaceOne * widest_pace);
-        const std::string label = entry.cell + "/" + entry.model;
-        auto name = [&](int c, const std::string& what) { return entry.model + "_" + corners[c] + "_" + what; };
+        const IbisJob job = make_job(setup, options, entry);
+        const auto& corners = job.corners;
+        const auto& contexts = job.contexts;
+        const auto& timing = job.timing;
+        const auto& label = job.label;
+        auto name = [&](int c, const std::string& what) { return job.name(c, what); };
 
         // STAGE 1: POWER-UP RECORDS, V-T, CHARGE
-        std::vector<deck::Deck> first;
-        for (int c = 0; c < 3; ++c) {
-            const double vddio = vddio_of(contexts[c]);
-            first.push_back(power_up_deck(decks, contexts[c], high, entry.pad, 0.0, name(c, "power_up_high")));
-            first.push_back(power_up_deck(decks, contexts[c], driven, entry.pad, 0.0, name(c, "power_up_low")));
-            first.push_back(power_up_deck(decks, contexts[c], tri, entry.pad, 0.0, name(c, "power_up_tri")));
-            first.push_back(vt_deck(decks, contexts[c], driven, entry.data, entry.pad, kFixtureOhm, 0.0, timing,
-                                    name(c, "vt_to_ground")));
-            first.push_back(vt_deck(decks, contexts[c], driven, entry.data, entry.pad, kFixtureOhm, vddio, timing,
-                                    name(c, "vt_to_vddio")));
-        }
-        first.push_back(power_up_deck(decks, contexts[0], input, entry.pad, 0.0, name(0, "power_up_input")));
-        first.push_back(charge_deck(decks, contexts[0], tri, entry.pad, charge_plan, name(0, "charge")));
+        const std::vector<deck::Deck> first = job.first(decks);
         const auto first_run = run_longest_first(first, options, cache, label + " stage 1", out);
         std::map<std::string, engine::Outcome> outcome;
         for (std::size_t k = 0; k < first.size(); ++k)
@@ -886,17 +958,8 @@ int build_ibis(const Options& options, std::ostream& out)
             out << "left out: " << label << ": a power-up record failed\n";
             continue;
         }
-        std::vector<deck::Deck> second;
-        std::array<SweepRange, 3> ranges;
-        for (int c = 0; c < 3; ++c) {
-            ranges[c] = iv_range(vddio_of(contexts[c]), kIvStep);
-            second.push_back(iv_deck(decks, contexts[c], high, entry.pad, at_high[c], ranges[c], name(c, "iv_high")));
-            second.push_back(iv_deck(decks, contexts[c], driven, entry.pad, at_low[c], ranges[c], name(c, "iv_low")));
-            second.push_back(iv_deck(decks, contexts[c], tri, entry.pad, at_tri[c], ranges[c], name(c, "iv_tri")));
-            second.push_back(ac_deck(decks, contexts[c], tri, entry.pad, at_tri[c], band, name(c, "ac")));
-        }
-        second.push_back(
-            threshold_deck(decks, contexts[0], input, entry.pad, entry.input, at_input, name(0, "thresholds")));
+        const std::vector<deck::Deck> second = job.second(decks, at_high, at_low, at_tri, at_input);
+        const auto& ranges = job.ranges;
         const auto second_run = run_longest_first(second, options, cache, label + " stage 2", out);
         for (std::size_t k = 0; k < second.size(); ++k)
             outcome[second[k].name] = second_run[k];

@@ -75,8 +75,10 @@ CompReading read_c_comp(const AcBand& band, const std::map<std::string, double>&
 // V-T INTO A FIXTURE
 // One deck a fixture: after the power-up the data input rises, then falls, each edge waiting for
 // PAD to settle; PAD is sampled from each input 50% crossing
+// PAD is read between ngspice's own time points at each sample, so the samples can be finer than
+// the largest step
 struct VtTiming {
-    double first_edge, second_edge, window, stop, sample_step, ramp;   // ns
+    double first_edge, second_edge, window, stop, sample_step, max_step, ramp;   // ns
 };
 VtTiming vt_timing(double pace, double window);
 std::size_t vt_samples(const VtTiming& timing);
@@ -134,6 +136,10 @@ double settled_level(const ibis::Model& model, ibis::Column column, bool high, d
                      double vddio);
 // The current that a written I-V table gives at a voltage, linear between rows; NaN outside
 double table_current(const ibis::IvTable& table, ibis::Column column, double voltage);
+
+struct Setup;
+// Every deck that ixems ibis runs for the sample, by cell, for the planner; costs do not depend on any result
+std::map<std::string, std::vector<deck::Deck>> planned_ibis_decks(const Setup& setup, const Options& options);
 
 int build_ibis(const Options& options, std::ostream& out);
 

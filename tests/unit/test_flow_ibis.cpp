@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "config/error.hpp"
+#include "flow/characterise.hpp"
 #include "flow/ibis.hpp"
 
 using ixems::InputError;
@@ -306,4 +307,14 @@ TEST(FlowIbisTables, SettledLevelsOfALinearBufferByHand)
             std::reverse(table.current.begin(), table.current.end());
         }
     EXPECT_THROW(settled_level(wrong, ibis::typ, true, 50.0, 0.0, 3.3), InputError);
+}
+
+// PLAN ALLOWANCE
+
+TEST(FlowIbisPlan, AllowanceJustPastFailsJustInsidePasses)
+{
+    EXPECT_EQ(over_allowance("the IBIS model", 19.99, 20.0), "");
+    EXPECT_EQ(over_allowance("the IBIS model", 20.0, 20.0), "");
+    EXPECT_TRUE(has(over_allowance("the IBIS model", 20.01, 20.0), "the IBIS model takes about 20"));
+    EXPECT_EQ(over_allowance("the IBIS model", 500.0, 0.0), "");   // no allowance set
 }
