@@ -28,6 +28,7 @@ constexpr double kPowerUpStop = 12.0;     // ns; the latches reach their rails b
 constexpr double kPowerUpStep = 0.05;     // ns
 constexpr double kThresholdStep = 0.02;   // V, input sweep; the crossing is read between points
 constexpr double kSettleGap = 1.0;        // ns over which a settled PAD may move by kSettleShare of the swing
+constexpr double kFixtureRise = 9.0;      // ns, when a fixture to a rail starts to rise, after the power-up
 
 ibis::Dense dense_of(const std::vector<double>& x, const std::vector<ibis::Triple>& rows)
 {
@@ -393,7 +394,15 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
     values["input_node"] = node_name(data);
     values["pad_node"] = node_name(pad);
     values["r_fixture"] = number(r_fixture);
-    values["v_fixture"] = number(v_fixture);
+    // A fixture to VDDIO that pulls PAD up through the power-up stalls ngspice's time step (more than
+    // 10 min of one core for the first 12 ns at tt), so that fixture rises only once the driver holds PAD
+    std::ostringstream fixture;
+    if (v_fixture == 0.0)
+        fixture << "0";
+    else
+        fixture << "pwl(0 0 " << spice_seconds(kFixtureRise) << " 0 " << spice_seconds(kFixtureRise + 1.0) << " "
+                << number(v_fixture) << ")";
+    values["v_fixture"] = fixture.str();
     values["vddio_source"] = "v" + node_name("VDDIO");
     values["step"] = spice_seconds(timing.sample_step);
     values["max_step"] = spice_seconds(timing.max_step);

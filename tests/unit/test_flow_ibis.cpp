@@ -151,10 +151,12 @@ TEST(FlowIbisDecks, FixtureDeckSamplesBothEdgesFromTheInputMidpoint)
     const VtTiming timing = vt_timing(1.0, 6.0);
     const auto deck = vt_deck(kit_decks(), setup->context, levels, "OUT", "PAD", 50.0, 3.3, timing, "vt");
     EXPECT_TRUE(has(deck.text, "rfixture pad fixture 50"));
-    EXPECT_TRUE(has(deck.text, "vfixture fixture 0 3.3"));
+    EXPECT_TRUE(has(deck.text, "vfixture fixture 0 pwl(0 0 9e-09 0 1e-08 3.3)"));
     // The first sample sits at the input's 50% crossing, half the ramp after the edge starts
     EXPECT_TRUE(has(deck.text, "meas tran r0 find v(pad) at=1.405e-08")) << deck.text.substr(0, 2000);
     EXPECT_EQ(deck.expects.size(), 2 * vt_samples(timing) + 9);
+    EXPECT_TRUE(has(deck.text, "let ivddio = -i(vvddio)"));
+    EXPECT_TRUE(has(deck.text, "meas tran vddio_peak max ivddio"));
     EXPECT_THROW(vt_timing(0.0, 6.0), InputError);
 }
 

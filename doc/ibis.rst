@@ -1,0 +1,82 @@
+IBIS buffer model
+=================
+
+``ixems ibis --sample S`` writes build/ibis/CELL.ibs with one [Model] for each [[ibis]] entry of the sample. The CI sample holds the push-pull fast output of sky130_fd_io__top_gpiov2, with the typ, min and max columns from the tt, ss and ff_3v6 corners (VDDIO 3.3 V, 3.0 V and 3.6 V). Every deck runs on the prepared extraction in build/netlist, the netlist that the Liberty libraries and signoff use.
+
+Decks
+-----
+
+The model takes two stages of decks. The first stage needs nothing but the netlist, and the second needs the latch records of the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - deck
+     - stage
+     - what it gives
+   * - decks/power_up.sp
+     - 1
+     - the latch and level-shifter nodes of cells/pads.toml (``latch_nodes``) after the power-up sequence, with exactly the static levels of the DC or AC deck that uses the record (driver high, driver low, tri-stated, input mode)
+   * - decks/vt_fixture.sp
+     - 1
+     - PAD into 50 ohm to ground or to VDDIO, sampled every 10 ps from the 50% crossing of each OUT edge, the VDDIO current peak, and ngspice's own 20% to 80% time of each edge
+   * - decks/pad_charge.sp
+     - 1 (typ only)
+     - the tri-stated PAD ramped slowly from 25% to 75% of VDDIO (charge over swing), then held 1 V above VDDIO and 1 V below ground (one point of each clamp)
+   * - decks/iv_sweep.sp
+     - 2
+     - the PAD current from -VDDIO to 2 VDDIO in 25 mV steps, driver high, driver low and tri-stated, and the lowest and highest level of each latch node over the sweep; also the input thresholds, PAD swept up and down in the input mode
+   * - decks/pad_ac.sp
+     - 2
+     - the PAD admittance from 1 MHz to 10 GHz with the driver tri-stated and PAD biased at VDDIO/2
+
+The DC and AC decks have no power-up of their own, so each sets the latch nodes with ``.nodeset`` from the record taken with its own static levels. pd_dis_h and drvhi_h follow OUT through the level shifter, which is why the driven-high and driven-low decks need separate records. A sweep fails when a latch node's lowest or highest level lies more than 10% of VDDIO from its recorded level, which is the same test as reading the node at every point.
+
+A fixture to VDDIO rises from 0 V only at 9 ns, once the power-up has put the driver in charge of PAD. With the fixture pulling PAD up through the power-up, ngspice's time step collapsed (more than 10 minutes of one core for the first 12 ns at tt, against 2 minutes with the delayed fixture).
+
+The V-t decks follow the settle rule of the arc decks. A fixture holds PAD between the rails, so settled means still here: PAD may move by no more than 2% of VDDIO over the last nanosecond before each edge and before the end. Every V-t deck samples the same window at every corner (4 ns at the slowest pace of the three, so 6 ns), which keeps the three columns on one time grid.
+
+Tables
+------
+
+[Pulldown] is the driven-low current less the tri-state current at the same PAD voltage, and [Pullup] the driven-high current less the tri-state current, tabulated against VDDIO minus the PAD voltage. [GND Clamp] is the tri-state current from -VDDIO to VDDIO, and [POWER Clamp] the tri-state current from VDDIO to 2 VDDIO, tabulated against VDDIO minus the PAD voltage. The voltage column is the typ corner's. Each other column looks its own sweep up at the same voltage, or at its own VDDIO minus the table voltage for the rail-referenced tables, and holds NA where its sweep did not reach.
+
+Rows are chosen from the dense sweep. Both ends and the ends of each column's range are kept, and then the point whose linear interpolation between its neighbouring rows misses the sweep by most against its allowance is added, until every point lies within 5% or 0.5 mA. A table that would need more than 100 rows is refused, never cut. The waveforms are placed the same way within 0.5% of VDDIO.
+
+[Ramp] takes the rising edge into 50 ohm to ground and the falling edge into 50 ohm to VDDIO, so that the driver works against the fixture on each edge. C_comp is the median of Im(Y)/omega from 10 MHz to 1 GHz, and the run fails when the impedance's phase at any of those points lies more than 5 degrees from -90 degrees. Vinl and Vinh are the PAD voltages at which IN crosses half its rail on the downward and upward input sweeps (typ only). Vmeas is half of VDDIO, the Liberty's delay threshold, and the reference load is 50 ohm to ground.
+
+Second figures
+--------------
+
+No signoff check simulates the IBIS model, so each kind of figure is held against a second simulation at one point. ``ixems ibis`` prints each with its limit and fails when one misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - figure
+     - held against
+     - limit
+   * - [Pullup] relative to the rail
+     - the settled high level into 50 ohm to ground that the written tables give, against the V-t run's, at each corner
+     - 2% of VDDIO
+   * - [Pulldown]
+     - the settled low level into 50 ohm to VDDIO, the same way
+     - 2% of VDDIO
+   * - [GND Clamp], [POWER Clamp]
+     - the held currents of the charge deck, 1 V below ground and 1 V above VDDIO, at typ
+     - 5% or 0.5 mA
+   * - C_comp
+     - charge over swing on the slow ramp, less the DC current, at typ
+     - 20%
+   * - [Ramp]
+     - ngspice's own 20% to 80% measure of the same edge, at each corner
+     - 5%
+
+A pull-up table written against ground, or a table swapped with another, moves a settled level by volts, and a factor of 2 in C_comp or the ramp is far outside its limit.
+
+The second parser
+-----------------
+
+pybis is not served by PyPI (the package of that name is an unrelated client), so pyibis-ami stands in. ``make venv-ibis`` installs it in build/venv-ibis, and tests/ibis_parse.py holds every value that pyibis-ami reads equal to what ``ixems ibis-read`` reads from the same file. pyibis-ami does not read the V-t tables, so those are compared only by our own reader's round-trip tests.

@@ -11,9 +11,9 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 | command | what it does |
 | --- | --- |
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
+| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks and the IBIS model (`ixems ibis`, then the second parser on the written file), the pending list, and a last line `N passed, M failed` |
 
-`.ci/run` installs the Debian packages (CMake, g++, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`.
+`.ci/run` installs the Debian packages (CMake, g++, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
 
 The tools that the project needs and does not install are ngspice 45, OpenSTA (`sta`), Yosys, Magic (through signoff's extractor), the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which also extracts the kit's layout (`signoff extract`). Only a last line `SIGNOFF PASS` from `signoff run signoff/pads.toml` means signed off. `SIGNOFF OPEN` means that every failed item stands on signoff/pending.
 
@@ -30,6 +30,8 @@ Results are kept in an SQLite database keyed by the SHA-256 of the deck text, of
 | `ixems plan --sample S` | every deck with its cost in simulated nanoseconds, the total, and the estimated minutes of each corner on its workers from the cell's measured `rate` in cells/pads.toml; refuses a deck over `--bound`, a total over `--allowance` (ns) and a longest corner over `--allowance-minutes` |
 | `ixems characterise --sample S [--corner C]` | build/netlist/CELL.spice (the extraction with netlist/substitutions.toml applied), build/lib/CORNER/CELL.lib, build/lib/CORNER/arcs.json (grids, side levels, pace and settle share of each arc); with `--corner` its workers use build/run/CORNER, so corners can run side by side |
 | `ixems check --sample S [--corner C]` | build/check/*.json; each figure with its limit and PASS or FAIL |
+| `ixems ibis --sample S` | build/ibis/CELL.ibs with one [Model] for each [[ibis]] entry of the sample (typ, min and max columns), and build/check/ibis.json with the figures that hold each kind of IBIS value against a second simulation; its workers use build/run/ibis |
+| `ixems ibis-read FILE` | every table of an .ibs file as our reader reads it, as JSON |
 
 Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--build`, `--workers` (default 2), `--launcher` (a prefix that starts each ngspice run, such as a cluster's job launcher; tested here only empty) and `--max-decks`.
 
