@@ -19,6 +19,7 @@ vpad {pad_node} 0 0
 xdut {ports} {cell}
 
 .control
+save {saved}
 dc vpad {start} {stop} {step}
 let ipad = -i(vpad)
 {measures}

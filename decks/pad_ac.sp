@@ -19,6 +19,7 @@ vpad {pad_node} 0 dc {pad_bias} ac 1
 xdut {ports} {cell}
 
 .control
+save {saved}
 op
 {op_measures}
 ac dec {per_decade} {f_start} {f_stop}

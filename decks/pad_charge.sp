@@ -19,6 +19,7 @@ vpad {pad_node} 0 pwl({ramp})
 xdut {ports} {cell}
 
 .control
+save {saved}
 tran {step} {stop}
 let ipad = -i(vpad)
 {measures}

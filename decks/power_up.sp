@@ -19,6 +19,7 @@ vpad {pad_node} 0 {pad_bias}
 xdut {ports} {cell}
 
 .control
+save {saved}
 tran {step} {stop}
 {measures}
 quit

@@ -21,6 +21,7 @@ vfixture fixture 0 {v_fixture}
 xdut {ports} {cell}
 
 .control
+save {saved}
 tran {step} {stop} 0 {max_step}
 let ivddio = -i({vddio_source})
 {measures}

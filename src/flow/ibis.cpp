@@ -58,6 +58,24 @@ std::string static_text(const CellContext& context, const std::map<std::string, 
     return text.str();
 }
 
+// Only what the measures read is kept: a meas over a plot of every node of the extraction took
+// minutes each, so 400 of them held one sweep for over 25 minutes
+std::string saved_latches(const std::vector<std::string>& nodes)
+{
+    std::string text;
+    for (const auto& node : nodes)
+        text += " " + latch_node(node);
+    return text;
+}
+
+std::string saved_latches(const LatchLevels& latches)
+{
+    std::vector<std::string> nodes;
+    for (const auto& [node, level] : latches)
+        nodes.push_back(node);
+    return saved_latches(nodes);
+}
+
 std::string nodeset_text(const LatchLevels& latches)
 {
     if (latches.empty())
@@ -110,6 +128,7 @@ deck::Deck power_up_deck(const IbisDecks& decks, const CellContext& context, con
     values["pad_bias"] = number(pad_bias);
     values["step"] = spice_seconds(kPowerUpStep);
     values["stop"] = spice_seconds(kPowerUpStop);
+    values["saved"] = saved_latches(context.cell->latch_nodes).substr(1);
 
     std::ostringstream measures;
     deck::Deck deck;
@@ -186,6 +205,7 @@ deck::Deck iv_deck(const IbisDecks& decks, const CellContext& context, const std
 {
     auto values = dc_values(context, levels, pad, latches);
     values["title"] = "I-V sweep " + name;
+    values["saved"] = "i(vpad)" + saved_latches(latches);
     values["start"] = number(range.start);
     values["stop"] = number(range.stop);
     values["step"] = number(range.step);
@@ -248,6 +268,7 @@ deck::Deck threshold_deck(const IbisDecks& decks, const CellContext& context, co
     const double vddio = vddio_of(context);
     const double half = 0.5 * pin_voltage(context, in_pin);
     values["title"] = "input thresholds " + name;
+    values["saved"] = "i(vpad) v(" + node_name(in_pin) + ")";
     values["start"] = "0";
     values["stop"] = number(vddio);
     values["step"] = number(kThresholdStep);
@@ -292,6 +313,7 @@ deck::Deck ac_deck(const IbisDecks& decks, const CellContext& context, const std
 {
     auto values = dc_values(context, levels, pad, latches);
     values["title"] = "PAD admittance " + name;
+    values["saved"] = "i(vpad)" + saved_latches(latches);
     values["pad_bias"] = number(0.5 * vddio_of(context));
     values["per_decade"] = std::to_string(band.per_decade);
     values["f_start"] = number(band.f_start);
@@ -391,6 +413,7 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
     const double vddio = vddio_of(context);
     const std::string out = "v(" + node_name(pad) + ")";
     values["title"] = "V-t into " + number(r_fixture) + " ohm to " + number(v_fixture) + " V, " + name;
+    values["saved"] = out + " i(v" + node_name("VDDIO") + ")";
     values["input_node"] = node_name(data);
     values["pad_node"] = node_name(pad);
     values["r_fixture"] = number(r_fixture);
@@ -529,6 +552,7 @@ deck::Deck charge_deck(const IbisDecks& decks, const CellContext& context, const
     const double from = plan.from_share * vddio, to = plan.to_share * vddio;
     const double above = vddio + plan.above_rail, below = plan.below;
     values["title"] = "PAD charge over swing and clamp spots " + name;
+    values["saved"] = "i(vpad)";
     values["pad_node"] = node_name(pad);
     values["step"] = spice_seconds(0.05);
     values["stop"] = spice_seconds(t.stop);

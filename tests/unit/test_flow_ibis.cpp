@@ -127,6 +127,7 @@ TEST(FlowIbisDecks, SweepDeckSetsTheLatchesAndMeasuresEveryPoint)
     EXPECT_TRUE(has(deck.text, "vout out 0 1.8"));
     EXPECT_EQ(deck.expects.size(), 397u + 2u);
     EXPECT_TRUE(has(deck.text, "meas dc i_396 find ipad at=6.6"));
+    EXPECT_TRUE(has(deck.text, "save i(vpad) v(xdut.xopath_q0_drvhi_h)\n"));
 }
 
 TEST(FlowIbisDecks, PowerUpNeedsLatchNodes)
@@ -156,6 +157,7 @@ TEST(FlowIbisDecks, FixtureDeckSamplesBothEdgesFromTheInputMidpoint)
     EXPECT_TRUE(has(deck.text, "meas tran r0 find v(pad) at=1.405e-08")) << deck.text.substr(0, 2000);
     EXPECT_EQ(deck.expects.size(), 2 * vt_samples(timing) + 9);
     EXPECT_TRUE(has(deck.text, "let ivddio = -i(vvddio)"));
+    EXPECT_TRUE(has(deck.text, "save v(pad) i(vvddio)\n"));
     EXPECT_TRUE(has(deck.text, "meas tran vddio_peak max ivddio"));
     EXPECT_THROW(vt_timing(0.0, 6.0), InputError);
 }
