@@ -4,7 +4,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 IXEMS := $(CMAKE_BUILD)/ixems
 VENV_IBIS := $(BUILD)/venv-ibis
 
-.PHONY: all ixems extract characterise check plan venv-ibis clean
+.PHONY: all ixems extract characterise check plan venv-ibis ibis clean
 
 all: ixems
 
@@ -24,6 +24,11 @@ extract: ixems
 characterise: extract
 	$(IXEMS) characterise --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
 	$(IXEMS) check --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
+
+# The IBIS model (not in CI yet), then the second parser on the written file
+ibis: extract venv-ibis
+	$(IXEMS) ibis --sample cells/sample_ibis.toml
+	$(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/sky130_fd_io__top_gpiov2.ibs --ixems $(IXEMS)
 
 plan: ixems
 	$(IXEMS) plan --sample cells/sample_ci.toml

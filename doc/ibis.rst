@@ -1,7 +1,7 @@
 IBIS buffer model
 =================
 
-``ixems ibis --sample S`` writes build/ibis/CELL.ibs with one [Model] for each [[ibis]] entry of the sample. The CI sample holds the push-pull fast output of sky130_fd_io__top_gpiov2, with the typ, min and max columns from the tt, ss and ff_3v6 corners (VDDIO 3.3 V, 3.0 V and 3.6 V). Every deck runs on the prepared extraction in build/netlist, the netlist that the Liberty libraries and signoff use.
+``ixems ibis --sample S`` writes build/ibis/CELL.ibs with one [Model] for each [[ibis]] entry of the sample, and ``make ibis`` runs it on cells/sample_ibis.toml and then the second parser on the written file. That sample holds the push-pull fast output of sky130_fd_io__top_gpiov2, with the typ, min and max columns from the tt, ss and ff_3v6 corners (VDDIO 3.3 V, 3.0 V and 3.6 V). Every deck runs on the prepared extraction in build/netlist, the netlist that the Liberty libraries and signoff use.
 
 Decks
 -----
@@ -80,3 +80,10 @@ The second parser
 -----------------
 
 pybis is not served by PyPI (the package of that name is an unrelated client), so pyibis-ami stands in. ``make venv-ibis`` installs it in build/venv-ibis, and tests/ibis_parse.py holds every value that pyibis-ami reads equal to what ``ixems ibis-read`` reads from the same file. pyibis-ami does not read the V-t tables, so those are compared only by our own reader's round-trip tests.
+
+Cost, and why the model is not in CI yet
+----------------------------------------
+
+The decks keep only the vectors that their measures read (``save``). Without that, each ``meas`` worked over the plot of every node of the extraction, and the 407 measures of one sweep held it for over 25 minutes.
+
+The I-V sweeps are still the cost. Under the project's ngspice settings (the run folders' .spiceinit sets ``ngbehavior=hsa``), every point of a sweep on the extraction falls back to dynamic gmin stepping, about 4 s of one core a point, and the driven-high sweep at tt (397 points) took about 21 minutes. The same deck without ``hsa`` took 2 minutes 14 s, with gmin stepping only at the first point. Raising ``itl2`` to 1000, ``rshunt`` of 1 Tohm, a larger ``gmin``, looser ``abstol`` and ``vntol`` and ``hs`` without ``a`` left the stepping at every point, and the sparse solver in place of KLU ran out the 15 minutes allowed. The model's nine sweeps and the input-threshold sweep need about three core-hours, far beyond the CI budget, so the model stays out of the CI sample (signoff/pending, ixems:ibis:ci) until its sweeps converge without stepping. The first stage (power-up records, V-t runs, the charge deck) took between 20 s and 150 s a deck.

@@ -6,7 +6,6 @@ BUILD=${BUILD:-build}
 IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
-IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-20}
 passed=0
 failed=0
 declare -a failures=()
@@ -37,8 +36,8 @@ item "extract" $?
 elapsed "extraction" "$start"
 
 # PLAN
-stage "plan of the CI sample (allowance $ALLOWANCE_MIN min a corner and $IBIS_ALLOWANCE_MIN min for IBIS, on two workers)"
-"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN" --ibis-allowance-minutes "$IBIS_ALLOWANCE_MIN"
+stage "plan of the CI sample (allowance $ALLOWANCE_MIN min on two workers)"
+"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN"
 item "plan within the CI allowance" $?
 
 # CHARACTERISE
@@ -86,12 +85,6 @@ signoff_start=$(date +%s)
 ( TIMEFORMAT='signoff: %R s wall, %U s user and %S s system CPU'; time signoff run signoff/pads.toml > "$BUILD/signoff.out" 2>&1 ) 2> "$BUILD/signoff.time" &
 signoff_pid=$!
 
-# The IBIS model needs only the prepared netlist, so it runs beside signoff too, yielding to it
-stage "IBIS model, started in the background"
-ibis_start=$(date +%s)
-nice -n 5 "$IXEMS" ibis --sample "$SAMPLE" > "$BUILD/ibis.out" 2>&1 &
-ibis_pid=$!
-
 # The second run finds every deck in the cache and leaves every file as it was
 stage "characterise again from the cache"
 "$IXEMS" characterise --sample "$SAMPLE" > "$BUILD/characterise-again.out" 2>&1
@@ -116,24 +109,6 @@ else
     [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "own checks exit status" 1
 fi
 elapsed "own checks" "$start"
-
-stage "waiting for the IBIS model"
-wait "$ibis_pid"
-status=$?
-cat "$BUILD/ibis.out"
-counts=$(grep -E '^ibis: [0-9]+ passed, [0-9]+ failed' "$BUILD/ibis.out" | tail -n 1)
-if [ -z "$counts" ]; then
-    item "IBIS model (no summary line, exit $status)" 1
-else
-    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts" | tr -d ',')
-    passed=$((passed + p)); failed=$((failed + f))
-    [ "$f" -gt 0 ] && failures+=("IBIS figures: $f")
-    [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "IBIS model exit status" 1
-fi
-elapsed "IBIS model" "$ibis_start"
-ibis_file="$BUILD/ibis/sky130_fd_io__top_gpiov2.ibs"
-"$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$ibis_file" --ixems "$IXEMS"
-item "second parser (pyibis-ami) reads every table of $ibis_file as ixems does" $?
 
 stage "waiting for signoff"
 wait "$signoff_pid"

@@ -76,13 +76,14 @@ Sample read_sample(const std::string& path)
             throw InputError(at_line(path, line_of(node)) + "unknown key '" + std::string(key.str()) + "'");
     }
     const toml::array* arcs = root["arc"].as_array();
-    if (!arcs || arcs->empty())
-        throw InputError(at_line(path, 0) + "no [[arc]] entry");
+    if ((!arcs || arcs->empty()) && !root["ibis"].as_array())
+        throw InputError(at_line(path, 0) + "no [[arc]] or [[ibis]] entry");
 
     static const std::set<std::string> known = {"cell", "name", "mode", "input", "output", "timing_type",
                                                 "timing_sense", "when", "corners", "slews", "loads",
                                                 "side_pins"};
-    for (const auto& node : *arcs) {
+    static const toml::array no_arcs;
+    for (const auto& node : arcs ? *arcs : no_arcs) {
         const toml::table* table = node.as_table();
         if (!table)
             throw InputError(at_line(path, line_of(node)) + "[[arc]] must be a table");

@@ -150,8 +150,11 @@ TEST(FlowSample, RealSampleLoads)
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 3u);
-    ASSERT_EQ(sample.ibis.size(), 1u);
-    const auto& model = sample.ibis.front();
+    EXPECT_TRUE(sample.ibis.empty());
+    const Sample ibis_sample = read_sample(kSource + "/cells/sample_ibis.toml");
+    EXPECT_TRUE(ibis_sample.arcs.empty());
+    ASSERT_EQ(ibis_sample.ibis.size(), 1u);
+    const auto& model = ibis_sample.ibis.front();
     EXPECT_EQ(model.model, "gpiov2_pp_fast");
     EXPECT_EQ(model.tri_state_mode, "tri_state");
     EXPECT_EQ(model.input_mode, "input");
@@ -184,6 +187,7 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"ibis_negative_package.toml:14: ", "'c_pkg_pf' of 0 or more"},
         {"ibis_long_name.toml:14: ", "longer than IBIS allows"},
         {"ibis_unknown_key.toml:30: ", "unknown key 'extra'"},
+        {"nothing_to_build.toml: ", "no [[arc]] or [[ibis]] entry"},
     };
     for (const auto& [where, cause] : cases) {
         const std::string file = where.substr(0, where.find(':'));

@@ -1,0 +1,1 @@
+# a sample with nothing to build

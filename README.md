@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library (an IBIS buffer model and an ICEM supply-network and current-activity model follow). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at the tt and ss corners and the extrapolated cold corner (-55 C), characterised on a C-only extraction of the kit's own layout (doc/liberty.rst says why). Every corner that CI builds is signed off by the same `signoff run` in CI. The ff tables miss the kit's medians, so no ff library is written. What is not built yet is listed, row by row, in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at the tt and ss corners and the extrapolated cold corner (-55 C), characterised on a C-only extraction of the kit's own layout (doc/liberty.rst says why). Every corner that CI builds is signed off by the same `signoff run` in CI. The ff tables miss the kit's medians, so no ff library is written. `make ibis` builds the IBIS buffer model of the push-pull fast output (doc/ibis.rst), which is not in CI yet because its DC sweeps take hours on the extraction. What is not built yet is listed, row by row, in signoff/pending.
 
 ## Set-up and use
 
@@ -11,7 +11,9 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 | command | what it does |
 | --- | --- |
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks and the IBIS model (`ixems ibis`, then the second parser on the written file), the pending list, and a last line `N passed, M failed` |
+| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
+
+`make ibis` builds the IBIS model of cells/sample_ibis.toml into build/ibis and then runs the second parser on the written file. It takes about three core-hours and is not part of CI yet.
 
 `.ci/run` installs the Debian packages (CMake, g++, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
 
