@@ -3,6 +3,9 @@
 .include {netlist}
 .temp {temp}
 .option noinit klu method=gear reltol=1e-3
+* A 1 Gohm shunt at every node lets each DC point converge from the one before, where it
+* otherwise fell back to gmin stepping at every point; it moved the PAD current by 1 ppm at tt
+.option rshunt=1e9
 
 * SUPPLIES
 {supplies}

@@ -121,7 +121,7 @@ The critical path is characterisation (11.1 minutes) and then signoff's longest 
      - as above, with the input transitions capped at 25 ns
    * - IBIS tables and playback at tt, ss and ff_3v6
      - beside signoff
-     - 60 core-minutes
+     - 60 core-minutes. Measured for the tables alone (``ixems ibis`` on cells/sample_ibis.toml, run by hand with four workers beside the full tt run): the 17 decks of the first stage took 20 s to 150 s each, about 20 core-minutes in all, but the I-V sweeps take gmin stepping at every point and the driven-high sweep at tt took about 21 minutes, so the second stage needs about three core-hours. The model stays out of CI until the sweeps converge without stepping (doc/ibis.rst, signoff/pending ixems:ibis:ci)
    * - ICEM fit and de-embedding (two pads at tt)
      - beside signoff
      - 40 core-minutes

@@ -122,6 +122,7 @@ TEST(FlowIbisDecks, SweepDeckSetsTheLatchesAndMeasuresEveryPoint)
                               iv_range(3.3, 0.025), "sweep");
     EXPECT_TRUE(has(deck.text, ".nodeset v(xdut.xopath_q0_drvhi_h)=3.3")) << deck.text;
     EXPECT_TRUE(has(deck.text, "dc vpad -3.3 6.6 0.025"));
+    EXPECT_TRUE(has(deck.text, ".option rshunt=1e9\n"));
     EXPECT_TRUE(has(deck.text, "venable_h enable_h 0 3.3"));   // power-up pins held, no power-up
     EXPECT_FALSE(has(deck.text, "pwl"));
     EXPECT_TRUE(has(deck.text, "vout out 0 1.8"));
