@@ -1,6 +1,6 @@
 # Full tt run of the OUT to PAD fast arc
 
-sky130_fd_io__top_gpiov2.lib here was written by `make characterise CORNER=tt` (that is `ixems characterise --sample cells/sample_full.toml --corner tt`, then `ixems check` on the same sample) at commit 0f93e69, with IXEMS_CACHE outside the work tree, on the eight-core machine beside other work. The library code has not changed since that commit. The run started from an empty cache and simulated 47 decks (about 15,650 simulated ns) in four stages, and its checks ran 2 more decks (596 ns).
+sky130_fd_io__top_gpiov2.lib here was written by `make characterise CORNER=tt` (that is `ixems characterise --sample cells/sample_full.toml --corner tt`, then `ixems check` on the same sample) at commit 0f93e69, with IXEMS_CACHE outside the work tree, on the eight-core machine beside other work. The library code has not changed since that commit. The run started from an empty cache and simulated 47 decks (about 15,630 simulated ns) in four stages, and its checks ran 2 more decks (596 ns).
 
 ## Grid
 
