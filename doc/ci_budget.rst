@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit 578aadf beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine. It ended with ``242 passed, 0 failed`` and exit 0 after 3119 s (52.0 minutes). A second clean-clone run, of commit f747cb6, which changes only documents, results and a pending row, wrote byte-identical libraries and ended the same way after 3955 s; it shared the machine with six ngspice workers of the full tt run for most of its time, so its times are not the budget's.
+CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit e6e05ee beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine. It ended with ``305 passed, 0 failed`` and exit 0 after 3041 s (50.7 minutes). It shared the machine with a hand run of ``ixems ibis`` (three or four ngspice workers at nice 5 to 19) and with the check stage of the full tt run (two workers at nice 10), so its times are upper bounds. The run before it, of commit 578aadf on a quiet machine, took 3119 s.
 
 How make check is arranged
 --------------------------
@@ -19,33 +19,37 @@ Stages of the last run
      - CPU time
      - what sets it
    * - apt-get check and CMake build (``-j`` nproc)
-     - 50 s
+     - 58 s
      - not recorded
      - the packages were already installed on this machine; a fresh machine adds their download
-   * - unit tests (180 ctest cases), beside the next two stages
-     - 35 s of ctest, not on the critical path
-     - about 35 s (FlowHand runs ngspice for about 30 s)
+   * - pyibis-ami into build/venv-ibis (``make venv-ibis``)
+     - 43 s
+     - not recorded
+     - the download from PyPI
+   * - unit tests (243 ctest cases), beside the next two stages
+     - 36 s of ctest, not on the critical path
+     - about 36 s (FlowHand runs ngspice for about 33 s)
      - FlowHand.MeasuresMatchTheWaveform
    * - extraction
-     - 38 s
-     - about 38 s
+     - 37 s
+     - about 37 s
      - Magic on one cell
    * - characterisation, three processes side by side
-     - 666 s (ss 518 s, tt 618 s, cold 666 s)
-     - at most 2 x 1802 s = 3604 s (two workers a corner over each corner's wall; the processes' own CPU time was not recorded)
+     - 606 s
+     - at most 2 x 1818 s = 3636 s (two workers a corner over each corner's wall)
      - tt: 576 simulated ns in 7 decks, ss: 537 ns in 7 decks, cold: 495 ns in 7 decks, each as a probe stage and one pass
    * - cached second run, beside signoff
      - a few seconds
      - a few seconds
      - netlist preparation and 21 cache hits
    * - our own checks, beside signoff
-     - 654 s
-     - at most 2 x 654 s = 1308 s
-     - three unseen-point decks and three stand-in decks of 163 simulated ns
+     - 958 s
+     - at most 2 x 958 s = 1916 s
+     - three unseen-point decks and three stand-in decks of 163 simulated ns, at nice 10 beside signoff and the hand runs
    * - signoff
-     - 2361 s
-     - 9294 s user and 16 s system (bash's ``time`` over signoff and its children)
-     - its logic run at cold (2355 s)
+     - 2296 s
+     - 8705 s user and 17 s system (bash's ``time`` over signoff and its children)
+     - its logic run at cold (2290 s)
 
 signoff's runs
 --------------
@@ -60,24 +64,24 @@ signoff starts one ngspice run a check and corner, all six at once. ``python3 to
      - wall s
    * - arcs, tt
      - 227.6
-     - 832
+     - 688
    * - arcs, ss
      - 320.8
-     - 814
+     - 677
    * - arcs, cold
      - 181.6
-     - 856
+     - 735
    * - logic, tt
      - 1766.7
-     - 2232
+     - 2147
    * - logic, ss
      - 2388.0
-     - 2213
+     - 2191
    * - logic, cold
      - 1289.7
-     - 2355
+     - 2290
 
-The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.93 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
+The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.92 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
 
 What sets signoff's logic step
 ------------------------------
@@ -105,7 +109,7 @@ The step is set by the pad's own delays at the corner, so it can only grow as ar
 Allowance of the parts still to come
 ------------------------------------
 
-The critical path is characterisation (11.1 minutes) and then signoff's longest logic run (39 minutes), so 8 minutes are left on it. During signoff's run about 8 x 2361 - 9310 - 1308 = 8300 core-seconds of the machine are free (about 140 core-minutes), which parts that signoff does not read can use, at a lower priority, without lengthening CI. Parts that signoff reads must be built before it starts, and so add to the characterisation stage.
+The critical path is the build and the pyibis-ami download (1.7 minutes), the extraction and characterisation (10.7 minutes) and then signoff's longest logic run (38 minutes), so about 9 minutes are left on it. During signoff's run about 8 x 2296 - 8722 - 1916 = 7700 core-seconds of the machine are free (about 128 core-minutes), which parts that signoff does not read can use, at a lower priority, without lengthening CI. Parts that signoff reads must be built before it starts, and so add to the characterisation stage.
 
 .. list-table::
    :header-rows: 1
@@ -140,4 +144,4 @@ These allowances are estimates from the rates above, not measurements; each part
 A two-core machine
 ------------------
 
-The CPU time of the last run was about 14,300 core-seconds (signoff 9,310, characterisation at most 3,600, our checks at most 1,300, the rest under 200). On two cores that is at least 2 hours, and signoff alone, with six ngspice runs sharing two cores, would take about 78 minutes. CI on a two-core machine would therefore miss the 60 minutes by far; the budget above holds only for the 8-core machine.
+The CPU time of the last run was about 14,500 core-seconds (signoff 8,720, characterisation at most 3,640, our checks at most 1,920, the rest under 300). On two cores that is at least 2 hours, and signoff alone, with six ngspice runs sharing two cores, would take about 78 minutes. CI on a two-core machine would therefore miss the 60 minutes by far; the budget above holds only for the 8-core machine.
