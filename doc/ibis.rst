@@ -88,4 +88,4 @@ The decks keep only the vectors that their measures read (``save``). Without tha
 
 The I-V sweeps are still the cost. Under the project's ngspice settings (the run folders' .spiceinit sets ``ngbehavior=hsa``), every point of a sweep on the extraction falls back to dynamic gmin stepping, about 4 s of one core a point, and the driven-high sweep at tt (397 points) took about 21 minutes. The same deck without ``hsa`` took 2 minutes 14 s, with gmin stepping only at the first point. Raising ``itl2`` to 1000, ``rshunt`` of 1 Tohm, a larger ``gmin``, looser ``abstol`` and ``vntol`` and ``hs`` without ``a`` left the stepping at every point, and the sparse solver in place of KLU ran out the 15 minutes allowed. The model's nine sweeps and the input-threshold sweep need about three core-hours, far beyond the CI budget, so the model stays out of the CI sample (signoff/pending, ixems:ibis:ci) until its sweeps converge without stepping.
 
-A shunt of 1 Gohm from every node to ground (``.option rshunt=1e9``) brought the stepping down to 4 of 41 points on the driven-high sweep from 0 V to 1 V at tt, and it moved the PAD current at 0 V, 0.5 V and 1 V by at most 0.25 uA in 30 mA (-33.91832 mA against -33.91836 mA at 0 V). The DC and AC decks now carry that shunt. Its gain in time over a whole sweep has not been measured yet. The first stage (power-up records, V-t runs, the charge deck) took between 20 s and 150 s a deck.
+A shunt of 1 Gohm from every node to ground (``.option rshunt=1e9``) brought the stepping down to 4 of 41 points on the driven-high sweep from 0 V to 1 V at tt, and it moved the PAD current at 0 V, 0.5 V and 1 V by at most 0.25 uA in 30 mA (-33.91832 mA against -33.91836 mA at 0 V). The DC and AC decks now carry that shunt. Its gain over a whole sweep is not measured: a run of the second stage with the shunt, at nice 5 beside a CI run, had not finished the three ff_3v6 sweeps (433 points each, -3.6 V to 7.2 V) after 27 minutes and was stopped. The first stage (power-up records, V-t runs, the charge deck) took between 20 s and 150 s a deck.
