@@ -63,8 +63,8 @@ TEST(IbisReader, OrdinaryFileWithUnitsCommentsAndSkippedKeywords)
     EXPECT_EQ(file.ibis_version, "5.0");
     EXPECT_EQ(file.file_name, "ordinary.ibs");
     EXPECT_EQ(file.file_rev, "0.3");
-    EXPECT_EQ(file.date, "written by hand");
-    EXPECT_EQ(file.source, "Hand-written test input on two lines.");
+    EXPECT_EQ(file.date, "a test input of the reader");
+    EXPECT_EQ(file.source, "Test input of the reader on two lines.");
     EXPECT_EQ(file.notes, (std::vector<std::string>{"First note.", "", "Third note, after a blank one."}));
     EXPECT_FALSE(file.typ_only);
 

@@ -1,5 +1,5 @@
 |
-| Hand-written IBIS 5.0 file in the subset that ixems reads, in the looser
+| An IBIS 5.0 test file in the subset that ixems reads, in the looser
 | forms other tools write: scale letters and units, "=" or spaces, comments
 | after values, keywords that ixems skips.
 |
@@ -7,8 +7,8 @@
 [Comment Char] |_char
 [File name]  ordinary.ibs
 [File Rev]   0.3
-[Date]       written by hand
-[Source]     Hand-written test input
+[Date]       a test input of the reader
+[Source]     Test input of the reader
              on two lines.
 [Notes]
 First note.
