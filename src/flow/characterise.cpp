@@ -309,7 +309,7 @@ int plan(const Options& options, std::ostream& out)
             add(unseen, "unseen", input);
         }
     }
-    // The IBIS model runs as one process of its own, beside the corners
+    // make ibis runs the IBIS decks as one process of its own, outside the corners' stage
     for (const auto& [cell, decks] : planned_ibis_decks(setup, options)) {
         for (const auto& d : decks) {
             plan.decks.push_back(d);
@@ -319,7 +319,7 @@ int plan(const Options& options, std::ostream& out)
     deck::print_plan(plan, out);
 
     // Each corner runs as its own process with its own workers, so the longest corner sets the time.
-    // The IBIS model runs beside signoff, after the corners, so it has its own allowance.
+    // The IBIS decks are not part of that stage, so they have their own allowance.
     double longest = 0.0, all = 0.0, ibis_minutes = 0.0;
     for (const auto& [part_name, cells] : parts) {
         double minutes = 0.0, ns = 0.0;
