@@ -29,7 +29,30 @@ The ``when`` of each arc keeps the kit's form, which does not name INP_DIS, beca
 Corners
 -------
 
-The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The ff tables were built and missed the kit's ff_n40C_1v95_5v50 medians by more than the limit (cell_rise 10.4%, cell_fall 14.0%, rise_transition 22.2%, fall_transition 22.0% at the kit's 14 points inside our table, in the clean-clone run at 130036b), while their unseen points held within 2.1%, so the method reproduces our own runs there but our runs and the kit's disagree at 5.5 V. No ff library is written, and the corner stands on signoff/pending with these figures. The cold library says in its header and in the comment of its cell that it is extrapolated below the models' -40 C limit, every check figure of that corner says so in its detail, and results/report.md marks the corner. The kit ships no Liberty at -55 C, so the kit median is reported there as not applicable, with that reason, and never as a pass. The unseen points hold at every corner.
+The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The ff tables were built and missed the kit's ff_n40C_1v95_5v50 medians by more than the limit (cell_rise 10.4%, cell_fall 14.0%, rise_transition 22.2%, fall_transition 22.0% at the kit's 14 points inside our table, in the clean-clone run at 130036b), while their unseen points held within 2.1%, so the method reproduces our own runs there but our runs and the kit's disagree at 5.5 V. No ff library is written, and the corner stands on signoff/pending with these figures. A probe separated part of the gap. Four points of the ff grid (0.01 and 1.5 ns, 1.18 and 15.6 pF, decks written by ``ixems plan --write-decks`` at 7c7907b and run by hand) were run once with the combined models and once with the original micro-binned models of libs.tech/ngspice, and compared with the kit at the same points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table class
+     - combined models
+     - libs.tech/ngspice models
+   * - cell_rise
+     - +9.9% to +12.9%
+     - -1.0% to +1.0%
+   * - cell_fall
+     - +15.2% to +17.1%
+     - +6.7% to +8.5%
+   * - rise_transition
+     - +4.5% to +35.3%
+     - -6.1% to +19.4%
+   * - fall_transition
+     - +19.7% to +35.0%
+     - +15.3% to +30.3%
+
+The same probe at tt and ss with the libs.tech/ngspice models gave errors of the same size as the combined models of the CI libraries at the same points (within 16% at every point with either set), so the two model sets part mainly at ff. About half of the delay gap at ff follows the model set, but the transitions at the smallest load miss with either set. signoff's arcs check simulates with the combined models, so our tables must be made with them too, and the ff corner stays on the list.
+
+The cold library says in its header and in the comment of its cell that it is extrapolated below the models' -40 C limit, every check figure of that corner says so in its detail, and results/report.md marks the corner. The kit ships no Liberty at -55 C, so the kit median is reported there as not applicable, with that reason, and never as a pass. The unseen points hold at every corner.
 
 Refinement
 ----------
