@@ -25,7 +25,7 @@ characterise: extract
 	$(IXEMS) characterise --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
 	$(IXEMS) check --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
 
-# The IBIS model (not in CI yet), then the second parser on the written file
+# The IBIS model, then the second parser on the written file (make check runs both too)
 ibis: extract venv-ibis
 	$(IXEMS) ibis --sample cells/sample_ibis.toml
 	$(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/sky130_fd_io__top_gpiov2.ibs --ixems $(IXEMS)

@@ -3,9 +3,6 @@
 .include {netlist}
 .temp {temp}
 .option noinit klu method=gear reltol=1e-3
-* A 1 Gohm shunt at every node lets each DC point converge from the one before, where it
-* otherwise fell back to gmin stepping at every point; it moved the PAD current by 1 ppm at tt
-.option rshunt=1e9
 
 * SUPPLIES
 {supplies}
@@ -16,14 +13,16 @@
 * LATCHES AS THE POWER-UP LEFT THEM
 {nodeset}
 
-* SWEPT PAD
-vpad {pad_node} 0 0
+* PAD RAMPED SLOWLY UP AND BACK DOWN
+* The transient starts from the operating point at the first voltage; a .dc sweep of this netlist
+* takes gmin stepping at every point
+vpad {pad_node} 0 pwl({ramp})
 
 xdut {ports} {cell}
 
 .control
 save {saved}
-dc vpad {start} {stop} {step}
+tran {step} {stop} 0 {max_step}
 let ipad = -i(vpad)
 {measures}
 quit

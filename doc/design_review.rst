@@ -89,7 +89,7 @@ First review
      - The Rm sizing run doubled the costliest deck.
      - medium
      - Rm is sized from the VDDIO peak that the V-t deck records.
-     - FlowIbisDecks.FixtureDeckSamplesBothEdgesFromTheInputMidpoint (the V-t deck measures the VDDIO current peak), and ``make ibis``, which prints the peak of each corner in the file's [Notes] (not in CI yet, ixems:ibis:ci). Rm itself waits for the de-embedding (ixems:icem:deembedding).
+     - FlowIbisDecks.FixtureDeckSamplesBothEdgesFromTheInputMidpoint (the V-t deck measures the VDDIO current peak), and ``ixems ibis`` in ``make check``, which prints the peak of each corner and writes it in the file's [Notes] (results/ibis has the committed sample). Rm itself waits for the de-embedding (ixems:icem:deembedding).
 
 Second review
 -------------
@@ -135,7 +135,7 @@ The second review read the revised plan: every model on the extracted layout, DC
      - One power-up record a mode cannot serve both driver tables, because pd_dis_h and drvhi_h follow OUT through the level shifter.
      - high
      - The power-up run uses exactly the DC or AC deck's static pin levels, OUT and OE_N included, and the deck prints the latch nodes at every sweep point.
-     - FlowIbisDecks.SweepDeckSetsTheLatchesAndMeasuresEveryPoint, FlowIbisLatch.JustInsideTheBandPassesJustOutsideFails, FlowIbisLatch.MissingRangeFails and FlowIbisSweep.ReadingNeedsEveryPointAndLatchRange; ``make ibis`` takes a record for each of the driven-high, driven-low, tri-stated and input decks (not in CI yet, ixems:ibis:ci). The sweep deck measures each latch node's lowest and highest level over the sweep, which is the same test as reading it at every point.
+     - FlowIbisDecks.SweepDeckSetsTheLatchesAndRampsBothWays, FlowIbisDecks.SpotDeckIsOneOperatingPoint, FlowIbisLatch.JustInsideTheBandPassesJustOutsideFails, FlowIbisLatch.MissingRangeFails and FlowIbisSweep.ReadingNeedsEveryPointAndLatchRange; ``ixems ibis`` in ``make check`` takes a record for each of the driven-high, driven-low, tri-stated and input decks at every corner that uses it. The ramped sweep measures each latch node's lowest and highest level over both directions, which is the same test as reading it at every point.
    * - R17
      - The CI allowance counted simulated nanoseconds at the schematic's rate, about half the extraction's cost.
      - high

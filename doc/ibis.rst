@@ -26,16 +26,23 @@ The model takes two stages of decks. The first stage needs nothing but the netli
      - the tri-stated PAD ramped slowly from 25% to 75% of VDDIO (charge over swing), then held 1 V above VDDIO and 1 V below ground (one point of each clamp)
    * - decks/iv_sweep.sp
      - 2
-     - the PAD current from -VDDIO to 2 VDDIO in 25 mV steps, driver high, driver low and tri-stated, and the lowest and highest level of each latch node over the sweep; also the input thresholds, PAD swept up and down in the input mode
+     - the PAD current from -VDDIO to 2 VDDIO at every 25 mV, driver high, driver low and tri-stated, from a slow ramp up and back down (below), and the lowest and highest level of each latch node over the sweep; also the input thresholds, PAD ramped up and down in the input mode
+   * - decks/dc_point.sp
+     - 2
+     - one operating point of each sweep at each corner (driver high at 0 V, driver low at VDDIO, tri-stated 1 V above VDDIO), which the ramped sweep is held against
    * - decks/pad_ac.sp
      - 2
      - the PAD admittance from 1 MHz to 10 GHz with the driver tri-stated and PAD biased at VDDIO/2
 
-The DC and AC decks have no power-up of their own, so each sets the latch nodes with ``.nodeset`` from the record taken with its own static levels. pd_dis_h and drvhi_h follow OUT through the level shifter, which is why the driven-high and driven-low decks need separate records. A sweep fails when a latch node's lowest or highest level lies more than 10% of VDDIO from its recorded level, which is the same test as reading the node at every point.
+The DC and AC decks, and the ramped sweeps, have no power-up of their own, so each sets the latch nodes with ``.nodeset`` from the record taken with its own static levels. pd_dis_h and drvhi_h follow OUT through the level shifter, which is why the driven-high and driven-low decks need separate records. A sweep fails when a latch node's lowest or highest level lies more than 10% of VDDIO from its recorded level, which is the same test as reading the node at every point.
+
+The I-V sweeps are not ``.dc`` sweeps. On the extraction under the project's ngspice settings (``ngbehavior=hsa``, which sky130 needs), every point of a ``.dc`` sweep fails Newton's method from the point before and falls back to a whole operating point with dynamic gmin stepping, about 440 iterations and 6 to 10 s of one core a point, even when the step is 1 uV. Raising ``itl2`` to 1000, a shunt at every node (``rshunt``), a larger ``gmin``, looser ``abstol`` and ``vntol``, ``hs`` without ``a``, ``noopiter``, true gmin stepping and the sparse solver in place of KLU did not change that. So each sweep is one transient that starts from the operating point at -VDDIO, with the latch record, and ramps PAD slowly to 2 VDDIO in 2000 ns and back to -VDDIO in another 2000 ns. The current at each 25 mV point is the mean of the two directions. PAD's charging current (about 10 uA) and the lag of slow internal nodes change sign with the direction and cancel to first order. A held staircase does not serve: the gate of one pull-up segment (``pu_h_n[3]``) settles with a time constant of about 20 ns, and held steps of 0.2 ns after a power-up read the driven-high current 10% low.
+
+The ramp's accuracy was measured on the driven-high sweep at ff_3v6 against operating points at nine voltages from -3.6 V to 7.2 V. With 1000 ns a direction the mean was within 0.09% (each direction alone within 1.8% or 21 uA), and with 500 ns within 0.41%. A first run of the whole model with 1000 ns found the tri-stated sweep at tt 1.25% (85 uA) off its operating point 1 V above VDDIO, so the ramp was lengthened to 2000 ns a direction, which cuts the error of the mean by about four. Each corner's three sweeps are held against an operating point (Second figures), and ``ixems ibis`` notes, for each sweep, how far apart the two directions lie at most and where.
 
 A fixture to VDDIO rises from 0 V only at 9 ns, once the power-up has put the driver in charge of PAD. With the fixture pulling PAD up through the power-up, ngspice's time step collapsed (more than 10 minutes of one core for the first 12 ns at tt, against 2 minutes with the delayed fixture).
 
-The V-t decks follow the settle rule of the arc decks. A fixture holds PAD between the rails, so settled means still here: PAD may move by no more than 2% of VDDIO over the last nanosecond before each edge and before the end. Every V-t deck samples the same window at every corner (4 ns at the slowest pace of the three, so 6 ns), which keeps the three columns on one time grid.
+The V-t decks follow the settle rule of the arc decks. A fixture holds PAD between the rails, so settled means still here: PAD may move by no more than 2% of VDDIO over the last nanosecond before the first edge, and over the last 10 ns before the second edge and before the end. Into 50 ohm the driver does not settle within a few nanoseconds. At tt into 50 ohm to ground the rising edge reached 1.16 V by 6 ns and then crept on to 1.43 V by 149 ns (1.37 V at 50 ns, 1.41 V at 80 ns) as a slow pull-up segment turned on, and a first run with 6 ns windows failed its settle check at every corner. Every V-t deck therefore samples 100 ns at the slowest pace of the three (150 ns), every 10 ps over the first 8 ns times the pace and every 0.5 ns after that, with the same window at every corner, which keeps the three columns on one time grid.
 
 Tables
 ------
@@ -44,7 +51,7 @@ Tables
 
 Rows are chosen from the dense sweep. Both ends and the ends of each column's range are kept, and then the point whose linear interpolation between its neighbouring rows misses the sweep by most against its allowance is added, until every point lies within 5% or 0.5 mA. A table that would need more than 100 rows is refused, never cut. The waveforms are placed the same way within 0.5% of VDDIO.
 
-[Ramp] takes the rising edge into 50 ohm to ground and the falling edge into 50 ohm to VDDIO, so that the driver works against the fixture on each edge. C_comp is the median of Im(Y)/omega from 10 MHz to 1 GHz, and the run fails when the impedance's phase at any of those points lies more than 5 degrees from -90 degrees. Vinl and Vinh are the PAD voltages at which IN crosses half its rail on the downward and upward input sweeps (typ only). Vmeas is half of VDDIO, the Liberty's delay threshold, and the reference load is 50 ohm to ground.
+[Ramp] takes the rising edge into 50 ohm to ground and the falling edge into 50 ohm to VDDIO, so that the driver works against the fixture on each edge. C_comp is the median of Im(Y)/omega over the capacitive band, which runs up from 10 MHz for as long as the impedance's phase stays within 5 degrees of -90 degrees, at most to 1 GHz. The run fails when that band holds fewer than five points (half a decade). On the extraction the phase leaves the band above a few hundred megahertz (-84.3 degrees at 501 MHz at tt), where the series resistance of the ESD path shows. Vinl and Vinh are the PAD voltages at which IN crosses half its rail on the downward and upward input sweeps (typ only). Vmeas is half of VDDIO, the Liberty's delay threshold, and the reference load is 50 ohm to ground.
 
 Second figures
 --------------
@@ -67,6 +74,9 @@ No signoff check simulates the IBIS model, so each kind of figure is held agains
    * - [GND Clamp], [POWER Clamp]
      - the held currents of the charge deck, 1 V below ground and 1 V above VDDIO, at typ
      - 5% or 0.5 mA
+   * - each I-V sweep
+     - an operating point of the same deck's netlist and latch record at one sweep voltage, at each corner
+     - 0.5% or 50 uA, a tenth of the I-V limit
    * - C_comp
      - charge over swing on the slow ramp, less the DC current, at typ
      - 20%

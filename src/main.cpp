@@ -97,7 +97,10 @@ int main(int argc, char** argv)
         if (command == "check")
             return ixems::flow::run_checks(options, std::cout);
         if (command == "ibis") {
-            options.pool.run_root = options.build + "/run/ibis";
+            options.pool.run_root =
+                options.build + "/run/ibis" + (options.only_corner.empty() ? "" : "/" + options.only_corner);
+            if (!options.only_corner.empty())
+                return ixems::flow::run_ibis_corner(options, std::cout);
             return ixems::flow::build_ibis(options, std::cout);
         }
         return usage(described);

@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
-# make check: unit tests, the CI sample, our own checks, signoff, the pending list
+# make check: unit tests, the CI sample, our own checks, the IBIS model, signoff, the pending list
 set -u
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
 IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
+IBIS_SAMPLE=cells/sample_ibis.toml
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
+IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-20}
 passed=0
 failed=0
 declare -a failures=()
@@ -39,6 +41,31 @@ elapsed "extraction" "$start"
 stage "plan of the CI sample (allowance $ALLOWANCE_MIN min on two workers)"
 "$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN"
 item "plan within the CI allowance" $?
+stage "plan of the IBIS model (allowance $IBIS_ALLOWANCE_MIN min on two workers)"
+"$IXEMS" plan --sample "$IBIS_SAMPLE" --ibis-allowance-minutes "$IBIS_ALLOWANCE_MIN"
+item "IBIS plan within its allowance" $?
+
+# IBIS, BESIDE THE CHARACTERISATION AND SIGNOFF
+# Nothing that signoff reads comes from the IBIS model. Its columns run as processes of two workers
+# each from here on, at a lower priority than the corners and signoff, which set the end of CI, and
+# then one more process writes the file from the cache
+stage "IBIS model, one process a column, started in the background"
+ibis_start=$(date +%s)
+ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
+(
+    declare -A column_pid=()
+    for corner in $ibis_columns; do
+        nice -n 10 "$IXEMS" ibis --sample "$IBIS_SAMPLE" --corner "$corner" > "$BUILD/ibis.$corner.out" 2>&1 &
+        column_pid[$corner]=$!
+    done
+    for corner in $ibis_columns; do
+        wait "${column_pid[$corner]}"
+        echo "-- IBIS decks at $corner (exit $?)"
+        cat "$BUILD/ibis.$corner.out"
+    done
+    nice -n 10 "$IXEMS" ibis --sample "$IBIS_SAMPLE"
+) > "$BUILD/ibis.out" 2>&1 &
+ibis_pid=$!
 
 # CHARACTERISE
 # Each corner is an independent stage with its own pool of two workers, run side by side
@@ -109,6 +136,23 @@ else
     [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "own checks exit status" 1
 fi
 elapsed "own checks" "$start"
+
+stage "waiting for the IBIS model"
+wait "$ibis_pid"
+status=$?
+cat "$BUILD/ibis.out"
+counts=$(grep -E '^ibis: [0-9]+ passed, [0-9]+ failed' "$BUILD/ibis.out" | tail -n 1)
+if [ -z "$counts" ]; then
+    item "IBIS model (no summary line, exit $status)" 1
+else
+    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts" | tr -d ',')
+    passed=$((passed + p)); failed=$((failed + f))
+    [ "$f" -gt 0 ] && failures+=("IBIS figures: $f")
+    [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "IBIS model exit status" 1
+fi
+elapsed "IBIS model" "$ibis_start"
+"$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$BUILD/ibis/sky130_fd_io__top_gpiov2.ibs" --ixems "$IXEMS"
+item "second parser reads the written .ibs as we do" $?
 
 stage "waiting for signoff"
 wait "$signoff_pid"

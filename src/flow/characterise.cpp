@@ -196,12 +196,13 @@ int list_corners(const Options& options, std::ostream& out)
     const auto corners = config::read_corners(options.corners);
     const auto sample = read_sample(options.sample);
     for (const auto& corner : corners.corners) {
-        for (const auto& entry : sample.arcs) {
-            if (std::find(entry.corners.begin(), entry.corners.end(), corner.name) != entry.corners.end()) {
-                out << corner.name << "\n";
-                break;
-            }
-        }
+        bool used = false;
+        for (const auto& entry : sample.arcs)
+            used = used || std::find(entry.corners.begin(), entry.corners.end(), corner.name) != entry.corners.end();
+        for (const auto& entry : sample.ibis)
+            used = used || entry.typ == corner.name || entry.min == corner.name || entry.max == corner.name;
+        if (used)
+            out << corner.name << "\n";
     }
     return 0;
 }
@@ -321,6 +322,7 @@ int plan(const Options& options, std::ostream& out)
     // Each corner runs as its own process with its own workers, so the longest corner sets the time.
     // The IBIS decks are not part of that stage, so they have their own allowance.
     double longest = 0.0, all = 0.0, ibis_minutes = 0.0;
+    bool corners = false;
     for (const auto& [part_name, cells] : parts) {
         double minutes = 0.0, ns = 0.0;
         std::size_t count = 0;
@@ -333,13 +335,19 @@ int plan(const Options& options, std::ostream& out)
             << std::setprecision(3) << minutes << " min on " << options.pool.workers << " workers\n";
         if (part_name == "ibis")
             ibis_minutes = minutes;
-        else
+        else {
             longest = std::max(longest, minutes);
+            corners = true;
+        }
         all += minutes * options.pool.workers;
     }
     out << "plan: " << plan.decks.size() << " decks, " << plan.total_ns() << " simulated ns, about "
-        << std::setprecision(3) << longest << " min with the corners side by side and " << all
-        << " core minutes in all (first pass, its centres and the unseen points; refinement comes on top)\n";
+        << std::setprecision(3);
+    if (corners)
+        out << longest << " min with the corners side by side, ";
+    if (ibis_minutes > 0)
+        out << ibis_minutes << " min for the IBIS decks, ";
+    out << all << " core minutes in all (first pass, its centres and the unseen points; refinement comes on top)\n";
     if (!options.write_decks.empty()) {
         for (const auto& d : plan.decks)
             write_checked(fs::path(options.write_decks) / (d.name + ".sp"), d.text);

@@ -22,13 +22,25 @@ namespace ixems::flow {
 
 namespace {
 
-constexpr double kDcPointNs = 0.16;       // simulated-ns equivalent of one DC sweep point (991 points, 253 s of one core)
-constexpr double kAcNs = 10.0;            // simulated-ns equivalent of one op and AC sweep
+// Simulated-ns equivalents at the cell's rate of 1.6 core-seconds a ns, from hand runs on the
+// extraction at ff_3v6: a ramped sweep of 2 x 1000 ns took about 85 s of one core after the load
+constexpr double kDcPointNs = 6.0;        // one operating point with gmin stepping, about 10 s of one core
+constexpr double kRampCostShare = 0.03;   // of a ramped sweep's simulated time, which takes large steps
+constexpr double kAcNs = 10.0;            // one op and AC sweep
 constexpr double kPowerUpStop = 12.0;     // ns; the latches reach their rails by about 9 ns
 constexpr double kPowerUpStep = 0.05;     // ns
-constexpr double kThresholdStep = 0.02;   // V, input sweep; the crossing is read between points
-constexpr double kSettleGap = 1.0;        // ns over which a settled PAD may move by kSettleShare of the swing
+constexpr double kFirstSettleGap = 1.0;   // ns before the first V-t edge over which a settled PAD may move by kSettleShare of the swing
+constexpr double kSettleGap = 10.0;       // ns, the same before the second edge and at the end, after the slow tail
 constexpr double kFixtureRise = 9.0;      // ns, when a fixture to a rail starts to rise, after the power-up
+
+// Each direction of a ramped sweep. With 1000 ns a direction, against operating points, the mean
+// of the two directions was within 0.09% at nine voltages of the driven-high sweep at ff_3v6, but
+// 1.25% (85 uA) off on the tri-stated sweep at tt 1 V above VDDIO; the error of the mean fell about
+// as the square of the ramp rate (0.41% at 500 ns against 0.08% at 1000 ns), so 2000 ns are used
+constexpr RampTiming kIvRamp{2000.0, 2.0};
+constexpr RampTiming kThresholdRamp{500.0, 2.0};
+constexpr double kSpotRelative = 0.005;   // of the current, or
+constexpr double kSpotAbsolute = 50e-6;   // A, between a ramped sweep and an operating point
 
 ibis::Dense dense_of(const std::vector<double>& x, const std::vector<ibis::Triple>& rows)
 {
@@ -199,29 +211,72 @@ std::vector<double> sweep_points(const SweepRange& range)
     return points;
 }
 
+RampTimes ramp_times(const std::vector<double>& levels, double from, double to, const RampTiming& timing)
+{
+    if (!(timing.ramp > 0) || !(timing.max_step > 0) || !(to != from))
+        throw InputError("a ramped sweep needs a positive time and two different ends");
+    RampTimes times;
+    times.stop = 2 * timing.ramp;
+    for (double level : levels) {
+        const double share = (level - from) / (to - from);
+        if (share < -1e-9 || share > 1 + 1e-9)
+            throw InputError("level " + number(level) + " V lies outside the ramp from " + number(from) + " V to " +
+                             number(to) + " V");
+        times.up.push_back(share * timing.ramp);
+        times.down.push_back(times.stop - share * timing.ramp);
+    }
+    return times;
+}
+
+RampReading ramp_mean(const std::vector<double>& levels, const std::vector<double>& up, const std::vector<double>& down)
+{
+    if (up.size() != levels.size() || down.size() != levels.size())
+        throw InputError("a ramped sweep needs both directions at every level");
+    RampReading reading;
+    for (std::size_t k = 0; k < levels.size(); ++k) {
+        const double apart = std::fabs(up[k] - down[k]);
+        if (std::isnan(apart)) {
+            reading.problem = "PAD current at " + number(levels[k]) + " V is not a number";
+            return reading;
+        }
+        if (apart > reading.widest) {
+            reading.widest = apart;
+            reading.widest_at = levels[k];
+        }
+        reading.mean.x.push_back(levels[k]);
+        reading.mean.y.push_back(0.5 * (up[k] + down[k]));
+    }
+    return reading;
+}
+
 deck::Deck iv_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
                    const std::string& pad, const LatchLevels& latches, const SweepRange& range,
                    const std::string& name)
 {
     auto values = dc_values(context, levels, pad, latches);
+    const auto points = sweep_points(range);
+    const RampTimes times = ramp_times(points, range.start, range.stop, kIvRamp);
     values["title"] = "I-V sweep " + name;
     values["saved"] = "i(vpad)" + saved_latches(latches);
-    values["start"] = number(range.start);
-    values["stop"] = number(range.stop);
-    values["step"] = number(range.step);
+    values["ramp"] = "0 " + number(range.start) + " " + spice_seconds(kIvRamp.ramp) + " " + number(range.stop) + " " +
+                     spice_seconds(times.stop) + " " + number(range.start);
+    values["step"] = spice_seconds(kIvRamp.max_step / 10);
+    values["stop"] = spice_seconds(times.stop);
+    values["max_step"] = spice_seconds(kIvRamp.max_step);
 
     deck::Deck deck;
     std::ostringstream measures;
-    const auto points = sweep_points(range);
     for (std::size_t k = 0; k < points.size(); ++k) {
-        measures << "meas dc i_" << k << " find ipad at=" << number(points[k]) << "\n";
-        deck.expects.push_back("i_" + std::to_string(k));
+        measures << "meas tran u_" << k << " find ipad at=" << spice_seconds(times.up[k]) << "\n"
+                 << "meas tran d_" << k << " find ipad at=" << spice_seconds(times.down[k]) << "\n";
+        deck.expects.push_back("u_" + std::to_string(k));
+        deck.expects.push_back("d_" + std::to_string(k));
     }
     std::size_t k = 0;
     for (const auto& [node, level] : latches) {
         for (const char* end : {"min", "max"}) {
             const std::string measure = "latch_" + std::to_string(k) + "_" + end;
-            measures << "meas dc " << measure << " " << end << " " << latch_node(node) << "\n";
+            measures << "meas tran " << measure << " " << end << " " << latch_node(node) << "\n";
             deck.expects.push_back(measure);
         }
         ++k;
@@ -229,7 +284,7 @@ deck::Deck iv_deck(const IbisDecks& decks, const CellContext& context, const std
     values["measures"] = measures.str();
     deck.name = name;
     deck.text = deck::fill(decks.iv_sweep, values, "decks/iv_sweep.sp");
-    deck.cost_ns = kDcPointNs * static_cast<double>(points.size());
+    deck.cost_ns = kRampCostShare * times.stop;
     return deck;
 }
 
@@ -239,9 +294,10 @@ SweepReading read_iv(const CellContext& context, const SweepRange& range, const 
     SweepReading reading;
     std::string missing;
     const auto points = sweep_points(range);
+    std::vector<double> up, down;
     for (std::size_t k = 0; k < points.size(); ++k) {
-        reading.sweep.x.push_back(points[k]);
-        reading.sweep.y.push_back(value_of(values, "i_" + std::to_string(k), missing));
+        up.push_back(value_of(values, "u_" + std::to_string(k), missing));
+        down.push_back(value_of(values, "d_" + std::to_string(k), missing));
     }
     std::map<std::string, double> lowest, highest;
     std::size_t k = 0;
@@ -254,8 +310,30 @@ SweepReading read_iv(const CellContext& context, const SweepRange& range, const 
         reading.problem = "sweep lacks " + missing;
         return reading;
     }
-    reading.problem = latch_problem(latches, lowest, highest, vddio_of(context));
+    RampReading mean = ramp_mean(points, up, down);
+    reading.sweep = mean.mean;
+    reading.widest = mean.widest;
+    reading.widest_at = mean.widest_at;
+    const std::string latch = latch_problem(latches, lowest, highest, vddio_of(context));
+    reading.problem = mean.problem + (!mean.problem.empty() && !latch.empty() ? "; " : "") + latch;
     return reading;
+}
+
+// DC SPOT
+// One operating point of a sweep's deck at one voltage, the second figure of the held sweep
+
+deck::Deck dc_spot_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
+                        const std::string& pad, const LatchLevels& latches, double voltage, const std::string& name)
+{
+    auto values = dc_values(context, levels, pad, latches);
+    values["title"] = "operating point " + name;
+    values["pad_bias"] = number(voltage);
+    deck::Deck deck;
+    deck.name = name;
+    deck.text = deck::fill(decks.dc_point, values, "decks/dc_point.sp");
+    deck.cost_ns = kDcPointNs;
+    deck.expects = {"ipad"};
+    return deck;
 }
 
 // INPUT THRESHOLDS
@@ -267,20 +345,23 @@ deck::Deck threshold_deck(const IbisDecks& decks, const CellContext& context, co
     auto values = dc_values(context, levels, pad, latches);
     const double vddio = vddio_of(context);
     const double half = 0.5 * pin_voltage(context, in_pin);
+    const RampTiming& timing = kThresholdRamp;
     values["title"] = "input thresholds " + name;
-    values["saved"] = "i(vpad) v(" + node_name(in_pin) + ")";
-    values["start"] = "0";
-    values["stop"] = number(vddio);
-    values["step"] = number(kThresholdStep);
+    values["saved"] = "i(vpad) v(" + node_name(in_pin) + ") v(" + node_name(pad) + ")";
+    values["ramp"] = "0 0 " + spice_seconds(timing.ramp) + " " + number(vddio) + " " + spice_seconds(2 * timing.ramp) + " 0";
+    values["step"] = spice_seconds(timing.max_step / 10);
+    values["stop"] = spice_seconds(2 * timing.ramp);
+    values["max_step"] = spice_seconds(timing.max_step);
     std::ostringstream measures;
-    measures << "meas dc vinh when v(" << node_name(in_pin) << ")=" << number(half) << " rise=1\n"
-             << "dc vpad " << number(vddio) << " 0 " << number(-kThresholdStep) << "\n"
-             << "meas dc vinl when v(" << node_name(in_pin) << ")=" << number(half) << " fall=1\n";
+    measures << "meas tran vinh find v(" << node_name(pad) << ") when v(" << node_name(in_pin) << ")=" << number(half)
+             << " rise=1\n"
+             << "meas tran vinl find v(" << node_name(pad) << ") when v(" << node_name(in_pin) << ")=" << number(half)
+             << " fall=1\n";
     values["measures"] = measures.str();
     deck::Deck deck;
     deck.name = name;
     deck.text = deck::fill(decks.iv_sweep, values, "decks/iv_sweep.sp");
-    deck.cost_ns = 2 * kDcPointNs * (vddio / kThresholdStep + 1);
+    deck.cost_ns = kRampCostShare * 2 * timing.ramp;
     deck.expects = {"vinh", "vinl"};
     return deck;
 }
@@ -348,29 +429,34 @@ CompReading read_c_comp(const AcBand& band, const std::map<std::string, double>&
     const auto frequencies = band_frequencies(band);
     std::vector<double> capacitances;
     std::string missing;
-    std::ostringstream off;
+    std::vector<double> phases(frequencies.size(), NAN), imaginary(frequencies.size(), NAN);
     for (std::size_t j = 0; j < frequencies.size(); ++j) {
         const double re = value_of(values, "yre_" + std::to_string(j), missing);
-        const double im = value_of(values, "yim_" + std::to_string(j), missing);
-        if (std::isnan(re) || std::isnan(im))
-            continue;
+        imaginary[j] = value_of(values, "yim_" + std::to_string(j), missing);
         // The impedance's phase is minus the admittance's
-        const double phase = -std::atan2(im, re) * 180.0 / M_PI;
-        const double error = std::fabs(phase + 90.0);
-        reading.worst_phase_deg = std::max(reading.worst_phase_deg, error);
-        if (!(error <= band.phase_tolerance_deg))
-            off << (off.tellp() > 0 ? ", " : "") << number(phase) << " degrees at " << number(frequencies[j]) << " Hz";
-        capacitances.push_back(im / (2 * M_PI * frequencies[j]));
+        phases[j] = -std::atan2(imaginary[j], re) * 180.0 / M_PI;
     }
     if (!missing.empty()) {
         reading.problem = "AC run lacks " + missing;
         return reading;
     }
-    if (off.tellp() > 0) {
-        reading.problem = "PAD impedance is not capacitive in the band (" + off.str() + "; limit " +
-                          number(band.phase_tolerance_deg) + " degrees from -90)";
+    // The capacitive band runs up from the lowest frequency for as long as the phase stays near -90 degrees
+    std::size_t top = 0;
+    while (top < frequencies.size() && std::fabs(phases[top] + 90.0) <= band.phase_tolerance_deg) {
+        reading.worst_phase_deg = std::max(reading.worst_phase_deg, std::fabs(phases[top] + 90.0));
+        capacitances.push_back(imaginary[top] / (2 * M_PI * frequencies[top]));
+        ++top;
+    }
+    if (top < band.least_points) {
+        std::ostringstream problem;
+        problem << "PAD impedance is capacitive at only " << top << " points from " << number(frequencies.front())
+                << " Hz, fewer than " << band.least_points << " (" << number(phases[std::min(top, phases.size() - 1)])
+                << " degrees at " << number(frequencies[std::min(top, frequencies.size() - 1)]) << " Hz; limit "
+                << number(band.phase_tolerance_deg) << " degrees from -90)";
+        reading.problem = problem.str();
         return reading;
     }
+    reading.band_top = frequencies[top - 1];
     std::sort(capacitances.begin(), capacitances.end());
     const std::size_t n = capacitances.size();
     reading.c_comp = n % 2 ? capacitances[n / 2] : 0.5 * (capacitances[n / 2 - 1] + capacitances[n / 2]);
@@ -388,7 +474,9 @@ VtTiming vt_timing(double pace, double window)
     VtTiming timing;
     timing.ramp = 0.1;
     timing.sample_step = 0.01;
-    timing.max_step = 0.05;
+    timing.dense = std::min(window, 8.0 * pace);
+    timing.tail_step = 0.5;
+    timing.max_step = 0.1;
     timing.window = window;
     timing.first_edge = 10.0 + 4.0 * pace;
     timing.second_edge = timing.first_edge + window;
@@ -396,9 +484,23 @@ VtTiming vt_timing(double pace, double window)
     return timing;
 }
 
-std::size_t vt_samples(const VtTiming& timing)
+std::vector<double> vt_sample_times(const VtTiming& timing)
 {
-    return static_cast<std::size_t>(std::floor((timing.window - timing.ramp / 2) / timing.sample_step + 1e-9)) + 1;
+    std::vector<double> times;
+    const double last = timing.window - timing.ramp / 2;
+    for (long k = 0;; ++k) {
+        const double t = k * timing.sample_step;
+        if (t > timing.dense + 1e-9 || t > last + 1e-9)
+            break;
+        times.push_back(t);
+    }
+    for (long k = 1;; ++k) {
+        const double t = times.back() + timing.tail_step;
+        if (t > last + 1e-9)
+            break;
+        times.push_back(t);
+    }
+    return times;
 }
 
 deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
@@ -430,10 +532,18 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
     values["step"] = spice_seconds(timing.sample_step);
     values["max_step"] = spice_seconds(timing.max_step);
     values["stop"] = spice_seconds(timing.stop);
+    // Into a fixture to VDDIO the falling edge comes first: PAD then starts at the rail that both the
+    // pull-up and the fixture hold, where the pull-down against the fixture would still be settling
+    // from the power-up
+    const bool falling_first = v_fixture != 0.0;
+    const double rise_at = falling_first ? timing.second_edge : timing.first_edge;
+    const double fall_at = falling_first ? timing.first_edge : timing.second_edge;
+    const double start = falling_first ? vin : 0.0;
     std::ostringstream stimulus;
-    stimulus << "0 0 " << spice_seconds(timing.first_edge) << " 0 " << spice_seconds(timing.first_edge + timing.ramp) << " "
-             << number(vin) << " " << spice_seconds(timing.second_edge) << " " << number(vin) << " "
-             << spice_seconds(timing.second_edge + timing.ramp) << " 0";
+    stimulus << "0 " << number(start) << " " << spice_seconds(timing.first_edge) << " " << number(start) << " "
+             << spice_seconds(timing.first_edge + timing.ramp) << " " << number(vin - start) << " "
+             << spice_seconds(timing.second_edge) << " " << number(vin - start) << " "
+             << spice_seconds(timing.second_edge + timing.ramp) << " " << number(start);
     values["stimulus"] = stimulus.str();
 
     deck::Deck deck;
@@ -442,14 +552,14 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
         measures << "meas tran " << measure << " find " << out << " at=" << spice_seconds(at_ns) << "\n";
         deck.expects.push_back(measure);
     };
-    const std::size_t count = vt_samples(timing);
-    for (const auto& [edge, at] : {std::pair<std::string, double>{"r", timing.first_edge}, {"f", timing.second_edge}})
-        for (std::size_t k = 0; k < count; ++k)
-            find(edge + std::to_string(k), at + timing.ramp / 2 + k * timing.sample_step);
+    const auto times = vt_sample_times(timing);
+    for (const auto& [edge, at] : {std::pair<std::string, double>{"r", rise_at}, {"f", fall_at}})
+        for (std::size_t k = 0; k < times.size(); ++k)
+            find(edge + std::to_string(k), at + timing.ramp / 2 + times[k]);
 
     // SETTLE LEVELS
     const double end = timing.second_edge + timing.window;
-    find("level_first_before", timing.first_edge - kSettleGap);
+    find("level_first_before", timing.first_edge - kFirstSettleGap);
     find("level_first", timing.first_edge);
     find("level_second_before", timing.second_edge - kSettleGap);
     find("level_second", timing.second_edge);
@@ -459,14 +569,19 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
     // VDDIO PEAK AND NGSPICE'S OWN 20% TO 80%
     measures << "meas tran vddio_peak max ivddio from=" << spice_seconds(timing.first_edge) << " to=" << spice_seconds(end)
              << "\n";
-    measures << "let v_rise_20 = level_first + 0.2 * (level_second - level_first)\n"
-             << "let v_rise_80 = level_first + 0.8 * (level_second - level_first)\n"
-             << "let v_fall_80 = level_end + 0.8 * (level_second - level_end)\n"
-             << "let v_fall_20 = level_end + 0.2 * (level_second - level_end)\n"
-             << "meas tran rise_20_80 trig " << out << " val=$&v_rise_20 td=" << spice_seconds(timing.first_edge)
-             << " rise=1 targ " << out << " val=$&v_rise_80 td=" << spice_seconds(timing.first_edge) << " rise=1\n"
-             << "meas tran fall_80_20 trig " << out << " val=$&v_fall_80 td=" << spice_seconds(timing.second_edge)
-             << " fall=1 targ " << out << " val=$&v_fall_20 td=" << spice_seconds(timing.second_edge) << " fall=1\n";
+    // The low and high levels around each edge
+    const std::string rise_low = falling_first ? "level_second" : "level_first";
+    const std::string rise_high = falling_first ? "level_end" : "level_second";
+    const std::string fall_high = falling_first ? "level_first" : "level_second";
+    const std::string fall_low = falling_first ? "level_second" : "level_end";
+    measures << "let v_rise_20 = " << rise_low << " + 0.2 * (" << rise_high << " - " << rise_low << ")\n"
+             << "let v_rise_80 = " << rise_low << " + 0.8 * (" << rise_high << " - " << rise_low << ")\n"
+             << "let v_fall_80 = " << fall_low << " + 0.8 * (" << fall_high << " - " << fall_low << ")\n"
+             << "let v_fall_20 = " << fall_low << " + 0.2 * (" << fall_high << " - " << fall_low << ")\n"
+             << "meas tran rise_20_80 trig " << out << " val=$&v_rise_20 td=" << spice_seconds(rise_at)
+             << " rise=1 targ " << out << " val=$&v_rise_80 td=" << spice_seconds(rise_at) << " rise=1\n"
+             << "meas tran fall_80_20 trig " << out << " val=$&v_fall_80 td=" << spice_seconds(fall_at)
+             << " fall=1 targ " << out << " val=$&v_fall_20 td=" << spice_seconds(fall_at) << " fall=1\n";
     deck.expects.insert(deck.expects.end(), {"vddio_peak", "rise_20_80", "fall_80_20"});
     (void)vddio;
 
@@ -481,9 +596,9 @@ VtReading read_vt(const VtTiming& timing, double swing, const std::map<std::stri
 {
     VtReading reading;
     std::string missing;
-    const std::size_t count = vt_samples(timing);
-    for (std::size_t k = 0; k < count; ++k) {
-        const double t = k * timing.sample_step * 1e-9;
+    const auto times = vt_sample_times(timing);
+    for (std::size_t k = 0; k < times.size(); ++k) {
+        const double t = times[k] * 1e-9;
         reading.rising.x.push_back(t);
         reading.rising.y.push_back(value_of(values, "r" + std::to_string(k), missing));
         reading.falling.x.push_back(t);
@@ -505,15 +620,17 @@ VtReading read_vt(const VtTiming& timing, double swing, const std::map<std::stri
 
     // SETTLE CHECK
     // A fixture holds PAD between the rails, so settled means still: it moves by no more than
-    // kSettleShare of the swing over the last kSettleGap before each edge and before the end
+    // kSettleShare of the swing over the last kFirstSettleGap before the first edge, which follows
+    // the power-up, and over the last kSettleGap before the second edge and before the end
     std::ostringstream problem;
     const double band = kSettleShare * swing;
-    for (const auto& [where, before, at] : {std::tuple<const char*, double, double>{"before the rising edge", first_before, first},
-                                            {"before the falling edge", second_before, second},
-                                            {"at the end", end_before, end}}) {
+    for (const auto& [where, gap, before, at] :
+         {std::tuple<const char*, double, double, double>{"before the first edge", kFirstSettleGap, first_before, first},
+          {"before the second edge", kSettleGap, second_before, second},
+          {"at the end", kSettleGap, end_before, end}}) {
         if (!(std::fabs(at - before) <= band))
             problem << (problem.tellp() > 0 ? "; " : "") << "PAD moved from " << number(before) << " V to " << number(at)
-                    << " V in the " << number(kSettleGap) << " ns " << where << ", more than " << number(band) << " V";
+                    << " V in the " << number(gap) << " ns " << where << ", more than " << number(band) << " V";
     }
     reading.problem = problem.str();
     return reading;
@@ -761,7 +878,10 @@ namespace {
 
 constexpr double kIvStep = 0.025;            // V between I-V sweep points
 constexpr double kFixtureOhm = 50.0;
-constexpr double kWindowAtPaceOne = 4.0;     // ns that each V-t edge is sampled for, at pace 1
+// ns that each V-t edge is sampled for, at pace 1. Into 50 ohm to ground at tt the rising edge
+// reached 1.16 V by 6 ns and then crept to 1.431 V by 149 ns (1.368 V at 50 ns, 1.409 V at 80 ns)
+// as a slow pull-up segment turned on, so the window holds the tail: 90 ns at the slowest pace
+constexpr double kWindowAtPaceOne = 60.0;
 constexpr double kLevelShare = 0.02;         // of VDDIO, settled level from the tables against the V-t run
 constexpr double kCompAgreement = 0.20;      // C_comp by AC against charge over swing
 constexpr double kRampAgreement = 0.05;      // our ramp time against ngspice's own measure
@@ -878,7 +998,33 @@ struct IbisJob {
         }
         list.push_back(
             threshold_deck(decks, contexts[0], input, entry->pad, entry->input, at_input, name(0, "thresholds")));
+        for (int c = 0; c < 3; ++c)
+            for (const auto& spot : spots(c))
+                list.push_back(dc_spot_deck(
+                    decks, contexts[c], *spot.levels, entry->pad,
+                    *std::array<const LatchLevels*, 3>{&at_high[c], &at_low[c], &at_tri[c]}[spot.sweep], spot.voltage,
+                    name(c, std::string("op_") + spot.what)));
         return list;
+    }
+
+    // One operating point of each sweep at each corner, on a point of its ramped sweep: the
+    // pull-up at full current, the pull-down at full current and the power clamp
+    struct Spot {
+        const char* what;
+        int sweep;                                   // 0 high, 1 low, 2 tri-state
+        const std::map<std::string, int>* levels;
+        double voltage;
+    };
+    std::vector<Spot> spots(int c) const
+    {
+        const double vddio = vddio_of(contexts[c]);
+        const auto points = sweep_points(ranges[c]);
+        auto nearest = [&](double v) {
+            return *std::min_element(points.begin(), points.end(),
+                                     [&](double a, double b) { return std::fabs(a - v) < std::fabs(b - v); });
+        };
+        return {{"high", 0, &high, nearest(0.0)}, {"low", 1, &driven, nearest(vddio)},
+                {"tri", 2, &tri, nearest(vddio + 1.0)}};
     }
 };
 
@@ -908,6 +1054,7 @@ IbisDecks read_ibis_decks(const Options& options)
     IbisDecks decks;
     decks.power_up = deck::read_template((fs::path(options.decks) / "power_up.sp").string());
     decks.iv_sweep = deck::read_template((fs::path(options.decks) / "iv_sweep.sp").string());
+    decks.dc_point = deck::read_template((fs::path(options.decks) / "dc_point.sp").string());
     decks.pad_ac = deck::read_template((fs::path(options.decks) / "pad_ac.sp").string());
     decks.vt_fixture = deck::read_template((fs::path(options.decks) / "vt_fixture.sp").string());
     decks.pad_charge = deck::read_template((fs::path(options.decks) / "pad_charge.sp").string());
@@ -931,6 +1078,75 @@ std::map<std::string, std::vector<deck::Deck>> planned_ibis_decks(const Setup& s
             list.insert(list.end(), stage.begin(), stage.end());
     }
     return by_cell;
+}
+
+// One corner's decks of every [[ibis]] entry, into the cache, so that the corners of a model can
+// run as processes side by side; a later ixems ibis without --corner writes the file from the cache
+int run_ibis_corner(const Options& options, std::ostream& out)
+{
+    Setup setup = prepare(options, out);
+    if (setup.sample.ibis.empty())
+        throw InputError(options.sample + ": no [[ibis]] entry");
+    engine::Cache cache(engine::default_cache_path());
+    out << "cache " << engine::default_cache_path() << "\n";
+    const IbisDecks decks = read_ibis_decks(options);
+    std::size_t failures = 0, columns = 0;
+    for (const auto& entry : setup.sample.ibis) {
+        const IbisJob job = make_job(setup, options, entry);
+        for (int c = 0; c < 3; ++c) {
+            if (job.corners[c] != options.only_corner)
+                continue;
+            ++columns;
+            const std::string prefix = job.name(c, "");
+            auto mine = [&](std::vector<deck::Deck> list) {
+                list.erase(std::remove_if(list.begin(), list.end(),
+                                          [&](const deck::Deck& d) { return d.name.rfind(prefix, 0) != 0; }),
+                           list.end());
+                return list;
+            };
+            auto failed_of = [&](const std::vector<deck::Deck>& list, const std::vector<engine::Outcome>& run,
+                                 std::map<std::string, engine::Outcome>& outcome) {
+                for (std::size_t k = 0; k < list.size(); ++k) {
+                    outcome[list[k].name] = run[k];
+                    if (!run[k].ok) {
+                        ++failures;
+                        out << "failed: " << list[k].name << ": " << run[k].message << "\n";
+                    }
+                }
+            };
+            std::map<std::string, engine::Outcome> outcome;
+            const auto first = mine(job.first(decks));
+            failed_of(first, run_longest_first(first, options, cache, job.label + " at " + job.corners[c] + " stage 1", out),
+                      outcome);
+            std::array<LatchLevels, 3> at_high, at_low, at_tri;
+            LatchLevels at_input;
+            try {
+                auto record = [&](const std::string& what) {
+                    const engine::Outcome& o = outcome.at(job.name(c, what));
+                    if (!o.ok)
+                        throw InputError("no power-up record " + job.name(c, what));
+                    return read_latches(job.contexts[c], o.values);
+                };
+                at_high[c] = record("power_up_high");
+                at_low[c] = record("power_up_low");
+                at_tri[c] = record("power_up_tri");
+                if (c == 0)
+                    at_input = record("power_up_input");
+            } catch (const InputError& error) {
+                out << "left out: the second stage at " << job.corners[c] << ": " << error.what() << "\n";
+                ++failures;
+                continue;
+            }
+            const auto second = mine(job.second(decks, at_high, at_low, at_tri, at_input));
+            failed_of(second,
+                      run_longest_first(second, options, cache, job.label + " at " + job.corners[c] + " stage 2", out),
+                      outcome);
+        }
+    }
+    if (columns == 0)
+        throw InputError("corner " + options.only_corner + " is no column of an [[ibis]] entry of " + options.sample);
+    out << "ibis decks at " << options.only_corner << ": " << failures << " failed\n";
+    return failures == 0 ? 0 : 1;
 }
 
 int build_ibis(const Options& options, std::ostream& out)
@@ -1013,6 +1229,9 @@ int build_ibis(const Options& options, std::ostream& out)
                     if (!reading.problem.empty())
                         problems.push_back(name(c, what) + ": " + reading.problem);
                     *target = reading.sweep;
+                    notes_of[entry.cell].push_back(entry.model + " " + name(c, what) + ": the ramp's two directions lie at most " +
+                                                   number(1e3 * reading.widest) + " mA apart, at " +
+                                                   number(reading.widest_at) + " V");
                 }
             }
             for (auto [what, target] : {std::pair<const char*, VtReading*>{"vt_to_ground", &to_ground[c]},
@@ -1152,10 +1371,30 @@ int build_ibis(const Options& options, std::ostream& out)
                                      "table gives " + number(1e3 * ours) + " mA at " + number(v) +
                                          " V, a held transient " + number(1e3 * measured) + " mA"));
         }
+        for (int c = 0; c < 3; ++c) {
+            for (const auto& spot : job.spots(c)) {
+                const std::string figure_name = label + "/" + corners[c] + "/sweep_against_op_" + spot.what;
+                const ibis::Sweep& held = *std::array<const ibis::Sweep*, 3>{&sweeps[c].high, &sweeps[c].low,
+                                                                             &sweeps[c].tri}[spot.sweep];
+                const auto* found = values(name(c, std::string("op_") + spot.what));
+                if (!found) {
+                    figures.push_back(failed(figure_name, "mA", problems.back()));
+                    continue;
+                }
+                const double op = found->at("ipad");
+                const double ours = interpolate(held, spot.voltage);
+                const double error = std::fabs(ours - op);
+                const double allowed = std::max(kSpotRelative * std::fabs(op), kSpotAbsolute);
+                figures.push_back(figure(figure_name, 1e3 * error, 1e3 * allowed, "mA", error <= allowed,
+                                         "ramped sweep " + number(1e3 * ours) + " mA at " + number(spot.voltage) +
+                                             " V, an operating point " + number(1e3 * op) + " mA"));
+            }
+        }
         const double comp_error = std::fabs(model.c_comp[0] - charge.capacitance) / charge.capacitance;
         figures.push_back(figure(label + "/" + corners[0] + "/c_comp", 100 * comp_error, 100 * kCompAgreement, "%",
                                  comp_error <= kCompAgreement,
-                                 "AC " + number(model.c_comp[0] * 1e12) + " pF, charge over swing " +
+                                 "AC " + number(model.c_comp[0] * 1e12) + " pF (capacitive from " +
+                                     number(band.band_start) + " Hz to " + number(comp[0].band_top) + " Hz), charge over swing " +
                                      number(charge.capacitance * 1e12) + " pF"));
         models_of[entry.cell].push_back(model);
     }

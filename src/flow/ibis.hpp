@@ -16,7 +16,7 @@ struct Options;
 
 // The deck templates, read once
 struct IbisDecks {
-    std::string power_up, iv_sweep, pad_ac, vt_fixture, pad_charge;
+    std::string power_up, iv_sweep, dc_point, pad_ac, vt_fixture, pad_charge;
 };
 
 // LATCH RECORD
@@ -38,18 +38,47 @@ struct SweepRange {
 };
 SweepRange iv_range(double vddio, double step);
 std::vector<double> sweep_points(const SweepRange& range);
+
+// A .dc sweep on the extraction under ngbehavior=hsa takes a whole operating point with gmin
+// stepping at every point, even a microvolt from the last. So a transient starts from the
+// operating point at the sweep's first voltage, with the deck's latch record, and ramps PAD slowly
+// to the last voltage and back. The mean of the two directions is the current: PAD's charging
+// current and the lag of slow internal nodes change sign with the direction and cancel to first order.
+struct RampTiming {
+    double ramp, max_step;   // ns, each direction and the largest time step
+};
+// The times at which each direction passes each level, for levels inside [from, to]
+struct RampTimes {
+    std::vector<double> up, down;   // ns
+    double stop = 0;                // ns
+};
+RampTimes ramp_times(const std::vector<double>& levels, double from, double to, const RampTiming& timing);
+// The mean of the two directions, and where they lie furthest apart. The operating points of
+// dc_spot_deck hold the mean against the true DC current.
+struct RampReading {
+    ibis::Sweep mean;
+    double widest = 0, widest_at = 0;   // A between the directions, and the voltage there
+    std::string problem;
+};
+RampReading ramp_mean(const std::vector<double>& levels, const std::vector<double>& up, const std::vector<double>& down);
 deck::Deck iv_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels, const std::string& pad,
                    const LatchLevels& latches, const SweepRange& range, const std::string& name);
 // PAD current into the pad at each sweep point, or the reason the sweep failed
 struct SweepReading {
     ibis::Sweep sweep;
+    double widest = 0, widest_at = 0;   // A between the ramp's two directions, and the voltage there
     std::string problem;
 };
 SweepReading read_iv(const CellContext& context, const SweepRange& range, const LatchLevels& latches,
                      const std::map<std::string, double>& values);
 
+// One operating point at a voltage, with the deck's latch record
+deck::Deck dc_spot_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
+                        const std::string& pad, const LatchLevels& latches, double voltage, const std::string& name);
+
 // INPUT THRESHOLDS
-// PAD swept up and then down in the input mode; IN's crossing of half its rail gives Vinh and Vinl
+// PAD ramped slowly up and then down in the input mode from the operating point at 0 V; the PAD
+// level at IN's crossing of half its rail gives Vinh and Vinl
 deck::Deck threshold_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
                           const std::string& pad, const std::string& in_pin, const LatchLevels& latches,
                           const std::string& name);
@@ -58,30 +87,36 @@ deck::Deck threshold_deck(const IbisDecks& decks, const CellContext& context, co
 struct AcBand {
     double f_start = 1e6, f_stop = 1e10;   // Hz, the sweep
     int per_decade = 10;
-    double band_start = 1e7, band_stop = 1e9;   // Hz, where C_comp is read
+    double band_start = 1e7, band_stop = 1e9;   // Hz, where C_comp may be read
     double phase_tolerance_deg = 5.0;           // of -90 degrees, for the impedance
+    std::size_t least_points = 5;               // half a decade
 };
 deck::Deck ac_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels, const std::string& pad,
                    const LatchLevels& latches, const AcBand& band, const std::string& name);
-// C_comp as the median of Im(Y)/omega over the band; fails when a band point's impedance phase
-// is off -90 degrees by more than the tolerance
+// C_comp as the median of Im(Y)/omega over the capacitive band: from band_start up to the last
+// point before the impedance's phase first leaves -90 degrees by more than the tolerance. Fails
+// when that band holds fewer than least_points points.
 struct CompReading {
     double c_comp = 0;     // F
     double worst_phase_deg = 0;
+    double band_top = 0;   // Hz, the highest point of the capacitive band
     std::string problem;
 };
 CompReading read_c_comp(const AcBand& band, const std::map<std::string, double>& values);
 
 // V-T INTO A FIXTURE
-// One deck a fixture: after the power-up the data input rises, then falls, each edge waiting for
-// PAD to settle; PAD is sampled from each input 50% crossing
+// One deck a fixture: after the power-up the data input rises, then falls (into a fixture to a
+// rail above ground, falls and then rises), each edge waiting for PAD to settle; PAD is sampled
+// from each input 50% crossing
 // PAD is read between ngspice's own time points at each sample, so the samples can be finer than
-// the largest step
+// the largest step. Samples are dense over the fast part of each edge and sparse over the slow
+// tail that some driver segments leave, which takes tens of nanoseconds into 50 ohm
 struct VtTiming {
-    double first_edge, second_edge, window, stop, sample_step, max_step, ramp;   // ns
+    double first_edge, second_edge, window, stop, sample_step, dense, tail_step, max_step, ramp;   // ns
 };
 VtTiming vt_timing(double pace, double window);
-std::size_t vt_samples(const VtTiming& timing);
+// ns after the input's 50% crossing
+std::vector<double> vt_sample_times(const VtTiming& timing);
 deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels, const std::string& data,
                    const std::string& pad, double r_fixture, double v_fixture, const VtTiming& timing,
                    const std::string& name);
@@ -142,5 +177,7 @@ struct Setup;
 std::map<std::string, std::vector<deck::Deck>> planned_ibis_decks(const Setup& setup, const Options& options);
 
 int build_ibis(const Options& options, std::ostream& out);
+// Only the decks of one corner (--corner), into the cache; writes no file
+int run_ibis_corner(const Options& options, std::ostream& out);
 
 }  // namespace ixems::flow

@@ -26,6 +26,7 @@ IbisDecks kit_decks()
     IbisDecks decks;
     decks.power_up = ixems::deck::read_template(kSource + "/decks/power_up.sp");
     decks.iv_sweep = ixems::deck::read_template(kSource + "/decks/iv_sweep.sp");
+    decks.dc_point = ixems::deck::read_template(kSource + "/decks/dc_point.sp");
     decks.pad_ac = ixems::deck::read_template(kSource + "/decks/pad_ac.sp");
     decks.vt_fixture = ixems::deck::read_template(kSource + "/decks/vt_fixture.sp");
     decks.pad_charge = ixems::deck::read_template(kSource + "/decks/pad_charge.sp");
@@ -97,38 +98,85 @@ TEST(FlowIbisSweep, ReadingNeedsEveryPointAndLatchRange)
     auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
     const SweepRange range{0.0, 1.0, 0.5};
     const LatchLevels latches{{"a", 3.3}};
-    std::map<std::string, double> values{{"i_0", 1e-3}, {"i_1", 2e-3}, {"i_2", 3e-3}, {"latch_0_min", 3.2},
-                                         {"latch_0_max", 3.3}};
+    std::map<std::string, double> values{{"u_0", 1e-3}, {"d_0", 1e-3}, {"u_1", 2e-3}, {"d_1", 2.2e-3},
+                                         {"u_2", 3e-3}, {"d_2", 3e-3},  {"latch_0_min", 3.2}, {"latch_0_max", 3.3}};
     const SweepReading good = read_iv(setup->context, range, latches, values);
     EXPECT_EQ(good.problem, "");
-    EXPECT_DOUBLE_EQ(good.sweep.y.at(2), 3e-3);
+    EXPECT_DOUBLE_EQ(good.sweep.y.at(1), 2.1e-3);   // the mean of the two directions
+    EXPECT_DOUBLE_EQ(good.sweep.x.at(2), 1.0);
 
     auto without = values;
-    without.erase("i_1");
-    EXPECT_TRUE(has(read_iv(setup->context, range, latches, without).problem, "i_1"));
+    without.erase("d_1");
+    EXPECT_TRUE(has(read_iv(setup->context, range, latches, without).problem, "d_1"));
 
     auto moved = values;
     moved["latch_0_min"] = 2.9;
     EXPECT_TRUE(has(read_iv(setup->context, range, latches, moved).problem, "latch node a"));
 }
 
+TEST(FlowIbisSweep, RampTimesFollowEachDirection)
+{
+    const RampTimes times = ramp_times({-3.3, 0.0, 6.6}, -3.3, 6.6, {1000.0, 2.0});
+    EXPECT_DOUBLE_EQ(times.stop, 2000.0);
+    EXPECT_DOUBLE_EQ(times.up.at(0), 0.0);
+    EXPECT_NEAR(times.up.at(1), 1000.0 / 3, 1e-9);
+    EXPECT_NEAR(times.down.at(1), 2000.0 - 1000.0 / 3, 1e-9);
+    EXPECT_DOUBLE_EQ(times.up.at(2), 1000.0);
+    EXPECT_DOUBLE_EQ(times.down.at(2), 1000.0);
+    EXPECT_DOUBLE_EQ(times.down.at(0), 2000.0);
+    EXPECT_THROW(ramp_times({7.0}, -3.3, 6.6, {1000.0, 2.0}), InputError);
+    EXPECT_THROW(ramp_times({0.0}, 1.0, 1.0, {1000.0, 2.0}), InputError);
+    EXPECT_THROW(ramp_times({0.0}, -1.0, 1.0, {0.0, 2.0}), InputError);
+}
+
+TEST(FlowIbisSweep, WidestGapBetweenDirectionsIsNamedInBothOrders)
+{
+    const std::vector<double> levels{0.0, 1.0};
+    const auto first = ramp_mean(levels, {0.0, 0.0}, {2e-3, 1e-3});
+    EXPECT_EQ(first.problem, "");
+    EXPECT_DOUBLE_EQ(first.widest, 2e-3);
+    EXPECT_DOUBLE_EQ(first.widest_at, 0.0);
+    EXPECT_DOUBLE_EQ(first.mean.y.at(0), 1e-3);
+    const auto second = ramp_mean(levels, {0.0, 0.0}, {1e-3, 2e-3});
+    EXPECT_DOUBLE_EQ(second.widest, 2e-3);
+    EXPECT_DOUBLE_EQ(second.widest_at, 1.0);
+}
+
+TEST(FlowIbisSweep, MissingDirectionOrNumberFails)
+{
+    EXPECT_THROW(ramp_mean({0.0, 1.0}, {0.0, 0.0}, {0.0}), InputError);
+    EXPECT_TRUE(has(ramp_mean({0.0}, {NAN}, {0.0}).problem, "not a number"));
+}
+
 // DECKS
 
-TEST(FlowIbisDecks, SweepDeckSetsTheLatchesAndMeasuresEveryPoint)
+TEST(FlowIbisDecks, SweepDeckSetsTheLatchesAndRampsBothWays)
 {
     auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
     const LatchLevels latches{{"xopath_q0_drvhi_h", 3.3}};
     const auto deck = iv_deck(kit_decks(), setup->context, driven_high(setup->context), "PAD", latches,
                               iv_range(3.3, 0.025), "sweep");
     EXPECT_TRUE(has(deck.text, ".nodeset v(xdut.xopath_q0_drvhi_h)=3.3")) << deck.text;
-    EXPECT_TRUE(has(deck.text, "dc vpad -3.3 6.6 0.025"));
-    EXPECT_TRUE(has(deck.text, ".option rshunt=1e9\n"));
+    EXPECT_TRUE(has(deck.text, "vpad pad 0 pwl(0 -3.3 2e-06 6.6 4e-06 -3.3)")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "tran 2e-10 4e-06 0 2e-09"));
     EXPECT_TRUE(has(deck.text, "venable_h enable_h 0 3.3"));   // power-up pins held, no power-up
-    EXPECT_FALSE(has(deck.text, "pwl"));
     EXPECT_TRUE(has(deck.text, "vout out 0 1.8"));
-    EXPECT_EQ(deck.expects.size(), 397u + 2u);
-    EXPECT_TRUE(has(deck.text, "meas dc i_396 find ipad at=6.6"));
+    EXPECT_EQ(deck.expects.size(), 2 * 397u + 2u);
+    EXPECT_TRUE(has(deck.text, "meas tran u_396 find ipad at=2e-06"));
+    EXPECT_TRUE(has(deck.text, "meas tran d_0 find ipad at=4e-06"));
     EXPECT_TRUE(has(deck.text, "save i(vpad) v(xdut.xopath_q0_drvhi_h)\n"));
+}
+
+TEST(FlowIbisDecks, SpotDeckIsOneOperatingPoint)
+{
+    auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
+    const LatchLevels latches{{"xopath_q0_drvhi_h", 3.3}};
+    const auto deck =
+        dc_spot_deck(kit_decks(), setup->context, driven_high(setup->context), "PAD", latches, 0.0, "spot");
+    EXPECT_TRUE(has(deck.text, ".nodeset v(xdut.xopath_q0_drvhi_h)=3.3")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "vpad pad 0 0\n"));
+    EXPECT_TRUE(has(deck.text, "\nop\n"));
+    EXPECT_EQ(deck.expects, std::vector<std::string>{"ipad"});
 }
 
 TEST(FlowIbisDecks, PowerUpNeedsLatchNodes)
@@ -154,13 +202,37 @@ TEST(FlowIbisDecks, FixtureDeckSamplesBothEdgesFromTheInputMidpoint)
     const auto deck = vt_deck(kit_decks(), setup->context, levels, "OUT", "PAD", 50.0, 3.3, timing, "vt");
     EXPECT_TRUE(has(deck.text, "rfixture pad fixture 50"));
     EXPECT_TRUE(has(deck.text, "vfixture fixture 0 pwl(0 0 9e-09 0 1e-08 3.3)"));
-    // The first sample sits at the input's 50% crossing, half the ramp after the edge starts
-    EXPECT_TRUE(has(deck.text, "meas tran r0 find v(pad) at=1.405e-08")) << deck.text.substr(0, 2000);
-    EXPECT_EQ(deck.expects.size(), 2 * vt_samples(timing) + 9);
+    // Into a fixture to VDDIO the input starts high and falls first. The first sample of each edge
+    // sits at the input's 50% crossing, half the ramp after the edge starts
+    EXPECT_TRUE(has(deck.text, "vstim out 0 pwl(0 1.8 1.4e-08 1.8 1.41e-08 0 2e-08 0 2.01e-08 1.8)")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "meas tran f0 find v(pad) at=1.405e-08"));
+    EXPECT_TRUE(has(deck.text, "meas tran r0 find v(pad) at=2.005e-08"));
+    EXPECT_TRUE(has(deck.text, "let v_fall_80 = level_second + 0.8 * (level_first - level_second)"));
+    EXPECT_TRUE(has(deck.text, "let v_rise_20 = level_second + 0.2 * (level_end - level_second)"));
+    const auto to_ground = vt_deck(kit_decks(), setup->context, levels, "OUT", "PAD", 50.0, 0.0, timing, "vt");
+    EXPECT_TRUE(has(to_ground.text, "vstim out 0 pwl(0 0 1.4e-08 0 1.41e-08 1.8 2e-08 1.8 2.01e-08 0)"));
+    EXPECT_TRUE(has(to_ground.text, "meas tran r0 find v(pad) at=1.405e-08"));
+    EXPECT_TRUE(has(to_ground.text, "let v_rise_20 = level_first + 0.2 * (level_second - level_first)"));
+    EXPECT_EQ(deck.expects.size(), 2 * vt_sample_times(timing).size() + 9);
     EXPECT_TRUE(has(deck.text, "let ivddio = -i(vvddio)"));
     EXPECT_TRUE(has(deck.text, "save v(pad) i(vvddio)\n"));
     EXPECT_TRUE(has(deck.text, "meas tran vddio_peak max ivddio"));
     EXPECT_THROW(vt_timing(0.0, 6.0), InputError);
+}
+
+TEST(FlowIbisDecks, FixtureSamplesAreDenseOverTheEdgeAndSparseOverTheTail)
+{
+    const VtTiming timing = vt_timing(1.0, 100.0);
+    const auto times = vt_sample_times(timing);
+    EXPECT_DOUBLE_EQ(times.at(0), 0.0);
+    EXPECT_NEAR(times.at(1), 0.01, 1e-12);
+    EXPECT_NEAR(times.at(800), 8.0, 1e-9);
+    EXPECT_NEAR(times.at(801), 8.5, 1e-9);
+    EXPECT_LE(times.back(), 100.0 - 0.05 + 1e-9);
+    EXPECT_GT(times.back(), 100.0 - 0.05 - 0.5);
+    EXPECT_EQ(times.size(), 801u + 183u);
+    // A window shorter than the dense part is sampled densely to its end
+    EXPECT_EQ(vt_sample_times(vt_timing(1.0, 6.0)).size(), 596u);
 }
 
 // V-T SETTLE CHECK
@@ -169,7 +241,7 @@ TEST(FlowIbisVt, SettledWithinTwoPercentPassesJustPastFails)
 {
     const VtTiming timing = vt_timing(1.0, 6.0);
     std::map<std::string, double> values;
-    for (std::size_t k = 0; k < vt_samples(timing); ++k) {
+    for (std::size_t k = 0; k < vt_sample_times(timing).size(); ++k) {
         values["r" + std::to_string(k)] = 2.0;
         values["f" + std::to_string(k)] = 0.1;
     }
@@ -205,26 +277,42 @@ TEST(FlowIbisComp, CapacitiveBandGivesItsCapacitance)
     const CompReading reading = read_c_comp(band, values);
     EXPECT_EQ(reading.problem, "");
     EXPECT_NEAR(reading.c_comp, c, 1e-18);
+    EXPECT_NEAR(reading.band_top, 1e9, 1);
 
+    // A resistive top ends the band below it; the median comes from the points under it
     auto resistive = values;
-    resistive["yre_20"] = 10 * resistive["yim_20"];   // about -6 degrees from 0, far off -90
-    EXPECT_TRUE(has(read_c_comp(band, resistive).problem, "not capacitive"));
+    for (int j = 15; j < 21; ++j)
+        resistive["yim_" + std::to_string(j)] = 0.1 * resistive["yre_" + std::to_string(j)];
+    const CompReading lower = read_c_comp(band, resistive);
+    EXPECT_EQ(lower.problem, "");
+    EXPECT_NEAR(lower.c_comp, c, 1e-18);
+    EXPECT_NEAR(lower.band_top, 1e7 * std::pow(10.0, 1.4), 1);
+
     auto missing = values;
     missing.erase("yim_3");
     EXPECT_TRUE(has(read_c_comp(band, missing).problem, "yim_3"));
 }
 
-TEST(FlowIbisComp, PhaseJustPastTheToleranceFails)
+TEST(FlowIbisComp, PhaseJustPastTheToleranceEndsTheBand)
 {
-    AcBand band;
-    band.band_start = band.band_stop = 1e8;
-    band.band_start = 1e8 / 1.1;
-    const double im = 1.0;
-    std::map<std::string, double> values{{"yim_0", im}};
-    values["yre_0"] = im * std::tan(4.9 * M_PI / 180.0);
+    const AcBand band;
+    std::map<std::string, double> values;
+    for (int j = 0; j < 21; ++j) {
+        values["yim_" + std::to_string(j)] = 1.0;
+        values["yre_" + std::to_string(j)] = std::tan(4.9 * M_PI / 180.0);
+    }
     EXPECT_EQ(read_c_comp(band, values).problem, "");
-    values["yre_0"] = im * std::tan(5.1 * M_PI / 180.0);
-    EXPECT_TRUE(has(read_c_comp(band, values).problem, "not capacitive"));
+    // Just past it from the fifth point: four capacitive points are too few
+    for (int j = 4; j < 21; ++j)
+        values["yre_" + std::to_string(j)] = std::tan(5.1 * M_PI / 180.0);
+    const std::string four = read_c_comp(band, values).problem;
+    EXPECT_TRUE(has(four, "capacitive at only 4 points")) << four;
+    // Five points still make a band
+    values["yre_4"] = std::tan(4.9 * M_PI / 180.0);
+    EXPECT_EQ(read_c_comp(band, values).problem, "");
+    // Not capacitive at the lowest frequency
+    values["yre_0"] = std::tan(5.1 * M_PI / 180.0);
+    EXPECT_TRUE(has(read_c_comp(band, values).problem, "capacitive at only 0 points"));
 }
 
 // CHARGE OVER SWING
@@ -322,4 +410,15 @@ TEST(FlowIbisPlan, AllowanceJustPastFailsJustInsidePasses)
     EXPECT_EQ(over_allowance("the IBIS model", 20.0, 20.0), "");
     EXPECT_TRUE(has(over_allowance("the IBIS model", 20.01, 20.0), "the IBIS model takes about 20"));
     EXPECT_EQ(over_allowance("the IBIS model", 500.0, 0.0), "");   // no allowance set
+}
+
+TEST(FlowIbisDecks, ThresholdDeckRampsUpAndDownFromZero)
+{
+    auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
+    auto levels = setup->context.cell->levels("input");
+    const auto deck = threshold_deck(kit_decks(), setup->context, levels, "PAD", "IN", {}, "thresholds");
+    EXPECT_TRUE(has(deck.text, "vpad pad 0 pwl(0 0 5e-07 3.3 1e-06 0)")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "meas tran vinh find v(pad) when v(in)=0.9 rise=1"));
+    EXPECT_TRUE(has(deck.text, "meas tran vinl find v(pad) when v(in)=0.9 fall=1"));
+    EXPECT_EQ(deck.expects, (std::vector<std::string>{"vinh", "vinl"}));
 }
