@@ -42,7 +42,7 @@ The ramp's accuracy was measured on the driven-high sweep at ff_3v6 against oper
 
 A fixture to VDDIO rises from 0 V only at 9 ns, once the power-up has put the driver in charge of PAD. With the fixture pulling PAD up through the power-up, ngspice's time step collapsed (more than 10 minutes of one core for the first 12 ns at tt, against 2 minutes with the delayed fixture).
 
-The V-t decks follow the settle rule of the arc decks. A fixture holds PAD between the rails, so settled means still here: PAD may move by no more than 2% of VDDIO over the last nanosecond before the first edge, and over the last 10 ns before the second edge and before the end. Into 50 ohm the driver does not settle within a few nanoseconds. At tt into 50 ohm to ground the rising edge reached 1.16 V by 6 ns and then crept on to 1.43 V by 149 ns (1.37 V at 50 ns, 1.41 V at 80 ns) as a slow pull-up segment turned on, and a first run with 6 ns windows failed its settle check at every corner. Every V-t deck therefore samples 100 ns at the slowest pace of the three (150 ns), every 10 ps over the first 8 ns times the pace and every 0.5 ns after that, with the same window at every corner, which keeps the three columns on one time grid.
+The V-t decks follow the settle rule of the arc decks. A fixture holds PAD between the rails, so settled means still here: PAD may move by no more than 2% of VDDIO over the last nanosecond before the first edge, and over the last 10 ns before the second edge and before the end. Into 50 ohm the driver does not settle within a few nanoseconds. At tt into 50 ohm to ground the rising edge reached 1.16 V by 6 ns and then crept on to 1.43 V by 149 ns (1.37 V at 50 ns, 1.41 V at 80 ns) as a slow pull-up segment turned on, and a first run with 6 ns windows failed its settle check at every corner. Every V-t deck therefore samples 60 ns at the slowest pace of the three (90 ns), every 10 ps over the first 8 ns times the pace and every 0.5 ns after that, with the same window at every corner, which keeps the three columns on one time grid. The falling edge into 50 ohm to VDDIO is slow too (8.1 ns from 80% to 20% at tt, 13.2 ns at ss), because the pull-down against the fixture turns fully on only over tens of nanoseconds. Into the fixture to VDDIO the falling edge therefore comes first: before it, the pull-up and the fixture hold PAD at the rail together, where the pull-down against the fixture was still 0.13 V from its level 1 ns before a first rising edge at tt.
 
 Tables
 ------
@@ -91,11 +91,9 @@ The second parser
 
 pybis is not served by PyPI (the package of that name is an unrelated client), so pyibis-ami stands in. ``make venv-ibis`` installs it in build/venv-ibis, and tests/ibis_parse.py holds every value that pyibis-ami reads equal to what ``ixems ibis-read`` reads from the same file. pyibis-ami does not read the V-t tables, so those are compared only by our own reader's round-trip tests.
 
-Cost, and why the model is not in CI yet
-----------------------------------------
+Cost
+----
 
 The decks keep only the vectors that their measures read (``save``). Without that, each ``meas`` worked over the plot of every node of the extraction, and the 407 measures of one sweep held it for over 25 minutes.
 
-The I-V sweeps are still the cost. Under the project's ngspice settings (the run folders' .spiceinit sets ``ngbehavior=hsa``), every point of a sweep on the extraction falls back to dynamic gmin stepping, about 4 s of one core a point, and the driven-high sweep at tt (397 points) took about 21 minutes. The same deck without ``hsa`` took 2 minutes 14 s, with gmin stepping only at the first point. Raising ``itl2`` to 1000, ``rshunt`` of 1 Tohm, a larger ``gmin``, looser ``abstol`` and ``vntol`` and ``hs`` without ``a`` left the stepping at every point, and the sparse solver in place of KLU ran out the 15 minutes allowed. The model's nine sweeps and the input-threshold sweep need about three core-hours, far beyond the CI budget, so the model stays out of the CI sample (signoff/pending, ixems:ibis:ci) until its sweeps converge without stepping.
-
-A shunt of 1 Gohm from every node to ground (``.option rshunt=1e9``) brought the stepping down to 4 of 41 points on the driven-high sweep from 0 V to 1 V at tt, and it moved the PAD current at 0 V, 0.5 V and 1 V by at most 0.25 uA in 30 mA (-33.91832 mA against -33.91836 mA at 0 V). The DC and AC decks now carry that shunt. Its gain over a whole sweep is not measured: a run of the second stage with the shunt, at nice 5 beside a CI run, had not finished the three ff_3v6 sweeps (433 points each, -3.6 V to 7.2 V) after 27 minutes and was stopped. The first stage (power-up records, V-t runs, the charge deck) took between 20 s and 150 s a deck.
+``make check`` runs the model beside the Liberty corners: one ``ixems ibis --corner`` process for each column (tt, ss, ff_3v6), each with its own two workers at a lower priority, and then ``ixems ibis``, which finds every deck in the cache and writes the file. Run by hand that way (commit 92a31c7 with the notes fix, the three column processes side by side), the columns took about 12 minutes of wall time, with the power-up records, the AC decks and three operating points already in the cache from earlier runs. The V-t decks took 2.5 to 5 minutes each, a ramped sweep about 3.5 minutes, an operating point about 30 s and a power-up record about 40 s, all of one core. doc/ci_budget.rst gives the cost in the last clean-clone CI run.

@@ -941,7 +941,7 @@ ibis::Waveform waveform_of(const std::string& keyword, const std::array<const ib
         waveform.voltage.push_back(dense[k]);
     }
     std::ostringstream note;
-    note << "[" << keyword << "] " << label << ": " << placed.rows.size() << " points from " << edges[0]->x.size()
+    note << keyword << " " << label << ": " << placed.rows.size() << " points from " << edges[0]->x.size()
          << " samples; worst error between points " << number(placed.worst.absolute * 1e3) << " mV at "
          << number(placed.worst.x * 1e9) << " ns in the " << ibis::column_name(placed.worst.column) << " column";
     notes.push_back(note.str());
