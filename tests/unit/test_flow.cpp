@@ -22,6 +22,7 @@
 #include <vector>
 
 #include "config/config.hpp"
+#include "flow/characterise.hpp"
 #include "config/error.hpp"
 #include "deck/template.hpp"
 #include "engine/pool.hpp"
@@ -161,6 +162,20 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ((std::vector<std::string>{model.typ, model.min, model.max}),
               (std::vector<std::string>{"tt", "ss", "ff_3v6"}));
     EXPECT_DOUBLE_EQ(model.l_pkg_nh, 1.0);
+}
+
+TEST(FlowSample, CornersListTheIbisColumnsInCornerFileOrder)
+{
+    ixems::flow::Options options;
+    options.corners = kSource + "/corners/sky130.toml";
+    std::ostringstream out;
+    options.sample = kSource + "/cells/sample_ibis.toml";
+    EXPECT_EQ(ixems::flow::list_corners(options, out), 0);
+    EXPECT_EQ(out.str(), "tt\nss\nff_3v6\n");
+    out.str("");
+    options.sample = kSource + "/cells/sample_ci.toml";
+    EXPECT_EQ(ixems::flow::list_corners(options, out), 0);
+    EXPECT_EQ(out.str(), "tt\nss\ncold\n");
 }
 
 TEST(FlowSample, SmallestValuesJustInsideLoad)
