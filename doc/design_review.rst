@@ -19,7 +19,7 @@ First review
      - The playback wrote the pad current with minus C_comp dV/dt, which puts a right half plane pole in the falling edge into 33 ohm and the line.
      - high
      - C_comp is a real capacitor in the playback and in the Ku/Kd solve, and a linear buffer is played back against its known direct run.
-     - not built yet: waits for the IBIS playback (ixems:ibis:playback).
+     - IbisPlayback.LinearBufferPlaysBackItsDirectRun (the playback of a linear buffer's tables and solved Ku and Kd into 33 ohm, the line and 5 pF agrees with the direct run to 0.1% at the 20%, 50% and 80% crossings, with C_comp as ``ccomp pad gnd``) and IbisPlayback.SwitchingOfALinearBufferIsItsRamp (the solve, with +C_comp dV/dt, recovers the buffer's own Ku and Kd). The playback of the written .ibs against the transistor netlist waits for its deck and check (ixems:ibis:playback).
    * - R2
      - With only the fast OUT to PAD arc in CI, the enable-arc sense fault changes nothing built, and the timed path has no PAD to IN arc.
      - high

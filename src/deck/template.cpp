@@ -1,5 +1,6 @@
 #include "deck/template.hpp"
 
+#include <cstdio>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -7,6 +8,14 @@
 #include "config/error.hpp"
 
 namespace ixems::deck {
+
+std::string spice_number(double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
 
 namespace {
 

@@ -31,13 +31,6 @@ constexpr double kMaxStep = 0.05;         // ns, largest transient step
 
 }  // namespace
 
-std::string spice_number(double value)
-{
-    char text[40];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
 std::string spice_seconds(double ns) { return spice_number(ns * 1e-9); }
 
 PinSources pin_sources(const CellContext& context, const std::map<std::string, int>& levels,

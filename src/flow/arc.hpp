@@ -1,5 +1,7 @@
 #pragma once
 
+#include "deck/template.hpp"
+
 #include <map>
 #include <optional>
 #include <string>
@@ -38,7 +40,7 @@ struct CellContext {
 };
 
 std::string node_name(const std::string& pin);
-std::string spice_number(double value);
+using deck::spice_number;
 std::string spice_seconds(double ns);
 
 // Voltage sources of a deck: every supply, the power-up pins rising in turn, and each held pin but those skipped

@@ -13,6 +13,7 @@
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
 #include "flow/characterise.hpp"
+#include "ibis/lookup.hpp"
 #include "ibis/rows.hpp"
 #include "ibis/writer.hpp"
 
@@ -721,19 +722,6 @@ ChargeReading read_charge(const ChargePlan& plan, double vddio, const std::map<s
 
 // TABLES
 
-double interpolate(const ibis::Sweep& sweep, double x)
-{
-    const auto& xs = sweep.x;
-    if (xs.size() < 2 || xs.size() != sweep.y.size())
-        throw InputError("interpolation needs at least two points and one value a point");
-    if (!(x >= xs.front() - 1e-12 * std::fabs(xs.front())) || !(x <= xs.back() + 1e-12 * std::fabs(xs.back())))
-        return NAN;
-    auto upper = std::upper_bound(xs.begin(), xs.end(), x);
-    std::size_t hi = std::min<std::size_t>(static_cast<std::size_t>(upper - xs.begin()), xs.size() - 1);
-    std::size_t lo = hi - 1;
-    const double share = (x - xs[lo]) / (xs[hi] - xs[lo]);
-    return sweep.y[lo] + share * (sweep.y[hi] - sweep.y[lo]);
-}
 
 namespace {
 
@@ -757,7 +745,7 @@ ibis::IvTable table_of(const std::string& keyword, const std::vector<double>& vo
     for (double v : voltages) {
         ibis::Triple row{};
         for (int c = 0; c < 3; ++c)
-            row[c] = interpolate(*sweeps[c], rail_referenced ? vddio[c] - v : v);
+            row[c] = ibis::interpolate(*sweeps[c], rail_referenced ? vddio[c] - v : v);
         dense.push_back(row);
     }
     const ibis::Placement placed = ibis::place_rows(dense_of(voltages, dense), {ibis::kIvRelative, ibis::kIvAbsolute});
@@ -818,14 +806,6 @@ IvResult iv_tables(const std::array<const CornerSweeps*, 3>& columns)
     return result;
 }
 
-double table_current(const ibis::IvTable& table, ibis::Column column, double voltage)
-{
-    ibis::Sweep sweep;
-    sweep.x = table.voltage;
-    for (const auto& row : table.current)
-        sweep.y.push_back(row[column]);
-    return interpolate(sweep, voltage);
-}
 
 double settled_level(const ibis::Model& model, ibis::Column column, bool high, double r_fixture, double v_fixture,
                      double vddio)
@@ -848,11 +828,11 @@ double settled_level(const ibis::Model& model, ibis::Column column, bool high, d
 
     // Each clamp carries the tri-state current on its own side of the rail only, as the tables were split
     auto clamp = [&](const ibis::IvTable& table, double v) {
-        const double i = table_current(table, column, v);
+        const double i = ibis::table_current(table, column, v);
         return std::isnan(i) ? 0.0 : i;
     };
     auto excess = [&](double v) {
-        const double driver = high ? table_current(*pullup, column, vddio - v) : table_current(*pulldown, column, v);
+        const double driver = high ? ibis::table_current(*pullup, column, vddio - v) : ibis::table_current(*pulldown, column, v);
         if (std::isnan(driver))
             throw InputError("model " + model.name + ": the driver table does not reach " + number(v) + " V");
         return driver + clamp(*gnd, v) + clamp(*power, vddio - v) - (v_fixture - v) / r_fixture;
@@ -928,7 +908,7 @@ ibis::Waveform waveform_of(const std::string& keyword, const std::array<const ib
     for (std::size_t k = 0; k < edges[0]->x.size(); ++k) {
         ibis::Triple row{};
         for (int c = 0; c < 3; ++c)
-            row[c] = interpolate(*edges[c], edges[0]->x[k]);
+            row[c] = ibis::interpolate(*edges[c], edges[0]->x[k]);
         dense.push_back(row);
     }
     const ibis::Placement placed = ibis::place_rows(dense_of(edges[0]->x, dense), {0.0, kVtShare * swing});
@@ -1363,7 +1343,7 @@ int build_ibis(const Options& options, std::ostream& out)
             for (const auto& t : model.iv)
                 if (t.keyword == table)
                     found = &t;
-            const double ours = table_current(*found, ibis::typ, v);
+            const double ours = ibis::table_current(*found, ibis::typ, v);
             const double error = std::fabs(ours - measured);
             const double allowed = std::max(ibis::kIvRelative * std::fabs(measured), ibis::kIvAbsolute);
             figures.push_back(figure(label + "/" + corners[0] + "/" + what, 1e3 * error, 1e3 * allowed, "mA",
@@ -1382,7 +1362,7 @@ int build_ibis(const Options& options, std::ostream& out)
                     continue;
                 }
                 const double op = found->at("ipad");
-                const double ours = interpolate(held, spot.voltage);
+                const double ours = ibis::interpolate(held, spot.voltage);
                 const double error = std::fabs(ours - op);
                 const double allowed = std::max(kSpotRelative * std::fabs(op), kSpotAbsolute);
                 figures.push_back(figure(figure_name, 1e3 * error, 1e3 * allowed, "mA", error <= allowed,

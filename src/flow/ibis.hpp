@@ -162,15 +162,11 @@ struct IvResult {
 };
 IvResult iv_tables(const std::array<const CornerSweeps*, 3>& columns);
 
-// Linear interpolation on a rising x; NaN outside
-double interpolate(const ibis::Sweep& sweep, double x);
 
 // The settled PAD level that the written tables give into a resistor to a fixture voltage, for
 // the driver high (pull-up) or low (pull-down), found by bisection on the tables' total current
 double settled_level(const ibis::Model& model, ibis::Column column, bool high, double r_fixture, double v_fixture,
                      double vddio);
-// The current that a written I-V table gives at a voltage, linear between rows; NaN outside
-double table_current(const ibis::IvTable& table, ibis::Column column, double voltage);
 
 struct Setup;
 // Every deck that ixems ibis runs for the sample, by cell, for the planner; costs do not depend on any result

@@ -11,6 +11,7 @@
 #include "config/error.hpp"
 #include "flow/characterise.hpp"
 #include "flow/ibis.hpp"
+#include "ibis/lookup.hpp"
 
 using ixems::InputError;
 using namespace ixems::flow;
@@ -342,12 +343,12 @@ TEST(FlowIbisCharge, HandCalculation)
 TEST(FlowIbisInterpolate, OffGridLastIntervalAndOutside)
 {
     const ibis::Sweep sweep{{0.0, 1.0, 3.0}, {1.0, 3.0, 4.0}};
-    EXPECT_DOUBLE_EQ(interpolate(sweep, 0.25), 1.5);
-    EXPECT_DOUBLE_EQ(interpolate(sweep, 2.5), 3.75);   // last interval
-    EXPECT_DOUBLE_EQ(interpolate(sweep, 3.0), 4.0);
-    EXPECT_TRUE(std::isnan(interpolate(sweep, 3.1)));
-    EXPECT_TRUE(std::isnan(interpolate(sweep, -0.1)));
-    EXPECT_THROW(interpolate({{0.0}, {1.0}}, 0.0), InputError);
+    EXPECT_DOUBLE_EQ(ibis::interpolate(sweep, 0.25), 1.5);
+    EXPECT_DOUBLE_EQ(ibis::interpolate(sweep, 2.5), 3.75);   // last interval
+    EXPECT_DOUBLE_EQ(ibis::interpolate(sweep, 3.0), 4.0);
+    EXPECT_TRUE(std::isnan(ibis::interpolate(sweep, 3.1)));
+    EXPECT_TRUE(std::isnan(ibis::interpolate(sweep, -0.1)));
+    EXPECT_THROW(ibis::interpolate({{0.0}, {1.0}}, 0.0), InputError);
 }
 
 // TABLES
@@ -364,10 +365,10 @@ TEST(FlowIbisTables, PullupIsReferencedToEachColumnsOwnRail)
     EXPECT_EQ(pullup.keyword, "Pullup");
 
     // One volt below each rail, the pull-up sources 1 V over its own resistance
-    EXPECT_NEAR(table_current(pullup, ibis::typ, 1.0), -1.0 / 25.0, 1e-9);
-    EXPECT_NEAR(table_current(pullup, ibis::min, 1.0), -1.0 / 40.0, 1e-9);
-    EXPECT_NEAR(table_current(pullup, ibis::max, 1.0), -1.0 / 15.0, 1e-9);
-    EXPECT_NEAR(table_current(pulldown, ibis::max, 1.0), 1.0 / 12.0, 1e-9);
+    EXPECT_NEAR(ibis::table_current(pullup, ibis::typ, 1.0), -1.0 / 25.0, 1e-9);
+    EXPECT_NEAR(ibis::table_current(pullup, ibis::min, 1.0), -1.0 / 40.0, 1e-9);
+    EXPECT_NEAR(ibis::table_current(pullup, ibis::max, 1.0), -1.0 / 15.0, 1e-9);
+    EXPECT_NEAR(ibis::table_current(pulldown, ibis::max, 1.0), 1.0 / 12.0, 1e-9);
     // A straight line needs only its two ends and the ends of the narrower min column
     EXPECT_EQ(pulldown.voltage.size(), 4u);
     // The min column was swept only from -3.0 V

@@ -1,0 +1,156 @@
+#include "ibis/playback.hpp"
+
+#include <Eigen/Dense>
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include "config/error.hpp"
+#include "deck/template.hpp"
+#include "ibis/lookup.hpp"
+
+namespace ixems::ibis {
+
+namespace {
+
+using deck::spice_number;
+
+constexpr double kLeastDeterminant = 1e-12;   // of the two equations, scaled by their largest term
+
+Sweep column_of(const Waveform& waveform, Column column)
+{
+    Sweep sweep;
+    sweep.x = waveform.time;
+    for (const auto& row : waveform.voltage)
+        sweep.y.push_back(row[column]);
+    return sweep;
+}
+
+// A table looked up with its end rows held beyond its range, as the playback's pwl sources hold them
+double held_current(const IvTable& table, Column column, double voltage)
+{
+    if (table.voltage.empty())
+        throw InputError("[" + table.keyword + "] has no rows");
+    const double v = std::clamp(voltage, table.voltage.front(), table.voltage.back());
+    const double i = table_current(table, column, v);
+    if (std::isnan(i))
+        throw InputError("[" + table.keyword + "] has no value at " + spice_number(v) + " V in this column");
+    return i;
+}
+
+}  // namespace
+
+Switching solve_switching(const Model& model, Column column, const Waveform& first, const Waveform& second,
+                          double step)
+{
+    if (!(step > 0))
+        throw InputError("the switching solve needs a positive step");
+    if (first.keyword != second.keyword)
+        throw InputError("the switching solve needs two waveforms of one edge, not [" + first.keyword + "] and [" +
+                         second.keyword + "]");
+    if (first.time.size() < 2 || second.time.size() < 2)
+        throw InputError("[" + first.keyword + "] needs at least two points in each fixture");
+    const double vdd = model.voltage_range[column];
+    const IvTable& pullup = table_of(model, "Pullup");
+    const IvTable& pulldown = table_of(model, "Pulldown");
+    const IvTable& gnd = table_of(model, "GND Clamp");
+    const IvTable& power = table_of(model, "POWER Clamp");
+    const double c_comp = model.c_comp[column];
+    const Sweep a = column_of(first, column), b = column_of(second, column);
+
+    const double start = std::max(a.x.front(), b.x.front());
+    const double stop = std::min(a.x.back(), b.x.back());
+    const long count = static_cast<long>(std::floor((stop - start) / step + 1e-9));
+    Switching result;
+    for (long k = 0; k <= count; ++k) {
+        const double t = start + k * step;
+        Eigen::Matrix2d m;
+        Eigen::Vector2d rhs;
+        int row = 0;
+        for (const auto& [sweep, waveform] : {std::pair<const Sweep*, const Waveform*>{&a, &first}, {&b, &second}}) {
+            const Sweep& wave = *sweep;
+            const Waveform& fixture = *waveform;
+            const double v = interpolate(wave, t);
+            // Central difference, one-sided at the ends of the common span
+            const double before = std::max(start, t - step), after = std::min(stop, t + step);
+            const double slope = (interpolate(wave, after) - interpolate(wave, before)) / (after - before);
+            if (std::isnan(v) || std::isnan(slope))
+                throw InputError("[" + fixture.keyword + "] has no value at " + spice_number(t) + " s");
+            const double into_pad = (fixture.v_fixture[column] - v) / fixture.r_fixture;
+            m(row, 0) = held_current(pullup, column, vdd - v);
+            m(row, 1) = held_current(pulldown, column, v);
+            rhs(row) = into_pad - held_current(power, column, vdd - v) - held_current(gnd, column, v) - c_comp * slope;
+            ++row;
+        }
+        const double scale = m.cwiseAbs().maxCoeff();
+        if (!(scale > 0) || std::fabs(m.determinant()) < kLeastDeterminant * scale * scale)
+            throw InputError("[" + first.keyword + "]: the two fixtures give no independent equations at " +
+                             spice_number(t) + " s");
+        const Eigen::Vector2d k_values = m.fullPivLu().solve(rhs);
+        result.time.push_back(t);
+        result.ku.push_back(k_values(0));
+        result.kd.push_back(k_values(1));
+    }
+    if (result.time.size() < 2)
+        throw InputError("[" + first.keyword + "]: the two fixtures share less than two steps of time");
+    return result;
+}
+
+namespace {
+
+std::string table_pwl(const IvTable& table, Column column)
+{
+    std::ostringstream text;
+    const double span = table.voltage.back() - table.voltage.front();
+    auto point = [&](double v, double i) { text << ", " << spice_number(v) << ", " << spice_number(i); };
+    point(table.voltage.front() - 10 * span, held_current(table, column, table.voltage.front()));
+    for (std::size_t k = 0; k < table.voltage.size(); ++k) {
+        const double i = table.current[k][column];
+        if (std::isnan(i))
+            continue;
+        point(table.voltage[k], i);
+    }
+    point(table.voltage.back() + 10 * span, held_current(table, column, table.voltage.back()));
+    return text.str();
+}
+
+// Ku or Kd over the whole deck: held before, through and after each edge
+std::string coefficient_pwl(const Switching& rising, const Switching& falling, const PlaybackEdges& edges, bool up)
+{
+    const auto& rise = up ? rising.ku : rising.kd;
+    const auto& fall = up ? falling.ku : falling.kd;
+    std::ostringstream text;
+    text << "0 " << spice_number(rise.front());
+    for (std::size_t k = 0; k < rising.time.size(); ++k)
+        text << " " << spice_number(edges.rise_at + rising.time[k]) << " " << spice_number(rise[k]);
+    if (!(edges.fall_at + falling.time.front() > edges.rise_at + rising.time.back()))
+        throw InputError("the falling edge of the playback starts before the rising edge's waveform ends");
+    for (std::size_t k = 0; k < falling.time.size(); ++k)
+        text << " " << spice_number(edges.fall_at + falling.time[k]) << " " << spice_number(fall[k]);
+    return text.str();
+}
+
+}  // namespace
+
+std::string playback_subcircuit(const Model& model, Column column, const Switching& rising, const Switching& falling,
+                                const PlaybackEdges& edges, const std::string& name)
+{
+    if (rising.time.empty() || falling.time.empty())
+        throw InputError("the playback needs both edges' switching coefficients");
+    if (!(model.c_comp[column] > 0))
+        throw InputError("[Model] " + model.name + " has no positive C_comp in this column");
+    std::ostringstream text;
+    text << ".subckt " << name << " pad vdd gnd\n"
+         << "vku ku gnd pwl(" << coefficient_pwl(rising, falling, edges, true) << ")\n"
+         << "vkd kd gnd pwl(" << coefficient_pwl(rising, falling, edges, false) << ")\n"
+         << "bpullup pad vdd i = v(ku) * pwl(v(vdd) - v(pad)" << table_pwl(table_of(model, "Pullup"), column) << ")\n"
+         << "bpulldown pad gnd i = v(kd) * pwl(v(pad)" << table_pwl(table_of(model, "Pulldown"), column) << ")\n"
+         << "bpower pad vdd i = pwl(v(vdd) - v(pad)" << table_pwl(table_of(model, "POWER Clamp"), column) << ")\n"
+         << "bgnd pad gnd i = pwl(v(pad)" << table_pwl(table_of(model, "GND Clamp"), column) << ")\n"
+         << "ccomp pad gnd " << spice_number(model.c_comp[column]) << "\n"
+         << ".ends " << name << "\n";
+    return text.str();
+}
+
+}  // namespace ixems::ibis

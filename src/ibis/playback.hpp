@@ -1,0 +1,34 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "ibis/model.hpp"
+
+namespace ixems::ibis {
+
+// Ku(t) and Kd(t) of one edge, s from the input's 50% crossing
+struct Switching {
+    std::vector<double> time, ku, kd;
+};
+
+// Solved point by point from the edge's two waveforms into different fixtures, on a grid of step s
+// over the time that both cover. At each point the current that the fixture drives into PAD equals
+// Ku Ipu(VDD - V) + Kd Ipd(V) + Ipc(VDD - V) + Igc(V) + C_comp dV/dt, with the tables read back
+// from the written file. Fails where the two fixtures give no independent equations.
+Switching solve_switching(const Model& model, Column column, const Waveform& first, const Waveform& second,
+                          double step);
+
+// The edges that a playback deck drives: the input's 50% crossings, in s
+struct PlaybackEdges {
+    double rise_at = 0, fall_at = 0;
+};
+
+// A subcircuit NAME with ports pad, vdd and gnd that drives PAD low until the rising edge, high
+// after it and low again after the falling edge. The four I-V tables are B sources with pwl
+// lookups held flat beyond the table's ends, C_comp is a capacitor from PAD to gnd, and Ku and Kd
+// are pwl sources of time.
+std::string playback_subcircuit(const Model& model, Column column, const Switching& rising, const Switching& falling,
+                                const PlaybackEdges& edges, const std::string& name);
+
+}  // namespace ixems::ibis
