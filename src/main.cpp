@@ -63,7 +63,7 @@ int main(int argc, char** argv)
         ("bound", po::value(&options.bound_ns)->default_value(options.bound_ns), "most simulated ns in one deck")
         ("allowance", po::value(&options.allowance_ns)->default_value(0.0), "most simulated ns in the whole plan (0: none)")
         ("allowance-minutes", po::value(&options.allowance_minutes)->default_value(0.0), "most estimated minutes of the plan on the workers (0: none)")
-        ("ibis-allowance-minutes", po::value(&options.ibis_allowance_minutes)->default_value(0.0), "most estimated minutes of the IBIS decks on the workers (0: none)");
+        ("ibis-allowance-minutes", po::value(&options.ibis_allowance_minutes)->default_value(0.0), "most estimated minutes of one IBIS column on the workers (0: none)");
     po::options_description hidden;
     hidden.add_options()("command", po::value(&command))("argument", po::value(&argument));
     po::positional_options_description positional;

@@ -7,7 +7,7 @@ IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
 IBIS_SAMPLE=cells/sample_ibis.toml
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
-IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-20}
+IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 passed=0
 failed=0
 declare -a failures=()
@@ -41,7 +41,7 @@ elapsed "extraction" "$start"
 stage "plan of the CI sample (allowance $ALLOWANCE_MIN min on two workers)"
 "$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN"
 item "plan within the CI allowance" $?
-stage "plan of the IBIS model (allowance $IBIS_ALLOWANCE_MIN min on two workers)"
+stage "plan of the IBIS model (allowance $IBIS_ALLOWANCE_MIN min a column on two workers)"
 "$IXEMS" plan --sample "$IBIS_SAMPLE" --ibis-allowance-minutes "$IBIS_ALLOWANCE_MIN"
 item "IBIS plan within its allowance" $?
 

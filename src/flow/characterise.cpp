@@ -310,13 +310,13 @@ int plan(const Options& options, std::ostream& out)
             add(unseen, "unseen", input);
         }
     }
-    // make ibis runs the IBIS decks as one process of its own, outside the corners' stage
-    for (const auto& [cell, decks] : planned_ibis_decks(setup, options)) {
-        for (const auto& d : decks) {
-            plan.decks.push_back(d);
-            parts["ibis"][cell].decks.push_back(d);
-        }
-    }
+    // make check runs the IBIS decks as one process a column beside the corners' stage
+    for (const auto& [column, cells] : planned_ibis_decks(setup, options))
+        for (const auto& [cell, decks] : cells)
+            for (const auto& d : decks) {
+                plan.decks.push_back(d);
+                parts["IBIS column " + column][cell].decks.push_back(d);
+            }
     deck::print_plan(plan, out);
 
     // Each corner runs as its own process with its own workers, so the longest corner sets the time.
@@ -333,8 +333,8 @@ int plan(const Options& options, std::ostream& out)
         }
         out << "plan at " << part_name << ": " << count << " decks, " << ns << " simulated ns, about "
             << std::setprecision(3) << minutes << " min on " << options.pool.workers << " workers\n";
-        if (part_name == "ibis")
-            ibis_minutes = minutes;
+        if (part_name.rfind("IBIS column ", 0) == 0)
+            ibis_minutes = std::max(ibis_minutes, minutes);
         else {
             longest = std::max(longest, minutes);
             corners = true;
@@ -346,7 +346,7 @@ int plan(const Options& options, std::ostream& out)
     if (corners)
         out << longest << " min with the corners side by side, ";
     if (ibis_minutes > 0)
-        out << ibis_minutes << " min for the IBIS decks, ";
+        out << ibis_minutes << " min with the IBIS columns side by side, ";
     out << all << " core minutes in all (first pass, its centres and the unseen points; refinement comes on top)\n";
     if (!options.write_decks.empty()) {
         for (const auto& d : plan.decks)
@@ -358,7 +358,7 @@ int plan(const Options& options, std::ostream& out)
         return 1;
     }
     const std::string over = over_allowance("the longest corner", longest, options.allowance_minutes) +
-                             over_allowance("the IBIS model", ibis_minutes, options.ibis_allowance_minutes);
+                             over_allowance("the longest IBIS column", ibis_minutes, options.ibis_allowance_minutes);
     if (!over.empty()) {
         out << over;
         return 1;

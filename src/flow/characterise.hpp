@@ -28,7 +28,7 @@ struct Options {
     double bound_ns = 700.0;            // the most one deck may simulate (one 551 pF point at ss is about 610)
     double allowance_ns = 0.0;          // the most the whole first pass may simulate; 0 for none
     double allowance_minutes = 0.0;     // the most the first pass may take on two workers, estimated; 0 for none
-    double ibis_allowance_minutes = 0.0;   // the same for the IBIS model's decks; 0 for none
+    double ibis_allowance_minutes = 0.0;   // the same for each column of the IBIS model; 0 for none
     engine::PoolOptions pool;
 };
 

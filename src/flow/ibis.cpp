@@ -1043,21 +1043,24 @@ IbisDecks read_ibis_decks(const Options& options)
 
 }  // namespace
 
-std::map<std::string, std::vector<deck::Deck>> planned_ibis_decks(const Setup& setup, const Options& options)
+std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ibis_decks(const Setup& setup,
+                                                                                       const Options& options)
 {
-    std::map<std::string, std::vector<deck::Deck>> by_cell;
+    std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> by_column;
     if (setup.sample.ibis.empty())
-        return by_cell;
+        return by_column;
     const IbisDecks decks = read_ibis_decks(options);
     for (const auto& entry : setup.sample.ibis) {
         const IbisJob job = make_job(setup, options, entry);
         // The second stage costs the same whatever its latch records hold
         std::array<LatchLevels, 3> none;
-        auto& list = by_cell[entry.cell];
         for (const auto& stage : {job.first(decks), job.second(decks, none, none, none, {})})
-            list.insert(list.end(), stage.begin(), stage.end());
+            for (const auto& d : stage)
+                for (int c = 0; c < 3; ++c)
+                    if (d.name.rfind(job.name(c, ""), 0) == 0)
+                        by_column[job.corners[c]][entry.cell].push_back(d);
     }
-    return by_cell;
+    return by_column;
 }
 
 // One corner's decks of every [[ibis]] entry, into the cache, so that the corners of a model can

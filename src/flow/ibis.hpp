@@ -169,8 +169,10 @@ double settled_level(const ibis::Model& model, ibis::Column column, bool high, d
                      double vddio);
 
 struct Setup;
-// Every deck that ixems ibis runs for the sample, by cell, for the planner; costs do not depend on any result
-std::map<std::string, std::vector<deck::Deck>> planned_ibis_decks(const Setup& setup, const Options& options);
+// Every deck that ixems ibis runs for the sample, by column's corner and then cell, for the planner;
+// costs do not depend on any result
+std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ibis_decks(const Setup& setup,
+                                                                                       const Options& options);
 
 int build_ibis(const Options& options, std::ostream& out);
 // Only the decks of one corner (--corner), into the cache; writes no file
