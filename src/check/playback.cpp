@@ -1,0 +1,113 @@
+#include "check/playback.hpp"
+
+#include <cmath>
+#include <sstream>
+
+#include "config/error.hpp"
+
+namespace ixems::check {
+
+double crossing_time(const std::vector<double>& time, const std::vector<double>& value, double level, bool rising,
+                     double after)
+{
+    if (time.size() != value.size() || time.size() < 2)
+        throw InputError("a crossing needs at least two samples and one value a sample");
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        if (time[k] < after)
+            continue;
+        const double a = value[k - 1] - level, b = value[k] - level;
+        if ((rising && a < 0 && b >= 0) || (!rising && a > 0 && b <= 0)) {
+            const double t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b);
+            if (t >= after)
+                return t;
+        }
+    }
+    return NAN;
+}
+
+namespace {
+
+struct Worst {
+    double ratio = -1, error = 0, allowed = 0, reference = 0;
+    std::string where;
+    bool pass = true;
+};
+
+void take(Worst& worst, double played, double reference, double allowed, const std::string& where)
+{
+    const double error = std::fabs(played - reference);
+    const double ratio = error / allowed;
+    worst.pass = worst.pass && error <= allowed;
+    if (ratio > worst.ratio) {
+        worst.ratio = ratio;
+        worst.error = error;
+        worst.allowed = allowed;
+        worst.reference = reference;
+        worst.where = where;
+    }
+}
+
+}  // namespace
+
+Figure crossing_worst(const std::vector<Crossing>& crossings, double limit_pct, double limit_ps,
+                      const std::string& label)
+{
+    if (crossings.empty())
+        throw InputError(label + ": no crossings to compare");
+    Worst worst;
+    for (const auto& c : crossings) {
+        if (!std::isfinite(c.played) || !std::isfinite(c.transistor)) {
+            Figure failed;
+            failed.name = label + " crossings";
+            failed.value = NAN;
+            failed.limit = limit_pct;
+            failed.unit = "%";
+            failed.pass = false;
+            failed.detail = c.what + ": " + (std::isfinite(c.transistor) ? "the playback" : "the transistor run") +
+                            " never crosses the threshold";
+            return failed;
+        }
+        take(worst, c.played, c.transistor, std::max(limit_pct / 100.0 * std::fabs(c.transistor), limit_ps * 1e-12),
+             c.what);
+    }
+    Figure figure;
+    figure.name = label + " crossings";
+    figure.value = worst.error / std::fabs(worst.reference) * 100.0;
+    figure.limit = limit_pct;
+    figure.unit = "%";
+    figure.pass = worst.pass;
+    std::ostringstream detail;
+    detail << "worst at " << worst.where << ": error " << worst.error * 1e12 << " ps, allowed " << worst.allowed * 1e12
+           << " ps, over " << crossings.size() << " crossings";
+    figure.detail = detail.str();
+    return figure;
+}
+
+Figure current_worst(const std::vector<CurrentPoint>& points, double limit_pct, double limit_ma,
+                     const std::string& label)
+{
+    if (points.empty())
+        throw InputError(label + ": no I-V points to compare");
+    Worst worst;
+    for (const auto& p : points) {
+        if (!std::isfinite(p.played) || !std::isfinite(p.transistor))
+            throw InputError(label + ": no current at " + std::to_string(p.voltage) + " V");
+        std::ostringstream where;
+        where << p.voltage << " V";
+        take(worst, p.played, p.transistor, std::max(limit_pct / 100.0 * std::fabs(p.transistor), limit_ma * 1e-3),
+             where.str());
+    }
+    Figure figure;
+    figure.name = label + " I-V points";
+    figure.value = worst.error * 1e3;
+    figure.limit = worst.allowed * 1e3;
+    figure.unit = "mA";
+    figure.pass = worst.pass;
+    std::ostringstream detail;
+    detail << "worst at " << worst.where << ": " << worst.error * 1e3 << " mA off " << worst.reference * 1e3
+           << " mA, allowed " << worst.allowed * 1e3 << " mA, over " << points.size() << " points";
+    figure.detail = detail.str();
+    return figure;
+}
+
+}  // namespace ixems::check
