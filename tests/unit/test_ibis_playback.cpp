@@ -152,13 +152,13 @@ TEST(IbisPlayback, LinearBufferPlaysBackItsDirectRun)
     std::vector<std::string> expects;
     deck << "* linear buffer and its playback into the unseen load\n" << direct_subcircuit() << played
          << "vvdd vdd 0 " << kVdd << "\n";
-    for (const std::string& which : {"direct", "played"})
+    for (const std::string which : {"direct", "played"})
         deck << "x" << which << " " << which << "_pad vdd 0 " << which << "\n"
              << "rs" << which << " " << which << "_pad " << which << "_near 33\n"
              << "t" << which << " " << which << "_near 0 " << which << "_far 0 z0=50 td=0.5n\n"
              << "cl" << which << " " << which << "_far 0 5p\n";
     deck << ".option reltol=1e-5\n.control\ntran 1p 22n 0 2p\n";
-    for (const std::string& which : {"direct", "played"})
+    for (const std::string which : {"direct", "played"})
         for (const auto& [share, tag] : {std::pair<double, std::string>{0.2, "20"}, {0.5, "50"}, {0.8, "80"}}) {
             const std::string level = spice_number(share * kVdd);
             deck << "meas tran " << which << "_rise" << tag << " when v(" << which << "_far)=" << level << " rise=1\n"
@@ -168,8 +168,8 @@ TEST(IbisPlayback, LinearBufferPlaysBackItsDirectRun)
         }
     deck << "quit\n.endc\n.end\n";
     const auto values = run("playback_load", deck.str(), expects);
-    for (const std::string& edge : {"rise", "fall"})
-        for (const std::string& tag : {"20", "50", "80"}) {
+    for (const std::string edge : {"rise", "fall"})
+        for (const std::string tag : {"20", "50", "80"}) {
             const double from = edge == "rise" ? kRiseAt : kFallAt;
             const double direct = values.at("direct_" + edge + tag) - from;
             const double played_time = values.at("played_" + edge + tag) - from;
