@@ -121,11 +121,13 @@ std::string coefficient_pwl(const Switching& rising, const Switching& falling, c
     const auto& rise = up ? rising.ku : rising.kd;
     const auto& fall = up ? falling.ku : falling.kd;
     std::ostringstream text;
+    // The rising edge's coefficients are cut where the falling edge's begin
+    const double fall_start = edges.fall_at + falling.time.front();
+    if (!(edges.rise_at + rising.time.front() > 0) || !(fall_start > edges.rise_at + rising.time.front()))
+        throw InputError("the playback's edges need a rising edge after 0 s and a falling edge after it");
     text << "0 " << spice_number(rise.front());
-    for (std::size_t k = 0; k < rising.time.size(); ++k)
+    for (std::size_t k = 0; k < rising.time.size() && edges.rise_at + rising.time[k] < fall_start; ++k)
         text << " " << spice_number(edges.rise_at + rising.time[k]) << " " << spice_number(rise[k]);
-    if (!(edges.fall_at + falling.time.front() > edges.rise_at + rising.time.back()))
-        throw InputError("the falling edge of the playback starts before the rising edge's waveform ends");
     for (std::size_t k = 0; k < falling.time.size(); ++k)
         text << " " << spice_number(edges.fall_at + falling.time[k]) << " " << spice_number(fall[k]);
     return text.str();

@@ -25,7 +25,7 @@ struct PlaybackEdges {
 };
 
 // A subcircuit NAME with ports pad, vdd and gnd that drives PAD low until the rising edge, high
-// after it and low again after the falling edge. The four I-V tables are B sources with pwl
+// after it and low again after the falling edge, where the rising edge's coefficients end. The four I-V tables are B sources with pwl
 // lookups held flat beyond the table's ends, C_comp is a capacitor from PAD to gnd, and Ku and Kd
 // are pwl sources of time.
 std::string playback_subcircuit(const Model& model, Column column, const Switching& rising, const Switching& falling,
