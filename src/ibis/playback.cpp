@@ -27,12 +27,28 @@ Sweep column_of(const Waveform& waveform, Column column)
     return sweep;
 }
 
-// A table looked up with its end rows held beyond its range, as the playback's pwl sources hold them
+// The first and last rows that hold a value in this column (NA rows lie outside its corner's sweep)
+std::pair<std::size_t, std::size_t> rows_with_values(const IvTable& table, Column column)
+{
+    std::size_t first = 0, last = table.voltage.size();
+    while (first < table.voltage.size() && std::isnan(table.current[first][column]))
+        ++first;
+    while (last > first && std::isnan(table.current[last - 1][column]))
+        --last;
+    if (last - first < 2)
+        throw InputError("[" + table.keyword + "] has fewer than two values in this column");
+    return {first, last - 1};
+}
+
+// A table looked up with its end values held beyond its range, as the playback's pwl sources hold them
 double held_current(const IvTable& table, Column column, double voltage)
 {
-    if (table.voltage.empty())
-        throw InputError("[" + table.keyword + "] has no rows");
-    const double v = std::clamp(voltage, table.voltage.front(), table.voltage.back());
+    const auto [first, last] = rows_with_values(table, column);
+    const double v = std::clamp(voltage, table.voltage[first], table.voltage[last]);
+    if (v <= table.voltage[first])
+        return table.current[first][column];
+    if (v >= table.voltage[last])
+        return table.current[last][column];
     const double i = table_current(table, column, v);
     if (std::isnan(i))
         throw InputError("[" + table.keyword + "] has no value at " + spice_number(v) + " V in this column");
@@ -102,16 +118,14 @@ namespace {
 std::string table_pwl(const IvTable& table, Column column)
 {
     std::ostringstream text;
-    const double span = table.voltage.back() - table.voltage.front();
+    const auto [first, last] = rows_with_values(table, column);
+    const double span = table.voltage[last] - table.voltage[first];
     auto point = [&](double v, double i) { text << ", " << spice_number(v) << ", " << spice_number(i); };
-    point(table.voltage.front() - 10 * span, held_current(table, column, table.voltage.front()));
-    for (std::size_t k = 0; k < table.voltage.size(); ++k) {
-        const double i = table.current[k][column];
-        if (std::isnan(i))
-            continue;
-        point(table.voltage[k], i);
-    }
-    point(table.voltage.back() + 10 * span, held_current(table, column, table.voltage.back()));
+    point(table.voltage[first] - 10 * span, table.current[first][column]);
+    for (std::size_t k = first; k <= last; ++k)
+        if (!std::isnan(table.current[k][column]))
+            point(table.voltage[k], table.current[k][column]);
+    point(table.voltage[last] + 10 * span, table.current[last][column]);
     return text.str();
 }
 

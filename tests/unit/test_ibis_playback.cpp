@@ -196,3 +196,27 @@ TEST(IbisPlayback, FixturesThatGiveOneEquationFail)
     rail.v_fixture = {kVdd, kVdd, kVdd};
     EXPECT_TRUE(has(error_of([&] { solve_switching(without, typ, wave, rail, 1e-10); }), "no [POWER Clamp]"));
 }
+
+// A column whose corner swept a narrower range holds NA at the table's ends; its pwl starts and
+// ends at its own values, held flat beyond them
+TEST(IbisPlayback, ColumnWithNaEndsHoldsItsOwnEnds)
+{
+    Model model = linear_model();
+    IvTable& pulldown = model.iv.at(0);
+    pulldown.voltage = {-3.3, -3.0, 0.0, 6.0, 6.6};
+    pulldown.current = {{-0.11, NAN, -0.11}, {-0.1, -0.1, -0.1}, {0, 0, 0}, {0.2, 0.2, 0.2}, {0.22, NAN, 0.22}};
+    Switching edge;
+    edge.time = {0, 1e-9};
+    edge.ku = {0, 1};
+    edge.kd = {1, 0};
+    Switching fall = edge;
+    fall.ku = {1, 0};
+    fall.kd = {0, 1};
+    const std::string text = playback_subcircuit(model, min, edge, fall, {2e-9, 12e-9}, "m");
+    EXPECT_TRUE(has(text, "pwl(v(pad), -93, -0.1, -3, -0.1, 0, 0, 6, 0.2, 96, 0.2)")) << text;
+    pulldown.current[1][min] = NAN;
+    pulldown.current[2][min] = NAN;
+    pulldown.current[3][min] = NAN;
+    EXPECT_TRUE(has(error_of([&] { playback_subcircuit(model, min, edge, fall, {2e-9, 12e-9}, "m"); }),
+                    "fewer than two values"));
+}
