@@ -1,12 +1,12 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit e6e05ee beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine. It ended with ``305 passed, 0 failed`` and exit 0 after 3041 s (50.7 minutes). It shared the machine with a hand run of ``ixems ibis`` (three or four ngspice workers at nice 5 to 19) and with the check stage of the full tt run (two workers at nice 10), so its times are upper bounds. The run before it, of commit 578aadf on a quiet machine, took 3119 s.
+CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit c40858c beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine, which ran nothing else but a playback run by hand at nice 19 (two ngspice workers) during its first 33 minutes. It ended with ``341 passed, 0 failed`` and exit 0 after 3098 s (51.6 minutes). It was the first clean-clone run with the IBIS model in CI. The runs before it, without the model, took 3041 s (e6e05ee, beside hand runs) and 3179 s (d0abb0c).
 
 How make check is arranged
 --------------------------
 
-The unit tests start in the background at once, because they share nothing with the flow. The extraction follows, and then each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with its own two workers, side by side. ``signoff run`` starts as soon as every library is written, and the cached second run and our own checks run beside it, our checks at a lower priority (``nice``) so that signoff's longest run, which sets the end of CI, keeps its processor. Nothing after the start of signoff rewrites a file that signoff reads: libraries and records are written beside and renamed, and an equal file is left as it is.
+The unit tests start in the background at once, because they share nothing with the flow. The extraction follows, and then each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with its own two workers, side by side. The IBIS model starts at the same time, one ``ixems ibis --corner`` process a column (tt, ss, ff_3v6) with two workers each at ``nice 10``, followed by one ``ixems ibis`` that finds every deck in the cache and writes the file, and then the second parser. signoff reads nothing that the IBIS model writes. ``signoff run`` starts as soon as every library is written, and the cached second run and our own checks run beside it, our checks at a lower priority (``nice``) so that signoff's longest run, which sets the end of CI, keeps its processor. Nothing after the start of signoff rewrites a file that signoff reads: libraries and records are written beside and renamed, and an equal file is left as it is.
 
 Stages of the last run
 ----------------------
@@ -18,38 +18,38 @@ Stages of the last run
      - wall time
      - CPU time
      - what sets it
-   * - apt-get check and CMake build (``-j`` nproc)
-     - 58 s
+   * - apt-get check, CMake build and pyibis-ami into build/venv-ibis
+     - about 60 s
      - not recorded
      - the packages were already installed on this machine; a fresh machine adds their download
-   * - pyibis-ami into build/venv-ibis (``make venv-ibis``)
-     - 43 s
-     - not recorded
-     - the download from PyPI
-   * - unit tests (243 ctest cases), beside the next two stages
-     - 36 s of ctest, not on the critical path
-     - about 36 s (FlowHand runs ngspice for about 33 s)
-     - FlowHand.MeasuresMatchTheWaveform
+   * - unit tests (ctest), beside the next stages
+     - 39 s of ctest, not on the critical path
+     - about 39 s
+     - FlowHand.MeasuresMatchTheWaveform and the IBIS playback tests, which run ngspice
    * - extraction
-     - 37 s
-     - about 37 s
+     - 36 s
+     - about 36 s
      - Magic on one cell
    * - characterisation, three processes side by side
-     - 606 s
-     - at most 2 x 1818 s = 3636 s (two workers a corner over each corner's wall)
+     - 672 s
+     - at most 2 x 3 x 672 s = 4032 s
      - tt: 576 simulated ns in 7 decks, ss: 537 ns in 7 decks, cold: 495 ns in 7 decks, each as a probe stage and one pass
+   * - IBIS model, three column processes and the writer, beside the characterisation and signoff
+     - 1945 s, not on the critical path (it ended 16 minutes before signoff)
+     - not recorded by this run (``make check`` now records it in build/ibis.time); the plan estimates 75.8 core-minutes
+     - 39 decks at nice 10: nine power-up records, six V-t decks of 196 simulated ns, nine ramped sweeps, three AC runs, nine operating points, the charge deck and the input thresholds
    * - cached second run, beside signoff
      - a few seconds
      - a few seconds
      - netlist preparation and 21 cache hits
    * - our own checks, beside signoff
-     - 958 s
-     - at most 2 x 958 s = 1916 s
-     - three unseen-point decks and three stand-in decks of 163 simulated ns, at nice 10 beside signoff and the hand runs
+     - 1272 s
+     - at most 2 x 1272 s = 2544 s
+     - three unseen-point decks and three stand-in decks of 163 simulated ns at nice 10, sharing the spare processors with the IBIS model (958 s in the run before, beside hand runs)
    * - signoff
-     - 2296 s
-     - 8705 s user and 17 s system (bash's ``time`` over signoff and its children)
-     - its logic run at cold (2290 s)
+     - 2305 s
+     - 9100 s user and 16 s system (bash's ``time`` over signoff and its children)
+     - its logic run at cold (2297 s)
 
 signoff's runs
 --------------
@@ -64,22 +64,22 @@ signoff starts one ngspice run a check and corner, all six at once. ``python3 to
      - wall s
    * - arcs, tt
      - 227.6
-     - 688
+     - 809
    * - arcs, ss
      - 320.8
-     - 677
+     - 790
    * - arcs, cold
      - 181.6
-     - 735
+     - 851
    * - logic, tt
      - 1766.7
-     - 2147
+     - 2192
    * - logic, ss
      - 2388.0
-     - 2191
+     - 2194
    * - logic, cold
      - 1289.7
-     - 2290
+     - 2297
 
 The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.92 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
 
@@ -109,7 +109,7 @@ The step is set by the pad's own delays at the corner, so it can only grow as ar
 Allowance of the parts still to come
 ------------------------------------
 
-The critical path is the build and the pyibis-ami download (1.7 minutes), the extraction and characterisation (10.7 minutes) and then signoff's longest logic run (38 minutes), so about 9 minutes are left on it. During signoff's run about 8 x 2296 - 8722 - 1916 = 7700 core-seconds of the machine are free (about 128 core-minutes), which parts that signoff does not read can use, at a lower priority, without lengthening CI. Parts that signoff reads must be built before it starts, and so add to the characterisation stage.
+The critical path is the build and the pyibis-ami download (about 1 minute), the extraction and characterisation (11.8 minutes) and then signoff's longest logic run (38.3 minutes), so about 8 minutes are left on it. The IBIS model now uses part of the processor time that is free beside the characterisation and signoff, and it ended 16 minutes before signoff. Parts that signoff does not read can use the rest, at a lower priority, without lengthening CI, as long as they end before signoff does. Parts that signoff reads must be built before it starts, and so add to the characterisation stage.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +123,12 @@ The critical path is the build and the pyibis-ami download (1.7 minutes), the ex
    * - PAD to IN arcs at tt
      - as above; signoff does not simulate them, so their unseen points are ours
      - as above, with the input transitions capped at 25 ns
-   * - IBIS tables and playback at tt, ss and ff_3v6
-     - beside signoff
-     - 60 core-minutes. Measured for the tables alone (``ixems ibis`` on cells/sample_ibis.toml, run by hand with four workers beside the full tt run): the 17 decks of the first stage took 20 s to 150 s each, about 20 core-minutes in all, but the I-V sweeps take gmin stepping at every point and the driven-high sweep at tt took about 21 minutes, so the second stage needs about three core-hours. The model stays out of CI until the sweeps converge without stepping (doc/ibis.rst, signoff/pending ixems:ibis:ci)
+   * - IBIS tables at tt, ss and ff_3v6
+     - beside the characterisation and signoff, one process a column
+     - in CI now: 1945 s of wall in the last run, and 13.6 minutes a column on two workers by the plan (allowance 16 minutes a column, ``ixems plan --ibis-allowance-minutes``)
+   * - IBIS playback at tt, ss and ff_3v6
+     - after the IBIS model, beside signoff
+     - 10 core-minutes: a hand run took about 2 to 3 minutes of one core for each transistor deck into the unseen load and seconds for each playback deck; the DC points between the table rows add three operating points a column if they are run as such
    * - ICEM fit and de-embedding (two pads at tt)
      - beside signoff
      - 40 core-minutes
@@ -144,4 +147,4 @@ These allowances are estimates from the rates above, not measurements; each part
 A two-core machine
 ------------------
 
-The CPU time of the last run was about 14,500 core-seconds (signoff 8,720, characterisation at most 3,640, our checks at most 1,920, the rest under 300). On two cores that is at least 2 hours, and signoff alone, with six ngspice runs sharing two cores, would take about 78 minutes. CI on a two-core machine would therefore miss the 60 minutes by far; the budget above holds only for the 8-core machine.
+The CPU time of the last run was about 20,500 core-seconds: signoff 9,120, characterisation at most 4,030, our checks at most 2,540, the IBIS model about 4,550 by the plan's estimate (its CPU time was not recorded in that run), and the rest under 300. On two cores that is close to 3 hours, and signoff alone, with six ngspice runs sharing two cores, would take about 78 minutes. CI on a two-core machine would therefore miss the 60 minutes by far; the budget above holds only for the 8-core machine.

@@ -52,7 +52,8 @@ item "IBIS plan within its allowance" $?
 stage "IBIS model, one process a column, started in the background"
 ibis_start=$(date +%s)
 ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
-(
+# bash's time keyword gives the CPU time of the IBIS processes and every ngspice run they waited for
+( TIMEFORMAT='IBIS model: %R s wall, %U s user and %S s system CPU'; time (
     declare -A column_pid=()
     for corner in $ibis_columns; do
         nice -n 10 "$IXEMS" ibis --sample "$IBIS_SAMPLE" --corner "$corner" > "$BUILD/ibis.$corner.out" 2>&1 &
@@ -64,7 +65,7 @@ ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
         cat "$BUILD/ibis.$corner.out"
     done
     nice -n 10 "$IXEMS" ibis --sample "$IBIS_SAMPLE"
-) > "$BUILD/ibis.out" 2>&1 &
+) > "$BUILD/ibis.out" 2>&1 ) 2> "$BUILD/ibis.time" &
 ibis_pid=$!
 
 # CHARACTERISE
@@ -151,6 +152,7 @@ else
     [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "IBIS model exit status" 1
 fi
 elapsed "IBIS model" "$ibis_start"
+cat "$BUILD/ibis.time"
 "$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$BUILD/ibis/sky130_fd_io__top_gpiov2.ibs" --ixems "$IXEMS"
 item "second parser reads the written .ibs as we do" $?
 

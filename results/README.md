@@ -5,3 +5,5 @@ report.md and the libraries under tt/, ss/ and cold/ come from the build folder 
 In the same run signoff's arcs check passed all 24 of its items on these libraries (860 s), and its logic check left open only the nine items (three at each corner) that stand on signoff/pending as 'tool:' rows (2360 s).
 
 full/tt/ holds the OUT to PAD fast arc at tt on the kit's shipped grid, from `make characterise CORNER=tt`, with its own report.
+
+ibis/ holds the IBIS buffer model that `make check` wrote in the clean-clone run of commit c40858c, with its report and a README that names the command.

@@ -1,0 +1,22 @@
+# IBIS buffer model of gpiov2
+
+sky130_fd_io__top_gpiov2.ibs was written by `ixems ibis --sample cells/sample_ibis.toml` in the `make check` of one `.ci/run` on a clean clone of commit c40858c (2026-12-20, with a fresh result cache), after the three `ixems ibis --corner` processes of its columns. report.txt is that command's output from the line that names the written file to its summary line, with the clone's path left out. A hand run of the same command at commit 5da5051 wrote a byte-identical file.
+
+The file holds one [Model] (gpiov2_pp_fast, the push-pull fast output), with typ, min and max columns from the tt, ss and ff_3v6 corners, all run on the C-only extraction of the kit's layout that the Liberty libraries use. doc/ibis.rst gives the method.
+
+| table | rows | worst error between rows, against the sweep |
+| --- | --- | --- |
+| [Pulldown] | 15 of 397 sweep points | 2.71 mA (4.83% of the current there) at 5.275 V, min column |
+| [Pullup] | 17 of 397 | 0.446 mA at 0.025 V below the rail, max column |
+| [GND Clamp] | 22 of 265 | 2.78 mA (3.60%) at -0.925 V, max column |
+| [POWER Clamp] | 19 of 133 | 0.454 mA at 0.775 V above the rail, min column |
+| [Rising Waveform] to ground | 30 of 1356 samples | 16.4 mV at 7.07 ns, min column |
+| [Rising Waveform] to VDDIO | 27 of 1356 | 14.7 mV at 1.45 ns, typ column |
+| [Falling Waveform] to ground | 22 of 1356 | 14.7 mV at 0.59 ns, max column |
+| [Falling Waveform] to VDDIO | 32 of 1356 | 13.2 mV at 2.92 ns, typ column |
+
+The I-V limit between rows is 5% or 0.5 mA, whichever is larger, and the waveform limit 0.5% of VDDIO (16.5 mV at tt).
+
+C_comp at tt is 1.957 pF from the AC run (capacitive from 10 MHz to 398 MHz) and 2.010 pF by charge over swing, 2.6% apart (limit 20%). The kit's Liberty gives PAD 1.117 pF, without the extraction's wiring. The VDDIO current peak over the four V-t edges is 31.4 mA at tt, 22.8 mA at ss and 43.0 mA at ff_3v6.
+
+All 24 figures of report.txt passed, and the second parser (pyibis-ami 10.1.0) read 331 values in 8 tables equal to ours. The playback against the transistor netlist is not part of this run (signoff/pending, ixems:ibis:playback).
