@@ -22,6 +22,7 @@ namespace {
 constexpr double kSolveStep = 10e-12;        // s, the grid of Ku and Kd
 constexpr double kCrossingLimitPct = 5.0;    // of the transistor's time, or
 constexpr double kCrossingLimitPs = 2.0;
+constexpr double kLoadConnect = 9.0;         // ns, after the power-up, as the V-t decks' fixture to VDDIO
 const std::vector<std::pair<double, std::string>> kShares = {{0.2, "20"}, {0.5, "50"}, {0.8, "80"}};
 
 const ibis::Waveform& waveform_into(const ibis::Model& model, ibis::Column column, const std::string& keyword,
@@ -50,9 +51,14 @@ LoadTiming load_timing(double pace)
     return timing;
 }
 
+// The load is switched onto PAD only once the power-up has put the driver in charge of it: with the
+// line on PAD from the start, the transistor run at ff_3v6 stopped at 0.5 ns with a time step too small
 std::string unseen_load(const std::string& pad_node)
 {
-    return "rseries " + pad_node + " near 33\ntline near 0 far 0 z0=50 td=0.5n\ncfar far 0 5p\n";
+    return "sconnect " + pad_node + " loaded connect 0 connect_switch\n"
+           "vconnect connect 0 pwl(0 0 " + spice_seconds(kLoadConnect) + " 0 " + spice_seconds(kLoadConnect + 0.1) +
+           " 1)\n.model connect_switch sw vt=0.5 vh=0.1 ron=1e-3 roff=1e12\n"
+           "rseries loaded near 33\ntline near 0 far 0 z0=50 td=0.5n\ncfar far 0 5p\n";
 }
 
 std::string crossing_measures(double vdd, const LoadTiming& timing, std::vector<std::string>& expects)

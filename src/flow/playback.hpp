@@ -24,7 +24,8 @@ struct LoadTiming {
 };
 LoadTiming load_timing(double pace);
 
-// 33 ohm in series, a lossless 50 ohm line of 0.5 ns, and 5 pF at the far end (node far)
+// 33 ohm in series, a lossless 50 ohm line of 0.5 ns, and 5 pF at the far end (node far), switched
+// onto PAD at 9 ns
 std::string unseen_load(const std::string& pad_node);
 
 // The 20%, 50% and 80% crossings of the far end on each edge, as measures rise_20 ... fall_80

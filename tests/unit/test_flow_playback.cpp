@@ -17,7 +17,9 @@ using ixems::InputError;
 TEST(FlowPlayback, UnseenLoadIsTheSpecifiedLine)
 {
     const std::string load = unseen_load("pad");
-    EXPECT_TRUE(has(load, "rseries pad near 33\n")) << load;
+    EXPECT_TRUE(has(load, "sconnect pad loaded connect 0 connect_switch\n")) << load;
+    EXPECT_TRUE(has(load, "vconnect connect 0 pwl(0 0 9e-09 0 9.1e-09 1)\n"));
+    EXPECT_TRUE(has(load, "rseries loaded near 33\n"));
     EXPECT_TRUE(has(load, "tline near 0 far 0 z0=50 td=0.5n\n"));
     EXPECT_TRUE(has(load, "cfar far 0 5p\n"));
 }
