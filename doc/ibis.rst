@@ -91,7 +91,7 @@ Playback
 
 ``ixems playback --sample S`` reads build/ibis/CELL.ibs back with our own reader, never the tables in memory. For each column of each [Model] it solves Ku(t) and Kd(t) of each edge from the edge's two waveforms, point by point on a 10 ps grid with Eigen, from the current that the fixture drives into PAD less the clamp tables and C_comp dV/dt (C_comp as a capacitor, so with a plus sign). It then writes a behavioural subcircuit: the four tables as B sources with ``pwl`` lookups held flat beyond the column's own first and last values, C_comp as a capacitor from PAD to ground, and Ku and Kd as ``pwl`` sources of time. That subcircuit and the transistor netlist each drive the unseen load (33 ohm in series, a lossless 50 ohm line of 0.5 ns and 5 pF at the far end) on the same input edges, and the far end's 20%, 50% and 80% crossings of each edge are compared (5% or 2 ps, whichever is larger).
 
-A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve and the subcircuit: its tables are exact, its Ku and Kd come back from its own waveforms, and its playback into the unseen load agrees with its direct run to 0.1% at every crossing (ctest IbisPlayback.*). A first hand run (``ixems playback`` at commit 7cc8856 on the file that 5da5051 wrote) gave these far-end crossings against the transistor netlist:
+A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve and the subcircuit: its tables are exact, its Ku and Kd come back from its own waveforms, and its playback into the unseen load agrees with its direct run to 0.1% at every crossing (ctest IbisPlayback.*). A hand run (``ixems playback`` at commit bc1c29b on the file that 5da5051 wrote) gave these far-end crossings against the transistor netlist:
 
 .. list-table::
    :header-rows: 1
@@ -100,16 +100,16 @@ A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve an
      - worst crossing error
      - where
    * - typ (tt)
-     - 4.44% (325 ps of 7.33 ns)
+     - 4.52% (331 ps of 7.34 ns)
      - falling edge, 20%
    * - min (ss)
      - 3.73% (373 ps of 9.99 ns)
      - falling edge, 20%
    * - max (ff_3v6)
-     - none
-     - the transistor run stopped with a time step too small at 0.5 ns, in the power-up before the first edge
+     - 4.00% (221 ps of 5.53 ns)
+     - falling edge, 20%
 
-Both figures lie inside the 5% limit but close to it, on the slow end of the falling edge. The playback is not in CI yet, the ff_3v6 transistor run has to be made to converge, the DC comparison at I-V points between the table rows and the two IBIS faults are not built, and signoff/pending keeps the row ixems:ibis:playback.
+All three lie inside the 5% limit but close to it, on the slow end of the falling edge. The load is switched onto PAD at 9 ns, after the power-up, as the V-t fixture to VDDIO is: with the line on PAD from the start, the transistor run at ff_3v6 stopped with a time step too small at 0.5 ns. The playback is not in CI yet, the DC comparison at I-V points between the table rows and the two IBIS faults are not built, and signoff/pending keeps the row ixems:ibis:playback.
 
 The second parser
 -----------------
