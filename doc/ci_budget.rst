@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit c40858c beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine, which ran nothing else but a playback run by hand at nice 19 (two ngspice workers) during its first 33 minutes. It ended with ``341 passed, 0 failed`` and exit 0 after 3098 s (51.6 minutes). It was the first clean-clone run with the IBIS model in CI. The runs before it, without the model, took 3041 s (e6e05ee, beside hand runs) and 3179 s (d0abb0c).
+CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit c40858c beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine, which ran nothing else but a separate ``ixems playback`` at nice 19 (two ngspice workers) during its first 33 minutes. It ended with ``341 passed, 0 failed`` and exit 0 after 3098 s (51.6 minutes). It was the first clean-clone run with the IBIS model in CI. The runs before it, without the model, took 3041 s (e6e05ee, beside separate runs of ``ixems ibis`` and of the full tt run) and 3179 s (d0abb0c).
 
 How make check is arranged
 --------------------------
@@ -45,7 +45,7 @@ Stages of the last run
    * - our own checks, beside signoff
      - 1272 s
      - at most 2 x 1272 s = 2544 s
-     - three unseen-point decks and three stand-in decks of 163 simulated ns at nice 10, sharing the spare processors with the IBIS model (958 s in the run before, beside hand runs)
+     - three unseen-point decks and three stand-in decks of 163 simulated ns at nice 10, sharing the spare processors with the IBIS model (958 s in the run before, beside separate runs of ``ixems ibis``)
    * - signoff
      - 2305 s
      - 9100 s user and 16 s system (bash's ``time`` over signoff and its children)
@@ -128,7 +128,7 @@ The critical path is the build and the pyibis-ami download (about 1 minute), the
      - in CI now: 1945 s of wall in the last run, and 13.6 minutes a column on two workers by the plan (allowance 16 minutes a column, ``ixems plan --ibis-allowance-minutes``)
    * - IBIS playback at tt, ss and ff_3v6
      - after the IBIS model, beside signoff
-     - 10 core-minutes: a hand run took about 2 to 3 minutes of one core for each transistor deck into the unseen load and seconds for each playback deck; the DC points between the table rows add three operating points a column if they are run as such
+     - 10 core-minutes: a run outside CI took about 2 to 3 minutes of one core for each transistor deck into the unseen load and seconds for each playback deck; the DC points between the table rows add three operating points a column if they are run as such
    * - ICEM fit and de-embedding (two pads at tt)
      - beside signoff
      - 40 core-minutes

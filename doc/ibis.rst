@@ -91,7 +91,7 @@ Playback
 
 ``ixems playback --sample S`` reads build/ibis/CELL.ibs back with our own reader, never the tables in memory. For each column of each [Model] it solves Ku(t) and Kd(t) of each edge from the edge's two waveforms, point by point on a 10 ps grid with Eigen, from the current that the fixture drives into PAD less the clamp tables and C_comp dV/dt (C_comp as a capacitor, so with a plus sign). It then writes a behavioural subcircuit: the four tables as B sources with ``pwl`` lookups held flat beyond the column's own first and last values, C_comp as a capacitor from PAD to ground, and Ku and Kd as ``pwl`` sources of time. That subcircuit and the transistor netlist each drive the unseen load (33 ohm in series, a lossless 50 ohm line of 0.5 ns and 5 pF at the far end) on the same input edges, and the far end's 20%, 50% and 80% crossings of each edge are compared (5% or 2 ps, whichever is larger).
 
-A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve and the subcircuit: its tables are exact, its Ku and Kd come back from its own waveforms, and its playback into the unseen load agrees with its direct run to 0.1% at every crossing (ctest IbisPlayback.*). A hand run (``ixems playback`` at commit bc1c29b on the file that 5da5051 wrote) gave these far-end crossings against the transistor netlist:
+A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve and the subcircuit: its tables are exact, its Ku and Kd come back from its own waveforms, and its playback into the unseen load agrees with its direct run to 0.1% at every crossing (ctest IbisPlayback.*). A run of ``ixems playback`` outside CI (at commit bc1c29b on the file that 5da5051 wrote) gave these far-end crossings against the transistor netlist:
 
 .. list-table::
    :header-rows: 1
@@ -121,4 +121,4 @@ Cost
 
 The decks keep only the vectors that their measures read (``save``). Without that, each ``meas`` worked over the plot of every node of the extraction, and the 407 measures of one sweep held it for over 25 minutes.
 
-``make check`` runs the model beside the Liberty corners: one ``ixems ibis --corner`` process for each column (tt, ss, ff_3v6), each with its own two workers at a lower priority, and then ``ixems ibis``, which finds every deck in the cache and writes the file. Run by hand that way (commit 92a31c7 with the notes fix, the three column processes side by side), the columns took about 12 minutes of wall time, with the power-up records, the AC decks and three operating points already in the cache from earlier runs. The V-t decks took 2.5 to 5 minutes each, a ramped sweep about 3.5 minutes, an operating point about 30 s and a power-up record about 40 s, all of one core. doc/ci_budget.rst gives the cost in the last clean-clone CI run.
+``make check`` runs the model beside the Liberty corners: one ``ixems ibis --corner`` process for each column (tt, ss, ff_3v6), each with its own two workers at a lower priority, and then ``ixems ibis``, which finds every deck in the cache and writes the file. Run that way outside CI (commit 92a31c7 with the notes fix, the three column processes side by side), the columns took about 12 minutes of wall time, with the power-up records, the AC decks and three operating points already in the cache from earlier runs. The V-t decks took 2.5 to 5 minutes each, a ramped sweep about 3.5 minutes, an operating point about 30 s and a power-up record about 40 s, all of one core. doc/ci_budget.rst gives the cost in the last clean-clone CI run.

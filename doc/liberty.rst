@@ -29,7 +29,7 @@ The ``when`` of each arc keeps the kit's form, which does not name INP_DIS, beca
 Corners
 -------
 
-The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The ff tables were built and missed the kit's ff_n40C_1v95_5v50 medians by more than the limit (cell_rise 10.4%, cell_fall 14.0%, rise_transition 22.2%, fall_transition 22.0% at the kit's 14 points inside our table, in the clean-clone run at 130036b), while their unseen points held within 2.1%, so the method reproduces our own runs there but our runs and the kit's disagree at 5.5 V. No ff library is written, and the corner stands on signoff/pending with these figures. A probe separated part of the gap. Four points of the ff grid (0.01 and 1.5 ns, 1.18 and 15.6 pF, decks written by ``ixems plan --write-decks`` at 7c7907b and run by hand) were run once with the combined models and once with the original micro-binned models of libs.tech/ngspice, and compared with the kit at the same points:
+The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The ff tables were built and missed the kit's ff_n40C_1v95_5v50 medians by more than the limit (cell_rise 10.4%, cell_fall 14.0%, rise_transition 22.2%, fall_transition 22.0% at the kit's 14 points inside our table, in the clean-clone run at 130036b), while their unseen points held within 2.1%, so the method reproduces our own runs there but our runs and the kit's disagree at 5.5 V. No ff library is written, and the corner stands on signoff/pending with these figures. A probe separated part of the gap. Four points of the ff grid (0.01 and 1.5 ns, 1.18 and 15.6 pF, decks written by ``ixems plan --write-decks`` at 7c7907b and run on their own, outside the pool) were run once with the combined models and once with the original micro-binned models of libs.tech/ngspice, and compared with the kit at the same points:
 
 .. list-table::
    :header-rows: 1

@@ -21,6 +21,19 @@ item() {   # item NAME STATUS
 }
 
 stage() { echo; echo "== $1 ($(date -u +%H:%M:%S))"; }
+
+summary() {   # summary NAME FILE PREFIX STATUS: adds the counts of the line "PREFIX: N passed, M failed"
+    local counts p f
+    counts=$(grep -E "^$3: [0-9]+ passed, [0-9]+ failed" "$2" | tail -n 1)
+    if [ -z "$counts" ]; then
+        item "$1 (no summary line, exit $4)" 1
+        return
+    fi
+    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts" | tr -d ',')
+    passed=$((passed + p)); failed=$((failed + f))
+    [ "$f" -gt 0 ] && failures+=("$1: $f")
+    [ "$4" -ne 0 ] && [ "$f" -eq 0 ] && item "$1 exit status" 1
+}
 elapsed() { echo "   $1 took $(( $(date +%s) - $2 )) s"; }
 
 # UNIT TESTS
@@ -126,31 +139,14 @@ item "second run simulates nothing" $?
 stage "own checks"
 start=$(date +%s)
 nice -n 10 "$IXEMS" check --sample "$SAMPLE" | tee "$BUILD/check.out"
-status=${PIPESTATUS[0]}
-counts=$(grep -E '^checks: [0-9]+ passed, [0-9]+ failed' "$BUILD/check.out" | tail -n 1)
-if [ -z "$counts" ]; then
-    item "own checks (no summary line)" 1
-else
-    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts" | tr -d ',')
-    passed=$((passed + p)); failed=$((failed + f))
-    [ "$f" -gt 0 ] && failures+=("own checks: $f")
-    [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "own checks exit status" 1
-fi
+summary "own checks" "$BUILD/check.out" checks "${PIPESTATUS[0]}"
 elapsed "own checks" "$start"
 
 stage "waiting for the IBIS model"
 wait "$ibis_pid"
 status=$?
 cat "$BUILD/ibis.out"
-counts=$(grep -E '^ibis: [0-9]+ passed, [0-9]+ failed' "$BUILD/ibis.out" | tail -n 1)
-if [ -z "$counts" ]; then
-    item "IBIS model (no summary line, exit $status)" 1
-else
-    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts" | tr -d ',')
-    passed=$((passed + p)); failed=$((failed + f))
-    [ "$f" -gt 0 ] && failures+=("IBIS figures: $f")
-    [ "$status" -ne 0 ] && [ "$f" -eq 0 ] && item "IBIS model exit status" 1
-fi
+summary "IBIS figures" "$BUILD/ibis.out" ibis "$status"
 elapsed "IBIS model" "$ibis_start"
 cat "$BUILD/ibis.time"
 "$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$BUILD/ibis/sky130_fd_io__top_gpiov2.ibs" --ixems "$IXEMS"

@@ -67,4 +67,18 @@ void write_figures_json(const std::vector<Figure>& figures, const std::string& p
         throw std::runtime_error(path + ": write failed");
 }
 
+std::size_t report_figures(const std::vector<Figure>& figures, const std::string& json_path, const std::string& label,
+                           std::ostream& out)
+{
+    std::size_t passed = 0, failed = 0;
+    for (const auto& f : figures) {
+        print_figure(f, out);
+        if (f.applicable)
+            (f.pass ? passed : failed) += 1;
+    }
+    write_figures_json(figures, json_path);
+    out << label << ": " << passed << " passed, " << failed << " failed\n";
+    return failed;
+}
+
 }  // namespace ixems::check

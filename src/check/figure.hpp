@@ -24,4 +24,9 @@ void print_figure(const Figure& figure, std::ostream& out);
 // Creates the folders on the way
 void write_figures_json(const std::vector<Figure>& figures, const std::string& path);
 
+// Prints every figure and a last line "label: N passed, M failed", writes them all to json_path,
+// and returns M; a figure with nothing to judge counts as neither
+std::size_t report_figures(const std::vector<Figure>& figures, const std::string& json_path, const std::string& label,
+                           std::ostream& out);
+
 }  // namespace ixems::check

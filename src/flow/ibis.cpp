@@ -23,7 +23,7 @@ namespace ixems::flow {
 
 namespace {
 
-// Simulated-ns equivalents at the cell's rate of 1.6 core-seconds a ns, from hand runs on the
+// Simulated-ns equivalents at the cell's rate of 1.6 core-seconds a ns, from separate runs on the
 // extraction at ff_3v6: a ramped sweep of 2 x 1000 ns took about 85 s of one core after the load
 constexpr double kDcPointNs = 6.0;        // one operating point with gmin stepping, about 10 s of one core
 constexpr double kRampCostShare = 0.03;   // of a ramped sweep's simulated time, which takes large steps
@@ -1065,13 +1065,19 @@ std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ib
 
 // One corner's decks of every [[ibis]] entry, into the cache, so that the corners of a model can
 // run as processes side by side; a later ixems ibis without --corner writes the file from the cache
-int run_ibis_corner(const Options& options, std::ostream& out)
+Setup prepare_ibis(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
     if (setup.sample.ibis.empty())
         throw InputError(options.sample + ": no [[ibis]] entry");
-    engine::Cache cache(engine::default_cache_path());
     out << "cache " << engine::default_cache_path() << "\n";
+    return setup;
+}
+
+int run_ibis_corner(const Options& options, std::ostream& out)
+{
+    Setup setup = prepare_ibis(options, out);
+    engine::Cache cache(engine::default_cache_path());
     const IbisDecks decks = read_ibis_decks(options);
     std::size_t failures = 0, columns = 0;
     for (const auto& entry : setup.sample.ibis) {
@@ -1134,11 +1140,8 @@ int run_ibis_corner(const Options& options, std::ostream& out)
 
 int build_ibis(const Options& options, std::ostream& out)
 {
-    Setup setup = prepare(options, out);
-    if (setup.sample.ibis.empty())
-        throw InputError(options.sample + ": no [[ibis]] entry");
+    Setup setup = prepare_ibis(options, out);
     engine::Cache cache(engine::default_cache_path());
-    out << "cache " << engine::default_cache_path() << "\n";
     const IbisDecks decks = read_ibis_decks(options);
     const AcBand band;
     const ChargePlan charge_plan;
@@ -1411,13 +1414,8 @@ int build_ibis(const Options& options, std::ostream& out)
             out << "  " << note << "\n";
     }
 
-    int failures = 0;
-    for (const auto& f : figures) {
-        check::print_figure(f, out);
-        failures += f.pass ? 0 : 1;
-    }
-    check::write_figures_json(figures, (fs::path(options.build) / "check" / "ibis.json").string());
-    out << "ibis: " << figures.size() - failures << " passed, " << failures << " failed\n";
+    const auto failures =
+        check::report_figures(figures, (fs::path(options.build) / "check" / "ibis.json").string(), "ibis", out);
     return failures == 0 && !models_of.empty() ? 0 : 1;
 }
 

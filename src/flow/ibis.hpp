@@ -174,6 +174,9 @@ struct Setup;
 std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ibis_decks(const Setup& setup,
                                                                                        const Options& options);
 
+// The set-up of a command that runs the sample's [[ibis]] entries, which it needs at least one of
+Setup prepare_ibis(const Options& options, std::ostream& out);
+
 int build_ibis(const Options& options, std::ostream& out);
 // Only the decks of one corner (--corner), into the cache; writes no file
 int run_ibis_corner(const Options& options, std::ostream& out);

@@ -10,6 +10,7 @@
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
 #include "flow/characterise.hpp"
+#include "flow/ibis.hpp"
 #include "ibis/playback.hpp"
 #include "ibis/reader.hpp"
 
@@ -152,9 +153,7 @@ std::vector<check::Crossing> crossings_of(const std::map<std::string, double>& p
 
 int play_back(const Options& options, std::ostream& out)
 {
-    Setup setup = prepare(options, out);
-    if (setup.sample.ibis.empty())
-        throw InputError(options.sample + ": no [[ibis]] entry");
+    Setup setup = prepare_ibis(options, out);
     engine::Cache cache(engine::default_cache_path());
     const PlaybackDecks decks{deck::read_template((fs::path(options.decks) / "load_transistor.sp").string()),
                               deck::read_template((fs::path(options.decks) / "playback.sp").string())};
@@ -202,13 +201,8 @@ int play_back(const Options& options, std::ostream& out)
                                                     kCrossingLimitPct, kCrossingLimitPs, label));
         }
     }
-    int failures = 0;
-    for (const auto& f : figures) {
-        check::print_figure(f, out);
-        failures += f.pass ? 0 : 1;
-    }
-    check::write_figures_json(figures, (fs::path(options.build) / "check" / "playback.json").string());
-    out << "playback: " << figures.size() - failures << " passed, " << failures << " failed\n";
+    const auto failures =
+        check::report_figures(figures, (fs::path(options.build) / "check" / "playback.json").string(), "playback", out);
     return failures == 0 ? 0 : 1;
 }
 

@@ -390,3 +390,18 @@ TEST(CheckUnseenWorst, MissingTableOrRunValueThrows)
     EXPECT_THROW(unseen_worst(delay_arc(), runs, 5, 2, "PAD"), InputError);
     EXPECT_THROW(unseen_worst(delay_arc(), {}, 5, 2, "PAD"), InputError);
 }
+
+TEST(CheckFigure, ReportCountsPassedAndFailedAndWritesEvery)
+{
+    using namespace ixems::check;
+    Figure good{"a", 1.0, 2.0, "%", true, "", true};
+    Figure bad{"b", 3.0, 2.0, "%", false, "", true};
+    const Figure none = not_applicable("c", "no twin");
+    const std::string path = (ixems::test::fresh_folder("report") / "figures.json").string();
+    std::ostringstream out;
+    EXPECT_EQ(report_figures({bad, good, none}, path, "model", out), 1u);
+    EXPECT_TRUE(ixems::test::has(out.str(), "model: 1 passed, 1 failed\n")) << out.str();
+    EXPECT_TRUE(ixems::test::has(out.str(), "c: N/A no twin"));
+    const std::string json = ixems::test::read_text(path);
+    EXPECT_TRUE(ixems::test::has(json, "\"name\":\"b\"") || ixems::test::has(json, "\"name\": \"b\"")) << json;
+}
