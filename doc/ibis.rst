@@ -121,4 +121,4 @@ Cost
 
 The decks keep only the vectors that their measures read (``save``). Without that, each ``meas`` worked over the plot of every node of the extraction, and the 407 measures of one sweep held it for over 25 minutes.
 
-``make check`` runs the model beside the Liberty corners: one ``ixems ibis --corner`` process for each column (tt, ss, ff_3v6), each with its own two workers at a lower priority, and then ``ixems ibis``, which finds every deck in the cache and writes the file. Run that way outside CI (commit 92a31c7 with the notes fix, the three column processes side by side), the columns took about 12 minutes of wall time, with the power-up records, the AC decks and three operating points already in the cache from earlier runs. In the clean-clone CI run of c40858c, with a fresh cache and beside the corners and signoff, the model took 1945 s of wall time and ended 16 minutes before signoff (doc/ci_budget.rst). The V-t decks took 2.5 to 5 minutes each, a ramped sweep about 3.5 minutes, an operating point about 30 s and a power-up record about 40 s, all of one core. doc/ci_budget.rst gives the cost in the last clean-clone CI run.
+``make check`` runs the model beside the Liberty corners: one ``ixems ibis --corner`` process for each column (tt, ss, ff_3v6), each with its own two workers at a lower priority, and then ``ixems ibis``, which finds every deck in the cache and writes the file. Run that way outside CI (commit 92a31c7 with the notes fix, the three column processes side by side), the columns took about 12 minutes of wall time, with the power-up records, the AC decks and three operating points already in the cache from earlier runs. In the clean-clone CI run of c40858c, with a fresh cache and beside the corners and signoff, the model took 1945 s of wall time and ended 16 minutes before signoff (CI budget, Stages of the last run). The V-t decks took 2.5 to 5 minutes each, a ramped sweep about 3.5 minutes, an operating point about 30 s and a power-up record about 40 s, all of one core.

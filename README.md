@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library (an IBIS buffer model and an ICEM supply-network and current-activity model follow). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at the tt and ss corners and the extrapolated cold corner (-55 C), characterised on a C-only extraction of the kit's own layout (doc/liberty.rst says why). Every corner that CI builds is signed off by the same `signoff run` in CI. The ff tables miss the kit's medians, so no ff library is written. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, on the same extraction (doc/ibis.rst), and CI builds it beside the Liberty corners. What is not built yet, the playback of the IBIS model against the transistor netlist among it, is listed row by row in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, at the tt and ss corners and the extrapolated cold corner (-55 C), characterised on a C-only extraction of the kit's own layout (the note Liberty characterisation of the pads says why). Every corner that CI builds is signed off by the same `signoff run` in CI. The ff tables miss the kit's medians, so no ff library is written. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, on the same extraction (the note IBIS buffer model gives the method), and CI builds it beside the Liberty corners. What is not built yet, the playback of the IBIS model against the transistor netlist among it, is listed row by row in signoff/pending.
 
 ## Set-up and use
 

@@ -2,7 +2,7 @@
 
 sky130_fd_io__top_gpiov2.ibs was written by `ixems ibis --sample cells/sample_ibis.toml` in the `make check` of one `.ci/run` on a clean clone of commit c40858c (2026-12-20, with a fresh result cache), after the three `ixems ibis --corner` processes of its columns. report.txt is that command's output from the line that names the written file to its summary line, with the clone's path left out. A run of the same command outside CI, at commit 5da5051, wrote a byte-identical file.
 
-The file holds one [Model] (gpiov2_pp_fast, the push-pull fast output), with typ, min and max columns from the tt, ss and ff_3v6 corners, all run on the C-only extraction of the kit's layout that the Liberty libraries use. doc/ibis.rst gives the method.
+The file holds one [Model] (gpiov2_pp_fast, the push-pull fast output), with typ, min and max columns from the tt, ss and ff_3v6 corners, all run on the C-only extraction of the kit's layout that the Liberty libraries use. The note IBIS buffer model gives the method.
 
 | table | rows | worst error between rows, against the sweep |
 | --- | --- | --- |
