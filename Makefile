@@ -1,16 +1,22 @@
 BUILD ?= build
 JOBS ?= $(shell nproc)
-CMAKE_BUILD := $(BUILD)/cmake
+CMAKE_BUILD ?= $(BUILD)/cmake
 IXEMS := $(CMAKE_BUILD)/ixems
 VENV_IBIS := $(BUILD)/venv-ibis
 
-.PHONY: all ixems extract characterise check plan venv-ibis ibis clean
+.PHONY: all ixems ixems-only extract characterise check plan venv-ibis ibis playback clean
 
 all: ixems
 
 ixems:
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
+
+# The command alone, without the unit tests: signoff's fault copies build it in a folder of their
+# own (CMAKE_BUILD=build/cmake-fault), since the files of build/cmake name the original tree
+ixems-only:
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_BUILD) --target ixems -j $(JOBS)
 
 # C-only extraction of the kit's layout for every cell that names one; signoff's extractor writes build/extracted
 extract: ixems
@@ -29,6 +35,12 @@ characterise: extract
 ibis: extract venv-ibis
 	$(IXEMS) ibis --sample cells/sample_ibis.toml
 	$(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/sky130_fd_io__top_gpiov2.ibs --ixems $(IXEMS)
+
+# The IBIS file written again from the cache, then played back against the transistor netlist at
+# every column, or at one: make playback CORNER=tt (the command of the two IBIS faults)
+playback: ixems-only
+	$(IXEMS) ibis --sample cells/sample_ibis.toml
+	$(IXEMS) playback --sample cells/sample_ibis.toml $(if $(CORNER),--corner $(CORNER))
 
 plan: ixems
 	$(IXEMS) plan --sample cells/sample_ci.toml

@@ -8,6 +8,7 @@ SAMPLE=cells/sample_ci.toml
 IBIS_SAMPLE=cells/sample_ibis.toml
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
+PLAYBACK_CORNER=tt
 passed=0
 failed=0
 declare -a failures=()
@@ -62,7 +63,7 @@ item "IBIS plan within its allowance" $?
 # Nothing that signoff reads comes from the IBIS model. Its columns run as processes of two workers
 # each from here on, at a lower priority than the corners and signoff, which set the end of CI, and
 # then one more process writes the file from the cache
-stage "IBIS model, one process a column, started in the background"
+stage "IBIS model, one process a column, then the playback at $PLAYBACK_CORNER, started in the background"
 ibis_start=$(date +%s)
 ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
 # bash's time keyword gives the CPU time of the IBIS processes and every ngspice run they waited for
@@ -78,6 +79,10 @@ ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
         cat "$BUILD/ibis.$corner.out"
     done
     nice -n 10 "$IXEMS" ibis --sample "$IBIS_SAMPLE"
+    echo "$?" > "$BUILD/ibis.status"
+    # The playback reads the file just written; its transistor reference is the tt column's sweeps
+    nice -n 10 "$IXEMS" playback --sample "$IBIS_SAMPLE" --corner "$PLAYBACK_CORNER" > "$BUILD/playback.out" 2>&1
+    echo "$?" > "$BUILD/playback.status"
 ) > "$BUILD/ibis.out" 2>&1 ) 2> "$BUILD/ibis.time" &
 ibis_pid=$!
 
@@ -142,12 +147,14 @@ nice -n 10 "$IXEMS" check --sample "$SAMPLE" | tee "$BUILD/check.out"
 summary "own checks" "$BUILD/check.out" checks "${PIPESTATUS[0]}"
 elapsed "own checks" "$start"
 
-stage "waiting for the IBIS model"
+stage "waiting for the IBIS model and its playback"
 wait "$ibis_pid"
-status=$?
 cat "$BUILD/ibis.out"
-summary "IBIS figures" "$BUILD/ibis.out" ibis "$status"
-elapsed "IBIS model" "$ibis_start"
+summary "IBIS figures" "$BUILD/ibis.out" ibis "$(cat "$BUILD/ibis.status" 2>/dev/null || echo 1)"
+echo "-- IBIS playback at $PLAYBACK_CORNER"
+cat "$BUILD/playback.out"
+summary "IBIS playback" "$BUILD/playback.out" playback "$(cat "$BUILD/playback.status" 2>/dev/null || echo 1)"
+elapsed "IBIS model and playback" "$ibis_start"
 cat "$BUILD/ibis.time"
 "$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$BUILD/ibis/sky130_fd_io__top_gpiov2.ibs" --ixems "$IXEMS"
 item "second parser reads the written .ibs as we do" $?

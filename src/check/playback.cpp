@@ -7,24 +7,6 @@
 
 namespace ixems::check {
 
-double crossing_time(const std::vector<double>& time, const std::vector<double>& value, double level, bool rising,
-                     double after)
-{
-    if (time.size() != value.size() || time.size() < 2)
-        throw InputError("a crossing needs at least two samples and one value a sample");
-    for (std::size_t k = 1; k < time.size(); ++k) {
-        if (time[k] < after)
-            continue;
-        const double a = value[k - 1] - level, b = value[k] - level;
-        if ((rising && a < 0 && b >= 0) || (!rising && a > 0 && b <= 0)) {
-            const double t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b);
-            if (t >= after)
-                return t;
-        }
-    }
-    return NAN;
-}
-
 namespace {
 
 struct Worst {

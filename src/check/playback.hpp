@@ -7,11 +7,6 @@
 
 namespace ixems::check {
 
-// The first crossing of level by a sampled waveform after a time, read between samples; NaN when
-// the waveform never crosses it there
-double crossing_time(const std::vector<double>& time, const std::vector<double>& value, double level, bool rising,
-                     double after);
-
 // One threshold crossing at the far end of the unseen load, s from the input's crossing
 struct Crossing {
     std::string what;           // "rise 20%", for example

@@ -725,6 +725,11 @@ ChargeReading read_charge(const ChargePlan& plan, double vddio, const std::map<s
 
 namespace {
 
+// Rows are placed at this share of the I-V limit: the playback sums a driver table and both clamp
+// tables, whose errors between rows add. At the whole limit, the ss column's low state missed it
+// by 0.52 mA at 0.15 V (ixems playback, outside CI)
+constexpr double kRowShare = 0.5;
+
 ibis::Sweep difference(const ibis::Sweep& driven, const ibis::Sweep& tri)
 {
     if (driven.x != tri.x)
@@ -748,7 +753,8 @@ ibis::IvTable table_of(const std::string& keyword, const std::vector<double>& vo
             row[c] = ibis::interpolate(*sweeps[c], rail_referenced ? vddio[c] - v : v);
         dense.push_back(row);
     }
-    const ibis::Placement placed = ibis::place_rows(dense_of(voltages, dense), {ibis::kIvRelative, ibis::kIvAbsolute});
+    const ibis::Placement placed = ibis::place_rows(dense_of(voltages, dense),
+                                                    {kRowShare * ibis::kIvRelative, kRowShare * ibis::kIvAbsolute});
     ibis::IvTable table;
     table.keyword = keyword;
     for (std::size_t k : placed.rows) {
@@ -759,7 +765,7 @@ ibis::IvTable table_of(const std::string& keyword, const std::vector<double>& vo
     note << "[" << keyword << "] " << placed.rows.size() << " rows from " << voltages.size()
          << " sweep points; worst error between rows " << number(placed.worst.absolute * 1e3) << " mA ("
          << number(100 * placed.worst.relative) << "% of the current there, " << number(100 * placed.worst.ratio)
-         << "% of its allowance) at " << number(placed.worst.x) << " V in the " << ibis::column_name(placed.worst.column)
+         << "% of its allowance, placed at " << number(100 * kRowShare) << "% of the I-V limit) at " << number(placed.worst.x) << " V in the " << ibis::column_name(placed.worst.column)
          << " column";
     notes.push_back(note.str());
     return table;
@@ -856,7 +862,6 @@ double settled_level(const ibis::Model& model, ibis::Column column, bool high, d
 
 namespace {
 
-constexpr double kIvStep = 0.025;            // V between I-V sweep points
 constexpr double kFixtureOhm = 50.0;
 // ns that each V-t edge is sampled for, at pace 1. Into 50 ohm to ground at tt the rising edge
 // reached 1.16 V by 6 ns and then crept to 1.431 V by 149 ns (1.368 V at 50 ns, 1.409 V at 80 ns)
@@ -1072,6 +1077,53 @@ Setup prepare_ibis(const Options& options, std::ostream& out)
         throw InputError(options.sample + ": no [[ibis]] entry");
     out << "cache " << engine::default_cache_path() << "\n";
     return setup;
+}
+
+ColumnSweeps column_sweeps(const Setup& setup, const Options& options, const config::SampleIbis& entry,
+                           const std::string& corner, engine::Cache& cache, std::ostream& out)
+{
+    const IbisJob job = make_job(setup, options, entry);
+    int c = 0;
+    while (c < 3 && job.corners[c] != corner)
+        ++c;
+    if (c == 3)
+        throw InputError("corner " + corner + " is no column of " + job.label);
+    const IbisDecks decks = read_ibis_decks(options);
+    const std::array<std::string, 3> states{"high", "low", "tri"};
+    const std::array<const std::map<std::string, int>*, 3> levels{&job.high, &job.driven, &job.tri};
+
+    ColumnSweeps result;
+    std::vector<deck::Deck> records;
+    for (int s = 0; s < 3; ++s)
+        records.push_back(power_up_deck(decks, job.contexts[c], *levels[s], entry.pad, 0.0, job.name(c, "power_up_" + states[s])));
+    const auto recorded = run_longest_first(records, options, cache, job.label + " at " + corner + " power-up", out);
+    std::vector<deck::Deck> sweeps;
+    std::array<LatchLevels, 3> latches;
+    for (int s = 0; s < 3; ++s) {
+        if (!recorded[s].ok) {
+            result.problem = records[s].name + ": " + recorded[s].message;
+            return result;
+        }
+        latches[s] = read_latches(job.contexts[c], recorded[s].values);
+        sweeps.push_back(iv_deck(decks, job.contexts[c], *levels[s], entry.pad, latches[s], job.ranges[c],
+                                 job.name(c, "iv_" + states[s])));
+    }
+    const auto swept = run_longest_first(sweeps, options, cache, job.label + " at " + corner + " I-V", out);
+    result.sweeps.vddio = vddio_of(job.contexts[c]);
+    const std::array<ibis::Sweep*, 3> targets{&result.sweeps.high, &result.sweeps.low, &result.sweeps.tri};
+    for (int s = 0; s < 3; ++s) {
+        if (!swept[s].ok) {
+            result.problem = sweeps[s].name + ": " + swept[s].message;
+            return result;
+        }
+        SweepReading reading = read_iv(job.contexts[c], job.ranges[c], latches[s], swept[s].values);
+        if (!reading.problem.empty()) {
+            result.problem = sweeps[s].name + ": " + reading.problem;
+            return result;
+        }
+        *targets[s] = reading.sweep;
+    }
+    return result;
 }
 
 int run_ibis_corner(const Options& options, std::ostream& out)

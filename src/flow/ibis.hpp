@@ -7,6 +7,7 @@
 
 #include "config/sample.hpp"
 #include "deck/plan.hpp"
+#include "engine/cache.hpp"
 #include "flow/arc.hpp"
 #include "ibis/model.hpp"
 
@@ -178,6 +179,19 @@ std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ib
 Setup prepare_ibis(const Options& options, std::ostream& out);
 
 int build_ibis(const Options& options, std::ostream& out);
+
+// V between the points of every I-V sweep
+constexpr double kIvStep = 0.025;
+
+// The transistor netlist's sweeps of one column of an [[ibis]] entry, high, low and tri-stated,
+// through the same decks that ixems ibis runs (so the cache gives them back once it has run them),
+// or the reason that a run failed
+struct ColumnSweeps {
+    CornerSweeps sweeps;
+    std::string problem;
+};
+ColumnSweeps column_sweeps(const Setup& setup, const Options& options, const config::SampleIbis& entry,
+                           const std::string& corner, engine::Cache& cache, std::ostream& out);
 // Only the decks of one corner (--corner), into the cache; writes no file
 int run_ibis_corner(const Options& options, std::ostream& out);
 

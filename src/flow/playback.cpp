@@ -1,5 +1,7 @@
 #include "flow/playback.hpp"
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <filesystem>
 #include <iostream>
@@ -23,6 +25,9 @@ namespace {
 constexpr double kSolveStep = 10e-12;        // s, the grid of Ku and Kd
 constexpr double kCrossingLimitPct = 5.0;    // of the transistor's time, or
 constexpr double kCrossingLimitPs = 2.0;
+constexpr double kCurrentLimitPct = 5.0;     // of the transistor's current, or
+constexpr double kCurrentLimitMa = 0.5;
+constexpr double kOnRow = 1e-6;              // V, a sweep point this close to a row lies on it
 constexpr double kLoadConnect = 9.0;         // ns, after the power-up, as the V-t decks' fixture to VDDIO
 const std::vector<std::pair<double, std::string>> kShares = {{0.2, "20"}, {0.5, "50"}, {0.8, "80"}};
 
@@ -103,9 +108,21 @@ deck::Deck transistor_load_deck(const PlaybackDecks& decks, const CellContext& c
     return deck;
 }
 
-deck::Deck playback_load_deck(const PlaybackDecks& decks, const ibis::Model& model, ibis::Column column,
-                              const LoadTiming& timing, const std::string& name)
+const std::array<std::string, 3>& held_states()
 {
+    static const std::array<std::string, 3> states{"high", "low", "tri"};
+    return states;
+}
+
+PlaybackPair playback_decks(const PlaybackDecks& decks, const ibis::Model& model, ibis::Column column,
+                            const LoadTiming& timing, const std::vector<double>& dc_points, const std::string& name)
+{
+    if (dc_points.size() < 2)
+        throw InputError("the playback's DC sweep needs at least two points");
+    // The DC sweep steps evenly from the first point to the last, and each point is read where it lies
+    const double step = (dc_points.back() - dc_points.front()) / static_cast<double>(dc_points.size() - 1);
+    if (!(step > 0))
+        throw InputError("the playback's DC points must rise");
     const ibis::Switching rise =
         ibis::solve_switching(model, column, waveform_into(model, column, "Rising Waveform", true),
                               waveform_into(model, column, "Rising Waveform", false), kSolveStep);
@@ -117,21 +134,100 @@ deck::Deck playback_load_deck(const PlaybackDecks& decks, const ibis::Model& mod
     const std::string subcircuit_name = "ibis_" + model.name;
     const double vdd = model.voltage_range[column];
     std::map<std::string, std::string> values;
-    values["title"] = "unseen load, IBIS playback, " + name;
     values["subcircuit"] = ibis::playback_subcircuit(model, column, rise, fall, edges, subcircuit_name);
     values["vdd"] = spice_number(vdd);
     values["model"] = subcircuit_name;
+    values["tables"] = subcircuit_name + "_tables";
     values["load"] = unseen_load("pad");
+
+    PlaybackPair pair;
+    values["title"] = "unseen load, IBIS playback, " + name;
     values["saved"] = "v(far)";
-    values["step"] = spice_seconds(timing.step);
-    values["stop"] = spice_seconds(timing.stop);
-    values["max_step"] = spice_seconds(timing.max_step);
-    deck::Deck deck;
-    values["measures"] = crossing_measures(vdd, timing, deck.expects);
-    deck.name = name;
-    deck.text = deck::fill(decks.playback, values, "decks/playback.sp");
-    deck.cost_ns = 0.05 * timing.stop;   // no netlist and no model load
-    return deck;
+    values["analysis"] = "tran " + spice_seconds(timing.step) + " " + spice_seconds(timing.stop) + " 0 " +
+                         spice_seconds(timing.max_step);
+    values["measures"] = crossing_measures(vdd, timing, pair.load.expects);
+    pair.load.name = name + "_load";
+    pair.load.text = deck::fill(decks.playback, values, "decks/playback.sp");
+    pair.load.cost_ns = 0.05 * timing.stop;   // no netlist and no model load
+
+    values["title"] = "I-V points, IBIS playback, " + name;
+    values["saved"] = "i(vhigh) i(vlow) i(vtri)";
+    values["analysis"] = "dc vsweep " + spice_number(dc_points.front()) + " " + spice_number(dc_points.back()) + " " +
+                         spice_number(step);
+    std::ostringstream dc;
+    for (const auto& state : held_states())
+        for (std::size_t k = 0; k < dc_points.size(); ++k) {
+            const std::string measure = "dc_" + state + "_" + std::to_string(k);
+            dc << "meas dc " << measure << " find i(v" << state << ") at=" << spice_number(dc_points[k]) << "\n";
+            pair.dc.expects.push_back(measure);
+        }
+    values["measures"] = dc.str();
+    pair.dc.name = name + "_dc";
+    pair.dc.text = deck::fill(decks.playback, values, "decks/playback.sp");
+    pair.dc.cost_ns = 1.0;
+    return pair;
+}
+
+StateRows row_voltages(const ibis::Model& model, ibis::Column column, const std::string& state)
+{
+    const double vdd = model.voltage_range[column];
+    StateRows result;
+    // The clamps split the tri-state current at the rail, each held at its end value beyond it, so
+    // together they span from the lower end of one to the upper end of the other; a driver table
+    // narrows that span to its own
+    double clamp_from = INFINITY, clamp_to = -INFINITY, driver_from = -INFINITY, driver_to = INFINITY;
+    for (const auto& table : model.iv) {
+        const bool driver = table.keyword == "Pullup" || table.keyword == "Pulldown";
+        if (driver && !((state == "high" && table.keyword == "Pullup") || (state == "low" && table.keyword == "Pulldown")))
+            continue;
+        const bool from_rail = table.keyword == "Pullup" || table.keyword == "POWER Clamp";
+        double lowest = INFINITY, highest = -INFINITY;
+        for (std::size_t k = 0; k < table.voltage.size(); ++k)
+            if (!std::isnan(table.current[k][column])) {
+                const double v = from_rail ? vdd - table.voltage[k] : table.voltage[k];
+                result.rows.push_back(v);
+                lowest = std::min(lowest, v);
+                highest = std::max(highest, v);
+            }
+        if (driver) {
+            driver_from = lowest;
+            driver_to = highest;
+        } else {
+            clamp_from = std::min(clamp_from, lowest);
+            clamp_to = std::max(clamp_to, highest);
+        }
+    }
+    result.from = std::max(clamp_from, driver_from);
+    result.to = std::min(clamp_to, driver_to);
+    if (result.rows.empty() || !(result.from < result.to))
+        throw InputError("[Model] " + model.name + ": the tables of the " + state + " state share no span of voltage");
+    std::sort(result.rows.begin(), result.rows.end());
+    return result;
+}
+
+Between between_rows(const ibis::Sweep& transistor, const std::map<std::string, double>& played,
+                     const std::string& state, const StateRows& rows)
+{
+    if (transistor.x.size() != transistor.y.size() || transistor.x.size() < 2)
+        throw InputError("the transistor's " + state + " sweep has fewer than two points");
+    Between result;
+    for (std::size_t k = 0; k < transistor.x.size(); ++k) {
+        const double v = transistor.x[k];
+        if (v < rows.from - kOnRow || v > rows.to + kOnRow) {
+            ++result.outside;   // beyond a table's last row: no interpolation there
+            continue;
+        }
+        const auto near = std::lower_bound(rows.rows.begin(), rows.rows.end(), v - kOnRow);
+        if (near != rows.rows.end() && *near <= v + kOnRow)
+            continue;   // a row of a table: the interpolation is not tried there
+        const auto found = played.find("dc_" + state + "_" + std::to_string(k));
+        if (found == played.end())
+            throw InputError("the playback run lacks dc_" + state + "_" + std::to_string(k));
+        result.points.push_back({v, found->second, transistor.y[k]});
+    }
+    if (result.points.empty())
+        throw InputError("no point of the " + state + " sweep lies between the table rows");
+    return result;
 }
 
 std::vector<check::Crossing> crossings_of(const std::map<std::string, double>& played,
@@ -159,6 +255,7 @@ int play_back(const Options& options, std::ostream& out)
                               deck::read_template((fs::path(options.decks) / "playback.sp").string())};
 
     std::vector<check::Figure> figures;
+    std::size_t columns_played = 0;
     for (const auto& entry : setup.sample.ibis) {
         const fs::path path = fs::path(options.build) / "ibis" / (entry.cell + ".ibs");
         const ibis::File file = ibis::read_ibs(path.string());
@@ -170,37 +267,80 @@ int play_back(const Options& options, std::ostream& out)
             throw InputError(path.string() + " has no [Model] " + entry.model);
 
         const std::array<std::string, 3> corners{entry.typ, entry.min, entry.max};
-        std::vector<deck::Deck> list;
-        std::array<LoadTiming, 3> timing{};
         for (int c = 0; c < 3; ++c) {
-            const CellContext context = context_for(setup, options, entry.cell, corners[c]);
-            timing[c] = load_timing(context.corner->pace);
-            auto levels = context.cell->levels(entry.mode);
-            const std::string tag = entry.model + "_" + corners[c];
-            list.push_back(transistor_load_deck(decks, context, levels, entry.data, entry.pad, timing[c],
-                                                tag + "_load_transistor"));
-            list.push_back(playback_load_deck(decks, *model, static_cast<ibis::Column>(c), timing[c],
-                                              tag + "_load_playback"));
-        }
-        const auto runs = run_longest_first(list, options, cache, entry.cell + "/" + entry.model + " playback", out);
-        for (int c = 0; c < 3; ++c) {
-            const auto& transistor = runs[2 * c];
-            const auto& played = runs[2 * c + 1];
+            if (!options.only_corner.empty() && corners[c] != options.only_corner)
+                continue;
+            ++columns_played;
+            const auto column = static_cast<ibis::Column>(c);
             const std::string label = entry.cell + "/" + entry.model + "/" + corners[c] + "/playback";
-            if (!transistor.ok || !played.ok) {
-                check::Figure failed;
-                failed.name = label + " crossings";
-                failed.value = NAN;
-                failed.unit = "%";
-                failed.limit = kCrossingLimitPct;
-                failed.detail = !transistor.ok ? "transistor run: " + transistor.message : "playback: " + played.message;
-                figures.push_back(failed);
+            auto failed = [&](const std::string& what, const std::string& unit, double limit, const std::string& why) {
+                check::Figure figure;
+                figure.name = label + " " + what;
+                figure.value = NAN;
+                figure.unit = unit;
+                figure.limit = limit;
+                figure.detail = why;
+                figures.push_back(figure);
+            };
+
+            // The transistor's I-V sweeps from the decks of ixems ibis: the DC reference
+            const ColumnSweeps reference = column_sweeps(setup, options, entry, corners[c], cache, out);
+            const CellContext context = context_for(setup, options, entry.cell, corners[c]);
+            const LoadTiming timing = load_timing(context.corner->pace);
+            const auto levels = context.cell->levels(entry.mode);
+            const std::string tag = entry.model + "_" + corners[c];
+            const auto dc_points = sweep_points(iv_range(config::rail_voltage("io", *context.corner), kIvStep));
+            PlaybackPair played;
+            try {
+                played = playback_decks(decks, *model, column, timing, dc_points, tag + "_playback");
+            } catch (const InputError& error) {
+                failed("crossings", "%", kCrossingLimitPct, std::string("the file gives no playback: ") + error.what());
                 continue;
             }
-            figures.push_back(check::crossing_worst(crossings_of(played.values, transistor.values, timing[c]),
-                                                    kCrossingLimitPct, kCrossingLimitPs, label));
+            const std::vector<deck::Deck> list{
+                transistor_load_deck(decks, context, levels, entry.data, entry.pad, timing, tag + "_load_transistor"),
+                played.load, played.dc};
+            const auto runs = run_longest_first(list, options, cache, label, out);
+            const auto& transistor = runs[0];
+            if (!transistor.ok || !runs[1].ok)
+                failed("crossings", "%", kCrossingLimitPct,
+                       !transistor.ok ? "transistor run: " + transistor.message : "playback: " + runs[1].message);
+            else
+                figures.push_back(check::crossing_worst(crossings_of(runs[1].values, transistor.values, timing),
+                                                        kCrossingLimitPct, kCrossingLimitPs, label));
+            if (!runs[2].ok) {
+                failed("I-V points", "mA", kCurrentLimitMa, "playback: " + runs[2].message);
+                continue;
+            }
+            if (!reference.problem.empty()) {
+                failed("I-V points", "mA", kCurrentLimitMa, "transistor sweep: " + reference.problem);
+                continue;
+            }
+            if (reference.sweeps.high.x != dc_points || reference.sweeps.low.x != dc_points ||
+                reference.sweeps.tri.x != dc_points) {
+                failed("I-V points", "mA", kCurrentLimitMa, "the transistor sweeps lie at other voltages than the playback's");
+                continue;
+            }
+            const std::array<const ibis::Sweep*, 3> sweeps{&reference.sweeps.high, &reference.sweeps.low,
+                                                           &reference.sweeps.tri};
+            for (int s = 0; s < 3; ++s) {
+                const std::string& state = held_states()[s];
+                try {
+                    const StateRows rows = row_voltages(*model, column, state);
+                    const Between between = between_rows(*sweeps[s], runs[2].values, state, rows);
+                    check::Figure figure =
+                        check::current_worst(between.points, kCurrentLimitPct, kCurrentLimitMa, label + " " + state);
+                    figure.detail += "; tables from " + spice_number(rows.from) + " to " + spice_number(rows.to) +
+                                     " V, " + std::to_string(between.outside) + " sweep points beyond them not compared";
+                    figures.push_back(figure);
+                } catch (const InputError& error) {
+                    failed(state + " I-V points", "mA", kCurrentLimitMa, error.what());
+                }
+            }
         }
     }
+    if (columns_played == 0)
+        throw InputError("corner " + options.only_corner + " is no column of an [[ibis]] entry of " + options.sample);
     const auto failures =
         check::report_figures(figures, (fs::path(options.build) / "check" / "playback.json").string(), "playback", out);
     return failures == 0 ? 0 : 1;

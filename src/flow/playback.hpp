@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <iosfwd>
 #include <map>
 #include <string>
@@ -35,15 +36,42 @@ deck::Deck transistor_load_deck(const PlaybackDecks& decks, const CellContext& c
                                 const std::map<std::string, int>& levels, const std::string& data,
                                 const std::string& pad, const LoadTiming& timing, const std::string& name);
 
-// The [Model] as read back from the written file, its Ku and Kd solved from the file's waveforms
-deck::Deck playback_load_deck(const PlaybackDecks& decks, const ibis::Model& model, ibis::Column column,
-                              const LoadTiming& timing, const std::string& name);
+// The driver states whose tables the playback deck holds at DC: high, low and tri
+const std::array<std::string, 3>& held_states();
+
+// The [Model] as read back from the written file, its Ku and Kd solved from the file's waveforms:
+// one deck drives the unseen load (NAME_load), the other holds each driver state's tables at DC
+// and sweeps them over dc_points (NAME_dc), read as dc_STATE_K, the current into PAD at the K-th point
+struct PlaybackPair {
+    deck::Deck load, dc;
+};
+PlaybackPair playback_decks(const PlaybackDecks& decks, const ibis::Model& model, ibis::Column column,
+                            const LoadTiming& timing, const std::vector<double>& dc_points, const std::string& name);
+
+// The PAD voltages of the rows of the tables that a state's current sums (the driver's own table
+// and both clamps), rail-referenced tables turned into PAD voltages at the column's rail, and the
+// span that every one of those tables covers
+struct StateRows {
+    std::vector<double> rows;   // rising
+    double from = 0, to = 0;    // V
+};
+StateRows row_voltages(const ibis::Model& model, ibis::Column column, const std::string& state);
+
+// The points of the transistor's sweep that lie inside the span and on no row, with the playback's
+// current at each, and the count of points beyond the span
+struct Between {
+    std::vector<check::CurrentPoint> points;
+    std::size_t outside = 0;
+};
+Between between_rows(const ibis::Sweep& transistor, const std::map<std::string, double>& played,
+                     const std::string& state, const StateRows& rows);
 
 // Each crossing in s from the input's 50% crossing of its edge; NaN where a run lacks it
 std::vector<check::Crossing> crossings_of(const std::map<std::string, double>& played,
                                           const std::map<std::string, double>& transistor, const LoadTiming& timing);
 
-// ixems playback: every [Model] of the written file at every column, against the transistor netlist
+// ixems playback: every [Model] of the written file at every column (or at --corner only), against
+// the transistor netlist: the crossings into the unseen load and the DC current between table rows
 int play_back(const Options& options, std::ostream& out);
 
 }  // namespace ixems::flow

@@ -149,22 +149,32 @@ std::string coefficient_pwl(const Switching& rising, const Switching& falling, c
 
 }  // namespace
 
-std::string playback_subcircuit(const Model& model, Column column, const Switching& rising, const Switching& falling,
-                                const PlaybackEdges& edges, const std::string& name)
+std::string tables_subcircuit(const Model& model, Column column, const std::string& name)
 {
-    if (rising.time.empty() || falling.time.empty())
-        throw InputError("the playback needs both edges' switching coefficients");
     if (!(model.c_comp[column] > 0))
         throw InputError("[Model] " + model.name + " has no positive C_comp in this column");
     std::ostringstream text;
-    text << ".subckt " << name << " pad vdd gnd\n"
-         << "vku ku gnd pwl(" << coefficient_pwl(rising, falling, edges, true) << ")\n"
-         << "vkd kd gnd pwl(" << coefficient_pwl(rising, falling, edges, false) << ")\n"
+    text << ".subckt " << name << " pad vdd gnd ku kd\n"
          << "bpullup pad vdd i = v(ku) * pwl(v(vdd) - v(pad)" << table_pwl(table_of(model, "Pullup"), column) << ")\n"
          << "bpulldown pad gnd i = v(kd) * pwl(v(pad)" << table_pwl(table_of(model, "Pulldown"), column) << ")\n"
          << "bpower pad vdd i = pwl(v(vdd) - v(pad)" << table_pwl(table_of(model, "POWER Clamp"), column) << ")\n"
          << "bgnd pad gnd i = pwl(v(pad)" << table_pwl(table_of(model, "GND Clamp"), column) << ")\n"
          << "ccomp pad gnd " << spice_number(model.c_comp[column]) << "\n"
+         << ".ends " << name << "\n";
+    return text.str();
+}
+
+std::string playback_subcircuit(const Model& model, Column column, const Switching& rising, const Switching& falling,
+                                const PlaybackEdges& edges, const std::string& name)
+{
+    if (rising.time.empty() || falling.time.empty())
+        throw InputError("the playback needs both edges' switching coefficients");
+    std::ostringstream text;
+    text << tables_subcircuit(model, column, name + "_tables")
+         << ".subckt " << name << " pad vdd gnd\n"
+         << "vku ku gnd pwl(" << coefficient_pwl(rising, falling, edges, true) << ")\n"
+         << "vkd kd gnd pwl(" << coefficient_pwl(rising, falling, edges, false) << ")\n"
+         << "xtables pad vdd gnd ku kd " << name << "_tables\n"
          << ".ends " << name << "\n";
     return text.str();
 }

@@ -24,10 +24,14 @@ struct PlaybackEdges {
     double rise_at = 0, fall_at = 0;
 };
 
+// A subcircuit NAME with ports pad, vdd, gnd, ku and kd: the four I-V tables as B sources with pwl
+// lookups held flat beyond each table's ends, the driver tables scaled by the voltages of ku and kd,
+// and C_comp as a capacitor from PAD to gnd
+std::string tables_subcircuit(const Model& model, Column column, const std::string& name);
+
 // A subcircuit NAME with ports pad, vdd and gnd that drives PAD low until the rising edge, high
-// after it and low again after the falling edge, where the rising edge's coefficients end. The four I-V tables are B sources with pwl
-// lookups held flat beyond the table's ends, C_comp is a capacitor from PAD to gnd, and Ku and Kd
-// are pwl sources of time.
+// after it and low again after the falling edge, where the rising edge's coefficients end: the
+// tables of tables_subcircuit (NAME_tables) with Ku and Kd as pwl sources of time.
 std::string playback_subcircuit(const Model& model, Column column, const Switching& rising, const Switching& falling,
                                 const PlaybackEdges& edges, const std::string& name);
 

@@ -11,19 +11,6 @@ using namespace ixems::check;
 using namespace ixems::test;
 using ixems::InputError;
 
-// CROSSINGS OF A SAMPLED WAVEFORM
-
-TEST(CheckPlayback, CrossingIsReadBetweenSamplesAfterTheStart)
-{
-    const std::vector<double> time{0, 1, 2, 3, 4}, value{0, 1, 0, 1, 0};
-    EXPECT_DOUBLE_EQ(crossing_time(time, value, 0.5, true, 0.0), 0.5);
-    EXPECT_DOUBLE_EQ(crossing_time(time, value, 0.5, true, 1.0), 2.5);   // the first rise after 1
-    EXPECT_DOUBLE_EQ(crossing_time(time, value, 0.25, false, 0.0), 1.75);
-    EXPECT_TRUE(std::isnan(crossing_time(time, value, 1.5, true, 0.0)));   // never reaches it
-    EXPECT_TRUE(std::isnan(crossing_time(time, value, 0.5, true, 3.6)));
-    EXPECT_THROW(crossing_time({0}, {0}, 0.5, true, 0.0), InputError);
-}
-
 // 5% or 2 ps, whichever is larger
 TEST(CheckPlayback, CrossingJustInsideAndJustPastTheLimit)
 {

@@ -2,6 +2,7 @@
 
 #include "support.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <string>
@@ -51,4 +52,94 @@ TEST(FlowPlayback, CrossingsCountFromTheInputMidpointAndAMissingOneIsNaN)
     EXPECT_NEAR(crossings[0].played, 1e-9, 1e-18);
     EXPECT_NEAR(crossings[5].played, 1e-9, 1e-18);   // fall 80%
     EXPECT_TRUE(std::isnan(crossings[4].transistor));   // fall 50%
+}
+
+// Rows of a [Model] whose tables all have different voltages; the pull-up and the power clamp are
+// referenced to the rail
+namespace {
+
+ixems::ibis::Model rows_model()
+{
+    using ixems::ibis::IvTable;
+    ixems::ibis::Model model;
+    model.voltage_range = {3.3, 3.0, 3.6};
+    auto table = [](const std::string& keyword, std::vector<double> voltage) {
+        IvTable t;
+        t.keyword = keyword;
+        t.voltage = voltage;
+        for (std::size_t k = 0; k < voltage.size(); ++k)
+            t.current.push_back({0.001 * k, 0.001 * k, 0.001 * k});
+        return t;
+    };
+    model.iv.push_back(table("Pulldown", {-3.3, 0.5, 6.6}));
+    model.iv.push_back(table("Pullup", {-3.3, 0.3, 6.6}));
+    model.iv.push_back(table("GND Clamp", {-3.3, -0.7, 3.3}));
+    model.iv.push_back(table("POWER Clamp", {-3.3, -0.9, 0.0}));
+    model.iv[0].current[0][1] = NAN;   // the min column lacks the first pull-down row
+    return model;
+}
+
+}  // namespace
+
+TEST(FlowPlayback, RowsOfEachStateInPadVoltage)
+{
+    const auto model = rows_model();
+    // high: the pull-up at 3.3 - x and both clamps; the pull-down's rows are not summed
+    const auto rows = row_voltages(model, ixems::ibis::typ, "high");
+    const auto& high = rows.rows;
+    EXPECT_DOUBLE_EQ(rows.from, -3.3);   // the clamps together from -3.3 to 6.6, and the pull-up too
+    EXPECT_DOUBLE_EQ(rows.to, 6.6);
+    const std::vector<double> expected{-3.3, -3.3, -0.7, 3.0, 3.3, 3.3, 4.2, 6.6, 6.6};
+    ASSERT_EQ(high.size(), expected.size());
+    for (std::size_t k = 0; k < expected.size(); ++k)
+        EXPECT_NEAR(high[k], expected[k], 1e-12) << k;
+    const auto low = row_voltages(model, ixems::ibis::min, "low").rows;   // rail 3.0; NaN rows are no rows
+    EXPECT_EQ(low.size(), 8u);
+    EXPECT_DOUBLE_EQ(low.front(), -3.3);
+    auto holds = [&](double v) {
+        return std::any_of(low.begin(), low.end(), [&](double x) { return std::fabs(x - v) < 1e-12; });
+    };
+    EXPECT_TRUE(holds(0.5));
+    EXPECT_TRUE(holds(3.9));    // 3.0 - (-0.9), at the min column's own rail
+    EXPECT_FALSE(holds(2.7));   // 3.0 - 0.3: the pull-up's rows are not summed when low
+    // the min column: the pull-down from 0.5 (its first row is NA) and the power clamp to 3.0 + 3.3
+    const auto low_span = row_voltages(model, ixems::ibis::min, "low");
+    EXPECT_DOUBLE_EQ(low_span.from, 0.5);
+    EXPECT_DOUBLE_EQ(low_span.to, 6.3);
+    const auto tri = row_voltages(model, ixems::ibis::min, "tri");
+    EXPECT_DOUBLE_EQ(tri.from, -3.3);
+    EXPECT_DOUBLE_EQ(tri.to, 6.3);
+    ixems::ibis::Model apart = model;
+    apart.iv[0].voltage = {7.0, 8.0, 9.0};   // a pull-down beyond both clamps shares no span with them
+    EXPECT_TRUE(has(error_of([&] { row_voltages(apart, ixems::ibis::typ, "low"); }), "share no span"));
+    EXPECT_EQ(row_voltages(model, ixems::ibis::typ, "tri").rows.size(), 6u);
+}
+
+TEST(FlowPlayback, PointsOnARowAreNotCompared)
+{
+    ixems::ibis::Sweep sweep;
+    sweep.x = {0.0, 0.025, 0.05, 0.075};
+    sweep.y = {1e-3, 2e-3, 3e-3, 4e-3};
+    const std::map<std::string, double> played{{"dc_low_0", 1e-3}, {"dc_low_1", 2.1e-3}, {"dc_low_2", 3e-3}, {"dc_low_3", 4.2e-3}};
+    const StateRows rows{{0.0, 0.05}, -1.0, 1.0};
+    const auto between = between_rows(sweep, played, "low", rows);
+    const auto& points = between.points;
+    EXPECT_EQ(between.outside, 0u);
+    ASSERT_EQ(points.size(), 2u);
+    EXPECT_DOUBLE_EQ(points[0].voltage, 0.025);
+    EXPECT_DOUBLE_EQ(points[0].played, 2.1e-3);
+    EXPECT_DOUBLE_EQ(points[1].transistor, 4e-3);
+    // a point that the run lacks, a sweep with every point on a row, and a garbled sweep fail
+    // a span that ends just past a point keeps it, one that ends just short of it leaves it out
+    const auto cut = between_rows(sweep, played, "low", StateRows{{0.0, 0.05}, 0.0, 0.075 - 1e-5});
+    EXPECT_EQ(cut.outside, 1u);
+    EXPECT_EQ(cut.points.size(), 1u);
+    EXPECT_EQ(between_rows(sweep, played, "low", StateRows{{0.0, 0.05}, 0.0, 0.075 + 1e-7}).points.size(), 2u);
+    // a point that the run lacks, a sweep with every point on a row, and a garbled sweep fail
+    EXPECT_TRUE(has(error_of([&] { between_rows(sweep, {{"dc_low_1", 1.0}}, "low", rows); }), "dc_low_3"));
+    EXPECT_TRUE(has(error_of([&] { between_rows(sweep, played, "low", StateRows{sweep.x, -1.0, 1.0}); }),
+                    "between the table rows"));
+    ixems::ibis::Sweep garbled = sweep;
+    garbled.y.pop_back();
+    EXPECT_THROW(between_rows(garbled, played, "low", rows), InputError);
 }

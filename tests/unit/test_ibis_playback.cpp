@@ -13,6 +13,7 @@
 #include <vector>
 
 #include "deck/template.hpp"
+#include "flow/playback.hpp"
 #include "engine/pool.hpp"
 #include "engine/results.hpp"
 #include "ibis/playback.hpp"
@@ -175,6 +176,33 @@ TEST(IbisPlayback, LinearBufferPlaysBackItsDirectRun)
             const double played_time = values.at("played_" + edge + tag) - from;
             EXPECT_NEAR(played_time, direct, 1e-3 * direct) << edge << " " << tag << "%";
         }
+}
+
+// The playback deck of the flow on the linear buffer: each driver state held at DC gives the hand
+// current into PAD, (V - VDD) / 40 ohm high, V / 30 ohm low and none tri-stated, and the crossings
+// into the unseen load are measured
+TEST(IbisPlayback, DeckHoldsEachStateAtTheHandCurrent)
+{
+    Model model = linear_model();
+    const auto waves = fixture_waveforms();
+    for (const char* name : {"ra", "rb", "fa", "fb"})
+        model.waveforms.push_back(waves.at(name));
+    const ixems::flow::PlaybackDecks decks{"", ixems::deck::read_template(kSource + "/decks/playback.sp")};
+    const auto timing = ixems::flow::load_timing(0.5);
+    const std::vector<double> points{-1.0, 0.0, 1.0, 2.0};
+    const auto pair = ixems::flow::playback_decks(decks, model, typ, timing, points, "linear_playback");
+    const auto values = run("playback_dc", pair.dc.text, pair.dc.expects);
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const double v = points[k];
+        // the tables are written with seven digits
+        EXPECT_NEAR(values.at("dc_high_" + std::to_string(k)), (v - kVdd) / kRup, 1e-6 * std::fabs(v - kVdd) / kRup) << v;
+        EXPECT_NEAR(values.at("dc_low_" + std::to_string(k)), v / kRdown, 1e-6 * std::fabs(v) / kRdown + 1e-12) << v;
+        EXPECT_NEAR(values.at("dc_tri_" + std::to_string(k)), 0.0, 1e-9) << v;
+    }
+    const auto crossings = run("playback_crossings", pair.load.text, pair.load.expects);
+    EXPECT_GT(crossings.at("fall_80"), crossings.at("rise_80"));
+    EXPECT_THROW(ixems::flow::playback_decks(decks, model, typ, timing, {1.0}, "one"), InputError);
+    EXPECT_THROW(ixems::flow::playback_decks(decks, model, typ, timing, {1.0, 0.0}, "falling"), InputError);
 }
 
 TEST(IbisPlayback, FixturesThatGiveOneEquationFail)
