@@ -4,7 +4,7 @@ CMAKE_BUILD ?= $(BUILD)/cmake
 IXEMS := $(CMAKE_BUILD)/ixems
 VENV_IBIS := $(BUILD)/venv-ibis
 
-.PHONY: all ixems ixems-only extract characterise check plan venv-ibis ibis playback clean
+.PHONY: all ixems ixems-only extract characterise check plan kit-point venv-ibis ibis playback clean
 
 all: ixems
 
@@ -41,6 +41,11 @@ ibis: extract venv-ibis
 playback: ixems-only
 	$(IXEMS) ibis --sample cells/sample_ibis.toml
 	$(IXEMS) playback --sample cells/sample_ibis.toml $(if $(CORNER),--corner $(CORNER))
+
+# One direct OUT to PAD run at tt against an entry of the kit's own table, on the arcs record that
+# make check or make characterise wrote (the command of the doubled-length fault)
+kit-point: ixems-only
+	$(IXEMS) kit-point --sample cells/sample_ci.toml $(if $(CORNER),--corner $(CORNER))
 
 plan: ixems
 	$(IXEMS) plan --sample cells/sample_ci.toml

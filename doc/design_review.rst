@@ -19,12 +19,12 @@ First review
      - The playback wrote the pad current with minus C_comp dV/dt, which puts a right half plane pole in the falling edge into 33 ohm and the line.
      - high
      - C_comp is a real capacitor in the playback and in the Ku/Kd solve, and a linear buffer is played back against its known direct run.
-     - IbisPlayback.LinearBufferPlaysBackItsDirectRun (the playback of a linear buffer's tables and solved Ku and Kd into 33 ohm, the line and 5 pF agrees with the direct run to 0.1% at the 20%, 50% and 80% crossings, with C_comp as ``ccomp pad gnd``) and IbisPlayback.SwitchingOfALinearBufferIsItsRamp (the solve, with +C_comp dV/dt, recovers the buffer's own Ku and Kd). The playback of the written .ibs against the transistor netlist waits for its deck and check (ixems:ibis:playback).
+     - IbisPlayback.LinearBufferPlaysBackItsDirectRun (the playback of a linear buffer's tables and solved Ku and Kd into 33 ohm, the line and 5 pF agrees with the direct run to 0.1% at the 20%, 50% and 80% crossings, with C_comp as ``ccomp pad gnd``) and IbisPlayback.SwitchingOfALinearBufferIsItsRamp (the solve, with +C_comp dV/dt, recovers the buffer's own Ku and Kd). The playback of the written .ibs against the transistor netlist: IbisPlayback.DeckHoldsEachStateAtTheHandCurrent (the playback decks of the flow, on the linear buffer, give the hand currents at DC and cross at the far end) and the playback stage of ``make check`` at tt, where the far-end crossings and the DC currents between the table rows of the written file are held against the transistor netlist.
    * - R2
      - With only the fast OUT to PAD arc in CI, the enable-arc sense fault changes nothing built, and the timed path has no PAD to IN arc.
      - high
      - The CI sample holds all four arc types at tt.
-     - not built yet: this landing builds the OUT to PAD arc only, and the enable, disable and PAD to IN arcs stand on signoff/pending.
+     - The IBIS part: ``make check`` plays back the tt column of the written .ibs (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part is not built yet: the CI sample holds the OUT to PAD arc only, and the enable, disable and PAD to IN arcs stand on signoff/pending.
    * - R3
      - One PAD to IN arc with IB_MODE_SEL and VTRIP_SEL free makes signoff take the slowest state, 18% to 55% off the others.
      - high
@@ -74,7 +74,7 @@ First review
      - The doubled-length fault would rebuild the whole Liberty in signoff's fault copy.
      - high
      - The fault is caught by one direct OUT to PAD run at 90.3 pF against the kit's 10.34 ns.
-     - not built yet: waits for the fault (ixems:faults:length_doubled).
+     - ``ixems kit-point`` ([[kit_point]] of cells/sample_ci.toml, run by ``make check``), CheckKitMedian.KitPointJustInsideAndJustPastTheLimit, and signoff's faults check with [[fault]] output_stage_length_doubled (tests/faults/length_doubled.patch, command ``make kit-point``), whose copy runs one deck.
    * - R13
      - The shipped PAD to IN axis reaches 1,500 ns ramps.
      - high

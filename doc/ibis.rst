@@ -91,25 +91,39 @@ Playback
 
 ``ixems playback --sample S`` reads build/ibis/CELL.ibs back with our own reader, never the tables in memory. For each column of each [Model] it solves Ku(t) and Kd(t) of each edge from the edge's two waveforms, point by point on a 10 ps grid with Eigen, from the current that the fixture drives into PAD less the clamp tables and C_comp dV/dt (C_comp as a capacitor, so with a plus sign). It then writes a behavioural subcircuit: the four tables as B sources with ``pwl`` lookups held flat beyond the column's own first and last values, C_comp as a capacitor from PAD to ground, and Ku and Kd as ``pwl`` sources of time. That subcircuit and the transistor netlist each drive the unseen load (33 ohm in series, a lossless 50 ohm line of 0.5 ns and 5 pF at the far end) on the same input edges, and the far end's 20%, 50% and 80% crossings of each edge are compared (5% or 2 ps, whichever is larger).
 
-A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve and the subcircuit: its tables are exact, its Ku and Kd come back from its own waveforms, and its playback into the unseen load agrees with its direct run to 0.1% at every crossing (ctest IbisPlayback.*). A run of ``ixems playback`` outside CI (at commit bc1c29b on the file that 5da5051 wrote) gave these far-end crossings against the transistor netlist:
+The same file is held at DC, in a second deck: its tables at each driver state (Ku = 1 and Kd = 0 high, the reverse low, both 0 tri-stated) swept over the column's own -VDDIO to 2 VDDIO in 25 mV steps. The reference is the transistor netlist's own sweeps at those points, the ramped sweeps that ``ixems ibis`` ran (the cache gives them back), which the operating points of the figures above hold within 0.5% or 50 uA. A sweep point is compared where it lies between rows: on no row of the tables that the state sums (its driver table and both clamps) and inside the span that they cover. The limit is 5% of the transistor's current or 0.5 mA, whichever is larger. Since a state's current sums three tables whose errors between rows add, the rows are placed at half that limit (at the whole limit, the ss column's low state missed it by 0.52 mA on 9.59 mA at 0.15 V, in a run outside CI); each table then holds 24 rows.
+
+A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve and the subcircuit: its tables are exact, its Ku and Kd come back from its own waveforms, and its playback into the unseen load agrees with its direct run to 0.1% at every crossing; the flow's playback decks on the same buffer give the hand currents (V - VDD)/40 ohm high, V/30 ohm low and none tri-stated at DC (ctest IbisPlayback.*).
+
+``make check`` plays back the typ (tt) column, after the file is written and beside signoff (``ixems playback --corner tt``). ``make playback`` writes the file again from the cache and plays back every column. Its run outside CI at commit 484e86a, on the file that the same commit writes, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - column
-     - worst crossing error
-     - where
+     - worst crossing error (limit 5% or 2 ps)
+     - worst I-V error, high / low / tri-stated (limit 5% or 0.5 mA)
    * - typ (tt)
-     - 4.52% (331 ps of 7.34 ns)
-     - falling edge, 20%
+     - 4.79% (351 ps of 7.34 ns), falling edge, 20%
+     - 0.59 mA on 26.9 mA at 1.75 V / 1.27 mA on 60.6 mA at 0.925 V / 7.35 mA on 537 mA at 5.125 V
    * - min (ss)
-     - 3.73% (373 ps of 9.99 ns)
-     - falling edge, 20%
+     - 4.11% (411 ps of 9.99 ns), falling edge, 20%
+     - 0.17 mA on 4.40 mA at 3.2 V / 0.35 mA on 1.69 mA at 0.025 V / 0.19 mA at -0.275 V
    * - max (ff_3v6)
-     - 4.00% (221 ps of 5.53 ns)
-     - falling edge, 20%
+     - 4.27% (236 ps of 5.53 ns), falling edge, 20%
+     - 0.82 mA on 37.2 mA at 2.05 V / 1.97 mA on 83.9 mA at 0.925 V / 1.98 mA on 102 mA at -0.95 V
 
-All three lie inside the 5% limit but close to it, on the slow end of the falling edge. The load is switched onto PAD at 9 ns, after the power-up, as the V-t fixture to VDDIO is: with the line on PAD from the start, the transistor run at ff_3v6 stopped with a time step too small at 0.5 ns. The playback is not in CI yet, the DC comparison at I-V points between the table rows and the two IBIS faults are not built, and signoff/pending keeps the row ixems:ibis:playback.
+Each I-V figure is over 302 to 361 points between rows. The crossings lie inside the limit but close to it, all on the slow end of the falling edge; with the rows at the whole I-V limit they were 4.52%, 3.73% and 4.00%. The max column's tables stop at the typ grid's -3.3 V and 6.6 V, short of its own -3.6 V and 7.2 V, so 36 points of each of its driven sweeps and 24 of the tri-stated one lie beyond them and are not compared (signoff/pending, ixems:ibis:max_column_span). The load is switched onto PAD at 9 ns, after the power-up, as the V-t fixture to VDDIO is: with the line on PAD from the start, the transistor run at ff_3v6 stopped with a time step too small at 0.5 ns.
+
+A column that misses is not yet left out of the written file: the playback runs after the file is written, and a miss fails ``make check``.
+
+Faults
+------
+
+The two IBIS faults of the specification are patches of the IBIS writer in tests/faults, which signoff's faults check applies to a copy of the project ([[fault]] entries of signoff/pads.toml). The command of each, ``make playback CORNER=tt``, builds the command alone in a folder of the copy's own, writes the file again from the shared cache and plays back the tt column, so that only the behavioural decks of the faulty file are new runs. Run in copies outside signoff at commit 484e86a:
+
+- the pull-up table written relative to ground (tests/faults/pullup_ground.patch): ngspice finds none of the six far-end crossings in the playback, and the high state's DC current is 44.6 mA off the transistor's 9.83 mA at 3.625 V (allowed 0.5 mA);
+- the rising and falling V-t tables swapped (tests/faults/vt_swapped.patch): ngspice finds none of the three far-end crossings of the falling edge in the playback.
 
 The second parser
 -----------------

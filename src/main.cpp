@@ -7,6 +7,7 @@
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
 #include "flow/ibis.hpp"
+#include "flow/kit_point.hpp"
 #include "flow/playback.hpp"
 #include "ibis/reader.hpp"
 
@@ -16,7 +17,7 @@ namespace {
 
 int usage(const po::options_description& options)
 {
-    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check|ibis|playback [options]\n"
+    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check|kit-point|ibis|playback [options]\n"
                  "       ixems ibis-read FILE.ibs\n"
               << options;
     return 2;
@@ -97,6 +98,10 @@ int main(int argc, char** argv)
             return ixems::flow::characterise(options, std::cout);
         if (command == "check")
             return ixems::flow::run_checks(options, std::cout);
+        if (command == "kit-point") {
+            options.pool.run_root = options.build + "/run/kit-point";
+            return ixems::flow::run_kit_points(options, std::cout);
+        }
         if (command == "playback") {
             options.pool.run_root = options.build + "/run/playback";
             return ixems::flow::play_back(options, std::cout);

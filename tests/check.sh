@@ -140,12 +140,18 @@ echo "second run simulated ${simulated:-?} decks"
 [ "$status" -eq 0 ] && [ "${simulated:-x}" = "0" ]
 item "second run simulates nothing" $?
 
-# Our checks yield the processor to signoff, whose longest run sets the end of CI
-stage "own checks"
+# Our checks yield the processor to signoff, whose longest run sets the end of CI; the direct run
+# against the kit's own table goes beside them, on workers of its own
+stage "own checks, and the kit point beside them"
 start=$(date +%s)
+( nice -n 10 "$IXEMS" kit-point --sample "$SAMPLE" > "$BUILD/kit_point.out" 2>&1; echo "$?" > "$BUILD/kit_point.status" ) &
+kit_point_pid=$!
 nice -n 10 "$IXEMS" check --sample "$SAMPLE" | tee "$BUILD/check.out"
 summary "own checks" "$BUILD/check.out" checks "${PIPESTATUS[0]}"
-elapsed "own checks" "$start"
+wait "$kit_point_pid"
+cat "$BUILD/kit_point.out"
+summary "kit point" "$BUILD/kit_point.out" "kit points" "$(cat "$BUILD/kit_point.status" 2>/dev/null || echo 1)"
+elapsed "own checks and the kit point" "$start"
 
 stage "waiting for the IBIS model and its playback"
 wait "$ibis_pid"

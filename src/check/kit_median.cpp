@@ -117,4 +117,24 @@ KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double l
     return result;
 }
 
+Figure kit_point(double ours, double kit, double limit_pct, const std::string& label, const std::string& where)
+{
+    Figure figure;
+    figure.name = label + " kit point";
+    figure.unit = "%";
+    figure.limit = limit_pct;
+    std::ostringstream detail;
+    if (!std::isfinite(ours) || !std::isfinite(kit) || kit == 0.0) {
+        figure.value = NAN;
+        figure.pass = false;
+        detail << "no value to compare at " << where << ": ours " << ours << " ns, the kit's " << kit << " ns";
+    } else {
+        figure.value = 100.0 * std::fabs(ours - kit) / std::fabs(kit);
+        figure.pass = figure.value <= limit_pct;
+        detail << "ours " << ours << " ns, the kit's " << kit << " ns at " << where;
+    }
+    figure.detail = detail.str();
+    return figure;
+}
+
 }  // namespace ixems::check

@@ -18,4 +18,8 @@ struct KitMedian {
 // its own coarse intervals is never compared with our points.
 KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double limit_pct, const std::string& label);
 
+// One direct run against one entry of the kit's table: |ours - kit| / |kit| in percent, within
+// limit_pct; a missing value on either side fails
+Figure kit_point(double ours, double kit, double limit_pct, const std::string& label, const std::string& where);
+
 }  // namespace ixems::check

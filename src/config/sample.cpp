@@ -72,7 +72,7 @@ Sample read_sample(const std::string& path)
     Sample sample;
     sample.path = path;
     for (const auto& [key, node] : root) {
-        if (key.str() != "arc" && key.str() != "logic" && key.str() != "ibis")
+        if (key.str() != "arc" && key.str() != "logic" && key.str() != "ibis" && key.str() != "kit_point")
             throw InputError(at_line(path, line_of(node)) + "unknown key '" + std::string(key.str()) + "'");
     }
     const toml::array* arcs = root["arc"].as_array();
@@ -129,6 +129,35 @@ Sample read_sample(const std::string& path)
             if (table->get("walked"))
                 entry.walked = names(*table, "walked", path);
             sample.logic.push_back(entry);
+        }
+    }
+    if (const toml::array* points = root["kit_point"].as_array()) {
+        static const std::set<std::string> point_keys = {"cell", "arc", "corner", "table", "slew", "kit_load"};
+        for (const auto& node : *points) {
+            const toml::table* table = node.as_table();
+            if (!table)
+                throw InputError(at_line(path, line_of(node)) + "[[kit_point]] must be a table");
+            known_keys(*table, point_keys, path);
+            SampleKitPoint entry;
+            entry.line = line_of(*table);
+            entry.cell = text(*table, "cell", path);
+            entry.arc = text(*table, "arc", path);
+            entry.corner = text(*table, "corner", path);
+            entry.table = text(*table, "table", path);
+            for (auto [key, field] : {std::pair<const char*, double*>{"slew", &entry.slew}, {"kit_load", &entry.kit_load}}) {
+                auto value = (*table)[key].value<double>();
+                if (!value || !(*value > 0))
+                    throw InputError(at_line(path, entry.line) + "[[kit_point]] needs a positive number '" + key + "'");
+                *field = *value;
+            }
+            const bool known_arc = std::any_of(sample.arcs.begin(), sample.arcs.end(), [&](const SampleArc& arc) {
+                return arc.arc.cell == entry.cell && arc.arc.name == entry.arc &&
+                       std::find(arc.corners.begin(), arc.corners.end(), entry.corner) != arc.corners.end();
+            });
+            if (!known_arc)
+                throw InputError(at_line(path, entry.line) + "[[kit_point]] names arc " + entry.arc + " of " +
+                                 entry.cell + " at " + entry.corner + ", which no [[arc]] builds");
+            sample.kit_points.push_back(entry);
         }
     }
     if (const toml::array* ibis = root["ibis"].as_array()) {

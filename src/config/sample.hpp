@@ -37,8 +37,17 @@ struct SampleIbis {
     long line;
 };
 
+// One direct run of an arc against one entry of the kit's own table
+struct SampleKitPoint {
+    std::string cell, arc, corner, table;   // arc: the name of an [[arc]] of the cell built at corner
+    double slew = 0;                        // ns
+    double kit_load = 0;                    // pF, the kit's index: the whole net capacitance
+    long line;
+};
+
 struct Sample {
     std::string path;
+    std::vector<SampleKitPoint> kit_points;
     std::vector<SampleArc> arcs;
     std::vector<SampleLogic> logic;
     std::vector<SampleIbis> ibis;

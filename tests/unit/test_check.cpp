@@ -240,6 +240,23 @@ TEST(CheckKitMedian, ZeroKitValueThrows)
 
 // UNSEEN POINTS
 
+// One direct run against one kit entry: 10% of the kit's value, on either side
+TEST(CheckKitMedian, KitPointJustInsideAndJustPastTheLimit)
+{
+    EXPECT_TRUE(kit_point(10.999, 10.0, 10.0, "m", "here").pass);
+    EXPECT_FALSE(kit_point(11.001, 10.0, 10.0, "m", "here").pass);
+    EXPECT_TRUE(kit_point(9.001, 10.0, 10.0, "m", "here").pass);
+    EXPECT_FALSE(kit_point(8.999, 10.0, 10.0, "m", "here").pass);
+    const auto f = kit_point(14.5, 10.0, 10.0, "arc", "0.01 ns");
+    EXPECT_NEAR(f.value, 45.0, 1e-9);
+    EXPECT_EQ(f.name, "arc kit point");
+    EXPECT_TRUE(f.detail.find("0.01 ns") != std::string::npos) << f.detail;
+    // a failed run or a missing kit value fails
+    EXPECT_FALSE(kit_point(NAN, 10.0, 10.0, "m", "here").pass);
+    EXPECT_FALSE(kit_point(10.0, NAN, 10.0, "m", "here").pass);
+    EXPECT_FALSE(kit_point(10.0, 0.0, 10.0, "m", "here").pass);
+}
+
 TEST(CheckUnseen, FourPointsOneThirdIntoEndIntervals)
 {
     std::vector<Point> points = unseen_points({0.01, 0.76, 1.5}, {1.18, 3.46, 15.6});

@@ -152,6 +152,10 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 3u);
     EXPECT_TRUE(sample.ibis.empty());
+    ASSERT_EQ(sample.kit_points.size(), 1u);
+    EXPECT_EQ(sample.kit_points.front().table, "cell_rise");
+    EXPECT_DOUBLE_EQ(sample.kit_points.front().kit_load, 90.3044);
+    EXPECT_DOUBLE_EQ(sample.kit_points.front().slew, 0.01);
     const Sample ibis_sample = read_sample(kSource + "/cells/sample_ibis.toml");
     EXPECT_TRUE(ibis_sample.arcs.empty());
     ASSERT_EQ(ibis_sample.ibis.size(), 1u);
@@ -203,6 +207,8 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"ibis_long_name.toml:14: ", "longer than IBIS allows"},
         {"ibis_unknown_key.toml:30: ", "unknown key 'extra'"},
         {"nothing_to_build.toml: ", "no [[arc]] or [[ibis]] entry"},
+        {"kit_point_unbuilt.toml:14: ", "which no [[arc]] builds"},
+        {"kit_point_negative_load.toml:14: ", "positive number 'kit_load'"},
     };
     for (const auto& [where, cause] : cases) {
         const std::string file = where.substr(0, where.find(':'));
