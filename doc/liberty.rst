@@ -106,9 +106,9 @@ The kit median is taken at the kit's own grid points that lie inside our table, 
 The kit point
 -------------
 
-The kit median judges a whole table. ``ixems kit-point`` adds one direct run at one entry of the kit's own table, where the output stage's drive sets the delay: the OUT to PAD arc at tt, 0.01 ns and the kit's 90.3044 pF, where the kit gives cell_rise 10.342 ns. The run uses the side levels and pace recorded with the written library, and the external load that the kit's index means, 89.187 pF (the index less the kit's 1.117 pF pin). The limit is the specification's 10% for extracted netlists; a failed run fails the figure. ``make check`` runs it beside our own checks, and ``make kit-point`` alone. A run outside CI at commit 484e86a gave 10.170 ns, 1.66% under the kit.
+The kit median judges a whole table. ``ixems kit-point`` adds one direct run at one entry of the kit's own table, where the output stage's drive sets the delay: the OUT to PAD arc at tt, 0.01 ns and the kit's 90.3044 pF, where the kit gives cell_rise 10.342 ns. The run uses the side levels and pace recorded with the written library, and the external load that the kit's index means, 89.187 pF (the index less the kit's 1.117 pF pin). The limit is the specification's 10% for extracted netlists; a failed run fails the figure. ``make check`` runs it beside our own checks, and ``make kit-point`` alone. A run outside CI on the code of commit 55d01a2 gave 10.170 ns, 1.66% under the kit.
 
-It is the catching test of the fault in which the output stage's transistors are twice as long (tests/faults/length_doubled.patch, which doubles the length of every g5v0d10v5 transistor with PAD at its drain or source as the netlist is prepared). The fault copy prepares its own netlist and runs this one deck, so it never rebuilds the library. In a copy outside signoff at commit 484e86a with the patch applied, the slower output stage no longer settled within the deck's edge waits at 89.2 pF (PAD at 0.125 V before the first edge and 3.057 V before the second, against the 2% of the swing that each point allows), so the point failed and the figure with it.
+It is the catching test of the fault in which the output stage's transistors are twice as long (tests/faults/length_doubled.patch, which doubles the length of every g5v0d10v5 transistor with PAD at its drain or source as the netlist is prepared). The fault copy prepares its own netlist and runs this one deck, so it never rebuilds the library. In a copy outside signoff on the code of commit 55d01a2 with the patch applied, the slower output stage no longer settled within the deck's edge waits at 89.2 pF (PAD at 0.125 V before the first edge and 3.057 V before the second, against the 2% of the swing that each point allows), so the point failed and the figure with it.
 
 Simulator settings
 ------------------
