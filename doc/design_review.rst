@@ -24,7 +24,7 @@ First review
      - With only the fast OUT to PAD arc in CI, the enable-arc sense fault changes nothing built, and the timed path has no PAD to IN arc.
      - high
      - The CI sample holds all four arc types at tt.
-     - The IBIS part: ``make check`` plays back the tt column of the written .ibs (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part is not built yet: the CI sample holds the OUT to PAD arc only, and the enable, disable and PAD to IN arcs stand on signoff/pending.
+     - The IBIS part: ``make check`` plays back the tt column of the written .ibs (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part, as far as it is built: the CI sample holds the enable arc from OE_N at tt beside OUT to PAD (cells/sample_ci.toml), so that the enable-sense fault ([[fault]] enable_arc_positive_unate, tests/faults/enable_sense.patch) changes a library that signoff's liberty check judges, and FlowDeck.EnableDeckDrivesPadFromEachRailInTurn and FlowTiming.EnableEventsComeInOrderAndTheTieOpensBeforeEachEnable test its deck. The disable and PAD to IN arcs are not built yet and stand on signoff/pending.
    * - R3
      - One PAD to IN arc with IB_MODE_SEL and VTRIP_SEL free makes signoff take the slowest state, 18% to 55% off the others.
      - high
@@ -111,7 +111,7 @@ The second review's cases were found by reading the plan. Each that held for the
    * - S2
      - Signing off every corner that CI builds does not fit in 60 minutes, so the plan chose to sign off only some corners in CI.
      - No corner that CI builds is left out of CI's signoff run. The CI sample is cut until everything fits, and ss, ff and cold are built only once signoff's cost at each has been measured.
-     - cells/sample_ci.toml builds tt, ss and cold, and signoff/pads.toml lists the same three, so the one ``signoff run`` of ``make check`` judges every corner that CI builds. ff was built and measured, missed the kit's medians, and is left out with its figures (pads:liberty:ff/present). doc/ci_budget.rst gives the measured time of each stage: the clean-clone run at 578aadf took 52 minutes.
+     - cells/sample_ci.toml builds tt, ss and cold, and signoff/pads.toml lists the same three, so the one ``signoff run`` of ``make check`` judges every corner that CI builds. ff was built and measured, missed the kit's medians, and is left out with its figures (pads:liberty:ff/present). the note CI budget gives the measured time of each stage: the clean-clone run at 578aadf took 52 minutes.
    * - S3
      - DC and AC decks skip the power-up that settles gpiov2's latches, and the I-V check would share the same wrong state.
      - Every DC and AC analysis starts from the node voltages saved after the power-up transient, and the latch nodes are checked at their rails.
@@ -140,7 +140,7 @@ The second review read the revised plan: every model on the extracted layout, DC
      - The CI allowance counted simulated nanoseconds at the schematic's rate, about half the extraction's cost.
      - high
      - The planner ties its count to time with the measured rate of each netlist kind and prints the estimate; CI's stages are measured and run side by side where independent.
-     - FlowCorners.RateTiesThePlanToMinutes; the plan item of ``make check`` (``ixems plan --allowance-minutes``, each corner's estimate on its own two workers); doc/ci_budget.rst from the clean-clone run at 578aadf (52 minutes).
+     - FlowCorners.RateTiesThePlanToMinutes; the plan item of ``make check`` (``ixems plan --allowance-minutes``, each corner's estimate on its own workers, four at tt and two elsewhere); the note CI budget, from the clean-clone runs it names.
    * - R18
      - Naming INP_DIS in the OUT to PAD ``when`` would make OpenSTA drop the arc of an output-only pad.
      - high
@@ -154,5 +154,5 @@ The second review read the revised plan: every model on the extracted layout, DC
    * - R20
      - The plain-netlist row stands on the pending list with a missed median.
      - medium
-     - The row names the run that measured it, and doc/liberty.rst keeps the probe that separated junctions from wiring. No library is written from the plain netlists, and no wider bound is taken.
-     - the ixems:liberty:plain_netlists row of signoff/pending and the section "Why the extracted layout" of doc/liberty.rst.
+     - The row names the run that measured it, and the note Liberty characterisation of the pads keeps the probe that separated junctions from wiring. No library is written from the plain netlists, and no wider bound is taken.
+     - the ixems:liberty:plain_netlists row of signoff/pending and the section "Why the extracted layout" of Liberty characterisation of the pads.

@@ -1,7 +1,7 @@
 Liberty characterisation of the pads
 ====================================
 
-This note covers how the OUT to PAD tables of sky130_fd_io__top_gpiov2 are made and judged. It gives the reasons for three choices that a reader of the specification would not expect: the netlist is an extraction of the kit's layout, the kit's tables are read at our load plus the kit's own PAD capacitance, and the ngspice options are looser in one respect than signoff's.
+This note covers how the OUT to PAD and enable tables of sky130_fd_io__top_gpiov2 are made and judged. It gives the reasons for three choices that a reader of the specification would not expect: the netlist is an extraction of the kit's layout, the kit's tables are read at our load plus the kit's own PAD capacitance, and the ngspice options are looser in one respect than signoff's.
 
 Flow
 ----
@@ -20,6 +20,15 @@ Each input edge waits for the output to settle from the one before. The wait is 
 Every point checks its output just before each of its input edges and at its end (the next point's first edge, or the stop). A point whose output is not within 2% of the swing of the rail it should sit on fails, with the voltages in its reason, and is left out like any other failed point. Each point also measures how long each edge took to settle, and ``ixems characterise`` prints the settle share, the largest part of a wait that an edge used; results/report.md gives it for each corner. A pace that is too small therefore shows as a failed point and never as a value taken from a moving output.
 
 The first release placed every edge a fixed 5 ns plus the ramp plus 0.3 ns a pF after the one before and the first edge at 10 ns, which was set at tt. At ss the fall edge at 0.01 ns and 1.18 pF came while PAD was still rising, and at 90.3 pF and 551 pF the first edge came while PAD was still at about 0.7 V, so those entries were measured from the wrong level or not at all.
+
+The enable arc
+--------------
+
+The three_state_enable arc from OE_N (decks/enable.sp) walks each input transition of a load through two enables after one power-up: OE_N falls with OUT high, and PAD rises; OE_N rises and the driver lets go; OUT falls; OE_N falls again, and PAD falls. So that each enable drives PAD from the other rail, PAD is tied through 1 ohm to the rail it was last driven to while the driver is off (and to ground from the start), and the tie opens 0.5 ns before each enable. During the edge only the holder, 10 kohm to the rail opposite the coming level, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). The tie closes 4 ns (times the corner's pace) after the disable edge, and the data input switches 0.5 ns later. Each edge must settle within its wait before the driver is turned off, or the point fails: a tie closing on an edge that is still moving would bring it to its rail and hide how slow it was. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
+
+The CI sample runs the enable arc at tt on four workers of the tt process, on the grid that refinement chose in a run outside CI (``ixems characterise`` of a sample holding only this arc at tt, at commit 55d01a2 with the enable deck of the next commit, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail. The enable delays at the smallest input transition are longer than OUT to PAD's, so the step of signoff's logic check at tt grows from about 20.3 ns to about 21.6 ns (four cell delays and five transitions of the falling enable, extrapolated to its 2 fF load).
+
+The fault of a wrong sense on the enable arc (tests/faults/enable_sense.patch, the writer gives it positive_unate) is a [[fault]] whose copy writes the libraries again from the shared cache (``make relib``) and whose catching check is signoff's liberty check. A library of the enable arc with the sense changed so, run through ``signoff run --only liberty``, failed its senses item ("OE_N-PAD ... is three_state_enable positive_unate, and by the function PAD rises as OE_N falls").
 
 Side pins
 ---------
@@ -99,7 +108,9 @@ The extractor's match needs 190 edits to the kit's closure (netlist/layout_match
 The kit's load convention
 -------------------------
 
-The kit indexes its PAD tables by the whole net capacitance, its own 1.117 pF pin capacitance included: the power tables of the same arc start at 0.01 pF and end at 550 pF, and the delay tables at 1.12721 pF and 551.117 pF. OpenSTA sums a bidirectional pin's own capacitance into the load of its net (a 5 pF set_load on the kit's gpiov2 gives a load of 6.1172 pF in report_checks). Our library writes no PAD capacitance yet, so our index is the external load, and the kit median reads the kit's table at our load plus 1.117 pF, which compares the two at one external load. When the PAD capacitance is written, our index must become the whole net capacitance as well.
+The kit indexes its PAD tables by the whole net capacitance, its own 1.117 pF pin capacitance included: the power tables of the same arc start at 0.01 pF and end at 550 pF, and the delay tables at 1.12721 pF and 551.117 pF. OpenSTA sums a bidirectional pin's own capacitance into the load of its net (a 5 pF set_load on the kit's gpiov2 gives a load of 6.1172 pF in report_checks). Our library writes no PAD capacitance, so our index is the external load, and the kit median reads the kit's table at our load plus 1.117 pF, which compares the two at one external load, the load that a design puts on the pad.
+
+Writing the PAD capacitance would make our index the whole net capacitance too, and signoff cannot judge such tables: its arcs check drives the index itself as PAD's load. On a probe library at tt whose PAD tables were indexed 2.0 pF higher and whose PAD had a capacitance of 2.0 pF, its deck loaded PAD with 5.46 pF at the index 5.46 pF (``alter cload_pad = 5.46e-12``), where the table means 3.46 pF outside the pin, so every PAD table would be compared with a run about 2 pF heavier. A missed delay or slew cannot stand on signoff/pending for kind models, so the capacitance is left out, and the row ixems:liberty:pad_capacitance gives the reason. The pad's capacitance with the driver off is measured all the same: C_comp of the IBIS model at tt is 1.957 pF by the AC method and 2.010 pF by charge over swing (the note IBIS buffer model), against the kit's 1.117 pF, which leaves out the extraction's wiring.
 
 The kit median is taken at the kit's own grid points that lie inside our table, with our table looked up there by the same bilinear lookup that OpenSTA uses. The kit's table holds data only at its grid points, and its straight line across a coarse interval (16.7 pF to 91.4 pF, say) is off by itself, so our points are never compared with it. Each figure gives the count of kit points compared and the kit index values that fall outside our table. On the CI grid of 1.18 pF to 15.6 pF of external load, 14 kit points a class are compared (two load columns at every input transition), and the kit's columns at 1.13, 1.18, 1.50, 90.3 and 551 pF lie outside.
 

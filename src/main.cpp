@@ -1,5 +1,6 @@
 #include <iostream>
 #include <string>
+#include <vector>
 
 #include <boost/program_options.hpp>
 
@@ -46,6 +47,7 @@ int main(int argc, char** argv)
     std::cout << std::unitbuf;   // progress lines reach a log as they happen
     ixems::flow::Options options;
     std::string command;
+    std::vector<std::string> corner_workers;
     std::string argument;
     po::options_description described("options");
     described.add_options()
@@ -60,6 +62,7 @@ int main(int argc, char** argv)
         ("corner", po::value(&options.only_corner), "build only this corner")
         ("write-decks", po::value(&options.write_decks), "plan: write every planned deck into this folder")
         ("workers", po::value(&options.pool.workers)->default_value(2), "ngspice workers")
+        ("corner-workers", po::value(&corner_workers)->multitoken(), "plan: CORNER=N, a corner process that runs on N workers")
         ("launcher", po::value(&options.pool.launcher), "prefix that starts each ngspice run, e.g. a cluster's job launcher")
         ("max-decks", po::value(&options.pool.max_decks)->default_value(options.pool.max_decks), "most decks one command may run")
         ("bound", po::value(&options.bound_ns)->default_value(options.bound_ns), "most simulated ns in one deck")
@@ -87,6 +90,18 @@ int main(int argc, char** argv)
         options.pool.run_root = options.build + "/run" + (options.only_corner.empty() ? "" : "/" + options.only_corner);
         if (options.pool.workers < 1)
             throw ixems::InputError("--workers must be at least 1");
+        for (const std::string& item : corner_workers) {
+            const auto at = item.find('=');
+            int count = 0;
+            try {
+                count = at == std::string::npos ? 0 : std::stoi(item.substr(at + 1));
+            } catch (const std::exception&) {
+                count = 0;
+            }
+            if (at == 0 || at == std::string::npos || count < 1 || item.substr(at + 1) != std::to_string(count))
+                throw ixems::InputError("--corner-workers takes CORNER=N with N at least 1, not '" + item + "'");
+            options.corner_workers[item.substr(0, at)] = count;
+        }
 
         if (command == "lvs-schematic")
             return ixems::flow::lvs_schematics(options, std::cout, std::cerr);

@@ -9,6 +9,8 @@ IBIS_SAMPLE=cells/sample_ibis.toml
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 PLAYBACK_CORNER=tt
+# tt holds two arcs (OUT to PAD and the enable from OE_N), the other corners one each
+TT_WORKERS=4
 passed=0
 failed=0
 declare -a failures=()
@@ -52,8 +54,8 @@ item "extract" $?
 elapsed "extraction" "$start"
 
 # PLAN
-stage "plan of the CI sample (allowance $ALLOWANCE_MIN min on two workers)"
-"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN"
+stage "plan of the CI sample (allowance $ALLOWANCE_MIN min a corner, on $TT_WORKERS workers at tt and two elsewhere)"
+"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN" --corner-workers "tt=$TT_WORKERS"
 item "plan within the CI allowance" $?
 stage "plan of the IBIS model (allowance $IBIS_ALLOWANCE_MIN min a column on two workers)"
 "$IXEMS" plan --sample "$IBIS_SAMPLE" --ibis-allowance-minutes "$IBIS_ALLOWANCE_MIN"
@@ -87,14 +89,16 @@ ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
 ibis_pid=$!
 
 # CHARACTERISE
-# Each corner is an independent stage with its own pool of two workers, run side by side
+# Each corner is an independent stage with its own pool of workers (four at tt, two elsewhere), run side by side
 stage "characterise the CI sample, one process a corner"
 start=$(date +%s)
 corners=$("$IXEMS" corners --sample "$SAMPLE")
 item "corners of the CI sample: $(echo $corners)" $?
 declare -A corner_pid=()
 for corner in $corners; do
-    "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" > "$BUILD/characterise.$corner.out" 2>&1 &
+    workers=2
+    [ "$corner" = tt ] && workers=$TT_WORKERS
+    "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" --workers "$workers" > "$BUILD/characterise.$corner.out" 2>&1 &
     corner_pid[$corner]=$!
 done
 for corner in $corners; do

@@ -22,18 +22,18 @@ gpiov2_pp_fast gpiov2_pp_fast_ff_3v6_iv_low: the ramp's two directions lie at
 most 3.504 mA apart, at -2.975 V
 gpiov2_pp_fast gpiov2_pp_fast_ff_3v6_iv_tri: the ramp's two directions lie at
 most 0.10521133 mA apart, at 1.325 V
-gpiov2_pp_fast [Pulldown] 15 rows from 397 sweep points; worst error between
-rows 2.70696612 mA (4.83071085% of the current there, 96.614217% of its
-allowance) at 5.275 V in the min column
-gpiov2_pp_fast [Pullup] 17 rows from 397 sweep points; worst error between rows
-0.445750558 mA (44.7315765% of the current there, 89.1501116% of its allowance)
-at 0.025 V in the max column
-gpiov2_pp_fast [GND Clamp] 22 rows from 265 sweep points; worst error between
-rows 2.779125 mA (3.60193991% of the current there, 72.0387981% of its
-allowance) at -0.925 V in the max column
-gpiov2_pp_fast [POWER Clamp] 19 rows from 133 sweep points; worst error between
-rows 0.453751525 mA (43.9276274% of the current there, 90.750305% of its
-allowance) at -0.775 V in the min column
+gpiov2_pp_fast [Pulldown] 24 rows from 397 sweep points; worst error between
+rows 1.96852528 mA (2.34657686% of the current there, 93.8630745% of its
+allowance, placed at 50% of the I-V limit) at 0.925 V in the max column
+gpiov2_pp_fast [Pullup] 24 rows from 397 sweep points; worst error between rows
+0.6822075 mA (2.26265516% of the current there, 90.5062063% of its allowance,
+placed at 50% of the I-V limit) at -1.325 V in the max column
+gpiov2_pp_fast [GND Clamp] 24 rows from 265 sweep points; worst error between
+rows 1.9841425 mA (1.95296152% of the current there, 78.1184607% of its
+allowance, placed at 50% of the I-V limit) at -0.95 V in the max column
+gpiov2_pp_fast [POWER Clamp] 24 rows from 133 sweep points; worst error between
+rows 0.1814405 mA (11.4423473% of the current there, 72.5762% of its allowance,
+placed at 50% of the I-V limit) at -0.8 V in the min column
 Rising Waveform to ground: 30 points from 1356 samples; worst error between
 points 16.446999 mV at 7.07 ns in the min column
 Rising Waveform to VDDIO: 27 points from 1356 samples; worst error between
@@ -82,44 +82,61 @@ C_comp         1.95749e-12    2.000886e-12   1.915516e-12
 | Voltage      I(typ)         I(min)         I(max)
 -3.3           -0.0783105     NA             -0.1002755
 -3             -0.0777215     -0.057344      -0.099033
--1.825         -0.0705435     -0.05108       -0.091679
+-1.8           -0.070311      -0.050869      -0.091446
 -1.025         -0.0596691     -0.04169385    -0.08117535
+-0.95          -0.05869835    -0.04065365    -0.0818894
+-0.875         -0.0584818     -0.0397204     -0.08775103
+-0.825         -0.05939363    -0.03918005    -0.09305771
 -0.775         -0.06164365    -0.03877415    -0.09221351
--0.675         -0.06214951    -0.03893183    -0.08367546
+-0.7           -0.06323931    -0.03875054    -0.08609653
+-0.625         -0.05864968    -0.03911649    -0.07840283
 -0.55          -0.05216785    -0.03684476    -0.06971547
--0.075         -0.007333427   -0.005106732   -0.01006534
-0.075          0.007157507    0.004950563    0.009882959
-0.325          0.0279638      0.01927178     0.03873165
-0.7            0.05114739     0.03504246     0.07105941
-1.1            0.06545922     0.04491949     0.08992018
-2.25           0.07530269     0.05259579     0.1009544
+-0.125         -0.01217461    -0.008509266   -0.01665583
+0.1            0.009446437    0.006531694    0.01304727
+0.2            0.01813081     0.01251896     0.02507439
+0.375          0.03159096     0.02175464     0.04378304
+0.55           0.04297033     0.02950626     0.05966366
+0.75           0.05355044     0.03666701     0.0743813
+1.125          0.06598086     0.04530272     0.09053717
+1.45           0.0706063      0.04883676     0.09575018
+2.1            0.0746798      0.05208116     0.1003081
+3.65           0.07954388     0.05572032     0.1058686
+5.225          0.08126675     0.05594835     0.1097093
 6              0.0861895      0.060217       0.1170962
 6.6            0.097528       NA             0.1320245
 [Pullup]
 | Voltage      I(typ)         I(min)         I(max)
 -3.3           0.027338       NA             0.035409
 -3             0.026515       0.020204       0.034226
+-1.775         0.0226047      0.01712435     0.0292835
 -1.4           0.02211175     0.0162352      0.02924785
 -1.25          0.02302325     0.01622055     0.03241806
+-1.2           0.0238786      0.01636295     0.03566941
 -1.1           0.02771142     0.01712848     0.04609423
 -1.05          0.03070919     0.01791674     0.04721099
--0.95          0.03259349     0.02047013     0.04358772
+-0.975         0.03287211     0.019776       0.04471993
+-0.9           0.03122337     0.02145039     0.04119247
 -0.825         0.02830087     0.02096484     0.03721194
--0.575         0.01810629     0.01363694     0.02413232
--0.325         0.009825564    0.007311844    0.01328323
+-0.625         0.0199069      0.01501683     0.0264581
+-0.375         0.01141411     0.008516283    0.01538675
+0.025          -0.0007228969  -0.0005281662  -0.0009965009
 0.225          -0.006127323   -0.004469622   -0.008455885
-0.675          -0.01596974    -0.01160195    -0.02210817
+0.425          -0.01088289    -0.007925202   -0.01503781
+0.7            -0.01642832    -0.01193189    -0.02274766
+0.95           -0.02053679    -0.01486771    -0.02849991
 1.25           -0.02434528    -0.01752436    -0.03382775
-2.2            -0.03017452    -0.02174316    -0.04138269
-3.825          -0.03535491    -0.02503495    -0.04798501
+2.05           -0.02951718    -0.02126447    -0.04057641
+3.225          -0.03369708    -0.024368      -0.04583625
+3.85           -0.03541484    -0.025031      -0.04806984
 6              -0.035416      -0.023813      -0.0506985
 6.6            -0.0358775     NA             -0.05158
 [GND Clamp]
 | Voltage      I(typ)         I(min)         I(max)
 -3.3           -3.19731       NA             -3.122354
 -3             -2.804375      -2.901931      -2.726808
--1.175         -0.4572919     -0.5727351     -0.3609698
--1             -0.2495274     -0.3640456     -0.1548126
+-1.325         -0.6424558     -0.7568763     -0.5471153
+-1.025         -0.2783461     -0.3932599     -0.1828539
+-0.925         -0.1660794     -0.2781783     -0.07715634
 -0.9           -0.1396876     -0.2502902     -0.05497642
 -0.875         -0.1143403     -0.2228712     -0.03622207
 -0.85          -0.09036935    -0.1960162     -0.02197398
@@ -136,15 +153,18 @@ C_comp         1.95749e-12    2.000886e-12   1.915516e-12
 -0.575         -0.0003243415  -0.005191691   -0.0001357658
 -0.55          -0.0001763074  -0.002763754   -6.465515e-05
 -0.525         -9.397623e-05  -0.001448098   -2.985239e-05
+-0.5           -4.992817e-05  -0.0007595119  -1.351647e-05
 -0.45          -1.380085e-05  -0.0002069869  -2.755445e-06
 3.3            1.499e-08      1.227005e-07   -2.66e-09
 [POWER Clamp]
 | Voltage      I(typ)         I(min)         I(max)
 -3.3           1.681486       NA             1.650883
 -3             1.44629        1.497767       1.413858
--1.425         0.240813       0.3036923      0.1963798
--1.25          0.1209029      0.1827811      0.07737779
+-1.5           0.2948572      0.35744        0.2509302
+-1.275         0.1372224      0.1995226      0.09315082
+-1.2           0.08959259     0.150075       0.04827558
 -1.175         0.07481693     0.1341869      0.03550365
+-1.15          0.06082442     0.1186887      0.02449232
 -1.125         0.04782628     0.1036444      0.0157018
 -1.1           0.03606352     0.08914273     0.009443564
 -1.075         0.02587496     0.0752828      0.005574881
@@ -156,8 +176,11 @@ C_comp         1.95749e-12    2.000886e-12   1.915516e-12
 -0.925         0.001501804    0.01472704     0.0007818188
 -0.9           0.0009778163   0.009812628    0.0006221975
 -0.875         0.0006791648   0.006327976    0.0004950163
+-0.85          0.0004978531   0.003990544    0.0003929444
 -0.825         0.0003842964   0.002501315    0.0003111466
+-0.775         0.0002502133   0.001032952    0.0001873915
 -0.725         0.0001484081   0.0004720936   8.883189e-05
+-0.575         8.731838e-06   4.018111e-05   1.841927e-06
 -8.881784e-16  1.499e-08      5.4564e-08     1.405e-09
 [Ramp]
 | variable typ                    min                    max

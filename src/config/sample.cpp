@@ -81,7 +81,7 @@ Sample read_sample(const std::string& path)
 
     static const std::set<std::string> known = {"cell", "name", "mode", "input", "output", "timing_type",
                                                 "timing_sense", "when", "corners", "slews", "loads",
-                                                "side_pins"};
+                                                "side_pins", "data"};
     static const toml::array no_arcs;
     for (const auto& node : arcs ? *arcs : no_arcs) {
         const toml::table* table = node.as_table();
@@ -98,6 +98,18 @@ Sample read_sample(const std::string& path)
         entry.arc.timing_type = text(*table, "timing_type", path);
         entry.arc.timing_sense = text(*table, "timing_sense", path);
         entry.arc.when = text(*table, "when", path);
+        if (entry.arc.timing_type != "combinational" && entry.arc.timing_type != "three_state_enable")
+            throw InputError(at_line(path, line_of(*table->get("timing_type"))) + "timing_type " +
+                             entry.arc.timing_type + " has no deck (combinational or three_state_enable)");
+        if (entry.arc.timing_type == "three_state_enable") {
+            entry.arc.data_pin = text(*table, "data", path);
+            if (entry.arc.timing_sense != "negative_unate")
+                throw InputError(at_line(path, line_of(*table->get("timing_sense"))) +
+                                 "a three_state_enable arc from an active-low enable is negative_unate, not " +
+                                 entry.arc.timing_sense);
+        } else if (table->get("data")) {
+            throw InputError(at_line(path, line_of(*table->get("data"))) + "'data' belongs to a three_state_enable arc");
+        }
         if (entry.arc.timing_sense != "positive_unate" && entry.arc.timing_sense != "negative_unate")
             throw InputError(at_line(path, line_of(*table->get("timing_sense"))) + "timing_sense " +
                              entry.arc.timing_sense + " has no deck (positive_unate or negative_unate)");

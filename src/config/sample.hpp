@@ -11,6 +11,7 @@ struct ArcSpec {
     std::string cell, mode;
     std::string input_pin, output_pin;
     std::string timing_type, timing_sense, when;
+    std::string data_pin;       // three_state_enable: the data input, switched while the driver is off
 };
 
 struct SampleArc {

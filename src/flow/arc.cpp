@@ -28,6 +28,11 @@ constexpr double kSettlePerPf = 0.3;      // ns of settling per pF of load, at p
 constexpr double kFirstPerPf = 0.1;       // ns a pF that the first edge waits for the power-up level to go
 constexpr double kStopAfterEnd = 0.1;     // ns between the last level check and the stop
 constexpr double kMaxStep = 0.05;         // ns, largest transient step
+constexpr double kRelease = 4.0;          // ns at pace 1 from the end of a disable edge until the tie closes
+constexpr double kDataAfterTie = 0.5;     // ns from the tie closing to the data input switching
+constexpr double kQuiet = 3.0;            // ns at pace 1 from the data input switching to the next enable
+constexpr double kUntieBefore = 0.5;      // ns from the tie opening to the enable edge
+constexpr double kSwitchRamp = 0.1;       // ns, the data input's, the holder's and the tie's own edges
 
 }  // namespace
 
@@ -179,6 +184,8 @@ std::string point_settle_problem(const std::map<std::string, double>& values, st
 
 bool output_starts_low(const ArcSpec& arc)
 {
+    if (is_enable(arc))
+        return true;
     if (arc.timing_sense == "positive_unate")
         return true;
     if (arc.timing_sense == "negative_unate")
@@ -318,6 +325,191 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
     deck::Deck result;
     result.name = deck_name;
     result.text = deck::fill(context.arc_template, values, "decks/arc.sp");
+    result.cost_ns = deck::transient_cost_ns(stops);
+    result.expects = expects;
+    return result;
+}
+
+// ENABLE DECK
+
+bool is_enable(const ArcSpec& arc) { return arc.timing_type == "three_state_enable"; }
+
+EnableTiming enable_timing(const std::vector<double>& slews, double load, double pace)
+{
+    if (slews.empty())
+        throw InputError("a walk needs at least one input transition");
+    EnableTiming timing;
+    double at = kFirstEdge + pace * kFirstPerPf * load;
+    for (double slew : slews) {
+        const double spacing = edge_spacing(slew, load, pace);
+        const double ramp = slew / 0.6;
+        std::array<EnableEvents, 2> pair{};
+        for (auto& events : pair) {
+            events.enable = at;
+            events.disable = at + spacing;
+            events.tie = events.disable + ramp + pace * kRelease;
+            events.data = events.tie + kDataAfterTie;
+            at = events.data + pace * kQuiet;
+            events.untie = at - kUntieBefore;
+        }
+        timing.walk.first_edge.push_back(pair[0].enable);
+        timing.walk.second_edge.push_back(pair[1].enable);
+        timing.walk.end.push_back(at);
+        timing.events.push_back(pair);
+    }
+    timing.walk.stop = at + kStopAfterEnd;
+    return timing;
+}
+
+WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace)
+{
+    return is_enable(arc) ? enable_timing(slews, load, pace).walk : walk_timing(slews, load, pace);
+}
+
+deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                       const std::string& deck_name, const ArcDeckInput& input)
+{
+    const config::Cell& cell = *context.cell;
+    if (!is_enable(arc))
+        throw InputError("arc " + arc.name + " is no three_state_enable arc");
+    if (arc.data_pin.empty())
+        throw InputError("enable arc " + arc.name + " names no data input");
+    if (points.empty())
+        throw InputError("deck " + deck_name + " has no points");
+    if (context.enable_template.empty())
+        throw InputError("deck " + deck_name + ": the enable deck template was not read");
+    auto levels = cell.levels(arc.mode);
+    for (const auto& [pin, level] : input.overrides) {
+        if (!levels.count(pin))
+            throw InputError("arc " + arc.name + ": pin " + pin + " has no level in mode " + arc.mode + " to change");
+        levels[pin] = level;
+    }
+    std::vector<std::string> skip = cell.mode(arc.mode).moving;
+    skip.push_back(arc.input_pin);
+    skip.push_back(arc.data_pin);
+    const PinSources sources = pin_sources(context, levels, skip);
+
+    // THRESHOLDS: OE_N falls at each enable
+    const liberty::Conventions& conv = context.conventions;
+    const std::string in = node_name(arc.input_pin);
+    const std::string out = node_name(arc.output_pin);
+    const double vin = pin_voltage(context, arc.input_pin);
+    const double vdata = pin_voltage(context, arc.data_pin);
+    const double vout = pin_voltage(context, arc.output_pin);
+    const double in_mid_fall = vin * conv.input_threshold_fall / 100.0;
+    const double out_mid_rise = vout * conv.output_threshold_rise / 100.0;
+    const double out_mid_fall = vout * conv.output_threshold_fall / 100.0;
+    const double low_rise = vout * conv.slew_lower_rise / 100.0, high_rise = vout * conv.slew_upper_rise / 100.0;
+    const double low_fall = vout * conv.slew_lower_fall / 100.0, high_fall = vout * conv.slew_upper_fall / 100.0;
+    const double settled_high = vout * (1.0 - kSettleShare), settled_low = vout * kSettleShare;
+
+    std::vector<double> loads;
+    std::map<double, std::vector<std::size_t>> by_load;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (!by_load.count(points[i].load))
+            loads.push_back(points[i].load);
+        by_load[points[i].load].push_back(i);
+    }
+
+    std::ostringstream block;
+    std::vector<std::string> expects;
+    std::vector<double> stops;
+    for (double load : loads) {
+        const auto& members = by_load.at(load);
+        std::vector<double> slews;
+        for (std::size_t i : members)
+            slews.push_back(points[i].slew);
+        const EnableTiming t = enable_timing(slews, load, input.pace);
+
+        // OE_N high, OUT high, the holder low and the tie closed from the start
+        std::ostringstream enable, data, hold, tie;
+        enable << "0 " << spice_number(vin);
+        data << "0 " << spice_number(vdata);
+        hold << "0 0";
+        tie << "0 1";
+        for (std::size_t k = 0; k < slews.size(); ++k) {
+            const double ramp = slews[k] / 0.6;
+            for (int e = 0; e < 2; ++e) {
+                const EnableEvents& ev = t.events[k][e];
+                const bool rising = e == 0;   // the first enable drives PAD high
+                const double before = ev.enable - kUntieBefore;
+                tie << " " << spice_seconds(before) << " 1 " << spice_seconds(before + kSwitchRamp) << " 0";
+                enable << " " << spice_seconds(ev.enable) << " " << spice_number(vin) << " "
+                       << spice_seconds(ev.enable + ramp) << " 0 " << spice_seconds(ev.disable) << " 0 "
+                       << spice_seconds(ev.disable + ramp) << " " << spice_number(vin);
+                // The holder moves to the driven level while the driver holds PAD there
+                hold << " " << spice_seconds(ev.disable) << " " << spice_number(rising ? 0.0 : vout) << " "
+                     << spice_seconds(ev.disable + kSwitchRamp) << " " << spice_number(rising ? vout : 0.0);
+                tie << " " << spice_seconds(ev.tie) << " 0 " << spice_seconds(ev.tie + kSwitchRamp) << " 1";
+                data << " " << spice_seconds(ev.data) << " " << spice_number(rising ? vdata : 0.0) << " "
+                     << spice_seconds(ev.data + kSwitchRamp) << " " << spice_number(rising ? 0.0 : vdata);
+            }
+        }
+
+        block << "* load " << spice_number(load) << " pF, input transitions";
+        for (double slew : slews)
+            block << " " << spice_number(slew);
+        block << " ns\n";
+        block << "alter cload = " << spice_number(load * 1e-12) << "\n";
+        block << "alter @vstim[pwl] = [ " << enable.str() << " ]\n";
+        block << "alter @vdata[pwl] = [ " << data.str() << " ]\n";
+        block << "alter @vhold[pwl] = [ " << hold.str() << " ]\n";
+        block << "alter @vtie[pwl] = [ " << tie.str() << " ]\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(t.walk.stop) << "\n";
+
+        for (std::size_t k = 0; k < members.size(); ++k) {
+            const std::size_t i = members[k];
+            const double first = t.walk.first_edge[k], second = t.walk.second_edge[k];
+            auto name = [&](const std::string& quantity) {
+                expects.push_back(measure_name(i, quantity));
+                return measure_name(i, quantity);
+            };
+            auto delay = [&](const std::string& table, double td, const std::string& out_edge, double out_level) {
+                block << "meas tran " << name(table) << " trig v(" << in << ") val=" << spice_number(in_mid_fall)
+                      << " td=" << spice_seconds(td) << " fall=1 targ v(" << out << ") val=" << spice_number(out_level)
+                      << " td=" << spice_seconds(td) << " " << out_edge << "=1\n";
+            };
+            auto transition = [&](const std::string& table, double td, const std::string& edge, double from, double to) {
+                block << "meas tran " << name(table) << " trig v(" << out << ") val=" << spice_number(from)
+                      << " td=" << spice_seconds(td) << " " << edge << "=1 targ v(" << out << ") val=" << spice_number(to)
+                      << " td=" << spice_seconds(td) << " " << edge << "=1\n";
+            };
+            auto level = [&](const std::string& quantity, double at) {
+                block << "meas tran " << name(quantity) << " find v(" << out << ") at=" << spice_seconds(at) << "\n";
+            };
+            auto settle = [&](const std::string& quantity, double td, const std::string& edge) {
+                block << "meas tran " << name(quantity) << " trig at=" << spice_seconds(td) << " targ v(" << out
+                      << ") val=" << spice_number(edge == "rise" ? settled_high : settled_low) << " td=" << spice_seconds(td)
+                      << " " << edge << "=1\n";
+            };
+            block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
+            delay("cell_rise", first, "rise", out_mid_rise);
+            delay("cell_fall", second, "fall", out_mid_fall);
+            transition("rise_transition", first, "rise", low_rise, high_rise);
+            transition("fall_transition", second, "fall", high_fall, low_fall);
+            level("level_start", first);
+            level("level_middle", second);
+            level("level_end", t.walk.end[k]);
+            settle("settle_first", first, "rise");
+            settle("settle_second", second, "fall");
+        }
+        block << "destroy all\n";
+        stops.push_back(t.walk.stop);
+    }
+
+    auto values = deck_values(context, sources);
+    values["title"] = "enable arc " + arc.name + " of " + cell.name + " at " + context.corner->name;
+    values["input_node"] = in;
+    values["input_start"] = spice_number(vin);
+    values["data_node"] = node_name(arc.data_pin);
+    values["data_start"] = spice_number(vdata);
+    values["output_node"] = out;
+    values["holder_ohm"] = spice_number(kHolderOhm);
+    values["points"] = block.str();
+
+    deck::Deck result;
+    result.name = deck_name;
+    result.text = deck::fill(context.enable_template, values, "decks/enable.sp");
     result.cost_ns = deck::transient_cost_ns(stops);
     result.expects = expects;
     return result;

@@ -2,6 +2,7 @@
 
 #include "deck/template.hpp"
 
+#include <array>
 #include <map>
 #include <optional>
 #include <string>
@@ -37,6 +38,7 @@ struct CellContext {
     std::map<std::string, liberty::PinInfo> pins;   // kit pin data by name
     liberty::Conventions conventions;
     std::string arc_template;
+    std::string enable_template;                     // decks/enable.sp
 };
 
 std::string node_name(const std::string& pin);
@@ -99,6 +101,30 @@ struct ArcDeckInput {
 deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
                     const std::string& deck_name, const ArcDeckInput& input = {});
 
-bool output_starts_low(const ArcSpec& arc);   // a positive-unate arc starts low and rises first
+// A positive-unate arc starts low and rises first; so does an enable arc, whose first enable
+// drives PAD from the low rail to the high one
+bool output_starts_low(const ArcSpec& arc);
+
+// ENABLE DECK
+// An enable arc walks each input transition through two enables of PAD, first to the high rail
+// and then to the low one. While the driver is off, a tie of 1 ohm holds PAD at the rail that it
+// was last driven to, the data input switches, and the tie opens just before the next enable, so
+// that only the holder (kHolderOhm to the rail opposite the coming level) holds PAD as OE_N falls:
+// each edge starts from the other rail and is a real transition
+bool is_enable(const ArcSpec& arc);
+constexpr double kHolderOhm = 10e3;
+struct EnableEvents {
+    double enable, disable, tie, data, untie;   // ns: OE_N falls, OE_N rises, the tie closes, the data input switches, the tie opens
+};
+struct EnableTiming {
+    WalkTiming walk;                            // first_edge and second_edge: the two enables of each transition
+    std::vector<std::array<EnableEvents, 2>> events;
+};
+EnableTiming enable_timing(const std::vector<double>& slews, double load, double pace);
+// The walk timing of either kind of arc
+WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace);
+
+deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                       const std::string& deck_name, const ArcDeckInput& input = {});
 
 }  // namespace ixems::flow

@@ -139,6 +139,7 @@ Setup prepare(const Options& options, std::ostream& out)
             setup.kit_pins[cell.name][pin.name] = pin;
     }
     setup.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
+    setup.enable_template = deck::read_template((fs::path(options.decks) / "enable.sp").string());
     return setup;
 }
 
@@ -156,6 +157,7 @@ CellContext context_for(const Setup& setup, const Options&, const std::string& c
     context.conventions = setup.conventions.at(cell_name);
     context.pins = setup.kit_pins.at(cell_name);
     context.arc_template = setup.arc_template;
+    context.enable_template = setup.enable_template;
     return context;
 }
 
@@ -326,20 +328,22 @@ int plan(const Options& options, std::ostream& out)
     for (const auto& [part_name, cells] : parts) {
         double minutes = 0.0, ns = 0.0;
         std::size_t count = 0;
+        auto own = options.corner_workers.find(part_name);
+        const int workers = own == options.corner_workers.end() ? options.pool.workers : own->second;
         for (const auto& [cell, part] : cells) {
-            minutes += estimated_minutes(part, setup.cells.cell(cell).rate, options.pool.workers);
+            minutes += estimated_minutes(part, setup.cells.cell(cell).rate, workers);
             ns += part.total_ns();
             count += part.decks.size();
         }
         out << "plan at " << part_name << ": " << count << " decks, " << ns << " simulated ns, about "
-            << std::setprecision(3) << minutes << " min on " << options.pool.workers << " workers\n";
+            << std::setprecision(3) << minutes << " min on " << workers << " workers\n";
         if (part_name.rfind("IBIS column ", 0) == 0)
             ibis_minutes = std::max(ibis_minutes, minutes);
         else {
             longest = std::max(longest, minutes);
             corners = true;
         }
-        all += minutes * options.pool.workers;
+        all += minutes * workers;
     }
     out << "plan: " << plan.decks.size() << " decks, " << plan.total_ns() << " simulated ns, about "
         << std::setprecision(3);

@@ -29,6 +29,7 @@ struct Options {
     double allowance_ns = 0.0;          // the most the whole first pass may simulate; 0 for none
     double allowance_minutes = 0.0;     // the most the first pass may take on two workers, estimated; 0 for none
     double ibis_allowance_minutes = 0.0;   // the same for each column of the IBIS model; 0 for none
+    std::map<std::string, int> corner_workers;   // plan: a corner process's own worker count, where it is not --workers
     engine::PoolOptions pool;
 };
 
@@ -44,6 +45,7 @@ struct Setup {
     std::map<std::string, liberty::Conventions> conventions;                 // by cell
     std::map<std::string, std::map<std::string, liberty::PinInfo>> kit_pins;   // by cell, then pin
     std::string arc_template;
+    std::string enable_template;
 };
 
 Setup prepare(const Options& options, std::ostream& out);

@@ -49,13 +49,13 @@ std::vector<PointDeck> point_decks(const CellContext& context, const ArcSpec& ar
         for (double slew : slew_set) {
             std::vector<double> longer = parts.back();
             longer.push_back(slew);
-            if (!parts.back().empty() && walk_timing(longer, load, input.pace).stop > bound_ns)
+            if (!parts.back().empty() && walk_timing_of(arc, longer, load, input.pace).stop > bound_ns)
                 parts.push_back({slew});
             else
                 parts.back() = longer;
         }
         for (std::size_t k = 0; k < parts.size(); ++k)
-            walks.push_back({load, parts[k], walk_timing(parts[k], load, input.pace).stop, static_cast<int>(k + 1),
+            walks.push_back({load, parts[k], walk_timing_of(arc, parts[k], load, input.pace).stop, static_cast<int>(k + 1),
                              static_cast<int>(parts.size())});
     }
 
@@ -83,7 +83,9 @@ std::vector<PointDeck> point_decks(const CellContext& context, const ArcSpec& ar
         for (const Walk* walk : group)
             for (double slew : walk->slews)
                 members.push_back({slew, walk->load});
-        decks.push_back({arc_deck(context, arc, members, name, input), members});
+        decks.push_back({is_enable(arc) ? enable_deck(context, arc, members, name, input)
+                                        : arc_deck(context, arc, members, name, input),
+                         members});
     }
     return decks;
 }
@@ -123,11 +125,23 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
             }
             if (!complete)
                 continue;
+            // An edge must settle within its wait: an enable deck's tie, which closes after the wait,
+            // would otherwise bring a slow edge to its rail
             const double spacing = edge_spacing(group[i].slew, group[i].load, input.pace);
+            std::string slow;
             for (const char* quantity : {"settle_first", "settle_second"}) {
                 auto found = outcome.values.find(measure_name(i, quantity));
-                if (found != outcome.values.end())
-                    reading.settle_share = std::max(reading.settle_share, found->second * 1e9 / spacing);
+                if (found == outcome.values.end())
+                    continue;
+                const double share = found->second * 1e9 / spacing;
+                reading.settle_share = std::max(reading.settle_share, share);
+                if (!(share <= 1.0))
+                    slow += (slow.empty() ? "" : "; ") + std::string(quantity) + " took " +
+                            std::to_string(found->second * 1e9) + " ns of a wait of " + std::to_string(spacing) + " ns";
+            }
+            if (!slow.empty()) {
+                reading.failures.push_back(where.str() + "the output did not settle within its wait: " + slow);
+                continue;
             }
             reading.values[{group[i].slew, group[i].load}] = point;
         }

@@ -51,6 +51,7 @@ inline std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std:
     for (const auto& pin : liberty::read_pins(*kit_cell))
         context.pins[pin.name] = pin;
     context.arc_template = deck::read_template(kSource + "/decks/arc.sp");
+    context.enable_template = deck::read_template(kSource + "/decks/enable.sp");
     return setup;
 }
 

@@ -129,7 +129,7 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 TEST(FlowSample, RealSampleLoads)
 {
     const Sample sample = read_sample(kSource + "/cells/sample_ci.toml");
-    ASSERT_EQ(sample.arcs.size(), 3u);
+    ASSERT_EQ(sample.arcs.size(), 4u);
     const SampleArc& entry = sample.arcs.front();
     EXPECT_EQ(entry.arc.cell, kCell);
     EXPECT_EQ(entry.arc.name, "out_pad_fast");
@@ -144,10 +144,18 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(entry.slews, (std::vector<double>{0.01, 0.76, 1.5}));
     EXPECT_EQ(entry.loads, (std::vector<double>{1.18, 3.46, 6.495, 9.53, 15.6}));
     EXPECT_EQ(entry.line, 5);
-    EXPECT_EQ(sample.arcs[1].corners, (std::vector<std::string>{"ss"}));
-    EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 1.5}));
-    EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"cold"}));
-    EXPECT_EQ(sample.arcs[2].slews, entry.slews);
+    const SampleArc& enable = sample.arcs[1];
+    EXPECT_EQ(enable.arc.timing_type, "three_state_enable");
+    EXPECT_EQ(enable.arc.timing_sense, "negative_unate");
+    EXPECT_EQ(enable.arc.input_pin, "OE_N");
+    EXPECT_EQ(enable.arc.data_pin, "OUT");
+    EXPECT_EQ(enable.arc.when, "DM[2] & DM[1] & !DM[0] & !SLOW");
+    EXPECT_EQ(enable.corners, std::vector<std::string>{"tt"});
+    EXPECT_TRUE(entry.arc.data_pin.empty());
+    EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"ss"}));
+    EXPECT_EQ(sample.arcs[2].slews, (std::vector<double>{0.01, 1.5}));
+    EXPECT_EQ(sample.arcs[3].corners, (std::vector<std::string>{"cold"}));
+    EXPECT_EQ(sample.arcs[3].slews, entry.slews);
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 3u);
@@ -208,6 +216,9 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"ibis_unknown_key.toml:30: ", "unknown key 'extra'"},
         {"nothing_to_build.toml: ", "no [[arc]] or [[ibis]] entry"},
         {"kit_point_unbuilt.toml:14: ", "which no [[arc]] builds"},
+        {"enable_without_data.toml:1: ", "'data'"},
+        {"enable_positive.toml:9: ", "is negative_unate, not positive_unate"},
+        {"data_on_combinational.toml:13: ", "'data' belongs to a three_state_enable arc"},
         {"kit_point_negative_load.toml:14: ", "positive number 'kit_load'"},
     };
     for (const auto& [where, cause] : cases) {
@@ -493,6 +504,101 @@ TEST_F(FlowDeck, NonUnateThrows)
     arc.timing_sense = "non_unate";
     const std::string message = error_of([&] { arc_deck(setup->context, arc, {{0.76, 3.46}}, "non_unate"); });
     EXPECT_TRUE(has(message, "non_unate")) << message;
+}
+
+// ENABLE DECK
+
+TEST(FlowTiming, EnableEventsComeInOrderAndTheTieOpensBeforeEachEnable)
+{
+    const EnableTiming timing = enable_timing({0.01, 1.5}, 3.46, 1.5);
+    ASSERT_EQ(timing.events.size(), 2u);
+    double last = 0;
+    for (std::size_t k = 0; k < 2; ++k) {
+        EXPECT_DOUBLE_EQ(timing.walk.first_edge[k], timing.events[k][0].enable);
+        EXPECT_DOUBLE_EQ(timing.walk.second_edge[k], timing.events[k][1].enable);
+        for (const auto& ev : timing.events[k]) {
+            EXPECT_GT(ev.enable, last);
+            // the driver is on for the whole wait, then the tie closes once the disable edge is over
+            EXPECT_DOUBLE_EQ(ev.disable - ev.enable, edge_spacing(k == 0 ? 0.01 : 1.5, 3.46, 1.5));
+            EXPECT_GT(ev.tie, ev.disable + (k == 0 ? 0.01 : 1.5) / 0.6);
+            EXPECT_GT(ev.data, ev.tie);
+            EXPECT_GT(ev.untie, ev.data);
+            last = ev.untie;
+        }
+        EXPECT_DOUBLE_EQ(timing.walk.end[k], timing.events[k][1].untie + 0.5);
+    }
+    EXPECT_GT(timing.walk.stop, timing.walk.end.back());
+    // the second transition's first enable comes after the first's second one is over
+    EXPECT_DOUBLE_EQ(timing.events[1][0].enable, timing.walk.end[0]);
+    EXPECT_THROW(enable_timing({}, 1.0, 1.0), InputError);
+    EXPECT_THROW(enable_timing({0.01}, 1.0, 0.0), InputError);
+}
+
+TEST_F(FlowDeck, EnableDeckDrivesPadFromEachRailInTurn)
+{
+    ArcSpec enable = arc;
+    enable.name = "oe_pad_enable";
+    enable.mode = "tri_state";
+    enable.input_pin = "OE_N";
+    enable.data_pin = "OUT";
+    enable.timing_type = "three_state_enable";
+    enable.timing_sense = "negative_unate";
+    setup->context.ports = {"PAD", "OUT", "OE_N", "VDDIO", "VSSIO"};
+    const ixems::deck::Deck deck = enable_deck(setup->context, enable, {{0.76, 3.46}}, "enable");
+    const std::string& text = deck.text;
+    const EnableTiming timing = enable_timing({0.76}, 3.46, 1.0);
+    const std::string first_td = "td=" + seconds(timing.walk.first_edge[0]);
+    const std::string second_td = "td=" + seconds(timing.walk.second_edge[0]);
+    EXPECT_EQ(text.find('{'), std::string::npos);
+    EXPECT_TRUE(has(text, "\nvstim oe_n 0 pwl(0 1.8 1e-9 1.8)\n")) << text;
+    EXPECT_TRUE(has(text, "\nvdata out 0 pwl(0 1.8 1e-9 1.8)\n"));
+    EXPECT_TRUE(has(text, "\nrhold pad hold 10000\n"));
+    EXPECT_TRUE(has(text, "\nstie pad hold tie 0 tie_switch\n"));
+    // OE_N falls at each enable; PAD rises on the first and falls on the second
+    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(oe_n) val=0.9 " + first_td + " fall=1 targ v(pad) val=1.65 " +
+                              first_td + " rise=1\n"))
+        << text;
+    EXPECT_TRUE(has(text, "meas tran p0_cell_fall trig v(oe_n) val=0.9 " + second_td + " fall=1 targ v(pad) val=1.65 " +
+                              second_td + " fall=1\n"))
+        << text;
+    EXPECT_TRUE(has(text, "meas tran p0_level_end find v(pad) at=" + seconds(timing.walk.end[0]) + "\n"));
+    // The sources: OE_N low from each enable to its disable; OUT low between the two enables;
+    // the holder at the rail opposite the coming level; the tie open from just before each enable
+    const std::vector<double> oe = pwl_numbers(lines_starting(text, "alter @vstim[pwl]").at(0));
+    ASSERT_EQ(oe.size(), 18u);
+    EXPECT_NEAR(oe[2], timing.events[0][0].enable * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(oe[5], 0.0);
+    EXPECT_NEAR(oe[6], timing.events[0][0].disable * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(oe[9], 1.8);
+    const std::vector<double> data = pwl_numbers(lines_starting(text, "alter @vdata[pwl]").at(0));
+    ASSERT_EQ(data.size(), 10u);
+    EXPECT_NEAR(data[2], timing.events[0][0].data * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(data[5], 0.0);
+    EXPECT_DOUBLE_EQ(data[9], 1.8);
+    const std::vector<double> hold = pwl_numbers(lines_starting(text, "alter @vhold[pwl]").at(0));
+    ASSERT_EQ(hold.size(), 10u);
+    EXPECT_DOUBLE_EQ(hold[1], 0.0);
+    EXPECT_NEAR(hold[2], timing.events[0][0].disable * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(hold[5], 3.3);
+    EXPECT_DOUBLE_EQ(hold[9], 0.0);
+    const std::vector<double> tie = pwl_numbers(lines_starting(text, "alter @vtie[pwl]").at(0));
+    ASSERT_EQ(tie.size(), 18u);
+    EXPECT_DOUBLE_EQ(tie[1], 1.0);
+    EXPECT_NEAR(tie[2], (timing.events[0][0].enable - 0.5) * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(tie[5], 0.0);
+    EXPECT_NEAR(tie[6], timing.events[0][0].tie * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(tie[9], 1.0);
+    for (const auto* numbers : {&oe, &data, &hold, &tie})
+        for (std::size_t k = 2; k < numbers->size(); k += 2)
+            EXPECT_GT((*numbers)[k], (*numbers)[k - 2]) << k;
+    EXPECT_EQ(deck.expects.size(), 9u);
+    EXPECT_DOUBLE_EQ(deck.cost_ns, timing.walk.stop);
+    // an enable arc needs its data input, and an OUT to PAD arc is no enable arc
+    ArcSpec no_data = enable;
+    no_data.data_pin.clear();
+    EXPECT_TRUE(has(error_of([&] { enable_deck(setup->context, no_data, {{0.76, 3.46}}, "x"); }), "no data input"));
+    EXPECT_TRUE(has(error_of([&] { enable_deck(setup->context, arc, {{0.76, 3.46}}, "x"); }), "no three_state_enable"));
+    EXPECT_TRUE(output_starts_low(enable));
 }
 
 TEST(FlowSample, NonUnateSampleNamesFileAndLine)
