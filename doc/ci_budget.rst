@@ -89,7 +89,7 @@ signoff starts one ngspice run a check and corner, all six at once, and its faul
 
 In the run at 5d9cfaf, on a quieter machine, the three logic runs took 2192 s (tt), 2194 s (ss) and 2297 s (cold). The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.92 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
 
-signoff runs its faults check only after every other check. It first runs each distinct fault command once on a clean copy, and then every fault's copy side by side. Each copy compiles the command alone in a build folder of its own (build/cmake-fault, about a minute at two jobs), because the files of build/cmake name the original tree, and it shares the result cache, so only what its patch touches is simulated again.
+signoff runs its faults check only after every other check. It first runs each distinct fault command once on a clean copy, and then every fault's copy side by side. Each copy compiles the command alone in a build folder of its own (build/cmake-fault, at four jobs; about a minute at two), because the files of build/cmake name the original tree, and it shares the result cache, so only what its patch touches is simulated again.
 
 What sets signoff's logic step
 ------------------------------
@@ -125,13 +125,13 @@ The critical path is the build and the pyibis-ami download (about 1 minute), the
    * - part
      - where it runs
      - allowance
-   * - enable arc at tt (in CI from the commit after 55d01a2; not yet measured in a clean-clone run)
+   * - enable arc at tt (in CI from 4e76583; not yet measured in a clean-clone run)
      - in the tt process beside OUT to PAD, whose workers go from two to four (``make check`` and ``ixems plan --corner-workers tt=4``); it joins signoff's arcs run at tt
      - the plan's estimate for the tt process grows from 9.8 to 11.9 minutes on four workers, under the 12-minute allowance; signoff's arcs run at tt, alone on the enable library, took 317 s, and the step of its logic check at tt grows from about 20.3 ns to 21.6 ns, so the tt logic run grows by about 6% but stays under cold's, which sets the end
    * - kit point at tt (in CI from 55d01a2)
      - beside our own checks, on workers of its own
      - one deck of about 70 simulated ns, 140 s of one core
-   * - faults: the doubled output-stage length and the enable sense (from 55d01a2 and the commit after it)
+   * - faults: the doubled output-stage length and the enable sense (from 55d01a2 and 4e76583)
      - signoff's faults check, beside the IBIS copies
      - the length copy compiles and runs one kit-point deck (about 140 s of one core); the enable copy compiles and writes the libraries again from the cache; both side by side with the IBIS copies, so the faults check grows from 3.3 to about 5 minutes
    * - disable arcs at tt
