@@ -3,23 +3,28 @@ JOBS ?= $(shell nproc)
 CMAKE_BUILD ?= $(BUILD)/cmake
 IXEMS := $(CMAKE_BUILD)/ixems
 VENV_IBIS := $(BUILD)/venv-ibis
+# ccache where it is installed: signoff's fault copies then compile only the file that a patch
+# touches (CI sets CCACHE_DIR to build/ccache and CCACHE_BASEDIR to /, so that a copy elsewhere
+# finds the same entries)
+CCACHE := $(shell command -v ccache 2> /dev/null)
+CONFIGURE := cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 
 .PHONY: all ixems ixems-only extract characterise check plan kit-point relib venv-ibis ibis playback clean
 
 all: ixems
 
 ixems:
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+	$(CONFIGURE)
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 
 # The command alone, without the unit tests: signoff's fault copies build it in a folder of their
 # own (CMAKE_BUILD=build/cmake-fault), since the files of build/cmake name the original tree
 ixems-only:
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(CONFIGURE) > /dev/null
 	cmake --build $(CMAKE_BUILD) --target ixems -j $(JOBS)
 
 # C-only extraction of the kit's layout for every cell that names one; signoff's extractor writes build/extracted
-extract: ixems
+extract: ixems-only
 	@for cell in $$($(IXEMS) lvs-schematic); do \
 	    rm -f build/extracted/$$cell.spice; \
 	    signoff extract signoff/extract.toml $$cell; \
@@ -52,7 +57,7 @@ kit-point: ixems-only
 relib: ixems-only
 	$(IXEMS) characterise --sample cells/sample_ci.toml
 
-plan: ixems
+plan: ixems-only
 	$(IXEMS) plan --sample cells/sample_ci.toml
 
 # pyibis-ami, the second IBIS parser that ctest's ibis.second_parser runs
@@ -65,7 +70,8 @@ $(VENV_IBIS)/installed:
 	$(VENV_IBIS)/bin/python -c "import pyibisami.ibis.parser"
 	touch $@
 
-check: ixems venv-ibis
+# The unit tests are built by tests/check.sh beside the extraction, off the critical path
+check: ixems-only venv-ibis
 	BUILD=$(BUILD) bash tests/check.sh
 
 clean:

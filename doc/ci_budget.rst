@@ -6,7 +6,7 @@ CI must end within 60 minutes, and every corner that it builds is signed off by 
 How make check is arranged
 --------------------------
 
-The unit tests start in the background at once, because they share nothing with the flow. The extraction follows, and then each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with its own workers, side by side: four at tt, which holds the OUT to PAD and enable arcs, and two at ss and cold. The IBIS model starts at the same time, one ``ixems ibis --corner`` process a column (tt, ss, ff_3v6) with two workers each at ``nice 10``, followed by one ``ixems ibis`` that finds every deck in the cache and writes the file, the playback of its tt column, and then the second parser. signoff reads nothing that the IBIS model writes. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks and the kit point run beside it, at a lower priority (``nice``) so that signoff's longest run, which sets the end of CI, keeps its processor. Nothing after the start of signoff rewrites a file that signoff reads: libraries and records are written beside and renamed, and an equal file is left as it is.
+Only the command itself is built before the flow starts; the unit tests are built and run in the background, because they share nothing with the flow. The extraction follows, and then each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with its own workers, side by side: five at tt, which holds the OUT to PAD and enable arcs, and two at ss and cold. The IBIS model starts at the same time, one ``ixems ibis --corner`` process a column (tt, ss, ff_3v6) with two workers each at ``nice 10``, followed by one ``ixems ibis`` that finds every deck in the cache and writes the file, the playback of its tt column, and then the second parser. signoff reads nothing that the IBIS model writes. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks and the kit point run beside it, at a lower priority (``nice``) so that signoff's longest run, which sets the end of CI, keeps its processor. Nothing after the start of signoff rewrites a file that signoff reads: libraries and records are written beside and renamed, and an equal file is left as it is.
 
 Stages of the last run
 ----------------------
@@ -89,7 +89,7 @@ signoff starts one ngspice run a check and corner, all six at once, and its faul
 
 In the run at 5d9cfaf, on a quieter machine, the three logic runs took 2192 s (tt), 2194 s (ss) and 2297 s (cold). The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.92 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
 
-signoff runs its faults check only after every other check. It first runs each distinct fault command once on a clean copy, and then every fault's copy side by side. Each copy compiles the command alone in a build folder of its own (build/cmake-fault, at four jobs; about a minute at two), because the files of build/cmake name the original tree, and it shares the result cache, so only what its patch touches is simulated again.
+signoff runs its faults check only after every other check. It first runs each distinct fault command once on a clean copy, and then every fault's copy side by side. Each copy compiles the command alone in a build folder of its own (build/cmake-fault), because the files of build/cmake name the original tree, and it shares the result cache, so only what its patch touches is simulated again. In the run at 484e86a each compile took about a minute at two jobs. CI now installs ccache and points every build at build/ccache with a base folder of /, so a copy elsewhere finds the entries of CI's own build: a copy outside CI with the pull-up patch applied found 34 of its 35 compiles there and built the command in 10 s.
 
 What sets signoff's logic step
 ------------------------------
@@ -125,9 +125,9 @@ The critical path is the build and the pyibis-ami download (about 1 minute), the
    * - part
      - where it runs
      - allowance
-   * - enable arc at tt (in CI from 4e76583; not yet measured in a clean-clone run)
-     - in the tt process beside OUT to PAD, whose workers go from two to four (``make check`` and ``ixems plan --corner-workers tt=4``); it joins signoff's arcs run at tt
-     - the plan's estimate for the tt process grows from 9.8 to 11.9 minutes on four workers, under the 12-minute allowance; signoff's arcs run at tt, alone on the enable library, took 317 s, and the step of its logic check at tt grows from about 20.3 ns to 21.6 ns, so the tt logic run grows by about 6% but stays under cold's, which sets the end
+   * - enable arc at tt (in CI from 4e76583)
+     - in the tt process beside OUT to PAD, whose workers go from two to five (``make check`` and ``ixems plan --corner-workers tt=5``); it joins signoff's arcs run at tt
+     - the plan's estimate for the tt process grows from 9.8 to 10.6 minutes on five workers, under the 12-minute allowance. The clean-clone run at f76788d, with four workers at tt and the arc's grid one load column short (so that a second refinement pass ran), took 1049 s to characterise, against 654 s without the arc, and ran past 60 minutes; the column is now in the first pass and tt has five workers. signoff's arcs run at tt, alone on the enable library, took 317 s, and the step of its logic check at tt grows from about 20.3 ns to 21.6 ns, so the tt logic run grows by about 6%, to about cold's
    * - kit point at tt (in CI from 55d01a2)
      - beside our own checks, on workers of its own
      - one deck of about 70 simulated ns, 140 s of one core

@@ -10,7 +10,7 @@ ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 PLAYBACK_CORNER=tt
 # tt holds two arcs (OUT to PAD and the enable from OE_N), the other corners one each
-TT_WORKERS=4
+TT_WORKERS=5
 passed=0
 failed=0
 declare -a failures=()
@@ -32,7 +32,9 @@ summary() {   # summary NAME FILE PREFIX STATUS: adds the counts of the line "PR
         item "$1 (no summary line, exit $4)" 1
         return
     fi
-    p=$(awk '{print $2}' <<<"$counts"); f=$(awk '{print $4}' <<<"$counts" | tr -d ',')
+    # The prefix may hold spaces ("kit points"), so the counts are read after it
+    p=$(sed -E "s/^$3: ([0-9]+) passed, ([0-9]+) failed.*/\1/" <<<"$counts")
+    f=$(sed -E "s/^$3: ([0-9]+) passed, ([0-9]+) failed.*/\2/" <<<"$counts")
     passed=$((passed + p)); failed=$((failed + f))
     [ "$f" -gt 0 ] && failures+=("$1: $f")
     [ "$4" -ne 0 ] && [ "$f" -eq 0 ] && item "$1 exit status" 1
@@ -40,10 +42,11 @@ summary() {   # summary NAME FILE PREFIX STATUS: adds the counts of the line "PR
 elapsed() { echo "   $1 took $(( $(date +%s) - $2 )) s"; }
 
 # UNIT TESTS
-# They share nothing with the flow, so they run beside the extraction and the characterisation
-stage "unit tests, started in the background"
+# They share nothing with the flow, so they are built and run beside the extraction and the characterisation
+stage "unit tests, built and started in the background"
 unit_start=$(date +%s)
-nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2 > "$BUILD/ctest.out" 2>&1 &
+( nice -n 5 cmake --build "$BUILD/cmake" --target ixems_tests -j 2 && \
+  nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2 ) > "$BUILD/ctest.out" 2>&1 &
 unit_pid=$!
 
 # EXTRACTION

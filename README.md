@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 
 `make ibis` builds the IBIS model of cells/sample_ibis.toml into build/ibis on one process and then runs the second parser on the written file; `make check` builds the same model with one `ixems ibis --corner` process a column and a last `ixems ibis` that writes the file from the cache, then plays back its tt column. `make playback` writes the file again from the cache and plays back every column (`CORNER=tt` one); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault), and `make relib` writes the libraries of the CI sample again from the cache (the build of the enable-sense fault).
 
-`.ci/run` installs the Debian packages (CMake, g++, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
+`.ci/run` installs the Debian packages (CMake, g++, ccache, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
 
 The tools that the project needs and does not install are ngspice 45, OpenSTA (`sta`), Yosys, Magic (through signoff's extractor), the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which also extracts the kit's layout (`signoff extract`). Only a last line `SIGNOFF PASS` from `signoff run signoff/pads.toml` means signed off. `SIGNOFF OPEN` means that every failed item stands on signoff/pending.
 
