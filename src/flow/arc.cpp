@@ -193,6 +193,118 @@ bool output_starts_low(const ArcSpec& arc)
     throw InputError("arc " + arc.name + ": timing_sense " + arc.timing_sense + " has no deck");
 }
 
+namespace {
+
+// The mode's levels with the input's overrides
+std::map<std::string, int> deck_levels(const config::Cell& cell, const ArcSpec& arc, const ArcDeckInput& input)
+{
+    auto levels = cell.levels(arc.mode);
+    for (const auto& [pin, level] : input.overrides) {
+        if (!levels.count(pin))
+            throw InputError("arc " + arc.name + ": pin " + pin + " has no level in mode " + arc.mode + " to change");
+        levels[pin] = level;
+    }
+    return levels;
+}
+
+// The input's and output's thresholds of the kit's Liberty header, each on its pin's own rail
+struct Thresholds {
+    double vin, vout, in_mid_rise, in_mid_fall, out_mid_rise, out_mid_fall;
+    double low_rise, high_rise, low_fall, high_fall, settled_high, settled_low;
+};
+
+Thresholds thresholds_of(const CellContext& context, const ArcSpec& arc)
+{
+    const liberty::Conventions& conv = context.conventions;
+    Thresholds t{};
+    t.vin = pin_voltage(context, arc.input_pin);
+    t.vout = pin_voltage(context, arc.output_pin);
+    t.in_mid_rise = t.vin * conv.input_threshold_rise / 100.0;
+    t.in_mid_fall = t.vin * conv.input_threshold_fall / 100.0;
+    t.out_mid_rise = t.vout * conv.output_threshold_rise / 100.0;
+    t.out_mid_fall = t.vout * conv.output_threshold_fall / 100.0;
+    t.low_rise = t.vout * conv.slew_lower_rise / 100.0;
+    t.high_rise = t.vout * conv.slew_upper_rise / 100.0;
+    t.low_fall = t.vout * conv.slew_lower_fall / 100.0;
+    t.high_fall = t.vout * conv.slew_upper_fall / 100.0;
+    t.settled_high = t.vout * (1.0 - kSettleShare);
+    t.settled_low = t.vout * kSettleShare;
+    return t;
+}
+
+// The loads in the order they first appear in points, each with the indices of its points
+std::vector<std::pair<double, std::vector<std::size_t>>> points_by_load(const std::vector<Point>& points)
+{
+    std::vector<std::pair<double, std::vector<std::size_t>>> groups;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        auto found = std::find_if(groups.begin(), groups.end(), [&](const auto& g) { return g.first == points[i].load; });
+        if (found == groups.end())
+            groups.push_back({points[i].load, {i}});
+        else
+            found->second.push_back(i);
+    }
+    return groups;
+}
+
+// The measures of one point, written into the control block, their names into expects
+class PointMeasures {
+public:
+    PointMeasures(std::ostringstream& block, std::vector<std::string>& expects, std::size_t index, const std::string& in,
+                  const std::string& out, const Thresholds& t)
+        : block_(block), expects_(expects), index_(index), in_(in), out_(out), t_(t)
+    {
+    }
+    void delay(const std::string& table, double td, const std::string& in_edge, double in_level,
+               const std::string& out_edge)
+    {
+        const double out_level = out_edge == "rise" ? t_.out_mid_rise : t_.out_mid_fall;
+        block_ << "meas tran " << name(table) << " trig v(" << in_ << ") val=" << spice_number(in_level)
+               << " td=" << spice_seconds(td) << " " << in_edge << "=1 targ v(" << out_ << ") val=" << spice_number(out_level)
+               << " td=" << spice_seconds(td) << " " << out_edge << "=1\n";
+    }
+    void transition(double td, const std::string& edge)
+    {
+        const bool rise = edge == "rise";
+        const double from = rise ? t_.low_rise : t_.high_fall, to = rise ? t_.high_rise : t_.low_fall;
+        block_ << "meas tran " << name(rise ? "rise_transition" : "fall_transition") << " trig v(" << out_
+               << ") val=" << spice_number(from) << " td=" << spice_seconds(td) << " " << edge << "=1 targ v(" << out_
+               << ") val=" << spice_number(to) << " td=" << spice_seconds(td) << " " << edge << "=1\n";
+    }
+    void level(const std::string& quantity, double at)
+    {
+        block_ << "meas tran " << name(quantity) << " find v(" << out_ << ") at=" << spice_seconds(at) << "\n";
+    }
+    void settle(const std::string& quantity, double td, const std::string& edge)
+    {
+        block_ << "meas tran " << name(quantity) << " trig at=" << spice_seconds(td) << " targ v(" << out_
+               << ") val=" << spice_number(edge == "rise" ? t_.settled_high : t_.settled_low) << " td=" << spice_seconds(td)
+               << " " << edge << "=1\n";
+    }
+
+private:
+    std::string name(const std::string& quantity)
+    {
+        expects_.push_back(measure_name(index_, quantity));
+        return measure_name(index_, quantity);
+    }
+    std::ostringstream& block_;
+    std::vector<std::string>& expects_;
+    std::size_t index_;
+    std::string in_, out_;
+    Thresholds t_;
+};
+
+void load_header(std::ostringstream& block, double load, const std::vector<double>& slews)
+{
+    block << "* load " << spice_number(load) << " pF, input transitions";
+    for (double slew : slews)
+        block << " " << spice_number(slew);
+    block << " ns\n";
+    block << "alter cload = " << spice_number(load * 1e-12) << "\n";
+}
+
+}  // namespace
+
 deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
                     const std::string& deck_name, const ArcDeckInput& input)
 {
@@ -201,118 +313,57 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
     const bool positive = output_starts_low(arc);
     if (points.empty())
         throw InputError("deck " + deck_name + " has no points");
-    auto levels = cell.levels(arc.mode);
-    for (const auto& [pin, level] : input.overrides) {
-        if (!levels.count(pin))
-            throw InputError("arc " + arc.name + ": pin " + pin + " has no level in mode " + arc.mode + " to change");
-        levels[pin] = level;
-    }
+    const auto levels = deck_levels(cell, arc, input);
 
     // SOURCES
     std::vector<std::string> skip = cell.mode(arc.mode).moving;
     skip.push_back(arc.input_pin);
     const PinSources sources = pin_sources(context, levels, skip);
-
-    // THRESHOLDS
-    const liberty::Conventions& conv = context.conventions;
     const std::string in = node_name(arc.input_pin);
     const std::string out = node_name(arc.output_pin);
-    const double vin = pin_voltage(context, arc.input_pin);
-    const double vout = pin_voltage(context, arc.output_pin);
-    const double in_mid = vin * conv.input_threshold_rise / 100.0;
-    const double in_mid_fall = vin * conv.input_threshold_fall / 100.0;
-    const double out_mid_rise = vout * conv.output_threshold_rise / 100.0;
-    const double out_mid_fall = vout * conv.output_threshold_fall / 100.0;
-    const double low_rise = vout * conv.slew_lower_rise / 100.0, high_rise = vout * conv.slew_upper_rise / 100.0;
-    const double low_fall = vout * conv.slew_lower_fall / 100.0, high_fall = vout * conv.slew_upper_fall / 100.0;
-    const double settled_high = vout * (1.0 - kSettleShare), settled_low = vout * kSettleShare;
+    const Thresholds t = thresholds_of(context, arc);
 
     // The first edge of the input is a rise; it drives the output's rise when the arc is positive
     const std::string first_out = positive ? "rise" : "fall";
     const std::string second_out = positive ? "fall" : "rise";
 
-    // LOADS IN ORDER
-    std::vector<double> loads;
-    std::map<double, std::vector<std::size_t>> by_load;
-    for (std::size_t i = 0; i < points.size(); ++i) {
-        if (!by_load.count(points[i].load))
-            loads.push_back(points[i].load);
-        by_load[points[i].load].push_back(i);
-    }
-
     std::ostringstream block;
     std::vector<std::string> expects;
     std::vector<double> stops;
-    for (double load : loads) {
-        const auto& members = by_load.at(load);
+    for (const auto& [load, members] : points_by_load(points)) {
         std::vector<double> slews;
         for (std::size_t i : members)
             slews.push_back(points[i].slew);
-        const WalkTiming t = walk_timing(slews, load, input.pace);
+        const WalkTiming walk = walk_timing(slews, load, input.pace);
 
-        block << "* load " << spice_number(load) << " pF, input transitions";
-        for (double s : slews)
-            block << " " << spice_number(s);
-        block << " ns\n";
-        block << "alter cload = " << spice_number(load * 1e-12) << "\n";
+        load_header(block, load, slews);
         block << "alter @vstim[pwl] = [ 0 0";
         for (std::size_t k = 0; k < slews.size(); ++k) {
             const double ramp = slews[k] / 0.6;
-            block << " " << spice_seconds(t.first_edge[k]) << " 0 " << spice_seconds(t.first_edge[k] + ramp) << " " << spice_number(vin)
-                  << " " << spice_seconds(t.second_edge[k]) << " " << spice_number(vin) << " "
-                  << spice_seconds(t.second_edge[k] + ramp) << " 0";
+            block << " " << spice_seconds(walk.first_edge[k]) << " 0 " << spice_seconds(walk.first_edge[k] + ramp) << " "
+                  << spice_number(t.vin) << " " << spice_seconds(walk.second_edge[k]) << " " << spice_number(t.vin) << " "
+                  << spice_seconds(walk.second_edge[k] + ramp) << " 0";
         }
         block << " ]\n";
-        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(t.stop) << "\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(walk.stop) << "\n";
 
         for (std::size_t k = 0; k < members.size(); ++k) {
             const std::size_t i = members[k];
-            const double first = t.first_edge[k], second = t.second_edge[k];
-            auto name = [&](const std::string& quantity) {
-                expects.push_back(measure_name(i, quantity));
-                return measure_name(i, quantity);
-            };
-            auto delay = [&](const std::string& table, double td, const std::string& in_edge, double in_level,
-                             const std::string& out_edge, double out_level) {
-                block << "meas tran " << name(table) << " trig v(" << in << ") val=" << spice_number(in_level)
-                      << " td=" << spice_seconds(td) << " " << in_edge << "=1 targ v(" << out << ") val=" << spice_number(out_level)
-                      << " td=" << spice_seconds(td) << " " << out_edge << "=1\n";
-            };
-            auto transition = [&](const std::string& table, double td, const std::string& edge, double from,
-                                  double to) {
-                block << "meas tran " << name(table) << " trig v(" << out << ") val=" << spice_number(from)
-                      << " td=" << spice_seconds(td) << " " << edge << "=1 targ v(" << out << ") val=" << spice_number(to)
-                      << " td=" << spice_seconds(td) << " " << edge << "=1\n";
-            };
-            auto level = [&](const std::string& quantity, double at) {
-                block << "meas tran " << name(quantity) << " find v(" << out << ") at=" << spice_seconds(at) << "\n";
-            };
-            auto settle = [&](const std::string& quantity, double td, const std::string& edge) {
-                block << "meas tran " << name(quantity) << " trig at=" << spice_seconds(td) << " targ v(" << out
-                      << ") val=" << spice_number(edge == "rise" ? settled_high : settled_low) << " td=" << spice_seconds(td)
-                      << " " << edge << "=1\n";
-            };
-
+            const double first = walk.first_edge[k], second = walk.second_edge[k];
+            PointMeasures m(block, expects, i, in, out, t);
             block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
-            delay("cell_" + first_out, first, "rise", in_mid, first_out,
-                  first_out == "rise" ? out_mid_rise : out_mid_fall);
-            delay("cell_" + second_out, second, "fall", in_mid_fall, second_out,
-                  second_out == "rise" ? out_mid_rise : out_mid_fall);
-            if (positive) {
-                transition("rise_transition", first, "rise", low_rise, high_rise);
-                transition("fall_transition", second, "fall", high_fall, low_fall);
-            } else {
-                transition("fall_transition", first, "fall", high_fall, low_fall);
-                transition("rise_transition", second, "rise", low_rise, high_rise);
-            }
-            level("level_start", first);
-            level("level_middle", second);
-            level("level_end", t.end[k]);
-            settle("settle_first", first, first_out);
-            settle("settle_second", second, second_out);
+            m.delay("cell_" + first_out, first, "rise", t.in_mid_rise, first_out);
+            m.delay("cell_" + second_out, second, "fall", t.in_mid_fall, second_out);
+            m.transition(first, first_out);
+            m.transition(second, second_out);
+            m.level("level_start", first);
+            m.level("level_middle", second);
+            m.level("level_end", walk.end[k]);
+            m.settle("settle_first", first, first_out);
+            m.settle("settle_second", second, second_out);
         }
         block << "destroy all\n";
-        stops.push_back(t.stop);
+        stops.push_back(walk.stop);
     }
 
     auto values = deck_values(context, sources);
@@ -378,129 +429,82 @@ deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std
         throw InputError("deck " + deck_name + " has no points");
     if (context.enable_template.empty())
         throw InputError("deck " + deck_name + ": the enable deck template was not read");
-    auto levels = cell.levels(arc.mode);
-    for (const auto& [pin, level] : input.overrides) {
-        if (!levels.count(pin))
-            throw InputError("arc " + arc.name + ": pin " + pin + " has no level in mode " + arc.mode + " to change");
-        levels[pin] = level;
-    }
+    const auto levels = deck_levels(cell, arc, input);
     std::vector<std::string> skip = cell.mode(arc.mode).moving;
     skip.push_back(arc.input_pin);
     skip.push_back(arc.data_pin);
     const PinSources sources = pin_sources(context, levels, skip);
 
-    // THRESHOLDS: OE_N falls at each enable
-    const liberty::Conventions& conv = context.conventions;
+    // OE_N falls at each enable
     const std::string in = node_name(arc.input_pin);
     const std::string out = node_name(arc.output_pin);
-    const double vin = pin_voltage(context, arc.input_pin);
+    const Thresholds t = thresholds_of(context, arc);
     const double vdata = pin_voltage(context, arc.data_pin);
-    const double vout = pin_voltage(context, arc.output_pin);
-    const double in_mid_fall = vin * conv.input_threshold_fall / 100.0;
-    const double out_mid_rise = vout * conv.output_threshold_rise / 100.0;
-    const double out_mid_fall = vout * conv.output_threshold_fall / 100.0;
-    const double low_rise = vout * conv.slew_lower_rise / 100.0, high_rise = vout * conv.slew_upper_rise / 100.0;
-    const double low_fall = vout * conv.slew_lower_fall / 100.0, high_fall = vout * conv.slew_upper_fall / 100.0;
-    const double settled_high = vout * (1.0 - kSettleShare), settled_low = vout * kSettleShare;
-
-    std::vector<double> loads;
-    std::map<double, std::vector<std::size_t>> by_load;
-    for (std::size_t i = 0; i < points.size(); ++i) {
-        if (!by_load.count(points[i].load))
-            loads.push_back(points[i].load);
-        by_load[points[i].load].push_back(i);
-    }
 
     std::ostringstream block;
     std::vector<std::string> expects;
     std::vector<double> stops;
-    for (double load : loads) {
-        const auto& members = by_load.at(load);
+    for (const auto& [load, members] : points_by_load(points)) {
         std::vector<double> slews;
         for (std::size_t i : members)
             slews.push_back(points[i].slew);
-        const EnableTiming t = enable_timing(slews, load, input.pace);
+        const EnableTiming timing = enable_timing(slews, load, input.pace);
 
         // OE_N high, OUT high, the holder low and the tie closed from the start
         std::ostringstream enable, data, hold, tie;
-        enable << "0 " << spice_number(vin);
+        enable << "0 " << spice_number(t.vin);
         data << "0 " << spice_number(vdata);
         hold << "0 0";
         tie << "0 1";
         for (std::size_t k = 0; k < slews.size(); ++k) {
             const double ramp = slews[k] / 0.6;
             for (int e = 0; e < 2; ++e) {
-                const EnableEvents& ev = t.events[k][e];
+                const EnableEvents& ev = timing.events[k][e];
                 const bool rising = e == 0;   // the first enable drives PAD high
                 const double before = ev.enable - kUntieBefore;
                 tie << " " << spice_seconds(before) << " 1 " << spice_seconds(before + kSwitchRamp) << " 0";
-                enable << " " << spice_seconds(ev.enable) << " " << spice_number(vin) << " "
+                enable << " " << spice_seconds(ev.enable) << " " << spice_number(t.vin) << " "
                        << spice_seconds(ev.enable + ramp) << " 0 " << spice_seconds(ev.disable) << " 0 "
-                       << spice_seconds(ev.disable + ramp) << " " << spice_number(vin);
+                       << spice_seconds(ev.disable + ramp) << " " << spice_number(t.vin);
                 // The holder moves to the driven level while the driver holds PAD there
-                hold << " " << spice_seconds(ev.disable) << " " << spice_number(rising ? 0.0 : vout) << " "
-                     << spice_seconds(ev.disable + kSwitchRamp) << " " << spice_number(rising ? vout : 0.0);
+                hold << " " << spice_seconds(ev.disable) << " " << spice_number(rising ? 0.0 : t.vout) << " "
+                     << spice_seconds(ev.disable + kSwitchRamp) << " " << spice_number(rising ? t.vout : 0.0);
                 tie << " " << spice_seconds(ev.tie) << " 0 " << spice_seconds(ev.tie + kSwitchRamp) << " 1";
                 data << " " << spice_seconds(ev.data) << " " << spice_number(rising ? vdata : 0.0) << " "
                      << spice_seconds(ev.data + kSwitchRamp) << " " << spice_number(rising ? 0.0 : vdata);
             }
         }
 
-        block << "* load " << spice_number(load) << " pF, input transitions";
-        for (double slew : slews)
-            block << " " << spice_number(slew);
-        block << " ns\n";
-        block << "alter cload = " << spice_number(load * 1e-12) << "\n";
+        load_header(block, load, slews);
         block << "alter @vstim[pwl] = [ " << enable.str() << " ]\n";
         block << "alter @vdata[pwl] = [ " << data.str() << " ]\n";
         block << "alter @vhold[pwl] = [ " << hold.str() << " ]\n";
         block << "alter @vtie[pwl] = [ " << tie.str() << " ]\n";
-        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(t.walk.stop) << "\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.walk.stop) << "\n";
 
         for (std::size_t k = 0; k < members.size(); ++k) {
             const std::size_t i = members[k];
-            const double first = t.walk.first_edge[k], second = t.walk.second_edge[k];
-            auto name = [&](const std::string& quantity) {
-                expects.push_back(measure_name(i, quantity));
-                return measure_name(i, quantity);
-            };
-            auto delay = [&](const std::string& table, double td, const std::string& out_edge, double out_level) {
-                block << "meas tran " << name(table) << " trig v(" << in << ") val=" << spice_number(in_mid_fall)
-                      << " td=" << spice_seconds(td) << " fall=1 targ v(" << out << ") val=" << spice_number(out_level)
-                      << " td=" << spice_seconds(td) << " " << out_edge << "=1\n";
-            };
-            auto transition = [&](const std::string& table, double td, const std::string& edge, double from, double to) {
-                block << "meas tran " << name(table) << " trig v(" << out << ") val=" << spice_number(from)
-                      << " td=" << spice_seconds(td) << " " << edge << "=1 targ v(" << out << ") val=" << spice_number(to)
-                      << " td=" << spice_seconds(td) << " " << edge << "=1\n";
-            };
-            auto level = [&](const std::string& quantity, double at) {
-                block << "meas tran " << name(quantity) << " find v(" << out << ") at=" << spice_seconds(at) << "\n";
-            };
-            auto settle = [&](const std::string& quantity, double td, const std::string& edge) {
-                block << "meas tran " << name(quantity) << " trig at=" << spice_seconds(td) << " targ v(" << out
-                      << ") val=" << spice_number(edge == "rise" ? settled_high : settled_low) << " td=" << spice_seconds(td)
-                      << " " << edge << "=1\n";
-            };
+            const double first = timing.walk.first_edge[k], second = timing.walk.second_edge[k];
+            PointMeasures m(block, expects, i, in, out, t);
             block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
-            delay("cell_rise", first, "rise", out_mid_rise);
-            delay("cell_fall", second, "fall", out_mid_fall);
-            transition("rise_transition", first, "rise", low_rise, high_rise);
-            transition("fall_transition", second, "fall", high_fall, low_fall);
-            level("level_start", first);
-            level("level_middle", second);
-            level("level_end", t.walk.end[k]);
-            settle("settle_first", first, "rise");
-            settle("settle_second", second, "fall");
+            m.delay("cell_rise", first, "fall", t.in_mid_fall, "rise");
+            m.delay("cell_fall", second, "fall", t.in_mid_fall, "fall");
+            m.transition(first, "rise");
+            m.transition(second, "fall");
+            m.level("level_start", first);
+            m.level("level_middle", second);
+            m.level("level_end", timing.walk.end[k]);
+            m.settle("settle_first", first, "rise");
+            m.settle("settle_second", second, "fall");
         }
         block << "destroy all\n";
-        stops.push_back(t.walk.stop);
+        stops.push_back(timing.walk.stop);
     }
 
     auto values = deck_values(context, sources);
     values["title"] = "enable arc " + arc.name + " of " + cell.name + " at " + context.corner->name;
     values["input_node"] = in;
-    values["input_start"] = spice_number(vin);
+    values["input_start"] = spice_number(t.vin);
     values["data_node"] = node_name(arc.data_pin);
     values["data_start"] = spice_number(vdata);
     values["output_node"] = out;
