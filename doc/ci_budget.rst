@@ -127,7 +127,7 @@ The critical path is the build and the pyibis-ami download (about 1 minute), the
      - allowance
    * - enable arc at tt (in CI from 4e76583)
      - in the tt process beside OUT to PAD, whose workers go from two to five (``make check`` and ``ixems plan --corner-workers tt=5``); it joins signoff's arcs run at tt
-     - the plan's estimate for the tt process grows from 9.8 to 10.6 minutes on five workers, under the 12-minute allowance. The clean-clone run at f76788d, with four workers at tt and the arc's grid one load column short (so that a second refinement pass ran), took 1049 s to characterise, against 654 s without the arc, and ran past 60 minutes; the column is now in the first pass and tt has five workers. signoff's arcs run at tt, alone on the enable library, took 317 s, and the step of its logic check at tt grows from about 20.3 ns to 21.6 ns, so the tt logic run grows by about 6%, to about cold's
+     - the plan's estimate for the tt process grows from 9.8 to 10.6 minutes on five workers, under the 12-minute allowance. The clean-clone run at f76788d, with four workers at tt and the arc's grid one load column short (so that a second refinement pass ran), took 1049 s to characterise, against 654 s without the arc, which would have put CI past 60 minutes; it then stopped at 2741 s, before signoff ended, when make check misread the summary line of the kit point (fixed in 1e0edc8). The column is now in the first pass and tt has five workers. signoff's arcs run at tt, alone on the enable library, took 317 s, and the step of its logic check at tt grows from about 20.3 ns to 21.6 ns, so the tt logic run grows by about 6%, to about cold's
    * - kit point at tt (in CI from 55d01a2)
      - beside our own checks, on workers of its own
      - one deck of about 70 simulated ns, 140 s of one core
