@@ -1,12 +1,12 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last clean-clone run: ``.ci/run`` on a fresh clone of commit 484e86a beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine. It ended with ``358 passed, 0 failed`` and exit 0 after 3457 s (57.6 minutes). It was the first run with the IBIS playback and the two IBIS faults in CI. The machine was not quiet during it: from its 12th to its 54th minute a separate signoff run of one arcs deck (nice 0), a separate characterisation of the enable arc on two workers (nice 5), one direct kit-point run and two fault copies outside signoff shared the processors, so its later stages ran slower than they would alone. The runs before it took 3042 s (5d9cfaf), 3098 s (c40858c) and 3041 s (e6e05ee), each beside smaller separate runs.
+CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last complete clean-clone run: ``.ci/run`` on a fresh clone of commit 1e0edc8 beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine, which ran nothing else but, in its first three minutes, one compile of the command at two jobs and ``nice 19``. It ended with ``371 passed, 0 failed`` and exit 0 after 3690 s (61.5 minutes), over the limit. It held the enable arc from OE_N at tt, which the CI sample has since left out for that reason, and its faults check caught all four faults. The runs before it, without the enable arc and with fewer faults, took 3457 s (484e86a, beside separate runs that slowed it), 3042 s (5d9cfaf) and 3098 s (c40858c); the run at f76788d stopped at 2741 s on a fault of the CI script.
 
 How make check is arranged
 --------------------------
 
-Only the command itself is built before the flow starts; the unit tests are built and run in the background, because they share nothing with the flow. The extraction follows, and then each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with its own workers, side by side: five at tt, which holds the OUT to PAD and enable arcs, and two at ss and cold. The IBIS model starts at the same time, one ``ixems ibis --corner`` process a column (tt, ss, ff_3v6) with two workers each at ``nice 10``, followed by one ``ixems ibis`` that finds every deck in the cache and writes the file, the playback of its tt column, and then the second parser. signoff reads nothing that the IBIS model writes. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks and the kit point run beside it, at a lower priority (``nice``) so that signoff's longest run, which sets the end of CI, keeps its processor. Nothing after the start of signoff rewrites a file that signoff reads: libraries and records are written beside and renamed, and an equal file is left as it is.
+Only the command itself is built before the flow starts; the unit tests are built and run in the background, because they share nothing with the flow. The extraction follows, and then each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with its own workers, side by side, each with two workers (``TT_WORKERS`` of tests/check.sh gives tt more when its sample grows). The IBIS model starts at the same time, one ``ixems ibis --corner`` process a column (tt, ss, ff_3v6) with two workers each at ``nice 10``, followed by one ``ixems ibis`` that finds every deck in the cache and writes the file, the playback of its tt column, and then the second parser. signoff reads nothing that the IBIS model writes. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks and the kit point run beside it, at a lower priority (``nice``) so that signoff's longest run, which sets the end of CI, keeps its processor. Nothing after the start of signoff rewrites a file that signoff reads: libraries and records are written beside and renamed, and an equal file is left as it is.
 
 Stages of the last run
 ----------------------
@@ -18,38 +18,38 @@ Stages of the last run
      - wall time
      - CPU time
      - what sets it
-   * - apt-get check, CMake build and pyibis-ami into build/venv-ibis
-     - 66 s
+   * - apt-get check, CMake build of the command (ccache, cold) and pyibis-ami into build/venv-ibis
+     - 89 s
      - not recorded
      - the packages were already installed on this machine; a fresh machine adds their download
-   * - unit tests (ctest), beside the next stages
-     - 43 s of ctest, not on the critical path
-     - about 43 s
-     - FlowHand.MeasuresMatchTheWaveform and the IBIS playback tests, which run ngspice
+   * - unit tests (built and run by ctest), beside the next stages
+     - not on the critical path
+     - not recorded
+     - the test build at two jobs, then FlowHand.MeasuresMatchTheWaveform and the IBIS playback tests, which run ngspice
    * - extraction
-     - 29 s
-     - about 29 s
+     - 39 s
+     - about 39 s
      - Magic on one cell
    * - characterisation, three processes side by side
-     - 654 s
-     - at most 2 x 3 x 654 s = 3924 s
-     - tt: 670 simulated ns in 7 decks, ss: 611 ns in 7 decks, cold: 576 ns in 7 decks, each as a probe stage and one pass
+     - 935 s (654 s in the run at 5d9cfaf, without the enable arc)
+     - at most 9 x 935 s
+     - tt on five workers: 18 decks of OUT to PAD and the enable arc (plan: 1830 simulated ns); ss and cold on two: 7 decks each (611 and 576 ns)
    * - IBIS model, three column processes, the writer and the playback at tt, beside the characterisation and signoff
-     - 2955 s, not on the critical path (it ended 8 minutes before signoff); 1945 s in the run at c40858c, on a quieter machine
-     - 3799 s user and 60 s system (bash's ``time``)
+     - 2624 s, not on the critical path (it ended 16 minutes before signoff)
+     - 3890 s user and 61 s system (bash's ``time``, without the playback)
      - 39 decks at nice 10, and the playback's transistor deck of 75 simulated ns into the unseen load with its two behavioural decks
    * - cached second run, beside signoff
      - a few seconds
      - a few seconds
-     - netlist preparation and 21 cache hits
-   * - our own checks, beside signoff
-     - 2243 s
-     - at most 2 x 2243 s
-     - three unseen-point decks and three stand-in decks of 738 simulated ns at nice 10, sharing the spare processors with the IBIS model and the separate runs
+     - netlist preparation and cache hits only
+   * - our own checks and the kit point, beside signoff
+     - 1688 s
+     - at most 4 x 1688 s
+     - unseen-point decks of both tt arcs, ss and cold, three stand-in decks and the kit point's deck, at nice 10
    * - signoff
-     - 2705 s
-     - 10250 s user and 50 s system
-     - its logic run at cold (2499 s), then its faults check (199 s)
+     - 2627 s
+     - 10114 s user and 37 s system
+     - its logic run at cold (2449 s), then its faults check (171 s)
 
 signoff's runs
 --------------
@@ -62,34 +62,34 @@ signoff starts one ngspice run a check and corner, all six at once, and its faul
    * - run
      - simulated ns
      - wall s
-   * - arcs, tt
-     - 227.6
-     - 882
+   * - arcs, tt (OUT to PAD and the enable arc)
+     - 520.2
+     - 1149
    * - arcs, ss
      - 320.8
-     - 868
+     - 864
    * - arcs, cold
      - 181.6
-     - 932
+     - 892
    * - logic, tt
-     - 1766.7
-     - 2402
+     - 1873.6
+     - 2310
    * - logic, ss
      - 2388.0
-     - 2357
+     - 2320
    * - logic, cold
      - 1289.7
-     - 2499
-   * - faults: the clean copy's command (``make playback CORNER=tt``)
-     - the behavioural decks only
-     - 98
-   * - faults: the two IBIS copies, side by side
-     - the behavioural decks only
-     - 96 and 98
+     - 2449
+   * - faults: the clean copies' commands (``make playback CORNER=tt`` and ``make kit-point``), side by side
+     - cache hits only
+     - 5 and 5
+   * - faults: the four copies, side by side
+     - the doubled-length copy's kit-point deck; the IBIS copies' behavioural decks
+     - 162 (doubled length), 11 (each IBIS copy), 16 (the enable sense: 11 to build, 5 for signoff's liberty check)
 
-In the run at 5d9cfaf, on a quieter machine, the three logic runs took 2192 s (tt), 2194 s (ss) and 2297 s (cold). The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.92 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
+The enable arc made the tt logic walk 1873.6 ns against 1766.7 ns, since its delays set a longer step. In the run at 5d9cfaf, on a quieter machine, the three logic runs took 2192 s (tt), 2194 s (ss) and 2297 s (cold). The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.92 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
 
-signoff runs its faults check only after every other check. It first runs each distinct fault command once on a clean copy, and then every fault's copy side by side. Each copy compiles the command alone in a build folder of its own (build/cmake-fault), because the files of build/cmake name the original tree, and it shares the result cache, so only what its patch touches is simulated again. In the run at 484e86a each compile took about a minute at two jobs. CI now installs ccache and points every build at build/ccache with a base folder of /, so a copy elsewhere finds the entries of CI's own build: a copy outside CI with the pull-up patch applied found 34 of its 35 compiles there and built the command in 10 s.
+signoff runs its faults check only after every other check. It first runs each distinct fault command once on a clean copy, and then every fault's copy side by side. Each copy compiles the command alone in a build folder of its own (build/cmake-fault), because the files of build/cmake name the original tree, and it shares the result cache, so only what its patch touches is simulated again. In the run at 484e86a each compile took about a minute at two jobs. CI now installs ccache and points every build at build/ccache with a base folder of /, so a copy elsewhere finds the entries of CI's own build: in the run at 1e0edc8 the clean copies took 5 s each and the IBIS copies 11 s, and the faults check as a whole 171 s, most of it the one deck that the doubled-length copy simulates.
 
 What sets signoff's logic step
 ------------------------------
@@ -117,7 +117,7 @@ The step is set by the pad's own delays at the corner, so it can only grow as ar
 Allowance of the parts still to come
 ------------------------------------
 
-The critical path is the build and the pyibis-ami download (about 1 minute), the extraction and characterisation (11.4 minutes), signoff's longest logic run (38.3 minutes on a quiet machine, 41.7 in the last run) and its faults check (3.3 minutes), so about 5 minutes are left on a quiet machine. The IBIS model and its playback use part of the processor time that is free beside the characterisation and signoff. Parts that signoff does not read can use the rest, at a lower priority, without lengthening CI, as long as they end before signoff does. Parts that signoff reads must be built before it starts, and so add to the characterisation stage; a fault adds to the faults check, after the logic runs.
+Without the enable arc, the critical path is the build and the pyibis-ami download (about 1.5 minutes), the extraction and characterisation (11.6 minutes in the run at 5d9cfaf), signoff's longest logic run (38.3 minutes there, on cold) and its faults check (about 3 minutes, most of it the doubled-length copy's deck), so about 5 minutes are left on it. Parts that signoff does not read can use the processors that are free beside the characterisation and signoff, at a lower priority, without lengthening CI, as long as they end before signoff's faults check starts, which needs the IBIS model in the cache. Parts that signoff reads must be built before it starts, and so add to the characterisation stage, and they slow signoff's logic runs by sharing the processors; a fault adds to the faults check, after the logic runs.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +125,15 @@ The critical path is the build and the pyibis-ami download (about 1 minute), the
    * - part
      - where it runs
      - allowance
-   * - enable arc at tt (in CI from 4e76583)
-     - in the tt process beside OUT to PAD, whose workers go from two to five (``make check`` and ``ixems plan --corner-workers tt=5``); it joins signoff's arcs run at tt
-     - the plan's estimate for the tt process grows from 9.8 to 10.6 minutes on five workers, under the 12-minute allowance. The clean-clone run at f76788d, with four workers at tt and the arc's grid one load column short (so that a second refinement pass ran), took 1049 s to characterise, against 654 s without the arc, which would have put CI past 60 minutes; it then stopped at 2741 s, before signoff ended, when make check misread the summary line of the kit point (fixed in 1e0edc8). The column is now in the first pass and tt has five workers. signoff's arcs run at tt, alone on the enable library, took 317 s, and the step of its logic check at tt grows from about 20.3 ns to 21.6 ns, so the tt logic run grows by about 6%, to about cold's
+   * - enable arc at tt (left out of CI)
+     - in the tt process beside OUT to PAD, with more workers (``TT_WORKERS`` of tests/check.sh and ``ixems plan --corner-workers``); it joins signoff's arcs run at tt, and its sense fault signoff's faults check
+     - measured, and over: the run at 1e0edc8 held it on five workers with its grid of 15 points in one pass, and took 3690 s. Its characterisation stage took 935 s against 654 s, and signoff's longest logic run 2449 s against 2297 s, while the IBIS model, which ran beside them, ended 16 minutes later than in the run at 5d9cfaf. The run at f76788d, with four workers at tt and a second refinement pass for the arc, had taken 1049 s to characterise. A cheaper enable deck (shorter tie and quiet waits) or a smaller CI grid must come first
    * - kit point at tt (in CI from 55d01a2)
      - beside our own checks, on workers of its own
      - one deck of about 70 simulated ns, 140 s of one core
-   * - faults: the doubled output-stage length and the enable sense (from 55d01a2 and 4e76583)
+   * - fault: the doubled output-stage length (in CI from 55d01a2)
      - signoff's faults check, beside the IBIS copies
-     - the length copy compiles and runs one kit-point deck (about 140 s of one core); the enable copy compiles and writes the libraries again from the cache; both side by side with the IBIS copies, so the faults check grows from 3.3 to about 5 minutes
+     - its copy compiles from ccache and runs one kit-point deck: 162 s in the run at 1e0edc8, which set the faults check's 171 s
    * - disable arcs at tt
      - a process of its own beside the corners, before signoff; signoff does not simulate them, so their unseen points are ours
      - 6 minutes of wall on two workers: the disable deck is shorter than the enable deck, since its delay does not grow with the load

@@ -26,9 +26,9 @@ The enable arc
 
 The three_state_enable arc from OE_N (decks/enable.sp) walks each input transition of a load through two enables after one power-up: OE_N falls with OUT high, and PAD rises; OE_N rises and the driver lets go; OUT falls; OE_N falls again, and PAD falls. So that each enable drives PAD from the other rail, PAD is tied through 1 ohm to the rail it was last driven to while the driver is off (and to ground from the start), and the tie opens 0.5 ns before each enable. During the edge only the holder, 10 kohm to the rail opposite the coming level, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). The tie closes 4 ns (times the corner's pace) after the disable edge, and the data input switches 0.5 ns later. Each edge must settle within its wait before the driver is turned off, or the point fails: a tie closing on an edge that is still moving would bring it to its rail and hide how slow it was. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
 
-The CI sample runs the enable arc at tt on four workers of the tt process, on the grid that refinement chose in a run outside CI (``ixems characterise`` of a sample holding only this arc at tt, on the code of commit 4e76583, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail. The enable delays at the smallest input transition are longer than OUT to PAD's, so the step of signoff's logic check at tt grows from about 20.3 ns to about 21.6 ns (four cell delays and five transitions of the falling enable, extrapolated to its 2 fF load).
+A run outside CI chose the arc's grid at tt (``ixems characterise`` of a sample holding only this arc, on the code of commit 4e76583, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail.
 
-The fault of a wrong sense on the enable arc (tests/faults/enable_sense.patch, the writer gives it positive_unate) is a [[fault]] whose copy writes the libraries again from the shared cache (``make relib``) and whose catching check is signoff's liberty check. A library of the enable arc with the sense changed so, run through ``signoff run --only liberty``, failed its senses item ("OE_N-PAD ... is three_state_enable positive_unate, and by the function PAD rises as OE_N falls").
+CI does not build the arc. The clean-clone run at 1e0edc8 held it at tt, in the tt process on five workers, with the load column 2.9825 pF that a second refinement pass had added in the run before (its first pass then left every centre within 1.75%). It was green, its signoff passed the arc's items, and its faults check caught a wrong sense on the arc (the Liberty writer giving it positive_unate, which signoff's liberty check failed as "three_state_enable positive_unate, and by the function PAD rises as OE_N falls"). But the run took 3690 s, over the 60 minutes: the characterisation took 935 s against 654 s without the arc, the IBIS model beside it ended later, and signoff's logic runs, which share the processors with it, took longer (cold 2449 s against 2297 s). The arc's deck walks two enables, two disables and the waits of the tie for each input transition, so it costs about 1.7 times an OUT to PAD walk. The arc and its sense fault stand on signoff/pending until CI has room for them (the note CI budget).
 
 Side pins
 ---------

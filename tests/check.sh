@@ -9,8 +9,8 @@ IBIS_SAMPLE=cells/sample_ibis.toml
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 PLAYBACK_CORNER=tt
-# tt holds two arcs (OUT to PAD and the enable from OE_N), the other corners one each
-TT_WORKERS=5
+# Workers of the tt process; every corner holds one arc, so each has two
+TT_WORKERS=2
 passed=0
 failed=0
 declare -a failures=()
@@ -92,7 +92,7 @@ ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
 ibis_pid=$!
 
 # CHARACTERISE
-# Each corner is an independent stage with its own pool of workers (four at tt, two elsewhere), run side by side
+# Each corner is an independent stage with its own pool of workers, run side by side
 stage "characterise the CI sample, one process a corner"
 start=$(date +%s)
 corners=$("$IXEMS" corners --sample "$SAMPLE")

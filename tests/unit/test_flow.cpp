@@ -129,7 +129,7 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 TEST(FlowSample, RealSampleLoads)
 {
     const Sample sample = read_sample(kSource + "/cells/sample_ci.toml");
-    ASSERT_EQ(sample.arcs.size(), 4u);
+    ASSERT_EQ(sample.arcs.size(), 3u);
     const SampleArc& entry = sample.arcs.front();
     EXPECT_EQ(entry.arc.cell, kCell);
     EXPECT_EQ(entry.arc.name, "out_pad_fast");
@@ -144,18 +144,11 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(entry.slews, (std::vector<double>{0.01, 0.76, 1.5}));
     EXPECT_EQ(entry.loads, (std::vector<double>{1.18, 3.46, 6.495, 9.53, 15.6}));
     EXPECT_EQ(entry.line, 5);
-    const SampleArc& enable = sample.arcs[1];
-    EXPECT_EQ(enable.arc.timing_type, "three_state_enable");
-    EXPECT_EQ(enable.arc.timing_sense, "negative_unate");
-    EXPECT_EQ(enable.arc.input_pin, "OE_N");
-    EXPECT_EQ(enable.arc.data_pin, "OUT");
-    EXPECT_EQ(enable.arc.when, "DM[2] & DM[1] & !DM[0] & !SLOW");
-    EXPECT_EQ(enable.corners, std::vector<std::string>{"tt"});
     EXPECT_TRUE(entry.arc.data_pin.empty());
-    EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"ss"}));
-    EXPECT_EQ(sample.arcs[2].slews, (std::vector<double>{0.01, 1.5}));
-    EXPECT_EQ(sample.arcs[3].corners, (std::vector<std::string>{"cold"}));
-    EXPECT_EQ(sample.arcs[3].slews, entry.slews);
+    EXPECT_EQ(sample.arcs[1].corners, (std::vector<std::string>{"ss"}));
+    EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 1.5}));
+    EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"cold"}));
+    EXPECT_EQ(sample.arcs[2].slews, entry.slews);
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 3u);

@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library (an IBIS buffer model and an ICEM supply-network and current-activity model follow). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode at the tt and ss corners and the extrapolated cold corner (-55 C) and its three_state_enable arc from OE_N at tt, characterised on a C-only extraction of the kit's own layout (the note Liberty characterisation of the pads says why). Every corner that CI builds is signed off by the same `signoff run` in CI. The ff tables miss the kit's medians, so no ff library is written. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, on the same extraction (the note IBIS buffer model gives the method), and CI builds it beside the Liberty corners and plays its typ column back against the transistor netlist (`make playback` plays back every column). What is not built yet is listed row by row in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode at the tt and ss corners and the extrapolated cold corner (-55 C), characterised on a C-only extraction of the kit's own layout (the note Liberty characterisation of the pads says why). Every corner that CI builds is signed off by the same `signoff run` in CI. The ff tables miss the kit's medians, so no ff library is written. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, on the same extraction (the note IBIS buffer model gives the method), and CI builds it beside the Liberty corners and plays its typ column back against the transistor netlist (`make playback` plays back every column). What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
 | `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) with one process a column beside them and its second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
 
-`make ibis` builds the IBIS model of cells/sample_ibis.toml into build/ibis on one process and then runs the second parser on the written file; `make check` builds the same model with one `ixems ibis --corner` process a column and a last `ixems ibis` that writes the file from the cache, then plays back its tt column. `make playback` writes the file again from the cache and plays back every column (`CORNER=tt` one); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault), and `make relib` writes the libraries of the CI sample again from the cache (the build of the enable-sense fault).
+`make ibis` builds the IBIS model of cells/sample_ibis.toml into build/ibis on one process and then runs the second parser on the written file; `make check` builds the same model with one `ixems ibis --corner` process a column and a last `ixems ibis` that writes the file from the cache, then plays back its tt column. `make playback` writes the file again from the cache and plays back every column (`CORNER=tt` one); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault).
 
 `.ci/run` installs the Debian packages (CMake, g++, ccache, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
 

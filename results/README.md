@@ -2,7 +2,7 @@
 
 report.md and the libraries under tt/, ss/ and cold/ come from the build folder of one `.ci/run` on a clean clone of commit 578aadf (2026-12-20, 52 minutes on an eight-core machine), collected by `python3 tools/results_report.py BUILD`. The libraries were written by `ixems characterise --sample cells/sample_ci.toml --corner CORNER` on the C-only extraction of the kit's gpiov2 layout, and the figures by `ixems check --sample cells/sample_ci.toml`. The cold library is extrapolated below the models' -40 C limit and says so in its header. No ff library is written (signoff/pending gives its medians).
 
-The enable arc from OE_N joined the CI sample after that run, so these libraries do not hold it; its figures are in the note Liberty characterisation of the pads (The enable arc).
+No library here holds the enable arc from OE_N, which CI does not build; its figures, from a run outside CI, are in the note Liberty characterisation of the pads (The enable arc).
 
 In the same run signoff's arcs check passed all 24 of its items on these libraries (860 s), and its logic check left open only the nine items (three at each corner) that stand on signoff/pending as 'tool:' rows (2360 s).
 
