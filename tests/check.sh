@@ -41,20 +41,20 @@ summary() {   # summary NAME FILE PREFIX STATUS: adds the counts of the line "PR
 }
 elapsed() { echo "   $1 took $(( $(date +%s) - $2 )) s"; }
 
-# UNIT TESTS
-# They share nothing with the flow, so they are built and run beside the extraction and the characterisation
-stage "unit tests, built and started in the background"
-unit_start=$(date +%s)
-( nice -n 5 cmake --build "$BUILD/cmake" --target ixems_tests -j 2 && \
-  nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2 ) > "$BUILD/ctest.out" 2>&1 &
-unit_pid=$!
-
 # EXTRACTION
 stage "extraction of the kit's layout"
 start=$(date +%s)
 make --no-print-directory extract BUILD="$BUILD"
 item "extract" $?
 elapsed "extraction" "$start"
+
+# UNIT TESTS
+# They run beside the characterisation; one of them simulates a point on the extraction both merged and as drawn
+stage "unit tests, built and started in the background"
+unit_start=$(date +%s)
+( nice -n 5 cmake --build "$BUILD/cmake" --target ixems_tests -j 2 && \
+  IXEMS_BUILD="$(cd "$BUILD" && pwd)" nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2 ) > "$BUILD/ctest.out" 2>&1 &
+unit_pid=$!
 
 # PLAN
 stage "plan of the CI sample (allowance $ALLOWANCE_MIN min a corner, on $TT_WORKERS workers at tt and two elsewhere)"

@@ -129,7 +129,8 @@ Setup prepare(const Options& options, std::ostream& out)
         for (const auto& line : prepared.applied)
             setup.substitutions_applied.push_back(cell.name + ": " + line);
         out << "netlist " << path << " (" << prepared.subckts.size() << " subcircuits, " << prepared.applied.size()
-            << " substitutions)\n";
+            << " substitutions, " << prepared.transistors_before << " transistors merged into "
+            << prepared.transistors_after << ")\n";
 
         const std::string kit_path = setup.cells.kit_liberty(cell.name, twin);
         const liberty::Group library = liberty::parse_file(kit_path);

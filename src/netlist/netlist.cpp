@@ -1,4 +1,5 @@
 #include "netlist/netlist.hpp"
+#include "netlist/merge.hpp"
 #include "netlist/spice_text.hpp"
 #include "config/toml_file.hpp"
 
@@ -21,45 +22,6 @@ namespace ixems::netlist {
 namespace {
 
 namespace fs = std::filesystem;
-
-// SPICE number with an optional scale suffix (5.4, 17.495e-6, 1.0u, 2meg)
-bool spice_number(const std::string& text, double& value)
-{
-    if (text.empty())
-        return false;
-    const char* begin = text.c_str();
-    char* end = nullptr;
-    double number = std::strtod(begin, &end);
-    if (end == begin || !std::isfinite(number))
-        return false;
-
-    std::string suffix = lower(end);
-    for (char c : suffix)
-        if (!std::isalpha(static_cast<unsigned char>(c)))
-            return false;
-
-    double factor = 1.0;
-    if (suffix.rfind("meg", 0) == 0)
-        factor = 1e6;
-    else if (suffix.rfind("mil", 0) == 0)
-        factor = 25.4e-6;
-    else if (!suffix.empty()) {
-        switch (suffix.front()) {
-        case 't': factor = 1e12; break;
-        case 'g': factor = 1e9; break;
-        case 'k': factor = 1e3; break;
-        case 'm': factor = 1e-3; break;
-        case 'u': factor = 1e-6; break;
-        case 'n': factor = 1e-9; break;
-        case 'p': factor = 1e-12; break;
-        case 'f': factor = 1e-15; break;
-        case 'a': factor = 1e-18; break;
-        default: break;
-        }
-    }
-    value = number * factor;
-    return true;
-}
 
 // FILE READING
 std::vector<std::string> read_rows(const std::string& path, const std::string& prefix)
@@ -432,6 +394,29 @@ std::string one_line(std::string text)
     return text;
 }
 
+// A transistor line as written, with its device after substitution; it must name four nodes
+Transistor transistor_of(const Card& card, const std::string& device, const std::string& path, const std::string& where)
+{
+    Transistor transistor;
+    transistor.device = device;
+    transistor.line = card.line;
+    std::vector<std::string> positional;
+    for (const std::string& token : tokens(card.text)) {
+        std::size_t equals = token.find('=');
+        if (equals == std::string::npos)
+            positional.push_back(token);
+        else
+            transistor.params.emplace_back(lower(token.substr(0, equals)), token.substr(equals + 1));
+    }
+    if (positional.size() != 6)
+        throw InputError(at_line(path, card.line) + where + " names " + std::to_string(positional.size() - 2) +
+                         " nodes; a transistor has four (drain, gate, source, bulk)");
+    transistor.name = positional.front();
+    for (std::size_t i = 0; i < 4; ++i)
+        transistor.nodes[i] = positional[i + 1];
+    return transistor;
+}
+
 }  // namespace
 
 // SUBSTITUTION FILE
@@ -502,7 +487,7 @@ ModelBins read_model_bins(const std::string& lib_file, const std::string& sectio
 
 // PREPARATION
 Prepared prepare(const std::string& kit_spice, const std::string& cell, const std::vector<Substitution>& substitutions,
-                 const ModelBins& bins)
+                 const ModelBins& bins, Merge merge)
 {
     Kit kit = read_kit(kit_spice);
     auto top = kit.index.find(lower(cell));
@@ -566,6 +551,7 @@ Prepared prepare(const std::string& kit_spice, const std::string& cell, const st
     std::map<std::size_t, std::string> replaced_rows;      // row index -> new text
     std::map<std::size_t, std::string> notes_before_rows;  // row index -> comment row
     std::vector<std::string> misfits;
+    std::map<std::size_t, std::vector<std::pair<Transistor, const Card*>>> transistors;  // subckt -> its own
     std::map<std::string, const std::vector<Bin>*> bins_by_name;
     for (const auto& [device, list] : bins)
         bins_by_name[lower(device)] = &list;
@@ -631,6 +617,8 @@ Prepared prepare(const std::string& kit_spice, const std::string& cell, const st
                 throw InputError(at_line(kit_spice, card.line) + where + " has nf '" + instance.params["nf"] +
                                  "', which is not a positive number");
 
+            transistors[at].push_back({transistor_of(card, device, kit_spice, where), &card});
+
             bool inside = false;
             for (const Bin& bin : *known->second)
                 inside = inside || fits(bin, l, w / nf);
@@ -649,16 +637,46 @@ Prepared prepare(const std::string& kit_spice, const std::string& cell, const st
         throw InputError(message);
     }
 
+    // PARALLEL TRANSISTORS
+    std::set<std::size_t> dropped_rows;
+    for (const auto& [at, list] : transistors) {
+        std::vector<Transistor> own;
+        for (const auto& entry : list)
+            own.push_back(entry.first);
+        prepared.transistors_before += own.size();
+        prepared.transistors_after += own.size();
+        const auto groups = merge == Merge::parallel ? merge_parallel(own, kit_spice) : std::vector<MergedGroup>{};
+        for (const MergedGroup& group : groups) {
+            prepared.transistors_after -= group.members.size() - 1;
+            const Card& kept = *list[group.members.front()].second;
+            replaced_rows[kept.first] = group.text;
+            for (std::size_t i = kept.first + 1; i <= kept.last; ++i)
+                dropped_rows.insert(i);
+            for (std::size_t m = 1; m < group.members.size(); ++m) {
+                const Card& gone = *list[group.members[m]].second;
+                for (std::size_t i = gone.first; i <= gone.last; ++i)
+                    dropped_rows.insert(i);
+            }
+        }
+    }
+
     // TEXT
     std::ostringstream text;
     text << "* prepared from " << kit_spice << "\n";
     text << "* cell " << prepared.cell << "\n";
+    if (merge == Merge::parallel)
+        text << "* transistors: " << prepared.transistors_before << " as read, " << prepared.transistors_after
+             << " after merging parallel devices (m = N, areas and perimeters summed on each node)\n";
+    else
+        text << "* transistors: " << prepared.transistors_before << " as read, not merged\n";
     for (const std::string& line : prepared.applied)
         text << "* substitution " << line << "\n";
     for (std::size_t at : order) {
         const Subckt& subckt = kit.subckts[at];
         text << "\n";
         for (std::size_t i = subckt.first; i <= subckt.last; ++i) {
+            if (dropped_rows.count(i))
+                continue;
             auto note = notes_before_rows.find(i);
             if (note != notes_before_rows.end())
                 text << note->second << "\n";

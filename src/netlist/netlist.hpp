@@ -30,10 +30,14 @@ ModelBins read_model_bins(const std::string& lib_file, const std::string& sectio
 struct Prepared {
     std::string cell, text;
     std::vector<std::string> ports, applied, subckts;
+    std::size_t transistors_before = 0, transistors_after = 0;  // instances of a binned model, before and after the merge
 };
 
+// Parallel transistors are merged unless told otherwise (Merge::none serves only to compare the two)
+enum class Merge { parallel, none };
+
 Prepared prepare(const std::string& kit_spice, const std::string& cell, const std::vector<Substitution>& substitutions,
-                 const ModelBins& bins);
+                 const ModelBins& bins, Merge merge = Merge::parallel);
 
 // The cell and every subckt below it as the kit writes them, with no substitution and no bin check
 Prepared closure(const std::string& kit_spice, const std::string& cell);

@@ -1,6 +1,8 @@
 #include "netlist/spice_text.hpp"
 
 #include <cctype>
+#include <cmath>
+#include <cstdlib>
 
 namespace ixems::netlist {
 
@@ -57,6 +59,45 @@ std::vector<std::string> tokens(std::string_view text)
         result.push_back(token);
     }
     return result;
+}
+
+// SPICE number with an optional scale suffix (5.4, 17.495e-6, 1.0u, 2meg)
+bool spice_number(const std::string& text, double& value)
+{
+    if (text.empty())
+        return false;
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    double number = std::strtod(begin, &end);
+    if (end == begin || !std::isfinite(number))
+        return false;
+
+    std::string suffix = lower(end);
+    for (char c : suffix)
+        if (!std::isalpha(static_cast<unsigned char>(c)))
+            return false;
+
+    double factor = 1.0;
+    if (suffix.rfind("meg", 0) == 0)
+        factor = 1e6;
+    else if (suffix.rfind("mil", 0) == 0)
+        factor = 25.4e-6;
+    else if (!suffix.empty()) {
+        switch (suffix.front()) {
+        case 't': factor = 1e12; break;
+        case 'g': factor = 1e9; break;
+        case 'k': factor = 1e3; break;
+        case 'm': factor = 1e-3; break;
+        case 'u': factor = 1e-6; break;
+        case 'n': factor = 1e-9; break;
+        case 'p': factor = 1e-12; break;
+        case 'f': factor = 1e-15; break;
+        case 'a': factor = 1e-18; break;
+        default: break;
+        }
+    }
+    value = number * factor;
+    return true;
 }
 
 }  // namespace ixems::netlist

@@ -2,6 +2,7 @@
 
 #include "support.hpp"
 
+#include <cmath>
 #include <cstdlib>
 #include <string>
 
@@ -10,6 +11,7 @@
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
 #include "flow/refine.hpp"
+#include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
 
 using namespace ixems;
@@ -207,4 +209,88 @@ TEST(FlowRefinement, SmallerAxisSplitFromHalfTheLarger)
     EXPECT_TRUE(over.second);
     EXPECT_FALSE(under.first);
     EXPECT_TRUE(under.second);
+}
+
+// KIT MEDIAN AT EACH CORNER'S OWN PIN CAPACITANCE
+
+namespace {
+
+// Two kit twins whose PAD pins differ (1.117 pF at tt, 1.163 pF at ss); each table is a plane in the
+// slew and the external load, 1 + 0.5 L + 0.2 s at tt and 2 + 0.8 L + 0.3 s at ss, indexed by the
+// external load plus that corner's pin
+struct TwinCase {
+    flow::Setup setup;
+    flow::SampleArc entry;
+    liberty::Group ours_library;
+
+    TwinCase()
+    {
+        setup.cells.path = "cells.toml";
+        setup.cells.kit_liberty_pattern = test::kSource + "/tests/cases/flow/kit_twins/kit_{cell}_{twin}.lib";
+        config::Cell cell;
+        cell.name = "pad";
+        cell.extracted = "pad.spice";
+        cell.line = 1;
+        setup.cells.cells.push_back(cell);
+        entry.arc.cell = "pad";
+        entry.arc.input_pin = "OUT";
+        entry.arc.output_pin = "PAD";
+        entry.arc.timing_type = "combinational";
+        ours_library = liberty::parse_text("library (ours) { cell (pad) { pin (PAD) { direction : inout; } } }", "ours");
+    }
+
+    static config::Corner corner(const std::string& twin)
+    {
+        config::Corner corner;
+        corner.name = twin;
+        corner.twin = twin;
+        return corner;
+    }
+
+    // Our table on its own external-load grid, none of whose columns is a kit point
+    static liberty::Arc ours(double a, double b, double c)
+    {
+        liberty::Arc arc;
+        liberty::Table& t = arc.tables["cell_rise"];
+        t.index_1 = {0.05, 1.2};
+        t.index_2 = {0.0, 5.0, 12.0};
+        for (double s : t.index_1) {
+            t.values.emplace_back();
+            for (double l : t.index_2)
+                t.values.back().push_back(a + b * l + c * s);
+        }
+        return arc;
+    }
+
+    double median(const std::string& twin, const liberty::Arc& arc)
+    {
+        const auto figures = flow::kit_median_figures(setup, entry, corner(twin), ours_library, arc, twin);
+        EXPECT_EQ(figures.size(), 1u);
+        return figures.empty() ? NAN : figures.front().value;
+    }
+};
+
+}  // namespace
+
+TEST(FlowKitLoad, EachCornerReadsTheKitAtItsOwnPinCapacitance)
+{
+    TwinCase twins;
+    const liberty::Arc tt = TwinCase::ours(1.0, 0.5, 0.2);
+    const liberty::Arc ss = TwinCase::ours(2.0, 0.8, 0.3);
+    EXPECT_NEAR(twins.median("tt", tt), 0.0, 1e-6);
+    EXPECT_NEAR(twins.median("ss", ss), 0.0, 1e-6);
+
+    // The offset dropped: ours read at the kit's whole-net number
+    liberty::Arc dropped = tt;
+    for (double& load : dropped.tables["cell_rise"].index_2)
+        load -= 1.117;
+    EXPECT_GT(twins.median("tt", dropped), 5.0);
+
+    // The other corner's pin: 46 fF too little at ss and too much at tt, in both orders
+    EXPECT_GT(check::kit_median(flow::at_external_load(ss, 1.117, 0.0), *liberty::find_arc(
+        liberty::parse_file(twins.setup.cells.kit_liberty("pad", "ss")), "pad", "PAD", "OUT", "combinational", ""),
+        10.0, "ss").by_class.front().value, 0.3);
+    EXPECT_GT(check::kit_median(flow::at_external_load(tt, 1.163, 0.0), *liberty::find_arc(
+        liberty::parse_file(twins.setup.cells.kit_liberty("pad", "tt")), "pad", "PAD", "OUT", "combinational", ""),
+        10.0, "tt").by_class.front().value, 0.3);
 }

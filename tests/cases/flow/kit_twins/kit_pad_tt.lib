@@ -1,0 +1,26 @@
+library (pads_tt) {
+  delay_model : table_lookup;
+  lu_table_template (delay_2x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 1.0");
+    index_2 ("1.127, 3.117, 11.117");
+  }
+  cell (pad) {
+    pin (OUT) { direction : input; capacitance : 0.002; }
+    pin (PAD) {
+      direction : inout;
+      capacitance : 1.117;
+      function : "OUT";
+      timing () {
+        related_pin : "OUT";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_2x3) {
+          values ("1.025, 2.02, 6.02", \
+                  "1.205, 2.2, 6.2");
+        }
+      }
+    }
+  }
+}
