@@ -156,3 +156,38 @@ The second review read the revised plan: every model on the extracted layout, DC
      - medium
      - The row names the run that measured it, and the note Liberty characterisation of the pads keeps the probe that separated junctions from wiring. No library is written from the plain netlists, and no wider bound is taken.
      - the ixems:liberty:plain_netlists row of signoff/pending and the section "Why the extracted layout" of Liberty characterisation of the pads.
+
+Third round
+-----------
+
+The third review read the plan after the merged netlist, the PAD capacitance that is not written and the CI budget from the run at f361404.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - The plan said that the kit median reads the kit at our external load; the kit indexes its PAD tables by the whole net, so the offset alone costs 2.8% to 10% before any real error.
+     - high
+     - The kit's point at index X is compared with ours at X less the kit's PAD capacitance of that corner, and the load axis of every PAD table starts at the kit's smallest external load (0.01 pF).
+     - FlowKitLoad.EachCornerReadsTheKitAtItsOwnPinCapacitance (two kit twins at 1.117 pF and 1.163 pF, where dropping the offset or taking the other corner's fails), FlowKitLoad.ShiftedTablesMatchAKitThatIncludesItsPin, and the kit-median figures of ``ixems check`` in ``make check``, whose detail names the pin capacitance used at each corner.
+   * - R22
+     - The budget counted more parallel decks than a two-core machine has, and the IBIS fault copies would simulate every IBIS deck again if they started before the IBIS decks were cached.
+     - high
+     - The note CI budget states the assumption, gives the two-core estimate from each stage's CPU time and the order that each run saw, and the sample is cut before a change of machine, never a check.
+     - the note CI budget, written from the clean-clone run that it names (stage table with CPU times, two-core estimate, and the times at which the IBIS model ended and signoff's faults check began).
+   * - R23
+     - xres4v2 in the gpiov2 library would stretch signoff's logic step to about 745 ns and its walk past the time-out.
+     - high
+     - xres4v2 gets its own library files and signoff configuration, after a probe of its rate, one arc point and signoff's logic walk at ss.
+     - not built yet: waits for xres4v2 (ixems:cells:xres4v2).
+   * - R24
+     - With no PAD capacitance in the library, OpenSTA puts none of the receiving gpiov2 on the board net, about 7% of a 5 ns path.
+     - medium
+     - sta/timed_path.tcl adds the receiving pad's measured PAD capacitance at that corner to the board net's set_load, and the README says so.
+     - not built yet: waits for the timed paths (ixems:sta:timed_paths).

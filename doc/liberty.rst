@@ -6,7 +6,7 @@ This note covers how the OUT to PAD and enable tables of sky130_fd_io__top_gpiov
 Flow
 ----
 
-``make extract`` writes the layout-match schematic (``ixems lvs-schematic``) and runs ``signoff extract signoff/extract.toml CELL``, which extracts the kit's GDS with Magic (C only) and writes build/extracted/CELL.spice. ``ixems characterise`` applies netlist/substitutions.toml to that file and writes build/netlist/CELL.spice, which is also the ``netlist`` that signoff simulates. It then fills decks/arc.sp for every point of the sample's grid and runs the decks through the pool and the cache.
+``make extract`` writes the layout-match schematic (``ixems lvs-schematic``) and runs ``signoff extract signoff/extract.toml CELL``, which extracts the kit's GDS with Magic (C only) and writes build/extracted/CELL.spice. ``ixems characterise`` applies netlist/substitutions.toml to that file, merges its parallel transistors (below) and writes build/netlist/CELL.spice, which is also the ``netlist`` that signoff simulates. It then fills decks/arc.sp for every point of the sample's grid and runs the decks through the pool and the cache.
 
 Each load is one transient. The power-up pins rise at 1 ns and 2 ns, and the input then walks every input transition of that load in turn: it rises, falls once the output has settled, and rises again for the next transition. The four measures of each point (cell_rise, cell_fall, rise_transition, fall_transition) are taken at the thresholds of the kit's Liberty header, on each pin's own rail (OUT on VCCHIB, PAD on VDDIO). The input is a straight ramp whose 20% to 80% time is the table's input transition. Loading the models and the netlist is paid once a deck, and the power-up once a load, where the first release paid both for every point.
 
@@ -104,6 +104,43 @@ A probe on one point (0.01 ns, 1.18 pF, tt) separated the two causes:
 The kit's own Liberty states 1.117 pF for PAD. The junctions account for about 0.35 ns of the delay and the wiring for about 1.0 ns, so no estimate of diffusion geometry alone closes the gap. The extraction takes about 30 s, and its transients run about 2.2 times slower than the schematic's (175 s against 79 s of one core for a three-point deck). The specification's limit for extracted netlists, a 10% median, applies.
 
 The extractor's match needs 190 edits to the kit's closure (netlist/layout_match.toml, made by tools/layout_match.py). They give 184 metal shorting resistors and the three hold-block shorts the sizes drawn in the layout, give the two ESD devices their drawn width of 5.57 um, and open the end of RI8 that the layout leaves unconnected. None of them changes how the circuit behaves, and the LVS schematic is never simulated.
+
+Parallel transistors
+--------------------
+
+Magic writes every finger of a wide transistor as a device of its own, so the extraction of gpiov2 holds 1,799 transistors (and 45 resistors beside 11,237 capacitors), many of them the same device repeated: the pull-up segment between PAD and VDDIO on pu_h_n[3] alone is 18 fingers of W = 5 um and L = 0.6 um. The netlist preparation writes each group of parallel transistors as one line with m = N. A group shares the model, the gate and bulk nodes, the unordered pair of drain and source nodes and every instance parameter except ad, as, pd, ps and m. The merged line carries, on each of its two nodes, the sum of the group's areas and perimeters on that node (weighted by each device's own m) divided by N, so a finger drawn with drain and source the other way round puts its ad on the other node. BSIM4's junction charge and current are linear in area and perimeter, and m scales every current and charge of the device, so the circuit is the same.
+
+Two cases are kept exact by leaving devices apart. BSIM4 subtracts the gate edge from a perimeter and clamps the result at zero, so fingers whose areas differ are summed only where every perimeter is at least the width; otherwise only fingers of one geometry are merged. A device whose drain and source are one node is merged only with devices of its own geometry. The prepared netlist's header gives the count before and after: 1,799 transistors became 961 lines, and the 1,006 device lines of the prepared netlist include the 45 resistors, against 1,844 before. The 112 fingers of the output stage (g5v0d10v5 devices with PAD at their drain or source) are now 17 lines.
+
+The ctest case FlowMerge.OnePointAgreesWithTheUnmergedNetlist runs one OUT to PAD point (0.01 ns, 1.18 pF, tt) on the extraction merged and as drawn, side by side, and holds the four measures to 0.1%. On the code of commit 55e3558 they differed by at most 0.008% (cell_fall 3.87927 ns against 3.87896 ns), and the point took 30.6 s of one core against 45.8 s. A merge that kept the summed areas and perimeters on a line of m = N, N times too much junction, moved the point at 0.01 ns and 0.01 pF from 3.170 ns to 4.762 ns (cell_rise) and from 3.570 ns to 4.928 ns (cell_fall) in a run on the code of that commit, so the case catches such a fault many times over.
+
+The CI libraries of the clean-clone run at f361404 (results/ before this change) were built again on the merged netlist, on their own grids, by ``ixems characterise`` of each corner on the code of commit 55e3558. ``python3 tools/table_moves.py`` gave the largest change of any entry per table class:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner (entries)
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - tt (15)
+     - 0.0021%
+     - 0.0691%
+     - 0.0031%
+     - 0.0085%
+   * - ss (10)
+     - 0.0865%
+     - 0.0438%
+     - 0.0178%
+     - 0.0016%
+   * - cold (15)
+     - 0.0487%
+     - 0.1353%
+     - 0.0365%
+     - 0.0038%
+
+These are the size of the time-step differences of two runs of one circuit, far inside the 5% between points.
 
 The kit's load convention
 -------------------------

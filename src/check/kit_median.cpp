@@ -13,12 +13,14 @@ namespace ixems::check {
 namespace {
 
 
-// A relative margin of 1e-9 keeps an entry on the kit's end value inside despite rounding.
+// The kit prints its indices to six significant digits, so its PAD index less its pin capacitance
+// lands up to about 1e-5 of the axis off the external load it stands for (15.5797 - 1.117215 is
+// 14.462485 against the 14.46245 of its power tables); such a point still counts as inside.
 bool inside(const std::vector<double>& axis, double x)
 {
     if (axis.size() <= 1)
         return true;
-    double tolerance = 1e-9 * std::max(std::fabs(axis.front()), std::fabs(axis.back()));
+    double tolerance = 1e-5 * std::max(std::fabs(axis.front()), std::fabs(axis.back()));
     return x >= axis.front() - tolerance && x <= axis.back() + tolerance;
 }
 

@@ -84,6 +84,13 @@ std::vector<Request> ArcBuild::requests() const
     return wanted;
 }
 
+void ArcBuild::leave_out_for_kit(const std::string& reason)
+{
+    result_.reason = reason;
+    result_.built = false;
+    result_.kit_miss = true;
+}
+
 void ArcBuild::fail(const std::string& reason, const std::vector<std::string>& failures)
 {
     result_.reason = reason;

@@ -29,6 +29,7 @@ struct ArcResult {
     std::string cell, corner, arc;
     bool built = false;
     std::string reason;                         // why it was left out
+    bool kit_miss = false;                      // left out because a table missed the kit's median
     std::vector<double> slews, loads;
     std::map<std::string, liberty::Table> tables;
     std::vector<Point> refinement;              // centres that were run
@@ -61,6 +62,7 @@ public:
 
     const ArcResult& result() const { return result_; }
     const CellContext& context() const { return context_; }
+    void leave_out_for_kit(const std::string& reason);   // a built arc whose tables miss the kit's medians
     const SampleArc& entry() const { return entry_; }
 
 private:

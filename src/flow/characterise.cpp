@@ -17,6 +17,7 @@
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
 #include "flow/ibis.hpp"
+#include "flow/checks.hpp"
 #include "flow/library.hpp"
 #include "flow/refine.hpp"
 #include "liberty/parser.hpp"
@@ -225,6 +226,19 @@ ArcDeckInput recorded_input(const std::string& record_path, const SampleArc& ent
     if (!(input.pace > 0))
         throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + " has no positive pace");
     return input;
+}
+
+std::string recorded_kit_miss(const std::string& record_path, const SampleArc& entry, const std::string& corner)
+{
+    nlohmann::json record;
+    const auto& item = record_item(record_path, entry, corner, record);
+    if (item.value("left_out", "") != "kit median")
+        return "";
+    const std::string reason = item.value("reason", "");
+    if (reason.empty())
+        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner +
+                         " is left out for the kit median with no reason");
+    return reason;
 }
 
 std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
@@ -482,6 +496,29 @@ int characterise(const Options& options, std::ostream& out)
          ++stage)
         run_stage(builds, options, cache, out, tally, stage);
 
+    // KIT SCREEN
+    // An arc whose tables miss the kit's medians is left out of the written library and listed;
+    // the check then reads the library, and the pending list, as written
+    for (auto& build : builds) {
+        const ArcResult& result = build.result();
+        const config::Corner& corner = setup.corners.corner(result.corner);
+        if (!result.built || corner.twin.empty())
+            continue;
+        liberty::Arc arc;
+        arc.tables = result.tables;
+        const std::string label = result.cell + "/" + result.corner + "/" + result.arc;
+        const auto figures = kit_unwritten_median_figures(setup, build.entry(), corner, arc, label);
+        const std::string misses = kit_misses(figures);
+        if (misses.empty())
+            continue;
+        std::ostringstream within;
+        for (const auto& figure : figures)
+            if (figure.applicable && figure.pass)
+                within << (within.tellp() > 0 ? ", " : "; within the limit: ") << figure.name.substr(label.size() + 1)
+                       << " " << std::setprecision(3) << figure.value << " %";
+        build.leave_out_for_kit("misses the kit's medians: " + misses + within.str());
+    }
+
     // LIBRARIES
     bool all_built = true;
     for (const auto& corner : setup.corners.corners) {
@@ -497,13 +534,20 @@ int characterise(const Options& options, std::ostream& out)
             std::vector<BuiltArc> built;
             for (const ArcBuild* build : arcs)
                 built.push_back({&build->entry().arc, &build->result()});
-            liberty::CellModel model = cell_model(context, built);
-            for (const auto& line : setup.substitutions_applied)
-                model.comments.push_back("netlist substitution: " + line);
             const fs::path lib_path = fs::path(options.build) / "lib" / corner.name / (cell.name + ".lib");
-            write_checked(lib_path, liberty::write_library(cell.name + "_ixems_" + corner.name, context.conventions,
-                                                           corner_info(corner, setup.corners, cell), {model}));
-            out << "wrote " << lib_path.string() << (corner.extrapolated ? " (extrapolated corner)" : "") << "\n";
+            if (std::none_of(arcs.begin(), arcs.end(), [](const ArcBuild* b) { return b->result().built; })) {
+                // A library without an arc would leave paths through the pad untimed without a word
+                std::error_code ignored;
+                fs::remove(lib_path, ignored);
+                out << "no library of " << cell.name << " at " << corner.name << ": no arc is built\n";
+            } else {
+                liberty::CellModel model = cell_model(context, built);
+                for (const auto& line : setup.substitutions_applied)
+                    model.comments.push_back("netlist substitution: " + line);
+                write_checked(lib_path, liberty::write_library(cell.name + "_ixems_" + corner.name, context.conventions,
+                                                               corner_info(corner, setup.corners, cell), {model}));
+                out << "wrote " << lib_path.string() << (corner.extrapolated ? " (extrapolated corner)" : "") << "\n";
+            }
 
             for (const ArcBuild* build : arcs) {
                 const ArcResult& result = build->result();
@@ -517,7 +561,7 @@ int characterise(const Options& options, std::ostream& out)
                     out << "\n";
                 }
                 if (!result.built) {
-                    all_built = false;
+                    all_built = all_built && result.kit_miss;
                     out << "left out: " << result.arc << " of " << result.cell << " at " << result.corner << ": "
                         << result.reason << "\n";
                 }

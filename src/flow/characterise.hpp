@@ -23,6 +23,7 @@ struct Options {
     std::string layout_match = "netlist/layout_match.toml";
     std::string decks = "decks";
     std::string build = "build";
+    std::string pending = "signoff/pending";
     std::string only_corner;            // empty: every corner of the sample
     std::string write_decks;            // plan: a folder to write every planned deck into, for reading
     double bound_ns = 700.0;            // the most one deck may simulate (one 551 pF point at ss is about 610)
@@ -60,6 +61,9 @@ int list_corners(const Options& options, std::ostream& out);
 // The side levels and pace that an arc's tables were run at, from build/lib/arcs.json, so that
 // direct runs of the checks hold the same conditions
 ArcDeckInput recorded_input(const std::string& record_path, const SampleArc& entry, const std::string& corner);
+
+// Why the builder left an arc out for missing the kit's medians, from its record; empty when it did not
+std::string recorded_kit_miss(const std::string& record_path, const SampleArc& entry, const std::string& corner);
 std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
                                        const std::string& corner);
 

@@ -86,9 +86,13 @@ std::string corner_flag(const config::Corner& corner, const config::CornerFile& 
     return text.str();
 }
 
-std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleArc& entry,
-                                              const config::Corner& corner, const liberty::Group& ours_library,
-                                              const liberty::Arc& ours, const std::string& label)
+namespace {
+
+// ours_library is the written library that gives our pin capacitance, or null for tables not written,
+// whose pin carries none
+std::vector<check::Figure> kit_median_of(const Setup& setup, const SampleArc& entry, const config::Corner& corner,
+                                         const liberty::Group* ours_library, const liberty::Arc& ours,
+                                         const std::string& label)
 {
     if (corner.twin.empty())
         return {check::not_applicable(label + " kit median", "the kit ships no Liberty at corner " + corner.name +
@@ -107,8 +111,9 @@ std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleAr
         // compared at one external load.
         const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
         // Our library does not write the PAD capacitance yet (signoff/pending), so a missing one counts as 0
-        const double our_pin =
-            pin_capacitance(ours_library, entry.arc.cell, entry.arc.output_pin, "our library", false);
+        const double our_pin = ours_library ? pin_capacitance(*ours_library, entry.arc.cell, entry.arc.output_pin,
+                                                              "our library", false)
+                                            : 0.0;
         const liberty::Arc shifted = at_external_load(ours, kit_pin, our_pin);
         const bool extracted = !setup.cells.cell(entry.arc.cell).extracted.empty();
         auto median =
@@ -130,6 +135,56 @@ std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleAr
         failed.detail = std::string("cannot be compared: ") + error.what();
         return {failed};
     }
+}
+
+}  // namespace
+
+std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleArc& entry,
+                                              const config::Corner& corner, const liberty::Group& ours_library,
+                                              const liberty::Arc& ours, const std::string& label)
+{
+    return kit_median_of(setup, entry, corner, &ours_library, ours, label);
+}
+
+std::vector<check::Figure> kit_unwritten_median_figures(const Setup& setup, const SampleArc& entry,
+                                                        const config::Corner& corner, const liberty::Arc& ours,
+                                                        const std::string& label)
+{
+    return kit_median_of(setup, entry, corner, nullptr, ours, label);
+}
+
+std::string kit_misses(const std::vector<check::Figure>& figures)
+{
+    std::ostringstream misses;
+    for (const auto& figure : figures) {
+        if (!figure.applicable || figure.pass)
+            continue;
+        misses << (misses.tellp() > 0 ? "; " : "") << figure.name << " " << figure.value << " % (limit "
+               << figure.limit << " %), " << figure.detail;
+    }
+    return misses.str();
+}
+
+std::string pending_row_for(const std::string& pending_path, const std::string& arc, const std::string& corner,
+                            bool library_written)
+{
+    std::ifstream pending(pending_path);
+    if (!pending)
+        throw InputError(pending_path + ": cannot be read");
+    const std::string corner_key = ":liberty:" + corner + "/present";
+    const std::string arc_key = "ixems:liberty:" + arc + "/" + corner;
+    std::string line;
+    while (std::getline(pending, line)) {
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key))
+            continue;
+        const bool names_corner = key.size() > corner_key.size() &&
+                                  key.compare(key.size() - corner_key.size(), corner_key.size(), corner_key) == 0;
+        if (library_written ? key == arc_key : names_corner)
+            return key;
+    }
+    return "";
 }
 
 int run_checks(const Options& options, std::ostream& out)
@@ -158,6 +213,25 @@ int run_checks(const Options& options, std::ostream& out)
             const std::string label = entry.arc.cell + "/" + corner_name + "/" + entry.arc.name;
             const std::string flag = corner_flag(corner, setup.corners);
             const fs::path lib_path = fs::path(options.build) / "lib" / corner_name / (entry.arc.cell + ".lib");
+
+            // LEFT OUT FOR THE KIT MEDIAN
+            // The builder wrote no tables of this arc; it must stand on the pending list by name
+            const std::string kit_miss = recorded_kit_miss(record_path(options.build, corner_name), entry, corner_name);
+            if (!kit_miss.empty()) {
+                const bool written = fs::exists(lib_path);
+                const std::string row = pending_row_for(options.pending, entry.arc.name, corner_name, written);
+                check::Figure listed;
+                listed.name = label + "/listed";
+                listed.unit = "rows missing";
+                listed.limit = 0;
+                listed.value = row.empty() ? 1 : 0;
+                listed.pass = !row.empty();
+                listed.detail = "left out of the library: " + kit_miss + "; " +
+                                (row.empty() ? "no row of " + options.pending + " names it"
+                                             : "listed as " + row + " in " + options.pending);
+                required.push_back(with_flag({listed}, flag).front());
+                continue;
+            }
 
             // REQUIRED ARC
             std::optional<liberty::Group> library;

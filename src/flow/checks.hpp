@@ -25,6 +25,20 @@ std::string corner_flag(const config::Corner& corner, const config::CornerFile& 
 std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleArc& entry,
                                               const config::Corner& corner, const liberty::Group& ours_library,
                                               const liberty::Arc& ours, const std::string& label);
+// The same for tables not yet written, whose output pin will carry no capacitance
+std::vector<check::Figure> kit_unwritten_median_figures(const Setup& setup, const SampleArc& entry,
+                                                        const config::Corner& corner, const liberty::Arc& ours,
+                                                        const std::string& label);
+
+// Each failed figure with its value, limit and detail, joined; empty when every figure passed or had
+// nothing to judge
+std::string kit_misses(const std::vector<check::Figure>& figures);
+
+// The key of the signoff/pending row that must list an arc left out for missing the kit's medians:
+// NAME:liberty:CORNER/present where no library is written at that corner, else
+// ixems:liberty:ARC/CORNER; empty when pending holds no such row
+std::string pending_row_for(const std::string& pending_path, const std::string& arc, const std::string& corner,
+                            bool library_written);
 
 // Reads the written libraries and holds them against the kit and against fresh direct runs
 int run_checks(const Options& options, std::ostream& out);

@@ -82,6 +82,8 @@ nlohmann::json record_of(const ArcResult& result)
     item["arc"] = result.arc;
     item["built"] = result.built;
     item["reason"] = result.reason;
+    if (result.kit_miss)
+        item["left_out"] = "kit median";
     item["slews"] = result.slews;
     item["loads"] = result.loads;
     item["passes"] = result.passes;

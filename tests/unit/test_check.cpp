@@ -227,6 +227,24 @@ TEST(CheckKitMedian, NoEntryInsideRangeThrows)
     EXPECT_TRUE(has(message, "no kit point")) << message;
 }
 
+// The kit's six printed digits put its end columns a few 1e-5 pF past ours; a point 1e-3 of the
+// axis past our end stays outside
+TEST(CheckKitMedian, KitIndexRoundedJustPastOurEndCounts)
+{
+    Table kit = kit_table();
+    kit.index_2 = {1.0 - 5e-6, 4.0, 16.0 + 1e-4};
+    auto result = kit_median(arc_with("cell_rise", ours_with_errors(std::vector<double>(9, 0.1))),
+                             arc_with("cell_rise", kit), 25, "PAD");
+    EXPECT_TRUE(result.skipped.empty());
+    EXPECT_TRUE(has(result.by_class[0].detail, "9 kit points inside")) << result.by_class[0].detail;
+
+    kit.index_2 = {1.0, 4.0, 16.016};
+    result = kit_median(arc_with("cell_rise", ours_with_errors(std::vector<double>(9, 0.1))),
+                        arc_with("cell_rise", kit), 25, "PAD");
+    EXPECT_EQ(result.skipped.size(), 3u);
+    EXPECT_TRUE(has(result.by_class[0].detail, "6 kit points inside")) << result.by_class[0].detail;
+}
+
 TEST(CheckKitMedian, ZeroKitValueThrows)
 {
     Table kit = kit_table();

@@ -141,12 +141,12 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(entry.arc.when, "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW");
     EXPECT_EQ(entry.corners, std::vector<std::string>{"tt"});
     EXPECT_EQ(entry.side_pins, std::vector<std::string>{"INP_DIS"});
-    EXPECT_EQ(entry.slews, (std::vector<double>{0.01, 0.76, 1.5}));
-    EXPECT_EQ(entry.loads, (std::vector<double>{1.18, 3.46, 6.495, 9.53, 15.6}));
-    EXPECT_EQ(entry.line, 5);
+    EXPECT_EQ(entry.slews, (std::vector<double>{0.01, 0.385, 0.76, 1.13, 1.5}));
+    EXPECT_EQ(entry.loads, (std::vector<double>{0.01, 1.177604, 2.345208, 8.403829, 14.46245}));
+    EXPECT_EQ(entry.line, 9);
     EXPECT_TRUE(entry.arc.data_pin.empty());
     EXPECT_EQ(sample.arcs[1].corners, (std::vector<std::string>{"ss"}));
-    EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 1.5}));
+    EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 0.755, 1.5}));
     EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"cold"}));
     EXPECT_EQ(sample.arcs[2].slews, entry.slews);
     ASSERT_EQ(sample.logic.size(), 1u);

@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <string>
 
 #include "check/kit_median.hpp"
@@ -293,4 +294,49 @@ TEST(FlowKitLoad, EachCornerReadsTheKitAtItsOwnPinCapacitance)
     EXPECT_GT(check::kit_median(flow::at_external_load(tt, 1.163, 0.0), *liberty::find_arc(
         liberty::parse_file(twins.setup.cells.kit_liberty("pad", "tt")), "pad", "PAD", "OUT", "combinational", ""),
         10.0, "tt").by_class.front().value, 0.3);
+}
+
+// ARCS LEFT OUT FOR THE KIT MEDIAN
+
+TEST(FlowKitMiss, OnlyFailedFiguresAreListedInEitherOrder)
+{
+    check::Figure pass, miss, none;
+    pass.name = "pad/tt/out cell_rise";
+    pass.value = 9.99;
+    pass.limit = 10;
+    pass.pass = true;
+    miss.name = "pad/tt/out fall_transition";
+    miss.value = 10.01;
+    miss.limit = 10;
+    miss.pass = false;
+    miss.detail = "median over 35 kit points";
+    none = check::not_applicable("pad/cold/out kit median", "no twin");
+    EXPECT_EQ(flow::kit_misses({pass, none}), "");
+    const std::string one = flow::kit_misses({pass, miss, none});
+    EXPECT_EQ(one, "pad/tt/out fall_transition 10.01 % (limit 10 %), median over 35 kit points");
+    EXPECT_EQ(flow::kit_misses({miss, pass}), one);
+
+    // A kit that could not be read leaves a failed figure, which is a miss too
+    check::Figure unread = miss;
+    unread.value = NAN;
+    unread.detail = "cannot be compared";
+    EXPECT_TRUE(test::has(flow::kit_misses({unread}), "cannot be compared"));
+}
+
+TEST(FlowKitMiss, PendingRowNamesTheCornerOrTheArc)
+{
+    const auto folder = test::fresh_folder("kit_miss");
+    const std::string pending = (folder / "pending").string();
+    std::ofstream(pending) << "pads:liberty:ff/present          left out\n"
+                              "pads:liberty:tt/present          left out: fall_transition 14.1%\n"
+                              "ixems:liberty:out_pad_fast/ss    left out\n"
+                              "\n";
+    EXPECT_EQ(flow::pending_row_for(pending, "out_pad_fast", "tt", false), "pads:liberty:tt/present");
+    EXPECT_EQ(flow::pending_row_for(pending, "out_pad_fast", "ss", true), "ixems:liberty:out_pad_fast/ss");
+    // a written library needs the arc's own row, and a corner left out its corner's row
+    EXPECT_EQ(flow::pending_row_for(pending, "out_pad_fast", "tt", true), "");
+    EXPECT_EQ(flow::pending_row_for(pending, "out_pad_fast", "ss", false), "");
+    EXPECT_EQ(flow::pending_row_for(pending, "out_pad_fast", "cold", false), "");
+    EXPECT_EQ(flow::pending_row_for(pending, "enable", "ss", true), "");
+    EXPECT_THROW(flow::pending_row_for((folder / "nothing").string(), "out_pad_fast", "tt", false), InputError);
 }
