@@ -38,7 +38,7 @@ The ``when`` of each arc keeps the kit's form, which does not name INP_DIS, beca
 Corners
 -------
 
-The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). The ff tables were built and missed the kit's ff_n40C_1v95_5v50 medians by more than the limit (cell_rise 10.4%, cell_fall 14.0%, rise_transition 22.2%, fall_transition 22.0% at the kit's 14 points inside our table, in the clean-clone run at 130036b), while their unseen points held within 2.1%, so the method reproduces our own runs there but our runs and the kit's disagree at 5.5 V. No ff library is written, and the corner stands on signoff/pending with these figures. A probe separated part of the gap. Four points of the ff grid (0.01 and 1.5 ns, 1.18 and 15.6 pF, decks written by ``ixems plan --write-decks`` at 7c7907b and run on their own, outside the pool) were run once with the combined models and once with the original micro-binned models of libs.tech/ngspice, and compared with the kit at the same points:
+The Liberty corners are tt, ss and ff, which have the kit's shipped twins, and the extra cold corner (ff models at -55 C, VDDIO 3.6 V). Of these, only the cold library is written today: tt and ss miss the kit's medians at the small loads (The kit's load convention, below), and ff missed them on the earlier grid. The ff tables were built and missed the kit's ff_n40C_1v95_5v50 medians by more than the limit (cell_rise 10.4%, cell_fall 14.0%, rise_transition 22.2%, fall_transition 22.0% at the kit's 14 points inside our table, in the clean-clone run at 130036b), while their unseen points held within 2.1%, so the method reproduces our own runs there but our runs and the kit's disagree at 5.5 V. No ff library is written, and the corner stands on signoff/pending with these figures. A probe separated part of the gap. Four points of the ff grid (0.01 and 1.5 ns, 1.18 and 15.6 pF, decks written by ``ixems plan --write-decks`` at 7c7907b and run on their own, outside the pool) were run once with the combined models and once with the original micro-binned models of libs.tech/ngspice, and compared with the kit at the same points:
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,13 @@ The kit indexes its PAD tables by the whole net capacitance, its own 1.117 pF pi
 
 Writing the PAD capacitance would make our index the whole net capacitance too, and signoff cannot judge such tables: its arcs check drives the index itself as PAD's load. On a probe library at tt whose PAD tables were indexed 2.0 pF higher and whose PAD had a capacitance of 2.0 pF, its deck loaded PAD with 5.46 pF at the index 5.46 pF (``alter cload_pad = 5.46e-12``), where the table means 3.46 pF outside the pin, so every PAD table would be compared with a run about 2 pF heavier. A missed delay or slew cannot stand on signoff/pending for kind models, so the capacitance is left out, and the row ixems:liberty:pad_capacitance gives the reason. The pad's capacitance with the driver off is measured all the same: C_comp of the IBIS model at tt is 1.957 pF by the AC method and 2.010 pF by charge over swing (the note IBIS buffer model), against the kit's 1.117 pF, which leaves out the extraction's wiring.
 
-The kit median is taken at the kit's own grid points that lie inside our table, with our table looked up there by the same bilinear lookup that OpenSTA uses. The kit's table holds data only at its grid points, and its straight line across a coarse interval (16.7 pF to 91.4 pF, say) is off by itself, so our points are never compared with it. Each figure gives the count of kit points compared and the kit index values that fall outside our table. On the CI grid of 1.18 pF to 15.6 pF of external load, 14 kit points a class are compared (two load columns at every input transition), and the kit's columns at 1.13, 1.18, 1.50, 90.3 and 551 pF lie outside.
+The kit median is taken at the kit's own grid points that lie inside our table, with our table looked up there by the same bilinear lookup that OpenSTA uses. The kit's table holds data only at its grid points, and its straight line across a coarse interval (16.7 pF to 91.4 pF, say) is off by itself, so our points are never compared with it. Each figure gives the count of kit points compared and the kit index values that fall outside our table. The kit prints its indices to six significant digits, so its index less its pin capacitance can land a few 1e-5 pF past the external load it stands for (15.5797 less 1.117215 is 14.462485, where its power tables give 14.46245); a kit point within 1e-5 of our axis's size past an end counts as inside.
+
+Our load axis is the kit's own external one: the kit's PAD index less its PAD capacitance, which is the index of its power tables at every corner (0.01, 0.0617, 0.380, 2.345, 14.46, 89.19 and 550 pF). The CI grids run from 0.01 pF to 14.46 pF with the columns that refinement added between them, so the kit's five smallest columns lie inside and 35 kit points a class are compared. On the earlier CI grid, 1.18 pF to 15.6 pF, only the kit's 3.46 and 15.58 pF columns were inside (14 points), and signoff's logic step, which reads each table at 2 fF, stood on an extrapolation from 1.18 pF.
+
+With the small loads compared, two table classes miss the 10% limit. At tt our fall_transition lies 13.9% to 14.8% above the kit's at every kit point from 0.01 pF to 2.35 pF (median 14.1% over the 35 points, against 8.0% over the 14 points of the earlier grid), and at ss our rise_transition lies 11% to 13% below the kit's up to 0.38 pF (median 11.9%, against 8.9%). The other classes hold: at tt cell_rise 2.31%, cell_fall 7.29% and rise_transition 2.68%, at ss cell_rise 6.66%, cell_fall 2.87% and fall_transition 1.02%. The unseen points of the same tables held within 1.2% at tt and 1.9% at ss, so the tables reproduce this netlist and the disagreement lies between the netlist and the kit's tables. The misses run opposite ways at the two corners, so no single extra capacitance on PAD explains them, and the cause is open.
+
+``ixems characterise`` therefore compares each arc's final tables with the kit's, with the same code as the check, before it writes the library. An arc with a table class over the limit is left out of the library, with its figures in the record (build/lib/CORNER/arcs.json), and a corner with no arc left gets no library at all, because a library whose pad has no arc would leave every path through it untimed without a word. ``ixems check`` then requires the pending list to name each such arc (the corner's row NAME:liberty:CORNER/present, or ixems:liberty:ARC/CORNER where the library holds other arcs) and prints the recorded medians. tt and ss stand on signoff/pending that way, as ff did before them.
 
 The kit point
 -------------
