@@ -289,7 +289,8 @@ int play_back(const Options& options, std::ostream& out)
             const LoadTiming timing = load_timing(context.corner->pace);
             const auto levels = context.cell->levels(entry.mode);
             const std::string tag = entry.model + "_" + corners[c];
-            const auto dc_points = sweep_points(iv_range(config::rail_voltage("io", *context.corner), kIvStep));
+            const auto dc_points =
+                ibis::sweep_points(ibis::iv_range(config::rail_voltage("io", *context.corner), ibis::kIvStep));
             PlaybackPair played;
             try {
                 played = playback_decks(decks, *model, column, timing, dc_points, tag + "_playback");

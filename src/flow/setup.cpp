@@ -1,0 +1,173 @@
+#include "flow/setup.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <numeric>
+#include <set>
+#include <sstream>
+
+#include "config/error.hpp"
+#include "deck/template.hpp"
+#include "liberty/parser.hpp"
+#include "netlist/netlist.hpp"
+
+namespace fs = std::filesystem;
+
+namespace ixems::flow {
+
+namespace {
+
+const liberty::Group& find_cell(const liberty::Group& library, const std::string& name, const std::string& path)
+{
+    for (const liberty::Group* cell : library.children("cell")) {
+        if (!cell->names.empty() && cell->names.front() == name)
+            return *cell;
+    }
+    throw InputError(path + ": the kit's Liberty holds no cell " + name);
+}
+
+}  // namespace
+
+// FILES
+
+// Written beside and renamed, so that a reader such as signoff never sees half a file; an equal
+// file is left as it is
+void write_checked(const fs::path& path, const std::string& text)
+{
+    {
+        std::ifstream existing(path, std::ios::binary);
+        std::ostringstream before;
+        before << existing.rdbuf();
+        if (existing && before.str() == text)
+            return;
+    }
+    std::error_code error;
+    if (path.has_parent_path())
+        fs::create_directories(path.parent_path(), error);
+    const fs::path partial = path.string() + ".partial";
+    std::ofstream file(partial);
+    file << text;
+    file.close();
+    if (error || !file)
+        throw InputError(path.string() + ": cannot be written");
+    fs::rename(partial, path, error);
+    if (error)
+        throw InputError(path.string() + ": cannot be moved into place (" + error.message() + ")");
+}
+
+// SET-UP
+
+Setup prepare(const Options& options, std::ostream& out)
+{
+    Setup setup;
+    setup.cells = config::read_cells(options.cells);
+    setup.corners = config::read_corners(options.corners);
+    setup.sample = read_sample(options.sample);
+    const auto substitutions = netlist::read_substitutions(options.substitutions);
+
+    std::set<std::string> needed;
+    for (const auto& entry : setup.sample.arcs) {
+        setup.cells.cell(entry.arc.cell);
+        for (const auto& corner : entry.corners)
+            setup.corners.corner(corner);
+        needed.insert(entry.arc.cell);
+    }
+    for (const auto& logic : setup.sample.logic) {
+        setup.cells.cell(logic.cell);
+        for (const auto& corner : logic.corners)
+            setup.corners.corner(corner);
+        needed.insert(logic.cell);
+    }
+    for (const auto& model : setup.sample.ibis) {
+        setup.cells.cell(model.cell);
+        for (const auto& corner : {model.typ, model.min, model.max})
+            setup.corners.corner(corner);
+        needed.insert(model.cell);
+    }
+
+    // Conventions and pin domains come from the first corner with a twin, which every corner shares
+    std::string twin;
+    for (const auto& corner : setup.corners.corners) {
+        if (!corner.twin.empty()) {
+            twin = corner.twin;
+            break;
+        }
+    }
+    if (twin.empty())
+        throw InputError(setup.corners.path + ": no corner names a shipped Liberty twin");
+
+    // Bins are the same in every process section, so the first corner's serves
+    const auto bins = netlist::read_model_bins(setup.corners.model_file, setup.corners.corners.front().section);
+    for (const auto& cell : setup.cells.cells) {
+        if (!needed.count(cell.name))
+            continue;
+        std::string source = setup.cells.kit_spice;
+        if (!cell.extracted.empty()) {
+            source = cell.extracted;
+            if (!fs::exists(source))
+                throw InputError(at_line(setup.cells.path, cell.line) + "the extracted netlist " + source +
+                                 " of " + cell.name + " is missing; make extract writes it");
+        }
+        const auto prepared = netlist::prepare(source, cell.name, substitutions, bins);
+        const std::string path = fs::absolute(fs::path(options.build) / "netlist" / (cell.name + ".spice")).string();
+        netlist::write_prepared(prepared, path);
+        setup.netlists[cell.name] = path;
+        setup.ports[cell.name] = prepared.ports;
+        for (const auto& line : prepared.applied)
+            setup.substitutions_applied.push_back(cell.name + ": " + line);
+        out << "netlist " << path << " (" << prepared.subckts.size() << " subcircuits, " << prepared.applied.size()
+            << " substitutions, " << prepared.transistors_before << " transistors merged into "
+            << prepared.transistors_after << ")\n";
+
+        const std::string kit_path = setup.cells.kit_liberty(cell.name, twin);
+        const liberty::Group library = liberty::parse_file(kit_path);
+        setup.kit_paths[cell.name] = kit_path;
+        setup.conventions[cell.name] = liberty::read_conventions(library);
+        for (const auto& pin : liberty::read_pins(find_cell(library, cell.name, kit_path)))
+            setup.kit_pins[cell.name][pin.name] = pin;
+    }
+    setup.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
+    setup.enable_template = deck::read_template((fs::path(options.decks) / "enable.sp").string());
+    return setup;
+}
+
+CellContext context_for(const Setup& setup, const Options&, const std::string& cell_name,
+                        const std::string& corner_name)
+{
+    CellContext context;
+    context.cell = &setup.cells.cell(cell_name);
+    context.corners = &setup.corners;
+    context.corner = &setup.corners.corner(corner_name);
+    context.netlist_path = setup.netlists.at(cell_name);
+    context.ports = setup.ports.at(cell_name);
+    context.cells_path = setup.cells.path;
+    context.kit_liberty_path = setup.kit_paths.at(cell_name);
+    context.conventions = setup.conventions.at(cell_name);
+    context.pins = setup.kit_pins.at(cell_name);
+    context.arc_template = setup.arc_template;
+    context.enable_template = setup.enable_template;
+    return context;
+}
+
+// RUNS
+
+std::vector<engine::Outcome> run_longest_first(const std::vector<deck::Deck>& decks, const Options& options,
+                                               engine::Cache& cache, const std::string& heading, std::ostream& out)
+{
+    std::vector<std::size_t> order(decks.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(),
+                     [&](std::size_t a, std::size_t b) { return decks[a].cost_ns > decks[b].cost_ns; });
+    deck::Plan plan;
+    for (std::size_t k : order)
+        plan.decks.push_back(decks[k]);
+    deck::check_bound(plan, options.bound_ns);
+    out << heading << ": " << plan.decks.size() << " decks, " << plan.total_ns() << " simulated ns\n";
+    const auto ran = engine::run(plan.decks, cache, options.pool, out);
+    std::vector<engine::Outcome> outcomes(decks.size());
+    for (std::size_t k = 0; k < order.size(); ++k)
+        outcomes[order[k]] = ran[k];
+    return outcomes;
+}
+
+}  // namespace ixems::flow
