@@ -36,16 +36,22 @@ characterise: extract
 	$(IXEMS) characterise --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
 	$(IXEMS) check --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
 
-# The IBIS model, then the second parser on the written file (make check runs both too)
+# The IBIS model and the extrapolated -55 C file, then the second parser on each written file
+# (make check runs them too)
 ibis: extract venv-ibis
 	$(IXEMS) ibis --sample cells/sample_ibis.toml
+	$(IXEMS) ibis --sample cells/sample_ibis_cold.toml
 	$(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/sky130_fd_io__top_gpiov2.ibs --ixems $(IXEMS)
+	$(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/sky130_fd_io__top_gpiov2_cold.ibs --ixems $(IXEMS)
 
 # The IBIS file written again from the cache, then played back against the transistor netlist at
-# every column, or at one: make playback CORNER=tt (the command of the two IBIS faults)
+# every column, or at one: make playback CORNER=tt (the command of the two IBIS faults). Without
+# CORNER the -55 C file is written and played back too
 playback: ixems-only
 	$(IXEMS) ibis --sample cells/sample_ibis.toml
 	$(IXEMS) playback --sample cells/sample_ibis.toml $(if $(CORNER),--corner $(CORNER))
+	$(if $(CORNER),,$(IXEMS) ibis --sample cells/sample_ibis_cold.toml)
+	$(if $(CORNER),,$(IXEMS) playback --sample cells/sample_ibis_cold.toml)
 
 # One direct OUT to PAD run at tt against an entry of the kit's own table, on the arcs record that
 # make check or make characterise wrote (the command of the doubled-length fault)

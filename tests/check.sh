@@ -5,10 +5,10 @@ cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
 IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
-IBIS_SAMPLE=cells/sample_ibis.toml
+# The IBIS model and the extrapolated -55 C file, each written from its own columns
+IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
-PLAYBACK_CORNER=tt
 # Workers of the tt process; every corner holds one arc, so each has two
 TT_WORKERS=2
 passed=0
@@ -60,34 +60,47 @@ unit_pid=$!
 stage "plan of the CI sample (allowance $ALLOWANCE_MIN min a corner, on $TT_WORKERS workers at tt and two elsewhere)"
 "$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN" --corner-workers "tt=$TT_WORKERS"
 item "plan within the CI allowance" $?
-stage "plan of the IBIS model (allowance $IBIS_ALLOWANCE_MIN min a column on two workers)"
-"$IXEMS" plan --sample "$IBIS_SAMPLE" --ibis-allowance-minutes "$IBIS_ALLOWANCE_MIN"
-item "IBIS plan within its allowance" $?
+for sample in $IBIS_SAMPLES; do
+    stage "plan of $sample (allowance $IBIS_ALLOWANCE_MIN min a column on two workers)"
+    "$IXEMS" plan --sample "$sample" --ibis-allowance-minutes "$IBIS_ALLOWANCE_MIN"
+    item "IBIS plan of $sample within its allowance" $?
+done
 
 # IBIS, BESIDE THE CHARACTERISATION AND SIGNOFF
-# Nothing that signoff reads comes from the IBIS model. Its columns run as processes of two workers
-# each from here on, at a lower priority than the corners and signoff, which set the end of CI, and
-# then one more process writes the file from the cache
-stage "IBIS model, one process a column, then the playback at $PLAYBACK_CORNER, started in the background"
+# Nothing that signoff reads comes from the IBIS models. Their columns run as processes of two workers
+# each from here on, at a lower priority than the corners and signoff, which set the end of CI; then
+# one process a file writes it from the cache, and the playback runs one process a column
+stage "IBIS models, one process a column, then the playback of every column, started in the background"
 ibis_start=$(date +%s)
-ibis_columns=$("$IXEMS" corners --sample "$IBIS_SAMPLE")
 # bash's time keyword gives the CPU time of the IBIS processes and every ngspice run they waited for
-( TIMEFORMAT='IBIS model: %R s wall, %U s user and %S s system CPU'; time (
+( TIMEFORMAT='IBIS models: %R s wall, %U s user and %S s system CPU'; time (
     declare -A column_pid=()
-    for corner in $ibis_columns; do
-        nice -n 10 "$IXEMS" ibis --sample "$IBIS_SAMPLE" --corner "$corner" > "$BUILD/ibis.$corner.out" 2>&1 &
-        column_pid[$corner]=$!
+    for sample in $IBIS_SAMPLES; do
+        for corner in $("$IXEMS" corners --sample "$sample"); do
+            nice -n 10 "$IXEMS" ibis --sample "$sample" --corner "$corner" > "$BUILD/ibis.$corner.out" 2>&1 &
+            column_pid[$corner]=$!
+        done
     done
-    for corner in $ibis_columns; do
+    for corner in "${!column_pid[@]}"; do
         wait "${column_pid[$corner]}"
         echo "-- IBIS decks at $corner (exit $?)"
         cat "$BUILD/ibis.$corner.out"
     done
-    nice -n 10 "$IXEMS" ibis --sample "$IBIS_SAMPLE"
-    echo "$?" > "$BUILD/ibis.status"
-    # The playback reads the file just written; its transistor reference is the tt column's sweeps
-    nice -n 10 "$IXEMS" playback --sample "$IBIS_SAMPLE" --corner "$PLAYBACK_CORNER" > "$BUILD/playback.out" 2>&1
-    echo "$?" > "$BUILD/playback.status"
+    for sample in $IBIS_SAMPLES; do
+        name=$(basename "$sample" .toml)
+        nice -n 10 "$IXEMS" ibis --sample "$sample" > "$BUILD/$name.out" 2>&1
+        echo "$?" > "$BUILD/$name.status"
+        cat "$BUILD/$name.out"
+    done
+    # The playback reads the files just written, one process a column side by side; each column's
+    # transistor reference is that column's sweeps, from the cache
+    for sample in $IBIS_SAMPLES; do
+        for corner in $("$IXEMS" corners --sample "$sample"); do
+            ( nice -n 10 "$IXEMS" playback --sample "$sample" --corner "$corner" > "$BUILD/playback.$corner.out" 2>&1
+              echo "$?" > "$BUILD/playback.$corner.status" ) &
+        done
+    done
+    wait
 ) > "$BUILD/ibis.out" 2>&1 ) 2> "$BUILD/ibis.time" &
 ibis_pid=$!
 
@@ -160,17 +173,25 @@ cat "$BUILD/kit_point.out"
 summary "kit point" "$BUILD/kit_point.out" "kit points" "$(cat "$BUILD/kit_point.status" 2>/dev/null || echo 1)"
 elapsed "own checks and the kit point" "$start"
 
-stage "waiting for the IBIS model and its playback"
+stage "waiting for the IBIS models and their playback"
 wait "$ibis_pid"
 cat "$BUILD/ibis.out"
-summary "IBIS figures" "$BUILD/ibis.out" ibis "$(cat "$BUILD/ibis.status" 2>/dev/null || echo 1)"
-echo "-- IBIS playback at $PLAYBACK_CORNER"
-cat "$BUILD/playback.out"
-summary "IBIS playback" "$BUILD/playback.out" playback "$(cat "$BUILD/playback.status" 2>/dev/null || echo 1)"
-elapsed "IBIS model and playback" "$ibis_start"
+for sample in $IBIS_SAMPLES; do
+    name=$(basename "$sample" .toml)
+    summary "IBIS figures of $name" "$BUILD/$name.out" ibis "$(cat "$BUILD/$name.status" 2>/dev/null || echo 1)"
+    for corner in $("$IXEMS" corners --sample "$sample"); do
+        echo "-- IBIS playback at $corner"
+        cat "$BUILD/playback.$corner.out"
+        summary "IBIS playback at $corner" "$BUILD/playback.$corner.out" playback \
+            "$(cat "$BUILD/playback.$corner.status" 2>/dev/null || echo 1)"
+    done
+done
+elapsed "IBIS models and playback" "$ibis_start"
 cat "$BUILD/ibis.time"
-"$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$BUILD/ibis/sky130_fd_io__top_gpiov2.ibs" --ixems "$IXEMS"
-item "second parser reads the written .ibs as we do" $?
+for file in sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpiov2_cold; do
+    "$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$BUILD/ibis/$file.ibs" --ixems "$IXEMS"
+    item "second parser reads the written $file.ibs as we do" $?
+done
 
 stage "waiting for signoff"
 wait "$signoff_pid"

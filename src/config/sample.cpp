@@ -175,7 +175,7 @@ Sample read_sample(const std::string& path)
     if (const toml::array* ibis = root["ibis"].as_array()) {
         static const std::set<std::string> ibis_keys = {"cell", "model", "mode", "tri_state_mode", "input_mode",
                                                         "data", "enable", "pad", "input", "typ", "min", "max",
-                                                        "r_pkg_ohm", "l_pkg_nh", "c_pkg_pf"};
+                                                        "r_pkg_ohm", "l_pkg_nh", "c_pkg_pf", "file"};
         for (const auto& node : *ibis) {
             const toml::table* table = node.as_table();
             if (!table)
@@ -193,8 +193,19 @@ Sample read_sample(const std::string& path)
             entry.enable = text(*table, "enable", path);
             entry.pad = text(*table, "pad", path);
             entry.typ = text(*table, "typ", path);
-            entry.min = text(*table, "min", path);
-            entry.max = text(*table, "max", path);
+            // A model with a typ column alone, such as the extrapolated cold run, names neither min nor max
+            const bool has_min = table->contains("min"), has_max = table->contains("max");
+            if (has_min != has_max)
+                throw InputError(at_line(path, entry.line) + "[[ibis]] names " + (has_min ? "min" : "max") +
+                                 " without " + (has_min ? "max" : "min") + "; a typ-only model names neither");
+            entry.min = has_min ? text(*table, "min", path) : entry.typ;
+            entry.max = has_max ? text(*table, "max", path) : entry.typ;
+            entry.typ_only = !has_min;
+            entry.file = table->contains("file") ? text(*table, "file", path) : entry.cell + ".ibs";
+            if (entry.file.size() < 5 || entry.file.compare(entry.file.size() - 4, 4, ".ibs") != 0 ||
+                entry.file.find('/') != std::string::npos)
+                throw InputError(at_line(path, entry.line) + "[[ibis]] file '" + entry.file +
+                                 "' is not a file name ending in .ibs");
             for (auto [key, field] : {std::pair<const char*, double*>{"r_pkg_ohm", &entry.r_pkg_ohm},
                                       {"l_pkg_nh", &entry.l_pkg_nh},
                                       {"c_pkg_pf", &entry.c_pkg_pf}}) {

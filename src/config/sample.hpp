@@ -33,7 +33,9 @@ struct SampleLogic {
 // One IBIS [Model] of a cell: its driven and tri-stated modes, and the corners of its columns
 struct SampleIbis {
     std::string cell, model, mode, tri_state_mode, input_mode, data, enable, pad, input;
-    std::string typ, min, max;              // corner names
+    std::string typ, min, max;              // corner names; a typ-only model has its typ corner in all three
+    bool typ_only = false;                  // min and max are written NA
+    std::string file;                       // the .ibs that holds it, CELL.ibs unless named
     double r_pkg_ohm = 0, l_pkg_nh = 0, c_pkg_pf = 0;   // package lead, user inputs
     long line;
 };

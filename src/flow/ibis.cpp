@@ -44,14 +44,19 @@ struct IbisJob {
     std::map<std::string, int> driven, high, tri, input;
     VtTiming timing{};
     std::array<SweepRange, 3> ranges{};
+    SweepRange span{};   // the tables' span, the widest column's -VDDIO to 2 VDDIO
     std::string label;
 
     std::string name(int c, const std::string& what) const { return entry->model + "_" + corners[c] + "_" + what; }
+    // False for a column whose corner an earlier column already has, as in a typ-only model
+    bool distinct(int c) const { return std::find(corners.begin(), corners.begin() + c, corners[c]) == corners.begin() + c; }
 
     std::vector<deck::Deck> first(const IbisDecks& decks) const
     {
         std::vector<deck::Deck> list;
         for (int c = 0; c < 3; ++c) {
+            if (!distinct(c))
+                continue;
             const double vddio = vddio_of(contexts[c]);
             list.push_back(power_up_deck(decks, contexts[c], high, entry->pad, 0.0, name(c, "power_up_high")));
             list.push_back(power_up_deck(decks, contexts[c], driven, entry->pad, 0.0, name(c, "power_up_low")));
@@ -72,6 +77,8 @@ struct IbisJob {
     {
         std::vector<deck::Deck> list;
         for (int c = 0; c < 3; ++c) {
+            if (!distinct(c))
+                continue;
             list.push_back(iv_deck(decks, contexts[c], high, entry->pad, at_high[c], ranges[c], name(c, "iv_high")));
             list.push_back(iv_deck(decks, contexts[c], driven, entry->pad, at_low[c], ranges[c], name(c, "iv_low")));
             list.push_back(iv_deck(decks, contexts[c], tri, entry->pad, at_tri[c], ranges[c], name(c, "iv_tri")));
@@ -80,7 +87,7 @@ struct IbisJob {
         list.push_back(
             threshold_deck(decks, contexts[0], input, entry->pad, entry->input, at_input, name(0, "thresholds")));
         for (int c = 0; c < 3; ++c)
-            for (const auto& spot : spots(c))
+            for (const auto& spot : distinct(c) ? spots(c) : std::vector<Spot>{})
                 list.push_back(dc_spot_deck(
                     decks, contexts[c], *spot.levels, entry->pad,
                     *std::array<const LatchLevels*, 3>{&at_high[c], &at_low[c], &at_tri[c]}[spot.sweep], spot.voltage,
@@ -114,12 +121,15 @@ IbisJob make_job(const Setup& setup, const Options& options, const config::Sampl
     IbisJob job;
     job.entry = &entry;
     job.corners = {entry.typ, entry.min, entry.max};
-    double widest_pace = 0;
+    double widest_pace = 0, widest_rail = 0;
     for (int c = 0; c < 3; ++c) {
         job.contexts[c] = context_for(setup, options, entry.cell, job.corners[c]);
         widest_pace = std::max(widest_pace, job.contexts[c].corner->pace);
-        job.ranges[c] = iv_range(vddio_of(job.contexts[c]), kIvStep);
+        widest_rail = std::max(widest_rail, vddio_of(job.contexts[c]));
     }
+    for (int c = 0; c < 3; ++c)
+        job.ranges[c] = column_range(vddio_of(job.contexts[c]), widest_rail, kIvStep);
+    job.span = span_range(widest_rail, kIvStep);
     const config::Cell& cell = *job.contexts[0].cell;
     job.driven = with_pin(cell.levels(entry.mode), entry.data, 0);
     job.high = with_pin(job.driven, entry.data, 1);
@@ -144,6 +154,18 @@ IbisDecks read_ibis_decks(const Options& options)
 
 }  // namespace
 
+std::string extrapolation_note(const config::Corner& corner, const config::CornerFile& corners,
+                               const std::string& column, const std::string& model)
+{
+    if (!corner.extrapolated)
+        return "";
+    std::ostringstream note;
+    note << "extrapolated: the " << column << " column of " << model << " comes from corner " << corner.name << " at "
+         << corner.temp_c << " C, outside the models' " << corners.temp_min_c << " C to " << corners.temp_max_c
+         << " C, so its every table is extrapolated";
+    return note.str();
+}
+
 std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ibis_decks(const Setup& setup,
                                                                                        const Options& options)
 {
@@ -158,7 +180,7 @@ std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ib
         for (const auto& stage : {job.first(decks), job.second(decks, none, none, none, {})})
             for (const auto& d : stage)
                 for (int c = 0; c < 3; ++c)
-                    if (d.name.rfind(job.name(c, ""), 0) == 0)
+                    if (job.distinct(c) && d.name.rfind(job.name(c, ""), 0) == 0)
                         by_column[job.corners[c]][entry.cell].push_back(d);
     }
     return by_column;
@@ -189,6 +211,7 @@ ColumnSweeps column_sweeps(const Setup& setup, const Options& options, const con
     const std::array<const std::map<std::string, int>*, 3> levels{&job.high, &job.driven, &job.tri};
 
     ColumnSweeps result;
+    result.span = sweep_points(job.span);
     std::vector<deck::Deck> records;
     for (int s = 0; s < 3; ++s)
         records.push_back(power_up_deck(decks, job.contexts[c], *levels[s], entry.pad, 0.0, job.name(c, "power_up_" + states[s])));
@@ -231,7 +254,7 @@ int run_ibis_corner(const Options& options, std::ostream& out)
     for (const auto& entry : setup.sample.ibis) {
         const IbisJob job = make_job(setup, options, entry);
         for (int c = 0; c < 3; ++c) {
-            if (job.corners[c] != options.only_corner)
+            if (job.corners[c] != options.only_corner || !job.distinct(c))
                 continue;
             ++columns;
             const std::string prefix = job.name(c, "");
@@ -295,8 +318,10 @@ int build_ibis(const Options& options, std::ostream& out)
     const ChargePlan charge_plan;
 
     std::vector<check::Figure> figures;
-    std::map<std::string, std::vector<ibis::Model>> models_of;   // by cell
+    std::map<std::string, std::vector<ibis::Model>> models_of;   // by file
+    std::map<std::string, std::vector<const config::SampleIbis*>> entries_of;
     std::map<std::string, std::vector<std::string>> notes_of;
+    std::map<std::string, bool> extrapolated_of;
 
     for (const auto& entry : setup.sample.ibis) {
         const IbisJob job = make_job(setup, options, entry);
@@ -363,7 +388,8 @@ int build_ibis(const Options& options, std::ostream& out)
                     if (!reading.problem.empty())
                         problems.push_back(name(c, what) + ": " + reading.problem);
                     *target = reading.sweep;
-                    notes_of[entry.cell].push_back(entry.model + " " + name(c, what) + ": the ramp's two directions lie at most " +
+                    if (job.distinct(c))
+                        notes_of[entry.file].push_back(entry.model + " " + name(c, what) + ": the ramp's two directions lie at most " +
                                                    number(1e3 * reading.widest) + " mA apart, at " +
                                                    number(reading.widest_at) + " V");
                 }
@@ -409,7 +435,7 @@ int build_ibis(const Options& options, std::ostream& out)
         model.cref = 0;
         model.rref = kFixtureOhm;
         model.vref = 0;
-        std::vector<std::string>& notes = notes_of[entry.cell];
+        std::vector<std::string>& notes = notes_of[entry.file];
         for (int c = 0; c < 3; ++c) {
             model.c_comp[c] = comp[c].c_comp;
             model.voltage_range[c] = vddio_of(contexts[c]);
@@ -447,6 +473,8 @@ int build_ibis(const Options& options, std::ostream& out)
                 model.ramp.dt_rise[c] = dt_rise;
                 model.ramp.dv_fall[c] = dv_fall;
                 model.ramp.dt_fall[c] = dt_fall;
+                if (!job.distinct(c))
+                    continue;
                 figures.push_back(ramp_figure(label + "/" + corners[c] + "/ramp_rise", dt_rise, to_ground[c].rise_20_80));
                 figures.push_back(ramp_figure(label + "/" + corners[c] + "/ramp_fall", dt_fall, to_vddio[c].fall_80_20));
             }
@@ -460,6 +488,8 @@ int build_ibis(const Options& options, std::ostream& out)
         // Settled levels that the written driver and clamp tables give into each fixture, against
         // the V-t runs; a pull-up table referenced to ground instead of VDDIO misses by volts
         for (int c = 0; c < 3; ++c) {
+            if (!job.distinct(c))
+                continue;
             const double vddio = vddio_of(contexts[c]);
             const auto column = static_cast<ibis::Column>(c);
             for (auto [what, high_side, v_fixture, measured] :
@@ -480,6 +510,8 @@ int build_ibis(const Options& options, std::ostream& out)
             figures.push_back(clamp_figure(label + "/" + corners[0] + "/" + what, model, table, v, measured));
         }
         for (int c = 0; c < 3; ++c) {
+            if (!job.distinct(c))
+                continue;
             for (const auto& spot : job.spots(c)) {
                 const std::string figure_name = label + "/" + corners[c] + "/sweep_against_op_" + spot.what;
                 const ibis::Sweep& held = *std::array<const ibis::Sweep*, 3>{&sweeps[c].high, &sweeps[c].low,
@@ -494,22 +526,35 @@ int build_ibis(const Options& options, std::ostream& out)
         }
         figures.push_back(c_comp_figure(label + "/" + corners[0] + "/c_comp", model.c_comp[0], band.band_start,
                                         comp[0].band_top, charge.capacitance));
-        models_of[entry.cell].push_back(model);
+        for (int c = 0; c < 3; ++c) {
+            const std::string note = extrapolation_note(*contexts[c].corner, setup.corners,
+                                                        ibis::column_name(static_cast<ibis::Column>(c)), entry.model);
+            if (!job.distinct(c) || note.empty())
+                continue;
+            notes.insert(notes.begin(), note);
+            extrapolated_of[entry.file] = true;
+        }
+        models_of[entry.file].push_back(model);
+        entries_of[entry.file].push_back(&entry);
     }
 
     // FILES
-    for (const auto& [cell_name, models] : models_of) {
-        const config::Cell& cell = setup.cells.cell(cell_name);
-        const config::SampleIbis* first = nullptr;
-        for (const auto& entry : setup.sample.ibis)
-            if (entry.cell == cell_name && !first)
-                first = &entry;
+    for (const auto& [file_name, models] : models_of) {
+        const config::SampleIbis* first = entries_of[file_name].front();
+        const config::Cell& cell = setup.cells.cell(first->cell);
         ibis::File file;
-        file.file_name = cell_name + ".ibs";
+        file.file_name = file_name;
+        file.typ_only = first->typ_only;
+        for (const auto* entry : entries_of[file_name])
+            if (entry->typ_only != file.typ_only || entry->cell != first->cell)
+                throw InputError(options.sample + ": the models of " + file_name +
+                                 " must share their cell and either all be typ-only or none");
         file.source = "ixems ibis --sample " + options.sample + ", ngspice on the extracted netlist";
-        file.notes = notes_of[cell_name];
+        if (extrapolated_of[file_name])
+            file.source += "; extrapolated below the models' validated temperature range, see [Notes]";
+        file.notes = notes_of[file_name];
         ibis::Component component;
-        component.name = cell_name;
+        component.name = first->cell;
         component.manufacturer = "SkyWater sky130_fd_io, characterised by IXEMS";
         component.r_pkg = {first->r_pkg_ohm, first->r_pkg_ohm, first->r_pkg_ohm};
         component.l_pkg = {first->l_pkg_nh * 1e-9, first->l_pkg_nh * 1e-9, first->l_pkg_nh * 1e-9};
@@ -526,8 +571,13 @@ int build_ibis(const Options& options, std::ostream& out)
             out << "  " << note << "\n";
     }
 
+    // The figures of the default file go to ibis.json, those of a file named otherwise beside it
+    std::string json = "ibis.json";
+    for (const auto& entry : setup.sample.ibis)
+        if (entry.file != entry.cell + ".ibs")
+            json = "ibis." + fs::path(entry.file).stem().string() + ".json";
     const auto failures =
-        check::report_figures(figures, (fs::path(options.build) / "check" / "ibis.json").string(), "ibis", out);
+        check::report_figures(figures, (fs::path(options.build) / "check" / json).string(), "ibis", out);
     return failures == 0 && !models_of.empty() ? 0 : 1;
 }
 

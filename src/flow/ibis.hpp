@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "config/config.hpp"
 #include "config/sample.hpp"
 #include "deck/plan.hpp"
 #include "engine/cache.hpp"
@@ -27,11 +28,17 @@ Setup prepare_ibis(const Options& options, std::ostream& out);
 
 int build_ibis(const Options& options, std::ostream& out);
 
+// The [Notes] line of a column taken at a corner outside the models' validated temperature range,
+// empty for a corner inside it
+std::string extrapolation_note(const config::Corner& corner, const config::CornerFile& corners,
+                               const std::string& column, const std::string& model);
+
 // The transistor netlist's sweeps of one column of an [[ibis]] entry, high, low and tri-stated,
 // through the same decks that ixems ibis runs (so the cache gives them back once it has run them),
 // or the reason that a run failed
 struct ColumnSweeps {
     ibis::CornerSweeps sweeps;
+    std::vector<double> span;   // the points of the tables' span, which every column's sweep covers
     std::string problem;
 };
 ColumnSweeps column_sweeps(const Setup& setup, const Options& options, const config::SampleIbis& entry,

@@ -257,7 +257,7 @@ int play_back(const Options& options, std::ostream& out)
     std::vector<check::Figure> figures;
     std::size_t columns_played = 0;
     for (const auto& entry : setup.sample.ibis) {
-        const fs::path path = fs::path(options.build) / "ibis" / (entry.cell + ".ibs");
+        const fs::path path = fs::path(options.build) / "ibis" / entry.file;
         const ibis::File file = ibis::read_ibs(path.string());
         const ibis::Model* model = nullptr;
         for (const auto& m : file.models)
@@ -270,6 +270,8 @@ int play_back(const Options& options, std::ostream& out)
         for (int c = 0; c < 3; ++c) {
             if (!options.only_corner.empty() && corners[c] != options.only_corner)
                 continue;
+            if (std::find(corners.begin(), corners.begin() + c, corners[c]) != corners.begin() + c)
+                continue;   // a typ-only model's min and max are its typ corner again
             ++columns_played;
             const auto column = static_cast<ibis::Column>(c);
             const std::string label = entry.cell + "/" + entry.model + "/" + corners[c] + "/playback";
@@ -289,8 +291,7 @@ int play_back(const Options& options, std::ostream& out)
             const LoadTiming timing = load_timing(context.corner->pace);
             const auto levels = context.cell->levels(entry.mode);
             const std::string tag = entry.model + "_" + corners[c];
-            const auto dc_points =
-                ibis::sweep_points(ibis::iv_range(config::rail_voltage("io", *context.corner), ibis::kIvStep));
+            const auto& dc_points = reference.span;
             PlaybackPair played;
             try {
                 played = playback_decks(decks, *model, column, timing, dc_points, tag + "_playback");
@@ -317,13 +318,21 @@ int play_back(const Options& options, std::ostream& out)
                 failed("I-V points", "mA", kCurrentLimitMa, "transistor sweep: " + reference.problem);
                 continue;
             }
-            if (reference.sweeps.high.x != dc_points || reference.sweeps.low.x != dc_points ||
-                reference.sweeps.tri.x != dc_points) {
+            // Each column's sweep reaches past the tables' span; the playback is held on the span
+            std::array<ibis::Sweep, 3> within;
+            bool covered = true;
+            for (auto [s, sweep] : {std::pair<int, const ibis::Sweep*>{0, &reference.sweeps.high},
+                                    {1, &reference.sweeps.low}, {2, &reference.sweeps.tri}}) {
+                within[s] = ibis::within(*sweep, dc_points.front(), dc_points.back());
+                covered = covered && within[s].x.size() == dc_points.size();
+                for (std::size_t k = 0; covered && k < dc_points.size(); ++k)
+                    covered = std::fabs(within[s].x[k] - dc_points[k]) < 1e-9;
+            }
+            if (!covered) {
                 failed("I-V points", "mA", kCurrentLimitMa, "the transistor sweeps lie at other voltages than the playback's");
                 continue;
             }
-            const std::array<const ibis::Sweep*, 3> sweeps{&reference.sweeps.high, &reference.sweeps.low,
-                                                           &reference.sweeps.tri};
+            const std::array<const ibis::Sweep*, 3> sweeps{&within[0], &within[1], &within[2]};
             for (int s = 0; s < 3; ++s) {
                 const std::string& state = held_states()[s];
                 try {
@@ -343,7 +352,11 @@ int play_back(const Options& options, std::ostream& out)
     if (columns_played == 0)
         throw InputError("corner " + options.only_corner + " is no column of an [[ibis]] entry of " + options.sample);
     const auto failures =
-        check::report_figures(figures, (fs::path(options.build) / "check" / "playback.json").string(), "playback", out);
+        check::report_figures(figures,
+                              (fs::path(options.build) / "check" /
+                               (options.only_corner.empty() ? "playback.json" : "playback." + options.only_corner + ".json"))
+                                  .string(),
+                              "playback", out);
     return failures == 0 ? 0 : 1;
 }
 

@@ -1,12 +1,15 @@
 #include "ibis/iv_tables.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <tuple>
 #include <sstream>
 
 #include "config/error.hpp"
 #include "ibis/lookup.hpp"
 #include "ibis/readings.hpp"
 #include "ibis/rows.hpp"
+#include "ibis/sweep.hpp"
 
 namespace ixems::ibis {
 
@@ -77,14 +80,28 @@ IvResult iv_tables(const std::array<const CornerSweeps*, 3>& columns)
         tri[c] = &columns[c]->tri;
     }
 
-    // GRIDS OF THE TYP COLUMN
-    const auto& sweep = columns[typ]->high.x;
-    const double vt = vddio[typ];
-    std::vector<double> whole = sweep, below_rail, above_rail_from_rail;
-    std::vector<double> from_rail;   // VDDIO minus each sweep voltage, rising
-    for (auto it = sweep.rbegin(); it != sweep.rend(); ++it)
-        from_rail.push_back(vt - *it);
-    for (double v : sweep)
+    // THE SPAN OF THE WIDEST COLUMN
+    const auto& typ_x = columns[ibis::typ]->high.x;
+    if (typ_x.size() < 2)
+        throw InputError("the typ column's sweep holds fewer than two points");
+    const double step = typ_x[1] - typ_x[0];
+    const double widest = *std::max_element(vddio.begin(), vddio.end());
+    for (int c = 0; c < 3; ++c) {
+        const SweepRange needed = column_range(vddio[c], widest, step);
+        const auto& x = columns[c]->high.x;
+        for (const auto& [end, wanted, short_of] :
+             {std::tuple<double, double, bool>{x.front(), needed.start, x.front() > needed.start + 1e-9},
+              {x.back(), needed.stop, x.back() < needed.stop - 1e-9}})
+            if (short_of)
+                throw InputError(std::string("the ") + column_name(static_cast<Column>(c)) + " column's sweep ends at " +
+                                 number(end) + " V, short of " + number(wanted) + " V, which the tables' span of " +
+                                 number(-widest) + " V to " + number(2 * widest) + " V needs");
+    }
+    const std::vector<double> whole = sweep_points(span_range(widest, step));
+    const double vt = vddio[ibis::typ];
+    const std::vector<double>& from_rail = whole;   // VDDIO minus the PAD voltage, rising
+    std::vector<double> below_rail, above_rail_from_rail;
+    for (double v : whole)
         if (v <= vt + 1e-9)
             below_rail.push_back(v);
     for (double x : from_rail)

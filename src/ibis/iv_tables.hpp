@@ -8,14 +8,15 @@
 
 namespace ixems::ibis {
 
-// One corner's dense sweeps, each over that corner's own -VDDIO to 2 VDDIO
+// One corner's dense sweeps, each over column_range of that corner
 struct CornerSweeps {
     double vddio = 0;
     Sweep high, low, tri;
 };
-// The four I-V tables on the typ corner's voltage grid, each column its own corner's current looked
-// up at the same voltage (the rail minus the pad voltage for [Pullup] and [POWER Clamp]), NaN
-// where that corner was not swept, and rows placed as the I-V tolerance allows
+// The four I-V tables over the widest column's -VDDIO to 2 VDDIO, each column its own corner's current
+// looked up at the same voltage (the rail minus the pad voltage for [Pullup] and [POWER Clamp]), and
+// rows placed as the I-V tolerance allows. [GND Clamp] ends at the typ rail and [POWER Clamp] starts
+// there. A column whose sweep stops short of its column_range fails, naming the column and the voltage.
 struct IvResult {
     std::vector<IvTable> tables;
     std::vector<std::string> notes;      // rows and worst error between rows of each table

@@ -16,6 +16,30 @@ SweepRange iv_range(double vddio, double step)
     return {-vddio, 2 * vddio, step};
 }
 
+SweepRange span_range(double widest, double step)
+{
+    return iv_range(widest, step);
+}
+
+SweepRange column_range(double vddio, double widest, double step)
+{
+    if (!(vddio > 0) || !(widest >= vddio) || !(step > 0))
+        throw InputError("a column's sweep needs a positive VDDIO no higher than the widest column's, and a positive step");
+    return {std::min(-widest, vddio - 2 * widest), std::max(2 * widest, vddio + widest), step};
+}
+
+Sweep within(const Sweep& sweep, double from, double to)
+{
+    Sweep part;
+    for (std::size_t k = 0; k < sweep.x.size(); ++k) {
+        if (sweep.x[k] < from - 1e-9 || sweep.x[k] > to + 1e-9)
+            continue;
+        part.x.push_back(sweep.x[k]);
+        part.y.push_back(sweep.y[k]);
+    }
+    return part;
+}
+
 std::vector<double> sweep_points(const SweepRange& range)
 {
     const long count = std::lround((range.stop - range.start) / range.step);

@@ -17,6 +17,15 @@ struct SweepRange {
 SweepRange iv_range(double vddio, double step);
 std::vector<double> sweep_points(const SweepRange& range);
 
+// IBIS shares one voltage column across typ, min and max, so every table spans the widest column's
+// -VDDIO to 2 VDDIO, the ground-referenced ones in PAD voltage and the rail-referenced ones in VDDIO
+// less the PAD voltage. A column's sweep covers both: in PAD voltage from the lower of -widest and
+// its own VDDIO less twice the widest, to the higher of twice the widest and its VDDIO plus the widest.
+SweepRange span_range(double widest, double step);
+SweepRange column_range(double vddio, double widest, double step);
+// The points of a sweep from `from` to `to`, the ends included
+Sweep within(const Sweep& sweep, double from, double to);
+
 // A .dc sweep on the extraction under ngbehavior=hsa takes a whole operating point with gmin
 // stepping at every point, even a microvolt from the last. So a transient starts from the
 // operating point at the sweep's first voltage, with the deck's latch record, and ramps PAD slowly

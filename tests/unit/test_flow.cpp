@@ -167,6 +167,16 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ((std::vector<std::string>{model.typ, model.min, model.max}),
               (std::vector<std::string>{"tt", "ss", "ff_3v6"}));
     EXPECT_DOUBLE_EQ(model.l_pkg_nh, 1.0);
+    EXPECT_FALSE(model.typ_only);
+    EXPECT_EQ(model.file, "sky130_fd_io__top_gpiov2.ibs");
+
+    // The cold model is typ-only, in a file of its own
+    const Sample cold = read_sample(kSource + "/cells/sample_ibis_cold.toml");
+    ASSERT_EQ(cold.ibis.size(), 1u);
+    EXPECT_TRUE(cold.ibis.front().typ_only);
+    EXPECT_EQ((std::vector<std::string>{cold.ibis.front().typ, cold.ibis.front().min, cold.ibis.front().max}),
+              (std::vector<std::string>{"cold", "cold", "cold"}));
+    EXPECT_EQ(cold.ibis.front().file, "sky130_fd_io__top_gpiov2_cold.ibs");
 }
 
 TEST(FlowSample, CornersListTheIbisColumnsInCornerFileOrder)
@@ -213,6 +223,8 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"enable_positive.toml:9: ", "is negative_unate, not positive_unate"},
         {"data_on_combinational.toml:13: ", "'data' belongs to a three_state_enable arc"},
         {"kit_point_negative_load.toml:14: ", "positive number 'kit_load'"},
+        {"ibis_min_without_max.toml:1: ", "names min without max"},
+        {"ibis_file_not_ibs.toml:1: ", "not a file name ending in .ibs"},
     };
     for (const auto& [where, cause] : cases) {
         const std::string file = where.substr(0, where.find(':'));

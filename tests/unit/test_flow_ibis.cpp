@@ -157,3 +157,15 @@ TEST(FlowIbisDecks, ThresholdDeckRampsUpAndDownFromZero)
     EXPECT_TRUE(has(deck.text, "meas tran vinl find v(pad) when v(in)=0.9 fall=1"));
     EXPECT_EQ(deck.expects, (std::vector<std::string>{"vinh", "vinl"}));
 }
+
+// The cold corner lies below the models' -40 C, so its column says so; a corner inside the range says nothing
+TEST(FlowIbisNotes, ExtrapolatedCornerAloneIsNoted)
+{
+    const auto corners = ixems::config::read_corners(kSource + "/corners/sky130.toml");
+    const std::string cold = extrapolation_note(corners.corner("cold"), corners, "typ", "gpiov2_pp_fast");
+    EXPECT_TRUE(has(cold, "extrapolated")) << cold;
+    EXPECT_TRUE(has(cold, "-55 C")) << cold;
+    EXPECT_TRUE(has(cold, "-40 C to 125 C")) << cold;
+    EXPECT_EQ(extrapolation_note(corners.corner("ff_3v6"), corners, "max", "gpiov2_pp_fast"), "");
+    EXPECT_EQ(extrapolation_note(corners.corner("tt"), corners, "typ", "gpiov2_pp_fast"), "");
+}
