@@ -1,7 +1,9 @@
 IBIS buffer model
 =================
 
-``ixems ibis --sample S`` writes build/ibis/CELL.ibs with one [Model] for each [[ibis]] entry of the sample, and ``make ibis`` runs it on cells/sample_ibis.toml and then the second parser on the written file. That sample holds the push-pull fast output of sky130_fd_io__top_gpiov2, with the typ, min and max columns from the tt, ss and ff_3v6 corners (VDDIO 3.3 V, 3.0 V and 3.6 V). Every deck runs on the prepared extraction in build/netlist, the netlist that the Liberty libraries and signoff use.
+``ixems ibis --sample S`` writes build/ibis/CELL.ibs with one [Model] for each [[ibis]] entry of the sample, and ``make ibis`` runs it on cells/sample_ibis.toml and cells/sample_ibis_cold.toml and then the second parser on each written file. The first sample holds the push-pull fast and slow outputs of sky130_fd_io__top_gpiov2, with the typ, min and max columns from the tt, ss and ff_3v6 corners (VDDIO 3.3 V, 3.0 V and 3.6 V); [Pin] PAD names the fast model. The second holds the fast output at the cold corner (-55 C, VDDIO 3.6 V) as a file of its own, sky130_fd_io__top_gpiov2_cold.ibs, with a typ column alone and NA in min and max. Every deck runs on the prepared extraction in build/netlist, the netlist that the Liberty libraries and signoff use.
+
+The cold corner lies below the models' validated range of -40 C to 125 C. The file says so in [Source] and in the first line of [Notes], which names the column, the corner and its temperature; a file whose corners all lie inside the range carries no such line (FlowIbisNotes.ExtrapolatedCornerAloneIsNoted).
 
 Decks
 -----
@@ -47,7 +49,9 @@ The V-t decks follow the settle rule of the arc decks. A fixture holds PAD betwe
 Tables
 ------
 
-[Pulldown] is the driven-low current less the tri-state current at the same PAD voltage, and [Pullup] the driven-high current less the tri-state current, tabulated against VDDIO minus the PAD voltage. [GND Clamp] is the tri-state current from -VDDIO to VDDIO, and [POWER Clamp] the tri-state current from VDDIO to 2 VDDIO, tabulated against VDDIO minus the PAD voltage. The voltage column is the typ corner's. Each other column looks its own sweep up at the same voltage, or at its own VDDIO minus the table voltage for the rail-referenced tables, and holds NA where its sweep did not reach.
+[Pulldown] is the driven-low current less the tri-state current at the same PAD voltage, and [Pullup] the driven-high current less the tri-state current, tabulated against VDDIO minus the PAD voltage. [GND Clamp] is the tri-state current from -VDDIO to the typ VDDIO, and [POWER Clamp] the tri-state current from VDDIO to 2 VDDIO, tabulated against VDDIO minus the PAD voltage.
+
+IBIS shares one voltage column across typ, min and max, so every table spans the widest column's -VDDIO to 2 VDDIO, -3.6 V to 7.2 V from ff_3v6, and every column holds a value on every row. Each column looks its own sweep up at the table voltage, or at its own VDDIO minus the table voltage for the rail-referenced tables. A column's sweep therefore covers both references: in PAD voltage from the lower of -3.6 V and its own VDDIO less 7.2 V to the higher of 7.2 V and its VDDIO plus 3.6 V (tt -3.9 V to 7.2 V, ss -4.2 V to 7.2 V, ff_3v6 -3.6 V to 7.2 V). A sweep that stops short of its column's range fails the tables with the column and the voltage (IbisTables.SweepShortOfTheSpanFailsWithItsColumnAndVoltage). Before this, the tables took the typ column's -3.3 V to 6.6 V, so the max column was written short of its own range and the min column held NA beyond its own.
 
 Rows are chosen from the dense sweep. Both ends and the ends of each column's range are kept, and then the point whose linear interpolation between its neighbouring rows misses the sweep by most against its allowance is added, until every point lies within 5% or 0.5 mA. A table that would need more than 100 rows is refused, never cut. The waveforms are placed the same way within 0.5% of VDDIO.
 

@@ -53,8 +53,10 @@ elapsed "extraction" "$start"
 # They run beside the characterisation; one of them simulates a point on the extraction both merged and as drawn
 stage "unit tests, built and started in the background"
 unit_start=$(date +%s)
-( nice -n 5 cmake --build "$BUILD/cmake" --target ixems_tests -j 2 && \
-  IXEMS_BUILD="$(cd "$BUILD" && pwd)" nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2 ) > "$BUILD/ctest.out" 2>&1 &
+( TIMEFORMAT='unit tests: %R s wall, %U s user and %S s system CPU'; time (
+    nice -n 5 cmake --build "$BUILD/cmake" --target ixems_tests -j 2 && \
+    IXEMS_BUILD="$(cd "$BUILD" && pwd)" nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2
+) > "$BUILD/ctest.out" 2>&1 ) 2> "$BUILD/ctest.time" &
 unit_pid=$!
 
 # PLAN
@@ -102,6 +104,8 @@ ibis_start=$(date +%s)
         done
     done
     wait
+    # signoff's faults copies must find every IBIS deck in the cache; signoff_times.py gives when they started
+    echo "IBIS models and playback ended at $(date -u +%H:%M:%S) UTC"
 ) > "$BUILD/ibis.out" 2>&1 ) 2> "$BUILD/ibis.time" &
 ibis_pid=$!
 
@@ -115,14 +119,16 @@ declare -A corner_pid=()
 for corner in $corners; do
     workers=2
     [ "$corner" = tt ] && workers=$TT_WORKERS
-    "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" --workers "$workers" > "$BUILD/characterise.$corner.out" 2>&1 &
+    ( TIMEFORMAT="characterise at $corner: %R s wall, %U s user and %S s system CPU"; time \
+        "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" --workers "$workers" > "$BUILD/characterise.$corner.out" 2>&1
+    ) 2> "$BUILD/characterise.$corner.time" &
     corner_pid[$corner]=$!
 done
 for corner in $corners; do
     wait "${corner_pid[$corner]}"
     status=$?
     echo "-- characterise at $corner (exit $status)"
-    cat "$BUILD/characterise.$corner.out"
+    cat "$BUILD/characterise.$corner.out" "$BUILD/characterise.$corner.time"
     item "characterise at $corner" "$status"
 done
 elapsed "characterise" "$start"
@@ -131,6 +137,7 @@ stage "unit tests"
 wait "$unit_pid"
 status=$?
 tail -n 40 "$BUILD/ctest.out"
+cat "$BUILD/ctest.time"
 summary=$(grep -E '[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' "$BUILD/ctest.out" | tail -n 1)
 if [ -z "$summary" ]; then
     item "ctest (no summary line)" 1
@@ -165,11 +172,17 @@ item "second run simulates nothing" $?
 # against the kit's own table goes beside them, on workers of its own
 stage "own checks, and the kit point beside them"
 start=$(date +%s)
-( nice -n 10 "$IXEMS" kit-point --sample "$SAMPLE" > "$BUILD/kit_point.out" 2>&1; echo "$?" > "$BUILD/kit_point.status" ) &
+( TIMEFORMAT='kit point: %R s wall, %U s user and %S s system CPU'; time (
+    nice -n 10 "$IXEMS" kit-point --sample "$SAMPLE" > "$BUILD/kit_point.out" 2>&1; echo "$?" > "$BUILD/kit_point.status"
+) ) 2> "$BUILD/kit_point.time" &
 kit_point_pid=$!
-nice -n 10 "$IXEMS" check --sample "$SAMPLE" | tee "$BUILD/check.out"
-summary "own checks" "$BUILD/check.out" checks "${PIPESTATUS[0]}"
+( TIMEFORMAT='own checks: %R s wall, %U s user and %S s system CPU'; time (
+    nice -n 10 "$IXEMS" check --sample "$SAMPLE" > "$BUILD/check.out" 2>&1; echo "$?" > "$BUILD/check.status"
+) ) 2> "$BUILD/check.time"
+cat "$BUILD/check.out" "$BUILD/check.time"
+summary "own checks" "$BUILD/check.out" checks "$(cat "$BUILD/check.status" 2>/dev/null || echo 1)"
 wait "$kit_point_pid"
+cat "$BUILD/kit_point.time"
 cat "$BUILD/kit_point.out"
 summary "kit point" "$BUILD/kit_point.out" "kit points" "$(cat "$BUILD/kit_point.status" 2>/dev/null || echo 1)"
 elapsed "own checks and the kit point" "$start"

@@ -2,12 +2,13 @@
 """Wall time and simulated time of each ngspice run that signoff left in its out folder.
 
 A run starts when signoff writes its .log.cmd and ends at the last write of its .log, so the
-figures hold only for a finished run. CPU time is not in these logs; make check records the
+figures hold only for a finished run. Start times are printed in UTC. CPU time is not in these logs; make check records the
 CPU time of the whole signoff process beside them.
 """
 import pathlib
 import re
 import sys
+import time
 
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -34,8 +35,9 @@ def runs(folder):
         if deck.is_file():
             stops = [seconds(stop) for _, stop in TRAN.findall(deck.read_text(errors="replace"))]
             simulated = sum(stops) * 1e9 if stops else None
-        wall = log.stat().st_mtime - command.stat().st_mtime
-        found.append((str(command.relative_to(folder))[: -len(".log.cmd")], wall, simulated))
+        start = command.stat().st_mtime
+        wall = log.stat().st_mtime - start
+        found.append((str(command.relative_to(folder))[: -len(".log.cmd")], wall, simulated, start))
     if not found:
         raise FileNotFoundError(f"{folder}: no run logs")
     return found
@@ -50,10 +52,11 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"signoff_times: {error}", file=sys.stderr)
         return 1
-    print(f"{'run':60s} {'wall s':>8s} {'simulated ns':>13s}")
-    for name, wall, simulated in found:
+    print(f"{'run':60s} {'started':>9s} {'wall s':>8s} {'simulated ns':>13s}")
+    for name, wall, simulated, start in found:
         shown = f"{simulated:13.1f}" if simulated is not None else f"{'-':>13s}"
-        print(f"{name:60s} {wall:8.0f} {shown}")
+        started = time.strftime("%H:%M:%S", time.gmtime(start))
+        print(f"{name:60s} {started:>9s} {wall:8.0f} {shown}")
     return 0
 
 

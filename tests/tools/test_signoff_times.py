@@ -25,7 +25,9 @@ class SignoffTimes(unittest.TestCase):
             corner = pathlib.Path(top) / "models" / "cell" / "tt"
             make_run(corner, "logic", "* t\n.control\ntran 3.4e-10 1.8e-06 0 3.4e-09\n.endc\n", 1000, 2707)
             make_run(corner, "arcs1-0", "tran 1e-10 36.9n\ntran 1e-10 31.7n\n", 1000, 1631)
-            found = {name: (wall, ns) for name, wall, ns in signoff_times.runs(top)}
+            found = {name: (wall, ns) for name, wall, ns, _ in signoff_times.runs(top)}
+            starts = {name: start for name, _, _, start in signoff_times.runs(top)}
+            self.assertAlmostEqual(starts["models/cell/tt/logic"], 1000.0)
             self.assertAlmostEqual(found["models/cell/tt/logic"][0], 1707.0)
             self.assertAlmostEqual(found["models/cell/tt/logic"][1], 1800.0)
             self.assertAlmostEqual(found["models/cell/tt/arcs1-0"][0], 631.0)

@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library (an IBIS buffer model and an ICEM supply-network and current-activity model follow). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, characterised on a C-only extraction of the kit's own layout with its parallel transistors merged exactly (the note Liberty characterisation of the pads says why). The tables are indexed by the external load on PAD, from the kit's smallest, 0.01 pF. CI characterises the tt, ss and extrapolated cold (-55 C) corners, but writes only the cold library: at tt and ss one table class misses the kit's medians once the small loads are compared (tt fall_transition 14.1%, ss rise_transition 11.9%, limit 10%), and at ff the tables missed before, so no library is written at those corners and each stands on signoff/pending with its figures. Every library that CI writes is signed off by the same `signoff run` in CI. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, on the same extraction (the note IBIS buffer model gives the method), and CI builds it beside the Liberty corners and plays its typ column back against the transistor netlist (`make playback` plays back every column). What is not built yet is listed row by row in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, characterised on a C-only extraction of the kit's own layout with its parallel transistors merged exactly (the note Liberty characterisation of the pads says why). The tables are indexed by the external load on PAD, from the kit's smallest, 0.01 pF. CI characterises the tt, ss and extrapolated cold (-55 C) corners, but writes only the cold library: at tt and ss one table class misses the kit's medians once the small loads are compared (tt fall_transition 14.1%, ss rise_transition 11.9%, limit 10%), and at ff the tables missed before, so no library is written at those corners and each stands on signoff/pending with its figures. Every library that CI writes is signed off by the same `signoff run` in CI. It also writes the IBIS buffer model of the push-pull fast and slow outputs, with typ, min and max columns from tt, ss and ff_3v6, and the extrapolated -55 C file with a typ column alone, on the same extraction (the note IBIS buffer model gives the method); CI builds both files beside the Liberty corners and plays every column back against the transistor netlist. What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and use
 
@@ -11,9 +11,9 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 | command | what it does |
 | --- | --- |
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) with one process a column beside them and its second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
+| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, their playback and the second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
 
-`make ibis` builds the IBIS model of cells/sample_ibis.toml into build/ibis on one process and then runs the second parser on the written file; `make check` builds the same model with one `ixems ibis --corner` process a column and a last `ixems ibis` that writes the file from the cache, then plays back its tt column. `make playback` writes the file again from the cache and plays back every column (`CORNER=tt` one); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault). `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one.
+`make ibis` builds the IBIS model of cells/sample_ibis.toml and the -55 C file of cells/sample_ibis_cold.toml into build/ibis on one process and then runs the second parser on each written file; `make check` builds the same files with one `ixems ibis --corner` process a column and a last `ixems ibis` a file that writes it from the cache, then plays back every column, one process a column. `make playback` writes the files again from the cache and plays back every column (`CORNER=tt` the tt column of the main file alone); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault). `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one.
 
 `.ci/run` installs the Debian packages (CMake, g++, ccache, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
 
@@ -32,9 +32,9 @@ Results are kept in an SQLite database keyed by the SHA-256 of the deck text, of
 | `ixems plan --sample S` | every deck with its cost in simulated nanoseconds, the total, and the estimated minutes of each corner on its workers from the cell's measured `rate` in cells/pads.toml; refuses a deck over `--bound`, a total over `--allowance` (ns) and a longest corner over `--allowance-minutes` |
 | `ixems characterise --sample S [--corner C]` | build/netlist/CELL.spice (the extraction with netlist/substitutions.toml applied and its parallel transistors merged), build/lib/CORNER/CELL.lib, build/lib/CORNER/arcs.json (grids, side levels, pace and settle share of each arc); an arc whose tables miss the kit's medians is left out of the library, with the figures in its record, and a corner with no arc left gets no library; with `--corner` its workers use build/run/CORNER, so corners can run side by side |
 | `ixems check --sample S [--corner C]` | build/check/*.json; each figure with its limit and PASS or FAIL; an arc left out for the kit's medians must be named by a row of `--pending` (signoff/pending) |
-| `ixems ibis --sample S` | build/ibis/CELL.ibs with one [Model] for each [[ibis]] entry of the sample (typ, min and max columns), and build/check/ibis.json with the figures that hold each kind of IBIS value against a second simulation; its workers use build/run/ibis. With `--corner C` it runs only the decks of the column at corner C into the cache and writes no file |
+| `ixems ibis --sample S` | build/ibis/CELL.ibs (or the entry's `file`) with one [Model] for each [[ibis]] entry of the sample (typ, min and max columns, or a typ column alone where the entry names neither min nor max), and build/check/ibis.json (ibis.FILE.json for a named file) with the figures that hold each kind of IBIS value against a second simulation; its workers use build/run/ibis. With `--corner C` it runs only the decks of the column at corner C into the cache and writes no file |
 | `ixems kit-point --sample S [--corner C]` | one direct run of an arc for each [[kit_point]] of the sample, held against one entry of the kit's own table (limit 10%), on the arcs record of a written library; build/check/kit_point.json |
-| `ixems playback --sample S [--corner C]` | reads build/ibis/CELL.ibs back, plays each [Model] at each column (or at C) into the unseen load and at DC beside the transistor netlist, and writes build/check/playback.json with the worst crossing and I-V errors; the transistor's I-V reference is the sweeps of `ixems ibis`, from the cache |
+| `ixems playback --sample S [--corner C]` | reads build/ibis/CELL.ibs back, plays each [Model] at each column (or at C) into the unseen load and at DC beside the transistor netlist, and writes build/check/playback.json (playback.C.json with `--corner C`) with the worst crossing and I-V errors; the transistor's I-V reference is the sweeps of `ixems ibis`, from the cache |
 | `ixems ibis-read FILE` | every table of an .ibs file as our reader reads it, as JSON |
 
 Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--build`, `--workers` (default 2), `--launcher` (a prefix that starts each ngspice run, such as a cluster's job launcher; tested here only empty) and `--max-decks`.
@@ -43,7 +43,7 @@ Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--
 
 | folder | contents |
 | --- | --- |
-| src/ | C++ sources, one folder per stage (config, netlist, deck, engine, liberty, check, report, flow) |
+| src/ | C++ sources, one folder per stage (config, netlist, deck, engine, liberty, ibis, check, report, flow); src/flow only orders the stages of each model, and flow/setup holds what the Liberty and IBIS flows share |
 | decks/ | SPICE deck templates |
 | cells/, corners/ | the cell list, the samples and the corner file |
 | netlist/ | the device substitution table and the layout-match table |
