@@ -175,7 +175,8 @@ Sample read_sample(const std::string& path)
     if (const toml::array* ibis = root["ibis"].as_array()) {
         static const std::set<std::string> ibis_keys = {"cell", "model", "mode", "tri_state_mode", "input_mode",
                                                         "data", "enable", "pad", "input", "typ", "min", "max",
-                                                        "r_pkg_ohm", "l_pkg_nh", "c_pkg_pf", "file"};
+                                                        "r_pkg_ohm", "l_pkg_nh", "c_pkg_pf", "file",
+                                                        "vt_window_ns"};
         for (const auto& node : *ibis) {
             const toml::table* table = node.as_table();
             if (!table)
@@ -213,6 +214,12 @@ Sample read_sample(const std::string& path)
                 if (!value || !(*value >= 0))
                     throw InputError(at_line(path, entry.line) + "[[ibis]] needs a number '" + key + "' of 0 or more");
                 *field = *value;
+            }
+            if (table->contains("vt_window_ns")) {
+                auto window = (*table)["vt_window_ns"].value<double>();
+                if (!window || !(*window > 0))
+                    throw InputError(at_line(path, entry.line) + "[[ibis]] needs a positive number 'vt_window_ns'");
+                entry.vt_window_ns = *window;
             }
             if (entry.model.size() > 40)
                 throw InputError(at_line(path, entry.line) + "IBIS model name " + entry.model +

@@ -36,6 +36,11 @@ struct SampleIbis {
     std::string typ, min, max;              // corner names; a typ-only model has its typ corner in all three
     bool typ_only = false;                  // min and max are written NA
     std::string file;                       // the .ibs that holds it, CELL.ibs unless named
+    // ns that each V-t edge is sampled for at pace 1, long enough for PAD to settle. Into 50 ohm to
+    // ground at tt the fast rising edge reached 1.16 V by 6 ns and then crept to 1.431 V by 149 ns
+    // (1.368 V at 50 ns, 1.409 V at 80 ns) as a slow pull-up segment turned on, so the default
+    // holds that tail: 90 ns at the slowest pace
+    double vt_window_ns = 60.0;
     double r_pkg_ohm = 0, l_pkg_nh = 0, c_pkg_pf = 0;   // package lead, user inputs
     long line;
 };

@@ -135,7 +135,7 @@ IbisJob make_job(const Setup& setup, const Options& options, const config::Sampl
     job.high = with_pin(job.driven, entry.data, 1);
     job.tri = with_pin(cell.levels(entry.tri_state_mode), entry.data, 0);
     job.input = with_pin(cell.levels(entry.input_mode), entry.data, 0);
-    job.timing = vt_timing(widest_pace, kWindowAtPaceOne * widest_pace);
+    job.timing = vt_timing(widest_pace, entry.vt_window_ns * widest_pace);
     job.label = entry.cell + "/" + entry.model;
     return job;
 }

@@ -10,10 +10,6 @@
 namespace ixems::ibis {
 
 constexpr double kFixtureOhm = 50.0;
-// ns that each V-t edge is sampled for, at pace 1. Into 50 ohm to ground at tt the rising edge
-// reached 1.16 V by 6 ns and then crept to 1.431 V by 149 ns (1.368 V at 50 ns, 1.409 V at 80 ns)
-// as a slow pull-up segment turned on, so the window holds the tail: 90 ns at the slowest pace
-constexpr double kWindowAtPaceOne = 60.0;
 constexpr double kVtShare = 0.005;        // of the swing, between waveform points
 constexpr double kFirstSettleGap = 1.0;   // ns before the first V-t edge over which a settled PAD may move by the settle share
 constexpr double kSettleGap = 10.0;       // ns, the same before the second edge and at the end, after the slow tail

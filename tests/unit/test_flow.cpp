@@ -159,8 +159,12 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_DOUBLE_EQ(sample.kit_points.front().slew, 0.01);
     const Sample ibis_sample = read_sample(kSource + "/cells/sample_ibis.toml");
     EXPECT_TRUE(ibis_sample.arcs.empty());
-    ASSERT_EQ(ibis_sample.ibis.size(), 1u);
+    ASSERT_EQ(ibis_sample.ibis.size(), 2u);
+    EXPECT_EQ(ibis_sample.ibis.back().model, "gpiov2_pp_slow");
+    EXPECT_EQ(ibis_sample.ibis.back().mode, "push_pull_slow");
+    EXPECT_DOUBLE_EQ(ibis_sample.ibis.back().vt_window_ns, 200.0);
     const auto& model = ibis_sample.ibis.front();
+    EXPECT_DOUBLE_EQ(model.vt_window_ns, 60.0);
     EXPECT_EQ(model.model, "gpiov2_pp_fast");
     EXPECT_EQ(model.tri_state_mode, "tri_state");
     EXPECT_EQ(model.input_mode, "input");
@@ -225,6 +229,7 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"kit_point_negative_load.toml:14: ", "positive number 'kit_load'"},
         {"ibis_min_without_max.toml:1: ", "names min without max"},
         {"ibis_file_not_ibs.toml:1: ", "not a file name ending in .ibs"},
+        {"ibis_window_zero.toml:1: ", "positive number 'vt_window_ns'"},
     };
     for (const auto& [where, cause] : cases) {
         const std::string file = where.substr(0, where.find(':'));
