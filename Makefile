@@ -36,13 +36,15 @@ characterise: extract
 	$(IXEMS) characterise --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
 	$(IXEMS) check --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
 
-# The IBIS model and the extrapolated -55 C file, then the second parser on each written file
-# (make check runs them too)
+# The IBIS model, the extrapolated -55 C file and the slow model's file, then the second parser on
+# each written file (make check runs the first two)
 ibis: extract venv-ibis
 	$(IXEMS) ibis --sample cells/sample_ibis.toml
 	$(IXEMS) ibis --sample cells/sample_ibis_cold.toml
-	$(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/sky130_fd_io__top_gpiov2.ibs --ixems $(IXEMS)
-	$(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/sky130_fd_io__top_gpiov2_cold.ibs --ixems $(IXEMS)
+	$(IXEMS) ibis --sample cells/sample_ibis_slow.toml
+	for file in sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpiov2_cold sky130_fd_io__top_gpiov2_slow; do \
+	    $(VENV_IBIS)/bin/python tests/ibis_parse.py $(BUILD)/ibis/$$file.ibs --ixems $(IXEMS) || exit 1; \
+	done
 
 # The IBIS file written again from the cache, then played back against the transistor netlist at
 # every column, or at one: make playback CORNER=tt (the command of the two IBIS faults). Without

@@ -121,6 +121,13 @@ Each I-V figure is over 302 to 361 points between rows. The crossings lie inside
 
 A column that misses is not yet left out of the written file: the playback runs after the file is written, and a miss fails ``make check``.
 
+The slow end of the falling edge
+--------------------------------
+
+Every column's worst crossing lies at the far end's 20% crossing of the falling edge, and a load kept outside the project, which a review drove with the playback decks of the committed model, missed there at the min column (656 ps early against 641 ps allowed, 5.12%; signoff/pending, ixems:ibis:review_load_fall). Each V-t waveform has a fast edge and then a slow creep over tens of nanoseconds, so the [Ramp] 80% points and the late crossings lie on the creep.
+
+The creep is the pad's own design. In the prepared netlist, pu_h_n[3], the gate of the 18-finger pull-up segment (X3, W = 5 um, L = 0.6 um, m = 18), is discharged only through X714, an NMOS of W = 0.42 um and L = 4 um in the nd2b gate of the pull-up predriver (xpu_strong), beside a poly resistor of 4 um on the same node (X367). A transistor that weak on the gate of a segment that wide turns the segment on over tens of nanoseconds, which is the slow rise of pu_h_n[3] that the review saw (1.16 V at 15 ns, 0.37 V at 40 ns, 0.05 V at 100 ns at tt), and the kit's schematic netlist does the same. The falling edge's own creep comes from the pull-down side, whose segment gates (pd_h[2] and pd_h[3]) are charged in part through PMOS devices of W = 0.42 um and L = 2 um to 4 um; those nodes were not probed in this change. So the lever is in the model. The remedies that the IBIS method allows (fixture resistances nearer the loads that the pad drives, more than two waveforms an edge with Ku and Kd solved by least squares, a longer window) were not tried yet, and no limit is eased in the meantime.
+
 Faults
 ------
 

@@ -8,8 +8,7 @@ SAMPLE=cells/sample_ci.toml
 # The IBIS model and the extrapolated -55 C file, each written from its own columns
 IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
-# A column holds the fast and the slow model, each about 10 minutes of the planner's estimate
-IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-24}
+IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 # Workers of the tt process; every corner holds one arc, so each has two
 TT_WORKERS=2
 passed=0

@@ -159,10 +159,13 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_DOUBLE_EQ(sample.kit_points.front().slew, 0.01);
     const Sample ibis_sample = read_sample(kSource + "/cells/sample_ibis.toml");
     EXPECT_TRUE(ibis_sample.arcs.empty());
-    ASSERT_EQ(ibis_sample.ibis.size(), 2u);
-    EXPECT_EQ(ibis_sample.ibis.back().model, "gpiov2_pp_slow");
-    EXPECT_EQ(ibis_sample.ibis.back().mode, "push_pull_slow");
-    EXPECT_DOUBLE_EQ(ibis_sample.ibis.back().vt_window_ns, 200.0);
+    ASSERT_EQ(ibis_sample.ibis.size(), 1u);
+    const Sample slow = read_sample(kSource + "/cells/sample_ibis_slow.toml");
+    ASSERT_EQ(slow.ibis.size(), 1u);
+    EXPECT_EQ(slow.ibis.front().model, "gpiov2_pp_slow");
+    EXPECT_EQ(slow.ibis.front().mode, "push_pull_slow");
+    EXPECT_EQ(slow.ibis.front().file, "sky130_fd_io__top_gpiov2_slow.ibs");
+    EXPECT_DOUBLE_EQ(slow.ibis.front().vt_window_ns, 200.0);
     const auto& model = ibis_sample.ibis.front();
     EXPECT_DOUBLE_EQ(model.vt_window_ns, 60.0);
     EXPECT_EQ(model.model, "gpiov2_pp_fast");

@@ -1,19 +1,17 @@
 # Full tt run of the OUT to PAD fast arc
 
-sky130_fd_io__top_gpiov2.lib here was written by `make characterise CORNER=tt` (that is `ixems characterise --sample cells/sample_full.toml --corner tt`, then `ixems check` on the same sample) at commit 0f93e69, with IXEMS_CACHE outside the work tree, on the eight-core machine beside other work. The library code has not changed since that commit. The run started from an empty cache and simulated 47 decks (about 15,630 simulated ns) in four stages, and its checks ran 2 more decks (596 ns).
+`ixems characterise --sample cells/sample_full.toml --corner tt --workers 4`, the first step of `make characterise CORNER=tt`, ran on the code of commit 7b37edf, whose Liberty flow is that of commit 8633873, on the prepared extraction with its parallel transistors merged, with IXEMS_CACHE outside the work tree, on four workers of the eight-core machine beside other runs. It simulated 42 decks in 42.5 minutes of wall time and 8,857 s of user CPU time. No library was written: the builder's comparison with the kit's tables left the arc out, so this folder holds no .lib, and `ixems check` was not run on it.
 
 ## Grid
 
-The table starts from the kit's shipped grid: 7 input transitions from 0.01 ns to 1.5 ns and 7 loads from 1.12721 pF to 551.117 pF. Refinement added the loads 6.49174, 9.52106, 34.26087, 52.94205, 205.5075 and 320.7107 pF in two passes, so the written tables are 7 x 13. The third pass, the last that the flow allows, left the worst centre error at 4.59% (10.9% after the first pass and 8.35% after the second). INP_DIS is held at 0, and level 1 at 0.01 ns and 1.13 pF differs by at most 0.68% (rise_transition).
+The run started from the kit's 7 input transitions (0.01 to 1.5 ns) and its 7 external loads, the kit's PAD index less its own PAD capacitance (0.01, 0.0617, 0.380, 2.345, 14.46, 89.19 and 550 pF). Three refinement passes, the most that the flow allows, made the loads 0.01, 0.06167, 0.3803, 2.345, 8.404, 14.46, 33.14, 51.82, 89.19, 204.4, 319.6, 550 pF and left the worst centre error at 5.18% (12% after the first pass and 9.27% after the second). INP_DIS was held at 0; level 1 at 0.01 ns and 0.01 pF differs by at most 1.94% (rise_transition).
 
 ## Figures
 
 | figure | cell_rise | cell_fall | rise_transition | fall_transition | limit |
 | --- | --- | --- | --- | --- | --- |
-| median error against the kit's tt_025C_1v80_3v30 tables, at the 28 kit points inside our table | 3.84% | 5.28% | 5.17% | 4.59% | 10% |
-| largest error at those points | 4.48% | 8.32% | 9.65% | 14.5% | none |
-| worst error at 4 unseen points | 0.28% | 0.50% | 0.34% | 0.43% | 5% or 2 ps |
+| median error against the kit's tt_025C_1v80_3v30 tables, at the 49 kit points inside the table | 2.33% | 6.96% | 3.61% | 13.9% | 10% |
 
-The kit indexes its PAD tables by the whole net capacitance, its own pin capacitance of 1.117 pF included, so our external load of 1.12721 pF sits at the kit's 2.244 pF. The 21 kit points at its three smallest loads (1.12721, 1.17888 and 1.49751 pF) lie below our table and are not compared.
+fall_transition misses (largest entry 15.4%), so the arc is left out and signoff/pending (ixems:liberty:full_run) holds the figures. The library here before this run came from the unmerged netlist on loads that started at 1.12721 pF, where the kit's three smallest columns lay outside the table; its medians at the 28 kit points inside were 3.84%, 5.28%, 5.17% and 4.59%.
 
 ss, ff and cold were not run on the full grid.
