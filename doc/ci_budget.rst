@@ -1,60 +1,70 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and every corner that it builds is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last complete clean-clone run: ``.ci/run`` on a fresh clone of commit 1e0edc8 beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine, which ran nothing else but, in its first three minutes, one compile of the command at two jobs and ``nice 19``. It ended with ``371 passed, 0 failed`` and exit 0 after 3690 s (61.5 minutes), over the limit. It held the enable arc from OE_N at tt, which the CI sample has since left out for that reason, and its faults check caught all four faults. The runs before it, without the enable arc and with fewer faults, took 3457 s (484e86a, beside separate runs that slowed it), 3042 s (5d9cfaf) and 3098 s (c40858c); the run at f76788d stopped at 2741 s on a fault of the CI script.
+CI must end within 60 minutes, and every library that it writes is signed off by the one ``signoff run`` of ``make check``. The figures below come from the last complete clean-clone run: ``.ci/run`` on a fresh clone of commit ddcec50 beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine. It ended with ``390 passed, 0 failed`` and exit 0 after 1830 s (30.5 minutes). From its 16th minute to its end a characterisation outside CI ran beside it on two workers at ``nice 5``, while six of the eight cores were otherwise idle. The run before it, at d98d794 (without the -55 C IBIS file and with the playback of the tt column alone), took 1781 s (29.7 minutes), with a four-worker run outside CI beside it for its last 12 minutes. The last run before the parallel transistors were merged, at f361404, took 3508 s (58.5 minutes).
 
 How make check is arranged
 --------------------------
 
-Only the command itself is built before the flow starts; the unit tests are built and run in the background, because they share nothing with the flow. The extraction follows, and then each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with its own workers, side by side, each with two workers (``TT_WORKERS`` of tests/check.sh gives tt more when its sample grows). The IBIS model starts at the same time, one ``ixems ibis --corner`` process a column (tt, ss, ff_3v6) with two workers each at ``nice 10``, followed by one ``ixems ibis`` that finds every deck in the cache and writes the file, the playback of its tt column, and then the second parser. signoff reads nothing that the IBIS model writes. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks and the kit point run beside it, at a lower priority (``nice``) so that signoff's longest run, which sets the end of CI, keeps its processor. Nothing after the start of signoff rewrites a file that signoff reads: libraries and records are written beside and renamed, and an equal file is left as it is.
+Only the command itself is built before the flow starts. The extraction follows, and then the unit tests are built and run in the background, since one of them simulates a point on the extraction. Each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process with two workers, side by side. The IBIS models start at the same time: one ``ixems ibis --corner`` process a column (tt, ss and ff_3v6 of the main file, cold of the -55 C file) with two workers each at ``nice 10``, then one ``ixems ibis`` a file that finds every deck in the cache and writes it, then one ``ixems playback --corner`` process a column, and then the second parser on both files. signoff reads nothing that the IBIS models write. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks and the kit point run beside it at ``nice 10``. Nothing after the start of signoff rewrites a file that signoff reads.
+
+Since the load axis starts at 0.01 pF, the tt and ss tables miss the kit's medians and no library is written there (the note Liberty characterisation of the pads), so signoff judges the cold library alone: two ngspice runs, its arcs and its logic check, where it ran six before.
 
 Stages of the last run
 ----------------------
+
+The CPU times are bash's ``time`` over each stage's processes and every ngspice run that they waited for, as ``make check`` prints them.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - wall time
-     - CPU time
+     - CPU time (user and system)
      - what sets it
-   * - apt-get check, CMake build of the command (ccache, cold) and pyibis-ami into build/venv-ibis
-     - 89 s
-     - not recorded
+   * - apt-get check, CMake build of the command (ccache cold) and pyibis-ami into build/venv-ibis
+     - 58 s
+     - about 280 s (a build of the command alone at eight jobs took 267 s of user time outside CI)
      - the packages were already installed on this machine; a fresh machine adds their download
-   * - unit tests (built and run by ctest), beside the next stages
-     - not on the critical path
-     - not recorded
-     - the test build at two jobs, then FlowHand.MeasuresMatchTheWaveform and the IBIS playback tests, which run ngspice
    * - extraction
-     - 39 s
-     - about 39 s
+     - 28 s
+     - about 28 s
      - Magic on one cell
    * - characterisation, three processes side by side
-     - 935 s (654 s in the run at 5d9cfaf, without the enable arc)
-     - at most 9 x 935 s
-     - tt on five workers: 18 decks of OUT to PAD and the enable arc (plan: 1830 simulated ns); ss and cold on two: 7 decks each (611 and 576 ns)
-   * - IBIS model, three column processes, the writer and the playback at tt, beside the characterisation and signoff
-     - 2624 s, not on the critical path (it ended 16 minutes before signoff)
-     - 3890 s user and 61 s system (bash's ``time``, without the playback)
-     - 39 decks at nice 10, and the playback's transistor deck of 75 simulated ns into the unseen load with its two behavioural decks
+     - 507 s (tt 407 s, ss 372 s, cold 508 s)
+     - 2425 s (tt 766 s, ss 690 s, cold 968 s)
+     - 11 decks a corner, one pass with its centres, then the builder's comparison with the kit
+   * - unit tests (built and run by ctest), beside the characterisation
+     - 317 s, not on the critical path
+     - 294 s
+     - the test build at two jobs, then FlowMerge.OnePointAgreesWithTheUnmergedNetlist (one point on the merged and the unmerged extraction) and the ngspice cases of the IBIS playback
+   * - IBIS models: four column processes, two writers, four playback processes, beside the characterisation and signoff
+     - 843 s, ended 12 minutes before signoff's faults check began
+     - 2570 s
+     - 54 decks at nice 10, and the transistor deck of 65 to 112 simulated ns into the unseen load at each column
    * - cached second run, beside signoff
      - a few seconds
      - a few seconds
      - netlist preparation and cache hits only
-   * - our own checks and the kit point, beside signoff
-     - 1688 s
-     - at most 4 x 1688 s
-     - unseen-point decks of both tt arcs, ss and cold, three stand-in decks and the kit point's deck, at nice 10
+   * - our own checks, beside signoff
+     - 310 s
+     - 424 s
+     - the unseen points of the cold library and the logic stand-ins at tt, ss and cold
+   * - the kit point, beside our checks
+     - 114 s
+     - 60 s
+     - one deck of about 70 simulated ns at tt
    * - signoff
-     - 2627 s
-     - 10114 s user and 37 s system
-     - its logic run at cold (2449 s), then its faults check (171 s)
+     - 1235 s
+     - 1938 s
+     - its logic run at cold (1089 s), then its faults check (144 s)
+
+The critical path is the build (58 s), the extraction (28 s), the characterisation (507 s) and signoff (1235 s), 1828 s in all, so about 29.5 minutes are left under the 60. At f361404 the same path took 3508 s: the characterisation 711 s and signoff 2670 s. The merge took about a third off every transient, and the tt and ss libraries, which signoff judged there, are not written now.
 
 signoff's runs
 --------------
 
-signoff starts one ngspice run a check and corner, all six at once, and its faults check after them. ``python3 tools/signoff_times.py build/signoff/pads`` reads their times from its logs after each run of ``make check``.
+signoff starts one ngspice run a check and corner, and its faults check after them. ``python3 tools/signoff_times.py build/signoff/pads`` reads their start and wall times from its logs after each run of ``make check``.
 
 .. list-table::
    :header-rows: 1
@@ -62,62 +72,37 @@ signoff starts one ngspice run a check and corner, all six at once, and its faul
    * - run
      - simulated ns
      - wall s
-   * - arcs, tt (OUT to PAD and the enable arc)
-     - 520.2
-     - 1149
-   * - arcs, ss
-     - 320.8
-     - 864
    * - arcs, cold
-     - 181.6
-     - 892
-   * - logic, tt
-     - 1873.6
-     - 2310
-   * - logic, ss
-     - 2388.0
-     - 2320
+     - 165.0
+     - 400
    * - logic, cold
-     - 1289.7
-     - 2449
-   * - faults: the clean copies' commands (``make playback CORNER=tt`` and ``make kit-point``), side by side
+     - 1200.3
+     - 1089
+   * - faults: the clean copies' commands (``make playback CORNER=tt`` and ``make kit-point``), side by side, from 05:56:38
      - cache hits only
-     - 5 and 5
-   * - faults: the four copies, side by side
+     - 67 and 65
+   * - faults: the three copies, side by side, from 05:57:44
      - the doubled-length copy's kit-point deck; the IBIS copies' behavioural decks
-     - 162 (doubled length), 11 (each IBIS copy), 16 (the enable sense: 11 to build, 5 for signoff's liberty check)
+     - 76 (doubled length), 8 (each IBIS copy)
 
-The enable arc made the tt logic walk 1873.6 ns against 1766.7 ns, since its delays set a longer step. In the run at 5d9cfaf, on a quieter machine, the three logic runs took 2192 s (tt), 2194 s (ss) and 2297 s (cold). The logic runs cost more a simulated nanosecond at the fast corners (cold: 1.8 s a ns) than at ss (0.92 s a ns), whose slower edges need fewer time points. With four corners (the run at 130036b, ff included and characterised with a second refinement pass), none of the four logic runs had finished after 37 minutes, and CI would have ended after about 75 minutes. That run was stopped, and ff is left out because its tables miss the kit's medians (signoff/pending has the row).
+At f361404 the logic runs took 2339 s (tt), 2358 s (ss) and 2488 s (cold), and the arcs runs 854 to 906 s; the cold logic run now takes 1089 s for 1200.3 simulated ns, against 2488 s for 1289.7 ns. tt and ss are not run, because no library is written there.
 
-signoff runs its faults check only after every other check. It first runs each distinct fault command once on a clean copy, and then every fault's copy side by side. Each copy compiles the command alone in a build folder of its own (build/cmake-fault), because the files of build/cmake name the original tree, and it shares the result cache, so only what its patch touches is simulated again. In the run at 484e86a each compile took about a minute at two jobs. CI now installs ccache and points every build at build/ccache with a base folder of /, so a copy elsewhere finds the entries of CI's own build: in the run at 1e0edc8 the clean copies took 5 s each and the IBIS copies 11 s, and the faults check as a whole 171 s, most of it the one deck that the doubled-length copy simulates.
+The IBIS models ended at 05:44:01 UTC and signoff's faults check began at 05:56:38, so every IBIS deck that the fault copies need was in the cache before they started (the design review, R22).
 
 What sets signoff's logic step
 ------------------------------
 
-signoff's logic check walks 61 sampled input vectors. The 26 of them that leave PAD floating take a second step, so that PAD is pulled to each rail (from 0.2 to 0.95 of a step), and each corner's run is 87 steps long. The step follows the library's delays: it is the largest, over the library's arcs and both edges, of four cell delays plus five transitions, taken at the table's first input transition and at the logic check's 2 fF load, which our tables reach by extrapolation below 1.18 pF. At tt our tables give 4 x 3.41 ns + 5 x 1.33 ns = 20.3 ns for the rising edge, which is the step that signoff's report implies (it reads PAD at 0.9 of a step, 18.3 ns). The steps of the last run, from the times in signoff's report, were:
+signoff's logic check walks 61 sampled input vectors, 87 steps with the second steps that pull a floating PAD. The step is the largest, over the library's arcs and both edges, of four cell delays plus five transitions, at the table's first input transition and the logic check's 2 fF load. With the load axis from 0.01 pF, 2 fF lies 8 fF below the table's first column, where it lay 1.18 pF below it before. At cold our table gives 4 x 2.333 ns + 5 x 0.893 ns = 13.8 ns for the rising edge, against 14.8 ns on the earlier axis, and the run simulated 1.20 us against 1.29 us. The step follows the pad's own delays, so it grows when an arc with longer delays joins the library.
 
-.. list-table::
-   :header-rows: 1
+Two cores
+---------
 
-   * - corner
-     - step (ns)
-     - simulated (us)
-   * - tt
-     - 20.3
-     - 1.77
-   * - ss
-     - 27.4
-     - 2.39
-   * - cold
-     - 14.8
-     - 1.29
-
-The step is set by the pad's own delays at the corner, so it can only grow as arcs with longer delays join the library. The ``vectors`` key could shorten the walk by at most 16% at the same coverage and is not used, and no setting is chosen to shorten a check.
+The stages' CPU times add up to about 8,000 core-seconds: the characterisation 2,425, the IBIS models 2,570, signoff 1,938, our checks and the kit point 484, the unit tests 294 and the build and extraction about 310. Spread over two cores that is about 67 minutes, over the limit, where the run at f361404 needed about 14,000 core-seconds, about two hours. The critical path alone on two cores is shorter: the characterisation's 2,425 core-seconds take about 20 minutes there, and signoff's longest run, one core for 1089 s, about 18 minutes more, but the IBIS models, which take their processors beside the characterisation and signoff here, would then queue behind them. A two-core machine therefore needs a smaller IBIS sample in CI first, such as the playback of the typ column alone (the run at d98d794 spent 1,455 core-seconds on the IBIS model, against 2,570 here with the -55 C file and every column played back), never a skipped check.
 
 Allowance of the parts still to come
 ------------------------------------
 
-Without the enable arc, the critical path is the build and the pyibis-ami download (about 1.5 minutes), the extraction and characterisation (11.6 minutes in the run at 5d9cfaf), signoff's longest logic run (38.3 minutes there, on cold) and its faults check (about 3 minutes, most of it the doubled-length copy's deck), so about 5 minutes are left on it. Parts that signoff does not read can use the processors that are free beside the characterisation and signoff, at a lower priority, without lengthening CI, as long as they end before signoff's faults check starts, which needs the IBIS model in the cache. Parts that signoff reads must be built before it starts, and so add to the characterisation stage, and they slow signoff's logic runs by sharing the processors; a fault adds to the faults check, after the logic runs.
+About 29.5 minutes are left on the critical path. Parts that signoff does not read can use the processors that stand idle beside signoff, which now runs two ngspice processes, as long as they end before its faults check. Parts that signoff reads must be built before it starts, and so add to the characterisation stage; a fault adds to the faults check.
 
 .. list-table::
    :header-rows: 1
@@ -125,24 +110,18 @@ Without the enable arc, the critical path is the build and the pyibis-ami downlo
    * - part
      - where it runs
      - allowance
-   * - enable arc at tt (left out of CI)
-     - in the tt process beside OUT to PAD, with more workers (``TT_WORKERS`` of tests/check.sh and ``ixems plan --corner-workers``); it joins signoff's arcs run at tt, and its sense fault signoff's faults check
-     - measured, and over: the run at 1e0edc8 held it on five workers with its grid of 15 points in one pass, and took 3690 s. Its characterisation stage took 935 s against 654 s, and signoff's longest logic run 2449 s against 2297 s, while the IBIS model, which ran beside them, ended 16 minutes later than in the run at 5d9cfaf. The run at f76788d, with four workers at tt and a second refinement pass for the arc, had taken 1049 s to characterise. A cheaper enable deck (shorter tie and quiet waits) or a smaller CI grid must come first
-   * - kit point at tt (in CI from 55d01a2)
-     - beside our own checks, on workers of its own
-     - one deck of about 70 simulated ns, 140 s of one core
-   * - fault: the doubled output-stage length (in CI from 55d01a2)
-     - signoff's faults check, beside the IBIS copies
-     - its copy compiles from ccache and runs one kit-point deck: 162 s in the run at 1e0edc8, which set the faults check's 171 s
+   * - enable arc at tt and its sense fault
+     - in the tt process; a library with it at tt brings the tt corner back into signoff, whose arcs and logic runs at tt then run beside those at cold
+     - at 1e0edc8 the arc added 281 s to the characterisation stage (935 s against 654 s) and its sense fault 16 s to the faults check. With the merge and the new load axis its grid must be chosen again. The tt logic run took 2310 s at 1e0edc8; if it shrinks as the cold one did (2488 s to 1089 s), an estimate and not a measurement, the critical path would stay near 35 minutes
    * - disable arcs at tt
      - a process of its own beside the corners, before signoff; signoff does not simulate them, so their unseen points are ours
-     - 6 minutes of wall on two workers: the disable deck is shorter than the enable deck, since its delay does not grow with the load
+     - 6 minutes of wall on two workers
    * - PAD to IN arcs at tt
      - as above; signoff does not simulate them, so their unseen points are ours
      - as above, with the input transitions capped at 25 ns
-   * - IBIS playback at ss and ff_3v6
-     - after the IBIS model, beside signoff
-     - 5 core-minutes: the transistor deck into the unseen load took about 2 to 3 minutes of one core a column, and the behavioural decks seconds
+   * - the slow IBIS model
+     - beside signoff
+     - not in CI: its decks would about double the IBIS models' 2,570 core-seconds (signoff/pending, ixems:ibis:slow_model)
    * - ICEM fit and de-embedding (two pads at tt)
      - beside signoff
      - 40 core-minutes
@@ -150,5 +129,5 @@ Without the enable arc, the critical path is the build and the pyibis-ami downlo
      - beside signoff
      - 10 core-minutes
    * - xres4v2 at tt
-     - a process of its own beside the corners, before signoff (signoff's logic check then runs one more cell)
-     - 8 minutes on the critical path, which the 5 minutes left cannot hold: it needs a cut elsewhere first
+     - a process of its own beside the corners, with its own library and signoff configuration (the design review, R23)
+     - 8 minutes on the critical path by the earlier estimate, to be measured by the probe that the design review asks for

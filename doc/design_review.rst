@@ -24,7 +24,7 @@ First review
      - With only the fast OUT to PAD arc in CI, the enable-arc sense fault changes nothing built, and the timed path has no PAD to IN arc.
      - high
      - The CI sample holds all four arc types at tt.
-     - The IBIS part: ``make check`` plays back the tt column of the written .ibs (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part is not in CI: the enable arc from OE_N has its deck and was built at tt in the clean-clone run at 1e0edc8, where signoff's faults check caught the enable-sense fault, but that run took 61.5 minutes, so the CI sample holds the OUT to PAD arc only (FlowDeck.EnableDeckDrivesPadFromEachRailInTurn and FlowTiming.EnableEventsComeInOrderAndTheTieOpensBeforeEachEnable test the enable deck). The enable, disable and PAD to IN arcs and the enable-sense fault stand on signoff/pending.
+     - The IBIS part: ``make check`` plays back every column of the written .ibs files (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part is not in CI: the enable arc from OE_N has its deck and was built at tt in the clean-clone run at 1e0edc8, where signoff's faults check caught the enable-sense fault, but that run took 61.5 minutes, so the CI sample holds the OUT to PAD arc only (FlowDeck.EnableDeckDrivesPadFromEachRailInTurn and FlowTiming.EnableEventsComeInOrderAndTheTieOpensBeforeEachEnable test the enable deck). The enable, disable and PAD to IN arcs and the enable-sense fault stand on signoff/pending.
    * - R3
      - One PAD to IN arc with IB_MODE_SEL and VTRIP_SEL free makes signoff take the slowest state, 18% to 55% off the others.
      - high

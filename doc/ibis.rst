@@ -99,7 +99,7 @@ The same file is held at DC, in a second deck: its tables at each driver state (
 
 A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve and the subcircuit: its tables are exact, its Ku and Kd come back from its own waveforms, and its playback into the unseen load agrees with its direct run to 0.1% at every crossing; the flow's playback decks on the same buffer give the hand currents (V - VDD)/40 ohm high, V/30 ohm low and none tri-stated at DC (ctest IbisPlayback.*).
 
-``make check`` plays back the typ (tt) column, after the file is written and beside signoff (``ixems playback --corner tt``). ``make playback`` writes the file again from the cache and plays back every column. Its run outside CI at commit 484e86a, on the file that the same commit writes, gave:
+``make check`` plays back every column of both files after they are written, beside signoff, one ``ixems playback --corner`` process a column (each writes build/check/playback.CORNER.json). ``make playback`` writes the files again from the cache and plays back every column. A run outside CI on the code of commit c6398b6, whose decks are those of CI, gave:
 
 .. list-table::
    :header-rows: 1
@@ -108,16 +108,21 @@ A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve an
      - worst crossing error (limit 5% or 2 ps)
      - worst I-V error, high / low / tri-stated (limit 5% or 0.5 mA)
    * - typ (tt)
-     - 4.79% (351 ps of 7.34 ns), falling edge, 20%
-     - 0.59 mA on 26.9 mA at 1.75 V / 1.27 mA on 60.6 mA at 0.925 V / 7.35 mA on 537 mA at 5.125 V
+     - 4.82% (354 ps), falling edge, 20%
+     - 0.49 mA on 27.5 mA at 1.65 V / 0.97 mA on 41.5 mA at 0.525 V / 14.2 mA on 1085 mA at -1.675 V
    * - min (ss)
-     - 4.11% (411 ps of 9.99 ns), falling edge, 20%
-     - 0.17 mA on 4.40 mA at 3.2 V / 0.35 mA on 1.69 mA at 0.025 V / 0.19 mA at -0.275 V
+     - 4.08% (407 ps), falling edge, 20%
+     - 0.17 mA on 4.40 mA at 3.2 V / 0.69 mA on 28.5 mA at 0.525 V / 0.18 mA on 1.59 mA at 3.8 V
    * - max (ff_3v6)
-     - 4.27% (236 ps of 5.53 ns), falling edge, 20%
-     - 0.82 mA on 37.2 mA at 2.05 V / 1.97 mA on 83.9 mA at 0.925 V / 1.98 mA on 102 mA at -0.95 V
+     - 4.25% (235 ps), falling edge, 20%
+     - 0.67 mA on 37.8 mA at 1.975 V / 1.98 mA on 82.7 mA at 0.9 V / 0.87 mA on 35.5 mA at 4.775 V
+   * - cold file, typ (cold)
+     - 3.84% (206 ps), falling edge, 20%
+     - 1.00 mA on 53.9 mA at -0.725 V / 0.39 mA at 0.025 V / 0.23 mA at 4.625 V
 
-Each I-V figure is over 302 to 361 points between rows. The crossings lie inside the limit but close to it, all on the slow end of the falling edge; with the rows at the whole I-V limit they were 4.52%, 3.73% and 4.00%. The max column's tables stop at the typ grid's -3.3 V and 6.6 V, short of its own -3.6 V and 7.2 V, so 36 points of each of its driven sweeps and 24 of the tri-stated one lie beyond them and are not compared (signoff/pending, ixems:ibis:max_column_span). The load is switched onto PAD at 9 ns, after the power-up, as the V-t fixture to VDDIO is: with the line on PAD from the start, the transistor run at ff_3v6 stopped with a time step too small at 0.5 ns.
+Each I-V figure is over 350 to 405 points between rows. The DC deck sweeps the tables' span, -3.6 V to 7.2 V. A driven state sums a rail-referenced table with ground-referenced ones, so its span ends where its own column's rail less 7.2 V reaches the table's first row: at 6.9 V for tt and 6.6 V for ss, and the 12 and 24 points above that are beyond the tables and not compared; the max and cold columns compare every point. Before the tables spanned the widest column, the max column stopped at -3.3 V and 6.6 V, and 36 of the points of each of its driven sweeps were left out. The crossings lie inside the limit but close to it, all on the slow end of the falling edge (below). The load is switched onto PAD at 9 ns, after the power-up, as the V-t fixture to VDDIO is: with the line on PAD from the start, the transistor run at ff_3v6 stopped with a time step too small at 0.5 ns.
+
+The slow [Model] (cells/sample_ibis_slow.toml) is built by ``make ibis`` into a file of its own and is not played back in CI. Its I-V points hold as the fast model's do, since SLOW changes only the predriver, but its crossings missed at every column in the same run (tt 37.1%, ss 26.3%, ff_3v6 153%), and at ss its pull-down into 50 ohm to VDDIO settled 90 mV from its tables (limit 60 mV). The playback's load deck keeps the fast model's timing (78.7 simulated ns at tt), which the slow edges outlast, so part of that miss lies in the playback. signoff/pending (ixems:ibis:slow_model) holds it.
 
 A column that misses is not yet left out of the written file: the playback runs after the file is written, and a miss fails ``make check``.
 
@@ -146,4 +151,4 @@ Cost
 
 The decks keep only the vectors that their measures read (``save``). Without that, each ``meas`` worked over the plot of every node of the extraction, and the 407 measures of one sweep held it for over 25 minutes.
 
-``make check`` runs the model beside the Liberty corners: one ``ixems ibis --corner`` process for each column (tt, ss, ff_3v6), each with its own two workers at a lower priority, and then ``ixems ibis``, which finds every deck in the cache and writes the file. Run that way outside CI (commit 92a31c7 with the notes fix, the three column processes side by side), the columns took about 12 minutes of wall time, with the power-up records, the AC decks and three operating points already in the cache from earlier runs. In the clean-clone CI run of c40858c, with a fresh cache and beside the corners and signoff, the model took 1945 s of wall time and ended 16 minutes before signoff (CI budget, Stages of the last run). The V-t decks took 2.5 to 5 minutes each, a ramped sweep about 3.5 minutes, an operating point about 30 s and a power-up record about 40 s, all of one core.
+``make check`` runs the models beside the Liberty corners: one ``ixems ibis --corner`` process for each column (tt, ss and ff_3v6 of the main file, cold of the -55 C file), each with its own two workers at a lower priority, then ``ixems ibis`` for each file, which finds every deck in the cache and writes it, and then the playback of every column, one process a column. In the clean-clone CI run of ddcec50, with a fresh cache, the whole took 843 s of wall time and 2,570 s of CPU time, and ended 12 minutes before signoff's faults check began (the note CI budget). The run of d98d794, with the main file alone and its tt column played back, took 699 s and 1,455 s of CPU time. Since then the I-V sweeps of the typ and min columns have grown to cover the span (445 and 457 points, from 397 and 361), and the cold column, the writer of its file and three more playbacks came on top.

@@ -61,11 +61,11 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
     vimax : 2.047;
     vimin : -0.097;
   }
-  lu_table_template (delay_template_3x5) {
+  lu_table_template (delay_template_5x6) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.76, 1.5");
-    index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
+    index_1 ("0.01, 0.385, 0.76, 1.13, 1.5");
+    index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
   }
   type (sky130_fd_io__top_gpiov2_dm_bus) {
     base_type : array;
@@ -244,7 +244,7 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
       function : "(OUT)";
       three_state : "OE_N";
       is_pad : true;
-      max_capacitance : 15.6;
+      max_capacitance : 14.46245;
       input_voltage : GENERAL_IO_VDDIO_VOLTAGE;
       output_voltage : GENERAL_IO_VDDIO_VOLTAGE;
       timing () {
@@ -252,33 +252,41 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
         timing_type : combinational;
         timing_sense : positive_unate;
         when : "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";
-        cell_rise (delay_template_3x5) {
-          index_1 ("0.01, 0.76, 1.5");
-          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("2.660348, 2.945134, 3.18565, 3.380976, 3.72345", \
-            "2.788171, 3.075472, 3.318714, 3.514787, 3.859275", \
-            "2.814615, 3.100615, 3.343191, 3.538192, 3.882694");
+        cell_rise (delay_template_5x6) {
+          index_1 ("0.01, 0.385, 0.76, 1.13, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("2.334742, 2.660513, 2.827724, 3.104602, 3.31234, 3.661136", \
+            "2.421996, 2.750381, 2.921973, 3.19972, 3.407354, 3.759602", \
+            "2.458072, 2.789699, 2.95898, 3.23678, 3.444892, 3.796281", \
+            "2.480893, 2.811838, 2.980816, 3.258599, 3.466728, 3.817829", \
+            "2.486765, 2.814275, 2.983993, 3.261725, 3.468693, 3.820287");
         }
-        cell_fall (delay_template_3x5) {
-          index_1 ("0.01, 0.76, 1.5");
-          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("2.753493, 3.031428, 3.331005, 3.602218, 4.114177", \
-            "3.084608, 3.362613, 3.662524, 3.934023, 4.446621", \
-            "3.341309, 3.619515, 3.919528, 4.19103, 4.703531");
+        cell_fall (delay_template_5x6) {
+          index_1 ("0.01, 0.385, 0.76, 1.13, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("2.549586, 2.753614, 2.90538, 3.220896, 3.502738, 4.020102", \
+            "2.714207, 2.917807, 3.070201, 3.390361, 3.668903, 4.185444", \
+            "2.880855, 3.084309, 3.236595, 3.556667, 3.83517, 4.352453", \
+            "3.013194, 3.216728, 3.36908, 3.689294, 3.967868, 4.485016", \
+            "3.137342, 3.340939, 3.493364, 3.81365, 4.092192, 4.609371");
         }
-        rise_transition (delay_template_3x5) {
-          index_1 ("0.01, 0.76, 1.5");
-          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("0.9650199, 0.9857695, 1.017403, 1.150696, 1.54069", \
-            "0.9704325, 0.9921755, 1.019954, 1.152891, 1.541801", \
-            "0.9681925, 0.9900125, 1.019506, 1.151789, 1.541609");
+        rise_transition (delay_template_5x6) {
+          index_1 ("0.01, 0.385, 0.76, 1.13, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("0.8938028, 0.9652927, 0.9867246, 0.9896494, 1.093494, 1.460939", \
+            "0.9014338, 0.9721704, 0.9941645, 0.9944312, 1.096062, 1.462457", \
+            "0.8993692, 0.9701829, 0.9919764, 0.9931912, 1.095806, 1.462352", \
+            "0.8986221, 0.9697307, 0.991608, 0.9931273, 1.095464, 1.462116", \
+            "0.896956, 0.9681264, 0.9906067, 0.9917866, 1.094729, 1.461917");
         }
-        fall_transition (delay_template_3x5) {
-          index_1 ("0.01, 0.76, 1.5");
-          index_2 ("1.18, 3.46, 6.495, 9.53, 15.6");
-          values ("0.7326891, 0.8885596, 1.157568, 1.449905, 1.992191", \
-            "0.732274, 0.8875994, 1.156708, 1.449432, 1.990802", \
-            "0.7317517, 0.88786, 1.157037, 1.449505, 1.990665");
+        fall_transition (delay_template_5x6) {
+          index_1 ("0.01, 0.385, 0.76, 1.13, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("0.6640682, 0.7325515, 0.802363, 1.053875, 1.339296, 1.908157", \
+            "0.6636797, 0.7321975, 0.8023363, 1.054316, 1.339413, 1.907284", \
+            "0.6635061, 0.7321198, 0.8023995, 1.054104, 1.339268, 1.906906", \
+            "0.6635468, 0.7318699, 0.8019694, 1.05414, 1.339253, 1.906771", \
+            "0.6635401, 0.7316218, 0.8015105, 1.054017, 1.339146, 1.90689");
         }
       }
     }

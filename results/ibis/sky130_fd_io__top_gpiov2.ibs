@@ -5,46 +5,46 @@
 ixems ibis --sample cells/sample_ibis.toml, ngspice on the extracted netlist
 [Notes]
 gpiov2_pp_fast gpiov2_pp_fast_tt_iv_high: the ramp's two directions lie at most
-0.82322 mA apart, at 4.25 V
+0.92084 mA apart, at 4.3 V
 gpiov2_pp_fast gpiov2_pp_fast_tt_iv_low: the ramp's two directions lie at most
-3.988 mA apart, at -2.625 V
+4.683 mA apart, at -3.075 V
 gpiov2_pp_fast gpiov2_pp_fast_tt_iv_tri: the ramp's two directions lie at most
-0.071383025 mA apart, at 1.25 V
+0.08657853 mA apart, at 1.25 V
 gpiov2_pp_fast gpiov2_pp_fast_ss_iv_high: the ramp's two directions lie at most
-0.96593 mA apart, at 3.85 V
+1.18615 mA apart, at 3.85 V
 gpiov2_pp_fast gpiov2_pp_fast_ss_iv_low: the ramp's two directions lie at most
-4.189 mA apart, at -2.3 V
+5.982 mA apart, at -3.225 V
 gpiov2_pp_fast gpiov2_pp_fast_ss_iv_tri: the ramp's two directions lie at most
-0.02606 mA apart, at 3.925 V
+0.06927 mA apart, at -0.7 V
 gpiov2_pp_fast gpiov2_pp_fast_ff_3v6_iv_high: the ramp's two directions lie at
-most 0.61418 mA apart, at 4.575 V
+most 0.61402 mA apart, at 4.575 V
 gpiov2_pp_fast gpiov2_pp_fast_ff_3v6_iv_low: the ramp's two directions lie at
 most 3.504 mA apart, at -2.975 V
 gpiov2_pp_fast gpiov2_pp_fast_ff_3v6_iv_tri: the ramp's two directions lie at
-most 0.10521133 mA apart, at 1.325 V
-gpiov2_pp_fast [Pulldown] 24 rows from 397 sweep points; worst error between
-rows 1.96852528 mA (2.34657686% of the current there, 93.8630745% of its
-allowance, placed at 50% of the I-V limit) at 0.925 V in the max column
-gpiov2_pp_fast [Pullup] 24 rows from 397 sweep points; worst error between rows
-0.6822075 mA (2.26265516% of the current there, 90.5062063% of its allowance,
-placed at 50% of the I-V limit) at -1.325 V in the max column
-gpiov2_pp_fast [GND Clamp] 24 rows from 265 sweep points; worst error between
-rows 1.9841425 mA (1.95296152% of the current there, 78.1184607% of its
-allowance, placed at 50% of the I-V limit) at -0.95 V in the max column
-gpiov2_pp_fast [POWER Clamp] 24 rows from 133 sweep points; worst error between
-rows 0.1814405 mA (11.4423473% of the current there, 72.5762% of its allowance,
-placed at 50% of the I-V limit) at -0.8 V in the min column
-Rising Waveform to ground: 30 points from 1356 samples; worst error between
-points 16.446999 mV at 7.07 ns in the min column
-Rising Waveform to VDDIO: 27 points from 1356 samples; worst error between
-points 14.681 mV at 1.45 ns in the typ column
+most 0.09649374 mA apart, at 1.325 V
+gpiov2_pp_fast [Pulldown] 19 rows from 433 sweep points; worst error between
+rows 0.93101572 mA (2.4522451% of the current there, 98.0898039% of its
+allowance, placed at 50% of the I-V limit) at -0.575 V in the min column
+gpiov2_pp_fast [Pullup] 24 rows from 433 sweep points; worst error between rows
+0.919259444 mA (1.84030767% of the current there, 73.6123067% of its allowance,
+placed at 50% of the I-V limit) at 4.575 V in the max column
+gpiov2_pp_fast [GND Clamp] 23 rows from 277 sweep points; worst error between
+rows 4.93333182 mA (2.33193818% of the current there, 93.2775272% of its
+allowance, placed at 50% of the I-V limit) at -1.05 V in the max column
+gpiov2_pp_fast [POWER Clamp] 23 rows from 145 sweep points; worst error between
+rows 0.8711225 mA (2.45107094% of the current there, 98.0428376% of its
+allowance, placed at 50% of the I-V limit) at -1.175 V in the max column
+Rising Waveform to ground: 31 points from 1356 samples; worst error between
+points 16.444996 mV at 7.07 ns in the min column
+Rising Waveform to VDDIO: 28 points from 1356 samples; worst error between
+points 14.491425 mV at 1.56 ns in the min column
 Falling Waveform to ground: 22 points from 1356 samples; worst error between
-points 14.69875 mV at 0.59 ns in the max column
+points 14.69252 mV at 0.58 ns in the max column
 Falling Waveform to VDDIO: 32 points from 1356 samples; worst error between
-points 13.1643729 mV at 2.92 ns in the typ column
-gpiov2_pp_fast at tt: VDDIO current peak 31.37696 mA over the four V-t edges
+points 13.7352258 mV at 2.42 ns in the typ column
+gpiov2_pp_fast at tt: VDDIO current peak 31.70811 mA over the four V-t edges
 gpiov2_pp_fast at ss: VDDIO current peak 22.77073 mA over the four V-t edges
-gpiov2_pp_fast at ff_3v6: VDDIO current peak 42.99828 mA over the four V-t edges
+gpiov2_pp_fast at ff_3v6: VDDIO current peak 42.97789 mA over the four V-t edges
 [Component]          sky130_fd_io__top_gpiov2
 [Manufacturer]       SkyWater sky130_fd_io, characterised by IXEMS
 [Package]
@@ -68,124 +68,117 @@ VSSA   VSSA            GND             NA        NA        NA
 Model_type     I/O
 Polarity       Non-Inverting
 Enable         Active-Low
-Vinl = 1.241467
+Vinl = 1.241456
 Vinh = 1.864355
 Vmeas = 1.65
 Cref = 0
 Rref = 50
 Vref = 0
 | variable     typ            min            max
-C_comp         1.95749e-12    2.000886e-12   1.915516e-12
+C_comp         1.957487e-12   2.000885e-12   1.915514e-12
 [Temperature Range]  25             100            -40
 [Voltage Range]      3.3            3              3.6
 [Pulldown]
 | Voltage      I(typ)         I(min)         I(max)
--3.3           -0.0783105     NA             -0.1002755
--3             -0.0777215     -0.057344      -0.099033
--1.8           -0.070311      -0.050869      -0.091446
--1.025         -0.0596691     -0.04169385    -0.08117535
--0.95          -0.05869835    -0.04065365    -0.0818894
--0.875         -0.0584818     -0.0397204     -0.08775103
--0.825         -0.05939363    -0.03918005    -0.09305771
--0.775         -0.06164365    -0.03877415    -0.09221351
--0.7           -0.06323931    -0.03875054    -0.08609653
--0.625         -0.05864968    -0.03911649    -0.07840283
--0.55          -0.05216785    -0.03684476    -0.06971547
--0.125         -0.01217461    -0.008509266   -0.01665583
-0.1            0.009446437    0.006531694    0.01304727
-0.2            0.01813081     0.01251896     0.02507439
-0.375          0.03159096     0.02175464     0.04378304
-0.55           0.04297033     0.02950626     0.05966366
-0.75           0.05355044     0.03666701     0.0743813
-1.125          0.06598086     0.04530272     0.09053717
-1.45           0.0706063      0.04883676     0.09575018
-2.1            0.0746798      0.05208116     0.1003081
-3.65           0.07954388     0.05572032     0.1058686
-5.225          0.08126675     0.05594835     0.1097093
-6              0.0861895      0.060217       0.1170962
-6.6            0.097528       NA             0.1320245
+-3.6           -0.080324      -0.0609465     -0.100781
+-1.95          -0.0716265     -0.0520755     -0.0927615
+-1.025         -0.05966835    -0.0416958     -0.0811738
+-0.925         -0.05849585    -0.0403281     -0.08296609
+-0.8           -0.06041798    -0.03894695    -0.09331233
+-0.725         -0.06352618    -0.03865346    -0.08836867
+-0.625         -0.0586488     -0.03912622    -0.07840284
+-0.5           -0.04758208    -0.03389775    -0.06370843
+-0.125         -0.01217266    -0.008505451   -0.01665594
+0.1            0.009444705    0.006529777    0.01304748
+0.2            0.0181286      0.01251778     0.02507431
+0.375          0.03158981     0.0217595      0.0437828
+0.725          0.05237801     0.03590983     0.07275088
+1.1            0.06548869     0.04501987     0.08991721
+1.475          0.07088244     0.04912952     0.09600854
+2.225          0.07521867     0.05255674     0.1008468
+5.75           0.083778       0.057413       0.1136198
+6.525          0.0947615      0.065607       0.1295365
+7.2            0.117832       0.082399       0.160988
 [Pullup]
 | Voltage      I(typ)         I(min)         I(max)
--3.3           0.027338       NA             0.035409
--3             0.026515       0.020204       0.034226
--1.775         0.0226047      0.01712435     0.0292835
--1.4           0.02211175     0.0162352      0.02924785
--1.25          0.02302325     0.01622055     0.03241806
--1.2           0.0238786      0.01636295     0.03566941
--1.1           0.02771142     0.01712848     0.04609423
--1.05          0.03070919     0.01791674     0.04721099
--0.975         0.03287211     0.019776       0.04471993
--0.9           0.03122337     0.02145039     0.04119247
--0.825         0.02830087     0.02096484     0.03721194
--0.625         0.0199069      0.01501683     0.0264581
--0.375         0.01141411     0.008516283    0.01538675
-0.025          -0.0007228969  -0.0005281662  -0.0009965009
-0.225          -0.006127323   -0.004469622   -0.008455885
-0.425          -0.01088289    -0.007925202   -0.01503781
-0.7            -0.01642832    -0.01193189    -0.02274766
-0.95           -0.02053679    -0.01486771    -0.02849991
-1.25           -0.02434528    -0.01752436    -0.03382775
-2.05           -0.02951718    -0.02126447    -0.04057641
-3.225          -0.03369708    -0.024368      -0.04583625
-3.85           -0.03541484    -0.025031      -0.04806984
-6              -0.035416      -0.023813      -0.0506985
-6.6            -0.0358775     NA             -0.05158
+-3.6           0.028374       0.021856       0.036438
+-1.825         0.02274285     0.0172523      0.02944445
+-1.45          0.02205685     0.0162943      0.0289822
+-1.325         0.0223634      0.01614885     0.0301513
+-1.25          0.02301505     0.0161986      0.03241976
+-1.2           0.02386726     0.01633975     0.03566764
+-1.1           0.02770026     0.01710277     0.04609255
+-1.05          0.03069423     0.01789083     0.04721184
+-0.975         0.03286598     0.01974712     0.04471994
+-0.9           0.03121578     0.02142133     0.04119249
+-0.825         0.02829636     0.02094127     0.03721191
+-0.625         0.01990724     0.01501015     0.02645809
+-0.375         0.0114146      0.008516322    0.01538678
+0.025          -0.0007229625  -0.0005284592  -0.0009964472
+0.25           -0.006757062   -0.004931558   -0.009325638
+0.45           -0.01143502    -0.008333996   -0.01580152
+0.75           -0.01732345    -0.01259378    -0.02399119
+1.025          -0.02161206    -0.01565293    -0.03000125
+1.325          -0.02510409    -0.01807455    -0.03483985
+2.15           -0.02996769    -0.02159132    -0.04112082
+3.35           -0.03406304    -0.02462791    -0.0463034
+3.9            -0.03552728    -0.02502105    -0.04823847
+6.4            -0.03554       -0.0235355     -0.051178
+7.2            -0.0372275     -0.0253975     -0.054022
 [GND Clamp]
 | Voltage      I(typ)         I(min)         I(max)
--3.3           -3.19731       NA             -3.122354
--3             -2.804375      -2.901931      -2.726808
--1.325         -0.6424558     -0.7568763     -0.5471153
--1.025         -0.2783461     -0.3932599     -0.1828539
--0.925         -0.1660794     -0.2781783     -0.07715634
--0.9           -0.1396876     -0.2502902     -0.05497642
--0.875         -0.1143403     -0.2228712     -0.03622207
--0.85          -0.09036935    -0.1960162     -0.02197398
--0.825         -0.06820377    -0.1698434     -0.01287513
--0.8           -0.04850791    -0.1444954     -0.008173192
--0.775         -0.03198186    -0.1201774     -0.005768508
--0.75          -0.01943788    -0.09715649    -0.004299092
--0.725         -0.01096765    -0.075819      -0.00319612
--0.7           -0.006004541   -0.05657548    -0.002279537
--0.675         -0.003288046   -0.03993038    -0.001523094
--0.65          -0.001846899   -0.0263791     -0.0009407881
--0.625         -0.001043611   -0.01627857    -0.0005334048
--0.6           -0.0005883753  -0.009430656   -0.0002773383
--0.575         -0.0003243415  -0.005191691   -0.0001357658
--0.55          -0.0001763074  -0.002763754   -6.465515e-05
--0.525         -9.397623e-05  -0.001448098   -2.985239e-05
--0.5           -4.992817e-05  -0.0007595119  -1.351647e-05
--0.45          -1.380085e-05  -0.0002069869  -2.755445e-06
-3.3            1.499e-08      1.227005e-07   -2.66e-09
+-3.6           -3.59107       -3.683766      -3.518504
+-1.25          -0.5493618     -0.6644063     -0.4534522
+-0.975         -0.2211738     -0.3351359     -0.1276269
+-0.925         -0.1660995     -0.2782133     -0.07717791
+-0.9           -0.1397043     -0.250327      -0.05498294
+-0.875         -0.1143747     -0.2229072     -0.03621974
+-0.85          -0.09039846    -0.1960504     -0.02198943
+-0.825         -0.06821834    -0.1698695     -0.01289086
+-0.8           -0.04850117    -0.1445293     -0.008165822
+-0.775         -0.03204066    -0.1202184     -0.005769241
+-0.75          -0.01946139    -0.09720019    -0.004301086
+-0.725         -0.01096779    -0.07584169    -0.003195416
+-0.7           -0.005988431   -0.05657877    -0.002279623
+-0.675         -0.003301616   -0.03996585    -0.001523954
+-0.65          -0.001849382   -0.02645208    -0.0009399478
+-0.625         -0.001043463   -0.01631253    -0.0005333448
+-0.6           -0.0005870649  -0.00942662    -0.0002778187
+-0.575         -0.0003256645  -0.005186684   -0.0001354052
+-0.55          -0.0001765828  -0.002774848   -6.460582e-05
+-0.525         -9.401394e-05  -0.001460349   -2.990958e-05
+-0.475         -2.637629e-05  -0.0003963688  -6.151662e-06
+-0.35          -1.02131e-06   -1.547177e-05  -1.0995e-07
+3.3            1.668e-08      1.21955e-07    -2.505e-09
 [POWER Clamp]
 | Voltage      I(typ)         I(min)         I(max)
--3.3           1.681486       NA             1.650883
--3             1.44629        1.497767       1.413858
--1.5           0.2948572      0.35744        0.2509302
--1.275         0.1372224      0.1995226      0.09315082
--1.2           0.08959259     0.150075       0.04827558
--1.175         0.07481693     0.1341869      0.03550365
--1.15          0.06082442     0.1186887      0.02449232
--1.125         0.04782628     0.1036444      0.0157018
--1.1           0.03606352     0.08914273     0.009443564
--1.075         0.02587496     0.0752828      0.005574881
--1.05          0.0175039      0.0622072      0.003425918
--1.025         0.01119671     0.05007591     0.002285731
--1             0.006807054    0.03908445     0.001650491
--0.975         0.004057589    0.02941601     0.0012566
--0.95          0.002420389    0.02125263     0.0009853377
--0.925         0.001501804    0.01472704     0.0007818188
--0.9           0.0009778163   0.009812628    0.0006221975
--0.875         0.0006791648   0.006327976    0.0004950163
--0.85          0.0004978531   0.003990544    0.0003929444
--0.825         0.0003842964   0.002501315    0.0003111466
--0.775         0.0002502133   0.001032952    0.0001873915
--0.725         0.0001484081   0.0004720936   8.883189e-05
--0.575         8.731838e-06   4.018111e-05   1.841927e-06
--8.881784e-16  1.499e-08      5.4564e-08     1.405e-09
+-3.6           1.917451       1.965174       1.888586
+-1.6           0.3684068      0.4303886      0.3253127
+-1.325         0.1709544      0.2337489      0.1263553
+-1.25          0.1209934      0.1828983      0.07743929
+-1.2           0.08966384     0.1501805      0.04831037
+-1.15          0.06088942     0.1187826      0.02451285
+-1.125         0.04787952     0.1037325      0.0157055
+-1.1           0.03610077     0.08921968     0.009450649
+-1.075         0.02588787     0.07535673     0.00557987
+-1.05          0.01754909     0.06227749     0.00342494
+-1.025         0.01121414     0.05013391     0.002284064
+-1             0.006813848    0.03912898     0.001651126
+-0.975         0.004050405    0.0294559      0.001256521
+-0.95          0.002430015    0.02129322     0.000985018
+-0.925         0.001503294    0.0147649      0.0007819578
+-0.9           0.0009782162   0.009830021    0.0006221851
+-0.875         0.0006782954   0.006336236    0.0004949142
+-0.85          0.0004987487   0.004000035    0.0003930224
+-0.825         0.0003844427   0.002506167    0.0003111511
+-0.775         0.0002501776   0.001033927    0.0001874095
+-0.725         0.0001484445   0.0004729428   8.880027e-05
+-0.575         8.744699e-06   4.022967e-05   1.840551e-06
+-1.287859e-14  1.668e-08      6.7165e-08     1.835e-09
 [Ramp]
 | variable typ                    min                    max
-dV/dt_r    0.848823/2.046832e-09  0.6117665/2.771067e-09 1.144636/6.38536e-09
-dV/dt_f    1.549818/8.085624e-09  1.236233/1.314022e-08  1.821196/4.960979e-09
+dV/dt_r    0.8487964/2.044731e-09 0.611766/2.771063e-09  1.144634/6.385349e-09
+dV/dt_f    1.549816/8.084347e-09  1.236233/1.31402e-08   1.8212/4.961053e-09
 R_load = 50
 [Rising Waveform]
 R_fixture = 50
@@ -193,68 +186,70 @@ V_fixture = 0
 V_fixture_min = 0
 V_fixture_max = 0
 | time         V(typ)         V(min)         V(max)
-0              0.000538083    0.0009022391   0.000244064
-7.2e-10        0.0003437598   0.0006935615   0.0005820812
-1.24e-09       -0.01624973    0.001102306    -0.05330234
-1.46e-09       -0.03678662    -0.001833317   -0.008479299
-1.64e-09       -0.03168282    -0.01256303    -0.002316761
-1.73e-09       -0.01800127    -0.01876852    0.05257068
-1.88e-09       -0.005061604   -0.03042448    0.2166733
-1.95e-09       -0.00165107    -0.03307535    0.2652419
-2.07e-09       0.0004011361   -0.02613537    0.3022043
-2.27e-09       0.002969731    -0.009484109   0.311234
-2.52e-09       0.1477572      -0.001910216   0.3147538
-2.72e-09       0.2314395      0.000162766    0.4083411
-2.91e-09       0.2515538      0.0009768239   0.5884769
-3.18e-09       0.251399       -0.001280505   0.8973762
-3.41e-09       0.2511143      0.05682458     1.12367
-3.62e-09       0.2944638      0.1340939      1.277561
-3.82e-09       0.3816773      0.176973       1.371857
-4.11e-09       0.5583943      0.1954016      1.420469
-4.71e-09       0.891609       0.1951359      1.439789
-5.07e-09       1.023837       0.2127547      1.447697
-5.49e-09       1.113932       0.3037701      1.456776
-5.91e-09       1.155841       0.4338618      1.465579
-6.58e-09       1.177516       0.6235098      1.479176
-7.57e-09       1.188948       0.7961953      1.498554
-8.88e-09       1.199384       0.8860934      1.523099
-1.097e-08      1.213739       0.9281536      1.559938
-2.4e-08        1.283568       0.9595594      1.731249
-3.9e-08        1.339122       0.9800171      1.832626
-5.85e-08       1.382974       0.9999765      1.885701
-8.95e-08       1.415243       1.020513       1.90797
+0              0.0005403616   0.0009029795   0.0002460849
+7.2e-10        0.0003281332   0.0006936259   0.0005986492
+1.24e-09       -0.01632342    0.001104507    -0.05329472
+1.46e-09       -0.03652739    -0.001807502   -0.008434622
+1.64e-09       -0.03150877    -0.01255058    -0.00231452
+1.73e-09       -0.0180125     -0.01874548    0.05242205
+1.88e-09       -0.005041913   -0.03036445    0.2164822
+1.95e-09       -0.001805349   -0.03321554    0.2651635
+2.07e-09       0.0004107409   -0.02613656    0.3021606
+2.26e-09       0.001008343    -0.01005767    0.3112638
+2.38e-09       0.05145972     -0.0046225     0.3103051
+2.52e-09       0.1477639      -0.00191075    0.3146918
+2.72e-09       0.2300668      0.0001627492   0.4081757
+2.91e-09       0.2512097      0.0009774959   0.5882705
+3.18e-09       0.2513972      -0.001283246   0.8971592
+3.41e-09       0.2523393      0.05672511     1.123493
+3.62e-09       0.2952185      0.1340159      1.277453
+3.82e-09       0.382358       0.176941       1.371806
+4.11e-09       0.5584856      0.1953971      1.420453
+4.69e-09       0.8827911      0.1951788      1.439336
+5.07e-09       1.024129       0.2127269      1.447694
+5.5e-09        1.115519       0.3065456      1.456986
+5.89e-09       1.1545         0.4274256      1.465161
+6.58e-09       1.177154       0.6234536      1.479173
+7.57e-09       1.188477       0.7961682      1.498551
+8.88e-09       1.198909       0.8860846      1.523097
+1.097e-08      1.213274       0.928152       1.559935
+2.4e-08        1.283234       0.9595595      1.731247
+3.9e-08        1.338906       0.9800172      1.832625
+5.85e-08       1.382857       0.9999766      1.885701
+8.95e-08       1.415201       1.020513       1.90797
 [Rising Waveform]
 R_fixture = 50
 V_fixture = 3.3
 V_fixture_min = 3
 V_fixture_max = 3.6
 | time         V(typ)         V(min)         V(max)
-0              0.7167047      0.939011       0.5643057
-7.9e-10        0.7163709      0.9385745      0.5613077
-8.7e-10        0.7151744      0.9385989      0.6016153
-9.1e-10        0.7137549      0.9386246      0.6533352
-9.6e-10        0.7110593      0.9386963      0.7678522
-1.02e-09       0.7095575      0.9387929      1.016812
-1.08e-09       0.7199085      0.9389119      1.401796
-1.13e-09       0.7452741      0.938688       1.795965
-1.18e-09       0.7939247      0.9382349      2.230778
-1.24e-09       0.8957373      0.9362344      2.735052
-1.28e-09       1.009751       0.9343873      2.988913
-1.32e-09       1.129836       0.9319049      3.156669
-1.39e-09       1.424477       0.9277101      3.332182
-1.51e-09       2.051021       0.941159       3.475778
-1.61e-09       2.589281       1.00267        3.530521
-1.65e-09       2.772943       1.049089       3.544149
-1.7e-09        2.938769       1.121656       3.558318
-1.76e-09       3.064954       1.229732       3.571676
-1.82e-09       3.137039       1.378661       3.580979
-2e-09          3.244233       1.889098       3.593222
-2.23e-09       3.280141       2.581709       3.592773
-2.32e-09       3.284109       2.766086       3.589828
-2.37e-09       3.286682       2.829883       3.588465
-2.48e-09       3.291475       2.908217       3.585448
-2.63e-09       3.295404       2.959014       3.582711
-2.99e-09       3.296276       2.993297       3.586702
+0              0.7167079      0.9390015      0.5643016
+7.9e-10        0.7163775      0.9385774      0.5614763
+8.7e-10        0.7151915      0.9385996      0.6018067
+9.1e-10        0.7137721      0.9386185      0.6536053
+9.6e-10        0.7110807      0.9386953      0.7683987
+1.02e-09       0.7095434      0.938789       1.017432
+1.08e-09       0.7198299      0.9388903      1.402847
+1.13e-09       0.7450596      0.9387142      1.797004
+1.18e-09       0.7936434      0.9381584      2.231875
+1.24e-09       0.8950409      0.9362048      2.735855
+1.28e-09       1.008628       0.9340641      2.988942
+1.32e-09       1.128981       0.9318512      3.157025
+1.36e-09       1.293023       0.9294314      3.272911
+1.4e-09        1.472973       0.9270116      3.350003
+1.49e-09       1.939602       0.9362729      3.458868
+1.61e-09       2.587608       1.005233       3.530734
+1.65e-09       2.771894       1.043993       3.544024
+1.7e-09        2.940368       1.118585       3.558212
+1.75e-09       3.048157       1.211267       3.569709
+1.81e-09       3.126358       1.344958       3.57956
+1.99e-09       3.240476       1.850868       3.592905
+2.22e-09       3.279631       2.547168       3.593104
+2.31e-09       3.283529       2.742998       3.590126
+2.36e-09       3.286091       2.81506        3.588705
+2.47e-09       3.291074       2.901123       3.58574
+2.61e-09       3.295014       2.953502       3.58278
+3e-09          3.296032       2.993461       3.586901
 8.95e-08       3.299994       2.999993       3.599998
 [Falling Waveform]
 R_fixture = 50
@@ -262,64 +257,64 @@ V_fixture = 0
 V_fixture_min = 0
 V_fixture_max = 0
 | time         V(typ)         V(min)         V(max)
-0              1.415693       1.020856       1.908334
-7.6e-10        1.417563       1.022892       1.930393
-8.1e-10        1.419077       1.022852       1.896679
-8.6e-10        1.423979       1.022699       1.806462
-9.2e-10        1.432784       1.022392       1.611536
-9.6e-10        1.436717       1.02214        1.439584
-1.04e-09       1.427838       1.021904       1.023592
-1.1e-09        1.381194       1.022749       0.713879
-1.15e-09       1.303591       1.024019       0.4908652
-1.2e-09        1.203868       1.026817       0.3261367
-1.28e-09       0.9823764      1.034322       0.1647109
-1.34e-09       0.7909541      1.039355       0.1000978
-1.46e-09       0.4194837      1.027441       0.04154187
-1.56e-09       0.2069023      0.96915        0.02227158
-1.62e-09       0.1392911      0.9129331      0.01796447
-1.72e-09       0.06209738     0.7619452      0.01501227
-1.96e-09       0.01586868     0.3238771      0.006880569
-2.1e-09        0.008219609    0.1379494      0.004474677
-2.2e-09        0.006995358    0.07052473     0.004183275
-2.3e-09        0.007113234    0.03734791     0.005908296
-2.99e-09       0.002203023    0.002855061    0.005362313
-8.95e-08       9.775953e-07   1.479083e-06   5.846025e-07
+0              1.415681       1.020856       1.908334
+7.5e-10        1.417272       1.022887       1.929892
+8.1e-10        1.419536       1.022852       1.895749
+8.6e-10        1.423414       1.022699       1.806039
+9.2e-10        1.433037       1.022392       1.610856
+9.6e-10        1.435441       1.02214        1.439655
+1.02e-09       1.434754       1.021916       1.131531
+1.09e-09       1.394288       1.022608       0.7625564
+1.14e-09       1.321334       1.023459       0.5308743
+1.19e-09       1.228139       1.026258       0.356751
+1.28e-09       0.9859781      1.034322       0.1635102
+1.34e-09       0.7964705      1.039355       0.09923321
+1.45e-09       0.4516917      1.031018       0.04404722
+1.52e-09       0.278742       1.005978       0.02797968
+1.62e-09       0.1305678      0.9129333      0.0178986
+1.76e-09       0.04778661     0.6876055      0.0139507
+1.96e-09       0.01583758     0.3238773      0.006905315
+2.1e-09        0.008378716    0.1379495      0.00451763
+2.2e-09        0.007260459    0.07052476     0.00422121
+2.3e-09        0.007383189    0.03734789     0.005892604
+2.99e-09       0.002244799    0.002854999    0.005366067
+8.95e-08       9.794087e-07   1.479055e-06   5.845226e-07
 [Falling Waveform]
 R_fixture = 50
 V_fixture = 3.3
 V_fixture_min = 3
 V_fixture_max = 3.6
 | time         V(typ)         V(min)         V(max)
-0              3.299697       2.999372       3.599585
-6.9e-10        3.300004       2.999762       3.596848
-1.04e-09       3.306204       2.999766       3.653306
-1.4e-09        3.34184        3.001068       3.608628
-1.81e-09       3.30924        3.029187       3.587601
-2.25e-09       3.301505       3.017305       3.366087
-2.56e-09       3.269706       3.00433        3.281091
-3.15e-09       3.103992       3.000874       2.87667
-3.45e-09       3.067338       2.99585        2.73151
-3.72e-09       2.992601       2.959323       2.650544
-4.32e-09       2.750729       2.867059       2.533525
-4.73e-09       2.636525       2.837999       2.407179
-5.17e-09       2.563928       2.796036       2.241967
-6.07e-09       2.476798       2.610475       1.87429
-6.67e-09       2.38645        2.522395       1.63137
-7.66e-09       2.189281       2.450174       1.261487
-8.47e-09       2.009811       2.415272       1.02313
-8.89e-09       1.914953       2.391659       0.9290861
-9.95e-09       1.68017        2.307403       0.7793491
-1.085e-08      1.493483       2.217161       0.7079662
-1.195e-08      1.291129       2.095205       0.6576619
-1.3e-08        1.134557       1.973399       0.6287241
-1.4e-08        1.024211       1.857941       0.6126522
-1.55e-08       0.9169546      1.693138       0.5977889
-1.7e-08        0.8495425      1.543736       0.5888088
-1.95e-08       0.7884554      1.339895       0.5808445
-2.2e-08        0.7607482      1.196809       0.577545
-2.5e-08        0.7441136      1.092334       0.5757893
-2.85e-08       0.7343904      1.026084       0.5741401
-3.35e-08       0.7287667      0.9815516      0.5721988
-4.25e-08       0.7251546      0.9557788      0.5695874
-8.95e-08       0.7166674      0.9389831      0.5642587
+0              3.299697       2.999372       3.599591
+6.9e-10        3.300004       2.999762       3.596859
+1.03e-09       3.304769       2.999785       3.653229
+1.4e-09        3.341781       3.001068       3.608603
+1.81e-09       3.30923        3.029187       3.587422
+2.25e-09       3.301602       3.017305       3.366522
+2.56e-09       3.268696       3.00433        3.281268
+3.15e-09       3.103544       3.000874       2.876514
+3.45e-09       3.066876       2.99585        2.731429
+3.7e-09        3.000104       2.962869       2.655263
+4.39e-09       2.72745        2.860298       2.51502
+4.79e-09       2.623833       2.834995       2.385702
+5.17e-09       2.563828       2.796055       2.241807
+6.07e-09       2.476725       2.610497       1.874116
+6.67e-09       2.386303       2.522409       1.631201
+7.66e-09       2.189076       2.450179       1.261336
+8.47e-09       2.009599       2.415277       1.023024
+8.88e-09       1.916996       2.392312       0.9308057
+9.95e-09       1.679965       2.307413       0.7793185
+1.086e-08      1.491304       2.216113       0.707341
+1.196e-08      1.289284       2.094075       0.6573035
+1.3e-08        1.134378       1.973412       0.6287149
+1.4e-08        1.024093       1.857954       0.6126459
+1.55e-08       0.9168769      1.69315        0.5977848
+1.7e-08        0.8494934      1.543746       0.588806
+1.95e-08       0.78843        1.339903       0.5808427
+2.2e-08        0.7607457      1.196814       0.5775436
+2.5e-08        0.7441159      1.092337       0.5757882
+2.85e-08       0.7343956      1.026086       0.5741391
+3.35e-08       0.7287748      0.9815522      0.5721979
+4.25e-08       0.7251621      0.9557789      0.5695868
+8.95e-08       0.7166702      0.9389831      0.5642585
 [End]

@@ -1,11 +1,13 @@
 # Committed results
 
-report.md and the libraries under tt/, ss/ and cold/ come from the build folder of one `.ci/run` on a clean clone of commit 578aadf (2026-12-20, 52 minutes on an eight-core machine), collected by `python3 tools/results_report.py BUILD`. The libraries were written by `ixems characterise --sample cells/sample_ci.toml --corner CORNER` on the C-only extraction of the kit's gpiov2 layout, and the figures by `ixems check --sample cells/sample_ci.toml`. The cold library is extrapolated below the models' -40 C limit and says so in its header. No ff library is written (signoff/pending gives its medians).
+report.md and the library under cold/ come from the build folder of one `.ci/run` on a clean clone of commit ddcec50 (2026-12-21, 30.5 minutes on an eight-core machine), collected by `python3 tools/results_report.py BUILD`. The library was written by `ixems characterise --sample cells/sample_ci.toml --corner cold` on the C-only extraction of the kit's gpiov2 layout, with its parallel transistors merged, and the figures by `ixems check --sample cells/sample_ci.toml`. The cold library is extrapolated below the models' -40 C limit and says so in its header; its load axis now starts at 0.01 pF.
 
-No library here holds the enable arc from OE_N, which CI does not build; its figures, from a run outside CI, are in the note Liberty characterisation of the pads (The enable arc).
+No tt, ss or ff library is written. At tt and ss the builder compared the OUT to PAD tables with the kit's and left the arc out (tt fall_transition 14.1%, ss rise_transition 11.9%, against the 10% limit; report.md gives every class), and ff missed on an earlier grid; signoff/pending holds each corner's row. The tt and ss libraries that stood here before came from the unmerged netlist on loads from 1.18 pF, where the kit's three smallest columns lay outside the tables.
 
-In the same run signoff's arcs check passed all 24 of its items on these libraries (860 s), and its logic check left open only the nine items (three at each corner) that stand on signoff/pending as 'tool:' rows (2360 s).
+On the same grids as those earlier libraries, the merged netlist moved no entry by more than 0.14% (the note Liberty characterisation of the pads, Parallel transistors). Against the earlier cold library, whose grid differs, `python3 tools/table_moves.py` gives at most 1.80% (cell_rise), 0.42% (cell_fall), 1.67% (rise_transition) and 1.23% (fall_transition) at the 20 entries of the new table that lie between the earlier grid's points, which holds the earlier table's own interpolation error.
 
-full/tt/ holds the OUT to PAD fast arc at tt on the kit's shipped grid, from `make characterise CORNER=tt`, with its own report.
+In the same run signoff's arcs check passed all 8 of its items on this library (400 s), and its logic check left open only the three items at cold that stand on signoff/pending as 'tool:' rows (1089 s).
 
-ibis/ holds the IBIS buffer model that `make check` wrote in the clean-clone run of commit 484e86a, with its report, the output of its playback at tt and a README that names the commands.
+full/tt/ holds the report of the OUT to PAD fast arc at tt on the kit's shipped grid, from `ixems characterise --sample cells/sample_full.toml --corner tt`, which left the arc out as well.
+
+ibis/ holds the IBIS buffer model and the -55 C file that `make check` wrote in the same run, with their reports, the output of their playback and a README that names the commands.
