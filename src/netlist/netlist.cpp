@@ -98,7 +98,9 @@ std::vector<Card> join_cards(const std::vector<std::string>& rows, const std::st
 // INSTANCES
 struct Instance {
     std::string name, device;
-    std::map<std::string, std::string> params;  // lower-case keys
+    std::vector<std::string> nodes;                           // between the name and the device
+    std::map<std::string, std::string> params;                // lower-case keys
+    std::vector<std::pair<std::string, std::string>> written;  // the same, in written order
 };
 
 bool is_instance(const Card& card)
@@ -113,15 +115,18 @@ Instance parse_instance(const Card& card, const std::string& path)
     std::vector<std::string> positional;
     for (const std::string& token : tokens(card.text)) {
         std::size_t equals = token.find('=');
-        if (equals == std::string::npos)
+        if (equals == std::string::npos) {
             positional.push_back(token);
-        else
-            instance.params[lower(token.substr(0, equals))] = token.substr(equals + 1);
+            continue;
+        }
+        instance.written.emplace_back(lower(token.substr(0, equals)), token.substr(equals + 1));
+        instance.params[instance.written.back().first] = instance.written.back().second;
     }
     if (positional.size() < 2)
         throw InputError(at_line(path, card.line) + "instance names no device: " + card.text);
     instance.name = positional.front();
     instance.device = positional.back();
+    instance.nodes.assign(positional.begin() + 1, positional.end() - 1);
     return instance;
 }
 
@@ -397,23 +402,17 @@ std::string one_line(std::string text)
 // A transistor line as written, with its device after substitution; it must name four nodes
 Transistor transistor_of(const Card& card, const std::string& device, const std::string& path, const std::string& where)
 {
+    const Instance instance = parse_instance(card, path);
+    if (instance.nodes.size() != 4)
+        throw InputError(at_line(path, card.line) + where + " names " + std::to_string(instance.nodes.size()) +
+                         " nodes; a transistor has four (drain, gate, source, bulk)");
     Transistor transistor;
+    transistor.name = instance.name;
     transistor.device = device;
     transistor.line = card.line;
-    std::vector<std::string> positional;
-    for (const std::string& token : tokens(card.text)) {
-        std::size_t equals = token.find('=');
-        if (equals == std::string::npos)
-            positional.push_back(token);
-        else
-            transistor.params.emplace_back(lower(token.substr(0, equals)), token.substr(equals + 1));
-    }
-    if (positional.size() != 6)
-        throw InputError(at_line(path, card.line) + where + " names " + std::to_string(positional.size() - 2) +
-                         " nodes; a transistor has four (drain, gate, source, bulk)");
-    transistor.name = positional.front();
+    transistor.params = instance.written;
     for (std::size_t i = 0; i < 4; ++i)
-        transistor.nodes[i] = positional[i + 1];
+        transistor.nodes[i] = instance.nodes[i];
     return transistor;
 }
 
