@@ -131,7 +131,27 @@ The slow end of the falling edge
 
 Every column's worst crossing lies at the far end's 20% crossing of the falling edge, and a load kept outside the project, which a review drove with the playback decks of the committed model, missed there at the min column (656 ps early against 641 ps allowed, 5.12%; signoff/pending, ixems:ibis:review_load_fall). Each V-t waveform has a fast edge and then a slow creep over tens of nanoseconds, so the [Ramp] 80% points and the late crossings lie on the creep.
 
-The creep is the pad's own design. In the prepared netlist, pu_h_n[3], the gate of the 18-finger pull-up segment (X3, W = 5 um, L = 0.6 um, m = 18), is discharged only through X714, an NMOS of W = 0.42 um and L = 4 um in the nd2b gate of the pull-up predriver (xpu_strong), beside a poly resistor of 4 um on the same node (X367). A transistor that weak on the gate of a segment that wide turns the segment on over tens of nanoseconds, which is the slow rise of pu_h_n[3] that the review saw (1.16 V at 15 ns, 0.37 V at 40 ns, 0.05 V at 100 ns at tt), and the kit's schematic netlist does the same. The falling edge's own creep comes from the pull-down side, whose segment gates (pd_h[2] and pd_h[3]) are charged in part through PMOS devices of W = 0.42 um and L = 2 um to 4 um; those nodes were not probed in this change. So the lever is in the model. The remedies that the IBIS method allows (fixture resistances nearer the loads that the pad drives, more than two waveforms an edge with Ku and Kd solved by least squares, a longer window) were not tried yet, and no limit is eased in the meantime.
+The creep is the pad's own design. In the prepared netlist, pu_h_n[3], the gate of the 18-finger pull-up segment (X3, W = 5 um, L = 0.6 um, m = 18), is discharged only through X714, an NMOS of W = 0.42 um and L = 4 um in the nd2b gate of the pull-up predriver (xpu_strong), beside a poly resistor of 4 um on the same node (X367). A transistor that weak on the gate of a segment that wide turns the segment on over tens of nanoseconds, which is the slow rise of pu_h_n[3] that the review saw (1.16 V at 15 ns, 0.37 V at 40 ns, 0.05 V at 100 ns at tt), and the kit's schematic netlist does the same. The falling edge's own creep comes from the pull-down side, whose segment gates (pd_h[2] and pd_h[3]) are charged in part through PMOS devices of W = 0.42 um and L = 2 um to 4 um; those nodes were not probed in this change. So the lever is in the model.
+
+One remedy that the IBIS method allows was tried outside the project's files: both V-t fixtures at 500 ohm instead of 50 ohm, nearer the light load that the line and 5 pF make once the edge has passed, with everything else as in the run at ddcec50 (the same decks but the V-t ones, and the same playback). Every figure of ``ixems ibis`` still passed, but the playback's worst crossing moved from the 20% crossing of the falling edge to its 50% and 80% crossings and did not shrink:
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - fixtures of 50 ohm (written)
+     - fixtures of 500 ohm (tried)
+   * - typ (tt)
+     - 4.82%, fall 20%
+     - 5.69%, fall 50% (over the limit)
+   * - min (ss)
+     - 4.08%, fall 20%
+     - 4.07%, fall 50%
+   * - max (ff_3v6)
+     - 4.25%, fall 20%
+     - 4.71%, fall 80%
+
+With two waveforms an edge, Ku(t) and Kd(t) scale whole I-V curves, while the pad turns its segments on one after another, so the shape of its curve changes along the edge; moving both fixtures only moves where that shows. The 50 ohm fixtures stay. The remedies not yet tried are more than two waveforms an edge with Ku and Kd solved by least squares, and a longer window; no limit is eased in the meantime.
 
 Faults
 ------
