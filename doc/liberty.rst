@@ -153,7 +153,7 @@ The kit median is taken at the kit's own grid points that lie inside our table, 
 
 Our load axis is the kit's own external one: the kit's PAD index less its PAD capacitance, which is the index of its power tables at every corner (0.01, 0.0617, 0.380, 2.345, 14.46, 89.19 and 550 pF). The CI grids run from 0.01 pF to 14.46 pF with the columns that refinement added between them, so the kit's five smallest columns lie inside and 35 kit points a class are compared. On the earlier CI grid, 1.18 pF to 15.6 pF, only the kit's 3.46 and 15.58 pF columns were inside (14 points), and signoff's logic step, which reads each table at 2 fF, stood on an extrapolation from 1.18 pF.
 
-With the small loads compared, two table classes miss the 10% limit. At tt our fall_transition lies 13.9% to 14.8% above the kit's at every kit point from 0.01 pF to 2.35 pF (median 14.1% over the 35 points, against 8.0% over the 14 points of the earlier grid), and at ss our rise_transition lies 11% to 13% below the kit's up to 0.38 pF (median 11.9%, against 8.9%). The other classes hold: at tt cell_rise 2.31%, cell_fall 7.29% and rise_transition 2.68%, at ss cell_rise 6.66%, cell_fall 2.87% and fall_transition 1.02%. The unseen points of the same tables held within 1.2% at tt and 1.9% at ss, so the tables reproduce this netlist and the disagreement lies between the netlist and the kit's tables. The misses run opposite ways at the two corners, so no single extra capacitance on PAD explains them, and the cause is open.
+With the small loads compared, two table classes miss the 10% limit. At tt our fall_transition lies 13.9% to 14.8% above the kit's at every kit point from 0.01 pF to 2.35 pF (median 14.1% over the 35 points, against 8.0% over the 14 points of the earlier grid), and at ss our rise_transition lies 11% to 13% below the kit's up to 0.38 pF (median 11.9%, against 8.9%). The other classes hold: at tt cell_rise 2.31%, cell_fall 7.29% and rise_transition 2.68%, at ss cell_rise 6.66%, cell_fall 2.87% and fall_transition 1.02%. The unseen points of the same tables held within 1.2% at tt and 1.9% at ss, so the tables reproduce this netlist and the disagreement lies between the netlist and the kit's tables. The misses run opposite ways at the two corners, so no single extra capacitance on PAD explains them, and the cause is open. A probe on the tables alone points the same way. At tt, 0.01 ns and 0.01 pF (our tables from a run on the code of commit 55e3558, the kit's looked up along its external load), our values equal the kit's at an external load 1.58 pF higher for fall_transition and 1.29 pF higher for cell_fall, but only 0.34 pF higher for rise_transition and 0.16 pF for cell_rise. An extra capacitance on PAD would slow both edges alike, so at tt the gap lies mainly on the falling edge, in the pull-down side of the driver.
 
 ``ixems characterise`` therefore compares each arc's final tables with the kit's, with the same code as the check, before it writes the library. An arc with a table class over the limit is left out of the library, with its figures in the record (build/lib/CORNER/arcs.json), and a corner with no arc left gets no library at all, because a library whose pad has no arc would leave every path through it untimed without a word. ``ixems check`` then requires the pending list to name each such arc (the corner's row NAME:liberty:CORNER/present, or ixems:liberty:ARC/CORNER where the library holds other arcs) and prints the recorded medians. tt and ss stand on signoff/pending that way, as ff did before them.
 
