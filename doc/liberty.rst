@@ -112,7 +112,7 @@ Magic writes every finger of a wide transistor as a device of its own, so the ex
 
 Two cases are kept exact by leaving devices apart. BSIM4 subtracts the gate edge from a perimeter and clamps the result at zero, so fingers whose areas differ are summed only where every perimeter is at least the width; otherwise only fingers of one geometry are merged. A device whose drain and source are one node is merged only with devices of its own geometry. The prepared netlist's header gives the count before and after: 1,799 transistors became 961 lines, and the 1,006 device lines of the prepared netlist include the 45 resistors, against 1,844 before. The 112 fingers of the output stage (g5v0d10v5 devices with PAD at their drain or source) are now 17 lines.
 
-The ctest case FlowMerge.OnePointAgreesWithTheUnmergedNetlist runs one OUT to PAD point (0.01 ns, 1.18 pF, tt) on the extraction merged and as drawn, side by side, and holds the four measures to 0.1%. On the code of commit 55e3558 they differed by at most 0.008% (cell_fall 3.87927 ns against 3.87896 ns), and the point took 30.6 s of one core against 45.8 s. A merge that kept the summed areas and perimeters on a line of m = N, N times too much junction, moved the point at 0.01 ns and 0.01 pF from 3.170 ns to 4.762 ns (cell_rise) and from 3.570 ns to 4.928 ns (cell_fall) in a run on the code of that commit, so the case catches such a fault many times over.
+The ctest case FlowMerge.OnePointAgreesWithTheUnmergedNetlist runs one OUT to PAD point (0.01 ns, 1.18 pF, tt) on the extraction merged and as drawn, side by side, and holds the four measures to 0.1%. On the code of commit 55e3558 they differed by at most 0.008% (cell_fall 3.87927 ns against 3.87896 ns), and the point took 30.6 s of one core against 45.8 s. A merge that kept the summed areas and perimeters on a line of m = N, N times too much junction, moved the point at 0.01 ns and 0.01 pF from 3.170 ns to 4.762 ns (cell_rise) and from 3.570 ns to 4.928 ns (cell_fall) in a run on the code of that commit, and one that wrote m = 1 in place of m = N gave cell_rise 3.924 ns, and its cell_fall could not be measured within the deck's window, so the case catches either fault many times over.
 
 The CI libraries of the clean-clone run at f361404 (results/ before this change) were built again on the merged netlist, on their own grids, by ``ixems characterise`` of each corner on the code of commit 55e3558. ``python3 tools/table_moves.py`` gave the largest change of any entry per table class:
 
