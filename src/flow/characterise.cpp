@@ -29,8 +29,6 @@ namespace fs = std::filesystem;
 
 namespace ixems::flow {
 
-
-
 // RECORD
 
 namespace {
@@ -252,7 +250,6 @@ int plan(const Options& options, std::ostream& out)
     }
     return 0;
 }
-
 
 // CHARACTERISE
 
