@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library (an IBIS buffer model and an ICEM supply-network and current-activity model follow). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, characterised on a C-only extraction of the kit's own layout with its parallel transistors merged exactly (the note Liberty characterisation of the pads says why). The tables are indexed by the external load on PAD, from the kit's smallest, 0.01 pF. CI characterises the tt, ss and extrapolated cold (-55 C) corners, but writes only the cold library: at tt and ss one table class misses the kit's medians once the small loads are compared (tt fall_transition 14.1%, ss rise_transition 11.9%, limit 10%), and at ff the tables missed before, so no library is written at those corners and each stands on signoff/pending with its figures. Every library that CI writes is signed off by the same `signoff run` in CI. It also writes the IBIS buffer model of the push-pull fast and slow outputs, with typ, min and max columns from tt, ss and ff_3v6, and the extrapolated -55 C file with a typ column alone, on the same extraction (the note IBIS buffer model gives the method); CI builds both files beside the Liberty corners and plays every column back against the transistor netlist. What is not built yet is listed row by row in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode, characterised on a C-only extraction of the kit's own layout with its parallel transistors merged exactly (the note Liberty characterisation of the pads says why). The tables are indexed by the external load on PAD, from the kit's smallest, 0.01 pF. CI characterises the tt, ss and extrapolated cold (-55 C) corners, but writes only the cold library: at tt and ss one table class misses the kit's medians once the small loads are compared (tt fall_transition 14.1%, ss rise_transition 11.9%, limit 10%), and at ff the tables missed before, so no library is written at those corners and each stands on signoff/pending with its figures. Every library that CI writes is signed off by the same `signoff run` in CI. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, and the extrapolated -55 C file with a typ column alone, on the same extraction (the note IBIS buffer model gives the method); CI builds both files beside the Liberty corners and plays every column back against the transistor netlist. `make ibis` also builds the push-pull slow model into a file of its own, which misses its playback and stays outside CI. What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and use
 
