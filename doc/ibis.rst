@@ -122,7 +122,7 @@ A linear buffer (Ku/40 ohm to VDD, Kd/30 ohm to ground, 5 pF) tests the solve an
 
 Each I-V figure is over 350 to 405 points between rows. The DC deck sweeps the tables' span, -3.6 V to 7.2 V. A driven state sums a rail-referenced table with ground-referenced ones, so its span ends where its own column's rail less 7.2 V reaches the table's first row: at 6.9 V for tt and 6.6 V for ss, and the 12 and 24 points above that are beyond the tables and not compared; the max and cold columns compare every point. Before the tables spanned the widest column, the max column stopped at -3.3 V and 6.6 V, and 36 of the points of each of its driven sweeps were left out. The crossings lie inside the limit but close to it, all on the slow end of the falling edge (below). The load is switched onto PAD at 9 ns, after the power-up, as the V-t fixture to VDDIO is: with the line on PAD from the start, the transistor run at ff_3v6 stopped with a time step too small at 0.5 ns.
 
-The slow [Model] (cells/sample_ibis_slow.toml) is built by ``make ibis`` into a file of its own and is not played back in CI. Its I-V points hold as the fast model's do, since SLOW changes only the predriver, but its crossings missed at every column in the same run (tt 37.1%, ss 26.3%, ff_3v6 153%), and at ss its pull-down into 50 ohm to VDDIO settled 90 mV from its tables (limit 60 mV). The playback's load deck keeps the fast model's timing (78.7 simulated ns at tt), which the slow edges outlast, so part of that miss lies in the playback. signoff/pending (ixems:ibis:slow_model) holds it.
+The slow [Model] (cells/sample_ibis_slow.toml) is built by ``make ibis`` into a file of its own and is not played back in CI. Its I-V points hold as the fast model's do, since SLOW changes only the predriver, but its crossings missed at every column in the same run (tt 37.1%, ss 26.3%, ff_3v6 153%), and at ss its pull-down into 50 ohm to VDDIO settled 90 mV from its tables (limit 60 mV). The playback spaces its edges by half the entry's V-t window at its pace, 30 ns for the fast model and 100 ns for the slow one at tt; with that spacing the slow model still missed by as much (tt 37.1%, ss 27.5%, ff_3v6 153%), so the miss lies in its waveforms or its Ku and Kd and not in the playback's timing. signoff/pending (ixems:ibis:slow_model) holds it.
 
 A column that misses is not yet left out of the written file: the playback runs after the file is written, and a miss fails ``make check``.
 

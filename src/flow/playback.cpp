@@ -43,17 +43,17 @@ const ibis::Waveform& waveform_into(const ibis::Model& model, ibis::Column colum
 
 }  // namespace
 
-LoadTiming load_timing(double pace)
+LoadTiming load_timing(double pace, double window_ns)
 {
-    if (!(pace > 0))
-        throw InputError("the playback timing needs a positive pace");
+    if (!(pace > 0) || !(window_ns > 0))
+        throw InputError("the playback timing needs a positive pace and window");
     LoadTiming timing;
     timing.ramp = 0.1;
     timing.step = 0.01;
     timing.max_step = 0.05;
     timing.first_edge = 10.0 + 4.0 * pace;
-    timing.second_edge = timing.first_edge + 30.0 * pace;
-    timing.stop = timing.second_edge + 30.0 * pace;
+    timing.second_edge = timing.first_edge + 0.5 * window_ns * pace;
+    timing.stop = timing.second_edge + 0.5 * window_ns * pace;
     return timing;
 }
 
@@ -288,7 +288,7 @@ int play_back(const Options& options, std::ostream& out)
             // The transistor's I-V sweeps from the decks of ixems ibis: the DC reference
             const ColumnSweeps reference = column_sweeps(setup, options, entry, corners[c], cache, out);
             const CellContext context = context_for(setup, options, entry.cell, corners[c]);
-            const LoadTiming timing = load_timing(context.corner->pace);
+            const LoadTiming timing = load_timing(context.corner->pace, entry.vt_window_ns);
             const auto levels = context.cell->levels(entry.mode);
             const std::string tag = entry.model + "_" + corners[c];
             const auto& dc_points = reference.span;

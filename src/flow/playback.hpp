@@ -23,7 +23,9 @@ struct PlaybackDecks {
 struct LoadTiming {
     double first_edge, second_edge, stop, ramp, step, max_step;
 };
-LoadTiming load_timing(double pace);
+// The edges lie half an IBIS V-t window apart (window_ns at pace 1, the [[ibis]] entry's), so a
+// model whose edges take longer to settle is played back on its own spacing
+LoadTiming load_timing(double pace, double window_ns = 60.0);
 
 // 33 ohm in series, a lossless 50 ohm line of 0.5 ns, and 5 pF at the far end (node far), switched
 // onto PAD at 9 ns

@@ -36,6 +36,10 @@ TEST(FlowPlayback, CrossingsAreMeasuredAtTheFarEndAfterEachEdge)
     EXPECT_TRUE(has(text, "meas tran rise_20 when v(far)=0.66 rise=1 td=1.4e-08\n")) << text;
     EXPECT_TRUE(has(text, "meas tran fall_80 when v(far)=2.64 fall=1 td=4.4e-08\n")) << text;
     EXPECT_THROW(load_timing(0.0), InputError);
+    // A model with a 200 ns window is played back 100 ns an edge at pace 1, 150 ns at pace 1.5
+    EXPECT_DOUBLE_EQ(load_timing(1.0, 200.0).second_edge, 114.0);
+    EXPECT_DOUBLE_EQ(load_timing(1.5, 200.0).stop, 16.0 + 300.0);
+    EXPECT_THROW(load_timing(1.0, 0.0), InputError);
 }
 
 TEST(FlowPlayback, CrossingsCountFromTheInputMidpointAndAMissingOneIsNaN)
