@@ -35,6 +35,16 @@ struct SampleIbis {
     std::string cell, model, mode, tri_state_mode, input_mode, data, enable, pad, input;
     std::string typ, min, max;              // corner names; a typ-only model has its typ corner in all three
     bool typ_only = false;                  // min and max are written NA
+    // The column's corner, typ 0, min 1, max 2; a column is run only where an earlier one has
+    // another corner, so a typ-only model runs its typ corner once
+    const std::string& corner(int column) const { return column == 0 ? typ : column == 1 ? min : max; }
+    bool repeats(int column) const
+    {
+        for (int earlier = 0; earlier < column; ++earlier)
+            if (corner(earlier) == corner(column))
+                return true;
+        return false;
+    }
     std::string file;                       // the .ibs that holds it, CELL.ibs unless named
     // ns that each V-t edge is sampled for at pace 1, long enough for PAD to settle. Into 50 ohm to
     // ground at tt the fast rising edge reached 1.16 V by 6 ns and then crept to 1.431 V by 149 ns

@@ -48,8 +48,7 @@ struct IbisJob {
     std::string label;
 
     std::string name(int c, const std::string& what) const { return entry->model + "_" + corners[c] + "_" + what; }
-    // False for a column whose corner an earlier column already has, as in a typ-only model
-    bool distinct(int c) const { return std::find(corners.begin(), corners.begin() + c, corners[c]) == corners.begin() + c; }
+    bool distinct(int c) const { return !entry->repeats(c); }
 
     std::vector<deck::Deck> first(const IbisDecks& decks) const
     {

@@ -270,8 +270,8 @@ int play_back(const Options& options, std::ostream& out)
         for (int c = 0; c < 3; ++c) {
             if (!options.only_corner.empty() && corners[c] != options.only_corner)
                 continue;
-            if (std::find(corners.begin(), corners.begin() + c, corners[c]) != corners.begin() + c)
-                continue;   // a typ-only model's min and max are its typ corner again
+            if (entry.repeats(c))
+                continue;
             ++columns_played;
             const auto column = static_cast<ibis::Column>(c);
             const std::string label = entry.cell + "/" + entry.model + "/" + corners[c] + "/playback";

@@ -184,6 +184,10 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ((std::vector<std::string>{cold.ibis.front().typ, cold.ibis.front().min, cold.ibis.front().max}),
               (std::vector<std::string>{"cold", "cold", "cold"}));
     EXPECT_EQ(cold.ibis.front().file, "sky130_fd_io__top_gpiov2_cold.ibs");
+    EXPECT_FALSE(cold.ibis.front().repeats(0));
+    EXPECT_TRUE(cold.ibis.front().repeats(1));
+    EXPECT_TRUE(cold.ibis.front().repeats(2));
+    EXPECT_FALSE(model.repeats(1) || model.repeats(2));
 }
 
 TEST(FlowSample, CornersListTheIbisColumnsInCornerFileOrder)
