@@ -87,6 +87,26 @@ std::map<std::string, std::string> dc_values(const CellContext& context, const s
     return values;
 }
 
+// The fixture deck's values, less the fixture's source, the stimulus and the measures
+std::map<std::string, std::string> fixture_values(const CellContext& context, const std::map<std::string, int>& levels,
+                                                  const std::string& data, const std::string& pad, double r_fixture,
+                                                  const VtTiming& timing)
+{
+    std::map<std::string, int> held = levels;
+    held.erase(data);
+    const PinSources sources = pin_sources(context, held, {pad, data});
+    auto values = deck_values(context, sources);
+    values["saved"] = "v(" + node_name(pad) + ") i(v" + node_name("VDDIO") + ")";
+    values["input_node"] = node_name(data);
+    values["pad_node"] = node_name(pad);
+    values["r_fixture"] = number(r_fixture);
+    values["vddio_source"] = "v" + node_name("VDDIO");
+    values["step"] = spice_seconds(timing.sample_step);
+    values["max_step"] = spice_seconds(timing.max_step);
+    values["stop"] = spice_seconds(timing.stop);
+    return values;
+}
+
 }  // namespace
 
 double vddio_of(const CellContext& context) { return config::rail_voltage("io", *context.corner); }
@@ -296,18 +316,10 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
                    const std::string& data, const std::string& pad, double r_fixture, double v_fixture,
                    const VtTiming& timing, const std::string& name)
 {
-    std::map<std::string, int> held = levels;
-    held.erase(data);
-    const PinSources sources = pin_sources(context, held, {pad, data});
-    auto values = deck_values(context, sources);
+    auto values = fixture_values(context, levels, data, pad, r_fixture, timing);
     const double vin = pin_voltage(context, data);
-    const double vddio = vddio_of(context);
     const std::string out = "v(" + node_name(pad) + ")";
     values["title"] = "V-t into " + number(r_fixture) + " ohm to " + number(v_fixture) + " V, " + name;
-    values["saved"] = out + " i(v" + node_name("VDDIO") + ")";
-    values["input_node"] = node_name(data);
-    values["pad_node"] = node_name(pad);
-    values["r_fixture"] = number(r_fixture);
     // A fixture to VDDIO that pulls PAD up through the power-up stalls ngspice's time step (more than
     // 10 min of one core for the first 12 ns at tt), so that fixture rises only once the driver holds PAD
     std::ostringstream fixture;
@@ -317,10 +329,6 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
         fixture << "pwl(0 0 " << spice_seconds(kFixtureRise) << " 0 " << spice_seconds(kFixtureRise + 1.0) << " "
                 << number(v_fixture) << ")";
     values["v_fixture"] = fixture.str();
-    values["vddio_source"] = "v" + node_name("VDDIO");
-    values["step"] = spice_seconds(timing.sample_step);
-    values["max_step"] = spice_seconds(timing.max_step);
-    values["stop"] = spice_seconds(timing.stop);
     // Into a fixture to VDDIO the falling edge comes first: PAD then starts at the rail that both the
     // pull-up and the fixture hold, where the pull-down against the fixture would still be settling
     // from the power-up
@@ -372,13 +380,56 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
              << "meas tran fall_80_20 trig " << out << " val=$&v_fall_80 td=" << spice_seconds(fall_at)
              << " fall=1 targ " << out << " val=$&v_fall_20 td=" << spice_seconds(fall_at) << " fall=1\n";
     deck.expects.insert(deck.expects.end(), {"vddio_peak", "rise_20_80", "fall_80_20"});
-    (void)vddio;
 
     values["measures"] = measures.str();
     deck.name = name;
     deck.text = deck::fill(decks.vt_fixture, values, "decks/vt_fixture.sp");
     deck.cost_ns = deck::transient_cost_ns({timing.stop});
     return deck;
+}
+
+// ONE EDGE INTO A FIXTURE TO GROUND
+
+deck::Deck vt_edge_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
+                        const std::string& data, const std::string& pad, double r_fixture, const VtTiming& timing,
+                        const std::string& name)
+{
+    auto values = fixture_values(context, levels, data, pad, r_fixture, timing);
+    const double vin = pin_voltage(context, data);
+    const double stop = timing.first_edge + timing.window + 0.1;
+    values["title"] = "V-t edge into " + number(r_fixture) + " ohm to 0 V, " + name;
+    values["v_fixture"] = "0";
+    values["stop"] = spice_seconds(stop);
+    values["stimulus"] = "0 0 " + spice_seconds(timing.first_edge) + " 0 " +
+                         spice_seconds(timing.first_edge + timing.ramp) + " " + number(vin);
+
+    deck::Deck deck;
+    std::ostringstream measures;
+    const auto times = vt_sample_times(timing);
+    for (std::size_t k = 0; k < times.size(); ++k) {
+        measures << "meas tran r" << k << " find v(" << node_name(pad)
+                 << ") at=" << spice_seconds(timing.first_edge + timing.ramp / 2 + times[k]) << "\n";
+        deck.expects.push_back("r" + std::to_string(k));
+    }
+    values["measures"] = measures.str();
+    deck.name = name;
+    deck.text = deck::fill(decks.vt_fixture, values, "decks/vt_fixture.sp");
+    deck.cost_ns = deck::transient_cost_ns({stop});
+    return deck;
+}
+
+Sweep read_edge(const VtTiming& timing, const std::map<std::string, double>& values)
+{
+    Sweep edge;
+    std::string missing;
+    const auto times = vt_sample_times(timing);
+    for (std::size_t k = 0; k < times.size(); ++k) {
+        edge.x.push_back(times[k] * 1e-9);
+        edge.y.push_back(value_of(values, "r" + std::to_string(k), missing));
+    }
+    if (!missing.empty())
+        throw InputError("edge lacks " + missing);
+    return edge;
 }
 
 // CHARGE OVER SWING AND THE CLAMP SPOTS

@@ -60,6 +60,14 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
                    const std::string& data, const std::string& pad, double r_fixture, double v_fixture,
                    const ibis::VtTiming& timing, const std::string& name);
 
+// One rising edge into r_fixture to ground, PAD sampled from the input's 50% crossing as the
+// V-t decks sample it, over the timing's window
+deck::Deck vt_edge_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
+                        const std::string& data, const std::string& pad, double r_fixture,
+                        const ibis::VtTiming& timing, const std::string& name);
+// PAD in V against s from the input's 50% crossing; throws InputError naming a missing sample
+ibis::Sweep read_edge(const ibis::VtTiming& timing, const std::map<std::string, double>& values);
+
 // CHARGE OVER SWING AND THE CLAMP SPOTS
 deck::Deck charge_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
                        const std::string& pad, const ibis::ChargePlan& plan, const std::string& name);

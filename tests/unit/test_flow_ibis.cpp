@@ -137,6 +137,28 @@ TEST(FlowIbisDecks, FixtureDeckSamplesBothEdgesFromTheInputMidpoint)
     EXPECT_THROW(vt_timing(0.0, 6.0), InputError);
 }
 
+TEST(FlowIbisDecks, EdgeDeckRisesOnceIntoGroundOverItsWindow)
+{
+    auto setup = kit_setup("tt", kPorts, "/nonexistent/netlist.spice");
+    auto levels = setup->context.cell->levels("push_pull_fast");
+    const VtTiming timing = vt_timing(1.0, 6.0);
+    const auto deck = vt_edge_deck(kit_decks(), setup->context, levels, "OUT", "PAD", 50.0, timing, "edge");
+    EXPECT_TRUE(has(deck.text, "vfixture fixture 0 0\n")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "vstim out 0 pwl(0 0 1.4e-08 0 1.41e-08 1.8)")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "tran 1e-11 2.01e-08 0 1e-10"));
+    EXPECT_TRUE(has(deck.text, "meas tran r0 find v(pad) at=1.405e-08"));
+    EXPECT_EQ(deck.expects.size(), vt_sample_times(timing).size());
+
+    std::map<std::string, double> values;
+    for (std::size_t k = 0; k < deck.expects.size(); ++k)
+        values["r" + std::to_string(k)] = 0.01 * k;
+    const auto edge = read_edge(timing, values);
+    EXPECT_NEAR(edge.x.at(1), 1e-11, 1e-20);
+    EXPECT_DOUBLE_EQ(edge.y.at(2), 0.02);
+    values.erase("r5");
+    EXPECT_TRUE(has(error_of([&] { read_edge(timing, values); }), "r5"));
+}
+
 // PLAN ALLOWANCE
 
 TEST(FlowIbisPlan, AllowanceJustPastFailsJustInsidePasses)
