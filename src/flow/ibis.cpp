@@ -17,6 +17,8 @@
 #include "ibis/figures.hpp"
 #include "ibis/iv_tables.hpp"
 #include "ibis/lookup.hpp"
+#include "ibis/read_back.hpp"
+#include "ibis/reader.hpp"
 #include "ibis/readings.hpp"
 #include "ibis/rows.hpp"
 #include "ibis/writer.hpp"
@@ -43,6 +45,7 @@ struct IbisJob {
     std::array<CellContext, 3> contexts;
     std::map<std::string, int> driven, high, tri, input;
     VtTiming timing{};
+    VtTiming second_timing{};   // the fast entry's V-t window, for the second run's one edge
     std::array<SweepRange, 3> ranges{};
     SweepRange span{};   // the tables' span, the widest column's -VDDIO to 2 VDDIO
     std::string label;
@@ -67,6 +70,8 @@ struct IbisJob {
         }
         list.push_back(power_up_deck(decks, contexts[0], input, entry->pad, 0.0, name(0, "power_up_input")));
         list.push_back(charge_deck(decks, contexts[0], tri, entry->pad, ChargePlan{}, name(0, "charge")));
+        list.push_back(vt_edge_deck(decks, contexts[0], driven, entry->data, entry->pad, kFixtureOhm, second_timing,
+                                    name(0, "second_rise")));
         return list;
     }
 
@@ -91,8 +96,12 @@ struct IbisJob {
                     decks, contexts[c], *spot.levels, entry->pad,
                     *std::array<const LatchLevels*, 3>{&at_high[c], &at_low[c], &at_tri[c]}[spot.sweep], spot.voltage,
                     name(c, std::string("op_") + spot.what)));
+        list.push_back(
+            dc_spot_deck(decks, contexts[0], driven, entry->pad, at_low[0], second_voltage(), name(0, "second_pulldown")));
         return list;
     }
+
+    double second_voltage() const { return 0.5 * vddio_of(contexts[0]); }
 
     // One operating point of each sweep at each corner, on a point of its ramped sweep: the
     // pull-up at full current, the pull-down at full current and the power clamp
@@ -135,8 +144,33 @@ IbisJob make_job(const Setup& setup, const Options& options, const config::Sampl
     job.tri = with_pin(cell.levels(entry.tri_state_mode), entry.data, 0);
     job.input = with_pin(cell.levels(entry.input_mode), entry.data, 0);
     job.timing = vt_timing(widest_pace, entry.vt_window_ns * widest_pace);
+    // The second run is the fast entry's deck, which keeps the default window, with this model's own
+    // pin levels: a slow model is checked by the fast model's deck run in slow mode
+    job.second_timing = vt_timing(widest_pace, config::SampleIbis{}.vt_window_ns * widest_pace);
     job.label = entry.cell + "/" + entry.model;
     return job;
+}
+
+// The second run's edge and operating point, or the reason that either failed
+ibis::SecondRun second_run_of(const IbisJob& job, const std::map<std::string, engine::Outcome>& outcome)
+{
+    ibis::SecondRun run;
+    run.vddio = vddio_of(job.contexts[0]);
+    run.voltage = job.second_voltage();
+    const std::string edge_name = job.name(0, "second_rise"), point_name = job.name(0, "second_pulldown");
+    const engine::Outcome& edge = outcome.at(edge_name);
+    const engine::Outcome& point = outcome.at(point_name);
+    try {
+        if (!edge.ok)
+            throw InputError(edge_name + ": " + edge.message);
+        if (!point.ok)
+            throw InputError(point_name + ": " + point.message);
+        run.rising = read_edge(job.second_timing, edge.values);
+        run.current = point.values.at("ipad");
+    } catch (const InputError& error) {
+        run.problem = error.what();
+    }
+    return run;
 }
 
 IbisDecks read_ibis_decks(const Options& options)
@@ -321,6 +355,7 @@ int build_ibis(const Options& options, std::ostream& out)
     std::map<std::string, std::vector<const config::SampleIbis*>> entries_of;
     std::map<std::string, std::vector<std::string>> notes_of;
     std::map<std::string, bool> extrapolated_of;
+    std::map<const config::SampleIbis*, std::pair<std::string, ibis::SecondRun>> second_of;   // figure name and run
 
     for (const auto& entry : setup.sample.ibis) {
         const IbisJob job = make_job(setup, options, entry);
@@ -370,6 +405,7 @@ int build_ibis(const Options& options, std::ostream& out)
         const auto second_run = run_longest_first(second, options, cache, label + " stage 2", out);
         for (std::size_t k = 0; k < second.size(); ++k)
             outcome[second[k].name] = second_run[k];
+        second_of[&entry] = {label + "/" + corners[0], second_run_of(job, outcome)};
 
         // READINGS
         std::array<CornerSweeps, 3> sweeps;
@@ -568,6 +604,23 @@ int build_ibis(const Options& options, std::ostream& out)
         out << "wrote " << path.string() << "\n";
         for (const auto& note : file.notes)
             out << "  " << note << "\n";
+
+        // READ BACK
+        // The file as written, from disk through our own reader, against each model's second run
+        ibis::File written;
+        std::string unread;
+        try {
+            written = ibis::read_ibs(path.string());
+        } catch (const InputError& error) {
+            unread = error.what();
+        }
+        for (const auto* entry : entries_of[file_name]) {
+            auto [figure_name, run] = second_of.at(entry);
+            if (!unread.empty())
+                run.problem = unread;
+            for (const auto& f : read_back_figures(figure_name, written, entry->model, run))
+                figures.push_back(f);
+        }
     }
 
     // The figures of the default file go to ibis.json, those of a file named otherwise beside it
