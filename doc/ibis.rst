@@ -96,7 +96,7 @@ No signoff check simulates the IBIS model, so each kind of figure is held agains
 
 A pull-up table written against ground, or a table swapped with another, moves a settled level by volts, and a factor of 2 in C_comp or the ramp is far outside its limit.
 
-The last two figures read the written file back from disk with our own reader and find the [Model] by name, so they hold what the file says and not the tables in memory. Their second run is the fast entry's deck with the pin levels of the model's own mode, which for the slow model is the fast model's deck run in slow mode. It is one rising edge over the fast entry's window (60 ns at the slowest pace) and one operating point, both at typ, run with that column's other decks under names of their own. A failed run, a missing [Model] or table, or a point outside a table fails the figure. At tt the slow model's edge reaches half its swing at 56.7 ns and the fast model's at 4.4 ns, so fast waveforms written under the slow [Model] miss the rising figure by 448 mV (limit 66 mV), where the slow model's own file misses it by 1.1 mV. The [Pulldown] point does not tell the two apart, since SLOW changes only the predriver (71.9 mA in both files against 72.0 mA). The two decks add 106.1 simulated ns and one operating point to the tt column of the main file (about 53 s and 15 s of one core) and 61.3 ns and one operating point to the cold file.
+The last two figures read the written file back from disk with our own reader and find the [Model] by name, so they hold what the file says and not the tables in memory. Their second run is the fast entry's deck with the pin levels of the model's own mode, which for the slow model is the fast model's deck run in slow mode. It is one rising edge over the fast entry's window (60 ns at the slowest pace) and one operating point, both at typ, run with that column's other decks under names of their own. A failed run, a missing [Model] or table, or a point outside a table fails the figure. At tt the slow model's edge reaches half its swing at 56.7 ns and the fast model's at 4.4 ns, so fast waveforms written under the slow [Model] miss the rising figure by 448 mV (limit 66 mV), where the slow model's own file misses it by 1.1 mV. The [Pulldown] point does not tell the two apart, since SLOW changes only the predriver (71.9 mA in both files against 72.0 mA). These figures come from ixems ibis of each file at tt on the code of commit 843981b. The two decks add 106.1 simulated ns and one operating point to the tt column of the main file (about 53 s and 15 s of one core) and 61.3 ns and one operating point to the cold file.
 
 Playback
 --------
