@@ -98,17 +98,20 @@ Sample read_sample(const std::string& path)
         entry.arc.timing_type = text(*table, "timing_type", path);
         entry.arc.timing_sense = text(*table, "timing_sense", path);
         entry.arc.when = text(*table, "when", path);
-        if (entry.arc.timing_type != "combinational" && entry.arc.timing_type != "three_state_enable")
-            throw InputError(at_line(path, line_of(*table->get("timing_type"))) + "timing_type " +
-                             entry.arc.timing_type + " has no deck (combinational or three_state_enable)");
-        if (entry.arc.timing_type == "three_state_enable") {
+        const std::string& type = entry.arc.timing_type;
+        if (type != "combinational" && type != "three_state_enable" && type != "three_state_disable")
+            throw InputError(at_line(path, line_of(*table->get("timing_type"))) + "timing_type " + type +
+                             " has no deck (combinational, three_state_enable or three_state_disable)");
+        // OE_N is active low: its fall enables the driver and its rise lets go
+        if (type != "combinational") {
             entry.arc.data_pin = text(*table, "data", path);
-            if (entry.arc.timing_sense != "negative_unate")
-                throw InputError(at_line(path, line_of(*table->get("timing_sense"))) +
-                                 "a three_state_enable arc from an active-low enable is negative_unate, not " +
-                                 entry.arc.timing_sense);
+            const std::string sense = type == "three_state_enable" ? "negative_unate" : "positive_unate";
+            if (entry.arc.timing_sense != sense)
+                throw InputError(at_line(path, line_of(*table->get("timing_sense"))) + "a " + type +
+                                 " arc from an active-low enable is " + sense + ", not " + entry.arc.timing_sense);
         } else if (table->get("data")) {
-            throw InputError(at_line(path, line_of(*table->get("data"))) + "'data' belongs to a three_state_enable arc");
+            throw InputError(at_line(path, line_of(*table->get("data"))) +
+                             "'data' belongs to a three_state_enable or three_state_disable arc");
         }
         if (entry.arc.timing_sense != "positive_unate" && entry.arc.timing_sense != "negative_unate")
             throw InputError(at_line(path, line_of(*table->get("timing_sense"))) + "timing_sense " +

@@ -33,6 +33,10 @@ constexpr double kDataAfterTie = 0.5;     // ns from the tie closing to the data
 constexpr double kQuiet = 3.0;            // ns at pace 1 from the data input switching to the next enable
 constexpr double kUntieBefore = 0.5;      // ns from the tie opening to the enable edge
 constexpr double kSwitchRamp = 0.1;       // ns, the data input's, the holder's and the tie's own edges
+constexpr double kDriveWait = 30.0;       // ns at pace 1 from the end of an enable edge to the release
+constexpr double kDriveSettle = 1.0;      // ns before a release, where the driven current is read a second time
+constexpr double kMinDrive = 0.5e-3;      // A, least driven current: the IBIS I-V tables' own floor
+constexpr double kRestBefore = 0.5;       // ns before OUT and the holder move, where the released current is read
 
 }  // namespace
 
@@ -184,7 +188,7 @@ std::string point_settle_problem(const std::map<std::string, double>& values, st
 
 bool output_starts_low(const ArcSpec& arc)
 {
-    if (is_enable(arc))
+    if (is_enable(arc) || is_disable(arc))
         return true;
     if (arc.timing_sense == "positive_unate")
         return true;
@@ -414,6 +418,8 @@ EnableTiming enable_timing(const std::vector<double>& slews, double load, double
 
 WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace)
 {
+    if (is_disable(arc))
+        return disable_timing(slews, pace).walk;
     return is_enable(arc) ? enable_timing(slews, load, pace).walk : walk_timing(slews, load, pace);
 }
 
@@ -517,6 +523,186 @@ deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std
     result.cost_ns = deck::transient_cost_ns(stops);
     result.expects = expects;
     return result;
+}
+
+// DISABLE DECK
+
+bool is_disable(const ArcSpec& arc) { return arc.timing_type == "three_state_disable"; }
+
+std::vector<std::string> table_classes(const ArcSpec& arc)
+{
+    if (is_disable(arc))
+        return {"cell_rise", "cell_fall"};
+    return kTableClasses;
+}
+
+DisableTiming disable_timing(const std::vector<double>& slews, double pace)
+{
+    if (slews.empty())
+        throw InputError("a walk needs at least one input transition");
+    if (!(pace > 0) || !std::isfinite(pace))
+        throw InputError("pace " + std::to_string(pace) + " is not a positive number");
+    DisableTiming timing;
+    double at = kFirstEdge;
+    for (double slew : slews) {
+        const double ramp = slew / 0.6;
+        std::array<DisableEvents, 2> pair{};
+        for (auto& events : pair) {
+            events.enable = at;
+            events.disable = at + ramp + pace * kDriveWait;
+            events.change = events.disable + ramp + pace * kRelease;
+            at = events.change + kSwitchRamp + kDataAfterTie;
+        }
+        timing.walk.first_edge.push_back(pair[0].disable);
+        timing.walk.second_edge.push_back(pair[1].disable);
+        timing.walk.end.push_back(at);
+        timing.events.push_back(pair);
+    }
+    timing.walk.stop = at + kStopAfterEnd;
+    return timing;
+}
+
+deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                        const std::string& deck_name, const ArcDeckInput& input, double pull_ohm)
+{
+    const config::Cell& cell = *context.cell;
+    if (!is_disable(arc))
+        throw InputError("arc " + arc.name + " is no three_state_disable arc");
+    if (arc.data_pin.empty())
+        throw InputError("disable arc " + arc.name + " names no data input");
+    if (points.empty())
+        throw InputError("deck " + deck_name + " has no points");
+    if (context.disable_template.empty())
+        throw InputError("deck " + deck_name + ": the disable deck template was not read");
+    if (!(pull_ohm >= 0) || !std::isfinite(pull_ohm))
+        throw InputError("deck " + deck_name + ": pull of " + std::to_string(pull_ohm) + " ohm");
+    const auto levels = deck_levels(cell, arc, input);
+    std::vector<std::string> skip = cell.mode(arc.mode).moving;
+    skip.push_back(arc.input_pin);
+    skip.push_back(arc.data_pin);
+    const PinSources sources = pin_sources(context, levels, skip);
+
+    const std::string in = node_name(arc.input_pin);
+    const std::string out = node_name(arc.output_pin);
+    const Thresholds t = thresholds_of(context, arc);
+    const double vdata = pin_voltage(context, arc.data_pin);
+    const double hold_low = kHoldShare * t.vout, hold_high = (1.0 - kHoldShare) * t.vout;
+
+    // One walk a deck: the load changes nothing while PAD is held
+    std::ostringstream block;
+    std::vector<std::string> expects;
+    std::vector<double> stops;
+    for (const auto& [load, members] : points_by_load(points)) {
+        std::vector<double> slews;
+        for (std::size_t i : members)
+            slews.push_back(points[i].slew);
+        const DisableTiming timing = disable_timing(slews, input.pace);
+
+        // OE_N high, OUT low and the holder at the low level from the start
+        std::ostringstream enable, data, hold;
+        enable << "0 " << spice_number(t.vin);
+        data << "0 0";
+        hold << "0 " << spice_number(hold_low);
+        for (std::size_t k = 0; k < slews.size(); ++k) {
+            const double ramp = slews[k] / 0.6;
+            for (int e = 0; e < 2; ++e) {
+                const DisableEvents& ev = timing.events[k][e];
+                const bool low = e == 0;   // the first release lets go of a low PAD
+                enable << " " << spice_seconds(ev.enable) << " " << spice_number(t.vin) << " "
+                       << spice_seconds(ev.enable + ramp) << " 0 " << spice_seconds(ev.disable) << " 0 "
+                       << spice_seconds(ev.disable + ramp) << " " << spice_number(t.vin);
+                data << " " << spice_seconds(ev.change) << " " << spice_number(low ? 0.0 : vdata) << " "
+                     << spice_seconds(ev.change + kSwitchRamp) << " " << spice_number(low ? vdata : 0.0);
+                hold << " " << spice_seconds(ev.change) << " " << spice_number(low ? hold_low : hold_high) << " "
+                     << spice_seconds(ev.change + kSwitchRamp) << " " << spice_number(low ? hold_high : hold_low);
+            }
+        }
+
+        load_header(block, load, slews);
+        block << "alter @vstim[pwl] = [ " << enable.str() << " ]\n";
+        block << "alter @vdata[pwl] = [ " << data.str() << " ]\n";
+        block << "alter @vhold[pwl] = [ " << hold.str() << " ]\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.walk.stop) << "\n";
+
+        // The release's end is a tenth of the current read at the edge, so each threshold is set in the run
+        for (std::size_t k = 0; k < members.size(); ++k) {
+            const std::size_t i = members[k];
+            block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
+            for (int e = 0; e < 2; ++e) {
+                const DisableEvents& ev = timing.events[k][e];
+                const std::string edge = e == 0 ? "rise" : "fall";
+                const std::string drive = measure_name(i, "drive_" + edge);
+                const std::string early = measure_name(i, "drive_early_" + edge);
+                const std::string rest = measure_name(i, "rest_" + edge);
+                const std::string delay = measure_name(i, "cell_" + edge);
+                const std::string share = measure_name(i, "share_" + edge);
+                block << "meas tran " << early << " find i(vhold) at=" << spice_seconds(ev.disable - kDriveSettle) << "\n";
+                block << "meas tran " << drive << " find i(vhold) at=" << spice_seconds(ev.disable) << "\n";
+                block << "let " << share << " = " << spice_number(kReleaseShare) << " * " << drive << "\n";
+                block << "meas tran " << delay << " trig v(" << in << ") val=" << spice_number(t.in_mid_rise)
+                      << " td=" << spice_seconds(ev.disable) << " rise=1 targ i(vhold) val=$&" << share
+                      << " td=" << spice_seconds(ev.disable) << " cross=1\n";
+                block << "meas tran " << rest << " find i(vhold) at=" << spice_seconds(ev.change - kRestBefore)
+                      << "\n";
+                for (const std::string& name : {early, drive, delay, rest})
+                    expects.push_back(name);
+            }
+        }
+        block << "destroy all\n";
+        stops.push_back(timing.walk.stop);
+    }
+
+    auto values = deck_values(context, sources);
+    values["title"] = "disable arc " + arc.name + " of " + cell.name + " at " + context.corner->name +
+                      (pull_ohm > 0 ? ", held through " + spice_number(pull_ohm) + " ohm" : "");
+    values["input_node"] = in;
+    values["input_start"] = spice_number(t.vin);
+    values["data_node"] = node_name(arc.data_pin);
+    values["data_start"] = "0";
+    values["output_node"] = out;
+    values["holder"] = pull_ohm > 0 ? "vhold hold 0 pwl(0 0 1e-9 0)\nrpull " + out + " hold " + spice_number(pull_ohm)
+                                    : "vhold " + out + " 0 pwl(0 0 1e-9 0)";
+    values["points"] = block.str();
+
+    deck::Deck result;
+    result.name = deck_name;
+    result.text = deck::fill(context.disable_template, values, "decks/disable.sp");
+    result.cost_ns = deck::transient_cost_ns(stops);
+    result.expects = expects;
+    return result;
+}
+
+std::string release_problem(const std::map<std::string, double>& values, std::size_t index)
+{
+    std::ostringstream problem;
+    auto value = [&](const std::string& quantity) {
+        auto found = values.find(measure_name(index, quantity));
+        if (found == values.end() || !std::isfinite(found->second)) {
+            problem << (problem.tellp() > 0 ? "; " : "") << "measure " << measure_name(index, quantity) << " is missing";
+            return std::nan("");
+        }
+        return found->second;
+    };
+    // The pull-down sinks the holder's current before a 0 to Z release, the pull-up sources it before 1 to Z
+    for (auto [edge, sign] : {std::pair<const char*, double>{"rise", -1.0}, {"fall", 1.0}}) {
+        const double drive = value(std::string("drive_") + edge);
+        const double early = value(std::string("drive_early_") + edge);
+        const double rest = value(std::string("rest_") + edge);
+        if (std::isnan(drive) || std::isnan(early) || std::isnan(rest))
+            continue;
+        const std::string what = std::string(edge == std::string("rise") ? "0 to Z" : "1 to Z") + " release: ";
+        if (!(sign * drive >= kMinDrive))
+            problem << (problem.tellp() > 0 ? "; " : "") << what << "driven current " << spice_number(1e3 * drive)
+                    << " mA, not " << (sign > 0 ? "" : "-") << spice_number(1e3 * kMinDrive) << " mA or more in that sense";
+        else if (!(std::fabs(drive - early) <= kSettleShare * std::fabs(drive)))
+            problem << (problem.tellp() > 0 ? "; " : "") << what << "driven current " << spice_number(1e3 * drive)
+                    << " mA still moving, " << spice_number(1e3 * early) << " mA " << spice_number(kDriveSettle)
+                    << " ns before";
+        else if (!(std::fabs(rest) <= kReleaseShare * std::fabs(drive)))
+            problem << (problem.tellp() > 0 ? "; " : "") << what << "current " << spice_number(1e3 * rest)
+                    << " mA after the release, over a tenth of the driven " << spice_number(1e3 * drive) << " mA";
+    }
+    return problem.str();
 }
 
 }  // namespace ixems::flow

@@ -39,6 +39,7 @@ struct CellContext {
     liberty::Conventions conventions;
     std::string arc_template;
     std::string enable_template;                     // decks/enable.sp
+    std::string disable_template;                    // decks/disable.sp
 };
 
 std::string node_name(const std::string& pin);
@@ -121,10 +122,42 @@ struct EnableTiming {
     std::vector<std::array<EnableEvents, 2>> events;
 };
 EnableTiming enable_timing(const std::vector<double>& slews, double load, double pace);
-// The walk timing of either kind of arc
+
+// The walk timing of any kind of arc
 WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace);
 
 deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
                        const std::string& deck_name, const ArcDeckInput& input = {});
+
+// DISABLE DECK
+// A disable arc is the driver letting go of PAD. A source holds PAD a tenth of the swing inside the
+// rail that the driver drives it to, so the driver's current flows into the source, and the delay
+// runs from OE_N's threshold to that current falling to a tenth of its value at the edge. Each input
+// transition enables the driver twice, with OUT low and then high, and releases it after each: the
+// first release is 0 to Z (cell_rise), the second 1 to Z (cell_fall). The load stays on PAD beside the
+// holder and changes nothing, as in the kit's tables.
+bool is_disable(const ArcSpec& arc);
+constexpr double kReleaseShare = 0.1;   // of the driven current, where a release ends
+constexpr double kHoldShare = 0.1;      // of the swing, the holder's offset inside the driven rail
+struct DisableEvents {
+    double enable, disable, change;     // ns: OE_N falls, OE_N rises, OUT and the holder move to the next level
+};
+struct DisableTiming {
+    WalkTiming walk;                    // first_edge and second_edge: the two releases of each transition
+    std::vector<std::array<DisableEvents, 2>> events;
+};
+DisableTiming disable_timing(const std::vector<double>& slews, double pace);
+
+// pull_ohm 0 holds PAD by the source itself; a pull puts that resistance between them, for a second
+// run of the same edges
+deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                        const std::string& deck_name, const ArcDeckInput& input = {}, double pull_ohm = 0);
+
+// Empty when the driver's current before each release was settled and of the driven sense, and
+// stayed below the release share after it; else the reason with the currents
+std::string release_problem(const std::map<std::string, double>& values, std::size_t index);
+
+// The table classes that a deck of the arc measures: a disable arc has no transition on PAD
+std::vector<std::string> table_classes(const ArcSpec& arc);
 
 }  // namespace ixems::flow

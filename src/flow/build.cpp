@@ -172,7 +172,7 @@ void ArcBuild::after_pass(const PointReading& grid, const PointReading& direct)
     }
 
     // TABLES
-    for (const auto& table_class : kTableClasses) {
+    for (const auto& table_class : table_classes(entry_.arc)) {
         liberty::Table table;
         table.index_1 = result_.slews;
         table.index_2 = result_.loads;

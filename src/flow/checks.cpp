@@ -187,6 +187,47 @@ std::string pending_row_for(const std::string& pending_path, const std::string& 
     return "";
 }
 
+RequiredArc required_arc(const std::string& lib_path, const SampleArc& entry, const std::string& label)
+{
+    RequiredArc found;
+    check::Figure& present = found.figure;
+    present.name = label + "/present";
+    present.unit = "tables missing";
+    present.limit = 0;
+    const std::vector<std::string> classes = table_classes(entry.arc);
+    present.value = static_cast<double>(classes.size());
+    present.pass = false;
+    if (!fs::exists(lib_path)) {
+        present.detail = "no library " + lib_path;
+        return found;
+    }
+    try {
+        found.library = liberty::parse_file(lib_path);
+        found.arc = liberty::find_arc(*found.library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
+                                      entry.arc.timing_type, entry.arc.when);
+    } catch (const InputError& error) {
+        found.arc.reset();
+        present.detail = error.what();
+        return found;
+    }
+    if (!found.arc) {
+        present.detail = "arc not in " + lib_path;
+        return found;
+    }
+    std::string missing;
+    int count = 0;
+    for (const auto& table_class : classes) {
+        if (found.arc->tables.count(table_class))
+            continue;
+        missing += (missing.empty() ? "" : ", ") + table_class;
+        ++count;
+    }
+    present.value = count;
+    present.pass = count == 0;
+    present.detail = lib_path + (missing.empty() ? "" : ", without " + missing);
+    return found;
+}
+
 int run_checks(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
@@ -234,32 +275,21 @@ int run_checks(const Options& options, std::ostream& out)
             }
 
             // REQUIRED ARC
-            std::optional<liberty::Group> library;
-            std::optional<liberty::Arc> ours;
-            if (fs::exists(lib_path)) {
-                library = liberty::parse_file(lib_path.string());
-                ours = liberty::find_arc(*library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
-                                         entry.arc.timing_type, entry.arc.when);
-            }
-            check::Figure present;
-            present.name = label + "/present";
-            present.unit = "tables missing";
-            present.limit = 0;
-            present.value = static_cast<double>(kTableClasses.size() - (ours ? ours->tables.size() : 0));
-            present.pass = present.value <= present.limit;
-            present.detail = ours ? lib_path.string() : "arc not in " + lib_path.string();
-            required.push_back(with_flag({present}, flag).front());
-            if (!ours || !present.pass)
+            RequiredArc found = required_arc(lib_path.string(), entry, label);
+            required.push_back(with_flag({found.figure}, flag).front());
+            if (!found.arc || !found.figure.pass)
                 continue;
+            const liberty::Group& library = *found.library;
+            const liberty::Arc& ours = *found.arc;
 
             // KIT MEDIAN
-            for (const auto& figure : with_flag(kit_median_figures(setup, entry, corner, *library, *ours, label), flag))
+            for (const auto& figure : with_flag(kit_median_figures(setup, entry, corner, library, ours, label), flag))
                 medians.push_back(figure);
 
             // UNSEEN POINTS
-            const auto& index_1 = ours->tables.begin()->second.index_1;
-            const auto& index_2 = ours->tables.begin()->second.index_2;
-            UnseenRun run{label, flag, *ours, check::unseen_points(index_1, index_2),
+            const auto& index_1 = ours.tables.begin()->second.index_1;
+            const auto& index_2 = ours.tables.begin()->second.index_2;
+            UnseenRun run{label, flag, ours, check::unseen_points(index_1, index_2),
                           context_for(setup, options, entry.arc.cell, corner_name), &entry,
                           recorded_input(record_path(options.build, corner_name), entry, corner_name), {}};
             std::vector<check::Point> seen;

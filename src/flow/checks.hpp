@@ -1,6 +1,8 @@
 #pragma once
 
 #include <iosfwd>
+#include <optional>
+#include <string>
 
 #include "check/figure.hpp"
 #include "flow/characterise.hpp"
@@ -39,6 +41,15 @@ std::string kit_misses(const std::vector<check::Figure>& figures);
 // ixems:liberty:ARC/CORNER; empty when pending holds no such row
 std::string pending_row_for(const std::string& pending_path, const std::string& arc, const std::string& corner,
                             bool library_written);
+
+// The arc of entry in the written library at lib_path, and the figure that requires it with every
+// table class of its kind; a missing library, a missing class or a repeated arc fails the figure
+struct RequiredArc {
+    check::Figure figure;
+    std::optional<liberty::Group> library;
+    std::optional<liberty::Arc> arc;
+};
+RequiredArc required_arc(const std::string& lib_path, const SampleArc& entry, const std::string& label);
 
 // Reads the written libraries and holds them against the kit and against fresh direct runs
 int run_checks(const Options& options, std::ostream& out);

@@ -83,9 +83,12 @@ std::vector<PointDeck> point_decks(const CellContext& context, const ArcSpec& ar
         for (const Walk* walk : group)
             for (double slew : walk->slews)
                 members.push_back({slew, walk->load});
-        decks.push_back({is_enable(arc) ? enable_deck(context, arc, members, name, input)
-                                        : arc_deck(context, arc, members, name, input),
-                         members});
+        if (is_disable(arc))
+            decks.push_back({disable_deck(context, arc, members, name, input), members});
+        else if (is_enable(arc))
+            decks.push_back({enable_deck(context, arc, members, name, input), members});
+        else
+            decks.push_back({arc_deck(context, arc, members, name, input), members});
     }
     return decks;
 }
@@ -110,7 +113,7 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                   << " pF: ";
             std::map<std::string, double> point;
             bool complete = true;
-            for (const auto& table_class : kTableClasses) {
+            for (const auto& table_class : table_classes(arc)) {
                 auto found = outcome.values.find(measure_name(i, table_class));
                 if (found == outcome.values.end()) {
                     complete = false;
@@ -118,7 +121,8 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                 }
                 point[table_class] = found->second * 1e9;
             }
-            const std::string unsettled = point_settle_problem(outcome.values, i, starts_low, swing);
+            const std::string unsettled = is_disable(arc) ? release_problem(outcome.values, i)
+                                                          : point_settle_problem(outcome.values, i, starts_low, swing);
             if (!unsettled.empty()) {
                 reading.failures.push_back(where.str() + unsettled);
                 continue;

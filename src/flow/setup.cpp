@@ -128,6 +128,7 @@ Setup prepare(const Options& options, std::ostream& out)
     }
     setup.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
     setup.enable_template = deck::read_template((fs::path(options.decks) / "enable.sp").string());
+    setup.disable_template = deck::read_template((fs::path(options.decks) / "disable.sp").string());
     return setup;
 }
 
@@ -146,6 +147,7 @@ CellContext context_for(const Setup& setup, const Options&, const std::string& c
     context.pins = setup.kit_pins.at(cell_name);
     context.arc_template = setup.arc_template;
     context.enable_template = setup.enable_template;
+    context.disable_template = setup.disable_template;
     return context;
 }
 

@@ -48,6 +48,7 @@ struct Setup {
     std::map<std::string, std::map<std::string, liberty::PinInfo>> kit_pins;   // by cell, then pin
     std::string arc_template;
     std::string enable_template;
+    std::string disable_template;
 };
 
 Setup prepare(const Options& options, std::ostream& out);

@@ -52,6 +52,7 @@ inline std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std:
         context.pins[pin.name] = pin;
     context.arc_template = deck::read_template(kSource + "/decks/arc.sp");
     context.enable_template = deck::read_template(kSource + "/decks/enable.sp");
+    context.disable_template = deck::read_template(kSource + "/decks/disable.sp");
     return setup;
 }
 

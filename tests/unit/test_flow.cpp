@@ -2,6 +2,7 @@
 
 #include "support.hpp"
 #include "kit_setup.hpp"
+#include "deck_text.hpp"
 
 #include <unistd.h>
 
@@ -45,81 +46,9 @@ const std::string kCases = kSource + "/tests/cases/flow/";
 
 
 
-// Seconds as the deck prints them
-std::string seconds(double ns)
-{
-    char text[40];
-    std::snprintf(text, sizeof text, "%.9g", ns * 1e-9);
-    return text;
-}
-
-std::size_t count_of(const std::string& text, const std::string& part)
-{
-    std::size_t count = 0;
-    for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + part.size()))
-        ++count;
-    return count;
-}
-
-
-
 ArcSpec sample_arc()
 {
     return read_sample(kSource + "/cells/sample_ci.toml").arcs.at(0).arc;
-}
-
-// Lines of the deck that start with the given text
-std::vector<std::string> lines_starting(const std::string& text, const std::string& start)
-{
-    std::vector<std::string> found;
-    std::istringstream lines(text);
-    std::string line;
-    while (std::getline(lines, line))
-        if (line.rfind(start, 0) == 0)
-            found.push_back(line);
-    return found;
-}
-
-std::vector<double> pwl_numbers(const std::string& line)
-{
-    std::size_t open = line.find("= ["), close = line.rfind(']');
-    EXPECT_NE(open, std::string::npos) << line;
-    EXPECT_NE(close, std::string::npos) << line;
-    std::istringstream words(line.substr(open + 3, close - open - 3));
-    std::vector<double> numbers;
-    double value;
-    while (words >> value)
-        numbers.push_back(value);
-    return numbers;
-}
-
-// Time at which a piecewise-linear signal passes level in the given direction, first after start
-std::optional<double> crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
-                               bool rising, double start)
-{
-    for (std::size_t i = 1; i < time.size(); ++i) {
-        if (time[i] < start)
-            continue;
-        const double before = value[i - 1], after = value[i];
-        const bool passes = rising ? (before < level && after >= level) : (before > level && after <= level);
-        if (!passes)
-            continue;
-        const double at = time[i - 1] + (level - before) * (time[i] - time[i - 1]) / (after - before);
-        if (at >= start)
-            return at;
-    }
-    return std::nullopt;
-}
-
-double value_at(const std::vector<double>& time, const std::vector<double>& value, double at)
-{
-    auto upper = std::lower_bound(time.begin(), time.end(), at);
-    if (upper == time.begin())
-        return value.front();
-    if (upper == time.end())
-        return value.back();
-    const std::size_t i = static_cast<std::size_t>(upper - time.begin());
-    return value[i - 1] + (at - time[i - 1]) * (value[i] - value[i - 1]) / (time[i] - time[i - 1]);
 }
 
 }  // namespace
@@ -232,7 +161,7 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"kit_point_unbuilt.toml:14: ", "which no [[arc]] builds"},
         {"enable_without_data.toml:1: ", "'data'"},
         {"enable_positive.toml:9: ", "is negative_unate, not positive_unate"},
-        {"data_on_combinational.toml:13: ", "'data' belongs to a three_state_enable arc"},
+        {"data_on_combinational.toml:13: ", "'data' belongs to a three_state_enable or three_state_disable arc"},
         {"kit_point_negative_load.toml:14: ", "positive number 'kit_load'"},
         {"ibis_min_without_max.toml:1: ", "names min without max"},
         {"ibis_file_not_ibs.toml:1: ", "not a file name ending in .ibs"},

@@ -2,8 +2,8 @@
 
 #include "support.hpp"
 #include "kit_setup.hpp"
+#include "simulate.hpp"
 
-#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -14,8 +14,6 @@
 #include <memory>
 #include <string>
 
-#include "engine/pool.hpp"
-#include "engine/results.hpp"
 #include "flow/arc.hpp"
 #include "config/sample.hpp"
 #include "netlist/netlist.hpp"
@@ -25,27 +23,6 @@ using namespace ixems::flow;
 using namespace ixems::test;
 
 namespace {
-
-struct PointRun {
-    ixems::engine::Parsed parsed;
-    std::string log;
-    int status = -1;
-    double seconds = 0.0;
-};
-
-PointRun simulate(const fs::path& folder, const std::string& text, const std::vector<std::string>& expects)
-{
-    std::ofstream(folder / "point.sp") << text;
-    std::ofstream(folder / ".spiceinit") << ixems::engine::kSpiceinit;
-    const std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b point.sp > point.log 2>&1";
-    const auto start = std::chrono::steady_clock::now();
-    PointRun run;
-    run.status = std::system(command.c_str());
-    run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    run.log = read_text(folder / "point.log");
-    run.parsed = ixems::engine::parse_results(run.log, expects);
-    return run;
-}
 
 // One OUT to PAD point at tt on the extraction as drawn and with its parallel transistors merged.
 // A wrong multiplier or areas kept N times over moves cell_fall by tens of percent.
