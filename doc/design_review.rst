@@ -44,7 +44,7 @@ First review
      - A resistor pull on the disable arc measures the load's RC (1.76 ns at 15.6 pF against the kit's flat 2.32 ns).
      - high
      - The delay ends when the driver's current into a stiff source at PAD falls to 10% of its driven value.
-     - not built yet: waits for the disable arc (ixems:liberty:disable).
+     - decks/disable.sp and disable_deck; ctest FlowDisable.ReleaseOfAKnownFallIsMeasured, FlowDisable.CurrentJustUnderATenthIsReleasedAndJustOverIsNot, FlowDisable.CurrentThatNeverFallsFails and FlowDisable.ReleaseAgreesWithASecondRunThroughTenOhm; our tables are flat in load to the last digit. At tt the arc still misses the kit's medians (cell_rise 11.7%, cell_fall 21.7%) and stands on signoff/pending (ixems:liberty:disable); CI builds it at the cold corner.
    * - R7
      - Z1 has no capacitive band and Z2 no inductive one, so one three-band fit cannot give Kz.
      - high

@@ -1,7 +1,7 @@
 Liberty characterisation of the pads
 ====================================
 
-This note covers how the OUT to PAD and enable tables of sky130_fd_io__top_gpiov2 are made and judged. It gives the reasons for three choices that a reader of the specification would not expect: the netlist is an extraction of the kit's layout, the kit's tables are read at our load plus the kit's own PAD capacitance, and the ngspice options are looser in one respect than signoff's.
+This note covers how the OUT to PAD, enable and disable tables of sky130_fd_io__top_gpiov2 are made and judged. It gives the reasons for three choices that a reader of the specification would not expect: the netlist is an extraction of the kit's layout, the kit's tables are read at our load plus the kit's own PAD capacitance, and the ngspice options are looser in one respect than signoff's.
 
 Flow
 ----
@@ -28,7 +28,42 @@ The three_state_enable arc from OE_N (decks/enable.sp) walks each input transiti
 
 A run outside CI chose the arc's grid at tt (``ixems characterise`` of a sample holding only this arc, on the code of commit 4e76583, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail.
 
-CI does not build the arc. The clean-clone run at 1e0edc8 held it at tt, in the tt process on five workers, with the load column 2.9825 pF that a second refinement pass had added in the run before (its first pass then left every centre within 1.75%). It was green, its signoff passed the arc's items, and its faults check caught a wrong sense on the arc (the Liberty writer giving it positive_unate, which signoff's liberty check failed as "three_state_enable positive_unate, and by the function PAD rises as OE_N falls"). But the run took 3690 s, over the 60 minutes: the characterisation took 935 s against 654 s without the arc, the IBIS model beside it ended later, and signoff's logic runs, which share the processors with it, took longer (cold 2449 s against 2297 s). The arc's deck walks two enables, two disables and the waits of the tie for each input transition, so it costs about 1.7 times an OUT to PAD walk. The arc and its sense fault stand on signoff/pending until CI has room for them (the note CI budget).
+CI builds the arc at the cold corner alone. On the load axis from 0.01 pF it misses the kit's medians at tt (fall_transition 16.7% at the 35 kit points inside its table, largest 19.5%, while cell_rise is 3.34%, cell_fall 7.77% and rise_transition 5.30%; ``ixems characterise`` of that arc alone on the code of commit ddcec50, three passes to 5 x 6 points), the same falling-edge gap as the OUT to PAD arc's at small loads, so the builder would leave it out there and it stands on signoff/pending. At cold the kit ships no library, so signoff's arcs check judges it against its own runs and its faults check holds the enable-sense fault (tests/faults/enable_sense.patch, the Liberty writer giving the arc positive_unate), which is caught when signoff's liberty check fails on the copy's libraries, written again from the shared cache by ``make relib``. Its cold grid (0.01, 0.3825, 0.755, 1.1275 and 1.5 ns by 0.01, 1.18, 2.35, 5.37, 8.40 and 14.46 pF) is the one that three passes reached from three input transitions and three loads (``ixems characterise`` of that arc alone at cold on the code of commit c8a9a0b, every centre within 1.96% after the third pass, INP_DIS held high, where the probe found the larger sum of cell_rise and cell_fall, and every table class within 0.70% of the other level). An enable walk costs about 1.7 times an OUT to PAD walk, so the cold process runs on six workers (the note CI budget). The clean-clone run at 1e0edc8, which held the arc at tt on the earlier load axis, caught the same fault there and took 3690 s.
+
+The disable arc
+---------------
+
+The three_state_disable arc from OE_N (decks/disable.sp) measures the driver letting go of PAD. A voltage source holds PAD a tenth of the swing inside the rail that the driver drives it to (0.33 V with OUT low and 2.97 V with OUT high at tt), so the driver's whole current flows into the source, and the delay runs from OE_N's rising threshold to that current falling to a tenth of its value at the edge. The load stays on PAD beside the source and changes nothing: our tables are the same at every load to the last printed digit, as the kit's are flat to within 3% from 1.1 pF to 551 pF. A resistor pull would measure the load's RC instead (1.76 ns at 15.6 pF against the kit's flat 2.32 ns, the design review, R6). Following Liberty and OpenSTA, cell_rise is the release of a low PAD (0 to Z) and cell_fall that of a high one (1 to Z), and the arc has no transition tables, since PAD does not move.
+
+Each input transition enables the driver twice, with OUT low and then high, and releases it after each. The driver is held on for 30 ns (times the corner's pace) before a release, because the pull-down reaches its full current only 20 to 25 ns after an enable: at tt and 0.01 ns a probe deck of this arc with the wait set to 8 ns read 11.6 mA at the edge, still rising by 3.2 mA in its last nanosecond, against 27.9 mA after 30 ns. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and stayed under a tenth of its value until 0.5 ns before OUT and the source move to the next level. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (1.0 ns for a 1.5 ns input transition, and a current that stops just above a tenth fails), and hold one point of the extraction at tt against a second run through 10 ohm, read by hand from its waveform: on the code of commit c8a9a0b the source gave 2.020 ns (0 to Z) and 1.734 ns (1 to Z), the 10 ohm pull 2.086 ns and 1.790 ns, 3.1% apart (limit 5%), while the two edges lie 15% apart, so a swapped edge shows.
+
+At tt the arc misses the kit's tables (``ixems characterise`` of a sample holding only this arc, 0.01, 0.755 and 1.5 ns by 0.01 and 14.46 pF, on the code of commit c8a9a0b, where one pass left every centre within 0.96%). Its kit medians at the 35 kit points inside our table are 11.7% for cell_rise (largest 13.1%) and 21.7% for cell_fall (largest 24.2%), limit 10%, so the builder leaves it out. Our releases come early at every point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input transition
+     - cell_rise, ours
+     - cell_rise, kit
+     - cell_fall, ours
+     - cell_fall, kit
+   * - 0.01 ns
+     - 2.020 ns
+     - 2.301 ns
+     - 1.734 ns
+     - 2.278 ns
+   * - 0.76 ns (ours 0.755 ns)
+     - 2.218 ns
+     - 2.499 ns
+     - 1.933 ns
+     - 2.470 ns
+   * - 1.5 ns
+     - 2.288 ns
+     - 2.571 ns
+     - 2.005 ns
+     - 2.537 ns
+
+The kit's two releases lie within 1% of each other, ours 0.29 ns apart. Both grow by about 0.27 ns from 0.01 ns to 1.5 ns, so the input side agrees and the gap lies after OE_N's input stage. A longer hold does not close it: a hand-written deck of the same edges at 0.01 ns that held the driver on for 120 ns (28.3 mA and 8.67 mA driven, against 27.9 mA and 8.14 mA after 30 ns, since the pull-up's largest segment is still turning on) gave 2.029 ns and 1.765 ns. The kit's characterisation does not say what ends its delay, and no measure of ours is fitted to its numbers. The arc stands on signoff/pending at tt with these figures (ixems:liberty:disable).
 
 Side pins
 ---------

@@ -9,8 +9,9 @@ SAMPLE=cells/sample_ci.toml
 IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
-# Workers of the tt process; every corner holds one arc, so each has two
-TT_WORKERS=2
+# Workers of the cold process, which holds the OUT to PAD, enable and disable arcs; every other
+# corner holds the OUT to PAD arc alone on two
+COLD_WORKERS=6
 passed=0
 failed=0
 declare -a failures=()
@@ -59,8 +60,8 @@ unit_start=$(date +%s)
 unit_pid=$!
 
 # PLAN
-stage "plan of the CI sample (allowance $ALLOWANCE_MIN min a corner, on $TT_WORKERS workers at tt and two elsewhere)"
-"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN" --corner-workers "tt=$TT_WORKERS"
+stage "plan of the CI sample (allowance $ALLOWANCE_MIN min a corner, on $COLD_WORKERS workers at cold and two elsewhere)"
+"$IXEMS" plan --sample "$SAMPLE" --allowance-minutes "$ALLOWANCE_MIN" --corner-workers "cold=$COLD_WORKERS"
 item "plan within the CI allowance" $?
 for sample in $IBIS_SAMPLES; do
     stage "plan of $sample (allowance $IBIS_ALLOWANCE_MIN min a column on two workers)"
@@ -117,7 +118,7 @@ item "corners of the CI sample: $(echo $corners)" $?
 declare -A corner_pid=()
 for corner in $corners; do
     workers=2
-    [ "$corner" = tt ] && workers=$TT_WORKERS
+    [ "$corner" = cold ] && workers=$COLD_WORKERS
     ( TIMEFORMAT="characterise at $corner: %R s wall, %U s user and %S s system CPU"; time \
         "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" --workers "$workers" > "$BUILD/characterise.$corner.out" 2>&1
     ) 2> "$BUILD/characterise.$corner.time" &
