@@ -263,7 +263,7 @@ Cell read_cell(const Reader& reader, const toml::table& table)
 {
     const std::string where = "cell at line " + std::to_string(line_of(table));
     reader.check_keys(table, {"name", "supply", "power_up", "static_levels", "open_pins", "mode", "extracted", "rate",
-                                "latch_nodes"},
+                                "latch_nodes", "input_mode_pin"},
                       where);
 
     Cell cell;
@@ -343,6 +343,11 @@ Cell read_cell(const Reader& reader, const toml::table& table)
     }
     if (cell.modes.empty())
         reader.fail(cell.line, named + " has no mode");
+    if (table.contains("input_mode_pin")) {
+        cell.input_mode_pin = reader.text(table, "input_mode_pin", where);
+        if (!cell.static_levels.count(cell.input_mode_pin))
+            reader.fail(cell.line, named + " input_mode_pin " + cell.input_mode_pin + " has no static level");
+    }
     return cell;
 }
 

@@ -56,6 +56,7 @@ struct Cell {
     std::string extracted;   // the extracted netlist that replaces the kit's closure, empty for the kit's own
     std::map<std::string, int> static_levels;
     std::vector<Mode> modes;
+    std::string input_mode_pin;   // selects the input buffer; every arc from a bidirectional pin names it in its when
 
     const Mode& mode(const std::string& name) const;
     std::map<std::string, int> levels(const std::string& mode) const;  // static levels with the mode's overrides

@@ -1,6 +1,7 @@
 #include "config/sample.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <set>
 
 #include <toml++/toml.hpp>
@@ -64,6 +65,46 @@ std::vector<double> numbers(const toml::table& table, const std::string& key, co
 }
 
 }  // namespace
+
+std::map<std::string, int> when_levels(const std::string& when)
+{
+    std::map<std::string, int> levels;
+    std::string term;
+    auto take = [&] {
+        std::string text;
+        for (char c : term)
+            if (!std::isspace(static_cast<unsigned char>(c)))
+                text += c;
+        term.clear();
+        const bool inverted = !text.empty() && text.front() == '!';
+        const std::string pin = inverted ? text.substr(1) : text;
+        const bool plain = !pin.empty() && std::all_of(pin.begin(), pin.end(), [](char c) {
+            return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '[' || c == ']';
+        });
+        if (!plain)
+            throw InputError("when \"" + when + "\" is not a conjunction of pins (term \"" + text + "\")");
+        if (levels.count(pin) && levels[pin] != (inverted ? 0 : 1))
+            throw InputError("when \"" + when + "\" names " + pin + " at both levels");
+        levels[pin] = inverted ? 0 : 1;
+    };
+    for (char c : when) {
+        if (c == '&')
+            take();
+        else
+            term += c;
+    }
+    take();
+    return levels;
+}
+
+std::vector<double> within_transition(const std::vector<double>& axis, double max_transition)
+{
+    std::vector<double> kept;
+    for (double slew : axis)
+        if (slew <= max_transition)
+            kept.push_back(slew);
+    return kept;
+}
 
 Sample read_sample(const std::string& path)
 {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -13,6 +14,14 @@ struct ArcSpec {
     std::string timing_type, timing_sense, when;
     std::string data_pin;       // three_state_enable: the data input, switched while the driver is off
 };
+
+// The pin levels of a when that is a conjunction of pins and inverted pins, such as "!OE_N & DM[2]";
+// any other form is refused
+std::map<std::string, int> when_levels(const std::string& when);
+
+// The entries of an input-transition axis up to the input pin's max_transition, in order (the kit's PAD
+// to IN axis runs to 1,500 ns ramps, past PAD's 25 ns)
+std::vector<double> within_transition(const std::vector<double>& axis, double max_transition);
 
 struct SampleArc {
     ArcSpec arc;

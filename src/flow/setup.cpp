@@ -57,6 +57,39 @@ void write_checked(const fs::path& path, const std::string& text)
 
 // SET-UP
 
+void check_arc_state(const config::Cell& cell, const SampleArc& entry,
+                     const std::map<std::string, liberty::PinInfo>& kit_pins, const std::string& sample_path)
+{
+    const auto levels = cell.levels(entry.arc.mode);
+    const std::string where = at_line(sample_path, entry.line) + "arc " + entry.arc.name + ": ";
+    std::map<std::string, int> named;
+    try {
+        named = config::when_levels(entry.arc.when);
+    } catch (const InputError& error) {
+        throw InputError(where + error.what());
+    }
+    for (const auto& [pin, level] : named) {
+        auto held = levels.find(pin);
+        if (held == levels.end() || held->second != level)
+            throw InputError(where + "its when sets " + pin + " to " + std::to_string(level) + ", which mode " +
+                             entry.arc.mode +
+                             (held == levels.end() ? " does not hold" : " holds at " + std::to_string(held->second)));
+    }
+    auto input = kit_pins.find(entry.arc.input_pin);
+    if (input == kit_pins.end())
+        return;
+    if (input->second.max_transition &&
+        config::within_transition(entry.slews, *input->second.max_transition).size() != entry.slews.size()) {
+        std::ostringstream text;
+        text << where << "input transition " << entry.slews.back() << " ns is over " << entry.arc.input_pin
+             << "'s max_transition of " << *input->second.max_transition << " ns in the kit's Liberty";
+        throw InputError(text.str());
+    }
+    if (input->second.direction == "inout" && !cell.input_mode_pin.empty() && !named.count(cell.input_mode_pin))
+        throw InputError(where + "an arc from " + entry.arc.input_pin + " must name " + cell.input_mode_pin +
+                         " in its when, since each state of the input buffer is its own arc");
+}
+
 Setup prepare(const Options& options, std::ostream& out)
 {
     Setup setup;
@@ -126,6 +159,11 @@ Setup prepare(const Options& options, std::ostream& out)
         for (const auto& pin : liberty::read_pins(find_cell(library, cell.name, kit_path)))
             setup.kit_pins[cell.name][pin.name] = pin;
     }
+
+    // STATES
+    for (const auto& entry : setup.sample.arcs)
+        check_arc_state(setup.cells.cell(entry.arc.cell), entry, setup.kit_pins.at(entry.arc.cell), options.sample);
+
     setup.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
     setup.enable_template = deck::read_template((fs::path(options.decks) / "enable.sp").string());
     setup.disable_template = deck::read_template((fs::path(options.decks) / "disable.sp").string());

@@ -52,6 +52,12 @@ struct Setup {
 };
 
 Setup prepare(const Options& options, std::ostream& out);
+
+// An arc is run in its mode, so its when must hold the mode's own levels; its input transitions stay
+// within the input pin's max_transition; and an arc from a bidirectional pin names the cell's
+// input_mode_pin, since the kit times each state of the input buffer apart. Fails with the sample's line.
+void check_arc_state(const config::Cell& cell, const SampleArc& entry,
+                     const std::map<std::string, liberty::PinInfo>& kit_pins, const std::string& sample_path);
 CellContext context_for(const Setup& setup, const Options& options, const std::string& cell, const std::string& corner);
 
 // Runs the decks in one pool run, longest first so that the last to start are short, after
