@@ -89,7 +89,11 @@ TEST(ConfigReal, CellFileLoads)
     EXPECT_EQ(cell.supplies.size(), 10u);
     EXPECT_EQ(cell.power_up, (std::vector<std::string>{"ENABLE_H", "HLD_H_N"}));
     EXPECT_EQ(cell.open_pins.size(), 9u);
-    EXPECT_EQ(cell.modes.size(), 4u);
+    EXPECT_EQ(cell.modes.size(), 6u);
+    EXPECT_EQ(cell.input_mode_pin, "IB_MODE_SEL");
+    EXPECT_EQ(cell.levels("input_vtrip").at("VTRIP_SEL"), 1);
+    EXPECT_EQ(cell.levels("input_ib_mode").at("IB_MODE_SEL"), 1);
+    EXPECT_EQ(cell.levels("input_ib_mode").at("VTRIP_SEL"), 0);
 
     std::map<std::string, int> input = cell.levels("input");
     EXPECT_EQ(input.at("DM[2]"), 0);
@@ -225,6 +229,13 @@ TEST(ConfigCells, ModeWithoutMovingPinFails)
 {
     std::string message = error_of([] { read_cells(cases + "no_moving.toml"); });
     EXPECT_TRUE(has(message, "no_moving.toml:28: mode output names no moving pin")) << message;
+}
+
+TEST(ConfigCells, InputModePinWithoutStaticLevelFails)
+{
+    std::string message = error_of([] { read_cells(cases + "input_mode_pin_unheld.toml"); });
+    EXPECT_TRUE(has(message, "input_mode_pin_unheld.toml:4: cell pad_cell input_mode_pin NO_SUCH_PIN has no static level"))
+        << message;
 }
 
 TEST(ConfigCells, DuplicateCellFails)
