@@ -280,7 +280,15 @@ int run_checks(const Options& options, std::ostream& out)
             if (!found.arc || !found.figure.pass)
                 continue;
             const liberty::Group& library = *found.library;
-            const liberty::Arc& ours = *found.arc;
+            // Only the classes that the arc's decks measure: a disable arc's transitions are the written zeros
+            liberty::Arc ours = *found.arc;
+            for (auto table = ours.tables.begin(); table != ours.tables.end();) {
+                const auto classes = table_classes(entry.arc);
+                if (std::find(classes.begin(), classes.end(), table->first) == classes.end())
+                    table = ours.tables.erase(table);
+                else
+                    ++table;
+            }
 
             // KIT MEDIAN
             for (const auto& figure : with_flag(kit_median_figures(setup, entry, corner, library, ours, label), flag))

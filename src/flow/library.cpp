@@ -41,6 +41,11 @@ liberty::CellModel cell_model(const CellContext& context, const std::vector<Buil
             arc.timing_sense = spec.timing_sense;
             arc.when = spec.when;
             arc.tables = result.tables;
+            // A released driver gives PAD no edge of its own, so a disable arc's transitions are
+            // written as zero, the Liberty form that OpenSTA reads for a Z transition
+            if (is_disable(spec))
+                for (const char* table_class : {"rise_transition", "fall_transition"})
+                    arc.tables[table_class] = liberty::Table{{}, {}, {{0.0}}};
             pin.timing.push_back(arc);
             pin.info.max_capacitance = result.loads.back();
         }
