@@ -23,9 +23,34 @@ SECTIONS = [
 TIMEOUT_S = 300
 
 
-def has_enable_arc(pad_lib):
+def timing_groups(pad_lib):
+    """Timing type and table classes of each timing group of the pad library."""
     text = pathlib.Path(pad_lib).read_text(errors="replace")
-    return re.search(r"timing_type\s*:\s*\"?three_state_enable\b", text) is not None
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    groups = []
+    for start in re.finditer(r"\btiming\s*\(\s*\)\s*\{", text):
+        depth, at = 1, start.end()
+        while depth and at < len(text):
+            depth += {"{": 1, "}": -1}.get(text[at], 0)
+            at += 1
+        if depth:
+            raise ValueError(f"{pad_lib}: a timing group is not closed")
+        body = text[start.end():at - 1]
+        kind = re.search(r"\btiming_type\s*:\s*\"?(\w+)", body)
+        related = re.search(r"\brelated_pin\s*:\s*\"?([\w\[\]]+)", body)
+        classes = set(re.findall(r"\b(cell_rise|cell_fall|rise_transition|fall_transition)\s*\(", body))
+        groups.append((related.group(1) if related else "?", kind.group(1) if kind else "combinational", classes))
+    return groups
+
+
+def library_failures(groups):
+    """The transition tables that OpenSTA's held-back message 1210 would have missed."""
+    failures = []
+    for related, kind, classes in groups:
+        missing = sorted({"rise_transition", "fall_transition"} - classes)
+        if missing and kind != "three_state_disable":
+            failures.append(f"pad library: the {kind} arc from {related} has no {' or '.join(missing)}")
+    return failures
 
 
 def judge(log, status, enable_arc):
@@ -91,7 +116,13 @@ def main():
     except subprocess.TimeoutExpired as timeout:
         log, status = (timeout.stdout or b"").decode(errors="replace"), None
     pathlib.Path(arguments.log).write_text(log)
-    failures = judge(log, status, has_enable_arc(arguments.pad_lib))
+    try:
+        groups = timing_groups(arguments.pad_lib)
+    except ValueError as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    enable_arc = any(kind == "three_state_enable" for _, kind, _ in groups)
+    failures = library_failures(groups) + judge(log, status, enable_arc)
     for failure in failures:
         print(f"FAIL {failure}")
     slacks = ", ".join(f"{bound} {value} ns" for bound, value in re.findall(r"^worst slack (max|min) (-?[0-9.]+)$", log, re.M))

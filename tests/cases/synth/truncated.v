@@ -1,0 +1,100 @@
+// The mapped gpio_loop cut off within a cell, as by an interrupted write
+
+module gpio_loop(clock, data, flag);
+  input clock;
+  wire clock;
+  inout data;
+  wire data;
+  output flag;
+  wire flag;
+  wire _00_;
+  wire _01_;
+  wire _02_;
+  wire _03_;
+  wire [3:0] _04_;
+  wire [3:0] _05_;
+  wire _06_;
+  wire _07_;
+  wire _08_;
+  wire _09_;
+  wire _10_;
+  wire _11_;
+  wire _12_;
+  wire _13_;
+  wire _14_;
+  wire _15_;
+  wire captured;
+  wire [3:0] count;
+  wire drive;
+  wire enable;
+  wire flag_register;
+  sky130_fd_sc_hd__clkinv_1 _16_ (
+    .A(count[0]),
+    .Y(_04_[0])
+  );
+  sky130_fd_sc_hd__clkinv_1 _17_ (
+    .A(enable),
+    .Y(_01_)
+  );
+  sky130_fd_sc_hd__nand2_1 _18_ (
+    .A(count[0]),
+    .B(count[1]),
+    .Y(_02_)
+  );
+  sky130_fd_sc_hd__nand3_1 _19_ (
+    .A(count[0]),
+    .B(count[1]),
+    .C(count[2]),
+    .Y(_03_)
+  );
+  sky130_fd_sc_hd__xnor2_1 _20_ (
+    .A(count[2]),
+    .B(_02_),
+    .Y(_05_[2])
+  );
+  sky130_fd_sc_hd__xnor2_1 _21_ (
+    .A(count[3]),
+    .B(_03_),
+    .Y(_05_[3])
+  );
+  sky130_fd_sc_hd__xor2_1 _22_ (
+    .A(count[2]),
+    .B(captured),
+    .X(_00_)
+  );
+  sky130_fd_sc_hd__xor2_1 _23_ (
+    .A(count[0]),
+    .B(count[1]),
+    .X(_05_[1])
+  );
+  sky130_fd_sc_hd__conb_1 _24_ (
+    .HI(_06_)
+  );
+  sky130_fd_sc_hd__conb_1 _25_ (
+    .LO(_07_)
+  );
+  sky130_fd_sc_hd__dfxtp_1 captured_sky130_fd_sc_hd__dfxtp_1_Q (
+    .CLK(_08_),
+    .D(_09_),
+    .Q(captured)
+  );
+  sky130_fd_io__top_gpiov2 clock_sky130_fd_io__top_gpiov2_PAD (
+    .ANALOG_EN(_07_),
+    .ANALOG_POL(_07_),
+    .ANALOG_SEL(_07_),
+    .DM({ _06_, _06_, _07_ }),
+    .ENABLE_H(_10_),
+    .ENABLE_INP_H(_11_),
+    .ENABLE_VDDA_H(_10_),
+    .ENABLE_VDDIO(_06_),
+    .ENABLE_VSWITCH_H(_11_),
+    .HLD_H_N(_10_),
+    .HLD_OVR(_07_),
+    .IB_MODE_SEL(_07_),
+    .IN(_08_),
+    .INP_DIS(_07_),
+    .OE_N(_06_),
+    .OUT(_07_),
+    .PAD(clock),
+    .SLOW(_07_),
+    .TIE_HI_ESD(_10_),
