@@ -9,7 +9,7 @@ VENV_IBIS := $(BUILD)/venv-ibis
 CCACHE := $(shell command -v ccache 2> /dev/null)
 CONFIGURE := cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 
-.PHONY: all ixems ixems-only extract characterise check plan kit-point relib venv-ibis ibis playback clean
+.PHONY: all ixems ixems-only extract characterise check plan kit-point relib venv-ibis ibis playback synth synth-map synth-sta clean
 
 all: ixems
 
@@ -77,6 +77,25 @@ $(VENV_IBIS)/installed:
 	$(VENV_IBIS)/bin/python -m pip install --no-cache-dir --disable-pip-version-check --quiet pyibis-ami==10.1.0
 	$(VENV_IBIS)/bin/python -c "import pyibisami.ibis.parser"
 	touch $@
+
+# The design of synth/ mapped by Yosys onto the pad library LIB and timed by OpenSTA with the kit's
+# hd library, into build/synth: make synth LIB=build/lib/cold/sky130_fd_io__top_gpiov2.lib
+CORE_LIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SYNTH := $(BUILD)/synth
+NEED_LIB = @test -n "$(LIB)" || { echo "name the pad library: make $@ LIB=build/lib/CORNER/sky130_fd_io__top_gpiov2.lib"; exit 1; }
+
+synth: synth-map synth-sta
+
+synth-map:
+	$(NEED_LIB)
+	mkdir -p $(SYNTH)
+	rm -f $(SYNTH)/gpio_loop.v $(SYNTH)/yosys.log
+	PAD_LIB=$(LIB) CORE_LIB=$(CORE_LIB) NETLIST=$(SYNTH)/gpio_loop.v yosys -q -e '.*' -l $(SYNTH)/yosys.log -c synth/map.tcl
+	python3 synth/check_mapping.py $(SYNTH)/gpio_loop.v
+
+synth-sta:
+	$(NEED_LIB)
+	python3 sta/check_sta.py --pad-lib $(LIB) --core-lib $(CORE_LIB) --netlist $(SYNTH)/gpio_loop.v --log $(SYNTH)/sta.log
 
 # The unit tests are built by tests/check.sh beside the extraction, off the critical path
 check: ixems-only venv-ibis

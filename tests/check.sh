@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make check: unit tests, the CI sample, our own checks, the IBIS model, signoff, the pending list
+# make check: unit tests, the CI sample, our own checks, the mapped design, the IBIS model, signoff, the pending list
 set -u
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
@@ -12,6 +12,8 @@ IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 # Workers of the cold process, which holds the OUT to PAD, enable and disable arcs; every other
 # corner holds the OUT to PAD arc alone on two
 COLD_WORKERS=6
+# The pad library that the design of synth/ is mapped onto: the one corner whose library CI writes
+SYNTH_LIB=$BUILD/lib/cold/sky130_fd_io__top_gpiov2.lib
 passed=0
 failed=0
 declare -a failures=()
@@ -186,6 +188,17 @@ cat "$BUILD/kit_point.time"
 cat "$BUILD/kit_point.out"
 summary "kit point" "$BUILD/kit_point.out" "kit points" "$(cat "$BUILD/kit_point.status" 2>/dev/null || echo 1)"
 elapsed "own checks and the kit point" "$start"
+
+# YOSYS AND OPENSTA
+stage "gpio_loop mapped by Yosys onto $SYNTH_LIB and timed by OpenSTA"
+start=$(date +%s)
+nice -n 10 make --no-print-directory synth-map LIB="$SYNTH_LIB" BUILD="$BUILD"
+item "Yosys maps every port of gpio_loop onto one sky130_fd_io__top_gpiov2" $?
+tail -n 4 "$BUILD/synth/yosys.log"
+nice -n 10 make --no-print-directory synth-sta LIB="$SYNTH_LIB" BUILD="$BUILD"
+item "OpenSTA links and times the mapped gpio_loop with no warning in its log" $?
+sed -n '/^== worst slack/,$p' "$BUILD/synth/sta.log"
+elapsed "Yosys and OpenSTA" "$start"
 
 stage "waiting for the IBIS models and their playback"
 wait "$ibis_pid"
