@@ -1,5 +1,3 @@
-// A counter drives the bidirectional pad through a tri-state; what the pad reads back is
-// captured and folded into the plain output
 module gpio_loop (
     input  clock,
     inout  data,

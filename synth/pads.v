@@ -1,8 +1,5 @@
-// The three pad uses that iopadmap places, each mapped onto sky130_fd_io__top_gpiov2 in the
-// push-pull fast mode: DM 110, SLOW 0, input enabled, hold released. The pins of the VDDIO, VDDA
-// and VSWITCH domains take their levels from the pad's own TIE_HI_ESD and TIE_LO_ESD, since a
-// core tie cell gives only 1.8 V
-
+// Push-pull fast mode. The pins of the VDDIO, VDDA and VSWITCH domains take their levels from the
+// pad's own TIE_HI_ESD and TIE_LO_ESD, since a core tie cell gives only 1.8 V
 `define IXEMS_FAST_MODE \
     .DM(3'b110), .SLOW(1'b0), .INP_DIS(1'b0), .ENABLE_VDDIO(1'b1), .HLD_OVR(1'b0), \
     .IB_MODE_SEL(1'b0), .VTRIP_SEL(1'b0), .ANALOG_EN(1'b0), .ANALOG_POL(1'b0), .ANALOG_SEL(1'b0), \
