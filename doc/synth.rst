@@ -26,7 +26,7 @@ sta/gpio_loop.tcl reads the hd library at tt (25 C, 1.80 V) and the pad library,
 
 sta/check_sta.py runs the script and fails on a non-zero exit, a run over 300 s, any line holding Warning or Error, a violated slack, a missing or reordered report section, or a section without the paths it must report. The OE_N to PAD section must report a path whenever the pad library holds a three_state_enable arc.
 
-Our three_state_disable arc carries cell_rise and cell_fall alone, since PAD does not move (Liberty characterisation of the pads, The disable arc), where the kit writes zero scalar transitions. OpenSTA reports each missing table with its message 1210. The script holds that message back while it reads the pad library, and the check reads the pad library itself and fails if any other arc lacks a transition table. The missing tables stand on signoff/pending as ixems:liberty:disable_transitions.
+Our three_state_disable arc is written with zero scalar transitions, as the kit writes it, since a released driver gives PAD no edge of its own (Liberty characterisation of the pads, The disable arc). A library without them makes OpenSTA report each missing table with its message 1210, and the check fails on that warning as on any other.
 
 The run
 -------

@@ -43,16 +43,6 @@ def timing_groups(pad_lib):
     return groups
 
 
-def library_failures(groups):
-    """The transition tables that OpenSTA's held-back message 1210 would have missed."""
-    failures = []
-    for related, kind, classes in groups:
-        missing = sorted({"rise_transition", "fall_transition"} - classes)
-        if missing and kind != "three_state_disable":
-            failures.append(f"pad library: the {kind} arc from {related} has no {' or '.join(missing)}")
-    return failures
-
-
 def judge(log, status, enable_arc):
     """Every failure of an OpenSTA log, as text; an empty list passes."""
     failures = []
@@ -122,7 +112,7 @@ def main():
         print(f"FAIL {error}", file=sys.stderr)
         return 1
     enable_arc = any(kind == "three_state_enable" for _, kind, _ in groups)
-    failures = library_failures(groups) + judge(log, status, enable_arc)
+    failures = judge(log, status, enable_arc)
     for failure in failures:
         print(f"FAIL {failure}")
     slacks = ", ".join(f"{bound} {value} ns" for bound, value in re.findall(r"^worst slack (max|min) (-?[0-9.]+)$", log, re.M))

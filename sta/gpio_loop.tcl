@@ -22,11 +22,7 @@ proc pad_pin {port pin} {
 # LINK
 puts "== libraries and netlist"
 read_liberty $::env(CORE_LIB)
-# Our disable arc has no transition tables, since PAD does not move; OpenSTA's message 1210 for them
-# is held back while the pad library is read, and check_sta.py allows it for that arc alone
-suppress_msg 1210
 read_liberty $::env(PAD_LIB)
-unsuppress_msg 1210
 read_verilog $::env(NETLIST)
 link_design -no_black_boxes gpio_loop
 puts "linked [llength [get_cells *]] instances"

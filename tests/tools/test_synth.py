@@ -95,11 +95,10 @@ class Timing(unittest.TestCase):
             section = log.split("== pad OE_N to PAD")[1].split("==")[0]
             self.assertIn("data_sky130_fd_io__top_gpiov2_PAD/PAD", section)
 
-    def test_missing_transition_is_allowed_on_the_disable_arc_alone(self):
+    def test_missing_transition_fails_through_opensta(self):
         groups = check_sta.timing_groups(CASES / "gpiov2_enable.lib")
         self.assertEqual([(related, kind) for related, kind, _ in groups],
                          [("OUT", "combinational"), ("OE_N", "three_state_enable"), ("OE_N", "three_state_disable")])
-        self.assertEqual(check_sta.library_failures(groups), [])
         text = PAD_LIB.read_text()
         start = text.index("        rise_transition (")
         end = text.index("        }\n", start) + len("        }\n")
@@ -108,7 +107,7 @@ class Timing(unittest.TestCase):
             library.write_text(text[:start] + text[end:])
             result = timing(CASES / "gpio_loop_mapped.v", folder, library)
             self.assertEqual(result.returncode, 1)
-            self.assertIn("FAIL pad library: the combinational arc from OUT has no rise_transition", result.stdout)
+            self.assertIn("missing rise_transition", result.stdout)
             library.write_text(text[:text.rindex("}")])
             result = timing(CASES / "gpio_loop_mapped.v", folder, library)
             self.assertEqual(result.returncode, 1)

@@ -355,6 +355,12 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
             "3.013194, 3.216728, 3.36908, 3.689294, 3.967868, 4.485016", \
             "3.137342, 3.340939, 3.493364, 3.81365, 4.092192, 4.609371");
         }
+        rise_transition (scalar) {
+          values ("0");
+        }
+        fall_transition (scalar) {
+          values ("0");
+        }
       }
     }
     pin ("PAD_A_ESD_0_H") {
