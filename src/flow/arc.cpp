@@ -28,9 +28,8 @@ constexpr double kSettlePerPf = 0.3;      // ns of settling per pF of load, at p
 constexpr double kFirstPerPf = 0.1;       // ns a pF that the first edge waits for the power-up level to go
 constexpr double kStopAfterEnd = 0.1;     // ns between the last level check and the stop
 constexpr double kMaxStep = 0.05;         // ns, largest transient step
-constexpr double kRelease = 4.0;          // ns at pace 1 from the end of a disable edge until the tie closes
-constexpr double kDataAfterTie = 0.5;     // ns from the tie closing to the data input switching
-constexpr double kQuiet = 3.0;            // ns at pace 1 from the data input switching to the next enable
+constexpr double kRelease = 4.0;          // ns at pace 1 from the end of a release edge until OUT and the holder move
+constexpr double kDataAfterTie = 0.5;     // ns from OUT and the holder moving to the next enable
 constexpr double kUntieBefore = 0.5;      // ns from the tie opening to the enable edge
 constexpr double kSwitchRamp = 0.1;       // ns, the data input's, the holder's and the tie's own edges
 constexpr double kDriveWait = 30.0;       // ns at pace 1 from the end of an enable edge to the release
@@ -389,30 +388,12 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
 
 bool is_enable(const ArcSpec& arc) { return arc.timing_type == "three_state_enable"; }
 
-EnableTiming enable_timing(const std::vector<double>& slews, double load, double pace)
+EnableTiming enable_timing(double slew, double load, double pace)
 {
-    if (slews.empty())
-        throw InputError("a walk needs at least one input transition");
     EnableTiming timing;
-    double at = kFirstEdge + pace * kFirstPerPf * load;
-    for (double slew : slews) {
-        const double spacing = edge_spacing(slew, load, pace);
-        const double ramp = slew / 0.6;
-        std::array<EnableEvents, 2> pair{};
-        for (auto& events : pair) {
-            events.enable = at;
-            events.disable = at + spacing;
-            events.tie = events.disable + ramp + pace * kRelease;
-            events.data = events.tie + kDataAfterTie;
-            at = events.data + pace * kQuiet;
-            events.untie = at - kUntieBefore;
-        }
-        timing.walk.first_edge.push_back(pair[0].enable);
-        timing.walk.second_edge.push_back(pair[1].enable);
-        timing.walk.end.push_back(at);
-        timing.events.push_back(pair);
-    }
-    timing.walk.stop = at + kStopAfterEnd;
+    timing.enable = kFirstEdge;
+    timing.untie = timing.enable - kUntieBefore;
+    timing.stop = timing.enable + edge_spacing(slew, load, pace) + kStopAfterEnd;
     return timing;
 }
 
@@ -420,7 +401,19 @@ WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, 
 {
     if (is_disable(arc))
         return disable_timing(slews, pace).walk;
-    return is_enable(arc) ? enable_timing(slews, load, pace).walk : walk_timing(slews, load, pace);
+    if (!is_enable(arc))
+        return walk_timing(slews, load, pace);
+    if (slews.empty())
+        throw InputError("a walk needs at least one input transition");
+    WalkTiming walk;
+    for (double slew : slews) {
+        const EnableTiming timing = enable_timing(slew, load, pace);
+        walk.first_edge.push_back(timing.enable);
+        walk.second_edge.push_back(timing.enable);
+        walk.end.push_back(timing.stop - kStopAfterEnd);
+        walk.stop += 2 * timing.stop;
+    }
+    return walk;
 }
 
 deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
@@ -441,70 +434,47 @@ deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std
     skip.push_back(arc.data_pin);
     const PinSources sources = pin_sources(context, levels, skip);
 
-    // OE_N falls at each enable
     const std::string in = node_name(arc.input_pin);
     const std::string out = node_name(arc.output_pin);
     const Thresholds t = thresholds_of(context, arc);
     const double vdata = pin_voltage(context, arc.data_pin);
 
+    // Two transients a point: OUT high and PAD tied low, then OUT low and PAD tied high
     std::ostringstream block;
     std::vector<std::string> expects;
     std::vector<double> stops;
-    for (const auto& [load, members] : points_by_load(points)) {
-        std::vector<double> slews;
-        for (std::size_t i : members)
-            slews.push_back(points[i].slew);
-        const EnableTiming timing = enable_timing(slews, load, input.pace);
-
-        // OE_N high, OUT high, the holder low and the tie closed from the start
-        std::ostringstream enable, data, hold, tie;
-        enable << "0 " << spice_number(t.vin);
-        data << "0 " << spice_number(vdata);
-        hold << "0 0";
-        tie << "0 1";
-        for (std::size_t k = 0; k < slews.size(); ++k) {
-            const double ramp = slews[k] / 0.6;
-            for (int e = 0; e < 2; ++e) {
-                const EnableEvents& ev = timing.events[k][e];
-                const bool rising = e == 0;   // the first enable drives PAD high
-                const double before = ev.enable - kUntieBefore;
-                tie << " " << spice_seconds(before) << " 1 " << spice_seconds(before + kSwitchRamp) << " 0";
-                enable << " " << spice_seconds(ev.enable) << " " << spice_number(t.vin) << " "
-                       << spice_seconds(ev.enable + ramp) << " 0 " << spice_seconds(ev.disable) << " 0 "
-                       << spice_seconds(ev.disable + ramp) << " " << spice_number(t.vin);
-                // The holder moves to the driven level while the driver holds PAD there
-                hold << " " << spice_seconds(ev.disable) << " " << spice_number(rising ? 0.0 : t.vout) << " "
-                     << spice_seconds(ev.disable + kSwitchRamp) << " " << spice_number(rising ? t.vout : 0.0);
-                tie << " " << spice_seconds(ev.tie) << " 0 " << spice_seconds(ev.tie + kSwitchRamp) << " 1";
-                data << " " << spice_seconds(ev.data) << " " << spice_number(rising ? vdata : 0.0) << " "
-                     << spice_seconds(ev.data + kSwitchRamp) << " " << spice_number(rising ? 0.0 : vdata);
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const EnableTiming timing = enable_timing(points[i].slew, points[i].load, input.pace);
+        const double ramp = points[i].slew / 0.6;
+        PointMeasures m(block, expects, i, in, out, t);
+        block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns, load "
+              << spice_number(points[i].load) << " pF\n";
+        for (int e = 0; e < 2; ++e) {
+            const bool rising = e == 0;
+            block << "alter cload = " << spice_number(points[i].load * 1e-12) << "\n";
+            block << "alter @vstim[pwl] = [ 0 " << spice_number(t.vin) << " " << spice_seconds(timing.enable) << " "
+                  << spice_number(t.vin) << " " << spice_seconds(timing.enable + ramp) << " 0 ]\n";
+            const double data = rising ? vdata : 0.0, hold = rising ? 0.0 : t.vout;
+            block << "alter @vdata[pwl] = [ 0 " << spice_number(data) << " 1e-09 " << spice_number(data) << " ]\n";
+            block << "alter @vhold[pwl] = [ 0 " << spice_number(hold) << " 1e-09 " << spice_number(hold) << " ]\n";
+            block << "alter @vtie[pwl] = [ 0 1 " << spice_seconds(timing.untie) << " 1 "
+                  << spice_seconds(timing.untie + kSwitchRamp) << " 0 ]\n";
+            block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.stop) << "\n";
+            if (rising) {
+                m.delay("cell_rise", timing.enable, "fall", t.in_mid_fall, "rise");
+                m.transition(timing.enable, "rise");
+                m.level("level_start", timing.enable);
+                m.settle("settle_first", timing.enable, "rise");
+            } else {
+                m.delay("cell_fall", timing.enable, "fall", t.in_mid_fall, "fall");
+                m.transition(timing.enable, "fall");
+                m.level("level_middle", timing.enable);
+                m.level("level_end", timing.stop - kStopAfterEnd);
+                m.settle("settle_second", timing.enable, "fall");
             }
+            block << "destroy all\n";
+            stops.push_back(timing.stop);
         }
-
-        load_header(block, load, slews);
-        block << "alter @vstim[pwl] = [ " << enable.str() << " ]\n";
-        block << "alter @vdata[pwl] = [ " << data.str() << " ]\n";
-        block << "alter @vhold[pwl] = [ " << hold.str() << " ]\n";
-        block << "alter @vtie[pwl] = [ " << tie.str() << " ]\n";
-        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.walk.stop) << "\n";
-
-        for (std::size_t k = 0; k < members.size(); ++k) {
-            const std::size_t i = members[k];
-            const double first = timing.walk.first_edge[k], second = timing.walk.second_edge[k];
-            PointMeasures m(block, expects, i, in, out, t);
-            block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
-            m.delay("cell_rise", first, "fall", t.in_mid_fall, "rise");
-            m.delay("cell_fall", second, "fall", t.in_mid_fall, "fall");
-            m.transition(first, "rise");
-            m.transition(second, "fall");
-            m.level("level_start", first);
-            m.level("level_middle", second);
-            m.level("level_end", timing.walk.end[k]);
-            m.settle("settle_first", first, "rise");
-            m.settle("settle_second", second, "fall");
-        }
-        block << "destroy all\n";
-        stops.push_back(timing.walk.stop);
     }
 
     auto values = deck_values(context, sources);

@@ -107,23 +107,22 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
 bool output_starts_low(const ArcSpec& arc);
 
 // ENABLE DECK
-// An enable arc walks each input transition through two enables of PAD, first to the high rail
-// and then to the low one. While the driver is off, a tie of 1 ohm holds PAD at the rail that it
-// was last driven to, the data input switches, and the tie opens just before the next enable, so
-// that only the holder (kHolderOhm to the rail opposite the coming level) holds PAD as OE_N falls:
-// each edge starts from the other rail and is a real transition
+// An enable arc runs each edge in a transient of its own, so that the driver is enabled from its DC
+// state with OE_N high, as after a long disable in a design: in a walk of enables and disables the
+// driver's slow gate nodes were still partly charged from the edge before, and the falling
+// transition came out 3% faster. A tie of 1 ohm holds PAD at the rail opposite the coming level
+// from the start and opens just before OE_N falls, so that only the holder (kHolderOhm to that rail)
+// stays on PAD during the edge. The first transient of a point drives PAD high, the second low.
 bool is_enable(const ArcSpec& arc);
 constexpr double kHolderOhm = 10e3;
-struct EnableEvents {
-    double enable, disable, tie, data, untie;   // ns: OE_N falls, OE_N rises, the tie closes, the data input switches, the tie opens
-};
 struct EnableTiming {
-    WalkTiming walk;                            // first_edge and second_edge: the two enables of each transition
-    std::vector<std::array<EnableEvents, 2>> events;
+    double untie, enable, stop;   // ns: the tie opens, OE_N starts to fall, the transient ends
 };
-EnableTiming enable_timing(const std::vector<double>& slews, double load, double pace);
+EnableTiming enable_timing(double slew, double load, double pace);
 
-// The walk timing of any kind of arc
+// The walk timing of any kind of arc. An enable arc's edges each have a transient of their own, so its
+// first_edge and second_edge are the same time within them, and its stop is their simulated length
+// added up.
 WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace);
 
 deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,

@@ -463,30 +463,24 @@ TEST_F(FlowDeck, NonUnateThrows)
 
 // ENABLE DECK
 
-TEST(FlowTiming, EnableEventsComeInOrderAndTheTieOpensBeforeEachEnable)
+TEST(FlowTiming, EnableTieOpensBeforeTheEdgeAndTheWaitGrowsWithLoadAndPace)
 {
-    const EnableTiming timing = enable_timing({0.01, 1.5}, 3.46, 1.5);
-    ASSERT_EQ(timing.events.size(), 2u);
-    double last = 0;
-    for (std::size_t k = 0; k < 2; ++k) {
-        EXPECT_DOUBLE_EQ(timing.walk.first_edge[k], timing.events[k][0].enable);
-        EXPECT_DOUBLE_EQ(timing.walk.second_edge[k], timing.events[k][1].enable);
-        for (const auto& ev : timing.events[k]) {
-            EXPECT_GT(ev.enable, last);
-            // the driver is on for the whole wait, then the tie closes once the disable edge is over
-            EXPECT_DOUBLE_EQ(ev.disable - ev.enable, edge_spacing(k == 0 ? 0.01 : 1.5, 3.46, 1.5));
-            EXPECT_GT(ev.tie, ev.disable + (k == 0 ? 0.01 : 1.5) / 0.6);
-            EXPECT_GT(ev.data, ev.tie);
-            EXPECT_GT(ev.untie, ev.data);
-            last = ev.untie;
-        }
-        EXPECT_DOUBLE_EQ(timing.walk.end[k], timing.events[k][1].untie + 0.5);
-    }
-    EXPECT_GT(timing.walk.stop, timing.walk.end.back());
-    // the second transition's first enable comes after the first's second one is over
-    EXPECT_DOUBLE_EQ(timing.events[1][0].enable, timing.walk.end[0]);
-    EXPECT_THROW(enable_timing({}, 1.0, 1.0), InputError);
-    EXPECT_THROW(enable_timing({0.01}, 1.0, 0.0), InputError);
+    const EnableTiming timing = enable_timing(1.5, 3.46, 1.5);
+    EXPECT_DOUBLE_EQ(timing.enable - timing.untie, 0.5);
+    EXPECT_DOUBLE_EQ(timing.stop - 0.1, timing.enable + edge_spacing(1.5, 3.46, 1.5));
+    EXPECT_GT(enable_timing(1.5, 15.6, 1.5).stop, timing.stop);
+    EXPECT_GT(enable_timing(1.5, 3.46, 2.0).stop, timing.stop);
+    EXPECT_THROW(enable_timing(0.01, 1.0, 0.0), InputError);
+
+    // A walk of an enable arc is two transients a transition, each from its own start
+    ArcSpec enable;
+    enable.timing_type = "three_state_enable";
+    const WalkTiming walk = walk_timing_of(enable, {0.01, 1.5}, 3.46, 1.5);
+    ASSERT_EQ(walk.first_edge.size(), 2u);
+    EXPECT_DOUBLE_EQ(walk.first_edge[1], timing.enable);
+    EXPECT_DOUBLE_EQ(walk.second_edge[1], timing.enable);
+    EXPECT_DOUBLE_EQ(walk.stop, 2 * enable_timing(0.01, 3.46, 1.5).stop + 2 * timing.stop);
+    EXPECT_THROW(walk_timing_of(enable, {}, 1.0, 1.0), InputError);
 }
 
 TEST_F(FlowDeck, EnableDeckDrivesPadFromEachRailInTurn)
@@ -501,53 +495,52 @@ TEST_F(FlowDeck, EnableDeckDrivesPadFromEachRailInTurn)
     setup->context.ports = {"PAD", "OUT", "OE_N", "VDDIO", "VSSIO"};
     const ixems::deck::Deck deck = enable_deck(setup->context, enable, {{0.76, 3.46}}, "enable");
     const std::string& text = deck.text;
-    const EnableTiming timing = enable_timing({0.76}, 3.46, 1.0);
-    const std::string first_td = "td=" + seconds(timing.walk.first_edge[0]);
-    const std::string second_td = "td=" + seconds(timing.walk.second_edge[0]);
+    const EnableTiming timing = enable_timing(0.76, 3.46, 1.0);
+    const std::string td = "td=" + seconds(timing.enable);
     EXPECT_EQ(text.find('{'), std::string::npos);
     EXPECT_TRUE(has(text, "\nvstim oe_n 0 pwl(0 1.8 1e-9 1.8)\n")) << text;
-    EXPECT_TRUE(has(text, "\nvdata out 0 pwl(0 1.8 1e-9 1.8)\n"));
     EXPECT_TRUE(has(text, "\nrhold pad hold 10000\n"));
     EXPECT_TRUE(has(text, "\nstie pad hold tie 0 tie_switch\n"));
-    // OE_N falls at each enable; PAD rises on the first and falls on the second
-    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(oe_n) val=0.9 " + first_td + " fall=1 targ v(pad) val=1.65 " +
-                              first_td + " rise=1\n"))
+
+    // Two transients, each with OE_N falling once after the tie opens
+    EXPECT_EQ(count_of(text, "\ntran "), 2u);
+    EXPECT_EQ(count_of(text, "destroy all\n"), 2u);
+    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(oe_n) val=0.9 " + td + " fall=1 targ v(pad) val=1.65 " + td +
+                              " rise=1\n"))
         << text;
-    EXPECT_TRUE(has(text, "meas tran p0_cell_fall trig v(oe_n) val=0.9 " + second_td + " fall=1 targ v(pad) val=1.65 " +
-                              second_td + " fall=1\n"))
+    EXPECT_TRUE(has(text, "meas tran p0_cell_fall trig v(oe_n) val=0.9 " + td + " fall=1 targ v(pad) val=1.65 " + td +
+                              " fall=1\n"))
         << text;
-    EXPECT_TRUE(has(text, "meas tran p0_level_end find v(pad) at=" + seconds(timing.walk.end[0]) + "\n"));
-    // The sources: OE_N low from each enable to its disable; OUT low between the two enables;
-    // the holder at the rail opposite the coming level; the tie open from just before each enable
-    const std::vector<double> oe = pwl_numbers(lines_starting(text, "alter @vstim[pwl]").at(0));
-    ASSERT_EQ(oe.size(), 18u);
-    EXPECT_NEAR(oe[2], timing.events[0][0].enable * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(oe[5], 0.0);
-    EXPECT_NEAR(oe[6], timing.events[0][0].disable * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(oe[9], 1.8);
-    const std::vector<double> data = pwl_numbers(lines_starting(text, "alter @vdata[pwl]").at(0));
-    ASSERT_EQ(data.size(), 10u);
-    EXPECT_NEAR(data[2], timing.events[0][0].data * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(data[5], 0.0);
-    EXPECT_DOUBLE_EQ(data[9], 1.8);
-    const std::vector<double> hold = pwl_numbers(lines_starting(text, "alter @vhold[pwl]").at(0));
-    ASSERT_EQ(hold.size(), 10u);
-    EXPECT_DOUBLE_EQ(hold[1], 0.0);
-    EXPECT_NEAR(hold[2], timing.events[0][0].disable * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(hold[5], 3.3);
-    EXPECT_DOUBLE_EQ(hold[9], 0.0);
-    const std::vector<double> tie = pwl_numbers(lines_starting(text, "alter @vtie[pwl]").at(0));
-    ASSERT_EQ(tie.size(), 18u);
-    EXPECT_DOUBLE_EQ(tie[1], 1.0);
-    EXPECT_NEAR(tie[2], (timing.events[0][0].enable - 0.5) * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(tie[5], 0.0);
-    EXPECT_NEAR(tie[6], timing.events[0][0].tie * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(tie[9], 1.0);
-    for (const auto* numbers : {&oe, &data, &hold, &tie})
-        for (std::size_t k = 2; k < numbers->size(); k += 2)
-            EXPECT_GT((*numbers)[k], (*numbers)[k - 2]) << k;
+    EXPECT_LT(text.find("p0_cell_rise"), text.find("p0_cell_fall"));
+    EXPECT_TRUE(has(text, "meas tran p0_level_end find v(pad) at=" + seconds(timing.stop - 0.1) + "\n"));
+    const auto oe = lines_starting(text, "alter @vstim[pwl]");
+    const auto data = lines_starting(text, "alter @vdata[pwl]");
+    const auto hold = lines_starting(text, "alter @vhold[pwl]");
+    const auto tie = lines_starting(text, "alter @vtie[pwl]");
+    ASSERT_EQ(oe.size(), 2u);
+    ASSERT_EQ(data.size(), 2u);
+    ASSERT_EQ(hold.size(), 2u);
+    ASSERT_EQ(tie.size(), 2u);
+    for (int e = 0; e < 2; ++e) {
+        const std::vector<double> enable_edge = pwl_numbers(oe[e]);
+        ASSERT_EQ(enable_edge.size(), 6u);
+        EXPECT_DOUBLE_EQ(enable_edge[1], 1.8);
+        EXPECT_NEAR(enable_edge[2], timing.enable * 1e-9, 1e-16);
+        EXPECT_NEAR(enable_edge[4] - enable_edge[2], 0.76 / 0.6 * 1e-9, 1e-16);
+        EXPECT_DOUBLE_EQ(enable_edge[5], 0.0);
+        const std::vector<double> opened = pwl_numbers(tie[e]);
+        ASSERT_EQ(opened.size(), 6u);
+        EXPECT_DOUBLE_EQ(opened[1], 1.0);
+        EXPECT_NEAR(opened[2], timing.untie * 1e-9, 1e-16);
+        EXPECT_DOUBLE_EQ(opened[5], 0.0);
+    }
+    // OUT high with PAD held low for the rising edge, OUT low with PAD held high for the falling one
+    EXPECT_DOUBLE_EQ(pwl_numbers(data[0])[1], 1.8);
+    EXPECT_DOUBLE_EQ(pwl_numbers(hold[0])[1], 0.0);
+    EXPECT_DOUBLE_EQ(pwl_numbers(data[1])[1], 0.0);
+    EXPECT_DOUBLE_EQ(pwl_numbers(hold[1])[1], 3.3);
     EXPECT_EQ(deck.expects.size(), 9u);
-    EXPECT_DOUBLE_EQ(deck.cost_ns, timing.walk.stop);
+    EXPECT_DOUBLE_EQ(deck.cost_ns, 2 * timing.stop);
     // an enable arc needs its data input, and an OUT to PAD arc is no enable arc
     ArcSpec no_data = enable;
     no_data.data_pin.clear();
