@@ -24,7 +24,9 @@ The first release placed every edge a fixed 5 ns plus the ramp plus 0.3 ns a pF 
 The enable arc
 --------------
 
-The three_state_enable arc from OE_N (decks/enable.sp) walks each input transition of a load through two enables after one power-up: OE_N falls with OUT high, and PAD rises; OE_N rises and the driver lets go; OUT falls; OE_N falls again, and PAD falls. So that each enable drives PAD from the other rail, PAD is tied through 1 ohm to the rail it was last driven to while the driver is off (and to ground from the start), and the tie opens 0.5 ns before each enable. During the edge only the holder, 10 kohm to the rail opposite the coming level, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). The tie closes 4 ns (times the corner's pace) after the disable edge, and the data input switches 0.5 ns later. Each edge must settle within its wait before the driver is turned off, or the point fails: a tie closing on an edge that is still moving would bring it to its rail and hide how slow it was. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
+The three_state_enable arc from OE_N (decks/enable.sp) runs each edge in a transient of its own, two a point: OE_N falls with OUT high and PAD rises, and then, in a fresh transient, OE_N falls with OUT low and PAD falls. Each transient starts from the DC state with the driver off, as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level from the start, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
+
+The first deck walked each input transition of a load through two enables and two disables in one transient, with 3 ns (times the pace) between the end of a disable and the next enable. signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition between grid points 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF, limit 5%), since its own run enables the driver once after a long disable. The driver's slow gate nodes were still partly charged from the edge before: by hand at that point at cold, an enable 10 ns or 40 ns after the power-up gave 773 ps, while the walk's later points gave 748 ps. A transient of its own for each edge gives 775 ps there.
 
 A run outside CI chose the arc's grid at tt (``ixems characterise`` of a sample holding only this arc, on the code of commit 4e76583, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail.
 
