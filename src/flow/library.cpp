@@ -25,7 +25,10 @@ liberty::CellModel cell_model(const CellContext& context, const std::vector<Buil
             throw InputError("port " + port + " of " + context.cell->name + " is not in the kit's Liberty");
         liberty::PinModel pin;
         pin.info = found->second;
-        pin.info.capacitance.reset();         // no figure is taken from the kit's tables
+        // No figure is taken from the kit's tables; the measured capacitances come later
+        pin.info.capacitance.reset();
+        pin.info.rise_capacitance.reset();
+        pin.info.fall_capacitance.reset();
         pin.info.max_capacitance.reset();
         pin.info.max_transition.reset();
         pin.is_pad = port == "PAD";

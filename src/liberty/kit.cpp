@@ -69,6 +69,10 @@ void apply_pin_attributes(const Group& group, PinInfo& pin)
     take("three_state", pin.three_state);
     if (auto value = optional_number(group, "capacitance"))
         pin.capacitance = value;
+    if (auto value = optional_number(group, "rise_capacitance"))
+        pin.rise_capacitance = value;
+    if (auto value = optional_number(group, "fall_capacitance"))
+        pin.fall_capacitance = value;
     if (auto value = optional_number(group, "max_capacitance"))
         pin.max_capacitance = value;
     if (auto value = optional_number(group, "max_transition"))

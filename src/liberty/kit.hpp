@@ -31,7 +31,7 @@ Conventions read_conventions(const Group& library);
 
 struct PinInfo {
     std::string name, direction, related_power, related_ground, function, three_state;
-    std::optional<double> capacitance, max_capacitance, max_transition;
+    std::optional<double> capacitance, rise_capacitance, fall_capacitance, max_capacitance, max_transition;
 };
 
 // Pins inside bus groups are named as in the kit ("DM[2]") and inherit the bus attributes.

@@ -396,6 +396,10 @@ private:
             line(inner, "related_ground_pin : " + quoted(info.related_ground) + ";");
         if (info.capacitance)
             line(inner, "capacitance : " + number(*info.capacitance / units_.cap_pf) + ";");
+        if (info.rise_capacitance)
+            line(inner, "rise_capacitance : " + number(*info.rise_capacitance / units_.cap_pf) + ";");
+        if (info.fall_capacitance)
+            line(inner, "fall_capacitance : " + number(*info.fall_capacitance / units_.cap_pf) + ";");
         if (!info.function.empty())
             line(inner, "function : " + quoted(info.function) + ";");
         if (!info.three_state.empty())

@@ -399,6 +399,11 @@ CellModel two_arc_cell(const std::string& name)
         pin.info.related_ground = "VSSD";
         pin.info.capacitance = 0.00412;
         pin.info.max_transition = 1.5;
+        // OE_N's rise and fall lie more than 5% apart, so both are written beside their mean
+        if (pin.info.name == "OE_N") {
+            pin.info.rise_capacitance = 0.00433;
+            pin.info.fall_capacitance = 0.00391;
+        }
         cell.pins.push_back(pin);
     }
 
@@ -487,6 +492,8 @@ TEST(LibertyWriter, RoundTripOfTwoArcCell)
         EXPECT_EQ(pins[i].direction, cell.pins[i].info.direction);
         EXPECT_EQ(pins[i].related_power, cell.pins[i].info.related_power);
         EXPECT_EQ(pins[i].capacitance.has_value(), cell.pins[i].info.capacitance.has_value());
+        EXPECT_EQ(pins[i].rise_capacitance, cell.pins[i].info.rise_capacitance) << pins[i].name;
+        EXPECT_EQ(pins[i].fall_capacitance, cell.pins[i].info.fall_capacitance) << pins[i].name;
     }
     EXPECT_EQ(pins.back().three_state, "OE_N");
     EXPECT_DOUBLE_EQ(*pins.back().max_capacitance, 551.117);
