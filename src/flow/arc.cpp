@@ -51,12 +51,11 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
         supplies << "v" << node_name(supply.pin) << " " << node_name(supply.pin) << " 0 "
                  << spice_number(config::rail_voltage(supply.rail, *context.corner)) << "\n";
     }
-    double start = kPowerUpStart;
     for (const auto& pin : cell.power_up) {
-        const double level = levels.count(pin) ? levels.at(pin) * pin_voltage(context, pin) : 0.0;
-        power_up << "v" << node_name(pin) << " " << node_name(pin) << " 0 pwl(0 0 " << spice_seconds(start) << " 0 "
-                 << spice_seconds(start + kPowerUpRamp) << " " << spice_number(level) << ")\n";
-        start += 1.0;
+        if (std::find(skip.begin(), skip.end(), pin) != skip.end())
+            continue;
+        power_up << "v" << node_name(pin) << " " << node_name(pin) << " 0 pwl(" << power_up_points(context, levels, pin)
+                 << ")\n";
     }
     for (const auto& [pin, level] : levels) {
         if (std::find(cell.power_up.begin(), cell.power_up.end(), pin) != cell.power_up.end() ||
@@ -68,6 +67,18 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
     for (std::size_t i = 0; i < context.ports.size(); ++i)
         ports << (i ? " " : "") << node_name(context.ports[i]);
     return {supplies.str(), power_up.str(), statics.str(), ports.str()};
+}
+
+std::string power_up_points(const CellContext& context, const std::map<std::string, int>& levels,
+                            const std::string& pin)
+{
+    const auto& order = context.cell->power_up;
+    const auto found = std::find(order.begin(), order.end(), pin);
+    if (found == order.end())
+        throw InputError("pin " + pin + " of " + context.cell->name + " is no power-up pin");
+    const double start = kPowerUpStart + static_cast<double>(found - order.begin());
+    const double level = levels.count(pin) ? levels.at(pin) * pin_voltage(context, pin) : 0.0;
+    return "0 0 " + spice_seconds(start) + " 0 " + spice_seconds(start + kPowerUpRamp) + " " + spice_number(level);
 }
 
 std::map<std::string, std::string> deck_values(const CellContext& context, const PinSources& sources)

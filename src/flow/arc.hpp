@@ -46,12 +46,16 @@ std::string node_name(const std::string& pin);
 using deck::spice_number;
 std::string spice_seconds(double ns);
 
-// Voltage sources of a deck: every supply, the power-up pins rising in turn, and each held pin but those skipped
+// Voltage sources of a deck: every supply, the power-up pins rising in turn, and each held pin but those
+// skipped, whose sources the deck writes itself
 struct PinSources {
     std::string supplies, power_up, statics, ports;
 };
 PinSources pin_sources(const CellContext& context, const std::map<std::string, int>& levels,
                        const std::vector<std::string>& skip);
+// The PWL points of a power-up pin, from 0 V to its level in its turn
+std::string power_up_points(const CellContext& context, const std::map<std::string, int>& levels,
+                            const std::string& pin);
 double pin_voltage(const CellContext& context, const std::string& pin);   // the pin's related power rail at the corner
 
 // The placeholders that every transient deck of a cell fills alike: models, netlist, temperature,
