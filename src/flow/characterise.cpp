@@ -19,6 +19,7 @@
 #include "flow/ibis.hpp"
 #include "flow/checks.hpp"
 #include "flow/library.hpp"
+#include "flow/pin_capacitance.hpp"
 #include "flow/refine.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
@@ -59,6 +60,11 @@ const nlohmann::json& record_item(const std::string& record_path, const SampleAr
 std::string record_path(const std::string& build, const std::string& corner)
 {
     return (fs::path(build) / "lib" / corner / "arcs.json").string();
+}
+
+std::string capacitance_record_path(const std::string& build, const std::string& corner)
+{
+    return (fs::path(build) / "lib" / corner / "pin_capacitance.json").string();
 }
 
 int list_corners(const Options& options, std::ostream& out)
@@ -193,6 +199,19 @@ int plan(const Options& options, std::ostream& out)
             add(unseen, "unseen", input);
         }
     }
+    // One charge deck for each cell at each corner that holds an arc
+    std::set<std::pair<std::string, std::string>> charged;
+    for (const auto& entry : setup.sample.arcs)
+        for (const auto& corner : entry.corners) {
+            if ((!options.only_corner.empty() && corner != options.only_corner) ||
+                !charged.insert({corner, entry.arc.cell}).second)
+                continue;
+            const CellContext context = context_for(setup, options, entry.arc.cell, corner);
+            const deck::Deck d = pin_charge_deck(context, setup.pin_charge_template,
+                                                 deck_prefix(entry.arc.cell, "pin_capacitance", corner));
+            plan.decks.push_back(d);
+            parts[corner][entry.arc.cell].decks.push_back(d);
+        }
     // make check runs the IBIS decks as one process a column beside the corners' stage
     for (const auto& [column, cells] : planned_ibis_decks(setup, options))
         for (const auto& [cell, decks] : cells)
@@ -364,10 +383,37 @@ int characterise(const Options& options, std::ostream& out)
         build.leave_out_for_kit("misses the kit's medians: " + misses + within.str());
     }
 
+    // PIN CAPACITANCE
+    // One charge deck for each cell and corner whose library is written
+    std::map<std::pair<std::string, std::string>, CapacitanceReading> capacitances;   // by corner, then cell
+    {
+        std::vector<std::pair<std::string, std::string>> keys;
+        std::vector<std::vector<PinCharge>> plans;
+        std::vector<deck::Deck> decks;
+        for (const auto& build : builds) {
+            const ArcResult& result = build.result();
+            const std::pair<std::string, std::string> key{result.corner, result.cell};
+            if (!result.built || std::find(keys.begin(), keys.end(), key) != keys.end())
+                continue;
+            keys.push_back(key);
+            plans.push_back(charge_plan(build.context(), capacitance_pins(build.context())));
+            decks.push_back(pin_charge_deck(build.context(), setup.pin_charge_template,
+                                            deck_prefix(result.cell, "pin_capacitance", result.corner)));
+        }
+        if (!decks.empty()) {
+            const auto outcomes = run_longest_first(decks, options, cache, "pin capacitance", out);
+            for (std::size_t k = 0; k < keys.size(); ++k) {
+                (outcomes[k].cached ? tally.cached : tally.simulated) += 1;
+                capacitances[keys[k]] = read_pin_capacitance(plans[k], outcomes[k]);
+            }
+        }
+    }
+
     // LIBRARIES
     bool all_built = true;
     for (const auto& corner : setup.corners.corners) {
         nlohmann::json record = nlohmann::json::array();
+        nlohmann::json capacitance_list = nlohmann::json::array();
         for (const auto& cell : setup.cells.cells) {
             std::vector<const ArcBuild*> arcs;
             for (const auto& build : builds)
@@ -385,13 +431,48 @@ int characterise(const Options& options, std::ostream& out)
                 std::error_code ignored;
                 fs::remove(lib_path, ignored);
                 out << "no library of " << cell.name << " at " << corner.name << ": no arc is built\n";
+            } else if (const CapacitanceReading& reading = capacitances.at({corner.name, cell.name});
+                       !reading.problems.empty()) {
+                // A library without its pins' capacitance would load every net that drives them with nothing
+                std::error_code ignored;
+                fs::remove(lib_path, ignored);
+                out << "no library of " << cell.name << " at " << corner.name << ": the pin capacitance failed:";
+                for (const auto& problem : reading.problems)
+                    out << "\n  " << problem;
+                out << "\n";
+                all_built = false;
             } else {
                 liberty::CellModel model = cell_model(context, built);
+                apply_capacitance(model, reading.pins);
                 for (const auto& line : setup.substitutions_applied)
                     model.comments.push_back("netlist substitution: " + line);
                 write_checked(lib_path, liberty::write_library(cell.name + "_ixems_" + corner.name, context.conventions,
                                                                corner_info(corner, setup.corners, cell), {model}));
                 out << "wrote " << lib_path.string() << (corner.extrapolated ? " (extrapolated corner)" : "") << "\n";
+
+                KitCapacitance kit;
+                kit.twin = corner.twin;
+                if (!kit.twin.empty())
+                    kit.pins = kit_pins_at(setup, cell.name, corner.twin);
+                kit.reference_twin = setup.kit_twin;
+                kit.reference = context.pins;
+                std::map<std::string, std::string> domains;
+                for (const auto& [name, info] : context.pins)
+                    domains[name] = info.related_power;
+                const nlohmann::json items = capacitance_record(cell.name, corner.name, reading.pins, kit, domains);
+                for (const auto& item : items) {
+                    out << "pin capacitance of " << item["pin"].get<std::string>() << " at " << corner.name << ": rise "
+                        << std::setprecision(4) << item["rise_pf"].get<double>() << " pF, fall "
+                        << item["fall_pf"].get<double>() << " pF, written " << item["capacitance_pf"].get<double>()
+                        << " pF" << (item["written_apart"].get<bool>() ? " with rise and fall" : "") << "; kit "
+                        << item["kit_twin"].get<std::string>()
+                        << (item["kit_at_corner"].get<bool>() ? " " : " (no kit library at this corner) ");
+                    if (item["kit_pf"].is_null())
+                        out << "gives none\n";
+                    else
+                        out << item["kit_pf"].get<double>() << " pF\n";
+                    capacitance_list.push_back(item);
+                }
             }
 
             for (const ArcBuild* build : arcs) {
@@ -412,8 +493,15 @@ int characterise(const Options& options, std::ostream& out)
                 }
             }
         }
-        if (!record.empty())
-            write_checked(record_path(options.build, corner.name), record.dump(2) + "\n");
+        if (record.empty())
+            continue;
+        write_checked(record_path(options.build, corner.name), record.dump(2) + "\n");
+        const fs::path capacitance_path = capacitance_record_path(options.build, corner.name);
+        std::error_code ignored;
+        if (capacitance_list.empty())
+            fs::remove(capacitance_path, ignored);
+        else
+            write_checked(capacitance_path, capacitance_list.dump(2) + "\n");
     }
     out << "simulated " << tally.simulated << " decks, cached " << tally.cached << "\n";
     return all_built ? 0 : 1;

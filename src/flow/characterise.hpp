@@ -18,6 +18,8 @@ namespace ixems::flow {
 
 // build/lib/CORNER/arcs.json, the record of every arc at one corner
 std::string record_path(const std::string& build, const std::string& corner);
+// build/lib/CORNER/pin_capacitance.json, each written pin's capacitance beside the kit's
+std::string capacitance_record_path(const std::string& build, const std::string& corner);
 
 // The corners of a sample that hold an arc, one a line, in the corner file's order
 int list_corners(const Options& options, std::ostream& out);

@@ -95,6 +95,7 @@ Setup prepare(const Options& options, std::ostream& out)
     }
     if (twin.empty())
         throw InputError(setup.corners.path + ": no corner names a shipped Liberty twin");
+    setup.kit_twin = twin;
 
     // Bins are the same in every process section, so the first corner's serves
     const auto bins = netlist::read_model_bins(setup.corners.model_file, setup.corners.corners.front().section);
@@ -129,7 +130,20 @@ Setup prepare(const Options& options, std::ostream& out)
     setup.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
     setup.enable_template = deck::read_template((fs::path(options.decks) / "enable.sp").string());
     setup.disable_template = deck::read_template((fs::path(options.decks) / "disable.sp").string());
+    setup.pin_charge_template = deck::read_template((fs::path(options.decks) / "pin_charge.sp").string());
     return setup;
+}
+
+std::map<std::string, liberty::PinInfo> kit_pins_at(const Setup& setup, const std::string& cell, const std::string& twin)
+{
+    if (twin == setup.kit_twin)
+        return setup.kit_pins.at(cell);
+    const std::string kit_path = setup.cells.kit_liberty(cell, twin);
+    const liberty::Group library = liberty::parse_file(kit_path);
+    std::map<std::string, liberty::PinInfo> pins;
+    for (const auto& pin : liberty::read_pins(find_cell(library, cell, kit_path)))
+        pins[pin.name] = pin;
+    return pins;
 }
 
 CellContext context_for(const Setup& setup, const Options&, const std::string& cell_name,

@@ -44,14 +44,18 @@ struct Setup {
     std::map<std::string, std::vector<std::string>> ports;
     std::vector<std::string> substitutions_applied;
     std::map<std::string, std::string> kit_paths;                            // cell -> kit Liberty of the conventions
+    std::string kit_twin;                                                    // the twin of that Liberty
     std::map<std::string, liberty::Conventions> conventions;                 // by cell
     std::map<std::string, std::map<std::string, liberty::PinInfo>> kit_pins;   // by cell, then pin
     std::string arc_template;
     std::string enable_template;
     std::string disable_template;
+    std::string pin_charge_template;
 };
 
 Setup prepare(const Options& options, std::ostream& out);
+// The kit's pin data of a cell at one twin
+std::map<std::string, liberty::PinInfo> kit_pins_at(const Setup& setup, const std::string& cell, const std::string& twin);
 CellContext context_for(const Setup& setup, const Options& options, const std::string& cell, const std::string& corner);
 
 // Runs the decks in one pool run, longest first so that the last to start are short, after
