@@ -60,6 +60,31 @@ for arc in arcs:
         lines.append(f"| {arc['cell']} | {corner_names(arc['corner'])} | {arc['arc']} | {side['pin']} | {side['level']} |"
                      f" {side['other']} at ({side['at'][0]:g}, {side['at'][1]:g}) | {change} |")
 lines.append("")
+
+# PIN CAPACITANCE
+# Every corner whose library is written has its record; the kit's figure is that of the corner's
+# own twin, or of the reference twin where the kit ships no library at the corner
+capacitances = []
+for lib in libraries:
+    record = lib.parent / "pin_capacitance.json"
+    if not record.exists():
+        sys.exit(f"{record} is missing beside {lib}: run make check first")
+    capacitances += [item for item in json.loads(record.read_text()) if item["cell"] == lib.stem]
+lines += ["## Input pin capacitance", "",
+          "Charge over swing on a ramp in each pin's own domain (decks/pin_charge.sp). The library writes the mean of"
+          " rise and fall, and rise_capacitance and fall_capacitance where they lie more than 5% apart.", "",
+          "| cell | corner | pin | domain | rise (pF) | fall (pF) | written (pF) | kit (pF) | ours against the kit |",
+          "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+for item in capacitances:
+    written = f"{item['capacitance_pf']:.5f}" + (" with rise and fall" if item["written_apart"] else "")
+    if item["kit_pf"] is None:
+        kit, ratio = "none", "-"
+    else:
+        kit = f"{item['kit_pf']:.5f}" + ("" if item["kit_at_corner"] else f" at {item['kit_twin']}, none at this corner")
+        ratio = f"{item['capacitance_pf'] / item['kit_pf']:.3f}"
+    lines.append(f"| {item['cell']} | {corner_names(item['corner'])} | {item['pin']} | {item['related_power']} |"
+                 f" {item['rise_pf']:.5f} | {item['fall_pf']:.5f} | {written} | {kit} | {ratio} |")
+lines.append("")
 for name, title in (("required", "Required arcs"), ("kit_median", "Median error against the kit's tables"),
                     ("unseen", "Worst error at the unseen points"), ("logic", "Logic stand-in")):
     lines += [f"## {title}", "", "| figure | value | limit | result | detail |", "| --- | --- | --- | --- | --- |"]
