@@ -156,12 +156,13 @@ deck::Deck pin_charge_deck(const CellContext& context, const std::string& templa
             const double from = edge.from, to = edge.to;
             measures << "meas tran " << charge_measure(charge.pin, "charge", edge.rising) << " integ " << current
                      << " from=" << spice_seconds(from) << " to=" << spice_seconds(to) << "\n";
-            measures << "meas tran " << charge_measure(charge.pin, "before", edge.rising) << " find " << current
-                     << " at=" << spice_seconds(from) << "\n";
-            measures << "meas tran " << charge_measure(charge.pin, "late", edge.rising) << " find " << current
-                     << " at=" << spice_seconds(to - kChargeLate) << "\n";
-            measures << "meas tran " << charge_measure(charge.pin, "after", edge.rising) << " find " << current
-                     << " at=" << spice_seconds(to) << "\n";
+            measures << "meas tran " << charge_measure(charge.pin, "before", edge.rising) << " avg " << current
+                     << " from=" << spice_seconds(from - kChargeRest) << " to=" << spice_seconds(from) << "\n";
+            measures << "meas tran " << charge_measure(charge.pin, "late", edge.rising) << " avg " << current
+                     << " from=" << spice_seconds(to - 2 * kChargeRest) << " to=" << spice_seconds(to - kChargeRest)
+                     << "\n";
+            measures << "meas tran " << charge_measure(charge.pin, "after", edge.rising) << " avg " << current
+                     << " from=" << spice_seconds(to - kChargeRest) << " to=" << spice_seconds(to) << "\n";
         }
     }
 
@@ -218,12 +219,13 @@ CapacitanceReading read_pin_capacitance(const std::vector<PinCharge>& plan, cons
             const double delivered = -(read["charge"] - steady);
             const double change = edge.rising ? charge.swing : -charge.swing;
             const double capacitance = delivered / change;
-            const double moving = std::fabs(read["after"] - read["late"]) * (to - middle);
+            const double moving = std::fabs(read["after"] - read["late"]) * kChargeRest * 1e-9;
             if (!(moving <= kSettledShare * std::fabs(delivered))) {
                 std::ostringstream problem;
                 problem << what << ": current still moving at the window's end, " << read["late"] * 1e6 << " uA then "
-                        << read["after"] * 1e6 << " uA, which could add " << pf(moving) << " pC of the edge's "
-                        << pf(delivered) << " pC (limit " << kSettledShare * 100 << "%)";
+                        << read["after"] * 1e6 << " uA over the last two spans of " << kChargeRest << " ns, "
+                        << pf(moving) << " pC apart against the edge's " << pf(delivered) << " pC (limit "
+                        << kSettledShare * 100 << "%)";
                 reading.problems.push_back(problem.str());
                 complete = false;
             } else if (!(capacitance > 0)) {

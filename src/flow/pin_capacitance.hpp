@@ -18,7 +18,7 @@ namespace ixems::flow {
 // One transient a cell and corner takes every input pin that the kit gives a capacitance, in turn,
 // from its held level to the other rail of its own domain and back, with every other pin held in
 // the mode below after the power-up. The charge that the pin's source delivers over each edge,
-// less the steady current read before and after it, over the swing is the pin's capacitance.
+// less the steady current before and after it, over the swing is the pin's capacitance.
 inline const std::string kCapacitanceMode = "tri_state";
 
 constexpr double kChargeFirstEdge = 10.0;   // ns, after the power-up sequence
@@ -26,11 +26,12 @@ constexpr double kChargeRamp = 0.3;         // ns, 0 to 100% of the swing
 constexpr double kChargeSettle = 2.25;      // ns at pace 1 from the end of the ramp to the end of the window
 constexpr double kChargeLead = 0.1;         // ns before the edge where the window starts
 constexpr double kChargeGap = 0.1;          // ns from the end of one window to the start of the next
-constexpr double kChargeLate = 0.5;         // ns before the window's end, the second read of the settled current
+constexpr double kChargeRest = 0.5;         // ns over which a steady current is averaged
 
-// The current's change over the last kChargeLate of a window, times the time from the ramp's middle to
-// the window's end, bounds what a current still settling adds to the edge's charge
-constexpr double kSettledShare = 0.05;      // of the edge's charge
+// The steady current before an edge is the mean over kChargeRest before its window, and the one after
+// it the mean over the window's last kChargeRest. The charge of that last span may differ from the
+// span's before it by no more than this share of the edge's charge, or the edge has not settled.
+constexpr double kSettledShare = 0.05;
 
 // Rise and fall are written apart when they differ by more than this share of their mean
 constexpr double kSplitShare = 0.05;

@@ -266,9 +266,11 @@ TEST(FlowCapacitance, MissingMeasureOrFailedRunFails)
 
     // A current still moving at the window's end, and a charge of the wrong sense
     values = edge_values(plan, 1.0, 1.0);
-    // 60 uA over the 2.4 ns from the ramp's middle to the window's end is 8% of the 1.8 pC edge
-    values[charge_measure("OUT", "late", true)] = -60e-6;
+    // 250 uA over the span of 0.5 ns before the last is 0.125 pC, 6.9% of the 1.8 pC edge, and 150 uA is 4.2%
+    values[charge_measure("OUT", "late", true)] = -250e-6;
     EXPECT_TRUE(has_problem(read_pin_capacitance(plan, values), "OUT rise: current still moving"));
+    values[charge_measure("OUT", "late", true)] = -150e-6;
+    EXPECT_TRUE(read_pin_capacitance(plan, values).problems.empty());
     values = edge_values(plan, 1.0, -1.0);
     EXPECT_TRUE(has_problem(read_pin_capacitance(plan, values), "not a positive capacitance"));
 }
