@@ -7,7 +7,8 @@ IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
 # The IBIS model and the extrapolated -55 C file, each written from its own columns
 IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
-ALLOWANCE_MIN=${ALLOWANCE_MIN:-12}
+# A corner's plan holds its input pin capacitance deck, which runs alone after its arcs (the note CI budget)
+ALLOWANCE_MIN=${ALLOWANCE_MIN:-13}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 # Workers of the cold process, which holds the OUT to PAD, enable and disable arcs; every other
 # corner holds the OUT to PAD arc alone on two

@@ -23,7 +23,7 @@ inline const std::string kCapacitanceMode = "tri_state";
 
 constexpr double kChargeFirstEdge = 10.0;   // ns, after the power-up sequence
 constexpr double kChargeRamp = 0.3;         // ns, 0 to 100% of the swing
-constexpr double kChargeSettle = 2.25;      // ns at pace 1 from the end of the ramp to the end of the window
+constexpr double kChargeSettle = 3.5;       // ns at pace 1 from the end of the ramp to the end of the window
 constexpr double kChargeLead = 0.1;         // ns before the edge where the window starts
 constexpr double kChargeGap = 0.1;          // ns from the end of one window to the start of the next
 constexpr double kChargeRest = 0.5;         // ns over which a steady current is averaged

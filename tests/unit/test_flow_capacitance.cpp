@@ -171,7 +171,10 @@ TEST(FlowCapacitance, EveryKitInputInItsOwnDomainWithThePowerUpPinsLast)
     EXPECT_TRUE(has(text, "vhld_h_n hld_h_n 0 pwl(0 0 2e-09 0 2.1e-09 3.6 ")) << text;
     EXPECT_EQ(deck.expects.size(), 19u * 2 * 4);
     EXPECT_DOUBLE_EQ(deck.cost_ns, charge_stop(plan));
-    EXPECT_LT(deck.cost_ns, 100.0);
+    // 38 edges of 3.3 ns at cold, the first window opening just before 10 ns
+    EXPECT_NEAR(deck.cost_ns, 10.0 - kChargeLead + 38 * (kChargeLead + kChargeRamp + 0.8 * kChargeSettle + kChargeGap),
+                1e-9);
+    EXPECT_LT(deck.cost_ns, 140.0);
     // Each window closes before the next one opens, and a slower corner settles longer
     for (std::size_t k = 0; k < plan.size(); ++k) {
         EXPECT_LT(plan[k].first.to, plan[k].second.from) << plan[k].pin;
