@@ -61,6 +61,8 @@ The CPU times are bash's ``time`` over each stage's processes and every ngspice 
 
 The critical path is the build (58 s), the extraction (28 s), the characterisation (507 s) and signoff (1235 s), 1828 s in all, so about 29.5 minutes are left under the 60. At f361404 the same path took 3508 s: the characterisation 711 s and signoff 2670 s. The merge took about a third off every transient, and the tt and ss libraries, which signoff judged there, are not written now.
 
+Since that run, each corner whose library is written also runs its input pin capacitance deck, alone, after the arcs' stages (the note Liberty characterisation of the pads, Pin capacitance). At cold it simulates 135.3 ns and took about two minutes of one core outside CI, so the cold process and the critical path grow by about that much. ``ixems plan`` counts the deck at every corner that holds an arc, since it cannot know which libraries the kit screen will leave out, and its estimate of the longest corner rose to 12.3 min (ss, whose deck of 228.4 ns does not run while its library is left out) and 12.1 min at cold, so the allowance a corner in ``make check`` is 13 min where it was 12.
+
 signoff's runs
 --------------
 

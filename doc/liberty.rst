@@ -1,7 +1,7 @@
 Liberty characterisation of the pads
 ====================================
 
-This note covers how the OUT to PAD, enable and disable tables of sky130_fd_io__top_gpiov2 are made and judged. It gives the reasons for three choices that a reader of the specification would not expect: the netlist is an extraction of the kit's layout, the kit's tables are read at our load plus the kit's own PAD capacitance, and the ngspice options are looser in one respect than signoff's.
+This note covers how the OUT to PAD, enable and disable tables of sky130_fd_io__top_gpiov2 and the capacitance of its input pins are made and judged. It gives the reasons for three choices that a reader of the specification would not expect: the netlist is an extraction of the kit's layout, the kit's tables are read at our load plus the kit's own PAD capacitance, and the ngspice options are looser in one respect than signoff's.
 
 Flow
 ----
@@ -191,6 +191,165 @@ Our load axis is the kit's own external one: the kit's PAD index less its PAD ca
 With the small loads compared, two table classes miss the 10% limit. At tt our fall_transition lies 13.9% to 14.8% above the kit's at every kit point from 0.01 pF to 2.35 pF (median 14.1% over the 35 points, against 8.0% over the 14 points of the earlier grid), and at ss our rise_transition lies 11% to 13% below the kit's up to 0.38 pF (median 11.9%, against 8.9%). The other classes hold: at tt cell_rise 2.31%, cell_fall 7.29% and rise_transition 2.68%, at ss cell_rise 6.66%, cell_fall 2.87% and fall_transition 1.02%. The unseen points of the same tables held within 1.2% at tt and 1.9% at ss, so the tables reproduce this netlist and the disagreement lies between the netlist and the kit's tables. The misses run opposite ways at the two corners, so no single extra capacitance on PAD explains them, and the cause is open. A probe on the tables alone points the same way. At tt, 0.01 ns and 0.01 pF (our tables from a run on the code of commit 55e3558, the kit's looked up along its external load), our values equal the kit's at an external load 1.58 pF higher for fall_transition and 1.29 pF higher for cell_fall, but only 0.34 pF higher for rise_transition and 0.16 pF for cell_rise. An extra capacitance on PAD would slow both edges alike, so at tt the gap lies mainly on the falling edge, in the pull-down side of the driver.
 
 ``ixems characterise`` therefore compares each arc's final tables with the kit's, with the same code as the check, before it writes the library. An arc with a table class over the limit is left out of the library, with its figures in the record (build/lib/CORNER/arcs.json), and a corner with no arc left gets no library at all, because a library whose pad has no arc would leave every path through it untimed without a word. ``ixems check`` then requires the pending list to name each such arc (the corner's row NAME:liberty:CORNER/present, or ixems:liberty:ARC/CORNER where the library holds other arcs) and prints the recorded medians. tt and ss stand on signoff/pending that way, as ff did before them.
+
+Pin capacitance
+---------------
+
+Every input pin to which the kit gives a capacitance gets one of ours, nineteen in all: OUT, OE_N, INP_DIS, SLOW, DM[2:0], IB_MODE_SEL, VTRIP_SEL, HLD_H_N, ENABLE_H and the other enables and mode pins. PAD stays out for the reason under the kit's load convention above, and the supplies stay out. One transient a cell and corner (decks/pin_charge.sp) measures them all, so the models load once. After the power-up every pin is held at its level of the tri_state mode, OUT, which that mode leaves free, low, and PAD at 0 V by a source. Each pin in turn then ramps in 0.3 ns to the other rail of its own domain (VCCD, VCCHIB, VDDIO, VDDA or VSWITCH, from the kit's related_power_pin) and back, so a pin held low rises first and a pin held high falls first. ENABLE_H and HLD_H_N come last, because lowering them resets the cell's latches.
+
+The charge of an edge is the integral of the pin source's current over a window from 0.1 ns before the ramp to 3.5 ns times the corner's pace after its end, less the steady current: the mean over the 0.5 ns before the window counts up to the ramp's middle, and the mean over the window's last 0.5 ns from there on, so a DC path through the pin adds nothing, even one that follows the pin's level as a resistor does. The capacitance is that charge over the swing. An edge fails when the charge of the window's last 0.5 ns differs from that of the 0.5 ns before it by more than 5% of the edge's charge, as does a missing measure or a charge of the wrong sense, and ``ixems characterise`` then writes no library at that corner and prints each reason. The library gets the mean of rise and fall as ``capacitance``, and ``rise_capacitance`` and ``fall_capacitance`` as well where the two lie more than 5% of their mean apart. build/lib/CORNER/pin_capacitance.json holds each pin's figures beside the kit's, which at a corner without a kit library are those of the kit's tt library, and results/report.md lists them.
+
+Three choices come from runs. OE_N's current still moves by up to 2 uA for 2 ns after its fall at cold, and for longer at tt. With windows that closed 1.8 ns after the ramp at cold and 2.25 ns at tt, a single read of the current at the window's end stood for the steady one and put OE_N's fall at tt 14% above its rise (30.72 fF against 26.99 fF, a deck of the code of commit a193698 run by hand); the mean over the last 0.5 ns still put its fall at cold 6% above its rise (29.06 fF against 27.31 fF, ``ixems characterise`` on the code of commit 8411ee0). With the windows of 3.5 ns times the pace, every edge at cold and at tt settles well inside the 5% above, and OE_N's rise and fall lie 0.4% apart at both. Each ramp also has a point 1 ps after each of its corners: after a breakpoint ngspice steps a tenth of the smaller of its last step and the gap to the next breakpoint, so without that point the first step after the ramp's end was 5 ps, and the trapezoid of the integral across the current's jump there read a 1.00 pF capacitor 0.8% high on the rise and as much low on the fall. With it the same capacitor reads 1.000 pF on both edges.
+
+The unit tests hold the method against a hand calculation: a 1.00 pF capacitor on OUT of a behavioural stand-in must read 1.00 pF within 1% on both edges, and 0.25 pF on OE_N 0.25 pF; the comparison with 1.00 pF must fail for a capacitor of 0.5 pF and of 2.0 pF; 100 kohm beside the capacitor changes nothing; a missing measure, a failed run, a current still moving and a charge of the wrong sense each fail; and rise and fall 4.9% apart write one value where 5.1% apart write all three.
+
+``ixems characterise`` of a sample holding only the OUT to PAD arc at cold, on a grid of 0.01 and 1.5 ns by 0.01 and 14.46 pF, on the code of commit f486f6a, gave the figures below, beside a run of the same deck at tt (written by ``ixems plan --write-decks`` and run by ngspice alone, same code) and the kit's tt figure. No pin's rise and fall lie more than 1.6% apart, so the library writes ``capacitance`` alone. At cold the deck simulates 135.3 ns (38 edges of 3.3 ns after 10 ns of power-up). That run, whose arcs came from the cache, took 130 s of wall time and 128 s of CPU time on a shared machine, nearly all of it this deck. The deck runs alone after the arcs' stages, so it adds about two minutes to the cold process in CI (the note CI budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - domain
+     - rise at cold (fF)
+     - fall at cold (fF)
+     - written at cold (fF)
+     - ours at tt (fF)
+     - kit at tt (fF)
+   * - ANALOG_EN
+     - VCCD
+     - 38.69
+     - 38.62
+     - 38.65
+     - 38.50
+     - 32.78
+   * - ANALOG_POL
+     - VCCD
+     - 22.95
+     - 22.84
+     - 22.90
+     - 22.83
+     - 17.68
+   * - ANALOG_SEL
+     - VCCD
+     - 25.45
+     - 25.37
+     - 25.41
+     - 25.36
+     - 16.76
+   * - DM[2]
+     - VCCD
+     - 8.06
+     - 8.07
+     - 8.06
+     - 7.94
+     - 6.44
+   * - DM[1]
+     - VCCD
+     - 7.15
+     - 7.22
+     - 7.19
+     - 7.08
+     - 4.67
+   * - DM[0]
+     - VCCD
+     - 10.79
+     - 10.80
+     - 10.80
+     - 10.67
+     - 6.33
+   * - ENABLE_INP_H
+     - VDDIO
+     - 12.05
+     - 12.07
+     - 12.06
+     - 11.90
+     - 12.30
+   * - ENABLE_VDDA_H
+     - VDDA
+     - 42.32
+     - 42.23
+     - 42.28
+     - 42.01
+     - 33.01
+   * - ENABLE_VDDIO
+     - VCCHIB
+     - 64.14
+     - 64.13
+     - 64.13
+     - 64.00
+     - 51.97
+   * - ENABLE_VSWITCH_H
+     - VSWITCH
+     - 34.07
+     - 33.98
+     - 34.03
+     - 33.86
+     - 28.24
+   * - HLD_OVR
+     - VCCD
+     - 8.72
+     - 8.75
+     - 8.74
+     - 8.61
+     - 6.88
+   * - IB_MODE_SEL
+     - VCCD
+     - 5.78
+     - 5.82
+     - 5.80
+     - 5.70
+     - 5.34
+   * - INP_DIS
+     - VCCD
+     - 8.16
+     - 8.17
+     - 8.16
+     - 8.03
+     - 6.64
+   * - OE_N
+     - VCCHIB
+     - 27.66
+     - 27.55
+     - 27.60
+     - 27.35
+     - 24.90
+   * - OUT
+     - VCCHIB
+     - 42.96
+     - 42.84
+     - 42.90
+     - 42.57
+     - 36.79
+   * - SLOW
+     - VCCD
+     - 18.45
+     - 18.46
+     - 18.46
+     - 18.34
+     - 14.12
+   * - VTRIP_SEL
+     - VCCD
+     - 8.41
+     - 8.42
+     - 8.42
+     - 8.29
+     - 6.72
+   * - HLD_H_N
+     - VDDIO
+     - 7.69
+     - 7.57
+     - 7.63
+     - 7.59
+     - 5.35
+   * - ENABLE_H
+     - VDDIO
+     - 22.69
+     - 22.59
+     - 22.64
+     - 22.42
+     - 18.19
+
+Ours at tt lie within 1.8% of ours at cold, and both lie 0.98 to 1.71 times the kit's, so the gap lies in the netlist and not in the corner. It is largest on DM[0] (1.71), DM[1] (1.54) and ANALOG_SEL (1.52); its cause is not studied. signoff's arcs check compares our capacitance with its own charge over swing on the same netlist within its factor of 1.35, for the four pins that stay signals in its configuration; the kit's figures are not a limit. On the library of the run above (``signoff run signoff/pads.toml --only liberty,arcs``) it passed all four: INP_DIS 8.165 fF against its 8.196 to 8.198 fF, OE_N 27.60 fF against 27.71 to 27.99 fF, OUT 42.90 fF against 42.85 to 45.4 fF and SLOW 18.46 fF against 18.47 fF, its range running over the side states that it tries. Its liberty check raised nothing about the pins; it fails only the tt, ss and ff corners, which stand on signoff/pending.
 
 The kit point
 -------------
