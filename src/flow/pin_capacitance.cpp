@@ -26,9 +26,10 @@ bool is_supply(const config::Cell& cell, const std::string& pin)
 std::string source_of(const std::string& pin) { return "v" + node_name(pin); }
 
 // The ramp with a point kCornerStep after each of its corners. After a breakpoint ngspice steps a tenth
-// of the way to the next one, so the step across the current's jump at a corner stays a fraction of a
-// picosecond; with the next breakpoint far off it was 5 ps, and the integral's trapezoid across that
-// jump put a 1.00 pF capacitor 0.8% high on the rise and as much low on the fall.
+// of the smaller of its last step and the gap to the next breakpoint, so the step across the current's
+// jump at a corner stays a fraction of a picosecond; with the next breakpoint far off it was 5 ps, and
+// the integral's trapezoid across that jump put a 1.00 pF capacitor 0.8% high on the rise and as much
+// low on the fall.
 std::string edge_points(double start, double from, double to)
 {
     const double end = start + kChargeRamp;
@@ -40,10 +41,10 @@ std::string edge_points(double start, double from, double to)
     return text.str();
 }
 
-std::string pf(double farad)
+std::string pico(double value)
 {
     std::ostringstream text;
-    text << farad * 1e12;
+    text << value * 1e12;
     return text.str();
 }
 
@@ -224,12 +225,12 @@ CapacitanceReading read_pin_capacitance(const std::vector<PinCharge>& plan, cons
                 std::ostringstream problem;
                 problem << what << ": current still moving at the window's end, " << read["late"] * 1e6 << " uA then "
                         << read["after"] * 1e6 << " uA over the last two spans of " << kChargeRest << " ns, "
-                        << pf(moving) << " pC apart against the edge's " << pf(delivered) << " pC (limit "
+                        << pico(moving) << " pC apart against the edge's " << pico(delivered) << " pC (limit "
                         << kSettledShare * 100 << "%)";
                 reading.problems.push_back(problem.str());
                 complete = false;
             } else if (!(capacitance > 0)) {
-                reading.problems.push_back(what + ": charge over swing gives " + pf(capacitance) +
+                reading.problems.push_back(what + ": charge over swing gives " + pico(capacitance) +
                                            " pF, not a positive capacitance");
                 complete = false;
             }

@@ -29,8 +29,8 @@ constexpr double kChargeGap = 0.1;          // ns from the end of one window to 
 constexpr double kChargeRest = 0.5;         // ns over which a steady current is averaged
 
 // The steady current before an edge is the mean over kChargeRest before its window, and the one after
-// it the mean over the window's last kChargeRest. The charge of that last span may differ from the
-// span's before it by no more than this share of the edge's charge, or the edge has not settled.
+// it the mean over the window's last kChargeRest. The charge of that last span may differ from that of
+// the span before it by no more than this share of the edge's charge, or the edge has not settled.
 constexpr double kSettledShare = 0.05;
 
 // Rise and fall are written apart when they differ by more than this share of their mean

@@ -178,8 +178,9 @@ TEST(FlowCapacitance, EveryKitInputInItsOwnDomainWithThePowerUpPinsLast)
     // Each window closes before the next one opens, and a slower corner settles longer
     for (std::size_t k = 0; k < plan.size(); ++k) {
         EXPECT_LT(plan[k].first.to, plan[k].second.from) << plan[k].pin;
-        if (k + 1 < plan.size())
+        if (k + 1 < plan.size()) {
             EXPECT_LT(plan[k].second.to, plan[k + 1].first.from) << plan[k].pin;
+        }
         EXPECT_NEAR(plan[k].first.to - plan[k].first.start, kChargeRamp + 0.8 * kChargeSettle, 1e-12);
     }
     auto slow = kit_setup("ss", setup->context.ports, "/scratch/gpiov2.spice");
