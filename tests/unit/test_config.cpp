@@ -57,7 +57,7 @@ TEST(ConfigReal, CornerFileLoads)
     EXPECT_EQ(file.model_file, "/pdk-under-test/sky130A/libs.tech/combined/sky130.lib.spice");
     EXPECT_DOUBLE_EQ(file.temp_min_c, -40.0);
     EXPECT_DOUBLE_EQ(file.temp_max_c, 125.0);
-    ASSERT_EQ(file.corners.size(), 5u);
+    ASSERT_EQ(file.corners.size(), 6u);
 
     const Corner& tt = file.corner("tt");
     EXPECT_FALSE(tt.extrapolated);
@@ -76,6 +76,8 @@ TEST(ConfigReal, CornerFileLoads)
     EXPECT_EQ(file.corner("ff_3v6").section, "ff");
     EXPECT_DOUBLE_EQ(file.corner("ff_3v6").vddio, 3.60);
     EXPECT_DOUBLE_EQ(file.corner("ss").vccd, 1.60);
+    EXPECT_EQ(file.corner("ff_hot").twin, "ff_ff_100C_1v95_5v50");
+    EXPECT_DOUBLE_EQ(file.corner("ff_hot").temp_c, 100.0);
 }
 
 TEST(ConfigReal, CellFileLoads)
