@@ -100,6 +100,140 @@ The same probe at tt and ss with the libs.tech/ngspice models gave errors of the
 
 The cold library says in its header and in the comment of its cell that it is extrapolated below the models' -40 C limit, every check figure of that corner says so in its detail, and results/report.md marks the corner. The kit ships no Liberty at -55 C, so the kit median is reported there as not applicable, with that reason, and never as a pass. The unseen points hold at every corner.
 
+The ff corner
+-------------
+
+The ff tables miss the kit's whether the kit is read at -40 C (ff_n40C_1v95_5v50) or at 100 C (ff_100C_1v95_5v50), so the temperature is not the cause. The tables below give our OUT to PAD values over the kit's whole external load axis at an input transition of 0.01 ns, against each twin read at our load plus its own PAD capacitance (1.048 pF and 1.041 pF), as ours over the kit's. Ours came from the grid decks of ``ixems plan --write-decks`` of a sample holding only this arc at ff and at the corner ff_hot (the same conditions at 100 C), on the code of commit ea342f7, run by ngspice outside the pool. A grid deck walks the loads of a deck from the power-up, as in CI.
+
+.. list-table:: ff, -40 C
+   :header-rows: 1
+
+   * - external load (pF)
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - 0.01
+     - 1.05
+     - 1.16
+     - 1.23
+     - 1.46
+   * - 0.0617
+     - 1.05
+     - 1.16
+     - 1.23
+     - 1.46
+   * - 0.380
+     - 1.07
+     - 1.17
+     - 1.27
+     - 1.43
+   * - 2.345
+     - 1.12
+     - 1.16
+     - 1.42
+     - 1.27
+   * - 14.46
+     - 1.10
+     - 1.14
+     - 1.04
+     - 1.18
+   * - 89.19
+     - 1.05
+     - 1.12
+     - 1.06
+     - 1.12
+   * - 550
+     - 1.05
+     - 1.03
+     - 1.05
+     - 0.98
+
+.. list-table:: ff_hot, 100 C
+   :header-rows: 1
+
+   * - external load (pF)
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - 0.01
+     - 1.06
+     - 1.16
+     - 1.16
+     - 1.39
+   * - 0.0617
+     - 1.06
+     - 1.16
+     - 1.17
+     - 1.39
+   * - 0.380
+     - 1.06
+     - 1.17
+     - 1.19
+     - 1.37
+   * - 2.345
+     - 1.11
+     - 1.17
+     - 1.30
+     - 1.30
+   * - 14.46
+     - 1.09
+     - 1.15
+     - 1.03
+     - 1.23
+   * - 89.19
+     - 1.04
+     - 1.13
+     - 1.05
+     - 1.18
+
+The 550 pF deck at 100 C had not ended when the study closed, so that row is missing.
+
+The transitions miss most at the small loads and come within 6% at 89 pF and 550 pF for the rising edge, where the output stage's own drive sets them, so that drive agrees with the kit's. cell_fall stays 12% to 17% slow over the whole axis up to 89 pF at both temperatures, which points at the falling edge's intrinsic delay, the part that the pre-driver sets. The kit's own rise_transition is not smooth at the small loads (0.759, 0.762, 0.771 and 0.759 ns from 1.06 pF to 3.39 pF at -40 C), which sets our ratio's peak at 2.345 pF.
+
+Our pad carries more capacitance than the kit's pin (C_comp 1.957 pF at tt against the kit's 1.048 pF at ff), but that does not explain the gap: read at our load plus 1.957 pF, so that both sides see about the same whole net, the -40 C ratios at 0.01 pF are still 0.96 (cell_rise), 1.08 (cell_fall), 1.22 (rise_transition) and 1.22 (fall_transition).
+
+Each further candidate was run once at the point of the review (0.01 ns, 1.18 pF, -40 C), whose plain run gave cell_rise 2.253 ns, cell_fall 2.223 ns, rise_transition 1.036 ns and fall_transition 0.719 ns (the kit's twin gives 2.02, 1.90, 0.766 and 0.532 ns there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+     - what it shows
+   * - largest step 10 ps instead of 50 ps
+     - 2.247 ns
+     - 2.214 ns
+     - 1.039 ns
+     - 0.717 ns
+     - the step is not the cause (0.4% at most)
+   * - signoff's options (trtol 0.15, chgtol 1e-16, abstol 2.64e-10)
+     - 2.246 ns
+     - 2.213 ns
+     - 1.039 ns
+     - 0.717 ns
+     - the simulator's tolerances are not the cause
+   * - VDDA, VSWITCH, ENABLE_VDDA_H, ENABLE_H and HLD_H_N at 3.3 V instead of the 5.5 V rail
+     - none
+     - none
+     - none
+     - none
+     - PAD stayed at 2.46 V: the pad needs these at the 5.5 V rail, where the kit's voltage_map puts VDDA and VSWITCH and where our decks hold them
+   * - the micro-binned models of libs.tech/ngspice in place of the combined ones
+     - 2.040 ns
+     - 2.025 ns
+     - 0.912 ns
+     - 0.694 ns
+     - the model set moves the delays by about 9% and the transitions by 3% to 12%, but leaves the transitions 19% and 30% above the kit's
+
+These runs are decks of ``ixems plan --write-decks`` at ff on the code of commit ea342f7 with one line changed each, run by ngspice alone. Between tt and ff our decks differ only in the corner file's section, temperature, supplies and pace, and the pace moves only the waits, which the settle check already holds. The junctions at 5.5 V reverse bias are the models' own and cannot be changed without leaving the extraction that signoff simulates.
+
+So no cause of ours was found. The gap follows the model set more than anything we control: with the combined models, which signoff simulates and so our tables must use, the ff tables are 5% to 17% slow in their delays and up to 46% slow in their transitions at small loads, while the drive at large loads agrees. No honest run on these models meets the kit's ff medians, and the corner stays on signoff/pending (pads:liberty:ff/present), which names this section. No limit is widened and no kit number is used as ours.
+
 Refinement
 ----------
 
