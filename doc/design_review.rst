@@ -24,12 +24,12 @@ First review
      - With only the fast OUT to PAD arc in CI, the enable-arc sense fault changes nothing built, and the timed path has no PAD to IN arc.
      - high
      - The CI sample holds all four arc types at tt.
-     - The IBIS part: ``make check`` plays back every column of the written .ibs files (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part is not in CI: the enable arc from OE_N has its deck and was built at tt in the clean-clone run at 1e0edc8, where signoff's faults check caught the enable-sense fault, but that run took 61.5 minutes, so the CI sample holds the OUT to PAD arc only (FlowDeck.EnableDeckDrivesPadFromEachRailInTurn and FlowTiming.EnableEventsComeInOrderAndTheTieOpensBeforeEachEnable test the enable deck). The enable, disable and PAD to IN arcs and the enable-sense fault stand on signoff/pending.
+     - The IBIS part: ``make check`` plays back every column of the written .ibs files (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part: the CI sample holds the enable and disable arcs at cold, where the kit ships no library, and signoff's faults check applies tests/faults/enable_sense.patch ([[fault]] enable_arc_positive_unate, built by ``make relib``), which it reported caught in the clean-clone run at 2862bdd. At tt the enable, disable and PAD to IN arcs miss the kit's medians, so the CI sample does not hold them there, and no PAD to IN arc is in CI (signoff/pending, ixems:liberty:enable, disable and pad_in). FlowDeck.EnableDeckDrivesPadFromEachRailInTurn and the FlowDisable cases test the two decks.
    * - R3
      - One PAD to IN arc with IB_MODE_SEL and VTRIP_SEL free makes signoff take the slowest state, 18% to 55% off the others.
      - high
      - One PAD to IN arc for each IB_MODE_SEL and VTRIP_SEL state.
-     - not built yet: waits for the PAD to IN arcs (ixems:liberty:pad_in).
+     - cells/pads.toml has a mode for each state (input, input_vtrip, input_ib_mode) and names IB_MODE_SEL as the input buffer's selector; check_arc_state refuses an arc from PAD whose when does not name it, and any arc whose when the mode does not hold (FlowPadInState.EachKitStateReadsAndAWhenWithoutTheSelectorFails); the full sample holds one PAD to IN and one PAD to IN_H arc a state. Only the state !IB_MODE_SEL & !VTRIP_SEL was run to the end, at tt, where it misses the kit's transition medians (ixems:liberty:pad_in).
    * - R4
      - One resize of Rm from the bank run overshoots 100 mV (about 110 mV at tt).
      - medium
@@ -79,7 +79,7 @@ First review
      - The shipped PAD to IN axis reaches 1,500 ns ramps.
      - high
      - PAD to IN transitions are capped at the PAD pin's max_transition of 25 ns.
-     - not built yet: waits for the PAD to IN arcs (ixems:liberty:pad_in).
+     - check_arc_state refuses a sample whose input transitions pass the input pin's max_transition in the kit's Liberty (FlowPadInState.TransitionOverPadsMaxTransitionFails, FlowPadIn.KitAxisKeepsExactlyTheTransitionsUpToTheCap); the full sample's PAD to IN axes stop at 25 ns.
    * - R14
      - A full-run deck simulated 20,390 ns (5.7 hours in one piece), and the cache was lost at each checkout.
      - medium
