@@ -187,10 +187,13 @@ The ff tables miss the kit's whether the kit is read at -40 C (ff_n40C_1v95_5v50
      - 1.13
      - 1.05
      - 1.18
+   * - 550
+     - 1.06
+     - 1.07
+     - 1.07
+     - 1.02
 
-The 550 pF deck at 100 C had not ended when the study closed, so that row is missing.
-
-The transitions miss most at the small loads and come within 6% at 89 pF and 550 pF for the rising edge, where the output stage's own drive sets them, so that drive agrees with the kit's. cell_fall stays 12% to 17% slow over the whole axis up to 89 pF at both temperatures, which points at the falling edge's intrinsic delay, the part that the pre-driver sets. The kit's own rise_transition is not smooth at the small loads (0.759, 0.762, 0.771 and 0.759 ns from 1.06 pF to 3.39 pF at -40 C), which sets our ratio's peak at 2.345 pF.
+The transitions miss most at the small loads and come within 7% at 89 pF and 550 pF for the rising edge, where the output stage's own drive sets them, so that drive agrees with the kit's. cell_fall stays 12% to 17% slow over the whole axis up to 89 pF at both temperatures, which points at the falling edge's intrinsic delay, the part that the pre-driver sets. The kit's own rise_transition is not smooth at the small loads (0.759, 0.762, 0.771 and 0.759 ns from 1.06 pF to 3.39 pF at -40 C), which sets our ratio's peak at 2.345 pF.
 
 Our pad carries more capacitance than the kit's pin (C_comp 1.957 pF at tt against the kit's 1.048 pF at ff), but that does not explain the gap: read at our load plus 1.957 pF, so that both sides see about the same whole net, the -40 C ratios at 0.01 pF are still 0.96 (cell_rise), 1.08 (cell_fall), 1.22 (rise_transition) and 1.22 (fall_transition).
 
