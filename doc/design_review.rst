@@ -24,7 +24,7 @@ First review
      - With only the fast OUT to PAD arc in CI, the enable-arc sense fault changes nothing built, and the timed path has no PAD to IN arc.
      - high
      - The CI sample holds all four arc types at tt.
-     - The IBIS part: ``make check`` plays back every column of the written .ibs files (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part: the CI sample holds the enable and disable arcs at cold, where the kit ships no library, and signoff's faults check applies tests/faults/enable_sense.patch ([[fault]] enable_arc_positive_unate, built by ``make relib``), which it reported caught in the clean-clone run at 2862bdd. At tt the enable, disable and PAD to IN arcs miss the kit's medians, so the CI sample does not hold them there, and no PAD to IN arc is in CI (signoff/pending, ixems:liberty:enable, disable and pad_in). FlowDeck.EnableDeckDrivesPadFromEachRailInTurn and the FlowDisable cases test the two decks.
+     - The IBIS part: ``make check`` plays back every column of the written .ibs files (crossings into the unseen load and DC currents between rows), so that each IBIS fault changes a check that CI runs; signoff's faults check applies tests/faults/pullup_ground.patch and tests/faults/vt_swapped.patch ([[fault]] ibis_pullup_relative_to_ground and ibis_vt_tables_swapped), each caught by ``make playback CORNER=tt``. The Liberty part is not in CI: the clean-clone run at 2862bdd held the enable arc at cold and signoff's faults check caught the enable-sense fault there ([[fault]] enable_arc_positive_unate with its patch), but the deck that its arcs check needs, a transient for each edge, costs an operating point of the extraction for each, so the CI sample holds the disable arc at cold only. The enable, disable and PAD to IN arcs miss the kit's medians at tt, and the enable arc, the PAD to IN arcs and the enable-sense fault stand on signoff/pending. FlowDeck.EnableDeckDrivesPadFromEachRailInTurn and the FlowDisable cases test the two decks.
    * - R3
      - One PAD to IN arc with IB_MODE_SEL and VTRIP_SEL free makes signoff take the slowest state, 18% to 55% off the others.
      - high

@@ -58,7 +58,7 @@ ArcSpec sample_arc()
 TEST(FlowSample, RealSampleLoads)
 {
     const Sample sample = read_sample(kSource + "/cells/sample_ci.toml");
-    ASSERT_EQ(sample.arcs.size(), 5u);
+    ASSERT_EQ(sample.arcs.size(), 4u);
     const SampleArc& entry = sample.arcs.front();
     EXPECT_EQ(entry.arc.cell, kCell);
     EXPECT_EQ(entry.arc.name, "out_pad_fast");
@@ -78,15 +78,12 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 0.755, 1.5}));
     EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"cold"}));
     EXPECT_EQ(sample.arcs[2].slews, entry.slews);
-    // the enable and disable arcs at cold alone, each with its data input
-    for (std::size_t k : {3u, 4u}) {
-        EXPECT_EQ(sample.arcs[k].corners, (std::vector<std::string>{"cold"}));
-        EXPECT_EQ(sample.arcs[k].arc.input_pin, "OE_N");
-        EXPECT_EQ(sample.arcs[k].arc.data_pin, "OUT");
-    }
-    EXPECT_EQ(sample.arcs[3].arc.timing_type, "three_state_enable");
-    EXPECT_EQ(sample.arcs[4].arc.timing_type, "three_state_disable");
-    EXPECT_EQ(sample.arcs[4].arc.timing_sense, "positive_unate");
+    // the disable arc at cold alone, with its data input
+    EXPECT_EQ(sample.arcs[3].corners, (std::vector<std::string>{"cold"}));
+    EXPECT_EQ(sample.arcs[3].arc.input_pin, "OE_N");
+    EXPECT_EQ(sample.arcs[3].arc.data_pin, "OUT");
+    EXPECT_EQ(sample.arcs[3].arc.timing_type, "three_state_disable");
+    EXPECT_EQ(sample.arcs[3].arc.timing_sense, "positive_unate");
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 3u);
