@@ -30,7 +30,7 @@ The first deck walked each input transition of a load through two enables and tw
 
 A run outside CI chose the arc's grid at tt (``ixems characterise`` of a sample holding only this arc, on the code of commit 4e76583, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail.
 
-CI does not build the arc. On the load axis from 0.01 pF it missed the kit's medians at tt with the walking deck (fall_transition 16.7% at the 35 kit points inside its table, largest 19.5%, while cell_rise was 3.34%, cell_fall 7.77% and rise_transition 5.30%; ``ixems characterise`` of that arc alone on the code of commit ddcec50), the same falling-edge gap as the OUT to PAD arc's at small loads. The clean-clone run at 2862bdd held it at cold, where the kit ships no library, on the grid that three passes had reached there (0.01, 0.3825, 0.755, 1.1275 and 1.5 ns by 0.01, 1.18, 2.35, 5.37, 8.40 and 14.46 pF), and its faults check caught the enable-sense fault (the Liberty writer giving the arc positive_unate, which signoff's liberty check failed on the copy's libraries). Its arcs check found the walk's history above. With a transient for each edge, every transient starts from an operating point of the extraction: in the clean-clone run at 000e96c the seven transients of the cold grid deck at 0.01 pF took 24.6 minutes of one core, most of it the operating points, and the cold grid with its centres needs about 100 of them, so the arc and its sense fault stand on signoff/pending until a cheaper start is found.
+CI does not build the arc. On the load axis from 0.01 pF it missed the kit's medians at tt with the walking deck (fall_transition 16.7% at the 35 kit points inside its table, largest 19.5%, while cell_rise was 3.34%, cell_fall 7.77% and rise_transition 5.30%; ``ixems characterise`` of that arc alone on the code of commit ddcec50), the same falling-edge gap as the OUT to PAD arc's at small loads. The clean-clone run at 2862bdd held it at cold, where the kit ships no library, on the grid that three passes had reached there (0.01, 0.3825, 0.755, 1.1275 and 1.5 ns by 0.01, 1.18, 2.35, 5.37, 8.40 and 14.46 pF), and its faults check caught the enable-sense fault (the Liberty writer giving the arc positive_unate, which signoff's liberty check failed on the copy's libraries). Its arcs check found the walk's history above. With a transient for each edge, signoff's arcs check passed all 16 items of the cold library in the clean-clone run at 000e96c, the enable arc's among them. But every transient starts from an operating point of the extraction: the seven transients of the cold grid deck at 0.01 pF took 24.6 minutes of one core there, most of it the operating points, and the cold characterisation took 6590 s of CPU against 3405 s with the walking deck at 2862bdd. CI cannot hold that, so the arc and its sense fault stand on signoff/pending until a cheaper start is found.
 
 The disable arc
 ---------------
