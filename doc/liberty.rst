@@ -26,7 +26,7 @@ The enable arc
 
 The three_state_enable arc from OE_N (decks/enable.sp) runs each edge in a transient of its own, two a point: OE_N falls with OUT high and PAD rises, and then, in a fresh transient, OE_N falls with OUT low and PAD falls. Each transient starts from the DC state with the driver off, as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level from the start, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
 
-The first deck walked each input transition of a load through two enables and two disables in one transient, with 3 ns (times the pace) between the end of a disable and the next enable. signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition between grid points 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF, limit 5%), since its own run enables the driver once after a long disable. The driver's slow gate nodes were still partly charged from the edge before: by hand at that point at cold, an enable 10 ns or 40 ns after the power-up gave 773 ps, while the walk's later points gave 748 ps. A transient of its own for each edge gives 775 ps there.
+The first deck walked each input transition of a load through two enables and two disables in one transient, with 3 ns (times the pace) between the end of a disable and the next enable. signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition between grid points 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF, limit 5%), since its own run enables the driver once after a long disable. The driver's slow gate nodes were still partly charged from the edge before: at that point at cold, hand-written decks that enabled the driver 10 ns or 40 ns after the power-up gave 773 ps, while the walk's later points gave 748 ps. A transient of its own for each edge gives 775 ps there.
 
 A run outside CI chose the arc's grid at tt (``ixems characterise`` of a sample holding only this arc, on the code of commit 4e76583, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail.
 
@@ -37,7 +37,7 @@ The disable arc
 
 The three_state_disable arc from OE_N (decks/disable.sp) measures the driver letting go of PAD. A voltage source holds PAD a tenth of the swing inside the rail that the driver drives it to (0.33 V with OUT low and 2.97 V with OUT high at tt), so the driver's whole current flows into the source, and the delay runs from OE_N's rising threshold to that current falling to a tenth of its value at the edge. The load stays on PAD beside the source and changes nothing: our tables are the same at every load to the last printed digit, as the kit's are flat to within 3% from 1.1 pF to 551 pF. A resistor pull would measure the load's RC instead (1.76 ns at 15.6 pF against the kit's flat 2.32 ns, the design review, R6). Following Liberty and OpenSTA, cell_rise is the release of a low PAD (0 to Z) and cell_fall that of a high one (1 to Z), and its transition tables are written as zero scalars, as the kit writes them, since a released driver gives PAD no edge of its own (OpenSTA warns of a disable arc without them). Only cell_rise and cell_fall are measured, compared with the kit and held against unseen points.
 
-Each input transition enables the driver twice, with OUT low and then high, and releases it after each. The driver is held on for 30 ns (times the corner's pace) before a release, because the pull-down reaches its full current only 20 to 25 ns after an enable: at tt and 0.01 ns a probe deck of this arc with the wait set to 8 ns read 11.6 mA at the edge, still rising by 3.2 mA in its last nanosecond, against 27.9 mA after 30 ns. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and stayed under a tenth of its value until 0.5 ns before OUT and the source move to the next level. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (1.0 ns for a 1.5 ns input transition, and a current that stops just above a tenth fails), and hold one point of the extraction at tt against a second run through 10 ohm, read by hand from its waveform: on the code of commit c8a9a0b the source gave 2.020 ns (0 to Z) and 1.734 ns (1 to Z), the 10 ohm pull 2.086 ns and 1.790 ns, 3.1% apart (limit 5%), while the two edges lie 15% apart, so a swapped edge shows.
+Each input transition enables the driver twice, with OUT low and then high, and releases it after each. The driver is held on for 30 ns (times the corner's pace) before a release, because the pull-down reaches its full current only 20 to 25 ns after an enable: at tt and 0.01 ns a probe deck of this arc with the wait set to 8 ns read 11.6 mA at the edge, still rising by 3.2 mA in its last nanosecond, against 27.9 mA after 30 ns. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and stayed under a tenth of its value until 0.5 ns before OUT and the source move to the next level. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (1.0 ns for a 1.5 ns input transition, and a current that stops just above a tenth fails), and hold one point of the extraction at tt against a second run through 10 ohm, whose releases the test computes from the written waveform: on the code of commit c8a9a0b the source gave 2.020 ns (0 to Z) and 1.734 ns (1 to Z), the 10 ohm pull 2.086 ns and 1.790 ns, 3.1% apart (limit 5%), while the two edges lie 15% apart, so a swapped edge shows.
 
 At tt the arc misses the kit's tables (``ixems characterise`` of a sample holding only this arc, 0.01, 0.755 and 1.5 ns by 0.01 and 14.46 pF, on the code of commit c8a9a0b, where one pass left every centre within 0.96%). Its kit medians at the 35 kit points inside our table are 11.7% for cell_rise (largest 13.1%) and 21.7% for cell_fall (largest 24.2%), limit 10%, so the builder leaves it out. Our releases come early at every point:
 
@@ -338,7 +338,7 @@ Every input pin to which the kit gives a capacitance gets one of ours, nineteen 
 
 The charge of an edge is the integral of the pin source's current over a window from 0.1 ns before the ramp to 3.5 ns times the corner's pace after its end, less the steady current: the mean over the 0.5 ns before the window counts up to the ramp's middle, and the mean over the window's last 0.5 ns from there on, so a DC path through the pin adds nothing, even one that follows the pin's level as a resistor does. The capacitance is that charge over the swing. An edge fails when the charge of the window's last 0.5 ns differs from that of the 0.5 ns before it by more than 5% of the edge's charge, as does a missing measure or a charge of the wrong sense, and ``ixems characterise`` then writes no library at that corner and prints each reason. The library gets the mean of rise and fall as ``capacitance``, and ``rise_capacitance`` and ``fall_capacitance`` as well where the two lie more than 5% of their mean apart. build/lib/CORNER/pin_capacitance.json holds each pin's figures beside the kit's, which at a corner without a kit library are those of the kit's tt library, and results/report.md lists them.
 
-Three choices come from runs. OE_N's current still moves by up to 2 uA for 2 ns after its fall at cold, and for longer at tt. With windows that closed 1.8 ns after the ramp at cold and 2.25 ns at tt, a single read of the current at the window's end stood for the steady one and put OE_N's fall at tt 14% above its rise (30.72 fF against 26.99 fF, a deck of the code of commit a193698 run by hand); the mean over the last 0.5 ns still put its fall at cold 6% above its rise (29.06 fF against 27.31 fF, ``ixems characterise`` on the code of commit 8411ee0). With the windows of 3.5 ns times the pace, every edge at cold and at tt settles well inside the 5% above, and OE_N's rise and fall lie 0.4% apart at both. Each ramp also has a point 1 ps after each of its corners: after a breakpoint ngspice steps a tenth of the smaller of its last step and the gap to the next breakpoint, so without that point the first step after the ramp's end was 5 ps, and the trapezoid of the integral across the current's jump there read a 1.00 pF capacitor 0.8% high on the rise and as much low on the fall. With it the same capacitor reads 1.000 pF on both edges.
+Three choices come from runs. OE_N's current still moves by up to 2 uA for 2 ns after its fall at cold, and for longer at tt. With windows that closed 1.8 ns after the ramp at cold and 2.25 ns at tt, a single read of the current at the window's end stood for the steady one and put OE_N's fall at tt 14% above its rise (30.72 fF against 26.99 fF, a deck of the code of commit a193698 run by ngspice alone); the mean over the last 0.5 ns still put its fall at cold 6% above its rise (29.06 fF against 27.31 fF, ``ixems characterise`` on the code of commit 8411ee0). With the windows of 3.5 ns times the pace, every edge at cold and at tt settles well inside the 5% above, and OE_N's rise and fall lie 0.4% apart at both. Each ramp also has a point 1 ps after each of its corners: after a breakpoint ngspice steps a tenth of the smaller of its last step and the gap to the next breakpoint, so without that point the first step after the ramp's end was 5 ps, and the trapezoid of the integral across the current's jump there read a 1.00 pF capacitor 0.8% high on the rise and as much low on the fall. With it the same capacitor reads 1.000 pF on both edges.
 
 The unit tests hold the method against a hand calculation: a 1.00 pF capacitor on OUT of a behavioural stand-in must read 1.00 pF within 1% on both edges, and 0.25 pF on OE_N 0.25 pF; the comparison with 1.00 pF must fail for a capacitor of 0.5 pF and of 2.0 pF; 100 kohm beside the capacitor changes nothing; a missing measure, a failed run, a current still moving and a charge of the wrong sense each fail; and rise and fall 4.9% apart write one value where 5.1% apart write all three.
 

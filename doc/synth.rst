@@ -24,7 +24,7 @@ Timing
 
 sta/gpio_loop.tcl reads the hd library at tt (25 C, 1.80 V) and the pad library, links with black boxes refused, so that an unknown cell fails the link, and times the design at a 20 ns clock with 2 ns of board delay on each side and 5 pF on each output pad. The pad library has no PAD to IN arc yet (signoff/pending, ixems:liberty:pad_in), so the board's clock on ``clock`` cannot reach the core. The core clock is therefore defined at the clock pad's IN pin, in phase with the board's, and the read-back of ``data`` is given its 2 ns at the data pad's IN pin as well as at the port. The corners are mixed: the pad library is at cold and the core library at tt, the only hd library named for this flow.
 
-sta/check_sta.py runs the script and fails on a non-zero exit, a run over 300 s, any line holding Warning or Error, a violated slack, a missing or reordered report section, or a section without the paths it must report. The OE_N to PAD section must report a path whenever the pad library holds a three_state_enable arc.
+sta/check_sta.py runs the script and fails on a non-zero exit, a run over 300 s, any line holding Warning or Error, a violated slack, a missing or reordered report section, or a section without the paths it must report. The OE_N to PAD section must report a path whenever the pad library holds an arc from OE_N (three_state_enable or three_state_disable), and none otherwise.
 
 Our three_state_disable arc is written with zero scalar transitions, as the kit writes it, since a released driver gives PAD no edge of its own (Liberty characterisation of the pads, The disable arc). A library without them makes OpenSTA report each missing table with its message 1210, and the check fails on that warning as on any other.
 

@@ -43,7 +43,7 @@ def timing_groups(pad_lib):
     return groups
 
 
-def judge(log, status, enable_arc):
+def judge(log, status, oe_arc):
     """Every failure of an OpenSTA log, as text; an empty list passes."""
     failures = []
     if status is None:
@@ -66,9 +66,9 @@ def judge(log, status, enable_arc):
     for name, paths in SECTIONS:
         body = bodies[name]
         if paths is None:
-            paths = 1 if enable_arc else 0
-            if not enable_arc and "No paths found." not in body:
-                failures.append(f"{name}: the pad library has no three_state_enable arc, yet a path was reported")
+            paths = 1 if oe_arc else 0
+            if not oe_arc and "No paths found." not in body:
+                failures.append(f"{name}: the pad library has no arc from OE_N, yet a path was reported")
         elif "No paths found." in body:
             failures.append(f"{name}: no paths found")
         slacks = len(re.findall(r"slack \((MET|VIOLATED)\)", body))
@@ -111,8 +111,8 @@ def main():
     except ValueError as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1
-    enable_arc = any(kind == "three_state_enable" for _, kind, _ in groups)
-    failures = judge(log, status, enable_arc)
+    oe_arc = any(kind in ("three_state_enable", "three_state_disable") for _, kind, _ in groups)
+    failures = judge(log, status, oe_arc)
     for failure in failures:
         print(f"FAIL {failure}")
     slacks = ", ".join(f"{bound} {value} ns" for bound, value in re.findall(r"^worst slack (max|min) (-?[0-9.]+)$", log, re.M))

@@ -67,6 +67,12 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
     index_1 ("0.01, 0.385, 0.76, 1.13, 1.5");
     index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
   }
+  lu_table_template (delay_template_3x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.755, 1.5");
+    index_2 ("0.01, 14.46245");
+  }
   type (sky130_fd_io__top_gpiov2_dm_bus) {
     base_type : array;
     data_type : bit;
@@ -137,16 +143,19 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.03865434;
     }
     pin ("ANALOG_POL") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.02289749;
     }
     pin ("ANALOG_SEL") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.02540727;
     }
     bus (DM) {
       bus_type : sky130_fd_io__top_gpiov2_dm_bus;
@@ -157,57 +166,68 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
         direction : input;
         related_power_pin : "VCCD";
         related_ground_pin : "VSSD";
+        capacitance : 0.008062446;
       }
       pin ("DM[1]") {
         direction : input;
         related_power_pin : "VCCD";
         related_ground_pin : "VSSD";
+        capacitance : 0.007186726;
       }
       pin ("DM[0]") {
         direction : input;
         related_power_pin : "VCCD";
         related_ground_pin : "VSSD";
+        capacitance : 0.01079548;
       }
     }
     pin ("ENABLE_H") {
       direction : input;
       related_power_pin : "VDDIO";
       related_ground_pin : "VSSIO";
+      capacitance : 0.02263991;
     }
     pin ("ENABLE_INP_H") {
       direction : input;
       related_power_pin : "VDDIO";
       related_ground_pin : "VSSIO";
+      capacitance : 0.01205827;
     }
     pin ("ENABLE_VDDA_H") {
       direction : input;
       related_power_pin : "VDDA";
       related_ground_pin : "VSSA";
+      capacitance : 0.04227619;
     }
     pin ("ENABLE_VDDIO") {
       direction : input;
       related_power_pin : "VCCHIB";
       related_ground_pin : "VSSD";
+      capacitance : 0.06413464;
     }
     pin ("ENABLE_VSWITCH_H") {
       direction : input;
       related_power_pin : "VSWITCH";
       related_ground_pin : "VSSA";
+      capacitance : 0.03402523;
     }
     pin ("HLD_H_N") {
       direction : input;
       related_power_pin : "VDDIO";
       related_ground_pin : "VSSIO";
+      capacitance : 0.007632624;
     }
     pin ("HLD_OVR") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.008736831;
     }
     pin ("IB_MODE_SEL") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.005802603;
     }
     pin ("IN") {
       direction : output;
@@ -225,16 +245,20 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.008164577;
     }
     pin ("OE_N") {
       direction : input;
       related_power_pin : "VCCHIB";
       related_ground_pin : "VSSD";
+      capacitance : 0.02760428;
+      max_transition : 1.5;
     }
     pin ("OUT") {
       direction : input;
       related_power_pin : "VCCHIB";
       related_ground_pin : "VSSD";
+      capacitance : 0.04289873;
       max_transition : 1.5;
     }
     pin ("PAD") {
@@ -289,6 +313,32 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
             "0.6635401, 0.7316218, 0.8015105, 1.054017, 1.339146, 1.90689");
         }
       }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_disable;
+        timing_sense : positive_unate;
+        when : "DM[2] & DM[1] & !DM[0] & !SLOW";
+        cell_rise (delay_template_3x2) {
+          index_1 ("0.01, 0.755, 1.5");
+          index_2 ("0.01, 14.46245");
+          values ("1.480123, 1.480123", \
+            "1.604167, 1.604167", \
+            "1.633008, 1.633008");
+        }
+        cell_fall (delay_template_3x2) {
+          index_1 ("0.01, 0.755, 1.5");
+          index_2 ("0.01, 14.46245");
+          values ("1.260253, 1.260253", \
+            "1.386438, 1.386438", \
+            "1.425054, 1.425054");
+        }
+        rise_transition (scalar) {
+          values ("0");
+        }
+        fall_transition (scalar) {
+          values ("0");
+        }
+      }
     }
     pin ("PAD_A_ESD_0_H") {
       direction : inout;
@@ -309,6 +359,7 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.0184553;
     }
     pin ("TIE_HI_ESD") {
       direction : output;
@@ -326,6 +377,7 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
       direction : input;
       related_power_pin : "VCCD";
       related_ground_pin : "VSSD";
+      capacitance : 0.008415224;
     }
   }
 }

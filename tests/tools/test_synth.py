@@ -137,17 +137,17 @@ class Timing(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(timing(CASES / "gpio_loop_mapped.v", folder).returncode, 0)
             log = (pathlib.Path(folder) / "sta.log").read_text()
-        self.assertEqual(check_sta.judge(log, 0, False), [])
-        self.assertEqual(check_sta.judge(log, 1, False), ["OpenSTA exited with 1"])
-        self.assertEqual(check_sta.judge(log, None, False), ["OpenSTA did not end within 300 s"])
+        # the committed cold library holds the disable arc from OE_N, so its section reports one path
+        self.assertEqual(check_sta.judge(log, 0, True), [])
+        self.assertEqual(check_sta.judge(log, 1, True), ["OpenSTA exited with 1"])
+        self.assertEqual(check_sta.judge(log, None, True), ["OpenSTA did not end within 300 s"])
         warned = log.replace("== setup check\n", "== setup check\nWarning: There are 1 unconstrained endpoints.\n")
-        self.assertEqual(len(check_sta.judge(warned, 0, False)), 1)
+        self.assertEqual(len(check_sta.judge(warned, 0, True)), 1)
         cut = log.split("== worst hold path")[0]
-        self.assertIn("missing report sections: worst hold path", check_sta.judge(cut, 0, False)[0])
-        self.assertIn("pad OE_N to PAD: 0 paths reported, not 1", check_sta.judge(log, 0, True))
+        self.assertIn("missing report sections: worst hold path", check_sta.judge(cut, 0, True)[0])
+        self.assertIn("pad OE_N to PAD: 1 paths reported, not 0", check_sta.judge(log, 0, False))
         violated = log.replace("slack (MET)", "slack (VIOLATED)", 1)
-        self.assertTrue(any(failure.startswith("violated") for failure in check_sta.judge(violated, 0, False)))
-
+        self.assertTrue(any(failure.startswith("violated") for failure in check_sta.judge(violated, 0, True)))
 
 if __name__ == "__main__":
     unittest.main()

@@ -268,7 +268,7 @@ TEST(FlowDisable, SampleWantsThePositiveSenseAndTheDataInput)
 
 // SECOND SIMULATION
 // One point on the extraction at tt: the table's measure with PAD held by the source, against the same
-// edges with PAD held through 10 ohm, each release read by hand from the written waveform. The pull's
+// edges with PAD held through 10 ohm, each release computed here from the written waveform. The pull's
 // time constant with the pad (about 20 ps) is far below the delay, and the two edges differ by more
 // than the tolerance, so a swapped edge or sense shows.
 
@@ -318,7 +318,7 @@ TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
     }
     ASSERT_GT(time.size(), 100u);
 
-    // Each release by hand: from OE_N's 50% rise to the current's first pass through a tenth of its
+    // Each release from the waveform: from OE_N's 50% rise to the current's first pass through a tenth of its
     // value at the edge, named by the level PAD was held at
     const DisableTiming timing = disable_timing({point.slew}, 1.0);
     std::map<std::string, double> hand;
