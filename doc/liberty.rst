@@ -65,7 +65,7 @@ At tt the arc misses the kit's tables (``ixems characterise`` of a sample holdin
      - 2.005 ns
      - 2.537 ns
 
-The kit's two releases lie within 1% of each other, ours 0.29 ns apart. Both grow by about 0.27 ns from 0.01 ns to 1.5 ns, so the input side agrees and the gap lies after OE_N's input stage. A longer hold does not close it: a hand-written deck of the same edges at 0.01 ns that held the driver on for 120 ns (28.3 mA and 8.67 mA driven, against 27.9 mA and 8.14 mA after 30 ns, since the pull-up's largest segment is still turning on) gave 2.029 ns and 1.765 ns. The kit's characterisation does not say what ends its delay, and no measure of ours is fitted to its numbers. The arc stands on signoff/pending at tt with these figures (ixems:liberty:disable).
+The kit's two releases lie within 1% of each other, ours 0.29 ns apart. Both grow by about 0.27 ns from 0.01 ns to 1.5 ns, so the input side agrees and the gap lies after OE_N's input stage. A longer hold does not close it: a hand-written deck of the same edges at 0.01 ns that held the driver on for 120 ns (28.3 mA and 8.67 mA driven, against 27.9 mA and 8.14 mA after 30 ns, since the pull-up's largest segment is still turning on) gave 2.029 ns and 1.765 ns. The kit's characterisation does not say what ends its delay, and no measure of ours is fitted to its numbers. The arc stands on signoff/pending at tt with these figures (ixems:liberty:disable). CI builds it at the cold corner, where the kit ships no library, on 0.01, 0.755 and 1.5 ns by 0.01 and 14.46 pF; in the clean-clone run at 7cd1004 one pass left every centre within 2.19% and its unseen points held within 2.05% (cell_fall) and 1.87% (cell_rise). signoff's arcs check does not simulate three_state_disable tables, so those unseen points are its only check against direct runs.
 
 Side pins
 ---------
