@@ -37,7 +37,7 @@ The disable arc
 
 The three_state_disable arc from OE_N (decks/disable.sp) measures the driver letting go of PAD. A voltage source holds PAD a tenth of the swing inside the rail that the driver drives it to (0.33 V with OUT low and 2.97 V with OUT high at tt), so the driver's whole current flows into the source, and the delay runs from OE_N's rising threshold to that current falling to a tenth of its value at the edge. The load stays on PAD beside the source and changes nothing: our tables are the same at every load to the last printed digit, as the kit's are flat to within 3% from 1.1 pF to 551 pF. A resistor pull would measure the load's RC instead (1.76 ns at 15.6 pF against the kit's flat 2.32 ns, the design review, R6). Following Liberty and OpenSTA, cell_rise is the release of a low PAD (0 to Z) and cell_fall that of a high one (1 to Z), and its transition tables are written as zero scalars, as the kit writes them, since a released driver gives PAD no edge of its own (OpenSTA warns of a disable arc without them). Only cell_rise and cell_fall are measured, compared with the kit and held against unseen points.
 
-Each input transition enables the driver twice, with OUT low and then high, and releases it after each. The driver is held on for 30 ns (times the corner's pace) before a release, because the pull-down reaches its full current only 20 to 25 ns after an enable: at tt and 0.01 ns a probe deck of this arc with the wait set to 8 ns read 11.6 mA at the edge, still rising by 3.2 mA in its last nanosecond, against 27.9 mA after 30 ns. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and stayed under a tenth of its value until 0.5 ns before OUT and the source move to the next level. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (1.0 ns for a 1.5 ns input transition, and a current that stops just above a tenth fails), and hold one point of the extraction at tt against a second run through 10 ohm, whose releases the test computes from the written waveform: on the code of commit c8a9a0b the source gave 2.020 ns (0 to Z) and 1.734 ns (1 to Z), the 10 ohm pull 2.086 ns and 1.790 ns, 3.1% apart (limit 5%), while the two edges lie 15% apart, so a swapped edge shows.
+Each input transition enables the driver twice, with OUT low and then high, and releases it after each. The driver is held on for 30 ns (times the corner's pace) before a release, because the pull-down reaches its full current only 20 to 25 ns after an enable: at tt and 0.01 ns a probe deck of this arc with the wait set to 8 ns read 11.6 mA at the edge, still rising by 3.2 mA in its last nanosecond, against 27.9 mA after 30 ns. The settle share that the record and the report give for this arc is the largest release delay over the wait from the release edge to the read of the released current, since PAD itself does not move. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and stayed under a tenth of its value until 0.5 ns before OUT and the source move to the next level. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (1.0 ns for a 1.5 ns input transition, and a current that stops just above a tenth fails), and hold one point of the extraction at tt against a second run through 10 ohm, whose releases the test computes from the written waveform: on the code of commit c8a9a0b the source gave 2.020 ns (0 to Z) and 1.734 ns (1 to Z), the 10 ohm pull 2.086 ns and 1.790 ns, 3.1% apart (limit 5%), while the two edges lie 15% apart, so a swapped edge shows.
 
 At tt the arc misses the kit's tables (``ixems characterise`` of a sample holding only this arc, 0.01, 0.755 and 1.5 ns by 0.01 and 14.46 pF, on the code of commit c8a9a0b, where one pass left every centre within 0.96%). Its kit medians at the 35 kit points inside our table are 11.7% for cell_rise (largest 13.1%) and 21.7% for cell_fall (largest 24.2%), limit 10%, so the builder leaves it out. Our releases come early at every point:
 

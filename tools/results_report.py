@@ -51,7 +51,8 @@ for arc in arcs:
     lines.append(f"| {arc['cell']} | {corner_names(arc['corner'])} | {arc['arc']} | {slews} | {loads} | {arc['passes']} |"
                  f" {arc['worst_centre_pct']:.2f}% | {arc['pace']:g} | {arc['settle_share']:.2f} |")
 lines += ["", "The settle share is the largest part of an edge's wait that the output took to come within 2% of its"
-          " rail; each point also checks its output at each edge and at its end.", ""]
+          " rail; each point also checks its output at each edge and at its end. A disable arc's output does not"
+          " move, so its share is the largest release delay over the wait before the released current is read.", ""]
 lines += ["## Side pins", "", "| cell | corner | arc | pin | held at | other level at (ns, pF) | other against held |",
           "| --- | --- | --- | --- | --- | --- | --- |"]
 for arc in arcs:

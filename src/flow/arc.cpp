@@ -543,6 +543,8 @@ DisableTiming disable_timing(const std::vector<double>& slews, double pace)
     return timing;
 }
 
+double release_wait(double slew, double pace) { return slew / 0.6 + pace * kRelease - kRestBefore; }
+
 deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
                         const std::string& deck_name, const ArcDeckInput& input, double pull_ohm)
 {
@@ -623,8 +625,8 @@ deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const st
                 block << "meas tran " << delay << " trig v(" << in << ") val=" << spice_number(t.in_mid_rise)
                       << " td=" << spice_seconds(ev.disable) << " rise=1 targ i(vhold) val=$&" << share
                       << " td=" << spice_seconds(ev.disable) << " cross=1\n";
-                block << "meas tran " << rest << " find i(vhold) at=" << spice_seconds(ev.change - kRestBefore)
-                      << "\n";
+                block << "meas tran " << rest << " find i(vhold) at="
+                      << spice_seconds(ev.disable + release_wait(points[i].slew, input.pace)) << "\n";
                 for (const std::string& name : {early, drive, delay, rest})
                     expects.push_back(name);
             }

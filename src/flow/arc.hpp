@@ -150,6 +150,7 @@ struct DisableTiming {
     std::vector<std::array<DisableEvents, 2>> events;
 };
 DisableTiming disable_timing(const std::vector<double>& slews, double pace);
+double release_wait(double slew, double pace);   // ns from a release edge to the read of the released current
 
 // pull_ohm 0 holds PAD by the source itself; a pull puts that resistance between them, for a second
 // run of the same edges

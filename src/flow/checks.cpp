@@ -282,8 +282,8 @@ int run_checks(const Options& options, std::ostream& out)
             const liberty::Group& library = *found.library;
             // Only the classes that the arc's decks measure: a disable arc's transitions are the written zeros
             liberty::Arc ours = *found.arc;
+            const auto classes = table_classes(entry.arc);
             for (auto table = ours.tables.begin(); table != ours.tables.end();) {
-                const auto classes = table_classes(entry.arc);
                 if (std::find(classes.begin(), classes.end(), table->first) == classes.end())
                     table = ours.tables.erase(table);
                 else

@@ -143,6 +143,12 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                     slow += (slow.empty() ? "" : "; ") + std::string(quantity) + " took " +
                             std::to_string(found->second * 1e9) + " ns of a wait of " + std::to_string(spacing) + " ns";
             }
+            // A release has no output edge to settle; its share is that of the wait before the released
+            // current is read
+            if (is_disable(arc))
+                for (const char* table_class : {"cell_rise", "cell_fall"})
+                    reading.settle_share = std::max(
+                        reading.settle_share, point.at(table_class) / release_wait(group[i].slew, input.pace));
             if (!slow.empty()) {
                 reading.failures.push_back(where.str() + "the output did not settle within its wait: " + slow);
                 continue;

@@ -26,6 +26,16 @@ const liberty::Group& find_cell(const liberty::Group& library, const std::string
     throw InputError(path + ": the kit's Liberty holds no cell " + name);
 }
 
+// The kit's pin data of a cell, by pin name
+std::map<std::string, liberty::PinInfo> pins_of(const liberty::Group& library, const std::string& cell,
+                                                const std::string& path)
+{
+    std::map<std::string, liberty::PinInfo> pins;
+    for (const auto& pin : liberty::read_pins(find_cell(library, cell, path)))
+        pins[pin.name] = pin;
+    return pins;
+}
+
 }  // namespace
 
 // FILES
@@ -157,8 +167,7 @@ Setup prepare(const Options& options, std::ostream& out)
         const liberty::Group library = liberty::parse_file(kit_path);
         setup.kit_paths[cell.name] = kit_path;
         setup.conventions[cell.name] = liberty::read_conventions(library);
-        for (const auto& pin : liberty::read_pins(find_cell(library, cell.name, kit_path)))
-            setup.kit_pins[cell.name][pin.name] = pin;
+        setup.kit_pins[cell.name] = pins_of(library, cell.name, kit_path);
     }
 
     // STATES
@@ -177,11 +186,7 @@ std::map<std::string, liberty::PinInfo> kit_pins_at(const Setup& setup, const st
     if (twin == setup.kit_twin)
         return setup.kit_pins.at(cell);
     const std::string kit_path = setup.cells.kit_liberty(cell, twin);
-    const liberty::Group library = liberty::parse_file(kit_path);
-    std::map<std::string, liberty::PinInfo> pins;
-    for (const auto& pin : liberty::read_pins(find_cell(library, cell, kit_path)))
-        pins[pin.name] = pin;
-    return pins;
+    return pins_of(liberty::parse_file(kit_path), cell, kit_path);
 }
 
 CellContext context_for(const Setup& setup, const Options&, const std::string& cell_name,

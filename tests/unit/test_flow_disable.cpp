@@ -143,6 +143,12 @@ TEST(FlowDisable, DeckHoldsPadInsideEachDrivenRailAndReleasesIt)
         << text;
     EXPECT_TRUE(has(text, "meas tran p0_drive_early_rise find i(vhold) at=" +
                               seconds(timing.walk.first_edge[0] - 1.0) + "\n"));
+    // the released current is read before OUT and the holder move to the next level
+    EXPECT_TRUE(has(text, "meas tran p0_rest_rise find i(vhold) at=" +
+                              seconds(timing.walk.first_edge[0] + release_wait(0.76, 1.0)) + "\n"))
+        << text;
+    EXPECT_LT(timing.walk.first_edge[0] + release_wait(0.76, 1.0), timing.events[0][0].change);
+    EXPECT_GT(release_wait(0.76, 1.5), release_wait(0.76, 1.0));
 
     // The holder sits a tenth of the swing above ground for the first release and below VDDIO for the
     // second, and OUT with it; both move only while the driver is off
@@ -228,6 +234,8 @@ TEST(FlowDisable, ReleaseOfAKnownFallIsMeasured)
     const auto& point = run.reading.values.begin()->second;
     EXPECT_NEAR(point.at("cell_rise"), 1.0, 0.005);
     EXPECT_NEAR(point.at("cell_fall"), 1.0, 0.005);
+    // the share of the wait before the released current is read
+    EXPECT_NEAR(run.reading.settle_share, 1.0 / release_wait(1.5, 1.0), 0.005);
 }
 
 TEST(FlowDisable, CurrentJustUnderATenthIsReleasedAndJustOverIsNot)
