@@ -9,7 +9,7 @@ VENV_IBIS := $(BUILD)/venv-ibis
 CCACHE := $(shell command -v ccache 2> /dev/null)
 CONFIGURE := cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 
-.PHONY: all ixems ixems-only extract characterise check plan kit-point venv-ibis ibis playback synth synth-map synth-sta clean
+.PHONY: all ixems ixems-only extract characterise check plan kit-point venv-ibis ibis playback icem icem-networks synth synth-map synth-sta clean
 
 all: ixems
 
@@ -59,6 +59,15 @@ playback: ixems-only
 # make check or make characterise wrote (the command of the doubled-length fault)
 kit-point: ixems-only
 	$(IXEMS) kit-point --sample cells/sample_ci.toml $(if $(CORNER),--corner $(CORNER))
+
+# The ICEM supply-network model: the generated networks fitted back, and each supply pair of
+# cells/sample_icem.toml fitted, written and swept again from its file, into build/icem
+icem: extract
+	$(IXEMS) icem --sample cells/sample_icem.toml
+
+# The generated networks' files in tests/cases/icem, written again from the sample's values
+icem-networks: ixems-only
+	$(IXEMS) icem-networks --sample cells/sample_icem.toml
 
 plan: ixems-only
 	$(IXEMS) plan --sample cells/sample_ci.toml

@@ -8,6 +8,7 @@
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
 #include "flow/ibis.hpp"
+#include "flow/icem.hpp"
 #include "flow/kit_point.hpp"
 #include "flow/playback.hpp"
 #include "ibis/reader.hpp"
@@ -18,7 +19,7 @@ namespace {
 
 int usage(const po::options_description& options)
 {
-    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check|kit-point|ibis|playback [options]\n"
+    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check|kit-point|ibis|playback|icem|icem-networks [options]\n"
                  "       ixems ibis-read FILE.ibs\n"
               << options;
     return 2;
@@ -129,6 +130,12 @@ int main(int argc, char** argv)
                 return ixems::flow::run_ibis_corner(options, std::cout);
             return ixems::flow::build_ibis(options, std::cout);
         }
+        if (command == "icem") {
+            options.pool.run_root = options.build + "/run/icem";
+            return ixems::flow::build_icem(options, std::cout);
+        }
+        if (command == "icem-networks")
+            return ixems::flow::write_networks(options, std::cout);
         return usage(described);
     } catch (const po::error& error) {
         std::cerr << "ixems: " << error.what() << "\n";

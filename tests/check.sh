@@ -7,6 +7,8 @@ IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
 # The IBIS model and the extrapolated -55 C file, each written from its own columns
 IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
+# The ICEM supply-network fit: the generated networks and the GPIO supply pair at tt
+ICEM_SAMPLE=cells/sample_icem.toml
 # A corner's plan holds its input pin capacitance deck, which runs alone after its arcs (the note CI budget)
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-13}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
@@ -111,6 +113,14 @@ ibis_start=$(date +%s)
     echo "IBIS models and playback ended at $(date -u +%H:%M:%S) UTC"
 ) > "$BUILD/ibis.out" 2>&1 ) 2> "$BUILD/ibis.time" &
 ibis_pid=$!
+
+# ICEM, BESIDE THE CHARACTERISATION AND SIGNOFF
+stage "ICEM supply-network fit of $ICEM_SAMPLE, started in the background"
+icem_start=$(date +%s)
+( TIMEFORMAT='ICEM: %R s wall, %U s user and %S s system CPU'; time (
+    nice -n 10 "$IXEMS" icem --sample "$ICEM_SAMPLE" > "$BUILD/icem.out" 2>&1; echo "$?" > "$BUILD/icem.status"
+) ) 2> "$BUILD/icem.time" &
+icem_pid=$!
 
 # CHARACTERISE
 # Each corner is an independent stage with its own pool of workers, run side by side
@@ -220,6 +230,12 @@ for file in sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpiov2_cold; do
     "$BUILD/venv-ibis/bin/python" tests/ibis_parse.py "$BUILD/ibis/$file.ibs" --ixems "$IXEMS"
     item "second parser reads the written $file.ibs as we do" $?
 done
+
+stage "waiting for the ICEM model"
+wait "$icem_pid"
+cat "$BUILD/icem.out" "$BUILD/icem.time"
+summary "ICEM figures" "$BUILD/icem.out" icem "$(cat "$BUILD/icem.status" 2>/dev/null || echo 1)"
+elapsed "ICEM" "$icem_start"
 
 stage "waiting for signoff"
 wait "$signoff_pid"

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
+#include <cstdint>
 #include <set>
 
 #include <toml++/toml.hpp>
@@ -64,6 +66,108 @@ std::vector<double> numbers(const toml::table& table, const std::string& key, co
     return result;
 }
 
+
+// A positive number of a table, or its default where the key is absent
+double positive(const toml::table& table, const std::string& key, double fallback, const std::string& path,
+                const std::string& entry)
+{
+    if (!table.contains(key))
+        return fallback;
+    auto value = table[key].value<double>();
+    if (!value || !(*value > 0) || !std::isfinite(*value))
+        throw InputError(at_line(path, line_of(*table.get(key))) + entry + " needs a positive number '" + key + "'");
+    return *value;
+}
+
+int per_decade_of(const toml::table& table, const std::string& path, const std::string& entry)
+{
+    if (!table.contains("per_decade"))
+        return 20;
+    auto value = table["per_decade"].value<int64_t>();
+    if (!value || *value < 5 || *value > 1000)
+        throw InputError(at_line(path, line_of(*table.get("per_decade"))) + entry +
+                         " needs a whole number 'per_decade' from 5 to 1000");
+    return static_cast<int>(*value);
+}
+
+void read_icem(const toml::table& root, const std::string& path, Sample& sample)
+{
+    static const toml::array none;
+    const toml::array* entries = root["icem"].as_array();
+    static const std::set<std::string> icem_keys = {"cell", "data", "pad", "corners", "pairs", "states",
+                                                    "f_start_hz", "f_stop_hz", "per_decade"};
+    for (const auto& node : entries ? *entries : none) {
+        const toml::table* table = node.as_table();
+        if (!table)
+            throw InputError(at_line(path, line_of(node)) + "[[icem]] must be a table");
+        known_keys(*table, icem_keys, path);
+        SampleIcem entry;
+        entry.line = line_of(*table);
+        entry.cell = text(*table, "cell", path);
+        entry.data = text(*table, "data", path);
+        entry.pad = text(*table, "pad", path);
+        entry.corners = names(*table, "corners", path);
+        for (const std::string& pair : names(*table, "pairs", path)) {
+            const auto slash = pair.find('/');
+            if (slash == std::string::npos || slash == 0 || slash + 1 == pair.size() ||
+                pair.find('/', slash + 1) != std::string::npos)
+                throw InputError(at_line(path, entry.line) + "[[icem]] pair '" + pair +
+                                 "' is not SUPPLY/RETURN, such as VDDIO/VSSIO");
+            entry.pairs.emplace_back(pair.substr(0, slash), pair.substr(slash + 1));
+        }
+        const toml::array* states = (*table)["states"].as_array();
+        if (!states || states->empty())
+            throw InputError(at_line(path, entry.line) + "[[icem]] needs a non-empty list 'states'");
+        for (const auto& item : *states) {
+            const toml::table* state = item.as_table();
+            if (!state)
+                throw InputError(at_line(path, line_of(item)) + "each of 'states' is a table of name, mode and data_level");
+            known_keys(*state, {"name", "mode", "data_level"}, path);
+            IcemState read;
+            read.name = text(*state, "name", path);
+            read.mode = text(*state, "mode", path);
+            auto level = (*state)["data_level"].value<int64_t>();
+            if (!level || (*level != 0 && *level != 1))
+                throw InputError(at_line(path, line_of(item)) + "state " + read.name + " needs a 'data_level' of 0 or 1");
+            read.data_level = static_cast<int>(*level);
+            entry.states.push_back(read);
+        }
+        entry.f_start = positive(*table, "f_start_hz", entry.f_start, path, "[[icem]]");
+        entry.f_stop = positive(*table, "f_stop_hz", entry.f_stop, path, "[[icem]]");
+        if (!(entry.f_stop > 10 * entry.f_start))
+            throw InputError(at_line(path, entry.line) + "[[icem]] sweeps less than a decade: f_stop_hz must exceed 10 f_start_hz");
+        entry.per_decade = per_decade_of(*table, path, "[[icem]]");
+        sample.icem.push_back(entry);
+    }
+
+    const toml::array* networks = root["network"].as_array();
+    static const std::set<std::string> network_keys = {"name", "file", "r_ohm", "l_nh", "c_pf", "per_decade"};
+    for (const auto& node : networks ? *networks : none) {
+        const toml::table* table = node.as_table();
+        if (!table)
+            throw InputError(at_line(path, line_of(node)) + "[[network]] must be a table");
+        known_keys(*table, network_keys, path);
+        SampleNetwork network;
+        network.line = line_of(*table);
+        network.name = text(*table, "name", path);
+        network.file = text(*table, "file", path);
+        for (char c : network.name)
+            if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+                throw InputError(at_line(path, network.line) + "network name '" + network.name +
+                                 "' holds a character other than a letter, digit or underscore");
+        for (const SampleNetwork& other : sample.networks)
+            if (other.name == network.name)
+                throw InputError(at_line(path, network.line) + "network " + network.name + " is named twice");
+        network.r = positive(*table, "r_ohm", 0, path, "[[network]]");
+        network.l = positive(*table, "l_nh", 0, path, "[[network]]") * 1e-9;
+        network.c = positive(*table, "c_pf", 0, path, "[[network]]") * 1e-12;
+        if (network.r == 0 || network.l == 0 || network.c == 0)
+            throw InputError(at_line(path, network.line) + "[[network]] " + network.name + " needs r_ohm, l_nh and c_pf");
+        network.per_decade = per_decade_of(*table, path, "[[network]]");
+        sample.networks.push_back(network);
+    }
+}
+
 }  // namespace
 
 std::map<std::string, int> when_levels(const std::string& when)
@@ -113,12 +217,13 @@ Sample read_sample(const std::string& path)
     Sample sample;
     sample.path = path;
     for (const auto& [key, node] : root) {
-        if (key.str() != "arc" && key.str() != "logic" && key.str() != "ibis" && key.str() != "kit_point")
+        if (key.str() != "arc" && key.str() != "logic" && key.str() != "ibis" && key.str() != "kit_point" &&
+            key.str() != "icem" && key.str() != "network")
             throw InputError(at_line(path, line_of(node)) + "unknown key '" + std::string(key.str()) + "'");
     }
     const toml::array* arcs = root["arc"].as_array();
-    if ((!arcs || arcs->empty()) && !root["ibis"].as_array())
-        throw InputError(at_line(path, 0) + "no [[arc]] or [[ibis]] entry");
+    if ((!arcs || arcs->empty()) && !root["ibis"].as_array() && !root["icem"].as_array() && !root["network"].as_array())
+        throw InputError(at_line(path, 0) + "no [[arc]], [[ibis]], [[icem]] or [[network]] entry");
 
     static const std::set<std::string> known = {"cell", "name", "mode", "input", "output", "timing_type",
                                                 "timing_sense", "when", "corners", "slews", "loads",
@@ -271,6 +376,7 @@ Sample read_sample(const std::string& path)
             sample.ibis.push_back(entry);
         }
     }
+    read_icem(root, path, sample);
     return sample;
 }
 

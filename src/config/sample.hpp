@@ -2,6 +2,7 @@
 
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 
@@ -72,12 +73,41 @@ struct SampleKitPoint {
     long line;
 };
 
+// ICEM SUPPLY NETWORKS
+// One driver state of a cell, in which each supply pair is swept
+struct IcemState {
+    std::string name, mode;
+    int data_level = 0;                     // the data input's level, which the mode leaves moving
+};
+
+// The supply pairs of a cell, each swept through its package leads with every other supply on its own
+// lead, at each corner and driver state
+struct SampleIcem {
+    std::string cell, data, pad;
+    std::vector<std::string> corners;
+    std::vector<std::pair<std::string, std::string>> pairs;   // supply pin and its return
+    std::vector<IcemState> states;
+    double f_start = 1e6, f_stop = 2e10;   // Hz
+    int per_decade = 20;
+    long line;
+};
+
+// A series R, L and C that IXEMS writes as a subcircuit of two pins, to be fitted back
+struct SampleNetwork {
+    std::string name, file;                 // the file that ixems icem-networks writes
+    double r = 0, l = 0, c = 0;             // ohm, H, F
+    int per_decade = 20;                    // swept three decades either side of its resonance
+    long line;
+};
+
 struct Sample {
     std::string path;
     std::vector<SampleKitPoint> kit_points;
     std::vector<SampleArc> arcs;
     std::vector<SampleLogic> logic;
     std::vector<SampleIbis> ibis;
+    std::vector<SampleIcem> icem;
+    std::vector<SampleNetwork> networks;
 };
 
 Sample read_sample(const std::string& path);

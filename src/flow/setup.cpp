@@ -121,6 +121,14 @@ Setup prepare(const Options& options, std::ostream& out)
             setup.corners.corner(corner);
         needed.insert(logic.cell);
     }
+    for (const auto& entry : setup.sample.icem) {
+        const config::Cell& cell = setup.cells.cell(entry.cell);
+        for (const auto& corner : entry.corners)
+            setup.corners.corner(corner);
+        for (const auto& state : entry.states)
+            cell.levels(state.mode);
+        needed.insert(entry.cell);
+    }
     for (const auto& model : setup.sample.ibis) {
         setup.cells.cell(model.cell);
         for (const auto& corner : {model.typ, model.min, model.max})

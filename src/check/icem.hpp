@@ -1,0 +1,27 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "check/figure.hpp"
+#include "icem/rlc_fit.hpp"
+
+namespace ixems::check {
+
+constexpr double kNetworkLimitPct = 5.0;   // R, L and C of a generated network
+constexpr double kSupplyLimitPct = 10.0;   // the written model's Z against the transistor sweep, at every point
+
+// R, L and C of a generated network against its known values, in % of each; a fit that failed is one
+// failing figure with its reason
+std::vector<Figure> network_figures(const std::string& label, double r, double l, double c, const icem::RlcFit& fit);
+
+// The worst complex and magnitude errors of a model's sweep against the reference, in %, each with its
+// frequency; the phase difference there goes in the detail
+std::vector<Figure> model_figures(const std::string& label, const icem::Comparison& comparison);
+
+// The row of the pending list that names a left-out model: a row whose key starts with key_prefix and
+// whose text holds the model's name; empty when there is none. A pending file that cannot be read throws.
+std::string pending_row_naming(const std::string& pending_path, const std::string& key_prefix,
+                               const std::string& model);
+
+}  // namespace ixems::check

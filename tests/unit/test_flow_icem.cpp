@@ -1,0 +1,221 @@
+#include <gtest/gtest.h>
+
+#include "simulate.hpp"
+#include "support.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <string>
+
+#include "check/icem.hpp"
+#include "config/sample.hpp"
+#include "deck/template.hpp"
+#include "engine/results.hpp"
+#include "flow/icem.hpp"
+#include "icem/network.hpp"
+#include "icem/rlc_fit.hpp"
+
+using namespace ixems;
+using namespace ixems::test;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kTemplate = deck::read_template(kSource + "/decks/supply_ac.sp");
+
+std::string sample_with(const fs::path& folder, const std::string& body)
+{
+    const fs::path path = folder / "sample.toml";
+    std::ofstream(path) << body;
+    return path.string();
+}
+
+const char* kIcemEntry = R"([[icem]]
+cell = "pad_cell"
+data = "OUT"
+pad = "PAD"
+corners = ["tt"]
+pairs = ["VDDIO/VSSIO"]
+states = [{ name = "off", mode = "tri_state", data_level = 0 }]
+)";
+
+std::map<std::string, double> sweep_values(const icem::ZSweep& sweep)
+{
+    std::map<std::string, double> values{{"points", static_cast<double>(sweep.size())}};
+    for (std::size_t k = 0; k < sweep.size(); ++k) {
+        values["f_" + std::to_string(k)] = sweep[k].f;
+        values["zre_" + std::to_string(k)] = sweep[k].z.real();
+        values["zim_" + std::to_string(k)] = sweep[k].z.imag();
+    }
+    return values;
+}
+
+}  // namespace
+
+// SAMPLE ENTRIES
+
+TEST(FlowIcemSample, EntriesAreRead)
+{
+    const config::Sample sample = config::read_sample(kSource + "/cells/sample_icem.toml");
+    ASSERT_EQ(sample.icem.size(), 1u);
+    EXPECT_EQ(sample.icem[0].pairs.at(0), std::make_pair(std::string("VDDIO"), std::string("VSSIO")));
+    EXPECT_EQ(sample.icem[0].states.at(1).data_level, 1);
+    ASSERT_EQ(sample.networks.size(), 4u);
+    EXPECT_DOUBLE_EQ(sample.networks[0].c, 10e-9);
+    EXPECT_DOUBLE_EQ(sample.networks[2].l, 0.2e-9);
+}
+
+TEST(FlowIcemSample, BadEntriesFailWithTheirReason)
+{
+    const fs::path folder = fresh_folder("icem_sample");
+    std::string entry = kIcemEntry;
+    auto fails = [&](const std::string& body, const std::string& part) {
+        const std::string message = error_of([&] { config::read_sample(sample_with(folder, body)); });
+        EXPECT_TRUE(has(message, part)) << message;
+    };
+    std::string bad_pair = entry;
+    bad_pair.replace(bad_pair.find("VDDIO/VSSIO"), 11, "VDDIO");
+    fails(bad_pair, "is not SUPPLY/RETURN");
+    std::string no_states = entry.substr(0, entry.find("states"));
+    fails(no_states, "'states'");
+    fails(entry + "per_decade = 4\n", "'per_decade' from 5 to 1000");
+    fails(entry + "f_start_hz = 1e9\nf_stop_hz = 5e9\n", "less than a decade");
+    std::string bad_level = entry;
+    bad_level.replace(bad_level.find("data_level = 0"), 14, "data_level = 2");
+    fails(bad_level, "'data_level' of 0 or 1");
+    fails("[[network]]\nname = \"n1\"\nfile = \"n1.sp\"\nr_ohm = 1\nl_nh = 1\n", "needs r_ohm, l_nh and c_pf");
+    fails("[[network]]\nname = \"n 1\"\nfile = \"n1.sp\"\nr_ohm = 1\nl_nh = 1\nc_pf = 1\n", "other than a letter");
+    fails("[[network]]\nname = \"n1\"\nfile = \"n1.sp\"\nr_ohm = -1\nl_nh = 1\nc_pf = 1\n", "positive number 'r_ohm'");
+}
+
+// SWEEP SPAN AND RESULT
+
+TEST(FlowIcemSweep, PointCountFollowsNgspice)
+{
+    // 1 MHz to 20 GHz at 20 a decade: 86.02 steps, so 87 points
+    EXPECT_EQ(icem::point_count({1e6, 2e10, 20}), 87u);
+    // Six whole decades keep their last point
+    EXPECT_EQ(icem::point_count(icem::span_around(1e-9, 10e-9, 20)), 121u);
+    EXPECT_TRUE(has(error_of([] { icem::point_count({1e6, 1e6, 20}); }), "f_start < f_stop"));
+}
+
+TEST(FlowIcemSweep, ResultWithAnotherPointCountFails)
+{
+    const icem::SweepSpan span{1e6, 1e8, 5};   // 11 points
+    icem::ZSweep sweep;
+    for (int k = 0; k < 11; ++k) {
+        const double f = 1e6 * std::pow(10.0, k / 5.0);
+        sweep.push_back({f, icem::series_rlc(0.1, 1e-9, 10e-9, f)});
+    }
+    auto values = sweep_values(sweep);
+    EXPECT_EQ(flow::read_ac(span, values).size(), 11u);
+    values["points"] = 10;
+    EXPECT_TRUE(has(error_of([&] { flow::read_ac(span, values); }), "10 points where 11 were planned"));
+    values.erase("points");
+    EXPECT_TRUE(has(error_of([&] { flow::read_ac(span, values); }), "lacks its point count"));
+}
+
+TEST(FlowIcemSweep, GarbledLineOfTheDeckFailsWithIt)
+{
+    const std::string output = "f_0 = 1E+06\nzre_0 = 49.5707\nzim_0 = -4792x7\npoints = 1\n";
+    const engine::Parsed parsed = engine::parse_results(output, {"points", "f_0", "zre_0", "zim_0"});
+    ASSERT_EQ(parsed.problems.size(), 1u);
+    EXPECT_TRUE(has(parsed.problems[0], "zim_0 has a value that does not parse: '-4792x7'")) << parsed.problems[0];
+}
+
+// GENERATED NETWORK FILES
+
+TEST(FlowIcemNetworks, CommittedFilesAreWhatTheGeneratorWrites)
+{
+    const config::Sample sample = config::read_sample(kSource + "/cells/sample_icem.toml");
+    for (const auto& network : sample.networks)
+        EXPECT_EQ(read_text(kSource + "/" + network.file),
+                  icem::network_file_text(network.name, network.r, network.l, network.c))
+            << network.file << ": run ixems icem-networks --sample cells/sample_icem.toml";
+}
+
+// One generated network swept by ngspice through the supply deck, fitted back, and its written model
+// swept again: the model of a series R, L and C is the network itself
+TEST(FlowIcemNetworks, SweptNetworkIsRecoveredAndItsModelMatches)
+{
+    const fs::path folder = fresh_folder("icem_network");
+    const double r = 1.0, l = 5e-9, c = 100e-12;
+    std::ofstream(folder / "net.sp") << icem::network_file_text("net", r, l, c);
+    const icem::SweepSpan span = icem::span_around(l, c, 20);
+    const deck::Deck deck = flow::subckt_ac_deck(kTemplate, (folder / "net.sp").string(), "net", span, "net");
+    const PointRun run = simulate(folder, deck.text, deck.expects);
+    ASSERT_TRUE(run.parsed.problems.empty()) << run.parsed.problems.front() << "\n" << run.log;
+    const icem::ZSweep sweep = flow::read_ac(span, run.parsed.values);
+    const icem::RlcFit fit = icem::fit_rlc(sweep);
+    ASSERT_EQ(fit.problem, "");
+    EXPECT_NEAR(fit.r, r, 0.05 * r);
+    EXPECT_NEAR(fit.l, l, 0.05 * l);
+    EXPECT_NEAR(fit.c, c, 0.05 * c);
+
+    // The impedance at the lowest point, by hand: 1 / (2 pi f C) with f = f0 / 1000
+    const double f0 = 1 / (2 * M_PI * std::sqrt(5e-9 * 100e-12));   // 225.08 MHz
+    EXPECT_NEAR(sweep.front().f, f0 / 1000, 1.0);
+    EXPECT_NEAR(-sweep.front().z.imag(), 1 / (2 * M_PI * 225079 * 100e-12), 0.01 * 7071);
+
+    std::ofstream(folder / "model.sp") << icem::series_rlc_subckt("model", "vdd", "vss", fit.r, fit.l, fit.c, "model");
+    const deck::Deck again = flow::subckt_ac_deck(kTemplate, (folder / "model.sp").string(), "model", span, "model");
+    const PointRun model = simulate(folder, again.text, again.expects);
+    ASSERT_TRUE(model.parsed.problems.empty()) << model.log;
+    const icem::Comparison comparison = icem::compare(sweep, flow::read_ac(span, model.parsed.values));
+    EXPECT_LT(comparison.points.at(comparison.worst_complex).complex_error, 0.01);
+}
+
+// FIGURES
+
+TEST(FlowIcemFigures, NetworkJustPastFivePercentFails)
+{
+    icem::RlcFit fit;
+    fit.r = 1.0499;
+    fit.l = 0.9501e-9;
+    fit.c = 1.0501e-12;
+    const auto figures = check::network_figures("n", 1.0, 1e-9, 1e-12, fit);
+    ASSERT_EQ(figures.size(), 3u);
+    EXPECT_TRUE(figures[0].pass);
+    EXPECT_TRUE(figures[1].pass);
+    EXPECT_FALSE(figures[2].pass);
+    EXPECT_NEAR(figures[2].value, 5.01, 1e-9);
+
+    icem::RlcFit failed;
+    failed.problem = "inductive band: 0 points above +80 degrees, 5 needed";
+    const auto one = check::network_figures("n", 1.0, 1e-9, 1e-12, failed);
+    ASSERT_EQ(one.size(), 1u);
+    EXPECT_FALSE(one[0].pass);
+    EXPECT_TRUE(has(one[0].detail, "inductive band"));
+}
+
+TEST(FlowIcemFigures, ModelJustPastTenPercentFails)
+{
+    icem::Comparison comparison;
+    comparison.points = {{1e6, 0.0999, -0.0999, 1.0}, {1e9, 0.1001, 0.05, -3.0}};
+    comparison.worst_complex = 1;
+    comparison.worst_magnitude = 0;
+    comparison.worst_phase = 1;
+    const auto figures = check::model_figures("pair", comparison);
+    ASSERT_EQ(figures.size(), 2u);
+    EXPECT_FALSE(figures[0].pass);
+    EXPECT_NEAR(figures[0].value, 10.01, 1e-9);
+    EXPECT_TRUE(figures[1].pass);
+    EXPECT_NEAR(figures[1].value, -9.99, 1e-9);
+    EXPECT_TRUE(has(figures[1].detail, "-3 degrees"));
+    EXPECT_TRUE(has(error_of([] { check::model_figures("pair", {}); }), "no point"));
+}
+
+TEST(FlowIcemFigures, LeftOutModelMustBeNamedOnThePendingList)
+{
+    const fs::path folder = fresh_folder("icem_pending");
+    std::ofstream(folder / "pending") << "ixems:icem:fit_gpio   missed: cell_tt_vddio_vssio_off 55% at 2.5 GHz\n"
+                                         "ixems:liberty:enable  not in CI: cell_tt_vddio_vssio_on\n";
+    const std::string pending = (folder / "pending").string();
+    EXPECT_EQ(check::pending_row_naming(pending, "ixems:icem:", "cell_tt_vddio_vssio_off"), "ixems:icem:fit_gpio");
+    // Named only by a row of another part
+    EXPECT_EQ(check::pending_row_naming(pending, "ixems:icem:", "cell_tt_vddio_vssio_on"), "");
+    EXPECT_TRUE(has(error_of([&] { check::pending_row_naming((folder / "none").string(), "ixems:icem:", "x"); }),
+                    "cannot be read"));
+}
