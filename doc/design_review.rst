@@ -49,7 +49,7 @@ First review
      - Z1 has no capacitive band and Z2 no inductive one, so one three-band fit cannot give Kz.
      - high
      - Z1 and Z2 are fitted apart, each in the form its phase allows.
-     - not built yet: waits for the ICEM fit (ixems:icem:fit_gpio).
+     - The three-band fit of src/icem/rlc_fit fails on a network without one of its bands and names it (IcemFit.SeriesRcHasNoInductiveBand, IcemFit.InductiveBandOfFourPointsFailsFivePasses, IcemFit.BothShortBandsAreNamed), which the de-embedding needs for its separate fits of Z1 and Z2; the fits of Z1 and Z2 themselves wait for the de-embedding (ixems:icem:deembedding).
    * - R8
      - Three arcs at three corners with refinement and unseen points came to 9,200 core-seconds.
      - high
