@@ -123,7 +123,10 @@ About 32 minutes are left on the critical path. Parts that signoff does not read
    * - the slow IBIS model
      - beside signoff
      - not in CI: its decks would about double the IBIS models' core-seconds (signoff/pending, ixems:ibis:slow_model)
-   * - ICEM fit and de-embedding (two pads at tt)
+   * - ICEM supply-network fit (the generated networks and the GPIO pair at tt)
+     - a process of its own at ``nice 10``, started beside the characterisation
+     - in CI from 8c9f192: 106 s of CPU (101 s user and 5 s system), 724 s of wall time behind the corners and the IBIS columns, on a machine that also built and tested other work, off the critical path; two power-up records, two AC sweeps of the extraction and six sweeps of small networks
+   * - ICEM de-embedding (two pads at tt)
      - beside signoff
      - 40 core-minutes
    * - timed paths
