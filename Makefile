@@ -9,7 +9,7 @@ VENV_IBIS := $(BUILD)/venv-ibis
 CCACHE := $(shell command -v ccache 2> /dev/null)
 CONFIGURE := cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 
-.PHONY: all ixems ixems-only extract characterise check plan kit-point venv-ibis ibis playback icem icem-networks synth synth-map synth-sta clean
+.PHONY: all ixems ixems-only extract characterise check plan kit-point venv-ibis ibis playback icem icem-generated icem-networks synth synth-map synth-sta clean
 
 all: ixems
 
@@ -60,13 +60,18 @@ playback: ixems-only
 kit-point: ixems-only
 	$(IXEMS) kit-point --sample cells/sample_ci.toml $(if $(CORNER),--corner $(CORNER))
 
-# The ICEM supply-network model: the generated networks fitted back, and each supply pair of
-# cells/sample_icem.toml fitted, written and swept again from its file, into build/icem
-icem: extract
+# The ICEM model into build/icem: the generated networks fitted back and the ideal source
+# de-embedded (make icem-generated, the command of the Z1 and Z2 fault), then the GPIO's supply pair
+# fitted, written and swept again from its file, and its bank of two pads de-embedded
+icem: extract icem-generated
 	$(IXEMS) icem --sample cells/sample_icem.toml
 
-# The generated networks' files in tests/cases/icem, written again from the sample's values
+icem-generated: ixems-only
+	$(IXEMS) icem --sample cells/sample_icem_generated.toml
+
+# The generated networks' files in tests/cases/icem, written again from the samples' values
 icem-networks: ixems-only
+	$(IXEMS) icem-networks --sample cells/sample_icem_generated.toml
 	$(IXEMS) icem-networks --sample cells/sample_icem.toml
 
 plan: ixems-only

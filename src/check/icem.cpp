@@ -48,6 +48,8 @@ std::vector<Figure> network_figures(const std::string& label, double r, double l
     for (auto [name, truth, fitted, unit] : {std::tuple<const char*, double, double, const char*>{"R", r, fit.r, "ohm"},
                                               {"L", l, fit.l, "H"},
                                               {"C", c, fit.c, "F"}}) {
+        if (truth == 0)
+            continue;   // a series R and L has no C, and a series R and C no L
         std::ostringstream detail;
         detail << fitted << " " << unit << " against " << truth << " " << unit;
         figures.push_back(within(label + "/" + name, 100.0 * (fitted - truth) / truth, kNetworkLimitPct, detail.str()));

@@ -11,8 +11,8 @@ namespace ixems::check {
 constexpr double kNetworkLimitPct = 5.0;   // R, L and C of a generated network
 constexpr double kSupplyLimitPct = 10.0;   // the written model's Z against the transistor sweep, at every point
 
-// R, L and C of a generated network against its known values, in % of each; a fit that failed is one
-// failing figure with its reason
+// R, L and C of a generated network against its known values, in % of each (an L or C given as 0 is
+// absent and has no figure); a fit that failed is one failing figure with its reason
 std::vector<Figure> network_figures(const std::string& label, double r, double l, double c, const icem::RlcFit& fit);
 
 // The worst complex and magnitude errors of a model's sweep against the reference, in %, each with its

@@ -161,10 +161,75 @@ void read_icem(const toml::table& root, const std::string& path, Sample& sample)
         network.r = positive(*table, "r_ohm", 0, path, "[[network]]");
         network.l = positive(*table, "l_nh", 0, path, "[[network]]") * 1e-9;
         network.c = positive(*table, "c_pf", 0, path, "[[network]]") * 1e-12;
-        if (network.r == 0 || network.l == 0 || network.c == 0)
-            throw InputError(at_line(path, network.line) + "[[network]] " + network.name + " needs r_ohm, l_nh and c_pf");
+        if (network.r == 0 || (network.l == 0 && network.c == 0))
+            throw InputError(at_line(path, network.line) + "[[network]] " + network.name +
+                             " needs r_ohm and l_nh, c_pf or both");
         network.per_decade = per_decade_of(*table, path, "[[network]]");
         sample.networks.push_back(network);
+    }
+
+    const toml::array* deembedding = root["deembedding"].as_array();
+    static const std::set<std::string> bank_keys = {"name", "z1", "z2", "cell", "corner", "mode", "data", "pad",
+                                                    "supply", "pads", "load_pf", "ibis_sample", "ibis_model",
+                                                    "period_ns", "periods", "bandwidth_ghz", "step_ps"};
+    static const std::set<std::string> source_keys = {"name", "z1", "z2", "source_peak_ma", "source_edge_ns",
+                                                      "source_width_ns", "period_ns", "periods", "bandwidth_ghz",
+                                                      "step_ps"};
+    for (const auto& node : deembedding ? *deembedding : none) {
+        const toml::table* table = node.as_table();
+        if (!table)
+            throw InputError(at_line(path, line_of(node)) + "[[deembedding]] must be a table");
+        SampleDeembedding entry;
+        entry.line = line_of(*table);
+        const bool bank = table->contains("cell");
+        known_keys(*table, bank ? bank_keys : source_keys, path);
+        entry.name = text(*table, "name", path);
+        entry.z1 = text(*table, "z1", path);
+        entry.z2 = text(*table, "z2", path);
+        for (const std::string& network : {entry.z1, entry.z2}) {
+            const bool found = std::any_of(sample.networks.begin(), sample.networks.end(),
+                                           [&](const SampleNetwork& n) { return n.name == network; });
+            if (!found)
+                throw InputError(at_line(path, entry.line) + "[[deembedding]] " + entry.name + " names network " +
+                                 network + ", which no [[network]] of the sample defines");
+        }
+        const std::string label = "[[deembedding]] " + entry.name;
+        if (bank) {
+            entry.cell = text(*table, "cell", path);
+            entry.corner = text(*table, "corner", path);
+            entry.mode = text(*table, "mode", path);
+            entry.data = text(*table, "data", path);
+            entry.pad = text(*table, "pad", path);
+            entry.supply = text(*table, "supply", path);
+            entry.ibis_sample = text(*table, "ibis_sample", path);
+            entry.ibis_model = text(*table, "ibis_model", path);
+            auto pads = (*table)["pads"].value<int64_t>();
+            if (!pads || *pads < 1 || *pads > 64)
+                throw InputError(at_line(path, entry.line) + label + " needs a whole number 'pads' from 1 to 64");
+            entry.pads = static_cast<int>(*pads);
+            entry.load = positive(*table, "load_pf", 0, path, label) * 1e-12;
+            if (entry.load == 0)
+                throw InputError(at_line(path, entry.line) + label + " needs 'load_pf'");
+        } else {
+            entry.source_peak = positive(*table, "source_peak_ma", 0, path, label) * 1e-3;
+            entry.source_edge = positive(*table, "source_edge_ns", 0, path, label) * 1e-9;
+            entry.source_width = positive(*table, "source_width_ns", 0, path, label) * 1e-9;
+            if (entry.source_peak == 0 || entry.source_edge == 0 || entry.source_width == 0)
+                throw InputError(at_line(path, entry.line) + label +
+                                 " needs either 'cell' for a bank or source_peak_ma, source_edge_ns and source_width_ns");
+        }
+        entry.period = positive(*table, "period_ns", 20.0, path, label) * 1e-9;
+        entry.bandwidth = positive(*table, "bandwidth_ghz", 5.0, path, label) * 1e9;
+        entry.step = positive(*table, "step_ps", 50.0, path, label) * 1e-12;
+        if (table->contains("periods")) {
+            auto periods = (*table)["periods"].value<int64_t>();
+            if (!periods || *periods < 2 || *periods > 100)
+                throw InputError(at_line(path, entry.line) + label + " needs a whole number 'periods' from 2 to 100");
+            entry.periods = static_cast<int>(*periods);
+        }
+        if (!entry.is_bank() && 2 * entry.source_edge + entry.source_width >= entry.period)
+            throw InputError(at_line(path, entry.line) + label + "'s source pulse does not fit in its period");
+        sample.deembedding.push_back(entry);
     }
 }
 
@@ -218,12 +283,13 @@ Sample read_sample(const std::string& path)
     sample.path = path;
     for (const auto& [key, node] : root) {
         if (key.str() != "arc" && key.str() != "logic" && key.str() != "ibis" && key.str() != "kit_point" &&
-            key.str() != "icem" && key.str() != "network")
+            key.str() != "icem" && key.str() != "network" && key.str() != "deembedding")
             throw InputError(at_line(path, line_of(node)) + "unknown key '" + std::string(key.str()) + "'");
     }
     const toml::array* arcs = root["arc"].as_array();
-    if ((!arcs || arcs->empty()) && !root["ibis"].as_array() && !root["icem"].as_array() && !root["network"].as_array())
-        throw InputError(at_line(path, 0) + "no [[arc]], [[ibis]], [[icem]] or [[network]] entry");
+    if ((!arcs || arcs->empty()) && !root["ibis"].as_array() && !root["icem"].as_array() && !root["network"].as_array() &&
+        !root["deembedding"].as_array())
+        throw InputError(at_line(path, 0) + "no [[arc]], [[ibis]], [[icem]], [[network]] or [[deembedding]] entry");
 
     static const std::set<std::string> known = {"cell", "name", "mode", "input", "output", "timing_type",
                                                 "timing_sense", "when", "corners", "slews", "loads",

@@ -92,12 +92,33 @@ struct SampleIcem {
     long line;
 };
 
-// A series R, L and C that IXEMS writes as a subcircuit of two pins, to be fitted back
+// A series R, L and C, or R and L, or R and C, that IXEMS writes as a subcircuit of two pins, to be
+// fitted back in its own form
 struct SampleNetwork {
     std::string name, file;                 // the file that ixems icem-networks writes
-    double r = 0, l = 0, c = 0;             // ohm, H, F
-    int per_decade = 20;                    // swept three decades either side of its resonance
+    double r = 0, l = 0, c = 0;             // ohm, H, F; 0 where the network has no L or no C
+    int per_decade = 20;                    // swept three decades either side of its characteristic frequency
     long line;
+};
+
+// A bank of pads switching through Z1, Z2 and the sense resistor, or an ideal current source in its
+// place, whose internal current is de-embedded from the external one
+struct SampleDeembedding {
+    std::string name;
+    std::string z1, z2;                     // [[network]] names: the package and board path, the on-die network
+    // A bank of pads
+    std::string cell, corner, mode, data, pad, supply;
+    int pads = 0;                           // 0 for an ideal source
+    double load = 0;                        // F on each PAD
+    std::string ibis_sample, ibis_model;    // whose V-t decks give one pad's VDDIO peak
+    // An ideal source: a trapezoid of this peak, edge and width, once a period
+    double source_peak = 0, source_edge = 0, source_width = 0;   // A, s, s
+    double period = 20e-9;                  // s
+    int periods = 3;                        // simulated after the first edge; the first is the start-up's
+    double bandwidth = 5e9;                 // Hz, of the comparison
+    double step = 50e-12;                   // s, the resampling step and the transient's largest step
+    long line;
+    bool is_bank() const { return pads > 0; }
 };
 
 struct Sample {
@@ -108,6 +129,7 @@ struct Sample {
     std::vector<SampleIbis> ibis;
     std::vector<SampleIcem> icem;
     std::vector<SampleNetwork> networks;
+    std::vector<SampleDeembedding> deembedding;
 };
 
 Sample read_sample(const std::string& path);

@@ -342,6 +342,36 @@ int run_ibis_corner(const Options& options, std::ostream& out)
     return failures == 0 ? 0 : 1;
 }
 
+std::vector<double> vt_vddio_peaks(const Options& options, const std::string& ibis_sample, const std::string& model,
+                                   const std::string& corner, engine::Cache& cache, std::ostream& out)
+{
+    Options own = options;
+    own.sample = ibis_sample;
+    const Setup setup = prepare_ibis(own, out);
+    const auto entry = std::find_if(setup.sample.ibis.begin(), setup.sample.ibis.end(),
+                                    [&](const config::SampleIbis& e) { return e.model == model; });
+    if (entry == setup.sample.ibis.end())
+        throw InputError(ibis_sample + ": no [[ibis]] entry of model " + model);
+    const IbisJob job = make_job(setup, own, *entry);
+    int c = 0;
+    while (c < 3 && job.corners[c] != corner)
+        ++c;
+    if (c == 3)
+        throw InputError("corner " + corner + " is no column of " + job.label);
+    std::vector<deck::Deck> decks;
+    for (const auto& d : job.first(read_ibis_decks(own)))
+        if (d.name == job.name(c, "vt_to_ground") || d.name == job.name(c, "vt_to_vddio"))
+            decks.push_back(d);
+    const auto runs = run_longest_first(decks, own, cache, job.label + " V-t decks at " + corner, out);
+    std::vector<double> peaks;
+    for (std::size_t k = 0; k < decks.size(); ++k) {
+        if (!runs[k].ok)
+            throw InputError(decks[k].name + " failed: " + runs[k].message);
+        peaks.push_back(runs[k].values.at("vddio_peak"));
+    }
+    return peaks;
+}
+
 int build_ibis(const Options& options, std::ostream& out)
 {
     Setup setup = prepare_ibis(options, out);

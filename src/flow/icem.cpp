@@ -14,6 +14,7 @@
 #include "config/error.hpp"
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
+#include "flow/deembed.hpp"
 #include "flow/ibis_decks.hpp"
 #include "report/svg_plot.hpp"
 
@@ -312,17 +313,21 @@ std::string report_text(const std::vector<PairJob>& jobs, const std::vector<chec
                         const std::string& sample)
 {
     std::ostringstream text;
-    text << "# ICEM supply-network fit\n\n"
-         << "Written by ixems icem --sample " << sample << ". Each supply pair is swept with 1 A of AC current at the "
-         << "board side of the supply's package lead, with the return's lead to ground and every other supply at its "
-         << "rail through its own lead, so that the return paths are those of a package. PAD is left open. The series "
-         << "R, L and C fitted from the three bands is written as a subcircuit, swept by ngspice from its file and "
-         << "compared with the transistor sweep at every point (limit 10% in complex impedance and in magnitude). A "
-         << "model that misses is left out of the written netlist and stands on signoff/pending.\n\n";
-    text << "## Generated networks\n\n| figure | error (%) | limit (%) | result | values |\n| --- | --- | --- | --- | --- |\n";
-    for (const auto& figure : network_figures)
-        text << "| " << figure.name << " | " << general(figure.value) << " | " << general(figure.limit) << " | "
-             << (figure.pass ? "PASS" : "FAIL") << " | " << figure.detail << " |\n";
+    text << "# ICEM model\n\nWritten by ixems icem --sample " << sample << ".\n";
+    if (!jobs.empty())
+        text << "\nEach supply pair is swept with 1 A of AC current at the board side of the supply's package lead, "
+             << "with the return's lead to ground and every other supply at its rail through its own lead, so that the "
+             << "return paths are those of a package. PAD is left open. The series R, L and C fitted from the three "
+             << "bands is written as a subcircuit, swept by ngspice from its file and compared with the transistor sweep "
+             << "at every point (limit 10% in complex impedance and in magnitude). A model that misses is left out of "
+             << "the written netlist and stands on signoff/pending.\n";
+    if (!network_figures.empty()) {
+        text << "\n## Networks fitted back\n\n| figure | error (%) | limit (%) | result | values |\n"
+             << "| --- | --- | --- | --- | --- |\n";
+        for (const auto& figure : network_figures)
+            text << "| " << figure.name << " | " << general(figure.value) << " | " << general(figure.limit) << " | "
+                 << (figure.pass ? "PASS" : "FAIL") << " | " << figure.detail << " |\n";
+    }
     for (const PairJob& job : jobs) {
         text << "\n## " << job.model << "\n\n";
         if (!job.problem.empty()) {
@@ -389,8 +394,8 @@ check::Figure failed_figure(const std::string& name, const std::string& detail)
 int build_icem(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
-    if (setup.sample.icem.empty() && setup.sample.networks.empty())
-        throw InputError(options.sample + ": no [[icem]] or [[network]] entry");
+    if (setup.sample.icem.empty() && setup.sample.networks.empty() && setup.sample.deembedding.empty())
+        throw InputError(options.sample + ": no [[icem]], [[network]] or [[deembedding]] entry");
     engine::Cache cache(engine::default_cache_path());
     out << "cache " << engine::default_cache_path() << "\n";
     const std::string supply_ac = deck::read_template((fs::path(options.decks) / "supply_ac.sp").string());
@@ -411,7 +416,7 @@ int build_icem(const Options& options, std::ostream& out)
                                      " what ixems icem-networks writes from " + options.sample));
             continue;
         }
-        spans.push_back(icem::span_around(network.l, network.c, network.per_decade));
+        spans.push_back(icem::span_around(network.r, network.l, network.c, network.per_decade));
         network_decks.push_back(subckt_ac_deck(supply_ac, fs::absolute(network.file).string(), network.name,
                                                spans.back(), "icem_network_" + network.name));
         swept.push_back(&network);
@@ -425,7 +430,9 @@ int build_icem(const Options& options, std::ostream& out)
             continue;
         }
         try {
-            const icem::RlcFit fit = icem::fit_rlc(read_ac(spans[k], network_runs[k].values));
+            icem::FitRules rules;
+            rules.form = icem::form_of(swept[k]->l, swept[k]->c);
+            const icem::RlcFit fit = icem::fit_rlc(read_ac(spans[k], network_runs[k].values), rules);
             const auto each = check::network_figures(label, swept[k]->r, swept[k]->l, swept[k]->c, fit);
             network_figures.insert(network_figures.end(), each.begin(), each.end());
         } catch (const InputError& error) {
@@ -574,6 +581,11 @@ int build_icem(const Options& options, std::ostream& out)
         figures.push_back(listed);
     }
 
+    // INTERNAL CURRENT DE-EMBEDDED
+    DeembedOutput deembedded;
+    run_deembedding(setup, options, cache, supply_ac, deembedded, out);
+    figures.insert(figures.end(), deembedded.figures.begin(), deembedded.figures.end());
+
     // FILES
     fs::create_directories(folder);
     std::map<std::string, nlohmann::json> documents;
@@ -598,9 +610,13 @@ int build_icem(const Options& options, std::ostream& out)
         write_checked(folder / (cell + ".sp"), netlist);
         write_checked(folder / (cell + ".json"), document.dump(1) + "\n");
     }
-    write_checked(folder / "report.md", report_text(jobs, network_figures, options.sample));
-    out << "wrote " << folder.string() << "\n";
-    return check::report_figures(figures, (folder / "figures.json").string(), "icem", out) == 0 ? 0 : 1;
+    // Each sample has files of its own, named by its stem, so that two samples can share the folder
+    const std::string stem = fs::path(options.sample).stem().string();
+    if (!setup.sample.deembedding.empty())
+        write_checked(folder / (stem + ".deembedding.json"), deembedded.document.dump(1) + "\n");
+    write_checked(folder / (stem + ".md"), report_text(jobs, network_figures, options.sample) + deembedded.report);
+    out << "wrote " << (folder / (stem + ".md")).string() << "\n";
+    return check::report_figures(figures, (folder / (stem + ".figures.json")).string(), "icem", out) == 0 ? 0 : 1;
 }
 
 }  // namespace ixems::flow

@@ -129,6 +129,13 @@ Setup prepare(const Options& options, std::ostream& out)
             cell.levels(state.mode);
         needed.insert(entry.cell);
     }
+    for (const auto& entry : setup.sample.deembedding) {
+        if (!entry.is_bank())
+            continue;
+        setup.cells.cell(entry.cell).levels(entry.mode);
+        setup.corners.corner(entry.corner);
+        needed.insert(entry.cell);
+    }
     for (const auto& model : setup.sample.ibis) {
         setup.cells.cell(model.cell);
         for (const auto& corner : {model.typ, model.min, model.max})

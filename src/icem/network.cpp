@@ -19,34 +19,67 @@ std::size_t point_count(const SweepSpan& span)
 
 double resonance(double l, double c) { return 1.0 / (2 * M_PI * std::sqrt(l * c)); }
 
-SweepSpan span_around(double l, double c, int per_decade)
+double characteristic(double r, double l, double c)
 {
-    const double f0 = resonance(l, c);
+    if (l > 0 && c > 0)
+        return resonance(l, c);
+    if (l > 0)
+        return r / (2 * M_PI * l);
+    if (c > 0)
+        return 1.0 / (2 * M_PI * r * c);
+    throw InputError("a network of R alone has no characteristic frequency");
+}
+
+Form form_of(double l, double c)
+{
+    if (l > 0 && c > 0)
+        return Form::series_rlc;
+    if (l > 0)
+        return Form::series_rl;
+    if (c > 0)
+        return Form::series_rc;
+    throw InputError("a network of R alone has no series form");
+}
+
+SweepSpan span_around(double r, double l, double c, int per_decade)
+{
+    const double f0 = characteristic(r, l, c);
     return {f0 / 1000, f0 * 1000, per_decade};
 }
 
 std::string series_rlc_subckt(const std::string& name, const std::string& high, const std::string& low, double r,
                               double l, double c, const std::string& first_line)
 {
-    if (!(r > 0) || !(l > 0) || !(c > 0) || !std::isfinite(r) || !std::isfinite(l) || !std::isfinite(c))
-        throw InputError("subcircuit " + name + " needs a positive, finite R, L and C");
+    const bool finite = std::isfinite(r) && std::isfinite(l) && std::isfinite(c);
+    if (!finite || !(r > 0) || l < 0 || c < 0 || (l == 0 && c == 0))
+        throw InputError("subcircuit " + name + " needs a positive R and a positive L, C or both");
     using deck::spice_number;
     std::ostringstream text;
     text << "* " << first_line << "\n"
-         << ".subckt " << name << " " << high << " " << low << "\n"
-         << "r1 " << high << " n1 " << spice_number(r) << "\n"
-         << "l1 n1 n2 " << spice_number(l) << "\n"
-         << "c1 n2 " << low << " " << spice_number(c) << "\n"
-         << ".ends " << name << "\n";
+         << ".subckt " << name << " " << high << " " << low << "\n";
+    // A chain from high to low: R, then L where there is one, then C where there is one
+    std::string from = "n1";
+    text << "r1 " << high << " " << (l > 0 || c > 0 ? from : low) << " " << spice_number(r) << "\n";
+    if (l > 0) {
+        const std::string to = c > 0 ? "n2" : low;
+        text << "l1 " << from << " " << to << " " << spice_number(l) << "\n";
+        from = to;
+    }
+    if (c > 0)
+        text << "c1 " << from << " " << low << " " << spice_number(c) << "\n";
+    text << ".ends " << name << "\n";
     return text.str();
 }
 
 std::string network_file_text(const std::string& name, double r, double l, double c)
 {
     std::ostringstream line;
-    line << "generated network " << name << ", a series " << deck::spice_number(r) << " ohm, "
-         << deck::spice_number(l) << " H and " << deck::spice_number(c)
-         << " F, written by ixems icem-networks from the sample's [[network]] entry";
+    line << "generated network " << name << ", a series " << deck::spice_number(r) << " ohm";
+    if (l > 0)
+        line << (c > 0 ? ", " : " and ") << deck::spice_number(l) << " H";
+    if (c > 0)
+        line << " and " << deck::spice_number(c) << " F";
+    line << ", written by ixems icem-networks from the sample's [[network]] entry";
     return series_rlc_subckt(name, "high", "low", r, l, c, line.str());
 }
 

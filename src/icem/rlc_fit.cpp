@@ -130,6 +130,7 @@ RlcFit fit_rlc(const ZSweep& sweep, const FitRules& rules)
             inductances.push_back(magnitude / omega(sweep[k].f));
         }
     }
+    fit.form = rules.form;
     fit.capacitive = band_of(sweep, capacitive);
     fit.inductive = band_of(sweep, inductive);
     fit.minimum_index = least_magnitude(sweep);
@@ -137,15 +138,17 @@ RlcFit fit_rlc(const ZSweep& sweep, const FitRules& rules)
 
     // A part that fails leaves its value at zero
     std::vector<std::string> problems;
-    if (capacitive.size() < rules.least_points)
+    const bool needs_c = rules.form != Form::series_rl, needs_l = rules.form != Form::series_rc;
+    if (needs_c && capacitive.size() < rules.least_points)
         problems.push_back(short_band("capacitive", capacitive.size(), "below -", rules));
-    else
+    else if (needs_c)
         fit.c = median(capacitances);
-    if (inductive.size() < rules.least_points)
+    if (needs_l && inductive.size() < rules.least_points)
         problems.push_back(short_band("inductive", inductive.size(), "above +", rules));
-    else
+    else if (needs_l)
         fit.l = median(inductances);
-    if (fit.minimum_index == 0 || fit.minimum_index == sweep.size() - 1) {
+    const bool at_end = fit.minimum_index == 0 || fit.minimum_index == sweep.size() - 1;
+    if (at_end && rules.form == Form::series_rlc) {
         const std::string end = fit.minimum_index == 0 ? "first" : "last";
         problems.push_back("|Z| is least at the sweep's " + end + " point, " + text_of(fit.f_minimum) +
                            " Hz, so no resistive minimum lies inside it");
@@ -156,6 +159,38 @@ RlcFit fit_rlc(const ZSweep& sweep, const FitRules& rules)
     for (const std::string& problem : problems)
         fit.problem += (fit.problem.empty() ? "" : "; ") + problem;
     return fit;
+}
+
+std::string form_name(Form form)
+{
+    switch (form) {
+    case Form::series_rl:
+        return "series R and L";
+    case Form::series_rc:
+        return "series R and C";
+    default:
+        return "series R, L and C";
+    }
+}
+
+std::complex<double> impedance(const RlcFit& fit, double f)
+{
+    const std::complex<double> j(0, 1);
+    const double w = omega(f);
+    std::complex<double> z = fit.r + j * w * fit.l;
+    if (fit.form != Form::series_rl)
+        z += 1.0 / (j * w * fit.c);
+    return z;
+}
+
+std::complex<double> admittance(const RlcFit& fit, double f)
+{
+    const std::complex<double> j(0, 1);
+    const double w = omega(f);
+    if (fit.form == Form::series_rl)
+        return 1.0 / (fit.r + j * w * fit.l);
+    // j w C / (1 - w^2 L C + j w R C), which is 0 at DC
+    return j * w * fit.c / (1.0 - w * w * fit.l * fit.c + j * w * fit.r * fit.c);
 }
 
 Comparison compare(const ZSweep& reference, const ZSweep& model)

@@ -28,9 +28,15 @@ std::complex<double> series_rlc(double r, double l, double c, double f);
 // Capacitive where the phase lies below -phase_deg, inductive above +phase_deg, each band the points
 // that meet it (they need not be contiguous); the resistive minimum is the point of least |Z|, the
 // lower frequency of two equal ones, and must lie inside the sweep, not at its first or last point.
+// A series R and L has no capacitive band and a series R and C no inductive one: each is fitted from
+// the band it has, with R the real part at the least |Z|, which may then lie at an end of the sweep.
+enum class Form { series_rlc, series_rl, series_rc };
+std::string form_name(Form form);
+
 struct FitRules {
     double phase_deg = 80.0;
-    std::size_t least_points = 5;   // in each of the capacitive and inductive bands
+    std::size_t least_points = 5;   // in each band that the form needs
+    Form form = Form::series_rlc;
 };
 
 struct Band {
@@ -39,7 +45,8 @@ struct Band {
 };
 
 struct RlcFit {
-    double r = 0, l = 0, c = 0;     // ohm, H, F
+    Form form = Form::series_rlc;
+    double r = 0, l = 0, c = 0;     // ohm, H, F; a form without L or C leaves it 0
     Band capacitive, inductive;
     double f_minimum = 0;           // Hz, the resistive minimum
     std::size_t minimum_index = 0;
@@ -48,6 +55,11 @@ struct RlcFit {
 // C is the median of 1/(omega |Z|) over the capacitive band, L the median of |Z|/omega over the
 // inductive band and R the real part of Z at the resistive minimum
 RlcFit fit_rlc(const ZSweep& sweep, const FitRules& rules = {});
+
+// The fitted network's impedance and admittance at f, in its own form. The admittance of a form with
+// a capacitor is written so that it is 0, not undefined, at f = 0.
+std::complex<double> impedance(const RlcFit& fit, double f);
+std::complex<double> admittance(const RlcFit& fit, double f);
 
 // MODEL AGAINST THE SWEEP
 struct PointError {

@@ -62,9 +62,17 @@ TEST(FlowIcemSample, EntriesAreRead)
     ASSERT_EQ(sample.icem.size(), 1u);
     EXPECT_EQ(sample.icem[0].pairs.at(0), std::make_pair(std::string("VDDIO"), std::string("VSSIO")));
     EXPECT_EQ(sample.icem[0].states.at(1).data_level, 1);
-    ASSERT_EQ(sample.networks.size(), 4u);
-    EXPECT_DOUBLE_EQ(sample.networks[0].c, 10e-9);
-    EXPECT_DOUBLE_EQ(sample.networks[2].l, 0.2e-9);
+    ASSERT_EQ(sample.deembedding.size(), 1u);
+    EXPECT_EQ(sample.deembedding[0].pads, 2);
+    EXPECT_DOUBLE_EQ(sample.deembedding[0].load, 10e-12);
+    const config::Sample generated = config::read_sample(kSource + "/cells/sample_icem_generated.toml");
+    ASSERT_EQ(generated.networks.size(), 6u);
+    EXPECT_DOUBLE_EQ(generated.networks[0].c, 10e-9);
+    EXPECT_DOUBLE_EQ(generated.networks[2].l, 0.2e-9);
+    EXPECT_DOUBLE_EQ(generated.networks[4].c, 0);
+    ASSERT_EQ(generated.deembedding.size(), 1u);
+    EXPECT_FALSE(generated.deembedding[0].is_bank());
+    EXPECT_DOUBLE_EQ(generated.deembedding[0].source_peak, 0.1);
 }
 
 TEST(FlowIcemSample, BadEntriesFailWithTheirReason)
@@ -85,7 +93,7 @@ TEST(FlowIcemSample, BadEntriesFailWithTheirReason)
     std::string bad_level = entry;
     bad_level.replace(bad_level.find("data_level = 0"), 14, "data_level = 2");
     fails(bad_level, "'data_level' of 0 or 1");
-    fails("[[network]]\nname = \"n1\"\nfile = \"n1.sp\"\nr_ohm = 1\nl_nh = 1\n", "needs r_ohm, l_nh and c_pf");
+    fails("[[network]]\nname = \"n1\"\nfile = \"n1.sp\"\nr_ohm = 1\n", "needs r_ohm and l_nh, c_pf or both");
     fails("[[network]]\nname = \"n 1\"\nfile = \"n1.sp\"\nr_ohm = 1\nl_nh = 1\nc_pf = 1\n", "other than a letter");
     fails("[[network]]\nname = \"n1\"\nfile = \"n1.sp\"\nr_ohm = -1\nl_nh = 1\nc_pf = 1\n", "positive number 'r_ohm'");
 }
@@ -97,7 +105,7 @@ TEST(FlowIcemSweep, PointCountFollowsNgspice)
     // 1 MHz to 20 GHz at 20 a decade: 86.02 steps, so 87 points
     EXPECT_EQ(icem::point_count({1e6, 2e10, 20}), 87u);
     // Six whole decades keep their last point
-    EXPECT_EQ(icem::point_count(icem::span_around(1e-9, 10e-9, 20)), 121u);
+    EXPECT_EQ(icem::point_count(icem::span_around(0.1, 1e-9, 10e-9, 20)), 121u);
     EXPECT_TRUE(has(error_of([] { icem::point_count({1e6, 1e6, 20}); }), "f_start < f_stop"));
 }
 
@@ -129,11 +137,13 @@ TEST(FlowIcemSweep, GarbledLineOfTheDeckFailsWithIt)
 
 TEST(FlowIcemNetworks, CommittedFilesAreWhatTheGeneratorWrites)
 {
-    const config::Sample sample = config::read_sample(kSource + "/cells/sample_icem.toml");
-    for (const auto& network : sample.networks)
-        EXPECT_EQ(read_text(kSource + "/" + network.file),
-                  icem::network_file_text(network.name, network.r, network.l, network.c))
-            << network.file << ": run ixems icem-networks --sample cells/sample_icem.toml";
+    for (const char* name : {"/cells/sample_icem.toml", "/cells/sample_icem_generated.toml"}) {
+        const config::Sample sample = config::read_sample(kSource + name);
+        for (const auto& network : sample.networks)
+            EXPECT_EQ(read_text(kSource + "/" + network.file),
+                      icem::network_file_text(network.name, network.r, network.l, network.c))
+                << network.file << ": run make icem-networks";
+    }
 }
 
 // One generated network swept by ngspice through the supply deck, fitted back, and its written model
@@ -143,7 +153,7 @@ TEST(FlowIcemNetworks, SweptNetworkIsRecoveredAndItsModelMatches)
     const fs::path folder = fresh_folder("icem_network");
     const double r = 1.0, l = 5e-9, c = 100e-12;
     std::ofstream(folder / "net.sp") << icem::network_file_text("net", r, l, c);
-    const icem::SweepSpan span = icem::span_around(l, c, 20);
+    const icem::SweepSpan span = icem::span_around(r, l, c, 20);
     const deck::Deck deck = flow::subckt_ac_deck(kTemplate, (folder / "net.sp").string(), "net", span, "net");
     const PointRun run = simulate(folder, deck.text, deck.expects);
     ASSERT_TRUE(run.parsed.problems.empty()) << run.parsed.problems.front() << "\n" << run.log;
