@@ -310,7 +310,6 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
                    << (runs.size() == 1 ? "" : "s") << "; external peak " << general(1e3 * peak_of(external.values))
                    << " mA, internal peak " << general(1e3 * peak_of(internal.values)) << " mA";
             figure.detail = detail.str();
-            output.figures.push_back(figure);
 
             document["window"] = {{"start_s", external.start}, {"periods", external.periods}, {"period_s", entry.period}};
             document["worst_error_pct"] = figure.value;
@@ -335,9 +334,11 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
                 outside.y.push_back(1e3 * external.values[k]);
             }
             fs::create_directories(folder);
-            write_checked(folder / ("deembedding_" + entry.name + ".svg"),
-                          report::svg_plot("de-embedding " + entry.name + ": Iint against the probe", {"time (ns)", false},
-                                           {{{"current (mA)", false}, {probed, recovered, outside}}}));
+            const bool finite = std::all_of(deembedded.begin(), deembedded.end(), [](double v) { return std::isfinite(v); });
+            if (finite)
+                write_checked(folder / ("deembedding_" + entry.name + ".svg"),
+                              report::svg_plot("de-embedding " + entry.name + ": Iint against the probe",
+                                               {"time (ns)", false}, {{{"current (mA)", false}, {probed, recovered, outside}}}));
             std::ostringstream report;
             report << "\n## De-embedding " << entry.name << "\n\n"
                    << "| quantity | value |\n| --- | --- |\n"
@@ -358,8 +359,10 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
                    << "| external peak | " << general(1e3 * peak_of(external.values)) << " mA |\n"
                    << "| worst Iint error | " << general(figure.value) << "% of the peak (limit 5%) at "
                    << general(1e9 * (external.start + error.at * entry.step)) << " ns |\n\n"
-                   << "![Iint of " << entry.name << "](deembedding_" << entry.name << ".svg)\n";
+                   << (finite ? "![Iint of " + entry.name + "](deembedding_" + entry.name + ".svg)\n"
+                              : std::string("No plot: the de-embedded current is not finite.\n"));
             output.report += report.str();
+            output.figures.push_back(figure);
         } catch (const InputError& error) {
             check::Figure failed;
             failed.name = label;
