@@ -7,7 +7,9 @@ IXEMS=$BUILD/cmake/ixems
 SAMPLE=cells/sample_ci.toml
 # The IBIS model and the extrapolated -55 C file, each written from its own columns
 IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
-# The ICEM supply-network fit: the generated networks and the GPIO supply pair at tt
+# The ICEM model: the generated networks and the ideal source de-embedded, then the GPIO's supply pair
+# at tt and its bank of two pads, which takes one pad's VDDIO peak from the IBIS model's V-t decks
+ICEM_GENERATED=cells/sample_icem_generated.toml
 ICEM_SAMPLE=cells/sample_icem.toml
 # A corner's plan holds its input pin capacitance deck, which runs alone after its arcs (the note CI budget)
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-13}
@@ -94,6 +96,10 @@ ibis_start=$(date +%s)
         echo "-- IBIS decks at $corner (exit $?)"
         cat "$BUILD/ibis.$corner.out"
     done
+    # The GPIO's ICEM model sizes Rm from the V-t decks of the typ column, now in the cache
+    ( TIMEFORMAT='ICEM of the GPIO: %R s wall, %U s user and %S s system CPU'; time (
+        nice -n 10 "$IXEMS" icem --sample "$ICEM_SAMPLE" > "$BUILD/icem.out" 2>&1; echo "$?" > "$BUILD/icem.status"
+    ) ) 2> "$BUILD/icem.time" &
     for sample in $IBIS_SAMPLES; do
         name=$(basename "$sample" .toml)
         nice -n 10 "$IXEMS" ibis --sample "$sample" > "$BUILD/$name.out" 2>&1
@@ -115,11 +121,12 @@ ibis_start=$(date +%s)
 ibis_pid=$!
 
 # ICEM, BESIDE THE CHARACTERISATION AND SIGNOFF
-stage "ICEM supply-network fit of $ICEM_SAMPLE, started in the background"
+stage "ICEM model of $ICEM_GENERATED, started in the background"
 icem_start=$(date +%s)
-( TIMEFORMAT='ICEM: %R s wall, %U s user and %S s system CPU'; time (
-    nice -n 10 "$IXEMS" icem --sample "$ICEM_SAMPLE" > "$BUILD/icem.out" 2>&1; echo "$?" > "$BUILD/icem.status"
-) ) 2> "$BUILD/icem.time" &
+( TIMEFORMAT='ICEM generated networks: %R s wall, %U s user and %S s system CPU'; time (
+    nice -n 10 "$IXEMS" icem --sample "$ICEM_GENERATED" > "$BUILD/icem_generated.out" 2>&1
+    echo "$?" > "$BUILD/icem_generated.status"
+) ) 2> "$BUILD/icem_generated.time" &
 icem_pid=$!
 
 # CHARACTERISE
@@ -231,11 +238,14 @@ for file in sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpiov2_cold; do
     item "second parser reads the written $file.ibs as we do" $?
 done
 
-stage "waiting for the ICEM model"
+stage "the ICEM model, whose GPIO part ran beside the IBIS playback"
 wait "$icem_pid"
+cat "$BUILD/icem_generated.out" "$BUILD/icem_generated.time"
+summary "ICEM figures of $ICEM_GENERATED" "$BUILD/icem_generated.out" icem \
+    "$(cat "$BUILD/icem_generated.status" 2>/dev/null || echo 1)"
 cat "$BUILD/icem.out" "$BUILD/icem.time"
-summary "ICEM figures" "$BUILD/icem.out" icem "$(cat "$BUILD/icem.status" 2>/dev/null || echo 1)"
-elapsed "ICEM" "$icem_start"
+summary "ICEM figures of $ICEM_SAMPLE" "$BUILD/icem.out" icem "$(cat "$BUILD/icem.status" 2>/dev/null || echo 1)"
+elapsed "ICEM, from its start" "$icem_start"
 
 stage "waiting for signoff"
 wait "$signoff_pid"

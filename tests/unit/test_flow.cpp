@@ -163,7 +163,7 @@ TEST(FlowSample, BadFilesNameFileLineAndCause)
         {"ibis_negative_package.toml:14: ", "'c_pkg_pf' of 0 or more"},
         {"ibis_long_name.toml:14: ", "longer than IBIS allows"},
         {"ibis_unknown_key.toml:30: ", "unknown key 'extra'"},
-        {"nothing_to_build.toml: ", "no [[arc]], [[ibis]], [[icem]] or [[network]] entry"},
+        {"nothing_to_build.toml: ", "no [[arc]], [[ibis]], [[icem]], [[network]] or [[deembedding]] entry"},
         {"kit_point_unbuilt.toml:14: ", "which no [[arc]] builds"},
         {"enable_without_data.toml:1: ", "'data'"},
         {"enable_positive.toml:9: ", "is negative_unate, not positive_unate"},

@@ -2,7 +2,7 @@
 
 IXEMS characterises the sky130_fd_io pad cells with ngspice and writes timing, buffer and emission models from the same runs. It reads the kit's pad netlists, fills SPICE deck templates for every cell, mode, corner and table point, runs them through a two-worker pool with a result cache, and fits the measured values into a Liberty library, an IBIS buffer model and an ICEM supply-network model (the ICEM current-activity part follows). Every model is then held against fresh transistor-level runs that the fit never saw.
 
-This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode and the disable arc from OE_N, characterised on a C-only extraction of the kit's own layout with its parallel transistors merged exactly (the note Liberty characterisation of the pads says why). The tables are indexed by the external load on PAD, from the kit's smallest, 0.01 pF. CI characterises the OUT to PAD arc at the tt, ss and extrapolated cold (-55 C) corners and the disable arc and the input pins' capacitance at cold, but writes only the cold library: at tt and ss one table class of the OUT to PAD arc misses the kit's medians once the small loads are compared (tt fall_transition 14.1%, ss rise_transition 11.9%, limit 10%), the enable, disable and PAD to IN arcs miss them at tt (the enable arc is also not in CI), and at ff the tables missed before, so no library is written at those corners and each stands on signoff/pending with its figures. Every library that CI writes is signed off by the same `signoff run` in CI. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, and the extrapolated -55 C file with a typ column alone, on the same extraction (the note IBIS buffer model gives the method); CI builds both files beside the Liberty corners and plays every column back against the transistor netlist. `make ibis` also builds the push-pull slow model into a file of its own, which misses its playback and stays outside CI. For ICEM, `ixems icem` fits a series R, L and C to each supply pair from an ngspice AC sweep by its three bands (the note ICEM supply-network fit), recovers the known values of four generated networks, and fits the VDDIO/VSSIO pair of the extraction at tt through its package leads; that pair's model misses its transistor sweep near resonance, so it is left out of build/icem/CELL.sp and stands on signoff/pending with its figures. CI runs both. What is not built yet is listed row by row in signoff/pending.
+This release builds sky130_fd_io__top_gpiov2, its OUT to PAD arc in the push-pull fast mode and the disable arc from OE_N, characterised on a C-only extraction of the kit's own layout with its parallel transistors merged exactly (the note Liberty characterisation of the pads says why). The tables are indexed by the external load on PAD, from the kit's smallest, 0.01 pF. CI characterises the OUT to PAD arc at the tt, ss and extrapolated cold (-55 C) corners and the disable arc and the input pins' capacitance at cold, but writes only the cold library: at tt and ss one table class of the OUT to PAD arc misses the kit's medians once the small loads are compared (tt fall_transition 14.1%, ss rise_transition 11.9%, limit 10%), the enable, disable and PAD to IN arcs miss them at tt (the enable arc is also not in CI), and at ff the tables missed before, so no library is written at those corners and each stands on signoff/pending with its figures. Every library that CI writes is signed off by the same `signoff run` in CI. It also writes the IBIS buffer model of the push-pull fast output, with typ, min and max columns from tt, ss and ff_3v6, and the extrapolated -55 C file with a typ column alone, on the same extraction (the note IBIS buffer model gives the method); CI builds both files beside the Liberty corners and plays every column back against the transistor netlist. `make ibis` also builds the push-pull slow model into a file of its own, which misses its playback and stays outside CI. For ICEM (the note ICEM model), `ixems icem` fits a series R, L and C to each supply pair from an ngspice AC sweep by its three bands, recovers the known values of generated networks, and fits the VDDIO/VSSIO pair of the extraction at tt through its package leads; that pair's model misses its transistor sweep near resonance, so it is left out of build/icem/CELL.sp and stands on signoff/pending with its figures. It also de-embeds the internal current of a bank of two pads, and of an ideal source, from the current through a sense resistor, with our own FFT and Kz, and holds it against the current probed in the deck. CI runs all of it. What is not built yet is listed row by row in signoff/pending.
 
 ## Set-up and use
 
@@ -11,9 +11,9 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 | command | what it does |
 | --- | --- |
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM supply-network fit (cells/sample_icem.toml) beside them, their playback and the second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
+| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
 
-`make ibis` builds the IBIS model of cells/sample_ibis.toml and the -55 C file of cells/sample_ibis_cold.toml into build/ibis on one process and then runs the second parser on each written file; `make check` builds the same files with one `ixems ibis --corner` process a column and a last `ixems ibis` a file that writes it from the cache, then plays back every column, one process a column. `make playback` writes the files again from the cache and plays back every column (`CORNER=tt` the tt column of the main file alone); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault). `make icem` builds the ICEM supply-network model of cells/sample_icem.toml into build/icem, and `make check` runs the same command beside the characterisation; `make icem-networks` writes the generated networks' files in tests/cases/icem again from the sample. `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one. `make synth LIB=build/lib/cold/sky130_fd_io__top_gpiov2.lib` maps the small design of synth/ onto the named pad library with Yosys, checks that every port lies on a pad, and times the mapped netlist with OpenSTA and the kit's sky130_fd_sc_hd library (the note Mapping a design onto the pads); `make check` runs it on the cold library, the one that CI writes.
+`make ibis` builds the IBIS model of cells/sample_ibis.toml and the -55 C file of cells/sample_ibis_cold.toml into build/ibis on one process and then runs the second parser on each written file; `make check` builds the same files with one `ixems ibis --corner` process a column and a last `ixems ibis` a file that writes it from the cache, then plays back every column, one process a column. `make playback` writes the files again from the cache and plays back every column (`CORNER=tt` the tt column of the main file alone); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault). `make icem` builds the ICEM model of cells/sample_icem_generated.toml and cells/sample_icem.toml into build/icem, and `make check` runs the same commands beside the characterisation; `make icem-generated` runs the first alone (the command of the Z1 and Z2 fault), and `make icem-networks` writes the generated networks' files in tests/cases/icem again from the samples. `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one. `make synth LIB=build/lib/cold/sky130_fd_io__top_gpiov2.lib` maps the small design of synth/ onto the named pad library with Yosys, checks that every port lies on a pad, and times the mapped netlist with OpenSTA and the kit's sky130_fd_sc_hd library (the note Mapping a design onto the pads); `make check` runs it on the cold library, the one that CI writes.
 
 `.ci/run` installs the Debian packages (CMake, g++, ccache, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
 
@@ -36,7 +36,7 @@ Results are kept in an SQLite database keyed by the SHA-256 of the deck text, of
 | `ixems kit-point --sample S [--corner C]` | one direct run of an arc for each [[kit_point]] of the sample, held against one entry of the kit's own table (limit 10%), on the arcs record of a written library; build/check/kit_point.json |
 | `ixems playback --sample S [--corner C]` | reads build/ibis/CELL.ibs back, plays each [Model] at each column (or at C) into the unseen load and at DC beside the transistor netlist, and writes build/check/playback.json (playback.C.json with `--corner C`) with the worst crossing and I-V errors; the transistor's I-V reference is the sweeps of `ixems ibis`, from the cache |
 | `ixems ibis-read FILE` | every table of an .ibs file as our reader reads it, as JSON |
-| `ixems icem --sample S` | the [[network]] entries of the sample swept from their files and fitted back (limit 5% on each of R, L and C); each supply pair of each [[icem]] entry at each corner and driver state swept through its package leads, fitted, written as a subcircuit into build/icem/fit, swept again from that file and compared with the transistor sweep at every point (limit 10% in complex impedance and in magnitude); build/icem/CELL.sp with the models that held, build/icem/CELL.json with every model's values, bands and point errors, an SVG of Z(f) a model and build/icem/report.md; a model that missed must be named by a row of `--pending`; its workers use build/run/icem |
+| `ixems icem --sample S` | the [[network]] entries of the sample swept from their files and fitted back (limit 5% on each of R, L and C); each supply pair of each [[icem]] entry at each corner and driver state swept through its package leads, fitted, written as a subcircuit into build/icem/fit, swept again from that file and compared with the transistor sweep at every point (limit 10% in complex impedance and in magnitude); build/icem/CELL.sp with the models that held, build/icem/CELL.json with every model's values, bands and point errors, an SVG of Z(f) a model; each [[deembedding]] entry's Z1 and Z2 fitted, Rm sized, its bank run and its internal current de-embedded and held against the probe (limit 5% of the peak), with an SVG of each; build/icem/STEM.md, STEM.figures.json and STEM.deembedding.json, named by the sample's stem; a model that missed must be named by a row of `--pending`; its workers use build/run/icem |
 | `ixems icem-networks --sample S` | writes the file of each [[network]] entry (a series R, L and C as a subcircuit) |
 
 Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--build`, `--workers` (default 2), `--launcher` (a prefix that starts each ngspice run, such as a cluster's job launcher; tested here only empty) and `--max-decks`.
