@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "kit_setup.hpp"
 #include "simulate.hpp"
 #include "support.hpp"
 
@@ -13,7 +14,9 @@
 #include "config/sample.hpp"
 #include "deck/template.hpp"
 #include "engine/results.hpp"
+#include "flow/deembed.hpp"
 #include "flow/icem.hpp"
+#include "icem/deembed.hpp"
 #include "icem/network.hpp"
 #include "icem/rlc_fit.hpp"
 
@@ -228,4 +231,95 @@ TEST(FlowIcemFigures, LeftOutModelMustBeNamedOnThePendingList)
     EXPECT_EQ(check::pending_row_naming(pending, "ixems:icem:", "cell_tt_vddio_vssio_on"), "");
     EXPECT_TRUE(has(error_of([&] { check::pending_row_naming((folder / "none").string(), "ixems:icem:", "x"); }),
                     "cannot be read"));
+}
+
+// BANK DECK
+
+namespace {
+
+config::SampleDeembedding bank_entry()
+{
+    const config::Sample sample = config::read_sample(kSource + "/cells/sample_icem.toml");
+    return sample.deembedding.at(0);
+}
+
+}  // namespace
+
+TEST(FlowDeembed, BankPutsEveryVddioOnTheProbeAndEachPadOnItsOwnNode)
+{
+    auto setup = kit_setup("tt", {"PAD", "OUT", "VDDIO", "VSSIO", "IN", "OE_N"}, "/scratch/gpiov2.spice");
+    const config::SampleDeembedding entry = bank_entry();
+    const std::string text = deck::read_template(kSource + "/decks/bank_switch.sp");
+    const deck::Deck deck = flow::bank_deck(text, entry, &setup->context, "/z1.sp", "/z2.sp", 1.5, "bank");
+    EXPECT_TRUE(has(deck.text, "xpad1 pad_1 out internal vssio in_1 oe_n sky130_fd_io__top_gpiov2")) << deck.text;
+    EXPECT_TRUE(has(deck.text, "xpad2 pad_2 out internal vssio in_2 oe_n sky130_fd_io__top_gpiov2"));
+    EXPECT_TRUE(has(deck.text, "cload2 pad_2 0 1e-11"));
+    EXPECT_TRUE(has(deck.text, "vout out 0 pulse(0 1.8 1e-08 1e-10 1e-10 9.9e-09 2e-08)"));
+    EXPECT_TRUE(has(deck.text, "rsense supply external 1.5"));
+    EXPECT_TRUE(has(deck.text, "tran 5e-11 7e-08 0 5e-11"));
+    // The bank's own supply has no source of its own: it is fed through Rm, Z1 and the probe
+    EXPECT_FALSE(has(deck.text, "vvddio "));
+    EXPECT_TRUE(has(deck.text, "vvssio vssio 0 0"));
+    EXPECT_EQ(deck.expects.size(), 3u + 3u * 1401u);
+}
+
+TEST(FlowDeembed, MissingOrGarbledBankResultFailsWithItsSample)
+{
+    config::SampleDeembedding entry = bank_entry();
+    std::map<std::string, double> values{{"samples", 1401}, {"iext_max", 0.02}, {"iext_min", -0.01}};
+    for (int k = 0; k < 1401; ++k) {
+        values["t_" + std::to_string(k)] = k * 50e-12;
+        values["iext_" + std::to_string(k)] = 0.001;
+        values["iint_" + std::to_string(k)] = 0.002;
+    }
+    const flow::BankSamples samples = flow::read_bank(entry, values);
+    EXPECT_EQ(samples.times.size(), 1401u);
+    EXPECT_DOUBLE_EQ(samples.external_peak, 0.02);
+
+    auto missing = values;
+    missing.erase("iint_700");
+    EXPECT_TRUE(has(error_of([&] { flow::read_bank(entry, missing); }), "lacks iint_700"));
+    auto short_run = values;
+    short_run["samples"] = 1400;
+    EXPECT_TRUE(has(error_of([&] { flow::read_bank(entry, short_run); }), "1400 samples where 1401 were planned"));
+
+    const engine::Parsed parsed = engine::parse_results("iext_3 = 1.2e-0.3x\n", {"iext_3"});
+    ASSERT_EQ(parsed.problems.size(), 1u);
+    EXPECT_TRUE(has(parsed.problems[0], "iext_3 has a value that does not parse: '1.2e-0.3x'"));
+}
+
+// An ideal source through two generated networks, run by ngspice: the de-embedded current holds the
+// probe within the limit, and the drop over Rm holds on the first run
+TEST(FlowDeembed, IdealSourceIsDeembeddedWithinTheLimit)
+{
+    const fs::path folder = fresh_folder("icem_deembed");
+    const config::Sample sample = config::read_sample(kSource + "/cells/sample_icem_generated.toml");
+    const config::SampleDeembedding& entry = sample.deembedding.at(0);
+    const std::string z1 = kSource + "/tests/cases/icem/source_z1.sp", z2 = kSource + "/tests/cases/icem/source_z2.sp";
+    const double rm = icem::first_rm({entry.source_peak}, 1);
+    const deck::Deck deck =
+        flow::bank_deck(deck::read_template(kSource + "/decks/bank_switch.sp"), entry, nullptr, z1, z2, rm, "source");
+    const PointRun run = simulate(folder, deck.text, deck.expects);
+    ASSERT_TRUE(run.parsed.problems.empty()) << run.parsed.problems.front();
+    const flow::BankSamples samples = flow::read_bank(entry, run.parsed.values);
+    EXPECT_TRUE(icem::after_bank_run(rm, samples.external_peak, 1).held);
+
+    // Z1 and Z2 at their known values, so only the transform and the deck are under test here
+    icem::RlcFit z1_fit, z2_fit;
+    z1_fit.form = icem::Form::series_rl;
+    z1_fit.r = 0.1;
+    z1_fit.l = 2e-9;
+    z2_fit.form = icem::Form::series_rc;
+    z2_fit.r = 0.2;
+    z2_fit.c = 2e-9;
+    const flow::BankTiming timing = flow::bank_timing(entry);
+    const auto external = icem::last_periods(samples.times, samples.external, timing.settled, entry.period, entry.step);
+    const auto internal = icem::last_periods(samples.times, samples.internal, timing.settled, entry.period, entry.step);
+    EXPECT_EQ(external.periods, 2);
+    const auto deembedded = icem::deembed(external.values, entry.step, entry.bandwidth, [&](double f) {
+        return icem::kz(rm, icem::impedance(z1_fit, f), icem::admittance(z2_fit, f));
+    });
+    const auto error = icem::current_error(deembedded, icem::band_limited(internal.values, entry.step, entry.bandwidth));
+    EXPECT_LT(error.worst, 0.05);
+    EXPECT_NEAR(error.probe_peak, 0.1, 0.005);
 }

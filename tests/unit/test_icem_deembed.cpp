@@ -104,6 +104,24 @@ TEST(IcemDeembed, LastWholePeriodsAreResampled)
     EXPECT_NEAR(window.values[29], 2.0 * (1.51 + 2.9), 1e-9);
 }
 
+// A parabola sampled every 0.03 ns, resampled every 0.02 ns: the last value lies in the last interval
+TEST(IcemDeembed, ResamplingInterpolatesInTheLastInterval)
+{
+    std::vector<double> times, values;
+    for (int k = 0; k <= 100; ++k) {
+        times.push_back(0.03e-9 * k);
+        values.push_back(std::pow(0.03 * k, 2));
+    }
+    const Window window = last_periods(times, values, 0.5e-9, 1e-9, 0.02e-9);
+    EXPECT_EQ(window.periods, 2);
+    ASSERT_EQ(window.values.size(), 100u);
+    // 2.98 ns, between 2.97 ns (8.8209) and 3.00 ns (9.0), a third of the way: 8.8806
+    EXPECT_NEAR(window.values.back(), 8.8209 + (9.0 - 8.8209) / 3, 1e-9);
+    // The window starts two periods before the end, at 1.00 ns, between 0.99 ns (0.9801) and 1.02 ns
+    // (1.0404), a third of the way: 1.0002
+    EXPECT_NEAR(window.values.front(), 0.9801 + (1.0404 - 0.9801) / 3, 1e-9);
+}
+
 TEST(IcemDeembed, PeriodOfNoWholeNumberOfStepsFails)
 {
     const std::vector<double> times{0, 1e-9, 2e-9, 3e-9}, values{0, 1, 2, 3};
