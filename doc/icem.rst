@@ -133,7 +133,7 @@ Rm is sized by the rule below, and the bank runs again only when the drop misses
 
 The last whole number of periods after the start-up is resampled at the step, and src/icem/fft (radix-2, and Bluestein for other lengths) gives the spectrum of Iext. Kz(f) = 1 + (Rm + Z1(f)) Y2(f), which is (Rm + Z1 + Z2) / Z2 written so that it stays 1 at DC, where Z2 is open, multiplies it up to the bandwidth (5 GHz), and every component above is set to zero. The inverse FFT gives Iint. The probed current is limited to the same bandwidth the same way, and the worst difference over the window, over the probe's peak, must be within 5%.
 
-Results of ``ixems icem`` on both samples (code of the commit that added the de-embedding, run outside CI):
+Results of ``ixems icem`` on both samples on the code of commit d08f7de, outside CI:
 
 .. list-table::
    :header-rows: 1

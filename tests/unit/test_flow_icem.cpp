@@ -167,7 +167,7 @@ TEST(FlowIcemNetworks, SweptNetworkIsRecoveredAndItsModelMatches)
     EXPECT_NEAR(fit.l, l, 0.05 * l);
     EXPECT_NEAR(fit.c, c, 0.05 * c);
 
-    // The impedance at the lowest point, by hand: 1 / (2 pi f C) with f = f0 / 1000
+    // The reactance at the lowest point is 1 / (2 pi f C) with f = f0 / 1000
     const double f0 = 1 / (2 * M_PI * std::sqrt(5e-9 * 100e-12));   // 225.08 MHz
     EXPECT_NEAR(sweep.front().f, f0 / 1000, 1.0);
     EXPECT_NEAR(-sweep.front().z.imag(), 1 / (2 * M_PI * 225079 * 100e-12), 0.01 * 7071);
