@@ -48,7 +48,7 @@ Generated networks
 
 The first four [[network]] entries of cells/sample_icem_generated.toml are series R, L and C networks of known values. ``make icem-networks`` (``ixems icem-networks``) writes each into tests/cases/icem, and ``ixems icem`` fails a network whose committed file differs from what the generator writes. Each is swept three decades either side of its resonance at 20 points a decade and fitted back, within 5% of each value. The networks that the de-embedding uses as Z1 (a series R and L) and Z2 (a series R and C) are fitted back the same way, in their own form, about their corner frequency.
 
-Results of ``ixems icem --sample cells/sample_icem.toml`` on the code of commit 90aad61:
+Results of ``ixems icem`` on the code of commit 90aad61, where these networks stood in cells/sample_icem.toml before they moved to cells/sample_icem_generated.toml (the clean-clone CI run of d57991c gave the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -75,12 +75,12 @@ Results of ``ixems icem --sample cells/sample_icem.toml`` on the code of commit 
      - 1 nH, fitted 0.999722 nH (-0.028%)
      - 1 nF, fitted 1.00028 nF (+0.028%)
 
-The real part of a series R, L and C is R at every frequency, so R comes back exactly. rlc_close_bands has a Q of 2, so its capacitive band ends about a decade below the start of its inductive one.
+The real part of a series R, L and C is R at every frequency, so R comes back exactly. rlc_close_bands has a Q of 2, so its capacitive band ends about a decade below the start of its inductive one. In the CI run of d57991c the four networks of the de-embedding (source_z1, source_z2, board_z1 and die_z2) came back within 0.009% of their L or C, and R exactly.
 
 The GPIO supply pair
 --------------------
 
-The sample fits the VDDIO/VSSIO pair of sky130_fd_io__top_gpiov2 at tt, from 1 MHz to 20 GHz at 20 points a decade, with the driver off (tri_state) and with PAD driven high (push_pull_fast, OUT high). Results of the same run:
+The sample fits the VDDIO/VSSIO pair of sky130_fd_io__top_gpiov2 at tt, from 1 MHz to 20 GHz at 20 points a decade, with the driver off (tri_state) and with PAD driven high (push_pull_fast, OUT high). Results of the same run, which the clean-clone CI run of d57991c repeated to the last printed digit (results/icem holds its report):
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The sample fits the VDDIO/VSSIO pair of sky130_fd_io__top_gpiov2 at tt, from 1 M
 
 Neither model holds 10%, so build/icem/sky130_fd_io__top_gpiov2.sp holds no subcircuit and the row ixems:icem:fit_gpio of signoff/pending gives these figures. With the driver off the model holds within 4.2% up to 1.12 GHz. The real part of Z is spread over frequency (11.6 ohm at 10 MHz, 6.7 ohm at 1 GHz and 8.7 ohm at 10 GHz), and the leads of the other supplies add resonances between 1.6 and 6.3 GHz, which three elements cannot follow. With PAD driven high the capacitance seen through the driver also falls with frequency, from 5.0 pF at 1 MHz to the band's median of 4.51 pF, which costs up to 11.5% at the bottom of the sweep. A richer model, such as the die's resistance as a ladder, was not tried.
 
-The two sweeps and the two model sweeps cost about 74 s of CPU in all, most of it the two power-up records and the two operating points of the extraction.
+The two sweeps and the two model sweeps cost about 74 s of CPU in all, most of it the two power-up records and the two operating points of the extraction. In CI the GPIO's whole ICEM sample, with its bank, took 236 s of CPU (the note CI budget).
 
 Internal-current de-embedding
 -----------------------------
@@ -133,7 +133,7 @@ Rm is sized by the rule below, and the bank runs again only when the drop misses
 
 The last whole number of periods after the start-up is resampled at the step, and src/icem/fft (radix-2, and Bluestein for other lengths) gives the spectrum of Iext. Kz(f) = 1 + (Rm + Z1(f)) Y2(f), which is (Rm + Z1 + Z2) / Z2 written so that it stays 1 at DC, where Z2 is open, multiplies it up to the bandwidth (5 GHz), and every component above is set to zero. The inverse FFT gives Iint. The probed current is limited to the same bandwidth the same way, and the worst difference over the window, over the probe's peak, must be within 5%.
 
-Results of ``ixems icem`` on both samples on the code of commit d08f7de, outside CI:
+Results of ``ixems icem`` on both samples on the code of commit d08f7de, outside CI, which the clean-clone CI run of d57991c repeated to the last printed digit:
 
 .. list-table::
    :header-rows: 1

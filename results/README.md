@@ -10,6 +10,8 @@ In the same run signoff's arcs check passed all 12 of its items on this library 
 
 full/tt/ holds the report of the OUT to PAD fast arc at tt on the kit's shipped grid, from `ixems characterise --sample cells/sample_full.toml --corner tt`, which left the arc out as well.
 
+icem/ holds the ICEM reports and the written supply-network netlist of the run at d57991c, with a README that names the commands.
+
 ibis/ holds the IBIS buffer model and the -55 C file that `make check` wrote in the run at ddcec50 (the run at 7cd1004 wrote byte-identical files), with their reports, the output of their playback and a README that names the commands.
 
 report.md gives the disable arc a settle share of 0.00: that run's code recorded no share for an arc whose output does not move. The code after it records the release delay's share of the wait before the released current is read.
