@@ -11,7 +11,7 @@ decks/supply_ac.sp injects 1 A of AC current at the board node of a supply pair.
 The network behind the probe is one of:
 
 - a generated network or a written model, included from its file as a subcircuit of two pins;
-- a pad's supply pair. The supply's package lead runs from the board node to the supply pin and the return's lead from the return pin to ground, while every other supply sits at its rail through its own lead. The lead values are the cell list's ``r_pkg_ohm`` and ``l_pkg_nh`` (0.05 ohm and 1 nH for every supply pin of gpiov2). The pins are held at the state's levels, the latch nodes start from a power-up record of the same levels (decks/power_up.sp, as for every DC and AC deck of the IBIS model) and must stay within 10% of the swing of it at the operating point, and PAD is left open.
+- a supply pair of a pad. The supply pin's package lead runs from the board node, and the return pin's lead runs to ground. Every other supply pin is held at its rail through its own lead. The leads are the ``r_pkg_ohm`` and ``l_pkg_nh`` of the cell list, 0.05 ohm and 1 nH for each supply pin of sky130_fd_io__top_gpiov2. The pins are held at the levels of the driver state, and the latch nodes start from a power-up record at the same levels (decks/power_up.sp). At the operating point each latch node must stay within 10% of the swing of its recorded level. PAD is left open.
 
 Every other supply has its own lead because the die's capacitance to those supplies is a return path. With only VDDIO and VSSIO on leads and the other supplies ideal, the inductive band of the same pad gave 0.90 nH instead of the 2 nH of the two leads.
 

@@ -11,13 +11,7 @@ namespace ixems::check {
 
 namespace {
 
-std::string hz(double f)
-{
-    std::ostringstream text;
-    text.precision(4);
-    text << f / 1e6 << " MHz";
-    return text.str();
-}
+std::string hz(double f) { return icem::text_of(f / 1e6, 4) + " MHz"; }
 
 Figure within(const std::string& name, double value, double limit, const std::string& detail)
 {
@@ -33,17 +27,26 @@ Figure within(const std::string& name, double value, double limit, const std::st
 
 }  // namespace
 
+Figure unmeasured(const std::string& name, double limit, const std::string& reason)
+{
+    Figure figure;
+    figure.name = name;
+    figure.value = NAN;
+    figure.unit = "%";
+    figure.limit = limit;
+    figure.detail = reason;
+    return figure;
+}
+
+Figure deembedding_figure(const std::string& label, double worst_share, const std::string& detail)
+{
+    return within(label, 100.0 * worst_share, kDeembedLimitPct, detail);
+}
+
 std::vector<Figure> network_figures(const std::string& label, double r, double l, double c, const icem::RlcFit& fit)
 {
-    if (!fit.problem.empty()) {
-        Figure failed;
-        failed.name = label + "/fit";
-        failed.value = NAN;
-        failed.unit = "%";
-        failed.limit = kNetworkLimitPct;
-        failed.detail = fit.problem;
-        return {failed};
-    }
+    if (!fit.problem.empty())
+        return {unmeasured(label + "/fit", kNetworkLimitPct, fit.problem)};
     std::vector<Figure> figures;
     for (auto [name, truth, fitted, unit] : {std::tuple<const char*, double, double, const char*>{"R", r, fit.r, "ohm"},
                                               {"L", l, fit.l, "H"},

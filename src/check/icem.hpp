@@ -10,6 +10,10 @@ namespace ixems::check {
 
 constexpr double kNetworkLimitPct = 5.0;   // R, L and C of a generated network
 constexpr double kSupplyLimitPct = 10.0;   // the written model's Z against the transistor sweep, at every point
+constexpr double kDeembedLimitPct = 5.0;   // the de-embedded Iint against the probe, of the probe's peak
+
+// A figure that could not be measured, which fails with its reason
+Figure unmeasured(const std::string& name, double limit, const std::string& reason);
 
 // R, L and C of a generated network against its known values, in % of each (an L or C given as 0 is
 // absent and has no figure); a fit that failed is one failing figure with its reason
@@ -18,6 +22,9 @@ std::vector<Figure> network_figures(const std::string& label, double r, double l
 // The worst complex and magnitude errors of a model's sweep against the reference, in %, each with its
 // frequency; the phase difference there goes in the detail
 std::vector<Figure> model_figures(const std::string& label, const icem::Comparison& comparison);
+
+// The de-embedded current's worst error, given as a share of the probe's peak, in %; NaN fails
+Figure deembedding_figure(const std::string& label, double worst_share, const std::string& detail);
 
 // The row of the pending list that names a left-out model: a row whose key starts with key_prefix and
 // whose text holds the model's name; empty when there is none. A pending file that cannot be read throws.

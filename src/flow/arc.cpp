@@ -45,7 +45,7 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
                        const std::vector<std::string>& skip)
 {
     const config::Cell& cell = *context.cell;
-    std::ostringstream supplies, power_up, statics, ports;
+    std::ostringstream supplies, power_up, statics;
     for (const auto& supply : cell.supplies) {
         supplies << "v" << node_name(supply.pin) << " " << node_name(supply.pin) << " 0 "
                  << spice_number(config::rail_voltage(supply.rail, *context.corner)) << "\n";
@@ -63,9 +63,15 @@ PinSources pin_sources(const CellContext& context, const std::map<std::string, i
         statics << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << spice_number(level * pin_voltage(context, pin))
                 << "\n";
     }
+    return {supplies.str(), power_up.str(), statics.str(), port_nodes(context)};
+}
+
+std::string port_nodes(const CellContext& context)
+{
+    std::string nodes;
     for (std::size_t i = 0; i < context.ports.size(); ++i)
-        ports << (i ? " " : "") << node_name(context.ports[i]);
-    return {supplies.str(), power_up.str(), statics.str(), ports.str()};
+        nodes += (i ? " " : "") + node_name(context.ports[i]);
+    return nodes;
 }
 
 std::string power_up_points(const CellContext& context, const std::map<std::string, int>& levels,

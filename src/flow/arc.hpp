@@ -53,6 +53,7 @@ struct PinSources {
 };
 PinSources pin_sources(const CellContext& context, const std::map<std::string, int>& levels,
                        const std::vector<std::string>& skip);
+std::string port_nodes(const CellContext& context);   // the cell's ports in order, as the instance's nodes
 // The PWL points of a power-up pin, from 0 V to its level in its turn
 std::string power_up_points(const CellContext& context, const std::map<std::string, int>& levels,
                             const std::string& pin);

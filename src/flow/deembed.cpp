@@ -25,13 +25,7 @@ constexpr double kDataRamp = 0.1e-9;       // s, each edge of the square wave
 constexpr double kSourceDeckNs = 0.1;      // an ideal source and six elements
 constexpr double kSweepTop = 4.0;          // Z1 and Z2 are swept from 1 MHz to this many times the bandwidth
 
-std::string general(double value)
-{
-    std::ostringstream text;
-    text.precision(4);
-    text << value;
-    return text.str();
-}
+std::string general(double value) { return icem::text_of(value, 4); }
 
 std::size_t sample_count(const config::SampleDeembedding& entry)
 {
@@ -54,19 +48,15 @@ std::string bank_text(const config::SampleDeembedding& entry, const CellContext&
     std::map<std::string, int> levels = cell.levels(entry.mode);
     levels.erase(entry.data);
     const PinSources sources = pin_sources(context, levels, {entry.pad, entry.data});
-    bool found = false;
+    supply_of(context, entry.supply);   // the bank's own supply must be one of the cell's
     std::ostringstream text;
     text << "* SUPPLIES BUT THE BANK'S OWN\n";
     for (const auto& supply : cell.supplies) {
-        if (supply.pin == entry.supply) {
-            found = true;
+        if (supply.pin == entry.supply)
             continue;
-        }
         text << "v" << node_name(supply.pin) << " " << node_name(supply.pin) << " 0 "
              << spice_number(config::rail_voltage(supply.rail, *context.corner)) << "\n";
     }
-    if (!found)
-        throw InputError(at_line(context.cells_path, cell.line) + cell.name + " has no supply pin " + entry.supply);
     const double high = pin_voltage(context, entry.data);
     const double width = 0.5 * entry.period - kDataRamp;
     text << "\n* STATIC PINS\n"
@@ -123,12 +113,14 @@ std::string fit_text(const icem::RlcFit& fit)
     return text + " (" + icem::form_name(fit.form) + ")";
 }
 
-double peak_of(const std::vector<double>& values)
+// The [[ibis]] entry whose V-t decks give one pad's VDDIO peak
+config::SampleIbis ibis_entry(const config::SampleDeembedding& entry)
 {
-    double peak = 0;
-    for (double value : values)
-        peak = std::max(peak, std::fabs(value));
-    return peak;
+    const config::Sample sample = config::read_sample(entry.ibis_sample);
+    for (const auto& model : sample.ibis)
+        if (model.model == entry.ibis_model && model.cell == entry.cell)
+            return model;
+    throw InputError(entry.ibis_sample + ": no [[ibis]] entry of model " + entry.ibis_model + " for " + entry.cell);
 }
 
 }  // namespace
@@ -165,13 +157,8 @@ deck::Deck bank_deck(const std::string& bank_switch, const config::SampleDeembed
         values["models"] = ".lib " + context->corners->model_file + " " + context->corner->section + "\n.include " +
                            context->netlist_path;
         values["temp"] = spice_number(context->corner->temp_c);
-        const auto& supplies = context->cell->supplies;
-        const auto supply = std::find_if(supplies.begin(), supplies.end(),
-                                         [&](const config::Supply& s) { return s.pin == entry.supply; });
-        if (supply == supplies.end())
-            throw InputError(at_line(context->cells_path, context->cell->line) + context->cell->name +
-                             " has no supply pin " + entry.supply);
-        values["supply_voltage"] = spice_number(config::rail_voltage(supply->rail, *context->corner));
+        values["supply_voltage"] =
+            spice_number(config::rail_voltage(supply_of(*context, entry.supply).rail, *context->corner));
         values["bank"] = bank_text(entry, *context);
         deck.cost_ns = entry.pads * deck::transient_cost_ns({timing.stop * 1e9});
     } else {
@@ -254,7 +241,7 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
             const CellContext* context = nullptr;
             CellContext bank_context;
             if (entry.is_bank()) {
-                peaks = vt_vddio_peaks(options, entry.ibis_sample, entry.ibis_model, entry.corner, cache, out);
+                peaks = vt_vddio_peaks(setup, options, ibis_entry(entry), entry.corner, cache, out);
                 bank_context = context_for(setup, options, entry.cell, entry.corner);
                 context = &bank_context;
             }
@@ -297,26 +284,20 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
             const std::vector<double> probe = icem::band_limited(internal.values, entry.step, entry.bandwidth);
             const icem::CurrentError error = icem::current_error(deembedded, probe);
 
-            check::Figure figure;
-            figure.name = label;
-            figure.value = 100.0 * error.worst;
-            figure.limit = 5.0;
-            figure.unit = "%";
-            figure.pass = std::isfinite(error.worst) && error.worst <= 0.05;
             std::ostringstream detail;
             detail << "of the probe's peak " << general(1e3 * error.probe_peak) << " mA, at "
                    << general(1e9 * (external.start + error.at * entry.step)) << " ns, within " << general(entry.bandwidth / 1e9)
                    << " GHz; Rm " << general(rm) << " ohm after " << runs.size() << " bank run"
-                   << (runs.size() == 1 ? "" : "s") << "; external peak " << general(1e3 * peak_of(external.values))
-                   << " mA, internal peak " << general(1e3 * peak_of(internal.values)) << " mA";
-            figure.detail = detail.str();
+                   << (runs.size() == 1 ? "" : "s") << "; external peak " << general(1e3 * icem::peak_magnitude(external.values))
+                   << " mA, internal peak " << general(1e3 * icem::peak_magnitude(internal.values)) << " mA";
+            const check::Figure figure = check::deembedding_figure(label, error.worst, detail.str());
 
             document["window"] = {{"start_s", external.start}, {"periods", external.periods}, {"period_s", entry.period}};
             document["worst_error_pct"] = figure.value;
             document["worst_at_s"] = external.start + error.at * entry.step;
-            document["internal_peak_a"] = peak_of(internal.values);
+            document["internal_peak_a"] = icem::peak_magnitude(internal.values);
             document["internal_peak_band_limited_a"] = error.probe_peak;
-            document["external_peak_a"] = peak_of(external.values);
+            document["external_peak_a"] = icem::peak_magnitude(external.values);
             document["probe_a"] = probe;
             document["deembedded_a"] = deembedded;
             document["external_a"] = external.values;
@@ -354,9 +335,9 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
                    << "| window | " << external.periods << " periods from " << general(external.start * 1e9) << " ns, "
                    << general(entry.step * 1e12) << " ps steps |\n"
                    << "| bandwidth | " << general(entry.bandwidth / 1e9) << " GHz |\n"
-                   << "| internal peak | " << general(1e3 * peak_of(internal.values)) << " mA ("
+                   << "| internal peak | " << general(1e3 * icem::peak_magnitude(internal.values)) << " mA ("
                    << general(1e3 * error.probe_peak) << " mA within the bandwidth) |\n"
-                   << "| external peak | " << general(1e3 * peak_of(external.values)) << " mA |\n"
+                   << "| external peak | " << general(1e3 * icem::peak_magnitude(external.values)) << " mA |\n"
                    << "| worst Iint error | " << general(figure.value) << "% of the peak (limit 5%) at "
                    << general(1e9 * (external.start + error.at * entry.step)) << " ns |\n\n"
                    << (finite ? "![Iint of " + entry.name + "](deembedding_" + entry.name + ".svg)\n"
@@ -364,13 +345,7 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
             output.report += report.str();
             output.figures.push_back(figure);
         } catch (const InputError& error) {
-            check::Figure failed;
-            failed.name = label;
-            failed.value = NAN;
-            failed.limit = 5.0;
-            failed.unit = "%";
-            failed.detail = error.what();
-            output.figures.push_back(failed);
+            output.figures.push_back(check::unmeasured(label, check::kDeembedLimitPct, error.what()));
             document["problem"] = error.what();
             output.report += "\n## De-embedding " + entry.name + "\n\nNo result: " + std::string(error.what()) + "\n";
         }

@@ -52,6 +52,13 @@ struct IbisJob {
 
     std::string name(int c, const std::string& what) const { return entry->model + "_" + corners[c] + "_" + what; }
     bool distinct(int c) const { return !entry->repeats(c); }
+    int column_of(const std::string& corner) const
+    {
+        for (int c = 0; c < 3; ++c)
+            if (corners[c] == corner)
+                return c;
+        throw InputError("corner " + corner + " is no column of " + label);
+    }
 
     std::vector<deck::Deck> first(const IbisDecks& decks) const
     {
@@ -234,11 +241,7 @@ ColumnSweeps column_sweeps(const Setup& setup, const Options& options, const con
                            const std::string& corner, engine::Cache& cache, std::ostream& out)
 {
     const IbisJob job = make_job(setup, options, entry);
-    int c = 0;
-    while (c < 3 && job.corners[c] != corner)
-        ++c;
-    if (c == 3)
-        throw InputError("corner " + corner + " is no column of " + job.label);
+    const int c = job.column_of(corner);
     const IbisDecks decks = read_ibis_decks(options);
     const std::array<std::string, 3> states{"high", "low", "tri"};
     const std::array<const std::map<std::string, int>*, 3> levels{&job.high, &job.driven, &job.tri};
@@ -342,27 +345,16 @@ int run_ibis_corner(const Options& options, std::ostream& out)
     return failures == 0 ? 0 : 1;
 }
 
-std::vector<double> vt_vddio_peaks(const Options& options, const std::string& ibis_sample, const std::string& model,
+std::vector<double> vt_vddio_peaks(const Setup& setup, const Options& options, const config::SampleIbis& entry,
                                    const std::string& corner, engine::Cache& cache, std::ostream& out)
 {
-    Options own = options;
-    own.sample = ibis_sample;
-    const Setup setup = prepare_ibis(own, out);
-    const auto entry = std::find_if(setup.sample.ibis.begin(), setup.sample.ibis.end(),
-                                    [&](const config::SampleIbis& e) { return e.model == model; });
-    if (entry == setup.sample.ibis.end())
-        throw InputError(ibis_sample + ": no [[ibis]] entry of model " + model);
-    const IbisJob job = make_job(setup, own, *entry);
-    int c = 0;
-    while (c < 3 && job.corners[c] != corner)
-        ++c;
-    if (c == 3)
-        throw InputError("corner " + corner + " is no column of " + job.label);
+    const IbisJob job = make_job(setup, options, entry);
+    const int c = job.column_of(corner);
     std::vector<deck::Deck> decks;
-    for (const auto& d : job.first(read_ibis_decks(own)))
+    for (const auto& d : job.first(read_ibis_decks(options)))
         if (d.name == job.name(c, "vt_to_ground") || d.name == job.name(c, "vt_to_vddio"))
             decks.push_back(d);
-    const auto runs = run_longest_first(decks, own, cache, job.label + " V-t decks at " + corner, out);
+    const auto runs = run_longest_first(decks, options, cache, job.label + " V-t decks at " + corner, out);
     std::vector<double> peaks;
     for (std::size_t k = 0; k < decks.size(); ++k) {
         if (!runs[k].ok)

@@ -28,10 +28,10 @@ Setup prepare_ibis(const Options& options, std::ostream& out);
 
 int build_ibis(const Options& options, std::ostream& out);
 
-// One pad's VDDIO current peaks in the two V-t decks into 50 ohm (to ground and to VDDIO) of the
-// [[ibis]] entry named model of ibis_sample, at the column of corner, through the same decks that ixems
-// ibis runs, so the cache gives them back once it has run them; a failed deck throws InputError
-std::vector<double> vt_vddio_peaks(const Options& options, const std::string& ibis_sample, const std::string& model,
+// One pad's VDDIO current peaks in the two V-t decks into 50 ohm (to ground and to VDDIO) of an
+// [[ibis]] entry at the column of corner, through the same decks that ixems ibis runs, so the cache
+// gives them back once it has run them; setup must hold the entry's cell. A failed deck throws InputError.
+std::vector<double> vt_vddio_peaks(const Setup& setup, const Options& options, const config::SampleIbis& entry,
                                    const std::string& corner, engine::Cache& cache, std::ostream& out);
 
 // The [Notes] line of a column taken at a corner outside the models' validated temperature range,

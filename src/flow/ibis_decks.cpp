@@ -30,22 +30,6 @@ constexpr double kFixtureRise = 9.0;      // ns, when a fixture to a rail starts
 constexpr RampTiming kIvRamp{2000.0, 2.0};
 constexpr RampTiming kThresholdRamp{500.0, 2.0};
 
-std::string latch_node(const std::string& node) { return "v(xdut." + node + ")"; }
-
-// Every pin a fixed source, the power-up pins included, for decks without a power-up
-std::string static_text(const CellContext& context, const std::map<std::string, int>& levels,
-                        const std::vector<std::string>& skip)
-{
-    std::ostringstream text;
-    for (const auto& [pin, level] : levels) {
-        if (std::find(skip.begin(), skip.end(), pin) != skip.end())
-            continue;
-        text << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << number(level * pin_voltage(context, pin))
-             << "\n";
-    }
-    return text.str();
-}
-
 // Only what the measures read is kept: a meas over a plot of every node of the extraction took
 // minutes each, so 400 of them held one sweep for over 25 minutes
 std::string saved_latches(const std::vector<std::string>& nodes)
@@ -54,25 +38,6 @@ std::string saved_latches(const std::vector<std::string>& nodes)
     for (const auto& node : nodes)
         text += " " + latch_node(node);
     return text;
-}
-
-std::string saved_latches(const LatchLevels& latches)
-{
-    std::vector<std::string> nodes;
-    for (const auto& [node, level] : latches)
-        nodes.push_back(node);
-    return saved_latches(nodes);
-}
-
-std::string nodeset_text(const LatchLevels& latches)
-{
-    if (latches.empty())
-        return "";
-    std::ostringstream text;
-    text << ".nodeset";
-    for (const auto& [node, level] : latches)
-        text << " " << latch_node(node) << "=" << number(level);
-    return text.str() + "\n";
 }
 
 std::map<std::string, std::string> dc_values(const CellContext& context, const std::map<std::string, int>& levels,
@@ -108,6 +73,67 @@ std::map<std::string, std::string> fixture_values(const CellContext& context, co
 }
 
 }  // namespace
+
+// LATCH NODES
+
+std::string latch_node(const std::string& node) { return "v(xdut." + node + ")"; }
+
+// Every pin a fixed source, the power-up pins included, for decks without a power-up
+std::string static_text(const CellContext& context, const std::map<std::string, int>& levels,
+                        const std::vector<std::string>& skip)
+{
+    std::ostringstream text;
+    for (const auto& [pin, level] : levels) {
+        if (std::find(skip.begin(), skip.end(), pin) != skip.end())
+            continue;
+        text << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << number(level * pin_voltage(context, pin))
+             << "\n";
+    }
+    return text.str();
+}
+
+std::string saved_latches(const LatchLevels& latches)
+{
+    std::vector<std::string> nodes;
+    for (const auto& [node, level] : latches)
+        nodes.push_back(node);
+    return saved_latches(nodes);
+}
+
+std::string nodeset_text(const LatchLevels& latches)
+{
+    if (latches.empty())
+        return "";
+    std::ostringstream text;
+    text << ".nodeset";
+    for (const auto& [node, level] : latches)
+        text << " " << latch_node(node) << "=" << number(level);
+    return text.str() + "\n";
+}
+
+std::string latch_op_measures(const LatchLevels& latches, std::vector<std::string>& expects)
+{
+    std::ostringstream op;
+    std::size_t k = 0;
+    for (const auto& [node, level] : latches) {
+        const std::string measure = "latch_" + std::to_string(k++) + "_op";
+        op << "let " << measure << " = " << latch_node(node) << "\nprint " << measure << "\n";
+        expects.push_back(measure);
+    }
+    return op.str();
+}
+
+LatchLevels read_latch_ops(const LatchLevels& latches, const std::map<std::string, double>& values)
+{
+    LatchLevels at_op;
+    std::string missing;
+    std::size_t k = 0;
+    for (const auto& [node, level] : latches)
+        at_op[node] = value_of(values, "latch_" + std::to_string(k++) + "_op", missing);
+    if (!missing.empty())
+        throw InputError("operating point lacks " + missing);
+    return at_op;
+}
 
 double vddio_of(const CellContext& context) { return config::rail_voltage("io", *context.corner); }
 
@@ -288,13 +314,8 @@ deck::Deck ac_deck(const IbisDecks& decks, const CellContext& context, const std
     values["f_stop"] = number(band.f_stop);
 
     deck::Deck deck;
-    std::ostringstream op, measures;
-    std::size_t k = 0;
-    for (const auto& [node, level] : latches) {
-        const std::string measure = "latch_" + std::to_string(k++) + "_op";
-        op << "let " << measure << " = " << latch_node(node) << "\nprint " << measure << "\n";
-        deck.expects.push_back(measure);
-    }
+    std::ostringstream measures;
+    const std::string op = latch_op_measures(latches, deck.expects);
     const auto frequencies = band_frequencies(band);
     for (std::size_t j = 0; j < frequencies.size(); ++j) {
         measures << "meas ac yre_" << j << " find yre at=" << number(frequencies[j]) << "\n"
@@ -302,7 +323,7 @@ deck::Deck ac_deck(const IbisDecks& decks, const CellContext& context, const std
         deck.expects.push_back("yre_" + std::to_string(j));
         deck.expects.push_back("yim_" + std::to_string(j));
     }
-    values["op_measures"] = op.str();
+    values["op_measures"] = op;
     values["measures"] = measures.str();
     deck.name = name;
     deck.text = deck::fill(decks.pad_ac, values, "decks/pad_ac.sp");

@@ -20,6 +20,18 @@ struct IbisDecks {
 
 double vddio_of(const CellContext& context);
 
+// LATCH NODES
+// The DC and AC decks of a cell start their latch nodes from a power-up record of the same levels
+std::string latch_node(const std::string& node);   // the node in the instance xdut, as a deck reads it
+// Every pin a fixed source, the power-up pins included, for decks without a power-up
+std::string static_text(const CellContext& context, const std::map<std::string, int>& levels,
+                        const std::vector<std::string>& skip);
+std::string saved_latches(const ibis::LatchLevels& latches);   // each latch node, each after a space
+std::string nodeset_text(const ibis::LatchLevels& latches);    // empty where there is no latch
+// Each latch node's level at the operating point, printed as latch_K_op, whose names go into expects
+std::string latch_op_measures(const ibis::LatchLevels& latches, std::vector<std::string>& expects);
+ibis::LatchLevels read_latch_ops(const ibis::LatchLevels& latches, const std::map<std::string, double>& values);
+
 // LATCH RECORD
 deck::Deck power_up_deck(const IbisDecks& decks, const CellContext& context, const std::map<std::string, int>& levels,
                          const std::string& pad, double pad_bias, const std::string& name);

@@ -1,10 +1,8 @@
 #include "flow/icem.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <sstream>
 
 #include <nlohmann/json.hpp>
@@ -16,6 +14,7 @@
 #include "engine/cache.hpp"
 #include "flow/deembed.hpp"
 #include "flow/ibis_decks.hpp"
+#include "netlist/spice_text.hpp"
 #include "report/svg_plot.hpp"
 
 namespace fs = std::filesystem;
@@ -28,22 +27,7 @@ constexpr double kPairAcNs = 10.0;       // one operating point and AC sweep of 
 constexpr double kNetworkAcNs = 0.1;     // of a subcircuit of three elements
 constexpr const char* kPendingPrefix = "ixems:icem:";
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
-}
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::string latch_node(const std::string& node) { return "v(xdut." + node + ")"; }
+using netlist::lower;
 
 std::map<std::string, std::string> sweep_values(const icem::SweepSpan& span, const std::string& title)
 {
@@ -63,14 +47,6 @@ std::vector<std::string> sweep_expects(const icem::SweepSpan& span)
     return expects;
 }
 
-const config::Supply& supply_of(const CellContext& context, const std::string& pin)
-{
-    for (const auto& supply : context.cell->supplies)
-        if (supply.pin == pin)
-            return supply;
-    throw InputError(at_line(context.cells_path, context.cell->line) + context.cell->name + " has no supply pin " + pin);
-}
-
 std::string lead(const config::Supply& supply, const std::string& from, const std::string& to)
 {
     const std::string pin = node_name(supply.pin);
@@ -81,6 +57,14 @@ std::string lead(const config::Supply& supply, const std::string& from, const st
 }  // namespace
 
 // SUPPLY AC DECKS
+
+const config::Supply& supply_of(const CellContext& context, const std::string& pin)
+{
+    for (const auto& supply : context.cell->supplies)
+        if (supply.pin == pin)
+            return supply;
+    throw InputError(at_line(context.cells_path, context.cell->line) + context.cell->name + " has no supply pin " + pin);
+}
 
 deck::Deck subckt_ac_deck(const std::string& supply_ac, const std::string& file, const std::string& subckt,
                           const icem::SweepSpan& span, const std::string& name)
@@ -134,38 +118,15 @@ deck::Deck pair_ac_deck(const std::string& supply_ac, const CellContext& context
                 << "\n"
                 << lead(each, "board_" + pin, pin);
     }
-    network << "\n* STATIC PINS\n";
-    for (const auto& [pin, level] : levels) {
-        if (pin == pad)
-            continue;
-        network << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << spice_number(level * pin_voltage(context, pin))
-                << "\n";
-    }
-    network << "\n* LATCHES AS THE POWER-UP LEFT THEM\n";
-    if (!latches.empty()) {
-        network << ".nodeset";
-        for (const auto& [node, level] : latches)
-            network << " " << latch_node(node) << "=" << spice_number(level);
-        network << "\n";
-    }
-    std::ostringstream ports;
-    for (std::size_t i = 0; i < context.ports.size(); ++i)
-        ports << (i ? " " : "") << node_name(context.ports[i]);
-    network << "\nxdut " << ports.str() << " " << context.cell->name << "\n";
+    network << "\n* STATIC PINS\n"
+            << static_text(context, levels, {pad}) << "\n* LATCHES AS THE POWER-UP LEFT THEM\n"
+            << nodeset_text(latches) << "\nxdut " << port_nodes(context) << " " << context.cell->name
+            << "\n";
     values["network"] = network.str();
 
     deck::Deck deck;
-    std::string saved;
-    std::ostringstream op;
-    std::size_t k = 0;
-    for (const auto& [node, level] : latches) {
-        const std::string measure = "latch_" + std::to_string(k++) + "_op";
-        saved += " " + latch_node(node);
-        op << "let " << measure << " = " << latch_node(node) << "\nprint " << measure << "\n";
-        deck.expects.push_back(measure);
-    }
-    values["saved"] = saved;
-    values["op_measures"] = op.str();
+    values["saved"] = saved_latches(latches);
+    values["op_measures"] = latch_op_measures(latches, deck.expects);
     deck.name = name;
     deck.text = deck::fill(supply_ac, values, "decks/supply_ac.sp");
     deck.cost_ns = kPairAcNs;
@@ -301,13 +262,7 @@ std::string fixed(double value, int digits)
     return text.str();
 }
 
-std::string general(double value)
-{
-    std::ostringstream text;
-    text.precision(4);
-    text << value;
-    return text.str();
-}
+std::string general(double value) { return icem::text_of(value, 4); }
 
 std::string report_text(const std::vector<PairJob>& jobs, const std::vector<check::Figure>& network_figures,
                         const std::string& sample)
@@ -378,16 +333,6 @@ bool usable(const engine::Outcome& outcome, const std::string& deck, std::string
     return false;
 }
 
-check::Figure failed_figure(const std::string& name, const std::string& detail)
-{
-    check::Figure figure;
-    figure.name = name;
-    figure.value = NAN;
-    figure.unit = "%";
-    figure.limit = check::kSupplyLimitPct;
-    figure.detail = detail;
-    return figure;
-}
 
 }  // namespace
 
@@ -410,9 +355,9 @@ int build_icem(const Options& options, std::ostream& out)
     for (const auto& network : setup.sample.networks) {
         const std::string label = "icem/network/" + network.name;
         const std::string expected = icem::network_file_text(network.name, network.r, network.l, network.c);
-        if (!fs::exists(network.file) || read_text(network.file) != expected) {
-            network_figures.push_back(failed_figure(
-                label + "/file", network.file + (fs::exists(network.file) ? " differs from" : " is missing, not") +
+        if (!fs::exists(network.file) || read_file(network.file) != expected) {
+            network_figures.push_back(check::unmeasured(
+                label + "/file", check::kNetworkLimitPct, network.file + (fs::exists(network.file) ? " differs from" : " is missing, not") +
                                      " what ixems icem-networks writes from " + options.sample));
             continue;
         }
@@ -426,7 +371,7 @@ int build_icem(const Options& options, std::ostream& out)
         const std::string label = "icem/network/" + swept[k]->name;
         std::string problem;
         if (!usable(network_runs[k], network_decks[k].name, problem)) {
-            network_figures.push_back(failed_figure(label + "/fit", problem));
+            network_figures.push_back(check::unmeasured(label + "/fit", check::kNetworkLimitPct, problem));
             continue;
         }
         try {
@@ -436,7 +381,7 @@ int build_icem(const Options& options, std::ostream& out)
             const auto each = check::network_figures(label, swept[k]->r, swept[k]->l, swept[k]->c, fit);
             network_figures.insert(network_figures.end(), each.begin(), each.end());
         } catch (const InputError& error) {
-            network_figures.push_back(failed_figure(label + "/fit", error.what()));
+            network_figures.push_back(check::unmeasured(label + "/fit", check::kNetworkLimitPct, error.what()));
         }
     }
     figures = network_figures;
@@ -512,10 +457,7 @@ int build_icem(const Options& options, std::ostream& out)
             continue;
         try {
             const auto& values = pair_runs[k].values;
-            ibis::LatchLevels at_op;
-            std::size_t n = 0;
-            for (const auto& [node, level] : latches_of.at(job.model))
-                at_op[node] = values.at("latch_" + std::to_string(n++) + "_op");
+            const ibis::LatchLevels at_op = read_latch_ops(latches_of.at(job.model), values);
             const std::string latch = ibis::latch_problem(latches_of.at(job.model), at_op, at_op, vddio_of(job.context));
             if (!latch.empty())
                 throw InputError(latch);
@@ -553,14 +495,14 @@ int build_icem(const Options& options, std::ostream& out)
     std::map<std::string, std::string> netlists;   // by cell
     for (PairJob& job : jobs) {
         if (!job.problem.empty()) {
-            figures.push_back(failed_figure(job.label + "/fit", job.problem));
+            figures.push_back(check::unmeasured(job.label + "/fit", check::kSupplyLimitPct, job.problem));
             continue;
         }
         const bool held = std::all_of(job.figures.begin(), job.figures.end(), [](const check::Figure& f) { return f.pass; });
         if (held) {
             job.written = true;
             figures.insert(figures.end(), job.figures.begin(), job.figures.end());
-            netlists[job.entry->cell] += "\n" + read_text(folder / "fit" / (job.model + ".sp"));
+            netlists[job.entry->cell] += "\n" + read_file(folder / "fit" / (job.model + ".sp"));
             continue;
         }
         // A model that misses stands on the pending list by name, with its measured errors

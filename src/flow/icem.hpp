@@ -13,6 +13,9 @@
 
 namespace ixems::flow {
 
+// The cell's supply entry of a pin, with its rail and package lead; throws where the cell has none
+const config::Supply& supply_of(const CellContext& context, const std::string& pin);
+
 // SUPPLY AC DECKS
 // What sits between the deck's board node and ground: a generated network or a written model, as a
 // subcircuit of two pins from its file

@@ -42,15 +42,18 @@ std::map<std::string, liberty::PinInfo> pins_of(const liberty::Group& library, c
 
 // Written beside and renamed, so that a reader such as signoff never sees half a file; an equal
 // file is left as it is
+std::string read_file(const fs::path& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 void write_checked(const fs::path& path, const std::string& text)
 {
-    {
-        std::ifstream existing(path, std::ios::binary);
-        std::ostringstream before;
-        before << existing.rdbuf();
-        if (existing && before.str() == text)
-            return;
-    }
+    if (fs::exists(path) && read_file(path) == text)
+        return;
     std::error_code error;
     if (path.has_parent_path())
         fs::create_directories(path.parent_path(), error);

@@ -71,6 +71,9 @@ CellContext context_for(const Setup& setup, const Options& options, const std::s
 std::vector<engine::Outcome> run_longest_first(const std::vector<deck::Deck>& decks, const Options& options,
                                                engine::Cache& cache, const std::string& heading, std::ostream& out);
 
+// The whole file, or empty where it cannot be read
+std::string read_file(const std::filesystem::path& path);
+
 // Written beside and renamed, so that a reader such as signoff never sees half a file; an equal
 // file is left as it is
 void write_checked(const std::filesystem::path& path, const std::string& text);

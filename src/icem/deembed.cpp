@@ -2,21 +2,14 @@
 
 #include <algorithm>
 #include <cmath>
-#include <sstream>
 
 #include "config/error.hpp"
 #include "icem/fft.hpp"
+#include "icem/rlc_fit.hpp"
 
 namespace ixems::icem {
 
 namespace {
-
-std::string text_of(double value)
-{
-    std::ostringstream text;
-    text << value;
-    return text.str();
-}
 
 // The frequency of bin k of n samples at step, as a magnitude: bins past n/2 are the negative ones
 double bin_frequency(std::size_t k, std::size_t n, double step)
@@ -158,14 +151,21 @@ std::vector<double> deembed(const std::vector<double>& external, double step, do
     return internal;
 }
 
+double peak_magnitude(const std::vector<double>& values)
+{
+    double peak = 0;
+    for (double value : values)
+        peak = std::max(peak, std::fabs(value));
+    return peak;
+}
+
 CurrentError current_error(const std::vector<double>& deembedded, const std::vector<double>& probe)
 {
     if (probe.empty() || deembedded.size() != probe.size())
         throw InputError("the de-embedded current holds " + std::to_string(deembedded.size()) + " samples and the probe " +
                          std::to_string(probe.size()));
     CurrentError error;
-    for (double value : probe)
-        error.probe_peak = std::max(error.probe_peak, std::fabs(value));
+    error.probe_peak = peak_magnitude(probe);
     if (!(error.probe_peak > 0))
         throw InputError("the probed current is zero over the whole window");
     double largest = -1;

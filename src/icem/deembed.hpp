@@ -51,6 +51,8 @@ std::vector<double> band_limited(const std::vector<double>& signal, double step,
 std::vector<double> deembed(const std::vector<double>& external, double step, double bandwidth,
                             const std::function<std::complex<double>(double)>& transfer);
 
+double peak_magnitude(const std::vector<double>& values);   // the largest magnitude, 0 for none
+
 // The worst difference of two currents over the window, over the probe's peak magnitude; NaN where a
 // de-embedded value is not finite
 struct CurrentError {

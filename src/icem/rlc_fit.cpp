@@ -10,13 +10,6 @@ namespace ixems::icem {
 
 namespace {
 
-std::string text_of(double value)
-{
-    std::ostringstream text;
-    text << value;
-    return text.str();
-}
-
 double value_of(const std::map<std::string, double>& values, const std::string& name)
 {
     auto found = values.find(name);
@@ -98,6 +91,14 @@ ZSweep read_sweep(const std::map<std::string, double>& values, std::size_t count
         sweep.push_back({f, {re, im}});
     }
     return sweep;
+}
+
+std::string text_of(double value, int digits)
+{
+    std::ostringstream text;
+    text.precision(digits);
+    text << value;
+    return text.str();
 }
 
 double phase_deg(std::complex<double> z)

@@ -22,6 +22,9 @@ using ZSweep = std::vector<ZPoint>;
 ZSweep read_sweep(const std::map<std::string, double>& values, std::size_t count);
 
 double phase_deg(std::complex<double> z);
+
+// A number as messages and reports write it, with digits significant digits
+std::string text_of(double value, int digits = 6);
 std::complex<double> series_rlc(double r, double l, double c, double f);
 
 // THREE-BAND FIT

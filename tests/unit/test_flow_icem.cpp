@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "icem_sweep.hpp"
 #include "kit_setup.hpp"
 #include "simulate.hpp"
 #include "support.hpp"
@@ -46,12 +47,8 @@ states = [{ name = "off", mode = "tri_state", data_level = 0 }]
 
 std::map<std::string, double> sweep_values(const icem::ZSweep& sweep)
 {
-    std::map<std::string, double> values{{"points", static_cast<double>(sweep.size())}};
-    for (std::size_t k = 0; k < sweep.size(); ++k) {
-        values["f_" + std::to_string(k)] = sweep[k].f;
-        values["zre_" + std::to_string(k)] = sweep[k].z.real();
-        values["zim_" + std::to_string(k)] = sweep[k].z.imag();
-    }
+    auto values = ac_values(sweep);
+    values["points"] = static_cast<double>(sweep.size());
     return values;
 }
 

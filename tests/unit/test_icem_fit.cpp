@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "icem_sweep.hpp"
 #include "support.hpp"
 
 #include <cmath>
@@ -9,6 +10,7 @@
 #include <vector>
 
 #include "config/error.hpp"
+#include "icem/network.hpp"
 #include "icem/rlc_fit.hpp"
 
 using ixems::InputError;
@@ -16,11 +18,6 @@ using namespace ixems::icem;
 using namespace ixems::test;
 
 namespace {
-
-double resonance(double l, double c)
-{
-    return 1 / (2 * M_PI * std::sqrt(l * c));
-}
 
 // Point k at 20 points a decade from the resonance, k from first to last
 ZSweep rlc_sweep(double r, double l, double c, int first = -60, int last = 60)
@@ -51,17 +48,6 @@ ZSweep bands_around(const std::vector<double>& middle)
     for (int k = 0; k < 5; ++k)
         add(polar_deg(10, 89));
     return sweep;
-}
-
-std::map<std::string, double> ac_values(const ZSweep& sweep)
-{
-    std::map<std::string, double> values;
-    for (std::size_t k = 0; k < sweep.size(); ++k) {
-        values["f_" + std::to_string(k)] = sweep[k].f;
-        values["zre_" + std::to_string(k)] = sweep[k].z.real();
-        values["zim_" + std::to_string(k)] = sweep[k].z.imag();
-    }
-    return values;
 }
 
 }  // namespace
