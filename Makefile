@@ -9,7 +9,7 @@ VENV_IBIS := $(BUILD)/venv-ibis
 CCACHE := $(shell command -v ccache 2> /dev/null)
 CONFIGURE := cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 
-.PHONY: all ixems ixems-only extract characterise check plan kit-point venv-ibis ibis playback icem icem-generated icem-networks synth synth-map synth-sta clean
+.PHONY: all ixems ixems-only extract characterise check plan kit-point relib venv-ibis ibis playback icem icem-generated icem-networks synth synth-map synth-sta clean
 
 all: ixems
 
@@ -73,6 +73,11 @@ icem-generated: ixems-only
 icem-networks: ixems-only
 	$(IXEMS) icem-networks --sample cells/sample_icem_generated.toml
 	$(IXEMS) icem-networks --sample cells/sample_icem.toml
+
+# The libraries of the CI sample written again from the cache, without a new run where make check
+# has run them (the command of the enable-sense fault, whose copy shares the cache)
+relib: ixems-only
+	$(IXEMS) characterise --sample cells/sample_ci.toml
 
 plan: ixems-only
 	$(IXEMS) plan --sample cells/sample_ci.toml

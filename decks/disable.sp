@@ -19,8 +19,11 @@ vdata {data_node} 0 pwl(0 {data_start} 1e-9 {data_start})
 cload {output_node} 0 1e-12
 
 * THE HOLDER: a source that holds PAD inside the driven rail by a tenth of the swing; its current is
-* the driver's, and a release ends when it falls to a tenth of its driven value
+* the driver's, and a release ends when it falls to the kit header's Z-state share of its driven value
 {holder}
+
+* START
+{start}
 
 xdut {ports} {cell}
 

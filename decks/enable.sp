@@ -20,11 +20,14 @@ cload {output_node} 0 1e-12
 
 * THE HOLDER: {holder_ohm} ohm from PAD to the rail opposite the coming enabled level, and a tie of
 * 1 ohm beside it, closed while the driver is off and opened just before each enable
-vhold hold 0 pwl(0 0 1e-9 0)
+vhold hold 0 pwl(0 {hold_start} 1e-9 {hold_start})
 rhold {output_node} hold {holder_ohm}
 vtie tie 0 pwl(0 1 1e-9 1)
 stie {output_node} hold tie 0 tie_switch
 .model tie_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* START
+{start}
 
 xdut {ports} {cell}
 

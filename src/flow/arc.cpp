@@ -28,14 +28,12 @@ constexpr double kSettlePerPf = 0.3;      // ns of settling per pF of load, at p
 constexpr double kFirstPerPf = 0.1;       // ns a pF that the first edge waits for the power-up level to go
 constexpr double kStopAfterEnd = 0.1;     // ns between the last level check and the stop
 constexpr double kMaxStep = 0.05;         // ns, largest transient step
-constexpr double kRelease = 4.0;          // ns at pace 1 from the end of a release edge until OUT and the holder move
-constexpr double kDataAfterTie = 0.5;     // ns from OUT and the holder moving to the next enable
+constexpr double kRelease = 4.0;          // ns at pace 1 from the end of a release edge to the end of its transient
 constexpr double kUntieBefore = 0.5;      // ns from the tie opening to the enable edge
 constexpr double kSwitchRamp = 0.1;       // ns, the data input's, the holder's and the tie's own edges
-constexpr double kDriveWait = 30.0;       // ns at pace 1 from the end of an enable edge to the release
 constexpr double kDriveSettle = 1.0;      // ns before a release, where the driven current is read a second time
 constexpr double kMinDrive = 0.5e-3;      // A, least driven current: the IBIS I-V tables' own floor
-constexpr double kRestBefore = 0.5;       // ns before OUT and the holder move, where the released current is read
+constexpr double kRestBefore = 0.5;       // ns before a release's transient ends, where the released current is read
 
 }  // namespace
 
@@ -401,112 +399,349 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
     return result;
 }
 
+// SAVED OPERATING POINTS
+
+namespace {
+
+constexpr double kRecordStop = 12.0;   // ns of power-up; the latches reach their rails by about 9 ns
+constexpr double kLatchShare = 0.1;    // of the swing, how far a latch may leave its recorded rail
+
+// The static levels of one direction: OUT, OE_N and the holder before the edge
+struct DirectionLevels {
+    double input, data, hold;
+};
+
+DirectionLevels direction_levels(const CellContext& context, const ArcSpec& arc, Edge edge)
+{
+    const Thresholds t = thresholds_of(context, arc);
+    const double vdata = pin_voltage(context, arc.data_pin);
+    const bool rise = edge == Edge::rise;
+    if (is_enable(arc))
+        return {t.vin, rise ? vdata : 0.0, rise ? 0.0 : t.vout};
+    return {0.0, rise ? 0.0 : vdata, rise ? kHoldShare * t.vout : (1.0 - kHoldShare) * t.vout};
+}
+
+// Sources of an enable or disable deck; the power-up pins are held at their levels unless the deck
+// is a power-up record
+PinSources state_sources(const CellContext& context, const ArcSpec& arc, const ArcDeckInput& input, bool power_up)
+{
+    if (!starts_from_state(arc))
+        throw InputError("arc " + arc.name + " is neither a three_state_enable nor a three_state_disable arc");
+    if (arc.data_pin.empty())
+        throw InputError(std::string(is_enable(arc) ? "enable" : "disable") + " arc " + arc.name + " names no data input");
+    const config::Cell& cell = *context.cell;
+    const auto levels = deck_levels(cell, arc, input);
+    std::vector<std::string> skip = cell.mode(arc.mode).moving;
+    skip.push_back(arc.input_pin);
+    skip.push_back(arc.data_pin);
+    PinSources sources = pin_sources(context, levels, skip);
+    if (!power_up) {
+        std::ostringstream held;
+        for (const auto& pin : cell.power_up) {
+            const double level = levels.count(pin) ? levels.at(pin) * pin_voltage(context, pin) : 0.0;
+            held << "v" << node_name(pin) << " " << node_name(pin) << " 0 " << spice_number(level) << "\n";
+        }
+        sources.power_up = held.str();
+    }
+    return sources;
+}
+
+std::string holder_text(const std::string& out, double level, double pull_ohm)
+{
+    const std::string pwl = "pwl(0 " + spice_number(level) + " 1e-9 " + spice_number(level) + ")";
+    if (pull_ohm > 0)
+        return "vhold hold 0 " + pwl + "\nrpull " + out + " hold " + spice_number(pull_ohm);
+    return "vhold " + out + " 0 " + pwl;
+}
+
+// The placeholders of an enable or disable deck at one direction's static levels
+std::map<std::string, std::string> state_values(const CellContext& context, const ArcSpec& arc, Edge edge,
+                                                const PinSources& sources, double pull_ohm)
+{
+    const DirectionLevels at = direction_levels(context, arc, edge);
+    auto values = deck_values(context, sources);
+    values["input_node"] = node_name(arc.input_pin);
+    values["input_start"] = spice_number(at.input);
+    values["data_node"] = node_name(arc.data_pin);
+    values["data_start"] = spice_number(at.data);
+    values["output_node"] = node_name(arc.output_pin);
+    if (is_enable(arc)) {
+        values["holder_ohm"] = spice_number(kHolderOhm);
+        values["hold_start"] = spice_number(at.hold);
+    } else {
+        values["holder"] = holder_text(node_name(arc.output_pin), at.hold, pull_ohm);
+    }
+    return values;
+}
+
+const std::string& state_template(const CellContext& context, const ArcSpec& arc, const std::string& deck_name)
+{
+    const std::string& text = is_enable(arc) ? context.enable_template : context.disable_template;
+    if (text.empty())
+        throw InputError("deck " + deck_name + ": the " + (is_enable(arc) ? "enable" : "disable") +
+                         " deck template was not read");
+    return text;
+}
+
+std::string state_template_name(const ArcSpec& arc) { return is_enable(arc) ? "decks/enable.sp" : "decks/disable.sp"; }
+
+std::string nodeset_of(const std::map<std::string, double>& latches)
+{
+    if (latches.empty())
+        return "";
+    std::ostringstream text;
+    text << ".nodeset";
+    for (const auto& [node, level] : latches)
+        text << " v(xdut." << node << ")=" << spice_number(level);
+    return text.str();
+}
+
+}  // namespace
+
+const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+
+bool starts_from_state(const ArcSpec& arc) { return is_enable(arc) || is_disable(arc); }
+
+std::vector<std::string> saved_nodes(const CellContext& context, const ArcSpec& arc)
+{
+    std::vector<std::string> names;
+    for (const auto& node : context.nodes)
+        names.push_back("xdut." + node);
+    names.push_back(node_name(arc.output_pin));
+    for (const auto& pin : context.cell->open_pins)
+        if (std::find(context.ports.begin(), context.ports.end(), pin) != context.ports.end())
+            names.push_back(node_name(pin));
+    return names;
+}
+
+deck::Deck state_record_deck(const CellContext& context, const ArcSpec& arc, const std::string& deck_name,
+                             const ArcDeckInput& input)
+{
+    const PinSources sources = state_sources(context, arc, input, true);
+    const auto& latches = context.cell->latch_nodes;
+    std::ostringstream block;
+    std::vector<std::string> expects;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        const DirectionLevels at = direction_levels(context, arc, edge);
+        block << "* " << edge_name(edge) << " direction\n";
+        block << "alter @vdata[pwl] = [ 0 " << spice_number(at.data) << " 1e-09 " << spice_number(at.data) << " ]\n";
+        block << "alter @vhold[pwl] = [ 0 " << spice_number(at.hold) << " 1e-09 " << spice_number(at.hold) << " ]\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(kRecordStop) << "\n";
+        for (std::size_t k = 0; k < latches.size(); ++k) {
+            const std::string name = std::string("latch_") + edge_name(edge) + "_" + std::to_string(k);
+            block << "meas tran " << name << " find v(xdut." << latches[k] << ") at="
+                  << spice_seconds(kRecordStop - kMaxStep) << "\n";
+            expects.push_back(name);
+        }
+        block << "destroy all\n";
+    }
+
+    // The record starts in the rise direction's levels, which the first alter repeats
+    auto values = state_values(context, arc, Edge::rise, sources, 0.0);
+    values["title"] = "power-up record of the saved starts of " + arc.name + " of " + context.cell->name + " at " +
+                      context.corner->name;
+    values["start"] = "";
+    values["points"] = block.str();
+    deck::Deck result;
+    result.name = deck_name;
+    result.text = deck::fill(state_template(context, arc, deck_name), values, state_template_name(arc));
+    result.cost_ns = deck::transient_cost_ns({kRecordStop, kRecordStop});
+    result.expects = expects;
+    return result;
+}
+
+StateLatches read_state_record(const CellContext& context, const std::map<std::string, double>& values)
+{
+    StateLatches latches;
+    std::string missing;
+    const auto& nodes = context.cell->latch_nodes;
+    for (Edge edge : {Edge::rise, Edge::fall})
+        for (std::size_t k = 0; k < nodes.size(); ++k) {
+            const std::string name = std::string("latch_") + edge_name(edge) + "_" + std::to_string(k);
+            auto found = values.find(name);
+            if (found == values.end() || !std::isfinite(found->second))
+                missing += (missing.empty() ? "" : ", ") + name;
+            else
+                (edge == Edge::rise ? latches.rise : latches.fall)[nodes[k]] = found->second;
+        }
+    if (!missing.empty())
+        throw InputError("power-up record lacks " + missing);
+    return latches;
+}
+
+deck::Deck state_op_deck(const CellContext& context, const ArcSpec& arc, Edge edge,
+                         const std::map<std::string, double>& latches, const std::string& deck_name,
+                         const ArcDeckInput& input)
+{
+    const PinSources sources = state_sources(context, arc, input, false);
+    std::ostringstream block;
+    std::vector<std::string> expects;
+    // Node names may hold brackets, which a print of one vector would read as an index, so every vector
+    // is printed and the saved nodes are read from among them
+    block << "op\nprint all\n";
+    for (const auto& name : saved_nodes(context, arc))
+        expects.push_back(name);
+    auto values = state_values(context, arc, edge, sources, 0.0);
+    values["title"] = std::string("saved start of the ") + edge_name(edge) + " direction of " + arc.name + " of " +
+                      context.cell->name + " at " + context.corner->name;
+    values["start"] = nodeset_of(latches);
+    values["points"] = block.str();
+    deck::Deck result;
+    result.name = deck_name;
+    result.text = deck::fill(state_template(context, arc, deck_name), values, state_template_name(arc));
+    result.cost_ns = deck::kDcCostNs;
+    result.expects = expects;
+    return result;
+}
+
+SavedState read_state_op(const CellContext& context, const ArcSpec& arc, const std::map<std::string, double>& latches,
+                         const std::map<std::string, double>& values)
+{
+    SavedState state;
+    std::string missing;
+    for (const auto& name : saved_nodes(context, arc)) {
+        auto found = values.find(name);
+        if (found == values.end() || !std::isfinite(found->second))
+            missing += (missing.empty() ? "" : ", ") + name;
+        else
+            state.nodes[name] = found->second;
+    }
+    if (!missing.empty())
+        throw InputError("saved operating point lacks node " + missing);
+    const double swing = pin_voltage(context, arc.output_pin);
+    for (const auto& [node, level] : latches) {
+        const double at = state.nodes.at("xdut." + node);
+        if (!(std::fabs(at - level) <= kLatchShare * swing))
+            throw InputError("saved operating point has latch node " + node + " at " + spice_number(at) +
+                             " V, where its power-up record left it at " + spice_number(level) + " V");
+    }
+    return state;
+}
+
+std::string initial_text(const CellContext& context, const ArcSpec& arc, const SavedState& state)
+{
+    std::ostringstream text;
+    for (const auto& name : saved_nodes(context, arc)) {
+        auto found = state.nodes.find(name);
+        if (found == state.nodes.end() || !std::isfinite(found->second))
+            throw InputError("saved operating point lacks node " + name);
+        text << ".ic v(" << name << ")=" << spice_number(found->second) << "\n";
+    }
+    return text.str();
+}
+
+double state_edge_stop(const ArcSpec& arc, double slew, double load, double pace)
+{
+    if (is_disable(arc))
+        return kStateEdge + release_wait(slew, pace) + kRestBefore + kStopAfterEnd;
+    return kStateEdge + edge_spacing(slew, load, pace) + kStopAfterEnd;
+}
+
+namespace {
+
+// The start of an edge deck: the saved state's .ic lines, the latch levels as a nodeset for a fresh
+// start, or a note in a plan
+std::string start_text(const CellContext& context, const ArcSpec& arc, const ArcDeckInput& input, Edge edge,
+                       const std::map<std::string, double>* fresh_latches, const std::string& deck_name)
+{
+    if (fresh_latches)
+        return nodeset_of(*fresh_latches);
+    if (!input.states)
+        throw InputError("deck " + deck_name + ": the saved operating points of " + arc.name + " were not solved");
+    if (input.states->planned)
+        return "* the saved operating point of the " + std::string(edge_name(edge)) +
+               " direction, which its state decks solve before this deck runs";
+    try {
+        return initial_text(context, arc, input.states->of(edge));
+    } catch (const InputError& error) {
+        throw InputError("deck " + deck_name + ": " + error.what());
+    }
+}
+
+void check_points(const std::vector<Point>& points, const std::string& deck_name)
+{
+    if (points.empty())
+        throw InputError("deck " + deck_name + " has no points");
+}
+
+}  // namespace
+
 // ENABLE DECK
 
 bool is_enable(const ArcSpec& arc) { return arc.timing_type == "three_state_enable"; }
 
-EnableTiming enable_timing(double slew, double load, double pace)
-{
-    EnableTiming timing;
-    timing.enable = kFirstEdge;
-    timing.untie = timing.enable - kUntieBefore;
-    timing.stop = timing.enable + edge_spacing(slew, load, pace) + kStopAfterEnd;
-    return timing;
-}
-
 WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace)
 {
-    if (is_disable(arc))
-        return disable_timing(slews, pace).walk;
-    if (!is_enable(arc))
+    if (!starts_from_state(arc))
         return walk_timing(slews, load, pace);
     if (slews.empty())
         throw InputError("a walk needs at least one input transition");
     WalkTiming walk;
     for (double slew : slews) {
-        const EnableTiming timing = enable_timing(slew, load, pace);
-        walk.first_edge.push_back(timing.enable);
-        walk.second_edge.push_back(timing.enable);
-        walk.end.push_back(timing.stop - kStopAfterEnd);
-        walk.stop += 2 * timing.stop;
+        const double stop = state_edge_stop(arc, slew, load, pace);
+        walk.first_edge.push_back(kStateEdge);
+        walk.second_edge.push_back(kStateEdge);
+        walk.end.push_back(stop - kStopAfterEnd);
+        walk.stop += stop;
     }
     return walk;
 }
 
 deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
-                       const std::string& deck_name, const ArcDeckInput& input)
+                       const std::string& deck_name, const ArcDeckInput& input, Edge edge,
+                       const std::map<std::string, double>* fresh_latches)
 {
-    const config::Cell& cell = *context.cell;
     if (!is_enable(arc))
         throw InputError("arc " + arc.name + " is no three_state_enable arc");
-    if (arc.data_pin.empty())
-        throw InputError("enable arc " + arc.name + " names no data input");
-    if (points.empty())
-        throw InputError("deck " + deck_name + " has no points");
-    if (context.enable_template.empty())
-        throw InputError("deck " + deck_name + ": the enable deck template was not read");
-    const auto levels = deck_levels(cell, arc, input);
-    std::vector<std::string> skip = cell.mode(arc.mode).moving;
-    skip.push_back(arc.input_pin);
-    skip.push_back(arc.data_pin);
-    const PinSources sources = pin_sources(context, levels, skip);
-
+    check_points(points, deck_name);
+    const PinSources sources = state_sources(context, arc, input, false);
+    const std::string start = start_text(context, arc, input, edge, fresh_latches, deck_name);
     const std::string in = node_name(arc.input_pin);
     const std::string out = node_name(arc.output_pin);
     const Thresholds t = thresholds_of(context, arc);
-    const double vdata = pin_voltage(context, arc.data_pin);
+    const bool rising = edge == Edge::rise;
+    const double untie = kStateEdge - kUntieBefore;
 
-    // Two transients a point: OUT high and PAD tied low, then OUT low and PAD tied high
     std::ostringstream block;
     std::vector<std::string> expects;
     std::vector<double> stops;
     for (std::size_t i = 0; i < points.size(); ++i) {
-        const EnableTiming timing = enable_timing(points[i].slew, points[i].load, input.pace);
         const double ramp = points[i].slew / 0.6;
+        const double stop = state_edge_stop(arc, points[i].slew, points[i].load, input.pace);
         PointMeasures m(block, expects, i, in, out, t);
         block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns, load "
               << spice_number(points[i].load) << " pF\n";
-        for (int e = 0; e < 2; ++e) {
-            const bool rising = e == 0;
-            block << "alter cload = " << spice_number(points[i].load * 1e-12) << "\n";
-            block << "alter @vstim[pwl] = [ 0 " << spice_number(t.vin) << " " << spice_seconds(timing.enable) << " "
-                  << spice_number(t.vin) << " " << spice_seconds(timing.enable + ramp) << " 0 ]\n";
-            const double data = rising ? vdata : 0.0, hold = rising ? 0.0 : t.vout;
-            block << "alter @vdata[pwl] = [ 0 " << spice_number(data) << " 1e-09 " << spice_number(data) << " ]\n";
-            block << "alter @vhold[pwl] = [ 0 " << spice_number(hold) << " 1e-09 " << spice_number(hold) << " ]\n";
-            block << "alter @vtie[pwl] = [ 0 1 " << spice_seconds(timing.untie) << " 1 "
-                  << spice_seconds(timing.untie + kSwitchRamp) << " 0 ]\n";
-            block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.stop) << "\n";
-            if (rising) {
-                m.delay("cell_rise", timing.enable, "fall", t.in_mid_fall, "rise");
-                m.transition(timing.enable, "rise");
-                m.level("level_start", timing.enable);
-                m.settle("settle_first", timing.enable, "rise");
-            } else {
-                m.delay("cell_fall", timing.enable, "fall", t.in_mid_fall, "fall");
-                m.transition(timing.enable, "fall");
-                m.level("level_middle", timing.enable);
-                m.level("level_end", timing.stop - kStopAfterEnd);
-                m.settle("settle_second", timing.enable, "fall");
-            }
-            block << "destroy all\n";
-            stops.push_back(timing.stop);
+        block << "alter cload = " << spice_number(points[i].load * 1e-12) << "\n";
+        block << "alter @vstim[pwl] = [ 0 " << spice_number(t.vin) << " " << spice_seconds(kStateEdge) << " "
+              << spice_number(t.vin) << " " << spice_seconds(kStateEdge + ramp) << " 0 ]\n";
+        block << "alter @vtie[pwl] = [ 0 1 " << spice_seconds(untie) << " 1 " << spice_seconds(untie + kSwitchRamp)
+              << " 0 ]\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(stop) << "\n";
+        if (rising) {
+            m.delay("cell_rise", kStateEdge, "fall", t.in_mid_fall, "rise");
+            m.transition(kStateEdge, "rise");
+            m.level("level_start", kStateEdge);
+            m.settle("settle_first", kStateEdge, "rise");
+        } else {
+            m.delay("cell_fall", kStateEdge, "fall", t.in_mid_fall, "fall");
+            m.transition(kStateEdge, "fall");
+            m.level("level_middle", kStateEdge);
+            m.level("level_end", stop - kStopAfterEnd);
+            m.settle("settle_second", kStateEdge, "fall");
         }
+        block << "destroy all\n";
+        stops.push_back(stop);
     }
 
-    auto values = deck_values(context, sources);
-    values["title"] = "enable arc " + arc.name + " of " + cell.name + " at " + context.corner->name;
-    values["input_node"] = in;
-    values["input_start"] = spice_number(t.vin);
-    values["data_node"] = node_name(arc.data_pin);
-    values["data_start"] = spice_number(vdata);
-    values["output_node"] = out;
-    values["holder_ohm"] = spice_number(kHolderOhm);
+    auto values = state_values(context, arc, edge, sources, 0.0);
+    values["title"] = "enable arc " + arc.name + " of " + context.cell->name + " at " + context.corner->name + ", " +
+                      (rising ? "PAD rising" : "PAD falling") + (fresh_latches ? ", each from its own operating point" : "");
+    values["start"] = start;
     values["points"] = block.str();
 
     deck::Deck result;
     result.name = deck_name;
-    result.text = deck::fill(context.enable_template, values, "decks/enable.sp");
+    result.text = deck::fill(state_template(context, arc, deck_name), values, "decks/enable.sp");
     result.cost_ns = deck::transient_cost_ns(stops);
     result.expects = expects;
     return result;
@@ -523,145 +758,80 @@ std::vector<std::string> table_classes(const ArcSpec& arc)
     return kTableClasses;
 }
 
-DisableTiming disable_timing(const std::vector<double>& slews, double pace)
+double release_wait(double slew, double pace)
 {
-    if (slews.empty())
-        throw InputError("a walk needs at least one input transition");
     if (!(pace > 0) || !std::isfinite(pace))
         throw InputError("pace " + std::to_string(pace) + " is not a positive number");
-    DisableTiming timing;
-    double at = kFirstEdge;
-    for (double slew : slews) {
-        const double ramp = slew / 0.6;
-        std::array<DisableEvents, 2> pair{};
-        for (auto& events : pair) {
-            events.enable = at;
-            events.disable = at + ramp + pace * kDriveWait;
-            events.change = events.disable + ramp + pace * kRelease;
-            at = events.change + kSwitchRamp + kDataAfterTie;
-        }
-        timing.walk.first_edge.push_back(pair[0].disable);
-        timing.walk.second_edge.push_back(pair[1].disable);
-        timing.walk.end.push_back(at);
-        timing.events.push_back(pair);
-    }
-    timing.walk.stop = at + kStopAfterEnd;
-    return timing;
+    return slew / 0.6 + pace * kRelease - kRestBefore;
 }
 
-double release_wait(double slew, double pace) { return slew / 0.6 + pace * kRelease - kRestBefore; }
+double release_share(const CellContext& context) { return context.conventions.zstate_leak_threshold_pct / 100.0; }
 
 deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
-                        const std::string& deck_name, const ArcDeckInput& input, double pull_ohm)
+                        const std::string& deck_name, const ArcDeckInput& input, Edge edge, double pull_ohm,
+                        const std::map<std::string, double>* fresh_latches)
 {
-    const config::Cell& cell = *context.cell;
     if (!is_disable(arc))
         throw InputError("arc " + arc.name + " is no three_state_disable arc");
-    if (arc.data_pin.empty())
-        throw InputError("disable arc " + arc.name + " names no data input");
-    if (points.empty())
-        throw InputError("deck " + deck_name + " has no points");
-    if (context.disable_template.empty())
-        throw InputError("deck " + deck_name + ": the disable deck template was not read");
+    check_points(points, deck_name);
     if (!(pull_ohm >= 0) || !std::isfinite(pull_ohm))
         throw InputError("deck " + deck_name + ": pull of " + std::to_string(pull_ohm) + " ohm");
-    const auto levels = deck_levels(cell, arc, input);
-    std::vector<std::string> skip = cell.mode(arc.mode).moving;
-    skip.push_back(arc.input_pin);
-    skip.push_back(arc.data_pin);
-    const PinSources sources = pin_sources(context, levels, skip);
-
+    const PinSources sources = state_sources(context, arc, input, false);
+    const std::string start = start_text(context, arc, input, edge, fresh_latches, deck_name);
     const std::string in = node_name(arc.input_pin);
-    const std::string out = node_name(arc.output_pin);
     const Thresholds t = thresholds_of(context, arc);
-    const double vdata = pin_voltage(context, arc.data_pin);
-    const double hold_low = kHoldShare * t.vout, hold_high = (1.0 - kHoldShare) * t.vout;
+    const std::string name = edge_name(edge);
 
-    // One walk a deck: the load changes nothing while PAD is held
+    // The release ends at the header's share of the current read at the edge, so each threshold is set
+    // in the run
     std::ostringstream block;
     std::vector<std::string> expects;
     std::vector<double> stops;
-    for (const auto& [load, members] : points_by_load(points)) {
-        std::vector<double> slews;
-        for (std::size_t i : members)
-            slews.push_back(points[i].slew);
-        const DisableTiming timing = disable_timing(slews, input.pace);
-
-        // OE_N high, OUT low and the holder at the low level from the start
-        std::ostringstream enable, data, hold;
-        enable << "0 " << spice_number(t.vin);
-        data << "0 0";
-        hold << "0 " << spice_number(hold_low);
-        for (std::size_t k = 0; k < slews.size(); ++k) {
-            const double ramp = slews[k] / 0.6;
-            for (int e = 0; e < 2; ++e) {
-                const DisableEvents& ev = timing.events[k][e];
-                const bool low = e == 0;   // the first release lets go of a low PAD
-                enable << " " << spice_seconds(ev.enable) << " " << spice_number(t.vin) << " "
-                       << spice_seconds(ev.enable + ramp) << " 0 " << spice_seconds(ev.disable) << " 0 "
-                       << spice_seconds(ev.disable + ramp) << " " << spice_number(t.vin);
-                data << " " << spice_seconds(ev.change) << " " << spice_number(low ? 0.0 : vdata) << " "
-                     << spice_seconds(ev.change + kSwitchRamp) << " " << spice_number(low ? vdata : 0.0);
-                hold << " " << spice_seconds(ev.change) << " " << spice_number(low ? hold_low : hold_high) << " "
-                     << spice_seconds(ev.change + kSwitchRamp) << " " << spice_number(low ? hold_high : hold_low);
-            }
-        }
-
-        load_header(block, load, slews);
-        block << "alter @vstim[pwl] = [ " << enable.str() << " ]\n";
-        block << "alter @vdata[pwl] = [ " << data.str() << " ]\n";
-        block << "alter @vhold[pwl] = [ " << hold.str() << " ]\n";
-        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.walk.stop) << "\n";
-
-        // The release's end is a tenth of the current read at the edge, so each threshold is set in the run
-        for (std::size_t k = 0; k < members.size(); ++k) {
-            const std::size_t i = members[k];
-            block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
-            for (int e = 0; e < 2; ++e) {
-                const DisableEvents& ev = timing.events[k][e];
-                const std::string edge = e == 0 ? "rise" : "fall";
-                const std::string drive = measure_name(i, "drive_" + edge);
-                const std::string early = measure_name(i, "drive_early_" + edge);
-                const std::string rest = measure_name(i, "rest_" + edge);
-                const std::string delay = measure_name(i, "cell_" + edge);
-                const std::string share = measure_name(i, "share_" + edge);
-                block << "meas tran " << early << " find i(vhold) at=" << spice_seconds(ev.disable - kDriveSettle) << "\n";
-                block << "meas tran " << drive << " find i(vhold) at=" << spice_seconds(ev.disable) << "\n";
-                block << "let " << share << " = " << spice_number(kReleaseShare) << " * " << drive << "\n";
-                block << "meas tran " << delay << " trig v(" << in << ") val=" << spice_number(t.in_mid_rise)
-                      << " td=" << spice_seconds(ev.disable) << " rise=1 targ i(vhold) val=$&" << share
-                      << " td=" << spice_seconds(ev.disable) << " cross=1\n";
-                block << "meas tran " << rest << " find i(vhold) at="
-                      << spice_seconds(ev.disable + release_wait(points[i].slew, input.pace)) << "\n";
-                for (const std::string& name : {early, drive, delay, rest})
-                    expects.push_back(name);
-            }
-        }
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const double ramp = points[i].slew / 0.6;
+        const double stop = state_edge_stop(arc, points[i].slew, points[i].load, input.pace);
+        block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns, load "
+              << spice_number(points[i].load) << " pF\n";
+        block << "alter cload = " << spice_number(points[i].load * 1e-12) << "\n";
+        block << "alter @vstim[pwl] = [ 0 0 " << spice_seconds(kStateEdge) << " 0 " << spice_seconds(kStateEdge + ramp)
+              << " " << spice_number(t.vin) << " ]\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(stop) << "\n";
+        const std::string drive = measure_name(i, "drive_" + name);
+        const std::string early = measure_name(i, "drive_early_" + name);
+        const std::string rest = measure_name(i, "rest_" + name);
+        const std::string delay = measure_name(i, "cell_" + name);
+        const std::string share = measure_name(i, "share_" + name);
+        block << "meas tran " << early << " find i(vhold) at=" << spice_seconds(kStateEdge - kDriveSettle) << "\n";
+        block << "meas tran " << drive << " find i(vhold) at=" << spice_seconds(kStateEdge) << "\n";
+        block << "let " << share << " = " << spice_number(release_share(context)) << " * " << drive << "\n";
+        block << "meas tran " << delay << " trig v(" << in << ") val=" << spice_number(t.in_mid_rise)
+              << " td=" << spice_seconds(kStateEdge) << " rise=1 targ i(vhold) val=$&" << share
+              << " td=" << spice_seconds(kStateEdge) << " cross=1\n";
+        block << "meas tran " << rest << " find i(vhold) at="
+              << spice_seconds(kStateEdge + release_wait(points[i].slew, input.pace)) << "\n";
+        for (const std::string& measure : {early, drive, delay, rest})
+            expects.push_back(measure);
         block << "destroy all\n";
-        stops.push_back(timing.walk.stop);
+        stops.push_back(stop);
     }
 
-    auto values = deck_values(context, sources);
-    values["title"] = "disable arc " + arc.name + " of " + cell.name + " at " + context.corner->name +
-                      (pull_ohm > 0 ? ", held through " + spice_number(pull_ohm) + " ohm" : "");
-    values["input_node"] = in;
-    values["input_start"] = spice_number(t.vin);
-    values["data_node"] = node_name(arc.data_pin);
-    values["data_start"] = "0";
-    values["output_node"] = out;
-    values["holder"] = pull_ohm > 0 ? "vhold hold 0 pwl(0 0 1e-9 0)\nrpull " + out + " hold " + spice_number(pull_ohm)
-                                    : "vhold " + out + " 0 pwl(0 0 1e-9 0)";
+    auto values = state_values(context, arc, edge, sources, pull_ohm);
+    values["title"] = "disable arc " + arc.name + " of " + context.cell->name + " at " + context.corner->name + ", " +
+                      (edge == Edge::rise ? "0 to Z" : "1 to Z") +
+                      (pull_ohm > 0 ? ", held through " + spice_number(pull_ohm) + " ohm" : "") +
+                      (fresh_latches ? ", each from its own operating point" : "");
+    values["start"] = start;
     values["points"] = block.str();
 
     deck::Deck result;
     result.name = deck_name;
-    result.text = deck::fill(context.disable_template, values, "decks/disable.sp");
+    result.text = deck::fill(state_template(context, arc, deck_name), values, "decks/disable.sp");
     result.cost_ns = deck::transient_cost_ns(stops);
     result.expects = expects;
     return result;
 }
 
-std::string release_problem(const std::map<std::string, double>& values, std::size_t index)
+std::string release_problem(const std::map<std::string, double>& values, std::size_t index, double share)
 {
     std::ostringstream problem;
     auto value = [&](const std::string& quantity) {
@@ -687,9 +857,10 @@ std::string release_problem(const std::map<std::string, double>& values, std::si
             problem << (problem.tellp() > 0 ? "; " : "") << what << "driven current " << spice_number(1e3 * drive)
                     << " mA still moving, " << spice_number(1e3 * early) << " mA " << spice_number(kDriveSettle)
                     << " ns before";
-        else if (!(std::fabs(rest) <= kReleaseShare * std::fabs(drive)))
+        else if (!(std::fabs(rest) <= share * std::fabs(drive)))
             problem << (problem.tellp() > 0 ? "; " : "") << what << "current " << spice_number(1e3 * rest)
-                    << " mA after the release, over a tenth of the driven " << spice_number(1e3 * drive) << " mA";
+                    << " mA after the release, over " << spice_number(100 * share) << "% of the driven "
+                    << spice_number(1e3 * drive) << " mA";
     }
     return problem.str();
 }

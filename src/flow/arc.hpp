@@ -4,6 +4,7 @@
 
 #include <array>
 #include <map>
+#include <memory>
 #include <optional>
 #include <string>
 #include <vector>
@@ -25,6 +26,8 @@ struct Point {
     double slew;                // ns, 20% to 80% of the input ramp
     double load;                // pF, lumped at the output pin
 };
+inline bool operator==(const Point& a, const Point& b) { return a.slew == b.slew && a.load == b.load; }
+inline bool operator!=(const Point& a, const Point& b) { return !(a == b); }
 
 // Everything a deck of one cell at one corner needs
 struct CellContext {
@@ -35,6 +38,7 @@ struct CellContext {
     std::string kit_liberty_path;                    // where the pin data came from, for messages
     std::string netlist_path;
     std::vector<std::string> ports;
+    std::vector<std::string> nodes;                  // the netlist's own nodes, ports and ground left out
     std::map<std::string, liberty::PinInfo> pins;   // kit pin data by name
     liberty::Conventions conventions;
     std::string arc_template;
@@ -98,9 +102,12 @@ std::string point_settle_problem(const std::map<std::string, double>& values, st
 // Levels that differ from the mode's own, such as the side pin that a probe tries at its other level
 using LevelOverrides = std::map<std::string, int>;
 
+struct SavedStates;
+
 struct ArcDeckInput {
     double pace = 1.0;
     LevelOverrides overrides;
+    std::shared_ptr<const SavedStates> states;   // enable and disable arcs: where each edge starts
 };
 
 // One transient a load, in the order the loads first appear in points; measure index i is points[i]
@@ -111,56 +118,91 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
 // drives PAD from the low rail to the high one
 bool output_starts_low(const ArcSpec& arc);
 
+// SAVED OPERATING POINTS
+// The enable and disable arcs start each edge from a saved operating point of its direction's static
+// levels, solved once a deck set: the driver off with OE_N high before an enable, on with OE_N low
+// before a release. A power-up record of those levels gives the latch nodes, which the operating
+// point takes as its nodeset, and every node of the netlist, PAD and the open pins is saved; each edge
+// deck gives them back as .ic, so that its own operating point is the saved one and costs a few
+// iterations, where a power-up before every edge cost an operating point and 10 ns of the extraction.
+// A walk of enables cannot serve, since it leaves the driver's slow gate nodes partly charged. An edge
+// of PAD rising (enable) or a low PAD released (disable, 0 to Z) is the rise direction, the other the
+// fall direction.
+enum class Edge { rise, fall };
+const char* edge_name(Edge edge);
+
+struct SavedState {
+    std::map<std::string, double> nodes;   // volts, by the name that ngspice prints (xdut.NODE, or a top node)
+};
+struct SavedStates {
+    SavedState rise, fall;
+    bool planned = false;   // not solved: a plan's decks say where the state goes
+    const SavedState& of(Edge edge) const { return edge == Edge::rise ? rise : fall; }
+};
+
+bool starts_from_state(const ArcSpec& arc);   // an enable or a disable arc
+// The nodes a saved state holds: every node of the netlist in the instance, the output and the open pins
+std::vector<std::string> saved_nodes(const CellContext& context, const ArcSpec& arc);
+// Latch levels of each direction, from a power-up record of the deck's static levels
+struct StateLatches {
+    std::map<std::string, double> rise, fall;
+};
+deck::Deck state_record_deck(const CellContext& context, const ArcSpec& arc, const std::string& deck_name,
+                             const ArcDeckInput& input);
+StateLatches read_state_record(const CellContext& context, const std::map<std::string, double>& values);
+// The operating point of one direction's static levels, from its latch levels; every saved node is printed
+deck::Deck state_op_deck(const CellContext& context, const ArcSpec& arc, Edge edge,
+                         const std::map<std::string, double>& latches, const std::string& deck_name,
+                         const ArcDeckInput& input);
+// Throws InputError naming a missing node or a latch that left its recorded rail
+SavedState read_state_op(const CellContext& context, const ArcSpec& arc, const std::map<std::string, double>& latches,
+                         const std::map<std::string, double>& values);
+// The .ic lines of a state; throws InputError naming the first saved node that it lacks
+std::string initial_text(const CellContext& context, const ArcSpec& arc, const SavedState& state);
+
+// EDGE TIMING OF A SAVED START
+constexpr double kStateEdge = 1.5;   // ns from a saved start to the input edge
+double state_edge_stop(const ArcSpec& arc, double slew, double load, double pace);   // ns, one edge's transient
+
 // ENABLE DECK
-// An enable arc runs each edge in a transient of its own, so that the driver is enabled from its DC
-// state with OE_N high, as after a long disable in a design: in a walk of enables and disables the
-// driver's slow gate nodes were still partly charged from the edge before, and the falling
-// transition came out 3% faster. A tie of 1 ohm holds PAD at the rail opposite the coming level
-// from the start and opens just before OE_N falls, so that only the holder (kHolderOhm to that rail)
-// stays on PAD during the edge. The first transient of a point drives PAD high, the second low.
+// A tie of 1 ohm holds PAD at the rail opposite the coming level from the start and opens just before
+// OE_N falls, so that only the holder (kHolderOhm to that rail) stays on PAD during the edge. A deck
+// holds the edges of one direction, each in a transient of its own from the saved state.
 bool is_enable(const ArcSpec& arc);
 constexpr double kHolderOhm = 10e3;
-struct EnableTiming {
-    double untie, enable, stop;   // ns: the tie opens, OE_N starts to fall, the transient ends
-};
-EnableTiming enable_timing(double slew, double load, double pace);
 
-// The walk timing of any kind of arc. An enable arc's edges each have a transient of their own, so its
-// first_edge and second_edge are the same time within them, and its stop is their simulated length
-// added up.
+// The walk timing of any kind of arc. An enable or disable arc's edges each have a transient of their
+// own, so its first_edge and second_edge are the same time within them, and its stop is their
+// simulated length in one direction added up.
 WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace);
 
+// Without a state in input.states (fresh), each transient solves its own operating point from the
+// latch levels in fresh_latches, for the second simulation that holds the saved start
 deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
-                       const std::string& deck_name, const ArcDeckInput& input = {});
+                       const std::string& deck_name, const ArcDeckInput& input, Edge edge,
+                       const std::map<std::string, double>* fresh_latches = nullptr);
 
 // DISABLE DECK
 // A disable arc is the driver letting go of PAD. A source holds PAD a tenth of the swing inside the
 // rail that the driver drives it to, so the driver's current flows into the source, and the delay
-// runs from OE_N's threshold to that current falling to a tenth of its value at the edge. Each input
-// transition enables the driver twice, with OUT low and then high, and releases it after each: the
-// first release is 0 to Z (cell_rise), the second 1 to Z (cell_fall). The load stays on PAD beside the
-// holder and changes nothing, as in the kit's tables.
+// runs from OE_N's threshold to that current falling to the kit header's zstate_leak_threshold_pct
+// of its value at the edge. The rise direction releases a low PAD (0 to Z, cell_rise), the fall
+// direction a high one (1 to Z, cell_fall). The load stays on PAD beside the holder and changes
+// nothing, as in the kit's tables.
 bool is_disable(const ArcSpec& arc);
-constexpr double kReleaseShare = 0.1;   // of the driven current, where a release ends
+double release_share(const CellContext& context);   // of the driven current, where a release ends
 constexpr double kHoldShare = 0.1;      // of the swing, the holder's offset inside the driven rail
-struct DisableEvents {
-    double enable, disable, change;     // ns: OE_N falls, OE_N rises, OUT and the holder move to the next level
-};
-struct DisableTiming {
-    WalkTiming walk;                    // first_edge and second_edge: the two releases of each transition
-    std::vector<std::array<DisableEvents, 2>> events;
-};
-DisableTiming disable_timing(const std::vector<double>& slews, double pace);
 double release_wait(double slew, double pace);   // ns from a release edge to the read of the released current
 
 // pull_ohm 0 holds PAD by the source itself; a pull puts that resistance between them, for a second
 // run of the same edges
 deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
-                        const std::string& deck_name, const ArcDeckInput& input = {}, double pull_ohm = 0);
+                        const std::string& deck_name, const ArcDeckInput& input, Edge edge, double pull_ohm = 0,
+                        const std::map<std::string, double>* fresh_latches = nullptr);
 
 // Empty when the driver's current before each release was settled and of the driven sense, and
 // stayed below the release share after it; else the reason with the currents
-std::string release_problem(const std::map<std::string, double>& values, std::size_t index);
+std::string release_problem(const std::map<std::string, double>& values, std::size_t index, double share);
 
 // The table classes that a deck of the arc measures: a disable arc has no transition on PAD
 std::vector<std::string> table_classes(const ArcSpec& arc);

@@ -91,6 +91,8 @@ void ArcBuild::leave_out_for_kit(const std::string& reason)
     result_.kit_miss = true;
 }
 
+void ArcBuild::hold_back(const std::string& reason) { result_.held_back = reason; }
+
 void ArcBuild::fail(const std::string& reason, const std::vector<std::string>& failures)
 {
     result_.reason = reason;

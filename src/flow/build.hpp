@@ -30,6 +30,7 @@ struct ArcResult {
     bool built = false;
     std::string reason;                         // why it was left out
     bool kit_miss = false;                      // left out because a table missed the kit's median
+    std::string held_back;                      // built, but its cell's library is not written here, and why
     std::vector<double> slews, loads;
     std::map<std::string, liberty::Table> tables;
     std::vector<Point> refinement;              // centres that were run
@@ -63,6 +64,7 @@ public:
     const ArcResult& result() const { return result_; }
     const CellContext& context() const { return context_; }
     void leave_out_for_kit(const std::string& reason);   // a built arc whose tables miss the kit's medians
+    void hold_back(const std::string& reason);           // built, in a library that is not written
     const SampleArc& entry() const { return entry_; }
 
 private:

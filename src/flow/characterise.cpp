@@ -113,6 +113,13 @@ std::string recorded_kit_miss(const std::string& record_path, const SampleArc& e
     return reason;
 }
 
+std::string recorded_held_back(const std::string& record_path, const SampleArc& entry, const std::string& corner)
+{
+    nlohmann::json record;
+    const auto& item = record_item(record_path, entry, corner, record);
+    return item.value("held_back", "");
+}
+
 std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
                                        const std::string& corner)
 {
@@ -181,10 +188,21 @@ int plan(const Options& options, std::ostream& out)
                 continue;
             const CellContext context = context_for(setup, options, entry.arc.cell, corner);
             const ArcBuild build(context, entry);
-            auto add = [&](const std::vector<Point>& points, const std::string& tag, const ArcDeckInput& input) {
-                for (auto& d : point_decks(context, entry.arc, points, tag, options.bound_ns, input)) {
-                    plan.decks.push_back(d.deck);
-                    parts[corner][entry.arc.cell].decks.push_back(d.deck);
+            std::set<std::string> stems;   // state deck texts planned so far
+            auto add = [&](const std::vector<Point>& points, const std::string& tag, ArcDeckInput input) {
+                std::vector<deck::Deck> made;
+                if (starts_from_state(entry.arc)) {
+                    // A side probe's levels may be the mode's own, whose state decks are then the same text
+                    for (auto& d : planned_state_decks({&context, &entry.arc, input}))
+                        if (stems.insert(d.text).second)
+                            made.push_back(d);
+                    input.states = planned_states();
+                }
+                for (auto& d : point_decks(context, entry.arc, points, tag, options.bound_ns, input))
+                    made.push_back(d.deck);
+                for (const auto& d : made) {
+                    plan.decks.push_back(d);
+                    parts[corner][entry.arc.cell].decks.push_back(d);
                 }
             };
             const ArcDeckInput input{context.corner->pace, {}};
@@ -284,12 +302,45 @@ void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Ca
     std::vector<PointDeck> decks;
     std::vector<Owner> owners;
     std::vector<std::vector<Request>> requests(builds.size());
+    for (std::size_t b = 0; b < builds.size(); ++b)
+        if (!builds[b].done())
+            requests[b] = builds[b].requests();
+
+    // SAVED STARTS
+    // Each enable or disable request starts from the states of its levels, solved once for all
+    std::vector<StateJob> jobs;
+    std::map<std::string, std::size_t> job_of;
+    for (std::size_t b = 0; b < builds.size(); ++b)
+        for (const Request& request : requests[b]) {
+            if (!starts_from_state(builds[b].entry().arc) || request.points.empty())
+                continue;
+            const StateJob job{&builds[b].context(), &builds[b].entry().arc, request.input};
+            if (job_of.emplace(state_stem(job), jobs.size()).second)
+                jobs.push_back(job);
+        }
+    const DeckRunner runner = [&](const std::vector<deck::Deck>& list, const std::string& heading) {
+        return run_longest_first(list, options, cache, "stage " + std::to_string(stage) + ", " + heading, out);
+    };
+    const auto states = solve_states(jobs, runner);
+    std::map<std::pair<std::size_t, std::size_t>, std::string> unstarted;   // (build, request) -> why
+    for (const auto& result : states) {
+        tally.simulated += result.simulated;
+        tally.cached += result.cached;
+    }
+
     for (std::size_t b = 0; b < builds.size(); ++b) {
-        if (builds[b].done())
-            continue;
-        requests[b] = builds[b].requests();
         for (std::size_t r = 0; r < requests[b].size(); ++r) {
-            const Request& request = requests[b][r];
+            Request& request = requests[b][r];
+            if (starts_from_state(builds[b].entry().arc) && !request.points.empty()) {
+                const StateResult& state =
+                    states[job_of.at(state_stem({&builds[b].context(), &builds[b].entry().arc, request.input}))];
+                if (!state.states) {
+                    unstarted[{b, r}] = "no saved start: " + state.failure;
+                    owners.push_back({b, r, decks.size(), 0});
+                    continue;
+                }
+                request.input.states = state.states;
+            }
             auto made = point_decks(builds[b].context(), builds[b].entry().arc, request.points, request.tag,
                                     options.bound_ns, request.input);
             owners.push_back({b, r, decks.size(), made.size()});
@@ -310,6 +361,13 @@ void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Ca
         const std::vector<engine::Outcome> results(outcomes.begin() + owner.first,
                                                    outcomes.begin() + owner.first + owner.count);
         const Request& request = requests[owner.build][owner.request];
+        auto why = unstarted.find({owner.build, owner.request});
+        if (why != unstarted.end()) {
+            PointReading failed;
+            failed.failures.push_back(why->second);
+            readings[owner.build].push_back(failed);
+            continue;
+        }
         readings[owner.build].push_back(
             read_points(builds[owner.build].context(), builds[owner.build].entry().arc, part, results, request.input));
     }
@@ -425,8 +483,33 @@ int characterise(const Options& options, std::ostream& out)
             std::vector<BuiltArc> built;
             for (const ArcBuild* build : arcs)
                 built.push_back({&build->entry().arc, &build->result()});
-            const fs::path lib_path = fs::path(options.build) / "lib" / corner.name / (cell.name + ".lib");
-            if (std::none_of(arcs.begin(), arcs.end(), [](const ArcBuild* b) { return b->result().built; })) {
+            fs::path lib_path = fs::path(options.build) / "lib" / corner.name / (cell.name + ".lib");
+            const fs::path held_path = held_library_path(options.build, corner.name, cell.name);
+            {
+                std::error_code ignored;
+                fs::remove(held_path, ignored);
+            }
+
+            // HELD BACK
+            // Without its function arc the cell's library is not written here; the arcs built beside
+            // it go into a library of their own for the checks, which signoff and the timers never read
+            const FunctionArc function = function_arc(context);
+            const bool any_built =
+                std::any_of(arcs.begin(), arcs.end(), [](const ArcBuild* b) { return b->result().built; });
+            if (any_built && !holds_function_arc(function, built)) {
+                const std::string why = "its function arc " + function.input + " to " + function.output +
+                                        " is not built at " + corner.name;
+                for (auto& build : builds)
+                    if (build.result().corner == corner.name && build.result().cell == cell.name &&
+                        build.result().built)
+                        build.hold_back(why);
+                std::error_code ignored;
+                fs::remove(lib_path, ignored);
+                out << "no library of " << cell.name << " at " << corner.name << ": " << why << "; its built arcs go to "
+                    << held_path.string() << " for the checks\n";
+                lib_path = held_path;
+            }
+            if (!any_built) {
                 // A library without an arc would leave paths through the pad untimed without a word
                 std::error_code ignored;
                 fs::remove(lib_path, ignored);

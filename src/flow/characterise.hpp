@@ -30,6 +30,8 @@ ArcDeckInput recorded_input(const std::string& record_path, const SampleArc& ent
 
 // Why the builder left an arc out for missing the kit's medians, from its record; empty when it did not
 std::string recorded_kit_miss(const std::string& record_path, const SampleArc& entry, const std::string& corner);
+// The reason a built arc was held back with its cell, or empty
+std::string recorded_held_back(const std::string& record_path, const SampleArc& entry, const std::string& corner);
 std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
                                        const std::string& corner);
 

@@ -15,6 +15,7 @@
 #include "check/unseen.hpp"
 #include "config/error.hpp"
 #include "engine/cache.hpp"
+#include "flow/library.hpp"
 #include "flow/standin.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
@@ -243,6 +244,8 @@ int run_checks(const Options& options, std::ostream& out)
         const SampleArc* entry;
         ArcDeckInput input;
         std::vector<PointDeck> decks;
+        std::vector<Point> runs_at;
+        std::string unstarted;   // why the saved start of an enable or disable arc failed
     };
     std::vector<UnseenRun> unseen_runs;
 
@@ -274,8 +277,28 @@ int run_checks(const Options& options, std::ostream& out)
                 continue;
             }
 
+            // HELD BACK WITH ITS CELL
+            // Built, but the cell's library is not written at this corner; its tables are judged in the
+            // library held back for the checks, and the corner must stand on the pending list
+            std::string tables_path = lib_path.string();
+            const std::string held = recorded_held_back(record_path(options.build, corner_name), entry, corner_name);
+            if (!held.empty()) {
+                const std::string row = pending_row_for(options.pending, entry.arc.name, corner_name, false);
+                check::Figure listed;
+                listed.name = label + "/listed";
+                listed.unit = "rows missing";
+                listed.limit = 0;
+                listed.value = row.empty() ? 1 : 0;
+                listed.pass = !row.empty();
+                listed.detail = "held back with its cell: " + held + "; " +
+                                (row.empty() ? "no row of " + options.pending + " names the corner"
+                                             : "listed as " + row + " in " + options.pending);
+                required.push_back(with_flag({listed}, flag).front());
+                tables_path = held_library_path(options.build, corner_name, entry.arc.cell);
+            }
+
             // REQUIRED ARC
-            RequiredArc found = required_arc(lib_path.string(), entry, label);
+            RequiredArc found = required_arc(tables_path, entry, label);
             required.push_back(with_flag({found.figure}, flag).front());
             if (!found.arc || !found.figure.pass)
                 continue;
@@ -304,14 +327,35 @@ int run_checks(const Options& options, std::ostream& out)
             for (const auto& p : recorded_refinement(record_path(options.build, corner_name), entry, corner_name))
                 seen.push_back({p.slew, p.load});
             check::assert_not_refinement(run.points, seen);
-            std::vector<Point> runs_at;
             for (const auto& p : run.points)
-                runs_at.push_back({p.slew, p.load});
-            run.decks = point_decks(run.context, entry.arc, runs_at, "unseen", options.bound_ns, run.input);
+                run.runs_at.push_back({p.slew, p.load});
             unseen_runs.push_back(std::move(run));
         }
     }
     const auto standins = standin_runs(setup, options);
+
+    // SAVED STARTS
+    std::vector<StateJob> jobs;
+    std::vector<std::size_t> job_run;
+    for (std::size_t k = 0; k < unseen_runs.size(); ++k)
+        if (starts_from_state(unseen_runs[k].entry->arc)) {
+            jobs.push_back({&unseen_runs[k].context, &unseen_runs[k].entry->arc, unseen_runs[k].input});
+            job_run.push_back(k);
+        }
+    const DeckRunner runner = [&](const std::vector<deck::Deck>& decks, const std::string& heading) {
+        return run_longest_first(decks, options, cache, "direct runs, " + heading, out);
+    };
+    const auto states = solve_states(jobs, runner);
+    for (std::size_t j = 0; j < jobs.size(); ++j) {
+        UnseenRun& run = unseen_runs[job_run[j]];
+        if (states[j].states)
+            run.input.states = states[j].states;
+        else
+            run.unstarted = "no saved start: " + states[j].failure;
+    }
+    for (auto& run : unseen_runs)
+        if (run.unstarted.empty())
+            run.decks = point_decks(run.context, run.entry->arc, run.runs_at, "unseen", options.bound_ns, run.input);
 
     // RUNS
     std::vector<deck::Deck> list;
@@ -327,7 +371,11 @@ int run_checks(const Options& options, std::ostream& out)
     for (const auto& run : unseen_runs) {
         const std::vector<engine::Outcome> own(outcomes.begin() + next, outcomes.begin() + next + run.decks.size());
         next += run.decks.size();
-        const PointReading reading = read_points(run.context, run.entry->arc, run.decks, own, run.input);
+        PointReading reading;
+        if (run.unstarted.empty())
+            reading = read_points(run.context, run.entry->arc, run.decks, own, run.input);
+        else
+            reading.failures.push_back(run.unstarted);
         std::vector<check::Direct> direct;
         for (const auto& p : run.points) {
             auto found = reading.values.find({p.slew, p.load});

@@ -1,6 +1,8 @@
 #include "flow/library.hpp"
 
 #include <algorithm>
+#include <cctype>
+#include <filesystem>
 #include <sstream>
 
 #include "config/error.hpp"
@@ -92,6 +94,8 @@ nlohmann::json record_of(const ArcResult& result)
     item["reason"] = result.reason;
     if (result.kit_miss)
         item["left_out"] = "kit median";
+    if (!result.held_back.empty())
+        item["held_back"] = result.held_back;
     item["slews"] = result.slews;
     item["loads"] = result.loads;
     item["passes"] = result.passes;
@@ -120,5 +124,50 @@ nlohmann::json record_of(const ArcResult& result)
     return item;
 }
 
+
+// FUNCTION ARC
+
+namespace {
+
+// "(OUT)" as OUT; empty where the function is more than one pin
+std::string single_pin(const std::string& function)
+{
+    std::string name;
+    for (char c : function)
+        if (!std::isspace(static_cast<unsigned char>(c)) && c != '(' && c != ')')
+            name += c;
+    for (char c : name)
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '[' || c == ']'))
+            return "";
+    return name;
+}
+
+}  // namespace
+
+FunctionArc function_arc(const CellContext& context)
+{
+    for (const auto& [name, pin] : context.pins)
+        if (!pin.three_state.empty() && !single_pin(pin.function).empty())
+            return {single_pin(pin.function), name};
+    for (const auto& [name, pin] : context.pins)
+        if (pin.direction == "output" && !single_pin(pin.function).empty() && context.pins.count(single_pin(pin.function)))
+            return {single_pin(pin.function), name};
+    throw InputError(context.kit_liberty_path + ": no output of " + context.cell->name +
+                     " has a function of one pin, so its library has no function arc");
+}
+
+bool holds_function_arc(const FunctionArc& function, const std::vector<BuiltArc>& arcs)
+{
+    for (const auto& [spec, result] : arcs)
+        if (result->built && result->held_back.empty() && spec->timing_type == "combinational" &&
+            spec->input_pin == function.input && spec->output_pin == function.output)
+            return true;
+    return false;
+}
+
+std::string held_library_path(const std::string& build, const std::string& corner, const std::string& cell)
+{
+    return (std::filesystem::path(build) / "lib" / corner / "held" / (cell + ".lib")).string();
+}
 
 }  // namespace ixems::flow

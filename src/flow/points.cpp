@@ -83,12 +83,16 @@ std::vector<PointDeck> point_decks(const CellContext& context, const ArcSpec& ar
         for (const Walk* walk : group)
             for (double slew : walk->slews)
                 members.push_back({slew, walk->load});
-        if (is_disable(arc))
-            decks.push_back({disable_deck(context, arc, members, name, input), members});
-        else if (is_enable(arc))
-            decks.push_back({enable_deck(context, arc, members, name, input), members});
-        else
+        if (starts_from_state(arc)) {
+            for (Edge edge : {Edge::rise, Edge::fall}) {
+                const std::string named = name + "_" + edge_name(edge);
+                deck::Deck made = is_enable(arc) ? enable_deck(context, arc, members, named, input, edge)
+                                                 : disable_deck(context, arc, members, named, input, edge);
+                decks.push_back({made, members, edge == Edge::fall});
+            }
+        } else {
             decks.push_back({arc_deck(context, arc, members, name, input), members});
+        }
     }
     return decks;
 }
@@ -101,10 +105,33 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                          std::to_string(decks.size()) + " decks");
     const bool starts_low = output_starts_low(arc);
     const double swing = pin_voltage(context, arc.output_pin);
-    PointReading reading;
+
+    // The two directions of a saved start read as one deck
+    std::vector<std::size_t> firsts;
+    std::vector<engine::Outcome> joined;
     for (std::size_t k = 0; k < decks.size(); ++k) {
-        const auto& group = decks[k].points;
-        const auto& outcome = outcomes[k];
+        if (!decks[k].joins_previous || joined.empty()) {
+            if (decks[k].joins_previous)
+                throw InputError("read_points: deck " + decks[k].deck.name + " joins no deck before it");
+            firsts.push_back(k);
+            joined.push_back(outcomes[k]);
+            continue;
+        }
+        if (decks[k].points != decks[firsts.back()].points)
+            throw InputError("read_points: deck " + decks[k].deck.name + " holds other points than the deck it joins");
+        engine::Outcome& into = joined.back();
+        into.deck += " and " + outcomes[k].deck;
+        if (!outcomes[k].ok) {
+            into.ok = false;
+            into.message += (into.message.empty() ? "" : "; ") + outcomes[k].deck + ": " + outcomes[k].message;
+        }
+        into.values.insert(outcomes[k].values.begin(), outcomes[k].values.end());
+    }
+
+    PointReading reading;
+    for (std::size_t j = 0; j < firsts.size(); ++j) {
+        const auto& group = decks[firsts[j]].points;
+        const auto& outcome = joined[j];
         if (!outcome.ok)
             reading.failures.push_back(outcome.deck + ": " + outcome.message);
         for (std::size_t i = 0; i < group.size(); ++i) {
@@ -121,7 +148,7 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                 }
                 point[table_class] = found->second * 1e9;
             }
-            const std::string unsettled = is_disable(arc) ? release_problem(outcome.values, i)
+            const std::string unsettled = is_disable(arc) ? release_problem(outcome.values, i, release_share(context))
                                                           : point_settle_problem(outcome.values, i, starts_low, swing);
             if (!unsettled.empty()) {
                 reading.failures.push_back(where.str() + unsettled);
@@ -175,6 +202,105 @@ PointReading run_points(const CellContext& context, const ArcSpec& arc, const st
     for (const auto& outcome : outcomes)
         (outcome.cached ? tally.cached : tally.simulated) += 1;
     return read_points(context, arc, decks, outcomes, input);
+}
+
+// SAVED STARTS
+
+std::string state_stem(const StateJob& job)
+{
+    std::string stem = deck_prefix(job.context->cell->name, job.arc->name, job.context->corner->name) + "_state";
+    for (const auto& [pin, level] : job.input.overrides)
+        stem += "_" + node_name(pin) + std::to_string(level);
+    return stem;
+}
+
+std::vector<StateResult> solve_states(const std::vector<StateJob>& jobs, const DeckRunner& run)
+{
+    std::vector<StateResult> results(jobs.size());
+    if (jobs.empty())
+        return results;
+    auto count = [](StateResult& result, const engine::Outcome& outcome) {
+        (outcome.cached ? result.cached : result.simulated) += 1;
+    };
+
+    // POWER-UP RECORDS
+    std::vector<deck::Deck> records;
+    for (const auto& job : jobs)
+        records.push_back(state_record_deck(*job.context, *job.arc, state_stem(job) + "_record", job.input));
+    const auto recorded = run(records, "power-up records of the saved starts");
+    if (recorded.size() != jobs.size())
+        throw InputError("solve_states: " + std::to_string(recorded.size()) + " outcomes for " +
+                         std::to_string(jobs.size()) + " records");
+    std::vector<StateLatches> latches(jobs.size());
+    std::vector<deck::Deck> ops;
+    std::vector<std::size_t> owner;
+    for (std::size_t j = 0; j < jobs.size(); ++j) {
+        count(results[j], recorded[j]);
+        if (!recorded[j].ok) {
+            results[j].failure = recorded[j].deck + ": " + recorded[j].message;
+            continue;
+        }
+        try {
+            latches[j] = read_state_record(*jobs[j].context, recorded[j].values);
+            results[j].latches = latches[j];
+        } catch (const InputError& error) {
+            results[j].failure = recorded[j].deck + ": " + error.what();
+            continue;
+        }
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            ops.push_back(state_op_deck(*jobs[j].context, *jobs[j].arc, edge,
+                                        edge == Edge::rise ? latches[j].rise : latches[j].fall,
+                                        state_stem(jobs[j]) + "_" + edge_name(edge), jobs[j].input));
+            owner.push_back(j);
+        }
+    }
+
+    // OPERATING POINTS
+    const auto solved = ops.empty() ? std::vector<engine::Outcome>{} : run(ops, "operating points of the saved starts");
+    if (solved.size() != ops.size())
+        throw InputError("solve_states: " + std::to_string(solved.size()) + " outcomes for " +
+                         std::to_string(ops.size()) + " operating points");
+    std::vector<SavedStates> states(jobs.size());
+    for (std::size_t k = 0; k < ops.size(); ++k) {
+        const std::size_t j = owner[k];
+        const Edge edge = k % 2 == 0 ? Edge::rise : Edge::fall;
+        count(results[j], solved[k]);
+        if (!results[j].failure.empty())
+            continue;
+        if (!solved[k].ok) {
+            results[j].failure = solved[k].deck + ": " + solved[k].message;
+            continue;
+        }
+        try {
+            const auto& levels = edge == Edge::rise ? latches[j].rise : latches[j].fall;
+            (edge == Edge::rise ? states[j].rise : states[j].fall) =
+                read_state_op(*jobs[j].context, *jobs[j].arc, levels, solved[k].values);
+        } catch (const InputError& error) {
+            results[j].failure = solved[k].deck + ": " + error.what();
+        }
+    }
+    for (std::size_t j = 0; j < jobs.size(); ++j)
+        if (results[j].failure.empty())
+            results[j].states = std::make_shared<const SavedStates>(states[j]);
+    return results;
+}
+
+std::vector<deck::Deck> planned_state_decks(const StateJob& job)
+{
+    std::vector<deck::Deck> decks{state_record_deck(*job.context, *job.arc, state_stem(job) + "_record", job.input)};
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        std::map<std::string, double> unknown;
+        decks.push_back(state_op_deck(*job.context, *job.arc, edge, unknown, state_stem(job) + "_" + edge_name(edge),
+                                      job.input));
+    }
+    return decks;
+}
+
+std::shared_ptr<const SavedStates> planned_states()
+{
+    auto states = std::make_shared<SavedStates>();
+    states->planned = true;
+    return states;
 }
 
 }  // namespace ixems::flow

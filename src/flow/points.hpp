@@ -1,6 +1,8 @@
 #pragma once
 
+#include <functional>
 #include <map>
+#include <memory>
 #include <string>
 #include <utility>
 #include <vector>
@@ -16,6 +18,7 @@ using PointValues = std::map<std::pair<double, double>, std::map<std::string, do
 struct PointDeck {
     deck::Deck deck;
     std::vector<Point> points;   // measure index i of the deck is points[i]
+    bool joins_previous = false; // the fall direction of the deck before, whose points it shares
 };
 
 constexpr double kPackNs = 150.0;   // walks of several loads share a deck up to this many simulated ns
@@ -46,6 +49,28 @@ PointReading run_points(const CellContext& context, const ArcSpec& arc, const st
                         const engine::PoolOptions& pool, std::ostream& out, Tally& tally);
 
 std::string deck_prefix(const std::string& cell, const std::string& arc, const std::string& corner);
+
+// SAVED STARTS
+// The saved operating points that an enable or disable arc's decks start from, at one set of levels
+struct StateJob {
+    const CellContext* context = nullptr;
+    const ArcSpec* arc = nullptr;
+    ArcDeckInput input;
+};
+struct StateResult {
+    std::shared_ptr<const SavedStates> states;   // null where a state deck failed
+    StateLatches latches;                        // the power-up record's latch levels
+    std::string failure;
+    int simulated = 0, cached = 0;
+};
+using DeckRunner = std::function<std::vector<engine::Outcome>(const std::vector<deck::Deck>&, const std::string&)>;
+// The name stem of a job's state decks: its arc, corner and side levels
+std::string state_stem(const StateJob& job);
+// Runs every job's power-up record, then the operating point of each direction, two pool runs in all
+std::vector<StateResult> solve_states(const std::vector<StateJob>& jobs, const DeckRunner& run);
+// The state decks of a job as a plan lists them, with the latch levels not yet known
+std::vector<deck::Deck> planned_state_decks(const StateJob& job);
+std::shared_ptr<const SavedStates> planned_states();
 std::string tag_number(double value);   // 0.76 as 0p76, for deck names
 
 }  // namespace ixems::flow

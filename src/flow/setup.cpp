@@ -175,6 +175,7 @@ Setup prepare(const Options& options, std::ostream& out)
         netlist::write_prepared(prepared, path);
         setup.netlists[cell.name] = path;
         setup.ports[cell.name] = prepared.ports;
+        setup.nodes[cell.name] = netlist::internal_nodes(prepared.text, cell.name);
         for (const auto& line : prepared.applied)
             setup.substitutions_applied.push_back(cell.name + ": " + line);
         out << "netlist " << path << " (" << prepared.subckts.size() << " subcircuits, " << prepared.applied.size()
@@ -216,6 +217,7 @@ CellContext context_for(const Setup& setup, const Options&, const std::string& c
     context.corner = &setup.corners.corner(corner_name);
     context.netlist_path = setup.netlists.at(cell_name);
     context.ports = setup.ports.at(cell_name);
+    context.nodes = setup.nodes.at(cell_name);
     context.cells_path = setup.cells.path;
     context.kit_liberty_path = setup.kit_paths.at(cell_name);
     context.conventions = setup.conventions.at(cell_name);

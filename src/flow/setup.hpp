@@ -42,6 +42,7 @@ struct Setup {
     Sample sample;
     std::map<std::string, std::string> netlists;   // cell -> prepared netlist path
     std::map<std::string, std::vector<std::string>> ports;
+    std::map<std::string, std::vector<std::string>> nodes;   // cell -> the prepared netlist's own nodes
     std::vector<std::string> substitutions_applied;
     std::map<std::string, std::string> kit_paths;                            // cell -> kit Liberty of the conventions
     std::string kit_twin;                                                    // the twin of that Liberty

@@ -150,6 +150,11 @@ Conventions read_conventions(const Group& library)
     conventions.slew_upper_rise = required_number(library, "slew_upper_threshold_pct_rise");
     conventions.slew_upper_fall = required_number(library, "slew_upper_threshold_pct_fall");
     conventions.slew_derate = required_number(library, "slew_derate_from_library");
+    conventions.zstate_leak_threshold_pct = required_number(library, "zstate_leak_threshold_pct");
+    if (!(conventions.zstate_leak_threshold_pct > 0 && conventions.zstate_leak_threshold_pct < 100))
+        throw InputError(at_line(library.source, required(library, "zstate_leak_threshold_pct").line) +
+                         "zstate_leak_threshold_pct must lie between 0 and 100 (percent), not " +
+                         required(library, "zstate_leak_threshold_pct").values.front());
 
     // UNITS
     conventions.time_unit = required(library, "time_unit").values.front();

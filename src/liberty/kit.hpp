@@ -15,6 +15,7 @@ struct Conventions {
     double output_threshold_rise = 0, output_threshold_fall = 0;
     double slew_lower_rise = 0, slew_lower_fall = 0, slew_upper_rise = 0, slew_upper_fall = 0;
     double slew_derate = 0;  // as given
+    double zstate_leak_threshold_pct = 0;  // share of the driven current, in percent, where a three-state output is off
     std::string time_unit, voltage_unit, current_unit, resistance_unit, pulling_resistance_unit, leakage_power_unit;
     double cap_unit_value = 0;
     std::string cap_unit_name;

@@ -228,6 +228,8 @@ private:
     void write_header()
     {
         const Conventions& c = conventions_;
+        // The kit's own attribute, which ends our disable arcs as it ends the kit's
+        line(1, "define (zstate_leak_threshold_pct, library, string);");
         line(1, "delay_model : table_lookup;");
         line(1, "bus_naming_style : \"%s[%d]\";");
         line(1, "time_unit : " + quoted(c.time_unit) + ";");
@@ -246,6 +248,7 @@ private:
         line(1, "slew_upper_threshold_pct_rise : " + number(c.slew_upper_rise) + ";");
         line(1, "slew_upper_threshold_pct_fall : " + number(c.slew_upper_fall) + ";");
         line(1, "slew_derate_from_library : " + number(c.slew_derate) + ";");
+        line(1, "zstate_leak_threshold_pct : " + quoted(number(c.zstate_leak_threshold_pct)) + ";");
 
         line(1, "nom_process : 1;");
         line(1, "nom_temperature : " + number(corner_.temp_c) + ";");

@@ -727,3 +727,69 @@ void write_prepared(const Prepared& prepared, const std::string& path)
 }
 
 }  // namespace ixems::netlist
+
+namespace ixems::netlist {
+
+std::vector<std::string> internal_nodes(const std::string& text, const std::string& cell)
+{
+    // Terminals a device letter takes before its value or model; X takes every word before its first
+    // parameter, less the subcircuit's name
+    static const std::map<char, std::size_t> kTerminals = {{'r', 2}, {'c', 2}, {'l', 2}, {'d', 2}, {'b', 2},
+                                                           {'v', 2}, {'i', 2}, {'m', 4}, {'e', 4}, {'g', 4}};
+    std::istringstream lines(text);
+    std::string line;
+    std::set<std::string> ports, nodes;
+    bool inside = false, found = false;
+    long number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        const std::vector<std::string> words = tokens(line);
+        if (words.empty() || words[0][0] == '*')
+            continue;
+        const std::string first = lower(words[0]);
+        if (first == ".subckt") {
+            inside = words.size() > 1 && lower(words[1]) == lower(cell);
+            if (inside) {
+                found = true;
+                for (std::size_t k = 2; k < words.size() && words[k].find('=') == std::string::npos; ++k)
+                    ports.insert(lower(words[k]));
+            }
+            continue;
+        }
+        if (first == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (!inside || first[0] == '.')
+            continue;
+        if (first[0] == '+')
+            throw InputError("netlist of " + cell + ", line " + std::to_string(number) +
+                             ": a continuation line, which the node list does not read");
+        std::vector<std::string> terminals;
+        if (first[0] == 'x') {
+            for (std::size_t k = 1; k < words.size() && words[k].find('=') == std::string::npos; ++k)
+                terminals.push_back(words[k]);
+            if (terminals.size() < 2)
+                throw InputError("netlist of " + cell + ", line " + std::to_string(number) + ": instance " + words[0] +
+                                 " names no subcircuit");
+            terminals.pop_back();
+        } else {
+            auto count = kTerminals.find(first[0]);
+            if (count == kTerminals.end() || words.size() < count->second + 1)
+                throw InputError("netlist of " + cell + ", line " + std::to_string(number) + ": device " + words[0] +
+                                 " is of no kind whose nodes are known");
+            terminals.assign(words.begin() + 1, words.begin() + 1 + static_cast<long>(count->second));
+        }
+        for (const auto& terminal : terminals)
+            nodes.insert(lower(terminal));
+    }
+    if (!found)
+        throw InputError("netlist holds no subcircuit " + cell);
+    std::vector<std::string> internal;
+    for (const auto& node : nodes)
+        if (!ports.count(node) && node != "0" && node != "gnd")
+            internal.push_back(node);
+    return internal;
+}
+
+}  // namespace ixems::netlist

@@ -44,4 +44,8 @@ Prepared closure(const std::string& kit_spice, const std::string& cell);
 
 void write_prepared(const Prepared& prepared, const std::string& path);  // creates parent folders
 
+// The nodes of a cell's subcircuit that are neither its ports nor ground, in lower case as ngspice
+// names them, sorted; throws InputError on a device line it cannot read
+std::vector<std::string> internal_nodes(const std::string& text, const std::string& cell);
+
 }  // namespace ixems::netlist

@@ -4,9 +4,11 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <future>
 #include <string>
 #include <vector>
 
+#include "deck/plan.hpp"
 #include "engine/pool.hpp"
 #include "engine/results.hpp"
 #include "support.hpp"
@@ -34,6 +36,28 @@ inline PointRun simulate(const std::filesystem::path& folder, const std::string&
     run.log = read_text(folder / "point.log");
     run.parsed = engine::parse_results(run.log, expects);
     return run;
+}
+
+// Decks run side by side, each in a folder of its deck's name under root, read as the pool reads them
+inline std::vector<engine::Outcome> simulate_all(const std::filesystem::path& root, const std::vector<deck::Deck>& decks)
+{
+    std::vector<std::future<PointRun>> runs;
+    for (const auto& d : decks) {
+        std::filesystem::create_directories(root / d.name);
+        runs.push_back(std::async(std::launch::async, simulate, root / d.name, d.text, d.expects));
+    }
+    std::vector<engine::Outcome> outcomes;
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        const PointRun run = runs[k].get();
+        engine::Outcome outcome;
+        outcome.deck = decks[k].name;
+        outcome.values = run.parsed.values;
+        outcome.ok = run.status == 0 && run.parsed.problems.empty();
+        for (const auto& problem : run.parsed.problems)
+            outcome.message += (outcome.message.empty() ? "" : "; ") + problem;
+        outcomes.push_back(outcome);
+    }
+    return outcomes;
 }
 
 }  // namespace ixems::test

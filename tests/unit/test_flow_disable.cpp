@@ -74,45 +74,44 @@ ReleaseRun run_release(double floor_share, double slew, const std::string& label
     setup->corners.model_file = kCases + "no_models.lib";
     const ArcSpec arc = disable_arc();
     const Point point{slew, 0.01};
-    const ixems::deck::Deck deck = disable_deck(setup->context, arc, {point}, label);
-    const PointRun run = simulate(folder, deck.text, deck.expects);
-
-    ixems::engine::Outcome outcome;
-    outcome.deck = deck.name;
-    outcome.values = run.parsed.values;
-    outcome.ok = run.status == 0 && run.parsed.problems.empty();
-    for (const auto& problem : run.parsed.problems)
-        outcome.message += (outcome.message.empty() ? "" : "; ") + problem;
-    return {read_points(setup->context, arc, {PointDeck{deck, {point}}}, {outcome}, {}), run.log};
+    // The behavioural driver has no latch, so each transient's own operating point is its start
+    const std::map<std::string, double> no_latches;
+    std::vector<PointDeck> decks;
+    std::vector<ixems::engine::Outcome> outcomes;
+    std::string log;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        const ixems::deck::Deck deck =
+            disable_deck(setup->context, arc, {point}, label + "_" + edge_name(edge), {}, edge, 0.0, &no_latches);
+        fs::create_directories(folder / edge_name(edge));
+        const PointRun run = simulate(folder / edge_name(edge), deck.text, deck.expects);
+        ixems::engine::Outcome outcome;
+        outcome.deck = deck.name;
+        outcome.values = run.parsed.values;
+        outcome.ok = run.status == 0 && run.parsed.problems.empty();
+        for (const auto& problem : run.parsed.problems)
+            outcome.message += (outcome.message.empty() ? "" : "; ") + problem;
+        decks.push_back({deck, {point}, edge == Edge::fall});
+        outcomes.push_back(outcome);
+        log += run.log;
+    }
+    return {read_points(setup->context, arc, decks, outcomes, {}), log};
 }
 
 }  // namespace
 
 // TIMING
 
-TEST(FlowDisable, EventsComeInOrderAndEachReleaseFollowsItsEnable)
+TEST(FlowDisable, ReleaseIsReadWithinItsTransientAndWaitsLongerAtASlowerCorner)
 {
-    const DisableTiming timing = disable_timing({0.01, 1.5}, 1.5);
-    ASSERT_EQ(timing.events.size(), 2u);
-    double last = 0;
-    for (std::size_t k = 0; k < 2; ++k) {
-        const double ramp = (k == 0 ? 0.01 : 1.5) / 0.6;
-        EXPECT_DOUBLE_EQ(timing.walk.first_edge[k], timing.events[k][0].disable);
-        EXPECT_DOUBLE_EQ(timing.walk.second_edge[k], timing.events[k][1].disable);
-        for (const auto& ev : timing.events[k]) {
-            EXPECT_GT(ev.enable, last);
-            EXPECT_GT(ev.disable, ev.enable + ramp);
-            EXPECT_GT(ev.change, ev.disable + ramp);
-            last = ev.change;
-        }
-        EXPECT_GT(timing.walk.end[k], timing.events[k][1].change);
-    }
-    EXPECT_DOUBLE_EQ(timing.events[1][0].enable, timing.walk.end[0]);
-    EXPECT_GT(timing.walk.stop, timing.walk.end.back());
-    // a slower corner waits longer for the driven current
-    EXPECT_GT(disable_timing({0.01}, 1.5).walk.stop, disable_timing({0.01}, 1.0).walk.stop);
-    EXPECT_THROW(disable_timing({}, 1.0), InputError);
-    EXPECT_THROW(disable_timing({0.01}, 0.0), InputError);
+    const ArcSpec arc = disable_arc();
+    const double stop = state_edge_stop(arc, 0.76, 3.46, 1.0);
+    EXPECT_LT(kStateEdge + release_wait(0.76, 1.0), stop);
+    EXPECT_GT(kStateEdge + release_wait(0.76, 1.0), kStateEdge + 0.76 / 0.6);
+    EXPECT_GT(release_wait(0.76, 1.5), release_wait(0.76, 1.0));
+    EXPECT_DOUBLE_EQ(state_edge_stop(arc, 0.76, 15.6, 1.0), stop);   // the load changes nothing
+    EXPECT_THROW(release_wait(0.01, 0.0), InputError);
+    const WalkTiming walk = walk_timing_of(arc, {0.01, 1.5}, 3.46, 1.5);
+    EXPECT_DOUBLE_EQ(walk.stop, state_edge_stop(arc, 0.01, 3.46, 1.5) + state_edge_stop(arc, 1.5, 3.46, 1.5));
 }
 
 // DECK
@@ -123,108 +122,110 @@ TEST(FlowDisable, DeckHoldsPadInsideEachDrivenRailAndReleasesIt)
         GTEST_SKIP() << "PDK_ROOT is not set";
     auto setup = kit_setup("tt", kPorts, "/scratch/gpiov2.spice");
     const ArcSpec arc = disable_arc();
-    const ixems::deck::Deck deck = disable_deck(setup->context, arc, {{0.76, 3.46}}, "disable");
-    const std::string& text = deck.text;
-    const DisableTiming timing = disable_timing({0.76}, 1.0);
-    const std::string first_td = "td=" + seconds(timing.walk.first_edge[0]);
-    const std::string second_td = "td=" + seconds(timing.walk.second_edge[0]);
+    auto states = std::make_shared<SavedStates>();
+    for (const auto& name : saved_nodes(setup->context, arc)) {
+        states->rise.nodes[name] = 0.33;
+        states->fall.nodes[name] = 2.97;
+    }
+    ArcDeckInput input;
+    input.states = states;
+    const ixems::deck::Deck rise = disable_deck(setup->context, arc, {{0.76, 3.46}}, "disable", input, Edge::rise);
+    const ixems::deck::Deck fall = disable_deck(setup->context, arc, {{0.76, 3.46}}, "disable", input, Edge::fall);
+    const std::string& text = rise.text;
+    const std::string td = "td=" + seconds(kStateEdge);
     EXPECT_EQ(text.find('{'), std::string::npos);
-    EXPECT_TRUE(has(text, "\nvhold pad 0 pwl(0 0 1e-9 0)\n")) << text;
+    EXPECT_TRUE(has(text, ".ic v(pad)=0.33\n")) << text;
+    EXPECT_TRUE(has(fall.text, ".ic v(pad)=2.97\n"));
+
+    // The holder a tenth of the swing above ground with OUT low for 0 to Z (cell_rise), below VDDIO with
+    // OUT high for 1 to Z (cell_fall), and the driver on (OE_N low) at the start
+    EXPECT_TRUE(has(text, "\nvhold pad 0 pwl(0 0.33 1e-9 0.33)\n")) << text;
+    EXPECT_TRUE(has(text, "\nvdata out 0 pwl(0 0 1e-9 0)\n"));
+    EXPECT_TRUE(has(fall.text, "\nvhold pad 0 pwl(0 2.97 1e-9 2.97)\n"));
+    EXPECT_TRUE(has(fall.text, "\nvdata out 0 pwl(0 1.8 1e-9 1.8)\n"));
+    EXPECT_TRUE(has(text, "\nvstim oe_n 0 pwl(0 0 1e-9 0)\n"));
     EXPECT_FALSE(has(text, "rpull"));
-    EXPECT_TRUE(has(text, "\nvstim oe_n 0 pwl(0 1.8 1e-9 1.8)\n"));
 
-    // OE_N rises at each release: 0 to Z first (cell_rise), then 1 to Z (cell_fall)
-    EXPECT_TRUE(has(text, "let p0_share_rise = 0.1 * p0_drive_rise\n"));
-    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(oe_n) val=0.9 " + first_td +
-                              " rise=1 targ i(vhold) val=$&p0_share_rise " + first_td + " cross=1\n"))
+    // OE_N rises at the edge; the release ends at the header's share of the current read there
+    EXPECT_DOUBLE_EQ(setup->context.conventions.zstate_leak_threshold_pct, 0.1);
+    EXPECT_TRUE(has(text, "let p0_share_rise = 0.001 * p0_drive_rise\n")) << text;
+    EXPECT_TRUE(has(text, "meas tran p0_cell_rise trig v(oe_n) val=0.9 " + td +
+                              " rise=1 targ i(vhold) val=$&p0_share_rise " + td + " cross=1\n"))
         << text;
-    EXPECT_TRUE(has(text, "meas tran p0_cell_fall trig v(oe_n) val=0.9 " + second_td +
-                              " rise=1 targ i(vhold) val=$&p0_share_fall " + second_td + " cross=1\n"))
+    EXPECT_TRUE(has(fall.text, "meas tran p0_cell_fall trig v(oe_n) val=0.9 " + td +
+                                   " rise=1 targ i(vhold) val=$&p0_share_fall " + td + " cross=1\n"));
+    EXPECT_TRUE(has(text, "meas tran p0_drive_early_rise find i(vhold) at=" + seconds(kStateEdge - 1.0) + "\n"));
+    EXPECT_TRUE(has(text, "meas tran p0_rest_rise find i(vhold) at=" + seconds(kStateEdge + release_wait(0.76, 1.0)) +
+                              "\n"))
         << text;
-    EXPECT_TRUE(has(text, "meas tran p0_drive_early_rise find i(vhold) at=" +
-                              seconds(timing.walk.first_edge[0] - 1.0) + "\n"));
-    // the released current is read before OUT and the holder move to the next level
-    EXPECT_TRUE(has(text, "meas tran p0_rest_rise find i(vhold) at=" +
-                              seconds(timing.walk.first_edge[0] + release_wait(0.76, 1.0)) + "\n"))
-        << text;
-    EXPECT_LT(timing.walk.first_edge[0] + release_wait(0.76, 1.0), timing.events[0][0].change);
-    EXPECT_GT(release_wait(0.76, 1.5), release_wait(0.76, 1.0));
-
-    // The holder sits a tenth of the swing above ground for the first release and below VDDIO for the
-    // second, and OUT with it; both move only while the driver is off
-    const std::vector<double> hold = pwl_numbers(lines_starting(text, "alter @vhold[pwl]").at(0));
-    ASSERT_EQ(hold.size(), 10u);
-    EXPECT_DOUBLE_EQ(hold[1], 0.33);
-    EXPECT_NEAR(hold[2], timing.events[0][0].change * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(hold[5], 2.97);
-    EXPECT_NEAR(hold[6], timing.events[0][1].change * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(hold[9], 0.33);
-    const std::vector<double> data = pwl_numbers(lines_starting(text, "alter @vdata[pwl]").at(0));
-    ASSERT_EQ(data.size(), 10u);
-    EXPECT_DOUBLE_EQ(data[1], 0.0);
-    EXPECT_DOUBLE_EQ(data[5], 1.8);
-    EXPECT_DOUBLE_EQ(data[9], 0.0);
     const std::vector<double> oe = pwl_numbers(lines_starting(text, "alter @vstim[pwl]").at(0));
-    ASSERT_EQ(oe.size(), 18u);
-    EXPECT_NEAR(oe[2], timing.events[0][0].enable * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(oe[5], 0.0);
-    EXPECT_NEAR(oe[6], timing.events[0][0].disable * 1e-9, 1e-16);
-    EXPECT_DOUBLE_EQ(oe[9], 1.8);
-    for (const auto* numbers : {&oe, &data, &hold})
-        for (std::size_t k = 2; k < numbers->size(); k += 2)
-            EXPECT_GT((*numbers)[k], (*numbers)[k - 2]) << k;
-    EXPECT_EQ(deck.expects.size(), 8u);
-    EXPECT_DOUBLE_EQ(deck.cost_ns, timing.walk.stop);
+    ASSERT_EQ(oe.size(), 6u);
+    EXPECT_DOUBLE_EQ(oe[1], 0.0);
+    EXPECT_NEAR(oe[2], kStateEdge * 1e-9, 1e-16);
+    EXPECT_NEAR(oe[4] - oe[2], 0.76 / 0.6 * 1e-9, 1e-16);
+    EXPECT_DOUBLE_EQ(oe[5], 1.8);
+    EXPECT_EQ(rise.expects.size(), 4u);
+    EXPECT_DOUBLE_EQ(rise.cost_ns, state_edge_stop(arc, 0.76, 3.46, 1.0));
     EXPECT_EQ(table_classes(arc), (std::vector<std::string>{"cell_rise", "cell_fall"}));
 
     // The second run's pull, and what a disable deck refuses
-    const std::string pulled = disable_deck(setup->context, arc, {{0.76, 3.46}}, "pulled", {}, 10.0).text;
-    EXPECT_TRUE(has(pulled, "\nvhold hold 0 pwl(0 0 1e-9 0)\nrpull pad hold 10\n")) << pulled;
+    const std::string pulled = disable_deck(setup->context, arc, {{0.76, 3.46}}, "pulled", input, Edge::rise, 10.0).text;
+    EXPECT_TRUE(has(pulled, "\nvhold hold 0 pwl(0 0.33 1e-9 0.33)\nrpull pad hold 10\n")) << pulled;
     ArcSpec no_data = arc;
     no_data.data_pin.clear();
-    EXPECT_TRUE(has(error_of([&] { disable_deck(setup->context, no_data, {{0.76, 3.46}}, "x"); }), "no data input"));
+    EXPECT_TRUE(has(error_of([&] { disable_deck(setup->context, no_data, {{0.76, 3.46}}, "x", input, Edge::rise); }),
+                    "no data input"));
     ArcSpec enable = arc;
     enable.timing_type = "three_state_enable";
-    EXPECT_TRUE(has(error_of([&] { disable_deck(setup->context, enable, {{0.76, 3.46}}, "x"); }),
+    EXPECT_TRUE(has(error_of([&] { disable_deck(setup->context, enable, {{0.76, 3.46}}, "x", input, Edge::rise); }),
                     "no three_state_disable"));
-    EXPECT_TRUE(has(error_of([&] { disable_deck(setup->context, arc, {{0.76, 3.46}}, "x", {}, -1.0); }), "pull"));
+    EXPECT_TRUE(has(error_of([&] { disable_deck(setup->context, arc, {{0.76, 3.46}}, "x", input, Edge::rise, -1.0); }),
+                    "pull"));
+    EXPECT_TRUE(has(error_of([&] { disable_deck(setup->context, arc, {{0.76, 3.46}}, "x", {}, Edge::rise); }),
+                    "were not solved"));
 }
 
 // RELEASE READING
 
 TEST(FlowDisable, ReleaseJustInsideAndJustPastEachShare)
 {
+    const double share = 0.001;   // the kit header's zstate_leak_threshold_pct of 0.1
     // Driven currents of the right sense, settled and let go
-    EXPECT_EQ(release_problem(release_values(-20e-3, -20e-3, -1e-6, 8e-3, 8e-3, 1e-6), 0), "");
+    EXPECT_EQ(release_problem(release_values(-20e-3, -20e-3, -1e-6, 8e-3, 8e-3, 1e-6), 0, share), "");
     // settled: 2% of the driven value between the two reads, just inside and just past
-    EXPECT_EQ(release_problem(release_values(-20e-3, -19.61e-3, 0, 8e-3, 8e-3, 0), 0), "");
-    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -19.59e-3, 0, 8e-3, 8e-3, 0), 0), "still moving"));
-    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, 8e-3, 8.17e-3, 0), 0), "still moving"));
-    // let go: a tenth of the driven value after the release, in either sense
-    EXPECT_EQ(release_problem(release_values(-20e-3, -20e-3, -1.99e-3, 8e-3, 8e-3, 0.79e-3), 0), "");
-    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, -2.01e-3, 8e-3, 8e-3, 0), 0), "after the release"));
-    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, 8e-3, 8e-3, -0.81e-3), 0), "after the release"));
+    EXPECT_EQ(release_problem(release_values(-20e-3, -19.61e-3, 0, 8e-3, 8e-3, 0), 0, share), "");
+    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -19.59e-3, 0, 8e-3, 8e-3, 0), 0, share), "still moving"));
+    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, 8e-3, 8.17e-3, 0), 0, share), "still moving"));
+    // let go: the share of the driven value after the release, in either sense and either order of the edges
+    EXPECT_EQ(release_problem(release_values(-20e-3, -20e-3, -19.9e-6, 8e-3, 8e-3, 7.9e-6), 0, share), "");
+    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, -20.1e-6, 8e-3, 8e-3, 0), 0, share),
+                    "0 to Z release: current"));
+    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, 8e-3, 8e-3, -8.1e-6), 0, share),
+                    "1 to Z release: current"));
+    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 20.1e-6, 8e-3, 8e-3, 0), 0, share), "0.1% of the"));
+    // a wider share of another header passes what this one fails
+    EXPECT_EQ(release_problem(release_values(-20e-3, -20e-3, -1.99e-3, 8e-3, 8e-3, 0.79e-3), 0, 0.1), "");
     // driven: 0.5 mA or more, the pull-down sinking before 0 to Z and the pull-up sourcing before 1 to Z
-    EXPECT_EQ(release_problem(release_values(-0.51e-3, -0.51e-3, 0, 0.51e-3, 0.51e-3, 0), 0), "");
-    EXPECT_TRUE(has(release_problem(release_values(-0.49e-3, -0.49e-3, 0, 8e-3, 8e-3, 0), 0), "driven current"));
-    EXPECT_TRUE(has(release_problem(release_values(20e-3, 20e-3, 0, 8e-3, 8e-3, 0), 0), "0 to Z"));
-    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, -8e-3, -8e-3, 0), 0), "1 to Z"));
+    EXPECT_EQ(release_problem(release_values(-0.51e-3, -0.51e-3, 0, 0.51e-3, 0.51e-3, 0), 0, share), "");
+    EXPECT_TRUE(has(release_problem(release_values(-0.49e-3, -0.49e-3, 0, 8e-3, 8e-3, 0), 0, share), "driven current"));
+    EXPECT_TRUE(has(release_problem(release_values(20e-3, 20e-3, 0, 8e-3, 8e-3, 0), 0, share), "0 to Z"));
+    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, -8e-3, -8e-3, 0), 0, share), "1 to Z"));
 }
 
 TEST(FlowDisable, MissingOrNotANumberCurrentFails)
 {
     auto values = release_values(-20e-3, -20e-3, 0, 8e-3, 8e-3, 0);
     values.erase("p0_rest_fall");
-    EXPECT_TRUE(has(release_problem(values, 0), "p0_rest_fall is missing"));
+    EXPECT_TRUE(has(release_problem(values, 0, 0.001), "p0_rest_fall is missing"));
     values = release_values(-20e-3, std::nan(""), 0, 8e-3, 8e-3, 0);
-    EXPECT_TRUE(has(release_problem(values, 0), "p0_drive_early_rise is missing"));
-    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, 8e-3, 8e-3, 0), 1), "p1_drive_rise is missing"));
+    EXPECT_TRUE(has(release_problem(values, 0, 0.001), "p0_drive_early_rise is missing"));
+    EXPECT_TRUE(has(release_problem(release_values(-20e-3, -20e-3, 0, 8e-3, 8e-3, 0), 1, 0.001), "p1_drive_rise is missing"));
 }
 
 // RELEASE MEASUREMENT
 // The behavioural driver's current falls in proportion to OE_N's rise, so from OE_N's 50% point it
-// reaches a tenth of its driven value 0.4 of the way along the ramp (1.0 ns for a 1.5 ns input
-// transition, whose ramp is 2.5 ns), and with a floor of 9% it gets there at 0.48901 of the ramp
+// reaches 0.1% of its driven value 0.499 of the way along the ramp (1.2475 ns for a 1.5 ns input
+// transition, whose ramp is 2.5 ns), and with a floor of 0.09% it gets there at 0.4998999 of the ramp
 
 TEST(FlowDisable, ReleaseOfAKnownFallIsMeasured)
 {
@@ -232,22 +233,22 @@ TEST(FlowDisable, ReleaseOfAKnownFallIsMeasured)
     ASSERT_TRUE(run.reading.failures.empty()) << run.reading.failures.front() << "\n" << run.log;
     ASSERT_EQ(run.reading.values.size(), 1u) << run.log;
     const auto& point = run.reading.values.begin()->second;
-    EXPECT_NEAR(point.at("cell_rise"), 1.0, 0.005);
-    EXPECT_NEAR(point.at("cell_fall"), 1.0, 0.005);
+    EXPECT_NEAR(point.at("cell_rise"), 0.499 * 2.5, 0.005);
+    EXPECT_NEAR(point.at("cell_fall"), 0.499 * 2.5, 0.005);
     // the share of the wait before the released current is read
-    EXPECT_NEAR(run.reading.settle_share, 1.0 / release_wait(1.5, 1.0), 0.005);
+    EXPECT_NEAR(run.reading.settle_share, 0.499 * 2.5 / release_wait(1.5, 1.0), 0.005);
 }
 
-TEST(FlowDisable, CurrentJustUnderATenthIsReleasedAndJustOverIsNot)
+TEST(FlowDisable, CurrentFallingTo0p09PercentIsReleasedAndOneStoppingAt0p11IsNot)
 {
-    const ReleaseRun under = run_release(0.09, 1.5, "release_under");
+    const ReleaseRun under = run_release(0.0009, 1.5, "release_under");
     ASSERT_TRUE(under.reading.failures.empty()) << under.reading.failures.front() << "\n" << under.log;
     ASSERT_EQ(under.reading.values.size(), 1u);
     const auto& point = under.reading.values.begin()->second;
-    EXPECT_NEAR(point.at("cell_rise"), 0.48901 * 2.5, 0.005);
-    EXPECT_NEAR(point.at("cell_fall"), 0.48901 * 2.5, 0.005);
+    EXPECT_NEAR(point.at("cell_rise"), 0.4998999 * 2.5, 0.005);
+    EXPECT_NEAR(point.at("cell_fall"), 0.4998999 * 2.5, 0.005);
 
-    const ReleaseRun over = run_release(0.11, 1.5, "release_over");
+    const ReleaseRun over = run_release(0.0011, 1.5, "release_over");
     EXPECT_TRUE(over.reading.values.empty());
     ASSERT_FALSE(over.reading.failures.empty());
     EXPECT_TRUE(has(over.reading.failures.back(), "after the release")) << over.reading.failures.back();
@@ -293,49 +294,63 @@ TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
     ixems::netlist::write_prepared(prepared, setup->context.netlist_path);
     setup->context.ports = prepared.ports;
 
+    setup->context.nodes = ixems::netlist::internal_nodes(prepared.text, kCell);
+
     const ArcSpec arc = disable_arc();
     const Point point{0.01, 0.01};
-    const ixems::deck::Deck held = disable_deck(setup->context, arc, {point}, "held");
-    ixems::deck::Deck pulled = disable_deck(setup->context, arc, {point}, "pulled", {}, 10.0);
-    const fs::path wave = root / "pulled" / "wave.txt";
-    fs::create_directories(root / "held");
-    fs::create_directories(root / "pulled");
-    ASSERT_EQ(count_of(pulled.text, "destroy all\n"), 1u);
-    pulled.text.replace(pulled.text.find("destroy all\n"), 0, "wrdata " + wave.string() + " v(oe_n) i(vhold) v(pad)\n");
-    auto held_run = std::async(std::launch::async, simulate, root / "held", held.text, held.expects);
-    auto pulled_run = std::async(std::launch::async, simulate, root / "pulled", pulled.text, pulled.expects);
-    const PointRun stiff = held_run.get();
-    const PointRun second = pulled_run.get();
-    ASSERT_EQ(stiff.status, 0) << stiff.log;
-    ASSERT_TRUE(stiff.parsed.problems.empty()) << stiff.parsed.problems.front();
-    ASSERT_EQ(second.status, 0) << second.log;
+    const DeckRunner runner = [&](const std::vector<ixems::deck::Deck>& decks, const std::string&) {
+        return simulate_all(root, decks);
+    };
+    ArcDeckInput input;
+    const auto solved = solve_states({{&setup->context, &arc, input}}, runner);
+    ASSERT_TRUE(solved[0].states) << solved[0].failure;
+    input.states = solved[0].states;
 
-    // Columns: time v(oe_n) time i(vhold) time v(pad)
-    std::vector<double> time, oe, current, pad;
-    std::ifstream rows(wave);
-    ASSERT_TRUE(rows) << wave;
-    std::string row;
-    while (std::getline(rows, row)) {
-        std::istringstream fields(row);
-        double t1, v1, t2, i2, t3, v3;
-        ASSERT_TRUE(static_cast<bool>(fields >> t1 >> v1 >> t2 >> i2 >> t3 >> v3)) << "garbled row: " << row;
-        time.push_back(t1);
-        oe.push_back(v1);
-        current.push_back(i2);
-        pad.push_back(v3);
+    // The held edges from the saved start, the pulled ones each from its own operating point
+    std::vector<ixems::deck::Deck> decks;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        decks.push_back(disable_deck(setup->context, arc, {point}, std::string("held_") + edge_name(edge), input, edge));
+        const auto& latches = edge == Edge::rise ? solved[0].latches.rise : solved[0].latches.fall;
+        ixems::deck::Deck pulled = disable_deck(setup->context, arc, {point}, std::string("pulled_") + edge_name(edge),
+                                                input, edge, 10.0, &latches);
+        const fs::path wave = root / pulled.name / "wave.txt";
+        ASSERT_EQ(count_of(pulled.text, "destroy all\n"), 1u);
+        pulled.text.replace(pulled.text.find("destroy all\n"), 0,
+                            "wrdata " + wave.string() + " v(oe_n) i(vhold) v(pad)\n");
+        decks.push_back(pulled);
     }
-    ASSERT_GT(time.size(), 100u);
+    const auto outcomes = simulate_all(root, decks);
+    std::map<std::string, double> stiff;
+    for (std::size_t k : {0u, 2u}) {
+        ASSERT_TRUE(outcomes[k].ok) << outcomes[k].deck << ": " << outcomes[k].message;
+        stiff.insert(outcomes[k].values.begin(), outcomes[k].values.end());
+    }
 
-    // Each release from the waveform: from OE_N's 50% rise to the current's first pass through a tenth of its
-    // value at the edge, named by the level PAD was held at
-    const DisableTiming timing = disable_timing({point.slew}, 1.0);
+    // Each release from the waveform: from OE_N's 50% rise to the current's first pass through the header's
+    // share of its value at the edge, named by the level PAD was held at
+    const double share = release_share(setup->context);
     std::map<std::string, double> hand;
-    for (double edge : {timing.walk.first_edge[0], timing.walk.second_edge[0]}) {
-        const double td = edge * 1e-9;
+    for (std::size_t k : {1u, 3u}) {
+        std::vector<double> time, oe, current, pad;
+        const fs::path wave = root / decks[k].name / "wave.txt";
+        std::ifstream rows(wave);
+        ASSERT_TRUE(rows) << wave << "\n" << outcomes[k].message;
+        std::string row;
+        while (std::getline(rows, row)) {
+            std::istringstream fields(row);
+            double t1, v1, t2, i2, t3, v3;
+            ASSERT_TRUE(static_cast<bool>(fields >> t1 >> v1 >> t2 >> i2 >> t3 >> v3)) << "garbled row: " << row;
+            time.push_back(t1);
+            oe.push_back(v1);
+            current.push_back(i2);
+            pad.push_back(v3);
+        }
+        ASSERT_GT(time.size(), 20u);
+        const double td = kStateEdge * 1e-9;
         const double drive = value_at(time, current, td);
         const auto trigger = crossing(time, oe, 0.9, true, td);
-        const auto target = crossing(time, current, 0.1 * drive, drive < 0, td);
-        ASSERT_TRUE(trigger && target) << "edge at " << edge << " ns, driven " << drive;
+        const auto target = crossing(time, current, share * drive, drive < 0, td);
+        ASSERT_TRUE(trigger && target) << decks[k].name << ", driven " << drive;
         const std::string name = value_at(time, pad, td) < 1.65 ? "p0_cell_rise" : "p0_cell_fall";
         EXPECT_EQ(hand.count(name), 0u) << name << " twice";
         hand[name] = *target - *trigger;
@@ -344,13 +359,12 @@ TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
     EXPECT_GT(std::fabs(hand["p0_cell_rise"] - hand["p0_cell_fall"]), 0.1 * hand["p0_cell_fall"])
         << "the two releases lie too close for a swap to show";
     for (const auto& [name, value] : hand) {
-        ASSERT_EQ(stiff.parsed.values.count(name), 1u) << name;
-        const double measured = stiff.parsed.values.at(name);
+        ASSERT_EQ(stiff.count(name), 1u) << name;
+        const double measured = stiff.at(name);
         std::cout << name << ": held " << measured * 1e9 << " ns, through 10 ohm " << value * 1e9 << " ns, "
                   << 100.0 * (measured - value) / value << "%\n";
         EXPECT_NEAR(measured, value, 0.05 * value) << name;
     }
-    std::cout << "ngspice: held " << stiff.seconds << " s, pulled " << second.seconds << " s, side by side\n";
 }
 
 // REQUIRED ARC

@@ -160,6 +160,7 @@ TEST(LibertyKit, Conventions)
     EXPECT_DOUBLE_EQ(conventions.slew_upper_rise, 80);
     EXPECT_DOUBLE_EQ(conventions.slew_upper_fall, 80);
     EXPECT_DOUBLE_EQ(conventions.slew_derate, 1.0);
+    EXPECT_DOUBLE_EQ(conventions.zstate_leak_threshold_pct, 0.1);
     EXPECT_EQ(conventions.time_unit, "1ns");
     EXPECT_EQ(conventions.voltage_unit, "1V");
     EXPECT_EQ(conventions.pulling_resistance_unit, "1kohm");
@@ -192,8 +193,22 @@ TEST(LibertyKit, ConventionMissingOrUnknownThrows)
     EXPECT_TRUE(has(missing, "slew_derate_from_library")) << missing;
 
     std::string unknown = input_error([] { read_conventions(parse_file(cases + "unknown_voltage_group.lib")); });
-    EXPECT_TRUE(has(unknown, "unknown_voltage_group.lib:21: ")) << unknown;
+    EXPECT_TRUE(has(unknown, "unknown_voltage_group.lib:22: ")) << unknown;
     EXPECT_TRUE(has(unknown, "GENERAL_VSWITCH_VOLTAGE")) << unknown;
+}
+
+TEST(LibertyKit, ZStateThresholdIsReadAndAMissingOrGarbledOneThrows)
+{
+    const std::string missing = input_error([] { read_conventions(parse_file(cases + "missing_zstate.lib")); });
+    EXPECT_TRUE(has(missing, "missing_zstate.lib:1: ")) << missing;
+    EXPECT_TRUE(has(missing, "zstate_leak_threshold_pct")) << missing;
+    const std::string garbled = input_error([] { read_conventions(parse_file(cases + "garbled_zstate.lib")); });
+    EXPECT_TRUE(has(garbled, "bad number '0.1%' for zstate_leak_threshold_pct")) << garbled;
+    // a share of the driven current, above 0% and below 100%
+    for (const char* name : {"zero_zstate.lib", "full_zstate.lib"}) {
+        const std::string out = input_error([&] { read_conventions(parse_file(cases + name)); });
+        EXPECT_TRUE(has(out, "must lie between 0 and 100")) << name << ": " << out;
+    }
 }
 
 TEST(LibertyKit, BusAttributesInherited)

@@ -1,4 +1,5 @@
 library ("sky130_fd_io__top_gpiov2_ixems_tt") {
+  define (zstate_leak_threshold_pct, library, string);
   delay_model : table_lookup;
   bus_naming_style : "%s[%d]";
   time_unit : "1ns";
@@ -17,6 +18,7 @@ library ("sky130_fd_io__top_gpiov2_ixems_tt") {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  zstate_leak_threshold_pct : "0.1";
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.8;

@@ -16,6 +16,7 @@ library (unknown_group) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  zstate_leak_threshold_pct : "0.1";
   voltage_map (VCCD, 1.8);
   voltage_map (VDDIO, 3.3);
   input_voltage (GENERAL_VSWITCH_VOLTAGE) {
