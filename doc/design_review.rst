@@ -191,3 +191,58 @@ The third review read the plan after the merged netlist, the PAD capacitance tha
      - medium
      - sta/timed_path.tcl adds the receiving pad's measured PAD capacitance at that corner to the board net's set_load, and the README says so.
      - not built yet: waits for the timed paths (ixems:sta:timed_paths).
+
+Fourth round
+------------
+
+The fourth review read the plan after the kit's Z-state threshold, the shared enable operating point, the timed paths at cold, the reports, the flow layout and xres4v2 were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - set_load on the board net gives that net's set_load precedence over its SPEF with no warning, so pad A would be timed at about 2 pF and the 33 ohm net would lose its ladder.
+     - high
+     - Pad B's measured PAD capacitance goes into the SPEF as a *CAP entry on B's PAD node, and no set_load is put on a net with parasitics.
+     - not built yet: waits for the timed paths (ixems:sta:timed_paths).
+   * - R26
+     - The cold CI sample has no PAD to IN arc for the timed path's second pad.
+     - high
+     - The timed-path part adds PAD to IN at cold to the CI sample and measures its cost.
+     - not built yet: waits for the timed paths (ixems:sta:timed_paths).
+   * - R27
+     - One operating point a deck cannot serve both enable edges: a falling point started from the rising state must first charge PAD through the holder.
+     - high
+     - One saved operating point for each direction and set of side levels, each from that direction's static levels, and a deck a direction whose edges start from it.
+     - FlowSavedStart.EachDirectionStartsFromItsOwnState (two rising and two falling edges, each deck with its own state), FlowSavedStart.StateLackingANodeOrNotSolvedFailsTheDeck, FlowSavedStart.OperatingPointLackingANodeOrWithALatchOffItsRailFails, and FlowSavedStartRun.SharedStartAgreesWithAFreshOperatingPoint, which on the extraction at cold holds all four measures of the shared start against a fresh operating point within 0.5% and fails the pre-edge check of a falling edge started from the rising state.
+   * - R28
+     - A library that lacks the cell's function arc is read by OpenSTA with no message and times no path from OUT.
+     - high
+     - A corner's library of a cell is written only with its function arc; otherwise the arcs built there go into a library held back for the checks, and the corner's row gives every arc's figures.
+     - the held-back figures of ``ixems check`` at tt and ss in ``make check`` (the disable arc judged in build/lib/CORNER/held, named by pads:liberty:tt/present and pads:liberty:ss/present); the cold library's header says that no kit table checked it.
+   * - R29
+     - A 10% bound on the whole timed path cannot see a board net that adds 0.23 ns.
+     - high
+     - The arrival and slew at pad B's PAD are figures of their own, and the terminated net's ladder gives about 0.7 ns of wire delay.
+     - not built yet: waits for the timed paths (ixems:sta:timed_paths).
+   * - R30
+     - A deck state a deck cannot report a deck with one failed point, nor the decks that refinement adds.
+     - low
+     - The runs report gives each point its own state, and the plan records the decks of each pass.
+     - not built yet: waits for the reports (ixems:report:runs).
+   * - R31
+     - Percentage bins put the ff misses and the plain limit off the axis.
+     - low
+     - Each histogram is binned in units of its own source's limit, from -3 to +3 in steps of 0.1, with underflow and overflow bins.
+     - not built yet: waits for the reports (ixems:report:histograms).
+   * - R32
+     - A disable deck cannot pass the 2% rail check before its edge, since its holder keeps PAD a tenth of the swing inside the rail.
+     - low
+     - A release is judged by its driven current instead: settled, of the driven sense and at least 0.5 mA, and below the header's share after the release.
+     - FlowDisable.ReleaseJustInsideAndJustPastEachShare, FlowDisable.MissingOrNotANumberCurrentFails and FlowDisable.CurrentFallingTo0p09PercentIsReleasedAndOneStoppingAt0p11IsNot.

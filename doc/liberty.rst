@@ -21,51 +21,97 @@ Every point checks its output just before each of its input edges and at its end
 
 The first release placed every edge a fixed 5 ns plus the ramp plus 0.3 ns a pF after the one before and the first edge at 10 ns, which was set at tt. At ss the fall edge at 0.01 ns and 1.18 pF came while PAD was still rising, and at 90.3 pF and 551 pF the first edge came while PAD was still at about 0.7 V, so those entries were measured from the wrong level or not at all.
 
+Saved starts of the enable and disable arcs
+-------------------------------------------
+
+The enable and disable arcs start every edge from a saved operating point of that edge's static levels, as a characteriser starts an arc from the DC state of its initial vector. Before its edge decks run, an arc's levels get three decks of their own:
+
+- a power-up record, which raises ENABLE_H and HLD_H_N with each direction's static levels in turn and reads the latch nodes of the cell list after 12 ns;
+- an operating point of each direction, with the power-up pins at their levels, the latch nodes as ``.nodeset`` from the record, and ``print all``, from which every node of the prepared netlist, PAD and the open pins is saved (about 890 nodes);
+- the edge decks, one a direction, which give every saved node back as ``.ic`` and run each point in a transient of its own.
+
+With ``.ic`` on every node and no ``uic``, ngspice holds the nodes at the saved values while it solves the transient's operating point, which then takes a few iterations, and releases them for the transient. The nodes that a source drives get no ``.ic``, since KLU refuses one on a node without a diagonal entry (the tie's control node). ``uic`` is not used: it starts the capacitors on the supply nodes from 0 V, and a falling enable edge started that way came out 0.8% slower in cell_fall and 6% in fall_transition. An operating point deck fails when a node of the netlist is missing from its output, or when a latch node lies more than 10% of the swing from its recorded level, and an edge deck cannot be written from a state that lacks a node. The rise direction is an edge of PAD rising (enable) or the release of a low PAD (disable, 0 to Z), and the fall direction the other; the two point decks of one set of points are read as one. The state decks of each set of side levels are solved once a stage for all the requests that need them, and a side probe at the mode's own level shares its state decks, by their text, with the grid.
+
+A shared start serves one direction only, which R27 of the design review shows: from the rising state PAD is low, and a falling edge must start high.
+
 The enable arc
 --------------
 
-The three_state_enable arc from OE_N (decks/enable.sp) runs each edge in a transient of its own, two a point: OE_N falls with OUT high and PAD rises, and then, in a fresh transient, OE_N falls with OUT low and PAD falls. Each transient starts from the DC state with the driver off, as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level from the start, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
+The three_state_enable arc from OE_N (decks/enable.sp) drives PAD high with OUT high and low with OUT low, each edge from the saved operating point with the driver off (OE_N high), as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). OE_N falls 0.6 ns after the start: with the edge at 1.5 ns a falling edge at cold took 66.6 s of one core, half of it in the quiet time before the edge, where ngspice kept its steps at a few picoseconds, and 16.7 s with the edge at 0.6 ns, which moved cell_fall by 0.08% (hand-written variants of one deck of ``ixems characterise`` on the code of commit 73367c6). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
 
-The first deck walked each input transition of a load through two enables and two disables in one transient, with 3 ns (times the pace) between the end of a disable and the next enable. signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition between grid points 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF, limit 5%), since its own run enables the driver once after a long disable. The driver's slow gate nodes were still partly charged from the edge before: at that point at cold, hand-written decks that enabled the driver 10 ns or 40 ns after the power-up gave 773 ps, while the walk's later points gave 748 ps. A transient of its own for each edge gives 775 ps there.
+Earlier decks started each edge in other ways. A walk of enables and disables in one transient left the driver's slow gate nodes partly charged, and signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF). A transient of its own for each edge, each with its own operating point and power-up, passed signoff's arcs check at cold (clean-clone run at 000e96c), but the cold characterisation took 6590 s of CPU there against 3405 s without the enable arc, so the arc left CI. The saved start keeps one transient an edge and pays two operating points a set of levels instead of one an edge.
 
-A run outside CI chose the arc's grid at tt (``ixems characterise`` of a sample holding only this arc, on the code of commit 4e76583, from the corners 0.01 and 1.5 ns by 1.18 and 15.6 pF): 0.01, 0.755 and 1.5 ns by 1.18, 4.785, 8.39 and 15.6 pF, where its third pass left every centre within 2.33%. INP_DIS was held high, which the probe found slower by at most 0.32%. ``ixems check`` on that library gave kit medians (at the 14 kit points inside our table, limit 10%) of 3.57% (cell_rise), 6.94% (cell_fall), 3.90% (rise_transition) and 9.49% (fall_transition, whose largest entry is 19.2% at the smallest load, where our falling edge is slower than the kit's, as at ff for OUT to PAD), and unseen points within 2.21% (limit 5%). signoff's arcs check, run alone on that library (``--only arcs``), passed its 8 items, within 1.9% of its own runs, each of which starts PAD at the other rail.
+ENABLE_SECOND_RUN
 
-CI does not build the arc. On the load axis from 0.01 pF it missed the kit's medians at tt with the walking deck (fall_transition 16.7% at the 35 kit points inside its table, largest 19.5%, while cell_rise was 3.34%, cell_fall 7.77% and rise_transition 5.30%; ``ixems characterise`` of that arc alone on the code of commit ddcec50), the same falling-edge gap as the OUT to PAD arc's at small loads. The clean-clone run at 2862bdd held it at cold, where the kit ships no library, on the grid that three passes had reached there (0.01, 0.3825, 0.755, 1.1275 and 1.5 ns by 0.01, 1.18, 2.35, 5.37, 8.40 and 14.46 pF), and its faults check caught the enable-sense fault (the Liberty writer giving the arc positive_unate, which signoff's liberty check failed on the copy's libraries). Its arcs check found the walk's history above. With a transient for each edge, signoff's arcs check passed all 16 items of the cold library in the clean-clone run at 000e96c, the enable arc's among them. But every transient starts from an operating point of the extraction: the seven transients of the cold grid deck at 0.01 pF took 24.6 minutes of one core there, most of it the operating points, and the cold characterisation took 6590 s of CPU against 3405 s with the walking deck at 2862bdd. CI cannot hold that, so the arc and its sense fault stand on signoff/pending until a cheaper start is found.
+ENABLE_CI
 
 The disable arc
 ---------------
 
-The three_state_disable arc from OE_N (decks/disable.sp) measures the driver letting go of PAD. A voltage source holds PAD a tenth of the swing inside the rail that the driver drives it to (0.33 V with OUT low and 2.97 V with OUT high at tt), so the driver's whole current flows into the source, and the delay runs from OE_N's rising threshold to that current falling to a tenth of its value at the edge. The load stays on PAD beside the source and changes nothing: our tables are the same at every load to the last printed digit, as the kit's are flat to within 3% from 1.1 pF to 551 pF. A resistor pull would measure the load's RC instead (1.76 ns at 15.6 pF against the kit's flat 2.32 ns, the design review, R6). Following Liberty and OpenSTA, cell_rise is the release of a low PAD (0 to Z) and cell_fall that of a high one (1 to Z), and its transition tables are written as zero scalars, as the kit writes them, since a released driver gives PAD no edge of its own (OpenSTA warns of a disable arc without them). Only cell_rise and cell_fall are measured, compared with the kit and held against unseen points.
+The three_state_disable arc from OE_N (decks/disable.sp) measures the driver letting go of PAD. A voltage source holds PAD a tenth of the swing inside the rail that the driver drives it to (0.33 V with OUT low and 2.97 V with OUT high at tt), so the driver's whole current flows into the source, and the delay runs from OE_N's rising threshold to that current falling to the share of its value at the edge that the kit's Liberty header gives as ``zstate_leak_threshold_pct`` (0.1, so 0.1%). ``ixems`` reads the attribute with the other conventions of the header, fails the set-up with its name where it is missing, unparsable or outside 0 to 100, and writes it with its ``define`` into every library, as the kit does. The load stays on PAD beside the source and changes nothing: our tables are the same at every load to the last printed digit, as the kit's are flat to within 3% from 1.1 pF to 551 pF. A resistor pull would measure the load's RC instead (1.76 ns at 15.6 pF against the kit's flat 2.32 ns, the design review, R6). Following Liberty and OpenSTA, cell_rise is the release of a low PAD (0 to Z) and cell_fall that of a high one (1 to Z), and its transition tables are written as zero scalars, as the kit writes them, since a released driver gives PAD no edge of its own (OpenSTA warns of a disable arc without them). Only cell_rise and cell_fall are measured, compared with the kit and held against unseen points.
 
-Each input transition enables the driver twice, with OUT low and then high, and releases it after each. The driver is held on for 30 ns (times the corner's pace) before a release, because the pull-down reaches its full current only 20 to 25 ns after an enable: at tt and 0.01 ns a probe deck of this arc with the wait set to 8 ns read 11.6 mA at the edge, still rising by 3.2 mA in its last nanosecond, against 27.9 mA after 30 ns. The settle share that the record and the report give for this arc is the largest release delay over the wait from the release edge to the read of the released current, since PAD itself does not move. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and stayed under a tenth of its value until 0.5 ns before OUT and the source move to the next level. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (1.0 ns for a 1.5 ns input transition, and a current that stops just above a tenth fails), and hold one point of the extraction at tt against a second run through 10 ohm, whose releases the test computes from the written waveform: on the code of commit c8a9a0b the source gave 2.020 ns (0 to Z) and 1.734 ns (1 to Z), the 10 ohm pull 2.086 ns and 1.790 ns, 3.1% apart (limit 5%), while the two edges lie 15% apart, so a swapped edge shows.
+Each release starts from the saved operating point with the driver on (OE_N low), so the driven current is the DC one, where the earlier deck held the driver on for 30 ns before each release and read it while the pull-up's largest segment was still turning on. OE_N rises 1.5 ns after the start. The settle share that the record and the report give for this arc is the largest release delay over the wait from the release edge to the read of the released current, since PAD itself does not move. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and fell below the release share by the end of the ramp plus 4 ns times the corner's pace, less 0.5 ns, after the edge. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (to 0.1% at 0.499 of the ramp, and a current that falls to 0.09% of its driven value is released while one that stops at 0.11% fails), and hold one point of the extraction at tt against a second run through 0.1 ohm, each transient from its own operating point, whose releases the test computes from the written waveform. DISABLE_SECOND_RUN
 
-At tt the arc misses the kit's tables (``ixems characterise`` of a sample holding only this arc, 0.01, 0.755 and 1.5 ns by 0.01 and 14.46 pF, on the code of commit c8a9a0b, where one pass left every centre within 0.96%). Its kit medians at the 35 kit points inside our table are 11.7% for cell_rise (largest 13.1%) and 21.7% for cell_fall (largest 24.2%), limit 10%, so the builder leaves it out. Our releases come early at every point:
+The header's share moved the releases later by 0.3 to 0.8 ns. A probe at review on the deck that ``ixems plan --write-decks`` wrote for this arc at tt (0.01 ns, 0.01 pF, INP_DIS low, code of commit 961cf79, the driver held on for 30 ns), with measures added at other shares of the driven current (27.89 mA for 0 to Z, 8.14 mA for 1 to Z), gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - input transition
-     - cell_rise, ours
-     - cell_rise, kit
-     - cell_fall, ours
-     - cell_fall, kit
-   * - 0.01 ns
+   * - share of the driven current
+     - 0 to Z
+     - against the kit's 2.301 ns
+     - 1 to Z
+     - against the kit's 2.278 ns
+   * - 10% (the earlier deck)
      - 2.020 ns
-     - 2.301 ns
+     - -12.2%
      - 1.734 ns
-     - 2.278 ns
-   * - 0.76 ns (ours 0.755 ns)
-     - 2.218 ns
-     - 2.499 ns
-     - 1.933 ns
-     - 2.470 ns
-   * - 1.5 ns
-     - 2.288 ns
-     - 2.571 ns
-     - 2.005 ns
-     - 2.537 ns
+     - -23.9%
+   * - 1%
+     - 2.207 ns
+     - -4.0%
+     - 2.065 ns
+     - -9.4%
+   * - 0.1% (the header's)
+     - 2.422 ns
+     - +5.3%
+     - 2.504 ns
+     - +9.9%
 
-The kit's two releases lie within 1% of each other, ours 0.29 ns apart. Both grow by about 0.27 ns from 0.01 ns to 1.5 ns, so the input side agrees and the gap lies after OE_N's input stage. A longer hold does not close it: a hand-written deck of the same edges at 0.01 ns that held the driver on for 120 ns (28.3 mA and 8.67 mA driven, against 27.9 mA and 8.14 mA after 30 ns, since the pull-up's largest segment is still turning on) gave 2.029 ns and 1.765 ns. The kit's characterisation does not say what ends its delay, and no measure of ours is fitted to its numbers. The arc stands on signoff/pending at tt with these figures (ixems:liberty:disable). CI builds it at the cold corner, where the kit ships no library, on 0.01, 0.755 and 1.5 ns by 0.01 and 14.46 pF; in the clean-clone run at 7cd1004 one pass left every centre within 2.19% and its unseen points held within 2.05% (cell_fall) and 1.87% (cell_rise). signoff's arcs check does not simulate three_state_disable tables, so those unseen points are its only check against direct runs.
+Both currents fall below 0.01% of their driven value without changing sign. The share is the header's and no other was chosen to fit; with 10% the arc missed the kit's medians at tt (cell_rise 11.7%, cell_fall 21.7%).
+
+With the saved start and the header's share, ``ixems characterise`` and ``ixems check`` of a sample holding only this arc at tt, ss and cold (0.01, 0.755 and 1.5 ns by 0.01 and 14.46 pF, on the code of commit 73367c6) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst centre
+     - kit median, cell_rise
+     - kit median, cell_fall
+     - worst unseen point
+   * - tt
+     - 0.76%
+     - 4.93% (largest 5.77%)
+     - 9.92% (largest 10.67%)
+     - 1.06%
+   * - ss
+     - 0.66%
+     - 3.91% (largest 4.62%)
+     - 0.54% (largest 1.73%)
+     - 0.54%
+   * - cold
+     - 1.47%
+     - no kit library
+     - no kit library
+     - DISABLE_COLD_UNSEEN
+
+The kit medians are taken at the 35 kit points inside our table, limit 10%. At tt and 0.01 ns our releases are 2.433 ns (0 to Z) and 2.521 ns (1 to Z) against the kit's 2.301 ns and 2.278 ns, so the 1 to Z median lies just inside the limit. The arc passes the kit screen at tt and ss, but the cell's library is not written there while its OUT to PAD arc misses (below, and the design review, R28), so it is judged in the library held back for the checks. signoff's arcs check does not simulate three_state_disable tables, so the unseen points are its only check against direct runs.
+
+Libraries without their function arc
+------------------------------------
+
+A library is written for a cell at a corner only when the arc of the cell's function is built there, because OpenSTA reads a library without it with no message and then times no path through the cell, and ``write_sdf`` writes no pad delay. The function arc is the arc from the pin that the three-state output's function names to that output (OUT to PAD for gpiov2), read from the kit's pin data. Where it is left out, as at tt and ss, the arcs built beside it are written into build/lib/CORNER/held/CELL.lib, which signoff, OpenSTA and Yosys never read, and ``ixems check`` judges each of them there (its kit medians and unseen points) and requires a row of signoff/pending that names the corner's library (NAME:liberty:CORNER/present), whose reason gives every arc's figures.
 
 Side pins
 ---------

@@ -630,11 +630,13 @@ std::string initial_text(const CellContext& context, const ArcSpec& arc, const S
     return text.str();
 }
 
+double state_edge(const ArcSpec& arc) { return is_disable(arc) ? 1.5 : 0.6; }
+
 double state_edge_stop(const ArcSpec& arc, double slew, double load, double pace)
 {
     if (is_disable(arc))
-        return kStateEdge + release_wait(slew, pace) + kRestBefore + kStopAfterEnd;
-    return kStateEdge + edge_spacing(slew, load, pace) + kStopAfterEnd;
+        return state_edge(arc) + release_wait(slew, pace) + kRestBefore + kStopAfterEnd;
+    return state_edge(arc) + edge_spacing(slew, load, pace) + kStopAfterEnd;
 }
 
 namespace {
@@ -679,8 +681,8 @@ WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, 
     WalkTiming walk;
     for (double slew : slews) {
         const double stop = state_edge_stop(arc, slew, load, pace);
-        walk.first_edge.push_back(kStateEdge);
-        walk.second_edge.push_back(kStateEdge);
+        walk.first_edge.push_back(state_edge(arc));
+        walk.second_edge.push_back(state_edge(arc));
         walk.end.push_back(stop - kStopAfterEnd);
         walk.stop += stop;
     }
@@ -694,13 +696,14 @@ deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std
     if (!is_enable(arc))
         throw InputError("arc " + arc.name + " is no three_state_enable arc");
     check_points(points, deck_name);
+    const double edge_at = state_edge(arc);
     const PinSources sources = state_sources(context, arc, input, false);
     const std::string start = start_text(context, arc, input, edge, fresh_latches, deck_name);
     const std::string in = node_name(arc.input_pin);
     const std::string out = node_name(arc.output_pin);
     const Thresholds t = thresholds_of(context, arc);
     const bool rising = edge == Edge::rise;
-    const double untie = kStateEdge - kUntieBefore;
+    const double untie = edge_at - kUntieBefore;
 
     std::ostringstream block;
     std::vector<std::string> expects;
@@ -712,22 +715,22 @@ deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std
         block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns, load "
               << spice_number(points[i].load) << " pF\n";
         block << "alter cload = " << spice_number(points[i].load * 1e-12) << "\n";
-        block << "alter @vstim[pwl] = [ 0 " << spice_number(t.vin) << " " << spice_seconds(kStateEdge) << " "
-              << spice_number(t.vin) << " " << spice_seconds(kStateEdge + ramp) << " 0 ]\n";
+        block << "alter @vstim[pwl] = [ 0 " << spice_number(t.vin) << " " << spice_seconds(edge_at) << " "
+              << spice_number(t.vin) << " " << spice_seconds(edge_at + ramp) << " 0 ]\n";
         block << "alter @vtie[pwl] = [ 0 1 " << spice_seconds(untie) << " 1 " << spice_seconds(untie + kSwitchRamp)
               << " 0 ]\n";
         block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(stop) << "\n";
         if (rising) {
-            m.delay("cell_rise", kStateEdge, "fall", t.in_mid_fall, "rise");
-            m.transition(kStateEdge, "rise");
-            m.level("level_start", kStateEdge);
-            m.settle("settle_first", kStateEdge, "rise");
+            m.delay("cell_rise", edge_at, "fall", t.in_mid_fall, "rise");
+            m.transition(edge_at, "rise");
+            m.level("level_start", edge_at);
+            m.settle("settle_first", edge_at, "rise");
         } else {
-            m.delay("cell_fall", kStateEdge, "fall", t.in_mid_fall, "fall");
-            m.transition(kStateEdge, "fall");
-            m.level("level_middle", kStateEdge);
+            m.delay("cell_fall", edge_at, "fall", t.in_mid_fall, "fall");
+            m.transition(edge_at, "fall");
+            m.level("level_middle", edge_at);
             m.level("level_end", stop - kStopAfterEnd);
-            m.settle("settle_second", kStateEdge, "fall");
+            m.settle("settle_second", edge_at, "fall");
         }
         block << "destroy all\n";
         stops.push_back(stop);
@@ -774,6 +777,7 @@ deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const st
     if (!is_disable(arc))
         throw InputError("arc " + arc.name + " is no three_state_disable arc");
     check_points(points, deck_name);
+    const double edge_at = state_edge(arc);
     if (!(pull_ohm >= 0) || !std::isfinite(pull_ohm))
         throw InputError("deck " + deck_name + ": pull of " + std::to_string(pull_ohm) + " ohm");
     const PinSources sources = state_sources(context, arc, input, false);
@@ -793,7 +797,7 @@ deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const st
         block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns, load "
               << spice_number(points[i].load) << " pF\n";
         block << "alter cload = " << spice_number(points[i].load * 1e-12) << "\n";
-        block << "alter @vstim[pwl] = [ 0 0 " << spice_seconds(kStateEdge) << " 0 " << spice_seconds(kStateEdge + ramp)
+        block << "alter @vstim[pwl] = [ 0 0 " << spice_seconds(edge_at) << " 0 " << spice_seconds(edge_at + ramp)
               << " " << spice_number(t.vin) << " ]\n";
         block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(stop) << "\n";
         const std::string drive = measure_name(i, "drive_" + name);
@@ -801,14 +805,14 @@ deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const st
         const std::string rest = measure_name(i, "rest_" + name);
         const std::string delay = measure_name(i, "cell_" + name);
         const std::string share = measure_name(i, "share_" + name);
-        block << "meas tran " << early << " find i(vhold) at=" << spice_seconds(kStateEdge - kDriveSettle) << "\n";
-        block << "meas tran " << drive << " find i(vhold) at=" << spice_seconds(kStateEdge) << "\n";
+        block << "meas tran " << early << " find i(vhold) at=" << spice_seconds(edge_at - kDriveSettle) << "\n";
+        block << "meas tran " << drive << " find i(vhold) at=" << spice_seconds(edge_at) << "\n";
         block << "let " << share << " = " << spice_number(release_share(context)) << " * " << drive << "\n";
         block << "meas tran " << delay << " trig v(" << in << ") val=" << spice_number(t.in_mid_rise)
-              << " td=" << spice_seconds(kStateEdge) << " rise=1 targ i(vhold) val=$&" << share
-              << " td=" << spice_seconds(kStateEdge) << " cross=1\n";
+              << " td=" << spice_seconds(edge_at) << " rise=1 targ i(vhold) val=$&" << share
+              << " td=" << spice_seconds(edge_at) << " cross=1\n";
         block << "meas tran " << rest << " find i(vhold) at="
-              << spice_seconds(kStateEdge + release_wait(points[i].slew, input.pace)) << "\n";
+              << spice_seconds(edge_at + release_wait(points[i].slew, input.pace)) << "\n";
         for (const std::string& measure : {early, drive, delay, rest})
             expects.push_back(measure);
         block << "destroy all\n";

@@ -161,7 +161,11 @@ SavedState read_state_op(const CellContext& context, const ArcSpec& arc, const s
 std::string initial_text(const CellContext& context, const ArcSpec& arc, const SavedState& state);
 
 // EDGE TIMING OF A SAVED START
-constexpr double kStateEdge = 1.5;   // ns from a saved start to the input edge
+// ns from a saved start to the input edge. The enable's falling edge at cold took 66.6 s of one core
+// with its edge at 1.5 ns, half of it in the quiet time before the edge, where ngspice's steps stay
+// small, and 16.7 s with its edge at 0.6 ns, which moved cell_fall by 0.08%; a release reads its
+// driven current 1 ns before its edge, so it starts later.
+double state_edge(const ArcSpec& arc);
 double state_edge_stop(const ArcSpec& arc, double slew, double load, double pace);   // ns, one edge's transient
 
 // ENABLE DECK

@@ -529,6 +529,9 @@ int characterise(const Options& options, std::ostream& out)
                 apply_capacitance(model, reading.pins);
                 for (const auto& line : setup.substitutions_applied)
                     model.comments.push_back("netlist substitution: " + line);
+                if (corner.twin.empty())
+                    model.comments.push_back("no kit table checked these tables: the kit ships no library at " +
+                                             corner.name + ", and the kit median is judged at the corners that have one");
                 write_checked(lib_path, liberty::write_library(cell.name + "_ixems_" + corner.name, context.conventions,
                                                                corner_info(corner, setup.corners, cell), {model}));
                 out << "wrote " << lib_path.string() << (corner.extrapolated ? " (extrapolated corner)" : "") << "\n";

@@ -105,11 +105,12 @@ TEST(FlowDisable, ReleaseIsReadWithinItsTransientAndWaitsLongerAtASlowerCorner)
 {
     const ArcSpec arc = disable_arc();
     const double stop = state_edge_stop(arc, 0.76, 3.46, 1.0);
-    EXPECT_LT(kStateEdge + release_wait(0.76, 1.0), stop);
-    EXPECT_GT(kStateEdge + release_wait(0.76, 1.0), kStateEdge + 0.76 / 0.6);
+    EXPECT_LT(state_edge(arc) + release_wait(0.76, 1.0), stop);
+    EXPECT_GT(state_edge(arc) + release_wait(0.76, 1.0), state_edge(arc) + 0.76 / 0.6);
     EXPECT_GT(release_wait(0.76, 1.5), release_wait(0.76, 1.0));
     EXPECT_DOUBLE_EQ(state_edge_stop(arc, 0.76, 15.6, 1.0), stop);   // the load changes nothing
     EXPECT_THROW(release_wait(0.01, 0.0), InputError);
+    EXPECT_GE(state_edge(arc), 1.0);   // the driven current is read a second time 1 ns before the edge
     const WalkTiming walk = walk_timing_of(arc, {0.01, 1.5}, 3.46, 1.5);
     EXPECT_DOUBLE_EQ(walk.stop, state_edge_stop(arc, 0.01, 3.46, 1.5) + state_edge_stop(arc, 1.5, 3.46, 1.5));
 }
@@ -132,7 +133,7 @@ TEST(FlowDisable, DeckHoldsPadInsideEachDrivenRailAndReleasesIt)
     const ixems::deck::Deck rise = disable_deck(setup->context, arc, {{0.76, 3.46}}, "disable", input, Edge::rise);
     const ixems::deck::Deck fall = disable_deck(setup->context, arc, {{0.76, 3.46}}, "disable", input, Edge::fall);
     const std::string& text = rise.text;
-    const std::string td = "td=" + seconds(kStateEdge);
+    const std::string td = "td=" + seconds(state_edge(arc));
     EXPECT_EQ(text.find('{'), std::string::npos);
     EXPECT_TRUE(has(text, ".ic v(pad)=0.33\n")) << text;
     EXPECT_TRUE(has(fall.text, ".ic v(pad)=2.97\n"));
@@ -154,14 +155,14 @@ TEST(FlowDisable, DeckHoldsPadInsideEachDrivenRailAndReleasesIt)
         << text;
     EXPECT_TRUE(has(fall.text, "meas tran p0_cell_fall trig v(oe_n) val=0.9 " + td +
                                    " rise=1 targ i(vhold) val=$&p0_share_fall " + td + " cross=1\n"));
-    EXPECT_TRUE(has(text, "meas tran p0_drive_early_rise find i(vhold) at=" + seconds(kStateEdge - 1.0) + "\n"));
-    EXPECT_TRUE(has(text, "meas tran p0_rest_rise find i(vhold) at=" + seconds(kStateEdge + release_wait(0.76, 1.0)) +
+    EXPECT_TRUE(has(text, "meas tran p0_drive_early_rise find i(vhold) at=" + seconds(state_edge(arc) - 1.0) + "\n"));
+    EXPECT_TRUE(has(text, "meas tran p0_rest_rise find i(vhold) at=" + seconds(state_edge(arc) + release_wait(0.76, 1.0)) +
                               "\n"))
         << text;
     const std::vector<double> oe = pwl_numbers(lines_starting(text, "alter @vstim[pwl]").at(0));
     ASSERT_EQ(oe.size(), 6u);
     EXPECT_DOUBLE_EQ(oe[1], 0.0);
-    EXPECT_NEAR(oe[2], kStateEdge * 1e-9, 1e-16);
+    EXPECT_NEAR(oe[2], state_edge(arc) * 1e-9, 1e-16);
     EXPECT_NEAR(oe[4] - oe[2], 0.76 / 0.6 * 1e-9, 1e-16);
     EXPECT_DOUBLE_EQ(oe[5], 1.8);
     EXPECT_EQ(rise.expects.size(), 4u);
@@ -277,11 +278,13 @@ TEST(FlowDisable, SampleWantsThePositiveSenseAndTheDataInput)
 
 // SECOND SIMULATION
 // One point on the extraction at tt: the table's measure with PAD held by the source, against the same
-// edges with PAD held through 10 ohm, each release computed here from the written waveform. The pull's
-// time constant with the pad (about 20 ps) is far below the delay, and the two edges differ by more
-// than the tolerance, so a swapped edge or sense shows.
+// edges with PAD held through 0.1 ohm, each transient from its own operating point and each release
+// computed here from the written waveform. At the header's 0.1% a pull must stay small: through
+// 10 ohm PAD moves by 0.28 V as the driver lets go, and the current that charges its 2 pF passes the
+// threshold for up to 0.34 ns longer. The two edges lie 3.5% apart, over twice the tolerance, so a
+// swapped edge or sense shows.
 
-TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
+TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughATenthOfAnOhm)
 {
     const char* build = std::getenv("IXEMS_BUILD");
     const fs::path extracted = fs::path(build ? build : kSource + "/build") / "extracted" / (kCell + ".spice");
@@ -298,6 +301,7 @@ TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
 
     const ArcSpec arc = disable_arc();
     const Point point{0.01, 0.01};
+    const double kPull = 0.1, kTolerance = 0.015;
     const DeckRunner runner = [&](const std::vector<ixems::deck::Deck>& decks, const std::string&) {
         return simulate_all(root, decks);
     };
@@ -312,7 +316,7 @@ TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
         decks.push_back(disable_deck(setup->context, arc, {point}, std::string("held_") + edge_name(edge), input, edge));
         const auto& latches = edge == Edge::rise ? solved[0].latches.rise : solved[0].latches.fall;
         ixems::deck::Deck pulled = disable_deck(setup->context, arc, {point}, std::string("pulled_") + edge_name(edge),
-                                                input, edge, 10.0, &latches);
+                                                input, edge, kPull, &latches);
         const fs::path wave = root / pulled.name / "wave.txt";
         ASSERT_EQ(count_of(pulled.text, "destroy all\n"), 1u);
         pulled.text.replace(pulled.text.find("destroy all\n"), 0,
@@ -346,7 +350,7 @@ TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
             pad.push_back(v3);
         }
         ASSERT_GT(time.size(), 20u);
-        const double td = kStateEdge * 1e-9;
+        const double td = state_edge(arc) * 1e-9;
         const double drive = value_at(time, current, td);
         const auto trigger = crossing(time, oe, 0.9, true, td);
         const auto target = crossing(time, current, share * drive, drive < 0, td);
@@ -356,14 +360,14 @@ TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughTenOhm)
         hand[name] = *target - *trigger;
     }
     ASSERT_EQ(hand.size(), 2u);
-    EXPECT_GT(std::fabs(hand["p0_cell_rise"] - hand["p0_cell_fall"]), 0.1 * hand["p0_cell_fall"])
+    EXPECT_GT(std::fabs(hand["p0_cell_rise"] - hand["p0_cell_fall"]), 2 * kTolerance * hand["p0_cell_fall"])
         << "the two releases lie too close for a swap to show";
     for (const auto& [name, value] : hand) {
         ASSERT_EQ(stiff.count(name), 1u) << name;
         const double measured = stiff.at(name);
-        std::cout << name << ": held " << measured * 1e9 << " ns, through 10 ohm " << value * 1e9 << " ns, "
+        std::cout << name << ": held " << measured * 1e9 << " ns, through " << kPull << " ohm " << value * 1e9 << " ns, "
                   << 100.0 * (measured - value) / value << "%\n";
-        EXPECT_NEAR(measured, value, 0.05 * value) << name;
+        EXPECT_NEAR(measured, value, kTolerance * value) << name;
     }
 }
 

@@ -94,7 +94,9 @@ TEST(FlowTiming, SavedStartEdgeWaitsGrowWithLoadAndPace)
 {
     ArcSpec enable = enable_arc();
     const double stop = state_edge_stop(enable, 1.5, 3.46, 1.5);
-    EXPECT_DOUBLE_EQ(stop, kStateEdge + edge_spacing(1.5, 3.46, 1.5) + 0.1);
+    EXPECT_DOUBLE_EQ(stop, state_edge(enable) + edge_spacing(1.5, 3.46, 1.5) + 0.1);
+    EXPECT_LT(state_edge(enable), 1.0);
+    EXPECT_GE(state_edge(enable), 0.5);   // the tie opens 0.5 ns before the edge
     EXPECT_GT(state_edge_stop(enable, 1.5, 15.6, 1.5), stop);
     EXPECT_GT(state_edge_stop(enable, 1.5, 3.46, 2.0), stop);
     EXPECT_THROW(state_edge_stop(enable, 0.01, 1.0, 0.0), InputError);
@@ -102,8 +104,8 @@ TEST(FlowTiming, SavedStartEdgeWaitsGrowWithLoadAndPace)
     // One transient a point and direction, each from the saved start
     const WalkTiming walk = walk_timing_of(enable, {0.01, 1.5}, 3.46, 1.5);
     ASSERT_EQ(walk.first_edge.size(), 2u);
-    EXPECT_DOUBLE_EQ(walk.first_edge[1], kStateEdge);
-    EXPECT_DOUBLE_EQ(walk.second_edge[1], kStateEdge);
+    EXPECT_DOUBLE_EQ(walk.first_edge[1], state_edge(enable));
+    EXPECT_DOUBLE_EQ(walk.second_edge[1], state_edge(enable));
     EXPECT_DOUBLE_EQ(walk.stop, state_edge_stop(enable, 0.01, 3.46, 1.5) + stop);
     EXPECT_THROW(walk_timing_of(enable, {}, 1.0, 1.0), InputError);
 }
@@ -147,7 +149,7 @@ TEST_F(FlowSavedStart, EachDirectionStartsFromItsOwnState)
     EXPECT_EQ(count_of(rise, "pwl(0 0 1e-09 0 1.1e-09"), 0u);
 
     // OE_N falls at the edge after the tie opens
-    const std::string td = "td=" + seconds(kStateEdge);
+    const std::string td = "td=" + seconds(state_edge(arc));
     EXPECT_TRUE(has(rise, "meas tran p1_cell_rise trig v(oe_n) val=0.9 " + td + " fall=1 targ v(pad) val=1.65 " + td +
                               " rise=1\n"))
         << rise;
@@ -160,10 +162,10 @@ TEST_F(FlowSavedStart, EachDirectionStartsFromItsOwnState)
     ASSERT_EQ(tie.size(), 2u);
     const std::vector<double> edge = pwl_numbers(oe[1]);
     ASSERT_EQ(edge.size(), 6u);
-    EXPECT_NEAR(edge[2], kStateEdge * 1e-9, 1e-16);
+    EXPECT_NEAR(edge[2], state_edge(arc) * 1e-9, 1e-16);
     EXPECT_NEAR(edge[4] - edge[2], 0.76 / 0.6 * 1e-9, 1e-16);
     EXPECT_DOUBLE_EQ(edge[5], 0.0);
-    EXPECT_NEAR(pwl_numbers(tie[1])[2], (kStateEdge - 0.5) * 1e-9, 1e-16);
+    EXPECT_NEAR(pwl_numbers(tie[1])[2], (state_edge(arc) - 0.5) * 1e-9, 1e-16);
     EXPECT_EQ(decks[0].deck.expects.size(), 8u);
     EXPECT_EQ(decks[1].deck.expects.size(), 10u);
 }
