@@ -5,12 +5,14 @@
 #include <boost/program_options.hpp>
 
 #include "config/error.hpp"
+#include "config/sample.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
 #include "flow/ibis.hpp"
 #include "flow/icem.hpp"
 #include "flow/kit_point.hpp"
 #include "flow/playback.hpp"
+#include "flow/setup.hpp"
 #include "ibis/reader.hpp"
 
 namespace po = boost::program_options;
@@ -108,7 +110,7 @@ int main(int argc, char** argv)
         if (command == "lvs-schematic")
             return ixems::flow::lvs_schematics(options, std::cout, std::cerr);
         if (command == "corners")
-            return ixems::flow::list_corners(options, std::cout);
+            return ixems::config::list_corners(options.corners, options.sample, std::cout);
         if (command == "plan")
             return ixems::flow::plan(options, std::cout);
         if (command == "characterise")

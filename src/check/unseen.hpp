@@ -9,6 +9,10 @@
 
 namespace ixems::check {
 
+// Limits of our tables against the direct runs, in percent and in ps
+constexpr double kUnseenLimitPct = 5.0;
+constexpr double kUnseenLimitPs = 2.0;
+
 struct Point {
     double slew, load;
 };

@@ -4,10 +4,12 @@
 #include <cctype>
 #include <cmath>
 #include <cstdint>
+#include <ostream>
 #include <set>
 
 #include <toml++/toml.hpp>
 
+#include "config/config.hpp"
 #include "config/error.hpp"
 #include "config/toml_file.hpp"
 
@@ -444,6 +446,22 @@ Sample read_sample(const std::string& path)
     }
     read_icem(root, path, sample);
     return sample;
+}
+
+int list_corners(const std::string& corners_path, const std::string& sample_path, std::ostream& out)
+{
+    const auto corners = read_corners(corners_path);
+    const auto sample = read_sample(sample_path);
+    for (const auto& corner : corners.corners) {
+        bool used = false;
+        for (const auto& entry : sample.arcs)
+            used = used || std::find(entry.corners.begin(), entry.corners.end(), corner.name) != entry.corners.end();
+        for (const auto& entry : sample.ibis)
+            used = used || entry.typ == corner.name || entry.min == corner.name || entry.max == corner.name;
+        if (used)
+            out << corner.name << "\n";
+    }
+    return 0;
 }
 
 }  // namespace ixems::config

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <iosfwd>
 #include <map>
 #include <string>
 #include <utility>
@@ -133,5 +134,9 @@ struct Sample {
 };
 
 Sample read_sample(const std::string& path);
+
+// ixems corners: the corners of the corner file that the sample's arcs or IBIS columns use, one a line,
+// in the corner file's order
+int list_corners(const std::string& corners_path, const std::string& sample_path, std::ostream& out);
 
 }  // namespace ixems::config

@@ -65,4 +65,27 @@ void print_plan(const Plan& plan, std::ostream& out)
     out.flags(flags);
 }
 
+// ALLOWANCE
+
+double estimated_minutes(const Plan& plan, const config::Rate& rate, int workers)
+{
+    if (!rate.known)
+        throw InputError("the cell has no measured rate, so the plan cannot be tied to time");
+    if (workers < 1)
+        throw InputError("worker count " + std::to_string(workers) + " is below 1");
+    const double core_seconds =
+        plan.total_ns() * rate.core_seconds_per_ns + static_cast<double>(plan.decks.size()) * rate.load_seconds;
+    return core_seconds / workers / 60.0;
+}
+
+std::string over_allowance(const std::string& what, double minutes, double allowance)
+{
+    if (!(allowance > 0) || minutes <= allowance)
+        return "";
+    std::ostringstream text;
+    text << "plan: " << what << " takes about " << std::setprecision(3) << minutes << " min, over its allowance of "
+         << allowance << " min\n";
+    return text.str();
+}
+
 }  // namespace ixems::deck

@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "config/config.hpp"
+
 namespace ixems::deck {
 
 // Costs are simulated nanoseconds, a count of work and not a wall-clock time
@@ -26,5 +28,11 @@ constexpr double kAcCostNs = 5.0;  // fixed equivalent of one AC analysis
 double transient_cost_ns(const std::vector<double>& stop_times_ns);
 void check_bound(const Plan& plan, double bound_ns);
 void print_plan(const Plan& plan, std::ostream& out);
+
+// ALLOWANCE
+// Estimated minutes on two workers from the cell's measured rate
+double estimated_minutes(const Plan& plan, const config::Rate& rate, int workers = 2);
+// Empty within the allowance or with none (0), else the line that plan prints
+std::string over_allowance(const std::string& what, double minutes, double allowance);
 
 }  // namespace ixems::deck

@@ -1,27 +1,25 @@
 #include "flow/characterise.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <iomanip>
-#include <iostream>
-#include <numeric>
 #include <set>
 #include <sstream>
 
 #include <nlohmann/json.hpp>
 
+#include "check/liberty.hpp"
 #include "check/unseen.hpp"
 #include "config/error.hpp"
-#include "deck/template.hpp"
 #include "engine/cache.hpp"
-#include "flow/ibis.hpp"
-#include "flow/checks.hpp"
-#include "flow/library.hpp"
-#include "flow/pin_capacitance.hpp"
-#include "flow/refine.hpp"
-#include "liberty/parser.hpp"
+#include "flow/setup.hpp"
+#include "ibis/decks.hpp"
+#include "ibis/job.hpp"
+#include "liberty/arc_build.hpp"
+#include "liberty/library.hpp"
+#include "liberty/pin_capacitance.hpp"
+#include "liberty/points.hpp"
+#include "liberty/refine.hpp"
 #include "liberty/writer.hpp"
 #include "netlist/layout_match.hpp"
 #include "netlist/netlist.hpp"
@@ -30,114 +28,7 @@ namespace fs = std::filesystem;
 
 namespace ixems::flow {
 
-// RECORD
-
-namespace {
-
-const nlohmann::json& record_item(const std::string& record_path, const SampleArc& entry, const std::string& corner,
-                                  nlohmann::json& record)
-{
-    std::ifstream file(record_path);
-    if (!file)
-        throw InputError(record_path + ": missing; run ixems characterise first");
-    try {
-        file >> record;
-    } catch (const nlohmann::json::exception& error) {
-        throw InputError(record_path + ": " + error.what());
-    }
-    if (!record.is_array())
-        throw InputError(record_path + ": not a list of arcs");
-    for (const auto& item : record) {
-        if (item.value("cell", "") == entry.arc.cell && item.value("arc", "") == entry.arc.name &&
-            item.value("corner", "") == corner)
-            return item;
-    }
-    throw InputError(record_path + ": no record of " + entry.arc.name + " at " + corner);
-}
-
-}  // namespace
-
-std::string record_path(const std::string& build, const std::string& corner)
-{
-    return (fs::path(build) / "lib" / corner / "arcs.json").string();
-}
-
-std::string capacitance_record_path(const std::string& build, const std::string& corner)
-{
-    return (fs::path(build) / "lib" / corner / "pin_capacitance.json").string();
-}
-
-int list_corners(const Options& options, std::ostream& out)
-{
-    const auto corners = config::read_corners(options.corners);
-    const auto sample = read_sample(options.sample);
-    for (const auto& corner : corners.corners) {
-        bool used = false;
-        for (const auto& entry : sample.arcs)
-            used = used || std::find(entry.corners.begin(), entry.corners.end(), corner.name) != entry.corners.end();
-        for (const auto& entry : sample.ibis)
-            used = used || entry.typ == corner.name || entry.min == corner.name || entry.max == corner.name;
-        if (used)
-            out << corner.name << "\n";
-    }
-    return 0;
-}
-
-ArcDeckInput recorded_input(const std::string& record_path, const SampleArc& entry, const std::string& corner)
-{
-    nlohmann::json record;
-    const auto& item = record_item(record_path, entry, corner, record);
-    ArcDeckInput input;
-    try {
-        input.pace = item.at("pace").get<double>();
-        for (const auto& [pin, level] : item.at("levels").items())
-            input.overrides[pin] = level.get<int>();
-    } catch (const nlohmann::json::exception& error) {
-        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + ": " + error.what());
-    }
-    if (!(input.pace > 0))
-        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + " has no positive pace");
-    return input;
-}
-
-std::string recorded_kit_miss(const std::string& record_path, const SampleArc& entry, const std::string& corner)
-{
-    nlohmann::json record;
-    const auto& item = record_item(record_path, entry, corner, record);
-    if (item.value("left_out", "") != "kit median")
-        return "";
-    const std::string reason = item.value("reason", "");
-    if (reason.empty())
-        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner +
-                         " is left out for the kit median with no reason");
-    return reason;
-}
-
-std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
-                                       const std::string& corner)
-{
-    nlohmann::json record;
-    const auto& item = record_item(record_path, entry, corner, record);
-    std::vector<Point> points;
-    try {
-        for (const auto& p : item.at("refinement"))
-            points.push_back({p.at(0).get<double>(), p.at(1).get<double>()});
-    } catch (const nlohmann::json::exception& error) {
-        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + ": " + error.what());
-    }
-    return points;
-}
-
-double estimated_minutes(const deck::Plan& plan, const config::Rate& rate, int workers)
-{
-    if (!rate.known)
-        throw InputError("the cell has no measured rate, so the plan cannot be tied to time");
-    if (workers < 1)
-        throw InputError("worker count " + std::to_string(workers) + " is below 1");
-    const double core_seconds =
-        plan.total_ns() * rate.core_seconds_per_ns + static_cast<double>(plan.decks.size()) * rate.load_seconds;
-    return core_seconds / workers / 60.0;
-}
+using namespace ixems::liberty;
 
 // LVS SCHEMATICS
 
@@ -160,15 +51,31 @@ int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log)
 
 // PLAN
 
-std::string over_allowance(const std::string& what, double minutes, double allowance)
+namespace {
+
+// Every deck that ixems ibis runs for the sample, by column's corner and then cell; costs do not
+// depend on any result
+std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ibis_decks(const Setup& setup,
+                                                                                       const Options& options)
 {
-    if (!(allowance > 0) || minutes <= allowance)
-        return "";
-    std::ostringstream text;
-    text << "plan: " << what << " takes about " << std::setprecision(3) << minutes << " min, over its allowance of "
-         << allowance << " min\n";
-    return text.str();
+    std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> by_column;
+    if (setup.sample.ibis.empty())
+        return by_column;
+    const ibis::IbisDecks decks = ibis::read_ibis_decks(options.decks);
+    for (const auto& entry : setup.sample.ibis) {
+        const ibis::IbisJob job = ibis_job(setup, options, entry);
+        // The second stage costs the same whatever its latch records hold
+        std::array<ibis::LatchLevels, 3> none;
+        for (const auto& stage : {job.first(decks), job.second(decks, none, none, none, {})})
+            for (const auto& d : stage)
+                for (int c = 0; c < 3; ++c)
+                    if (job.distinct(c) && d.name.rfind(job.name(c, ""), 0) == 0)
+                        by_column[job.corners[c]][entry.cell].push_back(d);
+    }
+    return by_column;
 }
+
+}  // namespace
 
 int plan(const Options& options, std::ostream& out)
 {
@@ -231,7 +138,7 @@ int plan(const Options& options, std::ostream& out)
         auto own = options.corner_workers.find(part_name);
         const int workers = own == options.corner_workers.end() ? options.pool.workers : own->second;
         for (const auto& [cell, part] : cells) {
-            minutes += estimated_minutes(part, setup.cells.cell(cell).rate, workers);
+            minutes += deck::estimated_minutes(part, setup.cells.cell(cell).rate, workers);
             ns += part.total_ns();
             count += part.decks.size();
         }
@@ -261,8 +168,9 @@ int plan(const Options& options, std::ostream& out)
         out << "plan: " << plan.total_ns() << " ns is over the allowance of " << options.allowance_ns << " ns\n";
         return 1;
     }
-    const std::string over = over_allowance("the longest corner", longest, options.allowance_minutes) +
-                             over_allowance("the longest IBIS column", ibis_minutes, options.ibis_allowance_minutes);
+    const std::string over =
+        deck::over_allowance("the longest corner", longest, options.allowance_minutes) +
+        deck::over_allowance("the longest IBIS column", ibis_minutes, options.ibis_allowance_minutes);
     if (!over.empty()) {
         out << over;
         return 1;
@@ -371,8 +279,8 @@ int characterise(const Options& options, std::ostream& out)
         liberty::Arc arc;
         arc.tables = result.tables;
         const std::string label = result.cell + "/" + result.corner + "/" + result.arc;
-        const auto figures = kit_unwritten_median_figures(setup, build.entry(), corner, arc, label);
-        const std::string misses = kit_misses(figures);
+        const auto figures = check::kit_unwritten_median_figures(setup.cells, build.entry(), corner, arc, label);
+        const std::string misses = check::kit_misses(figures);
         if (misses.empty())
             continue;
         std::ostringstream within;

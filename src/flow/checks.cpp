@@ -3,32 +3,25 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
-#include <fstream>
-#include <iostream>
-#include <numeric>
-#include <sstream>
-
-#include <nlohmann/json.hpp>
 
 #include "check/figure.hpp"
-#include "check/kit_median.hpp"
+#include "check/liberty.hpp"
+#include "check/standin.hpp"
 #include "check/unseen.hpp"
 #include "config/error.hpp"
+#include "deck/template.hpp"
 #include "engine/cache.hpp"
-#include "flow/standin.hpp"
-#include "liberty/kit.hpp"
-#include "liberty/parser.hpp"
+#include "flow/setup.hpp"
+#include "liberty/library.hpp"
+#include "liberty/points.hpp"
 
 namespace fs = std::filesystem;
 
 namespace ixems::flow {
 
-namespace {
+using namespace ixems::liberty;
 
-constexpr double kUnseenLimitPct = 5.0;
-constexpr double kKitMedianPlainPct = 25.0;       // tables from the kit's plain netlists
-constexpr double kKitMedianExtractedPct = 10.0;   // tables from extracted netlists
-constexpr double kUnseenLimitPs = 2.0;
+namespace {
 
 std::vector<check::Figure> with_flag(std::vector<check::Figure> figures, const std::string& flag)
 {
@@ -38,195 +31,25 @@ std::vector<check::Figure> with_flag(std::vector<check::Figure> figures, const s
     return figures;
 }
 
-double extracted_limit(const Setup& setup, const SampleArc& entry)
+// One stand-in deck a logic entry and corner, to run in the same pool run as the other checks
+std::vector<check::StandinRun> standin_runs(const Setup& setup, const Options& options)
 {
-    return setup.cells.cell(entry.arc.cell).extracted.empty() ? kKitMedianPlainPct : kKitMedianExtractedPct;
-}
-
-}  // namespace
-
-double pin_capacitance(const liberty::Group& library, const std::string& cell, const std::string& pin,
-                       const std::string& path, bool required)
-{
-    for (const liberty::Group* group : library.children("cell")) {
-        if (group->names.empty() || group->names.front() != cell)
-            continue;
-        for (const auto& info : liberty::read_pins(*group)) {
-            if (info.name != pin)
+    const std::string text = deck::read_template((fs::path(options.decks) / "standin_logic.sp").string());
+    std::vector<check::StandinRun> runs;
+    for (const auto& logic : setup.sample.logic) {
+        for (const auto& corner : logic.corners) {
+            if (!options.only_corner.empty() && corner != options.only_corner)
                 continue;
-            if (info.direction != "inout")
-                return 0.0;
-            if (!info.capacitance && !required)
-                return 0.0;
-            if (!info.capacitance)
-                throw InputError(path + ": bidirectional pin " + pin + " of " + cell + " has no capacitance");
-            return *info.capacitance;
+            const deck::CellContext context = context_for(setup, options, logic.cell, corner);
+            std::string shortname = logic.cell.substr(logic.cell.rfind("__") + 2);
+            runs.push_back(
+                {&logic, corner, context, check::standin_deck(context, logic, text, shortname + "_logic_" + corner)});
         }
     }
-    throw InputError(path + ": no pin " + pin + " of " + cell);
-}
-
-liberty::Arc at_external_load(const liberty::Arc& ours, double kit_pin, double our_pin)
-{
-    liberty::Arc shifted = ours;
-    for (auto& [table_class, table] : shifted.tables)
-        for (double& load : table.index_2)
-            load += kit_pin - our_pin;
-    return shifted;
-}
-
-
-std::string corner_flag(const config::Corner& corner, const config::CornerFile& corners)
-{
-    if (!corner.extrapolated)
-        return "";
-    std::ostringstream text;
-    text << "corner " << corner.name << " is extrapolated (" << corner.temp_c << " C, outside the models' "
-         << corners.temp_min_c << " C to " << corners.temp_max_c << " C)";
-    return text.str();
-}
-
-namespace {
-
-// ours_library is the written library that gives our pin capacitance, or null for tables not written,
-// whose pin carries none
-std::vector<check::Figure> kit_median_of(const Setup& setup, const SampleArc& entry, const config::Corner& corner,
-                                         const liberty::Group* ours_library, const liberty::Arc& ours,
-                                         const std::string& label)
-{
-    if (corner.twin.empty())
-        return {check::not_applicable(label + " kit median", "the kit ships no Liberty at corner " + corner.name +
-                                                                  ", so there is no table to compare with")};
-    try {
-        const std::string kit_path = setup.cells.kit_liberty(entry.arc.cell, corner.twin);
-        const liberty::Group kit_library = liberty::parse_file(kit_path);
-        auto kit = liberty::find_arc(kit_library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
-                                     entry.arc.timing_type, entry.arc.when);
-        if (!kit)
-            throw InputError(kit_path + ": no " + entry.arc.timing_type + " arc from " + entry.arc.input_pin + " to " +
-                             entry.arc.output_pin + " when " + entry.arc.when);
-        // The kit indexes its PAD tables by the whole net capacitance, its own pin capacitance included
-        // (its power tables of the same arc start at 0.01 pF where the delay tables start at 1.12721 pF),
-        // as OpenSTA sums a bidirectional pin's own capacitance into its load. Both tables are
-        // compared at one external load.
-        const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
-        // Our library does not write the PAD capacitance yet (signoff/pending), so a missing one counts as 0
-        const double our_pin = ours_library ? pin_capacitance(*ours_library, entry.arc.cell, entry.arc.output_pin,
-                                                              "our library", false)
-                                            : 0.0;
-        const liberty::Arc shifted = at_external_load(ours, kit_pin, our_pin);
-        const bool extracted = !setup.cells.cell(entry.arc.cell).extracted.empty();
-        auto median =
-            check::kit_median(shifted, *kit, extracted ? kKitMedianExtractedPct : kKitMedianPlainPct, label);
-        for (auto& figure : median.by_class) {
-            std::ostringstream note;
-            note << "; " << (extracted ? "extracted" : "plain") << " netlist; kit " << corner.twin
-                 << " looked up at our load plus " << kit_pin - our_pin << " pF of pin capacitance";
-            figure.detail += note.str();
-        }
-        return median.by_class;
-    } catch (const InputError& error) {
-        check::Figure failed;
-        failed.name = label + " kit median";
-        failed.unit = "%";
-        failed.value = NAN;
-        failed.limit = extracted_limit(setup, entry);
-        failed.pass = false;
-        failed.detail = std::string("cannot be compared: ") + error.what();
-        return {failed};
-    }
+    return runs;
 }
 
 }  // namespace
-
-std::vector<check::Figure> kit_median_figures(const Setup& setup, const SampleArc& entry,
-                                              const config::Corner& corner, const liberty::Group& ours_library,
-                                              const liberty::Arc& ours, const std::string& label)
-{
-    return kit_median_of(setup, entry, corner, &ours_library, ours, label);
-}
-
-std::vector<check::Figure> kit_unwritten_median_figures(const Setup& setup, const SampleArc& entry,
-                                                        const config::Corner& corner, const liberty::Arc& ours,
-                                                        const std::string& label)
-{
-    return kit_median_of(setup, entry, corner, nullptr, ours, label);
-}
-
-std::string kit_misses(const std::vector<check::Figure>& figures)
-{
-    std::ostringstream misses;
-    for (const auto& figure : figures) {
-        if (!figure.applicable || figure.pass)
-            continue;
-        misses << (misses.tellp() > 0 ? "; " : "") << figure.name << " " << figure.value << " % (limit "
-               << figure.limit << " %), " << figure.detail;
-    }
-    return misses.str();
-}
-
-std::string pending_row_for(const std::string& pending_path, const std::string& arc, const std::string& corner,
-                            bool library_written)
-{
-    std::ifstream pending(pending_path);
-    if (!pending)
-        throw InputError(pending_path + ": cannot be read");
-    const std::string corner_key = ":liberty:" + corner + "/present";
-    const std::string arc_key = "ixems:liberty:" + arc + "/" + corner;
-    std::string line;
-    while (std::getline(pending, line)) {
-        std::istringstream words(line);
-        std::string key;
-        if (!(words >> key))
-            continue;
-        const bool names_corner = key.size() > corner_key.size() &&
-                                  key.compare(key.size() - corner_key.size(), corner_key.size(), corner_key) == 0;
-        if (library_written ? key == arc_key : names_corner)
-            return key;
-    }
-    return "";
-}
-
-RequiredArc required_arc(const std::string& lib_path, const SampleArc& entry, const std::string& label)
-{
-    RequiredArc found;
-    check::Figure& present = found.figure;
-    present.name = label + "/present";
-    present.unit = "tables missing";
-    present.limit = 0;
-    const std::vector<std::string> classes = table_classes(entry.arc);
-    present.value = static_cast<double>(classes.size());
-    present.pass = false;
-    if (!fs::exists(lib_path)) {
-        present.detail = "no library " + lib_path;
-        return found;
-    }
-    try {
-        found.library = liberty::parse_file(lib_path);
-        found.arc = liberty::find_arc(*found.library, entry.arc.cell, entry.arc.output_pin, entry.arc.input_pin,
-                                      entry.arc.timing_type, entry.arc.when);
-    } catch (const InputError& error) {
-        found.arc.reset();
-        present.detail = error.what();
-        return found;
-    }
-    if (!found.arc) {
-        present.detail = "arc not in " + lib_path;
-        return found;
-    }
-    std::string missing;
-    int count = 0;
-    for (const auto& table_class : classes) {
-        if (found.arc->tables.count(table_class))
-            continue;
-        missing += (missing.empty() ? "" : ", ") + table_class;
-        ++count;
-    }
-    present.value = count;
-    present.pass = count == 0;
-    present.detail = lib_path + (missing.empty() ? "" : ", without " + missing);
-    return found;
-}
 
 int run_checks(const Options& options, std::ostream& out)
 {
@@ -252,7 +75,7 @@ int run_checks(const Options& options, std::ostream& out)
                 continue;
             const config::Corner& corner = setup.corners.corner(corner_name);
             const std::string label = entry.arc.cell + "/" + corner_name + "/" + entry.arc.name;
-            const std::string flag = corner_flag(corner, setup.corners);
+            const std::string flag = check::corner_flag(corner, setup.corners);
             const fs::path lib_path = fs::path(options.build) / "lib" / corner_name / (entry.arc.cell + ".lib");
 
             // LEFT OUT FOR THE KIT MEDIAN
@@ -260,7 +83,7 @@ int run_checks(const Options& options, std::ostream& out)
             const std::string kit_miss = recorded_kit_miss(record_path(options.build, corner_name), entry, corner_name);
             if (!kit_miss.empty()) {
                 const bool written = fs::exists(lib_path);
-                const std::string row = pending_row_for(options.pending, entry.arc.name, corner_name, written);
+                const std::string row = check::pending_row_for(options.pending, entry.arc.name, corner_name, written);
                 check::Figure listed;
                 listed.name = label + "/listed";
                 listed.unit = "rows missing";
@@ -275,7 +98,7 @@ int run_checks(const Options& options, std::ostream& out)
             }
 
             // REQUIRED ARC
-            RequiredArc found = required_arc(lib_path.string(), entry, label);
+            check::RequiredArc found = check::required_arc(lib_path.string(), entry, label);
             required.push_back(with_flag({found.figure}, flag).front());
             if (!found.arc || !found.figure.pass)
                 continue;
@@ -291,7 +114,8 @@ int run_checks(const Options& options, std::ostream& out)
             }
 
             // KIT MEDIAN
-            for (const auto& figure : with_flag(kit_median_figures(setup, entry, corner, library, ours, label), flag))
+            for (const auto& figure :
+                 with_flag(check::kit_median_figures(setup.cells, entry, corner, library, ours, label), flag))
                 medians.push_back(figure);
 
             // UNSEEN POINTS
@@ -336,7 +160,7 @@ int run_checks(const Options& options, std::ostream& out)
                 failed.name = run.label + "/unseen";
                 failed.unit = "%";
                 failed.value = NAN;
-                failed.limit = kUnseenLimitPct;
+                failed.limit = check::kUnseenLimitPct;
                 failed.pass = false;
                 failed.detail =
                     "direct run failed at " + std::to_string(p.slew) + " ns, " + std::to_string(p.load) + " pF";
@@ -350,14 +174,15 @@ int run_checks(const Options& options, std::ostream& out)
         }
         if (!direct.empty())
             for (const auto& figure :
-                 with_flag(check::unseen_worst(run.ours, direct, kUnseenLimitPct, kUnseenLimitPs, run.label), run.flag))
+                 with_flag(check::unseen_worst(run.ours, direct, check::kUnseenLimitPct, check::kUnseenLimitPs, run.label),
+                           run.flag))
                 unseen.push_back(figure);
     }
 
     // LOGIC STAND-IN
     std::vector<check::Figure> logic;
     for (const auto& run : standins)
-        for (const auto& figure : standin_figures(setup, options, run, outcomes[next++]))
+        for (const auto& figure : check::standin_figures(run, outcomes[next++]))
             logic.push_back(figure);
 
     // REPORT

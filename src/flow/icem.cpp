@@ -1,7 +1,6 @@
 #include "flow/icem.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <filesystem>
 #include <sstream>
 
@@ -12,10 +11,15 @@
 #include "config/error.hpp"
 #include "deck/template.hpp"
 #include "engine/cache.hpp"
-#include "flow/deembed.hpp"
-#include "flow/ibis_decks.hpp"
+#include "flow/setup.hpp"
+#include "ibis/decks.hpp"
+#include "ibis/job.hpp"
+#include "icem/bank.hpp"
+#include "icem/decks.hpp"
+#include "icem/network.hpp"
+#include "icem/report.hpp"
+#include "icem/rlc_fit.hpp"
 #include "netlist/spice_text.hpp"
-#include "report/svg_plot.hpp"
 
 namespace fs = std::filesystem;
 
@@ -23,129 +27,169 @@ namespace ixems::flow {
 
 namespace {
 
-constexpr double kPairAcNs = 10.0;       // one operating point and AC sweep of the extraction
-constexpr double kNetworkAcNs = 0.1;     // of a subcircuit of three elements
 constexpr const char* kPendingPrefix = "ixems:icem:";
+constexpr double kSweepTop = 4.0;          // Z1 and Z2 are swept from 1 MHz to this many times the bandwidth
 
 using netlist::lower;
 
-std::map<std::string, std::string> sweep_values(const icem::SweepSpan& span, const std::string& title)
+std::string general(double value) { return icem::text_of(value, 4); }
+
+// The outcome's values, or the reason the deck gave none
+bool usable(const engine::Outcome& outcome, const std::string& deck, std::string& problem)
 {
-    icem::point_count(span);
-    return {{"title", title},
-            {"per_decade", std::to_string(span.per_decade)},
-            {"f_start", spice_number(span.f_start)},
-            {"f_stop", spice_number(span.f_stop)}};
+    if (outcome.ok)
+        return true;
+    problem = deck + " failed: " + outcome.message;
+    return false;
 }
 
-std::vector<std::string> sweep_expects(const icem::SweepSpan& span)
+const config::SampleNetwork& network_named(const config::Sample& sample, const std::string& name)
 {
-    std::vector<std::string> expects{"points"};
-    for (std::size_t k = 0; k < icem::point_count(span); ++k)
-        for (const char* what : {"f_", "zre_", "zim_"})
-            expects.push_back(what + std::to_string(k));
-    return expects;
+    for (const auto& network : sample.networks)
+        if (network.name == name)
+            return network;
+    throw InputError(sample.path + ": no [[network]] named " + name);
 }
 
-std::string lead(const config::Supply& supply, const std::string& from, const std::string& to)
+icem::RlcFit fitted(const icem::ZSweep& sweep, icem::Form form, const std::string& what)
 {
-    const std::string pin = node_name(supply.pin);
-    return "rlead_" + pin + " " + from + " lead_" + pin + " " + spice_number(supply.r_pkg_ohm) + "\n" + "llead_" + pin +
-           " lead_" + pin + " " + to + " " + spice_number(supply.l_pkg_nh * 1e-9) + "\n";
+    icem::FitRules rules;
+    rules.form = form;
+    icem::RlcFit fit = icem::fit_rlc(sweep, rules);
+    if (!fit.problem.empty())
+        throw InputError(what + " (" + icem::form_name(form) + "): " + fit.problem);
+    return fit;
+}
+
+// The [[ibis]] entry whose V-t decks give one pad's VDDIO peak
+config::SampleIbis ibis_entry(const config::SampleDeembedding& entry)
+{
+    const config::Sample sample = config::read_sample(entry.ibis_sample);
+    for (const auto& model : sample.ibis)
+        if (model.model == entry.ibis_model && model.cell == entry.cell)
+            return model;
+    throw InputError(entry.ibis_sample + ": no [[ibis]] entry of model " + entry.ibis_model + " for " + entry.cell);
+}
+
+// One pad's VDDIO current peaks in the two V-t decks into 50 ohm (to ground and to VDDIO) of an
+// [[ibis]] entry at the column of corner, through the same decks that ixems ibis runs, so the cache
+// gives them back once it has run them; setup must hold the entry's cell. A failed deck throws InputError.
+std::vector<double> vt_vddio_peaks(const Setup& setup, const Options& options, const config::SampleIbis& entry,
+                                   const std::string& corner, engine::Cache& cache, std::ostream& out)
+{
+    const ibis::IbisJob job = ibis_job(setup, options, entry);
+    const int c = job.column_of(corner);
+    std::vector<deck::Deck> decks;
+    for (const auto& d : job.first(ibis::read_ibis_decks(options.decks)))
+        if (d.name == job.name(c, "vt_to_ground") || d.name == job.name(c, "vt_to_vddio"))
+            decks.push_back(d);
+    const auto runs = run_longest_first(decks, options, cache, job.label + " V-t decks at " + corner, out);
+    std::vector<double> peaks;
+    for (std::size_t k = 0; k < decks.size(); ++k) {
+        if (!runs[k].ok)
+            throw InputError(decks[k].name + " failed: " + runs[k].message);
+        peaks.push_back(runs[k].values.at("vddio_peak"));
+    }
+    return peaks;
+}
+
+// DE-EMBEDDING
+// Z1 and Z2 fitted from their own sweeps, Rm sized and the bank run until its drop holds, and the
+// de-embedded current held against the probe. Appends its figures, its JSON entry and its report part.
+struct DeembedOutput {
+    std::vector<check::Figure> figures;
+    nlohmann::json document = nlohmann::json::array();
+    std::string report;
+};
+
+void run_deembedding(const Setup& setup, const Options& options, engine::Cache& cache, const std::string& supply_ac,
+                     DeembedOutput& output, std::ostream& out)
+{
+    if (setup.sample.deembedding.empty())
+        return;
+    const std::string bank_switch = deck::read_template((fs::path(options.decks) / "bank_switch.sp").string());
+    const fs::path folder = fs::path(options.build) / "icem";
+    for (const auto& entry : setup.sample.deembedding) {
+        const std::string label = "icem/deembedding/" + entry.name;
+        nlohmann::json document = {{"name", entry.name}, {"bandwidth_hz", entry.bandwidth}, {"step_s", entry.step}};
+        try {
+            // Z1 AND Z2, EACH FITTED FROM ITS OWN SWEEP
+            // Z1 from the supply end with the die node shorted, Z2 from the die node with the external path open
+            const auto& z1 = network_named(setup.sample, entry.z1);
+            const auto& z2 = network_named(setup.sample, entry.z2);
+            const std::string z1_file = fs::absolute(z1.file).string(), z2_file = fs::absolute(z2.file).string();
+            const icem::SweepSpan span{1e6, kSweepTop * entry.bandwidth, 20};
+            const std::vector<deck::Deck> sweeps{
+                icem::subckt_ac_deck(supply_ac, z1_file, z1.name, span, "deembed_" + entry.name + "_z1"),
+                icem::subckt_ac_deck(supply_ac, z2_file, z2.name, span, "deembed_" + entry.name + "_z2")};
+            const auto swept = run_longest_first(sweeps, options, cache, "de-embedding " + entry.name + ": Z1 and Z2", out);
+            for (std::size_t k = 0; k < sweeps.size(); ++k)
+                if (!swept[k].ok)
+                    throw InputError(sweeps[k].name + " failed: " + swept[k].message);
+            const icem::RlcFit z1_fit = fitted(icem::read_ac(span, swept[0].values), icem::Form::series_rl, "Z1");
+            const icem::ZSweep z2_sweep = icem::read_ac(span, swept[1].values);
+            icem::RlcFit z2_fit = fitted(z2_sweep, icem::Form::series_rc, "Z2");
+            if (z2_fit.inductive.count >= icem::FitRules{}.least_points)
+                z2_fit = fitted(z2_sweep, icem::Form::series_rlc, "Z2");
+            document["z1"] = icem::fit_json(z1_fit);
+            document["z2"] = icem::fit_json(z2_fit);
+
+            // SENSE RESISTOR
+            std::vector<double> peaks{entry.source_peak};
+            const deck::CellContext* context = nullptr;
+            deck::CellContext bank_context;
+            if (entry.is_bank()) {
+                peaks = vt_vddio_peaks(setup, options, ibis_entry(entry), entry.corner, cache, out);
+                bank_context = context_for(setup, options, entry.cell, entry.corner);
+                context = &bank_context;
+            }
+            double rm = icem::first_rm(peaks, entry.is_bank() ? entry.pads : 1);
+            document["one_pad_peaks_a"] = peaks;
+
+            // BANK RUNS, UNTIL THE DROP OVER RM HOLDS
+            icem::BankSamples samples;
+            nlohmann::json runs = nlohmann::json::array();
+            for (int run = 1;; ++run) {
+                const deck::Deck deck = icem::bank_deck(bank_switch, entry, context, z1_file, z2_file, rm,
+                                                        "deembed_" + entry.name + "_run" + std::to_string(run));
+                const auto outcome = run_longest_first({deck}, options, cache, "de-embedding " + entry.name + ": bank run " +
+                                                                                   std::to_string(run), out);
+                if (!outcome[0].ok)
+                    throw InputError(deck.name + " failed: " + outcome[0].message);
+                samples = icem::read_bank(entry, outcome[0].values);
+                const icem::RmStep step = icem::after_bank_run(rm, samples.external_peak, run);
+                runs.push_back({{"rm_ohm", rm}, {"drop_v", step.drop}});
+                out << "bank run " << run << ": Rm " << general(rm) << " ohm, drop " << general(1e3 * step.drop) << " mV\n";
+                if (step.held)
+                    break;
+                if (!step.problem.empty())
+                    throw InputError(step.problem);
+                rm = step.next_rm;
+            }
+            document["bank_runs"] = runs;
+            document["rm_ohm"] = rm;
+
+            // THE WINDOW, DE-EMBEDDED THROUGH KZ
+            const icem::BankDeembedding result = icem::deembed_bank(entry, samples, rm, z1_fit, z2_fit);
+
+            // PLOT AND REPORT
+            const icem::DeembeddingReport reported =
+                icem::deembedding_report(label, entry, z1_fit, z2_fit, rm, runs, result, document);
+            fs::create_directories(folder);
+            if (!reported.plot.empty())
+                write_checked(folder / ("deembedding_" + entry.name + ".svg"), reported.plot);
+            output.report += reported.report;
+            output.figures.push_back(reported.figure);
+        } catch (const InputError& error) {
+            output.figures.push_back(check::unmeasured(label, check::kDeembedLimitPct, error.what()));
+            document["problem"] = error.what();
+            output.report += "\n## De-embedding " + entry.name + "\n\nNo result: " + std::string(error.what()) + "\n";
+        }
+        output.document.push_back(document);
+    }
 }
 
 }  // namespace
-
-// SUPPLY AC DECKS
-
-const config::Supply& supply_of(const CellContext& context, const std::string& pin)
-{
-    for (const auto& supply : context.cell->supplies)
-        if (supply.pin == pin)
-            return supply;
-    throw InputError(at_line(context.cells_path, context.cell->line) + context.cell->name + " has no supply pin " + pin);
-}
-
-deck::Deck subckt_ac_deck(const std::string& supply_ac, const std::string& file, const std::string& subckt,
-                          const icem::SweepSpan& span, const std::string& name)
-{
-    auto values = sweep_values(span, "supply impedance of " + subckt + " from " + file);
-    values["models"] = "";
-    values["temp"] = "25";
-    values["options"] = "";
-    values["bias"] = "0";
-    values["network"] = ".include " + file + "\nxnetwork board 0 " + subckt + "\n";
-    values["saved"] = "";
-    values["op_measures"] = "";
-    deck::Deck deck;
-    deck.name = name;
-    deck.text = deck::fill(supply_ac, values, "decks/supply_ac.sp");
-    deck.cost_ns = kNetworkAcNs;
-    deck.expects = sweep_expects(span);
-    return deck;
-}
-
-deck::Deck pair_ac_deck(const std::string& supply_ac, const CellContext& context, const std::map<std::string, int>& levels,
-                        const std::string& pad, const std::string& supply, const std::string& ground,
-                        const ibis::LatchLevels& latches, const icem::SweepSpan& span, const std::string& name)
-{
-    const config::Supply& high = supply_of(context, supply);
-    const config::Supply& low = supply_of(context, ground);
-    if (low.rail != "ground")
-        throw InputError(at_line(context.cells_path, context.cell->line) + "the return " + ground + " of " + supply +
-                         " is no ground supply");
-    for (const auto& each : context.cell->supplies)
-        if (!(each.r_pkg_ohm > 0) || !(each.l_pkg_nh > 0))
-            throw InputError(at_line(context.cells_path, context.cell->line) + "supply " + each.pin + " of " +
-                             context.cell->name + " has no package lead (r_pkg_ohm and l_pkg_nh), which its ICEM sweep needs");
-
-    auto values = sweep_values(span, "supply impedance " + name);
-    values["models"] = ".lib " + context.corners->model_file + " " + context.corner->section + "\n.include " +
-                       context.netlist_path;
-    values["temp"] = spice_number(context.corner->temp_c);
-    // A 1 Gohm shunt at every node lets the operating point converge with PAD left open
-    values["options"] = ".option rshunt=1e9\n";
-    values["bias"] = spice_number(config::rail_voltage(high.rail, *context.corner));
-
-    std::ostringstream network;
-    network << "* LEADS OF THE PAIR\n" << lead(high, "board", node_name(high.pin)) << lead(low, "0", node_name(low.pin))
-            << "\n* EVERY OTHER SUPPLY AT ITS RAIL THROUGH ITS OWN LEAD\n";
-    for (const auto& each : context.cell->supplies) {
-        if (each.pin == supply || each.pin == ground)
-            continue;
-        const std::string pin = node_name(each.pin);
-        network << "v" << pin << " board_" << pin << " 0 " << spice_number(config::rail_voltage(each.rail, *context.corner))
-                << "\n"
-                << lead(each, "board_" + pin, pin);
-    }
-    network << "\n* STATIC PINS\n"
-            << static_text(context, levels, {pad}) << "\n* LATCHES AS THE POWER-UP LEFT THEM\n"
-            << nodeset_text(latches) << "\nxdut " << port_nodes(context) << " " << context.cell->name
-            << "\n";
-    values["network"] = network.str();
-
-    deck::Deck deck;
-    values["saved"] = saved_latches(latches);
-    values["op_measures"] = latch_op_measures(latches, deck.expects);
-    deck.name = name;
-    deck.text = deck::fill(supply_ac, values, "decks/supply_ac.sp");
-    deck.cost_ns = kPairAcNs;
-    const auto sweep = sweep_expects(span);
-    deck.expects.insert(deck.expects.end(), sweep.begin(), sweep.end());
-    return deck;
-}
-
-icem::ZSweep read_ac(const icem::SweepSpan& span, const std::map<std::string, double>& values)
-{
-    const std::size_t planned = icem::point_count(span);
-    const auto points = values.find("points");
-    if (points == values.end())
-        throw InputError("AC result lacks its point count");
-    if (points->second != static_cast<double>(planned))
-        throw InputError("AC result holds " + spice_number(points->second) + " points where " +
-                         std::to_string(planned) + " were planned");
-    return icem::read_sweep(values, planned);
-}
 
 int write_networks(const Options& options, std::ostream& out)
 {
@@ -160,181 +204,6 @@ int write_networks(const Options& options, std::ostream& out)
 }
 
 // ICEM MODEL
-
-namespace {
-
-// One supply pair of a cell at one corner and driver state
-struct PairJob {
-    const config::SampleIcem* entry = nullptr;
-    std::string corner, supply, ground;
-    const config::IcemState* state = nullptr;
-    CellContext context;
-    std::map<std::string, int> levels;
-    icem::SweepSpan span;
-    std::string model, label;
-    // Results
-    std::string problem;
-    icem::ZSweep sweep, fitted;
-    icem::RlcFit fit;
-    icem::Comparison comparison;
-    std::vector<check::Figure> figures;
-    bool written = false;
-    std::string listed;          // the pending row that names a model left out
-};
-
-nlohmann::json band_json(const icem::Band& band)
-{
-    return {{"points", band.count}, {"f_low_hz", band.f_low}, {"f_high_hz", band.f_high}};
-}
-
-nlohmann::json job_json(const PairJob& job, const std::string& model_file)
-{
-    nlohmann::json entry = {{"model", job.model},
-                            {"cell", job.entry->cell},
-                            {"corner", job.corner},
-                            {"supply", job.supply},
-                            {"return", job.ground},
-                            {"state", job.state->name},
-                            {"mode", job.state->mode},
-                            {"sweep", {{"f_start_hz", job.span.f_start},
-                                       {"f_stop_hz", job.span.f_stop},
-                                       {"per_decade", job.span.per_decade}}},
-                            {"written", job.written}};
-    if (!job.problem.empty()) {
-        entry["problem"] = job.problem;
-        return entry;
-    }
-    entry["file"] = job.written ? model_file : "";
-    entry["r_ohm"] = job.fit.r;
-    entry["l_h"] = job.fit.l;
-    entry["c_f"] = job.fit.c;
-    entry["capacitive_band"] = band_json(job.fit.capacitive);
-    entry["inductive_band"] = band_json(job.fit.inductive);
-    entry["resistive_minimum_hz"] = job.fit.f_minimum;
-    const auto& points = job.comparison.points;
-    entry["worst_complex_pct"] = 100 * points.at(job.comparison.worst_complex).complex_error;
-    entry["worst_complex_at_hz"] = points.at(job.comparison.worst_complex).f;
-    entry["worst_magnitude_pct"] = 100 * points.at(job.comparison.worst_magnitude).magnitude_error;
-    entry["worst_magnitude_at_hz"] = points.at(job.comparison.worst_magnitude).f;
-    entry["worst_phase_deg"] = points.at(job.comparison.worst_phase).phase_difference;
-    entry["worst_phase_at_hz"] = points.at(job.comparison.worst_phase).f;
-    if (!job.listed.empty())
-        entry["pending_row"] = job.listed;
-    nlohmann::json list = nlohmann::json::array();
-    for (std::size_t k = 0; k < points.size(); ++k)
-        list.push_back({{"f_hz", points[k].f},
-                        {"z_re", job.sweep[k].z.real()},
-                        {"z_im", job.sweep[k].z.imag()},
-                        {"model_re", job.fitted[k].z.real()},
-                        {"model_im", job.fitted[k].z.imag()},
-                        {"complex_pct", 100 * points[k].complex_error},
-                        {"magnitude_pct", 100 * points[k].magnitude_error},
-                        {"phase_deg", points[k].phase_difference}});
-    entry["points"] = list;
-    return entry;
-}
-
-std::string plot_of(const PairJob& job)
-{
-    report::Series measured{"transistor netlist (ngspice)", "#1f77b4", {}, {}, false};
-    report::Series model{"series R, L and C as written", "#d62728", {}, {}, true};
-    report::Series measured_phase = measured, model_phase = model;
-    for (std::size_t k = 0; k < job.sweep.size(); ++k) {
-        const double f = job.sweep[k].f;
-        for (auto* series : {&measured, &measured_phase, &model, &model_phase})
-            series->x.push_back(f);
-        measured.y.push_back(std::abs(job.sweep[k].z));
-        model.y.push_back(std::abs(job.fitted[k].z));
-        measured_phase.y.push_back(icem::phase_deg(job.sweep[k].z));
-        model_phase.y.push_back(icem::phase_deg(job.fitted[k].z));
-    }
-    return report::svg_plot(job.model + ": Z(f) of " + job.supply + " to " + job.ground + ", " + job.state->name,
-                            {"frequency (Hz)", true},
-                            {{{"|Z| (ohm)", true}, {measured, model}}, {{"phase (degrees)", false}, {measured_phase, model_phase}}});
-}
-
-std::string fixed(double value, int digits)
-{
-    std::ostringstream text;
-    text.setf(std::ios::fixed);
-    text.precision(digits);
-    text << value;
-    return text.str();
-}
-
-std::string general(double value) { return icem::text_of(value, 4); }
-
-std::string report_text(const std::vector<PairJob>& jobs, const std::vector<check::Figure>& network_figures,
-                        const std::string& sample)
-{
-    std::ostringstream text;
-    text << "# ICEM model\n\nWritten by ixems icem --sample " << sample << ".\n";
-    if (!jobs.empty())
-        text << "\nEach supply pair is swept with 1 A of AC current at the board side of the supply's package lead, "
-             << "with the return's lead to ground and every other supply at its rail through its own lead, so that the "
-             << "return paths are those of a package. PAD is left open. The series R, L and C fitted from the three "
-             << "bands is written as a subcircuit, swept by ngspice from its file and compared with the transistor sweep "
-             << "at every point (limit 10% in complex impedance and in magnitude). A model that misses is left out of "
-             << "the written netlist and stands on signoff/pending.\n";
-    if (!network_figures.empty()) {
-        text << "\n## Networks fitted back\n\n| figure | error (%) | limit (%) | result | values |\n"
-             << "| --- | --- | --- | --- | --- |\n";
-        for (const auto& figure : network_figures)
-            text << "| " << figure.name << " | " << general(figure.value) << " | " << general(figure.limit) << " | "
-                 << (figure.pass ? "PASS" : "FAIL") << " | " << figure.detail << " |\n";
-    }
-    for (const PairJob& job : jobs) {
-        text << "\n## " << job.model << "\n\n";
-        if (!job.problem.empty()) {
-            text << "No model: " << job.problem << "\n";
-            continue;
-        }
-        const auto& points = job.comparison.points;
-        const auto& complex = points.at(job.comparison.worst_complex);
-        const auto& magnitude = points.at(job.comparison.worst_magnitude);
-        const auto& phase = points.at(job.comparison.worst_phase);
-        text << (job.written ? "Written into the model netlist.\n\n"
-                             : "Left out of the model netlist (" + (job.listed.empty() ? std::string("not listed")
-                                                                                       : "listed as " + job.listed) +
-                                   ").\n\n")
-             << "| quantity | value |\n| --- | --- |\n"
-             << "| R | " << general(job.fit.r) << " ohm, the real part at the resistive minimum, "
-             << general(job.fit.f_minimum / 1e9) << " GHz |\n"
-             << "| L | " << general(job.fit.l * 1e9) << " nH, inductive band " << general(job.fit.inductive.f_low / 1e9)
-             << " to " << general(job.fit.inductive.f_high / 1e9) << " GHz (" << job.fit.inductive.count << " points) |\n"
-             << "| C | " << general(job.fit.c * 1e12) << " pF, capacitive band " << general(job.fit.capacitive.f_low / 1e6)
-             << " to " << general(job.fit.capacitive.f_high / 1e6) << " MHz (" << job.fit.capacitive.count << " points) |\n"
-             << "| sweep | " << general(job.span.f_start / 1e6) << " MHz to " << general(job.span.f_stop / 1e9) << " GHz, "
-             << job.span.per_decade << " points a decade |\n"
-             << "| worst complex error | " << fixed(100 * complex.complex_error, 2) << "% at "
-             << general(complex.f / 1e6) << " MHz |\n"
-             << "| worst magnitude error | " << fixed(100 * magnitude.magnitude_error, 2) << "% at "
-             << general(magnitude.f / 1e6) << " MHz |\n"
-             << "| worst phase difference | " << fixed(phase.phase_difference, 2) << " degrees at "
-             << general(phase.f / 1e6) << " MHz |\n\n"
-             << "![Z(f) of " << job.model << "](" << job.model << ".svg)\n\n"
-             << "| f (MHz) | Z (ohm) | phase (degrees) | model Z (ohm) | model phase | complex error (%) | magnitude error (%) |\n"
-             << "| --- | --- | --- | --- | --- | --- | --- |\n";
-        for (std::size_t k = 0; k < points.size(); ++k)
-            text << "| " << general(points[k].f / 1e6) << " | " << general(std::abs(job.sweep[k].z)) << " | "
-                 << fixed(icem::phase_deg(job.sweep[k].z), 2) << " | " << general(std::abs(job.fitted[k].z)) << " | "
-                 << fixed(icem::phase_deg(job.fitted[k].z), 2) << " | " << fixed(100 * points[k].complex_error, 2)
-                 << " | " << fixed(100 * points[k].magnitude_error, 2) << " |\n";
-    }
-    return text.str();
-}
-
-// The outcome's values, or the reason the deck gave none
-bool usable(const engine::Outcome& outcome, const std::string& deck, std::string& problem)
-{
-    if (outcome.ok)
-        return true;
-    problem = deck + " failed: " + outcome.message;
-    return false;
-}
-
-
-}  // namespace
 
 int build_icem(const Options& options, std::ostream& out)
 {
@@ -362,8 +231,8 @@ int build_icem(const Options& options, std::ostream& out)
             continue;
         }
         spans.push_back(icem::span_around(network.r, network.l, network.c, network.per_decade));
-        network_decks.push_back(subckt_ac_deck(supply_ac, fs::absolute(network.file).string(), network.name,
-                                               spans.back(), "icem_network_" + network.name));
+        network_decks.push_back(icem::subckt_ac_deck(supply_ac, fs::absolute(network.file).string(), network.name,
+                                                     spans.back(), "icem_network_" + network.name));
         swept.push_back(&network);
     }
     const auto network_runs = run_longest_first(network_decks, options, cache, "generated networks", out);
@@ -377,7 +246,7 @@ int build_icem(const Options& options, std::ostream& out)
         try {
             icem::FitRules rules;
             rules.form = icem::form_of(swept[k]->l, swept[k]->c);
-            const icem::RlcFit fit = icem::fit_rlc(read_ac(spans[k], network_runs[k].values), rules);
+            const icem::RlcFit fit = icem::fit_rlc(icem::read_ac(spans[k], network_runs[k].values), rules);
             const auto each = check::network_figures(label, swept[k]->r, swept[k]->l, swept[k]->c, fit);
             network_figures.insert(network_figures.end(), each.begin(), each.end());
         } catch (const InputError& error) {
@@ -387,9 +256,9 @@ int build_icem(const Options& options, std::ostream& out)
     figures = network_figures;
 
     // SUPPLY PAIRS: POWER-UP RECORDS
-    IbisDecks ibis_decks;
+    ibis::IbisDecks ibis_decks;
     ibis_decks.power_up = deck::read_template((fs::path(options.decks) / "power_up.sp").string());
-    std::vector<PairJob> jobs;
+    std::vector<icem::PairJob> jobs;
     std::map<std::string, deck::Deck> power_ups;   // by name, one for each corner and state of a cell
     for (const auto& entry : setup.sample.icem) {
         const config::Cell& cell = setup.cells.cell(entry.cell);
@@ -397,7 +266,7 @@ int build_icem(const Options& options, std::ostream& out)
             if (!options.only_corner.empty() && corner != options.only_corner)
                 continue;
             for (const auto& state : entry.states) {
-                PairJob job;
+                icem::PairJob job;
                 job.entry = &entry;
                 job.corner = corner;
                 job.state = &state;
@@ -407,7 +276,8 @@ int build_icem(const Options& options, std::ostream& out)
                 job.span = {entry.f_start, entry.f_stop, entry.per_decade};
                 const std::string record = "icem_" + entry.cell + "_" + corner + "_" + state.name + "_power_up";
                 if (!power_ups.count(record))
-                    power_ups.emplace(record, power_up_deck(ibis_decks, job.context, job.levels, entry.pad, 0.0, record));
+                    power_ups.emplace(record,
+                                      ibis::power_up_deck(ibis_decks, job.context, job.levels, entry.pad, 0.0, record));
                 for (const auto& [supply, ground] : entry.pairs) {
                     job.supply = supply;
                     job.ground = ground;
@@ -430,16 +300,16 @@ int build_icem(const Options& options, std::ostream& out)
 
     // SUPPLY PAIRS: TRANSISTOR SWEEPS
     std::vector<deck::Deck> pair_decks;
-    std::vector<PairJob*> pair_jobs;
+    std::vector<icem::PairJob*> pair_jobs;
     std::map<std::string, ibis::LatchLevels> latches_of;
-    for (PairJob& job : jobs) {
+    for (icem::PairJob& job : jobs) {
         const std::string record = "icem_" + job.entry->cell + "_" + job.corner + "_" + job.state->name + "_power_up";
         if (!usable(*record_of.at(record), record, job.problem))
             continue;
         try {
-            latches_of[job.model] = read_latches(job.context, record_of.at(record)->values);
-            pair_decks.push_back(pair_ac_deck(supply_ac, job.context, job.levels, job.entry->pad, job.supply, job.ground,
-                                              latches_of[job.model], job.span, job.model + "_sweep"));
+            latches_of[job.model] = ibis::read_latches(job.context, record_of.at(record)->values);
+            pair_decks.push_back(icem::pair_ac_deck(supply_ac, job.context, job.levels, job.entry->pad, job.supply,
+                                                    job.ground, latches_of[job.model], job.span, job.model + "_sweep"));
             pair_jobs.push_back(&job);
         } catch (const InputError& error) {
             job.problem = error.what();
@@ -450,18 +320,19 @@ int build_icem(const Options& options, std::ostream& out)
     // SUPPLY PAIRS: FIT, WRITTEN AS A SUBCIRCUIT
     fs::create_directories(folder / "fit");
     std::vector<deck::Deck> model_decks;
-    std::vector<PairJob*> model_jobs;
+    std::vector<icem::PairJob*> model_jobs;
     for (std::size_t k = 0; k < pair_jobs.size(); ++k) {
-        PairJob& job = *pair_jobs[k];
+        icem::PairJob& job = *pair_jobs[k];
         if (!usable(pair_runs[k], pair_decks[k].name, job.problem))
             continue;
         try {
             const auto& values = pair_runs[k].values;
-            const ibis::LatchLevels at_op = read_latch_ops(latches_of.at(job.model), values);
-            const std::string latch = ibis::latch_problem(latches_of.at(job.model), at_op, at_op, vddio_of(job.context));
+            const ibis::LatchLevels at_op = ibis::read_latch_ops(latches_of.at(job.model), values);
+            const std::string latch =
+                ibis::latch_problem(latches_of.at(job.model), at_op, at_op, ibis::vddio_of(job.context));
             if (!latch.empty())
                 throw InputError(latch);
-            job.sweep = read_ac(job.span, values);
+            job.sweep = icem::read_ac(job.span, values);
             job.fit = icem::fit_rlc(job.sweep);
             if (!job.fit.problem.empty())
                 throw InputError("three-band fit: " + job.fit.problem);
@@ -469,7 +340,8 @@ int build_icem(const Options& options, std::ostream& out)
             write_checked(candidate, icem::series_rlc_subckt(job.model, lower(job.supply), lower(job.ground), job.fit.r,
                                                              job.fit.l, job.fit.c,
                                                              "series R, L and C of " + job.label + ", written by ixems icem"));
-            model_decks.push_back(subckt_ac_deck(supply_ac, candidate.string(), job.model, job.span, job.model + "_model"));
+            model_decks.push_back(
+                icem::subckt_ac_deck(supply_ac, candidate.string(), job.model, job.span, job.model + "_model"));
             model_jobs.push_back(&job);
         } catch (const InputError& error) {
             job.problem = error.what();
@@ -479,11 +351,11 @@ int build_icem(const Options& options, std::ostream& out)
     // SUPPLY PAIRS: THE WRITTEN SUBCIRCUIT SWEPT BY NGSPICE AGAINST THE TRANSISTOR SWEEP
     const auto model_runs = run_longest_first(model_decks, options, cache, "ICEM models swept from their files", out);
     for (std::size_t k = 0; k < model_jobs.size(); ++k) {
-        PairJob& job = *model_jobs[k];
+        icem::PairJob& job = *model_jobs[k];
         if (!usable(model_runs[k], model_decks[k].name, job.problem))
             continue;
         try {
-            job.fitted = read_ac(job.span, model_runs[k].values);
+            job.fitted = icem::read_ac(job.span, model_runs[k].values);
             job.comparison = icem::compare(job.sweep, job.fitted);
             job.figures = check::model_figures(job.label, job.comparison);
         } catch (const InputError& error) {
@@ -493,7 +365,7 @@ int build_icem(const Options& options, std::ostream& out)
 
     // WRITTEN OR LEFT OUT
     std::map<std::string, std::string> netlists;   // by cell
-    for (PairJob& job : jobs) {
+    for (icem::PairJob& job : jobs) {
         if (!job.problem.empty()) {
             figures.push_back(check::unmeasured(job.label + "/fit", check::kSupplyLimitPct, job.problem));
             continue;
@@ -536,11 +408,11 @@ int build_icem(const Options& options, std::ostream& out)
                                  {"written_by", "ixems icem --sample " + options.sample},
                                  {"limit_pct", check::kSupplyLimitPct},
                                  {"pairs", nlohmann::json::array()}};
-    for (const PairJob& job : jobs) {
+    for (const icem::PairJob& job : jobs) {
         const std::string model_file = (folder / (job.entry->cell + ".sp")).string();
-        documents[job.entry->cell]["pairs"].push_back(job_json(job, model_file));
+        documents[job.entry->cell]["pairs"].push_back(icem::job_json(job, model_file));
         if (job.problem.empty())
-            write_checked(folder / (job.model + ".svg"), plot_of(job));
+            write_checked(folder / (job.model + ".svg"), icem::plot_of(job));
     }
     for (const auto& [cell, document] : documents) {
         std::string netlist = "* ICEM supply-network model of " + cell + ", written by ixems icem --sample " +
@@ -556,7 +428,7 @@ int build_icem(const Options& options, std::ostream& out)
     const std::string stem = fs::path(options.sample).stem().string();
     if (!setup.sample.deembedding.empty())
         write_checked(folder / (stem + ".deembedding.json"), deembedded.document.dump(1) + "\n");
-    write_checked(folder / (stem + ".md"), report_text(jobs, network_figures, options.sample) + deembedded.report);
+    write_checked(folder / (stem + ".md"), icem::report_text(jobs, network_figures, options.sample) + deembedded.report);
     out << "wrote " << (folder / (stem + ".md")).string() << "\n";
     return check::report_figures(figures, (folder / (stem + ".figures.json")).string(), "icem", out) == 0 ? 0 : 1;
 }

@@ -3,22 +3,24 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
-#include <iostream>
 #include <sstream>
 
 #include "check/figure.hpp"
 #include "check/kit_median.hpp"
+#include "check/liberty.hpp"
 #include "config/error.hpp"
 #include "engine/cache.hpp"
-#include "flow/characterise.hpp"
-#include "flow/checks.hpp"
-#include "flow/points.hpp"
+#include "flow/setup.hpp"
 #include "liberty/kit.hpp"
+#include "liberty/library.hpp"
 #include "liberty/parser.hpp"
+#include "liberty/points.hpp"
 
 namespace fs = std::filesystem;
 
 namespace ixems::flow {
+
+using namespace ixems::liberty;
 
 namespace {
 
@@ -31,6 +33,25 @@ const SampleArc& arc_of(const Setup& setup, const config::SampleKitPoint& point)
             std::find(entry.corners.begin(), entry.corners.end(), point.corner) != entry.corners.end())
             return entry;
     throw InputError("no [[arc]] " + point.arc + " of " + point.cell + " at " + point.corner);
+}
+
+// Builds and runs the decks of a set of points in one pool run
+PointReading run_points(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                        const std::string& tag, double bound_ns, const ArcDeckInput& input, engine::Cache& cache,
+                        const engine::PoolOptions& pool, std::ostream& out, Tally& tally)
+{
+    const auto decks = point_decks(context, arc, points, tag, bound_ns, input, kPackNs);
+    deck::Plan plan;
+    std::vector<deck::Deck> list;
+    for (const auto& d : decks) {
+        plan.decks.push_back(d.deck);
+        list.push_back(d.deck);
+    }
+    deck::check_bound(plan, bound_ns);
+    const auto outcomes = engine::run(list, cache, pool, out);
+    for (const auto& outcome : outcomes)
+        (outcome.cached ? tally.cached : tally.simulated) += 1;
+    return read_points(context, arc, decks, outcomes, input);
 }
 
 }  // namespace
@@ -68,7 +89,7 @@ int run_kit_points(const Options& options, std::ostream& out)
             throw InputError(kit_path + ": no " + point.table + " table of the arc from " + entry.arc.input_pin +
                              " to " + entry.arc.output_pin + " when " + entry.arc.when);
         const double kit_value = kit->tables.at(point.table).lookup(point.slew, point.kit_load);
-        const double kit_pin = pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
+        const double kit_pin = check::pin_capacitance(kit_library, entry.arc.cell, entry.arc.output_pin, kit_path);
         const double external = point.kit_load - kit_pin;
         if (!(external > 0))
             throw InputError("[[kit_point]] at line " + std::to_string(point.line) + ": the kit's " +

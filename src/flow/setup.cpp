@@ -1,6 +1,7 @@
 #include "flow/setup.hpp"
 
 #include <algorithm>
+#include <array>
 #include <fstream>
 #include <numeric>
 #include <set>
@@ -8,6 +9,7 @@
 
 #include "config/error.hpp"
 #include "deck/template.hpp"
+#include "liberty/arc_deck.hpp"
 #include "liberty/parser.hpp"
 #include "netlist/netlist.hpp"
 
@@ -70,45 +72,12 @@ void write_checked(const fs::path& path, const std::string& text)
 
 // SET-UP
 
-void check_arc_state(const config::Cell& cell, const SampleArc& entry,
-                     const std::map<std::string, liberty::PinInfo>& kit_pins, const std::string& sample_path)
-{
-    const auto levels = cell.levels(entry.arc.mode);
-    const std::string where = at_line(sample_path, entry.line) + "arc " + entry.arc.name + ": ";
-    std::map<std::string, int> named;
-    try {
-        named = config::when_levels(entry.arc.when);
-    } catch (const InputError& error) {
-        throw InputError(where + error.what());
-    }
-    for (const auto& [pin, level] : named) {
-        auto held = levels.find(pin);
-        if (held == levels.end() || held->second != level)
-            throw InputError(where + "its when sets " + pin + " to " + std::to_string(level) + ", which mode " +
-                             entry.arc.mode +
-                             (held == levels.end() ? " does not hold" : " holds at " + std::to_string(held->second)));
-    }
-    auto input = kit_pins.find(entry.arc.input_pin);
-    if (input == kit_pins.end())
-        return;
-    if (input->second.max_transition &&
-        config::within_transition(entry.slews, *input->second.max_transition).size() != entry.slews.size()) {
-        std::ostringstream text;
-        text << where << "input transition " << entry.slews.back() << " ns is over " << entry.arc.input_pin
-             << "'s max_transition of " << *input->second.max_transition << " ns in the kit's Liberty";
-        throw InputError(text.str());
-    }
-    if (input->second.direction == "inout" && !cell.input_mode_pin.empty() && !named.count(cell.input_mode_pin))
-        throw InputError(where + "an arc from " + entry.arc.input_pin + " must name " + cell.input_mode_pin +
-                         " in its when, since each state of the input buffer is its own arc");
-}
-
 Setup prepare(const Options& options, std::ostream& out)
 {
     Setup setup;
     setup.cells = config::read_cells(options.cells);
     setup.corners = config::read_corners(options.corners);
-    setup.sample = read_sample(options.sample);
+    setup.sample = config::read_sample(options.sample);
     const auto substitutions = netlist::read_substitutions(options.substitutions);
 
     std::set<std::string> needed;
@@ -190,12 +159,22 @@ Setup prepare(const Options& options, std::ostream& out)
 
     // STATES
     for (const auto& entry : setup.sample.arcs)
-        check_arc_state(setup.cells.cell(entry.arc.cell), entry, setup.kit_pins.at(entry.arc.cell), options.sample);
+        liberty::check_arc_state(setup.cells.cell(entry.arc.cell), entry, setup.kit_pins.at(entry.arc.cell),
+                                 options.sample);
 
     setup.arc_template = deck::read_template((fs::path(options.decks) / "arc.sp").string());
     setup.enable_template = deck::read_template((fs::path(options.decks) / "enable.sp").string());
     setup.disable_template = deck::read_template((fs::path(options.decks) / "disable.sp").string());
     setup.pin_charge_template = deck::read_template((fs::path(options.decks) / "pin_charge.sp").string());
+    return setup;
+}
+
+Setup prepare_ibis(const Options& options, std::ostream& out)
+{
+    Setup setup = prepare(options, out);
+    if (setup.sample.ibis.empty())
+        throw InputError(options.sample + ": no [[ibis]] entry");
+    out << "cache " << engine::default_cache_path() << "\n";
     return setup;
 }
 
@@ -207,10 +186,10 @@ std::map<std::string, liberty::PinInfo> kit_pins_at(const Setup& setup, const st
     return pins_of(liberty::parse_file(kit_path), cell, kit_path);
 }
 
-CellContext context_for(const Setup& setup, const Options&, const std::string& cell_name,
-                        const std::string& corner_name)
+deck::CellContext context_for(const Setup& setup, const Options&, const std::string& cell_name,
+                              const std::string& corner_name)
 {
-    CellContext context;
+    deck::CellContext context;
     context.cell = &setup.cells.cell(cell_name);
     context.corners = &setup.corners;
     context.corner = &setup.corners.corner(corner_name);
@@ -224,6 +203,15 @@ CellContext context_for(const Setup& setup, const Options&, const std::string& c
     context.enable_template = setup.enable_template;
     context.disable_template = setup.disable_template;
     return context;
+}
+
+ibis::IbisJob ibis_job(const Setup& setup, const Options& options, const config::SampleIbis& entry)
+{
+    std::array<deck::CellContext, 3> contexts;
+    const std::array<std::string, 3> corners{entry.typ, entry.min, entry.max};
+    for (int c = 0; c < 3; ++c)
+        contexts[c] = context_for(setup, options, entry.cell, corners[c]);
+    return ibis::make_job(entry, contexts);
 }
 
 // RUNS

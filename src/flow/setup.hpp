@@ -8,10 +8,11 @@
 
 #include "config/config.hpp"
 #include "config/sample.hpp"
+#include "deck/cell.hpp"
 #include "deck/plan.hpp"
 #include "engine/cache.hpp"
 #include "engine/pool.hpp"
-#include "flow/arc.hpp"
+#include "ibis/job.hpp"
 #include "liberty/kit.hpp"
 
 namespace ixems::flow {
@@ -39,7 +40,7 @@ struct Options {
 struct Setup {
     config::CellList cells;
     config::CornerFile corners;
-    Sample sample;
+    config::Sample sample;
     std::map<std::string, std::string> netlists;   // cell -> prepared netlist path
     std::map<std::string, std::vector<std::string>> ports;
     std::vector<std::string> substitutions_applied;
@@ -54,22 +55,25 @@ struct Setup {
 };
 
 Setup prepare(const Options& options, std::ostream& out);
-
-// An arc is run in its mode, so its when must hold the mode's own levels; its input transitions stay
-// within the input pin's max_transition; and an arc from a bidirectional pin names the cell's
-// input_mode_pin, since the kit times each state of the input buffer apart. Fails with the sample's line.
-void check_arc_state(const config::Cell& cell, const SampleArc& entry,
-                     const std::map<std::string, liberty::PinInfo>& kit_pins, const std::string& sample_path);
+// The set-up of a command that runs the sample's [[ibis]] entries, which it needs at least one of
+Setup prepare_ibis(const Options& options, std::ostream& out);
 
 // The kit's pin data of a cell at one twin
 std::map<std::string, liberty::PinInfo> kit_pins_at(const Setup& setup, const std::string& cell, const std::string& twin);
-CellContext context_for(const Setup& setup, const Options& options, const std::string& cell, const std::string& corner);
+deck::CellContext context_for(const Setup& setup, const Options& options, const std::string& cell,
+                              const std::string& corner);
+// The decks of an [[ibis]] entry at its three columns
+ibis::IbisJob ibis_job(const Setup& setup, const Options& options, const config::SampleIbis& entry);
 
 // Runs the decks in one pool run, longest first so that the last to start are short, after
 // checking each against the bound; prints "HEADING: N decks, T simulated ns" and returns the
 // outcomes in the order of the decks given
 std::vector<engine::Outcome> run_longest_first(const std::vector<deck::Deck>& decks, const Options& options,
                                                engine::Cache& cache, const std::string& heading, std::ostream& out);
+
+struct Tally {   // decks simulated and taken from the cache
+    int simulated = 0, cached = 0;
+};
 
 // The whole file, or empty where it cannot be read
 std::string read_file(const std::filesystem::path& path);

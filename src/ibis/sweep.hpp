@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "deck/latches.hpp"
 #include "ibis/model.hpp"
 
 namespace ixems::ibis {
@@ -50,8 +51,7 @@ struct RampReading {
 RampReading ramp_mean(const std::vector<double>& levels, const std::vector<double>& up, const std::vector<double>& down);
 
 // LATCH RECORD
-// The latch and level-shifter nodes as a power-up transient leaves them, with a deck's own static levels
-using LatchLevels = std::map<std::string, double>;
+using deck::LatchLevels;
 
 // Empty when every latch node stayed within kLatchShare of the swing of the level its power-up reached
 constexpr double kLatchShare = 0.10;

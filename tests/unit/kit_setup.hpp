@@ -6,8 +6,8 @@
 
 #include "config/config.hpp"
 #include "config/error.hpp"
+#include "deck/cell.hpp"
 #include "deck/template.hpp"
-#include "flow/arc.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
 #include "support.hpp"
@@ -21,7 +21,7 @@ inline const std::string kCell = "sky130_fd_io__top_gpiov2";
 struct KitSetup {
     config::CellList cells;
     config::CornerFile corners;
-    flow::CellContext context;
+    deck::CellContext context;
 };
 
 inline std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std::vector<std::string>& ports,
@@ -31,7 +31,7 @@ inline std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std:
     setup->cells = config::read_cells(kSource + "/cells/pads.toml");
     setup->corners = config::read_corners(kSource + "/corners/sky130.toml");
 
-    flow::CellContext& context = setup->context;
+    deck::CellContext& context = setup->context;
     context.cell = &setup->cells.cell(kCell);
     context.corners = &setup->corners;
     context.corner = &setup->corners.corner(corner);

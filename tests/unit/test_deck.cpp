@@ -8,11 +8,13 @@
 #include <sstream>
 #include <string>
 
+#include "config/config.hpp"
 #include "config/error.hpp"
 #include "deck/plan.hpp"
 #include "deck/template.hpp"
 
 using ixems::InputError;
+using namespace ixems;
 using namespace ixems::deck;
 
 using namespace ixems::test;
@@ -143,4 +145,29 @@ TEST(Planner, PrintsOneLinePerDeckAndTotal)
               "arc_tt_out_pad_s0             850 ns\n"
               "dc_in                           5 ns\n"
               "total                         855 ns\n");
+}
+
+// ALLOWANCE
+
+TEST(FlowCorners, RateTiesThePlanToMinutes)
+{
+    config::Rate rate;
+    deck::Plan plan;
+    plan.decks.push_back({"a", "", 100.0, {}});
+    plan.decks.push_back({"b", "", 50.0, {}});
+    EXPECT_TRUE(has(error_of([&] { deck::estimated_minutes(plan, rate); }), "no measured rate"));
+    rate = {true, 1.2, 12.5};
+    // 150 ns at 1.2 s and two loads of 12.5 s, on two workers
+    EXPECT_NEAR(deck::estimated_minutes(plan, rate, 2), (150 * 1.2 + 2 * 12.5) / 2 / 60, 1e-12);
+    EXPECT_NEAR(deck::estimated_minutes(plan, rate, 1), (150 * 1.2 + 2 * 12.5) / 60, 1e-12);
+    const auto cells = config::read_cells(kSource + "/cells/pads.toml");
+    EXPECT_TRUE(cells.cell("sky130_fd_io__top_gpiov2").rate.known);
+}
+
+TEST(FlowIbisPlan, AllowanceJustPastFailsJustInsidePasses)
+{
+    EXPECT_EQ(over_allowance("the IBIS model", 19.99, 20.0), "");
+    EXPECT_EQ(over_allowance("the IBIS model", 20.0, 20.0), "");
+    EXPECT_TRUE(has(over_allowance("the IBIS model", 20.01, 20.0), "the IBIS model takes about 20"));
+    EXPECT_EQ(over_allowance("the IBIS model", 500.0, 0.0), "");   // no allowance set
 }

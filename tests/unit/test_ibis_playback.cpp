@@ -13,7 +13,7 @@
 #include <vector>
 
 #include "deck/template.hpp"
-#include "flow/playback.hpp"
+#include "ibis/playback_decks.hpp"
 #include "engine/pool.hpp"
 #include "engine/results.hpp"
 #include "ibis/playback.hpp"
@@ -187,10 +187,10 @@ TEST(IbisPlayback, DeckHoldsEachStateAtTheHandCurrent)
     const auto waves = fixture_waveforms();
     for (const char* name : {"ra", "rb", "fa", "fb"})
         model.waveforms.push_back(waves.at(name));
-    const ixems::flow::PlaybackDecks decks{"", ixems::deck::read_template(kSource + "/decks/playback.sp")};
-    const auto timing = ixems::flow::load_timing(0.5);
+    const ixems::ibis::PlaybackDecks decks{"", ixems::deck::read_template(kSource + "/decks/playback.sp")};
+    const auto timing = ixems::ibis::load_timing(0.5);
     const std::vector<double> points{-1.0, 0.0, 1.0, 2.0};
-    const auto pair = ixems::flow::playback_decks(decks, model, typ, timing, points, "linear_playback");
+    const auto pair = ixems::ibis::playback_decks(decks, model, typ, timing, points, "linear_playback");
     const auto values = run("playback_dc", pair.dc.text, pair.dc.expects);
     for (std::size_t k = 0; k < points.size(); ++k) {
         const double v = points[k];
@@ -201,8 +201,8 @@ TEST(IbisPlayback, DeckHoldsEachStateAtTheHandCurrent)
     }
     const auto crossings = run("playback_crossings", pair.load.text, pair.load.expects);
     EXPECT_GT(crossings.at("fall_80"), crossings.at("rise_80"));
-    EXPECT_THROW(ixems::flow::playback_decks(decks, model, typ, timing, {1.0}, "one"), InputError);
-    EXPECT_THROW(ixems::flow::playback_decks(decks, model, typ, timing, {1.0, 0.0}, "falling"), InputError);
+    EXPECT_THROW(ixems::ibis::playback_decks(decks, model, typ, timing, {1.0}, "one"), InputError);
+    EXPECT_THROW(ixems::ibis::playback_decks(decks, model, typ, timing, {1.0, 0.0}, "falling"), InputError);
 }
 
 TEST(IbisPlayback, FixturesThatGiveOneEquationFail)

@@ -1,0 +1,649 @@
+#include "liberty/arc_deck.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+#include "config/error.hpp"
+#include "deck/template.hpp"
+#include "liberty/classes.hpp"
+
+namespace ixems::liberty {
+
+using deck::deck_values;
+using deck::node_name;
+using deck::pin_sources;
+using deck::pin_voltage;
+using deck::PinSources;
+using deck::spice_number;
+using deck::spice_seconds;
+
+const std::vector<std::string> kTableClasses = [] {
+    std::vector<std::string> names;
+    for (const liberty::Named& each : liberty::kTimingClasses)
+        names.emplace_back(each.name);
+    return names;
+}();
+
+namespace {
+
+constexpr double kFirstEdge = 10.0;       // ns, after the power-up sequence, before any load wait
+constexpr double kSettleBase = 6.0;       // ns after an input ramp before the next edge, at pace 1
+constexpr double kSettlePerPf = 0.3;      // ns of settling per pF of load, at pace 1
+constexpr double kFirstPerPf = 0.1;       // ns a pF that the first edge waits for the power-up level to go
+constexpr double kStopAfterEnd = 0.1;     // ns between the last level check and the stop
+constexpr double kMaxStep = 0.05;         // ns, largest transient step
+constexpr double kRelease = 4.0;          // ns at pace 1 from the end of a release edge until OUT and the holder move
+constexpr double kDataAfterTie = 0.5;     // ns from OUT and the holder moving to the next enable
+constexpr double kUntieBefore = 0.5;      // ns from the tie opening to the enable edge
+constexpr double kSwitchRamp = 0.1;       // ns, the data input's, the holder's and the tie's own edges
+constexpr double kDriveWait = 30.0;       // ns at pace 1 from the end of an enable edge to the release
+constexpr double kDriveSettle = 1.0;      // ns before a release, where the driven current is read a second time
+constexpr double kMinDrive = 0.5e-3;      // A, least driven current: the IBIS I-V tables' own floor
+constexpr double kRestBefore = 0.5;       // ns before OUT and the holder move, where the released current is read
+
+}  // namespace
+
+// EDGE TIMING
+
+double edge_spacing(double slew, double load, double pace)
+{
+    if (!(pace > 0) || !std::isfinite(pace))
+        throw InputError("pace " + std::to_string(pace) + " is not a positive number");
+    return slew / 0.6 + pace * (kSettleBase + kSettlePerPf * load);
+}
+
+WalkTiming walk_timing(const std::vector<double>& slews, double load, double pace)
+{
+    if (slews.empty())
+        throw InputError("a walk needs at least one input transition");
+    WalkTiming timing;
+    // The power-up leaves PAD near 0.76 V, a fraction of the swing, so the first wait grows more slowly with load
+    double at = kFirstEdge + pace * kFirstPerPf * load;
+    for (double slew : slews) {
+        const double spacing = edge_spacing(slew, load, pace);
+        timing.first_edge.push_back(at);
+        timing.second_edge.push_back(at + spacing);
+        at += 2 * spacing;
+        timing.end.push_back(at);
+    }
+    timing.stop = at + kStopAfterEnd;
+    return timing;
+}
+
+// SETTLE CHECK
+
+std::string settle_problem(const SettleLevels& levels, bool starts_low, double swing, double share)
+{
+    if (!(swing > 0))
+        throw InputError("settle check needs a positive swing, not " + std::to_string(swing) + " V");
+    const double band = share * swing;
+    const double first_rail = starts_low ? 0.0 : swing, second_rail = starts_low ? swing : 0.0;
+    std::ostringstream problem;
+    auto judge = [&](const char* where, double volts, double rail) {
+        if (std::isfinite(volts) && std::fabs(volts - rail) <= band)
+            return;
+        problem << (problem.tellp() > 0 ? "; " : "") << "output " << spice_number(volts) << " V " << where << ", not within "
+                << spice_number(band) << " V of " << spice_number(rail) << " V";
+    };
+    judge("before the first edge", levels.start, first_rail);
+    judge("before the second edge", levels.middle, second_rail);
+    judge("at the end", levels.end, first_rail);
+    return problem.str();
+}
+
+std::string measure_name(std::size_t index, const std::string& quantity)
+{
+    return "p" + std::to_string(index) + "_" + quantity;
+}
+
+std::string point_settle_problem(const std::map<std::string, double>& values, std::size_t index, bool starts_low,
+                                 double swing)
+{
+    SettleLevels levels{};
+    std::string missing;
+    for (auto [quantity, level] : {std::pair<const char*, double*>{"level_start", &levels.start},
+                                   {"level_middle", &levels.middle},
+                                   {"level_end", &levels.end}}) {
+        auto found = values.find(measure_name(index, quantity));
+        if (found == values.end())
+            missing += (missing.empty() ? "" : ", ") + measure_name(index, quantity);
+        else
+            *level = found->second;
+    }
+    if (!missing.empty())
+        return "settle measure " + missing + " is missing";
+    return settle_problem(levels, starts_low, swing);
+}
+
+// ARC STATE
+
+void check_arc_state(const config::Cell& cell, const SampleArc& entry,
+                     const std::map<std::string, liberty::PinInfo>& kit_pins, const std::string& sample_path)
+{
+    const auto levels = cell.levels(entry.arc.mode);
+    const std::string where = at_line(sample_path, entry.line) + "arc " + entry.arc.name + ": ";
+    std::map<std::string, int> named;
+    try {
+        named = config::when_levels(entry.arc.when);
+    } catch (const InputError& error) {
+        throw InputError(where + error.what());
+    }
+    for (const auto& [pin, level] : named) {
+        auto held = levels.find(pin);
+        if (held == levels.end() || held->second != level)
+            throw InputError(where + "its when sets " + pin + " to " + std::to_string(level) + ", which mode " +
+                             entry.arc.mode +
+                             (held == levels.end() ? " does not hold" : " holds at " + std::to_string(held->second)));
+    }
+    auto input = kit_pins.find(entry.arc.input_pin);
+    if (input == kit_pins.end())
+        return;
+    if (input->second.max_transition &&
+        config::within_transition(entry.slews, *input->second.max_transition).size() != entry.slews.size()) {
+        std::ostringstream text;
+        text << where << "input transition " << entry.slews.back() << " ns is over " << entry.arc.input_pin
+             << "'s max_transition of " << *input->second.max_transition << " ns in the kit's Liberty";
+        throw InputError(text.str());
+    }
+    if (input->second.direction == "inout" && !cell.input_mode_pin.empty() && !named.count(cell.input_mode_pin))
+        throw InputError(where + "an arc from " + entry.arc.input_pin + " must name " + cell.input_mode_pin +
+                         " in its when, since each state of the input buffer is its own arc");
+}
+
+// ARC DECK
+
+bool output_starts_low(const ArcSpec& arc)
+{
+    if (is_enable(arc) || is_disable(arc))
+        return true;
+    if (arc.timing_sense == "positive_unate")
+        return true;
+    if (arc.timing_sense == "negative_unate")
+        return false;
+    throw InputError("arc " + arc.name + ": timing_sense " + arc.timing_sense + " has no deck");
+}
+
+namespace {
+
+// The mode's levels with the input's overrides
+std::map<std::string, int> deck_levels(const config::Cell& cell, const ArcSpec& arc, const ArcDeckInput& input)
+{
+    auto levels = cell.levels(arc.mode);
+    for (const auto& [pin, level] : input.overrides) {
+        if (!levels.count(pin))
+            throw InputError("arc " + arc.name + ": pin " + pin + " has no level in mode " + arc.mode + " to change");
+        levels[pin] = level;
+    }
+    return levels;
+}
+
+// The input's and output's thresholds of the kit's Liberty header, each on its pin's own rail
+struct Thresholds {
+    double vin, vout, in_mid_rise, in_mid_fall, out_mid_rise, out_mid_fall;
+    double low_rise, high_rise, low_fall, high_fall, settled_high, settled_low;
+};
+
+Thresholds thresholds_of(const CellContext& context, const ArcSpec& arc)
+{
+    const liberty::Conventions& conv = context.conventions;
+    Thresholds t{};
+    t.vin = pin_voltage(context, arc.input_pin);
+    t.vout = pin_voltage(context, arc.output_pin);
+    t.in_mid_rise = t.vin * conv.input_threshold_rise / 100.0;
+    t.in_mid_fall = t.vin * conv.input_threshold_fall / 100.0;
+    t.out_mid_rise = t.vout * conv.output_threshold_rise / 100.0;
+    t.out_mid_fall = t.vout * conv.output_threshold_fall / 100.0;
+    t.low_rise = t.vout * conv.slew_lower_rise / 100.0;
+    t.high_rise = t.vout * conv.slew_upper_rise / 100.0;
+    t.low_fall = t.vout * conv.slew_lower_fall / 100.0;
+    t.high_fall = t.vout * conv.slew_upper_fall / 100.0;
+    t.settled_high = t.vout * (1.0 - kSettleShare);
+    t.settled_low = t.vout * kSettleShare;
+    return t;
+}
+
+// The loads in the order they first appear in points, each with the indices of its points
+std::vector<std::pair<double, std::vector<std::size_t>>> points_by_load(const std::vector<Point>& points)
+{
+    std::vector<std::pair<double, std::vector<std::size_t>>> groups;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        auto found = std::find_if(groups.begin(), groups.end(), [&](const auto& g) { return g.first == points[i].load; });
+        if (found == groups.end())
+            groups.push_back({points[i].load, {i}});
+        else
+            found->second.push_back(i);
+    }
+    return groups;
+}
+
+// The measures of one point, written into the control block, their names into expects
+class PointMeasures {
+public:
+    PointMeasures(std::ostringstream& block, std::vector<std::string>& expects, std::size_t index, const std::string& in,
+                  const std::string& out, const Thresholds& t)
+        : block_(block), expects_(expects), index_(index), in_(in), out_(out), t_(t)
+    {
+    }
+    void delay(const std::string& table, double td, const std::string& in_edge, double in_level,
+               const std::string& out_edge)
+    {
+        const double out_level = out_edge == "rise" ? t_.out_mid_rise : t_.out_mid_fall;
+        block_ << "meas tran " << name(table) << " trig v(" << in_ << ") val=" << spice_number(in_level)
+               << " td=" << spice_seconds(td) << " " << in_edge << "=1 targ v(" << out_ << ") val=" << spice_number(out_level)
+               << " td=" << spice_seconds(td) << " " << out_edge << "=1\n";
+    }
+    void transition(double td, const std::string& edge)
+    {
+        const bool rise = edge == "rise";
+        const double from = rise ? t_.low_rise : t_.high_fall, to = rise ? t_.high_rise : t_.low_fall;
+        block_ << "meas tran " << name(rise ? "rise_transition" : "fall_transition") << " trig v(" << out_
+               << ") val=" << spice_number(from) << " td=" << spice_seconds(td) << " " << edge << "=1 targ v(" << out_
+               << ") val=" << spice_number(to) << " td=" << spice_seconds(td) << " " << edge << "=1\n";
+    }
+    void level(const std::string& quantity, double at)
+    {
+        block_ << "meas tran " << name(quantity) << " find v(" << out_ << ") at=" << spice_seconds(at) << "\n";
+    }
+    void settle(const std::string& quantity, double td, const std::string& edge)
+    {
+        block_ << "meas tran " << name(quantity) << " trig at=" << spice_seconds(td) << " targ v(" << out_
+               << ") val=" << spice_number(edge == "rise" ? t_.settled_high : t_.settled_low) << " td=" << spice_seconds(td)
+               << " " << edge << "=1\n";
+    }
+
+private:
+    std::string name(const std::string& quantity)
+    {
+        expects_.push_back(measure_name(index_, quantity));
+        return measure_name(index_, quantity);
+    }
+    std::ostringstream& block_;
+    std::vector<std::string>& expects_;
+    std::size_t index_;
+    std::string in_, out_;
+    Thresholds t_;
+};
+
+void load_header(std::ostringstream& block, double load, const std::vector<double>& slews)
+{
+    block << "* load " << spice_number(load) << " pF, input transitions";
+    for (double slew : slews)
+        block << " " << spice_number(slew);
+    block << " ns\n";
+    block << "alter cload = " << spice_number(load * 1e-12) << "\n";
+}
+
+}  // namespace
+
+deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                    const std::string& deck_name, const ArcDeckInput& input)
+{
+    const config::Cell& cell = *context.cell;
+    const config::Corner& corner = *context.corner;
+    const bool positive = output_starts_low(arc);
+    if (points.empty())
+        throw InputError("deck " + deck_name + " has no points");
+    const auto levels = deck_levels(cell, arc, input);
+
+    // SOURCES
+    std::vector<std::string> skip = cell.mode(arc.mode).moving;
+    skip.push_back(arc.input_pin);
+    const PinSources sources = pin_sources(context, levels, skip);
+    const std::string in = node_name(arc.input_pin);
+    const std::string out = node_name(arc.output_pin);
+    const Thresholds t = thresholds_of(context, arc);
+
+    // The first edge of the input is a rise; it drives the output's rise when the arc is positive
+    const std::string first_out = positive ? "rise" : "fall";
+    const std::string second_out = positive ? "fall" : "rise";
+
+    std::ostringstream block;
+    std::vector<std::string> expects;
+    std::vector<double> stops;
+    for (const auto& [load, members] : points_by_load(points)) {
+        std::vector<double> slews;
+        for (std::size_t i : members)
+            slews.push_back(points[i].slew);
+        const WalkTiming walk = walk_timing(slews, load, input.pace);
+
+        load_header(block, load, slews);
+        block << "alter @vstim[pwl] = [ 0 0";
+        for (std::size_t k = 0; k < slews.size(); ++k) {
+            const double ramp = slews[k] / 0.6;
+            block << " " << spice_seconds(walk.first_edge[k]) << " 0 " << spice_seconds(walk.first_edge[k] + ramp) << " "
+                  << spice_number(t.vin) << " " << spice_seconds(walk.second_edge[k]) << " " << spice_number(t.vin) << " "
+                  << spice_seconds(walk.second_edge[k] + ramp) << " 0";
+        }
+        block << " ]\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(walk.stop) << "\n";
+
+        for (std::size_t k = 0; k < members.size(); ++k) {
+            const std::size_t i = members[k];
+            const double first = walk.first_edge[k], second = walk.second_edge[k];
+            PointMeasures m(block, expects, i, in, out, t);
+            block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
+            m.delay("cell_" + first_out, first, "rise", t.in_mid_rise, first_out);
+            m.delay("cell_" + second_out, second, "fall", t.in_mid_fall, second_out);
+            m.transition(first, first_out);
+            m.transition(second, second_out);
+            m.level("level_start", first);
+            m.level("level_middle", second);
+            m.level("level_end", walk.end[k]);
+            m.settle("settle_first", first, first_out);
+            m.settle("settle_second", second, second_out);
+        }
+        block << "destroy all\n";
+        stops.push_back(walk.stop);
+    }
+
+    auto values = deck_values(context, sources);
+    values["title"] = "arc " + arc.name + " of " + cell.name + " at " + corner.name;
+    values["input_node"] = in;
+    values["input_start"] = "0";
+    values["output_node"] = out;
+    values["points"] = block.str();
+
+    deck::Deck result;
+    result.name = deck_name;
+    result.text = deck::fill(context.arc_template, values, "decks/arc.sp");
+    result.cost_ns = deck::transient_cost_ns(stops);
+    result.expects = expects;
+    return result;
+}
+
+// ENABLE DECK
+
+bool is_enable(const ArcSpec& arc) { return arc.timing_type == "three_state_enable"; }
+
+EnableTiming enable_timing(double slew, double load, double pace)
+{
+    EnableTiming timing;
+    timing.enable = kFirstEdge;
+    timing.untie = timing.enable - kUntieBefore;
+    timing.stop = timing.enable + edge_spacing(slew, load, pace) + kStopAfterEnd;
+    return timing;
+}
+
+WalkTiming walk_timing_of(const ArcSpec& arc, const std::vector<double>& slews, double load, double pace)
+{
+    if (is_disable(arc))
+        return disable_timing(slews, pace).walk;
+    if (!is_enable(arc))
+        return walk_timing(slews, load, pace);
+    if (slews.empty())
+        throw InputError("a walk needs at least one input transition");
+    WalkTiming walk;
+    for (double slew : slews) {
+        const EnableTiming timing = enable_timing(slew, load, pace);
+        walk.first_edge.push_back(timing.enable);
+        walk.second_edge.push_back(timing.enable);
+        walk.end.push_back(timing.stop - kStopAfterEnd);
+        walk.stop += 2 * timing.stop;
+    }
+    return walk;
+}
+
+deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                       const std::string& deck_name, const ArcDeckInput& input)
+{
+    const config::Cell& cell = *context.cell;
+    if (!is_enable(arc))
+        throw InputError("arc " + arc.name + " is no three_state_enable arc");
+    if (arc.data_pin.empty())
+        throw InputError("enable arc " + arc.name + " names no data input");
+    if (points.empty())
+        throw InputError("deck " + deck_name + " has no points");
+    if (context.enable_template.empty())
+        throw InputError("deck " + deck_name + ": the enable deck template was not read");
+    const auto levels = deck_levels(cell, arc, input);
+    std::vector<std::string> skip = cell.mode(arc.mode).moving;
+    skip.push_back(arc.input_pin);
+    skip.push_back(arc.data_pin);
+    const PinSources sources = pin_sources(context, levels, skip);
+
+    const std::string in = node_name(arc.input_pin);
+    const std::string out = node_name(arc.output_pin);
+    const Thresholds t = thresholds_of(context, arc);
+    const double vdata = pin_voltage(context, arc.data_pin);
+
+    // Two transients a point: OUT high and PAD tied low, then OUT low and PAD tied high
+    std::ostringstream block;
+    std::vector<std::string> expects;
+    std::vector<double> stops;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const EnableTiming timing = enable_timing(points[i].slew, points[i].load, input.pace);
+        const double ramp = points[i].slew / 0.6;
+        PointMeasures m(block, expects, i, in, out, t);
+        block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns, load "
+              << spice_number(points[i].load) << " pF\n";
+        for (int e = 0; e < 2; ++e) {
+            const bool rising = e == 0;
+            block << "alter cload = " << spice_number(points[i].load * 1e-12) << "\n";
+            block << "alter @vstim[pwl] = [ 0 " << spice_number(t.vin) << " " << spice_seconds(timing.enable) << " "
+                  << spice_number(t.vin) << " " << spice_seconds(timing.enable + ramp) << " 0 ]\n";
+            const double data = rising ? vdata : 0.0, hold = rising ? 0.0 : t.vout;
+            block << "alter @vdata[pwl] = [ 0 " << spice_number(data) << " 1e-09 " << spice_number(data) << " ]\n";
+            block << "alter @vhold[pwl] = [ 0 " << spice_number(hold) << " 1e-09 " << spice_number(hold) << " ]\n";
+            block << "alter @vtie[pwl] = [ 0 1 " << spice_seconds(timing.untie) << " 1 "
+                  << spice_seconds(timing.untie + kSwitchRamp) << " 0 ]\n";
+            block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.stop) << "\n";
+            if (rising) {
+                m.delay("cell_rise", timing.enable, "fall", t.in_mid_fall, "rise");
+                m.transition(timing.enable, "rise");
+                m.level("level_start", timing.enable);
+                m.settle("settle_first", timing.enable, "rise");
+            } else {
+                m.delay("cell_fall", timing.enable, "fall", t.in_mid_fall, "fall");
+                m.transition(timing.enable, "fall");
+                m.level("level_middle", timing.enable);
+                m.level("level_end", timing.stop - kStopAfterEnd);
+                m.settle("settle_second", timing.enable, "fall");
+            }
+            block << "destroy all\n";
+            stops.push_back(timing.stop);
+        }
+    }
+
+    auto values = deck_values(context, sources);
+    values["title"] = "enable arc " + arc.name + " of " + cell.name + " at " + context.corner->name;
+    values["input_node"] = in;
+    values["input_start"] = spice_number(t.vin);
+    values["data_node"] = node_name(arc.data_pin);
+    values["data_start"] = spice_number(vdata);
+    values["output_node"] = out;
+    values["holder_ohm"] = spice_number(kHolderOhm);
+    values["points"] = block.str();
+
+    deck::Deck result;
+    result.name = deck_name;
+    result.text = deck::fill(context.enable_template, values, "decks/enable.sp");
+    result.cost_ns = deck::transient_cost_ns(stops);
+    result.expects = expects;
+    return result;
+}
+
+// DISABLE DECK
+
+bool is_disable(const ArcSpec& arc) { return arc.timing_type == "three_state_disable"; }
+
+std::vector<std::string> table_classes(const ArcSpec& arc)
+{
+    if (is_disable(arc))
+        return {"cell_rise", "cell_fall"};
+    return kTableClasses;
+}
+
+DisableTiming disable_timing(const std::vector<double>& slews, double pace)
+{
+    if (slews.empty())
+        throw InputError("a walk needs at least one input transition");
+    if (!(pace > 0) || !std::isfinite(pace))
+        throw InputError("pace " + std::to_string(pace) + " is not a positive number");
+    DisableTiming timing;
+    double at = kFirstEdge;
+    for (double slew : slews) {
+        const double ramp = slew / 0.6;
+        std::array<DisableEvents, 2> pair{};
+        for (auto& events : pair) {
+            events.enable = at;
+            events.disable = at + ramp + pace * kDriveWait;
+            events.change = events.disable + ramp + pace * kRelease;
+            at = events.change + kSwitchRamp + kDataAfterTie;
+        }
+        timing.walk.first_edge.push_back(pair[0].disable);
+        timing.walk.second_edge.push_back(pair[1].disable);
+        timing.walk.end.push_back(at);
+        timing.events.push_back(pair);
+    }
+    timing.walk.stop = at + kStopAfterEnd;
+    return timing;
+}
+
+double release_wait(double slew, double pace) { return slew / 0.6 + pace * kRelease - kRestBefore; }
+
+deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                        const std::string& deck_name, const ArcDeckInput& input, double pull_ohm)
+{
+    const config::Cell& cell = *context.cell;
+    if (!is_disable(arc))
+        throw InputError("arc " + arc.name + " is no three_state_disable arc");
+    if (arc.data_pin.empty())
+        throw InputError("disable arc " + arc.name + " names no data input");
+    if (points.empty())
+        throw InputError("deck " + deck_name + " has no points");
+    if (context.disable_template.empty())
+        throw InputError("deck " + deck_name + ": the disable deck template was not read");
+    if (!(pull_ohm >= 0) || !std::isfinite(pull_ohm))
+        throw InputError("deck " + deck_name + ": pull of " + std::to_string(pull_ohm) + " ohm");
+    const auto levels = deck_levels(cell, arc, input);
+    std::vector<std::string> skip = cell.mode(arc.mode).moving;
+    skip.push_back(arc.input_pin);
+    skip.push_back(arc.data_pin);
+    const PinSources sources = pin_sources(context, levels, skip);
+
+    const std::string in = node_name(arc.input_pin);
+    const std::string out = node_name(arc.output_pin);
+    const Thresholds t = thresholds_of(context, arc);
+    const double vdata = pin_voltage(context, arc.data_pin);
+    const double hold_low = kHoldShare * t.vout, hold_high = (1.0 - kHoldShare) * t.vout;
+
+    // One walk a deck: the load changes nothing while PAD is held
+    std::ostringstream block;
+    std::vector<std::string> expects;
+    std::vector<double> stops;
+    for (const auto& [load, members] : points_by_load(points)) {
+        std::vector<double> slews;
+        for (std::size_t i : members)
+            slews.push_back(points[i].slew);
+        const DisableTiming timing = disable_timing(slews, input.pace);
+
+        // OE_N high, OUT low and the holder at the low level from the start
+        std::ostringstream enable, data, hold;
+        enable << "0 " << spice_number(t.vin);
+        data << "0 0";
+        hold << "0 " << spice_number(hold_low);
+        for (std::size_t k = 0; k < slews.size(); ++k) {
+            const double ramp = slews[k] / 0.6;
+            for (int e = 0; e < 2; ++e) {
+                const DisableEvents& ev = timing.events[k][e];
+                const bool low = e == 0;   // the first release lets go of a low PAD
+                enable << " " << spice_seconds(ev.enable) << " " << spice_number(t.vin) << " "
+                       << spice_seconds(ev.enable + ramp) << " 0 " << spice_seconds(ev.disable) << " 0 "
+                       << spice_seconds(ev.disable + ramp) << " " << spice_number(t.vin);
+                data << " " << spice_seconds(ev.change) << " " << spice_number(low ? 0.0 : vdata) << " "
+                     << spice_seconds(ev.change + kSwitchRamp) << " " << spice_number(low ? vdata : 0.0);
+                hold << " " << spice_seconds(ev.change) << " " << spice_number(low ? hold_low : hold_high) << " "
+                     << spice_seconds(ev.change + kSwitchRamp) << " " << spice_number(low ? hold_high : hold_low);
+            }
+        }
+
+        load_header(block, load, slews);
+        block << "alter @vstim[pwl] = [ " << enable.str() << " ]\n";
+        block << "alter @vdata[pwl] = [ " << data.str() << " ]\n";
+        block << "alter @vhold[pwl] = [ " << hold.str() << " ]\n";
+        block << "tran " << spice_seconds(kMaxStep) << " " << spice_seconds(timing.walk.stop) << "\n";
+
+        // The release's end is a tenth of the current read at the edge, so each threshold is set in the run
+        for (std::size_t k = 0; k < members.size(); ++k) {
+            const std::size_t i = members[k];
+            block << "* point " << i << ": input transition " << spice_number(points[i].slew) << " ns\n";
+            for (int e = 0; e < 2; ++e) {
+                const DisableEvents& ev = timing.events[k][e];
+                const std::string edge = e == 0 ? "rise" : "fall";
+                const std::string drive = measure_name(i, "drive_" + edge);
+                const std::string early = measure_name(i, "drive_early_" + edge);
+                const std::string rest = measure_name(i, "rest_" + edge);
+                const std::string delay = measure_name(i, "cell_" + edge);
+                const std::string share = measure_name(i, "share_" + edge);
+                block << "meas tran " << early << " find i(vhold) at=" << spice_seconds(ev.disable - kDriveSettle) << "\n";
+                block << "meas tran " << drive << " find i(vhold) at=" << spice_seconds(ev.disable) << "\n";
+                block << "let " << share << " = " << spice_number(kReleaseShare) << " * " << drive << "\n";
+                block << "meas tran " << delay << " trig v(" << in << ") val=" << spice_number(t.in_mid_rise)
+                      << " td=" << spice_seconds(ev.disable) << " rise=1 targ i(vhold) val=$&" << share
+                      << " td=" << spice_seconds(ev.disable) << " cross=1\n";
+                block << "meas tran " << rest << " find i(vhold) at="
+                      << spice_seconds(ev.disable + release_wait(points[i].slew, input.pace)) << "\n";
+                for (const std::string& name : {early, drive, delay, rest})
+                    expects.push_back(name);
+            }
+        }
+        block << "destroy all\n";
+        stops.push_back(timing.walk.stop);
+    }
+
+    auto values = deck_values(context, sources);
+    values["title"] = "disable arc " + arc.name + " of " + cell.name + " at " + context.corner->name +
+                      (pull_ohm > 0 ? ", held through " + spice_number(pull_ohm) + " ohm" : "");
+    values["input_node"] = in;
+    values["input_start"] = spice_number(t.vin);
+    values["data_node"] = node_name(arc.data_pin);
+    values["data_start"] = "0";
+    values["output_node"] = out;
+    values["holder"] = pull_ohm > 0 ? "vhold hold 0 pwl(0 0 1e-9 0)\nrpull " + out + " hold " + spice_number(pull_ohm)
+                                    : "vhold " + out + " 0 pwl(0 0 1e-9 0)";
+    values["points"] = block.str();
+
+    deck::Deck result;
+    result.name = deck_name;
+    result.text = deck::fill(context.disable_template, values, "decks/disable.sp");
+    result.cost_ns = deck::transient_cost_ns(stops);
+    result.expects = expects;
+    return result;
+}
+
+std::string release_problem(const std::map<std::string, double>& values, std::size_t index)
+{
+    std::ostringstream problem;
+    auto value = [&](const std::string& quantity) {
+        auto found = values.find(measure_name(index, quantity));
+        if (found == values.end() || !std::isfinite(found->second)) {
+            problem << (problem.tellp() > 0 ? "; " : "") << "measure " << measure_name(index, quantity) << " is missing";
+            return std::nan("");
+        }
+        return found->second;
+    };
+    // The pull-down sinks the holder's current before a 0 to Z release, the pull-up sources it before 1 to Z
+    for (auto [edge, sign] : {std::pair<const char*, double>{"rise", -1.0}, {"fall", 1.0}}) {
+        const double drive = value(std::string("drive_") + edge);
+        const double early = value(std::string("drive_early_") + edge);
+        const double rest = value(std::string("rest_") + edge);
+        if (std::isnan(drive) || std::isnan(early) || std::isnan(rest))
+            continue;
+        const std::string what = std::string(edge == std::string("rise") ? "0 to Z" : "1 to Z") + " release: ";
+        if (!(sign * drive >= kMinDrive))
+            problem << (problem.tellp() > 0 ? "; " : "") << what << "driven current " << spice_number(1e3 * drive)
+                    << " mA, not " << (sign > 0 ? "" : "-") << spice_number(1e3 * kMinDrive) << " mA or more in that sense";
+        else if (!(std::fabs(drive - early) <= kSettleShare * std::fabs(drive)))
+            problem << (problem.tellp() > 0 ? "; " : "") << what << "driven current " << spice_number(1e3 * drive)
+                    << " mA still moving, " << spice_number(1e3 * early) << " mA " << spice_number(kDriveSettle)
+                    << " ns before";
+        else if (!(std::fabs(rest) <= kReleaseShare * std::fabs(drive)))
+            problem << (problem.tellp() > 0 ? "; " : "") << what << "current " << spice_number(1e3 * rest)
+                    << " mA after the release, over a tenth of the driven " << spice_number(1e3 * drive) << " mA";
+    }
+    return problem.str();
+}
+
+}  // namespace ixems::liberty

@@ -1,0 +1,164 @@
+#include "liberty/points.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <set>
+#include <sstream>
+
+#include "config/error.hpp"
+
+namespace ixems::liberty {
+
+using deck::pin_voltage;
+
+std::string tag_number(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(6) << value;
+    std::string s = text.str();
+    std::replace(s.begin(), s.end(), '.', 'p');
+    return s;
+}
+
+std::string deck_prefix(const std::string& cell, const std::string& arc, const std::string& corner)
+{
+    std::string shortname = cell;
+    const std::string kit = "sky130_fd_io__";
+    if (shortname.rfind(kit, 0) == 0)
+        shortname = shortname.substr(kit.size());
+    return shortname + "_" + arc + "_" + corner;
+}
+
+std::vector<PointDeck> point_decks(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                                   const std::string& tag, double bound_ns, const ArcDeckInput& input, double pack_ns)
+{
+    std::map<double, std::set<double>> by_load;
+    for (const Point& p : points)
+        by_load[p.load].insert(p.slew);
+
+    // WALKS
+    // One walk a load, split where it would pass the bound; a single point over it is refused later
+    struct Walk {
+        double load;
+        std::vector<double> slews;
+        double cost;
+        int part, parts;
+    };
+    std::vector<Walk> walks;
+    for (const auto& [load, slew_set] : by_load) {
+        std::vector<std::vector<double>> parts(1);
+        for (double slew : slew_set) {
+            std::vector<double> longer = parts.back();
+            longer.push_back(slew);
+            if (!parts.back().empty() && walk_timing_of(arc, longer, load, input.pace).stop > bound_ns)
+                parts.push_back({slew});
+            else
+                parts.back() = longer;
+        }
+        for (std::size_t k = 0; k < parts.size(); ++k)
+            walks.push_back({load, parts[k], walk_timing_of(arc, parts[k], load, input.pace).stop, static_cast<int>(k + 1),
+                             static_cast<int>(parts.size())});
+    }
+
+    // DECKS
+    // Walks share a deck, and so one load of the models and the netlist, up to pack_ns
+    std::vector<std::vector<const Walk*>> groups;
+    double cost = 0.0;
+    for (const Walk& walk : walks) {
+        if (groups.empty() || cost + walk.cost > pack_ns) {
+            groups.emplace_back();
+            cost = 0.0;
+        }
+        groups.back().push_back(&walk);
+        cost += walk.cost;
+    }
+    std::vector<PointDeck> decks;
+    for (const auto& group : groups) {
+        std::string name =
+            deck_prefix(context.cell->name, arc.name, context.corner->name) + "_" + tag + "_c" + tag_number(group.front()->load);
+        if (group.size() > 1)
+            name += "_to" + tag_number(group.back()->load);
+        if (group.front()->parts > 1)
+            name += "_part" + std::to_string(group.front()->part);
+        std::vector<Point> members;
+        for (const Walk* walk : group)
+            for (double slew : walk->slews)
+                members.push_back({slew, walk->load});
+        if (is_disable(arc))
+            decks.push_back({disable_deck(context, arc, members, name, input), members});
+        else if (is_enable(arc))
+            decks.push_back({enable_deck(context, arc, members, name, input), members});
+        else
+            decks.push_back({arc_deck(context, arc, members, name, input), members});
+    }
+    return decks;
+}
+
+PointReading read_points(const CellContext& context, const ArcSpec& arc, const std::vector<PointDeck>& decks,
+                         const std::vector<engine::Outcome>& outcomes, const ArcDeckInput& input)
+{
+    if (outcomes.size() != decks.size())
+        throw InputError("read_points: " + std::to_string(outcomes.size()) + " outcomes for " +
+                         std::to_string(decks.size()) + " decks");
+    const bool starts_low = output_starts_low(arc);
+    const double swing = pin_voltage(context, arc.output_pin);
+    PointReading reading;
+    for (std::size_t k = 0; k < decks.size(); ++k) {
+        const auto& group = decks[k].points;
+        const auto& outcome = outcomes[k];
+        if (!outcome.ok)
+            reading.failures.push_back(outcome.deck + ": " + outcome.message);
+        for (std::size_t i = 0; i < group.size(); ++i) {
+            std::ostringstream where;
+            where << outcome.deck << " at input transition " << group[i].slew << " ns, load " << group[i].load
+                  << " pF: ";
+            std::map<std::string, double> point;
+            bool complete = true;
+            for (const auto& table_class : table_classes(arc)) {
+                auto found = outcome.values.find(measure_name(i, table_class));
+                if (found == outcome.values.end()) {
+                    complete = false;
+                    continue;
+                }
+                point[table_class] = found->second * 1e9;
+            }
+            const std::string unsettled = is_disable(arc) ? release_problem(outcome.values, i)
+                                                          : point_settle_problem(outcome.values, i, starts_low, swing);
+            if (!unsettled.empty()) {
+                reading.failures.push_back(where.str() + unsettled);
+                continue;
+            }
+            if (!complete)
+                continue;
+            // An edge must settle within its wait: an enable deck's tie, which closes after the wait,
+            // would otherwise bring a slow edge to its rail
+            const double spacing = edge_spacing(group[i].slew, group[i].load, input.pace);
+            std::string slow;
+            for (const char* quantity : {"settle_first", "settle_second"}) {
+                auto found = outcome.values.find(measure_name(i, quantity));
+                if (found == outcome.values.end())
+                    continue;
+                const double share = found->second * 1e9 / spacing;
+                reading.settle_share = std::max(reading.settle_share, share);
+                if (!(share <= 1.0))
+                    slow += (slow.empty() ? "" : "; ") + std::string(quantity) + " took " +
+                            std::to_string(found->second * 1e9) + " ns of a wait of " + std::to_string(spacing) + " ns";
+            }
+            // A release has no output edge to settle; its share is that of the wait before the released
+            // current is read
+            if (is_disable(arc))
+                for (const char* table_class : {"cell_rise", "cell_fall"})
+                    reading.settle_share = std::max(
+                        reading.settle_share, point.at(table_class) / release_wait(group[i].slew, input.pace));
+            if (!slow.empty()) {
+                reading.failures.push_back(where.str() + "the output did not settle within its wait: " + slow);
+                continue;
+            }
+            reading.values[{group[i].slew, group[i].load}] = point;
+        }
+    }
+    return reading;
+}
+
+}  // namespace ixems::liberty
