@@ -34,7 +34,7 @@ First review
      - One resize of Rm from the bank run overshoots 100 mV (about 110 mV at tt).
      - medium
      - Rm is sized from one pad's VDDIO peak times N and resized from the measured peak at most three times.
-     - src/icem/deembed (first_rm and after_bank_run) and the bank loop of src/flow/deembed: IcemDeembed.FirstRmComesFromTheLargerPeakInEitherOrder and IcemDeembed.DropJustUnderTheLimitHoldsAndJustOverResizes (99 mV holds, 101 mV resizes, a drop that misses on the third run fails). The CI bank of two pads at tt held on its first run (29.2 mV over 1.419 ohm), so the resize was not exercised on the transistor netlist.
+     - src/icem/deembed (first_rm and after_bank_run) and the bank loop of src/flow/icem: IcemDeembed.FirstRmComesFromTheLargerPeakInEitherOrder and IcemDeembed.DropJustUnderTheLimitHoldsAndJustOverResizes (99 mV holds, 101 mV resizes, a drop that misses on the third run fails). The CI bank of two pads at tt held on its first run (29.2 mV over 1.419 ohm), so the resize was not exercised on the transistor netlist.
    * - R5
      - The first line of ``ngspice -v`` holds no version, so an upgrade would reuse old results.
      - high
@@ -49,7 +49,7 @@ First review
      - Z1 has no capacitive band and Z2 no inductive one, so one three-band fit cannot give Kz.
      - high
      - Z1 and Z2 are fitted apart, each in the form its phase allows.
-     - The three-band fit of src/icem/rlc_fit fails on a network without one of its bands and names it (IcemFit.SeriesRcHasNoInductiveBand, IcemFit.InductiveBandOfFourPointsFailsFivePasses, IcemFit.BothShortBandsAreNamed), so Z1 and Z2 are fitted from separate sweeps, Z1 as a series R and L and Z2 as a series R and C (or R, L and C where it has an inductive band), by src/flow/deembed; IcemDeembed.KzMatchesAHandCalculation holds Kz of fitted forms against a hand value and against Z1 and Z2 exchanged, and the de-embedding of ``make check`` (cells/sample_icem_generated.toml and cells/sample_icem.toml) fits them on every run.
+     - The three-band fit of src/icem/rlc_fit fails on a network without one of its bands and names it (IcemFit.SeriesRcHasNoInductiveBand, IcemFit.InductiveBandOfFourPointsFailsFivePasses, IcemFit.BothShortBandsAreNamed), so Z1 and Z2 are fitted from separate sweeps, Z1 as a series R and L and Z2 as a series R and C (or R, L and C where it has an inductive band), by src/flow/icem; IcemDeembed.KzMatchesAHandCalculation holds Kz of fitted forms against a hand value and against Z1 and Z2 exchanged, and the de-embedding of ``make check`` (cells/sample_icem_generated.toml and cells/sample_icem.toml) fits them on every run.
    * - R8
      - Three arcs at three corners with refinement and unseen points came to 9,200 core-seconds.
      - high

@@ -45,7 +45,7 @@ Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--
 
 | folder | contents |
 | --- | --- |
-| src/ | C++ sources, one folder per stage (config, netlist, deck, engine, liberty, ibis, icem, check, report, flow); src/flow only orders the stages of each model, and flow/setup holds what the Liberty and IBIS flows share |
+| src/ | C++ sources, one folder per stage (config, netlist, deck, engine, liberty, ibis, icem, check, report, flow). src/flow only orders the stages of each command (which decks, in which order, which file is written), and flow/setup holds what the commands share. Each model folder holds its own deck builders and result readers: src/liberty the arc, enable, disable, pin-charge and PAD to IN decks and the grid refinement, src/ibis its decks, job and playback decks, src/icem the supply AC and bank decks. The text that several models share (supplies, static pins, power-up, latch nodesets, port order) is in src/deck, and the library checks and the logic stand-in are in src/check. No flow file includes another flow file's header but flow/setup.hpp |
 | decks/ | SPICE deck templates |
 | cells/, corners/ | the cell list, the samples and the corner file |
 | netlist/ | the device substitution table and the layout-match table |
