@@ -3,6 +3,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <sstream>
 
 #include "check/kit_median.hpp"
@@ -143,6 +144,21 @@ std::string kit_misses(const std::vector<Figure>& figures)
     return misses.str();
 }
 
+std::string kit_screen(const config::CellList& cells, const config::SampleArc& entry, const config::Corner& corner,
+                       const liberty::Arc& ours, const std::string& label)
+{
+    const auto figures = kit_unwritten_median_figures(cells, entry, corner, ours, label);
+    const std::string misses = kit_misses(figures);
+    if (misses.empty())
+        return "";
+    std::ostringstream within;
+    for (const auto& figure : figures)
+        if (figure.applicable && figure.pass)
+            within << (within.tellp() > 0 ? ", " : "; within the limit: ") << figure.name.substr(label.size() + 1)
+                   << " " << std::setprecision(3) << figure.value << " %";
+    return "misses the kit's medians: " + misses + within.str();
+}
+
 std::string pending_row_for(const std::string& pending_path, const std::string& arc, const std::string& corner,
                             bool library_written)
 {
@@ -163,6 +179,22 @@ std::string pending_row_for(const std::string& pending_path, const std::string& 
             return key;
     }
     return "";
+}
+
+Figure held_back_figure(const std::string& pending_path, const config::SampleArc& entry, const std::string& corner,
+                        const std::string& held, const std::string& label)
+{
+    const std::string row = pending_row_for(pending_path, entry.arc.name, corner, false);
+    Figure listed;
+    listed.name = label + "/listed";
+    listed.unit = "rows missing";
+    listed.limit = 0;
+    listed.value = row.empty() ? 1 : 0;
+    listed.pass = !row.empty();
+    listed.detail = "held back with its cell: " + held + "; " +
+                    (row.empty() ? "no row of " + pending_path + " names the corner"
+                                 : "listed as " + row + " in " + pending_path);
+    return listed;
 }
 
 RequiredArc required_arc(const std::string& lib_path, const config::SampleArc& entry, const std::string& label)

@@ -36,12 +36,20 @@ std::vector<Figure> kit_unwritten_median_figures(const config::CellList& cells, 
 // Each failed figure with its value, limit and detail, joined; empty when every figure passed or had
 // nothing to judge
 std::string kit_misses(const std::vector<Figure>& figures);
+// Why a built arc's tables are left out of the written library for missing the kit's medians, with
+// the classes within the limit; empty when none misses
+std::string kit_screen(const config::CellList& cells, const config::SampleArc& entry, const config::Corner& corner,
+                       const liberty::Arc& ours, const std::string& label);
 
 // The key of the signoff/pending row that must list an arc left out for missing the kit's medians:
 // NAME:liberty:CORNER/present where no library is written at that corner, else
 // ixems:liberty:ARC/CORNER; empty when pending holds no such row
 std::string pending_row_for(const std::string& pending_path, const std::string& arc, const std::string& corner,
                             bool library_written);
+// The figure that requires an arc held back with its cell, whose library is not written at the corner,
+// to stand on the pending list by its corner
+Figure held_back_figure(const std::string& pending_path, const config::SampleArc& entry, const std::string& corner,
+                        const std::string& held, const std::string& label);
 
 // The arc of entry in the written library at lib_path, and the figure that requires it with every
 // table class of its kind; a missing library, a missing class or a repeated arc fails the figure

@@ -89,18 +89,8 @@ int plan(const Options& options, std::ostream& out)
             const CellContext context = context_for(setup, options, entry.arc.cell, corner);
             const ArcBuild build(context, entry);
             std::set<std::string> stems;   // state deck texts planned so far
-            auto add = [&](const std::vector<Point>& points, const std::string& tag, ArcDeckInput input) {
-                std::vector<deck::Deck> made;
-                if (starts_from_state(entry.arc)) {
-                    // A side probe's levels may be the mode's own, whose state decks are then the same text
-                    for (auto& d : planned_state_decks({&context, &entry.arc, input}))
-                        if (stems.insert(d.text).second)
-                            made.push_back(d);
-                    input.states = planned_states();
-                }
-                for (auto& d : point_decks(context, entry.arc, points, tag, options.bound_ns, input))
-                    made.push_back(d.deck);
-                for (const auto& d : made) {
+            auto add = [&](const std::vector<Point>& points, const std::string& tag, const ArcDeckInput& input) {
+                for (const auto& d : planned_decks(context, entry.arc, points, tag, options.bound_ns, input, stems)) {
                     plan.decks.push_back(d);
                     parts[corner][entry.arc.cell].decks.push_back(d);
                 }
@@ -209,39 +199,20 @@ void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Ca
 
     // SAVED STARTS
     // Each enable or disable request starts from the states of its levels, solved once for all
-    std::vector<StateJob> jobs;
-    std::map<std::string, std::size_t> job_of;
-    for (std::size_t b = 0; b < builds.size(); ++b)
-        for (const Request& request : requests[b]) {
-            if (!starts_from_state(builds[b].entry().arc) || request.points.empty())
-                continue;
-            const StateJob job{&builds[b].context(), &builds[b].entry().arc, request.input};
-            if (job_of.emplace(state_stem(job), jobs.size()).second)
-                jobs.push_back(job);
-        }
     const DeckRunner runner = [&](const std::vector<deck::Deck>& list, const std::string& heading) {
         return run_longest_first(list, options, cache, "stage " + std::to_string(stage) + ", " + heading, out);
     };
-    const auto states = solve_states(jobs, runner);
-    std::map<std::pair<std::size_t, std::size_t>, std::string> unstarted;   // (build, request) -> why
-    for (const auto& result : states) {
-        tally.simulated += result.simulated;
-        tally.cached += result.cached;
-    }
+    const StageStarts starts = start_requests(builds, requests, runner);
+    tally.simulated += starts.simulated;
+    tally.cached += starts.cached;
 
     for (std::size_t b = 0; b < builds.size(); ++b) {
         for (std::size_t r = 0; r < requests[b].size(); ++r) {
-            Request& request = requests[b][r];
-            if (starts_from_state(builds[b].entry().arc) && !request.points.empty()) {
-                const StateResult& state =
-                    states[job_of.at(state_stem({&builds[b].context(), &builds[b].entry().arc, request.input}))];
-                if (!state.states) {
-                    unstarted[{b, r}] = "no saved start: " + state.failure;
-                    owners.push_back({b, r, decks.size(), 0});
-                    continue;
-                }
-                request.input.states = state.states;
+            if (starts.unstarted.count({b, r})) {
+                owners.push_back({b, r, decks.size(), 0});
+                continue;
             }
+            const Request& request = requests[b][r];
             auto made = point_decks(builds[b].context(), builds[b].entry().arc, request.points, request.tag,
                                     options.bound_ns, request.input);
             owners.push_back({b, r, decks.size(), made.size()});
@@ -262,8 +233,8 @@ void run_stage(std::vector<ArcBuild>& builds, const Options& options, engine::Ca
         const std::vector<engine::Outcome> results(outcomes.begin() + owner.first,
                                                    outcomes.begin() + owner.first + owner.count);
         const Request& request = requests[owner.build][owner.request];
-        auto why = unstarted.find({owner.build, owner.request});
-        if (why != unstarted.end()) {
+        auto why = starts.unstarted.find({owner.build, owner.request});
+        if (why != starts.unstarted.end()) {
             PointReading failed;
             failed.failures.push_back(why->second);
             readings[owner.build].push_back(failed);
@@ -330,16 +301,9 @@ int characterise(const Options& options, std::ostream& out)
         liberty::Arc arc;
         arc.tables = result.tables;
         const std::string label = result.cell + "/" + result.corner + "/" + result.arc;
-        const auto figures = check::kit_unwritten_median_figures(setup.cells, build.entry(), corner, arc, label);
-        const std::string misses = check::kit_misses(figures);
-        if (misses.empty())
-            continue;
-        std::ostringstream within;
-        for (const auto& figure : figures)
-            if (figure.applicable && figure.pass)
-                within << (within.tellp() > 0 ? ", " : "; within the limit: ") << figure.name.substr(label.size() + 1)
-                       << " " << std::setprecision(3) << figure.value << " %";
-        build.leave_out_for_kit("misses the kit's medians: " + misses + within.str());
+        const std::string reason = check::kit_screen(setup.cells, build.entry(), corner, arc, label);
+        if (!reason.empty())
+            build.leave_out_for_kit(reason);
     }
 
     // PIN CAPACITANCE
@@ -394,12 +358,8 @@ int characterise(const Options& options, std::ostream& out)
             // HELD BACK
             // Without its function arc the cell's library is not written here; the arcs built beside
             // it go into a library of their own for the checks, which signoff and the timers never read
-            const FunctionArc function = function_arc(context);
-            const bool any_built =
-                std::any_of(arcs.begin(), arcs.end(), [](const ArcBuild* b) { return b->result().built; });
-            if (any_built && !holds_function_arc(function, built)) {
-                const std::string why = "its function arc " + function.input + " to " + function.output +
-                                        " is not built at " + corner.name;
+            const std::string why = held_back_reason(context, built);
+            if (!why.empty()) {
                 for (auto& build : builds)
                     if (build.result().corner == corner.name && build.result().cell == cell.name &&
                         build.result().built)
@@ -410,7 +370,7 @@ int characterise(const Options& options, std::ostream& out)
                     << held_path.string() << " for the checks\n";
                 lib_path = held_path;
             }
-            if (!any_built) {
+            if (std::none_of(arcs.begin(), arcs.end(), [](const ArcBuild* b) { return b->result().built; })) {
                 // A library without an arc would leave paths through the pad untimed without a word
                 std::error_code ignored;
                 fs::remove(lib_path, ignored);
@@ -448,16 +408,7 @@ int characterise(const Options& options, std::ostream& out)
                     domains[name] = info.related_power;
                 const nlohmann::json items = capacitance_record(cell.name, corner.name, reading.pins, kit, domains);
                 for (const auto& item : items) {
-                    out << "pin capacitance of " << item["pin"].get<std::string>() << " at " << corner.name << ": rise "
-                        << std::setprecision(4) << item["rise_pf"].get<double>() << " pF, fall "
-                        << item["fall_pf"].get<double>() << " pF, written " << item["capacitance_pf"].get<double>()
-                        << " pF" << (item["written_apart"].get<bool>() ? " with rise and fall" : "") << "; kit "
-                        << item["kit_twin"].get<std::string>()
-                        << (item["kit_at_corner"].get<bool>() ? " " : " (no kit library at this corner) ");
-                    if (item["kit_pf"].is_null())
-                        out << "gives none\n";
-                    else
-                        out << item["kit_pf"].get<double>() << " pF\n";
+                    print_capacitance(item, corner.name, out);
                     capacitance_list.push_back(item);
                 }
             }

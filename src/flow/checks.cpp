@@ -105,17 +105,8 @@ int run_checks(const Options& options, std::ostream& out)
             std::string tables_path = lib_path.string();
             const std::string held = recorded_held_back(record_path(options.build, corner_name), entry, corner_name);
             if (!held.empty()) {
-                const std::string row = check::pending_row_for(options.pending, entry.arc.name, corner_name, false);
-                check::Figure listed;
-                listed.name = label + "/listed";
-                listed.unit = "rows missing";
-                listed.limit = 0;
-                listed.value = row.empty() ? 1 : 0;
-                listed.pass = !row.empty();
-                listed.detail = "held back with its cell: " + held + "; " +
-                                (row.empty() ? "no row of " + options.pending + " names the corner"
-                                             : "listed as " + row + " in " + options.pending);
-                required.push_back(with_flag({listed}, flag).front());
+                required.push_back(
+                    with_flag({check::held_back_figure(options.pending, entry, corner_name, held, label)}, flag).front());
                 tables_path = held_library_path(options.build, corner_name, entry.arc.cell);
             }
 

@@ -237,4 +237,44 @@ void ArcBuild::after_pass(const PointReading& grid, const PointReading& direct)
     plan_centres();
 }
 
+// SAVED STARTS OF A STAGE
+
+StageStarts start_requests(const std::vector<ArcBuild>& builds, std::vector<std::vector<Request>>& requests,
+                           const DeckRunner& run)
+{
+    auto starts_from = [&](std::size_t b, const Request& request) {
+        return starts_from_state(builds[b].entry().arc) && !request.points.empty();
+    };
+    std::vector<StateJob> jobs;
+    std::map<std::string, std::size_t> job_of;
+    for (std::size_t b = 0; b < builds.size(); ++b)
+        for (const Request& request : requests[b]) {
+            if (!starts_from(b, request))
+                continue;
+            const StateJob job{&builds[b].context(), &builds[b].entry().arc, request.input};
+            if (job_of.emplace(state_stem(job), jobs.size()).second)
+                jobs.push_back(job);
+        }
+    const auto states = solve_states(jobs, run);
+    StageStarts starts;
+    for (const auto& result : states) {
+        starts.simulated += result.simulated;
+        starts.cached += result.cached;
+    }
+
+    for (std::size_t b = 0; b < builds.size(); ++b)
+        for (std::size_t r = 0; r < requests[b].size(); ++r) {
+            Request& request = requests[b][r];
+            if (!starts_from(b, request))
+                continue;
+            const StateResult& state =
+                states[job_of.at(state_stem({&builds[b].context(), &builds[b].entry().arc, request.input}))];
+            if (state.states)
+                request.input.states = state.states;
+            else
+                starts.unstarted[{b, r}] = "no saved start: " + state.failure;
+        }
+    return starts;
+}
+
 }  // namespace ixems::liberty

@@ -3,6 +3,7 @@
 #include <array>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "config/sample.hpp"
@@ -85,5 +86,15 @@ private:
     std::vector<std::array<double, 4>> centre_cells_;
     std::map<std::array<double, 4>, double> passed_cells_;   // cell bounds -> worst centre error, %
 };
+
+// SAVED STARTS OF A STAGE
+// Each enable or disable request with points starts from the saved states of its levels, solved once
+// for every build through run; requests[b] belongs to builds[b]
+struct StageStarts {
+    std::map<std::pair<std::size_t, std::size_t>, std::string> unstarted;   // (build, request) -> why
+    int simulated = 0, cached = 0;
+};
+StageStarts start_requests(const std::vector<ArcBuild>& builds, std::vector<std::vector<Request>>& requests,
+                           const DeckRunner& run);
 
 }  // namespace ixems::liberty

@@ -257,6 +257,16 @@ bool holds_function_arc(const FunctionArc& function, const std::vector<BuiltArc>
     return false;
 }
 
+std::string held_back_reason(const CellContext& context, const std::vector<BuiltArc>& arcs)
+{
+    const FunctionArc function = function_arc(context);
+    const bool any_built = std::any_of(arcs.begin(), arcs.end(), [](const BuiltArc& arc) { return arc.second->built; });
+    if (!any_built || holds_function_arc(function, arcs))
+        return "";
+    return "its function arc " + function.input + " to " + function.output + " is not built at " +
+           context.corner->name;
+}
+
 std::string held_library_path(const std::string& build, const std::string& corner, const std::string& cell)
 {
     return (std::filesystem::path(build) / "lib" / corner / "held" / (cell + ".lib")).string();

@@ -50,6 +50,9 @@ struct FunctionArc {
 };
 FunctionArc function_arc(const CellContext& context);
 bool holds_function_arc(const FunctionArc& function, const std::vector<BuiltArc>& arcs);
+// Empty where no arc is built or the built ones hold the function arc, else why the cell's library is
+// held back at the context's corner
+std::string held_back_reason(const CellContext& context, const std::vector<BuiltArc>& arcs);
 // Where the arcs of a cell held back at a corner are written, for the checks alone
 std::string held_library_path(const std::string& build, const std::string& corner, const std::string& cell);
 

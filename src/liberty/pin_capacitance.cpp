@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iomanip>
+#include <ostream>
 #include <sstream>
 
 #include "config/error.hpp"
@@ -338,6 +340,20 @@ nlohmann::json capacitance_record(const std::string& cell, const std::string& co
         list.push_back(item);
     }
     return list;
+}
+
+void print_capacitance(const nlohmann::json& item, const std::string& corner, std::ostream& out)
+{
+    out << "pin capacitance of " << item["pin"].get<std::string>() << " at " << corner << ": rise "
+        << std::setprecision(4) << item["rise_pf"].get<double>() << " pF, fall " << item["fall_pf"].get<double>()
+        << " pF, written " << item["capacitance_pf"].get<double>() << " pF"
+        << (item["written_apart"].get<bool>() ? " with rise and fall" : "") << "; kit "
+        << item["kit_twin"].get<std::string>()
+        << (item["kit_at_corner"].get<bool>() ? " " : " (no kit library at this corner) ");
+    if (item["kit_pf"].is_null())
+        out << "gives none\n";
+    else
+        out << item["kit_pf"].get<double>() << " pF\n";
 }
 
 }  // namespace ixems::liberty

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <iosfwd>
 #include <map>
 #include <optional>
 #include <string>
@@ -94,5 +95,7 @@ struct KitCapacitance {
 nlohmann::json capacitance_record(const std::string& cell, const std::string& corner,
                                   const std::vector<PinCapacitance>& pins, const KitCapacitance& kit,
                                   const std::map<std::string, std::string>& domains);
+// One entry of that record as characterise prints it; the stream keeps the precision set here
+void print_capacitance(const nlohmann::json& item, const std::string& corner, std::ostream& out);
 
 }  // namespace ixems::liberty

@@ -288,4 +288,21 @@ std::shared_ptr<const SavedStates> planned_states()
     return states;
 }
 
+std::vector<deck::Deck> planned_decks(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                                      const std::string& tag, double bound_ns, ArcDeckInput input,
+                                      std::set<std::string>& stems)
+{
+    std::vector<deck::Deck> made;
+    if (starts_from_state(arc)) {
+        // A side probe's levels may be the mode's own, whose state decks are then the same text
+        for (auto& d : planned_state_decks({&context, &arc, input}))
+            if (stems.insert(d.text).second)
+                made.push_back(d);
+        input.states = planned_states();
+    }
+    for (auto& d : point_decks(context, arc, points, tag, bound_ns, input))
+        made.push_back(d.deck);
+    return made;
+}
+
 }  // namespace ixems::liberty

@@ -3,6 +3,7 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -40,6 +41,7 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                          const std::vector<engine::Outcome>& outcomes, const ArcDeckInput& input);
 
 std::string deck_prefix(const std::string& cell, const std::string& arc, const std::string& corner);
+std::string tag_number(double value);   // 0.76 as 0p76, for deck names
 
 // SAVED STARTS
 // The saved operating points that an enable or disable arc's decks start from, at one set of levels
@@ -62,6 +64,10 @@ std::vector<StateResult> solve_states(const std::vector<StateJob>& jobs, const D
 // The state decks of a job as a plan lists them, with the latch levels not yet known
 std::vector<deck::Deck> planned_state_decks(const StateJob& job);
 std::shared_ptr<const SavedStates> planned_states();
-std::string tag_number(double value);   // 0.76 as 0p76, for deck names
+// The decks that a plan lists for a set of points: an enable or disable arc's state decks first, each
+// text once among stems, then its edge decks with a note where the saved state goes
+std::vector<deck::Deck> planned_decks(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                                      const std::string& tag, double bound_ns, ArcDeckInput input,
+                                      std::set<std::string>& stems);
 
 }  // namespace ixems::liberty

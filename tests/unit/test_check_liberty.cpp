@@ -232,3 +232,27 @@ TEST(FlowKitMiss, PendingRowNamesTheCornerOrTheArc)
     EXPECT_EQ(check::pending_row_for(pending, "enable", "ss", true), "");
     EXPECT_THROW(check::pending_row_for((folder / "nothing").string(), "out_pad_fast", "tt", false), InputError);
 }
+
+TEST(CheckHeldBack, FigureNeedsTheCornerRowOfThePendingList)
+{
+    const auto folder = test::fresh_folder("held_back");
+    const std::string pending = (folder / "pending").string();
+    std::ofstream(pending) << "pads:liberty:ss/present          held back\n";
+    config::SampleArc entry;
+    entry.arc.name = "oe_pad_disable";
+    const std::string why = "its function arc OUT to PAD is not built at ss";
+
+    const check::Figure listed = check::held_back_figure(pending, entry, "ss", why, "pad/ss/oe_pad_disable");
+    EXPECT_TRUE(listed.pass);
+    EXPECT_EQ(listed.name, "pad/ss/oe_pad_disable/listed");
+    EXPECT_DOUBLE_EQ(listed.value, 0);
+    EXPECT_TRUE(test::has(listed.detail, why)) << listed.detail;
+    EXPECT_TRUE(test::has(listed.detail, "listed as pads:liberty:ss/present")) << listed.detail;
+
+    // the arc's own row does not stand for a corner whose library is not written
+    std::ofstream(pending) << "ixems:liberty:oe_pad_disable/tt    held back\n";
+    const check::Figure missing = check::held_back_figure(pending, entry, "tt", why, "pad/tt/oe_pad_disable");
+    EXPECT_FALSE(missing.pass);
+    EXPECT_DOUBLE_EQ(missing.value, 1);
+    EXPECT_TRUE(test::has(missing.detail, "names the corner")) << missing.detail;
+}
