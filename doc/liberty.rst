@@ -41,7 +41,7 @@ The three_state_enable arc from OE_N (decks/enable.sp) drives PAD high with OUT 
 
 Earlier decks started each edge in other ways. A walk of enables and disables in one transient left the driver's slow gate nodes partly charged, and signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF). A transient of its own for each edge, each with its own operating point and power-up, passed signoff's arcs check at cold (clean-clone run at 000e96c), but the cold characterisation took 6590 s of CPU there against 3405 s without the enable arc, so the arc left CI. The saved start keeps one transient an edge and pays two operating points a set of levels instead of one an edge.
 
-ENABLE_SECOND_RUN
+The ctest case FlowSavedStartRun.SharedStartAgreesWithAFreshOperatingPoint runs one point (0.01 ns, 0.01 pF) on the extraction at cold both from the shared start and with each transient solving its own operating point from the record's latch levels (limit 0.5%), and a falling edge from the rising state, whose pre-edge check must fail. On the code of commit 2d2142c the two starts gave the same cell_rise (2.37823 ns), rise_transition (0.937159 ns), cell_fall (2.79339 ns) and fall_transition (0.733635 ns) to the last printed digit, and the falling edge from the rising state found PAD at 3.32 V at its edge, outside 0.072 V of the 3.6 V rail, so it failed its settle check.
 
 ENABLE_CI
 
@@ -50,7 +50,7 @@ The disable arc
 
 The three_state_disable arc from OE_N (decks/disable.sp) measures the driver letting go of PAD. A voltage source holds PAD a tenth of the swing inside the rail that the driver drives it to (0.33 V with OUT low and 2.97 V with OUT high at tt), so the driver's whole current flows into the source, and the delay runs from OE_N's rising threshold to that current falling to the share of its value at the edge that the kit's Liberty header gives as ``zstate_leak_threshold_pct`` (0.1, so 0.1%). ``ixems`` reads the attribute with the other conventions of the header, fails the set-up with its name where it is missing, unparsable or outside 0 to 100, and writes it with its ``define`` into every library, as the kit does. The load stays on PAD beside the source and changes nothing: our tables are the same at every load to the last printed digit, as the kit's are flat to within 3% from 1.1 pF to 551 pF. A resistor pull would measure the load's RC instead (1.76 ns at 15.6 pF against the kit's flat 2.32 ns, the design review, R6). Following Liberty and OpenSTA, cell_rise is the release of a low PAD (0 to Z) and cell_fall that of a high one (1 to Z), and its transition tables are written as zero scalars, as the kit writes them, since a released driver gives PAD no edge of its own (OpenSTA warns of a disable arc without them). Only cell_rise and cell_fall are measured, compared with the kit and held against unseen points.
 
-Each release starts from the saved operating point with the driver on (OE_N low), so the driven current is the DC one, where the earlier deck held the driver on for 30 ns before each release and read it while the pull-up's largest segment was still turning on. OE_N rises 1.5 ns after the start. The settle share that the record and the report give for this arc is the largest release delay over the wait from the release edge to the read of the released current, since PAD itself does not move. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and fell below the release share by the end of the ramp plus 4 ns times the corner's pace, less 0.5 ns, after the edge. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (to 0.1% at 0.499 of the ramp, and a current that falls to 0.09% of its driven value is released while one that stops at 0.11% fails), and hold one point of the extraction at tt against a second run through 0.1 ohm, each transient from its own operating point, whose releases the test computes from the written waveform. DISABLE_SECOND_RUN
+Each release starts from the saved operating point with the driver on (OE_N low), so the driven current is the DC one, where the earlier deck held the driver on for 30 ns before each release and read it while the pull-up's largest segment was still turning on. OE_N rises 1.5 ns after the start. The settle share that the record and the report give for this arc is the largest release delay over the wait from the release edge to the read of the released current, since PAD itself does not move. A point fails unless its driven current is at least 0.5 mA in the driven sense (the pull-down sinking before 0 to Z, the pull-up sourcing before 1 to Z), moved by at most 2% in the last nanosecond before the edge, and fell below the release share by the end of the ramp plus 4 ns times the corner's pace, less 0.5 ns, after the edge. The ctest cases FlowDisable.* check the measurement on a behavioural driver whose current falls in proportion to OE_N (to 0.1% at 0.499 of the ramp, and a current that falls to 0.09% of its driven value is released while one that stops at 0.11% fails), and hold one point of the extraction at tt against a second run through 0.1 ohm, each transient from its own operating point, whose releases the test computes from the written waveform. On the code of commit 2d2142c the source gave 2.4334 ns (0 to Z) and 2.5213 ns (1 to Z), the 0.1 ohm pull 2.4352 ns and 2.5229 ns, within 0.07% (limit 1.5%), while the two edges lie 3.5% apart, so a swapped edge shows. The earlier second run went through 10 ohm, which at the header's share no longer measures the same release: PAD then moves by 0.28 V as the driver lets go, and the current that charges its 2 pF keeps the pull's current over 0.1% for up to 0.34 ns longer (2.774 ns and 2.682 ns through 10 ohm on the code of commit 73367c6).
 
 The header's share moved the releases later by 0.3 to 0.8 ns. A probe at review on the deck that ``ixems plan --write-decks`` wrote for this arc at tt (0.01 ns, 0.01 pF, INP_DIS low, code of commit 961cf79, the driver held on for 30 ns), with measures added at other shares of the driven current (27.89 mA for 0 to Z, 8.14 mA for 1 to Z), gave:
 

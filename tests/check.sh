@@ -12,10 +12,10 @@ IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
 ICEM_GENERATED=cells/sample_icem_generated.toml
 ICEM_SAMPLE=cells/sample_icem.toml
 # A corner's plan holds its input pin capacitance deck, which runs alone after its arcs (the note CI budget)
-ALLOWANCE_MIN=${ALLOWANCE_MIN:-13}
+ALLOWANCE_MIN=${ALLOWANCE_MIN:-17}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
-# Workers of the cold process, which holds the OUT to PAD and disable arcs and the pin capacitance;
-# every other corner holds the OUT to PAD arc alone on two
+# Workers of the cold process, which holds the OUT to PAD, enable and disable arcs and the pin
+# capacitance; tt and ss hold the OUT to PAD and disable arcs on two each
 COLD_WORKERS=4
 # The pad library that the design of synth/ is mapped onto: the one corner whose library CI writes
 SYNTH_LIB=$BUILD/lib/cold/sky130_fd_io__top_gpiov2.lib

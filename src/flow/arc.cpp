@@ -500,6 +500,10 @@ std::string nodeset_of(const std::map<std::string, double>& latches)
 
 const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
+// The cache stores -0 as 0, so a saved start written from a fresh run and from the cache would
+// otherwise differ in text, and with it in every key of its edge decks
+double without_sign_of_zero(double value) { return value == 0.0 ? 0.0 : value; }
+
 bool starts_from_state(const ArcSpec& arc) { return is_enable(arc) || is_disable(arc); }
 
 std::vector<std::string> saved_nodes(const CellContext& context, const ArcSpec& arc)
@@ -562,7 +566,7 @@ StateLatches read_state_record(const CellContext& context, const std::map<std::s
             if (found == values.end() || !std::isfinite(found->second))
                 missing += (missing.empty() ? "" : ", ") + name;
             else
-                (edge == Edge::rise ? latches.rise : latches.fall)[nodes[k]] = found->second;
+                (edge == Edge::rise ? latches.rise : latches.fall)[nodes[k]] = without_sign_of_zero(found->second);
         }
     if (!missing.empty())
         throw InputError("power-up record lacks " + missing);
@@ -604,7 +608,7 @@ SavedState read_state_op(const CellContext& context, const ArcSpec& arc, const s
         if (found == values.end() || !std::isfinite(found->second))
             missing += (missing.empty() ? "" : ", ") + name;
         else
-            state.nodes[name] = found->second;
+            state.nodes[name] = without_sign_of_zero(found->second);
     }
     if (!missing.empty())
         throw InputError("saved operating point lacks node " + missing);

@@ -130,6 +130,7 @@ bool output_starts_low(const ArcSpec& arc);
 // fall direction.
 enum class Edge { rise, fall };
 const char* edge_name(Edge edge);
+double without_sign_of_zero(double value);
 
 struct SavedState {
     std::map<std::string, double> nodes;   // volts, by the name that ngspice prints (xdut.NODE, or a top node)

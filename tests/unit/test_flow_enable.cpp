@@ -248,6 +248,24 @@ TEST_F(FlowSavedStart, OperatingPointLackingANodeOrWithALatchOffItsRailFails)
     EXPECT_TRUE(has(error_of([&] { read_state_record(setup->context, {{"latch_rise_0", 3.3}}); }), "latch_fall_0"));
 }
 
+TEST_F(FlowSavedStart, NegativeZeroReadsAsTheCacheReturnsIt)
+{
+    // The cache hands -0 back as 0, so a state read from a fresh run must write the same text
+    setup->context.nodes = {"n1"};
+    const SavedState fresh = read_state_op(setup->context, arc, {}, {{"xdut.n1", -0.0}, {"pad", 1e-9}});
+    const SavedState cached = read_state_op(setup->context, arc, {}, {{"xdut.n1", 0.0}, {"pad", 1e-9}});
+    EXPECT_EQ(initial_text(setup->context, arc, fresh), initial_text(setup->context, arc, cached));
+    EXPECT_TRUE(has(initial_text(setup->context, arc, fresh), ".ic v(xdut.n1)=0\n"));
+    const auto& latches = setup->context.cell->latch_nodes;
+    const std::map<std::string, double> values{{"latch_rise_0", -0.0}, {"latch_fall_0", 3.3}};
+    std::map<std::string, double> all = values;
+    for (std::size_t k = 1; k < latches.size(); ++k) {
+        all["latch_rise_" + std::to_string(k)] = 0.0;
+        all["latch_fall_" + std::to_string(k)] = 0.0;
+    }
+    EXPECT_FALSE(std::signbit(read_state_record(setup->context, all).rise.at(latches[0])));
+}
+
 // SECOND SIMULATION
 // One point on the extraction at cold: both edges from the saved states against the same edges, each
 // transient solving its own operating point from the power-up record's latch levels. The R27 case
