@@ -58,7 +58,7 @@ ArcSpec sample_arc()
 TEST(FlowSample, RealSampleLoads)
 {
     const Sample sample = read_sample(kSource + "/cells/sample_ci.toml");
-    ASSERT_EQ(sample.arcs.size(), 4u);
+    ASSERT_EQ(sample.arcs.size(), 5u);
     const SampleArc& entry = sample.arcs.front();
     EXPECT_EQ(entry.arc.cell, kCell);
     EXPECT_EQ(entry.arc.name, "out_pad_fast");
@@ -78,12 +78,16 @@ TEST(FlowSample, RealSampleLoads)
     EXPECT_EQ(sample.arcs[1].slews, (std::vector<double>{0.01, 0.755, 1.5}));
     EXPECT_EQ(sample.arcs[2].corners, (std::vector<std::string>{"cold"}));
     EXPECT_EQ(sample.arcs[2].slews, entry.slews);
-    // the disable arc at cold alone, with its data input
-    EXPECT_EQ(sample.arcs[3].corners, (std::vector<std::string>{"cold"}));
+    // the disable arc at every corner and the enable arc at cold, each with its data input
+    EXPECT_EQ(sample.arcs[3].corners, (std::vector<std::string>{"tt", "ss", "cold"}));
     EXPECT_EQ(sample.arcs[3].arc.input_pin, "OE_N");
     EXPECT_EQ(sample.arcs[3].arc.data_pin, "OUT");
     EXPECT_EQ(sample.arcs[3].arc.timing_type, "three_state_disable");
     EXPECT_EQ(sample.arcs[3].arc.timing_sense, "positive_unate");
+    EXPECT_EQ(sample.arcs[4].corners, (std::vector<std::string>{"cold"}));
+    EXPECT_EQ(sample.arcs[4].arc.data_pin, "OUT");
+    EXPECT_EQ(sample.arcs[4].arc.timing_type, "three_state_enable");
+    EXPECT_EQ(sample.arcs[4].arc.timing_sense, "negative_unate");
     ASSERT_EQ(sample.logic.size(), 1u);
     EXPECT_EQ(sample.logic.front().walked, (std::vector<std::string>{"INP_DIS", "SLOW"}));
     EXPECT_EQ(sample.logic.front().corners.size(), 3u);
