@@ -37,7 +37,7 @@ A shared start serves one direction only, which R27 of the design review shows: 
 The enable arc
 --------------
 
-The three_state_enable arc from OE_N (decks/enable.sp) drives PAD high with OUT high and low with OUT low, each edge from the saved operating point with the driver off (OE_N high), as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). OE_N falls 0.6 ns after the start: with the edge at 1.5 ns a falling edge at cold took 66.6 s of one core, half of it in the quiet time before the edge, where ngspice kept its steps at a few picoseconds, and 16.7 s with the edge at 0.6 ns, which moved cell_fall by 0.08% (hand-written variants of one deck of ``ixems characterise`` on the code of commit 73367c6). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
+The three_state_enable arc from OE_N (decks/enable.sp) drives PAD high with OUT high and low with OUT low, each edge from the saved operating point with the driver off (OE_N high), as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). Before a falling edge the holder sits 1 mV below VDDIO. With PAD exactly at VDDIO, ngspice kept its steps at a few picoseconds with about 20 Newton iterations each while nothing moved, some junction at PAD being at zero bias: the quiet 0.9 ns before an edge at cold took 2823 iterations at 3.6 V and 133 at 3.599 V. OE_N falls 0.6 ns after the start: with the edge at 1.5 ns a falling edge at cold took 66.6 s of one core, half of it in that quiet time, and 16.7 s with the edge at 0.6 ns, which moved cell_fall by 0.08% (hand-written variants of one deck of ``ixems characterise`` on the code of commit 73367c6, PAD at VDDIO). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
 
 Earlier decks started each edge in other ways. A walk of enables and disables in one transient left the driver's slow gate nodes partly charged, and signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF). A transient of its own for each edge, each with its own operating point and power-up, passed signoff's arcs check at cold (clean-clone run at 000e96c), but the cold characterisation took 6590 s of CPU there against 3405 s without the enable arc, so the arc left CI. The saved start keeps one transient an edge and pays two operating points a set of levels instead of one an edge.
 

@@ -11,12 +11,12 @@ IBIS_SAMPLES="cells/sample_ibis.toml cells/sample_ibis_cold.toml"
 # at tt and its bank of two pads, which takes one pad's VDDIO peak from the IBIS model's V-t decks
 ICEM_GENERATED=cells/sample_icem_generated.toml
 ICEM_SAMPLE=cells/sample_icem.toml
-# A corner's plan holds its input pin capacitance deck, which runs alone after its arcs (the note CI budget)
+# A corner's plan holds its input pin capacitance deck, which runs on a worker of its own beside its arcs
 ALLOWANCE_MIN=${ALLOWANCE_MIN:-17}
 IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
-# Workers of the cold process, which holds the OUT to PAD, enable and disable arcs and the pin
-# capacitance; tt and ss hold the OUT to PAD and disable arcs on two each
-COLD_WORKERS=4
+# Workers of the cold process, which holds the OUT to PAD, enable and disable arcs; tt and ss hold the
+# OUT to PAD and disable arcs on two each. Each corner runs its pin capacitance on one more worker
+COLD_WORKERS=5
 # The pad library that the design of synth/ is mapped onto: the one corner whose library CI writes
 SYNTH_LIB=$BUILD/lib/cold/sky130_fd_io__top_gpiov2.lib
 passed=0
@@ -57,11 +57,15 @@ item "extract" $?
 elapsed "extraction" "$start"
 
 # UNIT TESTS
-# They run beside the characterisation; one of them simulates a point on the extraction both merged and as drawn
-stage "unit tests, built and started in the background"
+# Built now and run once the corners are characterised, beside signoff, which leaves processors idle,
+# where during the characterisation they would slow the cold corner that sets the end of CI; several
+# of them simulate on the extraction
+stage "unit tests, built in the background and run after the characterisation"
 unit_start=$(date +%s)
+rm -f "$BUILD/characterised"
 ( TIMEFORMAT='unit tests: %R s wall, %U s user and %S s system CPU'; time (
     nice -n 5 cmake --build "$BUILD/cmake" --target ixems_tests -j 2 && \
+    while [ ! -e "$BUILD/characterised" ]; do sleep 5; done && \
     IXEMS_BUILD="$(cd "$BUILD" && pwd)" nice -n 5 ctest --test-dir "$BUILD/cmake" --output-on-failure -j 2
 ) > "$BUILD/ctest.out" 2>&1 ) 2> "$BUILD/ctest.time" &
 unit_pid=$!
@@ -153,23 +157,7 @@ for corner in $corners; do
 done
 elapsed "characterise" "$start"
 
-stage "unit tests"
-wait "$unit_pid"
-status=$?
-tail -n 40 "$BUILD/ctest.out"
-cat "$BUILD/ctest.time"
-summary=$(grep -E '[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' "$BUILD/ctest.out" | tail -n 1)
-if [ -z "$summary" ]; then
-    item "ctest (no summary line)" 1
-else
-    total=$(sed -E 's/.* out of ([0-9]+).*/\1/' <<<"$summary")
-    bad=$(sed -E 's/.*, ([0-9]+) tests failed.*/\1/' <<<"$summary")
-    passed=$((passed + total - bad))
-    failed=$((failed + bad))
-    [ "$bad" -gt 0 ] && failures+=("ctest: $bad of $total")
-    [ "$status" -ne 0 ] && [ "$bad" -eq 0 ] && item "ctest exit status" 1
-fi
-elapsed "unit tests" "$unit_start"
+touch "$BUILD/characterised"
 
 # SIGNOFF, BESIDE OUR OWN CHECKS
 # Every library is written by now, and nothing after this rewrites one
@@ -246,6 +234,24 @@ summary "ICEM figures of $ICEM_GENERATED" "$BUILD/icem_generated.out" icem \
 cat "$BUILD/icem.out" "$BUILD/icem.time"
 summary "ICEM figures of $ICEM_SAMPLE" "$BUILD/icem.out" icem "$(cat "$BUILD/icem.status" 2>/dev/null || echo 1)"
 elapsed "ICEM, from its start" "$icem_start"
+
+stage "unit tests"
+wait "$unit_pid"
+status=$?
+tail -n 40 "$BUILD/ctest.out"
+cat "$BUILD/ctest.time"
+summary=$(grep -E '[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' "$BUILD/ctest.out" | tail -n 1)
+if [ -z "$summary" ]; then
+    item "ctest (no summary line)" 1
+else
+    total=$(sed -E 's/.* out of ([0-9]+).*/\1/' <<<"$summary")
+    bad=$(sed -E 's/.*, ([0-9]+) tests failed.*/\1/' <<<"$summary")
+    passed=$((passed + total - bad))
+    failed=$((failed + bad))
+    [ "$bad" -gt 0 ] && failures+=("ctest: $bad of $total")
+    [ "$status" -ne 0 ] && [ "$bad" -eq 0 ] && item "ctest exit status" 1
+fi
+elapsed "unit tests" "$unit_start"
 
 stage "waiting for signoff"
 wait "$signoff_pid"

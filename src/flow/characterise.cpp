@@ -285,6 +285,13 @@ int characterise(const Options& options, std::ostream& out)
     if (builds.empty())
         throw InputError(options.sample + ": no arc at " +
                          (options.only_corner.empty() ? std::string("any corner") : "corner " + options.only_corner));
+    std::vector<const CellContext*> charged;
+    for (const auto& build : builds)
+        if (std::none_of(charged.begin(), charged.end(), [&](const CellContext* c) {
+                return c->corner == build.context().corner && c->cell == build.context().cell;
+            }))
+            charged.push_back(&build.context());
+    ChargeRun charges = start_charges(charged, setup.pin_charge_template, cache, options.pool);
     Tally tally;
     for (int stage = 1; std::any_of(builds.begin(), builds.end(), [](const ArcBuild& b) { return !b.done(); });
          ++stage)
@@ -307,30 +314,8 @@ int characterise(const Options& options, std::ostream& out)
     }
 
     // PIN CAPACITANCE
-    // One charge deck for each cell and corner whose library is written
-    std::map<std::pair<std::string, std::string>, CapacitanceReading> capacitances;   // by corner, then cell
-    {
-        std::vector<std::pair<std::string, std::string>> keys;
-        std::vector<std::vector<PinCharge>> plans;
-        std::vector<deck::Deck> decks;
-        for (const auto& build : builds) {
-            const ArcResult& result = build.result();
-            const std::pair<std::string, std::string> key{result.corner, result.cell};
-            if (!result.built || std::find(keys.begin(), keys.end(), key) != keys.end())
-                continue;
-            keys.push_back(key);
-            plans.push_back(charge_plan(build.context(), capacitance_pins(build.context())));
-            decks.push_back(pin_charge_deck(build.context(), setup.pin_charge_template,
-                                            deck_prefix(result.cell, "pin_capacitance", result.corner)));
-        }
-        if (!decks.empty()) {
-            const auto outcomes = run_longest_first(decks, options, cache, "pin capacitance", out);
-            for (std::size_t k = 0; k < keys.size(); ++k) {
-                (outcomes[k].cached ? tally.cached : tally.simulated) += 1;
-                capacitances[keys[k]] = read_pin_capacitance(plans[k], outcomes[k]);
-            }
-        }
-    }
+    // One charge deck for each cell and corner, read where a library is written
+    const auto capacitances = finish_charges(charges, out, tally.simulated, tally.cached);
 
     // LIBRARIES
     bool all_built = true;

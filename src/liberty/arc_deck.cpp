@@ -363,13 +363,18 @@ struct DirectionLevels {
     double input, data, hold;
 };
 
+// PAD held exactly at VDDIO before a falling enable kept ngspice at steps of a few picoseconds and some
+// 20 Newton iterations each with the sky130 models, where 1 mV below it needs about two: at cold the
+// quiet 0.9 ns before an edge took 2823 iterations at 3.6 V and 133 at 3.599 V
+constexpr double kHoldBelowRail = 1e-3;   // V
+
 DirectionLevels direction_levels(const CellContext& context, const ArcSpec& arc, Edge edge)
 {
     const Thresholds t = thresholds_of(context, arc);
     const double vdata = pin_voltage(context, arc.data_pin);
     const bool rise = edge == Edge::rise;
     if (is_enable(arc))
-        return {t.vin, rise ? vdata : 0.0, rise ? 0.0 : t.vout};
+        return {t.vin, rise ? vdata : 0.0, rise ? 0.0 : t.vout - kHoldBelowRail};
     return {0.0, rise ? 0.0 : vdata, rise ? kHoldShare * t.vout : (1.0 - kHoldShare) * t.vout};
 }
 

@@ -8,6 +8,7 @@
 
 #include "config/error.hpp"
 #include "deck/template.hpp"
+#include "liberty/points.hpp"
 
 namespace ixems::liberty {
 
@@ -354,6 +355,43 @@ void print_capacitance(const nlohmann::json& item, const std::string& corner, st
         out << "gives none\n";
     else
         out << item["kit_pf"].get<double>() << " pF\n";
+}
+
+// CHARGE RUN BESIDE THE ARCS
+
+ChargeRun start_charges(const std::vector<const CellContext*>& contexts, const std::string& template_text,
+                        engine::Cache& cache, engine::PoolOptions pool)
+{
+    ChargeRun run;
+    std::vector<deck::Deck> decks;
+    for (const CellContext* context : contexts) {
+        run.keys.push_back({context->corner->name, context->cell->name});
+        run.plans.push_back(charge_plan(*context, capacitance_pins(*context)));
+        decks.push_back(pin_charge_deck(*context, template_text,
+                                        deck_prefix(context->cell->name, "pin_capacitance", context->corner->name)));
+    }
+    pool.workers = 1;
+    pool.run_root += "/charge";
+    run.progress = std::make_shared<std::ostringstream>();
+    auto progress = run.progress;
+    run.outcomes = std::async(std::launch::async, [decks, &cache, pool, progress] {
+        *progress << "pin capacitance, beside the arcs: " << decks.size() << " decks\n";
+        return engine::run(decks, cache, pool, *progress);
+    });
+    return run;
+}
+
+std::map<std::pair<std::string, std::string>, CapacitanceReading> finish_charges(ChargeRun& run, std::ostream& out,
+                                                                               int& simulated, int& cached)
+{
+    const auto outcomes = run.outcomes.get();
+    out << run.progress->str();
+    std::map<std::pair<std::string, std::string>, CapacitanceReading> readings;
+    for (std::size_t k = 0; k < run.keys.size(); ++k) {
+        (outcomes.at(k).cached ? cached : simulated) += 1;
+        readings[run.keys[k]] = read_pin_capacitance(run.plans[k], outcomes.at(k));
+    }
+    return readings;
 }
 
 }  // namespace ixems::liberty

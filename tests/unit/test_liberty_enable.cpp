@@ -144,7 +144,7 @@ TEST_F(FlowSavedStart, EachDirectionStartsFromItsOwnState)
     EXPECT_TRUE(has(rise, "\nvdata out 0 pwl(0 1.8 1e-9 1.8)\n"));
     EXPECT_TRUE(has(rise, "\nvhold hold 0 pwl(0 0 1e-9 0)\n"));
     EXPECT_TRUE(has(fall, "\nvdata out 0 pwl(0 0 1e-9 0)\n"));
-    EXPECT_TRUE(has(fall, "\nvhold hold 0 pwl(0 3.3 1e-9 3.3)\n"));
+    EXPECT_TRUE(has(fall, "\nvhold hold 0 pwl(0 3.299 1e-9 3.299)\n"));   // 1 mV below VDDIO
     EXPECT_TRUE(has(rise, "\nvenable_h enable_h 0 3.3\n")) << rise;
     EXPECT_EQ(count_of(rise, "pwl(0 0 1e-09 0 1.1e-09"), 0u);
 
@@ -216,7 +216,7 @@ TEST_F(FlowSavedStart, RecordPowersUpEachDirectionAndTheOperatingPointPrintsEver
     EXPECT_DOUBLE_EQ(pwl_numbers(data[0])[1], 1.8);
     EXPECT_DOUBLE_EQ(pwl_numbers(hold[0])[1], 0.0);
     EXPECT_DOUBLE_EQ(pwl_numbers(data[1])[1], 0.0);
-    EXPECT_DOUBLE_EQ(pwl_numbers(hold[1])[1], 3.3);
+    EXPECT_DOUBLE_EQ(pwl_numbers(hold[1])[1], 3.299);
     const auto& latches = setup->context.cell->latch_nodes;
     ASSERT_FALSE(latches.empty());
     EXPECT_TRUE(has(record, "meas tran latch_fall_0 find v(xdut." + latches[0] + ") at="));

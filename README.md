@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 | command | what it does |
 | --- | --- |
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
+| `make check` | the tests: the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, each with its pin capacitance deck on a worker of its own, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks and the unit tests, the pending list, and a last line `N passed, M failed` |
 
 `make ibis` builds the IBIS model of cells/sample_ibis.toml and the -55 C file of cells/sample_ibis_cold.toml into build/ibis on one process and then runs the second parser on each written file; `make check` builds the same files with one `ixems ibis --corner` process a column and a last `ixems ibis` a file that writes it from the cache, then plays back every column, one process a column. `make playback` writes the files again from the cache and plays back every column (`CORNER=tt` the tt column of the main file alone); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault), and `make relib` writes the CI sample's libraries again from the cache (the command of the enable-sense fault). `make icem` builds the ICEM model of cells/sample_icem_generated.toml and cells/sample_icem.toml into build/icem, and `make check` runs the same commands beside the characterisation; `make icem-generated` runs the first alone (the command of the Z1 and Z2 fault), and `make icem-networks` writes the generated networks' files in tests/cases/icem again from the samples. `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one. `make synth LIB=build/lib/cold/sky130_fd_io__top_gpiov2.lib` maps the small design of synth/ onto the named pad library with Yosys, checks that every port lies on a pad, and times the mapped netlist with OpenSTA and the kit's sky130_fd_sc_hd library (the note Mapping a design onto the pads); `make check` runs it on the cold library, the one that CI writes.
 
