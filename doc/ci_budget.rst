@@ -1,19 +1,19 @@
 CI budget
 =========
 
-CI must end within 60 minutes, and every library that it writes is signed off by the one ``signoff run`` of ``make check``. The figures below come from the clean-clone run of commit d57991c: ``.ci/run`` on a fresh clone beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine with nothing else running. It took 2196 s (36.6 minutes) and ended with ``506 passed, 0 failed`` and ``SIGNOFF OPEN``. It is the first run with the ICEM model: the supply-network fit and the de-embedding. The run of 8c9f192, with the supply-network fit alone, took 2650 s on a machine that also built and tested other work, and the run of 7cd1004, before ICEM, 1661 s.
+CI must end within 60 minutes, and every library that it writes is signed off by the one ``signoff run`` of ``make check``. The figures below come from the clean-clone run of commit c3259a4: ``.ci/run`` on a fresh clone beside a read-only copy of the shared folder, with an empty HOME and a fresh IXEMS_CACHE, on the 8-core machine with nothing else running. It took 2858 s (47.6 minutes) and ended with ``529 passed, 1 failed`` (one unit test that still expected the disable arc at cold alone) and ``SIGNOFF OPEN``. It is the first run with the enable arc at cold and the disable arc at every corner, each edge from a saved operating point. The run of d57991c, before them, took 2196 s (36.6 minutes).
 
 How make check is arranged
 --------------------------
 
-Only the command itself is built before the flow starts. The extraction follows, and then the unit tests are built and run in the background, since one of them simulates a point on the extraction. Each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process, side by side: tt and ss on two workers each, and cold, which holds the OUT to PAD and disable arcs and the input pins' capacitance, on four. The IBIS models start at the same time: one ``ixems ibis --corner`` process a column (tt, ss and ff_3v6 of the main file, cold of the -55 C file) with two workers each at ``nice 10``, then one ``ixems ibis`` a file that finds every deck in the cache and writes it, then one ``ixems playback --corner`` process a column, and then the second parser on both files. The ICEM model of the generated networks and the ideal source (cells/sample_icem_generated.toml) starts beside them at ``nice 10``. The GPIO's ICEM model (cells/sample_icem.toml) starts inside the IBIS job once its column processes have ended, because its bank sizes Rm from the V-t decks of the typ column, which it then finds in the cache. signoff reads nothing that the IBIS or ICEM models write. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks, the kit point and the Yosys mapping with its OpenSTA timing run beside it at ``nice 10``. Nothing after the start of signoff rewrites a file that signoff reads.
+Only the command itself is built before the flow starts. The extraction follows, and the unit tests are then built in the background. Each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process, side by side: tt and ss, which hold the OUT to PAD and disable arcs, on two workers each, and cold, which also holds the enable arc, on five. Each corner's input pin capacitance deck runs on one more worker of its own beside the arcs. The IBIS models start at the same time: one ``ixems ibis --corner`` process a column (tt, ss and ff_3v6 of the main file, cold of the -55 C file) with two workers each at ``nice 10``, then one ``ixems ibis`` a file that finds every deck in the cache and writes it, then one ``ixems playback --corner`` process a column, and then the second parser on both files. The ICEM model of the generated networks and the ideal source (cells/sample_icem_generated.toml) starts beside them at ``nice 10``. The GPIO's ICEM model (cells/sample_icem.toml) starts inside the IBIS job once its column processes have ended, because its bank sizes Rm from the V-t decks of the typ column, which it then finds in the cache. signoff reads nothing that the IBIS or ICEM models write. ``signoff run`` starts as soon as every library is written, and the unit tests, the cached second run, our own checks, the kit point and the Yosys mapping with its OpenSTA timing run beside it. Nothing after the start of signoff rewrites a file that signoff reads.
 
-Since the load axis starts at 0.01 pF, the tt and ss tables miss the kit's medians and no library is written there (the note Liberty characterisation of the pads), so signoff judges the cold library alone: two ngspice runs, its arcs and its logic check, where it ran six before.
+The tt and ss tables of the OUT to PAD arc miss the kit's medians, so no library is written there (the note Liberty characterisation of the pads), and signoff judges the cold library alone: two ngspice runs, its arcs and its logic check.
 
 Stages of the last run
 ----------------------
 
-The CPU times are bash's ``time`` over each stage's processes and every ngspice run that they waited for, as ``make check`` prints them.
+The CPU times are bash's ``time`` over each stage's processes and every ngspice run that they waited for, as ``make check`` prints them. In this run the unit tests ran beside the characterisation, the pin capacitance deck ran after each corner's arcs on one of its workers, the cold corner had four workers, and the falling enable edges started with PAD at VDDIO; the arrangement above is the one that the run after it measures.
 
 .. list-table::
    :header-rows: 1
@@ -22,56 +22,50 @@ The CPU times are bash's ``time`` over each stage's processes and every ngspice 
      - wall time
      - CPU time (user and system)
      - what sets it
-   * - apt-get check, CMake build of the command (ccache cold) and pyibis-ami into build/venv-ibis
+   * - apt-get check and CMake build of the command (ccache cold)
      - 69 s
-     - about 280 s (a build of the command alone at eight jobs took 267 s of user time outside CI)
-     - the packages were already installed on this machine; a fresh machine adds their download
+     - about 280 s
+     - the packages were already installed on this machine
    * - extraction
-     - 31 s
-     - about 31 s
+     - 28 s
+     - about 28 s
      - Magic on one cell
    * - characterisation, three processes side by side
-     - 730 s (tt 569 s, ss 509 s, cold 730 s)
-     - 3799 s (tt 964 s, ss 853 s, cold 1982 s)
-     - 11 decks at tt and ss; at cold 18 decks of the OUT to PAD and disable arcs, then the pin capacitance deck of 135 ns alone
+     - 1295 s (tt 1001 s, ss 998 s, cold 1295 s)
+     - 6154 s (tt 1391 s, ss 1350 s, cold 3413 s)
+     - at cold 69 decks: the probes and saved starts of three arcs, the OUT to PAD grid, the enable grid of 30 points and its 20 centres a direction, the disable grid, then the pin capacitance deck alone
    * - unit tests (built and run by ctest), beside the characterisation
-     - 625 s, not on the critical path
-     - 571 s
-     - the test build at two jobs, then FlowMerge.OnePointAgreesWithTheUnmergedNetlist and FlowDisable.ReleaseAgreesWithASecondRunThroughTenOhm (each two decks on the extraction) and the ngspice cases of the IBIS playback and of ICEM
-   * - IBIS models: four column processes, two writers, four playback processes, and the GPIO's ICEM model inside the same job, beside the characterisation and signoff
-     - 1218 s, ended 12 minutes before signoff's faults check began
-     - 3186 s, of which the GPIO's ICEM model took 236 s
-     - 58 IBIS decks at nice 10, the transistor deck of 65 to 112 simulated ns into the unseen load at each column, and the ICEM decks below
-   * - ICEM model of the generated networks and the ideal source, beside the characterisation
-     - 9 s
+     - 1143 s, ending 30 s before the characterisation
+     - 883 s
+     - FlowSavedStartRun.SharedStartAgreesWithAFreshOperatingPoint, FlowDisable.ReleaseAgreesWithASecondRunThroughATenthOfAnOhm, FlowMerge.OnePointAgreesWithTheUnmergedNetlist and the ngspice cases of the IBIS playback and of ICEM
+   * - IBIS models: four column processes, two writers, four playback processes, and the GPIO's ICEM model inside the same job
+     - 1831 s, ended 12 minutes before signoff's faults check began
+     - 3185 s, of which the GPIO's ICEM model took 231 s
+     - 58 IBIS decks at nice 10
+   * - ICEM model of the generated networks and the ideal source
+     - 6 s
      - 1 s
-     - ten two-pin networks swept, and one transient of an ideal source through six elements
-   * - ICEM model of the GPIO, inside the IBIS job (included in its line above)
-     - 213 s
-     - 236 s
-     - two power-up records (12 ns each), two AC sweeps of the extraction (1 MHz to 20 GHz, 87 points), the bank of two pads (70 ns of two extractions, 140 simulated ns), and small networks; the V-t decks came from the cache
+     - ten two-pin networks and one ideal source
    * - cached second run, beside signoff
      - a few seconds
      - a few seconds
-     - netlist preparation and cache hits only
+     - netlist preparation and cache hits only (0 decks simulated)
    * - our own checks, beside signoff
-     - 452 s
-     - 605 s
-     - the unseen points of the cold library's two arcs and the logic stand-ins at tt, ss and cold
+     - 602 s
+     - 834 s
+     - the unseen points of the cold library's three arcs and of the disable arc held back at tt and ss, their saved starts, and the logic stand-ins at tt, ss and cold
    * - the kit point, beside our checks
-     - 139 s
-     - 75 s
-     - one deck of about 70 simulated ns at tt
-   * - Yosys mapping of gpio_loop and its OpenSTA timing, beside signoff
-     - 2 s
-     - 2 s
-     - one small design
+     - 163 s
+     - 74 s
+     - one deck at tt
    * - signoff
-     - 1363 s
-     - 2803 s
-     - its logic run at cold (1210 s), then its faults check (150 s)
+     - 1465 s
+     - 3472 s
+     - its logic run at cold (1238 s, 1290.5 simulated ns), its arcs run (1079 s, 20 items), then its faults check (224 s, 5 faults)
 
-The critical path is the build (69 s), the extraction (31 s), the characterisation (730 s) and signoff (1363 s), 2193 s in all, so about 23 minutes are left under the 60. The run at 7cd1004 did the same Liberty and signoff work in 1660 s, with the characterisation at 553 s and signoff at 1033 s; in this run the same decks took 31% more CPU in the characterisation (3799 s against 2896 s) and signoff's logic run 306 s longer on the same 1200 simulated ns, which is the spread between runs on this machine that the allowances below must hold, not work that ICEM added, since ICEM took 237 s of CPU in all and ran at ``nice 10``.
+The critical path is the build (69 s), the extraction (28 s), the characterisation (1295 s) and signoff (1465 s), 2858 s in all, 12.4 minutes under the 60 but 7.6 minutes over the 40 that the developers keep their own run under. Against the run at d57991c the characterisation took 565 s longer and 2355 core-seconds more: the enable arc at cold (30 grid points and 20 centres, two transients each, about 1,600 core-seconds), the disable arc at tt and ss (about 400 core-seconds each) and its saved start at cold. Each transient now starts from a saved operating point, where the earlier enable deck paid an operating point and 10 ns of power-up for every edge: that deck took the cold characterisation to 6590 core-seconds against 3405 without the arc (runs at 000e96c and 2862bdd), and the saved start holds it at 3413 with the arc. signoff took 102 s longer, because its logic step follows the library's largest delays and the enable arc's are the largest (1290.5 simulated ns against 1200.3).
+
+The run after it changes four things to cut the cold corner. The unit tests, whose 883 core-seconds competed with the corners, run beside signoff, which leaves most processors idle. The pin capacitance deck, 135 simulated ns at cold, ran alone at the end of each corner on one worker, and now runs on a worker of its own beside the arcs. The cold corner has five workers. The falling enable edges start with PAD 1 mV below VDDIO, which took a hand-written deck of the quiet 0.9 ns before an edge from 2823 Newton iterations to 133 (the note Liberty characterisation of the pads, The enable arc).
 
 signoff's runs
 --------------
@@ -85,36 +79,36 @@ signoff starts one ngspice run a check and corner, and its faults check after th
      - simulated ns
      - wall s
    * - arcs, cold
-     - 336.8
-     - 863
+     - 510.3
+     - 1079
    * - logic, cold
-     - 1200.3
-     - 1210
-   * - faults: the clean copies' commands (``make playback CORNER=tt``, ``make kit-point`` and ``make icem-generated``), side by side, from 14:39:13
+     - 1290.5
+     - 1238
+   * - faults: the clean copies' commands (``make playback CORNER=tt``, ``make kit-point`` and ``make icem-generated``) and the enable-sense copy's ``make relib``, side by side, from 21:01:45
      - cache hits only
-     - 85, 86 and 85
-   * - faults: the four copies, side by side, from 14:40:39
-     - the doubled-length copy's kit-point deck; the IBIS copies' behavioural decks; the ICEM copy's cache hits
-     - 61 (doubled length), 6 and 5 (the IBIS copies), 9 (Z1 and Z2 exchanged)
+     - 132 to 138
+   * - faults: the five copies, side by side, from 21:03:59
+     - the doubled-length copy's kit-point deck; the IBIS copies' behavioural decks; the ICEM copy's networks; the enable-sense copy none
+     - 81 (doubled length), 11 and 8 (the IBIS copies), 16 (Z1 and Z2 exchanged), 2 (signoff's liberty check of the enable-sense copy's cold library)
 
-The arcs run simulates 336.8 ns and judges 12 items, the capacitance of the four signal pins among them; it stays shorter than the logic run. The swapped V-t fault's copy stops at the read-back figure of ``ixems ibis``, before its playback. The ICEM fault's copy builds the command, writes nothing new into the cache and fails the de-embedding of the ideal source in 9 s. tt and ss are not run, because no library is written there.
+The arcs run simulates 510.3 ns and judges 20 items, the enable arc's among them; it stays shorter than the logic run. The enable-sense copy writes every library of the CI sample again from the shared cache (``make relib``), and signoff's liberty check fails its cold library for the enable arc's sense. tt and ss are not run, because no library is written there.
 
-The IBIS models ended at 14:27:05 UTC and signoff's faults check began at 14:39:13, so every IBIS deck that the fault copies need was in the cache before they started (the design review, R22).
+The IBIS models ended at 20:49:56 UTC and signoff's faults check began at 21:01:45, so every IBIS deck that the fault copies need was in the cache before they started (the design review, R22).
 
 What sets signoff's logic step
 ------------------------------
 
-signoff's logic check walks 61 sampled input vectors, 87 steps with the second steps that pull a floating PAD. The step is the largest, over the library's arcs and both edges, of four cell delays plus five transitions, at the table's first input transition and the logic check's 2 fF load. With the load axis from 0.01 pF, 2 fF lies 8 fF below the table's first column, where it lay 1.18 pF below it before. At cold our table gives 4 x 2.333 ns + 5 x 0.893 ns = 13.8 ns for the rising edge, against 14.8 ns on the earlier axis, and the run simulated 1.20 us against 1.29 us. The step follows the pad's own delays, so it grows when an arc with longer delays joins the library.
+signoff's logic check walks 61 sampled input vectors, 87 steps with the second steps that pull a floating PAD. The step is the largest, over the library's arcs and both edges, of four cell delays plus five transitions, at the table's first input transition and the logic check's 2 fF load. With the load axis from 0.01 pF, 2 fF lies 8 fF below the table's first column, where it lay 1.18 pF below it before. At cold our table gives 4 x 2.333 ns + 5 x 0.893 ns = 13.8 ns for the rising edge, against 14.8 ns on the earlier axis, and the run simulated 1.20 us against 1.29 us. The step follows the pad's own delays, so it grows when an arc with longer delays joins the library. The enable arc's falling edge is the slowest at cold (cell_fall 2.793 ns at 0.01 ns and 0.01 pF, against 2.550 ns for OUT to PAD), and in the run at c3259a4 the walk simulated 1.29 us.
 
 Two cores
 ---------
 
-The stages' CPU times add up to about 11,300 core-seconds: the characterisation 3,799, the IBIS models with the GPIO's ICEM model 3,186 (ICEM 236 of them), signoff 2,803, our checks and the kit point 680, the unit tests 571, the build and extraction about 310, and the generated ICEM sample 1. Spread over two cores that is about 94 minutes, over the limit; the run at 7cd1004 gave 8,600 core-seconds and about 72 minutes for the same work without ICEM, so most of the difference is the spread between runs, and ICEM adds about 2 minutes on two cores. The critical path alone on two cores is shorter: the characterisation's 3,799 core-seconds take about 32 minutes there, and signoff's longest run, one core for 1210 s, about 20 minutes more, but the IBIS and ICEM models would then queue behind them. A two-core machine therefore needs a smaller IBIS sample in CI first, such as the playback of the typ column alone (the run at d98d794 spent 1,455 core-seconds on the IBIS model), never a skipped check.
+The stages' CPU times in the run at c3259a4 add up to about 14,900 core-seconds: the characterisation 6,154, signoff 3,472, the IBIS models with the GPIO's ICEM model 3,185 (ICEM 231 of them), the unit tests 883, our checks and the kit point 908, the build and extraction about 310, and the generated ICEM sample 1. Spread over two cores that is about 124 minutes, over the limit, against about 94 at d57991c; the enable and disable arcs add about 30 minutes there. The characterisation alone would take about 51 minutes on two cores and signoff's longest run about 21 minutes more. A two-core machine therefore needs a smaller sample in CI first: the enable arc's grid at cold on the loads up to 2.35 pF (15 of its 30 points and 8 of its 20 centres, which refinement has already passed), and the playback of the typ column alone (the run at d98d794 spent 1,455 core-seconds on the IBIS model), never a skipped check.
 
 Allowance of the parts still to come
 ------------------------------------
 
-About 23 minutes are left on the critical path. Parts that signoff does not read can use the processors that stand idle beside signoff, which now runs two ngspice processes, as long as they end before its faults check. Parts that signoff reads must be built before it starts, and so add to the characterisation stage; a fault adds to the faults check.
+The run at c3259a4 left 12.4 minutes under the 60 on this machine and none under the developers' 40, and the run after it must show how much the rearrangement above gives back. Parts that signoff does not read can use the processors that stand idle beside signoff, which runs two ngspice processes, as long as they end before its faults check. Parts that signoff reads must be built before it starts, and so add to the characterisation stage; a fault adds to the faults check.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +116,6 @@ About 23 minutes are left on the critical path. Parts that signoff does not read
    * - part
      - where it runs
      - cost and allowance
-   * - enable arc at cold and its sense fault
-     - in the cold process; signoff's arcs check simulates it
-     - measured, not in CI: with a transient for each edge, which signoff's check needs, the cold process took 6590 s of CPU against 3405 s with the walking deck (runs at 000e96c and 2862bdd, both on a shared machine), about 3200 core-seconds for the arc; on four workers that would put the characterisation near 20 minutes and the critical path near 40. A cheaper start for each transient comes first (signoff/pending, ixems:liberty:enable)
    * - PAD to IN arc at tt, !IB_MODE_SEL & !VTRIP_SEL
      - in the tt process; signoff does not simulate it, so its unseen points are ours
      - not in CI: at tt it misses the kit's transition medians and is left out, and its two passes simulated 1,126 ns outside CI (about 1,240 core-seconds by the cell's rate), which on the tt process's two workers would make tt the longest corner by about 8 minutes
