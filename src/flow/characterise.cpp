@@ -291,7 +291,7 @@ int characterise(const Options& options, std::ostream& out)
                 return c->corner == build.context().corner && c->cell == build.context().cell;
             }))
             charged.push_back(&build.context());
-    ChargeRun charges = start_charges(charged, setup.pin_charge_template, cache, options.pool);
+    PinChargeRun charges = start_charges(charged, setup.pin_charge_template, cache, options.pool);
     Tally tally;
     for (int stage = 1; std::any_of(builds.begin(), builds.end(), [](const ArcBuild& b) { return !b.done(); });
          ++stage)

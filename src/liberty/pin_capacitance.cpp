@@ -359,10 +359,10 @@ void print_capacitance(const nlohmann::json& item, const std::string& corner, st
 
 // CHARGE RUN BESIDE THE ARCS
 
-ChargeRun start_charges(const std::vector<const CellContext*>& contexts, const std::string& template_text,
+PinChargeRun start_charges(const std::vector<const CellContext*>& contexts, const std::string& template_text,
                         engine::Cache& cache, engine::PoolOptions pool)
 {
-    ChargeRun run;
+    PinChargeRun run;
     std::vector<deck::Deck> decks;
     for (const CellContext* context : contexts) {
         run.keys.push_back({context->corner->name, context->cell->name});
@@ -381,7 +381,7 @@ ChargeRun start_charges(const std::vector<const CellContext*>& contexts, const s
     return run;
 }
 
-std::map<std::pair<std::string, std::string>, CapacitanceReading> finish_charges(ChargeRun& run, std::ostream& out,
+std::map<std::pair<std::string, std::string>, CapacitanceReading> finish_charges(PinChargeRun& run, std::ostream& out,
                                                                                int& simulated, int& cached)
 {
     const auto outcomes = run.outcomes.get();

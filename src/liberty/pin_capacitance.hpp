@@ -80,17 +80,17 @@ CapacitanceReading read_pin_capacitance(const std::vector<PinCharge>& plan, cons
 // CHARGE RUN BESIDE THE ARCS
 // The charge deck of each cell and corner runs on a worker of its own beside the arcs' stages: run
 // after them, alone, it was the last three minutes of the cold corner on one worker
-struct ChargeRun {
+struct PinChargeRun {
     std::vector<std::pair<std::string, std::string>> keys;   // corner, cell
     std::vector<std::vector<PinCharge>> plans;
     std::shared_ptr<std::ostringstream> progress;
     std::future<std::vector<engine::Outcome>> outcomes;
 };
 // One deck for each context, in a pool of one worker under pool.run_root/charge
-ChargeRun start_charges(const std::vector<const CellContext*>& contexts, const std::string& template_text,
+PinChargeRun start_charges(const std::vector<const CellContext*>& contexts, const std::string& template_text,
                         engine::Cache& cache, engine::PoolOptions pool);
 // The readings by (corner, cell), once the run has ended; its progress lines go to out
-std::map<std::pair<std::string, std::string>, CapacitanceReading> finish_charges(ChargeRun& run, std::ostream& out,
+std::map<std::pair<std::string, std::string>, CapacitanceReading> finish_charges(PinChargeRun& run, std::ostream& out,
                                                                                int& simulated, int& cached);
 
 // What the library writes: capacitance, the mean of rise and fall, and both apart when they differ
