@@ -65,7 +65,7 @@ The CPU times are bash's ``time`` over each stage's processes and every ngspice 
 
 The critical path is the build (69 s), the extraction (28 s), the characterisation (1295 s) and signoff (1465 s), 2858 s in all, 12.4 minutes under the 60 but 7.6 minutes over the 40 that the developers keep their own run under. Against the run at d57991c the characterisation took 565 s longer and 2355 core-seconds more: the enable arc at cold (30 grid points and 20 centres, two transients each, about 1,600 core-seconds), the disable arc at tt and ss (about 400 core-seconds each) and its saved start at cold. Each transient now starts from a saved operating point, where the earlier enable deck paid an operating point and 10 ns of power-up for every edge: that deck took the cold characterisation to 6590 core-seconds against 3405 without the arc (runs at 000e96c and 2862bdd), and the saved start holds it at 3413 with the arc. signoff took 102 s longer, because its logic step follows the library's largest delays and the enable arc's are the largest (1290.5 simulated ns against 1200.3).
 
-The run after it changes four things to cut the cold corner. The unit tests, whose 883 core-seconds competed with the corners, run beside signoff, which leaves most processors idle. The pin capacitance deck, 135 simulated ns at cold, ran alone at the end of each corner on one worker, and now runs on a worker of its own beside the arcs. The cold corner has five workers. The falling enable edges start with PAD 1 mV below VDDIO, which took a hand-written deck of the quiet 0.9 ns before an edge from 2823 Newton iterations to 133 (the note Liberty characterisation of the pads, The enable arc).
+The run after it changes four things to cut the cold corner. The unit tests, whose 883 core-seconds competed with the corners, run beside signoff, which leaves most processors idle. The pin capacitance deck, 135 simulated ns at cold, ran alone at the end of each corner on one worker, and now runs on a worker of its own beside the arcs. The cold corner has five workers. The falling enable edges start with PAD 1 mV below VDDIO, which took the quiet 0.9 ns before an edge, in a variant of one deck of ``ixems characterise``, from 2823 Newton iterations to 133 (the note Liberty characterisation of the pads, The enable arc).
 
 signoff's runs
 --------------

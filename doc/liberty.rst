@@ -32,12 +32,12 @@ The enable and disable arcs start every edge from a saved operating point of tha
 
 With ``.ic`` on every node and no ``uic``, ngspice holds the nodes at the saved values while it solves the transient's operating point, which then takes a few iterations, and releases them for the transient. The nodes that a source drives get no ``.ic``, since KLU refuses one on a node without a diagonal entry (the tie's control node). ``uic`` is not used: it starts the capacitors on the supply nodes from 0 V, and a falling enable edge started that way came out 0.8% slower in cell_fall and 6% in fall_transition. An operating point deck fails when a node of the netlist is missing from its output, or when a latch node lies more than 10% of the swing from its recorded level, and an edge deck cannot be written from a state that lacks a node. The rise direction is an edge of PAD rising (enable) or the release of a low PAD (disable, 0 to Z), and the fall direction the other; the two point decks of one set of points are read as one. The state decks of each set of side levels are solved once a stage for all the requests that need them, and a side probe at the mode's own level shares its state decks, by their text, with the grid.
 
-A shared start serves one direction only, which R27 of the design review shows: from the rising state PAD is low, and a falling edge must start high.
+A shared start serves one direction only (the design review, R27): from the rising state PAD is low, and a falling edge must start high.
 
 The enable arc
 --------------
 
-The three_state_enable arc from OE_N (decks/enable.sp) drives PAD high with OUT high and low with OUT low, each edge from the saved operating point with the driver off (OE_N high), as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). Before a falling edge the holder sits 1 mV below VDDIO. With PAD exactly at VDDIO, ngspice kept its steps at a few picoseconds with about 20 Newton iterations each while nothing moved, some junction at PAD being at zero bias: the quiet 0.9 ns before an edge at cold took 2823 iterations at 3.6 V and 133 at 3.599 V. OE_N falls 0.6 ns after the start: with the edge at 1.5 ns a falling edge at cold took 66.6 s of one core, half of it in that quiet time, and 16.7 s with the edge at 0.6 ns, which moved cell_fall by 0.08% (hand-written variants of one deck of ``ixems characterise`` on the code of commit 73367c6, PAD at VDDIO). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
+The three_state_enable arc from OE_N (decks/enable.sp) drives PAD high with OUT high and low with OUT low, each edge from the saved operating point with the driver off (OE_N high), as after a long disable in a design. PAD is tied through 1 ohm to the rail opposite the coming level, and the tie opens 0.5 ns before OE_N falls, so during the edge only the holder, 10 kohm to that rail, stays on PAD, which costs the driven level 0.33 mA (about 0.5% of the swing at tt, inside the settle band). Before a falling edge the holder sits 1 mV below VDDIO. With PAD exactly at VDDIO, ngspice kept its steps at a few picoseconds with about 20 Newton iterations each while nothing moved, some junction at PAD being at zero bias: the quiet 0.9 ns before an edge at cold took 2823 iterations at 3.6 V and 133 at 3.599 V. OE_N falls 0.6 ns after the start: with the edge at 1.5 ns a falling edge at cold took 66.6 s of one core, half of it in that quiet time, and 16.7 s with the edge at 0.6 ns, which moved cell_fall by 0.08% (variants of one deck of ``ixems characterise`` on the code of commit 73367c6, run outside the pool, PAD at VDDIO). Each edge must settle within its wait (the OUT to PAD wait) or the point fails. The measures, thresholds and settle checks are those of the OUT to PAD decks, with OE_N's falling threshold as the start of both delays.
 
 Earlier decks started each edge in other ways. A walk of enables and disables in one transient left the driver's slow gate nodes partly charged, and signoff's arcs check at cold, in the clean-clone run at 2862bdd, found one fall_transition 6.8% slower than our table (798.6 ps against 744.4 ps at 0.569 ns and 0.594 pF). A transient of its own for each edge, each with its own operating point and power-up, passed signoff's arcs check at cold (clean-clone run at 000e96c), but the cold characterisation took 6590 s of CPU there against 3405 s without the enable arc, so the arc left CI. The saved start keeps one transient an edge and pays two operating points a set of levels instead of one an edge.
 
