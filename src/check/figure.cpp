@@ -7,7 +7,41 @@
 
 #include <nlohmann/json.hpp>
 
+#include "engine/journal.hpp"
+
 namespace ixems::check {
+
+nlohmann::json point_json(const FigurePoint& point)
+{
+    nlohmann::json at = nlohmann::json::object();
+    for (const auto& [name, value] : point.at)
+        at[name] = value;
+    nlohmann::json entry = {{"class", point.table_class}, {"series", point.series}, {"unit", point.unit}, {"at", at}};
+    // A point that is not finite is written as null, which the report refuses
+    entry["error"] = std::isfinite(point.error) ? nlohmann::json(point.error) : nlohmann::json(nullptr);
+    entry["limit"] = std::isfinite(point.limit) ? nlohmann::json(point.limit) : nlohmann::json(nullptr);
+    if (!point.label.empty())
+        entry["label"] = point.label;
+    return entry;
+}
+
+nlohmann::json points_json(const std::vector<FigurePoint>& points)
+{
+    nlohmann::json list = nlohmann::json::array();
+    for (const auto& point : points)
+        list.push_back(point_json(point));
+    return list;
+}
+
+void set_subject(std::vector<Figure>& figures, const std::string& model, const std::string& corner,
+                 const std::string& item)
+{
+    for (auto& figure : figures) {
+        figure.subject.model = model;
+        figure.subject.corner = corner;
+        figure.subject.item = item;
+    }
+}
 
 Figure not_applicable(const std::string& name, const std::string& reason)
 {
@@ -48,6 +82,13 @@ void write_figures_json(const std::vector<Figure>& figures, const std::string& p
         entry["pass"] = figure.pass;
         entry["applicable"] = figure.applicable;
         entry["detail"] = figure.detail;
+        const Subject& subject = figure.subject;
+        if (!subject.model.empty())
+            entry["subject"] = {{"model", subject.model},          {"corner", subject.corner},
+                                {"item", subject.item},            {"class", subject.table_class},
+                                {"series", subject.series}};
+        if (!figure.points.empty())
+            entry["points"] = points_json(figure.points);
         list.push_back(entry);
     }
 
@@ -65,6 +106,7 @@ void write_figures_json(const std::vector<Figure>& figures, const std::string& p
     out.close();
     if (!out)
         throw std::runtime_error(path + ": write failed");
+    engine::journal().wrote(path);
 }
 
 std::size_t report_figures(const std::vector<Figure>& figures, const std::string& json_path, const std::string& label,

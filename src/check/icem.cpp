@@ -27,9 +27,10 @@ Figure within(const std::string& name, double value, double limit, const std::st
 
 }  // namespace
 
-Figure unmeasured(const std::string& name, double limit, const std::string& reason)
+Figure unmeasured(const std::string& name, double limit, const std::string& reason, const Subject& subject)
 {
     Figure figure;
+    figure.subject = subject;
     figure.name = name;
     figure.value = NAN;
     figure.unit = "%";
@@ -40,7 +41,28 @@ Figure unmeasured(const std::string& name, double limit, const std::string& reas
 
 Figure deembedding_figure(const std::string& label, double worst_share, const std::string& detail)
 {
-    return within(label, 100.0 * worst_share, kDeembedLimitPct, detail);
+    Figure figure = within(label, 100.0 * worst_share, kDeembedLimitPct, detail);
+    figure.subject.table_class = "internal current";
+    figure.subject.series = "de-embedding";
+    return figure;
+}
+
+Figure deembedding_figure(const std::string& label, double worst_share, const std::string& detail,
+                          const std::vector<double>& deembedded, const std::vector<double>& probe, double probe_peak,
+                          const std::vector<double>& times_ns)
+{
+    Figure figure = deembedding_figure(label, worst_share, detail);
+    if (deembedded.size() != probe.size() || probe.size() != times_ns.size() || !(probe_peak > 0))
+        return figure;
+    std::vector<FigurePoint> points;
+    for (std::size_t k = 0; k < probe.size(); ++k) {
+        const double share = 100.0 * (deembedded[k] - probe[k]) / probe_peak;
+        if (!std::isfinite(share))
+            return figure;
+        points.push_back({"internal current", "de-embedding", share, kDeembedLimitPct, "%", {{"time_ns", times_ns[k]}}, ""});
+    }
+    figure.points = points;
+    return figure;
 }
 
 std::vector<Figure> network_figures(const std::string& label, double r, double l, double c, const icem::RlcFit& fit)
@@ -60,7 +82,8 @@ std::vector<Figure> network_figures(const std::string& label, double r, double l
     return figures;
 }
 
-std::vector<Figure> model_figures(const std::string& label, const icem::Comparison& comparison)
+std::vector<Figure> model_figures(const std::string& label, const icem::Comparison& comparison,
+                                  const std::string& table_class)
 {
     if (comparison.points.empty())
         throw InputError(label + ": no point to compare");
@@ -71,8 +94,24 @@ std::vector<Figure> model_figures(const std::string& label, const icem::Comparis
     complex_detail << "at " << hz(complex.f) << " of " << comparison.points.size() << " points";
     magnitude_detail << "at " << hz(magnitude.f) << "; phase at most " << phase.phase_difference << " degrees off, at "
                      << hz(phase.f);
-    return {within(label + "/complex", 100.0 * complex.complex_error, kSupplyLimitPct, complex_detail.str()),
-            within(label + "/magnitude", 100.0 * magnitude.magnitude_error, kSupplyLimitPct, magnitude_detail.str())};
+    std::vector<Figure> figures{
+        within(label + "/complex", 100.0 * complex.complex_error, kSupplyLimitPct, complex_detail.str()),
+        within(label + "/magnitude", 100.0 * magnitude.magnitude_error, kSupplyLimitPct, magnitude_detail.str())};
+    figures[0].subject.series = "complex";
+    figures[1].subject.series = "magnitude";
+    for (auto& figure : figures)
+        figure.subject.table_class = table_class;
+    for (const auto& p : comparison.points) {
+        if (!std::isfinite(p.complex_error) || !std::isfinite(p.magnitude_error))
+            return figures;
+    }
+    for (const auto& p : comparison.points) {
+        figures[0].points.push_back(
+            {table_class, "complex", 100.0 * p.complex_error, kSupplyLimitPct, "%", {{"frequency_hz", p.f}}, ""});
+        figures[1].points.push_back(
+            {table_class, "magnitude", 100.0 * p.magnitude_error, kSupplyLimitPct, "%", {{"frequency_hz", p.f}}, ""});
+    }
+    return figures;
 }
 
 std::string pending_row_naming(const std::string& pending_path, const std::string& key_prefix, const std::string& model)

@@ -59,6 +59,7 @@ KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double l
 
         // Only where the kit holds data: each kit grid point inside our table, ours looked up there
         std::vector<double> errors;
+        std::vector<FigurePoint> points;
         size_t outside = 0;
         for (size_t i = 0; i < theirs.values.size(); ++i) {
             for (size_t j = 0; j < theirs.values[i].size(); ++j) {
@@ -79,7 +80,9 @@ KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double l
                          << ", so the relative error is undefined";
                     throw InputError(text.str());
                 }
-                errors.push_back(std::fabs(mine.lookup(slew, load) - reference) / std::fabs(reference) * 100.0);
+                const double signed_pct = (mine.lookup(slew, load) - reference) / std::fabs(reference) * 100.0;
+                errors.push_back(std::fabs(signed_pct));
+                points.push_back({table_class, "kit", signed_pct, limit_pct, "%", {{"slew_ns", slew}, {"kit_load_pf", load}}, ""});
             }
         }
         if (errors.empty())
@@ -114,6 +117,9 @@ KitMedian kit_median(const liberty::Arc& ours, const liberty::Arc& kit, double l
             detail << ")";
         }
         figure.detail = detail.str();
+        figure.subject.table_class = table_class;
+        figure.subject.series = "kit";
+        figure.points = points;
         result.by_class.push_back(figure);
     }
     return result;

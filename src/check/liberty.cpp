@@ -74,9 +74,15 @@ std::vector<Figure> kit_median_of(const config::CellList& cells, const config::S
                                   const config::Corner& corner, const liberty::Group* ours_library,
                                   const liberty::Arc& ours, const std::string& label)
 {
+    auto about = [&](std::vector<Figure> figures) {
+        set_subject(figures, "liberty", corner.name, entry.arc.name);
+        for (auto& figure : figures)
+            figure.subject.series = "kit";
+        return figures;
+    };
     if (corner.twin.empty())
-        return {not_applicable(label + " kit median", "the kit ships no Liberty at corner " + corner.name +
-                                                           ", so there is no table to compare with")};
+        return about({not_applicable(label + " kit median", "the kit ships no Liberty at corner " + corner.name +
+                                                                 ", so there is no table to compare with")});
     try {
         const std::string kit_path = cells.kit_liberty(entry.arc.cell, corner.twin);
         const liberty::Group kit_library = liberty::parse_file(kit_path);
@@ -103,7 +109,7 @@ std::vector<Figure> kit_median_of(const config::CellList& cells, const config::S
                  << " looked up at our load plus " << kit_pin - our_pin << " pF of pin capacitance";
             figure.detail += note.str();
         }
-        return median.by_class;
+        return about(median.by_class);
     } catch (const InputError& error) {
         Figure failed;
         failed.name = label + " kit median";
@@ -112,7 +118,7 @@ std::vector<Figure> kit_median_of(const config::CellList& cells, const config::S
         failed.limit = extracted_limit(cells, entry);
         failed.pass = false;
         failed.detail = std::string("cannot be compared: ") + error.what();
-        return {failed};
+        return about({failed});
     }
 }
 
@@ -145,9 +151,12 @@ std::string kit_misses(const std::vector<Figure>& figures)
 }
 
 std::string kit_screen(const config::CellList& cells, const config::SampleArc& entry, const config::Corner& corner,
-                       const liberty::Arc& ours, const std::string& label)
+                       const liberty::Arc& ours, const std::string& label, std::vector<FigurePoint>* points)
 {
     const auto figures = kit_unwritten_median_figures(cells, entry, corner, ours, label);
+    if (points)
+        for (const auto& figure : figures)
+            points->insert(points->end(), figure.points.begin(), figure.points.end());
     const std::string misses = kit_misses(figures);
     if (misses.empty())
         return "";

@@ -37,9 +37,10 @@ std::vector<Figure> kit_unwritten_median_figures(const config::CellList& cells, 
 // nothing to judge
 std::string kit_misses(const std::vector<Figure>& figures);
 // Why a built arc's tables are left out of the written library for missing the kit's medians, with
-// the classes within the limit; empty when none misses
+// the classes within the limit; empty when none misses. The compared points go into points where given.
 std::string kit_screen(const config::CellList& cells, const config::SampleArc& entry, const config::Corner& corner,
-                       const liberty::Arc& ours, const std::string& label);
+                       const liberty::Arc& ours, const std::string& label,
+                       std::vector<FigurePoint>* points = nullptr);
 
 // The key of the signoff/pending row that must list an arc left out for missing the kit's medians:
 // NAME:liberty:CORNER/present where no library is written at that corner, else

@@ -37,6 +37,7 @@ Figure crossing_worst(const std::vector<Crossing>& crossings, double limit_pct, 
     if (crossings.empty())
         throw InputError(label + ": no crossings to compare");
     Worst worst;
+    std::vector<FigurePoint> points;
     for (const auto& c : crossings) {
         if (!std::isfinite(c.played) || !std::isfinite(c.transistor)) {
             Figure failed;
@@ -49,8 +50,10 @@ Figure crossing_worst(const std::vector<Crossing>& crossings, double limit_pct, 
                             " never crosses the threshold";
             return failed;
         }
-        take(worst, c.played, c.transistor, std::max(limit_pct / 100.0 * std::fabs(c.transistor), limit_ps * 1e-12),
-             c.what);
+        const double allowed = std::max(limit_pct / 100.0 * std::fabs(c.transistor), limit_ps * 1e-12);
+        take(worst, c.played, c.transistor, allowed, c.what);
+        points.push_back({"waveforms", "playback", (c.played - c.transistor) * 1e12, allowed * 1e12, "ps",
+                          {{"transistor_ns", c.transistor * 1e9}}, c.what});
     }
     Figure figure;
     figure.name = label + " crossings";
@@ -62,6 +65,9 @@ Figure crossing_worst(const std::vector<Crossing>& crossings, double limit_pct, 
     detail << "worst at " << worst.where << ": error " << worst.error * 1e12 << " ps, allowed " << worst.allowed * 1e12
            << " ps, over " << crossings.size() << " crossings";
     figure.detail = detail.str();
+    figure.subject.table_class = "waveforms";
+    figure.subject.series = "playback";
+    figure.points = points;
     return figure;
 }
 
@@ -71,13 +77,16 @@ Figure current_worst(const std::vector<CurrentPoint>& points, double limit_pct, 
     if (points.empty())
         throw InputError(label + ": no I-V points to compare");
     Worst worst;
+    std::vector<FigurePoint> compared;
     for (const auto& p : points) {
         if (!std::isfinite(p.played) || !std::isfinite(p.transistor))
             throw InputError(label + ": no current at " + std::to_string(p.voltage) + " V");
         std::ostringstream where;
         where << p.voltage << " V";
-        take(worst, p.played, p.transistor, std::max(limit_pct / 100.0 * std::fabs(p.transistor), limit_ma * 1e-3),
-             where.str());
+        const double allowed = std::max(limit_pct / 100.0 * std::fabs(p.transistor), limit_ma * 1e-3);
+        take(worst, p.played, p.transistor, allowed, where.str());
+        compared.push_back({"", "playback", (p.played - p.transistor) * 1e3, allowed * 1e3, "mA",
+                            {{"voltage_v", p.voltage}, {"current_ma", p.transistor * 1e3}}, ""});
     }
     Figure figure;
     figure.name = label + " I-V points";
@@ -89,6 +98,8 @@ Figure current_worst(const std::vector<CurrentPoint>& points, double limit_pct, 
     detail << "worst at " << worst.where << ": " << worst.error * 1e3 << " mA off " << worst.reference * 1e3
            << " mA, allowed " << worst.allowed * 1e3 << " mA, over " << points.size() << " points";
     figure.detail = detail.str();
+    figure.subject.series = "playback";
+    figure.points = compared;
     return figure;
 }
 

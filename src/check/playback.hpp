@@ -23,7 +23,8 @@ struct CurrentPoint {
     double voltage, played, transistor;
 };
 
-// The worst current error, each point allowed limit_pct of the transistor's current or limit_ma
+// The worst current error, each point allowed limit_pct of the transistor's current or limit_ma; its
+// points carry no table class, which the caller gives them
 Figure current_worst(const std::vector<CurrentPoint>& points, double limit_pct, double limit_ma,
                      const std::string& label);
 

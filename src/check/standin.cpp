@@ -153,6 +153,7 @@ deck::Deck standin_deck(const deck::CellContext& context, const config::SampleLo
     });
     deck::Deck result;
     result.name = deck_name;
+    result.about = {cell.name, "liberty", "logic stand-in", context.corner->name, "logic"};
     result.text = deck::fill(template_text, values, "decks/standin_logic.sp");
     result.cost_ns = deck::transient_cost_ns({stop});
     result.expects = expects;

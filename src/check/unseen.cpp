@@ -6,6 +6,8 @@
 #include <sstream>
 
 #include "config/error.hpp"
+#include "liberty/library.hpp"
+#include "liberty/points.hpp"
 
 namespace ixems::check {
 
@@ -53,6 +55,33 @@ void assert_not_refinement(const std::vector<Point>& unseen, const std::vector<P
                 throw InputError("unseen point " + describe(point) + " is also a refinement point");
 }
 
+void record_unseen_unrun(const deck::CellContext& context, const config::SampleArc& entry, const std::string& build,
+                         double bound_ns, const std::string& reason)
+{
+    const std::string corner = context.corner->name;
+    const std::string record = liberty::record_path(build, corner);
+    const auto [slews, loads] = liberty::recorded_grid(record, entry, corner);
+    std::vector<liberty::Point> points;
+    for (const auto& p : unseen_points(slews, loads))
+        points.push_back({p.slew, p.load});
+    liberty::record_unrun(context, entry.arc, points, "unseen", bound_ns,
+                          liberty::recorded_input(record, entry, corner), reason);
+}
+
+void record_moved_unseen(const deck::CellContext& context, const config::SampleArc& entry,
+                         const std::vector<Point>& points, const std::string& build, double bound_ns)
+{
+    std::vector<liberty::Point> moved;
+    for (const auto& planned : unseen_points(entry.slews, entry.loads))
+        if (std::none_of(points.begin(), points.end(),
+                         [&](const Point& p) { return same(p.slew, planned.slew) && same(p.load, planned.load); }))
+            moved.push_back({planned.slew, planned.load});
+    const std::string corner = context.corner->name;
+    liberty::record_unrun(context, entry.arc, moved, "unseen", bound_ns,
+                          liberty::recorded_input(liberty::record_path(build, corner), entry, corner),
+                          "refinement moved the unseen points of the first grid");
+}
+
 std::vector<Figure> unseen_worst(const liberty::Arc& table_arc, const std::vector<Direct>& runs, double limit_pct,
                                  double limit_ps, const std::string& label)
 {
@@ -73,6 +102,7 @@ std::vector<Figure> unseen_worst(const liberty::Arc& table_arc, const std::vecto
             throw InputError(label + ": no " + table_class + " table for the direct runs to compare with");
 
         bool pass = true;
+        std::vector<FigurePoint> points;
         double worst_ratio = -1;
         double worst_error = 0, worst_allowed = 0, worst_direct = 0;
         Point worst_point{0, 0};
@@ -81,8 +111,11 @@ std::vector<Figure> unseen_worst(const liberty::Arc& table_arc, const std::vecto
             if (direct == run.values.end() || !std::isfinite(direct->second))
                 throw InputError(label + ": run at " + describe(run.at) + " has no " + table_class + " value");
 
-            double error = std::fabs(table->second.lookup(run.at.slew, run.at.load) - direct->second);
+            const double signed_error = table->second.lookup(run.at.slew, run.at.load) - direct->second;
+            double error = std::fabs(signed_error);
             double allowed = std::max(limit_pct / 100.0 * std::fabs(direct->second), limit_ps * 1e-3);
+            points.push_back({table_class, "unseen", signed_error, allowed, "ns",
+                              {{"slew_ns", run.at.slew}, {"load_pf", run.at.load}}, ""});
             pass = pass && error <= allowed;
             double ratio = error / allowed;
             if (ratio > worst_ratio) {
@@ -104,6 +137,9 @@ std::vector<Figure> unseen_worst(const liberty::Arc& table_arc, const std::vecto
         detail << "worst at " << describe(worst_point) << ": error " << worst_error * 1e3 << " ps, allowed "
                << worst_allowed * 1e3 << " ps, over " << runs.size() << " points";
         figure.detail = detail.str();
+        figure.subject.table_class = table_class;
+        figure.subject.series = "unseen";
+        figure.points = points;
         figures.push_back(figure);
     }
     return figures;

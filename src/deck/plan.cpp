@@ -20,6 +20,8 @@ std::string format_ns(double value)
 
 }  // namespace
 
+std::string point_prefix(std::size_t index) { return "p" + std::to_string(index) + "_"; }
+
 double Plan::total_ns() const
 {
     double total = 0.0;

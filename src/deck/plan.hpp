@@ -9,13 +9,24 @@
 
 namespace ixems::deck {
 
+// What a deck is for, as the runs report groups it; an empty field is filled from the command
+struct DeckAbout {
+    std::string cell, model, item, corner, kind;
+    std::string origin = "plan";   // or the refinement pass, side-pin probe or Rm rerun that added it
+};
+
 // Costs are simulated nanoseconds, a count of work and not a wall-clock time
 struct Deck {
     std::string name;
     std::string text;
     double cost_ns = std::numeric_limits<double>::quiet_NaN();  // absent until set
     std::vector<std::string> expects;                            // measure names the deck must print
+    std::vector<std::string> points;   // each point's label, whose measures start pK_; empty: one point
+    DeckAbout about;
 };
+
+// The measures of point index of a deck with points: those named pINDEX_...
+std::string point_prefix(std::size_t index);
 
 struct Plan {
     std::vector<Deck> decks;

@@ -1,11 +1,13 @@
 #include "engine/pool.hpp"
 
 #include <fcntl.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 #include <cctype>
 #include <cerrno>
+#include <chrono>
 #include <cstring>
 #include <exception>
 #include <filesystem>
@@ -16,6 +18,7 @@
 #include <thread>
 
 #include "config/error.hpp"
+#include "engine/journal.hpp"
 #include "engine/results.hpp"
 
 extern char** environ;
@@ -31,6 +34,7 @@ namespace {
 struct Finish {
     int status = -1;      // exit status, or 128 + signal
     std::string failure;  // set when the program did not start
+    double cpu_s = 0;     // user and system time of the child and what it waited for
 };
 
 std::string find_program(const std::string& program)
@@ -117,8 +121,11 @@ Finish run_to_file(const std::vector<std::string>& words, const std::string& fol
     }
     close(report[0]);
     int raw = 0;
-    while (waitpid(child, &raw, 0) < 0 && errno == EINTR) {
+    struct rusage usage {};
+    while (wait4(child, &raw, 0, &usage) < 0 && errno == EINTR) {
     }
+    finish.cpu_s = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+                   usage.ru_stime.tv_usec * 1e-6;
 
     if (got == static_cast<ssize_t>(sizeof error))
         finish.failure = "cannot start " + program + " in " + folder + ": " + std::strerror(error);
@@ -190,7 +197,10 @@ Outcome run_deck(const deck::Deck& deck, Cache& cache, const std::string& folder
     std::vector<std::string> words = command;
     words.push_back("-b");
     words.push_back(deck.name + ".sp");
+    const auto start = std::chrono::steady_clock::now();
     Finish finish = run_to_file(words, folder, output_path);
+    outcome.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    outcome.cpu_s = finish.cpu_s;
     if (!finish.failure.empty()) {
         outcome.message = finish.failure;
         return outcome;
@@ -226,9 +236,13 @@ Outcome run_deck(const deck::Deck& deck, Cache& cache, const std::string& folder
 std::vector<Outcome> run(const std::vector<deck::Deck>& decks, Cache& cache, const PoolOptions& options,
                          std::ostream& progress)
 {
-    if (static_cast<long>(decks.size()) > options.max_decks)
+    if (static_cast<long>(decks.size()) > options.max_decks) {
+        for (const deck::Deck& deck : decks)
+            journal().not_run(deck, "more decks than --max-decks " + std::to_string(options.max_decks));
+        journal().flush();
         throw InputError(std::to_string(decks.size()) + " decks are more than the limit of " +
                          std::to_string(options.max_decks));
+    }
     if (options.workers < 1)
         throw InputError("worker count " + std::to_string(options.workers) + " is below 1");
     std::set<std::string> names;
@@ -288,6 +302,7 @@ std::vector<Outcome> run(const std::vector<deck::Deck>& decks, Cache& cache, con
             }
 
             std::lock_guard<std::mutex> lock(mutex);
+            journal().ran(decks[index], outcome);
             ++finished;
             cached += outcome.cached ? 1 : 0;
             done[index] = true;
@@ -309,6 +324,19 @@ std::vector<Outcome> run(const std::vector<deck::Deck>& decks, Cache& cache, con
         threads.emplace_back(work, folder);
     for (std::thread& thread : threads)
         thread.join();
+    if (failure) {
+        std::string why = "the pool stopped";
+        try {
+            std::rethrow_exception(failure);
+        } catch (const std::exception& error) {
+            why += ": " + std::string(error.what());
+        } catch (...) {
+        }
+        for (std::size_t i = 0; i < decks.size(); ++i)
+            if (!done[i])
+                journal().not_run(decks[i], why);
+    }
+    journal().flush();
     if (failure)
         std::rethrow_exception(failure);
     return outcomes;

@@ -33,6 +33,7 @@ struct Outcome {
     bool cached = false;
     std::map<std::string, double> values;  // only the values that parsed
     std::string message;                   // the problems of a failed deck
+    double wall_s = 0, cpu_s = 0;          // of the ngspice run, its user and system time as wait4 gives it
 };
 
 std::vector<Outcome> run(const std::vector<deck::Deck>& decks, Cache& cache, const PoolOptions& options,

@@ -12,6 +12,7 @@
 #include "check/unseen.hpp"
 #include "config/error.hpp"
 #include "engine/cache.hpp"
+#include "engine/journal.hpp"
 #include "flow/setup.hpp"
 #include "ibis/decks.hpp"
 #include "ibis/job.hpp"
@@ -51,32 +52,6 @@ int lvs_schematics(const Options& options, std::ostream& out, std::ostream& log)
 
 // PLAN
 
-namespace {
-
-// Every deck that ixems ibis runs for the sample, by column's corner and then cell; costs do not
-// depend on any result
-std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_ibis_decks(const Setup& setup,
-                                                                                       const Options& options)
-{
-    std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> by_column;
-    if (setup.sample.ibis.empty())
-        return by_column;
-    const ibis::IbisDecks decks = ibis::read_ibis_decks(options.decks);
-    for (const auto& entry : setup.sample.ibis) {
-        const ibis::IbisJob job = ibis_job(setup, options, entry);
-        // The second stage costs the same whatever its latch records hold
-        std::array<ibis::LatchLevels, 3> none;
-        for (const auto& stage : {job.first(decks), job.second(decks, none, none, none, {})})
-            for (const auto& d : stage)
-                for (int c = 0; c < 3; ++c)
-                    if (job.distinct(c) && d.name.rfind(job.name(c, ""), 0) == 0)
-                        by_column[job.corners[c]][entry.cell].push_back(d);
-    }
-    return by_column;
-}
-
-}  // namespace
-
 int plan(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
@@ -95,7 +70,10 @@ int plan(const Options& options, std::ostream& out)
                     parts[corner][entry.arc.cell].decks.push_back(d);
                 }
             };
-            const ArcDeckInput input{context.corner->pace, {}};
+            // The first pass is planned at the side pins' own levels, whose saved starts the probe also runs
+            ArcDeckInput input{context.corner->pace, {}};
+            for (const auto& side : build.result().sides)
+                input.overrides[side.pin] = side.level;
             if (!entry.side_pins.empty())
                 for (const auto& request : build.requests())
                     add(request.points, request.tag, request.input);
@@ -121,7 +99,10 @@ int plan(const Options& options, std::ostream& out)
             parts[corner][entry.arc.cell].decks.push_back(d);
         }
     // make check runs the IBIS decks as one process a column beside the corners' stage
-    for (const auto& [column, cells] : planned_ibis_decks(setup, options))
+    std::vector<ibis::IbisJob> jobs;
+    for (const auto& entry : setup.sample.ibis)
+        jobs.push_back(ibis_job(setup, options, entry));
+    for (const auto& [column, cells] : ibis::planned_by_column(jobs, options.decks))
         for (const auto& [cell, decks] : cells)
             for (const auto& d : decks) {
                 plan.decks.push_back(d);
@@ -164,6 +145,8 @@ int plan(const Options& options, std::ostream& out)
         for (const auto& d : plan.decks)
             write_checked(fs::path(options.write_decks) / (d.name + ".sp"), d.text);
     }
+    write_checked(engine::journal_path(options.build, "plan", options.only_corner, options.sample),
+                  engine::plan_record(plan.decks, options.sample, options.only_corner).dump(1) + "\n");
     deck::check_bound(plan, options.bound_ns);
     if (options.allowance_ns > 0 && plan.total_ns() > options.allowance_ns) {
         out << "plan: " << plan.total_ns() << " ns is over the allowance of " << options.allowance_ns << " ns\n";
@@ -301,9 +284,10 @@ int characterise(const Options& options, std::ostream& out)
         liberty::Arc arc;
         arc.tables = result.tables;
         const std::string label = result.cell + "/" + result.corner + "/" + result.arc;
-        const std::string reason = check::kit_screen(setup.cells, build.entry(), corner, arc, label);
+        std::vector<check::FigurePoint> points;
+        const std::string reason = check::kit_screen(setup.cells, build.entry(), corner, arc, label, &points);
         if (!reason.empty())
-            build.leave_out_for_kit(reason);
+            build.leave_out_for_kit(reason, points);
     }
 
     // PIN CAPACITANCE

@@ -96,6 +96,8 @@ int run_checks(const Options& options, std::ostream& out)
                                 (row.empty() ? "no row of " + options.pending + " names it"
                                              : "listed as " + row + " in " + options.pending);
                 required.push_back(with_flag({listed}, flag).front());
+                check::record_unseen_unrun(context_for(setup, options, entry.arc.cell, corner_name), entry, options.build,
+                                           options.bound_ns, "left out for the kit median before its unseen points");
                 continue;
             }
 
@@ -112,9 +114,13 @@ int run_checks(const Options& options, std::ostream& out)
 
             // REQUIRED ARC
             check::RequiredArc found = check::required_arc(tables_path, entry, label);
+            found.figure.subject = {"liberty", corner_name, entry.arc.name, "", ""};
             required.push_back(with_flag({found.figure}, flag).front());
-            if (!found.arc || !found.figure.pass)
+            if (!found.arc || !found.figure.pass) {
+                check::record_unseen_unrun(context_for(setup, options, entry.arc.cell, corner_name), entry, options.build,
+                                           options.bound_ns, "the arc's tables are not in the library: " + found.figure.detail);
                 continue;
+            }
             const liberty::Group& library = *found.library;
             // Only the classes that the arc's decks measure: a disable arc's transitions are the written zeros
             liberty::Arc ours = *found.arc;
@@ -141,6 +147,7 @@ int run_checks(const Options& options, std::ostream& out)
             for (const auto& p : recorded_refinement(record_path(options.build, corner_name), entry, corner_name))
                 seen.push_back({p.slew, p.load});
             check::assert_not_refinement(run.points, seen);
+            check::record_moved_unseen(run.context, entry, run.points, options.build, options.bound_ns);
             for (const auto& p : run.points)
                 run.runs_at.push_back({p.slew, p.load});
             unseen_runs.push_back(std::move(run));
@@ -170,6 +177,8 @@ int run_checks(const Options& options, std::ostream& out)
     for (auto& run : unseen_runs)
         if (run.unstarted.empty())
             run.decks = point_decks(run.context, run.entry->arc, run.runs_at, "unseen", options.bound_ns, run.input);
+        else
+            record_unrun(run.context, run.entry->arc, run.runs_at, "unseen", options.bound_ns, run.input, run.unstarted);
 
     // RUNS
     std::vector<deck::Deck> list;
@@ -204,17 +213,19 @@ int run_checks(const Options& options, std::ostream& out)
                     "direct run failed at " + std::to_string(p.slew) + " ns, " + std::to_string(p.load) + " pF";
                 for (const auto& f : reading.failures)
                     failed.detail += "; " + f;
+                failed.subject = {"liberty", run.context.corner->name, run.entry->arc.name, "", "unseen"};
                 unseen.push_back(with_flag({failed}, run.flag).front());
                 direct.clear();
                 break;
             }
             direct.push_back({p, found->second});
         }
-        if (!direct.empty())
-            for (const auto& figure :
-                 with_flag(check::unseen_worst(run.ours, direct, check::kUnseenLimitPct, check::kUnseenLimitPs, run.label),
-                           run.flag))
-                unseen.push_back(figure);
+        if (direct.empty())
+            continue;
+        auto figures = check::unseen_worst(run.ours, direct, check::kUnseenLimitPct, check::kUnseenLimitPs, run.label);
+        check::set_subject(figures, "liberty", run.context.corner->name, run.entry->arc.name);
+        for (const auto& figure : with_flag(figures, run.flag))
+            unseen.push_back(figure);
     }
 
     // LOGIC STAND-IN

@@ -8,6 +8,7 @@
 #include "check/figure.hpp"
 #include "config/error.hpp"
 #include "engine/cache.hpp"
+#include "engine/journal.hpp"
 #include "flow/setup.hpp"
 #include "ibis/decks.hpp"
 #include "ibis/figures.hpp"
@@ -74,6 +75,8 @@ int run_ibis_corner(const Options& options, std::ostream& out)
             } catch (const InputError& error) {
                 out << "left out: the second stage at " << job.corners[c] << ": " << error.what() << "\n";
                 ++failures;
+                for (const auto& d : mine(job.second(decks, {}, {}, {}, {})))
+                    engine::journal().not_run(d, std::string("a stage after a failure: ") + error.what());
                 continue;
             }
             const auto second = mine(job.second(decks, at_high, at_low, at_tri, at_input));
@@ -138,6 +141,8 @@ int build_ibis(const Options& options, std::ostream& out)
         }
         const LatchLevels at_input = record(0, "power_up_input");
         if (!problems.empty()) {
+            for (const auto& d : job.second(decks, {}, {}, {}, {}))
+                engine::journal().not_run(d, "a stage after a failure: " + problems.front());
             for (const auto& problem : problems)
                 figures.push_back(failed(label + "/power_up", "runs failed", problem));
             out << "left out: " << label << ": a power-up record failed\n";
@@ -186,8 +191,9 @@ int build_ibis(const Options& options, std::ostream& out)
             auto [figure_name, run] = second_of.at(entry);
             if (!unread.empty())
                 run.problem = unread;
-            for (const auto& f : read_back_figures(figure_name, written, entry->model, run))
-                figures.push_back(f);
+            auto back = read_back_figures(figure_name, written, entry->model, run);
+            check::set_subject(back, "ibis", entry->typ, entry->model);
+            figures.insert(figures.end(), back.begin(), back.end());
         }
     }
 

@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <filesystem>
-#include <sstream>
 
 #include <nlohmann/json.hpp>
 
@@ -151,7 +150,7 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
             nlohmann::json runs = nlohmann::json::array();
             for (int run = 1;; ++run) {
                 const deck::Deck deck = icem::bank_deck(bank_switch, entry, context, z1_file, z2_file, rm,
-                                                        "deembed_" + entry.name + "_run" + std::to_string(run));
+                                                        "deembed_" + entry.name + "_run" + std::to_string(run), run);
                 const auto outcome = run_longest_first({deck}, options, cache, "de-embedding " + entry.name + ": bank run " +
                                                                                    std::to_string(run), out);
                 if (!outcome[0].ok)
@@ -181,7 +180,9 @@ void run_deembedding(const Setup& setup, const Options& options, engine::Cache& 
             output.report += reported.report;
             output.figures.push_back(reported.figure);
         } catch (const InputError& error) {
-            output.figures.push_back(check::unmeasured(label, check::kDeembedLimitPct, error.what()));
+            output.figures.push_back(check::unmeasured(label, check::kDeembedLimitPct, error.what(),
+                                                       {"icem", entry.is_bank() ? entry.corner : "", entry.name,
+                                                        "internal current", "de-embedding"}));
             document["problem"] = error.what();
             output.report += "\n## De-embedding " + entry.name + "\n\nNo result: " + std::string(error.what()) + "\n";
         }
@@ -357,7 +358,8 @@ int build_icem(const Options& options, std::ostream& out)
         try {
             job.fitted = icem::read_ac(job.span, model_runs[k].values);
             job.comparison = icem::compare(job.sweep, job.fitted);
-            job.figures = check::model_figures(job.label, job.comparison);
+            job.figures = check::model_figures(job.label, job.comparison, icem::pair_class(job));
+            check::set_subject(job.figures, "icem", job.corner, job.entry->cell);
         } catch (const InputError& error) {
             job.problem = error.what();
         }
@@ -367,7 +369,7 @@ int build_icem(const Options& options, std::ostream& out)
     std::map<std::string, std::string> netlists;   // by cell
     for (icem::PairJob& job : jobs) {
         if (!job.problem.empty()) {
-            figures.push_back(check::unmeasured(job.label + "/fit", check::kSupplyLimitPct, job.problem));
+            figures.push_back(check::unmeasured(job.label + "/fit", check::kSupplyLimitPct, job.problem, icem::pair_subject(job)));
             continue;
         }
         const bool held = std::all_of(job.figures.begin(), job.figures.end(), [](const check::Figure& f) { return f.pass; });
@@ -379,20 +381,7 @@ int build_icem(const Options& options, std::ostream& out)
         }
         // A model that misses stands on the pending list by name, with its measured errors
         job.listed = check::pending_row_naming(options.pending, kPendingPrefix, job.model);
-        check::Figure listed;
-        listed.name = job.label + "/listed";
-        listed.unit = "rows missing";
-        listed.value = job.listed.empty() ? 1 : 0;
-        listed.pass = !job.listed.empty();
-        std::ostringstream detail;
-        detail << "left out of the model netlist:";
-        for (const auto& figure : job.figures)
-            detail << " " << figure.name.substr(job.label.size() + 1) << " " << general(figure.value) << " % (limit "
-                   << general(figure.limit) << " %) " << figure.detail << ";";
-        detail << " " << (job.listed.empty() ? "no row of " + options.pending + " names " + job.model
-                                             : "listed as " + job.listed + " in " + options.pending);
-        listed.detail = detail.str();
-        figures.push_back(listed);
+        figures.push_back(icem::listed_figure(job, options.pending));
     }
 
     // INTERNAL CURRENT DE-EMBEDDED

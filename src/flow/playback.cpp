@@ -111,6 +111,11 @@ int play_back(const Options& options, std::ostream& out)
             ++columns_played;
             const auto column = static_cast<ibis::Column>(c);
             const std::string label = entry.cell + "/" + entry.model + "/" + corners[c] + "/playback";
+            const double vddio = model->voltage_range[column];
+            auto keep = [&](std::vector<check::Figure> list, const std::string& state) {
+                ibis::classify_playback(list, corners[c], entry.model, state, vddio);
+                figures.insert(figures.end(), list.begin(), list.end());
+            };
             auto failed = [&](const std::string& what, const std::string& unit, double limit, const std::string& why) {
                 check::Figure figure;
                 figure.name = label + " " + what;
@@ -118,7 +123,8 @@ int play_back(const Options& options, std::ostream& out)
                 figure.unit = unit;
                 figure.limit = limit;
                 figure.detail = why;
-                figures.push_back(figure);
+                figure.subject.table_class = what == "crossings" ? "waveforms" : "";
+                keep({figure}, "");
             };
 
             // The transistor's I-V sweeps from the decks of ixems ibis: the DC reference
@@ -144,8 +150,9 @@ int play_back(const Options& options, std::ostream& out)
                 failed("crossings", "%", kCrossingLimitPct,
                        !transistor.ok ? "transistor run: " + transistor.message : "playback: " + runs[1].message);
             else
-                figures.push_back(check::crossing_worst(ibis::crossings_of(runs[1].values, transistor.values, timing),
-                                                        kCrossingLimitPct, kCrossingLimitPs, label));
+                keep({check::crossing_worst(ibis::crossings_of(runs[1].values, transistor.values, timing),
+                                            kCrossingLimitPct, kCrossingLimitPs, label)},
+                     "");
             if (!runs[2].ok) {
                 failed("I-V points", "mA", kCurrentLimitMa, "playback: " + runs[2].message);
                 continue;
@@ -179,7 +186,7 @@ int play_back(const Options& options, std::ostream& out)
                     figure.detail += "; tables from " + deck::spice_number(rows.from) + " to " +
                                      deck::spice_number(rows.to) + " V, " + std::to_string(between.outside) +
                                      " sweep points beyond them not compared";
-                    figures.push_back(figure);
+                    keep({figure}, state);
                 } catch (const InputError& error) {
                     failed(state + " I-V points", "mA", kCurrentLimitMa, error.what());
                 }

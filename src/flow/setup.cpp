@@ -9,6 +9,7 @@
 
 #include "config/error.hpp"
 #include "deck/template.hpp"
+#include "engine/journal.hpp"
 #include "liberty/arc_deck.hpp"
 #include "liberty/parser.hpp"
 #include "netlist/netlist.hpp"
@@ -54,6 +55,7 @@ std::string read_file(const fs::path& path)
 
 void write_checked(const fs::path& path, const std::string& text)
 {
+    engine::journal().wrote(path.string());
     if (fs::exists(path) && read_file(path) == text)
         return;
     std::error_code error;
@@ -230,6 +232,7 @@ std::vector<engine::Outcome> run_longest_first(const std::vector<deck::Deck>& de
         plan.decks.push_back(decks[k]);
     deck::check_bound(plan, options.bound_ns);
     out << heading << ": " << plan.decks.size() << " decks, " << plan.total_ns() << " simulated ns\n";
+    engine::journal().stage(heading);
     const auto ran = engine::run(plan.decks, cache, options.pool, out);
     std::vector<engine::Outcome> outcomes(decks.size());
     for (std::size_t k = 0; k < order.size(); ++k)

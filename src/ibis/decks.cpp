@@ -121,6 +121,7 @@ deck::Deck power_up_deck(const IbisDecks& decks, const CellContext& context, con
     }
     values["measures"] = measures.str();
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "power-up record"};
     deck.text = deck::fill(decks.power_up, values, "decks/power_up.sp");
     deck.cost_ns = deck::transient_cost_ns({kPowerUpStop});
     return deck;
@@ -185,6 +186,7 @@ deck::Deck iv_deck(const IbisDecks& decks, const CellContext& context, const std
     }
     values["measures"] = measures.str();
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "I-V sweep"};
     deck.text = deck::fill(decks.iv_sweep, values, "decks/iv_sweep.sp");
     deck.cost_ns = kRampCostShare * times.stop;
     return deck;
@@ -232,6 +234,7 @@ deck::Deck dc_spot_deck(const IbisDecks& decks, const CellContext& context, cons
     values["pad_bias"] = number(voltage);
     deck::Deck deck;
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "operating point"};
     deck.text = deck::fill(decks.dc_point, values, "decks/dc_point.sp");
     deck.cost_ns = kDcPointNs;
     deck.expects = {"ipad"};
@@ -262,6 +265,7 @@ deck::Deck threshold_deck(const IbisDecks& decks, const CellContext& context, co
     values["measures"] = measures.str();
     deck::Deck deck;
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "input thresholds"};
     deck.text = deck::fill(decks.iv_sweep, values, "decks/iv_sweep.sp");
     deck.cost_ns = kRampCostShare * 2 * timing.ramp;
     deck.expects = {"vinh", "vinl"};
@@ -295,6 +299,7 @@ deck::Deck ac_deck(const IbisDecks& decks, const CellContext& context, const std
     values["op_measures"] = op;
     values["measures"] = measures.str();
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "PAD admittance"};
     deck.text = deck::fill(decks.pad_ac, values, "decks/pad_ac.sp");
     deck.cost_ns = kAcNs;
     return deck;
@@ -373,6 +378,7 @@ deck::Deck vt_deck(const IbisDecks& decks, const CellContext& context, const std
 
     values["measures"] = measures.str();
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "V-t"};
     deck.text = deck::fill(decks.vt_fixture, values, "decks/vt_fixture.sp");
     deck.cost_ns = deck::transient_cost_ns({timing.stop});
     return deck;
@@ -403,6 +409,7 @@ deck::Deck vt_edge_deck(const IbisDecks& decks, const CellContext& context, cons
     }
     values["measures"] = measures.str();
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "V-t edge"};
     deck.text = deck::fill(decks.vt_fixture, values, "decks/vt_fixture.sp");
     deck.cost_ns = deck::transient_cost_ns({stop});
     return deck;
@@ -457,6 +464,7 @@ deck::Deck charge_deck(const IbisDecks& decks, const CellContext& context, const
     values["measures"] = measures.str();
     deck::Deck deck;
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "PAD charge"};
     deck.text = deck::fill(decks.pad_charge, values, "decks/pad_charge.sp");
     deck.cost_ns = deck::transient_cost_ns({t.stop});
     deck.expects = {"i_before", "i_after", "charge", "power_clamp", "gnd_clamp"};

@@ -52,6 +52,8 @@ std::vector<deck::Deck> IbisJob::first(const IbisDecks& decks) const
     list.push_back(charge_deck(decks, contexts[0], tri, entry->pad, ChargePlan{}, name(0, "charge")));
     list.push_back(vt_edge_deck(decks, contexts[0], driven, entry->data, entry->pad, kFixtureOhm, second_timing,
                                 name(0, "second_rise")));
+    for (auto& d : list)
+        d.about.item = entry->model;
     return list;
 }
 
@@ -78,6 +80,8 @@ std::vector<deck::Deck> IbisJob::second(const IbisDecks& decks, const std::array
                 name(c, std::string("op_") + spot.what)));
     list.push_back(
         dc_spot_deck(decks, contexts[0], driven, entry->pad, at_low[0], second_voltage(), name(0, "second_pulldown")));
+    for (auto& d : list)
+        d.about.item = entry->model;
     return list;
 }
 
@@ -118,6 +122,25 @@ IbisJob make_job(const config::SampleIbis& entry, const std::array<CellContext, 
     job.second_timing = vt_timing(widest_pace, config::SampleIbis{}.vt_window_ns * widest_pace);
     job.label = entry.cell + "/" + entry.model;
     return job;
+}
+
+std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_by_column(
+    const std::vector<IbisJob>& jobs, const std::string& decks)
+{
+    std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> by_column;
+    if (jobs.empty())
+        return by_column;
+    const IbisDecks templates = read_ibis_decks(decks);
+    for (const IbisJob& job : jobs) {
+        // The second stage costs the same whatever its latch records hold
+        std::array<LatchLevels, 3> none;
+        for (const auto& stage : {job.first(templates), job.second(templates, none, none, none, {})})
+            for (const auto& d : stage)
+                for (int c = 0; c < 3; ++c)
+                    if (job.distinct(c) && d.name.rfind(job.name(c, ""), 0) == 0)
+                        by_column[job.corners[c]][job.entry->cell].push_back(d);
+    }
+    return by_column;
 }
 
 SecondRun second_run_of(const IbisJob& job, const std::map<std::string, engine::Outcome>& outcome)

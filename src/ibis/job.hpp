@@ -57,6 +57,11 @@ struct IbisJob {
 // The job of an entry whose columns typ, min and max have these contexts
 IbisJob make_job(const config::SampleIbis& entry, const std::array<CellContext, 3>& contexts);
 
+// Every deck that ixems ibis runs for the jobs, by column's corner and then cell, with the templates of
+// the folder decks; costs do not depend on any result
+std::map<std::string, std::map<std::string, std::vector<deck::Deck>>> planned_by_column(
+    const std::vector<IbisJob>& jobs, const std::string& decks);
+
 // The second run's edge and operating point, or the reason that either failed
 SecondRun second_run_of(const IbisJob& job, const std::map<std::string, engine::Outcome>& outcome);
 

@@ -97,6 +97,7 @@ deck::Deck transistor_load_deck(const PlaybackDecks& decks, const deck::CellCont
     deck::Deck deck;
     values["measures"] = crossing_measures(config::rail_voltage("io", *context.corner), timing, deck.expects);
     deck.name = name;
+    deck.about = {context.cell->name, "ibis", "", context.corner->name, "playback transistor load"};
     deck.text = deck::fill(decks.transistor, values, "decks/load_transistor.sp");
     deck.cost_ns = deck::transient_cost_ns({timing.stop});
     return deck;
@@ -141,6 +142,7 @@ PlaybackPair playback_decks(const PlaybackDecks& decks, const ibis::Model& model
                          spice_seconds(timing.max_step);
     values["measures"] = crossing_measures(vdd, timing, pair.load.expects);
     pair.load.name = name + "_load";
+    pair.load.about = {"", "ibis", model.name, "", "playback load"};
     pair.load.text = deck::fill(decks.playback, values, "decks/playback.sp");
     pair.load.cost_ns = 0.05 * timing.stop;   // no netlist and no model load
 
@@ -157,6 +159,7 @@ PlaybackPair playback_decks(const PlaybackDecks& decks, const ibis::Model& model
         }
     values["measures"] = dc.str();
     pair.dc.name = name + "_dc";
+    pair.dc.about = {"", "ibis", model.name, "", "playback I-V"};
     pair.dc.text = deck::fill(decks.playback, values, "decks/playback.sp");
     pair.dc.cost_ns = 1.0;
     return pair;
@@ -222,6 +225,32 @@ Between between_rows(const ibis::Sweep& transistor, const std::map<std::string, 
     if (result.points.empty())
         throw InputError("no point of the " + state + " sweep lies between the table rows");
     return result;
+}
+
+std::string iv_class(const std::string& state, double voltage, double vddio)
+{
+    if (state == "high")
+        return "pullup";
+    if (state == "low")
+        return "pulldown";
+    return voltage < vddio ? "ground clamp" : "power clamp";
+}
+
+void classify_playback(std::vector<check::Figure>& figures, const std::string& corner, const std::string& model,
+                       const std::string& state, double vddio)
+{
+    check::set_subject(figures, "ibis", corner, model);
+    for (auto& figure : figures) {
+        figure.subject.series = "playback";
+        if (state.empty())
+            continue;
+        if (state != "tri")
+            figure.subject.table_class = iv_class(state, 0.0, vddio);
+        for (auto& point : figure.points)
+            for (const auto& [name, value] : point.at)
+                if (name == "voltage_v")
+                    point.table_class = iv_class(state, value, vddio);
+    }
 }
 
 std::vector<check::Crossing> crossings_of(const std::map<std::string, double>& played,

@@ -65,6 +65,13 @@ struct Between {
 Between between_rows(const ibis::Sweep& transistor, const std::map<std::string, double>& played,
                      const std::string& state, const StateRows& rows);
 
+// The IBIS table that a held state's DC point holds against the transistor: the pull-up when high, the
+// pull-down when low, and when tri-stated the ground clamp below the rail and the power clamp at and above it
+std::string iv_class(const std::string& state, double voltage, double vddio);
+// The figures of one column's playback, told apart for the report: each I-V point gets its table
+void classify_playback(std::vector<check::Figure>& figures, const std::string& corner, const std::string& model,
+                       const std::string& state, double vddio);
+
 // Each crossing in s from the input's 50% crossing of its edge; NaN where a run lacks it
 std::vector<check::Crossing> crossings_of(const std::map<std::string, double>& played,
                                           const std::map<std::string, double>& transistor, const LoadTiming& timing);

@@ -53,9 +53,12 @@ check::Figure rising_figure(const std::string& name, const Model& model, const S
         return failed(name, "mV", "the second run has no sample at " + number(at * 1e9) + " ns");
     const double error = std::fabs(ours - theirs);
     const double allowed = kLevelShare * run.vddio;
-    return figure(name, 1e3 * error, 1e3 * allowed, "mV", error <= allowed,
-                  "typ [Rising Waveform] " + number(ours) + " V at " + number(at * 1e9) +
-                      " ns, its half swing, the second run " + number(theirs) + " V");
+    check::Figure made = figure(name, 1e3 * error, 1e3 * allowed, "mV", error <= allowed,
+                                "typ [Rising Waveform] " + number(ours) + " V at " + number(at * 1e9) +
+                                    " ns, its half swing, the second run " + number(theirs) + " V");
+    made.points.push_back({"waveforms", "read back", 1e3 * (ours - theirs), 1e3 * allowed, "mV", {{"time_ns", at * 1e9}},
+                           "rising, half swing"});
+    return made;
 }
 
 check::Figure pulldown_figure(const std::string& name, const Model& model, const SecondRun& run)
@@ -72,15 +75,39 @@ check::Figure pulldown_figure(const std::string& name, const Model& model, const
     // The tri-stated current that the table leaves out is leakage at mid-rail, far below the limit
     const double error = std::fabs(ours - run.current);
     const double allowed = std::max(kIvRelative * std::fabs(run.current), kIvAbsolute);
-    return figure(name, 1e3 * error, 1e3 * allowed, "mA", error <= allowed,
-                  "typ [Pulldown] " + number(1e3 * ours) + " mA at " + number(run.voltage) +
-                      " V, the second run's operating point " + number(1e3 * run.current) + " mA");
+    check::Figure made = figure(name, 1e3 * error, 1e3 * allowed, "mA", error <= allowed,
+                                "typ [Pulldown] " + number(1e3 * ours) + " mA at " + number(run.voltage) +
+                                    " V, the second run's operating point " + number(1e3 * run.current) + " mA");
+    made.points.push_back({"pulldown", "read back", 1e3 * (ours - run.current), 1e3 * allowed, "mA",
+                           {{"voltage_v", run.voltage}, {"current_ma", 1e3 * run.current}}, "operating point"});
+    return made;
 }
+
+}  // namespace
+
+namespace {
+
+std::vector<check::Figure> read_back_of(const std::string& name, const File& file, const std::string& model,
+                                        const SecondRun& run);
 
 }  // namespace
 
 std::vector<check::Figure> read_back_figures(const std::string& name, const File& file, const std::string& model,
                                              const SecondRun& run)
+{
+    auto figures = read_back_of(name, file, model, run);
+    const char* classes[] = {"waveforms", "pulldown"};
+    for (std::size_t k = 0; k < figures.size() && k < 2; ++k) {
+        figures[k].subject.table_class = classes[k];
+        figures[k].subject.series = "read back";
+    }
+    return figures;
+}
+
+namespace {
+
+std::vector<check::Figure> read_back_of(const std::string& name, const File& file, const std::string& model,
+                                        const SecondRun& run)
 {
     const std::string rising = name + "/read_back_rising", pulldown = name + "/read_back_pulldown";
     if (!run.problem.empty())
@@ -97,5 +124,7 @@ std::vector<check::Figure> read_back_figures(const std::string& name, const File
     const std::string missing = file.file_name + " has no [Model] " + model;
     return {failed(rising, "mV", missing), failed(pulldown, "mA", missing)};
 }
+
+}  // namespace
 
 }  // namespace ixems::ibis

@@ -88,7 +88,7 @@ BankTiming bank_timing(const config::SampleDeembedding& entry)
 
 deck::Deck bank_deck(const std::string& bank_switch, const config::SampleDeembedding& entry,
                      const deck::CellContext* context, const std::string& z1_file, const std::string& z2_file, double rm,
-                     const std::string& name)
+                     const std::string& name, int run)
 {
     const BankTiming timing = bank_timing(entry);
     std::map<std::string, std::string> values{
@@ -124,6 +124,7 @@ deck::Deck bank_deck(const std::string& bank_switch, const config::SampleDeembed
         deck.cost_ns = kSourceDeckNs;
     }
     deck.name = name;
+    deck.about = {entry.cell, "icem", entry.name, entry.corner, "bank", run > 1 ? "Rm rerun " + std::to_string(run - 1) : "plan"};
     deck.text = deck::fill(bank_switch, values, "decks/bank_switch.sp");
     deck.expects = {"iext_max", "iext_min", "samples"};
     for (std::size_t k = 0; k < sample_count(entry); ++k)

@@ -21,10 +21,10 @@ BankTiming bank_timing(const config::SampleDeembedding& entry);
 
 // N pads in the entry's mode, their data inputs on one square wave, each PAD into its load, every VDDIO
 // pin on the probe's node; or, for an entry without a cell, the ideal source on that node. z1_file and
-// z2_file hold the networks as subcircuits.
+// z2_file hold the networks as subcircuits. A run after the first is an Rm rerun.
 deck::Deck bank_deck(const std::string& bank_switch, const config::SampleDeembedding& entry,
                      const deck::CellContext* context, const std::string& z1_file, const std::string& z2_file, double rm,
-                     const std::string& name);
+                     const std::string& name, int run = 1);
 
 // The samples of a bank deck: times, external and internal currents; throws InputError naming a missing
 // sample or a count other than planned

@@ -65,6 +65,7 @@ deck::Deck subckt_ac_deck(const std::string& supply_ac, const std::string& file,
     values["op_measures"] = "";
     deck::Deck deck;
     deck.name = name;
+    deck.about = {"", "icem", subckt, "", "network sweep"};
     deck.text = deck::fill(supply_ac, values, "decks/supply_ac.sp");
     deck.cost_ns = kNetworkAcNs;
     deck.expects = sweep_expects(span);
@@ -115,6 +116,7 @@ deck::Deck pair_ac_deck(const std::string& supply_ac, const deck::CellContext& c
     values["saved"] = deck::saved_latches(latches);
     values["op_measures"] = deck::latch_op_measures(latches, deck.expects);
     deck.name = name;
+    deck.about = {context.cell->name, "icem", supply + "/" + ground, context.corner->name, "supply sweep"};
     deck.text = deck::fill(supply_ac, values, "decks/supply_ac.sp");
     deck.cost_ns = kPairAcNs;
     const auto sweep = sweep_expects(span);

@@ -41,6 +41,31 @@ std::string fit_text(const RlcFit& fit)
 
 // SUPPLY PAIRS
 
+std::string pair_class(const PairJob& job) { return job.supply + "/" + job.ground + ", " + job.state->name; }
+
+check::Subject pair_subject(const PairJob& job) { return {"icem", job.corner, job.entry->cell, pair_class(job), ""}; }
+
+check::Figure listed_figure(const PairJob& job, const std::string& pending_path)
+{
+    check::Figure listed;
+    listed.name = job.label + "/listed";
+    listed.unit = "rows missing";
+    listed.value = job.listed.empty() ? 1 : 0;
+    listed.pass = !job.listed.empty();
+    std::ostringstream detail;
+    detail << "left out of the model netlist:";
+    for (const auto& figure : job.figures) {
+        detail << " " << figure.name.substr(job.label.size() + 1) << " " << general(figure.value) << " % (limit "
+               << general(figure.limit) << " %) " << figure.detail << ";";
+        listed.points.insert(listed.points.end(), figure.points.begin(), figure.points.end());
+    }
+    detail << " " << (job.listed.empty() ? "no row of " + pending_path + " names " + job.model
+                                         : "listed as " + job.listed + " in " + pending_path);
+    listed.detail = detail.str();
+    listed.subject = pair_subject(job);
+    return listed;
+}
+
 nlohmann::json job_json(const PairJob& job, const std::string& model_file)
 {
     nlohmann::json entry = {{"model", job.model},
@@ -191,7 +216,13 @@ DeembeddingReport deembedding_report(const std::string& label, const config::Sam
            << " GHz; Rm " << general(rm) << " ohm after " << runs.size() << " bank run"
            << (runs.size() == 1 ? "" : "s") << "; external peak " << general(1e3 * peak_magnitude(external.values))
            << " mA, internal peak " << general(1e3 * peak_magnitude(internal.values)) << " mA";
-    made.figure = check::deembedding_figure(label, error.worst, detail.str());
+    std::vector<double> times_ns;
+    for (std::size_t k = 0; k < probe.size(); ++k)
+        times_ns.push_back(1e9 * (external.start + k * entry.step));
+    made.figure = check::deembedding_figure(label, error.worst, detail.str(), deembedded, probe, error.probe_peak, times_ns);
+    made.figure.subject.model = "icem";
+    made.figure.subject.corner = entry.is_bank() ? entry.corner : "";
+    made.figure.subject.item = entry.name;
 
     document["window"] = {{"start_s", external.start}, {"periods", external.periods}, {"period_s", entry.period}};
     document["worst_error_pct"] = made.figure.value;

@@ -35,6 +35,12 @@ struct PairJob {
     std::string listed;          // the pending row that names a model left out
 };
 
+// The report's table class of a pair, such as "VDDIO/VSSIO, off", and the subject of its figures
+std::string pair_class(const PairJob& job);
+check::Subject pair_subject(const PairJob& job);
+// The figure that requires a model that missed to stand on the pending list, with every swept point
+check::Figure listed_figure(const PairJob& job, const std::string& pending_path);
+
 // The pair's entry of build/icem/CELL.json, whose written models are in model_file
 nlohmann::json job_json(const PairJob& job, const std::string& model_file);
 std::string plot_of(const PairJob& job);   // Z(f) of the transistor sweep and of the written model, as SVG

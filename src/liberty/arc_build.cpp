@@ -37,6 +37,7 @@ ArcBuild::ArcBuild(const CellContext& context, const SampleArc& entry) : context
     result_.loads = entry.loads;
     result_.pace = context.corner->pace;
     result_.passes = 1;
+    result_.classes = table_classes(entry.arc);
     const auto levels = context.cell->levels(entry.arc.mode);
     for (const auto& pin : entry.side_pins) {
         auto found = levels.find(pin);
@@ -60,6 +61,10 @@ ArcDeckInput ArcBuild::input() const
     ArcDeckInput input;
     input.pace = result_.pace;
     input.overrides = result_.overrides;
+    if (stage_ == Stage::probe)
+        input.origin = "side-pin probe";
+    else if (result_.passes > 1)
+        input.origin = "refinement pass " + std::to_string(result_.passes);
     return input;
 }
 
@@ -86,8 +91,9 @@ std::vector<Request> ArcBuild::requests() const
     return wanted;
 }
 
-void ArcBuild::leave_out_for_kit(const std::string& reason)
+void ArcBuild::leave_out_for_kit(const std::string& reason, const std::vector<check::FigurePoint>& points)
 {
+    result_.kit_points = points;
     result_.reason = reason;
     result_.built = false;
     result_.kit_miss = true;
@@ -208,9 +214,13 @@ void ArcBuild::after_pass(const PointReading& grid, const PointReading& direct)
         std::map<std::string, double> missed;   // class to its relative error at the centre
         double cell_worst = 0.0;
         for (const auto& [table_class, value] : found->second) {
-            const double error = std::fabs(result_.tables.at(table_class).lookup(c.slew, c.load) - value);
+            const double signed_error = result_.tables.at(table_class).lookup(c.slew, c.load) - value;
+            const double error = std::fabs(signed_error);
+            const double threshold = std::max(kHalfLimitPct / 100.0 * std::fabs(value), kHalfLimitNs);
+            result_.centre_points.push_back({table_class, "refinement", signed_error, threshold, "ns",
+                                             {{"slew_ns", c.slew}, {"load_pf", c.load}, {"pass", result_.passes}}, ""});
             cell_worst = std::max(cell_worst, 100.0 * error / std::fabs(value));
-            if (error > std::max(kHalfLimitPct / 100.0 * std::fabs(value), kHalfLimitNs))
+            if (error > threshold)
                 missed[table_class] = error / std::fabs(value);
         }
         result_.worst_centre_pct = std::max(result_.worst_centre_pct, cell_worst);

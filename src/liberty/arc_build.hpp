@@ -6,6 +6,7 @@
 #include <utility>
 #include <vector>
 
+#include "check/figure.hpp"
 #include "config/sample.hpp"
 #include "liberty/arc_deck.hpp"
 #include "liberty/points.hpp"
@@ -34,7 +35,10 @@ struct ArcResult {
     std::string held_back;                      // built, but its cell's library is not written here, and why
     std::vector<double> slews, loads;
     std::map<std::string, liberty::Table> tables;
+    std::vector<std::string> classes;           // the table classes that its decks measure
     std::vector<Point> refinement;              // centres that were run
+    std::vector<check::FigurePoint> centre_points;   // each centre's signed error against the refinement threshold
+    std::vector<check::FigurePoint> kit_points;      // the kit screen's points of an arc that it left out
     int passes = 0;
     double worst_centre_pct = 0.0;
     double pace = 1.0;
@@ -64,7 +68,8 @@ public:
 
     const ArcResult& result() const { return result_; }
     const CellContext& context() const { return context_; }
-    void leave_out_for_kit(const std::string& reason);   // a built arc whose tables miss the kit's medians
+    // A built arc whose tables miss the kit's medians, with the points that the screen compared
+    void leave_out_for_kit(const std::string& reason, const std::vector<check::FigurePoint>& points = {});
     void hold_back(const std::string& reason);           // built, in a library that is not written
     const SampleArc& entry() const { return entry_; }
 

@@ -345,6 +345,7 @@ deck::Deck arc_deck(const CellContext& context, const ArcSpec& arc, const std::v
 
     deck::Deck result;
     result.name = deck_name;
+    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "points"};
     result.text = deck::fill(context.arc_template, values, "decks/arc.sp");
     result.cost_ns = deck::transient_cost_ns(stops);
     result.expects = expects;
@@ -500,6 +501,7 @@ deck::Deck state_record_deck(const CellContext& context, const ArcSpec& arc, con
     values["points"] = block.str();
     deck::Deck result;
     result.name = deck_name;
+    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "saved start record"};
     result.text = deck::fill(state_template(context, arc, deck_name), values, state_template_name(arc));
     result.cost_ns = deck::transient_cost_ns({kRecordStop, kRecordStop});
     result.expects = expects;
@@ -544,6 +546,7 @@ deck::Deck state_op_deck(const CellContext& context, const ArcSpec& arc, Edge ed
     values["points"] = block.str();
     deck::Deck result;
     result.name = deck_name;
+    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "saved start"};
     result.text = deck::fill(state_template(context, arc, deck_name), values, state_template_name(arc));
     result.cost_ns = deck::kDcCostNs;
     result.expects = expects;
@@ -700,6 +703,7 @@ deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std
 
     deck::Deck result;
     result.name = deck_name;
+    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "points"};
     result.text = deck::fill(state_template(context, arc, deck_name), values, "decks/enable.sp");
     result.cost_ns = deck::transient_cost_ns(stops);
     result.expects = expects;
@@ -785,6 +789,7 @@ deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const st
 
     deck::Deck result;
     result.name = deck_name;
+    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "points"};
     result.text = deck::fill(state_template(context, arc, deck_name), values, "decks/disable.sp");
     result.cost_ns = deck::transient_cost_ns(stops);
     result.expects = expects;

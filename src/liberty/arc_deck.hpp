@@ -74,6 +74,7 @@ struct ArcDeckInput {
     double pace = 1.0;
     LevelOverrides overrides;
     std::shared_ptr<const SavedStates> states;   // enable and disable arcs: where each edge starts
+    std::string origin = "plan";                 // what added the decks, for the runs report; not in their text
 };
 
 // One transient a load, in the order the loads first appear in points; measure index i is points[i]

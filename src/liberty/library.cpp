@@ -147,6 +147,10 @@ nlohmann::json record_of(const ArcResult& result)
     for (const auto& p : result.refinement)
         centres.push_back({p.slew, p.load});
     item["refinement"] = centres;
+    item["classes"] = result.classes;
+    item["centre_points"] = check::points_json(result.centre_points);
+    if (result.kit_miss)
+        item["kit_points"] = check::points_json(result.kit_points);
     nlohmann::json levels = nlohmann::json::object();
     for (const auto& [pin, level] : result.overrides)
         levels[pin] = level;
@@ -215,6 +219,18 @@ std::vector<Point> recorded_refinement(const std::string& record_path, const Sam
         throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + ": " + error.what());
     }
     return points;
+}
+
+std::pair<std::vector<double>, std::vector<double>> recorded_grid(const std::string& record_path,
+                                                                  const SampleArc& entry, const std::string& corner)
+{
+    nlohmann::json record;
+    const auto& item = record_item(record_path, entry, corner, record);
+    try {
+        return {item.at("slews").get<std::vector<double>>(), item.at("loads").get<std::vector<double>>()};
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError(record_path + ": record of " + entry.arc.name + " at " + corner + ": " + error.what());
+    }
 }
 
 // FUNCTION ARC

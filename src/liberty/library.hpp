@@ -40,6 +40,9 @@ std::string recorded_kit_miss(const std::string& record_path, const SampleArc& e
 std::string recorded_held_back(const std::string& record_path, const SampleArc& entry, const std::string& corner);
 std::vector<Point> recorded_refinement(const std::string& record_path, const SampleArc& entry,
                                        const std::string& corner);
+// The input transitions and loads that the arc's tables ended with
+std::pair<std::vector<double>, std::vector<double>> recorded_grid(const std::string& record_path,
+                                                                  const SampleArc& entry, const std::string& corner);
 
 // FUNCTION ARC
 // A library is written only with the arc of its cell's function, since a library without it is read

@@ -189,6 +189,7 @@ deck::Deck pin_charge_deck(const CellContext& context, const std::string& templa
 
     deck::Deck deck;
     deck.name = deck_name;
+    deck.about = {cell.name, "liberty", "pin capacitance", context.corner->name, "charge"};
     deck.text = deck::fill(template_text, values, "decks/pin_charge.sp");
     deck.cost_ns = deck::transient_cost_ns({stop});
     for (const PinCharge& charge : plan)

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "config/error.hpp"
+#include "engine/journal.hpp"
 
 namespace ixems::liberty {
 
@@ -20,6 +21,13 @@ std::string tag_number(double value)
     std::string s = text.str();
     std::replace(s.begin(), s.end(), '.', 'p');
     return s;
+}
+
+std::string point_label(const Point& point)
+{
+    std::ostringstream text;
+    text << std::setprecision(6) << point.slew << " ns, " << point.load << " pF";
+    return text.str();
 }
 
 std::string deck_prefix(const std::string& cell, const std::string& arc, const std::string& corner)
@@ -86,15 +94,22 @@ std::vector<PointDeck> point_decks(const CellContext& context, const ArcSpec& ar
         for (const Walk* walk : group)
             for (double slew : walk->slews)
                 members.push_back({slew, walk->load});
+        auto labelled = [&](deck::Deck made, const std::string& edge = "") {
+            for (const Point& p : members)
+                made.points.push_back(point_label(p));
+            made.about.kind = edge.empty() ? tag : tag + " " + edge;
+            made.about.origin = input.origin;
+            return made;
+        };
         if (starts_from_state(arc)) {
             for (Edge edge : {Edge::rise, Edge::fall}) {
                 const std::string named = name + "_" + edge_name(edge);
                 deck::Deck made = is_enable(arc) ? enable_deck(context, arc, members, named, input, edge)
                                                  : disable_deck(context, arc, members, named, input, edge);
-                decks.push_back({made, members, edge == Edge::fall});
+                decks.push_back({labelled(made, edge_name(edge)), members, edge == Edge::fall});
             }
         } else {
-            decks.push_back({arc_deck(context, arc, members, name, input), members});
+            decks.push_back({labelled(arc_deck(context, arc, members, name, input)), members});
         }
     }
     return decks;
@@ -112,14 +127,17 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
     // The two directions of a saved start read as one deck
     std::vector<std::size_t> firsts;
     std::vector<engine::Outcome> joined;
+    std::vector<std::vector<std::string>> names;   // the decks of each joined group
     for (std::size_t k = 0; k < decks.size(); ++k) {
         if (!decks[k].joins_previous || joined.empty()) {
             if (decks[k].joins_previous)
                 throw InputError("read_points: deck " + decks[k].deck.name + " joins no deck before it");
             firsts.push_back(k);
             joined.push_back(outcomes[k]);
+            names.push_back({decks[k].deck.name});
             continue;
         }
+        names.back().push_back(decks[k].deck.name);
         if (decks[k].points != decks[firsts.back()].points)
             throw InputError("read_points: deck " + decks[k].deck.name + " holds other points than the deck it joins");
         engine::Outcome& into = joined.back();
@@ -135,6 +153,11 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
     for (std::size_t j = 0; j < firsts.size(); ++j) {
         const auto& group = decks[firsts[j]].points;
         const auto& outcome = joined[j];
+        auto failed = [&](std::size_t i, const std::string& reason) {
+            reading.failures.push_back(reason);
+            for (const auto& name : names[j])
+                engine::journal().fail_point(name, i, reason);
+        };
         if (!outcome.ok)
             reading.failures.push_back(outcome.deck + ": " + outcome.message);
         for (std::size_t i = 0; i < group.size(); ++i) {
@@ -154,7 +177,7 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
             const std::string unsettled = is_disable(arc) ? release_problem(outcome.values, i, release_share(context))
                                                           : point_settle_problem(outcome.values, i, starts_low, swing);
             if (!unsettled.empty()) {
-                reading.failures.push_back(where.str() + unsettled);
+                failed(i, where.str() + unsettled);
                 continue;
             }
             if (!complete)
@@ -180,7 +203,7 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                     reading.settle_share = std::max(
                         reading.settle_share, point.at(table_class) / release_wait(group[i].slew, input.pace));
             if (!slow.empty()) {
-                reading.failures.push_back(where.str() + "the output did not settle within its wait: " + slow);
+                failed(i, where.str() + "the output did not settle within its wait: " + slow);
                 continue;
             }
             reading.values[{group[i].slew, group[i].load}] = point;
@@ -303,6 +326,18 @@ std::vector<deck::Deck> planned_decks(const CellContext& context, const ArcSpec&
     for (auto& d : point_decks(context, arc, points, tag, bound_ns, input))
         made.push_back(d.deck);
     return made;
+}
+
+void record_unrun(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                  const std::string& tag, double bound_ns, ArcDeckInput input, const std::string& reason)
+{
+    if (points.empty() || !engine::journal().active())
+        return;
+    if (starts_from_state(arc))
+        input.states = planned_states();
+    for (const auto& d : point_decks(context, arc, points, tag, bound_ns, input))
+        engine::journal().not_run(d.deck, reason);
+    engine::journal().flush();
 }
 
 }  // namespace ixems::liberty

@@ -41,6 +41,7 @@ PointReading read_points(const CellContext& context, const ArcSpec& arc, const s
                          const std::vector<engine::Outcome>& outcomes, const ArcDeckInput& input);
 
 std::string deck_prefix(const std::string& cell, const std::string& arc, const std::string& corner);
+std::string point_label(const Point& point);   // "0.01 ns, 1.1776 pF", as decks and the runs report name a point
 std::string tag_number(double value);   // 0.76 as 0p76, for deck names
 
 // SAVED STARTS
@@ -69,5 +70,8 @@ std::shared_ptr<const SavedStates> planned_states();
 std::vector<deck::Deck> planned_decks(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
                                       const std::string& tag, double bound_ns, ArcDeckInput input,
                                       std::set<std::string>& stems);
+// Records in the journal, as not run with the reason, the edge decks that points would have taken
+void record_unrun(const CellContext& context, const ArcSpec& arc, const std::vector<Point>& points,
+                  const std::string& tag, double bound_ns, ArcDeckInput input, const std::string& reason);
 
 }  // namespace ixems::liberty
