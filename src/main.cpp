@@ -6,12 +6,14 @@
 
 #include "config/error.hpp"
 #include "config/sample.hpp"
+#include "engine/journal.hpp"
 #include "flow/characterise.hpp"
 #include "flow/checks.hpp"
 #include "flow/ibis.hpp"
 #include "flow/icem.hpp"
 #include "flow/kit_point.hpp"
 #include "flow/playback.hpp"
+#include "flow/report.hpp"
 #include "flow/setup.hpp"
 #include "ibis/reader.hpp"
 
@@ -21,7 +23,8 @@ namespace {
 
 int usage(const po::options_description& options)
 {
-    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check|kit-point|ibis|playback|icem|icem-networks [options]\n"
+    std::cerr << "usage: ixems lvs-schematic|corners|plan|characterise|check|kit-point|ibis|playback|icem|icem-networks|report "
+                 "[options]\n"
                  "       ixems ibis-read FILE.ibs\n"
               << options;
     return 2;
@@ -41,6 +44,27 @@ int ibis_read(const std::string& path)
         std::cerr << "ixems: " << error.what() << "\n";
         return 1;
     }
+}
+
+// The commands that run decks, each of which keeps its record in build/runs
+bool runs_decks(const std::string& command)
+{
+    for (const char* name : {"characterise", "check", "kit-point", "ibis", "playback", "icem"})
+        if (command == name)
+            return true;
+    return false;
+}
+
+// Its exit status is written into the record once the command has ended, whichever way
+int recorded(int status)
+{
+    try {
+        ixems::engine::journal().finish(status);
+    } catch (const ixems::InputError& error) {
+        std::cerr << "ixems: " << error.what() << "\n";
+        return status == 0 ? 1 : status;
+    }
+    return status;
 }
 
 }  // namespace
@@ -107,6 +131,11 @@ int main(int argc, char** argv)
             options.corner_workers[item.substr(0, at)] = count;
         }
 
+        if (runs_decks(command))
+            ixems::engine::journal().open(
+                ixems::engine::journal_path(options.build, command, options.only_corner, options.sample), command,
+                options.sample, options.only_corner);
+
         if (command == "lvs-schematic")
             return ixems::flow::lvs_schematics(options, std::cout, std::cerr);
         if (command == "corners")
@@ -114,39 +143,41 @@ int main(int argc, char** argv)
         if (command == "plan")
             return ixems::flow::plan(options, std::cout);
         if (command == "characterise")
-            return ixems::flow::characterise(options, std::cout);
+            return recorded(ixems::flow::characterise(options, std::cout));
         if (command == "check")
-            return ixems::flow::run_checks(options, std::cout);
+            return recorded(ixems::flow::run_checks(options, std::cout));
         if (command == "kit-point") {
             options.pool.run_root = options.build + "/run/kit-point";
-            return ixems::flow::run_kit_points(options, std::cout);
+            return recorded(ixems::flow::run_kit_points(options, std::cout));
         }
         if (command == "playback") {
             options.pool.run_root = options.build + "/run/playback";
-            return ixems::flow::play_back(options, std::cout);
+            return recorded(ixems::flow::play_back(options, std::cout));
         }
         if (command == "ibis") {
             options.pool.run_root =
                 options.build + "/run/ibis" + (options.only_corner.empty() ? "" : "/" + options.only_corner);
             if (!options.only_corner.empty())
-                return ixems::flow::run_ibis_corner(options, std::cout);
-            return ixems::flow::build_ibis(options, std::cout);
+                return recorded(ixems::flow::run_ibis_corner(options, std::cout));
+            return recorded(ixems::flow::build_ibis(options, std::cout));
         }
         if (command == "icem") {
             options.pool.run_root = options.build + "/run/icem";
-            return ixems::flow::build_icem(options, std::cout);
+            return recorded(ixems::flow::build_icem(options, std::cout));
         }
         if (command == "icem-networks")
             return ixems::flow::write_networks(options, std::cout);
+        if (command == "report")
+            return ixems::flow::write_report(options, std::cout);
         return usage(described);
     } catch (const po::error& error) {
         std::cerr << "ixems: " << error.what() << "\n";
-        return 2;
+        return recorded(2);
     } catch (const ixems::InputError& error) {
         std::cerr << "ixems: " << error.what() << "\n";
-        return 2;
+        return recorded(2);
     } catch (const std::exception& error) {
         std::cerr << "ixems: internal error: " << error.what() << "\n";
-        return 3;
+        return recorded(3);
     }
 }
