@@ -9,7 +9,7 @@ VENV_IBIS := $(BUILD)/venv-ibis
 CCACHE := $(shell command -v ccache 2> /dev/null)
 CONFIGURE := cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 
-.PHONY: all ixems ixems-only extract characterise check plan kit-point relib venv-ibis ibis playback icem icem-generated icem-networks synth synth-map synth-sta clean
+.PHONY: all ixems ixems-only extract characterise check plan kit-point relib report venv-ibis ibis playback icem icem-generated icem-networks synth synth-map synth-sta clean
 
 all: ixems
 
@@ -31,10 +31,17 @@ extract: ixems-only
 	    test -s build/extracted/$$cell.spice || { echo "extraction of $$cell failed"; exit 1; }; \
 	done
 
-# The full run, in parts: make characterise CORNER=ss
+# The full run, in parts: make characterise CORNER=ss. The plan goes into build/runs first, so that the
+# report accounts for every planned point, and the report comes last whatever the checks gave
 characterise: extract
+	$(IXEMS) plan --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER)) > /dev/null
 	$(IXEMS) characterise --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
-	$(IXEMS) check --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER))
+	$(IXEMS) check --sample cells/sample_full.toml $(if $(CORNER),--corner $(CORNER)); status=$$?; \
+	    $(IXEMS) report && exit $$status
+
+# The error histograms and the runs report of what the commands wrote into build
+report: ixems-only
+	$(IXEMS) report
 
 # The IBIS model, the extrapolated -55 C file and the slow model's file, then the second parser on
 # each written file (make check runs the first two)

@@ -6,7 +6,7 @@ CI must end within 60 minutes, and every library that it writes is signed off by
 How make check is arranged
 --------------------------
 
-Only the command itself is built before the flow starts. The extraction follows, and then the unit tests are built and run in the background, since one of them simulates a point on the extraction. Each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process, side by side: tt and ss on two workers each, and cold, which holds the OUT to PAD and disable arcs and the input pins' capacitance, on four. The IBIS models start at the same time: one ``ixems ibis --corner`` process a column (tt, ss and ff_3v6 of the main file, cold of the -55 C file) with two workers each at ``nice 10``, then one ``ixems ibis`` a file that finds every deck in the cache and writes it, then one ``ixems playback --corner`` process a column, and then the second parser on both files. The ICEM model of the generated networks and the ideal source (cells/sample_icem_generated.toml) starts beside them at ``nice 10``. The GPIO's ICEM model (cells/sample_icem.toml) starts inside the IBIS job once its column processes have ended, because its bank sizes Rm from the V-t decks of the typ column, which it then finds in the cache. signoff reads nothing that the IBIS or ICEM models write. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks, the kit point and the Yosys mapping with its OpenSTA timing run beside it at ``nice 10``. Nothing after the start of signoff rewrites a file that signoff reads.
+Only the command itself is built before the flow starts. The extraction follows, and then the unit tests are built and run in the background, since one of them simulates a point on the extraction. Each corner of the CI sample is characterised by its own ``ixems characterise --corner`` process, side by side: tt and ss on two workers each, and cold, which holds the OUT to PAD and disable arcs and the input pins' capacitance, on four. The IBIS models start at the same time: one ``ixems ibis --corner`` process a column (tt, ss and ff_3v6 of the main file, cold of the -55 C file) with two workers each at ``nice 10``, then one ``ixems ibis`` a file that finds every deck in the cache and writes it, then one ``ixems playback --corner`` process a column, and then the second parser on both files. The ICEM model of the generated networks and the ideal source (cells/sample_icem_generated.toml) starts beside them at ``nice 10``. The GPIO's ICEM model (cells/sample_icem.toml) starts inside the IBIS job once its column processes have ended, because its bank sizes Rm from the V-t decks of the typ column, which it then finds in the cache. signoff reads nothing that the IBIS or ICEM models write. ``signoff run`` starts as soon as every library is written, and the cached second run, our own checks, the kit point and the Yosys mapping with its OpenSTA timing run beside it at ``nice 10``. Nothing after the start of signoff rewrites a file that signoff reads. Once the IBIS and ICEM models have ended, ``ixems report`` reads every figure file and record of runs beside signoff. On the build folder of a run of the CI sample replayed from its cache it took 1.3 s of one core, so it adds nothing that the budget can see.
 
 Since the load axis starts at 0.01 pF, the tt and ss tables miss the kit's medians and no library is written there (the note Liberty characterisation of the pads), so signoff judges the cold library alone: two ngspice runs, its arcs and its logic check, where it ran six before.
 

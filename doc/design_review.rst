@@ -235,12 +235,12 @@ The fourth review read the plan after the kit's Z-state threshold, the shared en
      - A deck state a deck cannot report a deck with one failed point, nor the decks that refinement adds.
      - low
      - The runs report gives each point its own state, and the plan records the decks of each pass.
-     - not built yet: waits for the reports (ixems:report:runs).
+     - The pool records each point of each deck in build/runs as it finishes, and ``ixems report`` counts every planned or added point once (the note Reports, Runs). ReportRuns.FailedDeckIsReportedFailedWithItsReasonBesideItsSimulatedPoint (a deck of two points whose second measure fails gives one point simulated and one failed with the measure's name), ReportRuns.CacheHitIsTakenFromTheCacheAndNotSimulated and ReportRuns.PlannedDeckThatThePoolNeverSawIsNotRunWithItsReason (a planned deck at a corner that no command ran), and the report item of ``make check`` on the CI samples.
    * - R31
      - Percentage bins put the ff misses and the plain limit off the axis.
      - low
      - Each histogram is binned in units of its own source's limit, from -3 to +3 in steps of 0.1, with underflow and overflow bins.
-     - not built yet: waits for the reports (ixems:report:histograms).
+     - ``ixems report`` bins each point by its error over the limit that applies at that point (the note Reports, Histograms). ReportBins.JustUnderAtAndJustOverAnEdge, ReportBins.UnderflowAndOverflowTakeThePointsPastTheEnds, ReportBins.CountsSumToThePoints, ReportBins.IvPointAboveTenMilliampsUsesFivePercentAndBelowHalfAMilliamp, ReportWorst.EqualMagnitudesOfOppositeSignGiveOneWorstInEitherOrder, ReportWorst.UnequalValuesGiveTheLargerInEitherOrder, ReportHand.TenPointsGiveTheCountsMedianAndWorstOfAReading, and ReportFiles.MissingFileFailsWithItsName, ReportFiles.EmptyFileFailsWithItsName, ReportFiles.GarbledLineFailsWithTheFileAndLine and ReportFiles.NanWhereANumberBelongsFailsWithTheFileAndLine.
    * - R32
      - A disable deck cannot pass the 2% rail check before its edge, since its holder keeps PAD a tenth of the swing inside the rail.
      - low

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make check: unit tests, the CI sample, our own checks, the mapped design, the IBIS model, signoff, the pending list
+# make check: unit tests, the CI sample, our own checks, the mapped design, the IBIS model, the report, signoff, the pending list
 set -u
 cd "$(dirname "$0")/.."
 BUILD=${BUILD:-build}
@@ -48,6 +48,9 @@ summary() {   # summary NAME FILE PREFIX STATUS: adds the counts of the line "PR
     [ "$4" -ne 0 ] && [ "$f" -eq 0 ] && item "$1 exit status" 1
 }
 elapsed() { echo "   $1 took $(( $(date +%s) - $2 )) s"; }
+
+# The report accounts for the records of this run alone
+rm -rf "$BUILD/runs" "$BUILD/report"
 
 # EXTRACTION
 stage "extraction of the kit's layout"
@@ -246,6 +249,16 @@ summary "ICEM figures of $ICEM_GENERATED" "$BUILD/icem_generated.out" icem \
 cat "$BUILD/icem.out" "$BUILD/icem.time"
 summary "ICEM figures of $ICEM_SAMPLE" "$BUILD/icem.out" icem "$(cat "$BUILD/icem.status" 2>/dev/null || echo 1)"
 elapsed "ICEM, from its start" "$icem_start"
+
+# REPORT
+# Every figure file and record of runs is written by now; signoff writes none that the report reads
+stage "the error histograms and the runs report"
+start=$(date +%s)
+"$IXEMS" report > "$BUILD/report.out" 2>&1
+status=$?
+cat "$BUILD/report.out"
+item "report: a histogram of every source and a state for every planned point" "$status"
+elapsed "the report" "$start"
 
 stage "waiting for signoff"
 wait "$signoff_pid"

@@ -96,5 +96,34 @@ for name, title in (("required", "Required arcs"), ("kit_median", "Median error 
         value = "failed" if f["value"] is None else f"{f['value']:.4g} {f['unit']}"
         lines.append(f"| {f['name']} | {value} | {f['limit']:g} | {'PASS' if f['pass'] else 'FAIL'} | {f['detail']} |")
     lines.append("")
+# ERROR HISTOGRAMS AND RUNS
+# The text of ixems report, without its SVGs, which are not committed
+report = build / "report" / "report.md"
+runs = build / "report" / "runs.json"
+for path in (report, runs):
+    if not path.exists():
+        sys.exit(f"{path} is missing: run make check first")
+histograms = report.read_text().split("\n")
+start = next((k for k, line in enumerate(histograms) if line.startswith("Each histogram counts")), None)
+if start is None:
+    sys.exit(f"{report} holds no histograms")
+lines += ["## Error histograms", "",
+          "From build/report/report.md, written by `ixems report` in the same run; its SVG beside each table is not"
+          " committed.", ""]
+lines += [line.replace("## ", "### ", 1) if line.startswith("## ") else
+          line.replace("### ", "#### ", 1) if line.startswith("### ") else line
+          for line in histograms[start:] if not line.startswith("![")]
+totals = json.loads(runs.read_text())["totals"]
+lines += ["## Runs", "",
+          "From build/report/runs.json: every point of every deck that the plans of the CI samples hold, and of every"
+          " deck that a command added, in the state of the first command that met it. CPU seconds are ngspice's own,"
+          " shared equally among a deck's points.", "",
+          "| state | points | decks | simulated ns | CPU s | wall s |", "| --- | --- | --- | --- | --- | --- |"]
+for state, title in (("simulated", "simulated"), ("cached", "taken from the cache"), ("failed", "failed"),
+                     ("not run", "not run"), ("all", "all")):
+    t = totals.get(state, {"points": 0, "decks": 0, "simulated_ns": 0, "cpu_s": 0, "wall_s": 0})
+    lines.append(f"| {title} | {t['points']} | {t['decks']} | {t['simulated_ns']:.1f} | {t['cpu_s']:.1f} |"
+                 f" {t['wall_s']:.1f} |")
+lines.append("")
 (results / "report.md").write_text("\n".join(lines))
 print(f"wrote {results / 'report.md'} and {len(libraries)} libraries")

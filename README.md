@@ -10,10 +10,10 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 
 | command | what it does |
 | --- | --- |
-| `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
+| `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), plans, characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml, checks the written libraries and ends with the report (`ixems report`); `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
+| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, the report of every figure and run once they are all written, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
 
-`make ibis` builds the IBIS model of cells/sample_ibis.toml and the -55 C file of cells/sample_ibis_cold.toml into build/ibis on one process and then runs the second parser on each written file; `make check` builds the same files with one `ixems ibis --corner` process a column and a last `ixems ibis` a file that writes it from the cache, then plays back every column, one process a column. `make playback` writes the files again from the cache and plays back every column (`CORNER=tt` the tt column of the main file alone); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault), and `make relib` writes the CI sample's libraries again from the cache (the command of the enable-sense fault). `make icem` builds the ICEM model of cells/sample_icem_generated.toml and cells/sample_icem.toml into build/icem, and `make check` runs the same commands beside the characterisation; `make icem-generated` runs the first alone (the command of the Z1 and Z2 fault), and `make icem-networks` writes the generated networks' files in tests/cases/icem again from the samples. `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one. `make synth LIB=build/lib/cold/sky130_fd_io__top_gpiov2.lib` maps the small design of synth/ onto the named pad library with Yosys, checks that every port lies on a pad, and times the mapped netlist with OpenSTA and the kit's sky130_fd_sc_hd library (the note Mapping a design onto the pads); `make check` runs it on the cold library, the one that CI writes.
+`make ibis` builds the IBIS model of cells/sample_ibis.toml and the -55 C file of cells/sample_ibis_cold.toml into build/ibis on one process and then runs the second parser on each written file; `make check` builds the same files with one `ixems ibis --corner` process a column and a last `ixems ibis` a file that writes it from the cache, then plays back every column, one process a column. `make playback` writes the files again from the cache and plays back every column (`CORNER=tt` the tt column of the main file alone); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault), and `make relib` writes the CI sample's libraries again from the cache (the command of the enable-sense fault). `make icem` builds the ICEM model of cells/sample_icem_generated.toml and cells/sample_icem.toml into build/icem, and `make check` runs the same commands beside the characterisation; `make icem-generated` runs the first alone (the command of the Z1 and Z2 fault), and `make icem-networks` writes the generated networks' files in tests/cases/icem again from the samples. `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one. `make synth LIB=build/lib/cold/sky130_fd_io__top_gpiov2.lib` maps the small design of synth/ onto the named pad library with Yosys, checks that every port lies on a pad, and times the mapped netlist with OpenSTA and the kit's sky130_fd_sc_hd library (the note Mapping a design onto the pads); `make check` runs it on the cold library, the one that CI writes. `make report` writes build/report again from what the last commands left in build.
 
 `.ci/run` installs the Debian packages (CMake, g++, ccache, python3-venv, Eigen, Boost, GoogleTest, toml++, nlohmann/json, SQLite, OpenSSL) and calls `make check`, which also installs pyibis-ami from PyPI into build/venv-ibis.
 
@@ -29,7 +29,7 @@ Results are kept in an SQLite database keyed by the SHA-256 of the deck text, of
 | --- | --- |
 | `ixems lvs-schematic` | build/netlist/CELL.lvs.spice, the kit's closure with netlist/layout_match.toml applied, for the extractor's match; prints the cell names |
 | `ixems corners --sample S` | the corners of the sample that hold an arc, one a line |
-| `ixems plan --sample S` | every deck with its cost in simulated nanoseconds, the total, and the estimated minutes of each corner on its workers from the cell's measured `rate` in cells/pads.toml; refuses a deck over `--bound`, a total over `--allowance` (ns) and a longest corner over `--allowance-minutes` |
+| `ixems plan --sample S` | every deck with its cost in simulated nanoseconds, the total, and the estimated minutes of each corner on its workers from the cell's measured `rate` in cells/pads.toml; build/runs/plan.STEM.json (plan.C.STEM.json with `--corner C`), every planned deck with its points, for the runs report; refuses a deck over `--bound`, a total over `--allowance` (ns) and a longest corner over `--allowance-minutes` |
 | `ixems characterise --sample S [--corner C]` | build/netlist/CELL.spice (the extraction with netlist/substitutions.toml applied and its parallel transistors merged), build/lib/CORNER/CELL.lib, build/lib/CORNER/arcs.json (grids, side levels, pace and settle share of each arc); an arc whose tables miss the kit's medians is left out of the library, with the figures in its record, and a corner without the cell's function arc (OUT to PAD) gets no library, its other arcs going to build/lib/CORNER/held/CELL.lib for the checks alone; enable and disable arcs first solve their saved operating points (a power-up record and an operating point of each edge direction) for each set of side levels; with `--corner` its workers use build/run/CORNER, so corners can run side by side |
 | `ixems check --sample S [--corner C]` | build/check/*.json; each figure with its limit and PASS or FAIL; an arc left out for the kit's medians must be named by a row of `--pending` (signoff/pending) |
 | `ixems ibis --sample S` | build/ibis/CELL.ibs (or the entry's `file`) with one [Model] for each [[ibis]] entry of the sample (typ, min and max columns, or a typ column alone where the entry names neither min nor max), and build/check/ibis.json (ibis.FILE.json for a named file) with the figures that hold each kind of IBIS value against a second simulation; its workers use build/run/ibis. With `--corner C` it runs only the decks of the column at corner C into the cache and writes no file |
@@ -38,14 +38,17 @@ Results are kept in an SQLite database keyed by the SHA-256 of the deck text, of
 | `ixems ibis-read FILE` | every table of an .ibs file as our reader reads it, as JSON |
 | `ixems icem --sample S` | the [[network]] entries of the sample swept from their files and fitted back (limit 5% on each of R, L and C); each supply pair of each [[icem]] entry at each corner and driver state swept through its package leads, fitted, written as a subcircuit into build/icem/fit, swept again from that file and compared with the transistor sweep at every point (limit 10% in complex impedance and in magnitude); build/icem/CELL.sp with the models that held, build/icem/CELL.json with every model's values, bands and point errors, an SVG of Z(f) a model; each [[deembedding]] entry's Z1 and Z2 fitted, Rm sized, its bank run and its internal current de-embedded and held against the probe (limit 5% of the peak), with an SVG of each; build/icem/STEM.md, STEM.figures.json and STEM.deembedding.json, named by the sample's stem; a model that missed must be named by a row of `--pending`; its workers use build/run/icem |
 | `ixems icem-networks --sample S` | writes the file of each [[network]] entry (a series R, L and C as a subcircuit) |
+| `ixems report` | build/report/report.md with a histogram of the signed point errors of each table class, corner and source (Liberty kit points, unseen points and refinement centres, IBIS playback crossings, I-V points and read-back, ICEM sweeps and de-embedding), in units of each point's own limit, with an SVG a class and corner; build/report/runs.md and runs.json with every planned or added point simulated, cached, failed or not run and the totals of each state; fails on a missing, empty or garbled figure file, a Liberty source with no point and no recorded reason, a planned point in no state and a point counted twice (the note Reports) |
 
 Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--build`, `--workers` (default 2), `--launcher` (a prefix that starts each ngspice run, such as a cluster's job launcher; tested here only empty) and `--max-decks`.
+
+Every command that runs decks (`characterise`, `check`, `kit-point`, `ibis`, `playback`, `icem`) keeps a record of them in build/runs/COMMAND[.CORNER].STEM.json, one file a process, with each point's state, its deck's cost and the deck's ngspice CPU and wall seconds; `ixems report` reads them. `make check` clears build/runs at its start.
 
 ## Layout
 
 | folder | contents |
 | --- | --- |
-| src/ | C++ sources, one folder per stage (config, netlist, deck, engine, liberty, ibis, icem, check, report, flow). src/flow only orders the stages of each command (which decks, in which order, which file is written), and flow/setup holds what the commands share. Each model folder holds its own deck builders and result readers: src/liberty the arc, enable, disable, pin-charge and PAD to IN decks and the grid refinement, src/ibis its decks, job and playback decks, src/icem the supply AC and bank decks. The text that several models share (supplies, static pins, power-up, latch nodesets, port order) is in src/deck, and the library checks and the logic stand-in are in src/check. No flow file includes another flow file's header but flow/setup.hpp |
+| src/ | C++ sources, one folder per stage (config, netlist, deck, engine, liberty, ibis, icem, check, report, flow). src/flow only orders the stages of each command (which decks, in which order, which file is written), and flow/setup holds what the commands share. Each model folder holds its own deck builders and result readers: src/liberty the arc, enable, disable, pin-charge and PAD to IN decks and the grid refinement, src/ibis its decks, job and playback decks, src/icem the supply AC and bank decks. The text that several models share (supplies, static pins, power-up, latch nodesets, port order) is in src/deck, and the library checks and the logic stand-in are in src/check. src/engine also keeps each command's record of runs, and src/report reads the figure files and records into the histograms and the runs report. No flow file includes another flow file's header but flow/setup.hpp |
 | decks/ | SPICE deck templates |
 | cells/, corners/ | the cell list, the samples and the corner file |
 | netlist/ | the device substitution table and the layout-match table |
@@ -53,7 +56,7 @@ Options common to all: `--cells`, `--corners`, `--substitutions`, `--decks`, `--
 | tools/ | the generators of committed files (the layout-match table, the results report) and the report of signoff's ngspice times |
 | signoff/ | pads.toml, the locked pads.limits.toml, pending |
 | tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), fault patches (faults/) |
-| results/ | small committed Liberty samples with the report that names their command |
+| results/ | small committed Liberty samples with the report that names their command, its histograms as text and the runs totals |
 | doc/ | design notes and the design review table |
 
 ## The second IBIS parser
