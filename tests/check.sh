@@ -17,8 +17,10 @@ IBIS_ALLOWANCE_MIN=${IBIS_ALLOWANCE_MIN:-16}
 # Workers of the cold process, which holds the OUT to PAD, enable and disable arcs; tt and ss hold the
 # OUT to PAD and disable arcs on two each. Each corner runs its pin capacitance on one more worker
 COLD_WORKERS=5
-# The pad library that the design of synth/ is mapped onto: the one corner whose library CI writes
-SYNTH_LIB=$BUILD/lib/cold/sky130_fd_io__top_gpiov2.lib
+# The one corner whose library CI writes and signoff judges (signoff/pads.toml), and the pad library
+# that the design of synth/ is mapped onto
+SIGNED_CORNER=cold
+SYNTH_LIB=$BUILD/lib/$SIGNED_CORNER/sky130_fd_io__top_gpiov2.lib
 passed=0
 failed=0
 declare -a failures=()
@@ -137,38 +139,51 @@ icem_start=$(date +%s)
 icem_pid=$!
 
 # CHARACTERISE
-# Each corner is an independent stage with its own pool of workers, run side by side
+# Each corner is an independent stage with its own pool of workers, run side by side. signoff reads the
+# library of the signed corner alone, so that corner runs first in the processors' queue and signoff
+# starts as soon as it is written; the others run at a lower priority and end beside signoff, before
+# its faults check, whose copies take their decks from the cache
 stage "characterise the CI sample, one process a corner"
 start=$(date +%s)
 corners=$("$IXEMS" corners --sample "$SAMPLE")
 item "corners of the CI sample: $(echo $corners)" $?
+echo " $corners " | grep -q " $SIGNED_CORNER "
+item "the signed corner $SIGNED_CORNER is one of them" $?
 declare -A corner_pid=()
 for corner in $corners; do
     workers=2
-    [ "$corner" = cold ] && workers=$COLD_WORKERS
+    priority=5
+    [ "$corner" = "$SIGNED_CORNER" ] && workers=$COLD_WORKERS && priority=0
     ( TIMEFORMAT="characterise at $corner: %R s wall, %U s user and %S s system CPU"; time \
-        "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" --workers "$workers" > "$BUILD/characterise.$corner.out" 2>&1
+        nice -n "$priority" "$IXEMS" characterise --sample "$SAMPLE" --corner "$corner" --workers "$workers" \
+            > "$BUILD/characterise.$corner.out" 2>&1
     ) 2> "$BUILD/characterise.$corner.time" &
     corner_pid[$corner]=$!
 done
-for corner in $corners; do
-    wait "${corner_pid[$corner]}"
-    status=$?
-    echo "-- characterise at $corner (exit $status)"
-    cat "$BUILD/characterise.$corner.out" "$BUILD/characterise.$corner.time"
-    item "characterise at $corner" "$status"
-done
-elapsed "characterise" "$start"
-
-touch "$BUILD/characterised"
+finish_corner() {   # finish_corner CORNER
+    wait "${corner_pid[$1]}"
+    local status=$?
+    echo "-- characterise at $1 (exit $status)"
+    cat "$BUILD/characterise.$1.out" "$BUILD/characterise.$1.time"
+    item "characterise at $1" "$status"
+}
+finish_corner "$SIGNED_CORNER"
+elapsed "characterise at $SIGNED_CORNER" "$start"
 
 # SIGNOFF, BESIDE OUR OWN CHECKS
-# Every library is written by now, and nothing after this rewrites one
+# The signed corner's library is written by now, and nothing after this rewrites it with other content
 stage "signoff run signoff/pads.toml, started in the background"
 signoff_start=$(date +%s)
 # bash's time keyword gives the CPU time of signoff and every ngspice run it waited for
 ( TIMEFORMAT='signoff: %R s wall, %U s user and %S s system CPU'; time signoff run signoff/pads.toml > "$BUILD/signoff.out" 2>&1 ) 2> "$BUILD/signoff.time" &
 signoff_pid=$!
+
+stage "the other corners, beside signoff"
+for corner in $corners; do
+    [ "$corner" = "$SIGNED_CORNER" ] || finish_corner "$corner"
+done
+elapsed "characterise" "$start"
+touch "$BUILD/characterised"
 
 # The second run finds every deck in the cache and leaves every file as it was
 stage "characterise again from the cache"
