@@ -147,7 +147,7 @@ stage "characterise the CI sample, one process a corner"
 start=$(date +%s)
 corners=$("$IXEMS" corners --sample "$SAMPLE")
 item "corners of the CI sample: $(echo $corners)" $?
-echo " $corners " | grep -q " $SIGNED_CORNER "
+echo " $(echo $corners) " | grep -q " $SIGNED_CORNER "
 item "the signed corner $SIGNED_CORNER is one of them" $?
 declare -A corner_pid=()
 for corner in $corners; do
