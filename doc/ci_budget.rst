@@ -65,7 +65,9 @@ The CPU times are bash's ``time`` over each stage's processes and every ngspice 
 
 The critical path is the build (69 s), the extraction (28 s), the characterisation (1295 s) and signoff (1465 s), 2858 s in all, 12.4 minutes under the 60 but 7.6 minutes over the 40 that the developers keep their own run under. Against the run at d57991c the characterisation took 565 s longer and 2355 core-seconds more: the enable arc at cold (30 grid points and 20 centres, two transients each, about 1,600 core-seconds), the disable arc at tt and ss (about 400 core-seconds each) and its saved start at cold. Each transient now starts from a saved operating point, where the earlier enable deck paid an operating point and 10 ns of power-up for every edge: that deck took the cold characterisation to 6590 core-seconds against 3405 without the arc (runs at 000e96c and 2862bdd), and the saved start holds it at 3413 with the arc. signoff took 102 s longer, because its logic step follows the library's largest delays and the enable arc's are the largest (1290.5 simulated ns against 1200.3).
 
-The run after it changes four things to cut the cold corner. The unit tests, whose 883 core-seconds competed with the corners, run beside signoff, which leaves most processors idle. The pin capacitance deck, 135 simulated ns at cold, ran alone at the end of each corner on one worker, and now runs on a worker of its own beside the arcs. The cold corner has five workers. The falling enable edges start with PAD 1 mV below VDDIO, which took the quiet 0.9 ns before an edge, in a variant of one deck of ``ixems characterise``, from 2823 Newton iterations to 133 (the note Liberty characterisation of the pads, The enable arc).
+Two later clean-clone runs measured the rearrangement below. The run at 9580c33 (unit tests beside signoff, the pin capacitance beside the arcs, the cold corner on five workers, the falling enable edge 1 mV below VDDIO) took 3310 s (55.2 minutes) and ended with ``531 passed, 0 failed`` and ``SIGNOFF OPEN``, but a build of the next commit ran beside its first fifteen minutes: its cold corner took 1247 s of wall time and 4349 s of CPU. The run at c9c8a39 also started signoff as soon as the cold library was written, ran tt and ss at ``nice 5`` beside it, and held the enable arc's loads up to 2.35 pF alone. Its cold corner took 749 s of wall time and 3089 s of CPU, and signoff started 15.5 minutes after the run began, but signoff's logic run took 1649 s beside tt, ss, the unit tests, the IBIS models and our checks, against 1238 s at c3259a4, and the run took 2909 s (48.5 minutes). It failed three items: a check of the signed corner that read the corner list as one line, OpenSTA's check of the mapped design, which found the 5 pF on PAD over the 2.35 pF max_capacitance that the cut enable grid gave the pin, and signoff's enable-sense fault, whose copy's ``make relib`` lost the record of its runs when the pin charge run and the arcs wrote it at once. The commit after it fixes all three and holds the enable arc's whole grid again. So on this machine the critical path is now about 18 minutes of build, extraction and cold corner and 25 to 33 minutes of signoff, and a run stays over the developers' 40 minutes while signoff's logic walk shares the machine: the next cut is a logic run with the machine to itself, which means the IBIS models and the unit tests before it and a smaller IBIS sample.
+
+The run at 9580c33 changed four things to cut the cold corner. The unit tests, whose 883 core-seconds competed with the corners, run beside signoff, which leaves most processors idle. The pin capacitance deck, 135 simulated ns at cold, ran alone at the end of each corner on one worker, and now runs on a worker of its own beside the arcs. The cold corner has five workers. The falling enable edges start with PAD 1 mV below VDDIO, which took the quiet 0.9 ns before an edge, in a variant of one deck of ``ixems characterise``, from 2823 Newton iterations to 133 (the note Liberty characterisation of the pads, The enable arc).
 
 signoff's runs
 --------------

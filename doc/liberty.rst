@@ -43,7 +43,7 @@ Earlier decks started each edge in other ways. A walk of enables and disables in
 
 The ctest case FlowSavedStartRun.SharedStartAgreesWithAFreshOperatingPoint runs one point (0.01 ns, 0.01 pF) on the extraction at cold both from the shared start and with each transient solving its own operating point from the record's latch levels (limit 0.5%), and a falling edge from the rising state, whose pre-edge check must fail. On the code of commit 2d2142c the two starts gave the same cell_rise (2.37823 ns), rise_transition (0.937159 ns), cell_fall (2.79339 ns) and fall_transition (0.733635 ns) to the last printed digit, and the falling edge from the rising state found PAD at 3.32 V at its edge, outside 0.072 V of the 3.6 V rail, so it failed its settle check.
 
-Three refinement passes at cold reached 0.01, 0.3825, 0.755, 1.1275 and 1.5 ns by 0.01, 1.18, 2.35, 5.37, 8.40 and 14.46 pF from 0.01, 0.755 and 1.5 ns by 0.01, 2.35 and 14.46 pF, with every centre within 1.49% (``ixems characterise`` of that arc alone on the code of commit 2d2142c). The clean-clone run at c3259a4 held the whole grid in CI: its unseen points held within 1.40% (cell_rise), 0.49% (cell_fall), 1.37% (rise_transition) and 0.62% (fall_transition), signoff's arcs check passed all 20 items of the cold library, the enable arc's among them, and its faults check caught the enable-sense fault (the Liberty writer giving the arc positive_unate, which signoff's liberty check fails on the copy's libraries). That grid put the critical path 7.6 minutes over the developers' 40 (the note CI budget), so CI now holds its loads up to 2.35 pF, whose centres the refinement has passed, and the full sample the arc to 550 pF. The arc is not run at tt or ss with the saved start; with the walking deck it missed the kit's tt medians (fall_transition 16.7%, signoff/pending, ixems:liberty:enable).
+Three refinement passes at cold reached 0.01, 0.3825, 0.755, 1.1275 and 1.5 ns by 0.01, 1.18, 2.35, 5.37, 8.40 and 14.46 pF from 0.01, 0.755 and 1.5 ns by 0.01, 2.35 and 14.46 pF, with every centre within 1.49% (``ixems characterise`` of that arc alone on the code of commit 2d2142c). The clean-clone run at c3259a4 held the whole grid in CI: its unseen points held within 1.40% (cell_rise), 0.49% (cell_fall), 1.37% (rise_transition) and 0.62% (fall_transition), signoff's arcs check passed all 20 items of the cold library, the enable arc's among them, and its faults check caught the enable-sense fault (the Liberty writer giving the arc positive_unate, which signoff's liberty check fails on the copy's libraries). CI holds the whole grid. On its loads up to 2.35 pF alone, which the clean-clone run at c9c8a39 tried to save time, the PAD pin's max_capacitance became 2.35 pF and OpenSTA flagged the 5 pF load that the mapped design puts on PAD; the full sample holds the arc to 550 pF. The arc is not run at tt or ss with the saved start; with the walking deck it missed the kit's tt medians (fall_transition 16.7%, signoff/pending, ixems:liberty:enable).
 
 The disable arc
 ---------------

@@ -186,6 +186,10 @@ void Journal::flush()
 {
     if (!active())
         return;
+    // The pin charge run flushes from its own thread beside the arcs' pool runs, and two writers of
+    // one partial file would lose it between the write and the rename
+    static std::mutex writing;
+    std::lock_guard<std::mutex> lock(writing);
     const std::string text = document().dump(1) + "\n";
     const fs::path path(path_);
     std::error_code error;
