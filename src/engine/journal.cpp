@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "config/error.hpp"
+#include "config/files.hpp"
 #include "engine/pool.hpp"
 
 namespace fs = std::filesystem;
@@ -190,19 +191,7 @@ void Journal::flush()
     // one partial file would lose it between the write and the rename
     static std::mutex writing;
     std::lock_guard<std::mutex> lock(writing);
-    const std::string text = document().dump(1) + "\n";
-    const fs::path path(path_);
-    std::error_code error;
-    fs::create_directories(path.parent_path(), error);
-    const fs::path partial = path.string() + ".partial";
-    std::ofstream file(partial);
-    file << text;
-    file.close();
-    if (error || !file)
-        throw InputError(path.string() + ": cannot be written");
-    fs::rename(partial, path, error);
-    if (error)
-        throw InputError(path.string() + ": cannot be moved into place (" + error.message() + ")");
+    config::write_atomically(path_, document().dump(1) + "\n");
 }
 
 void Journal::finish(int status)

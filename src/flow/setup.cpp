@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "config/error.hpp"
+#include "config/files.hpp"
 #include "deck/template.hpp"
 #include "engine/journal.hpp"
 #include "liberty/arc_deck.hpp"
@@ -58,18 +59,7 @@ void write_checked(const fs::path& path, const std::string& text)
     engine::journal().wrote(path.string());
     if (fs::exists(path) && read_file(path) == text)
         return;
-    std::error_code error;
-    if (path.has_parent_path())
-        fs::create_directories(path.parent_path(), error);
-    const fs::path partial = path.string() + ".partial";
-    std::ofstream file(partial);
-    file << text;
-    file.close();
-    if (error || !file)
-        throw InputError(path.string() + ": cannot be written");
-    fs::rename(partial, path, error);
-    if (error)
-        throw InputError(path.string() + ": cannot be moved into place (" + error.message() + ")");
+    config::write_atomically(path, text);
 }
 
 // SET-UP

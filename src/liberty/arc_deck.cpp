@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "config/error.hpp"
+#include "deck/latches.hpp"
 #include "deck/template.hpp"
 #include "liberty/classes.hpp"
 
@@ -443,15 +444,13 @@ const std::string& state_template(const CellContext& context, const ArcSpec& arc
 
 std::string state_template_name(const ArcSpec& arc) { return is_enable(arc) ? "decks/enable.sp" : "decks/disable.sp"; }
 
+// The latch levels as the DC decks give them, without their line end, which the template's own gives
 std::string nodeset_of(const std::map<std::string, double>& latches)
 {
-    if (latches.empty())
-        return "";
-    std::ostringstream text;
-    text << ".nodeset";
-    for (const auto& [node, level] : latches)
-        text << " v(xdut." << node << ")=" << spice_number(level);
-    return text.str();
+    std::string text = deck::nodeset_text(latches);
+    if (!text.empty())
+        text.pop_back();
+    return text;
 }
 
 }  // namespace
@@ -630,6 +629,34 @@ void check_points(const std::vector<Point>& points, const std::string& deck_name
         throw InputError("deck " + deck_name + " has no points");
 }
 
+// What an enable or disable edge deck has made before its template is filled
+struct EdgeDeckParts {
+    PinSources sources;
+    double pull_ohm;
+    std::string title;   // after the arc's kind, name, cell and corner
+    std::string start, points;
+    std::vector<double> stops;
+    std::vector<std::string> expects;
+};
+
+deck::Deck edge_deck_of(const CellContext& context, const ArcSpec& arc, Edge edge, const std::string& deck_name,
+                        const EdgeDeckParts& parts)
+{
+    auto values = state_values(context, arc, edge, parts.sources, parts.pull_ohm);
+    values["title"] = std::string(is_enable(arc) ? "enable" : "disable") + " arc " + arc.name + " of " +
+                      context.cell->name + " at " + context.corner->name + ", " + parts.title;
+    values["start"] = parts.start;
+    values["points"] = parts.points;
+
+    deck::Deck result;
+    result.name = deck_name;
+    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "points"};
+    result.text = deck::fill(state_template(context, arc, deck_name), values, state_template_name(arc));
+    result.cost_ns = deck::transient_cost_ns(parts.stops);
+    result.expects = parts.expects;
+    return result;
+}
+
 }  // namespace
 
 // ENABLE DECK
@@ -700,19 +727,9 @@ deck::Deck enable_deck(const CellContext& context, const ArcSpec& arc, const std
         stops.push_back(stop);
     }
 
-    auto values = state_values(context, arc, edge, sources, 0.0);
-    values["title"] = "enable arc " + arc.name + " of " + context.cell->name + " at " + context.corner->name + ", " +
-                      (rising ? "PAD rising" : "PAD falling") + (fresh_latches ? ", each from its own operating point" : "");
-    values["start"] = start;
-    values["points"] = block.str();
-
-    deck::Deck result;
-    result.name = deck_name;
-    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "points"};
-    result.text = deck::fill(state_template(context, arc, deck_name), values, "decks/enable.sp");
-    result.cost_ns = deck::transient_cost_ns(stops);
-    result.expects = expects;
-    return result;
+    const std::string title = std::string(rising ? "PAD rising" : "PAD falling") +
+                              (fresh_latches ? ", each from its own operating point" : "");
+    return edge_deck_of(context, arc, edge, deck_name, {sources, 0.0, title, start, block.str(), stops, expects});
 }
 
 // DISABLE DECK
@@ -784,21 +801,10 @@ deck::Deck disable_deck(const CellContext& context, const ArcSpec& arc, const st
         stops.push_back(stop);
     }
 
-    auto values = state_values(context, arc, edge, sources, pull_ohm);
-    values["title"] = "disable arc " + arc.name + " of " + context.cell->name + " at " + context.corner->name + ", " +
-                      (edge == Edge::rise ? "0 to Z" : "1 to Z") +
-                      (pull_ohm > 0 ? ", held through " + spice_number(pull_ohm) + " ohm" : "") +
-                      (fresh_latches ? ", each from its own operating point" : "");
-    values["start"] = start;
-    values["points"] = block.str();
-
-    deck::Deck result;
-    result.name = deck_name;
-    result.about = {context.cell->name, "liberty", arc.name, context.corner->name, "points"};
-    result.text = deck::fill(state_template(context, arc, deck_name), values, "decks/disable.sp");
-    result.cost_ns = deck::transient_cost_ns(stops);
-    result.expects = expects;
-    return result;
+    const std::string title = std::string(edge == Edge::rise ? "0 to Z" : "1 to Z") +
+                              (pull_ohm > 0 ? ", held through " + spice_number(pull_ohm) + " ohm" : "") +
+                              (fresh_latches ? ", each from its own operating point" : "");
+    return edge_deck_of(context, arc, edge, deck_name, {sources, pull_ohm, title, start, block.str(), stops, expects});
 }
 
 std::string release_problem(const std::map<std::string, double>& values, std::size_t index, double share)

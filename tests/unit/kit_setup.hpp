@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdlib>
 #include <memory>
 #include <string>
 #include <vector>
@@ -10,6 +11,7 @@
 #include "deck/template.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
+#include "netlist/netlist.hpp"
 #include "support.hpp"
 
 namespace ixems::test {
@@ -54,6 +56,25 @@ inline std::unique_ptr<KitSetup> kit_setup(const std::string& corner, const std:
     context.enable_template = deck::read_template(kSource + "/decks/enable.sp");
     context.disable_template = deck::read_template(kSource + "/decks/disable.sp");
     return setup;
+}
+
+// The extraction that make extract wrote for the test build, or for the source tree's own
+inline std::string extracted_netlist()
+{
+    const char* build = std::getenv("IXEMS_BUILD");
+    return (build ? std::string(build) : kSource + "/build") + "/extracted/" + kCell + ".spice";
+}
+
+// The extraction prepared as ixems characterise prepares it, at the corner's own model section, into
+// the set-up's netlist path, with its ports and nodes
+inline void prepare_extraction(KitSetup& setup, const std::string& extracted)
+{
+    const auto substitutions = netlist::read_substitutions(kSource + "/netlist/substitutions.toml");
+    const auto bins = netlist::read_model_bins(setup.corners.model_file, setup.context.corner->section);
+    const auto prepared = netlist::prepare(extracted, kCell, substitutions, bins);
+    netlist::write_prepared(prepared, setup.context.netlist_path);
+    setup.context.ports = prepared.ports;
+    setup.context.nodes = netlist::internal_nodes(prepared.text, kCell);
 }
 
 }  // namespace ixems::test

@@ -38,6 +38,18 @@ inline PointRun simulate(const std::filesystem::path& folder, const std::string&
     return run;
 }
 
+// A run read as the pool reads it: ok when ngspice ended well and every measure came
+inline engine::Outcome outcome_of(const std::string& deck, const PointRun& run)
+{
+    engine::Outcome outcome;
+    outcome.deck = deck;
+    outcome.values = run.parsed.values;
+    outcome.ok = run.status == 0 && run.parsed.problems.empty();
+    for (const auto& problem : run.parsed.problems)
+        outcome.message += (outcome.message.empty() ? "" : "; ") + problem;
+    return outcome;
+}
+
 // Decks run side by side, each in a folder of its deck's name under root, read as the pool reads them
 inline std::vector<engine::Outcome> simulate_all(const std::filesystem::path& root, const std::vector<deck::Deck>& decks)
 {
@@ -47,16 +59,8 @@ inline std::vector<engine::Outcome> simulate_all(const std::filesystem::path& ro
         runs.push_back(std::async(std::launch::async, simulate, root / d.name, d.text, d.expects));
     }
     std::vector<engine::Outcome> outcomes;
-    for (std::size_t k = 0; k < runs.size(); ++k) {
-        const PointRun run = runs[k].get();
-        engine::Outcome outcome;
-        outcome.deck = decks[k].name;
-        outcome.values = run.parsed.values;
-        outcome.ok = run.status == 0 && run.parsed.problems.empty();
-        for (const auto& problem : run.parsed.problems)
-            outcome.message += (outcome.message.empty() ? "" : "; ") + problem;
-        outcomes.push_back(outcome);
-    }
+    for (std::size_t k = 0; k < runs.size(); ++k)
+        outcomes.push_back(outcome_of(decks[k].name, runs[k].get()));
     return outcomes;
 }
 

@@ -51,13 +51,7 @@ ChargeRun run_charge(double cap_pf, double leak_ohm, const std::string& label)
     const std::string charge_template = ixems::deck::read_template(kSource + "/decks/pin_charge.sp");
     const ixems::deck::Deck deck = pin_charge_deck(setup->context, charge_template, label);
     const PointRun run = simulate(folder, deck.text, deck.expects);
-
-    ixems::engine::Outcome outcome;
-    outcome.deck = deck.name;
-    outcome.values = run.parsed.values;
-    outcome.ok = run.status == 0 && run.parsed.problems.empty();
-    for (const auto& problem : run.parsed.problems)
-        outcome.message += (outcome.message.empty() ? "" : "; ") + problem;
+    const ixems::engine::Outcome outcome = outcome_of(deck.name, run);
     ChargeRun result;
     result.plan = charge_plan(setup->context, capacitance_pins(setup->context));
     result.reading = read_pin_capacitance(result.plan, outcome);

@@ -86,14 +86,8 @@ ReleaseRun run_release(double floor_share, double slew, const std::string& label
             disable_deck(setup->context, arc, {point}, label + "_" + edge_name(edge), {}, edge, 0.0, &no_latches);
         fs::create_directories(folder / edge_name(edge));
         const PointRun run = simulate(folder / edge_name(edge), deck.text, deck.expects);
-        ixems::engine::Outcome outcome;
-        outcome.deck = deck.name;
-        outcome.values = run.parsed.values;
-        outcome.ok = run.status == 0 && run.parsed.problems.empty();
-        for (const auto& problem : run.parsed.problems)
-            outcome.message += (outcome.message.empty() ? "" : "; ") + problem;
         decks.push_back({deck, {point}, edge == Edge::fall});
-        outcomes.push_back(outcome);
+        outcomes.push_back(outcome_of(deck.name, run));
         log += run.log;
     }
     return {read_points(setup->context, arc, decks, outcomes, {}), log};
@@ -288,18 +282,11 @@ TEST(FlowDisable, SampleWantsThePositiveSenseAndTheDataInput)
 
 TEST(FlowDisable, ReleaseAgreesWithASecondRunThroughATenthOfAnOhm)
 {
-    const char* build = std::getenv("IXEMS_BUILD");
-    const fs::path extracted = fs::path(build ? build : kSource + "/build") / "extracted" / (kCell + ".spice");
+    const fs::path extracted = extracted_netlist();
     ASSERT_TRUE(fs::exists(extracted)) << extracted << " is missing; make extract writes it";
     const fs::path root = fresh_folder("release_second");
     auto setup = kit_setup("tt", {}, (root / "gpiov2.spice").string());
-    const auto substitutions = ixems::netlist::read_substitutions(kSource + "/netlist/substitutions.toml");
-    const auto bins = ixems::netlist::read_model_bins(setup->corners.model_file, "tt");
-    const auto prepared = ixems::netlist::prepare(extracted.string(), kCell, substitutions, bins);
-    ixems::netlist::write_prepared(prepared, setup->context.netlist_path);
-    setup->context.ports = prepared.ports;
-
-    setup->context.nodes = ixems::netlist::internal_nodes(prepared.text, kCell);
+    prepare_extraction(*setup, extracted.string());
 
     const ArcSpec arc = disable_arc();
     const Point point{0.01, 0.01};

@@ -273,17 +273,11 @@ TEST_F(FlowSavedStart, NegativeZeroReadsAsTheCacheReturnsIt)
 
 TEST(FlowSavedStartRun, SharedStartAgreesWithAFreshOperatingPoint)
 {
-    const char* build = std::getenv("IXEMS_BUILD");
-    const fs::path extracted = fs::path(build ? build : kSource + "/build") / "extracted" / (kCell + ".spice");
+    const fs::path extracted = extracted_netlist();
     ASSERT_TRUE(fs::exists(extracted)) << extracted << " is missing; make extract writes it";
     const fs::path root = fresh_folder("saved_start");
     auto setup = kit_setup("cold", {}, (root / "gpiov2.spice").string());
-    const auto substitutions = ixems::netlist::read_substitutions(kSource + "/netlist/substitutions.toml");
-    const auto bins = ixems::netlist::read_model_bins(setup->corners.model_file, "ff");
-    const auto prepared = ixems::netlist::prepare(extracted.string(), kCell, substitutions, bins);
-    ixems::netlist::write_prepared(prepared, setup->context.netlist_path);
-    setup->context.ports = prepared.ports;
-    setup->context.nodes = ixems::netlist::internal_nodes(prepared.text, kCell);
+    prepare_extraction(*setup, extracted.string());
 
     const ArcSpec arc = enable_arc();
     const Point point{0.01, 0.01};
