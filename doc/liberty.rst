@@ -290,6 +290,11 @@ After each pass the builder runs a direct point at the centre of every cell of t
 
 The checks then run the unseen points, one third of the way into the first and the last interval of each axis (four points, or two where an axis has two entries), at the side levels and pace that the tables were run at, and assert that none of them is a refinement point.
 
+The committed library
+---------------------
+
+results/CORNER/CELL.lib is the library that a timer outside CI reads, so ``ixems check --committed results``, as ``make check`` runs it, judges it against the library that the same run wrote at that corner. It must stand where a library was written and nowhere else; hold the same arcs (pin, related pin, timing type and sense, ``when``), pins, attributes and defines, zstate_leak_threshold_pct among them; give each pin capacitance within 5% of the written one; and give each table of every arc of the sample within the unseen points' limit, 5% or 2 ps, of the same direct runs that judge the written tables. It simulates nothing of its own. A change to the writer, or to a deck that moves a table past that limit, fails ``make check`` until results/ is written again from a clean-clone run (results/README.md names the run). The unit tests CommittedText, CommittedCapacitance and CommittedPresent hold each of its figures just inside and just past its limit.
+
 Why the extracted layout
 ------------------------
 

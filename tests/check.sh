@@ -195,7 +195,8 @@ echo "second run simulated ${simulated:-?} decks"
 item "second run simulates nothing" $?
 
 # Our checks yield the processor to signoff, whose longest run sets the end of CI; the direct run
-# against the kit's own table goes beside them, on workers of its own
+# against the kit's own table goes beside them, on workers of its own. The checks also judge each
+# library committed under results/ against the one written here, at the same unseen points
 stage "own checks, and the kit point beside them"
 start=$(date +%s)
 ( TIMEFORMAT='kit point: %R s wall, %U s user and %S s system CPU'; time (
@@ -203,7 +204,7 @@ start=$(date +%s)
 ) ) 2> "$BUILD/kit_point.time" &
 kit_point_pid=$!
 ( TIMEFORMAT='own checks: %R s wall, %U s user and %S s system CPU'; time (
-    nice -n 10 "$IXEMS" check --sample "$SAMPLE" > "$BUILD/check.out" 2>&1; echo "$?" > "$BUILD/check.status"
+    nice -n 10 "$IXEMS" check --sample "$SAMPLE" --committed results > "$BUILD/check.out" 2>&1; echo "$?" > "$BUILD/check.status"
 ) ) 2> "$BUILD/check.time"
 cat "$BUILD/check.out" "$BUILD/check.time"
 summary "own checks" "$BUILD/check.out" checks "$(cat "$BUILD/check.status" 2>/dev/null || echo 1)"

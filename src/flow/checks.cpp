@@ -3,7 +3,9 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <optional>
 
+#include "check/committed.hpp"
 #include "check/figure.hpp"
 #include "check/liberty.hpp"
 #include "check/standin.hpp"
@@ -31,6 +33,66 @@ std::vector<check::Figure> with_flag(std::vector<check::Figure> figures, const s
     return figures;
 }
 
+// Only the classes that the arc's decks measure: a disable arc's transitions are the written zeros
+liberty::Arc measured_tables(liberty::Arc arc, const SampleArc& entry)
+{
+    const auto classes = table_classes(entry.arc);
+    for (auto table = arc.tables.begin(); table != arc.tables.end();) {
+        if (std::find(classes.begin(), classes.end(), table->first) == classes.end())
+            table = arc.tables.erase(table);
+        else
+            ++table;
+    }
+    return arc;
+}
+
+// The committed library of each cell at each corner of the run against the one that this run wrote:
+// present where written, the same arcs, pins, attributes and defines, and capacitances within the
+// unseen points' share (the tables are judged at the unseen points, beside our own)
+std::vector<check::Figure> committed_library_figures(const Setup& setup, const Options& options)
+{
+    std::vector<std::pair<std::string, std::string>> libraries;   // cell, corner
+    for (const auto& entry : setup.sample.arcs)
+        for (const auto& corner : entry.corners) {
+            if (!options.only_corner.empty() && corner != options.only_corner)
+                continue;
+            if (std::find(libraries.begin(), libraries.end(), std::make_pair(entry.arc.cell, corner)) == libraries.end())
+                libraries.emplace_back(entry.arc.cell, corner);
+        }
+    std::vector<check::Figure> figures;
+    for (const auto& [cell, corner] : libraries) {
+        const std::string label = cell + "/" + corner + "/committed";
+        const std::string written = (fs::path(options.build) / "lib" / corner / (cell + ".lib")).string();
+        const std::string committed = check::committed_library_path(options.committed, corner, cell);
+        auto present = check::committed_present(written, committed, label);
+        present.subject = {"liberty", corner, "committed", "", ""};
+        figures.push_back(present);
+        if (!present.applicable || !present.pass)
+            continue;
+        std::vector<check::Figure> judged;
+        try {
+            const liberty::Group ours = liberty::parse_file(written);
+            const liberty::Group theirs = liberty::parse_file(committed);
+            judged.push_back(check::committed_text(ours, theirs, label));
+            judged.push_back(check::committed_capacitance(ours, theirs, check::kUnseenLimitPct, label));
+        } catch (const InputError& error) {
+            check::Figure unread;
+            unread.name = label + "/read";
+            unread.unit = "libraries unread";
+            unread.value = 1;
+            unread.limit = 0;
+            unread.pass = false;
+            unread.detail = error.what();
+            judged = {unread};
+        }
+        for (auto& figure : judged) {
+            figure.subject = present.subject;
+            figures.push_back(figure);
+        }
+    }
+    return figures;
+}
+
 // One stand-in deck a logic entry and corner, to run in the same pool run as the other checks
 std::vector<check::StandinRun> standin_runs(const Setup& setup, const Options& options)
 {
@@ -55,7 +117,9 @@ int run_checks(const Options& options, std::ostream& out)
 {
     Setup setup = prepare(options, out);
     engine::Cache cache(engine::default_cache_path());
-    std::vector<check::Figure> required, medians, unseen;
+    std::vector<check::Figure> required, medians, unseen, committed;
+    if (!options.committed.empty())
+        committed = committed_library_figures(setup, options);
 
     // Every direct run of the checks goes into one pool run, longest first
     struct UnseenRun {
@@ -68,6 +132,7 @@ int run_checks(const Options& options, std::ostream& out)
         std::vector<PointDeck> decks;
         std::vector<Point> runs_at;
         std::string unstarted;   // why the saved start of an enable or disable arc failed
+        std::optional<liberty::Arc> committed;   // the same arc in the committed library, judged at the same points
     };
     std::vector<UnseenRun> unseen_runs;
 
@@ -122,15 +187,7 @@ int run_checks(const Options& options, std::ostream& out)
                 continue;
             }
             const liberty::Group& library = *found.library;
-            // Only the classes that the arc's decks measure: a disable arc's transitions are the written zeros
-            liberty::Arc ours = *found.arc;
-            const auto classes = table_classes(entry.arc);
-            for (auto table = ours.tables.begin(); table != ours.tables.end();) {
-                if (std::find(classes.begin(), classes.end(), table->first) == classes.end())
-                    table = ours.tables.erase(table);
-                else
-                    ++table;
-            }
+            const liberty::Arc ours = measured_tables(*found.arc, entry);
 
             // KIT MEDIAN
             for (const auto& figure :
@@ -150,6 +207,17 @@ int run_checks(const Options& options, std::ostream& out)
             check::record_moved_unseen(run.context, entry, run.points, options.build, options.bound_ns);
             for (const auto& p : run.points)
                 run.runs_at.push_back({p.slew, p.load});
+
+            // THE COMMITTED LIBRARY'S ARC, at the same unseen points
+            const std::string committed_path =
+                check::committed_library_path(options.committed, corner_name, entry.arc.cell);
+            if (!options.committed.empty() && held.empty() && fs::exists(committed_path)) {
+                check::RequiredArc theirs = check::required_arc(committed_path, entry, label + "/committed");
+                theirs.figure.subject = {"liberty", corner_name, "committed", "", ""};
+                committed.push_back(with_flag({theirs.figure}, flag).front());
+                if (theirs.arc && theirs.figure.pass)
+                    run.committed = measured_tables(*theirs.arc, entry);
+            }
             unseen_runs.push_back(std::move(run));
         }
     }
@@ -226,6 +294,13 @@ int run_checks(const Options& options, std::ostream& out)
         check::set_subject(figures, "liberty", run.context.corner->name, run.entry->arc.name);
         for (const auto& figure : with_flag(figures, run.flag))
             unseen.push_back(figure);
+        if (run.committed) {
+            auto theirs = check::unseen_worst(*run.committed, direct, check::kUnseenLimitPct, check::kUnseenLimitPs,
+                                              run.label + "/committed");
+            check::set_subject(theirs, "liberty", run.context.corner->name, "committed");
+            for (const auto& figure : with_flag(theirs, run.flag))
+                committed.push_back(figure);
+        }
     }
 
     // LOGIC STAND-IN
@@ -237,7 +312,7 @@ int run_checks(const Options& options, std::ostream& out)
     // REPORT
     int failed = 0, not_applicable = 0;
     std::size_t total = 0;
-    for (const auto* group : {&required, &medians, &unseen, &logic}) {
+    for (const auto* group : {&required, &medians, &unseen, &logic, &committed}) {
         for (const auto& figure : *group) {
             check::print_figure(figure, out);
             if (!figure.applicable) {
@@ -253,6 +328,8 @@ int run_checks(const Options& options, std::ostream& out)
     check::write_figures_json(medians, (folder / "kit_median.json").string());
     check::write_figures_json(unseen, (folder / "unseen.json").string());
     check::write_figures_json(logic, (folder / "logic.json").string());
+    if (!options.committed.empty())
+        check::write_figures_json(committed, (folder / "committed.json").string());
     out << "checks: " << total - failed << " passed, " << failed << " failed, " << not_applicable
         << " not applicable\n";
     return failed == 0 && total > 0 ? 0 : 1;

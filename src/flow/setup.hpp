@@ -26,6 +26,7 @@ struct Options {
     std::string decks = "decks";
     std::string build = "build";
     std::string pending = "signoff/pending";
+    std::string committed;              // check: the folder of the committed libraries (results); empty: none judged
     std::string only_corner;            // empty: every corner of the sample
     std::string write_decks;            // plan: a folder to write every planned deck into, for reading
     double bound_ns = 700.0;            // the most one deck may simulate (one 551 pF point at ss is about 610)

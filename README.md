@@ -10,13 +10,8 @@ Two commands do all set-up on a fresh Debian machine that has the tools listed b
 
 | command | what it does |
 | --- | --- |
-<<<<<<< HEAD
-| `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml and checks the written libraries; `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, each with its pin capacitance deck on a worker of its own, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks and the unit tests, the pending list, and a last line `N passed, M failed` |
-=======
 | `make characterise` | the main job: builds `ixems`, extracts the kit's layout of each cell (`make extract`), plans, characterises the cells of cells/sample_full.toml at every corner of corners/sky130.toml, checks the written libraries and ends with the report (`ixems report`); `make characterise CORNER=ss` runs one corner, so the full run can be made in parts |
-| `make check` | the tests: unit tests, the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, the report of every figure and run once they are all written, `signoff run signoff/pads.toml` started once every library is written and run beside our own checks, the pending list, and a last line `N passed, M failed` |
->>>>>>> reports
+| `make check` | the tests: the CI sample (cells/sample_ci.toml) characterised with one process a corner side by side, each with its pin capacitance deck on a worker of its own, the IBIS model (cells/sample_ibis.toml) and the -55 C file (cells/sample_ibis_cold.toml) with one process a column beside them, the ICEM model (cells/sample_icem_generated.toml and cells/sample_icem.toml) beside them, their playback and the second parser, our own checks, which also judge the committed libraries of results/ against the ones just written, the report of every figure and run once they are all written, `signoff run signoff/pads.toml` started once the signed corner's library is written and run beside our own checks and the unit tests, the pending list, and a last line `N passed, M failed` |
 
 `make ibis` builds the IBIS model of cells/sample_ibis.toml and the -55 C file of cells/sample_ibis_cold.toml into build/ibis on one process and then runs the second parser on each written file; `make check` builds the same files with one `ixems ibis --corner` process a column and a last `ixems ibis` a file that writes it from the cache, then plays back every column, one process a column. `make playback` writes the files again from the cache and plays back every column (`CORNER=tt` the tt column of the main file alone); it is also the command of the two IBIS faults, whose copies build the command alone in build/cmake-fault. `make kit-point` runs the direct run against the kit's table (the command of the doubled-length fault), and `make relib` writes the CI sample's libraries again from the cache (the command of the enable-sense fault). `make icem` builds the ICEM model of cells/sample_icem_generated.toml and cells/sample_icem.toml into build/icem, and `make check` runs the same commands beside the characterisation; `make icem-generated` runs the first alone (the command of the Z1 and Z2 fault), and `make icem-networks` writes the generated networks' files in tests/cases/icem again from the samples. `python3 tools/table_moves.py BEFORE.lib AFTER.lib` gives how far each table class of a library moved against an earlier one. `make synth LIB=build/lib/cold/sky130_fd_io__top_gpiov2.lib` maps the small design of synth/ onto the named pad library with Yosys, checks that every port lies on a pad, and times the mapped netlist with OpenSTA and the kit's sky130_fd_sc_hd library (the note Mapping a design onto the pads); `make check` runs it on the cold library, the one that CI writes. `make report` writes build/report again from what the last commands left in build.
 
@@ -36,7 +31,7 @@ Results are kept in an SQLite database keyed by the SHA-256 of the deck text, of
 | `ixems corners --sample S` | the corners of the sample that hold an arc, one a line |
 | `ixems plan --sample S` | every deck with its cost in simulated nanoseconds, the total, and the estimated minutes of each corner on its workers from the cell's measured `rate` in cells/pads.toml; build/runs/plan.STEM.json (plan.C.STEM.json with `--corner C`), every planned deck with its points, for the runs report; refuses a deck over `--bound`, a total over `--allowance` (ns) and a longest corner over `--allowance-minutes` |
 | `ixems characterise --sample S [--corner C]` | build/netlist/CELL.spice (the extraction with netlist/substitutions.toml applied and its parallel transistors merged), build/lib/CORNER/CELL.lib, build/lib/CORNER/arcs.json (grids, side levels, pace and settle share of each arc); an arc whose tables miss the kit's medians is left out of the library, with the figures in its record, and a corner without the cell's function arc (OUT to PAD) gets no library, its other arcs going to build/lib/CORNER/held/CELL.lib for the checks alone; enable and disable arcs first solve their saved operating points (a power-up record and an operating point of each edge direction) for each set of side levels; with `--corner` its workers use build/run/CORNER, so corners can run side by side |
-| `ixems check --sample S [--corner C]` | build/check/*.json; each figure with its limit and PASS or FAIL; an arc left out for the kit's medians must be named by a row of `--pending` (signoff/pending) |
+| `ixems check --sample S [--corner C] [--committed results]` | build/check/*.json; each figure with its limit and PASS or FAIL; an arc left out for the kit's medians must be named by a row of `--pending` (signoff/pending). With `--committed`, the library committed at results/CORNER/CELL.lib must stand where this run wrote one, hold the same arcs, pins, attributes and defines, give each pin capacitance within 5% of the written one and each table within the unseen points' limit of the same direct runs (build/check/committed.json) |
 | `ixems ibis --sample S` | build/ibis/CELL.ibs (or the entry's `file`) with one [Model] for each [[ibis]] entry of the sample (typ, min and max columns, or a typ column alone where the entry names neither min nor max), and build/check/ibis.json (ibis.FILE.json for a named file) with the figures that hold each kind of IBIS value against a second simulation; its workers use build/run/ibis. With `--corner C` it runs only the decks of the column at corner C into the cache and writes no file |
 | `ixems kit-point --sample S [--corner C]` | one direct run of an arc for each [[kit_point]] of the sample, held against one entry of the kit's own table (limit 10%), on the arcs record of a written library; build/check/kit_point.json |
 | `ixems playback --sample S [--corner C]` | reads build/ibis/CELL.ibs back, plays each [Model] at each column (or at C) into the unseen load and at DC beside the transistor netlist, and writes build/check/playback.json (playback.C.json with `--corner C`) with the worst crossing and I-V errors; the transistor's I-V reference is the sweeps of `ixems ibis`, from the cache |
