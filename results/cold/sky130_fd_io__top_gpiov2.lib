@@ -1,5 +1,6 @@
 library ("sky130_fd_io__top_gpiov2_ixems_cold") {
   /* Corner cold is extrapolated outside the models' validated range: -55 C lies below the models' limit of -40 C, so every table here is extrapolated */
+  define (zstate_leak_threshold_pct, library, string);
   delay_model : table_lookup;
   bus_naming_style : "%s[%d]";
   time_unit : "1ns";
@@ -18,6 +19,7 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  zstate_leak_threshold_pct : "0.1";
   nom_process : 1;
   nom_temperature : -55;
   nom_voltage : 1.95;
@@ -85,6 +87,7 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
     /* Corner cold is extrapolated outside the models' validated range: -55 C lies below the models' limit of -40 C, so every table here is extrapolated */
     /* netlist substitution: sky130_fd_io__top_gpiov2: X520 (sky130_fd_io__top_gpiov2/X520): sky130_fd_pr__esd_nfet_g5v0d10v5 W=5.57 L=0.6 -> sky130_fd_pr__nfet_g5v0d10v5. The combined models bin this device only from W = 17.5 um, so ngspice stops with 'could not find a valid modelname' on the two devices of the gpiov2 input path (W = 5.4 um in the kit's schematic, 5.57 um as drawn, L = 0.6 um). The replacement has the same oxide and a continuous model, and the gates are tied off, so only junction capacitance and leakage on the input node change. */
     /* netlist substitution: sky130_fd_io__top_gpiov2: X1663 (sky130_fd_io__top_gpiov2/X1663): sky130_fd_pr__esd_nfet_g5v0d10v5 W=5.57 L=0.6 -> sky130_fd_pr__nfet_g5v0d10v5. The combined models bin this device only from W = 17.5 um, so ngspice stops with 'could not find a valid modelname' on the two devices of the gpiov2 input path (W = 5.4 um in the kit's schematic, 5.57 um as drawn, L = 0.6 um). The replacement has the same oxide and a continuous model, and the gates are tied off, so only junction capacitance and leakage on the input node change. */
+    /* no kit table checked these tables: the kit ships no library at cold, and the kit median is judged at the corners that have one */
     area : 16000;
     pad_cell : true;
     dont_use : true;
@@ -321,22 +324,64 @@ library ("sky130_fd_io__top_gpiov2_ixems_cold") {
         cell_rise (delay_template_3x2) {
           index_1 ("0.01, 0.755, 1.5");
           index_2 ("0.01, 14.46245");
-          values ("1.480123, 1.480123", \
-            "1.604167, 1.604167", \
-            "1.633008, 1.633008");
+          values ("1.74213, 1.74213", \
+            "1.864508, 1.864508", \
+            "1.891484, 1.891484");
         }
         cell_fall (delay_template_3x2) {
           index_1 ("0.01, 0.755, 1.5");
           index_2 ("0.01, 14.46245");
-          values ("1.260253, 1.260253", \
-            "1.386438, 1.386438", \
-            "1.425054, 1.425054");
+          values ("1.807944, 1.807944", \
+            "1.934066, 1.934066", \
+            "1.963642, 1.963642");
         }
         rise_transition (scalar) {
           values ("0");
         }
         fall_transition (scalar) {
           values ("0");
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_enable;
+        timing_sense : negative_unate;
+        when : "DM[2] & DM[1] & !DM[0] & !SLOW";
+        cell_rise (delay_template_5x6) {
+          index_1 ("0.01, 0.3825, 0.755, 1.1275, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("2.378231, 2.712611, 2.881323, 3.158424, 3.365578, 3.715978", \
+            "2.55782, 2.892189, 3.060912, 3.338023, 3.545178, 3.895585", \
+            "2.725778, 3.060162, 3.229109, 3.506208, 3.713763, 4.064212", \
+            "2.856515, 3.190916, 3.359613, 3.636703, 3.843852, 4.194245", \
+            "2.976364, 3.31083, 3.479982, 3.756827, 3.964033, 4.314748");
+        }
+        cell_fall (delay_template_5x6) {
+          index_1 ("0.01, 0.3825, 0.755, 1.1275, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("2.793146, 3.008318, 3.163749, 3.487429, 3.767553, 4.286202", \
+            "2.971011, 3.186178, 3.341722, 3.665327, 3.945448, 4.464099", \
+            "3.140263, 3.355443, 3.511119, 3.834939, 4.115049, 4.633696", \
+            "3.269712, 3.484891, 3.640407, 3.964022, 4.244145, 4.762795", \
+            "3.39026, 3.605451, 3.760866, 4.084529, 4.364652, 4.883302");
+        }
+        rise_transition (delay_template_5x6) {
+          index_1 ("0.01, 0.3825, 0.755, 1.1275, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("0.9371589, 1.007571, 1.031624, 1.028062, 1.118661, 1.479535", \
+            "0.9371628, 1.007581, 1.031632, 1.028071, 1.118671, 1.479541", \
+            "0.9371562, 1.008168, 1.033026, 1.028418, 1.118407, 1.47984", \
+            "0.9371619, 1.00756, 1.03162, 1.028058, 1.118652, 1.479531", \
+            "0.9370777, 1.007353, 1.032798, 1.028376, 1.118457, 1.479544");
+        }
+        fall_transition (delay_template_5x6) {
+          index_1 ("0.01, 0.3825, 0.755, 1.1275, 1.5");
+          index_2 ("0.01, 1.177604, 2.345208, 5.374518, 8.403829, 14.46245");
+          values ("0.7338709, 0.8099868, 0.8681917, 1.092096, 1.370324, 1.932593", \
+            "0.7338004, 0.8098916, 0.867979, 1.091928, 1.370428, 1.932615", \
+            "0.7348671, 0.8105157, 0.8685063, 1.092767, 1.370626, 1.932848", \
+            "0.7338009, 0.8098981, 0.8680089, 1.09193, 1.370415, 1.932553", \
+            "0.7338099, 0.8099265, 0.8681243, 1.09201, 1.370336, 1.932626");
         }
       }
     }
