@@ -293,7 +293,7 @@ The checks then run the unseen points, one third of the way into the first and t
 The committed library
 ---------------------
 
-results/CORNER/CELL.lib is the library that a timer outside CI reads, so ``ixems check --committed results``, as ``make check`` runs it, judges it against the library that the same run wrote at that corner. It must stand where a library was written and nowhere else; hold the same arcs (pin, related pin, timing type and sense, ``when``), pins, attributes and defines, zstate_leak_threshold_pct among them; give each pin capacitance within 5% of the written one; and give each table of every arc of the sample within the unseen points' limit, 5% or 2 ps, of the same direct runs that judge the written tables. It simulates nothing of its own. A change to the writer, or to a deck that moves a table past that limit, fails ``make check`` until results/ is written again from a clean-clone run (results/README.md names the run). The unit tests CommittedText, CommittedCapacitance and CommittedPresent hold each of its figures just inside and just past its limit.
+results/CORNER/CELL.lib is the library that a timer outside CI reads, so ``ixems check --committed results``, as ``make check`` runs it, judges it against the library that the same run wrote at that corner. It must stand where a library was written and nowhere else; hold the same arcs (pin, related pin, timing type and sense, ``when``), pins, attributes and defines, zstate_leak_threshold_pct among them; give each pin capacitance within 5% of the written one; and give each table of every arc of the sample within the unseen points' limit, 5% or 2 ps, of the same direct runs that judge the written tables. It simulates nothing of its own. A change to the writer, or to a deck that moves a table past that limit, fails ``make check`` until results/ is written again from a clean-clone run (results/README.md names the run). The unit tests CommittedText, CommittedCapacitance and CommittedPresent hold its text, capacitance and presence figures just inside and just past their limits; its tables' figure is that of the unseen points (CheckUnseenWorst); and CommittedCase judges the library of the run at 7cd1004 against one written by the current code (tests/cases/committed), where the text and the disable tables fail.
 
 Why the extracted layout
 ------------------------

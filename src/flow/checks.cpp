@@ -199,7 +199,7 @@ int run_checks(const Options& options, std::ostream& out)
             const auto& index_2 = ours.tables.begin()->second.index_2;
             UnseenRun run{label, flag, ours, check::unseen_points(index_1, index_2),
                           context_for(setup, options, entry.arc.cell, corner_name), &entry,
-                          recorded_input(record_path(options.build, corner_name), entry, corner_name), {}};
+                          recorded_input(record_path(options.build, corner_name), entry, corner_name), {}, {}, {}, {}};
             std::vector<check::Point> seen;
             for (const auto& p : recorded_refinement(record_path(options.build, corner_name), entry, corner_name))
                 seen.push_back({p.slew, p.load});
