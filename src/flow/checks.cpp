@@ -48,7 +48,10 @@ liberty::Arc measured_tables(liberty::Arc arc, const SampleArc& entry)
 
 // The committed library of each cell at each corner of the run against the one that this run wrote:
 // present where written, the same arcs, pins, attributes and defines, and capacitances within the
-// unseen points' share (the tables are judged at the unseen points, beside our own)
+// unseen points' share (the tables are judged at the unseen points, beside our own). These figures judge
+// a file, not a model against a source, so they carry no subject or points and stay out of the report's
+// histograms, where the written tables' own figures stand
+
 std::vector<check::Figure> committed_library_figures(const Setup& setup, const Options& options)
 {
     std::vector<std::pair<std::string, std::string>> libraries;   // cell, corner
@@ -65,7 +68,6 @@ std::vector<check::Figure> committed_library_figures(const Setup& setup, const O
         const std::string written = (fs::path(options.build) / "lib" / corner / (cell + ".lib")).string();
         const std::string committed = check::committed_library_path(options.committed, corner, cell);
         auto present = check::committed_present(written, committed, label);
-        present.subject = {"liberty", corner, "committed", "", ""};
         figures.push_back(present);
         if (!present.applicable || !present.pass)
             continue;
@@ -85,10 +87,7 @@ std::vector<check::Figure> committed_library_figures(const Setup& setup, const O
             unread.detail = error.what();
             judged = {unread};
         }
-        for (auto& figure : judged) {
-            figure.subject = present.subject;
-            figures.push_back(figure);
-        }
+        figures.insert(figures.end(), judged.begin(), judged.end());
     }
     return figures;
 }
@@ -213,7 +212,6 @@ int run_checks(const Options& options, std::ostream& out)
                 check::committed_library_path(options.committed, corner_name, entry.arc.cell);
             if (!options.committed.empty() && held.empty() && fs::exists(committed_path)) {
                 check::RequiredArc theirs = check::required_arc(committed_path, entry, label + "/committed");
-                theirs.figure.subject = {"liberty", corner_name, "committed", "", ""};
                 committed.push_back(with_flag({theirs.figure}, flag).front());
                 if (theirs.arc && theirs.figure.pass)
                     run.committed = measured_tables(*theirs.arc, entry);
@@ -297,9 +295,11 @@ int run_checks(const Options& options, std::ostream& out)
         if (run.committed) {
             auto theirs = check::unseen_worst(*run.committed, direct, check::kUnseenLimitPct, check::kUnseenLimitPs,
                                               run.label + "/committed");
-            check::set_subject(theirs, "liberty", run.context.corner->name, "committed");
-            for (const auto& figure : with_flag(theirs, run.flag))
+            for (auto& figure : with_flag(theirs, run.flag)) {
+                figure.points.clear();
+                figure.subject = {};
                 committed.push_back(figure);
+            }
         }
     }
 
