@@ -148,29 +148,26 @@ The limits are each source's own. A Liberty kit point is held against the 10% li
 
 | source | points | median | worst | worst point | its error | limit there |
 | --- | --- | --- | --- | --- | --- | --- |
-| unseen | 16 | -0.24 | -3.17 | committed, load_pf 4.82748, slew_ns 0.258333 | -0.286 ns | 0.09039 ns |
+| unseen | 10 | -0.18 | -0.37 | out_pad_fast, load_pf 0.399201, slew_ns 0.135 | -0.047 ns | 0.126 ns |
 | refinement | 42 | -0.18 | -0.90 | out_pad_fast, load_pf 0.593802, pass 1, slew_ns 0.1975 | -0.058 ns | 0.06501 ns |
 
 - Not compared: kit of out_pad_fast: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 - Not compared: kit of oe_pad_disable: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 - Not compared: kit of oe_pad_enable: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: kit of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: refinement of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 
 | bin | unseen | refinement |
 | --- | --- | --- |
-| below -3 | 1 | 0 |
-| [-2.9, -2.8) | 1 | 0 |
+| below -3 | 0 | 0 |
 | [-0.9, -0.8) | 0 | 1 |
 | [-0.7, -0.6) | 0 | 2 |
 | [-0.6, -0.5) | 0 | 6 |
 | [-0.5, -0.4) | 0 | 1 |
-| [-0.4, -0.3) | 2 | 1 |
-| [-0.3, -0.2) | 5 | 7 |
+| [-0.4, -0.3) | 1 | 1 |
+| [-0.3, -0.2) | 4 | 7 |
 | [-0.2, -0.1) | 1 | 16 |
-| [-0.1, 0) | 6 | 8 |
+| [-0.1, 0) | 4 | 8 |
 | 3 and above | 0 | 0 |
-| all | 16 | 42 |
+| all | 10 | 42 |
 
 Bins that no source fills are not listed.
 
@@ -179,26 +176,24 @@ Bins that no source fills are not listed.
 
 | source | points | median | worst | worst point | its error | limit there |
 | --- | --- | --- | --- | --- | --- | --- |
-| unseen | 16 | -0.06 | -6.14 | committed, load_pf 4.82748, slew_ns 0.258333 | -0.576 ns | 0.09393 ns |
+| unseen | 10 | -0.06 | -0.30 | oe_pad_disable, load_pf 4.82748, slew_ns 0.258333 | -0.029 ns | 0.09393 ns |
 | refinement | 42 | -0.13 | -0.59 | oe_pad_disable, load_pf 7.23623, pass 1, slew_ns 0.3825 | -0.028 ns | 0.04747 ns |
 
 - Not compared: kit of out_pad_fast: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 - Not compared: kit of oe_pad_disable: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 - Not compared: kit of oe_pad_enable: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: kit of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: refinement of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 
 | bin | unseen | refinement |
 | --- | --- | --- |
-| below -3 | 2 | 0 |
+| below -3 | 0 | 0 |
 | [-0.6, -0.5) | 0 | 1 |
 | [-0.4, -0.3) | 1 | 0 |
 | [-0.3, -0.2) | 0 | 9 |
 | [-0.2, -0.1) | 1 | 16 |
-| [-0.1, 0) | 10 | 15 |
-| [0, 0.1) | 2 | 1 |
+| [-0.1, 0) | 7 | 15 |
+| [0, 0.1) | 1 | 1 |
 | 3 and above | 0 | 0 |
-| all | 16 | 42 |
+| all | 10 | 42 |
 
 Bins that no source fills are not listed.
 
@@ -207,28 +202,26 @@ Bins that no source fills are not listed.
 
 | source | points | median | worst | worst point | its error | limit there |
 | --- | --- | --- | --- | --- | --- | --- |
-| unseen | 12 | +0.07 | +0.27 | oe_pad_enable, load_pf 10.4234, slew_ns 0.134167 | +0.017 ns | 0.06111 ns |
+| unseen | 8 | +0.07 | +0.27 | oe_pad_enable, load_pf 10.4234, slew_ns 0.134167 | +0.017 ns | 0.06111 ns |
 | refinement | 40 | +0.06 | +0.54 | oe_pad_enable, load_pf 11.4331, pass 1, slew_ns 0.94125 | +0.017 ns | 0.03204 ns |
 
 - Not compared: kit of out_pad_fast: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 - Not compared: kit of oe_pad_enable: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: kit of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: refinement of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 
 | bin | unseen | refinement |
 | --- | --- | --- |
 | below -3 | 0 | 0 |
 | [-0.4, -0.3) | 0 | 6 |
 | [-0.3, -0.2) | 0 | 2 |
-| [-0.2, -0.1) | 6 | 7 |
+| [-0.2, -0.1) | 4 | 7 |
 | [-0.1, 0) | 0 | 5 |
 | [0.1, 0.2) | 0 | 3 |
-| [0.2, 0.3) | 6 | 0 |
+| [0.2, 0.3) | 4 | 0 |
 | [0.3, 0.4) | 0 | 1 |
 | [0.4, 0.5) | 0 | 9 |
 | [0.5, 0.6) | 0 | 7 |
 | 3 and above | 0 | 0 |
-| all | 12 | 40 |
+| all | 8 | 40 |
 
 Bins that no source fills are not listed.
 
@@ -237,28 +230,26 @@ Bins that no source fills are not listed.
 
 | source | points | median | worst | worst point | its error | limit there |
 | --- | --- | --- | --- | --- | --- | --- |
-| unseen | 12 | -0.11 | -0.12 | oe_pad_enable, load_pf 10.4234, slew_ns 1.25167 | -0.010 ns | 0.07838 ns |
+| unseen | 8 | -0.11 | -0.12 | oe_pad_enable, load_pf 10.4234, slew_ns 1.25167 | -0.010 ns | 0.07838 ns |
 | refinement | 40 | +0.04 | +0.51 | oe_pad_enable, load_pf 3.85986, pass 1, slew_ns 0.94125 | +0.012 ns | 0.0242 ns |
 
 - Not compared: kit of out_pad_fast: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 - Not compared: kit of oe_pad_enable: N/A: the kit ships no Liberty at corner cold, so there is no table to compare with; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: kit of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
-- Not compared: refinement of committed: failed: 11 written now but not committed: library(sky130_fd_io__top_gpiov2_ixems_cold): define (zstate_leak_threshold_pct, library, string); library(sky130_fd_io__top_gpiov2_ixems_cold): zstate_leak_threshold_pct : 0.1; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW); library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): related_pin : OE_N; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_sense : negative_unate; library(sky130_fd_io__top_gpiov2_ixems_cold) / cell(sky130_fd_io__top_gpiov2) / pin(PAD) / timing(OE_N three_state_enable when DM[2] & DM[1] & !DM[0] & !SLOW): timing_type : three_state_enable; and 5 more; failed: arc not in results/cold/sky130_fd_io__top_gpiov2.lib; corner cold is extrapolated (-55 C, outside the models' -40 C to 125 C)
 
 | bin | unseen | refinement |
 | --- | --- | --- |
 | below -3 | 0 | 0 |
 | [-0.4, -0.3) | 0 | 8 |
 | [-0.3, -0.2) | 0 | 3 |
-| [-0.2, -0.1) | 9 | 5 |
-| [-0.1, 0) | 3 | 2 |
+| [-0.2, -0.1) | 6 | 5 |
+| [-0.1, 0) | 2 | 2 |
 | [0, 0.1) | 0 | 6 |
 | [0.1, 0.2) | 0 | 8 |
 | [0.2, 0.3) | 0 | 2 |
 | [0.3, 0.4) | 0 | 2 |
 | [0.5, 0.6) | 0 | 4 |
 | 3 and above | 0 | 0 |
-| all | 12 | 40 |
+| all | 8 | 40 |
 
 Bins that no source fills are not listed.
 
@@ -1075,8 +1066,8 @@ From build/report/runs.json: every point of every deck that the plans of the CI 
 
 | state | points | decks | simulated ns | CPU s | wall s |
 | --- | --- | --- | --- | --- | --- |
-| simulated | 434 | 196 | 9419.5 | 8262.3 | 17700.3 |
+| simulated | 434 | 196 | 9419.5 | 7808.1 | 16413.0 |
 | taken from the cache | 2 | 2 | 392.2 | 0.0 | 0.0 |
 | failed | 0 | 0 | 0.0 | 0.0 | 0.0 |
 | not run | 8 | 2 | 213.2 | 0.0 | 0.0 |
-| all | 444 | 200 | 10025.0 | 8262.3 | 17700.3 |
+| all | 444 | 200 | 10025.0 | 7808.1 | 16413.0 |
