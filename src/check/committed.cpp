@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "config/error.hpp"
+#include "liberty/kit.hpp"
 
 namespace fs = std::filesystem;
 
@@ -44,10 +45,10 @@ std::string joined(const std::vector<std::string>& values)
     return text;
 }
 
-// Walks the groups: each attribute a line, the tables' indices and values and the pins' capacitances
-// left out; each capacitance into capacitances by its pin's path
+// Walks the groups: each attribute a line, the tables' indices and values left out, and of each pin's
+// capacitance only that it is given
 void walk(const liberty::Group& group, const std::string& parent_path, const std::string& parent_type,
-          std::vector<std::string>& lines, std::map<std::string, double>* capacitances)
+          std::vector<std::string>& lines)
 {
     const std::string path = parent_path.empty() ? group_key(group) : parent_path + " / " + group_key(group);
     lines.push_back(path);
@@ -57,37 +58,29 @@ void walk(const liberty::Group& group, const std::string& parent_path, const std
             continue;
         if ((group.type == "pin" || group.type == "bus") && is_capacitance(attribute.name)) {
             lines.push_back(path + ": " + attribute.name + " given");
-            if (capacitances) {
-                const std::string where = path + " " + attribute.name;
-                if (attribute.values.size() != 1)
-                    throw InputError(group.source + ":" + std::to_string(attribute.line) + ": " + attribute.name +
-                                     " of " + path + " holds " + std::to_string(attribute.values.size()) + " values");
-                std::size_t used = 0;
-                double value = NAN;
-                try {
-                    value = std::stod(attribute.values.front(), &used);
-                } catch (const std::exception&) {
-                    used = 0;
-                }
-                if (used != attribute.values.front().size() || !std::isfinite(value))
-                    throw InputError(group.source + ":" + std::to_string(attribute.line) + ": " + attribute.name +
-                                     " of " + path + " is not a number: " + attribute.values.front());
-                (*capacitances)[where] = value;
-            }
             continue;
         }
         lines.push_back(path + ": " + attribute.name + (attribute.complex ? " (" : " : ") + joined(attribute.values) +
                         (attribute.complex ? ")" : ""));
     }
     for (const auto& child : group.groups)
-        walk(child, path, group.type, lines, capacitances);
+        walk(child, path, group.type, lines);
 }
 
+// Each pin's capacitance, rise_capacitance and fall_capacitance, read as the kit's pin data are (a bus
+// member inherits its bus's), keyed "cell(C) / pin(P) attribute"
 std::map<std::string, double> capacitances_of(const liberty::Group& library)
 {
-    std::vector<std::string> lines;
     std::map<std::string, double> capacitances;
-    walk(library, "", "", lines, &capacitances);
+    for (const liberty::Group* cell : library.children("cell"))
+        for (const auto& pin : liberty::read_pins(*cell)) {
+            const std::string where = "cell(" + cell->name() + ") / pin(" + pin.name + ") ";
+            for (const auto& [name, value] : {std::pair{"capacitance", pin.capacitance},
+                                              std::pair{"rise_capacitance", pin.rise_capacitance},
+                                              std::pair{"fall_capacitance", pin.fall_capacitance}})
+                if (value)
+                    capacitances[where + name] = *value;
+        }
     return capacitances;
 }
 
@@ -142,7 +135,7 @@ Figure committed_present(const std::string& written_path, const std::string& com
 std::vector<std::string> committed_lines(const liberty::Group& library)
 {
     std::vector<std::string> lines;
-    walk(library, "", "", lines, nullptr);
+    walk(library, "", "", lines);
     return lines;
 }
 

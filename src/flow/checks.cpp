@@ -51,7 +51,6 @@ liberty::Arc measured_tables(liberty::Arc arc, const SampleArc& entry)
 // unseen points' share (the tables are judged at the unseen points, beside our own). These figures judge
 // a file, not a model against a source, so they carry no subject or points and stay out of the report's
 // histograms, where the written tables' own figures stand
-
 std::vector<check::Figure> committed_library_figures(const Setup& setup, const Options& options)
 {
     std::vector<std::pair<std::string, std::string>> libraries;   // cell, corner
@@ -67,7 +66,7 @@ std::vector<check::Figure> committed_library_figures(const Setup& setup, const O
         const std::string label = cell + "/" + corner + "/committed";
         const std::string written = (fs::path(options.build) / "lib" / corner / (cell + ".lib")).string();
         const std::string committed = check::committed_library_path(options.committed, corner, cell);
-        auto present = check::committed_present(written, committed, label);
+        const auto present = check::committed_present(written, committed, label);
         figures.push_back(present);
         if (!present.applicable || !present.pass)
             continue;

@@ -59,13 +59,19 @@ liberty::Group parsed(const std::string& text)
     return liberty::parse_text(text, "pads_cold.lib");
 }
 
+// The text figure of a committed library against kWritten
+check::Figure text_against(const std::string& committed)
+{
+    return check::committed_text(parsed(kWritten), parsed(committed), "pad/cold/committed");
+}
+
 }  // namespace
 
 // TEXT
 
 TEST(CommittedText, SameLibraryPasses)
 {
-    const auto figure = check::committed_text(parsed(kWritten), parsed(kWritten), "pad/cold/committed");
+    const auto figure = text_against(kWritten);
     EXPECT_TRUE(figure.pass) << figure.detail;
     EXPECT_EQ(figure.value, 0);
     EXPECT_EQ(figure.name, "pad/cold/committed/text");
@@ -75,7 +81,7 @@ TEST(CommittedText, MissingDefineAndZStateShareFailNamingThem)
 {
     std::string old = replaced(kWritten, "  define (zstate_leak_threshold_pct, library, string);\n", "");
     old = replaced(old, "  zstate_leak_threshold_pct : \"0.1\";\n", "");
-    const auto figure = check::committed_text(parsed(kWritten), parsed(old), "pad/cold/committed");
+    const auto figure = text_against(old);
     EXPECT_FALSE(figure.pass);
     EXPECT_EQ(figure.value, 2);
     EXPECT_TRUE(has(figure.detail, "2 written now but not committed")) << figure.detail;
@@ -86,7 +92,7 @@ TEST(CommittedText, MissingDefineAndZStateShareFailNamingThem)
 TEST(CommittedText, AnotherValueFailsInBothDirections)
 {
     const std::string other = replaced(kWritten, "zstate_leak_threshold_pct : \"0.1\"", "zstate_leak_threshold_pct : \"10\"");
-    const auto figure = check::committed_text(parsed(kWritten), parsed(other), "pad/cold/committed");
+    const auto figure = text_against(other);
     EXPECT_FALSE(figure.pass);
     EXPECT_EQ(figure.value, 2);
     EXPECT_TRUE(has(figure.detail, "written now but not committed: library(pads_cold): zstate_leak_threshold_pct : 0.1"))
@@ -98,7 +104,7 @@ TEST(CommittedText, AnotherValueFailsInBothDirections)
 TEST(CommittedText, AttributeOnlyInTheCommittedLibraryFails)
 {
     const std::string more = replaced(kWritten, "  nom_temperature : -55;\n", "  nom_temperature : -55;\n  nom_voltage : 1.95;\n");
-    const auto figure = check::committed_text(parsed(kWritten), parsed(more), "pad/cold/committed");
+    const auto figure = text_against(more);
     EXPECT_FALSE(figure.pass);
     EXPECT_EQ(figure.value, 1);
     EXPECT_TRUE(has(figure.detail, "1 committed but not written now: library(pads_cold): nom_voltage : 1.95"))
@@ -114,8 +120,7 @@ TEST(CommittedText, MissingEnableArcFailsNamingItsTimingType)
         cell_rise (tmg) { index_1 ("0.01, 1.5"); index_2 ("0.01, 5"); values ("1, 2", "3, 4"); }
       }
 )";
-    const auto figure =
-        check::committed_text(parsed(kWritten), parsed(replaced(kWritten, enable, "")), "pad/cold/committed");
+    const auto figure = text_against(replaced(kWritten, enable, ""));
     EXPECT_FALSE(figure.pass);
     EXPECT_TRUE(has(figure.detail, "timing(OE_N three_state_enable): timing_type : three_state_enable")) << figure.detail;
     EXPECT_TRUE(has(figure.detail, "timing_sense : negative_unate")) << figure.detail;
@@ -124,7 +129,7 @@ TEST(CommittedText, MissingEnableArcFailsNamingItsTimingType)
 TEST(CommittedText, ArcOfAnotherSenseFails)
 {
     const std::string flipped = replaced(kWritten, "timing_sense : positive_unate", "timing_sense : negative_unate");
-    const auto figure = check::committed_text(parsed(kWritten), parsed(flipped), "pad/cold/committed");
+    const auto figure = text_against(flipped);
     EXPECT_FALSE(figure.pass);
     EXPECT_TRUE(has(figure.detail, "timing_sense : positive_unate")) << figure.detail;
 }
@@ -135,7 +140,7 @@ TEST(CommittedText, TableValuesAndCapacitancesAreLeftToTheirOwnFigures)
     moved = replaced(moved, "index_1 (\"0.01, 1.5\"); index_2 (\"0.01, 5\"); values (\"1, 2\"",
                      "index_1 (\"0.01, 1\"); index_2 (\"0.01, 4\"); values (\"1, 2\"");
     moved = replaced(moved, "capacitance : 0.0200", "capacitance : 0.0300");
-    const auto figure = check::committed_text(parsed(kWritten), parsed(moved), "pad/cold/committed");
+    const auto figure = text_against(moved);
     EXPECT_TRUE(figure.pass) << figure.detail;
 }
 
@@ -194,7 +199,7 @@ TEST(CommittedCapacitance, NotANumberFailsWithItsPin)
     const std::string garbled = replaced(kWritten, "capacitance : 0.0100", "capacitance : 0.01x");
     const auto message =
         test::error_of([&] { check::committed_capacitance(parsed(kWritten), parsed(garbled), 5.0, "c"); });
-    EXPECT_TRUE(has(message, "pin(OUT) is not a number: 0.01x")) << message;
+    EXPECT_TRUE(has(message, "bad number '0.01x' for capacitance")) << message;
 }
 
 // PRESENCE
